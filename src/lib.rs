@@ -1,0 +1,5 @@
+pub mod cells;
+pub mod characterize;
+pub mod liberty;
+pub mod measure;
+pub mod spice;
