@@ -4,8 +4,11 @@ use std::path::Path;
 // The cache key carries this hash, so a change in measurement code is simulated again.
 fn main() {
     let mut files = Vec::new();
-    for dir in ["src/measure", "src/spice", "decks"] {
+    for dir in ["src/measure", "decks"] {
         collect(Path::new(dir), &mut files);
+    }
+    for file in ["src/spice/worker.rs", "src/spice/ngspice.rs", "src/spice/job.rs"] {
+        files.push(Path::new(file).to_path_buf());
     }
     files.sort();
     let mut hasher = Sha256::new();

@@ -1,0 +1,188 @@
+use anyhow::{bail, Context, Result};
+use serde::Deserialize;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+pub const SKY130_FD_SC_HD: &str = include_str!("../../cells/sky130_fd_sc_hd.toml");
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Kit {
+    pub name: String,
+    pub prefix: String,
+    pub netlist: String,
+    pub liberty: String,
+    pub lef: String,
+    pub models: String,
+    pub power: String,
+    pub ground: String,
+    pub nwell: String,
+    pub pwell: String,
+}
+
+#[derive(Clone, Copy, Debug, Deserialize, PartialEq, Eq)]
+#[serde(rename_all = "snake_case")]
+pub enum Kind {
+    ClockGate,
+    Inverter,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Cell {
+    pub name: String,
+    pub kind: Kind,
+    #[serde(default)]
+    pub clock_gating_integrated_cell: Option<String>,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<String>,
+    #[serde(default)]
+    pub internal: Option<String>,
+    #[serde(default)]
+    pub statetable_inputs: Option<String>,
+    #[serde(default)]
+    pub statetable: Option<String>,
+    pub roles: BTreeMap<String, String>,
+    pub functions: BTreeMap<String, String>,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Description {
+    pub kit: Kit,
+    #[serde(rename = "cell")]
+    pub cells: Vec<Cell>,
+}
+
+impl Description {
+    pub fn parse(text: &str) -> Result<Description> {
+        let description: Description = toml::from_str(text).context("cannot read the cell description")?;
+        for cell in &description.cells {
+            cell.check()?;
+        }
+        Ok(description)
+    }
+
+    pub fn for_kit(kit: &str) -> Result<Description> {
+        match kit {
+            "sky130_fd_sc_hd" => Description::parse(SKY130_FD_SC_HD),
+            other => bail!("unknown kit '{other}': this build describes sky130_fd_sc_hd only"),
+        }
+    }
+
+    pub fn cell(&self, name: &str) -> Result<&Cell> {
+        let short = name.strip_prefix(&self.kit.prefix).unwrap_or(name);
+        self.cells
+            .iter()
+            .find(|cell| cell.name == short)
+            .with_context(|| format!("{} has no description for cell '{name}'", self.kit.name))
+    }
+
+    pub fn full_name(&self, cell: &Cell) -> String {
+        format!("{}{}", self.kit.prefix, cell.name)
+    }
+}
+
+impl Cell {
+    fn check(&self) -> Result<()> {
+        for pin in self.inputs.iter().chain(&self.outputs) {
+            if !self.roles.contains_key(pin) {
+                bail!("cell {} pin {pin} has no role", self.name);
+            }
+        }
+        for output in &self.outputs {
+            if !self.functions.contains_key(output) {
+                bail!("cell {} output {output} has no function", self.name);
+            }
+        }
+        if self.kind == Kind::ClockGate && (self.statetable.is_none() || self.internal.is_none()) {
+            bail!("clock gate {} needs a statetable and an internal node", self.name);
+        }
+        Ok(())
+    }
+
+    pub fn role(&self, pin: &str) -> &str {
+        self.roles.get(pin).map(String::as_str).unwrap_or("")
+    }
+
+    pub fn pin_with_role(&self, role: &str) -> Result<&str> {
+        self.roles
+            .iter()
+            .find(|(_, value)| value.as_str() == role)
+            .map(|(pin, _)| pin.as_str())
+            .with_context(|| format!("cell {} has no pin with role {role}", self.name))
+    }
+}
+
+pub fn expand(path: &str) -> Result<PathBuf> {
+    let mut text = path.to_string();
+    if text.contains("$PDK_ROOT") {
+        let root = std::env::var("PDK_ROOT").context("PDK_ROOT is not set; it names the folder that holds sky130A")?;
+        text = text.replace("$PDK_ROOT", &root);
+    }
+    Ok(PathBuf::from(text))
+}
+
+pub fn shipped_liberty(kit: &Kit, corner: &str) -> Result<PathBuf> {
+    let path = expand(&kit.liberty.replace("{corner}", corner))?;
+    if !path.is_file() {
+        bail!("{} ships no corner '{corner}' (no file {})", kit.name, path.display());
+    }
+    Ok(path)
+}
+
+pub fn process_of(corner: &str) -> Result<&str> {
+    let process = corner.split('_').next().unwrap_or("");
+    match process {
+        "tt" | "ff" | "ss" | "sf" | "fs" => Ok(process),
+        _ => bail!("corner '{corner}' does not start with a process (tt, ff, ss, sf, fs)"),
+    }
+}
+
+pub fn lef_area(lef: &Path, macro_name: &str) -> Result<f64> {
+    let text = std::fs::read_to_string(lef).with_context(|| format!("cannot read {}", lef.display()))?;
+    let mut inside = false;
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.as_slice() {
+            ["MACRO", name] => inside = *name == macro_name,
+            ["SIZE", width, "BY", height, ..] if inside => {
+                let width: f64 = width.parse().with_context(|| format!("bad SIZE in {}", lef.display()))?;
+                let height: f64 = height.parse().with_context(|| format!("bad SIZE in {}", lef.display()))?;
+                return Ok(width * height);
+            }
+            _ => {}
+        }
+    }
+    bail!("{} has no SIZE for {macro_name}", lef.display())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn description_reads_and_names_cells() {
+        let description = Description::for_kit("sky130_fd_sc_hd").unwrap();
+        let gate = description.cell("sky130_fd_sc_hd__dlclkp_1").unwrap();
+        assert_eq!(gate.kind, Kind::ClockGate);
+        assert_eq!(gate.pin_with_role("clock_gate_enable").unwrap(), "GATE");
+        assert!(description.cell("dlxtp_1").is_err());
+    }
+
+    #[test]
+    fn wrong_kit_and_corner_fail_clearly() {
+        let error = Description::for_kit("nokit").unwrap_err().to_string();
+        assert!(error.contains("nokit"), "{error}");
+        let description = Description::for_kit("sky130_fd_sc_hd").unwrap();
+        let error = shipped_liberty(&description.kit, "tt_999C_9v99").unwrap_err().to_string();
+        assert!(error.contains("ships no corner 'tt_999C_9v99'"), "{error}");
+        assert!(process_of("xx_025C_1v80").is_err());
+    }
+
+    #[test]
+    fn cell_without_role_fails() {
+        let text = SKY130_FD_SC_HD.replace("A = \"data\"\n", "");
+        assert!(Description::parse(&text).is_err());
+    }
+}

@@ -1,0 +1,507 @@
+pub mod constraint;
+pub mod delay;
+pub mod refine;
+pub mod statics;
+pub mod stimulus;
+pub mod write;
+
+use crate::cells::{self, Cell, Description, Kind};
+use crate::liberty::{self, Group, Header, Table};
+use crate::spice::bench::{self, Bench, BenchInput};
+use crate::spice::cache::{self, Cache};
+use crate::spice::netlist;
+use crate::spice::pool::Pool;
+use crate::spice::sim::Simulator;
+use anyhow::{anyhow, bail, Context as _, Result};
+use constraint::Check;
+use refine::{Bound, Limits, Refined};
+use serde::Deserialize;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::sync::Arc;
+use stimulus::{Conditions, Transient};
+
+pub const CI_FLOW: &str = include_str!("../../flows/ci.toml");
+
+pub struct Options {
+    pub flow: Option<PathBuf>,
+    pub cells: Vec<String>,
+    pub corners: Vec<String>,
+    pub arcs: Vec<String>,
+    pub jobs: Option<usize>,
+    pub count: bool,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Flow {
+    pub name: String,
+    pub kit: String,
+    pub cells: Vec<String>,
+    pub corners: Vec<String>,
+    #[serde(default)]
+    pub method: Method,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields, default)]
+pub struct Method {
+    pub seed: u64,
+    pub delay_unseen: usize,
+    pub delay_inserts: usize,       // index values a delay table may gain on each axis
+    pub constraint_unseen: usize,
+    pub constraint_inserts: usize,  // on each axis of a constraint table
+    pub resolution: f64,            // seconds
+    pub pushout: f64,
+    pub swing_fraction: f64,
+    pub widenings: usize,
+    pub warm_half_width: f64,
+    pub cold_half_width: f64,
+    pub delay_bound_relative: f64,
+    pub delay_bound_absolute: f64,
+    pub constraint_bound: f64,
+    pub step_per_ramp: f64,
+    pub max_step_per_ramp: f64,
+    pub max_step_floor: f64,
+    pub spice_options: String,
+    pub replacements: usize,
+}
+
+impl Default for Method {
+    fn default() -> Self {
+        Method {
+            seed: 1,
+            delay_unseen: 10,
+            delay_inserts: 4,
+            constraint_unseen: 4,
+            constraint_inserts: 3,
+            resolution: 0.25e-12,
+            pushout: 0.10,
+            swing_fraction: 0.10,
+            widenings: 10,
+            warm_half_width: 2e-12,
+            cold_half_width: 40e-12,
+            delay_bound_relative: 0.05,
+            delay_bound_absolute: 2e-12,
+            constraint_bound: 3e-12,
+            step_per_ramp: 0.1,
+            max_step_per_ramp: 2.0,
+            max_step_floor: 20e-12,
+            spice_options: "method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=1".to_string(),
+            replacements: 8,
+        }
+    }
+}
+
+impl Flow {
+    pub fn read(path: Option<&Path>) -> Result<Flow> {
+        let (text, origin) = match path {
+            Some(path) => (std::fs::read_to_string(path).with_context(|| format!("cannot read flow {}", path.display()))?, path.display().to_string()),
+            None => (CI_FLOW.to_string(), "the embedded CI flow".to_string()),
+        };
+        let flow: Flow = toml::from_str(&text).with_context(|| format!("cannot read {origin}"))?;
+        if flow.cells.is_empty() || flow.corners.is_empty() {
+            bail!("{origin} names no cell or no corner");
+        }
+        Ok(flow)
+    }
+}
+
+// Index grids taken from the shipped corner: only the index values, never a table entry.
+#[derive(Clone, Debug)]
+pub struct Grids {
+    pub delay_slews: Vec<f64>,
+    pub delay_loads: Vec<f64>,
+    pub clock_slews: Vec<f64>,
+    pub constrained_slews: Vec<f64>,
+    pub pulse_slews: Vec<f64>,
+    pub constraint_load: f64,
+    pub constrained_fastest: f64,
+}
+
+fn index_of(table: &Table, units: (f64, f64)) -> (Vec<f64>, Vec<f64>) {
+    (table.index_1.iter().map(|x| x * units.0).collect(), table.index_2.iter().map(|x| x * units.1).collect())
+}
+
+pub fn grids(library: &Group, header: &Header, cell: &Cell, full_name: &str) -> Result<Grids> {
+    let shipped = liberty::cell(library, full_name).ok_or_else(|| anyhow!("the shipped corner has no cell {full_name}"))?;
+    let time = header.units.time;
+    let cap = header.units.capacitance;
+    let (input, output) = match cell.kind {
+        Kind::Inverter => (cell.inputs[0].as_str(), cell.outputs[0].as_str()),
+        Kind::ClockGate => (cell.pin_with_role("clock_gate_clock")?, cell.pin_with_role("clock_gate_out")?),
+    };
+    let find = |pin: &str, related: &str, timing_type: &str, kind: &str| -> Result<Table> {
+        let group = liberty::pin(shipped, pin).ok_or_else(|| anyhow!("{full_name} has no pin {pin} in the shipped corner"))?;
+        for timing in liberty::timing_groups(group) {
+            if timing.is_related_to(related) && timing.timing_type == timing_type {
+                if let Some(table) = timing.table(kind, library)? {
+                    return Ok(table);
+                }
+            }
+        }
+        bail!("{full_name} pin {pin} has no {timing_type} {kind} table related to {related}")
+    };
+    let delay = find(output, input, "combinational", "cell_rise")?;
+    let (delay_slews, delay_loads) = index_of(&delay, (time, cap));
+    let (clock_slews, constrained_slews, pulse_slews) = if cell.kind == Kind::ClockGate {
+        let enable = cell.pin_with_role("clock_gate_enable")?;
+        let setup = find(enable, input, "setup_rising", "rise_constraint")?;
+        let (clock, constrained) = index_of(&setup, (time, time));
+        let pulse = find(input, input, "min_pulse_width", "fall_constraint")?;
+        (clock, constrained, pulse.index_1.iter().map(|x| x * time).collect())
+    } else {
+        (Vec::new(), Vec::new(), Vec::new())
+    };
+    Ok(Grids {
+        constraint_load: delay_loads[0],
+        constrained_fastest: constrained_slews.first().copied().unwrap_or(delay_slews[0]),
+        delay_slews,
+        delay_loads,
+        clock_slews,
+        constrained_slews,
+        pulse_slews,
+    })
+}
+
+pub struct Context<'a> {
+    pub sim: &'a Simulator,
+    pub bench: Arc<Bench>,
+    pub cell: &'a Cell,
+    pub full_name: String,
+    pub conditions: Conditions,
+    pub method: &'a Method,
+    pub grids: Grids,
+}
+
+pub struct CellResult {
+    pub cell: String,
+    pub full_name: String,
+    pub corner: String,
+    pub area: f64,
+    pub delays: Vec<(delay::DelayArc, Result<Refined>)>,
+    pub constraints: Vec<(Check, Result<Refined>)>,
+    pub capacitance: Vec<(String, Result<statics::PinCapacitance>)>,
+    pub leakage: Option<Result<Vec<statics::Leakage>>>,
+}
+
+// ARC FILTERS
+fn wanted(filters: &[String], names: &[&str]) -> bool {
+    filters.is_empty() || filters.iter().any(|filter| names.iter().any(|name| name.eq_ignore_ascii_case(filter)))
+}
+
+pub fn run_id(flow: &str) -> String {
+    let commit = std::process::Command::new("git")
+        .args(["rev-parse", "--short=7", "HEAD"])
+        .output()
+        .ok()
+        .filter(|output| output.status.success())
+        .map(|output| String::from_utf8_lossy(&output.stdout).trim().to_string())
+        .unwrap_or_else(|| "nocommit".to_string());
+    let date = std::process::Command::new("date")
+        .arg("+%Y-%m-%d")
+        .output()
+        .ok()
+        .map(|output| String::from_utf8_lossy(&output.stdout).trim().to_string())
+        .unwrap_or_else(|| "nodate".to_string());
+    format!("{flow}-{commit}-{date}")
+}
+
+pub struct CornerData {
+    name: String,
+    header: Header,
+    library: Group,
+}
+
+fn read_corner(description: &Description, corner: &str) -> Result<CornerData> {
+    let path = cells::shipped_liberty(&description.kit, corner)?;
+    let library = liberty::parse_file(&path)?;
+    let header = Header::from_library(&library).with_context(|| format!("header of {}", path.display()))?;
+    Ok(CornerData { name: corner.to_string(), header, library })
+}
+
+fn conditions(corner: &CornerData, method: &Method) -> Result<Conditions> {
+    let operating = corner
+        .header
+        .default_conditions()
+        .or_else(|| corner.header.operating_conditions.first())
+        .ok_or_else(|| anyhow!("corner {} has no operating conditions", corner.name))?;
+    Ok(Conditions {
+        corner: corner.name.clone(),
+        vdd: operating.voltage * corner.header.units.voltage,
+        temperature: operating.temperature,
+        header: corner.header.clone(),
+        tran_options: Transient { step_per_ramp: method.step_per_ramp, max_step_per_ramp: method.max_step_per_ramp, max_step_floor: method.max_step_floor },
+    })
+}
+
+// COUNT
+// The budget is held as this count times the measured seconds a transient.
+pub fn count(flow: &Flow, description: &Description, corners: &[CornerData], selected: &[String]) -> Result<Vec<(String, String, String, usize)>> {
+    let method = &flow.method;
+    let mut rows = Vec::new();
+    for name in selected {
+        let cell = description.cell(name)?;
+        let full = description.full_name(cell);
+        for corner in corners {
+            let grids = grids(&corner.library, &corner.header, cell, &full)?;
+            let states = if cell.kind == Kind::ClockGate { 2 } else { 1 };
+            let (n1, n2) = (grids.delay_slews.len(), grids.delay_loads.len());
+            let (m1, m2) = (n1 + method.delay_inserts, n2 + method.delay_inserts);
+            let delay = states * (m1 * m2 + (m1 - 1) * (m2 - 1) + 2 * method.delay_inserts * 2 + method.delay_unseen);
+            rows.push((full.clone(), corner.name.clone(), "delay and slew (at most)".to_string(), delay));
+            if cell.kind == Kind::ClockGate {
+                let (c1, c2) = (grids.clock_slews.len() + method.constraint_inserts, grids.constrained_slews.len() + method.constraint_inserts);
+                let searches = c1 * c2 + (c1 - 1) * (c2 - 1) + 2 * method.constraint_inserts * 2 + method.constraint_unseen;
+                let per_search = 2 + 8;
+                rows.push((full.clone(), corner.name.clone(), "setup and hold, 4 tables (at most)".to_string(), 4 * (searches * per_search + c1)));
+                let p1 = grids.pulse_slews.len() + method.constraint_inserts;
+                let pulses = p1 + (p1 - 1) + method.constraint_inserts + method.constraint_unseen;
+                rows.push((full.clone(), corner.name.clone(), "pulse width, high and low (at most)".to_string(), 3 * (pulses * per_search + p1)));
+            }
+            let inputs = cell.inputs.len();
+            rows.push((full.clone(), corner.name.clone(), "capacitance".to_string(), inputs * (1 << (inputs - 1))));
+            let leak = if cell.kind == Kind::ClockGate { 6 } else { 2 };
+            rows.push((full.clone(), corner.name.clone(), "leakage".to_string(), leak));
+        }
+    }
+    Ok(rows)
+}
+
+pub fn run(options: &Options) -> Result<()> {
+    let flow = Flow::read(options.flow.as_deref())?;
+    let description = Description::for_kit(&flow.kit)?;
+    let method = flow.method.clone();
+
+    let cells_selected: Vec<String> = flow
+        .cells
+        .iter()
+        .filter(|cell| options.cells.is_empty() || options.cells.iter().any(|filter| filter == *cell || filter.strip_prefix(&description.kit.prefix) == Some(cell.as_str())))
+        .cloned()
+        .collect();
+    let corners_selected: Vec<String> = flow.corners.iter().filter(|corner| options.corners.is_empty() || options.corners.contains(corner)).cloned().collect();
+    for filter in &options.corners {
+        if !flow.corners.contains(filter) {
+            bail!("corner '{filter}' is not in flow {}", flow.name);
+        }
+    }
+    for filter in &options.cells {
+        description.cell(filter)?;
+    }
+    if cells_selected.is_empty() || corners_selected.is_empty() {
+        bail!("the filters leave no cell or no corner of flow {}", flow.name);
+    }
+    for cell in &cells_selected {
+        description.cell(cell)?;
+    }
+
+    eprintln!("reading {} shipped corner(s) for their headers and index grids", corners_selected.len());
+    let corners: Vec<CornerData> = std::thread::scope(|scope| {
+        let handles: Vec<_> = corners_selected.iter().map(|corner| scope.spawn(|| read_corner(&description, corner))).collect();
+        handles.into_iter().map(|handle| handle.join().map_err(|_| anyhow!("corner reader panicked"))?).collect::<Result<Vec<_>>>()
+    })?;
+
+    let rows = count(&flow, &description, &corners, &cells_selected)?;
+    println!("{:<28} {:<14} {:<38} {:>10}", "cell", "corner", "job type", "transients");
+    for (cell, corner, kind, number) in &rows {
+        println!("{cell:<28} {corner:<14} {kind:<38} {number:>10}");
+    }
+    println!("{:<28} {:<14} {:<38} {:>10}", "total", "", "", rows.iter().map(|row| row.3).sum::<usize>());
+    if options.count {
+        return Ok(());
+    }
+
+    let root = std::env::current_dir()?;
+    let run = run_id(&flow.name);
+    let run_dir = root.join("build/runs").join(&run);
+    std::fs::create_dir_all(&run_dir)?;
+    let exe = std::env::current_exe()?;
+    let version = std::process::Command::new(&exe).args(["worker", "--version-only"]).output().context("cannot ask libngspice for its version")?;
+    if !version.status.success() {
+        bail!("libngspice did not start: {}", String::from_utf8_lossy(&version.stderr));
+    }
+    let version = String::from_utf8_lossy(&version.stdout).trim().to_string();
+    let workers = options.jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1));
+    eprintln!("run {run}: {workers} worker(s), {version}, cache build/cache");
+    let pool = Pool::new(&exe, &run_dir, workers, method.replacements)?;
+    let cache = Cache::new(&root.join("build/cache"), &version)?;
+    let sim = Simulator::new(pool, cache);
+
+    // BENCHES, ONE A CELL AND PROCESS
+    let models = cells::expand(&description.kit.models)?;
+    let netlist_path = cells::expand(&description.kit.netlist)?;
+    let lef = cells::expand(&description.kit.lef)?;
+    let mut benches: BTreeMap<(String, String), Arc<Bench>> = BTreeMap::new();
+    let mut model_hashes: BTreeMap<String, String> = BTreeMap::new();
+    for corner in &corners {
+        let process = cells::process_of(&corner.name)?.to_string();
+        if !model_hashes.contains_key(&process) {
+            let files = netlist::model_files(&models, &process)?;
+            model_hashes.insert(process.clone(), netlist::hash_files(&files)?);
+        }
+        for name in &cells_selected {
+            let cell = description.cell(name)?;
+            let key = (cell.name.clone(), process.clone());
+            if benches.contains_key(&key) {
+                continue;
+            }
+            let subckt = netlist::read_subckt(&netlist_path, &description.full_name(cell))?;
+            let vdd = conditions(corner, &method)?.vdd;
+            let input = BenchInput { subckt: &subckt, inputs: &cell.inputs, outputs: &cell.outputs, models: &models, process: &process, model_hash: &model_hashes[&process], vdd, options: &method.spice_options };
+            benches.insert(key, Arc::new(bench::build(&input, &run_dir.join("benches"))?));
+        }
+    }
+
+    // CHARACTERISE EVERY CELL AT EVERY CORNER
+    let progress = indicatif::ProgressBar::new((cells_selected.len() * corners.len()) as u64);
+    progress.set_style(indicatif::ProgressStyle::with_template("{elapsed_precise} [{bar:30}] {pos}/{len} cell-corners {msg}").map_err(|error| anyhow!("{error}"))?);
+    let results: Vec<CellResult> = std::thread::scope(|scope| {
+        let mut handles = Vec::new();
+        for corner in &corners {
+            for name in &cells_selected {
+                let sim = &sim;
+                let description = &description;
+                let method = &method;
+                let benches = &benches;
+                let lef = &lef;
+                let progress = &progress;
+                let arcs = &options.arcs;
+                handles.push(scope.spawn(move || -> Result<CellResult> {
+                    let cell = description.cell(name)?;
+                    let full_name = description.full_name(cell);
+                    let process = cells::process_of(&corner.name)?.to_string();
+                    let context = Context {
+                        sim,
+                        bench: Arc::clone(&benches[&(cell.name.clone(), process)]),
+                        cell,
+                        full_name: full_name.clone(),
+                        conditions: conditions(corner, method)?,
+                        method,
+                        grids: grids(&corner.library, &corner.header, cell, &full_name)?,
+                    };
+                    let area = cells::lef_area(lef, &full_name)?;
+                    let result = characterize_cell(&context, arcs, area);
+                    progress.inc(1);
+                    progress.set_message(format!("{} at {} done, {} transients run, {} from cache", cell.name, corner.name, sim.runs.load(std::sync::atomic::Ordering::Relaxed), sim.hits.load(std::sync::atomic::Ordering::Relaxed)));
+                    Ok(result)
+                }));
+            }
+        }
+        handles.into_iter().map(|handle| handle.join().map_err(|_| anyhow!("characterisation thread panicked"))?).collect::<Result<Vec<_>>>()
+    })?;
+    progress.finish();
+
+    // LIBRARIES AND THE RUN'S RECORD
+    let liberty_dir = root.join("build/liberty");
+    std::fs::create_dir_all(&liberty_dir)?;
+    let partial = !options.arcs.is_empty() || !options.cells.is_empty();
+    let mut misses = Vec::new();
+    for corner in &corners {
+        let at_corner: Vec<&CellResult> = results.iter().filter(|result| result.corner == corner.name).collect();
+        let conditions = conditions(corner, &method)?;
+        let path = liberty_dir.join(format!("ogrin__{}.lib", corner.name));
+        let previous = if partial && path.is_file() { Some(liberty::parse_file(&path)?) } else { None };
+        let (library, corner_misses) = write::library(&conditions, &description, &at_corner, &method, previous.as_ref())?;
+        misses.extend(corner_misses);
+        std::fs::write(&path, liberty::write(&library)).with_context(|| format!("cannot write {}", path.display()))?;
+        eprintln!("wrote {}", path.display());
+    }
+    let record = write::record(&run, &results, &misses, &method);
+    std::fs::write(run_dir.join("summary.md"), &record)?;
+    std::fs::write(run_dir.join("misses.txt"), misses.join("\n") + if misses.is_empty() { "" } else { "\n" })?;
+    println!("{record}");
+    println!(
+        "run {run}: {} transients simulated, {} taken from the cache, {} bench loads; cache {} bytes",
+        sim.runs.load(std::sync::atomic::Ordering::Relaxed),
+        sim.hits.load(std::sync::atomic::Ordering::Relaxed),
+        sim.pool.loads(),
+        cache::size(&root.join("build/cache"))
+    );
+    Ok(())
+}
+
+pub fn characterize_cell(context: &Context, arcs: &[String], area: f64) -> CellResult {
+    let cell = context.cell;
+    let method = context.method;
+    let mut result = CellResult {
+        cell: cell.name.clone(),
+        full_name: context.full_name.clone(),
+        corner: context.conditions.corner.clone(),
+        area,
+        delays: Vec::new(),
+        constraints: Vec::new(),
+        capacitance: Vec::new(),
+        leakage: None,
+    };
+    std::thread::scope(|scope| {
+        let mut delay_handles = Vec::new();
+        match delay::arcs(context) {
+            Ok(list) => {
+                for arc in list {
+                    let label = format!("{}-{}", arc.from, arc.to);
+                    if !wanted(arcs, &["delay", &label]) {
+                        continue;
+                    }
+                    delay_handles.push(scope.spawn(move || {
+                        let evaluator = delay::DelayEvaluator { context, arc: &arc };
+                        let bound = Bound { relative: method.delay_bound_relative, absolute: method.delay_bound_absolute };
+                        let limits = Limits { inserts_1: method.delay_inserts, inserts_2: method.delay_inserts, unseen: method.delay_unseen, seed: method.seed };
+                        let refined = refine::refine(&context.grids.delay_slews, &context.grids.delay_loads, 4, bound, limits, true, &evaluator);
+                        (arc.clone(), refined)
+                    }));
+                }
+            }
+            Err(error) => eprintln!("{}: {error:#}", cell.name),
+        }
+        let mut constraint_handles = Vec::new();
+        if cell.kind == Kind::ClockGate {
+            for check in Check::all() {
+                let label = match check {
+                    Check::SetupRise | Check::SetupFall => "setup",
+                    Check::HoldRise | Check::HoldFall => "hold",
+                    _ => "pulse",
+                };
+                if !wanted(arcs, &[label]) {
+                    continue;
+                }
+                constraint_handles.push(scope.spawn(move || {
+                    let evaluator = constraint::ConstraintEvaluator::new(context, check);
+                    let bound = Bound { relative: 0.0, absolute: method.constraint_bound };
+                    let (index_1, index_2, inserts_2) = if check.is_pulse() {
+                        (context.grids.pulse_slews.clone(), vec![context.grids.constrained_fastest], 0)
+                    } else {
+                        (context.grids.clock_slews.clone(), context.grids.constrained_slews.clone(), method.constraint_inserts)
+                    };
+                    let limits = Limits { inserts_1: method.constraint_inserts, inserts_2, unseen: method.constraint_unseen, seed: method.seed };
+                    (check, refine::refine(&index_1, &index_2, 1, bound, limits, false, &evaluator))
+                }));
+            }
+        }
+        let capacitance_handles: Vec<_> = if wanted(arcs, &["capacitance"]) {
+            cell.inputs.iter().map(|pin| scope.spawn(move || (pin.clone(), statics::capacitance(context, pin)))).collect()
+        } else {
+            Vec::new()
+        };
+        let leakage_handle = if wanted(arcs, &["leakage"]) { Some(scope.spawn(|| statics::leakage(context))) } else { None };
+
+        for handle in delay_handles {
+            if let Ok(pair) = handle.join() {
+                result.delays.push(pair);
+            }
+        }
+        for handle in constraint_handles {
+            if let Ok(pair) = handle.join() {
+                result.constraints.push(pair);
+            }
+        }
+        for handle in capacitance_handles {
+            if let Ok(pair) = handle.join() {
+                result.capacitance.push(pair);
+            }
+        }
+        if let Some(handle) = leakage_handle {
+            result.leakage = Some(handle.join().unwrap_or_else(|_| Err(anyhow!("leakage thread panicked"))));
+        }
+    });
+    result
+}

@@ -1,0 +1,374 @@
+use super::delay::settle;
+use super::refine::{Evaluate, Point};
+use super::stimulus::{self, edges, Stimulus};
+use super::Context;
+use crate::measure::pulse;
+use crate::measure::search::{bisect, row_guess, SearchSpec};
+use crate::measure::{crossing, pass};
+use crate::spice::job::{JobResult, Window};
+use anyhow::{anyhow, bail, Context as _, Result};
+use std::collections::BTreeMap;
+use std::sync::Mutex;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Check {
+    SetupRise,
+    SetupFall,
+    HoldRise,
+    HoldFall,
+    PulseHigh,
+    PulseLow,
+}
+
+impl Check {
+    pub fn all() -> [Check; 6] {
+        [Check::SetupRise, Check::SetupFall, Check::HoldRise, Check::HoldFall, Check::PulseHigh, Check::PulseLow]
+    }
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Check::SetupRise => "setup_rising/rise_constraint",
+            Check::SetupFall => "setup_rising/fall_constraint",
+            Check::HoldRise => "hold_rising/rise_constraint",
+            Check::HoldFall => "hold_rising/fall_constraint",
+            Check::PulseHigh => "min_pulse_width/rise_constraint",
+            Check::PulseLow => "min_pulse_width/fall_constraint",
+        }
+    }
+
+    pub fn is_pulse(self) -> bool {
+        matches!(self, Check::PulseHigh | Check::PulseLow)
+    }
+
+    pub fn is_setup(self) -> bool {
+        matches!(self, Check::SetupRise | Check::SetupFall)
+    }
+
+    pub fn enable_rises(self) -> bool {
+        matches!(self, Check::SetupRise | Check::HoldRise)
+    }
+
+    // The pass test each check uses, as the reports state it.
+    pub fn criterion(self) -> &'static str {
+        match self {
+            Check::SetupRise => "GCLK gives the full pulse, with CLK to GCLK at most 10% longer than with ample margin",
+            Check::SetupFall => "GCLK stands: it never moves by more than 10% of swing",
+            Check::HoldRise => "the absent GCLK pulse stays absent: GCLK never rises past 10% of swing",
+            Check::HoldFall => "the GCLK pulse is unchanged: GCLK stays within 10% of swing of the rail until CLK falls",
+            Check::PulseHigh => "GCLK completes its rise to within 10% of swing, with CLK to GCLK at most 10% longer than with a wide pulse",
+            Check::PulseLow => "latch opposite to GATE, both ways: GCLK completes its fall with at most 10% pushout and the next CLK rise gives no GCLK movement past 10% (disabling) or the full pulse with at most 10% pushout (enabling)",
+        }
+    }
+}
+
+struct Pins<'a> {
+    clock: &'a str,
+    enable: &'a str,
+    out: &'a str,
+}
+
+fn pins<'a>(context: &'a Context) -> Result<Pins<'a>> {
+    Ok(Pins {
+        clock: context.cell.pin_with_role("clock_gate_clock")?,
+        enable: context.cell.pin_with_role("clock_gate_enable")?,
+        out: context.cell.pin_with_role("clock_gate_out")?,
+    })
+}
+
+struct Plan {
+    stimulus: Stimulus,
+    windows: Vec<Window>,
+    clock_edge: f64, // start of the clock edge that the output answers
+    clock_rising: bool,
+}
+
+fn run(context: &Context, plan: &Plan) -> Result<JobResult> {
+    let pins = pins(context)?;
+    let probes = vec![stimulus::probe(pins.clock), stimulus::probe(pins.out)];
+    let job = stimulus::job(&context.conditions, &plan.stimulus, &probes, plan.windows.clone())?;
+    context.sim.run(&context.bench, job)
+}
+
+fn clock_to_out(context: &Context, plan: &Plan, result: &JobResult, out_rising: bool) -> Result<f64> {
+    let mid_in = if plan.clock_rising { stimulus::IN_RISE } else { stimulus::IN_FALL };
+    let mid_out = if out_rising { stimulus::OUT_RISE } else { stimulus::OUT_FALL };
+    let _ = context;
+    crossing::delay(&result.crossings[0], &result.crossings[1], mid_in, mid_out, plan.clock_rising, out_rising, plan.clock_edge)
+}
+
+// SETUP AND HOLD ON THE CLOSING EDGE (CLK RISE)
+fn gate_plan(context: &Context, check: Check, clock_slew: f64, gate_slew: f64, offset: Option<f64>) -> Result<Plan> {
+    let pins = pins(context)?;
+    let vdd = context.conditions.vdd;
+    let load = context.grids.constraint_load;
+    let clock_ramp = context.conditions.ramp(clock_slew, true);
+    let rises = check.enable_rises();
+    let gate_ramp = context.conditions.ramp(gate_slew, rises);
+
+    // Offset of the enable's 50% point after the clock's 50% point; None keeps the enable still.
+    let after = offset.map(|value| if check.is_setup() { -value } else { value });
+    let lead = after.map(|after| (-after + gate_ramp / 2.0).max(0.0)).unwrap_or(0.0);
+    let clock_mid = 0.1e-9 + (clock_ramp / 2.0).max(lead);
+    let clock_start = clock_mid - clock_ramp / 2.0;
+    let gate_end = after.map(|after| clock_mid + after + gate_ramp / 2.0).unwrap_or(clock_mid);
+    let high = (clock_ramp + settle(load, clock_ramp)).max(gate_end - clock_mid + 0.3e-9);
+    let fall_start = clock_start + clock_ramp + high;
+    let end = fall_start + clock_ramp + settle(load, clock_ramp);
+
+    let mut stimulus = Stimulus::new(end);
+    stimulus.waveform(pins.clock, edges(false, vdd, &[(clock_start, clock_ramp), (fall_start, clock_ramp)])?, clock_ramp);
+    match after {
+        Some(after) => stimulus.waveform(pins.enable, edges(!rises, vdd, &[(clock_mid + after - gate_ramp / 2.0, gate_ramp)])?, gate_ramp),
+        None => stimulus.hold(pins.enable, vdd),
+    }
+    stimulus.load(pins.out, load);
+    Ok(Plan { stimulus, windows: vec![Window { probe: 1, from: 0.0, to: end }], clock_edge: clock_start, clock_rising: true })
+}
+
+#[derive(Clone, Copy, Debug)]
+struct Reference {
+    delay: f64,   // clock 50% to output 50%
+    reach90: f64, // clock 50% to output 90%
+}
+
+fn gate_reference(context: &Context, check: Check, clock_slew: f64) -> Result<Reference> {
+    let gate_slew = context.grids.constrained_fastest;
+    let plan = gate_plan(context, check, clock_slew, gate_slew, None)?;
+    let result = run(context, &plan)?;
+    let delay = clock_to_out(context, &plan, &result, true)?;
+    let clock_mid = crossing::first_after(&result.crossings[0], stimulus::IN_RISE, true, plan.clock_edge).ok_or_else(|| anyhow!("reference run has no clock edge"))?;
+    let high = crossing::first_after(&result.crossings[1], stimulus::L90, true, plan.clock_edge).ok_or_else(|| anyhow!("reference run: GCLK never reaches 90% of swing"))?;
+    Ok(Reference { delay, reach90: high - clock_mid })
+}
+
+fn gate_test(context: &Context, check: Check, clock_slew: f64, gate_slew: f64, value: f64, reference: &Reference) -> Result<bool> {
+    let vdd = context.conditions.vdd;
+    let fraction = context.method.swing_fraction;
+    let mut plan = gate_plan(context, check, clock_slew, gate_slew, Some(value))?;
+    let clock_ramp = context.conditions.ramp(clock_slew, true);
+    let clock_mid = plan.clock_edge + clock_ramp / 2.0;
+    if check == Check::HoldFall {
+        let fall_start = plan.stimulus.inputs[pins(context)?.clock][3].0;
+        plan.windows.push(Window { probe: 1, from: clock_mid + reference.reach90, to: fall_start });
+    }
+    let result = run(context, &plan)?;
+    Ok(match check {
+        Check::SetupRise => {
+            let reached = crossing::first_after(&result.crossings[1], stimulus::L90, true, plan.clock_edge).is_some();
+            reached && clock_to_out(context, &plan, &result, true).map(|delay| pass::within_pushout(delay, reference.delay, context.method.pushout)).unwrap_or(false) && pass::reaches(result.last[1], false, vdd, fraction)
+        }
+        Check::SetupFall | Check::HoldRise => pass::stands(&result.windows[0], false, vdd, fraction),
+        Check::HoldFall => pass::stands(&result.windows[1], true, vdd, fraction) && pass::reaches(result.last[1], false, vdd, fraction),
+        _ => bail!("{} is not a GATE check", check.name()),
+    })
+}
+
+// MINIMUM PULSE WIDTH ON CLK
+fn pulse_plan(context: &Context, check: Check, clock_slew: f64, width: f64, enabling: bool) -> Result<Plan> {
+    let pins = pins(context)?;
+    let vdd = context.conditions.vdd;
+    let load = context.grids.constraint_load;
+    let ramp = context.conditions.ramp(clock_slew, check == Check::PulseHigh);
+    let gate_ramp = context.conditions.ramp(context.grids.constrained_fastest, true);
+    let mut stimulus;
+    let plan_edge;
+    let rising;
+    if check == Check::PulseHigh {
+        let start = 0.1e-9;
+        let end = start + width + ramp + settle(load, ramp) + 0.2e-9;
+        stimulus = Stimulus::new(end);
+        stimulus.waveform(pins.clock, stimulus::dedupe([vec![(0.0, 0.0)], pulse::pulse(start, 0.0, vdd, ramp, width)?].concat())?, ramp);
+        stimulus.hold(pins.enable, vdd);
+        plan_edge = start;
+        rising = true;
+    } else {
+        // The latch is set opposite to GATE while CLK is high, so the low pulse alone must flip it.
+        let first = 0.1e-9;
+        let change = first + ramp + 0.5 * settle(load, ramp);
+        let start = first + ramp + settle(load, ramp);
+        let end = start + width + ramp + settle(load, ramp);
+        stimulus = Stimulus::new(end);
+        let mut clock = vec![(0.0, 0.0)];
+        clock.extend(pulse::ramp(first, 0.0, vdd, ramp));
+        clock.extend(pulse::pulse(start, vdd, 0.0, ramp, width)?);
+        stimulus.waveform(pins.clock, stimulus::dedupe(clock)?, ramp);
+        stimulus.waveform(pins.enable, edges(!enabling, vdd, &[(change, gate_ramp)])?, gate_ramp);
+        plan_edge = start;
+        rising = false;
+    }
+    stimulus.load(pins.out, load);
+    let end = stimulus.end;
+    Ok(Plan { stimulus, windows: vec![Window { probe: 1, from: 0.0, to: end }], clock_edge: plan_edge, clock_rising: rising })
+}
+
+fn wide(context: &Context, clock_slew: f64) -> f64 {
+    let ramp = context.conditions.ramp(clock_slew, true);
+    ramp + settle(context.grids.constraint_load, ramp)
+}
+
+fn pulse_reference(context: &Context, check: Check, clock_slew: f64, enabling: bool) -> Result<Reference> {
+    let width = wide(context, clock_slew);
+    let plan = pulse_plan(context, check, clock_slew, width, enabling)?;
+    let result = run(context, &plan)?;
+    let (delay, _) = pulse_delays(context, check, &plan, &result, width, clock_slew, enabling)?;
+    Ok(Reference { delay, reach90: 0.0 })
+}
+
+// CLK to GCLK of the edge that the pulse width governs: the rise for a high pulse, the fall
+// (disabling) or the following rise (enabling) for a low pulse.
+fn pulse_delays(context: &Context, check: Check, plan: &Plan, result: &JobResult, width: f64, clock_slew: f64, enabling: bool) -> Result<(f64, f64)> {
+    let ramp = context.conditions.ramp(clock_slew, check == Check::PulseHigh);
+    if check == Check::PulseHigh || !enabling {
+        let out_rising = check == Check::PulseHigh;
+        let delay = clock_to_out(context, plan, result, out_rising)?;
+        return Ok((delay, plan.clock_edge + width + ramp / 2.0));
+    }
+    let second = Plan { stimulus: Stimulus::default(), windows: Vec::new(), clock_edge: plan.clock_edge + ramp / 2.0 + 1e-15, clock_rising: true };
+    let delay = clock_to_out(context, &second, result, true)?;
+    Ok((delay, 0.0))
+}
+
+fn pulse_test(context: &Context, check: Check, clock_slew: f64, width: f64, enabling: bool, reference: &Reference) -> Result<bool> {
+    let vdd = context.conditions.vdd;
+    let fraction = context.method.swing_fraction;
+    let ramp = context.conditions.ramp(clock_slew, check == Check::PulseHigh);
+    let mut plan = pulse_plan(context, check, clock_slew, width, enabling)?;
+    let after = plan.clock_edge + width + ramp / 2.0;
+    if check == Check::PulseLow && !enabling {
+        plan.windows.push(Window { probe: 1, from: after, to: plan.stimulus.end });
+    }
+    let result = run(context, &plan)?;
+    let output = &result.crossings[1];
+    let pushout = |delay: Result<(f64, f64)>| delay.map(|(delay, _)| pass::within_pushout(delay, reference.delay, context.method.pushout)).unwrap_or(false);
+    Ok(match (check, enabling) {
+        (Check::PulseHigh, _) => {
+            crossing::first_after(output, stimulus::L90, true, plan.clock_edge).is_some()
+                && pushout(pulse_delays(context, check, &plan, &result, width, clock_slew, enabling))
+                && pass::reaches(result.last[1], false, vdd, fraction)
+        }
+        (Check::PulseLow, false) => {
+            crossing::first_after(output, stimulus::L10, false, plan.clock_edge).is_some()
+                && pushout(pulse_delays(context, check, &plan, &result, width, clock_slew, enabling))
+                && pass::stands(&result.windows[1], false, vdd, fraction)
+        }
+        (Check::PulseLow, true) => {
+            crossing::first_after(output, stimulus::L90, true, after).is_some()
+                && pushout(pulse_delays(context, check, &plan, &result, width, clock_slew, enabling))
+                && pass::reaches(result.last[1], true, vdd, fraction)
+        }
+        _ => bail!("{} is not a pulse check", check.name()),
+    })
+}
+
+// SEARCHES
+pub struct ConstraintEvaluator<'a> {
+    pub context: &'a Context<'a>,
+    pub check: Check,
+    references: Mutex<BTreeMap<(u64, bool), Reference>>,
+    pub searches: Mutex<usize>,
+}
+
+impl<'a> ConstraintEvaluator<'a> {
+    pub fn new(context: &'a Context<'a>, check: Check) -> Self {
+        ConstraintEvaluator { context, check, references: Mutex::new(BTreeMap::new()), searches: Mutex::new(0) }
+    }
+
+    // One ample-margin run serves a whole row of one clock slew.
+    fn reference(&self, clock_slew: f64, enabling: bool) -> Result<Reference> {
+        let key = (clock_slew.to_bits(), enabling);
+        if let Some(found) = self.references.lock().map_err(|_| anyhow!("lock poisoned"))?.get(&key) {
+            return Ok(*found);
+        }
+        let found = if self.check.is_pulse() {
+            pulse_reference(self.context, self.check, clock_slew, enabling)?
+        } else {
+            gate_reference(self.context, self.check, clock_slew)?
+        };
+        self.references.lock().map_err(|_| anyhow!("lock poisoned"))?.insert(key, found);
+        Ok(found)
+    }
+
+    fn search_one(&self, point: Point, guess: Option<f64>, enabling: bool) -> Result<f64> {
+        let (clock_slew, gate_slew) = point;
+        let reference = self.reference(clock_slew, enabling)?;
+        let method = self.context.method;
+        let (start, half) = match guess {
+            Some(guess) => (guess, method.warm_half_width),
+            None => (self.cold_guess(clock_slew), method.cold_half_width),
+        };
+        let spec = SearchSpec { guess: start, half_width: half, resolution: method.resolution, widenings: method.widenings, pass_above: true };
+        let check = self.check;
+        let context = self.context;
+        let result = if check.is_pulse() {
+            let floor = 1e-13;
+            bisect(&spec, |width| if width <= floor { Ok(false) } else { pulse_test(context, check, clock_slew, width, enabling, &reference) })
+        } else {
+            bisect(&spec, |value| gate_test(context, check, clock_slew, gate_slew, value, &reference))
+        };
+        *self.searches.lock().map_err(|_| anyhow!("lock poisoned"))? += 1;
+        let result = result.with_context(|| format!("{} search at CLK slew {clock_slew:e} s, GATE slew {gate_slew:e} s", check.name()))?;
+        Ok(result.value)
+    }
+
+    fn cold_guess(&self, clock_slew: f64) -> f64 {
+        let ramp = self.context.conditions.ramp(clock_slew, true);
+        match self.check {
+            Check::SetupRise | Check::SetupFall => 0.1e-9,
+            Check::HoldRise | Check::HoldFall => -0.1e-9,
+            Check::PulseHigh | Check::PulseLow => 0.15e-9 + 0.3 * ramp,
+        }
+    }
+
+    fn entry(&self, point: Point, guess: Option<f64>) -> Result<f64> {
+        if self.check == Check::PulseLow {
+            let disabling = self.search_one(point, guess, false)?;
+            let enabling = self.search_one(point, guess, true)?;
+            return Ok(disabling.max(enabling));
+        }
+        self.search_one(point, guess, false)
+    }
+}
+
+impl Evaluate for ConstraintEvaluator<'_> {
+    fn evaluate(&self, points: &[Point], guesses: &[Option<Vec<f64>>]) -> Result<Vec<Vec<f64>>> {
+        let warm = guesses.iter().all(Option::is_some);
+        if warm {
+            return std::thread::scope(|scope| {
+                let handles: Vec<_> = points.iter().zip(guesses).map(|(point, guess)| {
+                    let guess = guess.as_ref().map(|figures| figures[0]);
+                    scope.spawn(move || self.entry(*point, guess).map(|value| vec![value]))
+                }).collect();
+                handles.into_iter().map(|handle| handle.join().map_err(|_| anyhow!("search thread panicked"))?).collect()
+            });
+        }
+
+        // Cold rows run in parallel, each warm-started along itself from its neighbours.
+        let mut rows: BTreeMap<u64, Vec<usize>> = BTreeMap::new();
+        for (index, point) in points.iter().enumerate() {
+            rows.entry(point.0.to_bits()).or_default().push(index);
+        }
+        let mut values = vec![f64::NAN; points.len()];
+        let found: Vec<Result<Vec<(usize, f64)>>> = std::thread::scope(|scope| {
+            let handles: Vec<_> = rows.values().map(|row| {
+                scope.spawn(move || -> Result<Vec<(usize, f64)>> {
+                    let mut done: Vec<(f64, f64)> = Vec::new();
+                    let mut out = Vec::new();
+                    for &index in row {
+                        let guess = row_guess(&done, points[index].1);
+                        let value = self.entry(points[index], guess)?;
+                        done.push((points[index].1, value));
+                        out.push((index, value));
+                    }
+                    Ok(out)
+                })
+            }).collect();
+            handles.into_iter().map(|handle| handle.join().map_err(|_| anyhow!("search thread panicked"))?).collect()
+        });
+        for row in found {
+            for (index, value) in row? {
+                values[index] = value;
+            }
+        }
+        Ok(values.into_iter().map(|value| vec![value]).collect())
+    }
+}

@@ -1,0 +1,398 @@
+use crate::liberty::table::Table;
+use anyhow::{bail, Result};
+use std::collections::{BTreeMap, BTreeSet};
+
+#[derive(Clone, Copy, Debug)]
+pub struct Bound {
+    pub relative: f64,
+    pub absolute: f64, // seconds
+}
+
+impl Bound {
+    pub fn allowed(&self, reference: f64) -> f64 {
+        (self.relative * reference.abs()).max(self.absolute)
+    }
+}
+
+#[derive(Clone, Copy, Debug)]
+pub struct Limits {
+    pub inserts_1: usize,
+    pub inserts_2: usize,
+    pub unseen: usize,
+    pub seed: u64,
+}
+
+#[derive(Clone, Debug)]
+pub struct Miss {
+    pub table: usize,
+    pub x1: f64,
+    pub x2: f64,
+    pub direct: f64,
+    pub interpolated: f64,
+    pub allowed: f64,
+}
+
+impl Miss {
+    pub fn error(&self) -> f64 {
+        self.interpolated - self.direct
+    }
+
+    pub fn ratio(&self) -> f64 {
+        self.error().abs() / self.allowed
+    }
+}
+
+#[derive(Clone, Debug)]
+pub struct Refined {
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    pub values: Vec<Vec<Vec<f64>>>, // [table][i1][i2]
+    pub inserted_1: usize,
+    pub inserted_2: usize,
+    pub evaluations: usize,
+    pub worst_unseen: Vec<Option<Miss>>, // per table, the unseen point with the largest share of its bound
+    pub log: Vec<String>,
+}
+
+impl Refined {
+    pub fn table(&self, table: usize, template: &str) -> Result<Table> {
+        if self.index_2.len() == 1 {
+            let row: Vec<f64> = self.values[table].iter().map(|column| column[0]).collect();
+            return Table::new_1d(template, self.index_1.clone(), row);
+        }
+        Table::new_2d(template, self.index_1.clone(), self.index_2.clone(), self.values[table].clone())
+    }
+
+    pub fn passes(&self) -> bool {
+        self.worst_unseen.iter().flatten().all(|miss| miss.ratio() <= 1.0)
+    }
+}
+
+pub type Point = (f64, f64);
+
+// Points in, one figure a table out for each point; guesses are the current table's interpolation.
+pub trait Evaluate {
+    fn evaluate(&self, points: &[Point], guesses: &[Option<Vec<f64>>]) -> Result<Vec<Vec<f64>>>;
+}
+
+fn key(point: Point) -> (u64, u64) {
+    (point.0.to_bits(), point.1.to_bits())
+}
+
+struct Known {
+    tables: usize,
+    values: BTreeMap<(u64, u64), Vec<f64>>,
+}
+
+impl Known {
+    fn tables_at(&self, index_1: &[f64], index_2: &[f64]) -> Result<Vec<Table>> {
+        (0..self.tables)
+            .map(|table| {
+                let rows: Vec<Vec<f64>> = index_1
+                    .iter()
+                    .map(|&x1| index_2.iter().map(|&x2| self.values[&key((x1, x2))][table]).collect())
+                    .collect();
+                if index_2.len() == 1 {
+                    Table::new_1d("refine", index_1.to_vec(), rows.iter().map(|row| row[0]).collect())
+                } else {
+                    Table::new_2d("refine", index_1.to_vec(), index_2.to_vec(), rows)
+                }
+            })
+            .collect()
+    }
+}
+
+fn lookup(tables: &[Table], point: Point) -> Vec<f64> {
+    tables.iter().map(|table| table.lookup(point.0, point.1)).collect()
+}
+
+fn midpoint(low: f64, high: f64, geometric: bool) -> f64 {
+    if geometric && low > 0.0 {
+        (low * high).sqrt()
+    } else {
+        0.5 * (low + high)
+    }
+}
+
+// A small fixed-seed generator, so that unseen points repeat from run to run.
+pub struct Lcg(u64);
+
+impl Lcg {
+    pub fn new(seed: u64) -> Lcg {
+        Lcg(seed.wrapping_mul(6364136223846793005).wrapping_add(1442695040888963407))
+    }
+
+    pub fn next(&mut self) -> f64 {
+        self.0 = self.0.wrapping_mul(6364136223846793005).wrapping_add(1442695040888963407);
+        ((self.0 >> 11) as f64) / ((1u64 << 53) as f64)
+    }
+}
+
+pub fn unseen_points(index_1: &[f64], index_2: &[f64], count: usize, seed: u64, geometric_2: bool) -> Vec<Point> {
+    let mut random = Lcg::new(seed);
+    let (low_1, high_1) = (index_1[0], index_1[index_1.len() - 1]);
+    let (low_2, high_2) = (index_2[0], index_2[index_2.len() - 1]);
+    (0..count)
+        .map(|_| {
+            let x1 = low_1 + (high_1 - low_1) * random.next();
+            let share = random.next();
+            let x2 = if index_2.len() == 1 {
+                low_2
+            } else if geometric_2 && low_2 > 0.0 {
+                low_2 * (high_2 / low_2).powf(share)
+            } else {
+                low_2 + (high_2 - low_2) * share
+            };
+            (x1, x2)
+        })
+        .collect()
+}
+
+pub fn refine(
+    index_1: &[f64],
+    index_2: &[f64],
+    tables: usize,
+    bound: Bound,
+    limits: Limits,
+    geometric_2: bool,
+    evaluator: &dyn Evaluate,
+) -> Result<Refined> {
+    if index_1.len() < 2 || index_2.is_empty() {
+        bail!("a table to refine needs two points on its first axis");
+    }
+    let mut axis_1: Vec<f64> = index_1.to_vec();
+    let mut axis_2: Vec<f64> = index_2.to_vec();
+    let mut known = Known { tables, values: BTreeMap::new() };
+    let mut evaluations = 0;
+    let mut log = Vec::new();
+    let (mut inserted_1, mut inserted_2) = (0, 0);
+    let mut checked: BTreeSet<(u64, u64, u64, u64)> = BTreeSet::new();
+    let half = Bound { relative: bound.relative / 2.0, absolute: bound.absolute / 2.0 };
+
+    let fill = |known: &mut Known, axis_1: &[f64], axis_2: &[f64], evaluations: &mut usize| -> Result<()> {
+        let missing: Vec<Point> = axis_1
+            .iter()
+            .flat_map(|&x1| axis_2.iter().map(move |&x2| (x1, x2)))
+            .filter(|point| !known.values.contains_key(&key(*point)))
+            .collect();
+        if missing.is_empty() {
+            return Ok(());
+        }
+        let guesses: Vec<Option<Vec<f64>>> = if known.values.is_empty() {
+            vec![None; missing.len()]
+        } else {
+            let tables = known.tables_at(&axis_1.iter().copied().filter(|x1| axis_2.iter().all(|x2| known.values.contains_key(&key((*x1, *x2))))).collect::<Vec<_>>(), axis_2);
+            match tables {
+                Ok(tables) => missing.iter().map(|point| Some(lookup(&tables, *point))).collect(),
+                Err(_) => vec![None; missing.len()],
+            }
+        };
+        let figures = evaluator.evaluate(&missing, &guesses)?;
+        *evaluations += missing.len();
+        for (point, figure) in missing.iter().zip(figures) {
+            if figure.len() != known.tables {
+                bail!("an evaluation gave {} figures for {} tables", figure.len(), known.tables);
+            }
+            known.values.insert(key(*point), figure);
+        }
+        Ok(())
+    };
+
+    fill(&mut known, &axis_1, &axis_2, &mut evaluations)?;
+
+    // MIDPOINT REFINEMENT
+    loop {
+        let columns: Vec<(f64, f64)> = if axis_2.len() == 1 {
+            vec![(axis_2[0], axis_2[0])]
+        } else {
+            axis_2.windows(2).map(|pair| (pair[0], pair[1])).collect()
+        };
+        let mut cells = Vec::new();
+        for pair_1 in axis_1.windows(2) {
+            for &(low_2, high_2) in &columns {
+                let id = (pair_1[0].to_bits(), pair_1[1].to_bits(), low_2.to_bits(), high_2.to_bits());
+                if checked.insert(id) {
+                    cells.push((pair_1[0], pair_1[1], low_2, high_2));
+                }
+            }
+        }
+        if cells.is_empty() {
+            break;
+        }
+        let tables_now = known.tables_at(&axis_1, &axis_2)?;
+        let centres: Vec<Point> = cells.iter().map(|cell| (midpoint(cell.0, cell.1, false), midpoint(cell.2, cell.3, geometric_2))).collect();
+        let guesses: Vec<Option<Vec<f64>>> = centres.iter().map(|point| Some(lookup(&tables_now, *point))).collect();
+        let direct = evaluator.evaluate(&centres, &guesses)?;
+        evaluations += centres.len();
+
+        let mut failing = Vec::new();
+        for ((cell, centre), figures) in cells.iter().zip(&centres).zip(&direct) {
+            let interpolated = lookup(&tables_now, *centre);
+            let worst = figures
+                .iter()
+                .zip(&interpolated)
+                .map(|(direct, interpolated)| (interpolated - direct).abs() / half.allowed(*direct))
+                .fold(0.0, f64::max);
+            if worst > 1.0 {
+                failing.push((worst, *cell));
+            }
+        }
+        log.push(format!("checked {} midpoints, {} miss half the bound", cells.len(), failing.len()));
+        if failing.is_empty() {
+            break;
+        }
+        failing.sort_by(|a, b| b.0.total_cmp(&a.0));
+
+        // Edge midpoints tell which axis bends.
+        let mut edges = Vec::new();
+        for (_, cell) in &failing {
+            edges.push((midpoint(cell.0, cell.1, false), cell.2));
+            if axis_2.len() > 1 {
+                edges.push((cell.0, midpoint(cell.2, cell.3, geometric_2)));
+            }
+        }
+        let edge_guesses: Vec<Option<Vec<f64>>> = edges.iter().map(|point| Some(lookup(&tables_now, *point))).collect();
+        let edge_direct = evaluator.evaluate(&edges, &edge_guesses)?;
+        evaluations += edges.len();
+        let edge_ratio = |index: usize| -> f64 {
+            let interpolated = lookup(&tables_now, edges[index]);
+            edge_direct[index]
+                .iter()
+                .zip(&interpolated)
+                .map(|(direct, interpolated)| (interpolated - direct).abs() / half.allowed(*direct))
+                .fold(0.0, f64::max)
+        };
+
+        let mut added = false;
+        let stride = if axis_2.len() > 1 { 2 } else { 1 };
+        for (number, (_, cell)) in failing.iter().enumerate() {
+            let ratio_1 = edge_ratio(number * stride);
+            let ratio_2 = if stride == 2 { edge_ratio(number * stride + 1) } else { 0.0 };
+            let want_1 = ratio_1 >= ratio_2 || ratio_1 > 1.0;
+            let want_2 = stride == 2 && (ratio_2 > ratio_1 || ratio_2 > 1.0);
+            if want_1 && inserted_1 < limits.inserts_1 {
+                let value = midpoint(cell.0, cell.1, false);
+                if !axis_1.iter().any(|x| *x == value) {
+                    axis_1.push(value);
+                    axis_1.sort_by(f64::total_cmp);
+                    inserted_1 += 1;
+                    added = true;
+                    log.push(format!("inserted {value:e} on the first axis"));
+                }
+            }
+            if want_2 && inserted_2 < limits.inserts_2 {
+                let value = midpoint(cell.2, cell.3, geometric_2);
+                if !axis_2.iter().any(|x| *x == value) {
+                    axis_2.push(value);
+                    axis_2.sort_by(f64::total_cmp);
+                    inserted_2 += 1;
+                    added = true;
+                    log.push(format!("inserted {value:e} on the second axis"));
+                }
+            }
+        }
+        if !added {
+            log.push("insertion limit reached".to_string());
+            break;
+        }
+        fill(&mut known, &axis_1, &axis_2, &mut evaluations)?;
+    }
+
+    // UNSEEN POINTS
+    let tables_final = known.tables_at(&axis_1, &axis_2)?;
+    let points = unseen_points(&axis_1, &axis_2, limits.unseen, limits.seed, geometric_2);
+    let guesses: Vec<Option<Vec<f64>>> = points.iter().map(|point| Some(lookup(&tables_final, *point))).collect();
+    let direct = if points.is_empty() { Vec::new() } else { evaluator.evaluate(&points, &guesses)? };
+    evaluations += points.len();
+    let mut worst_unseen: Vec<Option<Miss>> = vec![None; tables];
+    for (point, figures) in points.iter().zip(&direct) {
+        let interpolated = lookup(&tables_final, *point);
+        for table in 0..tables {
+            let miss = Miss { table, x1: point.0, x2: point.1, direct: figures[table], interpolated: interpolated[table], allowed: bound.allowed(figures[table]) };
+            let worse = worst_unseen[table].as_ref().map(|old| miss.ratio() > old.ratio()).unwrap_or(true);
+            if worse {
+                worst_unseen[table] = Some(miss);
+            }
+        }
+    }
+
+    let values = (0..tables)
+        .map(|table| axis_1.iter().map(|&x1| axis_2.iter().map(|&x2| known.values[&key((x1, x2))][table]).collect()).collect())
+        .collect();
+    Ok(Refined { index_1: axis_1, index_2: axis_2, values, inserted_1, inserted_2, evaluations, worst_unseen, log })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::cell::Cell;
+
+    struct Surface<F: Fn(f64, f64) -> f64> {
+        function: F,
+        calls: Cell<usize>,
+    }
+
+    impl<F: Fn(f64, f64) -> f64> Evaluate for Surface<F> {
+        fn evaluate(&self, points: &[Point], _guesses: &[Option<Vec<f64>>]) -> Result<Vec<Vec<f64>>> {
+            self.calls.set(self.calls.get() + points.len());
+            Ok(points.iter().map(|point| vec![(self.function)(point.0, point.1)]).collect())
+        }
+    }
+
+    const LIMITS: Limits = Limits { inserts_1: 8, inserts_2: 8, unseen: 10, seed: 1 };
+    const BOUND: Bound = Bound { relative: 0.0, absolute: 3e-12 };
+
+    #[test]
+    fn plane_needs_no_insertion() {
+        let surface = Surface { function: |x: f64, y: f64| 1e-10 + 2.0 * x + 3e-3 * y, calls: Cell::new(0) };
+        let refined = refine(&[0.01e-9, 0.5e-9, 1.5e-9], &[0.01e-9, 0.5e-9, 1.5e-9], 1, BOUND, LIMITS, false, &surface).unwrap();
+        assert_eq!((refined.inserted_1, refined.inserted_2), (0, 0));
+        assert!(refined.passes());
+        assert_eq!(refined.evaluations, surface.calls.get());
+    }
+
+    // A 3 x 3 table with a 55 ps bend along the first axis, as the shipped GATE setup shows.
+    fn bend(x: f64, _y: f64) -> f64 {
+        let centre = 0.5e-9;
+        100e-12 - 55e-12 * (1.0 - ((x - centre) / 1.0e-9).powi(2)).max(0.0)
+    }
+
+    #[test]
+    fn bend_gains_points_on_its_own_axis_only() {
+        let surface = Surface { function: bend, calls: Cell::new(0) };
+        let refined = refine(&[0.01e-9, 0.5e-9, 1.5e-9], &[0.01e-9, 0.5e-9, 1.5e-9], 1, BOUND, LIMITS, false, &surface).unwrap();
+        assert!(refined.inserted_1 > 0);
+        assert_eq!(refined.inserted_2, 0);
+        assert!(refined.passes(), "{:?}", refined.worst_unseen);
+    }
+
+    #[test]
+    fn bend_past_the_insertion_limit_is_a_listed_miss() {
+        let surface = Surface { function: bend, calls: Cell::new(0) };
+        let limits = Limits { inserts_1: 1, ..LIMITS };
+        let refined = refine(&[0.01e-9, 0.5e-9, 1.5e-9], &[0.01e-9, 0.5e-9, 1.5e-9], 1, BOUND, limits, false, &surface).unwrap();
+        assert_eq!(refined.inserted_1, 1);
+        assert!(!refined.passes());
+        let miss = refined.worst_unseen[0].as_ref().unwrap();
+        assert!(miss.error().abs() > 3e-12);
+    }
+
+    #[test]
+    fn unseen_points_repeat_and_stay_inside() {
+        let first = unseen_points(&[1.0, 2.0], &[0.5, 150.0], 10, 7, true);
+        assert_eq!(first, unseen_points(&[1.0, 2.0], &[0.5, 150.0], 10, 7, true));
+        assert!(first.iter().all(|(x, y)| (1.0..=2.0).contains(x) && (0.5..=150.0).contains(y)));
+        assert_ne!(first, unseen_points(&[1.0, 2.0], &[0.5, 150.0], 10, 8, true));
+    }
+
+    #[test]
+    fn failed_evaluation_fails_the_table() {
+        struct Broken;
+        impl Evaluate for Broken {
+            fn evaluate(&self, _points: &[Point], _guesses: &[Option<Vec<f64>>]) -> Result<Vec<Vec<f64>>> {
+                bail!("transient failed")
+            }
+        }
+        assert!(refine(&[0.0, 1.0], &[0.0, 1.0], 1, BOUND, LIMITS, false, &Broken).is_err());
+    }
+}

@@ -1,0 +1,136 @@
+use super::stimulus::{self, edges, Stimulus};
+use super::Context;
+use crate::cells::Kind;
+use crate::spice::job::Window;
+use anyhow::{bail, Result};
+
+#[derive(Clone, Debug)]
+pub struct PinCapacitance {
+    pub pin: String,
+    pub rise: f64, // farads, the largest over the side states
+    pub fall: f64,
+}
+
+// Side states of the other inputs while one input moves, from the cell's function.
+fn others(context: &Context, pin: &str) -> Vec<Vec<(String, bool)>> {
+    let rest: Vec<&String> = context.cell.inputs.iter().filter(|other| other.as_str() != pin).collect();
+    let count = 1usize << rest.len();
+    (0..count).map(|bits| rest.iter().enumerate().map(|(position, name)| (name.to_string(), bits & (1 << position) != 0)).collect()).collect()
+}
+
+// Charge over swing: the input source's charge during each edge, divided by the supply.
+pub fn capacitance(context: &Context, pin: &str) -> Result<PinCapacitance> {
+    let conditions = &context.conditions;
+    let vdd = conditions.vdd;
+    let slew = context.grids.delay_slews[0];
+    let rise = conditions.ramp(slew, true);
+    let fall = conditions.ramp(slew, false);
+    let load = context.grids.constraint_load;
+    let first = 0.1e-9;
+    let hold = 1.5e-9;
+    let second = first + rise + hold;
+    let end = second + fall + hold;
+    let mut worst = PinCapacitance { pin: pin.to_string(), rise: 0.0, fall: 0.0 };
+    for state in others(context, pin) {
+        let mut stimulus = Stimulus::new(end);
+        stimulus.waveform(pin, edges(false, vdd, &[(first, rise), (second, fall)])?, rise.min(fall));
+        for (other, high) in &state {
+            stimulus.hold(other, if *high { vdd } else { 0.0 });
+        }
+        for output in &context.cell.outputs {
+            stimulus.load(output, load);
+        }
+        let probes = vec![stimulus::current(pin)];
+        let windows = vec![Window { probe: 0, from: first, to: second }, Window { probe: 0, from: second, to: end }];
+        let job = stimulus::job(conditions, &stimulus, &probes, windows)?;
+        let result = context.sim.run(&context.bench, job)?;
+        let rise_charge = result.windows[0].integral.abs() / vdd;
+        let fall_charge = result.windows[1].integral.abs() / vdd;
+        if !(rise_charge > 0.0 && fall_charge > 0.0) {
+            bail!("{pin}: no charge measured");
+        }
+        worst.rise = worst.rise.max(rise_charge);
+        worst.fall = worst.fall.max(fall_charge);
+    }
+    Ok(worst)
+}
+
+#[derive(Clone, Debug)]
+pub struct Leakage {
+    pub when: String,
+    pub watts: f64,
+}
+
+struct LeakState {
+    when: String,
+    stimulus: Stimulus,
+}
+
+fn leak_states(context: &Context) -> Result<Vec<LeakState>> {
+    let vdd = context.conditions.vdd;
+    let ramp = context.conditions.ramp(context.grids.delay_slews[0], true);
+    let end = 6e-9;
+    let mut states = Vec::new();
+    match context.cell.kind {
+        Kind::Inverter => {
+            let input = &context.cell.inputs[0];
+            let output = &context.cell.outputs[0];
+            for high in [false, true] {
+                let mut stimulus = Stimulus::new(end);
+                stimulus.hold(input, if high { vdd } else { 0.0 });
+                let when = if high { format!("{input}&!{output}") } else { format!("!{input}&{output}") };
+                states.push(LeakState { when, stimulus });
+            }
+        }
+        Kind::ClockGate => {
+            let clock = context.cell.pin_with_role("clock_gate_clock")?;
+            let enable = context.cell.pin_with_role("clock_gate_enable")?;
+            let out = context.cell.pin_with_role("clock_gate_out")?;
+            // Clock low: the latch follows GATE. Clock high: the held value and GATE are free.
+            for gate in [false, true] {
+                let mut stimulus = Stimulus::new(end);
+                stimulus.hold(clock, 0.0);
+                stimulus.hold(enable, if gate { vdd } else { 0.0 });
+                states.push(LeakState { when: format!("!{clock}&{}{enable}&!{out}", if gate { "" } else { "!" }), stimulus });
+            }
+            for held in [false, true] {
+                for gate in [false, true] {
+                    let mut stimulus = Stimulus::new(end);
+                    stimulus.waveform(clock, edges(false, vdd, &[(0.1e-9, ramp)])?, ramp);
+                    let toggles: Vec<(f64, f64)> = if held == gate { vec![] } else { vec![(1.0e-9, ramp)] };
+                    stimulus.waveform(enable, edges(held, vdd, &toggles)?, ramp);
+                    let when = format!("{clock}&{}{enable}&{}{out}", if gate { "" } else { "!" }, if held { "" } else { "!" });
+                    states.push(LeakState { when, stimulus });
+                }
+            }
+        }
+    }
+    Ok(states)
+}
+
+// Power from every source over the last nanosecond of a long hold.
+pub fn leakage(context: &Context) -> Result<Vec<Leakage>> {
+    let vdd = context.conditions.vdd;
+    let mut found = Vec::new();
+    for mut state in leak_states(context)? {
+        for output in &context.cell.outputs {
+            state.stimulus.load(output, context.grids.constraint_load);
+        }
+        let end = state.stimulus.end;
+        let mut probes = vec![stimulus::SUPPLY_CURRENT.to_string()];
+        probes.extend(context.cell.inputs.iter().map(|pin| stimulus::current(pin)));
+        let windows: Vec<Window> = (0..probes.len()).map(|probe| Window { probe, from: end - 1e-9, to: end }).collect();
+        let job = stimulus::job(&context.conditions, &state.stimulus, &probes, windows)?;
+        let result = context.sim.run(&context.bench, job)?;
+        let mut watts = -result.windows[0].integral / 1e-9 * vdd;
+        for (position, pin) in context.cell.inputs.iter().enumerate() {
+            let level = state.stimulus.inputs.get(pin).and_then(|points| points.last()).map(|point| point.1).unwrap_or(0.0);
+            watts += -result.windows[position + 1].integral / 1e-9 * level;
+        }
+        if !(watts > 0.0) {
+            bail!("leakage in state {} came out at {watts:e} W", state.when);
+        }
+        found.push(Leakage { when: state.when, watts });
+    }
+    Ok(found)
+}

@@ -1,0 +1,428 @@
+use super::delay::TABLE_NAMES;
+use super::refine::Refined;
+use super::stimulus::Conditions;
+use super::{CellResult, Method};
+use crate::cells::{Description, Kind};
+use crate::liberty::{Group, Item, Table, Value};
+use anyhow::{anyhow, Result};
+use std::collections::BTreeSet;
+
+fn text(value: &str) -> Value {
+    Value::Str(value.to_string())
+}
+
+fn word(value: &str) -> Value {
+    Value::Word(value.to_string())
+}
+
+fn number(value: f64) -> Value {
+    Value::number(value)
+}
+
+fn unit(value: f64, base: &str) -> String {
+    let prefixes = [(1e-15, "f"), (1e-12, "p"), (1e-9, "n"), (1e-6, "u"), (1e-3, "m"), (1.0, ""), (1e3, "k")];
+    for (scale, prefix) in prefixes {
+        let count = value / scale;
+        if (count - count.round()).abs() < 1e-9 && (1.0..1000.0).contains(&count.round()) {
+            return format!("{}{prefix}{base}", count.round() as i64);
+        }
+    }
+    format!("{value}{base}")
+}
+
+// HEADER
+fn header(conditions: &Conditions, templates: &BTreeSet<(String, Vec<String>, Vec<usize>)>, ramp_slews: &[f64]) -> Group {
+    let header = &conditions.header;
+    let units = &header.units;
+    let thresholds = &header.thresholds;
+    let mut library = Group::new("library", vec![text(&format!("ogrin__{}", conditions.corner))]);
+    library.push_complex("technology", vec![word("cmos")]);
+    library.push_simple("delay_model", word("table_lookup"));
+    library.push_simple("time_unit", text(&unit(units.time, "s")));
+    library.push_simple("voltage_unit", text(&unit(units.voltage, "V")));
+    library.push_simple("current_unit", text(&unit(units.current, "A")));
+    library.push_simple("leakage_power_unit", text(&unit(units.leakage_power, "W")));
+    library.push_simple("pulling_resistance_unit", text(&unit(units.resistance, "ohm")));
+    let (cap_count, cap_unit) = if (units.capacitance / 1e-12 - 1.0).abs() < 1e-9 { (1.0, "pf") } else { (units.capacitance / 1e-15, "ff") };
+    library.push_complex("capacitive_load_unit", vec![number(cap_count), word(cap_unit)]);
+    library.push_simple("input_threshold_pct_rise", number(thresholds.input_rise * 100.0));
+    library.push_simple("input_threshold_pct_fall", number(thresholds.input_fall * 100.0));
+    library.push_simple("output_threshold_pct_rise", number(thresholds.output_rise * 100.0));
+    library.push_simple("output_threshold_pct_fall", number(thresholds.output_fall * 100.0));
+    library.push_simple("slew_lower_threshold_pct_rise", number(thresholds.slew_lower_rise * 100.0));
+    library.push_simple("slew_lower_threshold_pct_fall", number(thresholds.slew_lower_fall * 100.0));
+    library.push_simple("slew_upper_threshold_pct_rise", number(thresholds.slew_upper_rise * 100.0));
+    library.push_simple("slew_upper_threshold_pct_fall", number(thresholds.slew_upper_fall * 100.0));
+    library.push_simple("slew_derate_from_library", number(header.slew_derate));
+    library.push_simple("nom_process", number(header.nom_process));
+    library.push_simple("nom_voltage", number(conditions.vdd / units.voltage));
+    library.push_simple("nom_temperature", number(conditions.temperature));
+    library.push_simple("default_operating_conditions", text(&conditions.corner));
+    let mut operating = Group::new("operating_conditions", vec![text(&conditions.corner)]);
+    operating.push_simple("process", number(header.nom_process));
+    operating.push_simple("voltage", number(conditions.vdd / units.voltage));
+    operating.push_simple("temperature", number(conditions.temperature));
+    library.push_group(operating);
+    for (name, volts) in [("VPWR", conditions.vdd), ("VPB", conditions.vdd), ("VGND", 0.0), ("VNB", 0.0)] {
+        library.push_complex("voltage_map", vec![word(name), number(volts / units.voltage)]);
+    }
+
+    // The ramp the tables were measured with: full swing over transition x derate / (upper - lower).
+    let mut driver_template = Group::new("lu_table_template", vec![text("driver_waveform_template")]);
+    driver_template.push_simple("variable_1", word("input_net_transition"));
+    driver_template.push_simple("variable_2", word("normalized_voltage"));
+    driver_template.push_complex("index_1", vec![text(&(1..=ramp_slews.len()).map(|n| n.to_string()).collect::<Vec<_>>().join(", "))]);
+    driver_template.push_complex("index_2", vec![text("1, 2")]);
+    library.push_group(driver_template);
+    let rows: Vec<Vec<f64>> = ramp_slews
+        .iter()
+        .map(|slew| {
+            let rising = header.ramp_time(*slew, true) / units.time;
+            vec![0.0, rising]
+        })
+        .collect();
+    if let Ok(table) = Table::new_2d("driver_waveform_template", ramp_slews.iter().map(|slew| slew / units.time).collect(), vec![0.0, 1.0], rows) {
+        let mut waveform = table.to_group("normalized_driver_waveform");
+        waveform.push_simple("driver_waveform_name", text("ramp"));
+        library.push_group(waveform);
+    }
+    library.push_simple("default_max_transition", number(ramp_slews.last().copied().unwrap_or(1.5e-9) / units.time));
+
+    for (name, variables, sizes) in templates {
+        let mut template = Group::new("lu_table_template", vec![text(name)]);
+        for (position, variable) in variables.iter().enumerate() {
+            template.push_simple(&format!("variable_{}", position + 1), word(variable));
+        }
+        for (position, size) in sizes.iter().enumerate() {
+            let index: Vec<String> = (1..=*size).map(|n| n.to_string()).collect();
+            template.push_complex(&format!("index_{}", position + 1), vec![text(&index.join(", "))]);
+        }
+        library.push_group(template);
+    }
+    library
+}
+
+fn scaled(refined: &Refined, table: usize, template: &str, units: (f64, f64, f64)) -> Result<Table> {
+    let raw = refined.table(table, template)?;
+    let index_1: Vec<f64> = raw.index_1.iter().map(|x| x / units.0).collect();
+    let values: Vec<Vec<f64>> = raw.values.iter().map(|row| row.iter().map(|value| value / units.2).collect()).collect();
+    if raw.index_2.is_empty() {
+        return Table::new_1d(template, index_1, values.iter().map(|row| row[0]).collect());
+    }
+    let index_2: Vec<f64> = raw.index_2.iter().map(|x| x / units.1).collect();
+    Table::new_2d(template, index_1, index_2, values)
+}
+
+fn describe_miss(refined: &Refined, names: &[&str], scale: f64) -> String {
+    refined
+        .worst_unseen
+        .iter()
+        .flatten()
+        .filter(|miss| miss.ratio() > 1.0)
+        .map(|miss| format!("{} off by {:.2} ps at ({:.4}, {:.5}) against {:.2} ps allowed", names[miss.table], miss.error() * scale, miss.x1 * 1e9, miss.x2 * 1e12, miss.allowed * scale))
+        .collect::<Vec<_>>()
+        .join("; ")
+}
+
+pub fn library(conditions: &Conditions, description: &Description, results: &[&CellResult], method: &Method, previous: Option<&Group>) -> Result<(Group, Vec<String>)> {
+    let units = &conditions.header.units;
+    let mut templates = BTreeSet::new();
+    let mut cells = Vec::new();
+    let mut misses = Vec::new();
+    let mut ramp_slews = Vec::new();
+    let _ = method;
+
+    for result in results {
+        let cell = description.cell(&result.cell)?;
+        let mut group = Group::new("cell", vec![text(&result.full_name)]);
+        group.push_simple("area", number(result.area));
+        if let Some(kind) = &cell.clock_gating_integrated_cell {
+            group.push_simple("clock_gating_integrated_cell", text(kind));
+        }
+
+        // LEAKAGE
+        match &result.leakage {
+            Some(Ok(states)) => {
+                let mean = states.iter().map(|state| state.watts).sum::<f64>() / states.len() as f64;
+                group.push_simple("cell_leakage_power", number(mean / units.leakage_power));
+                for state in states {
+                    let mut leakage = Group::new("leakage_power", vec![]);
+                    leakage.push_simple("value", number(state.watts / units.leakage_power));
+                    leakage.push_simple("when", text(&state.when));
+                    group.push_group(leakage);
+                }
+            }
+            Some(Err(error)) => misses.push(format!("{}/{}/leakage: {error:#}", result.full_name, result.corner)),
+            None => {}
+        }
+
+        for (name, kind) in [("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power")] {
+            let mut pg = Group::new("pg_pin", vec![text(name)]);
+            pg.push_simple("pg_type", word(kind));
+            pg.push_simple("voltage_name", text(name));
+            group.push_group(pg);
+        }
+
+        // INPUT PINS
+        for pin in &cell.inputs {
+            let mut group_pin = Group::new("pin", vec![text(pin)]);
+            group_pin.push_simple("direction", word("input"));
+            group_pin.push_simple("related_power_pin", text("VPWR"));
+            group_pin.push_simple("related_ground_pin", text("VGND"));
+            match cell.role(pin) {
+                "clock_gate_clock" => {
+                    group_pin.push_simple("clock", word("true"));
+                    group_pin.push_simple("clock_gate_clock_pin", word("true"));
+                }
+                "clock_gate_enable" => {
+                    group_pin.push_simple("clock_gate_enable_pin", word("true"));
+                }
+                _ => {}
+            }
+            if let Some((_, found)) = result.capacitance.iter().find(|(name, _)| name == pin) {
+                match found {
+                    Ok(capacitance) => {
+                        group_pin.push_simple("capacitance", number(capacitance.rise.max(capacitance.fall) / units.capacitance));
+                        group_pin.push_simple("rise_capacitance", number(capacitance.rise / units.capacitance));
+                        group_pin.push_simple("fall_capacitance", number(capacitance.fall / units.capacitance));
+                    }
+                    Err(error) => misses.push(format!("{}/{}/capacitance/{pin}: {error:#}", result.full_name, result.corner)),
+                }
+            }
+
+            // CONSTRAINTS
+            let mut by_type: Vec<(&str, Vec<Group>)> = Vec::new();
+            for (check, refined) in &result.constraints {
+                let constrained = if check.is_pulse() { cell.pin_with_role("clock_gate_clock")? } else { cell.pin_with_role("clock_gate_enable")? };
+                if constrained != pin {
+                    continue;
+                }
+                let label = format!("{}/{}/{}", result.full_name, result.corner, check.name());
+                let refined = match refined {
+                    Ok(refined) => refined,
+                    Err(error) => {
+                        misses.push(format!("{label}: failed, {error:#}"));
+                        continue;
+                    }
+                };
+                if !refined.passes() {
+                    misses.push(format!("{label}: left out, {}", describe_miss(refined, &["constraint"], 1e12)));
+                    continue;
+                }
+                let (timing_type, kind) = check.name().split_once('/').ok_or_else(|| anyhow!("bad check name"))?;
+                let template = if check.is_pulse() {
+                    let name = format!("mpw_{}", refined.index_1.len());
+                    templates.insert((name.clone(), vec!["related_pin_transition".to_string()], vec![refined.index_1.len()]));
+                    name
+                } else {
+                    let name = format!("vio_{}_{}", refined.index_1.len(), refined.index_2.len());
+                    templates.insert((name.clone(), vec!["related_pin_transition".to_string(), "constrained_pin_transition".to_string()], vec![refined.index_1.len(), refined.index_2.len()]));
+                    name
+                };
+                let table = if check.is_pulse() {
+                    let raw = refined.table(0, &template)?;
+                    Table::new_1d(&template, raw.index_1.iter().map(|x| x / units.time).collect(), raw.values.iter().map(|row| row[0] / units.time).collect())?
+                } else {
+                    scaled(refined, 0, &template, (units.time, units.time, units.time))?
+                };
+                let position = by_type.iter().position(|(name, _)| *name == timing_type);
+                let slot = match position {
+                    Some(index) => index,
+                    None => {
+                        by_type.push((timing_type, Vec::new()));
+                        by_type.len() - 1
+                    }
+                };
+                by_type[slot].1.push(table.to_group(kind));
+            }
+            for (timing_type, tables) in by_type {
+                let mut timing = Group::new("timing", vec![]);
+                timing.push_simple("related_pin", text(cell.pin_with_role("clock_gate_clock")?));
+                timing.push_simple("timing_type", word(timing_type));
+                if timing_type == "min_pulse_width" {
+                    timing.push_simple("related_output_pin", text(cell.pin_with_role("clock_gate_out")?));
+                }
+                for table in tables {
+                    timing.push_group(table);
+                }
+                group_pin.push_group(timing);
+            }
+            group.push_group(group_pin);
+        }
+
+        // OUTPUT PINS
+        for pin in &cell.outputs {
+            let mut group_pin = Group::new("pin", vec![text(pin)]);
+            group_pin.push_simple("direction", word("output"));
+            group_pin.push_simple("related_power_pin", text("VPWR"));
+            group_pin.push_simple("related_ground_pin", text("VGND"));
+            let function = &cell.functions[pin];
+            if cell.kind == Kind::ClockGate {
+                group_pin.push_simple("clock_gate_out_pin", word("true"));
+                group_pin.push_simple("state_function", text(function));
+            } else {
+                group_pin.push_simple("function", text(function));
+            }
+            for (arc, refined) in &result.delays {
+                if &arc.to != pin {
+                    continue;
+                }
+                let label = format!("{}/{}/{}-{}", result.full_name, result.corner, arc.from, arc.to);
+                let refined = match refined {
+                    Ok(refined) => refined,
+                    Err(error) => {
+                        misses.push(format!("{label}: failed, {error:#}"));
+                        continue;
+                    }
+                };
+                if !refined.passes() {
+                    misses.push(format!("{label}: left out, {}", describe_miss(refined, &TABLE_NAMES, 1e12)));
+                    continue;
+                }
+                ramp_slews = refined.index_1.clone();
+                let template = format!("del_{}_{}", refined.index_1.len(), refined.index_2.len());
+                templates.insert((template.clone(), vec!["input_net_transition".to_string(), "total_output_net_capacitance".to_string()], vec![refined.index_1.len(), refined.index_2.len()]));
+                let mut timing = Group::new("timing", vec![]);
+                timing.push_simple("related_pin", text(&arc.from));
+                timing.push_simple("timing_sense", word(if arc.positive { "positive_unate" } else { "negative_unate" }));
+                timing.push_simple("timing_type", word("combinational"));
+                for (index, kind) in TABLE_NAMES.iter().enumerate() {
+                    let table = scaled(refined, index, &template, (units.time, units.capacitance, units.time))?;
+                    timing.push_group(table.to_group(kind));
+                }
+                group_pin.push_group(timing);
+            }
+            group.push_group(group_pin);
+        }
+
+        if let (Some(internal), Some(table), Some(inputs)) = (&cell.internal, &cell.statetable, &cell.statetable_inputs) {
+            let mut node = Group::new("pin", vec![text(internal)]);
+            node.push_simple("direction", word("internal"));
+            node.push_simple("internal_node", text(internal));
+            group.push_group(node);
+            let mut state = Group::new("statetable", vec![text(inputs), text(internal)]);
+            state.push_simple("table", text(table));
+            group.push_group(state);
+        }
+        cells.push(group);
+    }
+
+    if ramp_slews.is_empty() {
+        ramp_slews = vec![0.01e-9, 1.5e-9];
+    }
+    let mut library = header(conditions, &templates, &ramp_slews);
+
+    // A run filtered to some cells or arcs keeps the rest of the previous library.
+    if let Some(previous) = previous {
+        for item in &previous.items {
+            if let Item::Group(old) = item {
+                if old.kind == "lu_table_template" && !library.groups("lu_table_template").any(|new| new.names == old.names) {
+                    library.push_group(old.clone());
+                }
+            }
+        }
+        for item in &previous.items {
+            if let Item::Group(old) = item {
+                if old.kind == "cell" {
+                    match cells.iter_mut().find(|new| new.names == old.names) {
+                        Some(new) => *new = merge_cell(old, new),
+                        None => cells.push(old.clone()),
+                    }
+                }
+            }
+        }
+    }
+    for cell in cells {
+        library.push_group(cell);
+    }
+    Ok((library, misses))
+}
+
+// Keeps every pin timing group and attribute of the old cell that the new one did not measure.
+fn merge_cell(old: &Group, new: &Group) -> Group {
+    let mut merged = new.clone();
+    for item in &old.items {
+        match item {
+            Item::Group(old_pin) if old_pin.kind == "pin" => {
+                let Some(new_pin) = merged.items.iter_mut().find_map(|item| match item {
+                    Item::Group(group) if group.kind == "pin" && group.names == old_pin.names => Some(group),
+                    _ => None,
+                }) else {
+                    merged.push_group(old_pin.clone());
+                    continue;
+                };
+                for old_item in &old_pin.items {
+                    let present = new_pin.items.iter().any(|new_item| same_slot(old_item, new_item));
+                    if !present {
+                        new_pin.items.push(old_item.clone());
+                    }
+                }
+            }
+            Item::Group(old_group) if old_group.kind == "leakage_power" => {
+                if !merged.groups("leakage_power").any(|_| true) {
+                    merged.push_group(old_group.clone());
+                }
+            }
+            Item::Simple { name, .. } if name == "cell_leakage_power" => {
+                if merged.simple(name).is_none() {
+                    merged.items.insert(1, item.clone());
+                }
+            }
+            _ => {}
+        }
+    }
+    merged
+}
+
+fn same_slot(old: &Item, new: &Item) -> bool {
+    match (old, new) {
+        (Item::Simple { name: a, .. }, Item::Simple { name: b, .. }) => a == b,
+        (Item::Group(a), Item::Group(b)) if a.kind == "timing" && b.kind == "timing" => a.simple("related_pin") == b.simple("related_pin") && a.simple("timing_type") == b.simple("timing_type"),
+        (Item::Group(a), Item::Group(b)) => a.kind == b.kind && a.names == b.names,
+        _ => false,
+    }
+}
+
+// RUN RECORD
+pub fn record(run: &str, results: &[CellResult], misses: &[String], method: &Method) -> String {
+    let mut text = format!("# Characterisation run {run}\n\n");
+    text.push_str("| cell | corner | arc | index values | inserted | evaluations | worst unseen error (share of bound) |\n|---|---|---|---|---|---|---|\n");
+    for result in results {
+        for (arc, refined) in &result.delays {
+            let line = match refined {
+                Ok(refined) => {
+                    let worst = refined.worst_unseen.iter().flatten().map(|miss| miss.ratio()).fold(0.0, f64::max);
+                    format!("{} x {} | {} + {} | {} | {:.2}", refined.index_1.len(), refined.index_2.len(), refined.inserted_1, refined.inserted_2, refined.evaluations, worst)
+                }
+                Err(error) => format!("failed: {error:#} | | |"),
+            };
+            text.push_str(&format!("| {} | {} | {}-{} delay and slew | {line} |\n", result.cell, result.corner, arc.from, arc.to));
+        }
+        for (check, refined) in &result.constraints {
+            let line = match refined {
+                Ok(refined) => {
+                    let worst = refined.worst_unseen.iter().flatten().map(|miss| miss.ratio()).fold(0.0, f64::max);
+                    format!("{} x {} | {} + {} | {} | {:.2}", refined.index_1.len(), refined.index_2.len(), refined.inserted_1, refined.inserted_2, refined.evaluations, worst)
+                }
+                Err(error) => format!("failed: {error:#} | | |"),
+            };
+            text.push_str(&format!("| {} | {} | {} | {line} |\n", result.cell, result.corner, check.name()));
+        }
+    }
+    text.push_str(&format!(
+        "\nBounds: delay and slew {}% or {} ps at unseen points, constraints {} ps; searches to {} ps.\n",
+        method.delay_bound_relative * 100.0,
+        method.delay_bound_absolute * 1e12,
+        method.constraint_bound * 1e12,
+        method.resolution * 1e12
+    ));
+    if misses.is_empty() {
+        text.push_str("\nNothing was left out.\n");
+    } else {
+        text.push_str("\nLeft out of the written libraries:\n\n");
+        for miss in misses {
+            text.push_str(&format!("- {miss}\n"));
+        }
+    }
+    text
+}

@@ -1,0 +1,85 @@
+use super::bench::Bench;
+use super::job::{Job, JobResult};
+use super::netlist::hex;
+use anyhow::{Context, Result};
+use sha2::{Digest, Sha256};
+use std::path::{Path, PathBuf};
+
+pub const MEASURE_HASH: &str = env!("OGRIN_MEASURE_HASH");
+
+// Figures and crossing times keyed by everything that decides them. Failed runs never get here.
+pub struct Cache {
+    folder: PathBuf,
+    version: String,
+}
+
+impl Cache {
+    pub fn new(folder: &Path, version: &str) -> Result<Cache> {
+        std::fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
+        Ok(Cache { folder: folder.to_path_buf(), version: version.to_string() })
+    }
+
+    pub fn key(&self, bench: &Bench, job: &Job) -> String {
+        key(bench, job, &self.version, MEASURE_HASH)
+    }
+
+    fn path(&self, key: &str) -> PathBuf {
+        self.folder.join(&key[..2]).join(format!("{}.json", &key[2..]))
+    }
+
+    pub fn get(&self, key: &str) -> Option<JobResult> {
+        let text = std::fs::read_to_string(self.path(key)).ok()?;
+        serde_json::from_str(&text).ok()
+    }
+
+    pub fn put(&self, key: &str, result: &JobResult) -> Result<()> {
+        let path = self.path(key);
+        if let Some(folder) = path.parent() {
+            std::fs::create_dir_all(folder)?;
+        }
+        let partial = path.with_extension("part");
+        std::fs::write(&partial, serde_json::to_string(result)?)?;
+        std::fs::rename(&partial, &path)?;
+        Ok(())
+    }
+}
+
+pub fn key(bench: &Bench, job: &Job, version: &str, measure: &str) -> String {
+    let mut hasher = Sha256::new();
+    let mut field = |name: &str, value: &str| {
+        hasher.update(name.as_bytes());
+        hasher.update(b"\0");
+        hasher.update(value.len().to_le_bytes());
+        hasher.update(value.as_bytes());
+    };
+    field("bench", &bench.text);
+    field("subckt", &bench.subckt_hash);
+    field("models", &bench.model_hash);
+    for line in &job.lines {
+        field("line", line);
+    }
+    field("probes", &job.probes.join("\n"));
+    field("levels", &serde_json::to_string(&job.levels).unwrap_or_default());
+    field("windows", &serde_json::to_string(&job.windows).unwrap_or_default());
+    field("ngspice", version);
+    field("measure", measure);
+    hex(&hasher.finalize())
+}
+
+pub fn size(folder: &Path) -> u64 {
+    fn walk(path: &Path) -> u64 {
+        let Ok(entries) = std::fs::read_dir(path) else { return 0 };
+        entries
+            .flatten()
+            .map(|entry| {
+                let path = entry.path();
+                if path.is_dir() {
+                    walk(&path)
+                } else {
+                    entry.metadata().map(|meta| meta.len()).unwrap_or(0)
+                }
+            })
+            .sum()
+    }
+    walk(folder)
+}

@@ -1,0 +1,11 @@
+library (ogrin_garbled) {
+    cell (c) {
+        pin (A) {
+            direction : input;
+        }
+        }
+        pin (Y) {
+            direction : output;
+        }
+    }
+}

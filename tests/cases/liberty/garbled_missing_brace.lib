@@ -1,0 +1,12 @@
+library (ogrin_garbled) {
+    time_unit : "1ns";
+    cell (c) {
+        area : 1.0;
+        pin (A) {
+            direction : input;
+            capacitance : 0.001;
+        pin (Y) {
+            direction : output;
+        }
+    }
+}
