@@ -122,7 +122,7 @@ fn gate_plan(context: &Context, check: Check, clock_slew: f64, gate_slew: f64, o
         None => stimulus.hold(pins.enable, vdd),
     }
     stimulus.load(pins.out, load);
-    Ok(Plan { stimulus, windows: vec![Window { probe: 1, from: 0.0, to: end }], clock_edge: clock_start, clock_rising: true })
+    Ok(Plan { stimulus, windows: vec![Window { probe: 1, from: 0.0, to: end - stimulus::WINDOW_GUARD }], clock_edge: clock_start, clock_rising: true })
 }
 
 #[derive(Clone, Copy, Debug)]
@@ -149,7 +149,8 @@ fn gate_test(context: &Context, check: Check, clock_slew: f64, gate_slew: f64, v
     let clock_mid = plan.clock_edge + clock_ramp / 2.0;
     if check == Check::HoldFall {
         let fall_start = plan.stimulus.inputs[pins(context)?.clock][3].0;
-        plan.windows.push(Window { probe: 1, from: clock_mid + reference.reach90, to: fall_start });
+        // GCLK must reach 90% of swing within the 10% pushout of the ample run and then hold there.
+        plan.windows.push(Window { probe: 1, from: clock_mid + reference.reach90 * (1.0 + context.method.pushout), to: fall_start });
     }
     let result = run(context, &plan)?;
     Ok(match check {
@@ -198,7 +199,7 @@ fn pulse_plan(context: &Context, check: Check, clock_slew: f64, width: f64, enab
     }
     stimulus.load(pins.out, load);
     let end = stimulus.end;
-    Ok(Plan { stimulus, windows: vec![Window { probe: 1, from: 0.0, to: end }], clock_edge: plan_edge, clock_rising: rising })
+    Ok(Plan { stimulus, windows: vec![Window { probe: 1, from: 0.0, to: end - stimulus::WINDOW_GUARD }], clock_edge: plan_edge, clock_rising: rising })
 }
 
 fn wide(context: &Context, clock_slew: f64) -> f64 {
@@ -235,7 +236,7 @@ fn pulse_test(context: &Context, check: Check, clock_slew: f64, width: f64, enab
     let mut plan = pulse_plan(context, check, clock_slew, width, enabling)?;
     let after = plan.clock_edge + width + ramp / 2.0;
     if check == Check::PulseLow && !enabling {
-        plan.windows.push(Window { probe: 1, from: after, to: plan.stimulus.end });
+        plan.windows.push(Window { probe: 1, from: after, to: plan.stimulus.end - stimulus::WINDOW_GUARD });
     }
     let result = run(context, &plan)?;
     let output = &result.crossings[1];
@@ -299,12 +300,20 @@ impl<'a> ConstraintEvaluator<'a> {
         let spec = SearchSpec { guess: start, half_width: half, resolution: method.resolution, widenings: method.widenings, pass_above: true };
         let check = self.check;
         let context = self.context;
-        let result = if check.is_pulse() {
-            let floor = 1e-13;
-            bisect(&spec, |width| if width <= floor { Ok(false) } else { pulse_test(context, check, clock_slew, width, enabling, &reference) })
-        } else {
-            bisect(&spec, |value| gate_test(context, check, clock_slew, gate_slew, value, &reference))
+        let search = |spec: &SearchSpec| {
+            if check.is_pulse() {
+                let floor = 1e-13;
+                bisect(spec, |width| if width <= floor { Ok(false) } else { pulse_test(context, check, clock_slew, width, enabling, &reference) })
+            } else {
+                bisect(spec, |value| gate_test(context, check, clock_slew, gate_slew, value, &reference))
+            }
         };
+
+        // A warm bracket that lands on a non-monotonic stretch near the boundary is tried once more, wide.
+        let mut result = search(&spec);
+        if result.is_err() && guess.is_some() {
+            result = search(&SearchSpec { half_width: method.cold_half_width, ..spec });
+        }
         *self.searches.lock().map_err(|_| anyhow!("lock poisoned"))? += 1;
         let result = result.with_context(|| format!("{} search at CLK slew {clock_slew:e} s, GATE slew {gate_slew:e} s", check.name()))?;
         Ok(result.value)

@@ -3,6 +3,7 @@ pub mod delay;
 pub mod refine;
 pub mod statics;
 pub mod stimulus;
+pub mod study;
 pub mod write;
 
 use crate::cells::{self, Cell, Description, Kind};
@@ -51,6 +52,7 @@ pub struct Method {
     pub delay_inserts: usize,       // index values a delay table may gain on each axis
     pub constraint_unseen: usize,
     pub constraint_inserts: usize,  // on each axis of a constraint table
+    pub pulse_inserts: usize,       // on the clock-slew axis of a pulse-width table
     pub resolution: f64,            // seconds
     pub pushout: f64,
     pub swing_fraction: f64,
@@ -60,6 +62,7 @@ pub struct Method {
     pub delay_bound_relative: f64,
     pub delay_bound_absolute: f64,
     pub constraint_bound: f64,
+    pub reltol: f64,
     pub step_per_ramp: f64,
     pub max_step_per_ramp: f64,
     pub max_step_floor: f64,
@@ -75,6 +78,7 @@ impl Default for Method {
             delay_inserts: 4,
             constraint_unseen: 4,
             constraint_inserts: 3,
+            pulse_inserts: 6,
             resolution: 0.25e-12,
             pushout: 0.10,
             swing_fraction: 0.10,
@@ -84,10 +88,11 @@ impl Default for Method {
             delay_bound_relative: 0.05,
             delay_bound_absolute: 2e-12,
             constraint_bound: 3e-12,
+            reltol: 1e-4,
             step_per_ramp: 0.1,
             max_step_per_ramp: 2.0,
             max_step_floor: 20e-12,
-            spice_options: "method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=1".to_string(),
+            spice_options: "method=gear abstol=1e-13 vntol=1e-7 trtol=1".to_string(),
             replacements: 8,
         }
     }
@@ -208,19 +213,19 @@ pub fn run_id(flow: &str) -> String {
 }
 
 pub struct CornerData {
-    name: String,
-    header: Header,
-    library: Group,
+    pub name: String,
+    pub header: Header,
+    pub library: Group,
 }
 
-fn read_corner(description: &Description, corner: &str) -> Result<CornerData> {
+pub fn read_corner(description: &Description, corner: &str) -> Result<CornerData> {
     let path = cells::shipped_liberty(&description.kit, corner)?;
     let library = liberty::parse_file(&path)?;
     let header = Header::from_library(&library).with_context(|| format!("header of {}", path.display()))?;
     Ok(CornerData { name: corner.to_string(), header, library })
 }
 
-fn conditions(corner: &CornerData, method: &Method) -> Result<Conditions> {
+pub fn conditions(corner: &CornerData, method: &Method) -> Result<Conditions> {
     let operating = corner
         .header
         .default_conditions()
@@ -231,7 +236,7 @@ fn conditions(corner: &CornerData, method: &Method) -> Result<Conditions> {
         vdd: operating.voltage * corner.header.units.voltage,
         temperature: operating.temperature,
         header: corner.header.clone(),
-        tran_options: Transient { step_per_ramp: method.step_per_ramp, max_step_per_ramp: method.max_step_per_ramp, max_step_floor: method.max_step_floor },
+        tran_options: Transient { reltol: method.reltol, step_per_ramp: method.step_per_ramp, max_step_per_ramp: method.max_step_per_ramp, max_step_floor: method.max_step_floor },
     })
 }
 
@@ -312,45 +317,9 @@ pub fn run(options: &Options) -> Result<()> {
     }
 
     let root = std::env::current_dir()?;
-    let run = run_id(&flow.name);
-    let run_dir = root.join("build/runs").join(&run);
-    std::fs::create_dir_all(&run_dir)?;
-    let exe = std::env::current_exe()?;
-    let version = std::process::Command::new(&exe).args(["worker", "--version-only"]).output().context("cannot ask libngspice for its version")?;
-    if !version.status.success() {
-        bail!("libngspice did not start: {}", String::from_utf8_lossy(&version.stderr));
-    }
-    let version = String::from_utf8_lossy(&version.stdout).trim().to_string();
-    let workers = options.jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1));
-    eprintln!("run {run}: {workers} worker(s), {version}, cache build/cache");
-    let pool = Pool::new(&exe, &run_dir, workers, method.replacements)?;
-    let cache = Cache::new(&root.join("build/cache"), &version)?;
-    let sim = Simulator::new(pool, cache);
-
-    // BENCHES, ONE A CELL AND PROCESS
-    let models = cells::expand(&description.kit.models)?;
-    let netlist_path = cells::expand(&description.kit.netlist)?;
+    let engine = Engine::start(&flow, &description, &corners, &cells_selected, options.jobs, &root)?;
+    let (sim, benches, run, run_dir) = (&engine.sim, &engine.benches, &engine.run, &engine.run_dir);
     let lef = cells::expand(&description.kit.lef)?;
-    let mut benches: BTreeMap<(String, String), Arc<Bench>> = BTreeMap::new();
-    let mut model_hashes: BTreeMap<String, String> = BTreeMap::new();
-    for corner in &corners {
-        let process = cells::process_of(&corner.name)?.to_string();
-        if !model_hashes.contains_key(&process) {
-            let files = netlist::model_files(&models, &process)?;
-            model_hashes.insert(process.clone(), netlist::hash_files(&files)?);
-        }
-        for name in &cells_selected {
-            let cell = description.cell(name)?;
-            let key = (cell.name.clone(), process.clone());
-            if benches.contains_key(&key) {
-                continue;
-            }
-            let subckt = netlist::read_subckt(&netlist_path, &description.full_name(cell))?;
-            let vdd = conditions(corner, &method)?.vdd;
-            let input = BenchInput { subckt: &subckt, inputs: &cell.inputs, outputs: &cell.outputs, models: &models, process: &process, model_hash: &model_hashes[&process], vdd, options: &method.spice_options };
-            benches.insert(key, Arc::new(bench::build(&input, &run_dir.join("benches"))?));
-        }
-    }
 
     // CHARACTERISE EVERY CELL AT EVERY CORNER
     let progress = indicatif::ProgressBar::new((cells_selected.len() * corners.len()) as u64);
@@ -420,6 +389,58 @@ pub fn run(options: &Options) -> Result<()> {
     Ok(())
 }
 
+pub struct Engine {
+    pub sim: Simulator,
+    pub benches: BTreeMap<(String, String), Arc<Bench>>,
+    pub run: String,
+    pub run_dir: PathBuf,
+}
+
+impl Engine {
+    pub fn start(flow: &Flow, description: &Description, corners: &[CornerData], cells_selected: &[String], jobs: Option<usize>, root: &Path) -> Result<Engine> {
+        let method = &flow.method;
+        let run = run_id(&flow.name);
+        let run_dir = root.join("build/runs").join(&run);
+        std::fs::create_dir_all(&run_dir)?;
+        let exe = std::env::current_exe()?;
+        let version = std::process::Command::new(&exe).args(["worker", "--version-only"]).output().context("cannot ask libngspice for its version")?;
+        if !version.status.success() {
+            bail!("libngspice did not start: {}", String::from_utf8_lossy(&version.stderr));
+        }
+        let version = String::from_utf8_lossy(&version.stdout).trim().to_string();
+        let workers = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1));
+        eprintln!("run {run}: {workers} worker(s), {version}, cache build/cache");
+        let pool = Pool::new(&exe, &run_dir, workers, method.replacements)?;
+        let cache = Cache::new(&root.join("build/cache"), &version)?;
+        let sim = Simulator::new(pool, cache);
+
+        // BENCHES, ONE A CELL AND PROCESS
+        let models = cells::expand(&description.kit.models)?;
+        let netlist_path = cells::expand(&description.kit.netlist)?;
+        let mut benches: BTreeMap<(String, String), Arc<Bench>> = BTreeMap::new();
+        let mut model_hashes: BTreeMap<String, String> = BTreeMap::new();
+        for corner in corners {
+            let process = cells::process_of(&corner.name)?.to_string();
+            if !model_hashes.contains_key(&process) {
+                let files = netlist::model_files(&models, &process)?;
+                model_hashes.insert(process.clone(), netlist::hash_files(&files)?);
+            }
+            for name in cells_selected {
+                let cell = description.cell(name)?;
+                let key = (cell.name.clone(), process.clone());
+                if benches.contains_key(&key) {
+                    continue;
+                }
+                let subckt = netlist::read_subckt(&netlist_path, &description.full_name(cell))?;
+                let vdd = conditions(corner, method)?.vdd;
+                let input = BenchInput { subckt: &subckt, inputs: &cell.inputs, outputs: &cell.outputs, models: &models, process: &process, model_hash: &model_hashes[&process], vdd, options: &method.spice_options };
+                benches.insert(key, Arc::new(bench::build(&input, &run_dir.join("benches"))?));
+            }
+        }
+        Ok(Engine { sim, benches, run, run_dir })
+    }
+}
+
 pub fn characterize_cell(context: &Context, arcs: &[String], area: f64) -> CellResult {
     let cell = context.cell;
     let method = context.method;
@@ -472,7 +493,8 @@ pub fn characterize_cell(context: &Context, arcs: &[String], area: f64) -> CellR
                     } else {
                         (context.grids.clock_slews.clone(), context.grids.constrained_slews.clone(), method.constraint_inserts)
                     };
-                    let limits = Limits { inserts_1: method.constraint_inserts, inserts_2, unseen: method.constraint_unseen, seed: method.seed };
+                    let inserts_1 = if check.is_pulse() { method.pulse_inserts } else { method.constraint_inserts };
+                    let limits = Limits { inserts_1, inserts_2, unseen: method.constraint_unseen, seed: method.seed };
                     (check, refine::refine(&index_1, &index_2, 1, bound, limits, false, &evaluator))
                 }));
             }

@@ -41,7 +41,7 @@ pub fn capacitance(context: &Context, pin: &str) -> Result<PinCapacitance> {
             stimulus.load(output, load);
         }
         let probes = vec![stimulus::current(pin)];
-        let windows = vec![Window { probe: 0, from: first, to: second }, Window { probe: 0, from: second, to: end }];
+        let windows = vec![Window { probe: 0, from: first, to: second }, Window { probe: 0, from: second, to: end - stimulus::WINDOW_GUARD }];
         let job = stimulus::job(conditions, &stimulus, &probes, windows)?;
         let result = context.sim.run(&context.bench, job)?;
         let rise_charge = result.windows[0].integral.abs() / vdd;
@@ -69,7 +69,8 @@ struct LeakState {
 fn leak_states(context: &Context) -> Result<Vec<LeakState>> {
     let vdd = context.conditions.vdd;
     let ramp = context.conditions.ramp(context.grids.delay_slews[0], true);
-    let end = 6e-9;
+    // Internal latch nodes settle over microseconds, so each state is held for 10 us.
+    let end = 10e-6;
     let mut states = Vec::new();
     match context.cell.kind {
         Kind::Inverter => {
@@ -108,7 +109,7 @@ fn leak_states(context: &Context) -> Result<Vec<LeakState>> {
     Ok(states)
 }
 
-// Power from every source over the last nanosecond of a long hold.
+// Power from every source over the last tenth of a long hold.
 pub fn leakage(context: &Context) -> Result<Vec<Leakage>> {
     let vdd = context.conditions.vdd;
     let mut found = Vec::new();
@@ -117,15 +118,17 @@ pub fn leakage(context: &Context) -> Result<Vec<Leakage>> {
             state.stimulus.load(output, context.grids.constraint_load);
         }
         let end = state.stimulus.end;
+        state.stimulus.max_step = Some(end / 20.0);
         let mut probes = vec![stimulus::SUPPLY_CURRENT.to_string()];
         probes.extend(context.cell.inputs.iter().map(|pin| stimulus::current(pin)));
-        let windows: Vec<Window> = (0..probes.len()).map(|probe| Window { probe, from: end - 1e-9, to: end }).collect();
+        let windows: Vec<Window> = (0..probes.len()).map(|probe| Window { probe, from: 0.9 * end, to: end - stimulus::WINDOW_GUARD }).collect();
         let job = stimulus::job(&context.conditions, &state.stimulus, &probes, windows)?;
         let result = context.sim.run(&context.bench, job)?;
-        let mut watts = -result.windows[0].integral / 1e-9 * vdd;
+        let span = 0.1 * end - stimulus::WINDOW_GUARD;
+        let mut watts = -result.windows[0].integral / span * vdd;
         for (position, pin) in context.cell.inputs.iter().enumerate() {
-            let level = state.stimulus.inputs.get(pin).and_then(|points| points.last()).map(|point| point.1).unwrap_or(0.0);
-            watts += -result.windows[position + 1].integral / 1e-9 * level;
+            let level = state.stimulus.inputs.get(pin).and_then(|points| points.last()).map(|point| point.1).ok_or_else(|| anyhow::anyhow!("leakage state {} leaves {pin} undriven", state.when))?;
+            watts += -result.windows[position + 1].integral / span * level;
         }
         if !(watts > 0.0) {
             bail!("leakage in state {} came out at {watts:e} W", state.when);

@@ -28,6 +28,7 @@ pub struct Conditions {
 
 #[derive(Clone, Copy, Debug)]
 pub struct Transient {
+    pub reltol: f64,
     pub step_per_ramp: f64, // print step as a share of the shortest ramp
     pub max_step_per_ramp: f64, // largest internal step as a multiple of the shortest ramp
     pub max_step_floor: f64, // seconds
@@ -59,6 +60,7 @@ pub struct Stimulus {
     pub loads: BTreeMap<String, f64>,
     pub end: f64,
     pub shortest_ramp: f64,
+    pub max_step: Option<f64>, // a long hold with nothing moving takes larger steps
 }
 
 impl Stimulus {
@@ -108,6 +110,9 @@ pub fn dedupe(points: Vec<(f64, f64)>) -> Result<Vec<(f64, f64)>> {
     Ok(clean)
 }
 
+// ngspice's last time point can fall a few ulps short of the stop time, so windows end just inside it.
+pub const WINDOW_GUARD: f64 = 1e-13;
+
 pub fn probe(pin: &str) -> String {
     format!("v({})", bench::node(pin))
 }
@@ -125,6 +130,7 @@ pub fn job(conditions: &Conditions, stimulus: &Stimulus, probes: &[String], wind
     let mut lines = vec![
         "delete all".to_string(),
         format!("option temp={}", conditions.temperature),
+        format!("option reltol={:e}", conditions.tran_options.reltol),
         format!("alter vvpwr = {}", conditions.vdd),
     ];
     for (pin, points) in &stimulus.inputs {
@@ -146,7 +152,7 @@ pub fn job(conditions: &Conditions, stimulus: &Stimulus, probes: &[String], wind
     let ramp = if stimulus.shortest_ramp.is_finite() { stimulus.shortest_ramp } else { 10e-12 };
     let options = conditions.tran_options;
     let step = ramp * options.step_per_ramp;
-    let max_step = (ramp * options.max_step_per_ramp).max(options.max_step_floor);
+    let max_step = stimulus.max_step.unwrap_or((ramp * options.max_step_per_ramp).max(options.max_step_floor));
     lines.push(format!("tran {:e} {:e} 0 {:e}", step, stimulus.end, max_step));
     Ok(Job { lines, probes: probes.to_vec(), levels: conditions.levels(), windows })
 }

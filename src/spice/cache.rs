@@ -37,7 +37,10 @@ impl Cache {
         if let Some(folder) = path.parent() {
             std::fs::create_dir_all(folder)?;
         }
-        let partial = path.with_extension("part");
+        // Two searches can ask for the same run at once, so each writer has its own partial file.
+        static WRITES: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
+        let serial = WRITES.fetch_add(1, std::sync::atomic::Ordering::Relaxed);
+        let partial = path.with_extension(format!("{}-{serial}.part", std::process::id()));
         std::fs::write(&partial, serde_json::to_string(result)?)?;
         std::fs::rename(&partial, &path)?;
         Ok(())

@@ -1,0 +1,60 @@
+# Ogrin
+
+Ogrin re-measures the sequential cells of the sky130_fd_sc_hd standard-cell library from the kit's
+transistor netlists with ngspice (through libngspice), writes its own Liberty for each corner, and
+is built to audit the shipped Liberty corners against those measurements. A shuttle team uses it to
+decide which shipped corner it can trust against its on-chip ring oscillators.
+
+This release characterises dlclkp_1 (the integrated clock gate) and clkinv_1 (the ring's inverter) at
+tt_025C_1v80, tt_100C_1v80 and ff_n40C_1v95. The rest of the mission (the other four cells, the audit,
+corner ordering and the ring prediction) is listed in signoff/pending until it is built.
+
+## Commands
+
+| what | command |
+|---|---|
+| main job, on the embedded CI flow | `cargo run -- characterize` |
+| tests | `bash tests/run.sh` |
+
+`ogrin characterize --flow FLOW` takes `--cell`, `--corner`, `--arc` (delay, setup, hold, pulse,
+capacitance, leakage or an arc such as CLK-GCLK) and `-j` (worker processes, default the core count).
+`--count` prints the transients a flow will run, per cell, corner and job type, and runs nothing. Each
+corner's library is written to build/liberty/ogrin__CORNER.lib, and each run keeps its benches, worker
+logs and a summary in build/runs/RUN/, where RUN is the flow name, the commit and the date. Results are
+cached in build/cache by a hash of everything that decides them.
+
+The test command runs `cargo test`, characterises flows/ci.toml, runs `signoff run signoff/ogrin.toml`
+whole, prints signoff/pending and the size of build/cache, and fails when sign-off fails, when the cache
+passes 100 MB, or when the pending list holds an accuracy gate.
+
+## What the project needs
+
+| tool | used for |
+|---|---|
+| Rust (cargo) | building `ogrin` |
+| libngspice (ngspice-45) | every simulation; NGSPICE_LIBRARY names it where it is not on the loader path |
+| the sky130A kit under $PDK_ROOT | cell netlists, combined device models, shipped Liberty headers and index grids, LEF sizes |
+| `signoff` | the project's sign-off |
+
+`signoff` is the sign-off tool this project relies on. It simulates the written libraries again and
+judges them; its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN`
+means that everything that failed stands on signoff/pending.
+
+The Rust dependencies are the ones the field uses: nom (Liberty), clap, libloading (libngspice),
+serde, serde_json and toml, sha2 (cache keys), csv, indicatif (progress) and anyhow.
+
+## Layout
+
+| path | contents |
+|---|---|
+| src/liberty/ | Liberty parser, header and table views, interpolation, writer |
+| src/spice/ | libngspice binding, worker process, worker pool, bench template, cache, netlist reader |
+| src/measure/ | crossings, delay and slew, pass tests, pulse builder, bisection |
+| src/cells/ | cell descriptions |
+| src/characterize/ | delay tables and refinement, constraint searches, capacitance, leakage, the writer |
+| decks/ | SPICE bench template |
+| cells/sky130_fd_sc_hd.toml | pins, roles, sequential group and functions of each cell |
+| flows/ | run definitions |
+| signoff/ | sign-off configuration, the locked limits, the pending list |
+| tests/ | engine tests, constructed cases, planted-fault patches |
+| doc/ | method notes and the design-review table |
