@@ -32,6 +32,17 @@ enum Commands {
         #[arg(long)]
         count: bool,
     },
+    /// Step and tolerance study: delays and slews at the grid corners on a ladder of transient settings
+    Study {
+        /// Flow file (TOML); the embedded CI flow when left out
+        #[arg(long)]
+        flow: Option<PathBuf>,
+        /// Corner of the study
+        #[arg(long, default_value = "tt_025C_1v80")]
+        corner: String,
+        #[arg(short = 'j', long)]
+        jobs: Option<usize>,
+    },
     #[command(hide = true)]
     Worker {
         #[arg(long)]
@@ -49,6 +60,12 @@ fn main() -> Result<()> {
         Commands::Characterize { flow, cell, corner, arc, jobs, count } => {
             let options = ogrin::characterize::Options { flow, cells: cell, corners: corner, arcs: arc, jobs, count };
             ogrin::characterize::run(&options)
+        }
+        Commands::Study { flow, corner, jobs } => {
+            let flow = ogrin::characterize::Flow::read(flow.as_deref())?;
+            let text = ogrin::characterize::study::run(&flow, &corner, jobs, &std::env::current_dir()?)?;
+            println!("{text}");
+            Ok(())
         }
         Commands::Worker { bench, log, version_only } => {
             if version_only {

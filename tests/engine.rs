@@ -31,7 +31,7 @@ struct Tools {
     version: String, // as the ngspice command line reports it
 }
 
-// Every test that simulates comes through here, so a missing kit or simulator fails it with the reason.
+// A missing kit, libngspice or ngspice command fails the calling test with the reason instead of letting it pass.
 fn tools() -> &'static Tools {
     static TOOLS: OnceLock<Tools> = OnceLock::new();
     TOOLS.get_or_init(|| {
@@ -110,7 +110,7 @@ fn kit_bench(cell: &Cell, process: &str, vdd: f64, folder: &Path) -> Arc<Bench> 
     Arc::new(bench::build(&input, &folder.join("benches")).unwrap_or_else(|error| panic!("{error:#}")))
 }
 
-// One worker and no replacement, so a crash shows up as an error instead of a quiet restart.
+// Replacements are off because a worker crash must come back as an error, not as a quiet restart.
 fn single_worker(folder: &Path) -> Pool {
     Pool::new(Path::new(WORKER), &folder.join("run"), 1, 0).unwrap_or_else(|error| panic!("{error:#}"))
 }
@@ -120,7 +120,7 @@ struct Rig {
     pool: Pool,
 }
 
-// Shared by every test on the dlclkp_1 bench, so that bench loads once.
+// One dlclkp_1 bench load for the whole file
 fn clock_gate_rig() -> &'static Rig {
     static RIG: OnceLock<Rig> = OnceLock::new();
     RIG.get_or_init(|| {
@@ -135,7 +135,7 @@ const CLOCK_SLEW: f64 = 0.01e-9;
 const CLOCK_LOAD: f64 = 0.5e-15;
 const CLOCK_START: f64 = 0.1e-9;
 
-// GATE held high through one rising CLK ramp, so GCLK follows CLK.
+// GATE held high, one rising CLK ramp
 fn clock_gate_job(temperature: f64) -> Job {
     let mut conditions = conditions(typical());
     conditions.temperature = temperature;
@@ -157,8 +157,7 @@ fn clock_to_gclk(result: &JobResult) -> f64 {
 }
 
 // COMMAND LINE DECKS
-// Turns the engine's bench and one job into a plain deck, with the job's alter, option and tran
-// lines written as element values and dot cards.
+// Bench text with the job written in as element values and dot cards
 fn deck_from(bench: &Bench, job: &Job, measures: &[String]) -> String {
     let mut values: BTreeMap<String, String> = BTreeMap::new();
     let mut cards = Vec::new();
@@ -291,6 +290,7 @@ fn garbled_job_line_is_answered_and_the_worker_carries_on() {
         serde_json::from_str(&line).unwrap_or_else(|error| panic!("answer '{}' is not JSON: {error}", line.trim()))
     };
 
+    // Ready, garbled line, good job
     match next() {
         Answer::Ready { version } => println!("worker ready with {version}"),
         other => panic!("the worker did not get ready: {other:?}"),
@@ -312,7 +312,7 @@ fn garbled_job_line_is_answered_and_the_worker_carries_on() {
         other => panic!("the good job after the garbled line failed: {other:?}"),
     }
 
-    // Closing stdin ends the job stream, and the worker leaves on its own.
+    // End of the job stream
     drop(input);
     let status = child.wait().expect("wait for the worker");
     assert!(status.success(), "the worker ended with {status}");
@@ -323,11 +323,15 @@ fn garbled_job_line_is_answered_and_the_worker_carries_on() {
 #[test]
 fn temperature_option_matches_a_fresh_deck() {
     let rig = clock_gate_rig();
+
+    // Both temperatures on one worker
     let cool = clock_to_gclk(&rig.pool.run(&rig.bench, clock_gate_job(25.0)).unwrap_or_else(|error| panic!("25 C: {error:#}")));
     let hot_job = clock_gate_job(100.0);
     let hot = clock_to_gclk(&rig.pool.run(&rig.bench, hot_job.clone()).unwrap_or_else(|error| panic!("100 C: {error:#}")));
     assert_eq!(rig.pool.loads(), 1, "the worker was replaced between the two temperatures");
 
+
+    // Fresh deck at 100 C
     let vdd = conditions(typical()).vdd;
     let thresholds = &typical().header.thresholds;
     let measure = format!(
@@ -369,6 +373,7 @@ fn cache_key_follows_temperature_and_measurement_code() {
     };
     let bench = bench::build(&input, &folder).unwrap_or_else(|error| panic!("{error:#}"));
 
+    // Two jobs apart in temperature only
     let library = liberty::parse_file(&Path::new(CASES).join("header.lib")).unwrap_or_else(|error| panic!("{error:#}"));
     let header = Header::from_library(&library).unwrap_or_else(|error| panic!("{error:#}"));
     let corner = CornerData { name: "engine_tt".to_string(), header, library };
@@ -383,9 +388,10 @@ fn cache_key_follows_temperature_and_measurement_code() {
     };
     let cool = job_at(25.0);
     let hot = job_at(100.0);
-    let differing: Vec<(&String, &String)> = cool.lines.iter().zip(&hot.lines).filter(|(a, b)| a != b).collect();
+    let differing: Vec<(&String, &String)> = cool.lines.iter().zip(&hot.lines).filter(|(before, after)| before != after).collect();
     assert_eq!(differing, [(&"option temp=25".to_string(), &"option temp=100".to_string())]);
 
+    // Keys
     let version = "ngspice-45";
     let key = cache::key(&bench, &cool, version, cache::MEASURE_HASH);
     println!("key at 25 C {key}");
@@ -403,6 +409,7 @@ const INVERTER_LOAD: f64 = 0.5e-15;
 
 #[test]
 fn slow_input_gives_a_negative_fall_delay_that_ngspice_agrees_with() {
+    // Engine figure
     let tools = tools();
     let corner = fast_cold();
     let cell = tools.description.cell("clkinv_1").expect("clkinv_1 is described");
@@ -433,7 +440,7 @@ fn slow_input_gives_a_negative_fall_delay_that_ngspice_agrees_with() {
             other => other.to_ascii_lowercase(),
         })
         .collect();
-    // The reference keeps its own tight reltol and a 2 ps step ceiling, so it shares none of the engine's step control.
+    // The reference has its own tight reltol and a 2 ps step ceiling, apart from the engine's step control.
     let thresholds = &corner.header.thresholds;
     let deck = [
         format!("* {full_name} A rising, Y falling at {}", corner.name),
@@ -469,7 +476,7 @@ fn slow_input_gives_a_negative_fall_delay_that_ngspice_agrees_with() {
 }
 
 // UNSEEN-POINT ERROR BY HAND
-// Curved on both axes, so a bilinear table misses between its points.
+// Curvature on both axes gives the bilinear table a miss between its points.
 fn surface(slew: f64, load: f64) -> f64 {
     20e-12 + 0.25 * slew + 1.5e3 * load + 30e-12 * (slew / 1.5e-9).powi(2) + 8e-12 * (load / 50e-15).sqrt()
 }
@@ -482,7 +489,7 @@ impl Evaluate for Surface {
     }
 }
 
-// Linear along the load between the two table rows, then linear along the slew between those results.
+// Along the load within two rows, then along the slew between the rows
 fn bilinear_by_hand(slews: &[f64; 3], loads: &[f64; 3], slew: f64, load: f64) -> (f64, [f64; 4], f64, f64) {
     let i = if slew <= slews[1] { 0 } else { 1 };
     let j = if load <= loads[1] { 0 } else { 1 };

@@ -88,9 +88,9 @@ impl Default for Method {
             delay_bound_relative: 0.05,
             delay_bound_absolute: 2e-12,
             constraint_bound: 3e-12,
-            reltol: 1e-4,
+            reltol: 1e-6,
             step_per_ramp: 0.1,
-            max_step_per_ramp: 2.0,
+            max_step_per_ramp: 0.125,
             max_step_floor: 20e-12,
             spice_options: "method=gear abstol=1e-13 vntol=1e-7 trtol=1".to_string(),
             replacements: 8,
@@ -384,7 +384,7 @@ pub fn run(options: &Options) -> Result<()> {
         sim.runs.load(std::sync::atomic::Ordering::Relaxed),
         sim.hits.load(std::sync::atomic::Ordering::Relaxed),
         sim.pool.loads(),
-        cache::size(&root.join("build/cache"))
+        cache::size(&root.join("build/cache"))?
     );
     Ok(())
 }

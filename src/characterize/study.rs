@@ -7,7 +7,7 @@ use std::path::Path;
 use std::sync::Arc;
 
 // Each rung halves the largest step and tightens reltol tenfold against the one before.
-pub const LADDER: [(f64, f64); 4] = [(1e-3, 4.0), (1e-4, 2.0), (1e-5, 1.0), (1e-6, 0.5)];
+pub const LADDER: [(f64, f64); 4] = [(1e-4, 0.5), (1e-5, 0.25), (1e-6, 0.125), (1e-7, 0.0625)];
 pub const RELATIVE: f64 = 0.005;
 pub const ABSOLUTE: f64 = 0.2e-12;
 
@@ -74,7 +74,7 @@ pub fn run(flow: &Flow, corner: &str, jobs: Option<usize>, root: &Path) -> Resul
             }
         }
     }
-    let chosen = coarsest(&rows)?;
+    let chosen = coarsest(&rows);
     let mut text = format!("# Transient study, run {} at {corner}\n\n", engine.run);
     text.push_str("Largest move of any delay or slew from each rung to the next, as a share of 0.5% or 0.2 ps.\n\n| cell | state | slew (ps) | load (fF) |");
     for rung in 0..LADDER.len() - 1 {
@@ -94,10 +94,13 @@ pub fn run(flow: &Flow, corner: &str, jobs: Option<usize>, root: &Path) -> Resul
     for (rung, (reltol, step)) in LADDER.iter().enumerate() {
         text.push_str(&format!("| {rung} | {reltol:e} | {step} |\n"));
     }
-    text.push_str(&format!("\nChosen: rung {chosen} (reltol {:e}, largest step {} ramps, at least {} ps).\n", LADDER[chosen].0, LADDER[chosen].1, flow.method.max_step_floor * 1e12));
+    match &chosen {
+        Ok(rung) => text.push_str(&format!("\nChosen: rung {rung} (reltol {:e}, largest step {} ramps, at least {} ps).\n", LADDER[*rung].0, LADDER[*rung].1, flow.method.max_step_floor * 1e12)),
+        Err(error) => text.push_str(&format!("\nNo rung chosen: {error}.\n")),
+    }
     text.push_str(&format!("{} transients simulated, {} from the cache.\n", engine.sim.runs.load(std::sync::atomic::Ordering::Relaxed), engine.sim.hits.load(std::sync::atomic::Ordering::Relaxed)));
     std::fs::write(engine.run_dir.join("study.md"), &text)?;
-    Ok(text)
+    chosen.map(|_| text.clone()).map_err(|error| anyhow::anyhow!("{error}\n{text}"))
 }
 
 #[cfg(test)]

@@ -62,27 +62,21 @@ pub fn key(bench: &Bench, job: &Job, version: &str, measure: &str) -> String {
         field("line", line);
     }
     field("probes", &job.probes.join("\n"));
-    field("levels", &serde_json::to_string(&job.levels).unwrap_or_default());
-    field("windows", &serde_json::to_string(&job.windows).unwrap_or_default());
+    let levels: Vec<String> = job.levels.iter().map(|level| format!("{level:e}")).collect();
+    field("levels", &levels.join(" "));
+    let windows: Vec<String> = job.windows.iter().map(|window| format!("{} {:e} {:e}", window.probe, window.from, window.to)).collect();
+    field("windows", &windows.join("\n"));
     field("ngspice", version);
     field("measure", measure);
     hex(&hasher.finalize())
 }
 
-pub fn size(folder: &Path) -> u64 {
-    fn walk(path: &Path) -> u64 {
-        let Ok(entries) = std::fs::read_dir(path) else { return 0 };
-        entries
-            .flatten()
-            .map(|entry| {
-                let path = entry.path();
-                if path.is_dir() {
-                    walk(&path)
-                } else {
-                    entry.metadata().map(|meta| meta.len()).unwrap_or(0)
-                }
-            })
-            .sum()
+pub fn size(folder: &Path) -> Result<u64> {
+    let mut total = 0;
+    for entry in std::fs::read_dir(folder).with_context(|| format!("cannot list {}", folder.display()))? {
+        let entry = entry?;
+        let path = entry.path();
+        total += if path.is_dir() { size(&path)? } else { entry.metadata()?.len() };
     }
-    walk(folder)
+    Ok(total)
 }

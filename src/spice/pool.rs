@@ -159,7 +159,7 @@ impl Session {
         let mut line = String::new();
         let count = self.answers.read_line(&mut line)?;
         if count == 0 {
-            let status = self.child.wait().map(|status| status.to_string()).unwrap_or_default();
+            let status = self.child.wait().map(|status| status.to_string()).unwrap_or_else(|error| format!("status unknown: {error}"));
             bail!("worker exited ({status}); log {}:\n{}", self.log.display(), log_tail(&self.log));
         }
         serde_json::from_str(&line).with_context(|| format!("garbled answer from worker: {}", line.trim()))

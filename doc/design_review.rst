@@ -1,0 +1,129 @@
+Design review findings
+======================
+
+The architecture was read by three reviewers, each hunting one kind of failure (ordinary operation,
+limits and mode changes, budgets). A second reading of the plan added four cases. This table keeps each
+finding with its failing case, its severity, what was done, and the test or run that covers it. A part
+that is not built yet points at its row in signoff/pending, which also carries the rule that part must
+keep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or why none
+     - covered by
+   * - 1
+     - One setup pass test for every cell: a latch's setup tracks the chosen margin, and a clock gate's
+       disabling edge settles on a 1.32 V GCLK runt.
+     - high
+     - A pass test for each case (``Check::criterion`` in src/characterize/constraint.rs). The clock
+       gate's disabling setup and its enabling hold require GCLK to stand within 10% of swing over the
+       whole run. Latch setup (D to Q pushout from the D edge) is written into the latch rows of
+       signoff/pending.
+     - The arcs check of ``signoff run signoff/ogrin.toml`` (setup and hold of CLK-GATE at one grid
+       point: works at the written value, disturbed 30% short). The review's own test (GCLK peak at
+       most 0.18 V at the written GATE-fall setup, and a failure 1 ps inside it) is not written yet.
+   * - 2
+     - The cache key left out temperature, so two corners that share a process section shared results.
+     - high
+     - The key hashes every line a job sends (``option temp``, ``option reltol``, every ``alter``,
+       ``save`` and ``tran``), the bench text, the subcircuit and model-file hashes, the ngspice version
+       and the measurement-code hash. Every job sets the whole state.
+     - tests/engine.rs: keys differ for jobs that differ only in temperature; dlclkp_1 CLK to GCLK at
+       100 C inside a session against a fresh deck with ``.temp 100``.
+   * - 3
+     - Seven cells at three corners do not fit 60 min on 2 cores.
+     - high
+     - Tolerance-controlled transient settings from the step study, warm-started searches,
+       ``ogrin characterize --count``, and a CI sample of dlclkp_1 and clkinv_1 at three corners.
+     - The count printed before CI characterises; the timed CI run recorded in doc/method.md.
+   * - 4
+     - Refining the constraint tables to 3 ps costs tens of thousands of transients.
+     - high
+     - 3 ps against direct searches at unseen points, a fixed number of inserted index values (3 an axis
+       for setup and hold, 6 for pulse width), and a table that still misses is left out and listed
+       with its error.
+     - ``refine::tests::bend_past_the_insertion_limit_is_a_listed_miss`` (a 3 x 3 table with a 55 ps
+       bend); the refinement figures of every table in the run summary and doc/method.md.
+   * - 5
+     - A pulse narrower than its ramps gives non-increasing PWL times; ngspice only warns.
+     - high
+     - The pulse builder keeps the index slope and clips the pulse into a triangle of 50% width W; any
+       ngspice warning fails the job; a failed arc is left out on its own.
+     - ``measure::pulse`` tests at W = 0.5R, R and 2R; tests/engine.rs (a non-increasing PWL fails);
+       the dlclkp_1 CLK pulse-width tables of the CI run at 1.5 ns.
+   * - 6
+     - Yosys can not map a usual design with the written library.
+     - high
+     - Not built yet: the mapping step and its design.
+     - signoff/pending row ``mission:yosys``.
+   * - 7
+     - The sign-off faults budget left out each fault's rebuild.
+     - high
+     - The writer fault rewrites the tt library from the cache; the netlist fault re-characterises only
+       dlclkp_1 CLK to GCLK at tt (``--cell``, ``--corner``, ``--arc``); cargo's target folder is in
+       build/.
+     - The timed ``signoff run`` recorded in doc/method.md.
+   * - 8
+     - Corner ordering flagged every hold table, ties and sign changes.
+     - medium
+     - Not built yet. The rule (one axis at a time against named corner pairs, hold by magnitude, ties
+       within 1 ps never flagged, sign changes reported without a flag) stands with the part.
+     - signoff/pending row ``mission:order``.
+   * - 9
+     - A cache of probed waveforms runs to gigabytes.
+     - medium
+     - The cache holds crossing times and window figures only, keyed with the measurement-code hash.
+     - tests/run.sh prints the cache size and fails past 100 MB.
+   * - 10
+     - The supply current sign put T_j below T_a.
+     - low
+     - The ring is not built yet. Leakage already takes power as -mean(i(VPWR)) x V_DD and fails a state
+       whose power is not positive (src/characterize/statics.rs).
+     - signoff/pending row ``mission:ring``; the leakage items of the arcs check.
+   * - 11
+     - A crossing search from the input's 50% point misses a negative delay.
+     - low
+     - The output crossing is searched from the start of the input ramp.
+     - ``measure::crossing`` negative-delay test; tests/engine.rs (clkinv_1 fall at ff_n40C_1v95, 1.5 ns
+       and 0.5 fF, negative and within 2 ps of a direct run).
+   * - K
+     - The shipped tables sit 16% (tt) and 25 to 34% (ss) from the plain netlist, so a faithful
+       ss library would miss the kit-median bound on every landing.
+     - high
+     - CI corners are tt_025C_1v80, tt_100C_1v80 and ff_n40C_1v95. ss corners are characterised outside
+       CI, and a corner that misses is left out and listed with its median.
+     - The reference check of ``signoff run signoff/ogrin.toml``; the ss audit is part of the audit
+       (signoff/pending row ``mission:audit``).
+   * - R1
+     - A clock-gate low-pulse width passes although the latch failed to take a disable.
+     - high
+     - The low-pulse search starts with the latch opposite to GATE, both ways, and judges the CLK rise
+       after the pulse: no GCLK movement past 10% of swing when disabling, a full pulse with at most 10%
+       pushout when enabling. The table entry is the larger width.
+     - The min_pulse_width fall tables of the CI run and the pulse item of the arcs check. A simulation
+       of the old and new pass test side by side at one point was not run.
+   * - R2
+     - Slow corners whose own library is left out never get a ring prediction.
+     - high
+     - Not built yet. The ring must run its transistor and shipped-Liberty columns at every corner and
+       leave only the own-Liberty column empty, with the reason and the measured error.
+     - signoff/pending row ``mission:ring``.
+   * - R3
+     - A plain-netlist ring misjudges the shipped corner against silicon.
+     - medium
+     - Not built yet. The ring adds a C-only extracted transient against which the shipped corner is
+       judged; the plain-netlist ring stays the reference of the own-Liberty gate.
+     - signoff/pending row ``mission:ring``.
+   * - R4
+     - One ample-margin run a row gives a wrong reference for latch setup.
+     - medium
+     - The clock gate takes one ample-margin run for each CLK slew (the edge its reference delay starts
+       from). Latch setup must take one for each D slew; that rule is in the latch rows of the pending
+       list.
+     - ``ConstraintEvaluator::reference`` keyed by clock slew; signoff/pending rows
+       ``mission:cell:dlxtp_1`` and ``mission:cell:dlxbn_2``.
