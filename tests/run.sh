@@ -39,10 +39,26 @@ if [ "$cache_bytes" -gt 100000000 ]; then
 fi
 
 # An accuracy gate never stands on the pending list.
-if grep -v '^#' signoff/pending | grep -Ei '^[^ ]*:(arcs|reference)(:| )|kit.median|unseen|timed path' ; then
+if grep -v '^#' signoff/pending | grep -Ei '^[^ ]*:(arcs|reference)(:| )|^gate:|kit.median|unseen|timed path' ; then
     echo "FAIL: signoff/pending holds an accuracy gate" >&2
     status=1
 fi
+# Every part the run left out stands on the pending list, and every such row is still left out.
+while IFS= read -r line; do
+    label=${line%%: *}
+    if ! grep -q "^left-out:$label " signoff/pending; then
+        echo "FAIL: $label is left out of the library but not listed in signoff/pending ($line)" >&2
+        status=1
+    fi
+done < build/liberty/left_out.txt
+while read -r key _; do
+    label=${key#left-out:}
+    if ! grep -q "^$label: " build/liberty/left_out.txt; then
+        echo "FAIL: signoff/pending lists $label as left out, but the run wrote it" >&2
+        status=1
+    fi
+done < <(grep '^left-out:' signoff/pending)
+
 if [ "$signoff_status" != 0 ]; then
     echo "FAIL: signoff ended with: $last" >&2
     status=1

@@ -252,17 +252,19 @@ pub fn count(flow: &Flow, description: &Description, corners: &[CornerData], sel
             let grids = grids(&corner.library, &corner.header, cell, &full)?;
             let states = if cell.kind == Kind::ClockGate { 2 } else { 1 };
             let (n1, n2) = (grids.delay_slews.len(), grids.delay_loads.len());
-            let (m1, m2) = (n1 + method.delay_inserts, n2 + method.delay_inserts);
-            let delay = states * (m1 * m2 + (m1 - 1) * (m2 - 1) + 2 * method.delay_inserts * 2 + method.delay_unseen);
-            rows.push((full.clone(), corner.name.clone(), "delay and slew (at most)".to_string(), delay));
+            let delay = states * (n1 * n2 + (n1 - 1) * (n2 - 1) + method.delay_unseen);
+            rows.push((full.clone(), corner.name.clone(), "delay and slew, before insertion".to_string(), delay));
+            let most = states * ((n1 + method.delay_inserts) * (n2 + method.delay_inserts) * 4 + method.delay_unseen);
+            rows.push((full.clone(), corner.name.clone(), "delay and slew, at most".to_string(), most));
             if cell.kind == Kind::ClockGate {
-                let (c1, c2) = (grids.clock_slews.len() + method.constraint_inserts, grids.constrained_slews.len() + method.constraint_inserts);
-                let searches = c1 * c2 + (c1 - 1) * (c2 - 1) + 2 * method.constraint_inserts * 2 + method.constraint_unseen;
-                let per_search = 2 + 8;
-                rows.push((full.clone(), corner.name.clone(), "setup and hold, 4 tables (at most)".to_string(), 4 * (searches * per_search + c1)));
-                let p1 = grids.pulse_slews.len() + method.constraint_inserts;
-                let pulses = p1 + (p1 - 1) + method.constraint_inserts + method.constraint_unseen;
-                rows.push((full.clone(), corner.name.clone(), "pulse width, high and low (at most)".to_string(), 3 * (pulses * per_search + p1)));
+                // About six transients a warm search: two bracket ends and four halvings.
+                let per_search = 6;
+                let (c1, c2) = (grids.clock_slews.len(), grids.constrained_slews.len());
+                let searches = c1 * c2 + (c1 - 1) * (c2 - 1) + method.constraint_unseen;
+                rows.push((full.clone(), corner.name.clone(), "setup and hold, 4 tables, before insertion".to_string(), 4 * (searches * per_search + c1)));
+                let p1 = grids.pulse_slews.len();
+                let pulses = p1 + (p1 - 1) + method.constraint_unseen;
+                rows.push((full.clone(), corner.name.clone(), "pulse width, 3 searches an entry, before insertion".to_string(), 3 * (pulses * per_search + p1)));
             }
             let inputs = cell.inputs.len();
             rows.push((full.clone(), corner.name.clone(), "capacitance".to_string(), inputs * (1 << (inputs - 1))));
@@ -311,7 +313,8 @@ pub fn run(options: &Options) -> Result<()> {
     for (cell, corner, kind, number) in &rows {
         println!("{cell:<28} {corner:<14} {kind:<38} {number:>10}");
     }
-    println!("{:<28} {:<14} {:<38} {:>10}", "total", "", "", rows.iter().map(|row| row.3).sum::<usize>());
+    let expected: usize = rows.iter().filter(|row| !row.2.contains("at most")).map(|row| row.3).sum();
+    println!("{:<28} {:<14} {:<38} {:>10}", "total before insertion", "", "", expected);
     if options.count {
         return Ok(());
     }
@@ -377,7 +380,11 @@ pub fn run(options: &Options) -> Result<()> {
     }
     let record = write::record(&run, &results, &misses, &method);
     std::fs::write(run_dir.join("summary.md"), &record)?;
-    std::fs::write(run_dir.join("misses.txt"), misses.join("\n") + if misses.is_empty() { "" } else { "\n" })?;
+    let listing = misses.join("\n") + if misses.is_empty() { "" } else { "\n" };
+    std::fs::write(run_dir.join("misses.txt"), &listing)?;
+    if !partial && options.corners.is_empty() {
+        std::fs::write(liberty_dir.join("left_out.txt"), &listing)?;
+    }
     println!("{record}");
     println!(
         "run {run}: {} transients simulated, {} taken from the cache, {} bench loads; cache {} bytes",

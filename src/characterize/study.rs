@@ -75,7 +75,7 @@ pub fn run(flow: &Flow, corner: &str, jobs: Option<usize>, root: &Path) -> Resul
         }
     }
     let chosen = coarsest(&rows);
-    let mut text = format!("# Transient study, run {} at {corner}\n\n", engine.run);
+    let mut text = format!("# Transient study, run {} at {corner}\n\nWritten by `ogrin study --corner {corner}` (src/characterize/study.rs).\n\n", engine.run);
     text.push_str("Largest move of any delay or slew from each rung to the next, as a share of 0.5% or 0.2 ps.\n\n| cell | state | slew (ps) | load (fF) |");
     for rung in 0..LADDER.len() - 1 {
         text.push_str(&format!(" rung {rung} to {} |", rung + 1));

@@ -102,6 +102,14 @@ fn header(conditions: &Conditions, templates: &BTreeSet<(String, Vec<String>, Ve
     library
 }
 
+fn pin_group(pin: &str, direction: &str) -> Group {
+    let mut group = Group::new("pin", vec![text(pin)]);
+    group.push_simple("direction", word(direction));
+    group.push_simple("related_power_pin", text("VPWR"));
+    group.push_simple("related_ground_pin", text("VGND"));
+    group
+}
+
 fn scaled(refined: &Refined, table: usize, template: &str, units: (f64, f64, f64)) -> Result<Table> {
     let raw = refined.table(table, template)?;
     let index_1: Vec<f64> = raw.index_1.iter().map(|x| x / units.0).collect();
@@ -165,10 +173,7 @@ pub fn library(conditions: &Conditions, description: &Description, results: &[&C
 
         // INPUT PINS
         for pin in &cell.inputs {
-            let mut group_pin = Group::new("pin", vec![text(pin)]);
-            group_pin.push_simple("direction", word("input"));
-            group_pin.push_simple("related_power_pin", text("VPWR"));
-            group_pin.push_simple("related_ground_pin", text("VGND"));
+            let mut group_pin = pin_group(pin, "input");
             match cell.role(pin) {
                 "clock_gate_clock" => {
                     group_pin.push_simple("clock", word("true"));
@@ -252,10 +257,7 @@ pub fn library(conditions: &Conditions, description: &Description, results: &[&C
 
         // OUTPUT PINS
         for pin in &cell.outputs {
-            let mut group_pin = Group::new("pin", vec![text(pin)]);
-            group_pin.push_simple("direction", word("output"));
-            group_pin.push_simple("related_power_pin", text("VPWR"));
-            group_pin.push_simple("related_ground_pin", text("VGND"));
+            let mut group_pin = pin_group(pin, "output");
             let function = &cell.functions[pin];
             if cell.kind == Kind::ClockGate {
                 group_pin.push_simple("clock_gate_out_pin", word("true"));
@@ -385,7 +387,7 @@ fn same_slot(old: &Item, new: &Item) -> bool {
 
 // RUN RECORD
 pub fn record(run: &str, results: &[CellResult], misses: &[String], method: &Method) -> String {
-    let mut text = format!("# Characterisation run {run}\n\n");
+    let mut text = format!("# Characterisation run {run}\n\nWritten by `ogrin characterize` (src/characterize/write.rs). Inserted counts are index values added on each axis; the last column is the worst error at points the grid never saw, as a share of its bound.\n\n");
     text.push_str("| cell | corner | arc | index values | inserted | evaluations | worst unseen error (share of bound) |\n|---|---|---|---|---|---|---|\n");
     for result in results {
         for (arc, refined) in &result.delays {

@@ -1,0 +1,100 @@
+# Characterisation method
+
+Ogrin measures every table from its own ngspice runs on the kit's plain netlist
+(libs.ref/sky130_fd_sc_hd/spice) with the combined device models, loaded once a worker through
+`.lib combined/sky130.lib.spice <process>`. Only the header (units, thresholds, slew derate, operating
+conditions) and the index values of each shipped table are read from the shipped corner. Every number
+in a written table comes from a run of this project.
+
+## Benches and jobs
+
+A bench holds one cell and one process section: the cell's own subcircuit, a PWL source on every input,
+a capacitor on every output, and the supply `vvpwr` (VPWR and VPB) with `vvgnd` (VGND and VNB). A job
+sets the whole state of the session before each transient:
+
+| line | sets |
+|---|---|
+| `delete all` | clears the save list |
+| `option temp=T`, `option reltol=R` | temperature and tolerance |
+| `alter vvpwr = V` | supply |
+| `alter @vPIN[pwl] = [...]` | every input waveform |
+| `alter cload_PIN = C` | every load |
+| `save ...`, `tran ...` | probed nodes and the transient |
+
+The worker streams only the saved vectors through SendInitData and SendData, and returns crossing times
+at ten levels (10%, the slew and delay thresholds and 90% of the supply) and the minimum, maximum and
+integral in named windows. A job fails on any ngspice error or warning during it. The kit's BSIM4 bins
+print the same parameter-check warnings ("Eta0 is negative") at every circuit setup, so each worker
+learns them from one operating point after the load and fails a job on any warning outside that set.
+
+## Transient settings
+
+The input edge is a straight ramp of full-swing time transition x slew_derate / (upper - lower), as
+the written normalized_driver_waveform states. The tolerance and the largest step were fixed by the
+step study in reports/transient_study.md (run ci-33a233d-2026-12-19): delay and slew of both cells at
+the smallest and largest slew and load of tt_025C_1v80, on a ladder where each rung tightens reltol
+tenfold and halves the largest step. The coarsest rung whose every figure moves by at most 0.5% or
+0.2 ps on the next rung is taken:
+
+| setting | value |
+|---|---|
+| method | gear |
+| reltol | 1e-6 |
+| largest step | 0.125 of the shortest input ramp, at least 20 ps |
+| print step | 0.1 of the shortest input ramp |
+| abstol, vntol, trtol | 1e-13, 1e-7, 1 |
+
+At reltol 1e-4 the 1.5 ns slew and 0.5 fF point of dlclkp_1 moved by 9.2 times the criterion against
+the next rung. The largest step hardly matters at these slews because the 20 ps floor sets it.
+
+## Delay and slew
+
+Each delay arc is measured on one transient that carries a rising and a falling input edge, in every
+side state the cell's function allows, and the table entry is the slowest state with that state's own
+slew. dlclkp_1 has two states for CLK to GCLK: GATE held high, and GATE falling while CLK is high (GCLK
+still falls with CLK). The output crossing is searched from the start of the input ramp, so a negative
+delay is kept (clkinv_1 at ff_n40C_1v95 has one at 1.5 ns and 0.5 fF).
+
+After the shipped grid, every cell's centre is simulated directly (geometric midpoint for load). Where
+interpolation misses it by more than half the bound (2.5% or 1 ps), the two edge midpoints tell which
+axis bends, and that axis gains the midpoint, up to 4 index values an axis. Then 10 points that the
+grid never saw, drawn with seed 1, give the worst error. It must be within 5% or 2 ps, whichever is
+larger, or the arc is left out of the corner's library and listed.
+
+## Constraints
+
+Searches bisect to 0.25 ps. A search starts from the value the table so far predicts, with a 2 ps
+half-width; a cold row starts from its neighbour along the row. The bracket must show one passing and
+one failing end before it is halved, and it may double its width 10 times before the search fails with
+an error. A warm bracket that lands on a non-monotonic stretch is tried once more at 40 ps. One
+ample-margin run serves every entry of one CLK slew, because CLK to GCLK starts from the clock edge.
+
+| table | initial state | a point passes when |
+|---|---|---|
+| setup_rising, rise (enabling) | latch holds 0 | GCLK gives the full pulse, with CLK to GCLK at most 10% longer than with ample margin |
+| setup_rising, fall (disabling) | latch holds 1 | GCLK stands: it never moves by more than 10% of swing |
+| hold_rising, rise | latch holds 0 | the absent pulse stays absent: GCLK never rises past 10% of swing |
+| hold_rising, fall | latch holds 1 | GCLK is above 90% of swing from the ample run's 90% time plus 10% until CLK falls, and ends low |
+| min_pulse_width, rise (high pulse) | latch holds 1 | GCLK completes its rise to within 10% of swing, with CLK to GCLK at most 10% longer than with a wide pulse |
+| min_pulse_width, fall (low pulse) | latch opposite to GATE, both ways | disabling: GCLK completes its fall with at most 10% pushout and does not move past 10% at the next CLK rise; enabling: the next CLK rise gives the full GCLK pulse with at most 10% pushout. The entry is the larger width |
+
+A pulse narrower than its ramps keeps the index slope and is clipped into a triangle whose peak is
+V x (1/2 + W / 2R), so its 50% width is W and its PWL times always increase. The written widths are set
+by the cell; Ogrin applies no floor at R.
+
+Constraint tables gain index values as the delay tables do, against 3 ps absolute (1.5 ps for
+insertion), with at most 3 inserted values an axis for setup and hold and 6 for pulse width, and 4
+unseen direct searches. A table that still misses is left out and listed with its worst error.
+
+## Capacitance and leakage
+
+Pin capacitance is the charge the input source delivers during its edge (rise and fall apart, at the
+smallest slew), divided by the supply, taken as the largest over the states of the other inputs.
+Leakage is the power from every source over the last tenth of a 10 us hold in each state: the latch's
+internal nodes still settle after several nanoseconds (1.7 nA at 6 ns against 24 pA at 10 us for
+dlclkp_1 with CLK and GATE high at tt), so a short hold reads leakage a hundred times too high.
+
+## Results of the CI flow
+
+The CI flow's results, its left-out tables and its timing are recorded in reports/ci.md with the run
+that made them.
