@@ -89,10 +89,9 @@ fn run(context: &Context, plan: &Plan) -> Result<JobResult> {
     context.sim.run(&context.bench, job)
 }
 
-fn clock_to_out(context: &Context, plan: &Plan, result: &JobResult, out_rising: bool) -> Result<f64> {
+fn clock_to_out(plan: &Plan, result: &JobResult, out_rising: bool) -> Result<f64> {
     let mid_in = if plan.clock_rising { stimulus::IN_RISE } else { stimulus::IN_FALL };
     let mid_out = if out_rising { stimulus::OUT_RISE } else { stimulus::OUT_FALL };
-    let _ = context;
     crossing::delay(&result.crossings[0], &result.crossings[1], mid_in, mid_out, plan.clock_rising, out_rising, plan.clock_edge)
 }
 
@@ -135,7 +134,7 @@ fn gate_reference(context: &Context, check: Check, clock_slew: f64) -> Result<Re
     let gate_slew = context.grids.constrained_fastest;
     let plan = gate_plan(context, check, clock_slew, gate_slew, None)?;
     let result = run(context, &plan)?;
-    let delay = clock_to_out(context, &plan, &result, true)?;
+    let delay = clock_to_out(&plan, &result, true)?;
     let clock_mid = crossing::first_after(&result.crossings[0], stimulus::IN_RISE, true, plan.clock_edge).ok_or_else(|| anyhow!("reference run has no clock edge"))?;
     let high = crossing::first_after(&result.crossings[1], stimulus::L90, true, plan.clock_edge).ok_or_else(|| anyhow!("reference run: GCLK never reaches 90% of swing"))?;
     Ok(Reference { delay, reach90: high - clock_mid })
@@ -156,7 +155,7 @@ fn gate_test(context: &Context, check: Check, clock_slew: f64, gate_slew: f64, v
     Ok(match check {
         Check::SetupRise => {
             let reached = crossing::first_after(&result.crossings[1], stimulus::L90, true, plan.clock_edge).is_some();
-            reached && clock_to_out(context, &plan, &result, true).map(|delay| pass::within_pushout(delay, reference.delay, context.method.pushout)).unwrap_or(false) && pass::reaches(result.last[1], false, vdd, fraction)
+            reached && clock_to_out(&plan, &result, true).map(|delay| pass::within_pushout(delay, reference.delay, context.method.pushout)).unwrap_or(false) && pass::reaches(result.last[1], false, vdd, fraction)
         }
         Check::SetupFall | Check::HoldRise => pass::stands(&result.windows[0], false, vdd, fraction),
         Check::HoldFall => pass::stands(&result.windows[1], true, vdd, fraction) && pass::reaches(result.last[1], false, vdd, fraction),
@@ -221,15 +220,19 @@ fn pulse_delays(context: &Context, check: Check, plan: &Plan, result: &JobResult
     let ramp = context.conditions.ramp(clock_slew, check == Check::PulseHigh);
     if check == Check::PulseHigh || !enabling {
         let out_rising = check == Check::PulseHigh;
-        let delay = clock_to_out(context, plan, result, out_rising)?;
+        let delay = clock_to_out(plan, result, out_rising)?;
         return Ok((delay, plan.clock_edge + width + ramp / 2.0));
     }
     let second = Plan { stimulus: Stimulus::default(), windows: Vec::new(), clock_edge: plan.clock_edge + ramp / 2.0 + 1e-15, clock_rising: true };
-    let delay = clock_to_out(context, &second, result, true)?;
+    let delay = clock_to_out(&second, result, true)?;
     Ok((delay, 0.0))
 }
 
 fn pulse_test(context: &Context, check: Check, clock_slew: f64, width: f64, enabling: bool, reference: &Reference) -> Result<bool> {
+    pulse_verdict(context, check, clock_slew, width, enabling, reference, true)
+}
+
+fn pulse_verdict(context: &Context, check: Check, clock_slew: f64, width: f64, enabling: bool, reference: &Reference, judge_next_rise: bool) -> Result<bool> {
     let vdd = context.conditions.vdd;
     let fraction = context.method.swing_fraction;
     let ramp = context.conditions.ramp(clock_slew, check == Check::PulseHigh);
@@ -250,7 +253,7 @@ fn pulse_test(context: &Context, check: Check, clock_slew: f64, width: f64, enab
         (Check::PulseLow, false) => {
             crossing::first_after(output, stimulus::L10, false, plan.clock_edge).is_some()
                 && pushout(pulse_delays(context, check, &plan, &result, width, clock_slew, enabling))
-                && pass::stands(&result.windows[1], false, vdd, fraction)
+                && (!judge_next_rise || pass::stands(&result.windows[1], false, vdd, fraction))
         }
         (Check::PulseLow, true) => {
             crossing::first_after(output, stimulus::L90, true, after).is_some()
@@ -259,6 +262,27 @@ fn pulse_test(context: &Context, check: Check, clock_slew: f64, width: f64, enab
         }
         _ => bail!("{} is not a pulse check", check.name()),
     })
+}
+
+// REVIEW CASE: A LOW PULSE THAT LETS THE LATCH MISS A DISABLE
+#[derive(Clone, Copy, Debug)]
+pub struct LowPulseWidths {
+    pub fall_only: f64, // GCLK completes its fall; the next CLK rise is not judged
+    pub disabling: f64, // and GCLK does not move past 10% at the next CLK rise
+    pub enabling: f64,  // latch holds 0 with GATE high: the next CLK rise gives the full pulse
+}
+
+pub fn low_pulse_widths(context: &Context, clock_slew: f64) -> Result<LowPulseWidths> {
+    let method = context.method;
+    let evaluator = ConstraintEvaluator::new(context, Check::PulseLow);
+    let guess = evaluator.cold_guess(clock_slew);
+    let spec = SearchSpec { guess, half_width: method.cold_half_width, resolution: method.resolution, widenings: method.widenings, pass_above: true };
+    let mut widths = [0.0; 3];
+    for (slot, (enabling, judge)) in [(false, false), (false, true), (true, true)].into_iter().enumerate() {
+        let reference = evaluator.reference(clock_slew, enabling)?;
+        widths[slot] = bisect(&spec, |width| if width <= 1e-13 { Ok(false) } else { pulse_verdict(context, Check::PulseLow, clock_slew, width, enabling, &reference, judge) })?.value;
+    }
+    Ok(LowPulseWidths { fall_only: widths[0], disabling: widths[1], enabling: widths[2] })
 }
 
 // SEARCHES

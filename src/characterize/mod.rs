@@ -320,7 +320,7 @@ pub fn run(options: &Options) -> Result<()> {
     }
 
     let root = std::env::current_dir()?;
-    let engine = Engine::start(&flow, &description, &corners, &cells_selected, options.jobs, &root)?;
+    let engine = Engine::start(&flow, &description, &corners, &cells_selected, options.jobs, &root, &std::env::current_exe()?)?;
     let (sim, benches, run, run_dir) = (&engine.sim, &engine.benches, &engine.run, &engine.run_dir);
     let lef = cells::expand(&description.kit.lef)?;
 
@@ -373,7 +373,7 @@ pub fn run(options: &Options) -> Result<()> {
         let conditions = conditions(corner, &method)?;
         let path = liberty_dir.join(format!("ogrin__{}.lib", corner.name));
         let previous = if partial && path.is_file() { Some(liberty::parse_file(&path)?) } else { None };
-        let (library, corner_misses) = write::library(&conditions, &description, &at_corner, &method, previous.as_ref())?;
+        let (library, corner_misses) = write::library(&conditions, &description, &at_corner, previous.as_ref())?;
         misses.extend(corner_misses);
         std::fs::write(&path, liberty::write(&library)).with_context(|| format!("cannot write {}", path.display()))?;
         eprintln!("wrote {}", path.display());
@@ -404,20 +404,19 @@ pub struct Engine {
 }
 
 impl Engine {
-    pub fn start(flow: &Flow, description: &Description, corners: &[CornerData], cells_selected: &[String], jobs: Option<usize>, root: &Path) -> Result<Engine> {
+    pub fn start(flow: &Flow, description: &Description, corners: &[CornerData], cells_selected: &[String], jobs: Option<usize>, root: &Path, exe: &Path) -> Result<Engine> {
         let method = &flow.method;
         let run = run_id(&flow.name);
         let run_dir = root.join("build/runs").join(&run);
         std::fs::create_dir_all(&run_dir)?;
-        let exe = std::env::current_exe()?;
-        let version = std::process::Command::new(&exe).args(["worker", "--version-only"]).output().context("cannot ask libngspice for its version")?;
+        let version = std::process::Command::new(exe).args(["worker", "--version-only"]).output().context("cannot ask libngspice for its version")?;
         if !version.status.success() {
             bail!("libngspice did not start: {}", String::from_utf8_lossy(&version.stderr));
         }
         let version = String::from_utf8_lossy(&version.stdout).trim().to_string();
         let workers = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1));
         eprintln!("run {run}: {workers} worker(s), {version}, cache build/cache");
-        let pool = Pool::new(&exe, &run_dir, workers, method.replacements)?;
+        let pool = Pool::new(exe, &run_dir, workers, method.replacements)?;
         let cache = Cache::new(&root.join("build/cache"), &version)?;
         let sim = Simulator::new(pool, cache);
 
@@ -533,4 +532,43 @@ pub fn characterize_cell(context: &Context, arcs: &[String], area: f64) -> CellR
         }
     });
     result
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn options(flow: &str) -> Options {
+        Options { flow: Some(PathBuf::from(flow)), cells: Vec::new(), corners: Vec::new(), arcs: Vec::new(), jobs: Some(1), count: true }
+    }
+
+    #[test]
+    fn flow_on_a_wrong_kit_fails_clearly() {
+        let error = format!("{:#}", run(&options("tests/cases/flows/nokit.toml")).unwrap_err());
+        assert!(error.contains("unknown kit 'nokit'"), "{error}");
+    }
+
+    #[test]
+    fn flow_on_an_unshipped_corner_fails_clearly() {
+        let error = format!("{:#}", run(&options("tests/cases/flows/unshipped_corner.toml")).unwrap_err());
+        assert!(error.contains("ships no corner 'tt_070C_1v70'"), "{error}");
+    }
+
+    #[test]
+    fn garbled_or_missing_flow_fails_with_its_path() {
+        let error = format!("{:#}", Flow::read(Some(Path::new("tests/cases/flows/garbled.toml"))).unwrap_err());
+        assert!(error.contains("tests/cases/flows/garbled.toml"), "{error}");
+        let error = format!("{:#}", Flow::read(Some(Path::new("tests/cases/flows/absent.toml"))).unwrap_err());
+        assert!(error.contains("absent.toml"), "{error}");
+    }
+
+    #[test]
+    fn filters_outside_the_flow_fail() {
+        let mut wrong = options("flows/ci.toml");
+        wrong.corners = vec!["ss_100C_1v60".to_string()];
+        assert!(format!("{:#}", run(&wrong).unwrap_err()).contains("not in flow ci"));
+        let mut wrong = options("flows/ci.toml");
+        wrong.cells = vec!["dlxtp_1".to_string()];
+        assert!(run(&wrong).is_err());
+    }
 }

@@ -148,6 +148,17 @@ pub fn unseen_points(index_1: &[f64], index_2: &[f64], count: usize, seed: u64, 
         .collect()
 }
 
+// The larger share of its bound wins; on a tie the point seen first stays.
+pub fn keep_worse(slot: &mut Option<Miss>, candidate: Miss) {
+    let worse = match slot {
+        Some(current) => candidate.ratio() > current.ratio(),
+        None => true,
+    };
+    if worse {
+        *slot = Some(candidate);
+    }
+}
+
 pub fn refine(
     index_1: &[f64],
     index_2: &[f64],
@@ -309,10 +320,7 @@ pub fn refine(
         let interpolated = lookup(&tables_final, *point);
         for table in 0..tables {
             let miss = Miss { table, x1: point.0, x2: point.1, direct: figures[table], interpolated: interpolated[table], allowed: bound.allowed(figures[table]) };
-            let worse = worst_unseen[table].as_ref().map(|old| miss.ratio() > old.ratio()).unwrap_or(true);
-            if worse {
-                worst_unseen[table] = Some(miss);
-            }
+            keep_worse(&mut worst_unseen[table], miss);
         }
     }
 
@@ -378,6 +386,31 @@ mod tests {
     }
 
     #[test]
+    fn worst_unseen_point_is_the_same_in_either_order() {
+        let small = Miss { table: 0, x1: 1.0, x2: 1.0, direct: 100e-12, interpolated: 101e-12, allowed: 3e-12 };
+        let large = Miss { table: 0, x1: 2.0, x2: 2.0, direct: 100e-12, interpolated: 98e-12, allowed: 3e-12 };
+        let mut forward = None;
+        keep_worse(&mut forward, small.clone());
+        keep_worse(&mut forward, large.clone());
+        let mut backward = None;
+        keep_worse(&mut backward, large);
+        keep_worse(&mut backward, small);
+        assert_eq!(forward.unwrap().x1, 2.0);
+        assert_eq!(backward.unwrap().x1, 2.0);
+    }
+
+    #[test]
+    fn bound_is_the_larger_of_share_and_floor() {
+        let bound = Bound { relative: 0.05, absolute: 2e-12 };
+        assert_eq!(bound.allowed(10e-12), 2e-12);
+        assert!((bound.allowed(100e-12) - 5e-12).abs() < 1e-24);
+        let just_past = Miss { table: 0, x1: 0.0, x2: 0.0, direct: 100e-12, interpolated: 105.001e-12, allowed: bound.allowed(100e-12) };
+        assert!(just_past.ratio() > 1.0);
+        let inside = Miss { interpolated: 104.999e-12, ..just_past };
+        assert!(inside.ratio() <= 1.0);
+    }
+
+    #[test]
     fn unseen_points_repeat_and_stay_inside() {
         let first = unseen_points(&[1.0, 2.0], &[0.5, 150.0], 10, 7, true);
         assert_eq!(first, unseen_points(&[1.0, 2.0], &[0.5, 150.0], 10, 7, true));
@@ -394,5 +427,37 @@ mod tests {
             }
         }
         assert!(refine(&[0.0, 1.0], &[0.0, 1.0], 1, BOUND, LIMITS, false, &Broken).is_err());
+    }
+}
+
+#[cfg(test)]
+mod constraint_hand_check {
+    use super::*;
+
+    struct Fixed;
+
+    // A pulse-width row whose true curve bends between its grid points.
+    impl Evaluate for Fixed {
+        fn evaluate(&self, points: &[Point], _guesses: &[Option<Vec<f64>>]) -> Result<Vec<Vec<f64>>> {
+            Ok(points.iter().map(|(x, _)| vec![100e-12 + 40e-12 * (x / 1e-9) - 30e-12 * (x / 1e-9).powi(2)]).collect())
+        }
+    }
+
+    #[test]
+    fn constraint_error_between_grid_points_matches_a_hand_calculation() {
+        let limits = Limits { inserts_1: 0, inserts_2: 0, unseen: 4, seed: 3 };
+        let bound = Bound { relative: 0.0, absolute: 3e-12 };
+        let refined = refine(&[0.01e-9, 0.5e-9, 1.5e-9], &[0.01e-9], 1, bound, limits, false, &Fixed).unwrap();
+        let miss = refined.worst_unseen[0].clone().unwrap();
+
+        // By hand: the grid holds f(0.01) = 100.397, f(0.5) = 112.5 and f(1.5) = 92.5 ps; the line
+        // between the last two at x gives 112.5 - 20 (x - 0.5), the curve gives 100 + 40 x - 30 x^2.
+        let x = miss.x1 / 1e-9;
+        let line = if x <= 0.5 { 100.397 + (112.5 - 100.397) * (x - 0.01) / 0.49 } else { 112.5 - 20.0 * (x - 0.5) };
+        let curve = 100.0 + 40.0 * x - 30.0 * x * x;
+        assert!((miss.interpolated * 1e12 - line).abs() < 1e-3, "{} against {line}", miss.interpolated * 1e12);
+        assert!((miss.direct * 1e12 - curve).abs() < 1e-9);
+        assert!((miss.error() * 1e12 - (line - curve)).abs() < 1e-3);
+        assert_eq!(refined.passes(), (line - curve).abs() <= 3.0);
     }
 }

@@ -132,13 +132,12 @@ fn describe_miss(refined: &Refined, names: &[&str], scale: f64) -> String {
         .join("; ")
 }
 
-pub fn library(conditions: &Conditions, description: &Description, results: &[&CellResult], method: &Method, previous: Option<&Group>) -> Result<(Group, Vec<String>)> {
+pub fn library(conditions: &Conditions, description: &Description, results: &[&CellResult], previous: Option<&Group>) -> Result<(Group, Vec<String>)> {
     let units = &conditions.header.units;
     let mut templates = BTreeSet::new();
     let mut cells = Vec::new();
     let mut misses = Vec::new();
     let mut ramp_slews = Vec::new();
-    let _ = method;
 
     for result in results {
         let cell = description.cell(&result.cell)?;

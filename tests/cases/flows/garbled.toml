@@ -1,0 +1,4 @@
+name = "garbled"
+kit = "sky130_fd_sc_hd"
+cells = ["dlclkp_1"
+corners = ["tt_025C_1v80"]

@@ -1,0 +1,4 @@
+name = "wrongcorner"
+kit = "sky130_fd_sc_hd"
+cells = ["dlclkp_1"]
+corners = ["tt_070C_1v70"]
