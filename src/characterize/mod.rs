@@ -53,6 +53,7 @@ pub struct Method {
     pub constraint_unseen: usize,
     pub constraint_inserts: usize,  // on each axis of a constraint table
     pub pulse_inserts: usize,       // on the clock-slew axis of a pulse-width table
+    pub rounds: usize,              // fresh draws of unseen points after a miss there
     pub resolution: f64,            // seconds
     pub pushout: f64,
     pub swing_fraction: f64,
@@ -77,8 +78,9 @@ impl Default for Method {
             delay_unseen: 10,
             delay_inserts: 4,
             constraint_unseen: 4,
-            constraint_inserts: 3,
-            pulse_inserts: 6,
+            constraint_inserts: 4,
+            pulse_inserts: 8,
+            rounds: 2,
             resolution: 0.25e-12,
             pushout: 0.10,
             swing_fraction: 0.10,
@@ -472,7 +474,7 @@ pub fn characterize_cell(context: &Context, arcs: &[String], area: f64) -> CellR
                     delay_handles.push(scope.spawn(move || {
                         let evaluator = delay::DelayEvaluator { context, arc: &arc };
                         let bound = Bound { relative: method.delay_bound_relative, absolute: method.delay_bound_absolute };
-                        let limits = Limits { inserts_1: method.delay_inserts, inserts_2: method.delay_inserts, unseen: method.delay_unseen, seed: method.seed };
+                        let limits = Limits { inserts_1: method.delay_inserts, inserts_2: method.delay_inserts, unseen: method.delay_unseen, seed: method.seed, rounds: method.rounds };
                         let refined = refine::refine(&context.grids.delay_slews, &context.grids.delay_loads, 4, bound, limits, true, &evaluator);
                         (arc.clone(), refined)
                     }));
@@ -500,7 +502,7 @@ pub fn characterize_cell(context: &Context, arcs: &[String], area: f64) -> CellR
                         (context.grids.clock_slews.clone(), context.grids.constrained_slews.clone(), method.constraint_inserts)
                     };
                     let inserts_1 = if check.is_pulse() { method.pulse_inserts } else { method.constraint_inserts };
-                    let limits = Limits { inserts_1, inserts_2, unseen: method.constraint_unseen, seed: method.seed };
+                    let limits = Limits { inserts_1, inserts_2, unseen: method.constraint_unseen, seed: method.seed, rounds: method.rounds };
                     (check, refine::refine(&index_1, &index_2, 1, bound, limits, false, &evaluator))
                 }));
             }

@@ -20,6 +20,7 @@ pub struct Limits {
     pub inserts_2: usize,
     pub unseen: usize,
     pub seed: u64,
+    pub rounds: usize, // times a miss at unseen points may add index values and draw new points
 }
 
 #[derive(Clone, Debug)]
@@ -211,118 +212,147 @@ pub fn refine(
 
     fill(&mut known, &axis_1, &axis_2, &mut evaluations)?;
 
-    // MIDPOINT REFINEMENT
-    loop {
-        let columns: Vec<(f64, f64)> = if axis_2.len() == 1 {
-            vec![(axis_2[0], axis_2[0])]
-        } else {
-            axis_2.windows(2).map(|pair| (pair[0], pair[1])).collect()
-        };
-        let mut cells = Vec::new();
-        for pair_1 in axis_1.windows(2) {
-            for &(low_2, high_2) in &columns {
-                let id = (pair_1[0].to_bits(), pair_1[1].to_bits(), low_2.to_bits(), high_2.to_bits());
-                if checked.insert(id) {
-                    cells.push((pair_1[0], pair_1[1], low_2, high_2));
+    let mut forced: Vec<(f64, (f64, f64, f64, f64))> = Vec::new();
+    let mut round = 0;
+    let worst_unseen = loop {
+        // MIDPOINT REFINEMENT
+        loop {
+            let columns: Vec<(f64, f64)> = if axis_2.len() == 1 {
+                vec![(axis_2[0], axis_2[0])]
+            } else {
+                axis_2.windows(2).map(|pair| (pair[0], pair[1])).collect()
+            };
+            let tables_now = known.tables_at(&axis_1, &axis_2)?;
+            let mut failing = std::mem::take(&mut forced);
+            if failing.is_empty() {
+                let mut cells = Vec::new();
+                for pair_1 in axis_1.windows(2) {
+                    for &(low_2, high_2) in &columns {
+                        let id = (pair_1[0].to_bits(), pair_1[1].to_bits(), low_2.to_bits(), high_2.to_bits());
+                        if checked.insert(id) {
+                            cells.push((pair_1[0], pair_1[1], low_2, high_2));
+                        }
+                    }
+                }
+                if cells.is_empty() {
+                    break;
+                }
+                let centres: Vec<Point> = cells.iter().map(|cell| (midpoint(cell.0, cell.1, false), midpoint(cell.2, cell.3, geometric_2))).collect();
+                let guesses: Vec<Option<Vec<f64>>> = centres.iter().map(|point| Some(lookup(&tables_now, *point))).collect();
+                let direct = evaluator.evaluate(&centres, &guesses)?;
+                evaluations += centres.len();
+                for ((cell, centre), figures) in cells.iter().zip(&centres).zip(&direct) {
+                    let interpolated = lookup(&tables_now, *centre);
+                    let worst = figures
+                        .iter()
+                        .zip(&interpolated)
+                        .map(|(direct, interpolated)| (interpolated - direct).abs() / half.allowed(*direct))
+                        .fold(0.0, f64::max);
+                    if worst > 1.0 {
+                        failing.push((worst, *cell));
+                    }
+                }
+                log.push(format!("checked {} midpoints, {} miss half the bound", cells.len(), failing.len()));
+                if failing.is_empty() {
+                    break;
                 }
             }
-        }
-        if cells.is_empty() {
-            break;
-        }
-        let tables_now = known.tables_at(&axis_1, &axis_2)?;
-        let centres: Vec<Point> = cells.iter().map(|cell| (midpoint(cell.0, cell.1, false), midpoint(cell.2, cell.3, geometric_2))).collect();
-        let guesses: Vec<Option<Vec<f64>>> = centres.iter().map(|point| Some(lookup(&tables_now, *point))).collect();
-        let direct = evaluator.evaluate(&centres, &guesses)?;
-        evaluations += centres.len();
+            failing.sort_by(|a, b| b.0.total_cmp(&a.0));
 
-        let mut failing = Vec::new();
-        for ((cell, centre), figures) in cells.iter().zip(&centres).zip(&direct) {
-            let interpolated = lookup(&tables_now, *centre);
-            let worst = figures
-                .iter()
-                .zip(&interpolated)
-                .map(|(direct, interpolated)| (interpolated - direct).abs() / half.allowed(*direct))
-                .fold(0.0, f64::max);
-            if worst > 1.0 {
-                failing.push((worst, *cell));
-            }
-        }
-        log.push(format!("checked {} midpoints, {} miss half the bound", cells.len(), failing.len()));
-        if failing.is_empty() {
-            break;
-        }
-        failing.sort_by(|a, b| b.0.total_cmp(&a.0));
-
-        // Edge midpoints tell which axis bends.
-        let mut edges = Vec::new();
-        for (_, cell) in &failing {
-            edges.push((midpoint(cell.0, cell.1, false), cell.2));
-            if axis_2.len() > 1 {
-                edges.push((cell.0, midpoint(cell.2, cell.3, geometric_2)));
-            }
-        }
-        let edge_guesses: Vec<Option<Vec<f64>>> = edges.iter().map(|point| Some(lookup(&tables_now, *point))).collect();
-        let edge_direct = evaluator.evaluate(&edges, &edge_guesses)?;
-        evaluations += edges.len();
-        let edge_ratio = |index: usize| -> f64 {
-            let interpolated = lookup(&tables_now, edges[index]);
-            edge_direct[index]
-                .iter()
-                .zip(&interpolated)
-                .map(|(direct, interpolated)| (interpolated - direct).abs() / half.allowed(*direct))
-                .fold(0.0, f64::max)
-        };
-
-        let mut added = false;
-        let stride = if axis_2.len() > 1 { 2 } else { 1 };
-        for (number, (_, cell)) in failing.iter().enumerate() {
-            let ratio_1 = edge_ratio(number * stride);
-            let ratio_2 = if stride == 2 { edge_ratio(number * stride + 1) } else { 0.0 };
-            let want_1 = ratio_1 >= ratio_2 || ratio_1 > 1.0;
-            let want_2 = stride == 2 && (ratio_2 > ratio_1 || ratio_2 > 1.0);
-            if want_1 && inserted_1 < limits.inserts_1 {
-                let value = midpoint(cell.0, cell.1, false);
-                if !axis_1.iter().any(|x| *x == value) {
-                    axis_1.push(value);
-                    axis_1.sort_by(f64::total_cmp);
-                    inserted_1 += 1;
-                    added = true;
-                    log.push(format!("inserted {value:e} on the first axis"));
+            // Edge midpoints tell which axis bends.
+            let mut edges = Vec::new();
+            for (_, cell) in &failing {
+                edges.push((midpoint(cell.0, cell.1, false), cell.2));
+                if axis_2.len() > 1 {
+                    edges.push((cell.0, midpoint(cell.2, cell.3, geometric_2)));
                 }
             }
-            if want_2 && inserted_2 < limits.inserts_2 {
-                let value = midpoint(cell.2, cell.3, geometric_2);
-                if !axis_2.iter().any(|x| *x == value) {
-                    axis_2.push(value);
-                    axis_2.sort_by(f64::total_cmp);
-                    inserted_2 += 1;
-                    added = true;
-                    log.push(format!("inserted {value:e} on the second axis"));
+            let edge_guesses: Vec<Option<Vec<f64>>> = edges.iter().map(|point| Some(lookup(&tables_now, *point))).collect();
+            let edge_direct = evaluator.evaluate(&edges, &edge_guesses)?;
+            evaluations += edges.len();
+            let edge_ratio = |index: usize| -> f64 {
+                let interpolated = lookup(&tables_now, edges[index]);
+                edge_direct[index]
+                    .iter()
+                    .zip(&interpolated)
+                    .map(|(direct, interpolated)| (interpolated - direct).abs() / half.allowed(*direct))
+                    .fold(0.0, f64::max)
+            };
+
+            let mut added = false;
+            let stride = if axis_2.len() > 1 { 2 } else { 1 };
+            for (number, (_, cell)) in failing.iter().enumerate() {
+                let ratio_1 = edge_ratio(number * stride);
+                let ratio_2 = if stride == 2 { edge_ratio(number * stride + 1) } else { 0.0 };
+                let want_1 = ratio_1 >= ratio_2 || ratio_1 > 1.0;
+                let want_2 = stride == 2 && (ratio_2 > ratio_1 || ratio_2 > 1.0);
+                if want_1 && inserted_1 < limits.inserts_1 {
+                    let value = midpoint(cell.0, cell.1, false);
+                    if !axis_1.iter().any(|x| *x == value) {
+                        axis_1.push(value);
+                        axis_1.sort_by(f64::total_cmp);
+                        inserted_1 += 1;
+                        added = true;
+                        log.push(format!("inserted {value:e} on the first axis"));
+                    }
+                }
+                if want_2 && inserted_2 < limits.inserts_2 {
+                    let value = midpoint(cell.2, cell.3, geometric_2);
+                    if !axis_2.iter().any(|x| *x == value) {
+                        axis_2.push(value);
+                        axis_2.sort_by(f64::total_cmp);
+                        inserted_2 += 1;
+                        added = true;
+                        log.push(format!("inserted {value:e} on the second axis"));
+                    }
                 }
             }
+            if !added {
+                log.push("insertion limit reached".to_string());
+                break;
+            }
+            fill(&mut known, &axis_1, &axis_2, &mut evaluations)?;
         }
-        if !added {
-            log.push("insertion limit reached".to_string());
-            break;
-        }
-        fill(&mut known, &axis_1, &axis_2, &mut evaluations)?;
-    }
 
-    // UNSEEN POINTS
-    let tables_final = known.tables_at(&axis_1, &axis_2)?;
-    let points = unseen_points(&axis_1, &axis_2, limits.unseen, limits.seed, geometric_2);
-    let guesses: Vec<Option<Vec<f64>>> = points.iter().map(|point| Some(lookup(&tables_final, *point))).collect();
-    let direct = if points.is_empty() { Vec::new() } else { evaluator.evaluate(&points, &guesses)? };
-    evaluations += points.len();
-    let mut worst_unseen: Vec<Option<Miss>> = vec![None; tables];
-    for (point, figures) in points.iter().zip(&direct) {
-        let interpolated = lookup(&tables_final, *point);
-        for table in 0..tables {
-            let miss = Miss { table, x1: point.0, x2: point.1, direct: figures[table], interpolated: interpolated[table], allowed: bound.allowed(figures[table]) };
-            keep_worse(&mut worst_unseen[table], miss);
+
+        // UNSEEN POINTS
+        let tables_final = known.tables_at(&axis_1, &axis_2)?;
+        let points = unseen_points(&axis_1, &axis_2, limits.unseen, limits.seed + round as u64, geometric_2);
+        let guesses: Vec<Option<Vec<f64>>> = points.iter().map(|point| Some(lookup(&tables_final, *point))).collect();
+        let direct = if points.is_empty() { Vec::new() } else { evaluator.evaluate(&points, &guesses)? };
+        evaluations += points.len();
+        let mut worst_unseen: Vec<Option<Miss>> = vec![None; tables];
+        for (point, figures) in points.iter().zip(&direct) {
+            let interpolated = lookup(&tables_final, *point);
+            for table in 0..tables {
+                let miss = Miss { table, x1: point.0, x2: point.1, direct: figures[table], interpolated: interpolated[table], allowed: bound.allowed(figures[table]) };
+                keep_worse(&mut worst_unseen[table], miss);
+            }
         }
-    }
+
+
+            // A miss at points the grid never saw adds an index value there, and fresh points are drawn.
+            let cell_of = |axis: &[f64], x: f64| -> (f64, f64) {
+                if axis.len() == 1 {
+                    return (axis[0], axis[0]);
+                }
+                let upper = axis.partition_point(|value| *value < x).clamp(1, axis.len() - 1);
+                (axis[upper - 1], axis[upper])
+            };
+            let mut missed: Vec<(f64, (f64, f64, f64, f64))> = Vec::new();
+            for miss in worst_unseen.iter().flatten().filter(|miss| miss.ratio() > 1.0) {
+                let (low_1, high_1) = cell_of(&axis_1, miss.x1);
+                let (low_2, high_2) = cell_of(&axis_2, miss.x2);
+                missed.push((miss.ratio(), (low_1, high_1, low_2, high_2)));
+            }
+            let room = inserted_1 < limits.inserts_1 || inserted_2 < limits.inserts_2;
+            if missed.is_empty() || round >= limits.rounds || !room {
+                break worst_unseen;
+            }
+            log.push(format!("round {round}: {} tables miss at unseen points; inserting there and drawing new points", missed.len()));
+            forced = missed;
+            round += 1;
+    };
 
     let values = (0..tables)
         .map(|table| axis_1.iter().map(|&x1| axis_2.iter().map(|&x2| known.values[&key((x1, x2))][table]).collect()).collect())
@@ -347,7 +377,7 @@ mod tests {
         }
     }
 
-    const LIMITS: Limits = Limits { inserts_1: 8, inserts_2: 8, unseen: 10, seed: 1 };
+    const LIMITS: Limits = Limits { inserts_1: 8, inserts_2: 8, unseen: 10, seed: 1, rounds: 0 };
     const BOUND: Bound = Bound { relative: 0.0, absolute: 3e-12 };
 
     #[test]
@@ -410,6 +440,24 @@ mod tests {
         assert!(inside.ratio() <= 1.0);
     }
 
+    // A kink between grid points that no cell centre sees: only the unseen points find it.
+    fn kink(x: f64, _y: f64) -> f64 {
+        100e-12 + 20e-12 * ((x - 0.13e-9).abs() / 0.1e-9).min(1.0)
+    }
+
+    #[test]
+    fn miss_at_unseen_points_adds_points_and_draws_afresh() {
+        let surface = Surface { function: kink, calls: Cell::new(0) };
+        let once = refine(&[0.01e-9, 0.5e-9, 1.5e-9], &[1e-15], 1, BOUND, Limits { inserts_1: 6, inserts_2: 0, unseen: 10, seed: 1, rounds: 0 }, false, &surface).unwrap();
+        let surface = Surface { function: kink, calls: Cell::new(0) };
+        let rounds = refine(&[0.01e-9, 0.5e-9, 1.5e-9], &[1e-15], 1, BOUND, Limits { inserts_1: 6, inserts_2: 0, unseen: 10, seed: 1, rounds: 3 }, false, &surface).unwrap();
+        assert!(!once.passes(), "{:?}", once.log);
+        assert_eq!(once.index_1.len(), 3);
+        assert!(rounds.log.iter().any(|line| line.starts_with("round 0")), "{:?}", rounds.log);
+        assert!(rounds.index_1.len() > 3);
+        assert!(rounds.passes(), "{:?}", rounds.worst_unseen);
+    }
+
     #[test]
     fn unseen_points_repeat_and_stay_inside() {
         let first = unseen_points(&[1.0, 2.0], &[0.5, 150.0], 10, 7, true);
@@ -445,7 +493,7 @@ mod constraint_hand_check {
 
     #[test]
     fn constraint_error_between_grid_points_matches_a_hand_calculation() {
-        let limits = Limits { inserts_1: 0, inserts_2: 0, unseen: 4, seed: 3 };
+        let limits = Limits { inserts_1: 0, inserts_2: 0, unseen: 4, seed: 3, rounds: 2 };
         let bound = Bound { relative: 0.0, absolute: 3e-12 };
         let refined = refine(&[0.01e-9, 0.5e-9, 1.5e-9], &[0.01e-9], 1, bound, limits, false, &Fixed).unwrap();
         let miss = refined.worst_unseen[0].clone().unwrap();

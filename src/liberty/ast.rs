@@ -1,4 +1,3 @@
-// The Liberty tree as read: every group and attribute in file order, known or not.
 use anyhow::{anyhow, Result};
 
 #[derive(Clone, Debug, PartialEq)]

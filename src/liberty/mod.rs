@@ -1,4 +1,3 @@
-// Liberty: read, view, interpolate and write.
 pub mod ast;
 pub mod parser;
 pub mod table;

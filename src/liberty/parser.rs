@@ -1,4 +1,3 @@
-// Liberty text to the tree. Anything the grammar can not place is an error with its line.
 use super::ast::{Group, Item, Value};
 use nom::branch::alt;
 use nom::bytes::complete::{tag, take_until, take_while, take_while1};

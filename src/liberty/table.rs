@@ -1,4 +1,3 @@
-// Lookup tables: read, validate, interpolate as OpenSTA does, write.
 use super::ast::{format_number, Group, Value};
 use anyhow::{anyhow, bail, Result};
 

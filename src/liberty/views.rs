@@ -1,4 +1,3 @@
-// Typed, read-only views of a library tree: header, units, thresholds, cells, timing arcs.
 use super::ast::{Group, Value};
 use super::table::Table;
 use anyhow::{anyhow, bail, Context, Result};

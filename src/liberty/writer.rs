@@ -1,4 +1,3 @@
-// The tree back to Liberty text, 4-space indentation, readable by parse() and OpenSTA.
 use super::ast::{Group, Item, Value};
 
 pub fn write(group: &Group) -> String {

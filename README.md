@@ -15,6 +15,7 @@ corner ordering and the ring prediction) is listed in signoff/pending until it i
 |---|---|
 | main job, on the embedded CI flow | `cargo run -- characterize` |
 | tests | `bash tests/run.sh` |
+| transient step and tolerance study | `cargo run -- study` |
 
 `ogrin characterize --flow FLOW` takes `--cell`, `--corner`, `--arc` (delay, setup, hold, pulse,
 capacitance, leakage or an arc such as CLK-GCLK) and `-j` (worker processes, default the core count).

@@ -61,6 +61,11 @@ axis bends, and that axis gains the midpoint, up to 4 index values an axis. Then
 grid never saw, drawn with seed 1, give the worst error. It must be within 5% or 2 ps, whichever is
 larger, or the arc is left out of the corner's library and listed.
 
+A bend that falls between a cell's centre and its corners is seen only by the unseen points. When
+they miss and index values remain, the cell holding each missed point is refined as above, and a fresh
+set of points is drawn with the next seed, at most twice. The error reported, and judged, is always
+that of the last set, which the grid never saw.
+
 ## Constraints
 
 Searches bisect to 0.25 ps. A search starts from the value the table so far predicts, with a 2 ps
@@ -83,8 +88,8 @@ V x (1/2 + W / 2R), so its 50% width is W and its PWL times always increase. The
 by the cell; Ogrin applies no floor at R.
 
 Constraint tables gain index values as the delay tables do, against 3 ps absolute (1.5 ps for
-insertion), with at most 3 inserted values an axis for setup and hold and 6 for pulse width, and 4
-unseen direct searches. A table that still misses is left out and listed with its worst error.
+insertion), with at most 3 inserted values an axis for setup and hold and 6 for pulse width, 4 unseen
+direct searches a draw and at most two fresh draws. A table that still misses is left out and listed with its worst error.
 
 ## Capacitance and leakage
 
