@@ -44,9 +44,9 @@ keep.
    * - 4
      - Refining the constraint tables to 3 ps costs tens of thousands of transients.
      - high
-     - 3 ps against direct searches at unseen points, a fixed number of inserted index values (3 an axis
-       for setup and hold, 6 for pulse width), and a table that still misses is left out and listed
-       with its error.
+     - 3 ps against direct searches at unseen points, a fixed number of inserted index values (4 an axis
+       for setup and hold, 8 for pulse width, with at most two fresh draws of unseen points after a
+       miss there), and a table that still misses is left out and listed with its error.
      - ``refine::tests::bend_past_the_insertion_limit_is_a_listed_miss`` (a 3 x 3 table with a 55 ps
        bend); the refinement figures of every table in the run summary and doc/method.md.
    * - 5
@@ -105,8 +105,9 @@ keep.
      - The low-pulse search starts with the latch opposite to GATE, both ways, and judges the CLK rise
        after the pulse: no GCLK movement past 10% of swing when disabling, a full pulse with at most 10%
        pushout when enabling. The table entry is the larger width.
-     - The min_pulse_width fall tables of the CI run and the pulse item of the arcs check. A simulation
-       of the old and new pass test side by side at one point was not run.
+     - tests/review.rs runs both tests at tt_025C_1v80 and 10 ps CLK slew: judging only the GCLK fall
+       gives 61.6 ps, judging the next CLK rise gives 157.2 ps (disabling) and 136.6 ps (enabling), so
+       the case held and 157.2 ps is written. The pulse item of the arcs check.
    * - R2
      - Slow corners whose own library is left out never get a ring prediction.
      - high

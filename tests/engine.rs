@@ -539,3 +539,24 @@ fn worst_unseen_error_matches_a_hand_interpolation() {
         assert!(ratio <= miss.ratio() + 1e-9, "({slew:e}, {load:e}) misses by {ratio:.4} of its bound, more than the reported {:.4}", miss.ratio());
     }
 }
+
+// WORKER EXIT AND REPLACEMENT
+#[test]
+fn worker_that_exits_is_replaced_and_the_next_job_retried() {
+    let cell = tools().description.cell("dlclkp_1").expect("dlclkp_1 is described");
+    let folder = scratch("dlclkp_1-exit");
+    let bench = kit_bench(cell, "tt", conditions(typical()).vdd, &folder);
+    let pool = Pool::new(Path::new(WORKER), &folder.join("run"), 1, 1).unwrap_or_else(|error| panic!("{error:#}"));
+
+    let mut job = clock_gate_job(25.0);
+    let tran = job.lines.iter().position(|line| line.starts_with("tran ")).expect("the job runs a transient");
+    job.lines.insert(tran, "quit".to_string());
+    let error = format!("{:#}", pool.run(&bench, job).expect_err("a job that stops ngspice must fail"));
+    println!("worker answer: {error}");
+
+    let result = pool.run(&bench, clock_gate_job(25.0)).unwrap_or_else(|error| panic!("job after the worker stopped: {error:#}"));
+    assert!(clock_to_gclk(&result) > 0.0);
+    assert_eq!(pool.loads(), 2, "the stopped worker was not replaced by a fresh one");
+    drop(pool);
+    std::fs::remove_dir_all(&folder).ok();
+}

@@ -132,6 +132,21 @@ fn describe_miss(refined: &Refined, names: &[&str], scale: f64) -> String {
         .join("; ")
 }
 
+// A table goes into the library only when its search ran and it meets its bound between grid points.
+fn accepted<'a>(refined: &'a Result<Refined>, label: &str, names: &[&str], misses: &mut Vec<String>) -> Option<&'a Refined> {
+    match refined {
+        Ok(refined) if refined.passes() => Some(refined),
+        Ok(refined) => {
+            misses.push(format!("{label}: left out, {}", describe_miss(refined, names, 1e12)));
+            None
+        }
+        Err(error) => {
+            misses.push(format!("{label}: failed, {error:#}"));
+            None
+        }
+    }
+}
+
 pub fn library(conditions: &Conditions, description: &Description, results: &[&CellResult], previous: Option<&Group>) -> Result<(Group, Vec<String>)> {
     let units = &conditions.header.units;
     let mut templates = BTreeSet::new();
@@ -202,17 +217,7 @@ pub fn library(conditions: &Conditions, description: &Description, results: &[&C
                     continue;
                 }
                 let label = format!("{}/{}/{}", result.full_name, result.corner, check.name());
-                let refined = match refined {
-                    Ok(refined) => refined,
-                    Err(error) => {
-                        misses.push(format!("{label}: failed, {error:#}"));
-                        continue;
-                    }
-                };
-                if !refined.passes() {
-                    misses.push(format!("{label}: left out, {}", describe_miss(refined, &["constraint"], 1e12)));
-                    continue;
-                }
+                let Some(refined) = accepted(refined, &label, &["constraint"], &mut misses) else { continue };
                 let (timing_type, kind) = check.name().split_once('/').ok_or_else(|| anyhow!("bad check name"))?;
                 let template = if check.is_pulse() {
                     let name = format!("mpw_{}", refined.index_1.len());
@@ -269,17 +274,7 @@ pub fn library(conditions: &Conditions, description: &Description, results: &[&C
                     continue;
                 }
                 let label = format!("{}/{}/{}-{}", result.full_name, result.corner, arc.from, arc.to);
-                let refined = match refined {
-                    Ok(refined) => refined,
-                    Err(error) => {
-                        misses.push(format!("{label}: failed, {error:#}"));
-                        continue;
-                    }
-                };
-                if !refined.passes() {
-                    misses.push(format!("{label}: left out, {}", describe_miss(refined, &TABLE_NAMES, 1e12)));
-                    continue;
-                }
+                let Some(refined) = accepted(refined, &label, &TABLE_NAMES, &mut misses) else { continue };
                 ramp_slews = refined.index_1.clone();
                 let template = format!("del_{}_{}", refined.index_1.len(), refined.index_2.len());
                 templates.insert((template.clone(), vec!["input_net_transition".to_string(), "total_output_net_capacitance".to_string()], vec![refined.index_1.len(), refined.index_2.len()]));

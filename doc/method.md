@@ -88,7 +88,7 @@ V x (1/2 + W / 2R), so its 50% width is W and its PWL times always increase. The
 by the cell; Ogrin applies no floor at R.
 
 Constraint tables gain index values as the delay tables do, against 3 ps absolute (1.5 ps for
-insertion), with at most 3 inserted values an axis for setup and hold and 6 for pulse width, 4 unseen
+insertion), with at most 4 inserted values an axis for setup and hold and 8 for pulse width, 4 unseen
 direct searches a draw and at most two fresh draws. A table that still misses is left out and listed with its worst error.
 
 ## Capacitance and leakage
@@ -101,5 +101,14 @@ dlclkp_1 with CLK and GATE high at tt), so a short hold reads leakage a hundred 
 
 ## Results of the CI flow
 
-The CI flow's results, its left-out tables and its timing are recorded in reports/ci.md with the run
-that made them.
+reports/ci.md gives every table of the CI flow with its index values, inserted points, evaluations and
+worst error between grid points (run ci-716ea35-2026-12-19). One table misses its bound and is left out
+of the ff_n40C_1v95 library: the dlclkp_1 GATE rising setup, 3.25 ps off against 3 ps. It stands on
+signoff/pending, and tests/run.sh fails when a left-out table is not listed there or a listed one is
+written again.
+
+On the clean clone, `signoff run signoff/ogrin.toml` ended in SIGNOFF PASS (run ci-fd4903a-2026-12-19,
+8 workers). The median delay and slew error against the shipped tables was 11.8% (tt_025C_1v80), 11.2%
+(tt_100C_1v80) and 11.6% (ff_n40C_1v95), within the 25% of the plain-netlist bound. Both planted faults
+were caught by their own items: the exchanged GATE setup and hold by the setup/CLK-GATE/fall item, the
+doubled pull-down length by the delay/CLK-GCLK/fall item.
