@@ -92,8 +92,8 @@ impl Default for Method {
             constraint_bound: 3e-12,
             reltol: 1e-6,
             step_per_ramp: 0.1,
-            max_step_per_ramp: 0.125,
-            max_step_floor: 20e-12,
+            max_step_per_ramp: 0.25,
+            max_step_floor: 40e-12,
             spice_options: "method=gear abstol=1e-13 vntol=1e-7 trtol=1".to_string(),
             replacements: 8,
         }

@@ -6,8 +6,9 @@ use anyhow::{bail, Result};
 use std::path::Path;
 use std::sync::Arc;
 
-// Each rung halves the largest step and tightens reltol tenfold against the one before.
-pub const LADDER: [(f64, f64); 4] = [(1e-4, 0.5), (1e-5, 0.25), (1e-6, 0.125), (1e-7, 0.0625)];
+// Each rung halves the largest step (its share of the shortest ramp and its floor) and tightens
+// reltol tenfold against the one before: (reltol, share of the ramp, floor in seconds).
+pub const LADDER: [(f64, f64, f64); 5] = [(1e-4, 1.0, 160e-12), (1e-5, 0.5, 80e-12), (1e-6, 0.25, 40e-12), (1e-7, 0.125, 20e-12), (1e-8, 0.0625, 10e-12)];
 pub const RELATIVE: f64 = 0.005;
 pub const ABSOLUTE: f64 = 0.2e-12;
 
@@ -58,9 +59,9 @@ pub fn run(flow: &Flow, corner: &str, jobs: Option<usize>, root: &Path) -> Resul
                         let figures = std::thread::scope(|scope| {
                             let handles: Vec<_> = LADDER
                                 .iter()
-                                .map(|&(reltol, max_step)| {
+                                .map(|&(reltol, max_step, floor)| {
                                     let mut conditions = base.clone();
-                                    conditions.tran_options = Transient { reltol, max_step_per_ramp: max_step, ..base.tran_options };
+                                    conditions.tran_options = Transient { reltol, max_step_per_ramp: max_step, max_step_floor: floor, ..base.tran_options };
                                     let context = Context { conditions, bench: Arc::clone(&probe.bench), grids: grid.clone(), full_name: full_name.clone(), ..probe };
                                     let arc = arc.clone();
                                     scope.spawn(move || delay::measure_state(&context, &arc, state, slew, load).map(|edge| [edge.rise_delay, edge.fall_delay, edge.rise_slew, edge.fall_slew]))
@@ -90,12 +91,12 @@ pub fn run(flow: &Flow, corner: &str, jobs: Option<usize>, root: &Path) -> Resul
         }
         text.push('\n');
     }
-    text.push_str("\n| rung | reltol | largest step (shortest ramps) |\n|---|---|---|\n");
-    for (rung, (reltol, step)) in LADDER.iter().enumerate() {
-        text.push_str(&format!("| {rung} | {reltol:e} | {step} |\n"));
+    text.push_str("\n| rung | reltol | largest step (shortest ramps) | at least (ps) |\n|---|---|---|---|\n");
+    for (rung, (reltol, step, floor)) in LADDER.iter().enumerate() {
+        text.push_str(&format!("| {rung} | {reltol:e} | {step} | {} |\n", floor * 1e12));
     }
     match &chosen {
-        Ok(rung) => text.push_str(&format!("\nChosen: rung {rung} (reltol {:e}, largest step {} ramps, at least {} ps).\n", LADDER[*rung].0, LADDER[*rung].1, flow.method.max_step_floor * 1e12)),
+        Ok(rung) => text.push_str(&format!("\nChosen: rung {rung} (reltol {:e}, largest step {} ramps, at least {} ps).\n", LADDER[*rung].0, LADDER[*rung].1, LADDER[*rung].2 * 1e12)),
         Err(error) => text.push_str(&format!("\nNo rung chosen: {error}.\n")),
     }
     text.push_str(&format!("{} transients simulated, {} from the cache.\n", engine.sim.runs.load(std::sync::atomic::Ordering::Relaxed), engine.sim.hits.load(std::sync::atomic::Ordering::Relaxed)));
@@ -116,12 +117,12 @@ mod tests {
         let settled = [100e-12, 100e-12, 50e-12, 50e-12];
         let just_inside = [100.5e-12, 100e-12, 50e-12, 50e-12];
         let just_past = [100.51e-12, 100e-12, 50e-12, 50e-12];
-        assert_eq!(coarsest(&[row(vec![just_inside, settled, settled, settled])]).unwrap(), 0);
-        assert_eq!(coarsest(&[row(vec![just_past, settled, settled, settled])]).unwrap(), 1);
+        assert_eq!(coarsest(&[row(vec![just_inside, settled, settled, settled, settled])]).unwrap(), 0);
+        assert_eq!(coarsest(&[row(vec![just_past, settled, settled, settled, settled])]).unwrap(), 1);
         let small = [10e-12, 10e-12, 10e-12, 10e-12];
         let small_moved = [10.21e-12, 10e-12, 10e-12, 10e-12];
-        assert_eq!(coarsest(&[row(vec![small_moved, small, small, small])]).unwrap(), 1);
+        assert_eq!(coarsest(&[row(vec![small_moved, small, small, small, small])]).unwrap(), 1);
         let never = [1e-9, 2e-9, 3e-9, 4e-9];
-        assert!(coarsest(&[row(vec![never, [2e-9; 4], [3e-9; 4], [4e-9; 4]])]).is_err());
+        assert!(coarsest(&[row(vec![never, [2e-9; 4], [3e-9; 4], [4e-9; 4], [5e-9; 4]])]).is_err());
     }
 }
