@@ -31,21 +31,22 @@ learns them from one operating point after the load and fails a job on any warni
 
 The input edge is a straight ramp of full-swing time transition x slew_derate / (upper - lower), as
 the written normalized_driver_waveform states. The tolerance and the largest step were fixed by the
-step study in reports/transient_study.md (run ci-33a233d-2026-12-19): delay and slew of both cells at
+step study in reports/transient_study.md (run ci-667a02f-2026-12-19): delay and slew of both cells at
 the smallest and largest slew and load of tt_025C_1v80, on a ladder where each rung tightens reltol
-tenfold and halves the largest step. The coarsest rung whose every figure moves by at most 0.5% or
-0.2 ps on the next rung is taken:
+tenfold and halves the largest step, both its share of the shortest input ramp and its floor. The
+coarsest rung whose every figure moves by at most 0.5% or 0.2 ps on the next rung is taken:
 
 | setting | value |
 |---|---|
 | method | gear |
 | reltol | 1e-6 |
-| largest step | 0.125 of the shortest input ramp, at least 20 ps |
+| largest step | 0.25 of the shortest input ramp, at least 40 ps |
 | print step | 0.1 of the shortest input ramp |
 | abstol, vntol, trtol | 1e-13, 1e-7, 1 |
 
-At reltol 1e-4 the 1.5 ns slew and 0.5 fF point of dlclkp_1 moved by 9.2 times the criterion against
-the next rung. The largest step hardly matters at these slews because the 20 ps floor sets it.
+On the chosen rung no figure moves by more than 0.48 of the criterion on the next one. One rung
+coarser (reltol 1e-5, half the ramp, 80 ps) the 1.5 ns, 0.5 fF point of dlclkp_1 moves by 1.5 times
+the criterion, and on the coarsest rung (reltol 1e-4) by 9.4 times.
 
 ## Delay and slew
 
@@ -102,7 +103,7 @@ dlclkp_1 with CLK and GATE high at tt), so a short hold reads leakage a hundred 
 ## Results of the CI flow
 
 reports/ci.md gives every table of the CI flow with its index values, inserted points, evaluations and
-worst error between grid points (run ci-716ea35-2026-12-19). One table misses its bound and is left out
+worst error between grid points (run ci-667a02f-2026-12-19). One table misses its bound and is left out
 of the ff_n40C_1v95 library: the dlclkp_1 GATE rising setup, 3.25 ps off against 3 ps. It stands on
 signoff/pending, and tests/run.sh fails when a left-out table is not listed there or a listed one is
 written again.

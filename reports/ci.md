@@ -1,4 +1,4 @@
-# Characterisation run ci-716ea35-2026-12-19
+# Characterisation run ci-667a02f-2026-12-19
 
 Written by `ogrin characterize` (src/characterize/write.rs) into build/runs/RUN/summary.md and copied here. Inserted counts are index values added on each axis; the last column is the worst error at points the grid never saw, as a share of its bound.
 
@@ -6,7 +6,7 @@ Written by `ogrin characterize` (src/characterize/write.rs) into build/runs/RUN/
 |---|---|---|---|---|---|---|
 | dlclkp_1 | tt_025C_1v80 | CLK-GCLK delay and slew | 9 x 8 | 2 + 1 | 170 | 0.22 |
 | dlclkp_1 | tt_025C_1v80 | setup_rising/rise_constraint | 7 x 7 | 4 + 4 | 145 | 0.58 |
-| dlclkp_1 | tt_025C_1v80 | setup_rising/fall_constraint | 7 x 7 | 4 + 4 | 139 | 0.67 |
+| dlclkp_1 | tt_025C_1v80 | setup_rising/fall_constraint | 7 x 7 | 4 + 4 | 145 | 0.58 |
 | dlclkp_1 | tt_025C_1v80 | hold_rising/rise_constraint | 7 x 7 | 4 + 4 | 145 | 0.50 |
 | dlclkp_1 | tt_025C_1v80 | hold_rising/fall_constraint | 7 x 7 | 4 + 4 | 133 | 0.67 |
 | dlclkp_1 | tt_025C_1v80 | min_pulse_width/rise_constraint | 10 x 1 | 7 + 0 | 37 | 0.50 |
@@ -35,4 +35,4 @@ Left out of the written libraries:
 
 - sky130_fd_sc_hd__dlclkp_1/ff_n40C_1v95/setup_rising/rise_constraint: left out, constraint off by 3.25 ps at (0.1075, 1261.19190) against 3.00 ps allowed
 
-Every transient of this record came from the cache: 19,907 in all. They were simulated on this machine by the runs ci-33a233d-2026-12-19 and ci-6e5de00-2026-12-19 (twice), all with the transient settings of doc/method.md; the searches and the refinement were run again by ci-716ea35-2026-12-19 on the committed code.
+The run simulated 18,066 transients and took 2,043 from the cache, with 35 bench loads, in 11 min 14 s on 6 workers (64 min of CPU).
