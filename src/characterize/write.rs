@@ -121,23 +121,43 @@ fn scaled(refined: &Refined, table: usize, template: &str, units: (f64, f64, f64
     Table::new_2d(template, index_1, index_2, values)
 }
 
-fn describe_miss(refined: &Refined, names: &[&str], scale: f64) -> String {
+// Axis names with the factor and unit each is printed in.
+pub type Axes = [(&'static str, f64, &'static str); 2];
+pub const DELAY_AXES: Axes = [("slew", 1e12, "ps"), ("load", 1e15, "fF")];
+pub const CONSTRAINT_AXES: Axes = [("CLK slew", 1e12, "ps"), ("GATE slew", 1e12, "ps")];
+pub const PULSE_AXES: Axes = [("CLK slew", 1e12, "ps"), ("GATE edges of", 1e12, "ps")];
+
+fn describe_miss(refined: &Refined, names: &[&str], axes: &Axes) -> String {
     refined
         .worst_unseen
         .iter()
         .flatten()
         .filter(|miss| miss.ratio() > 1.0)
-        .map(|miss| format!("{} off by {:.2} ps at ({:.4}, {:.5}) against {:.2} ps allowed", names[miss.table], miss.error() * scale, miss.x1 * 1e9, miss.x2 * 1e12, miss.allowed * scale))
+        .map(|miss| {
+            let (first, second) = (axes[0], axes[1]);
+            format!(
+                "{} off by {:.2} ps at {} {:.2} {}, {} {:.2} {} against {:.2} ps allowed",
+                names[miss.table],
+                miss.error() * 1e12,
+                first.0,
+                miss.x1 * first.1,
+                first.2,
+                second.0,
+                miss.x2 * second.1,
+                second.2,
+                miss.allowed * 1e12
+            )
+        })
         .collect::<Vec<_>>()
         .join("; ")
 }
 
 // A table goes into the library only when its search ran and it meets its bound between grid points.
-fn accepted<'a>(refined: &'a Result<Refined>, label: &str, names: &[&str], misses: &mut Vec<String>) -> Option<&'a Refined> {
+fn accepted<'a>(refined: &'a Result<Refined>, label: &str, names: &[&str], axes: &Axes, misses: &mut Vec<String>) -> Option<&'a Refined> {
     match refined {
         Ok(refined) if refined.passes() => Some(refined),
         Ok(refined) => {
-            misses.push(format!("{label}: left out, {}", describe_miss(refined, names, 1e12)));
+            misses.push(format!("{label}: left out, {}", describe_miss(refined, names, axes)));
             None
         }
         Err(error) => {
@@ -217,7 +237,7 @@ pub fn library(conditions: &Conditions, description: &Description, results: &[&C
                     continue;
                 }
                 let label = format!("{}/{}/{}", result.full_name, result.corner, check.name());
-                let Some(refined) = accepted(refined, &label, &["constraint"], &mut misses) else { continue };
+                let Some(refined) = accepted(refined, &label, &["constraint"], if check.is_pulse() { &PULSE_AXES } else { &CONSTRAINT_AXES }, &mut misses) else { continue };
                 let (timing_type, kind) = check.name().split_once('/').ok_or_else(|| anyhow!("bad check name"))?;
                 let template = if check.is_pulse() {
                     let name = format!("mpw_{}", refined.index_1.len());
@@ -274,7 +294,7 @@ pub fn library(conditions: &Conditions, description: &Description, results: &[&C
                     continue;
                 }
                 let label = format!("{}/{}/{}-{}", result.full_name, result.corner, arc.from, arc.to);
-                let Some(refined) = accepted(refined, &label, &TABLE_NAMES, &mut misses) else { continue };
+                let Some(refined) = accepted(refined, &label, &TABLE_NAMES, &DELAY_AXES, &mut misses) else { continue };
                 ramp_slews = refined.index_1.clone();
                 let template = format!("del_{}_{}", refined.index_1.len(), refined.index_2.len());
                 templates.insert((template.clone(), vec!["input_net_transition".to_string(), "total_output_net_capacitance".to_string()], vec![refined.index_1.len(), refined.index_2.len()]));
