@@ -108,8 +108,27 @@ of the ff_n40C_1v95 library: the dlclkp_1 GATE rising setup, 3.25 ps off against
 signoff/pending, and tests/run.sh fails when a left-out table is not listed there or a listed one is
 written again.
 
-On the clean clone, `signoff run signoff/ogrin.toml` ended in SIGNOFF PASS (run ci-fd4903a-2026-12-19,
-8 workers). The median delay and slew error against the shipped tables was 11.8% (tt_025C_1v80), 11.2%
-(tt_100C_1v80) and 11.6% (ff_n40C_1v95), within the 25% of the plain-netlist bound. Both planted faults
-were caught by their own items: the exchanged GATE setup and hold by the setup/CLK-GATE/fall item, the
-doubled pull-down length by the delay/CLK-GCLK/fall item.
+On a clean clone with HOME empty and six cores, `.ci/run` passed and `signoff run
+signoff/ogrin.toml` ended in SIGNOFF PASS (run ci-451b228-2026-12-19). The median delay and slew error
+against the shipped tables was 11.8% (tt_025C_1v80), 11.2% (tt_100C_1v80) and 11.6% (ff_n40C_1v95),
+within the 25% bound for plain netlists. Both planted faults were caught by their own items: the
+exchanged GATE setup and hold by setup/CLK-GATE/fall, the doubled pull-down length by
+delay/CLK-GCLK/fall.
+
+## Budget
+
+`.ci/run` on a clean clone with HOME empty, under `taskset -c 0,1` (run ci-ef54aed-2026-12-19, two
+workers):
+
+| step | time | budget |
+|---|---|---|
+| whole `.ci/run` | 41.9 min (2,513 s) | 60 min |
+| characterisation of flows/ci.toml | 34.4 min (2,064 s) | 30 min |
+| `signoff run` with both faults | 3.0 min (182 s) | 15 min |
+| build/cache after the run | 37 MB | 100 MB |
+
+The characterisation ran 18,127 transients, took 1,944 from the cache and loaded 16 benches, about
+0.23 s of CPU a transient with the loads included. It misses its 30 min by 4.4 min. The transient
+settings come from the step study, and the method's counts (4 inserted index values an axis for setup
+and hold, 8 for pulse width, two fresh draws of unseen points) are what brings all but one constraint
+table within 3 ps. No bound was eased to fit, and the CI sample was not cut.
