@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# The project's test command: unit and engine tests, the CI flow, sign-off and the pending list.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 export PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
