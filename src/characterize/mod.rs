@@ -354,7 +354,7 @@ pub fn run(options: &Options) -> Result<()> {
                         grids: grids(&corner.library, &corner.header, cell, &full_name)?,
                     };
                     let area = cells::lef_area(lef, &full_name)?;
-                    let result = characterize_cell(&context, arcs, area);
+                    let result = characterize_cell(&context, arcs, area)?;
                     progress.inc(1);
                     progress.set_message(format!("{} at {} done, {} transients run, {} from cache", cell.name, corner.name, sim.runs.load(std::sync::atomic::Ordering::Relaxed), sim.hits.load(std::sync::atomic::Ordering::Relaxed)));
                     Ok(result)
@@ -449,7 +449,12 @@ impl Engine {
     }
 }
 
-pub fn characterize_cell(context: &Context, arcs: &[String], area: f64) -> CellResult {
+// A part whose thread panicked stays in the record as a failure, so it is listed and never dropped.
+fn joined<T>(outcome: std::thread::Result<Result<T>>, what: &str) -> Result<T> {
+    outcome.unwrap_or_else(|_| Err(anyhow!("{what}: measurement thread panicked")))
+}
+
+pub fn characterize_cell(context: &Context, arcs: &[String], area: f64) -> Result<CellResult> {
     let cell = context.cell;
     let method = context.method;
     let mut result = CellResult {
@@ -462,38 +467,40 @@ pub fn characterize_cell(context: &Context, arcs: &[String], area: f64) -> CellR
         capacitance: Vec::new(),
         leakage: None,
     };
-    std::thread::scope(|scope| {
-        let mut delay_handles = Vec::new();
-        match delay::arcs(context) {
-            Ok(list) => {
-                for arc in list {
-                    let label = format!("{}-{}", arc.from, arc.to);
-                    if !wanted(arcs, &["delay", &label]) {
-                        continue;
-                    }
-                    delay_handles.push(scope.spawn(move || {
-                        let evaluator = delay::DelayEvaluator { context, arc: &arc };
-                        let bound = Bound { relative: method.delay_bound_relative, absolute: method.delay_bound_absolute };
-                        let limits = Limits { inserts_1: method.delay_inserts, inserts_2: method.delay_inserts, unseen: method.delay_unseen, seed: method.seed, rounds: method.rounds };
-                        let refined = refine::refine(&context.grids.delay_slews, &context.grids.delay_loads, 4, bound, limits, true, &evaluator);
-                        (arc.clone(), refined)
-                    }));
-                }
-            }
-            Err(error) => eprintln!("{}: {error:#}", cell.name),
-        }
-        let mut constraint_handles = Vec::new();
-        if cell.kind == Kind::ClockGate {
-            for check in Check::all() {
+    let delay_arcs: Vec<delay::DelayArc> = delay::arcs(context)?.into_iter().filter(|arc| wanted(arcs, &["delay", &format!("{}-{}", arc.from, arc.to)])).collect();
+    let checks: Vec<Check> = if cell.kind == Kind::ClockGate {
+        Check::all()
+            .into_iter()
+            .filter(|check| {
                 let label = match check {
                     Check::SetupRise | Check::SetupFall => "setup",
                     Check::HoldRise | Check::HoldFall => "hold",
-                    _ => "pulse",
+                    Check::PulseHigh | Check::PulseLow => "pulse",
                 };
-                if !wanted(arcs, &[label]) {
-                    continue;
-                }
-                constraint_handles.push(scope.spawn(move || {
+                wanted(arcs, &[label])
+            })
+            .collect()
+    } else {
+        Vec::new()
+    };
+    let pins: Vec<&String> = if wanted(arcs, &["capacitance"]) { cell.inputs.iter().collect() } else { Vec::new() };
+
+    std::thread::scope(|scope| {
+        let delay_handles: Vec<_> = delay_arcs
+            .iter()
+            .map(|arc| {
+                scope.spawn(move || {
+                    let evaluator = delay::DelayEvaluator { context, arc };
+                    let bound = Bound { relative: method.delay_bound_relative, absolute: method.delay_bound_absolute };
+                    let limits = Limits { inserts_1: method.delay_inserts, inserts_2: method.delay_inserts, unseen: method.delay_unseen, seed: method.seed, rounds: method.rounds };
+                    refine::refine(&context.grids.delay_slews, &context.grids.delay_loads, 4, bound, limits, true, &evaluator)
+                })
+            })
+            .collect();
+        let constraint_handles: Vec<_> = checks
+            .iter()
+            .map(|&check| {
+                scope.spawn(move || {
                     let evaluator = constraint::ConstraintEvaluator::new(context, check);
                     let bound = Bound { relative: 0.0, absolute: method.constraint_bound };
                     let (index_1, index_2, inserts_2) = if check.is_pulse() {
@@ -503,37 +510,27 @@ pub fn characterize_cell(context: &Context, arcs: &[String], area: f64) -> CellR
                     };
                     let inserts_1 = if check.is_pulse() { method.pulse_inserts } else { method.constraint_inserts };
                     let limits = Limits { inserts_1, inserts_2, unseen: method.constraint_unseen, seed: method.seed, rounds: method.rounds };
-                    (check, refine::refine(&index_1, &index_2, 1, bound, limits, false, &evaluator))
-                }));
-            }
-        }
-        let capacitance_handles: Vec<_> = if wanted(arcs, &["capacitance"]) {
-            cell.inputs.iter().map(|pin| scope.spawn(move || (pin.clone(), statics::capacitance(context, pin)))).collect()
-        } else {
-            Vec::new()
-        };
+                    refine::refine(&index_1, &index_2, 1, bound, limits, false, &evaluator)
+                })
+            })
+            .collect();
+        let capacitance_handles: Vec<_> = pins.iter().map(|pin| scope.spawn(move || statics::capacitance(context, pin))).collect();
         let leakage_handle = if wanted(arcs, &["leakage"]) { Some(scope.spawn(|| statics::leakage(context))) } else { None };
 
-        for handle in delay_handles {
-            if let Ok(pair) = handle.join() {
-                result.delays.push(pair);
-            }
+        for (arc, handle) in delay_arcs.iter().zip(delay_handles) {
+            result.delays.push((arc.clone(), joined(handle.join(), &format!("{}-{}", arc.from, arc.to))));
         }
-        for handle in constraint_handles {
-            if let Ok(pair) = handle.join() {
-                result.constraints.push(pair);
-            }
+        for (check, handle) in checks.iter().zip(constraint_handles) {
+            result.constraints.push((*check, joined(handle.join(), check.name())));
         }
-        for handle in capacitance_handles {
-            if let Ok(pair) = handle.join() {
-                result.capacitance.push(pair);
-            }
+        for (pin, handle) in pins.iter().zip(capacitance_handles) {
+            result.capacitance.push((pin.to_string(), joined(handle.join(), pin)));
         }
         if let Some(handle) = leakage_handle {
-            result.leakage = Some(handle.join().unwrap_or_else(|_| Err(anyhow!("leakage thread panicked"))));
+            result.leakage = Some(joined(handle.join(), "leakage"));
         }
     });
-    result
+    Ok(result)
 }
 
 #[cfg(test)]

@@ -103,6 +103,11 @@ impl Known {
     }
 }
 
+// The largest miss over the tables at one point, as a share of its bound.
+fn share(direct: &[f64], interpolated: &[f64], bound: Bound) -> f64 {
+    direct.iter().zip(interpolated).map(|(direct, interpolated)| (interpolated - direct).abs() / bound.allowed(*direct)).fold(0.0, f64::max)
+}
+
 fn lookup(tables: &[Table], point: Point) -> Vec<f64> {
     tables.iter().map(|table| table.lookup(point.0, point.1)).collect()
 }
@@ -243,11 +248,7 @@ pub fn refine(
                 evaluations += centres.len();
                 for ((cell, centre), figures) in cells.iter().zip(&centres).zip(&direct) {
                     let interpolated = lookup(&tables_now, *centre);
-                    let worst = figures
-                        .iter()
-                        .zip(&interpolated)
-                        .map(|(direct, interpolated)| (interpolated - direct).abs() / half.allowed(*direct))
-                        .fold(0.0, f64::max);
+                    let worst = share(figures, &interpolated, half);
                     if worst > 1.0 {
                         failing.push((worst, *cell));
                     }
@@ -271,12 +272,7 @@ pub fn refine(
             let edge_direct = evaluator.evaluate(&edges, &edge_guesses)?;
             evaluations += edges.len();
             let edge_ratio = |index: usize| -> f64 {
-                let interpolated = lookup(&tables_now, edges[index]);
-                edge_direct[index]
-                    .iter()
-                    .zip(&interpolated)
-                    .map(|(direct, interpolated)| (interpolated - direct).abs() / half.allowed(*direct))
-                    .fold(0.0, f64::max)
+                share(&edge_direct[index], &lookup(&tables_now, edges[index]), half)
             };
 
             let mut added = false;

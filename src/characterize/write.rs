@@ -31,7 +31,7 @@ fn unit(value: f64, base: &str) -> String {
 }
 
 // HEADER
-fn header(conditions: &Conditions, templates: &BTreeSet<(String, Vec<String>, Vec<usize>)>, ramp_slews: &[f64]) -> Group {
+fn header(conditions: &Conditions, templates: &BTreeSet<(String, Vec<String>, Vec<usize>)>, ramp_slews: &[f64]) -> Result<Group> {
     let header = &conditions.header;
     let units = &header.units;
     let thresholds = &header.thresholds;
@@ -81,12 +81,12 @@ fn header(conditions: &Conditions, templates: &BTreeSet<(String, Vec<String>, Ve
             vec![0.0, rising]
         })
         .collect();
-    if let Ok(table) = Table::new_2d("driver_waveform_template", ramp_slews.iter().map(|slew| slew / units.time).collect(), vec![0.0, 1.0], rows) {
-        let mut waveform = table.to_group("normalized_driver_waveform");
-        waveform.push_simple("driver_waveform_name", text("ramp"));
-        library.push_group(waveform);
-    }
-    library.push_simple("default_max_transition", number(ramp_slews.last().copied().unwrap_or(1.5e-9) / units.time));
+    let table = Table::new_2d("driver_waveform_template", ramp_slews.iter().map(|slew| slew / units.time).collect(), vec![0.0, 1.0], rows)?;
+    let mut waveform = table.to_group("normalized_driver_waveform");
+    waveform.push_simple("driver_waveform_name", text("ramp"));
+    library.push_group(waveform);
+    let widest = ramp_slews.last().ok_or_else(|| anyhow!("the driver waveform has no transition"))?;
+    library.push_simple("default_max_transition", number(widest / units.time));
 
     for (name, variables, sizes) in templates {
         let mut template = Group::new("lu_table_template", vec![text(name)]);
@@ -99,7 +99,7 @@ fn header(conditions: &Conditions, templates: &BTreeSet<(String, Vec<String>, Ve
         }
         library.push_group(template);
     }
-    library
+    Ok(library)
 }
 
 fn pin_group(pin: &str, direction: &str) -> Group {
@@ -172,7 +172,13 @@ pub fn library(conditions: &Conditions, description: &Description, results: &[&C
     let mut templates = BTreeSet::new();
     let mut cells = Vec::new();
     let mut misses = Vec::new();
-    let mut ramp_slews = Vec::new();
+    // The driver waveform covers the shipped transitions and every written delay index.
+    let mut ramp_bits: BTreeSet<u64> = conditions
+        .header
+        .driver_waveform
+        .iter()
+        .flat_map(|waveform| waveform.transitions.iter().map(|transition| (transition * conditions.header.units.time).to_bits()))
+        .collect();
 
     for result in results {
         let cell = description.cell(&result.cell)?;
@@ -295,7 +301,7 @@ pub fn library(conditions: &Conditions, description: &Description, results: &[&C
                 }
                 let label = format!("{}/{}/{}-{}", result.full_name, result.corner, arc.from, arc.to);
                 let Some(refined) = accepted(refined, &label, &TABLE_NAMES, &DELAY_AXES, &mut misses) else { continue };
-                ramp_slews = refined.index_1.clone();
+                ramp_bits.extend(refined.index_1.iter().map(|slew| slew.to_bits()));
                 let template = format!("del_{}_{}", refined.index_1.len(), refined.index_2.len());
                 templates.insert((template.clone(), vec!["input_net_transition".to_string(), "total_output_net_capacitance".to_string()], vec![refined.index_1.len(), refined.index_2.len()]));
                 let mut timing = Group::new("timing", vec![]);
@@ -323,10 +329,10 @@ pub fn library(conditions: &Conditions, description: &Description, results: &[&C
         cells.push(group);
     }
 
-    if ramp_slews.is_empty() {
-        ramp_slews = vec![0.01e-9, 1.5e-9];
-    }
-    let mut library = header(conditions, &templates, &ramp_slews);
+    let mut ramp_slews: Vec<f64> = ramp_bits.into_iter().map(f64::from_bits).collect();
+    ramp_slews.sort_by(f64::total_cmp);
+    ramp_slews.dedup_by(|a, b| (*a - *b).abs() <= 1e-5 * b.abs());
+    let mut library = header(conditions, &templates, &ramp_slews)?;
 
     // A run filtered to some cells or arcs keeps the rest of the previous library.
     if let Some(previous) = previous {
@@ -400,29 +406,25 @@ fn same_slot(old: &Item, new: &Item) -> bool {
 }
 
 // RUN RECORD
+fn record_row(refined: &Result<Refined>) -> String {
+    match refined {
+        Ok(refined) => {
+            let worst = refined.worst_unseen.iter().flatten().map(|miss| miss.ratio()).fold(0.0, f64::max);
+            format!("{} x {} | {} + {} | {} | {:.2}", refined.index_1.len(), refined.index_2.len(), refined.inserted_1, refined.inserted_2, refined.evaluations, worst)
+        }
+        Err(error) => format!("failed: {error:#} | | |"),
+    }
+}
+
 pub fn record(run: &str, results: &[CellResult], misses: &[String], method: &Method) -> String {
     let mut text = format!("# Characterisation run {run}\n\nWritten by `ogrin characterize` (src/characterize/write.rs). Inserted counts are index values added on each axis; the last column is the worst error at points the grid never saw, as a share of its bound.\n\n");
     text.push_str("| cell | corner | arc | index values | inserted | evaluations | worst unseen error (share of bound) |\n|---|---|---|---|---|---|---|\n");
     for result in results {
         for (arc, refined) in &result.delays {
-            let line = match refined {
-                Ok(refined) => {
-                    let worst = refined.worst_unseen.iter().flatten().map(|miss| miss.ratio()).fold(0.0, f64::max);
-                    format!("{} x {} | {} + {} | {} | {:.2}", refined.index_1.len(), refined.index_2.len(), refined.inserted_1, refined.inserted_2, refined.evaluations, worst)
-                }
-                Err(error) => format!("failed: {error:#} | | |"),
-            };
-            text.push_str(&format!("| {} | {} | {}-{} delay and slew | {line} |\n", result.cell, result.corner, arc.from, arc.to));
+            text.push_str(&format!("| {} | {} | {}-{} delay and slew | {} |\n", result.cell, result.corner, arc.from, arc.to, record_row(refined)));
         }
         for (check, refined) in &result.constraints {
-            let line = match refined {
-                Ok(refined) => {
-                    let worst = refined.worst_unseen.iter().flatten().map(|miss| miss.ratio()).fold(0.0, f64::max);
-                    format!("{} x {} | {} + {} | {} | {:.2}", refined.index_1.len(), refined.index_2.len(), refined.inserted_1, refined.inserted_2, refined.evaluations, worst)
-                }
-                Err(error) => format!("failed: {error:#} | | |"),
-            };
-            text.push_str(&format!("| {} | {} | {} | {line} |\n", result.cell, result.corner, check.name()));
+            text.push_str(&format!("| {} | {} | {} | {} |\n", result.cell, result.corner, check.name(), record_row(refined)));
         }
     }
     text.push_str(&format!(

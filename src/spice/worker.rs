@@ -1,6 +1,6 @@
 use super::job::{Job, JobResult};
 use super::ngspice::{self, NgSpice};
-use crate::measure::crossing;
+use crate::measure::{crossing, pulse};
 use anyhow::{anyhow, bail, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::fs::File;
@@ -42,14 +42,13 @@ fn send(answers: &mut File, answer: &Answer) -> Result<()> {
 }
 
 pub fn version_only() -> Result<String> {
-    let spice = NgSpice::open(None)?;
+    version(&NgSpice::open(None)?)
+}
+
+fn version(spice: &NgSpice) -> Result<String> {
     ngspice::reset_capture(&[])?;
     spice.command("version -s")?;
     let (_, _, messages, _, _) = ngspice::take_capture()?;
-    parse_version(&messages)
-}
-
-fn parse_version(messages: &[String]) -> Result<String> {
     messages
         .iter()
         .find_map(|line| {
@@ -66,10 +65,7 @@ pub fn run(bench: &Path, log_path: &Path) -> Result<()> {
 
     let outcome = (|| -> Result<(NgSpice, String)> {
         let spice = NgSpice::open(Some(echo))?;
-        ngspice::reset_capture(&[])?;
-        spice.command("version -s")?;
-        let (_, _, messages, _, _) = ngspice::take_capture()?;
-        let version = parse_version(&messages)?;
+        let version = version(&spice)?;
 
         let text = std::fs::read_to_string(bench).with_context(|| format!("cannot read bench {}", bench.display()))?;
         let lines: Vec<String> = text.lines().map(str::to_string).collect();
@@ -118,8 +114,9 @@ pub fn run(bench: &Path, log_path: &Path) -> Result<()> {
             Err(error) => Answer::Failed(format!("garbled job line: {error}")),
         };
         send(&mut answers, &answer)?;
-        if ngspice::CAPTURE.lock().map(|guard| guard.as_ref().and_then(|capture| capture.exited)).unwrap_or(None).is_some() {
-            bail!("ngspice exited; the worker stops");
+        let exited = ngspice::CAPTURE.lock().map_err(|_| anyhow!("capture lock poisoned"))?.as_ref().and_then(|capture| capture.exited);
+        if let Some(status) = exited {
+            bail!("ngspice exited with status {status}; the worker stops");
         }
     }
     Ok(())
@@ -183,22 +180,17 @@ pub fn validate(job: &Job) -> Result<()> {
     }
     for line in &job.lines {
         let Some(start) = line.find("[pwl]") else { continue };
-        let open = line[start..].find('[').and_then(|_| line[start + 5..].find('[')).map(|at| start + 5 + at);
-        let close = line.rfind(']');
-        let (Some(open), Some(close)) = (open, close) else { bail!("cannot read the PWL in '{line}'") };
-        let numbers: Vec<f64> = line[open + 1..close]
+        let vector = &line[start + 5..];
+        let (Some(open), Some(close)) = (vector.find('['), vector.rfind(']')) else { bail!("cannot read the PWL in '{line}'") };
+        let numbers: Vec<f64> = vector[open + 1..close]
             .split_whitespace()
             .map(|word| word.parse::<f64>().with_context(|| format!("bad PWL number '{word}' in '{line}'")))
             .collect::<Result<_>>()?;
         if numbers.len() < 2 || numbers.len() % 2 != 0 {
             bail!("PWL needs time and value pairs in '{line}'");
         }
-        let times: Vec<f64> = numbers.iter().step_by(2).copied().collect();
-        for pair in times.windows(2) {
-            if !(pair[1] > pair[0]) {
-                bail!("non-increasing PWL time {} after {} in '{line}'", pair[1], pair[0]);
-            }
-        }
+        let points: Vec<(f64, f64)> = numbers.chunks(2).map(|pair| (pair[0], pair[1])).collect();
+        pulse::check_increasing(&points).with_context(|| format!("non-increasing PWL time in '{line}'"))?;
     }
     Ok(())
 }
