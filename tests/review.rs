@@ -1,8 +1,7 @@
-use ogrin::cells::{self, Description};
+use ogrin::cells::Description;
 use ogrin::characterize::constraint::low_pulse_widths;
-use ogrin::characterize::{conditions, grids, read_corner, Context, Engine, Flow};
+use ogrin::characterize::{read_corner, Engine, Flow};
 use std::path::PathBuf;
-use std::sync::Arc;
 
 const WORKER: &str = env!("CARGO_BIN_EXE_ogrin");
 
@@ -21,18 +20,9 @@ fn low_pulse_width_judges_the_next_clock_rise() {
     let corner = read_corner(&description, "tt_025C_1v80").expect("shipped tt corner");
     let cells = vec!["dlclkp_1".to_string()];
     let root = scratch("low-pulse");
-    let engine = Engine::start(&flow, &description, std::slice::from_ref(&corner), &cells, Some(3), &root, std::path::Path::new(WORKER)).expect("engine");
+    let engine = Engine::start(&flow, &description, std::slice::from_ref(&corner), &cells, Some(3), &root, std::path::Path::new(WORKER), None).expect("engine");
     let cell = description.cell("dlclkp_1").expect("cell");
-    let full_name = description.full_name(cell);
-    let context = Context {
-        sim: &engine.sim,
-        bench: Arc::clone(&engine.benches[&(cell.name.clone(), cells::process_of("tt_025C_1v80").expect("process").to_string())]),
-        cell,
-        full_name: full_name.clone(),
-        conditions: conditions(&corner, &flow.method).expect("conditions"),
-        method: &flow.method,
-        grids: grids(&corner.library, &corner.header, cell, &full_name).expect("grids"),
-    };
+    let context = engine.context(&corner, &description, cell, &flow.method).expect("context");
     let clock_slew = context.grids.pulse_slews[0];
     let widths = low_pulse_widths(&context, clock_slew).expect("low pulse searches");
     println!(

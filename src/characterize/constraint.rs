@@ -2,6 +2,7 @@ use super::delay::settle;
 use super::refine::{Evaluate, Point};
 use super::stimulus::{self, edges, Stimulus};
 use super::Context;
+use crate::cells::Cell;
 use crate::measure::pulse;
 use crate::measure::search::{bisect, row_guess, SearchSpec};
 use crate::measure::{crossing, pass};
@@ -34,6 +35,17 @@ impl Check {
             Check::PulseHigh => "min_pulse_width/rise_constraint",
             Check::PulseLow => "min_pulse_width/fall_constraint",
         }
+    }
+
+    pub fn from_name(name: &str) -> Option<Check> {
+        Check::all().into_iter().find(|check| check.name() == name)
+    }
+
+    // The constrained pin and the pin it is related to, in a clock gate.
+    pub fn pins(self, cell: &Cell) -> Result<(&str, &str)> {
+        let clock = cell.pin_with_role("clock_gate_clock")?;
+        let constrained = if self.is_pulse() { clock } else { cell.pin_with_role("clock_gate_enable")? };
+        Ok((constrained, clock))
     }
 
     pub fn is_pulse(self) -> bool {
@@ -130,9 +142,18 @@ struct Reference {
     reach90: f64, // clock 50% to output 90%
 }
 
+// The ample run gives GATE the history that the search's runs give it. A GATE held high from the
+// operating point leaves the NAND's stack node fully charged, which no run with a GATE edge reaches
+// within a cycle, and at tt it made CLK to GCLK 0.55 ps slower than a GATE edge 1 ns ahead did.
+pub fn ample_margin(context: &Context) -> f64 {
+    let gate_ramp = context.conditions.ramp(context.grids.constrained_fastest, true);
+    2.0 * settle(context.grids.constraint_load, gate_ramp)
+}
+
 fn gate_reference(context: &Context, check: Check, clock_slew: f64) -> Result<Reference> {
     let gate_slew = context.grids.constrained_fastest;
-    let plan = gate_plan(context, check, clock_slew, gate_slew, None)?;
+    let offset = if check == Check::SetupRise { Some(ample_margin(context)) } else { None };
+    let plan = gate_plan(context, check, clock_slew, gate_slew, offset)?;
     let result = run(context, &plan)?;
     let delay = clock_to_out(&plan, &result, true)?;
     let clock_mid = crossing::first_after(&result.crossings[0], stimulus::IN_RISE, true, plan.clock_edge).ok_or_else(|| anyhow!("reference run has no clock edge"))?;
@@ -140,7 +161,15 @@ fn gate_reference(context: &Context, check: Check, clock_slew: f64) -> Result<Re
     Ok(Reference { delay, reach90: high - clock_mid })
 }
 
-fn gate_test(context: &Context, check: Check, clock_slew: f64, gate_slew: f64, value: f64, reference: &Reference) -> Result<bool> {
+// What one transient of a pass test showed: the verdict and the figures it rests on.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Verdict {
+    pub pass: bool,
+    pub pushout: Option<f64>,   // delay against the ample or wide reference, as a share; None where the edge never came
+    pub excursion: Option<f64>, // largest move from the rail that must stand, as a share of swing
+}
+
+fn gate_verdict(context: &Context, check: Check, clock_slew: f64, gate_slew: f64, value: f64, reference: &Reference) -> Result<Verdict> {
     let vdd = context.conditions.vdd;
     let fraction = context.method.swing_fraction;
     let mut plan = gate_plan(context, check, clock_slew, gate_slew, Some(value))?;
@@ -155,12 +184,22 @@ fn gate_test(context: &Context, check: Check, clock_slew: f64, gate_slew: f64, v
     Ok(match check {
         Check::SetupRise => {
             let reached = crossing::first_after(&result.crossings[1], stimulus::L90, true, plan.clock_edge).is_some();
-            reached && clock_to_out(&plan, &result, true).map(|delay| pass::within_pushout(delay, reference.delay, context.method.pushout)).unwrap_or(false) && pass::reaches(result.last[1], false, vdd, fraction)
+            let delay = if reached { clock_to_out(&plan, &result, true).ok() } else { None };
+            let pass = delay.is_some_and(|delay| pass::within_pushout(delay, reference.delay, context.method.pushout)) && pass::reaches(result.last[1], false, vdd, fraction);
+            Verdict { pass, pushout: delay.map(|delay| pass::pushout(delay, reference.delay)), excursion: None }
         }
-        Check::SetupFall | Check::HoldRise => pass::stands(&result.windows[0], false, vdd, fraction),
-        Check::HoldFall => pass::stands(&result.windows[1], true, vdd, fraction) && pass::reaches(result.last[1], false, vdd, fraction),
+        Check::SetupFall | Check::HoldRise => Verdict { pass: pass::stands(&result.windows[0], false, vdd, fraction), pushout: None, excursion: Some(pass::excursion(&result.windows[0], false, vdd)) },
+        Check::HoldFall => Verdict {
+            pass: pass::stands(&result.windows[1], true, vdd, fraction) && pass::reaches(result.last[1], false, vdd, fraction),
+            pushout: None,
+            excursion: Some(pass::excursion(&result.windows[1], true, vdd)),
+        },
         _ => bail!("{} is not a GATE check", check.name()),
     })
+}
+
+fn gate_test(context: &Context, check: Check, clock_slew: f64, gate_slew: f64, value: f64, reference: &Reference) -> Result<bool> {
+    Ok(gate_verdict(context, check, clock_slew, gate_slew, value, reference)?.pass)
 }
 
 // MINIMUM PULSE WIDTH ON CLK
@@ -229,10 +268,10 @@ fn pulse_delays(context: &Context, check: Check, plan: &Plan, result: &JobResult
 }
 
 fn pulse_test(context: &Context, check: Check, clock_slew: f64, width: f64, enabling: bool, reference: &Reference) -> Result<bool> {
-    pulse_verdict(context, check, clock_slew, width, enabling, reference, true)
+    Ok(pulse_verdict(context, check, clock_slew, width, enabling, reference, true)?.pass)
 }
 
-fn pulse_verdict(context: &Context, check: Check, clock_slew: f64, width: f64, enabling: bool, reference: &Reference, judge_next_rise: bool) -> Result<bool> {
+fn pulse_verdict(context: &Context, check: Check, clock_slew: f64, width: f64, enabling: bool, reference: &Reference, judge_next_rise: bool) -> Result<Verdict> {
     let vdd = context.conditions.vdd;
     let fraction = context.method.swing_fraction;
     let ramp = context.conditions.ramp(clock_slew, check == Check::PulseHigh);
@@ -243,24 +282,23 @@ fn pulse_verdict(context: &Context, check: Check, clock_slew: f64, width: f64, e
     }
     let result = run(context, &plan)?;
     let output = &result.crossings[1];
-    let pushout = |delay: Result<(f64, f64)>| delay.map(|(delay, _)| pass::within_pushout(delay, reference.delay, context.method.pushout)).unwrap_or(false);
-    Ok(match (check, enabling) {
-        (Check::PulseHigh, _) => {
-            crossing::first_after(output, stimulus::L90, true, plan.clock_edge).is_some()
-                && pushout(pulse_delays(context, check, &plan, &result, width, clock_slew, enabling))
-                && pass::reaches(result.last[1], false, vdd, fraction)
-        }
-        (Check::PulseLow, false) => {
-            crossing::first_after(output, stimulus::L10, false, plan.clock_edge).is_some()
-                && pushout(pulse_delays(context, check, &plan, &result, width, clock_slew, enabling))
-                && (!judge_next_rise || pass::stands(&result.windows[1], false, vdd, fraction))
-        }
-        (Check::PulseLow, true) => {
-            crossing::first_after(output, stimulus::L90, true, after).is_some()
-                && pushout(pulse_delays(context, check, &plan, &result, width, clock_slew, enabling))
-                && pass::reaches(result.last[1], true, vdd, fraction)
-        }
+    let came = match (check, enabling) {
+        (Check::PulseHigh, _) => crossing::first_after(output, stimulus::L90, true, plan.clock_edge).is_some(),
+        (Check::PulseLow, false) => crossing::first_after(output, stimulus::L10, false, plan.clock_edge).is_some(),
+        (Check::PulseLow, true) => crossing::first_after(output, stimulus::L90, true, after).is_some(),
         _ => bail!("{} is not a pulse check", check.name()),
+    };
+    let delay = if came { pulse_delays(context, check, &plan, &result, width, clock_slew, enabling).ok().map(|(delay, _)| delay) } else { None };
+    let in_time = delay.is_some_and(|delay| pass::within_pushout(delay, reference.delay, context.method.pushout));
+    let pushout = delay.map(|delay| pass::pushout(delay, reference.delay));
+    Ok(match (check, enabling) {
+        (Check::PulseLow, false) => Verdict {
+            pass: in_time && (!judge_next_rise || pass::stands(&result.windows[1], false, vdd, fraction)),
+            pushout,
+            excursion: Some(pass::excursion(&result.windows[1], false, vdd)),
+        },
+        (Check::PulseLow, true) => Verdict { pass: in_time && pass::reaches(result.last[1], true, vdd, fraction), pushout, excursion: None },
+        _ => Verdict { pass: in_time && pass::reaches(result.last[1], false, vdd, fraction), pushout, excursion: None },
     })
 }
 
@@ -280,7 +318,7 @@ pub fn low_pulse_widths(context: &Context, clock_slew: f64) -> Result<LowPulseWi
     let mut widths = [0.0; 3];
     for (slot, (enabling, judge)) in [(false, false), (false, true), (true, true)].into_iter().enumerate() {
         let reference = evaluator.reference(clock_slew, enabling)?;
-        widths[slot] = bisect(&spec, |width| if width <= 1e-13 { Ok(false) } else { pulse_verdict(context, Check::PulseLow, clock_slew, width, enabling, &reference, judge) })?.value;
+        widths[slot] = bisect(&spec, |width| if width <= 1e-13 { Ok(false) } else { Ok(pulse_verdict(context, Check::PulseLow, clock_slew, width, enabling, &reference, judge)?.pass) })?.value;
     }
     Ok(LowPulseWidths { fall_only: widths[0], disabling: widths[1], enabling: widths[2] })
 }
@@ -310,6 +348,26 @@ impl<'a> ConstraintEvaluator<'a> {
             gate_reference(self.context, self.check, clock_slew)?
         };
         self.references.lock().map_err(|_| anyhow!("lock poisoned"))?.insert(key, found);
+        Ok(found)
+    }
+
+    // The pass test's transient at one value, for each initial state the entry takes the worst of.
+    pub fn verdicts(&self, point: Point, value: f64) -> Result<Vec<(&'static str, Verdict)>> {
+        let (clock_slew, gate_slew) = point;
+        let states: &[(bool, &'static str)] = match self.check {
+            Check::PulseLow => &[(false, "disabling"), (true, "enabling")],
+            _ => &[(false, "")],
+        };
+        let mut found = Vec::new();
+        for &(enabling, label) in states {
+            let reference = self.reference(clock_slew, enabling)?;
+            let verdict = if self.check.is_pulse() {
+                pulse_verdict(self.context, self.check, clock_slew, value, enabling, &reference, true)?
+            } else {
+                gate_verdict(self.context, self.check, clock_slew, gate_slew, value, &reference)?
+            };
+            found.push((label, verdict));
+        }
         Ok(found)
     }
 

@@ -214,6 +214,42 @@ pub fn run_id(flow: &str) -> String {
     format!("{flow}-{commit}-{date}")
 }
 
+// Cells and corners of a flow that the filters keep; a filter naming anything outside the flow fails.
+pub fn select(flow: &Flow, description: &Description, cells: &[String], corners: &[String]) -> Result<(Vec<String>, Vec<String>)> {
+    let cells_selected: Vec<String> = flow
+        .cells
+        .iter()
+        .filter(|cell| cells.is_empty() || cells.iter().any(|filter| filter == *cell || filter.strip_prefix(&description.kit.prefix) == Some(cell.as_str())))
+        .cloned()
+        .collect();
+    let corners_selected: Vec<String> = flow.corners.iter().filter(|corner| corners.is_empty() || corners.contains(corner)).cloned().collect();
+    for filter in corners {
+        if !flow.corners.contains(filter) {
+            bail!("corner '{filter}' is not in flow {}", flow.name);
+        }
+    }
+    for filter in cells {
+        let cell = description.cell(filter)?;
+        if !flow.cells.contains(&cell.name) {
+            bail!("cell '{filter}' is not in flow {}", flow.name);
+        }
+    }
+    if cells_selected.is_empty() || corners_selected.is_empty() {
+        bail!("the filters leave no cell or no corner of flow {}", flow.name);
+    }
+    for cell in &cells_selected {
+        description.cell(cell)?;
+    }
+    Ok((cells_selected, corners_selected))
+}
+
+pub fn read_corners(description: &Description, names: &[String]) -> Result<Vec<CornerData>> {
+    std::thread::scope(|scope| {
+        let handles: Vec<_> = names.iter().map(|corner| scope.spawn(|| read_corner(description, corner))).collect();
+        handles.into_iter().map(|handle| handle.join().map_err(|_| anyhow!("corner reader panicked"))?).collect::<Result<Vec<_>>>()
+    })
+}
+
 pub struct CornerData {
     pub name: String,
     pub header: Header,
@@ -282,33 +318,10 @@ pub fn run(options: &Options) -> Result<()> {
     let description = Description::for_kit(&flow.kit)?;
     let method = flow.method.clone();
 
-    let cells_selected: Vec<String> = flow
-        .cells
-        .iter()
-        .filter(|cell| options.cells.is_empty() || options.cells.iter().any(|filter| filter == *cell || filter.strip_prefix(&description.kit.prefix) == Some(cell.as_str())))
-        .cloned()
-        .collect();
-    let corners_selected: Vec<String> = flow.corners.iter().filter(|corner| options.corners.is_empty() || options.corners.contains(corner)).cloned().collect();
-    for filter in &options.corners {
-        if !flow.corners.contains(filter) {
-            bail!("corner '{filter}' is not in flow {}", flow.name);
-        }
-    }
-    for filter in &options.cells {
-        description.cell(filter)?;
-    }
-    if cells_selected.is_empty() || corners_selected.is_empty() {
-        bail!("the filters leave no cell or no corner of flow {}", flow.name);
-    }
-    for cell in &cells_selected {
-        description.cell(cell)?;
-    }
+    let (cells_selected, corners_selected) = select(&flow, &description, &options.cells, &options.corners)?;
 
     eprintln!("reading {} shipped corner(s) for their headers and index grids", corners_selected.len());
-    let corners: Vec<CornerData> = std::thread::scope(|scope| {
-        let handles: Vec<_> = corners_selected.iter().map(|corner| scope.spawn(|| read_corner(&description, corner))).collect();
-        handles.into_iter().map(|handle| handle.join().map_err(|_| anyhow!("corner reader panicked"))?).collect::<Result<Vec<_>>>()
-    })?;
+    let corners = read_corners(&description, &corners_selected)?;
 
     let rows = count(&flow, &description, &corners, &cells_selected)?;
     println!("{:<28} {:<14} {:<38} {:>10}", "cell", "corner", "job type", "transients");
@@ -322,8 +335,9 @@ pub fn run(options: &Options) -> Result<()> {
     }
 
     let root = std::env::current_dir()?;
-    let engine = Engine::start(&flow, &description, &corners, &cells_selected, options.jobs, &root, &std::env::current_exe()?)?;
-    let (sim, benches, run, run_dir) = (&engine.sim, &engine.benches, &engine.run, &engine.run_dir);
+    let engine = Engine::start(&flow, &description, &corners, &cells_selected, options.jobs, &root, &std::env::current_exe()?, None)?;
+    let (sim, run, run_dir) = (&engine.sim, &engine.run, &engine.run_dir);
+    let engine = &engine;
     let lef = cells::expand(&description.kit.lef)?;
 
     // CHARACTERISE EVERY CELL AT EVERY CORNER
@@ -336,24 +350,13 @@ pub fn run(options: &Options) -> Result<()> {
                 let sim = &sim;
                 let description = &description;
                 let method = &method;
-                let benches = &benches;
                 let lef = &lef;
                 let progress = &progress;
                 let arcs = &options.arcs;
                 handles.push(scope.spawn(move || -> Result<CellResult> {
                     let cell = description.cell(name)?;
-                    let full_name = description.full_name(cell);
-                    let process = cells::process_of(&corner.name)?.to_string();
-                    let context = Context {
-                        sim,
-                        bench: Arc::clone(&benches[&(cell.name.clone(), process)]),
-                        cell,
-                        full_name: full_name.clone(),
-                        conditions: conditions(corner, method)?,
-                        method,
-                        grids: grids(&corner.library, &corner.header, cell, &full_name)?,
-                    };
-                    let area = cells::lef_area(lef, &full_name)?;
+                    let context = engine.context(corner, description, cell, method)?;
+                    let area = cells::lef_area(lef, &context.full_name)?;
                     let result = characterize_cell(&context, arcs, area)?;
                     progress.inc(1);
                     progress.set_message(format!("{} at {} done, {} transients run, {} from cache", cell.name, corner.name, sim.runs.load(std::sync::atomic::Ordering::Relaxed), sim.hits.load(std::sync::atomic::Ordering::Relaxed)));
@@ -406,10 +409,14 @@ pub struct Engine {
 }
 
 impl Engine {
-    pub fn start(flow: &Flow, description: &Description, corners: &[CornerData], cells_selected: &[String], jobs: Option<usize>, root: &Path, exe: &Path) -> Result<Engine> {
+    // Workers keep their folders under build/runs/RUN, or under RUN/PART for a second command of the same run.
+    pub fn start(flow: &Flow, description: &Description, corners: &[CornerData], cells_selected: &[String], jobs: Option<usize>, root: &Path, exe: &Path, part: Option<&str>) -> Result<Engine> {
         let method = &flow.method;
         let run = run_id(&flow.name);
-        let run_dir = root.join("build/runs").join(&run);
+        let run_dir = match part {
+            Some(part) => root.join("build/runs").join(&run).join(part),
+            None => root.join("build/runs").join(&run),
+        };
         std::fs::create_dir_all(&run_dir)?;
         let version = std::process::Command::new(exe).args(["worker", "--version-only"]).output().context("cannot ask libngspice for its version")?;
         if !version.status.success() {
@@ -446,6 +453,21 @@ impl Engine {
             }
         }
         Ok(Engine { sim, benches, run, run_dir })
+    }
+
+    pub fn context<'a>(&'a self, corner: &CornerData, description: &Description, cell: &'a Cell, method: &'a Method) -> Result<Context<'a>> {
+        let full_name = description.full_name(cell);
+        let process = cells::process_of(&corner.name)?.to_string();
+        let bench = self.benches.get(&(cell.name.clone(), process.clone())).ok_or_else(|| anyhow!("no bench was built for {} at process {process}", cell.name))?;
+        Ok(Context {
+            sim: &self.sim,
+            bench: Arc::clone(bench),
+            cell,
+            full_name: full_name.clone(),
+            conditions: conditions(corner, method)?,
+            method,
+            grids: grids(&corner.library, &corner.header, cell, &full_name)?,
+        })
     }
 }
 

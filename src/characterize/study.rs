@@ -41,7 +41,7 @@ pub fn coarsest(rows: &[Row]) -> Result<usize> {
 pub fn run(flow: &Flow, corner: &str, jobs: Option<usize>, root: &Path) -> Result<String> {
     let description = Description::for_kit(&flow.kit)?;
     let corner_data = read_corner(&description, corner)?;
-    let engine = Engine::start(flow, &description, std::slice::from_ref(&corner_data), &flow.cells, jobs, root, &std::env::current_exe()?)?;
+    let engine = Engine::start(flow, &description, std::slice::from_ref(&corner_data), &flow.cells, jobs, root, &std::env::current_exe()?, None)?;
     let mut rows = Vec::new();
     for name in &flow.cells {
         let cell = description.cell(name)?;

@@ -17,6 +17,11 @@ pub fn within_pushout(delay: f64, reference: f64, fraction: f64) -> bool {
     delay <= limit + ROUNDING * reference.abs()
 }
 
+/// Pushout of a delay against its reference, as a share of the reference's magnitude.
+pub fn pushout(delay: f64, reference: f64) -> f64 {
+    (delay - reference) / reference.abs()
+}
+
 // LEVELS
 
 /// Output held within `fraction` of the swing of its starting rail over the window.
@@ -25,6 +30,15 @@ pub fn stands(window: &WindowResult, start_high: bool, vdd: f64, fraction: f64) 
         near_high(window.min, vdd, fraction)
     } else {
         near_low(window.max, vdd, fraction)
+    }
+}
+
+/// Largest move away from the starting rail over the window, as a share of the swing.
+pub fn excursion(window: &WindowResult, start_high: bool, vdd: f64) -> f64 {
+    if start_high {
+        (vdd - window.min) / vdd
+    } else {
+        window.max / vdd
     }
 }
 
@@ -111,6 +125,15 @@ mod tests {
 
         assert!(stands(&flat(1.62, VDD), true, VDD, TENTH));
         assert!(!stands(&flat(1.6199, VDD), true, VDD, TENTH));
+    }
+
+    #[test]
+    fn pushout_and_excursion_as_shares() {
+        assert!((pushout(110e-12, 100e-12) - 0.10).abs() < 1e-12);
+        assert!((pushout(-90e-12, -100e-12) - 0.10).abs() < 1e-12);
+        assert!(pushout(95e-12, 100e-12) < 0.0);
+        assert!((excursion(&flat(0.0, 0.36), false, VDD) - 0.2).abs() < 1e-12);
+        assert!((excursion(&flat(1.44, VDD), true, VDD) - 0.2).abs() < 1e-12);
     }
 
     #[test]
