@@ -132,7 +132,7 @@ fn describe_miss(refined: &Refined, names: &[&str], axes: &Axes) -> String {
         .worst_unseen
         .iter()
         .flatten()
-        .filter(|miss| miss.ratio() > 1.0)
+        .filter(|miss| !(miss.ratio() <= 1.0))
         .map(|miss| {
             let (first, second) = (axes[0], axes[1]);
             format!(
@@ -152,6 +152,11 @@ fn describe_miss(refined: &Refined, names: &[&str], axes: &Axes) -> String {
         .join("; ")
 }
 
+// The left-out list keeps one line a part, so a multi-line error (quoted ngspice output) is folded.
+fn one_line(text: &str) -> String {
+    text.split('\n').map(str::trim).filter(|line| !line.is_empty()).collect::<Vec<_>>().join(" | ")
+}
+
 // A table goes into the library only when its search ran and it meets its bound between grid points.
 fn accepted<'a>(refined: &'a Result<Refined>, label: &str, names: &[&str], axes: &Axes, misses: &mut Vec<String>) -> Option<&'a Refined> {
     match refined {
@@ -161,7 +166,7 @@ fn accepted<'a>(refined: &'a Result<Refined>, label: &str, names: &[&str], axes:
             None
         }
         Err(error) => {
-            misses.push(format!("{label}: failed, {error:#}"));
+            misses.push(format!("{label}: failed, {}", one_line(&format!("{error:#}"))));
             None
         }
     }
@@ -200,7 +205,7 @@ pub fn library(conditions: &Conditions, description: &Description, results: &[&C
                     group.push_group(leakage);
                 }
             }
-            Some(Err(error)) => misses.push(format!("{}/{}/leakage: {error:#}", result.full_name, result.corner)),
+            Some(Err(error)) => misses.push(format!("{}/{}/leakage: failed, {}", result.full_name, result.corner, one_line(&format!("{error:#}")))),
             None => {}
         }
 
@@ -231,7 +236,7 @@ pub fn library(conditions: &Conditions, description: &Description, results: &[&C
                         group_pin.push_simple("rise_capacitance", number(capacitance.rise / units.capacitance));
                         group_pin.push_simple("fall_capacitance", number(capacitance.fall / units.capacitance));
                     }
-                    Err(error) => misses.push(format!("{}/{}/capacitance/{pin}: {error:#}", result.full_name, result.corner)),
+                    Err(error) => misses.push(format!("{}/{}/capacitance/{pin}: failed, {}", result.full_name, result.corner, one_line(&format!("{error:#}")))),
                 }
             }
 
