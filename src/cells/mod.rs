@@ -1,3 +1,5 @@
+pub mod logic;
+
 use anyhow::{bail, Context, Result};
 use serde::Deserialize;
 use std::collections::BTreeMap;
