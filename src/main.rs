@@ -32,6 +32,36 @@ enum Commands {
         #[arg(long)]
         count: bool,
     },
+    /// Compare the shipped tables and groups of each clock gate, latch and scan cell with Ogrin's own
+    /// measurements; writes build/audit/CORNER/ (entries.csv, findings.csv, report.md,
+    /// histograms.svg) and build/audit/summary.md
+    Audit {
+        /// Flow file (TOML); the embedded CI flow when left out
+        #[arg(long)]
+        flow: Option<PathBuf>,
+        /// Only these cells (short or full names)
+        #[arg(long)]
+        cell: Vec<String>,
+        /// Only these corners
+        #[arg(long)]
+        corner: Vec<String>,
+        /// Worker processes (default: the core count)
+        #[arg(short = 'j', long)]
+        jobs: Option<usize>,
+    },
+    /// Check signoff/pending against a run: no accuracy gate listed, every left-out part listed and
+    /// nothing listed that the run wrote, and the cache within 100 MB; prints the list
+    Pending {
+        /// Flow file (TOML) whose corners the run covered; the embedded CI flow when left out
+        #[arg(long)]
+        flow: Option<PathBuf>,
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+        #[arg(long, default_value = "build/liberty/left_out.txt")]
+        left_out: PathBuf,
+        #[arg(long, default_value = "build/cache")]
+        cache: PathBuf,
+    },
     /// Step and tolerance study: delays and slews at the grid corners on a ladder of transient settings
     Study {
         /// Flow file (TOML); the embedded CI flow when left out
@@ -60,6 +90,11 @@ fn main() -> Result<()> {
         Commands::Characterize { flow, cell, corner, arc, jobs, count } => {
             let options = ogrin::characterize::Options { flow, cells: cell, corners: corner, arcs: arc, jobs, count };
             ogrin::characterize::run(&options)
+        }
+        Commands::Audit { flow, cell, corner, jobs } => ogrin::audit::run(&ogrin::audit::Options { flow, cells: cell, corners: corner, jobs }),
+        Commands::Pending { flow, pending, left_out, cache } => {
+            let flow = ogrin::characterize::Flow::read(flow.as_deref())?;
+            ogrin::pending::run(&pending, &left_out, &cache, &flow.corners)
         }
         Commands::Study { flow, corner, jobs } => {
             let flow = ogrin::characterize::Flow::read(flow.as_deref())?;

@@ -1,0 +1,198 @@
+pub mod compare;
+pub mod finding;
+pub mod plot;
+pub mod probe;
+pub mod report;
+pub mod structure;
+pub mod tables;
+
+pub use finding::{Finding, Severity};
+
+use crate::cells::{Description, Kind};
+use crate::characterize::{self, CornerData, Engine, Flow};
+use crate::liberty::{self, Group};
+use anyhow::{anyhow, bail, Context as _, Result};
+use compare::Entry;
+use report::CornerSummary;
+use serde::{Deserialize, Serialize};
+use std::path::{Path, PathBuf};
+use std::sync::atomic::Ordering;
+
+pub struct Options {
+    pub flow: Option<PathBuf>,
+    pub cells: Vec<String>,
+    pub corners: Vec<String>,
+    pub jobs: Option<usize>,
+}
+
+// What one corner's audit found, kept beside its report so a summary can join corners of several runs.
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Record {
+    pub corner: String,
+    pub run: String,
+    pub entries: Vec<Entry>,
+    pub findings: Vec<Finding>,
+    pub notes: Vec<String>,
+}
+
+struct CellAudit {
+    entries: Vec<Entry>,
+    findings: Vec<Finding>,
+    notes: Vec<String>,
+}
+
+fn audit_cell(engine: &Engine, corner: &CornerData, description: &Description, name: &str, method: &characterize::Method, written: Option<&tables::Written>) -> Result<CellAudit> {
+    let cell = description.cell(name)?;
+    let context = engine.context(corner, description, cell, method)?;
+    let shipped = liberty::cell(&corner.library, &context.full_name).ok_or_else(|| anyhow!("the shipped corner {} has no cell {}", corner.name, context.full_name))?;
+
+    // TABLES
+    let compared = tables::compare(&context, &corner.library, shipped, written)?;
+    let mut findings = tables::table_findings(&context, &compared.entries);
+    findings.extend(tables::criterion_findings(&context, &compared.verdicts)?);
+
+    // STRUCTURE, FROM A PROBE SIMULATION
+    let clock = cell.pin_with_role("clock_gate_clock")?;
+    let enable = cell.pin_with_role("clock_gate_enable")?;
+    let out = cell.pin_with_role("clock_gate_out")?;
+    let observation = probe::observe(&context, &probe::clock_gate_sequence(clock, enable), out)?;
+    let subject = structure::Subject { cell, full_name: &context.full_name, corner: &corner.name, shipped };
+    let mut structural = structure::clock_gate(&subject, &observation)?;
+    structural.append(&mut findings);
+    Ok(CellAudit { entries: compared.entries, findings: structural, notes: compared.notes })
+}
+
+fn read_written(root: &Path, corner: &str) -> Result<Option<(Group, String)>> {
+    let path = root.join("build/liberty").join(format!("ogrin__{corner}.lib"));
+    if !path.is_file() {
+        return Ok(None);
+    }
+    let library = liberty::parse_file(&path).with_context(|| format!("written library {}", path.display()))?;
+    Ok(Some((library, format!("build/liberty/ogrin__{corner}.lib"))))
+}
+
+pub fn write_corner(folder: &Path, record: &Record) -> Result<()> {
+    std::fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    compare::write_entries(&folder.join("entries.csv"), &record.entries)?;
+    compare::write_findings(&folder.join("findings.csv"), &record.findings)?;
+    let text = report::corner_report(&record.corner, &record.run, &record.entries, &record.findings, &record.notes);
+    std::fs::write(folder.join("report.md"), text).with_context(|| format!("cannot write {}", folder.join("report.md").display()))?;
+    let panels = plot::class_panels(&record.entries)?;
+    let svg = plot::histograms_svg(&format!("Shipped against Ogrin, {} (run {})", record.corner, record.run), &panels);
+    std::fs::write(folder.join("histograms.svg"), svg).with_context(|| format!("cannot write {}", folder.join("histograms.svg").display()))?;
+    let json = serde_json::to_string_pretty(record)?;
+    std::fs::write(folder.join("audit.json"), json).with_context(|| format!("cannot write {}", folder.join("audit.json").display()))?;
+    Ok(())
+}
+
+// Every corner audited so far, whichever run audited it, in corner order.
+pub fn read_records(audit: &Path) -> Result<Vec<Record>> {
+    let mut records = Vec::new();
+    let mut folders: Vec<PathBuf> = std::fs::read_dir(audit).with_context(|| format!("cannot read {}", audit.display()))?.map(|entry| entry.map(|entry| entry.path())).collect::<std::io::Result<_>>()?;
+    folders.sort();
+    for folder in folders.into_iter().filter(|path| path.is_dir()) {
+        let path = folder.join("audit.json");
+        let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
+        let record: Record = serde_json::from_str(&text).with_context(|| format!("cannot read {}", path.display()))?;
+        records.push(record);
+    }
+    Ok(records)
+}
+
+pub fn summary(records: &[Record]) -> String {
+    let corners: Vec<CornerSummary> = records
+        .iter()
+        .map(|record| CornerSummary { corner: record.corner.clone(), run: record.run.clone(), entries: record.entries.clone(), findings: record.findings.clone(), notes: record.notes.clone() })
+        .collect();
+    report::summary(&corners)
+}
+
+pub fn run(options: &Options) -> Result<()> {
+    let flow = Flow::read(options.flow.as_deref())?;
+    let description = Description::for_kit(&flow.kit)?;
+    let (cells, corner_names) = characterize::select(&flow, &description, &options.cells, &options.corners)?;
+    let mut audited = Vec::new();
+    let mut left = Vec::new();
+    for name in &cells {
+        if description.cell(name)?.kind == Kind::ClockGate {
+            audited.push(name.clone());
+        } else {
+            left.push(format!("{name} is not audited: the audit covers clock-gate, latch and scan arcs"));
+        }
+    }
+    if audited.is_empty() {
+        bail!("flow {} leaves no cell the audit covers ({})", flow.name, left.join("; "));
+    }
+
+    eprintln!("reading {} shipped corner(s)", corner_names.len());
+    let corners = characterize::read_corners(&description, &corner_names)?;
+    let root = std::env::current_dir()?;
+    let engine = Engine::start(&flow, &description, &corners, &audited, options.jobs, &root, &std::env::current_exe()?, Some("audit"))?;
+    let method = &flow.method;
+
+    // EVERY CELL AT EVERY CORNER
+    let mut written = Vec::new();
+    for corner in &corners {
+        written.push(read_written(&root, &corner.name)?);
+    }
+    let outcomes: Vec<(String, Result<CellAudit>)> = std::thread::scope(|scope| {
+        let mut handles = Vec::new();
+        for (corner, written) in corners.iter().zip(&written) {
+            for name in &audited {
+                let (engine, description) = (&engine, &description);
+                let written = written.as_ref().map(|(library, path)| tables::Written { library, path: path.clone() });
+                handles.push((corner.name.clone(), scope.spawn(move || audit_cell(engine, corner, description, name, method, written.as_ref()).with_context(|| format!("audit of {name} at {}", corner.name)))));
+            }
+        }
+        handles.into_iter().map(|(corner, handle)| (corner, handle.join().unwrap_or_else(|_| Err(anyhow!("audit thread panicked"))))).collect()
+    });
+
+    // REPORTS
+    let audit_dir = root.join("build/audit");
+    let mut failures = Vec::new();
+    for corner in &corners {
+        let folder = audit_dir.join(&corner.name);
+        if folder.exists() {
+            std::fs::remove_dir_all(&folder).with_context(|| format!("cannot clear {}", folder.display()))?;
+        }
+        let mut record = Record { corner: corner.name.clone(), run: engine.run.clone(), entries: Vec::new(), findings: Vec::new(), notes: left.clone() };
+        let mut complete = true;
+        for (at, outcome) in &outcomes {
+            if at != &corner.name {
+                continue;
+            }
+            match outcome {
+                Ok(found) => {
+                    record.entries.extend(found.entries.iter().cloned());
+                    record.findings.extend(found.findings.iter().cloned());
+                    record.notes.extend(found.notes.iter().cloned());
+                }
+                Err(error) => {
+                    complete = false;
+                    failures.push(format!("{error:#}"));
+                }
+            }
+        }
+        if !complete {
+            continue;
+        }
+        write_corner(&folder, &record)?;
+        eprintln!("wrote {}", folder.display());
+    }
+    let records = read_records(&audit_dir)?;
+    let text = summary(&records);
+    std::fs::write(audit_dir.join("summary.md"), &text).with_context(|| format!("cannot write {}", audit_dir.join("summary.md").display()))?;
+    println!("{text}");
+    println!(
+        "run {}: audit of {} corner(s), {} transients simulated, {} taken from the cache, {} bench loads",
+        engine.run,
+        corners.len(),
+        engine.sim.runs.load(Ordering::Relaxed),
+        engine.sim.hits.load(Ordering::Relaxed),
+        engine.sim.pool.loads()
+    );
+    if !failures.is_empty() {
+        bail!("the audit could not finish:\n  {}", failures.join("\n  "));
+    }
+    Ok(())
+}

@@ -1,0 +1,126 @@
+use crate::cells::logic::Level;
+use crate::characterize::delay::settle;
+use crate::characterize::stimulus::{self, edges, Stimulus};
+use crate::characterize::Context;
+use crate::spice::job::Window;
+use anyhow::{bail, ensure, Result};
+use std::collections::BTreeMap;
+
+// Input levels of one phase of a behaviour probe, by pin.
+pub type Phase = BTreeMap<String, bool>;
+
+// What the output did at the end of each phase of one transient.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Observation {
+    pub phases: Vec<Phase>,
+    pub output: String,
+    pub levels: Vec<Level>,
+}
+
+// Clock gate: every GATE change is made once in each CLK phase, and every CLK edge is seen with
+// the latch holding either value.
+pub fn clock_gate_sequence(clock: &str, enable: &str) -> Vec<Phase> {
+    [(false, false), (true, false), (false, false), (false, true), (true, true), (true, false), (false, false), (true, false), (true, true), (false, true), (true, true), (false, true), (false, false), (true, false)]
+        .iter()
+        .map(|&(clock_level, enable_level)| BTreeMap::from([(clock.to_string(), clock_level), (enable.to_string(), enable_level)]))
+        .collect()
+}
+
+// Ramp-to-level judgement over the last part of a phase: within 10% of a rail, else Unknown.
+pub fn level_of(min: f64, max: f64, vdd: f64, fraction: f64) -> Level {
+    if max <= fraction * vdd {
+        Level::Low
+    } else if min >= (1.0 - fraction) * vdd {
+        Level::High
+    } else {
+        Level::Unknown
+    }
+}
+
+// One transient through the phases, at the fastest shipped slew and the constraint load. Each
+// phase lasts twice the settling allowance, and the output is judged over its last 40%.
+pub fn observe(context: &Context, phases: &[Phase], output: &str) -> Result<Observation> {
+    ensure!(!phases.is_empty(), "a behaviour probe needs at least one phase");
+    let pins: Vec<String> = phases[0].keys().cloned().collect();
+    for (number, phase) in phases.iter().enumerate() {
+        ensure!(phase.keys().eq(pins.iter()), "phase {number} of the probe drives other pins than the first");
+    }
+    for pin in &pins {
+        if !context.cell.inputs.contains(pin) {
+            bail!("{} has no input {pin}", context.full_name);
+        }
+    }
+    if !context.cell.outputs.iter().any(|name| name == output) {
+        bail!("{} has no output {output}", context.full_name);
+    }
+
+    let vdd = context.conditions.vdd;
+    let load = context.grids.constraint_load;
+    let slew = context.grids.delay_slews[0];
+    let ramp = context.conditions.ramp(slew, true).max(context.conditions.ramp(slew, false));
+    let length = 2.0 * settle(load, ramp);
+    let lead = 0.1e-9;
+    let end = lead + length * phases.len() as f64;
+
+    let mut stimulus = Stimulus::new(end);
+    for pin in &pins {
+        let mut toggles = Vec::new();
+        for number in 1..phases.len() {
+            if phases[number][pin] != phases[number - 1][pin] {
+                toggles.push((lead + length * number as f64, ramp));
+            }
+        }
+        if toggles.is_empty() {
+            stimulus.hold(pin, if phases[0][pin] { vdd } else { 0.0 });
+        } else {
+            stimulus.waveform(pin, edges(phases[0][pin], vdd, &toggles)?, ramp);
+        }
+    }
+    let other_inputs: Vec<&String> = context.cell.inputs.iter().filter(|pin| !pins.contains(pin)).collect();
+    if !other_inputs.is_empty() {
+        bail!("the probe of {} leaves inputs undriven: {:?}", context.full_name, other_inputs);
+    }
+    for pin in &context.cell.outputs {
+        stimulus.load(pin, load);
+    }
+
+    let windows: Vec<Window> = (0..phases.len())
+        .map(|number| {
+            let start = lead + length * number as f64;
+            Window { probe: 0, from: start + 0.6 * length, to: (start + length).min(end - stimulus::WINDOW_GUARD) }
+        })
+        .collect();
+    let job = stimulus::job(&context.conditions, &stimulus, &[stimulus::probe(output)], windows)?;
+    let result = context.sim.run(&context.bench, job)?;
+    ensure!(result.windows.len() == phases.len(), "the probe returned {} windows for {} phases", result.windows.len(), phases.len());
+    let levels = result.windows.iter().map(|window| level_of(window.min, window.max, vdd, context.method.swing_fraction)).collect();
+    Ok(Observation { phases: phases.to_vec(), output: output.to_string(), levels })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn levels_just_past_ten_percent() {
+        assert_eq!(level_of(0.0, 0.18, 1.8, 0.1), Level::Low);
+        assert_eq!(level_of(0.0, 0.1801, 1.8, 0.1), Level::Unknown);
+        assert_eq!(level_of(1.62, 1.8, 1.8, 0.1), Level::High);
+        assert_eq!(level_of(1.6199, 1.8, 1.8, 0.1), Level::Unknown);
+    }
+
+    #[test]
+    fn clock_gate_sequence_changes_one_input_a_phase() {
+        let phases = clock_gate_sequence("CLK", "GATE");
+        assert_eq!(phases.len(), 14);
+        for pair in phases.windows(2) {
+            let changed = pair[0].iter().filter(|(pin, level)| pair[1][*pin] != **level).count();
+            assert_eq!(changed, 1, "{pair:?}");
+        }
+        // GATE changes once while CLK is low and once while it is high, each way.
+        let gate_changes: Vec<(bool, bool)> = phases.windows(2).filter(|pair| pair[0]["GATE"] != pair[1]["GATE"]).map(|pair| (pair[1]["CLK"], pair[1]["GATE"])).collect();
+        for wanted in [(false, true), (false, false), (true, true), (true, false)] {
+            assert!(gate_changes.contains(&wanted), "{gate_changes:?}");
+        }
+    }
+}

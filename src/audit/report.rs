@@ -1,0 +1,436 @@
+use super::compare::{
+    class_figures, histogram, summarize, trimmed, Class, Entry, Summary, RELATIVE_FLOOR,
+};
+use super::finding::{Finding, Severity};
+use std::collections::{BTreeMap, BTreeSet};
+use std::fmt::Write;
+
+const BAR_WIDTH: usize = 60; // longest bar of a text histogram, in characters
+
+/// Everything one corner's audit contributes to the committed summary.
+#[derive(Clone, Debug)]
+pub struct CornerSummary {
+    pub corner: String,
+    pub run: String,
+    pub entries: Vec<Entry>,
+    pub findings: Vec<Finding>,
+    pub notes: Vec<String>,
+}
+
+// CORNER REPORT
+
+pub fn corner_report(
+    corner: &str,
+    run: &str,
+    entries: &[Entry],
+    findings: &[Finding],
+    notes: &[String],
+) -> String {
+    let mut text = String::new();
+    let _ = writeln!(text, "# Audit of {}, run {}\n", cell(corner), cell(run));
+    text.push_str(&convention());
+
+    // Classes
+    text.push_str("\n## Classes\n\n");
+    if entries.is_empty() {
+        text.push_str("No table entries were compared.\n");
+    } else {
+        text.push_str("| class | entries | without figure | median abs error | signed median | worst | worst at |\n");
+        text.push_str("|---|---:|---:|---:|---:|---:|---|\n");
+        for (class, summary) in summarize(entries, |entry| entry.class) {
+            let _ = writeln!(
+                text,
+                "| {} | {} | {} |",
+                class.name(),
+                columns(class, &summary),
+                worst_place(&summary, true)
+            );
+        }
+    }
+
+    // Arcs
+    if !entries.is_empty() {
+        text.push_str("\n## Arcs\n\n");
+        text.push_str("| cell | arc | class | entries | without figure | median abs error | signed median | worst | worst at |\n");
+        text.push_str("|---|---|---|---:|---:|---:|---:|---:|---|\n");
+        let arcs = summarize(entries, |entry| {
+            (entry.cell.clone(), entry.arc_key(), entry.class)
+        });
+        for ((cell_name, arc, class), summary) in arcs {
+            let _ = writeln!(
+                text,
+                "| {} | {} | {} | {} | {} |",
+                cell(&cell_name),
+                cell(&arc),
+                class.name(),
+                columns(class, &summary),
+                worst_place(&summary, false)
+            );
+        }
+    }
+
+    // Histograms
+    if !entries.is_empty() {
+        text.push_str("\n## Histograms\n");
+        for class in Class::ALL {
+            let members = entries.iter().filter(|entry| entry.class == class).count();
+            if members > 0 {
+                text.push_str(&text_histogram(entries, class, members));
+            }
+        }
+    }
+
+    text.push_str("\n## Findings\n\n");
+    text.push_str(&findings_table(findings));
+
+    text.push_str("\n## Notes\n\n");
+    if notes.is_empty() {
+        text.push_str("None.\n");
+    }
+    for note in notes {
+        let _ = writeln!(text, "- {note}");
+    }
+    text
+}
+
+fn text_histogram(entries: &[Entry], class: Class, members: usize) -> String {
+    let mut text = String::new();
+    let _ = writeln!(text, "\n### {} ({})\n", class.name(), class.unit());
+    let figures = class_figures(entries, class);
+    let counts = match histogram(&figures, &class.edges()) {
+        Ok(counts) => counts,
+        Err(error) => {
+            let _ = writeln!(text, "Not binned: {error:#}.");
+            return text;
+        }
+    };
+
+    let tallest = counts.counts.iter().copied().max().unwrap_or(0);
+    let per_mark = tallest.div_ceil(BAR_WIDTH).max(1);
+    let labels: Vec<String> = (0..counts.counts.len())
+        .map(|bin| counts.bin_label(bin))
+        .collect();
+    let label_width = labels.iter().map(String::len).max().unwrap_or(0);
+    let count_width = tallest.to_string().len();
+    text.push_str("```text\n");
+    for (label, count) in labels.iter().zip(&counts.counts) {
+        let bar = "#".repeat(count.div_ceil(per_mark));
+        let line = format!("{label:>label_width$}  {count:>count_width$}  {bar}");
+        let _ = writeln!(text, "{}", line.trim_end());
+    }
+    text.push_str("```\n");
+    if per_mark > 1 {
+        let _ = writeln!(text, "\nEach # stands for up to {per_mark} entries.");
+    }
+    if figures.len() < members {
+        let _ = writeln!(
+            text,
+            "\n{} of {members} entries have an own value under {} ps and are not binned.",
+            members - figures.len(),
+            trimmed(RELATIVE_FLOOR / 1e-12, 3)
+        );
+    }
+    text
+}
+
+// COMMITTED SUMMARY
+
+pub fn summary(corners: &[CornerSummary]) -> String {
+    let mut text = String::from("# Shipped Liberty audit\n\n");
+    text.push_str(&convention());
+
+    text.push_str("\n| corner | run | class | entries | without figure | median abs error | signed median | worst | worst at |\n");
+    text.push_str("|---|---|---|---:|---:|---:|---:|---:|---|\n");
+    for corner in corners {
+        if corner.entries.is_empty() {
+            let _ = writeln!(
+                text,
+                "| {} | {} | none | 0 | 0 | | | | |",
+                cell(&corner.corner),
+                cell(&corner.run)
+            );
+        }
+        for (class, summary) in summarize(&corner.entries, |entry| entry.class) {
+            let _ = writeln!(
+                text,
+                "| {} | {} | {} | {} | {} |",
+                cell(&corner.corner),
+                cell(&corner.run),
+                class.name(),
+                columns(class, &summary),
+                worst_place(&summary, true)
+            );
+        }
+    }
+
+    // Findings, with info rows condensed per topic
+    let all: Vec<Finding> = corners
+        .iter()
+        .flat_map(|corner| corner.findings.iter().cloned())
+        .collect();
+    let (info, serious): (Vec<Finding>, Vec<Finding>) = all
+        .into_iter()
+        .partition(|finding| finding.severity == Severity::Info);
+    text.push_str("\n## Findings\n\n");
+    text.push_str(&findings_table(&serious));
+    if !info.is_empty() {
+        let mut topics: BTreeMap<&str, (usize, BTreeSet<&str>, BTreeSet<&str>)> = BTreeMap::new();
+        for finding in &info {
+            let (count, corner_names, cells) = topics.entry(finding.topic.as_str()).or_default();
+            *count += 1;
+            corner_names.insert(finding.corner.as_str());
+            cells.insert(finding.cell.as_str());
+        }
+        text.push_str("\nInformation only, by topic:\n\n");
+        text.push_str("| topic | findings | corners | cells |\n|---|---:|---|---|\n");
+        for (topic, (count, corner_names, cells)) in topics {
+            let _ = writeln!(
+                text,
+                "| {} | {count} | {} | {} |",
+                cell(topic),
+                cell(&corner_names.into_iter().collect::<Vec<_>>().join(", ")),
+                cell(&cells.into_iter().collect::<Vec<_>>().join(", "))
+            );
+        }
+    }
+
+    let notes: Vec<String> = corners
+        .iter()
+        .flat_map(|corner| {
+            corner
+                .notes
+                .iter()
+                .map(move |note| format!("- {}: {note}", corner.corner))
+        })
+        .collect();
+    if !notes.is_empty() {
+        text.push_str("\n## Notes\n\n");
+        for note in notes {
+            let _ = writeln!(text, "{note}");
+        }
+    }
+    text
+}
+
+// SHARED PIECES
+
+fn convention() -> String {
+    format!(
+        "Every error is the shipped value minus our own at the same index point and corner. \
+         Delay and slew errors are relative to our own value and are left out where it is under {} ps \
+         (counted as without figure). Setup, hold and pulse width errors are in ps.\n",
+        trimmed(RELATIVE_FLOOR / 1e-12, 3)
+    )
+}
+
+fn findings_table(findings: &[Finding]) -> String {
+    if findings.is_empty() {
+        return "None.\n".to_string();
+    }
+    let mut sorted: Vec<&Finding> = findings.iter().collect();
+    sorted.sort_by(|first, second| {
+        second
+            .severity
+            .cmp(&first.severity)
+            .then_with(|| first.corner.cmp(&second.corner))
+            .then_with(|| first.cell.cmp(&second.cell))
+            .then_with(|| first.pin.cmp(&second.pin))
+            .then_with(|| first.arc.cmp(&second.arc))
+            .then_with(|| first.topic.cmp(&second.topic))
+    });
+    let mut text = String::from(
+        "| cell | pin | arc | corner | topic | expected | seen | severity | action |\n",
+    );
+    text.push_str("|---|---|---|---|---|---|---|---|---|\n");
+    for finding in sorted {
+        let _ = writeln!(
+            text,
+            "| {} | {} | {} | {} | {} | {} | {} | {} | {} |",
+            cell(&finding.cell),
+            cell(&finding.pin),
+            cell(&finding.arc),
+            cell(&finding.corner),
+            cell(&finding.topic),
+            cell(&finding.expected),
+            cell(&finding.seen),
+            finding.severity,
+            cell(&finding.action)
+        );
+    }
+    text
+}
+
+/// Entries, without figure, median magnitude, signed median and worst figure.
+fn columns(class: Class, summary: &Summary) -> String {
+    let magnitude = match summary.median_magnitude {
+        Some(value) => figure(class, value, false),
+        None => "none".to_string(),
+    };
+    let signed = match summary.median_signed {
+        Some(value) => figure(class, value, true),
+        None => "none".to_string(),
+    };
+    let worst = match &summary.worst {
+        Some(worst) => figure(class, worst.figure, true),
+        None => "none".to_string(),
+    };
+    format!(
+        "{} | {} | {magnitude} | {signed} | {worst}",
+        summary.count, summary.without_figure
+    )
+}
+
+fn worst_place(summary: &Summary, with_arc: bool) -> String {
+    match &summary.worst {
+        Some(worst) if with_arc => cell(&format!(
+            "{} {} {}",
+            worst.entry.cell,
+            worst.entry.arc_key(),
+            worst.entry.point()
+        )),
+        Some(worst) => cell(&worst.entry.point()),
+        None => String::new(),
+    }
+}
+
+/// A figure in its class unit: % to 0.1, ps to 0.01.
+fn figure(class: Class, value: f64, signed: bool) -> String {
+    let decimals = if class.is_constraint() { 2 } else { 1 };
+    let mut text = if signed {
+        format!("{value:+.decimals$}")
+    } else {
+        format!("{value:.decimals$}")
+    };
+    if text
+        .trim_start_matches(['+', '-'])
+        .chars()
+        .all(|c| c == '0' || c == '.')
+    {
+        text = text.trim_start_matches(['+', '-']).to_string();
+    }
+    if class.is_constraint() {
+        format!("{text} ps")
+    } else {
+        format!("{text}%")
+    }
+}
+
+fn cell(text: &str) -> String {
+    text.replace('|', "\\|").replace('\n', " ")
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::audit::compare::tests::{constraint, delay};
+
+    const PS: f64 = 1e-12;
+
+    fn finding(severity: Severity, topic: &str, corner: &str) -> Finding {
+        Finding {
+            cell: "dlclkp_1".into(),
+            pin: "GCLK".into(),
+            arc: "CLK-GCLK".into(),
+            corner: corner.into(),
+            topic: topic.into(),
+            expected: "latch_posedge".into(),
+            seen: "latch_posedge".into(),
+            severity,
+            action: "none".into(),
+            evidence: "description".into(),
+        }
+    }
+
+    // Setup errors -3, +1, +2, +6 ps: signed median (1 + 2) / 2 = +1.50 ps, magnitude (2 + 3) / 2 = 2.50 ps.
+    // Clock gate errors +4%, +12%, -21% plus one own value under 10 ps:
+    //   signed -21, 4, 12 -> +4.0%; magnitudes 4, 12, 21 -> 12.0%; worst -21.0% at 30 ps.
+    fn constructed() -> Vec<Entry> {
+        let own = 100.0 * PS;
+        vec![
+            constraint("setup_rising", Class::Setup, 10.0 * PS, 97.0 * PS, own),
+            constraint("setup_rising", Class::Setup, 20.0 * PS, 101.0 * PS, own),
+            constraint("setup_rising", Class::Setup, 30.0 * PS, 102.0 * PS, own),
+            constraint("setup_rising", Class::Setup, 40.0 * PS, 106.0 * PS, own),
+            delay(Class::ClockGate, 10.0 * PS, 104.0 * PS, own),
+            delay(Class::ClockGate, 20.0 * PS, 112.0 * PS, own),
+            delay(Class::ClockGate, 30.0 * PS, 79.0 * PS, own),
+            delay(Class::ClockGate, 40.0 * PS, 12.0 * PS, 9.0 * PS),
+        ]
+    }
+
+    #[test]
+    fn corner_report_carries_hand_medians() {
+        let findings = [finding(Severity::Warning, "criterion", "tt_025C_1v80")];
+        let notes = ["own setup table left out".to_string()];
+        let report = corner_report("tt_025C_1v80", "ci-test", &constructed(), &findings, &notes);
+
+        assert!(report.starts_with("# Audit of tt_025C_1v80, run ci-test\n"));
+        assert!(
+            report.contains("| clock gate | 4 | 1 | 12.0% | +4.0% | -21.0% | dlclkp_1 CLK-GCLK combinational cell_rise (30 ps, 0.5 fF) |"),
+            "{report}"
+        );
+        assert!(
+            report.contains("| setup | 4 | 0 | 2.50 ps | +1.50 ps | +6.00 ps | dlclkp_1 CLK-GATE setup_rising rise_constraint (40 ps, 10 ps) |"),
+            "{report}"
+        );
+        assert!(report.contains("| dlclkp_1 | CLK-GCLK combinational cell_rise | clock gate | 4 | 1 | 12.0% | +4.0% | -21.0% | (30 ps, 0.5 fF) |"));
+        assert!(report.contains("\n-25 to -20  1  #\n"), "{report}");
+        assert!(report.contains("\n   5 to 10  1  #\n"), "{report}"); // setup +6 ps
+        assert!(report.contains("1 of 4 entries have an own value under 10 ps"));
+        assert!(report.contains("| dlclkp_1 | GCLK | CLK-GCLK | tt_025C_1v80 | criterion | latch_posedge | latch_posedge | warning | none |"));
+        assert!(report.ends_with("## Notes\n\n- own setup table left out\n"));
+    }
+
+    #[test]
+    fn empty_corner_report_says_so() {
+        let report = corner_report("tt_025C_1v80", "ci-test", &[], &[], &[]);
+        assert!(report.contains("No table entries were compared."));
+        assert!(report.contains("## Findings\n\nNone.\n"));
+        assert!(!report.contains("## Histograms"));
+    }
+
+    #[test]
+    fn summary_names_run_and_condenses_info() {
+        let corners = [
+            CornerSummary {
+                corner: "tt_025C_1v80".into(),
+                run: "ci-one".into(),
+                entries: constructed(),
+                findings: vec![
+                    finding(Severity::Info, "statetable", "tt_025C_1v80"),
+                    finding(Severity::Error, "table", "tt_025C_1v80"),
+                ],
+                notes: vec![],
+            },
+            CornerSummary {
+                corner: "ff_n40C_1v95".into(),
+                run: "ci-two".into(),
+                entries: vec![],
+                findings: vec![finding(Severity::Info, "statetable", "ff_n40C_1v95")],
+                notes: vec!["no own library".into()],
+            },
+        ];
+        let text = summary(&corners);
+        assert!(
+            text.contains("| tt_025C_1v80 | ci-one | setup | 4 | 0 | 2.50 ps | +1.50 ps |"),
+            "{text}"
+        );
+        assert!(text.contains("| tt_025C_1v80 | ci-one | clock gate | 4 | 1 | 12.0% | +4.0% |"));
+        assert!(text.contains("| ff_n40C_1v95 | ci-two | none | 0 | 0 |"));
+        assert!(text.contains("| table | latch_posedge | latch_posedge | error | none |"));
+        assert!(!text.contains("| statetable | latch_posedge"));
+        assert!(
+            text.contains("| statetable | 2 | ff_n40C_1v95, tt_025C_1v80 | dlclkp_1 |"),
+            "{text}"
+        );
+        assert!(text.contains("- ff_n40C_1v95: no own library"));
+    }
+
+    #[test]
+    fn figures_print_in_class_units() {
+        assert_eq!(figure(Class::Hold, -3.0, true), "-3.00 ps");
+        assert_eq!(figure(Class::ClockGate, 12.190875, true), "+12.2%");
+        assert_eq!(figure(Class::ClockGate, -0.01, true), "0.0%");
+        assert_eq!(cell("a|b"), "a\\|b");
+    }
+}

@@ -1,0 +1,456 @@
+use super::compare::{median, Axis, Class, Entry};
+use super::finding::{Finding, Severity};
+use crate::cells::Kind;
+use crate::characterize::constraint::{Check, ConstraintEvaluator, Verdict};
+use crate::characterize::delay::{self, DelayArc, DelayEvaluator, TABLE_NAMES};
+use crate::characterize::refine::{Evaluate, Point};
+use crate::characterize::Context;
+use crate::liberty::{self, template_variables, Group, Table};
+use anyhow::{anyhow, bail, Context as _, Result};
+use std::collections::BTreeMap;
+
+// Written values carry ten significant digits.
+const WRITTEN_TOLERANCE: f64 = 1e-15;
+
+#[derive(Clone, Debug)]
+pub enum Source {
+    Delay(DelayArc),
+    Check(Check),
+}
+
+// One timing group Ogrin measures for a cell, by Liberty's names.
+#[derive(Clone, Debug)]
+pub struct OwnArc {
+    pub pin: String,
+    pub related_pin: String,
+    pub timing_type: String,
+    pub tables: Vec<&'static str>,
+    pub class: Class,
+    pub source: Source,
+}
+
+pub fn own_arcs(context: &Context) -> Result<Vec<OwnArc>> {
+    let cell = context.cell;
+    if cell.kind != Kind::ClockGate {
+        bail!("the audit covers clock-gate, latch and scan arcs; {} is a {:?}", context.full_name, cell.kind);
+    }
+    let mut arcs = Vec::new();
+    for arc in delay::arcs(context)? {
+        arcs.push(OwnArc { pin: arc.to.clone(), related_pin: arc.from.clone(), timing_type: "combinational".to_string(), tables: TABLE_NAMES.to_vec(), class: Class::ClockGate, source: Source::Delay(arc) });
+    }
+    for check in Check::all() {
+        let (timing_type, table) = check.name().split_once('/').ok_or_else(|| anyhow!("check name {} has no table part", check.name()))?;
+        let (pin, related) = check.pins(cell)?;
+        let class = if check.is_pulse() { Class::PulseWidth } else if check.is_setup() { Class::Setup } else { Class::Hold };
+        let table = match table {
+            "rise_constraint" => "rise_constraint",
+            "fall_constraint" => "fall_constraint",
+            other => bail!("check {} names no constraint table ({other})", check.name()),
+        };
+        arcs.push(OwnArc { pin: pin.to_string(), related_pin: related.to_string(), timing_type: timing_type.to_string(), tables: vec![table], class, source: Source::Check(check) });
+    }
+    Ok(arcs)
+}
+
+// One shipped table, with its index values in SI, slew first, and its values in seconds.
+#[derive(Clone, Debug)]
+pub struct ShippedTable {
+    pub pin: String,
+    pub related_pin: String,
+    pub timing_type: String,
+    pub table: &'static str,
+    pub first: Vec<f64>,
+    pub second: Option<Vec<f64>>,
+    pub axes: (Axis, Option<Axis>),
+    pub values: Vec<Vec<f64>>, // [first][second]
+    pub degrade_pct: Option<f64>,
+}
+
+impl ShippedTable {
+    pub fn points(&self) -> Vec<(usize, usize, f64, Option<f64>)> {
+        let mut points = Vec::new();
+        for (i, &x1) in self.first.iter().enumerate() {
+            match &self.second {
+                Some(second) => points.extend(second.iter().enumerate().map(|(j, &x2)| (i, j, x1, Some(x2)))),
+                None => points.push((i, 0, x1, None)),
+            }
+        }
+        points
+    }
+
+    pub fn label(&self) -> String {
+        format!("{}-{} {} {}", self.related_pin, self.pin, self.timing_type, self.table)
+    }
+}
+
+fn axis_scale(axis: Axis, time: f64, capacitance: f64) -> f64 {
+    match axis {
+        Axis::Time => time,
+        Axis::Capacitance => capacitance,
+    }
+}
+
+// Every delay, slew and constraint table of a shipped cell, with the axes its template names.
+pub fn shipped_tables(library: &Group, cell: &Group, time: f64, capacitance: f64) -> Result<Vec<ShippedTable>> {
+    let mut found = Vec::new();
+    for pin in cell.groups("pin") {
+        let pin_name = pin.name().ok_or_else(|| anyhow!("a shipped pin has no name"))?;
+        for timing in liberty::timing_groups(pin) {
+            let related = timing.related_pin.ok_or_else(|| anyhow!("pin {pin_name}: a timing group has no related_pin"))?;
+            let degrade_pct = match timing.group.simple("violation_delay_degrade_pct") {
+                Some(value) => Some(value.as_f64().with_context(|| format!("pin {pin_name}: violation_delay_degrade_pct"))?),
+                None => None,
+            };
+            for (kind, group) in timing.tables() {
+                let label = format!("pin {pin_name} {} {kind} related to {related}", timing.timing_type);
+                let table = Table::from_group_with_templates(group, library).with_context(|| label.clone())?;
+                if table.is_scalar() {
+                    bail!("{label}: a scalar table can not be compared point by point");
+                }
+                let variables = template_variables(library, &table.template).ok_or_else(|| anyhow!("{label}: template {} is not in the library", table.template))?;
+                let axis_1 = Axis::from_variable(variables.first().ok_or_else(|| anyhow!("{label}: template {} names no variable", table.template))?)?;
+                let scale_1 = axis_scale(axis_1, time, capacitance);
+                let index_1: Vec<f64> = table.index_1.iter().map(|x| x * scale_1).collect();
+                let values: Vec<Vec<f64>> = table.values.iter().map(|row| row.iter().map(|value| value * time).collect()).collect();
+                let shipped = if table.is_2d() {
+                    let axis_2 = Axis::from_variable(variables.get(1).ok_or_else(|| anyhow!("{label}: template {} names one variable for a 2-D table", table.template))?)?;
+                    let scale_2 = axis_scale(axis_2, time, capacitance);
+                    let index_2: Vec<f64> = table.index_2.iter().map(|x| x * scale_2).collect();
+                    // Slew first: a template that puts the load first is turned round.
+                    if axis_1 == Axis::Capacitance && axis_2 == Axis::Time {
+                        let turned: Vec<Vec<f64>> = (0..index_2.len()).map(|j| values.iter().map(|row| row[j]).collect()).collect();
+                        (index_2, Some(index_1), (axis_2, Some(axis_1)), turned)
+                    } else {
+                        (index_1, Some(index_2), (axis_1, Some(axis_2)), values)
+                    }
+                } else {
+                    (index_1, None, (axis_1, None), values)
+                };
+                let table_name = liberty::views::TABLE_KINDS.iter().find(|name| **name == kind).copied().ok_or_else(|| anyhow!("{label}: unknown table kind"))?;
+                found.push(ShippedTable {
+                    pin: pin_name.to_string(),
+                    related_pin: related.to_string(),
+                    timing_type: timing.timing_type.to_string(),
+                    table: table_name,
+                    first: shipped.0,
+                    second: shipped.1,
+                    axes: shipped.2,
+                    values: shipped.3,
+                    degrade_pct,
+                });
+            }
+        }
+    }
+    Ok(found)
+}
+
+// Own values at the shipped grid points, through the same evaluators as characterisation, so a
+// characterised corner answers from the cache.
+fn own_values(context: &Context, arc: &OwnArc, shipped: &ShippedTable) -> Result<Vec<Vec<f64>>> {
+    let points: Vec<Point> = shipped
+        .points()
+        .iter()
+        .map(|&(_, _, x1, x2)| match (&arc.source, x2) {
+            (Source::Check(check), None) if check.is_pulse() => Ok((x1, context.grids.constrained_fastest)),
+            (_, Some(x2)) => Ok((x1, x2)),
+            (_, None) => Err(anyhow!("{}: a one-axis table where Ogrin measures two", shipped.label())),
+        })
+        .collect::<Result<_>>()?;
+    let guesses = vec![None; points.len()];
+    match &arc.source {
+        Source::Delay(delay_arc) => DelayEvaluator { context, arc: delay_arc }.evaluate(&points, &guesses),
+        Source::Check(check) => ConstraintEvaluator::new(context, *check).evaluate(&points, &guesses),
+    }
+}
+
+// The table of one timing group in a written library, if it holds one.
+fn written_table(written: &Group, cell: &str, shipped: &ShippedTable) -> Result<Option<Table>> {
+    let Some(cell) = liberty::cell(written, cell) else { return Ok(None) };
+    let Some(pin) = liberty::pin(cell, &shipped.pin) else { return Ok(None) };
+    for timing in liberty::timing_groups(pin) {
+        if timing.is_related_to(&shipped.related_pin) && timing.timing_type == shipped.timing_type {
+            return timing.table(shipped.table, written);
+        }
+    }
+    Ok(None)
+}
+
+pub struct Compared {
+    pub entries: Vec<Entry>,
+    pub verdicts: Vec<(ShippedTable, Vec<PointVerdict>)>,
+    pub notes: Vec<String>,
+}
+
+// The pass test run at the shipped value of one grid point.
+#[derive(Clone, Debug)]
+pub struct PointVerdict {
+    pub first: f64,
+    pub second: Option<f64>,
+    pub shipped: f64,
+    pub own: f64,
+    pub states: Vec<(&'static str, Verdict)>,
+}
+
+impl PointVerdict {
+    pub fn pass(&self) -> bool {
+        self.states.iter().all(|(_, verdict)| verdict.pass)
+    }
+}
+
+pub struct Written<'a> {
+    pub library: &'a Group,
+    pub path: String,
+}
+
+pub fn compare(context: &Context, library: &Group, shipped_cell: &Group, written: Option<&Written>) -> Result<Compared> {
+    let units = &context.conditions.header.units;
+    let tables = shipped_tables(library, shipped_cell, units.time, units.capacitance).with_context(|| format!("shipped {} at {}", context.full_name, context.conditions.corner))?;
+    let own = own_arcs(context)?;
+    let mut entries = Vec::new();
+    let mut verdicts = Vec::new();
+    let mut notes = Vec::new();
+    let mut measured: BTreeMap<(String, String, String, &'static str), bool> = BTreeMap::new();
+
+    // Tables that share an arc and a grid are measured once.
+    let mut cached: Vec<(usize, Vec<f64>, Option<Vec<f64>>, Vec<Vec<f64>>)> = Vec::new();
+    for shipped in &tables {
+        let Some((number, arc)) = own.iter().enumerate().find(|(_, arc)| arc.pin == shipped.pin && arc.related_pin == shipped.related_pin && arc.timing_type == shipped.timing_type && arc.tables.contains(&shipped.table)) else {
+            notes.push(format!("{}: the shipped table {} has no counterpart among Ogrin's arcs of this cell, so it is not compared", context.full_name, shipped.label()));
+            continue;
+        };
+        measured.insert((arc.pin.clone(), arc.related_pin.clone(), arc.timing_type.clone(), shipped.table), true);
+        let figures = match cached.iter().find(|(owner, first, second, _)| *owner == number && *first == shipped.first && *second == shipped.second) {
+            Some((_, _, _, figures)) => figures.clone(),
+            None => {
+                let figures = own_values(context, arc, shipped).with_context(|| format!("own values of {} {} at {}", context.full_name, shipped.label(), context.conditions.corner))?;
+                cached.push((number, shipped.first.clone(), shipped.second.clone(), figures.clone()));
+                figures
+            }
+        };
+        let position = arc.tables.iter().position(|table| *table == shipped.table).ok_or_else(|| anyhow!("{} has no table {}", shipped.label(), shipped.table))?;
+        let mut point_verdicts = Vec::new();
+        for (number, &(i, j, x1, x2)) in shipped.points().iter().enumerate() {
+            let own_value = *figures.get(number).and_then(|figures| figures.get(position)).ok_or_else(|| anyhow!("{}: no own figure at point {number}", shipped.label()))?;
+            let entry = Entry {
+                cell: context.full_name.clone(),
+                corner: context.conditions.corner.clone(),
+                pin: shipped.pin.clone(),
+                related_pin: shipped.related_pin.clone(),
+                timing_type: shipped.timing_type.clone(),
+                table: shipped.table.to_string(),
+                class: arc.class,
+                index_1: x1,
+                axis_1: shipped.axes.0,
+                index_2: x2,
+                axis_2: shipped.axes.1,
+                shipped: shipped.values[i][j],
+                own: own_value,
+            }
+            .check()?;
+            if let Source::Check(check) = &arc.source {
+                let point = (x1, x2.unwrap_or(context.grids.constrained_fastest));
+                let states = ConstraintEvaluator::new(context, *check).verdicts(point, entry.shipped).with_context(|| format!("{} at the shipped value {:.2} ps, {}", shipped.label(), entry.shipped * 1e12, entry.point()))?;
+                point_verdicts.push(PointVerdict { first: x1, second: x2, shipped: entry.shipped, own: own_value, states });
+            }
+            entries.push(entry);
+        }
+        if matches!(arc.source, Source::Check(_)) {
+            verdicts.push((shipped.clone(), point_verdicts));
+        }
+
+        // A written library of the corner holds the same figures at the shipped index values.
+        if let Some(written) = written {
+            match written_table(written.library, &context.full_name, shipped)? {
+                None => notes.push(format!("{}: {} is not in {} (left out or not written); its own values were measured at the shipped points", context.full_name, shipped.label(), written.path)),
+                Some(table) => {
+                    let scale_value = units.time;
+                    let mut checked = 0;
+                    for (number, &(_, _, x1, x2)) in shipped.points().iter().enumerate() {
+                        let own_value = figures[number][position];
+                        let value = written_value(&table, x1, x2, units.time, shipped.axes, units.capacitance).with_context(|| format!("{} in {}", shipped.label(), written.path))? * scale_value;
+                        if (value - own_value).abs() > WRITTEN_TOLERANCE.max(1e-9 * own_value.abs()) {
+                            bail!("{} holds {:.4} ps for {} at a shipped point where the audit measures {:.4} ps; characterise again before auditing", written.path, value * 1e12, shipped.label(), own_value * 1e12);
+                        }
+                        checked += 1;
+                    }
+                    notes.push(format!("{}: {} agrees with {} at all {checked} shipped points", context.full_name, shipped.label(), written.path));
+                }
+            }
+        }
+    }
+    for arc in &own {
+        for table in &arc.tables {
+            if !measured.contains_key(&(arc.pin.clone(), arc.related_pin.clone(), arc.timing_type.clone(), *table)) {
+                notes.push(format!("{}: Ogrin measures {}-{} {} {}; the shipped corner has no such table", context.full_name, arc.related_pin, arc.pin, arc.timing_type, table));
+            }
+        }
+    }
+    Ok(Compared { entries, verdicts, notes })
+}
+
+// The written entry at exactly one shipped index point; a written grid only gains points.
+fn written_value(table: &Table, x1: f64, x2: Option<f64>, time: f64, axes: (Axis, Option<Axis>), capacitance: f64) -> Result<f64> {
+    let find = |index: &[f64], value: f64, scale: f64| -> Result<usize> {
+        index
+            .iter()
+            .position(|x| (x * scale - value).abs() <= 1e-6 * value.abs().max(1e-18))
+            .ok_or_else(|| anyhow!("the written index lacks the shipped value {value:e}"))
+    };
+    let i = find(&table.index_1, x1, axis_scale(axes.0, time, capacitance))?;
+    match (x2, axes.1) {
+        (Some(x2), Some(axis)) => {
+            let j = find(&table.index_2, x2, axis_scale(axis, time, capacitance))?;
+            Ok(table.values[i][j])
+        }
+        _ => Ok(table.values[i][0]),
+    }
+}
+
+// CRITERION FINDINGS
+fn describe_states(verdicts: &[PointVerdict]) -> String {
+    let mut pushouts = Vec::new();
+    let mut excursions = Vec::new();
+    for point in verdicts {
+        for (_, verdict) in &point.states {
+            if let Some(share) = verdict.pushout {
+                pushouts.push(share * 100.0);
+            }
+            if let Some(share) = verdict.excursion {
+                excursions.push(share * 100.0);
+            }
+        }
+    }
+    let span = |values: &[f64]| -> Option<(f64, f64)> {
+        let low = values.iter().copied().fold(f64::INFINITY, f64::min);
+        let high = values.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+        (low.is_finite() && high.is_finite()).then_some((low, high))
+    };
+    let mut parts = Vec::new();
+    if let Some((low, high)) = span(&pushouts) {
+        parts.push(format!("delay pushout {low:.1}% to {high:.1}%"));
+    }
+    if let Some((low, high)) = span(&excursions) {
+        parts.push(format!("output moves {low:.1}% to {high:.1}% of swing"));
+    }
+    let missing = verdicts.iter().flat_map(|point| &point.states).filter(|(_, verdict)| verdict.pushout.is_none() && verdict.excursion.is_none()).count();
+    if missing > 0 {
+        parts.push(format!("the output edge never came in {missing} run(s)"));
+    }
+    parts.join(", ")
+}
+
+pub fn criterion_findings(context: &Context, verdicts: &[(ShippedTable, Vec<PointVerdict>)]) -> Result<Vec<Finding>> {
+    let mut findings = Vec::new();
+    for (shipped, points) in verdicts {
+        let check = Check::from_name(&format!("{}/{}", shipped.timing_type, shipped.table)).ok_or_else(|| anyhow!("{} is not one of Ogrin's checks", shipped.label()))?;
+        let passing = points.iter().filter(|point| point.pass()).count();
+        let optimistic = points.iter().map(|point| point.own - point.shipped).fold(f64::NEG_INFINITY, f64::max);
+        let degrade = match shipped.degrade_pct {
+            Some(pct) => format!("shipped with violation_delay_degrade_pct {pct}%"),
+            None => "shipped without a stated criterion".to_string(),
+        };
+        let seen = format!("{degrade}; at the shipped values Ogrin's test passes at {passing} of {} grid points ({})", points.len(), describe_states(points));
+        let all_pass = passing == points.len();
+        let (severity, action) = if all_pass {
+            (Severity::Info, format!("trust the table: it holds under Ogrin's test at every grid point{}", if optimistic > 0.0 { String::new() } else { format!(", with up to {:.1} ps to spare", -optimistic * 1e12) }))
+        } else {
+            let margin = (optimistic * 1e12).ceil().max(1.0);
+            (Severity::Warning, format!("add margin of {margin:.0} ps to this check, or use Ogrin's table"))
+        };
+        findings.push(Finding {
+            cell: context.full_name.clone(),
+            pin: shipped.pin.clone(),
+            arc: format!("{}-{} {}/{}", shipped.related_pin, shipped.pin, shipped.timing_type, shipped.table),
+            corner: context.conditions.corner.clone(),
+            topic: "criterion".to_string(),
+            expected: format!("Ogrin's test: {}", check.criterion()),
+            seen,
+            severity,
+            action,
+            evidence: format!("{} simulations at the shipped values", points.iter().map(|point| point.states.len()).sum::<usize>()),
+        });
+    }
+    Ok(findings)
+}
+
+// DELAY AND SLEW FINDINGS
+pub fn table_findings(context: &Context, entries: &[Entry]) -> Vec<Finding> {
+    let method = context.method;
+    let mut by_table: BTreeMap<String, Vec<&Entry>> = BTreeMap::new();
+    for entry in entries.iter().filter(|entry| !entry.class.is_constraint()) {
+        by_table.entry(entry.arc_key()).or_default().push(entry);
+    }
+    let mut findings = Vec::new();
+    for (key, group) in by_table {
+        let first = group[0];
+        let within = group.iter().all(|entry| entry.absolute().abs() <= (method.delay_bound_relative * entry.own.abs()).max(method.delay_bound_absolute));
+        let median = median(group.iter().filter_map(|entry| entry.relative()).collect());
+        let worst = group.iter().copied().max_by(|a, b| a.absolute().abs().total_cmp(&b.absolute().abs()).then_with(|| b.order(a))).expect("a group holds at least one entry");
+        let slower = median.is_some_and(|median| median > 0.0);
+        let seen = format!(
+            "median {} against Ogrin, worst {:+.1} ps ({}) at {}",
+            median.map(|median| format!("{:+.1}%", median * 100.0)).unwrap_or_else(|| "not defined".to_string()),
+            worst.absolute() * 1e12,
+            worst.relative().map(|relative| format!("{:+.1}%", relative * 100.0)).unwrap_or_else(|| "no relative error".to_string()),
+            worst.point()
+        );
+        let margin = (worst.absolute().abs() * 1e12).ceil();
+        let (severity, action) = if within {
+            (Severity::Info, "trust the table".to_string())
+        } else if slower {
+            (Severity::Warning, format!("the shipped table is slower than the transistor netlist: trust it for setup, but for hold checks and ring periods use Ogrin's table or allow {margin:.0} ps"))
+        } else {
+            (Severity::Warning, format!("the shipped table is faster than the transistor netlist: add {margin:.0} ps to setup checks through this arc, or use Ogrin's table"))
+        };
+        findings.push(Finding {
+            cell: first.cell.clone(),
+            pin: first.pin.clone(),
+            arc: key,
+            corner: first.corner.clone(),
+            topic: "table".to_string(),
+            expected: format!("within {}% or {} ps of Ogrin's value at every shipped point", method.delay_bound_relative * 100.0, method.delay_bound_absolute * 1e12),
+            seen,
+            severity,
+            action,
+            evidence: format!("{} shipped grid points against Ogrin's simulations", group.len()),
+        });
+    }
+    findings
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::audit::structure::read_shipped;
+    use std::path::Path;
+
+    fn case() -> Group {
+        read_shipped(Path::new("tests/cases/audit/clock_gate_correct.lib")).unwrap()
+    }
+
+    #[test]
+    fn shipped_tables_come_out_in_seconds_and_farads() {
+        let library = case();
+        let cell = liberty::cell(&library, "sky130_fd_sc_hd__dlclkp_1").unwrap();
+        let tables = shipped_tables(&library, cell, 1e-9, 1e-12).unwrap();
+        let labels: Vec<String> = tables.iter().map(ShippedTable::label).collect();
+        assert_eq!(labels.len(), 7, "{labels:?}");
+        let delay = tables.iter().find(|table| table.table == "cell_rise").unwrap();
+        assert_eq!(delay.axes, (Axis::Time, Some(Axis::Capacitance)));
+        assert!((delay.first[1] - 1.5e-9).abs() < 1e-21 && (delay.second.as_ref().unwrap()[0] - 0.5e-15).abs() < 1e-27);
+        assert!((delay.values[1][0] - 0.35e-9).abs() < 1e-21);
+        let pulse = tables.iter().find(|table| table.timing_type == "min_pulse_width").unwrap();
+        assert_eq!((pulse.second.is_none(), pulse.points().len(), pulse.degrade_pct), (true, 2, Some(10.0)));
+        let hold = tables.iter().find(|table| table.timing_type == "hold_rising" && table.table == "fall_constraint").unwrap();
+        assert!((hold.values[1][0] - 0.05e-9).abs() < 1e-21, "{:?}", hold.values);
+    }
+
+    #[test]
+    fn written_value_is_taken_at_the_shipped_index_only() {
+        let table = Table::new_2d("t", vec![0.01, 0.2, 1.5], vec![0.0005, 0.15], vec![vec![0.1, 0.2], vec![0.3, 0.4], vec![0.5, 0.6]]).unwrap();
+        let axes = (Axis::Time, Some(Axis::Capacitance));
+        assert_eq!(written_value(&table, 0.2e-9, Some(0.15e-12), 1e-9, axes, 1e-12).unwrap(), 0.4);
+        let error = written_value(&table, 0.3e-9, Some(0.15e-12), 1e-9, axes, 1e-12).unwrap_err().to_string();
+        assert!(error.contains("lacks the shipped value"), "{error}");
+    }
+}
