@@ -19,7 +19,7 @@ fn run_deck(template: &str, values: &BTreeMap<&str, String>, folder: &Path, name
     for (key, value) in values {
         text = text.replace(&format!("{{{key}}}"), value);
     }
-    assert!(!text.contains("{models}") && !text.contains("{setup}"), "a placeholder of {template} is left unfilled");
+    assert!(!text.contains('{'), "a placeholder of {template} is left unfilled");
     let deck = folder.join(format!("{name}.sp"));
     std::fs::write(&deck, &text).expect("deck");
     let output = Command::new("ngspice").arg("-b").arg(&deck).current_dir(folder).output().expect("the ngspice command");
@@ -69,11 +69,12 @@ fn setup_pushout_at_the_shipped_value_matches_a_second_bench() {
     .into_iter()
     .collect();
     let runs: Vec<BTreeMap<String, f64>> = std::thread::scope(|scope| {
-        let handles: Vec<_> = [("ample", 1e-9), ("shipped", shipped)]
+        let handles: Vec<_> = [("ample", 1e-9, 0), ("shipped", shipped, 0), ("held", 1e-9, 1)]
             .into_iter()
-            .map(|(name, setup)| {
+            .map(|(name, setup, held)| {
                 let mut values = values.clone();
                 values.insert("setup", format!("{setup:e}"));
+                values.insert("held", held.to_string());
                 let root = &root;
                 scope.spawn(move || run_deck("dlclkp_1_setup_rise.sp", &values, root, name))
             })
@@ -84,6 +85,12 @@ fn setup_pushout_at_the_shipped_value_matches_a_second_bench() {
     let bench = (at_shipped - ample) / ample;
     println!("CLK to GCLK with ample margin {:.3} ps, at the shipped setup {:.3} ps: pushout {:.2}% on the second bench, {:.2}% in the audit", ample * 1e12, at_shipped * 1e12, bench * 100.0, ours * 100.0);
     assert!(runs[1]["peak"] > 0.9 * 1.8, "the second bench gives no full GCLK pulse at the shipped setup");
+
+    // GATE held high from the operating point leaves the NAND's stack node charged higher than any
+    // GATE edge does, and CLK to GCLK slower: that reference let setup values come out too short.
+    let held = runs[2]["delay"];
+    println!("held GATE: CLK to GCLK {:.3} ps, stack node {:.3} V against {:.3} V 1 ns after a GATE edge", held * 1e12, runs[2]["stack"], runs[0]["stack"]);
+    assert!(held - ample > 0.3e-12 && runs[2]["stack"] - runs[0]["stack"] > 0.1, "held {:.3} ps against ample {:.3} ps", held * 1e12, ample * 1e12);
     assert!((bench - ours).abs() < 0.005, "pushout {:.2}% on the second bench against {:.2}% in the audit", bench * 100.0, ours * 100.0);
     std::fs::remove_dir_all(&root).ok();
 }

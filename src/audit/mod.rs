@@ -33,12 +33,14 @@ pub struct Record {
     pub entries: Vec<Entry>,
     pub findings: Vec<Finding>,
     pub notes: Vec<String>,
+    pub agreements: Vec<String>,
 }
 
 struct CellAudit {
     entries: Vec<Entry>,
     findings: Vec<Finding>,
     notes: Vec<String>,
+    agreements: Vec<String>,
 }
 
 fn audit_cell(engine: &Engine, corner: &CornerData, description: &Description, name: &str, method: &characterize::Method, written: Option<&tables::Written>) -> Result<CellAudit> {
@@ -59,7 +61,7 @@ fn audit_cell(engine: &Engine, corner: &CornerData, description: &Description, n
     let subject = structure::Subject { cell, full_name: &context.full_name, corner: &corner.name, shipped };
     let mut structural = structure::clock_gate(&subject, &observation)?;
     structural.append(&mut findings);
-    Ok(CellAudit { entries: compared.entries, findings: structural, notes: compared.notes })
+    Ok(CellAudit { entries: compared.entries, findings: structural, notes: compared.notes, agreements: compared.agreements })
 }
 
 fn read_written(root: &Path, corner: &str) -> Result<Option<(Group, String)>> {
@@ -75,7 +77,8 @@ pub fn write_corner(folder: &Path, record: &Record) -> Result<()> {
     std::fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
     compare::write_entries(&folder.join("entries.csv"), &record.entries)?;
     compare::write_findings(&folder.join("findings.csv"), &record.findings)?;
-    let text = report::corner_report(&record.corner, &record.run, &record.entries, &record.findings, &record.notes);
+    let notes: Vec<String> = record.notes.iter().chain(&record.agreements).cloned().collect();
+    let text = report::corner_report(&record.corner, &record.run, &record.entries, &record.findings, &notes);
     std::fs::write(folder.join("report.md"), text).with_context(|| format!("cannot write {}", folder.join("report.md").display()))?;
     let panels = plot::class_panels(&record.entries)?;
     let svg = plot::histograms_svg(&format!("Shipped against Ogrin, {} (run {})", record.corner, record.run), &panels);
@@ -102,7 +105,13 @@ pub fn read_records(audit: &Path) -> Result<Vec<Record>> {
 pub fn summary(records: &[Record]) -> String {
     let corners: Vec<CornerSummary> = records
         .iter()
-        .map(|record| CornerSummary { corner: record.corner.clone(), run: record.run.clone(), entries: record.entries.clone(), findings: record.findings.clone(), notes: record.notes.clone() })
+        .map(|record| {
+            let mut notes = record.notes.clone();
+            if !record.agreements.is_empty() {
+                notes.push(format!("{} tables agree with the corner's written library at every shipped point", record.agreements.len()));
+            }
+            CornerSummary { corner: record.corner.clone(), run: record.run.clone(), entries: record.entries.clone(), findings: record.findings.clone(), notes }
+        })
         .collect();
     report::summary(&corners)
 }
@@ -155,7 +164,7 @@ pub fn run(options: &Options) -> Result<()> {
         if folder.exists() {
             std::fs::remove_dir_all(&folder).with_context(|| format!("cannot clear {}", folder.display()))?;
         }
-        let mut record = Record { corner: corner.name.clone(), run: engine.run.clone(), entries: Vec::new(), findings: Vec::new(), notes: left.clone() };
+        let mut record = Record { corner: corner.name.clone(), run: engine.run.clone(), entries: Vec::new(), findings: Vec::new(), notes: left.clone(), agreements: Vec::new() };
         let mut complete = true;
         for (at, outcome) in &outcomes {
             if at != &corner.name {
@@ -166,6 +175,7 @@ pub fn run(options: &Options) -> Result<()> {
                     record.entries.extend(found.entries.iter().cloned());
                     record.findings.extend(found.findings.iter().cloned());
                     record.notes.extend(found.notes.iter().cloned());
+                    record.agreements.extend(found.agreements.iter().cloned());
                 }
                 Err(error) => {
                     complete = false;

@@ -137,6 +137,7 @@ fn text_histogram(entries: &[Entry], class: Class, members: usize) -> String {
 
 pub fn summary(corners: &[CornerSummary]) -> String {
     let mut text = String::from("# Shipped Liberty audit\n\n");
+    text.push_str("Written by `ogrin audit` (src/audit/report.rs) into build/audit/summary.md from the audit.json of every corner audited so far; each row names the run that made it.\n\n");
     text.push_str(&convention());
 
     text.push_str("\n| corner | run | class | entries | without figure | median abs error | signed median | worst | worst at |\n");
@@ -174,22 +175,24 @@ pub fn summary(corners: &[CornerSummary]) -> String {
     text.push_str("\n## Findings\n\n");
     text.push_str(&findings_table(&serious));
     if !info.is_empty() {
-        let mut topics: BTreeMap<&str, (usize, BTreeSet<&str>, BTreeSet<&str>)> = BTreeMap::new();
+        let mut topics: BTreeMap<&str, (usize, BTreeSet<&str>, BTreeSet<&str>, BTreeSet<&str>)> = BTreeMap::new();
         for finding in &info {
-            let (count, corner_names, cells) = topics.entry(finding.topic.as_str()).or_default();
+            let (count, corner_names, cells, evidence) = topics.entry(finding.topic.as_str()).or_default();
             *count += 1;
             corner_names.insert(finding.corner.as_str());
             cells.insert(finding.cell.as_str());
+            evidence.insert(finding.evidence.as_str());
         }
         text.push_str("\nInformation only, by topic:\n\n");
-        text.push_str("| topic | findings | corners | cells |\n|---|---:|---|---|\n");
-        for (topic, (count, corner_names, cells)) in topics {
+        text.push_str("| topic | findings | corners | cells | evidence |\n|---|---:|---|---|---|\n");
+        for (topic, (count, corner_names, cells, evidence)) in topics {
             let _ = writeln!(
                 text,
-                "| {} | {count} | {} | {} |",
+                "| {} | {count} | {} | {} | {} |",
                 cell(topic),
                 cell(&corner_names.into_iter().collect::<Vec<_>>().join(", ")),
-                cell(&cells.into_iter().collect::<Vec<_>>().join(", "))
+                cell(&cells.into_iter().collect::<Vec<_>>().join(", ")),
+                cell(&evidence.into_iter().collect::<Vec<_>>().join("; "))
             );
         }
     }
@@ -239,13 +242,13 @@ fn findings_table(findings: &[Finding]) -> String {
             .then_with(|| first.topic.cmp(&second.topic))
     });
     let mut text = String::from(
-        "| cell | pin | arc | corner | topic | expected | seen | severity | action |\n",
+        "| cell | pin | arc | corner | topic | expected | seen | severity | action | evidence |\n",
     );
-    text.push_str("|---|---|---|---|---|---|---|---|---|\n");
+    text.push_str("|---|---|---|---|---|---|---|---|---|---|\n");
     for finding in sorted {
         let _ = writeln!(
             text,
-            "| {} | {} | {} | {} | {} | {} | {} | {} | {} |",
+            "| {} | {} | {} | {} | {} | {} | {} | {} | {} | {} |",
             cell(&finding.cell),
             cell(&finding.pin),
             cell(&finding.arc),
@@ -254,7 +257,8 @@ fn findings_table(findings: &[Finding]) -> String {
             cell(&finding.expected),
             cell(&finding.seen),
             finding.severity,
-            cell(&finding.action)
+            cell(&finding.action),
+            cell(&finding.evidence)
         );
     }
     text

@@ -179,6 +179,7 @@ pub struct Compared {
     pub entries: Vec<Entry>,
     pub verdicts: Vec<(ShippedTable, Vec<PointVerdict>)>,
     pub notes: Vec<String>,
+    pub agreements: Vec<String>, // tables whose written entries equal the audit's at every shipped point
 }
 
 // The pass test run at the shipped value of one grid point.
@@ -209,6 +210,7 @@ pub fn compare(context: &Context, library: &Group, shipped_cell: &Group, written
     let mut entries = Vec::new();
     let mut verdicts = Vec::new();
     let mut notes = Vec::new();
+    let mut agreements = Vec::new();
     let mut measured: BTreeMap<(String, String, String, &'static str), bool> = BTreeMap::new();
 
     // Tables that share an arc and a grid are measured once.
@@ -273,7 +275,7 @@ pub fn compare(context: &Context, library: &Group, shipped_cell: &Group, written
                         }
                         checked += 1;
                     }
-                    notes.push(format!("{}: {} agrees with {} at all {checked} shipped points", context.full_name, shipped.label(), written.path));
+                    agreements.push(format!("{}: {} agrees with {} at all {checked} shipped points", context.full_name, shipped.label(), written.path));
                 }
             }
         }
@@ -285,7 +287,7 @@ pub fn compare(context: &Context, library: &Group, shipped_cell: &Group, written
             }
         }
     }
-    Ok(Compared { entries, verdicts, notes })
+    Ok(Compared { entries, verdicts, notes, agreements })
 }
 
 // The written entry at exactly one shipped index point; a written grid only gains points.
@@ -386,7 +388,6 @@ pub fn table_findings(context: &Context, entries: &[Entry]) -> Vec<Finding> {
         let within = group.iter().all(|entry| entry.absolute().abs() <= (method.delay_bound_relative * entry.own.abs()).max(method.delay_bound_absolute));
         let median = median(group.iter().filter_map(|entry| entry.relative()).collect());
         let worst = group.iter().copied().max_by(|a, b| a.absolute().abs().total_cmp(&b.absolute().abs()).then_with(|| b.order(a))).expect("a group holds at least one entry");
-        let slower = median.is_some_and(|median| median > 0.0);
         let seen = format!(
             "median {} against Ogrin, worst {:+.1} ps ({}) at {}",
             median.map(|median| format!("{:+.1}%", median * 100.0)).unwrap_or_else(|| "not defined".to_string()),
@@ -397,10 +398,8 @@ pub fn table_findings(context: &Context, entries: &[Entry]) -> Vec<Finding> {
         let margin = (worst.absolute().abs() * 1e12).ceil();
         let (severity, action) = if within {
             (Severity::Info, "trust the table".to_string())
-        } else if slower {
-            (Severity::Warning, format!("the shipped table is slower than the transistor netlist: trust it for setup, but for hold checks and ring periods use Ogrin's table or allow {margin:.0} ps"))
         } else {
-            (Severity::Warning, format!("the shipped table is faster than the transistor netlist: add {margin:.0} ps to setup checks through this arc, or use Ogrin's table"))
+            (Severity::Warning, format!("allow {margin:.0} ps of uncertainty on paths through this arc, or use Ogrin's table"))
         };
         findings.push(Finding {
             cell: first.cell.clone(),

@@ -335,6 +335,7 @@ pub fn run(options: &Options) -> Result<()> {
     }
 
     let root = std::env::current_dir()?;
+    let started = std::time::Instant::now();
     let engine = Engine::start(&flow, &description, &corners, &cells_selected, options.jobs, &root, &std::env::current_exe()?, None)?;
     let (sim, run, run_dir) = (&engine.sim, &engine.run, &engine.run_dir);
     let engine = &engine;
@@ -383,7 +384,17 @@ pub fn run(options: &Options) -> Result<()> {
         std::fs::write(&path, liberty::write(&library)).with_context(|| format!("cannot write {}", path.display()))?;
         eprintln!("wrote {}", path.display());
     }
-    let record = write::record(&run, &results, &misses, &method);
+    let mut record = write::record(&run, &results, &misses, &method);
+    let elapsed = started.elapsed().as_secs();
+    record.push_str(&format!(
+        "\nThe run simulated {} transients and took {} from the cache, with {} bench loads, in {} min {} s on {} workers.\n",
+        sim.runs.load(std::sync::atomic::Ordering::Relaxed),
+        sim.hits.load(std::sync::atomic::Ordering::Relaxed),
+        sim.pool.loads(),
+        elapsed / 60,
+        elapsed % 60,
+        engine.workers
+    ));
     std::fs::write(run_dir.join("summary.md"), &record)?;
     let listing = misses.join("\n") + if misses.is_empty() { "" } else { "\n" };
     std::fs::write(run_dir.join("misses.txt"), &listing)?;
@@ -403,6 +414,7 @@ pub fn run(options: &Options) -> Result<()> {
 
 pub struct Engine {
     pub sim: Simulator,
+    pub workers: usize,
     pub benches: BTreeMap<(String, String), Arc<Bench>>,
     pub run: String,
     pub run_dir: PathBuf,
@@ -452,7 +464,7 @@ impl Engine {
                 benches.insert(key, Arc::new(bench::build(&input, &run_dir.join("benches"))?));
             }
         }
-        Ok(Engine { sim, benches, run, run_dir })
+        Ok(Engine { sim, workers, benches, run, run_dir })
     }
 
     pub fn context<'a>(&'a self, corner: &CornerData, description: &Description, cell: &'a Cell, method: &'a Method) -> Result<Context<'a>> {

@@ -422,7 +422,7 @@ fn record_row(refined: &Result<Refined>) -> String {
 }
 
 pub fn record(run: &str, results: &[CellResult], misses: &[String], method: &Method) -> String {
-    let mut text = format!("# Characterisation run {run}\n\nWritten by `ogrin characterize` (src/characterize/write.rs). Inserted counts are index values added on each axis; the last column is the worst error at points the grid never saw, as a share of its bound.\n\n");
+    let mut text = format!("# Characterisation run {run}\n\nWritten by `ogrin characterize` (src/characterize/write.rs) into build/runs/RUN/summary.md; reports/ci.md is its copy for the CI flow. Inserted counts are index values added on each axis; the last column is the worst error at points the grid never saw, as a share of its bound.\n\n");
     text.push_str("| cell | corner | arc | index values | inserted | evaluations | worst unseen error (share of bound) |\n|---|---|---|---|---|---|---|\n");
     for result in results {
         for (arc, refined) in &result.delays {

@@ -6,16 +6,19 @@ is built to audit the shipped Liberty corners against those measurements. A shut
 decide which shipped corner it can trust against its on-chip ring oscillators.
 
 This release characterises dlclkp_1 (the integrated clock gate) and clkinv_1 (the ring's inverter) at
-tt_025C_1v80, tt_100C_1v80 and ff_n40C_1v95. The rest of the mission (the other four cells, the audit,
-corner ordering and the ring prediction) is listed in signoff/pending until it is built.
+tt_025C_1v80, tt_100C_1v80 and ff_n40C_1v95, and audits the shipped dlclkp_1 tables and groups against
+its own measurements at any shipped corner. The rest of the mission (the other four cells, corner
+ordering and the ring prediction) is listed in signoff/pending until it is built.
 
 ## Commands
 
 | what | command |
 |---|---|
 | main job, on the embedded CI flow | `cargo run -- characterize` |
+| audit of the shipped tables and groups | `cargo run -- audit --flow flows/ci.toml` |
 | tests | `bash tests/run.sh` |
 | transient step and tolerance study | `cargo run -- study` |
+| pending-list checks after a run | `cargo run -- pending --flow flows/ci.toml` |
 
 `ogrin characterize --flow FLOW` takes `--cell`, `--corner`, `--arc` (delay, setup, hold, pulse,
 capacitance, leakage or an arc such as CLK-GCLK) and `-j` (worker processes, default the core count).
@@ -24,9 +27,17 @@ corner's library is written to build/liberty/ogrin__CORNER.lib, and each run kee
 logs and a summary in build/runs/RUN/, where RUN is the flow name, the commit and the date. Results are
 cached in build/cache by a hash of everything that decides them.
 
-The test command runs `cargo test`, characterises flows/ci.toml, runs `signoff run signoff/ogrin.toml`
-whole, prints signoff/pending and the size of build/cache, and fails when sign-off fails, when the cache
-passes 100 MB, or when the pending list holds an accuracy gate.
+`ogrin audit --flow FLOW` takes `--cell`, `--corner` and `-j` too. For each corner it writes
+build/audit/CORNER/ with entries.csv (one row per compared table entry), findings.csv, report.md and
+histograms.svg (error histograms per arc class), and it joins every audited corner into
+build/audit/summary.md. Its own values come from the cache after a characterisation, and a corner that
+was never characterised is measured at the shipped grid points directly. flows/full.toml names every
+shipped corner and is run outside CI a corner at a time.
+
+The test command runs `cargo test`, characterises flows/ci.toml, audits it, runs `signoff run
+signoff/ogrin.toml` whole, and runs `ogrin pending`, which prints signoff/pending and the size of
+build/cache. It fails when sign-off fails, when the audit can not finish, when the cache passes 100 MB,
+when the pending list holds an accuracy gate, or when the list and the run disagree on what was left out.
 
 ## What the project needs
 
@@ -51,11 +62,14 @@ serde, serde_json and toml, sha2 (cache keys), csv, indicatif (progress) and any
 | src/liberty/ | Liberty parser, header and table views, interpolation, writer |
 | src/spice/ | libngspice binding, worker process, worker pool, bench template, cache, netlist reader |
 | src/measure/ | crossings, delay and slew, pass tests, pulse builder, bisection |
-| src/cells/ | cell descriptions |
+| src/cells/ | cell descriptions, Liberty function strings and statetables |
 | src/characterize/ | delay tables and refinement, constraint searches, capacitance, leakage, the writer |
+| src/audit/ | table comparison, probe simulation, structural findings, histograms and reports |
+| src/pending.rs | the checks CI makes on signoff/pending |
 | decks/ | SPICE bench template |
 | cells/sky130_fd_sc_hd.toml | pins, roles, sequential group and functions of each cell |
 | flows/ | run definitions |
-| signoff/ | sign-off configuration, the locked limits, the pending list |
-| tests/ | engine tests, constructed cases, planted-fault patches |
+| signoff/ | sign-off configurations (ogrin.toml for CI, ogrin-full.toml for corners outside it), the locked limits, the pending list |
+| tests/ | engine tests, second benches (tests/cases/benches), constructed cases, planted-fault patches |
+| reports/ | short committed reports, each naming its run |
 | doc/ | method notes and the design-review table |

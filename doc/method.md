@@ -75,6 +75,19 @@ one failing end before it is halved, and it may double its width 10 times before
 an error. A warm bracket that lands on a non-monotonic stretch is tried once more at 40 ps. One
 ample-margin run serves every entry of one CLK slew, because CLK to GCLK starts from the clock edge.
 
+The ample-margin run gives GATE the same history as the search's runs. For the enabling setup GATE
+rises an ample margin before CLK, twice the settling allowance of the fastest GATE edge (0.87 ns at
+tt_025C_1v80). Until commit f43a708 the ample run held GATE high from the operating point instead. That
+leaves the node between the two series nMOS of the NAND ahead of GCLK's inverter at 1.37 V, against
+1.12 V 1 ns after a GATE edge, because after an edge it charges only slowly. CLK to GCLK therefore came
+out slower than after any GATE edge (61.71 ps against 61.17 ps on the second bench below, at 10 ps
+slews), the 10% pushout allowance grew with it, and the search accepted setup values that were too
+short. At CLK and GATE slews of 255 ps the written tt_025C_1v80 setup moved from 116.59 ps (run
+ci-667a02f-2026-12-19) to 119.34 ps (run ci-a4b3c78-2026-12-20), where an independent bench had found
+118.65 ps. The runs with a GATE edge are the right reference, because the pass test compares the same
+stimulus at two margins. The hold on the disabling side keeps GATE high until after the clock edge in
+every run, so its ample run holds GATE high too.
+
 | table | initial state | a point passes when |
 |---|---|---|
 | setup_rising, rise (enabling) | latch holds 0 | GCLK gives the full pulse, with CLK to GCLK at most 10% longer than with ample margin |
@@ -92,6 +105,11 @@ Constraint tables gain index values as the delay tables do, against 3 ps absolut
 insertion), with at most 4 inserted values an axis for setup and hold and 8 for pulse width, 4 unseen
 direct searches a draw and at most two fresh draws. A table that still misses is left out and listed with its worst error.
 
+A second bench checks the pushout figure of the enabling setup. tests/cases/benches/dlclkp_1_setup_rise.sp
+is a plain deck with .meas lines, run by the ngspice command with a fixed 1 ps step. At tt_025C_1v80,
+10 ps slews and the shipped setup of 100.877 ps it gives 5.07% against 5.10% from Ogrin's run, and with
+GATE held high it gives the slower reference above (tests/second_bench.rs).
+
 ## Capacitance and leakage
 
 Pin capacitance is the charge the input source delivers during its edge (rise and fall apart, at the
@@ -99,6 +117,34 @@ smallest slew), divided by the supply, taken as the largest over the states of t
 Leakage is the power from every source over the last tenth of a 10 us hold in each state: the latch's
 internal nodes still settle after several nanoseconds (1.7 nA at 6 ns against 24 pA at 10 us for
 dlclkp_1 with CLK and GATE high at tt), so a short hold reads leakage a hundred times too high.
+
+## Audit
+
+`ogrin audit` compares each shipped table of a clock gate with Ogrin's own value at every shipped grid
+point of the same corner. The own values come from the same evaluators and jobs as the first fill of a
+characterisation, so after `ogrin characterize` they come from the cache. Where the corner's written
+library exists, its entries at the shipped index values must equal them, or the audit stops. A table
+left out of the written library is measured all the same. Errors are the shipped value less Ogrin's.
+Delay and slew are judged by the relative error, and constraints by the error in ps, because they pass
+through zero. A relative error is given only where Ogrin's value is at least 10 ps.
+
+The structural findings rest on one probe transient of 14 phases at the fastest shipped slew. Each
+phase changes CLK or GATE once, so GATE changes in both CLK phases and in both directions, and GCLK is
+judged over the last 40% of each phase (within 10% of a rail, else the probe fails). The cell
+description must predict every phase, or the audit stops. The probe then decides:
+
+| finding | expected from the probe | compared with |
+|---|---|---|
+| clock_gating_integrated_cell | the one Liberty kind whose model predicts every phase | the shipped attribute |
+| pin roles | the input whose edges move GCLK (clock), the one whose edges never do (enable), the output | clock_gate_clock_pin, clock_gate_enable_pin, clock_gate_out_pin |
+| statetable and state_function | GCLK in every phase | the phases that the shipped statetable and state_function predict |
+| timing_type | setup and hold on the edge where the latch closes | the enable pin's setup and hold groups |
+| criterion | Ogrin's stated pass test | violation_delay_degrade_pct, and Ogrin's pass test run at each shipped value |
+
+A finding that the probe confirms is reported as info with the action to trust the group. A refuted one
+is an error. A constraint table whose shipped values fail Ogrin's test at some grid point is a warning
+with the margin to add, the largest amount by which Ogrin's value exceeds the shipped one. A delay or
+slew table outside 5% or 2 ps of Ogrin's value anywhere is a warning as well.
 
 ## Results of the CI flow
 
