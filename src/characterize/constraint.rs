@@ -1,15 +1,19 @@
 use super::delay::settle;
-use super::refine::{Evaluate, Point};
+use super::refine::{Cost, Evaluate, Point, Straddle};
 use super::stimulus::{self, edges, Stimulus};
 use super::Context;
 use crate::cells::Cell;
 use crate::measure::pulse;
-use crate::measure::search::{bisect, row_guess, SearchSpec};
+use crate::measure::search::{bisect, neighbour_guess, row_guess, search, straddle, Probe, SearchSpec};
 use crate::measure::{crossing, pass};
 use crate::spice::job::{JobResult, Window};
 use anyhow::{anyhow, bail, Context as _, Result};
 use std::collections::BTreeMap;
+use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::Mutex;
+
+// A pulse this narrow never passes, so a search never builds it.
+const PULSE_FLOOR: f64 = 1e-13;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Check {
@@ -54,6 +58,11 @@ impl Check {
 
     pub fn is_setup(self) -> bool {
         matches!(self, Check::SetupRise | Check::SetupFall)
+    }
+
+    // Tests that judge a pushout give a continuous figure on the passing side.
+    pub fn judges_pushout(self) -> bool {
+        matches!(self, Check::SetupRise | Check::PulseHigh | Check::PulseLow)
     }
 
     pub fn enable_rises(self) -> bool {
@@ -198,9 +207,6 @@ fn gate_verdict(context: &Context, check: Check, clock_slew: f64, gate_slew: f64
     })
 }
 
-fn gate_test(context: &Context, check: Check, clock_slew: f64, gate_slew: f64, value: f64, reference: &Reference) -> Result<bool> {
-    Ok(gate_verdict(context, check, clock_slew, gate_slew, value, reference)?.pass)
-}
 
 // MINIMUM PULSE WIDTH ON CLK
 fn pulse_plan(context: &Context, check: Check, clock_slew: f64, width: f64, enabling: bool) -> Result<Plan> {
@@ -267,9 +273,6 @@ fn pulse_delays(context: &Context, check: Check, plan: &Plan, result: &JobResult
     Ok((delay, 0.0))
 }
 
-fn pulse_test(context: &Context, check: Check, clock_slew: f64, width: f64, enabling: bool, reference: &Reference) -> Result<bool> {
-    Ok(pulse_verdict(context, check, clock_slew, width, enabling, reference, true)?.pass)
-}
 
 fn pulse_verdict(context: &Context, check: Check, clock_slew: f64, width: f64, enabling: bool, reference: &Reference, judge_next_rise: bool) -> Result<Verdict> {
     let vdd = context.conditions.vdd;
@@ -318,7 +321,7 @@ pub fn low_pulse_widths(context: &Context, clock_slew: f64) -> Result<LowPulseWi
     let mut widths = [0.0; 3];
     for (slot, (enabling, judge)) in [(false, false), (false, true), (true, true)].into_iter().enumerate() {
         let reference = evaluator.reference(clock_slew, enabling)?;
-        widths[slot] = bisect(&spec, |width| if width <= 1e-13 { Ok(false) } else { Ok(pulse_verdict(context, Check::PulseLow, clock_slew, width, enabling, &reference, judge)?.pass) })?.value;
+        widths[slot] = bisect(&spec, |width| if width <= PULSE_FLOOR { Ok(false) } else { Ok(pulse_verdict(context, Check::PulseLow, clock_slew, width, enabling, &reference, judge)?.pass) })?.value;
     }
     Ok(LowPulseWidths { fall_only: widths[0], disabling: widths[1], enabling: widths[2] })
 }
@@ -328,12 +331,44 @@ pub struct ConstraintEvaluator<'a> {
     pub context: &'a Context<'a>,
     pub check: Check,
     references: Mutex<BTreeMap<(u64, bool), Reference>>,
-    pub searches: Mutex<usize>,
+    searches: AtomicUsize,
+    search_runs: AtomicUsize,
+    check_runs: AtomicUsize,
 }
 
 impl<'a> ConstraintEvaluator<'a> {
     pub fn new(context: &'a Context<'a>, check: Check) -> Self {
-        ConstraintEvaluator { context, check, references: Mutex::new(BTreeMap::new()), searches: Mutex::new(0) }
+        ConstraintEvaluator { context, check, references: Mutex::new(BTreeMap::new()), searches: AtomicUsize::new(0), search_runs: AtomicUsize::new(0), check_runs: AtomicUsize::new(0) }
+    }
+
+    pub fn cost(&self) -> Cost {
+        Cost { searches: self.searches.load(Ordering::Relaxed), search_runs: self.search_runs.load(Ordering::Relaxed), check_runs: self.check_runs.load(Ordering::Relaxed) }
+    }
+
+    // Initial states whose worst the entry is: both for the low pulse, one for the rest.
+    fn states(&self) -> &'static [bool] {
+        if self.check == Check::PulseLow {
+            &[false, true]
+        } else {
+            &[false]
+        }
+    }
+
+    fn passes(&self, point: Point, value: f64, enabling: bool) -> Result<bool> {
+        Ok(self.probe(point, value, enabling)?.pass)
+    }
+
+    // The entry is the worst of its states, so it passes at a value where every state passes.
+    fn straddle_one(&self, point: Point, value: f64, bound: f64) -> Result<Straddle> {
+        straddle(value, bound, |x| {
+            for &enabling in self.states() {
+                self.check_runs.fetch_add(1, Ordering::Relaxed);
+                if !self.passes(point, x, enabling)? {
+                    return Ok(false);
+                }
+            }
+            Ok(true)
+        })
     }
 
     // One ample-margin run serves a whole row of one clock slew.
@@ -371,34 +406,49 @@ impl<'a> ConstraintEvaluator<'a> {
         Ok(found)
     }
 
-    fn search_one(&self, point: Point, guess: Option<f64>, enabling: bool) -> Result<f64> {
+    // Start: the guess and half-width a neighbour or the table predicts; None starts cold.
+    fn search_one(&self, point: Point, start: Option<(f64, f64)>, enabling: bool) -> Result<f64> {
         let (clock_slew, gate_slew) = point;
-        let reference = self.reference(clock_slew, enabling)?;
         let method = self.context.method;
-        let (start, half) = match guess {
-            Some(guess) => (guess, method.warm_half_width),
-            None => (self.cold_guess(clock_slew), method.cold_half_width),
-        };
-        let spec = SearchSpec { guess: start, half_width: half, resolution: method.resolution, widenings: method.widenings, pass_above: true };
-        let check = self.check;
-        let context = self.context;
-        let search = |spec: &SearchSpec| {
-            if check.is_pulse() {
-                let floor = 1e-13;
-                bisect(spec, |width| if width <= floor { Ok(false) } else { pulse_test(context, check, clock_slew, width, enabling, &reference) })
-            } else {
-                bisect(spec, |value| gate_test(context, check, clock_slew, gate_slew, value, &reference))
-            }
+        let (guess, half) = start.unwrap_or_else(|| (self.cold_guess(clock_slew), method.cold_half_width));
+        let spec = SearchSpec { guess, half_width: half, resolution: method.resolution, widenings: method.widenings, pass_above: true };
+        let attempt = |spec: &SearchSpec| {
+            search(spec, |value| {
+                if self.check.is_pulse() && value <= PULSE_FLOOR {
+                    return Ok(Probe::level(false));
+                }
+                self.search_runs.fetch_add(1, Ordering::Relaxed);
+                self.probe(point, value, enabling)
+            })
         };
 
         // A warm bracket that lands on a non-monotonic stretch near the boundary is tried once more, wide.
-        let mut result = search(&spec);
-        if result.is_err() && guess.is_some() {
-            result = search(&SearchSpec { half_width: method.cold_half_width, ..spec });
+        let mut result = attempt(&spec);
+        if result.is_err() && start.is_some() {
+            result = attempt(&SearchSpec { half_width: method.cold_half_width, ..spec });
         }
-        *self.searches.lock().map_err(|_| anyhow!("lock poisoned"))? += 1;
-        let result = result.with_context(|| format!("{} search at CLK slew {clock_slew:e} s, GATE slew {gate_slew:e} s", check.name()))?;
+        self.searches.fetch_add(1, Ordering::Relaxed);
+        let result = result.with_context(|| format!("{} search at CLK slew {clock_slew:e} s, GATE slew {gate_slew:e} s", self.check.name()))?;
         Ok(result.value)
+    }
+
+    // Pushout tests give the secant a figure; tests that judge a level are bisected.
+    fn probe(&self, point: Point, value: f64, enabling: bool) -> Result<Probe> {
+        let (clock_slew, gate_slew) = point;
+        if self.check.is_pulse() && value <= PULSE_FLOOR {
+            return Ok(Probe::level(false));
+        }
+        let reference = self.reference(clock_slew, enabling)?;
+        let verdict = if self.check.is_pulse() {
+            pulse_verdict(self.context, self.check, clock_slew, value, enabling, &reference, true)?
+        } else {
+            gate_verdict(self.context, self.check, clock_slew, gate_slew, value, &reference)?
+        };
+        Ok(if self.check.judges_pushout() {
+            Probe::pushout(verdict.pass, verdict.pushout.map(|share| share - self.context.method.pushout))
+        } else {
+            Probe::level(verdict.pass)
+        })
     }
 
     fn cold_guess(&self, clock_slew: f64) -> f64 {
@@ -410,53 +460,58 @@ impl<'a> ConstraintEvaluator<'a> {
         }
     }
 
-    fn entry(&self, point: Point, guess: Option<f64>) -> Result<f64> {
+    fn entry(&self, point: Point, start: Option<(f64, f64)>) -> Result<f64> {
         if self.check == Check::PulseLow {
-            let disabling = self.search_one(point, guess, false)?;
-            let enabling = self.search_one(point, guess, true)?;
+            let disabling = self.search_one(point, start, false)?;
+            let enabling = self.search_one(point, start, true)?;
             return Ok(disabling.max(enabling));
         }
-        self.search_one(point, guess, false)
+        self.search_one(point, start, false)
     }
 }
 
 impl Evaluate for ConstraintEvaluator<'_> {
+    fn straddle(&self, checks: &[(Point, f64, f64)]) -> Result<Option<Vec<Straddle>>> {
+        std::thread::scope(|scope| {
+            let handles: Vec<_> = checks.iter().map(|&(point, value, bound)| scope.spawn(move || self.straddle_one(point, value, bound))).collect();
+            handles.into_iter().map(|handle| handle.join().map_err(|_| anyhow!("check thread panicked"))?).collect::<Result<Vec<_>>>()
+        })
+        .map(Some)
+    }
+
     fn evaluate(&self, points: &[Point], guesses: &[Option<Vec<f64>>]) -> Result<Vec<Vec<f64>>> {
+        let method = self.context.method;
         let warm = guesses.iter().all(Option::is_some);
         if warm {
             return std::thread::scope(|scope| {
                 let handles: Vec<_> = points.iter().zip(guesses).map(|(point, guess)| {
-                    let guess = guess.as_ref().map(|figures| figures[0]);
-                    scope.spawn(move || self.entry(*point, guess).map(|value| vec![value]))
+                    let start = guess.as_ref().map(|figures| (figures[0], method.warm_half_width));
+                    scope.spawn(move || self.entry(*point, start).map(|value| vec![value]))
                 }).collect();
                 handles.into_iter().map(|handle| handle.join().map_err(|_| anyhow!("search thread panicked"))?).collect()
             });
         }
 
-        // Cold rows run in parallel, each warm-started along itself from its neighbours.
+        // A cold grid runs row by row, so that each entry starts from what its neighbours along the
+        // row and along the column predict, in a bracket as narrow as their disagreement allows.
         let mut rows: BTreeMap<u64, Vec<usize>> = BTreeMap::new();
         for (index, point) in points.iter().enumerate() {
+            if !(point.0 >= 0.0 && point.1 >= 0.0) {
+                bail!("a constraint grid point has a negative or undefined slew: {point:?}");
+            }
             rows.entry(point.0.to_bits()).or_default().push(index);
         }
+        let mut columns: BTreeMap<u64, Vec<(f64, f64)>> = BTreeMap::new();
         let mut values = vec![f64::NAN; points.len()];
-        let found: Vec<Result<Vec<(usize, f64)>>> = std::thread::scope(|scope| {
-            let handles: Vec<_> = rows.values().map(|row| {
-                scope.spawn(move || -> Result<Vec<(usize, f64)>> {
-                    let mut done: Vec<(f64, f64)> = Vec::new();
-                    let mut out = Vec::new();
-                    for &index in row {
-                        let guess = row_guess(&done, points[index].1);
-                        let value = self.entry(points[index], guess)?;
-                        done.push((points[index].1, value));
-                        out.push((index, value));
-                    }
-                    Ok(out)
-                })
-            }).collect();
-            handles.into_iter().map(|handle| handle.join().map_err(|_| anyhow!("search thread panicked"))?).collect()
-        });
-        for row in found {
-            for (index, value) in row? {
+        for row in rows.values() {
+            let mut done: Vec<(f64, f64)> = Vec::new();
+            for &index in row {
+                let (x1, x2) = points[index];
+                let column = columns.get(&x2.to_bits()).map(Vec::as_slice).unwrap_or(&[]);
+                let start = neighbour_guess(row_guess(&done, x2), row_guess(column, x1), 0.5 * method.warm_half_width, method.warm_half_width);
+                let value = self.entry(points[index], start)?;
+                done.push((x2, value));
+                columns.entry(x2.to_bits()).or_default().push((x1, value));
                 values[index] = value;
             }
         }

@@ -24,6 +24,9 @@ use stimulus::{Conditions, Transient};
 
 pub const CI_FLOW: &str = include_str!("../../flows/ci.toml");
 
+// Transients between progress lines where no progress bar can be drawn.
+const PROGRESS_EVERY: usize = 500;
+
 pub struct Options {
     pub flow: Option<PathBuf>,
     pub cells: Vec<String>,
@@ -338,6 +341,9 @@ pub fn run(options: &Options) -> Result<()> {
     let started = std::time::Instant::now();
     let engine = Engine::start(&flow, &description, &corners, &cells_selected, options.jobs, &root, &std::env::current_exe()?, None)?;
     let (sim, run, run_dir) = (&engine.sim, &engine.run, &engine.run_dir);
+    if !std::io::IsTerminal::is_terminal(&std::io::stderr()) {
+        sim.report_every(PROGRESS_EVERY, expected);
+    }
     let engine = &engine;
     let lef = cells::expand(&description.kit.lef)?;
 
@@ -544,7 +550,9 @@ pub fn characterize_cell(context: &Context, arcs: &[String], area: f64) -> Resul
                     };
                     let inserts_1 = if check.is_pulse() { method.pulse_inserts } else { method.constraint_inserts };
                     let limits = Limits { inserts_1, inserts_2, unseen: method.constraint_unseen, seed: method.seed, rounds: method.rounds };
-                    refine::refine(&index_1, &index_2, 1, bound, limits, false, &evaluator)
+                    let mut refined = refine::refine(&index_1, &index_2, 1, bound, limits, false, &evaluator)?;
+                    refined.cost = evaluator.cost();
+                    Ok(refined)
                 })
             })
             .collect();

@@ -1,4 +1,5 @@
 use crate::liberty::table::Table;
+pub use crate::measure::search::Straddle;
 use anyhow::{bail, Result};
 use std::collections::{BTreeMap, BTreeSet};
 
@@ -43,6 +44,14 @@ impl Miss {
     }
 }
 
+// Transients a constraint table spent, filled in by its evaluator's owner.
+#[derive(Clone, Copy, Debug, Default, PartialEq)]
+pub struct Cost {
+    pub searches: usize,
+    pub search_runs: usize, // transients of the searches, ample runs left out
+    pub check_runs: usize,  // transients of the two-point tests
+}
+
 #[derive(Clone, Debug)]
 pub struct Refined {
     pub index_1: Vec<f64>,
@@ -51,7 +60,10 @@ pub struct Refined {
     pub inserted_1: usize,
     pub inserted_2: usize,
     pub evaluations: usize,
-    pub worst_unseen: Vec<Option<Miss>>, // per table, the unseen point with the largest share of its bound
+    pub worst_unseen: Vec<Option<Miss>>, // per table, the checked point with the largest share of its bound
+    pub checked: usize,                  // points of the final check
+    pub searched: usize,                 // of them, measured in full
+    pub cost: Cost,
     pub log: Vec<String>,
 }
 
@@ -74,6 +86,12 @@ pub type Point = (f64, f64);
 // Points in, one figure a table out for each point; guesses are the current table's interpolation.
 pub trait Evaluate {
     fn evaluate(&self, points: &[Point], guesses: &[Option<Vec<f64>>]) -> Result<Vec<Vec<f64>>>;
+
+    // A one-table evaluator whose figure is a pass/fail boundary can tell, in two transients, whether
+    // the boundary at a point lies within a bound of a value: None where it can only measure.
+    fn straddle(&self, _checks: &[(Point, f64, f64)]) -> Result<Option<Vec<Straddle>>> {
+        Ok(None)
+    }
 }
 
 fn key(point: Point) -> (u64, u64) {
@@ -154,6 +172,49 @@ pub fn unseen_points(index_1: &[f64], index_2: &[f64], count: usize, seed: u64, 
         .collect()
 }
 
+// The between-grid check of a constraint table: one point drawn inside every cell, off the grid on both
+// axes, and the midpoint of every interval of the first and last row and column. A table of one column
+// gets a drawn point and the midpoint of every interval.
+pub fn check_points(index_1: &[f64], index_2: &[f64], seed: u64, geometric_2: bool) -> Vec<Point> {
+    let mut random = Lcg::new(seed);
+    let inside = |low: f64, high: f64, geometric: bool, draw: f64| -> f64 {
+        let share = 0.05 + 0.9 * draw;
+        if geometric && low > 0.0 {
+            low * (high / low).powf(share)
+        } else {
+            low + (high - low) * share
+        }
+    };
+    let mut points = Vec::new();
+    if index_2.len() == 1 {
+        for pair in index_1.windows(2) {
+            points.push((inside(pair[0], pair[1], false, random.next()), index_2[0]));
+        }
+        for pair in index_1.windows(2) {
+            points.push((midpoint(pair[0], pair[1], false), index_2[0]));
+        }
+        return points;
+    }
+    for pair_1 in index_1.windows(2) {
+        for pair_2 in index_2.windows(2) {
+            let x1 = inside(pair_1[0], pair_1[1], false, random.next());
+            let x2 = inside(pair_2[0], pair_2[1], geometric_2, random.next());
+            points.push((x1, x2));
+        }
+    }
+    for x1 in [index_1[0], index_1[index_1.len() - 1]] {
+        for pair in index_2.windows(2) {
+            points.push((x1, midpoint(pair[0], pair[1], geometric_2)));
+        }
+    }
+    for x2 in [index_2[0], index_2[index_2.len() - 1]] {
+        for pair in index_1.windows(2) {
+            points.push((midpoint(pair[0], pair[1], false), x2));
+        }
+    }
+    points
+}
+
 // The larger share of its bound wins; on a tie the point seen first stays.
 pub fn keep_worse(slot: &mut Option<Miss>, candidate: Miss) {
     let worse = match slot {
@@ -185,6 +246,11 @@ pub fn refine(
     let (mut inserted_1, mut inserted_2) = (0, 0);
     let mut checked: BTreeSet<(u64, u64, u64, u64)> = BTreeSet::new();
     let half = Bound { relative: bound.relative / 2.0, absolute: bound.absolute / 2.0 };
+    let two_point = evaluator.straddle(&[])?.is_some();
+    if two_point && (tables != 1 || bound.relative != 0.0) {
+        bail!("two-point tests need one table and an absolute bound");
+    }
+    let (mut check_count, mut searched);
 
     let fill = |known: &mut Known, axis_1: &[f64], axis_2: &[f64], evaluations: &mut usize| -> Result<()> {
         let missing: Vec<Point> = axis_1
@@ -242,18 +308,28 @@ pub fn refine(
                 if cells.is_empty() {
                     break;
                 }
-                let centres: Vec<Point> = cells.iter().map(|cell| (midpoint(cell.0, cell.1, false), midpoint(cell.2, cell.3, geometric_2))).collect();
+                let checked_cells = cells.len();
+                let mut centres: Vec<Point> = cells.iter().map(|cell| (midpoint(cell.0, cell.1, false), midpoint(cell.2, cell.3, geometric_2))).collect();
+
+                // A boundary within half the bound of the interpolation needs no search.
+                if two_point {
+                    let checks: Vec<(Point, f64, f64)> = centres.iter().map(|point| (*point, lookup(&tables_now, *point)[0], half.absolute)).collect();
+                    let verdicts = evaluator.straddle(&checks)?.ok_or_else(|| anyhow::anyhow!("the evaluator stopped answering two-point tests"))?;
+                    let keep: Vec<bool> = verdicts.iter().map(|verdict| *verdict != Straddle::Holds).collect();
+                    cells = cells.into_iter().zip(&keep).filter(|(_, keep)| **keep).map(|(cell, _)| cell).collect();
+                    centres = centres.into_iter().zip(&keep).filter(|(_, keep)| **keep).map(|(centre, _)| centre).collect();
+                }
                 let guesses: Vec<Option<Vec<f64>>> = centres.iter().map(|point| Some(lookup(&tables_now, *point))).collect();
-                let direct = evaluator.evaluate(&centres, &guesses)?;
+                let direct = if centres.is_empty() { Vec::new() } else { evaluator.evaluate(&centres, &guesses)? };
                 evaluations += centres.len();
                 for ((cell, centre), figures) in cells.iter().zip(&centres).zip(&direct) {
                     let interpolated = lookup(&tables_now, *centre);
                     let worst = share(figures, &interpolated, half);
-                    if worst > 1.0 {
-                        failing.push((worst, *cell));
+                    if worst > 1.0 || two_point {
+                        failing.push((worst.max(1.0 + f64::EPSILON), *cell));
                     }
                 }
-                log.push(format!("checked {} midpoints, {} miss half the bound", cells.len(), failing.len()));
+                log.push(format!("checked the centres of {} cells, {} miss half the bound", checked_cells, failing.len()));
                 if failing.is_empty() {
                     break;
                 }
@@ -311,9 +387,19 @@ pub fn refine(
         }
 
 
-        // UNSEEN POINTS
+        // UNSEEN POINTS, OR THE CHECK OF EVERY CELL
         let tables_final = known.tables_at(&axis_1, &axis_2)?;
-        let points = unseen_points(&axis_1, &axis_2, limits.unseen, limits.seed + round as u64, geometric_2);
+        let drawn = if two_point { check_points(&axis_1, &axis_2, limits.seed + round as u64, geometric_2) } else { unseen_points(&axis_1, &axis_2, limits.unseen, limits.seed + round as u64, geometric_2) };
+        check_count = drawn.len();
+        let points: Vec<Point> = if two_point {
+            let checks: Vec<(Point, f64, f64)> = drawn.iter().map(|point| (*point, lookup(&tables_final, *point)[0], bound.absolute)).collect();
+            let verdicts = evaluator.straddle(&checks)?.ok_or_else(|| anyhow::anyhow!("the evaluator stopped answering two-point tests"))?;
+            drawn.iter().zip(&verdicts).filter(|(_, verdict)| **verdict != Straddle::Holds).map(|(point, _)| *point).collect()
+        } else {
+            drawn
+        };
+        searched = points.len();
+        log.push(format!("round {round}: {check_count} check points, {searched} searched in full"));
         let guesses: Vec<Option<Vec<f64>>> = points.iter().map(|point| Some(lookup(&tables_final, *point))).collect();
         let direct = if points.is_empty() { Vec::new() } else { evaluator.evaluate(&points, &guesses)? };
         evaluations += points.len();
@@ -353,7 +439,7 @@ pub fn refine(
     let values = (0..tables)
         .map(|table| axis_1.iter().map(|&x1| axis_2.iter().map(|&x2| known.values[&key((x1, x2))][table]).collect()).collect())
         .collect();
-    Ok(Refined { index_1: axis_1, index_2: axis_2, values, inserted_1, inserted_2, evaluations, worst_unseen, log })
+    Ok(Refined { index_1: axis_1, index_2: axis_2, values, inserted_1, inserted_2, evaluations, worst_unseen, checked: check_count, searched, cost: Cost::default(), log })
 }
 
 #[cfg(test)]
@@ -460,6 +546,88 @@ mod tests {
         assert_eq!(first, unseen_points(&[1.0, 2.0], &[0.5, 150.0], 10, 7, true));
         assert!(first.iter().all(|(x, y)| (1.0..=2.0).contains(x) && (0.5..=150.0).contains(y)));
         assert_ne!(first, unseen_points(&[1.0, 2.0], &[0.5, 150.0], 10, 8, true));
+    }
+
+    // A pass/fail boundary that answers two-point tests, as a constraint search does.
+    struct Boundary<F: Fn(f64, f64) -> f64> {
+        function: F,
+    }
+
+    impl<F: Fn(f64, f64) -> f64> Evaluate for Boundary<F> {
+        fn evaluate(&self, points: &[Point], _guesses: &[Option<Vec<f64>>]) -> Result<Vec<Vec<f64>>> {
+            Ok(points.iter().map(|point| vec![(self.function)(point.0, point.1)]).collect())
+        }
+
+        fn straddle(&self, checks: &[(Point, f64, f64)]) -> Result<Option<Vec<Straddle>>> {
+            let verdicts = checks.iter().map(|&(point, value, bound)| crate::measure::search::straddle(value, bound, |x| Ok(x >= (self.function)(point.0, point.1)))).collect::<Result<Vec<_>>>()?;
+            Ok(Some(verdicts))
+        }
+    }
+
+    const UNEQUAL_1: [f64; 5] = [0.01e-9, 0.05e-9, 0.3e-9, 0.4e-9, 1.5e-9];
+    const UNEQUAL_2: [f64; 4] = [0.01e-9, 0.2e-9, 0.25e-9, 1.5e-9];
+
+    #[test]
+    fn one_check_point_inside_every_cell() {
+        let points = check_points(&UNEQUAL_1, &UNEQUAL_2, 7, false);
+        assert_eq!(points, check_points(&UNEQUAL_1, &UNEQUAL_2, 7, false));
+        assert_ne!(points, check_points(&UNEQUAL_1, &UNEQUAL_2, 8, false));
+        let cells = (UNEQUAL_1.len() - 1) * (UNEQUAL_2.len() - 1);
+        for (i, pair_1) in UNEQUAL_1.windows(2).enumerate() {
+            for (j, pair_2) in UNEQUAL_2.windows(2).enumerate() {
+                let inside: Vec<&Point> = points[..cells].iter().filter(|(x1, x2)| *x1 > pair_1[0] && *x1 < pair_1[1] && *x2 > pair_2[0] && *x2 < pair_2[1]).collect();
+                assert_eq!(inside.len(), 1, "cell {i}, {j}");
+            }
+        }
+        assert!(points[..cells].iter().all(|(x1, x2)| !UNEQUAL_1.contains(x1) && !UNEQUAL_2.contains(x2)));
+
+        // the midpoint of every interval on the first and last row and column
+        let edges = &points[cells..];
+        assert_eq!(edges.len(), 2 * (UNEQUAL_2.len() - 1) + 2 * (UNEQUAL_1.len() - 1));
+        let has = |x1: f64, x2: f64| edges.iter().any(|point| (point.0 - x1).abs() < 1e-21 && (point.1 - x2).abs() < 1e-21);
+        assert!(has(0.01e-9, 0.225e-9) && has(1.5e-9, 0.875e-9) && has(0.35e-9, 0.01e-9) && has(0.95e-9, 1.5e-9));
+
+        // one column: a drawn point and the midpoint of every interval
+        let row = check_points(&UNEQUAL_1, &[0.01e-9], 3, false);
+        assert_eq!(row.len(), 2 * (UNEQUAL_1.len() - 1));
+    }
+
+    // A bump that is zero on the grid lines of one cell and large inside it.
+    fn bump(x: f64, low: f64, high: f64) -> f64 {
+        if x <= low || x >= high {
+            0.0
+        } else {
+            (std::f64::consts::PI * (x - low) / (high - low)).sin()
+        }
+    }
+
+    const NO_INSERTS: Limits = Limits { inserts_1: 0, inserts_2: 0, unseen: 4, seed: 1, rounds: 0 };
+
+    #[test]
+    fn bend_inside_one_inner_cell_is_caught() {
+        let plane = |x: f64, y: f64| 50e-12 + 20.0 * x + 10.0 * y;
+        let surface = Boundary { function: move |x: f64, y: f64| plane(x, y) + 200e-12 * bump(x, 0.05e-9, 0.3e-9) * bump(y, 0.2e-9, 0.25e-9) };
+        let refined = refine(&UNEQUAL_1, &UNEQUAL_2, 1, BOUND, NO_INSERTS, false, &surface).unwrap();
+        assert!(!refined.passes(), "{:?}", refined.log);
+        let miss = refined.worst_unseen[0].clone().unwrap();
+        assert!(miss.x1 > 0.05e-9 && miss.x1 < 0.3e-9 && miss.x2 > 0.2e-9 && miss.x2 < 0.25e-9, "{miss:?}");
+        assert_eq!(refined.checked, 12 + 6 + 8);
+        assert!(refined.searched >= 1 && refined.searched < refined.checked);
+
+        // the same table without the bump passes with no full search
+        let flat = refine(&UNEQUAL_1, &UNEQUAL_2, 1, BOUND, NO_INSERTS, false, &Boundary { function: plane }).unwrap();
+        assert!(flat.passes() && flat.searched == 0, "{:?}", flat.log);
+    }
+
+    #[test]
+    fn bend_inside_one_edge_interval_is_caught() {
+        // confined to a sliver along the first row, where only the edge midpoints look
+        let sliver = 0.0005e-9;
+        let surface = Boundary { function: move |x: f64, y: f64| 50e-12 + 20.0 * x + 40e-12 * bump(y, 0.25e-9, 1.5e-9) * (1.0 - (x - 0.01e-9) / sliver).max(0.0) };
+        let refined = refine(&UNEQUAL_1, &UNEQUAL_2, 1, BOUND, NO_INSERTS, false, &surface).unwrap();
+        assert!(!refined.passes(), "{:?}", refined.log);
+        let miss = refined.worst_unseen[0].clone().unwrap();
+        assert_eq!((miss.x1, miss.x2), (0.01e-9, 0.875e-9));
     }
 
     #[test]

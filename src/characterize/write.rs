@@ -417,19 +417,59 @@ fn record_row(refined: &Result<Refined>) -> String {
             let worst = refined.worst_unseen.iter().flatten().map(|miss| miss.ratio()).fold(0.0, f64::max);
             format!("{} x {} | {} + {} | {} | {:.2}", refined.index_1.len(), refined.index_2.len(), refined.inserted_1, refined.inserted_2, refined.evaluations, worst)
         }
-        Err(error) => format!("failed: {error:#} | | |"),
+        Err(error) => format!("failed: {} | | |", one_line(&format!("{error:#}"))),
+    }
+}
+
+// The worst error that a full search found at a check point, with that point; a table whose check
+// points all held is within the bound everywhere they looked.
+fn constraint_row(refined: &Result<Refined>, axes: &Axes, bound: f64) -> String {
+    match refined {
+        Ok(refined) => {
+            let worst = match refined.worst_unseen.iter().flatten().next() {
+                Some(miss) => format!(
+                    "{:+.2} ps at ({:.2} {}, {:.2} {})",
+                    miss.error() * 1e12,
+                    miss.x1 * axes[0].1,
+                    axes[0].2,
+                    miss.x2 * axes[1].1,
+                    axes[1].2
+                ),
+                None => format!("within {:.0} ps", bound * 1e12),
+            };
+            let cost = refined.cost;
+            let per_search = if cost.searches == 0 { "none".to_string() } else { format!("{:.1}", cost.search_runs as f64 / cost.searches as f64) };
+            format!(
+                "{} x {} | {} + {} | {} | {} | {worst} | {} | {per_search} | {}",
+                refined.index_1.len(),
+                refined.index_2.len(),
+                refined.inserted_1,
+                refined.inserted_2,
+                refined.checked,
+                refined.searched,
+                cost.searches,
+                cost.check_runs
+            )
+        }
+        Err(error) => format!("failed: {} | | | | | | | |", one_line(&format!("{error:#}"))),
     }
 }
 
 pub fn record(run: &str, results: &[CellResult], misses: &[String], method: &Method) -> String {
-    let mut text = format!("# Characterisation run {run}\n\nWritten by `ogrin characterize` (src/characterize/write.rs) into build/runs/RUN/summary.md; reports/ci.md is its copy for the CI flow. Inserted counts are index values added on each axis; the last column is the worst error at points the grid never saw, as a share of its bound.\n\n");
+    let mut text = format!("# Characterisation run {run}\n\nWritten by `ogrin characterize` (src/characterize/write.rs) into build/runs/RUN/summary.md; reports/ci.md is its copy for the CI flow. Inserted counts are index values added on each axis.\n\n");
+    text.push_str("## Delay and slew\n\nThe last column is the worst error at points the grid never saw, as a share of its bound.\n\n");
     text.push_str("| cell | corner | arc | index values | inserted | evaluations | worst unseen error (share of bound) |\n|---|---|---|---|---|---|---|\n");
     for result in results {
         for (arc, refined) in &result.delays {
             text.push_str(&format!("| {} | {} | {}-{} delay and slew | {} |\n", result.cell, result.corner, arc.from, arc.to, record_row(refined)));
         }
+    }
+    text.push_str("\n## Constraints\n\nEvery cell of the final grid holds one check point drawn inside it, and every interval of the first and last row and column its midpoint. A check point holds when the pass test passes at the interpolated value plus the bound and fails at it less the bound; one that does not is searched in full, and the worst error of those is given with its point. Searches and transients a search count every full search of the table, the grid's own included; two-point transients are those of the check points and of the refinement's cell centres.\n\n");
+    text.push_str("| cell | corner | table | index values | inserted | check points | searched in full | worst error found | searches | transients a search | two-point transients |\n|---|---|---|---|---|---|---|---|---|---|---|\n");
+    for result in results {
         for (check, refined) in &result.constraints {
-            text.push_str(&format!("| {} | {} | {} | {} |\n", result.cell, result.corner, check.name(), record_row(refined)));
+            let axes = if check.is_pulse() { &PULSE_AXES } else { &CONSTRAINT_AXES };
+            text.push_str(&format!("| {} | {} | {} | {} |\n", result.cell, result.corner, check.name(), constraint_row(refined, axes, method.constraint_bound)));
         }
     }
     text.push_str(&format!(

@@ -17,6 +17,26 @@ pub struct SearchResult {
     pub widened: usize,
 }
 
+/// One run of a pass test. A pushout test also gives a figure that is continuous on the passing
+/// side and crosses zero at the boundary (pushout less its allowance); a level test gives none.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Probe {
+    pub pass: bool,
+    pub figure: Option<f64>,
+}
+
+impl Probe {
+    pub fn level(pass: bool) -> Probe {
+        Probe { pass, figure: None }
+    }
+
+    // A figure that contradicts the verdict (another part of the test failed) is of no use to a secant.
+    pub fn pushout(pass: bool, figure: Option<f64>) -> Probe {
+        let figure = figure.filter(|value| value.is_finite() && (*value <= 0.0) == pass);
+        Probe { pass, figure }
+    }
+}
+
 // BISECTION
 
 /// Bracket the pass/fail boundary around the guess, widening where both ends agree, then
@@ -24,6 +44,15 @@ pub struct SearchResult {
 pub fn bisect(
     spec: &SearchSpec,
     mut test: impl FnMut(f64) -> Result<bool>,
+) -> Result<SearchResult> {
+    search(spec, |x| test(x).map(Probe::level))
+}
+
+/// As `bisect`, but where the test gives figures the bracket is cut at the secant's root, just
+/// inside its passing side, with a halving whenever two cuts have not halved the bracket.
+pub fn search(
+    spec: &SearchSpec,
+    mut test: impl FnMut(f64) -> Result<Probe>,
 ) -> Result<SearchResult> {
     ensure!(
         spec.guess.is_finite(),
@@ -46,15 +75,15 @@ pub fn bisect(
     let mut pass_end = spec.guess + outward * spec.half_width;
     let mut fail_end = spec.guess - outward * spec.half_width;
     let mut runs = 0;
-    let mut pass_ok = run(&mut test, &mut runs, pass_end)?;
-    let mut fail_ok = run(&mut test, &mut runs, fail_end)?;
+    let mut pass_probe = run(&mut test, &mut runs, pass_end)?;
+    let mut fail_probe = run(&mut test, &mut runs, fail_end)?;
     let first_pass_end = pass_end;
     let first_fail_end = fail_end;
 
     // widen until the ends disagree
     let mut widened = 0;
     loop {
-        match (pass_ok, fail_ok) {
+        match (pass_probe.pass, fail_probe.pass) {
             (true, false) => break,
             (false, true) => bail!(
                 "test is not monotonic over {}: {pass_end:e} should pass but fails and {fail_end:e} should fail but passes",
@@ -63,12 +92,12 @@ pub fn bisect(
             _ => {}
         }
         if widened == spec.widenings {
-            let (far_end, verdict) = if pass_ok {
+            let (far_end, verdict) = if pass_probe.pass {
                 (first_pass_end, "pass")
             } else {
                 (first_fail_end, "fail")
             };
-            let near_end = if pass_ok { fail_end } else { pass_end };
+            let near_end = if pass_probe.pass { fail_end } else { pass_end };
             bail!(
                 "bracket {} does not straddle the limit after {widened} widenings: both ends {verdict} ({far_end:e} and {near_end:e})",
                 span(far_end, near_end)
@@ -77,31 +106,62 @@ pub fn bisect(
         widened += 1;
 
         // The end that agreed with the other moves out, and its old place tightens the other side.
-        if pass_ok {
+        if pass_probe.pass {
             let reach = 2.0 * (spec.guess - fail_end).abs();
             pass_end = fail_end;
+            pass_probe = fail_probe;
             fail_end = spec.guess - outward * reach;
-            fail_ok = run(&mut test, &mut runs, fail_end)?;
+            fail_probe = run(&mut test, &mut runs, fail_end)?;
         } else {
             let reach = 2.0 * (pass_end - spec.guess).abs();
             fail_end = pass_end;
+            fail_probe = pass_probe;
             pass_end = spec.guess + outward * reach;
-            pass_ok = run(&mut test, &mut runs, pass_end)?;
+            pass_probe = run(&mut test, &mut runs, pass_end)?;
         }
     }
 
-    // halve
-    while (pass_end - fail_end).abs() > spec.resolution {
+    // cut
+    let resolution = spec.resolution;
+    let mut earlier_pass: Option<(f64, f64)> = None; // the passing end before this one, with its figure
+    let mut halved_width = (pass_end - fail_end).abs();
+    let mut stale = 0;
+    let mut last_moved: Option<bool> = None;
+    while (pass_end - fail_end).abs() > resolution {
         let middle = 0.5 * (pass_end + fail_end);
+        let cut = if stale < 2 { secant_cut(pass_end, pass_probe.figure, fail_end, fail_probe.figure, earlier_pass, outward, resolution) } else { None };
+        let x = cut.unwrap_or(middle);
         ensure!(
-            middle != pass_end && middle != fail_end,
-            "resolution {:e} is finer than the floating-point spacing near {middle:e}",
-            spec.resolution
+            x != pass_end && x != fail_end,
+            "resolution {resolution:e} is finer than the floating-point spacing near {x:e}"
         );
-        if run(&mut test, &mut runs, middle)? {
-            pass_end = middle;
+        let probe = run(&mut test, &mut runs, x)?;
+
+        // Illinois: an end kept twice in a row has its figure halved, so the next cut moves toward it.
+        if last_moved == Some(probe.pass) {
+            if probe.pass {
+                fail_probe.figure = fail_probe.figure.map(|figure| 0.5 * figure);
+            } else {
+                pass_probe.figure = pass_probe.figure.map(|figure| 0.5 * figure);
+            }
+        }
+        last_moved = Some(probe.pass);
+        if probe.pass {
+            if let Some(figure) = pass_probe.figure {
+                earlier_pass = Some((pass_end, figure));
+            }
+            pass_end = x;
+            pass_probe = probe;
         } else {
-            fail_end = middle;
+            fail_end = x;
+            fail_probe = probe;
+        }
+        let width = (pass_end - fail_end).abs();
+        if width <= 0.5 * halved_width {
+            halved_width = width;
+            stale = 0;
+        } else {
+            stale += 1;
         }
     }
 
@@ -113,7 +173,30 @@ pub fn bisect(
     })
 }
 
-fn run(test: &mut impl FnMut(f64) -> Result<bool>, runs: &mut usize, x: f64) -> Result<bool> {
+// The secant's root through both ends, or through the last two passing points where the failing end
+// has no figure, moved 0.4 of the resolution to the passing side. Once that lands next to the passing
+// end, the cut goes just short of a resolution inside it, which closes the bracket if it fails.
+fn secant_cut(pass_end: f64, pass_figure: Option<f64>, fail_end: f64, fail_figure: Option<f64>, earlier_pass: Option<(f64, f64)>, outward: f64, resolution: f64) -> Option<f64> {
+    let pass_figure = pass_figure?;
+    let root = match (fail_figure, earlier_pass) {
+        (Some(fail_figure), _) if fail_figure != pass_figure => pass_end - pass_figure * (fail_end - pass_end) / (fail_figure - pass_figure),
+        (None, Some((earlier, earlier_figure))) if earlier_figure != pass_figure => pass_end - pass_figure * (pass_end - earlier) / (pass_figure - earlier_figure),
+        _ => return None,
+    };
+    let (low, high) = (pass_end.min(fail_end), pass_end.max(fail_end));
+    if !root.is_finite() || root <= low + 0.25 * resolution || root >= high - 0.25 * resolution {
+        return None;
+    }
+    let aim = root + outward * 0.4 * resolution;
+    if (pass_end - aim).abs() > 0.25 * resolution && aim > low && aim < high {
+        Some(aim)
+    } else {
+        let close = pass_end - outward * 0.9 * resolution;
+        (close > low && close < high).then_some(close)
+    }
+}
+
+fn run(test: &mut impl FnMut(f64) -> Result<Probe>, runs: &mut usize, x: f64) -> Result<Probe> {
     *runs += 1;
     test(x).with_context(|| format!("search test at {x:e} did not give a verdict"))
 }
@@ -134,6 +217,38 @@ pub fn row_guess(previous: &[(f64, f64)], x: f64) -> Option<f64> {
         [.., (x1, v1), (x2, v2)] => v2 + (v2 - v1) / (x2 - x1) * (x - x2),
     };
     guess.is_finite().then_some(guess)
+}
+
+// Where a boundary lies against a value and a bound: within it, or beyond value + bound or value - bound.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Straddle {
+    Holds,
+    Above,
+    Below,
+}
+
+/// Whether the boundary of a test that passes above it lies within `bound` of `value`: the test
+/// passes at value + bound and fails at value - bound. A failure at value + bound needs no second run.
+pub fn straddle(value: f64, bound: f64, mut passes: impl FnMut(f64) -> Result<bool>) -> Result<Straddle> {
+    ensure!(value.is_finite() && bound.is_finite() && bound > 0.0, "a two-point test needs a finite value and a positive bound, got {value:e} and {bound:e}");
+    if !passes(value + bound)? {
+        return Ok(Straddle::Above);
+    }
+    if passes(value - bound)? {
+        return Ok(Straddle::Below);
+    }
+    Ok(Straddle::Holds)
+}
+
+/// Guess and half-width from the neighbours along the row and along the column: their mean, in a
+/// bracket as wide as half their disagreement and never narrower than `least`; one neighbour alone
+/// gets `single`.
+pub fn neighbour_guess(row: Option<f64>, column: Option<f64>, least: f64, single: f64) -> Option<(f64, f64)> {
+    match (row, column) {
+        (Some(row), Some(column)) => Some((0.5 * (row + column), (0.5 * (row - column).abs()).max(least))),
+        (Some(only), None) | (None, Some(only)) => Some((only, single)),
+        (None, None) => None,
+    }
 }
 
 #[cfg(test)]
@@ -272,6 +387,111 @@ mod tests {
         })
         .unwrap();
         assert_eq!(result.runs, calls);
+    }
+
+    // The same bracket by plain bisection, for counting.
+    fn bisection_runs(spec: &SearchSpec, boundary: f64) -> usize {
+        bisect(spec, |x| Ok(x >= boundary)).unwrap().runs
+    }
+
+    fn within_on_passing_side(result: &SearchResult, boundary: f64) {
+        assert!(result.value >= boundary && result.value - boundary <= RESOLUTION, "{result:?} against {boundary:e}");
+    }
+
+    #[test]
+    fn step_figure_searches_as_bisection() {
+        let boundary = 101.37e-12;
+        let wide = spec(100e-12, 4e-12, true);
+        let result = search(&wide, |x| Ok(Probe::level(x >= boundary))).unwrap();
+        within_on_passing_side(&result, boundary);
+        assert_eq!(result.runs, bisection_runs(&wide, boundary));
+    }
+
+    #[test]
+    fn gentle_slope_takes_secant_cuts() {
+        // pushout less its allowance, 0.5% a ps, on both sides of the boundary
+        let boundary = 101.37e-12;
+        let wide = spec(100e-12, 4e-12, true);
+        let result = search(&wide, |x| Ok(Probe::pushout(x >= boundary, Some(0.005 * (boundary - x) / 1e-12)))).unwrap();
+        within_on_passing_side(&result, boundary);
+        let bisection = bisection_runs(&wide, boundary);
+        assert!(result.runs < bisection, "{} runs against {bisection} for bisection", result.runs);
+
+        // no figure on the failing side: the secant runs through the passing points
+        let result = search(&wide, |x| Ok(Probe::pushout(x >= boundary, (x >= boundary).then(|| 0.005 * (boundary - x) / 1e-12)))).unwrap();
+        within_on_passing_side(&result, boundary);
+        assert!(result.runs <= bisection, "{} runs against {bisection} for bisection", result.runs);
+    }
+
+    #[test]
+    fn secant_that_leaves_the_bracket_falls_back_to_halving() {
+        // the pulse is lost before the pushout reaches its allowance, so the pushout's own zero
+        // lies far outside the bracket
+        let boundary = 98.6e-12;
+        let wide = spec(100e-12, 4e-12, true);
+        let figure = |x: f64| -> f64 { -0.05 + 0.001 * (boundary - x) / 1e-12 };
+        let result = search(&wide, |x| Ok(Probe::pushout(x >= boundary, (x >= boundary).then(|| figure(x))))).unwrap();
+        within_on_passing_side(&result, boundary);
+        assert!(result.runs <= bisection_runs(&wide, boundary), "{} runs", result.runs);
+    }
+
+    // Figures that mislead the secant cost more than bisection, bounded by the forced halvings.
+    #[test]
+    fn misleading_figures_still_converge() {
+        let wide = spec(100e-12, 4e-12, true);
+        let boundary = 98.6e-12;
+        let flat = |x: f64| -> f64 { -(((x - boundary) / 1e-12).powi(2)) * 0.01 };
+        let result = search(&wide, |x| Ok(Probe::pushout(x >= boundary, (x >= boundary).then(|| flat(x))))).unwrap();
+        within_on_passing_side(&result, boundary);
+        println!("flat figure: {} runs against {} for bisection", result.runs, bisection_runs(&wide, boundary));
+        assert!(result.runs <= 2 * bisection_runs(&wide, boundary), "{} runs", result.runs);
+
+        let boundary = 102.9e-12;
+        let result = search(&wide, |x| Ok(Probe::pushout(x >= boundary, Some(((boundary - x) / 1e-12).powi(3))))).unwrap();
+        within_on_passing_side(&result, boundary);
+        println!("cubic figure: {} runs against {} for bisection", result.runs, bisection_runs(&wide, boundary));
+        assert!(result.runs <= 2 * bisection_runs(&wide, boundary), "{} runs", result.runs);
+    }
+
+    #[test]
+    fn figure_that_never_crosses_fails() {
+        let error = search(&spec(100e-12, 4e-12, true), |x| Ok(Probe::pushout(false, Some(0.5 + x)))).unwrap_err();
+        assert!(error.to_string().contains("does not straddle"), "{error}");
+    }
+
+    #[test]
+    fn contradicting_figure_is_dropped() {
+        assert_eq!(Probe::pushout(false, Some(-0.01)).figure, None);
+        assert_eq!(Probe::pushout(true, Some(0.01)).figure, None);
+        assert_eq!(Probe::pushout(true, Some(f64::NAN)).figure, None);
+        assert_eq!(Probe::pushout(true, Some(-0.01)).figure, Some(-0.01));
+    }
+
+    #[test]
+    fn two_point_test_just_past_the_bound() {
+        let (value, bound) = (100e-12, 3e-12);
+        let at = |boundary: f64| straddle(value, bound, |x| Ok(x >= boundary)).unwrap();
+        assert_eq!(at(100e-12), Straddle::Holds);
+        assert_eq!(at(103e-12), Straddle::Holds);
+        assert_eq!(at(103.01e-12), Straddle::Above);
+        assert_eq!(at(97.01e-12), Straddle::Holds);
+        assert_eq!(at(97e-12), Straddle::Below);
+        assert_eq!(at(96.99e-12), Straddle::Below);
+        let mut runs = 0;
+        assert_eq!(straddle(value, bound, |x| { runs += 1; Ok(x >= 110e-12) }).unwrap(), Straddle::Above);
+        assert_eq!(runs, 1);
+        assert!(straddle(value, 0.0, |_| Ok(true)).is_err());
+        assert!(straddle(f64::NAN, bound, |_| Ok(true)).is_err());
+        assert!(straddle(value, bound, |_| anyhow::bail!("transient failed")).is_err());
+    }
+
+    #[test]
+    fn neighbour_guesses_in_either_order() {
+        assert_eq!(neighbour_guess(Some(10e-12), Some(16e-12), 1e-12, 2e-12), Some((13e-12, 3e-12)));
+        assert_eq!(neighbour_guess(Some(16e-12), Some(10e-12), 1e-12, 2e-12), Some((13e-12, 3e-12)));
+        assert_eq!(neighbour_guess(Some(10e-12), Some(10.5e-12), 1e-12, 2e-12), Some((10.25e-12, 1e-12)));
+        assert_eq!(neighbour_guess(None, Some(7e-12), 1e-12, 2e-12), Some((7e-12, 2e-12)));
+        assert_eq!(neighbour_guess(None, None, 1e-12, 2e-12), None);
     }
 
     #[test]
