@@ -50,7 +50,8 @@ enum Commands {
         jobs: Option<usize>,
     },
     /// Check signoff/pending against a run: no accuracy gate listed, every left-out part listed and
-    /// nothing listed that the run wrote, and the cache within 100 MB; prints the list
+    /// nothing listed that the run wrote, every fixed case agreeing or listed, and the cache within
+    /// 100 MB; prints the list
     Pending {
         /// Flow file (TOML) whose corners the run covered; the embedded CI flow when left out
         #[arg(long)]
@@ -61,6 +62,11 @@ enum Commands {
         left_out: PathBuf,
         #[arg(long, default_value = "build/cache")]
         cache: PathBuf,
+        /// Points where an independent bench disagreed, judged on the written libraries
+        #[arg(long, default_value = "tests/cases/bench_points.toml")]
+        cases: PathBuf,
+        #[arg(long, default_value = "build/liberty")]
+        liberty: PathBuf,
     },
     /// Step and tolerance study: delays and slews at the grid corners on a ladder of transient settings
     Study {
@@ -92,9 +98,9 @@ fn main() -> Result<()> {
             ogrin::characterize::run(&options)
         }
         Commands::Audit { flow, cell, corner, jobs } => ogrin::audit::run(&ogrin::audit::Options { flow, cells: cell, corners: corner, jobs }),
-        Commands::Pending { flow, pending, left_out, cache } => {
+        Commands::Pending { flow, pending, left_out, cache, cases, liberty } => {
             let flow = ogrin::characterize::Flow::read(flow.as_deref())?;
-            ogrin::pending::run(&pending, &left_out, &cache, &flow.corners)
+            ogrin::pending::run(&pending, &left_out, &cache, &flow.corners, &cases, &liberty)
         }
         Commands::Study { flow, corner, jobs } => {
             let flow = ogrin::characterize::Flow::read(flow.as_deref())?;

@@ -1,5 +1,7 @@
+use crate::liberty::{self, template_variables, Group, Header};
 use crate::spice::cache;
-use anyhow::{bail, Context, Result};
+use anyhow::{anyhow, bail, ensure, Context, Result};
+use serde::Deserialize;
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
 
@@ -164,7 +166,84 @@ pub fn problems(rows: &[Row], left_out: &[LeftOut], flow_corners: &[String], cac
     found
 }
 
-pub fn run(pending: &Path, left_out: &Path, cache_folder: &Path, flow_corners: &[String]) -> Result<()> {
+// FIXED CASES
+// A point where an independent bench disagreed with a written table, judged on every run.
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Case {
+    pub name: String,
+    pub cell: String,
+    pub corner: String,
+    pub pin: String,
+    pub related_pin: String,
+    pub timing_type: String,
+    pub table: String,
+    pub related_slew_ps: f64,
+    pub constrained_slew_ps: f64,
+    pub bench_ps: f64,
+    pub allowed_ps: f64,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct Cases {
+    case: Vec<Case>,
+}
+
+pub fn parse_cases(text: &str, origin: &str) -> Result<Vec<Case>> {
+    let cases: Cases = toml::from_str(text).with_context(|| format!("cannot read the fixed cases {origin}"))?;
+    let mut names = BTreeSet::new();
+    for case in &cases.case {
+        ensure!(names.insert(case.name.as_str()), "{origin}: case {} is given twice", case.name);
+        ensure!(case.allowed_ps > 0.0 && case.allowed_ps.is_finite(), "{origin}: case {} allows {} ps", case.name, case.allowed_ps);
+        ensure!([case.related_slew_ps, case.constrained_slew_ps, case.bench_ps].iter().all(|value| value.is_finite()), "{origin}: case {} has a figure that is not a number", case.name);
+    }
+    Ok(cases.case)
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Outcome {
+    Agrees(f64), // written less bench, in ps
+    Misses(f64),
+    LeftOut,
+}
+
+// The written table's value at the case's point, by the library's own interpolation.
+pub fn judge(case: &Case, library: &Group) -> Result<Outcome> {
+    let header = Header::from_library(library)?;
+    let time = header.units.time;
+    let cell = liberty::cell(library, &case.cell).ok_or_else(|| anyhow!("case {}: the library has no cell {}", case.name, case.cell))?;
+    let pin = liberty::pin(cell, &case.pin).ok_or_else(|| anyhow!("case {}: {} has no pin {}", case.name, case.cell, case.pin))?;
+    let Some(timing) = liberty::timing_groups(pin).find(|timing| timing.is_related_to(&case.related_pin) && timing.timing_type == case.timing_type) else {
+        return Ok(Outcome::LeftOut);
+    };
+    let Some(table) = timing.table(&case.table, library)? else { return Ok(Outcome::LeftOut) };
+    let variables = template_variables(library, &table.template).ok_or_else(|| anyhow!("case {}: template {} is missing", case.name, table.template))?;
+    let (related, constrained) = (case.related_slew_ps * 1e-12 / time, case.constrained_slew_ps * 1e-12 / time);
+    let value = match variables.iter().map(String::as_str).collect::<Vec<_>>().as_slice() {
+        ["related_pin_transition", "constrained_pin_transition"] => table.lookup(related, constrained),
+        ["constrained_pin_transition", "related_pin_transition"] => table.lookup(constrained, related),
+        other => bail!("case {}: template {} has variables {other:?}", case.name, table.template),
+    };
+    let difference = value * time / 1e-12 - case.bench_ps;
+    Ok(if difference.abs() <= case.allowed_ps { Outcome::Agrees(difference) } else { Outcome::Misses(difference) })
+}
+
+pub fn case_problems(rows: &[Row], outcomes: &[(Case, Outcome)]) -> Vec<String> {
+    let listed: BTreeSet<&str> = rows.iter().filter_map(|row| row.key.strip_prefix("case:")).collect();
+    let mut found = Vec::new();
+    for (case, outcome) in outcomes {
+        let row = listed.contains(case.name.as_str());
+        match outcome {
+            Outcome::Misses(difference) if !row => found.push(format!("case {} misses the bench by {difference:+.2} ps against {} ps allowed and is not listed as case:{}", case.name, case.allowed_ps, case.name)),
+            Outcome::Agrees(difference) if row => found.push(format!("case {} now agrees with the bench ({difference:+.2} ps); remove its row case:{}", case.name, case.name)),
+            _ => {}
+        }
+    }
+    found
+}
+
+pub fn run(pending: &Path, left_out: &Path, cache_folder: &Path, flow_corners: &[String], cases: &Path, liberty_dir: &Path) -> Result<()> {
     if flow_corners.is_empty() {
         bail!("no corner of the flow was given, so no left-out row can be compared with the run");
     }
@@ -184,14 +263,36 @@ pub fn run(pending: &Path, left_out: &Path, cache_folder: &Path, flow_corners: &
     }
     println!("{}: {} bytes ({:.1} MB)", cache_folder.display(), cache_bytes, cache_bytes as f64 / 1e6);
 
-    let found = problems(&rows, &entries, flow_corners, cache_bytes);
+    let cases_text = std::fs::read_to_string(cases).with_context(|| format!("cannot read the fixed cases {}", cases.display()))?;
+    let mut outcomes = Vec::new();
+    let mut libraries: BTreeMap<String, Group> = BTreeMap::new();
+    for case in parse_cases(&cases_text, &cases.display().to_string())? {
+        if !flow_corners.contains(&case.corner) {
+            bail!("case {} is at {}, which the flow does not cover", case.name, case.corner);
+        }
+        if !libraries.contains_key(&case.corner) {
+            let path = liberty_dir.join(format!("ogrin__{}.lib", case.corner));
+            libraries.insert(case.corner.clone(), liberty::parse_file(&path).with_context(|| format!("case {}", case.name))?);
+        }
+        let outcome = judge(&case, &libraries[&case.corner])?;
+        println!("case {}: {}", case.name, match outcome {
+            Outcome::Agrees(difference) => format!("written {difference:+.2} ps from the bench's {} ps, within {} ps", case.bench_ps, case.allowed_ps),
+            Outcome::Misses(difference) => format!("written {difference:+.2} ps from the bench's {} ps, past {} ps", case.bench_ps, case.allowed_ps),
+            Outcome::LeftOut => "its table is left out of the library".to_string(),
+        });
+        outcomes.push((case, outcome));
+    }
+
+    let mut found = problems(&rows, &entries, flow_corners, cache_bytes);
+    found.extend(case_problems(&rows, &outcomes));
     if !found.is_empty() {
         bail!(
-            "{} problem(s) with {}, {} and {}:\n{}",
+            "{} problem(s) with {}, {}, {} and {}:\n{}",
             found.len(),
             pending.display(),
             left_out.display(),
             cache_folder.display(),
+            cases.display(),
             found.iter().map(|problem| format!("  {problem}")).collect::<Vec<_>>().join("\n")
         );
     }
@@ -326,21 +427,72 @@ mod tests {
 
     #[test]
     fn missing_files_fail_with_their_path() {
-        let message = error(run(&case("absent.pending"), &case("good_left_out.txt"), &case("cache"), &flow()));
+        let message = error(run(&case("absent.pending"), &case("good_left_out.txt"), &case("cache"), &flow(), &case("no_cases.toml"), &case("liberty")));
         assert!(message.contains("absent.pending"), "{message}");
-        let message = error(run(&case("good.pending"), &case("absent_left_out.txt"), &case("cache"), &flow()));
+        let message = error(run(&case("good.pending"), &case("absent_left_out.txt"), &case("cache"), &flow(), &case("no_cases.toml"), &case("liberty")));
         assert!(message.contains("absent_left_out.txt"), "{message}");
-        let message = error(run(&case("good.pending"), &case("good_left_out.txt"), &case("absent_cache"), &flow()));
+        let message = error(run(&case("good.pending"), &case("good_left_out.txt"), &case("absent_cache"), &flow(), &case("no_cases.toml"), &case("liberty")));
         assert!(message.contains("absent_cache") && message.contains("missing"), "{message}");
-        let message = error(run(&case("good.pending"), &case("good_left_out.txt"), &case("cache"), &[]));
+        let message = error(run(&case("good.pending"), &case("good_left_out.txt"), &case("cache"), &[], &case("no_cases.toml"), &case("liberty")));
         assert!(message.contains("no corner of the flow"), "{message}");
     }
 
     #[test]
     fn run_passes_on_good_files_and_lists_every_problem() {
-        run(&case("good.pending"), &case("good_left_out.txt"), &case("cache"), &flow()).unwrap();
-        let message = error(run(&case("gates.pending"), &case("good_left_out.txt"), &case("cache"), &flow()));
+        run(&case("good.pending"), &case("good_left_out.txt"), &case("cache"), &flow(), &case("no_cases.toml"), &case("liberty")).unwrap();
+        let message = error(run(&case("gates.pending"), &case("good_left_out.txt"), &case("cache"), &flow(), &case("no_cases.toml"), &case("liberty")));
         assert!(message.starts_with("7 problem(s)"), "{message}");
+    }
+
+    // FIXED CASES
+    fn outcomes() -> Vec<(Case, Outcome)> {
+        let library = liberty::parse_file(&case("liberty/ogrin__tt_025C_1v80.lib")).unwrap();
+        let cases = parse_cases(&read("cases.toml"), "cases.toml").unwrap();
+        cases.into_iter().map(|case| { let outcome = judge(&case, &library).unwrap(); (case, outcome) }).collect()
+    }
+
+    #[test]
+    fn fixed_case_reads_the_written_table_between_grid_points() {
+        // by hand: halfway between 110 and 90 ps is 100 ps; 102.9 is 2.9 ps off, 103.1 is 3.1 ps off
+        let found = outcomes();
+        let difference = |outcome: &Outcome| match outcome {
+            Outcome::Agrees(value) | Outcome::Misses(value) => *value,
+            Outcome::LeftOut => f64::NAN,
+        };
+        assert!(matches!(found[0].1, Outcome::Agrees(_)) && (difference(&found[0].1) + 2.9).abs() < 1e-9, "{:?}", found[0].1);
+        assert!(matches!(found[1].1, Outcome::Misses(_)) && (difference(&found[1].1) + 3.1).abs() < 1e-9, "{:?}", found[1].1);
+        assert_eq!(found[2].1, Outcome::LeftOut);
+    }
+
+    #[test]
+    fn fixed_case_rows_follow_their_outcomes() {
+        let found = outcomes();
+        let none = case_problems(&rows("mission:x not built yet\n"), &found);
+        assert_eq!(none.len(), 1, "{none:?}");
+        assert!(none[0].contains("case misses") && none[0].contains("not listed"), "{none:?}");
+        let listed = case_problems(&rows("case:misses still off\ncase:left-out its table is left out\n"), &found);
+        assert!(listed.is_empty(), "{listed:?}");
+        let stale = case_problems(&rows("case:misses still off\ncase:agrees was off\n"), &found);
+        assert_eq!(stale.len(), 1);
+        assert!(stale[0].contains("remove its row case:agrees"), "{stale:?}");
+    }
+
+    #[test]
+    fn garbled_or_doubled_cases_fail() {
+        let message = error(parse_cases(&read("garbled_cases.toml"), "garbled_cases.toml"));
+        assert!(message.contains("garbled_cases.toml"), "{message}");
+        let doubled = read("cases.toml").replace("name = \"misses\"", "name = \"agrees\"");
+        assert!(error(parse_cases(&doubled, "doubled")).contains("given twice"));
+        let message = error(run(&case("good.pending"), &case("good_left_out.txt"), &case("cache"), &flow(), &case("absent_cases.toml"), &case("liberty")));
+        assert!(message.contains("absent_cases.toml"), "{message}");
+        let message = error(run(&case("good.pending"), &case("good_left_out.txt"), &case("cache"), &flow(), &case("cases.toml"), &case("absent_liberty")));
+        assert!(message.contains("absent_liberty"), "{message}");
+    }
+
+    #[test]
+    fn real_fixed_cases_parse() {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/bench_points.toml");
+        assert_eq!(parse_cases(&std::fs::read_to_string(&path).unwrap(), "bench_points.toml").unwrap().len(), 4);
     }
 
     #[test]

@@ -245,6 +245,7 @@ pub fn refine(
     let mut log = Vec::new();
     let (mut inserted_1, mut inserted_2) = (0, 0);
     let mut checked: BTreeSet<(u64, u64, u64, u64)> = BTreeSet::new();
+    let mut checked_edges: BTreeSet<(usize, u64, u64)> = BTreeSet::new();
     let half = Bound { relative: bound.relative / 2.0, absolute: bound.absolute / 2.0 };
     let two_point = evaluator.straddle(&[])?.is_some();
     if two_point && (tables != 1 || bound.relative != 0.0) {
@@ -295,6 +296,8 @@ pub fn refine(
             };
             let tables_now = known.tables_at(&axis_1, &axis_2)?;
             let mut failing = std::mem::take(&mut forced);
+            // Intervals of the first and last row and column that miss, as (share, axis, low, high).
+            let mut failing_edges: Vec<(f64, usize, f64, f64)> = Vec::new();
             if failing.is_empty() {
                 let mut cells = Vec::new();
                 for pair_1 in axis_1.windows(2) {
@@ -305,7 +308,24 @@ pub fn refine(
                         }
                     }
                 }
-                if cells.is_empty() {
+
+                // A bend along the table's border is seen by the midpoints of its edges, not by the
+                // centres, so a two-point refinement probes those too.
+                let mut border: Vec<(usize, f64, f64, Point)> = Vec::new();
+                if two_point && axis_2.len() > 1 {
+                    for x1 in [axis_1[0], axis_1[axis_1.len() - 1]] {
+                        for pair in axis_2.windows(2) {
+                            border.push((2, pair[0], pair[1], (x1, midpoint(pair[0], pair[1], geometric_2))));
+                        }
+                    }
+                    for x2 in [axis_2[0], axis_2[axis_2.len() - 1]] {
+                        for pair in axis_1.windows(2) {
+                            border.push((1, pair[0], pair[1], (midpoint(pair[0], pair[1], false), x2)));
+                        }
+                    }
+                    border.retain(|(axis, _, _, point)| checked_edges.insert((*axis, point.0.to_bits(), point.1.to_bits())));
+                }
+                if cells.is_empty() && border.is_empty() {
                     break;
                 }
                 let checked_cells = cells.len();
@@ -313,11 +333,24 @@ pub fn refine(
 
                 // A boundary within half the bound of the interpolation needs no search.
                 if two_point {
-                    let checks: Vec<(Point, f64, f64)> = centres.iter().map(|point| (*point, lookup(&tables_now, *point)[0], half.absolute)).collect();
+                    let mut checks: Vec<(Point, f64, f64)> = centres.iter().map(|point| (*point, lookup(&tables_now, *point)[0], half.absolute)).collect();
+                    checks.extend(border.iter().map(|(_, _, _, point)| (*point, lookup(&tables_now, *point)[0], half.absolute)));
                     let verdicts = evaluator.straddle(&checks)?.ok_or_else(|| anyhow::anyhow!("the evaluator stopped answering two-point tests"))?;
-                    let keep: Vec<bool> = verdicts.iter().map(|verdict| *verdict != Straddle::Holds).collect();
+                    let (centre_verdicts, border_verdicts) = verdicts.split_at(centres.len());
+                    let keep: Vec<bool> = centre_verdicts.iter().map(|verdict| *verdict != Straddle::Holds).collect();
                     cells = cells.into_iter().zip(&keep).filter(|(_, keep)| **keep).map(|(cell, _)| cell).collect();
                     centres = centres.into_iter().zip(&keep).filter(|(_, keep)| **keep).map(|(centre, _)| centre).collect();
+                    let missed: Vec<(usize, f64, f64, Point)> = border.iter().zip(border_verdicts).filter(|(_, verdict)| **verdict != Straddle::Holds).map(|(edge, _)| *edge).collect();
+                    if !missed.is_empty() {
+                        let points: Vec<Point> = missed.iter().map(|edge| edge.3).collect();
+                        let guesses: Vec<Option<Vec<f64>>> = points.iter().map(|point| Some(lookup(&tables_now, *point))).collect();
+                        let direct = evaluator.evaluate(&points, &guesses)?;
+                        evaluations += points.len();
+                        for (edge, figures) in missed.iter().zip(&direct) {
+                            let worst = share(figures, &lookup(&tables_now, edge.3), half);
+                            failing_edges.push((worst.max(1.0 + f64::EPSILON), edge.0, edge.1, edge.2));
+                        }
+                    }
                 }
                 let guesses: Vec<Option<Vec<f64>>> = centres.iter().map(|point| Some(lookup(&tables_now, *point))).collect();
                 let direct = if centres.is_empty() { Vec::new() } else { evaluator.evaluate(&centres, &guesses)? };
@@ -329,8 +362,8 @@ pub fn refine(
                         failing.push((worst.max(1.0 + f64::EPSILON), *cell));
                     }
                 }
-                log.push(format!("checked the centres of {} cells, {} miss half the bound", checked_cells, failing.len()));
-                if failing.is_empty() {
+                log.push(format!("checked the centres of {} cells and {} border intervals, {} and {} miss half the bound", checked_cells, border.len(), failing.len(), failing_edges.len()));
+                if failing.is_empty() && failing_edges.is_empty() {
                     break;
                 }
             }
@@ -345,38 +378,39 @@ pub fn refine(
                 }
             }
             let edge_guesses: Vec<Option<Vec<f64>>> = edges.iter().map(|point| Some(lookup(&tables_now, *point))).collect();
-            let edge_direct = evaluator.evaluate(&edges, &edge_guesses)?;
+            let edge_direct = if edges.is_empty() { Vec::new() } else { evaluator.evaluate(&edges, &edge_guesses)? };
             evaluations += edges.len();
             let edge_ratio = |index: usize| -> f64 {
                 share(&edge_direct[index], &lookup(&tables_now, edges[index]), half)
             };
 
-            let mut added = false;
+            // Every insertion a miss asks for, largest miss first.
+            let mut wanted: Vec<(f64, usize, f64)> = Vec::new();
             let stride = if axis_2.len() > 1 { 2 } else { 1 };
-            for (number, (_, cell)) in failing.iter().enumerate() {
+            for (number, (worst, cell)) in failing.iter().enumerate() {
                 let ratio_1 = edge_ratio(number * stride);
                 let ratio_2 = if stride == 2 { edge_ratio(number * stride + 1) } else { 0.0 };
-                let want_1 = ratio_1 >= ratio_2 || ratio_1 > 1.0;
-                let want_2 = stride == 2 && (ratio_2 > ratio_1 || ratio_2 > 1.0);
-                if want_1 && inserted_1 < limits.inserts_1 {
-                    let value = midpoint(cell.0, cell.1, false);
-                    if !axis_1.iter().any(|x| *x == value) {
-                        axis_1.push(value);
-                        axis_1.sort_by(f64::total_cmp);
-                        inserted_1 += 1;
-                        added = true;
-                        log.push(format!("inserted {value:e} on the first axis"));
-                    }
+                if ratio_1 >= ratio_2 || ratio_1 > 1.0 {
+                    wanted.push((*worst, 1, midpoint(cell.0, cell.1, false)));
                 }
-                if want_2 && inserted_2 < limits.inserts_2 {
-                    let value = midpoint(cell.2, cell.3, geometric_2);
-                    if !axis_2.iter().any(|x| *x == value) {
-                        axis_2.push(value);
-                        axis_2.sort_by(f64::total_cmp);
-                        inserted_2 += 1;
-                        added = true;
-                        log.push(format!("inserted {value:e} on the second axis"));
-                    }
+                if stride == 2 && (ratio_2 > ratio_1 || ratio_2 > 1.0) {
+                    wanted.push((*worst, 2, midpoint(cell.2, cell.3, geometric_2)));
+                }
+            }
+            for (worst, axis, low, high) in &failing_edges {
+                wanted.push((*worst, *axis, midpoint(*low, *high, *axis == 2 && geometric_2)));
+            }
+            wanted.sort_by(|a, b| b.0.total_cmp(&a.0));
+
+            let mut added = false;
+            for (_, axis, value) in wanted {
+                let (values, inserted, limit) = if axis == 1 { (&mut axis_1, &mut inserted_1, limits.inserts_1) } else { (&mut axis_2, &mut inserted_2, limits.inserts_2) };
+                if *inserted < limit && !values.iter().any(|x| *x == value) {
+                    values.push(value);
+                    values.sort_by(f64::total_cmp);
+                    *inserted += 1;
+                    added = true;
+                    log.push(format!("inserted {value:e} on axis {axis}"));
                 }
             }
             if !added {
@@ -628,6 +662,17 @@ mod tests {
         assert!(!refined.passes(), "{:?}", refined.log);
         let miss = refined.worst_unseen[0].clone().unwrap();
         assert_eq!((miss.x1, miss.x2), (0.01e-9, 0.875e-9));
+    }
+
+    #[test]
+    fn bend_along_the_border_gains_values_on_its_own_axis() {
+        let sliver = 0.0005e-9;
+        let surface = Boundary { function: move |x: f64, y: f64| 50e-12 + 20.0 * x + 40e-12 * bump(y, 0.25e-9, 1.5e-9) * (1.0 - (x - 0.01e-9) / sliver).max(0.0) };
+        let refined = refine(&UNEQUAL_1, &UNEQUAL_2, 1, BOUND, LIMITS, false, &surface).unwrap();
+        // The border probe sees it first; the sliver's steep side then draws values on axis 1 as well.
+        let first = refined.log.iter().find(|line| line.starts_with("inserted")).unwrap();
+        assert_eq!(first, "inserted 8.75e-10 on axis 2", "{:?}", refined.log);
+        assert!(refined.passes(), "{:?}", refined.worst_unseen);
     }
 
     #[test]

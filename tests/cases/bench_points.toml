@@ -1,0 +1,57 @@
+# Points where an independent bench (a hand-written deck with .meas lines, plain ngspice, a fixed 1 ps
+# step, its own bisection to 0.25 ps, 0.5 fF load) disagreed with the libraries of run
+# ci-bd030c2-2026-12-20. Each is judged against the written library of every CI run: at a point between
+# grid points within the 3 ps between-grid bound, at a grid point within the 0.5 ps that a second bench
+# must agree to. A case that misses stays listed in signoff/pending as case:NAME.
+
+[[case]]
+name = "hold-rise-210-146"
+cell = "sky130_fd_sc_hd__dlclkp_1"
+corner = "tt_025C_1v80"
+pin = "GATE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "rise_constraint"
+related_slew_ps = 210
+constrained_slew_ps = 146
+bench_ps = -59.08
+allowed_ps = 3.0
+
+[[case]]
+name = "hold-rise-205-151"
+cell = "sky130_fd_sc_hd__dlclkp_1"
+corner = "tt_025C_1v80"
+pin = "GATE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "rise_constraint"
+related_slew_ps = 205
+constrained_slew_ps = 151
+bench_ps = -59.81
+allowed_ps = 3.0
+
+[[case]]
+name = "setup-rise-70-10"
+cell = "sky130_fd_sc_hd__dlclkp_1"
+corner = "tt_025C_1v80"
+pin = "GATE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "rise_constraint"
+related_slew_ps = 70
+constrained_slew_ps = 10
+bench_ps = 72.39
+allowed_ps = 3.0
+
+[[case]]
+name = "setup-rise-255-255"
+cell = "sky130_fd_sc_hd__dlclkp_1"
+corner = "tt_025C_1v80"
+pin = "GATE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "rise_constraint"
+related_slew_ps = 255
+constrained_slew_ps = 255
+bench_ps = 118.65
+allowed_ps = 0.5

@@ -1,0 +1,3 @@
+[[case]]
+name = "x"
+cell = "c"
