@@ -2,8 +2,9 @@ Design review findings
 ======================
 
 The architecture was read by three reviewers, each hunting one kind of failure (ordinary operation,
-limits and mode changes, budgets). A second reading of the plan added four cases. This table keeps each
-finding with its failing case, its severity, what was done, and the test or run that covers it. A part
+limits and mode changes, budgets). A second reading of the plan added four cases (R1 to R4), and a
+review of the changes after the first landing added findings 12 to 16. This table keeps each finding
+with its failing case, its severity, what was done, and the test or run that covers it. A part
 that is not built yet points at its row in signoff/pending, which also carries the rule that part must
 keep.
 
@@ -78,7 +79,8 @@ keep.
      - A cache of probed waveforms runs to gigabytes.
      - medium
      - The cache holds crossing times and window figures only, keyed with the measurement-code hash.
-     - tests/run.sh prints the cache size and fails past 100 MB.
+     - ``ogrin pending`` in the test command prints the cache size and fails past 100 MB
+       (``pending`` tests: 100,000,000 bytes pass, one more fails).
    * - 10
      - The supply current sign put T_j below T_a.
      - low
@@ -91,14 +93,61 @@ keep.
      - The output crossing is searched from the start of the input ramp.
      - ``measure::crossing`` negative-delay test; tests/engine.rs (clkinv_1 fall at ff_n40C_1v95, 1.5 ns
        and 0.5 fF, negative and within 2 ps of a direct run).
+   * - 12
+     - A secant search costs more than bisection on tests that judge a level: GCLK regenerates, so the
+       figure is close to a step and the secant goes flat.
+     - high
+     - Level tests bisect (``Check::judges_pushout``). Pushout tests cut at the secant's root just inside
+       its passing side, with a halving whenever two cuts have not halved the bracket
+       (``measure::search::search``).
+     - ``measure::search`` tests: a step, a gentle slope and a secant that leaves the bracket end within
+       0.25 ps on the passing side in no more runs than bisection; misleading figures converge within
+       twice its runs; a figure that never crosses fails. The run record's transients a search
+       (reports/ci.md).
+   * - 13
+     - The CI budget does not close with the latches at the measured cost of a search, and the scan
+       cells can not enter CI.
+     - high
+     - Check points and the refinement's cell centres cost two transients each, and only a point that
+       does not hold is searched in full. Searches start from both neighbours. The budget stays 60 min
+       for the whole run and 35 min of characterisation on 2 cores. The scan cells and sdlclkp_4 stay
+       out of CI.
+     - The timed clean-clone run under ``taskset -c 0,1`` in doc/method.md, with ``--count`` printed
+       first. The latches are not built yet (signoff/pending rows ``mission:cell:dlxtp_1`` and
+       ``mission:cell:dlxbn_2``).
+   * - 14
+     - A check that covers every interval of each axis still misses a bend inside one cell (the GATE
+       hold at tt, 4.4 ps off at 210 ps and 146 ps).
+     - high
+     - One check point drawn inside every cell of the final grid and the midpoint of every interval of
+       the first and last row and column (``refine::check_points``).
+     - ``refine`` tests: one point inside every cell of a table of unequal intervals, the same draw for
+       the same seed; a bend inside one inner cell and one inside one edge interval are caught. The
+       independent bench's points in tests/cases/bench_points.toml, judged on every CI run by
+       ``ogrin pending``.
+   * - 15
+     - A sign-off that reads build/liberty/*.lib picks up the second library, and CI named one
+       configuration.
+     - medium
+     - Each locked limits file names its corner files exactly. The ogrin_seq configuration and its run
+       in the test command come with the latches.
+     - The lock check of ``signoff run``; signoff/pending rows ``mission:cell:dlxtp_1``,
+       ``mission:cell:dlxbn_2`` and ``mission:fault:latch_sense``.
+   * - 16
+     - A locked cell list can not grow with the scan cells.
+     - medium
+     - ogrin_seq holds the two latches only; the scan cells and sdlclkp_4 are signed off outside CI in a
+       configuration of their own.
+     - The lock check of ``signoff run``, which compares every locked file on every run.
    * - K
      - The shipped tables sit 16% (tt) and 25 to 34% (ss) from the plain netlist, so a faithful
        ss library would miss the kit-median bound on every landing.
      - high
      - CI corners are tt_025C_1v80, tt_100C_1v80 and ff_n40C_1v95. ss corners are characterised outside
        CI, and a corner that misses is left out and listed with its median.
-     - The reference check of ``signoff run signoff/ogrin.toml``; the ss audit is part of the audit
-       (signoff/pending row ``mission:audit``).
+     - The reference check of ``signoff run signoff/ogrin.toml``. ss_100C_1v60 was characterised and
+       audited outside CI: ``signoff run signoff/ogrin-full.toml`` passed with a kit median of 20.7% at
+       that corner (run full-a4b3c78-2026-12-20), and reports/audit.md gives its findings.
    * - R1
      - A clock-gate low-pulse width passes although the latch failed to take a disable.
      - high

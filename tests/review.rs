@@ -1,5 +1,6 @@
 use ogrin::cells::Description;
-use ogrin::characterize::constraint::low_pulse_widths;
+use ogrin::characterize::constraint::{low_pulse_widths, Check, ConstraintEvaluator};
+use ogrin::characterize::refine::Evaluate;
 use ogrin::characterize::{read_corner, Engine, Flow};
 use std::path::PathBuf;
 
@@ -35,5 +36,45 @@ fn low_pulse_width_judges_the_next_clock_rise() {
     assert!(widths.disabling - widths.fall_only > 3e-12, "the fall-only criterion would have written a width short enough to miss a disable");
     let written = widths.disabling.max(widths.enabling);
     assert!(written >= widths.fall_only);
+    std::fs::remove_dir_all(&root).ok();
+}
+
+// Design review, finding 1: the disabling setup of a clock gate once settled on a 1.32 V GCLK runt.
+// At Ogrin's own GATE-fall setup GCLK must stay within 10% of swing over the whole run (0.18 V at
+// 1.8 V), and 1 ps inside it the pass test must fail.
+#[test]
+fn disabling_setup_keeps_gclk_within_a_tenth_of_swing() {
+    let flow = Flow::read(None).expect("embedded flow");
+    let description = Description::for_kit(&flow.kit).expect("kit description");
+    let corner = read_corner(&description, "tt_025C_1v80").expect("shipped tt corner");
+    let cells = vec!["dlclkp_1".to_string()];
+    let root = scratch("disabling-setup");
+    let engine = Engine::start(&flow, &description, std::slice::from_ref(&corner), &cells, Some(2), &root, std::path::Path::new(WORKER), None).expect("engine");
+    let cell = description.cell("dlclkp_1").expect("cell");
+    let context = engine.context(&corner, &description, cell, &flow.method).expect("context");
+    let vdd = context.conditions.vdd;
+    let point = (10e-12, 10e-12);
+    let evaluator = ConstraintEvaluator::new(&context, Check::SetupFall);
+    let setup = evaluator.evaluate(&[point], &[None]).expect("cold GATE-fall setup search")[0][0];
+
+    let excursion_at = |value: f64| {
+        let verdicts = evaluator.verdicts(point, value).expect("GATE-fall setup run");
+        assert_eq!(verdicts.len(), 1, "one initial state for the GATE-fall setup");
+        let verdict = verdicts[0].1;
+        let excursion = verdict.excursion.unwrap_or_else(|| panic!("no GCLK excursion at setup {:.3} ps", value * 1e12));
+        (verdict.pass, excursion)
+    };
+    let (passes, excursion) = excursion_at(setup);
+    let (passes_inside, excursion_inside) = excursion_at(setup - 1e-12);
+    println!(
+        "dlclkp_1 GATE-fall setup at tt_025C_1v80, 10 ps slews: {:.3} ps with a GCLK peak of {:.3} V ({:.1}% of swing), 1 ps inside it {:.3} V ({:.1}%)",
+        setup * 1e12,
+        excursion * vdd,
+        excursion * 100.0,
+        excursion_inside * vdd,
+        excursion_inside * 100.0
+    );
+    assert!(passes && excursion <= 0.10, "the written setup {:.3} ps lets GCLK reach {:.3} V", setup * 1e12, excursion * vdd);
+    assert!(!passes_inside && excursion_inside > 0.10, "1 ps inside the written setup GCLK reaches only {:.3} V and the test passes", excursion_inside * vdd);
     std::fs::remove_dir_all(&root).ok();
 }

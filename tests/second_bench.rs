@@ -1,11 +1,17 @@
 use ogrin::cells::{self, Description};
 use ogrin::characterize::constraint::{Check, ConstraintEvaluator};
-use ogrin::characterize::{read_corner, Engine, Flow};
-use std::collections::BTreeMap;
+use ogrin::characterize::refine::Evaluate;
+use ogrin::characterize::{read_corner, Context, Engine, Flow};
+use ogrin::pending::parse_pending;
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 use std::process::Command;
+use std::time::Instant;
 
 const WORKER: &str = env!("CARGO_BIN_EXE_ogrin");
+const AGREEMENT: f64 = 0.5e-12;
+const PENDING: &str = "signoff/pending";
+const PENDING_PREFIX: &str = "case:second-bench:";
 
 fn scratch(label: &str) -> PathBuf {
     let folder = std::env::temp_dir().join(format!("ogrin-second-{}-{label}", std::process::id()));
@@ -13,9 +19,10 @@ fn scratch(label: &str) -> PathBuf {
     folder
 }
 
-// Fills a deck of tests/cases/benches and runs it with the ngspice command; returns its .meas figures.
+// Fills a deck of tests/cases/benches and runs it with the ngspice command; returns the figures it
+// prints as NAME = VALUE.
 fn run_deck(template: &str, values: &BTreeMap<&str, String>, folder: &Path, name: &str) -> BTreeMap<String, f64> {
-    let mut text = std::fs::read_to_string(Path::new("tests/cases/benches").join(template)).expect("deck template");
+    let mut text = std::fs::read_to_string(Path::new("tests/cases/benches").join(template)).unwrap_or_else(|error| panic!("deck template {template}: {error}"));
     for (key, value) in values {
         text = text.replace(&format!("{{{key}}}"), value);
     }
@@ -24,17 +31,51 @@ fn run_deck(template: &str, values: &BTreeMap<&str, String>, folder: &Path, name
     std::fs::write(&deck, &text).expect("deck");
     let output = Command::new("ngspice").arg("-b").arg(&deck).current_dir(folder).output().expect("the ngspice command");
     let printed = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
+    std::fs::write(folder.join(format!("{name}.log")), &printed).expect("deck log");
     assert!(output.status.success(), "ngspice failed on {}:\n{printed}", deck.display());
-    let mut figures = BTreeMap::new();
+    figures(&printed)
+}
+
+fn figures(printed: &str) -> BTreeMap<String, f64> {
+    let mut found = BTreeMap::new();
     for line in printed.lines() {
         let words: Vec<&str> = line.split_whitespace().collect();
         if let [name, "=", value, ..] = words.as_slice() {
             if let Ok(number) = value.parse::<f64>() {
-                figures.insert(name.to_string(), number);
+                found.insert(name.to_string(), number);
             }
         }
     }
-    figures
+    found
+}
+
+fn figure(figures: &BTreeMap<String, f64>, name: &str, deck: &str) -> Result<f64, String> {
+    match figures.get(name) {
+        Some(value) if value.is_finite() => Ok(*value),
+        Some(value) => Err(format!("{deck} printed {name} = {value}")),
+        None => Err(format!("{deck} printed no {name}")),
+    }
+}
+
+// Full-swing ramp of a Liberty transition: 20-80% thresholds with slew_derate 1.
+fn ramp(transition: f64) -> f64 {
+    transition / 0.6
+}
+
+// Placeholders every deck of dlclkp_1 at tt_025C_1v80 takes.
+fn corner_values(description: &Description, context: &Context) -> BTreeMap<&'static str, String> {
+    assert_eq!(context.conditions.vdd, 1.8, "tt_025C_1v80 supply");
+    assert_eq!(context.conditions.temperature, 25.0, "tt_025C_1v80 temperature");
+    [
+        ("models", cells::expand(&description.kit.models).unwrap().display().to_string()),
+        ("netlist", cells::expand(&description.kit.netlist).unwrap().display().to_string()),
+        ("process", "tt".to_string()),
+        ("vdd", "1.8".to_string()),
+        ("temp", "25".to_string()),
+        ("load", format!("{:e}", context.grids.constraint_load)),
+    ]
+    .into_iter()
+    .collect()
 }
 
 // The audit's delay pushout at a shipped setup value, against a hand-written deck run by the ngspice
@@ -56,18 +97,9 @@ fn setup_pushout_at_the_shipped_value_matches_a_second_bench() {
     let verdicts = evaluator.verdicts((slew, slew), shipped).expect("verdict at the shipped value");
     let ours = verdicts[0].1.pushout.expect("a pushout at the shipped value");
 
-    let values: BTreeMap<&str, String> = [
-        ("models", cells::expand(&description.kit.models).unwrap().display().to_string()),
-        ("netlist", cells::expand(&description.kit.netlist).unwrap().display().to_string()),
-        ("process", "tt".to_string()),
-        ("vdd", "1.8".to_string()),
-        ("temp", "25".to_string()),
-        ("clock_ramp", format!("{:e}", context.conditions.ramp(slew, true))),
-        ("gate_ramp", format!("{:e}", context.conditions.ramp(slew, true))),
-        ("load", format!("{:e}", context.grids.constraint_load)),
-    ]
-    .into_iter()
-    .collect();
+    let mut values = corner_values(&description, &context);
+    values.insert("clock_ramp", format!("{:e}", context.conditions.ramp(slew, true)));
+    values.insert("gate_ramp", format!("{:e}", context.conditions.ramp(slew, true)));
     let runs: Vec<BTreeMap<String, f64>> = std::thread::scope(|scope| {
         let handles: Vec<_> = [("ample", 1e-9, 0), ("shipped", shipped, 0), ("held", 1e-9, 1)]
             .into_iter()
@@ -93,4 +125,198 @@ fn setup_pushout_at_the_shipped_value_matches_a_second_bench() {
     assert!(held - ample > 0.3e-12 && runs[2]["stack"] - runs[0]["stack"] > 0.1, "held {:.3} ps against ample {:.3} ps", held * 1e12, ample * 1e12);
     assert!((bench - ours).abs() < 0.005, "pushout {:.2}% on the second bench against {:.2}% in the audit", bench * 100.0, ours * 100.0);
     std::fs::remove_dir_all(&root).ok();
+}
+
+// EVERY CONSTRAINT KIND AGAINST ITS OWN BISECTION
+struct Comparison {
+    label: &'static str, // pending key after case:second-bench:
+    check: Check,
+    deck: &'static str,
+    clock_slew: f64,
+    gate_slew: f64,
+}
+
+const FAST: f64 = 10e-12;
+const SLOW: f64 = 255e-12;
+const BRACKET: f64 = 8e-12; // each side of Ogrin's value
+
+const COMPARISONS: [Comparison; 7] = [
+    Comparison { label: "setup_rise", check: Check::SetupRise, deck: "dlclkp_1_setup_rise_search.sp", clock_slew: FAST, gate_slew: FAST },
+    Comparison { label: "setup_rise_255ps", check: Check::SetupRise, deck: "dlclkp_1_setup_rise_search.sp", clock_slew: SLOW, gate_slew: SLOW },
+    Comparison { label: "setup_fall", check: Check::SetupFall, deck: "dlclkp_1_setup_fall.sp", clock_slew: FAST, gate_slew: FAST },
+    Comparison { label: "hold_rise", check: Check::HoldRise, deck: "dlclkp_1_hold_rise.sp", clock_slew: FAST, gate_slew: FAST },
+    Comparison { label: "hold_fall", check: Check::HoldFall, deck: "dlclkp_1_hold_fall.sp", clock_slew: FAST, gate_slew: FAST },
+    Comparison { label: "pulse_high", check: Check::PulseHigh, deck: "dlclkp_1_pulse_high.sp", clock_slew: FAST, gate_slew: FAST },
+    Comparison { label: "pulse_low", check: Check::PulseLow, deck: "dlclkp_1_pulse_low.sp", clock_slew: FAST, gate_slew: FAST },
+];
+
+#[derive(Clone, Debug)]
+struct Outcome {
+    label: String,
+    ours: f64,
+    bench: f64,
+}
+
+// Problems with a set of comparisons against the keys listed in signoff/pending: an unlisted miss, a
+// listed comparison that agrees, a listed key that names no comparison.
+fn judge(outcomes: &[Outcome], listed: &BTreeSet<String>) -> Vec<String> {
+    let mut problems = Vec::new();
+    for outcome in outcomes {
+        let key = format!("{PENDING_PREFIX}{}", outcome.label);
+        if !(outcome.ours.is_finite() && outcome.bench.is_finite()) {
+            problems.push(format!("{}: a figure is not finite (Ogrin {:e} s, bench {:e} s)", outcome.label, outcome.ours, outcome.bench));
+            continue;
+        }
+        let difference = outcome.bench - outcome.ours;
+        // one part in 1e9 of the limit, so that a difference exactly on it agrees
+        let agrees = difference.abs() <= AGREEMENT * (1.0 + 1e-9);
+        match (agrees, listed.contains(outcome.label.as_str())) {
+            (false, false) => problems.push(format!(
+                "{}: Ogrin {:.3} ps against {:.3} ps on the second bench, {:+.3} ps apart, and {PENDING} has no row {key}",
+                outcome.label,
+                outcome.ours * 1e12,
+                outcome.bench * 1e12,
+                difference * 1e12
+            )),
+            (true, true) => problems.push(format!("{}: agrees within {:.1} ps ({:+.3} ps), remove the row {key} from {PENDING}", outcome.label, AGREEMENT * 1e12, difference * 1e12)),
+            _ => {}
+        }
+    }
+    for label in listed {
+        if !outcomes.iter().any(|outcome| &outcome.label == label) {
+            problems.push(format!("{PENDING} row {PENDING_PREFIX}{label} names no second-bench comparison"));
+        }
+    }
+    problems
+}
+
+// Labels of the second-bench rows of a pending list.
+fn listed_misses(text: &str, origin: &str) -> anyhow::Result<BTreeSet<String>> {
+    Ok(parse_pending(text, origin)?.into_iter().filter_map(|row| row.key.strip_prefix(PENDING_PREFIX).map(str::to_string)).collect())
+}
+
+// Ogrin's cold search of each constraint kind of dlclkp_1 at tt_025C_1v80 against a hand-written deck
+// that runs the same pass test with its own bisection in the ngspice command, from a bracket of 8 ps
+// either side of Ogrin's value. Kinds run in parallel, so deck loads overlap Ogrin's searches.
+#[test]
+fn every_constraint_kind_matches_its_second_bench() {
+    let started = Instant::now();
+    let flow = Flow::read(None).expect("embedded flow");
+    let description = Description::for_kit(&flow.kit).expect("kit description");
+    let corner = read_corner(&description, "tt_025C_1v80").expect("shipped tt corner");
+    let cells_wanted = vec!["dlclkp_1".to_string()];
+    let root = scratch("kinds");
+    let engine = Engine::start(&flow, &description, std::slice::from_ref(&corner), &cells_wanted, Some(2), &root, Path::new(WORKER), None).expect("engine");
+    let cell = description.cell("dlclkp_1").expect("cell");
+    let context = engine.context(&corner, &description, cell, &flow.method).expect("context");
+    let listed = listed_misses(&std::fs::read_to_string(PENDING).expect("signoff/pending"), PENDING).expect("signoff/pending reads");
+
+    // The decks take their ramps from the slews directly, so Ogrin must agree on them.
+    for slew in [FAST, SLOW] {
+        assert!((context.conditions.ramp(slew, true) - ramp(slew)).abs() < 1e-18, "Ogrin's ramp of {slew:e} s is {:e} s", context.conditions.ramp(slew, true));
+    }
+    assert!((context.grids.constrained_fastest - FAST).abs() < 1e-18, "fastest GATE slew of the shipped setup table is {:e} s", context.grids.constrained_fastest);
+    let corner_values = corner_values(&description, &context);
+
+    let outcomes: Vec<Outcome> = std::thread::scope(|scope| {
+        let handles: Vec<_> = COMPARISONS
+            .iter()
+            .map(|comparison| {
+                let (context, root, corner_values) = (&context, &root, &corner_values);
+                scope.spawn(move || {
+                    let began = Instant::now();
+                    let evaluator = ConstraintEvaluator::new(context, comparison.check);
+                    let found = evaluator.evaluate(&[(comparison.clock_slew, comparison.gate_slew)], &[None]).unwrap_or_else(|error| panic!("{}: Ogrin's search: {error:#}", comparison.label));
+                    let ours = found[0][0];
+                    let searched = began.elapsed().as_secs_f64();
+
+                    let mut values = corner_values.clone();
+                    values.insert("clock_ramp", format!("{:e}", ramp(comparison.clock_slew)));
+                    values.insert("gate_ramp", format!("{:e}", ramp(comparison.gate_slew)));
+                    values.insert("fast_gate_ramp", format!("{:e}", ramp(FAST)));
+                    values.insert("lo", format!("{:e}", ours - BRACKET));
+                    values.insert("hi", format!("{:e}", ours + BRACKET));
+                    let figures = run_deck(comparison.deck, &values, root, comparison.label);
+                    let bench = figure(&figures, "boundary", comparison.deck).unwrap_or_else(|error| panic!("{}: {error}", comparison.label));
+                    println!("{}: Ogrin's search took {searched:.1} s, the second bench {:.1} s", comparison.label, began.elapsed().as_secs_f64() - searched);
+                    Outcome { label: comparison.label.to_string(), ours, bench }
+                })
+            })
+            .collect();
+        handles.into_iter().map(|handle| handle.join().expect("comparison thread")).collect()
+    });
+
+    println!("dlclkp_1 at tt_025C_1v80, CLK and GATE slews as labelled (10 ps unless 255ps):");
+    for outcome in &outcomes {
+        let listed_here = if listed.contains(&outcome.label) { ", listed" } else { "" };
+        println!("  {:<18} Ogrin {:9.3} ps  bench {:9.3} ps  difference {:+7.3} ps{listed_here}", outcome.label, outcome.ours * 1e12, outcome.bench * 1e12, (outcome.bench - outcome.ours) * 1e12);
+    }
+    println!("whole comparison {:.1} s", started.elapsed().as_secs_f64());
+    let problems = judge(&outcomes, &listed);
+    assert!(problems.is_empty(), "{}", problems.join("\n"));
+    std::fs::remove_dir_all(&root).ok();
+}
+
+// RULES OF THE COMPARISON
+fn outcome(label: &str, ours: f64, bench: f64) -> Outcome {
+    Outcome { label: label.to_string(), ours, bench }
+}
+
+fn labels(list: &[&str]) -> BTreeSet<String> {
+    list.iter().map(|label| label.to_string()).collect()
+}
+
+#[test]
+fn agreement_limit_in_both_orders() {
+    let none = BTreeSet::new();
+    for (ours, bench) in [(100e-12, 100.5e-12), (100.5e-12, 100e-12)] {
+        assert!(judge(&[outcome("setup_fall", ours, bench)], &none).is_empty(), "{ours:e} against {bench:e}");
+    }
+    for (ours, bench) in [(100e-12, 100.502e-12), (100.502e-12, 100e-12)] {
+        let problems = judge(&[outcome("setup_fall", ours, bench)], &none);
+        assert_eq!(problems.len(), 1, "{ours:e} against {bench:e}");
+        assert!(problems[0].contains("has no row case:second-bench:setup_fall"), "{}", problems[0]);
+    }
+}
+
+#[test]
+fn listed_miss_passes_and_listed_agreement_fails() {
+    let listed = labels(&["hold_fall"]);
+    assert!(judge(&[outcome("hold_fall", -50e-12, -48e-12)], &listed).is_empty());
+    let problems = judge(&[outcome("hold_fall", -50e-12, -50.1e-12)], &listed);
+    assert_eq!(problems.len(), 1);
+    assert!(problems[0].contains("remove the row case:second-bench:hold_fall"), "{}", problems[0]);
+}
+
+#[test]
+fn listed_row_without_a_comparison_fails() {
+    let problems = judge(&[outcome("pulse_low", 157e-12, 157.1e-12)], &labels(&["pulse_lo"]));
+    assert_eq!(problems.len(), 1);
+    assert!(problems[0].contains("case:second-bench:pulse_lo names no second-bench comparison"), "{}", problems[0]);
+}
+
+#[test]
+fn missing_figure_is_a_problem() {
+    let problems = judge(&[outcome("pulse_high", f64::NAN, 80e-12)], &BTreeSet::new());
+    assert_eq!(problems.len(), 1);
+    assert!(problems[0].contains("pulse_high: a figure is not finite"), "{}", problems[0]);
+}
+
+#[test]
+fn pending_rows_are_read_and_garbled_ones_rejected() {
+    let text = "mission:ring  not built yet\ncase:second-bench:setup_fall  bench 0.8 ps above Ogrin\n";
+    assert_eq!(listed_misses(text, "pending").unwrap(), labels(&["setup_fall"]));
+    let error = listed_misses("case:second-bench:setup_fall\n", "pending").unwrap_err();
+    assert!(error.to_string().contains("line 1") && error.to_string().contains("no reason"), "{error}");
+}
+
+#[test]
+fn deck_output_is_read_by_name() {
+    let found = figures("tin                 =  2.383334e-10\nsetup 1.3E-10 passed 1\nboundary = 9.269530e-11\n");
+    assert_eq!(found["boundary"], 9.26953e-11);
+    assert_eq!(found["tin"], 2.383334e-10);
+    assert_eq!(figure(&found, "boundary", "dlclkp_1_pulse_high.sp"), Ok(9.26953e-11));
+    assert_eq!(figure(&found, "reference_delay", "dlclkp_1_pulse_high.sp"), Err("dlclkp_1_pulse_high.sp printed no reference_delay".to_string()));
+    let garbled = figures("boundary = nan\n");
+    assert_eq!(figure(&garbled, "boundary", "dlclkp_1_pulse_low.sp"), Err("dlclkp_1_pulse_low.sp printed boundary = NaN".to_string()));
 }

@@ -60,6 +60,11 @@ impl Check {
         matches!(self, Check::SetupRise | Check::SetupFall)
     }
 
+    // Tests that judge a level against the rail need no ample run.
+    pub fn needs_reference(self) -> bool {
+        !matches!(self, Check::SetupFall | Check::HoldRise)
+    }
+
     // Tests that judge a pushout give a continuous figure on the passing side.
     pub fn judges_pushout(self) -> bool {
         matches!(self, Check::SetupRise | Check::PulseHigh | Check::PulseLow)
@@ -72,12 +77,12 @@ impl Check {
     // The pass test each check uses, as the reports state it.
     pub fn criterion(self) -> &'static str {
         match self {
-            Check::SetupRise => "GCLK gives the full pulse, with CLK to GCLK at most 10% longer than with ample margin",
+            Check::SetupRise => "GCLK gives the full pulse (it reaches 90% of swing and ends low), with CLK to GCLK at most 10% longer than with ample margin",
             Check::SetupFall => "GCLK stands: it never moves by more than 10% of swing",
             Check::HoldRise => "the absent GCLK pulse stays absent: GCLK never rises past 10% of swing",
-            Check::HoldFall => "the GCLK pulse is unchanged: GCLK stays within 10% of swing of the rail until CLK falls",
-            Check::PulseHigh => "GCLK completes its rise to within 10% of swing, with CLK to GCLK at most 10% longer than with a wide pulse",
-            Check::PulseLow => "latch opposite to GATE, both ways: GCLK completes its fall with at most 10% pushout and the next CLK rise gives no GCLK movement past 10% (disabling) or the full pulse with at most 10% pushout (enabling)",
+            Check::HoldFall => "the GCLK pulse is unchanged: GCLK is above 90% of swing from the ample run's 90% time plus 10% until CLK falls, and ends low",
+            Check::PulseHigh => "GCLK completes its rise to within 10% of swing, with CLK to GCLK at most 10% longer than with a wide pulse, and ends low",
+            Check::PulseLow => "latch opposite to GATE, both ways: GCLK completes its fall with at most 10% pushout and the next CLK rise gives no GCLK movement past 10% (disabling), or the next CLK rise gives the full rise with at most 10% pushout and GCLK ends high (enabling); the entry is the larger width",
         }
     }
 }
@@ -178,7 +183,8 @@ pub struct Verdict {
     pub excursion: Option<f64>, // largest move from the rail that must stand, as a share of swing
 }
 
-fn gate_verdict(context: &Context, check: Check, clock_slew: f64, gate_slew: f64, value: f64, reference: &Reference) -> Result<Verdict> {
+fn gate_verdict(context: &Context, check: Check, clock_slew: f64, gate_slew: f64, value: f64, reference: Option<&Reference>) -> Result<Verdict> {
+    let ample = || reference.ok_or_else(|| anyhow!("{} needs its ample run", check.name()));
     let vdd = context.conditions.vdd;
     let fraction = context.method.swing_fraction;
     let mut plan = gate_plan(context, check, clock_slew, gate_slew, Some(value))?;
@@ -187,13 +193,14 @@ fn gate_verdict(context: &Context, check: Check, clock_slew: f64, gate_slew: f64
     if check == Check::HoldFall {
         let fall_start = plan.stimulus.inputs[pins(context)?.clock][3].0;
         // GCLK must reach 90% of swing within the 10% pushout of the ample run and then hold there.
-        plan.windows.push(Window { probe: 1, from: clock_mid + reference.reach90 * (1.0 + context.method.pushout), to: fall_start });
+        plan.windows.push(Window { probe: 1, from: clock_mid + ample()?.reach90 * (1.0 + context.method.pushout), to: fall_start });
     }
     let result = run(context, &plan)?;
     Ok(match check {
         Check::SetupRise => {
             let reached = crossing::first_after(&result.crossings[1], stimulus::L90, true, plan.clock_edge).is_some();
             let delay = if reached { clock_to_out(&plan, &result, true).ok() } else { None };
+            let reference = ample()?;
             let pass = delay.is_some_and(|delay| pass::within_pushout(delay, reference.delay, context.method.pushout)) && pass::reaches(result.last[1], false, vdd, fraction);
             Verdict { pass, pushout: delay.map(|delay| pass::pushout(delay, reference.delay)), excursion: None }
         }
@@ -386,21 +393,26 @@ impl<'a> ConstraintEvaluator<'a> {
         Ok(found)
     }
 
+    fn verdict(&self, point: Point, value: f64, enabling: bool) -> Result<Verdict> {
+        let (clock_slew, gate_slew) = point;
+        let reference = if self.check.needs_reference() { Some(self.reference(clock_slew, enabling)?) } else { None };
+        if self.check.is_pulse() {
+            let reference = reference.ok_or_else(|| anyhow!("{} needs its wide-pulse run", self.check.name()))?;
+            pulse_verdict(self.context, self.check, clock_slew, value, enabling, &reference, true)
+        } else {
+            gate_verdict(self.context, self.check, clock_slew, gate_slew, value, reference.as_ref())
+        }
+    }
+
     // The pass test's transient at one value, for each initial state the entry takes the worst of.
     pub fn verdicts(&self, point: Point, value: f64) -> Result<Vec<(&'static str, Verdict)>> {
-        let (clock_slew, gate_slew) = point;
         let states: &[(bool, &'static str)] = match self.check {
             Check::PulseLow => &[(false, "disabling"), (true, "enabling")],
             _ => &[(false, "")],
         };
         let mut found = Vec::new();
         for &(enabling, label) in states {
-            let reference = self.reference(clock_slew, enabling)?;
-            let verdict = if self.check.is_pulse() {
-                pulse_verdict(self.context, self.check, clock_slew, value, enabling, &reference, true)?
-            } else {
-                gate_verdict(self.context, self.check, clock_slew, gate_slew, value, &reference)?
-            };
+            let verdict = self.verdict(point, value, enabling)?;
             found.push((label, verdict));
         }
         Ok(found)
@@ -434,16 +446,10 @@ impl<'a> ConstraintEvaluator<'a> {
 
     // Pushout tests give the secant a figure; tests that judge a level are bisected.
     fn probe(&self, point: Point, value: f64, enabling: bool) -> Result<Probe> {
-        let (clock_slew, gate_slew) = point;
         if self.check.is_pulse() && value <= PULSE_FLOOR {
             return Ok(Probe::level(false));
         }
-        let reference = self.reference(clock_slew, enabling)?;
-        let verdict = if self.check.is_pulse() {
-            pulse_verdict(self.context, self.check, clock_slew, value, enabling, &reference, true)?
-        } else {
-            gate_verdict(self.context, self.check, clock_slew, gate_slew, value, &reference)?
-        };
+        let verdict = self.verdict(point, value, enabling)?;
         Ok(if self.check.judges_pushout() {
             Probe::pushout(verdict.pass, verdict.pushout.map(|share| share - self.context.method.pushout))
         } else {

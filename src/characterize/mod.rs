@@ -283,6 +283,18 @@ pub fn conditions(corner: &CornerData, method: &Method) -> Result<Conditions> {
 
 // COUNT
 // The budget is held as this count times the measured seconds a transient.
+// Transients a search took in run ci-629c8c4-2026-12-20 (7.1 to 11.6 a table), rounded up.
+const SEARCH_TRANSIENTS: usize = 9;
+
+// A constraint table of n1 x n2 entries: a search an entry and an ample run a row, two-point tests at
+// the cell centres and border midpoints, and the check of every cell in each round.
+fn constraint_transients(n1: usize, n2: usize, rounds: usize) -> usize {
+    let cells = (n1 - 1) * n2.saturating_sub(1).max(1);
+    let border = if n2 > 1 { 2 * (n1 - 1) + 2 * (n2 - 1) } else { 0 };
+    let checks = if n2 > 1 { cells + border } else { 2 * (n1 - 1) };
+    n1 * n2 * SEARCH_TRANSIENTS + n1 + 2 * (cells + border) + 2 * checks * rounds
+}
+
 pub fn count(flow: &Flow, description: &Description, corners: &[CornerData], selected: &[String]) -> Result<Vec<(String, String, String, usize)>> {
     let method = &flow.method;
     let mut rows = Vec::new();
@@ -298,14 +310,13 @@ pub fn count(flow: &Flow, description: &Description, corners: &[CornerData], sel
             let most = states * ((n1 + method.delay_inserts) * (n2 + method.delay_inserts) * 4 + method.delay_unseen);
             rows.push((full.clone(), corner.name.clone(), "delay and slew, at most".to_string(), most));
             if cell.kind == Kind::ClockGate {
-                // About six transients a warm search: two bracket ends and four halvings.
-                let per_search = 6;
                 let (c1, c2) = (grids.clock_slews.len(), grids.constrained_slews.len());
-                let searches = c1 * c2 + (c1 - 1) * (c2 - 1) + method.constraint_unseen;
-                rows.push((full.clone(), corner.name.clone(), "setup and hold, 4 tables, before insertion".to_string(), 4 * (searches * per_search + c1)));
+                rows.push((full.clone(), corner.name.clone(), "setup and hold, 4 tables, before insertion".to_string(), 4 * constraint_transients(c1, c2, 1)));
+                let (i1, i2) = (c1 + method.constraint_inserts, c2 + method.constraint_inserts);
+                rows.push((full.clone(), corner.name.clone(), "setup and hold, 4 tables, at most".to_string(), 4 * constraint_transients(i1, i2, 1 + method.rounds)));
                 let p1 = grids.pulse_slews.len();
-                let pulses = p1 + (p1 - 1) + method.constraint_unseen;
-                rows.push((full.clone(), corner.name.clone(), "pulse width, 3 searches an entry, before insertion".to_string(), 3 * (pulses * per_search + p1)));
+                rows.push((full.clone(), corner.name.clone(), "pulse width, 3 searches an entry, before insertion".to_string(), 3 * constraint_transients(p1, 1, 1)));
+                rows.push((full.clone(), corner.name.clone(), "pulse width, 3 searches an entry, at most".to_string(), 3 * constraint_transients(p1 + method.pulse_inserts, 1, 1 + method.rounds)));
             }
             let inputs = cell.inputs.len();
             rows.push((full.clone(), corner.name.clone(), "capacitance".to_string(), inputs * (1 << (inputs - 1))));

@@ -69,11 +69,20 @@ that of the last set, which the grid never saw.
 
 ## Constraints
 
-Searches bisect to 0.25 ps. A search starts from the value the table so far predicts, with a 2 ps
-half-width; a cold row starts from its neighbour along the row. The bracket must show one passing and
-one failing end before it is halved, and it may double its width 10 times before the search fails with
-an error. A warm bracket that lands on a non-monotonic stretch is tried once more at 40 ps. One
-ample-margin run serves every entry of one CLK slew, because CLK to GCLK starts from the clock edge.
+Searches end on a bracket of 0.25 ps and return its passing end. A search on the shipped grid starts
+from what its neighbours along the row and along the column predict (each a line through the last two
+entries), at their mean, with a half-width of half their disagreement and at least 1 ps. With one
+neighbour it takes 2 ps, with none the cold guess and 40 ps, and an entry added by refinement starts
+from the table's interpolation with 2 ps. The bracket must show one passing and one failing end before
+it is cut, and it may double its width 10 times before the search fails with an error. A warm bracket
+that lands on a non-monotonic stretch is tried once more at 40 ps.
+
+Tests that judge a level (GCLK must stand) are bisected, because GCLK regenerates and the figure is
+close to a step. Tests that judge a pushout (the enabling setup and both pulse widths) give the pushout
+less its 10% allowance, which is continuous on the passing side. Their bracket is cut at the secant's
+root (through both ends, or through the last two passing points where the failing end gave no edge),
+moved 0.1 ps to the passing side, and halved whenever two cuts have not halved it (measure/search.rs).
+One ample-margin run serves every entry of one CLK slew, because CLK to GCLK starts from the clock edge.
 
 The ample-margin run gives GATE the same history as the search's runs. For the enabling setup GATE
 rises an ample margin before CLK, twice the settling allowance of the fastest GATE edge (0.87 ns at
@@ -102,8 +111,18 @@ V x (1/2 + W / 2R), so its 50% width is W and its PWL times always increase. The
 by the cell; Ogrin applies no floor at R.
 
 Constraint tables gain index values as the delay tables do, against 3 ps absolute (1.5 ps for
-insertion), with at most 4 inserted values an axis for setup and hold and 8 for pulse width, 4 unseen
-direct searches a draw and at most two fresh draws. A table that still misses is left out and listed with its worst error.
+insertion), with at most 4 inserted values an axis for setup and hold and 8 for pulse width and at most
+two fresh draws of check points. A point needs no full search to be checked. With the interpolated value
+V and the bound B it holds when the pass test passes at V + B and fails at V - B, two transients, since
+a search's passing and failing sides are monotonic by the same assumption that the bisection rests on.
+The refinement tests every cell centre this way at half the bound, and searches in full only the centres
+and edge midpoints of a cell that does not hold, to choose the axis that gains a value. The final check
+visits every cell of the final grid: one point drawn inside each cell with seed 1 (both axes off the
+grid, between 5% and 95% of the cell), and the midpoint of every interval of the first and last row and
+column. A point that does not hold is searched in full and its error is reported. A miss adds index
+values in its cell and draws the points afresh with the next seed, at most twice, and a table that still
+misses is left out and listed with its worst error. The run record gives, for each table, the check
+points, those searched in full, the worst error found with its point, and the transients a search.
 
 A second bench checks the pushout figure of the enabling setup. tests/cases/benches/dlclkp_1_setup_rise.sp
 is a plain deck with .meas lines, run by the ngspice command with a fixed 1 ps step. At tt_025C_1v80,
