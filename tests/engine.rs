@@ -511,7 +511,7 @@ fn worst_unseen_error_matches_a_hand_interpolation() {
 
     let method = Method::default();
     let bound = Bound { relative: method.delay_bound_relative, absolute: method.delay_bound_absolute };
-    let limits = Limits { inserts_1: 0, inserts_2: 0, unseen: 10, seed: 1, rounds: 0 };
+    let limits = Limits { inserts_1: 0, inserts_2: 0, unseen: 10, seed: 1, rounds: 0, probe_share: 0.5 };
     let refined = refine::refine(&slews, &loads, 1, bound, limits, true, &Surface).unwrap_or_else(|error| panic!("{error:#}"));
     assert_eq!((refined.index_1.as_slice(), refined.index_2.as_slice()), (&slews[..], &loads[..]), "the grid gained points");
     let miss = refined.worst_unseen[0].as_ref().expect("a worst unseen point");

@@ -57,6 +57,8 @@ pub struct Method {
     pub constraint_inserts: usize,  // on each axis of a constraint table
     pub pulse_inserts: usize,       // on the clock-slew axis of a pulse-width table
     pub rounds: usize,              // fresh draws of unseen points after a miss there
+    pub probe_share: f64,           // share of the bound that delay refinement probes hold to
+    pub constraint_probe_share: f64, // and constraint refinement probes
     pub resolution: f64,            // seconds
     pub pushout: f64,
     pub swing_fraction: f64,
@@ -84,6 +86,8 @@ impl Default for Method {
             constraint_inserts: 4,
             pulse_inserts: 8,
             rounds: 2,
+            probe_share: 0.5,
+            constraint_probe_share: 1.0,
             resolution: 0.25e-12,
             pushout: 0.10,
             swing_fraction: 0.10,
@@ -413,6 +417,21 @@ pub fn run(options: &Options) -> Result<()> {
         engine.workers
     ));
     std::fs::write(run_dir.join("summary.md"), &record)?;
+
+    // Each table's refinement, step by step, beside the summary.
+    let logs = run_dir.join("tables");
+    std::fs::create_dir_all(&logs)?;
+    for result in &results {
+        let parts = result.delays.iter().map(|(arc, refined)| (format!("{}-{}", arc.from, arc.to), refined)).chain(result.constraints.iter().map(|(check, refined)| (check.name().replace('/', "__"), refined)));
+        for (name, refined) in parts {
+            let text = match refined {
+                Ok(refined) => format!("index_1 {:?}\nindex_2 {:?}\n{}\n", refined.index_1, refined.index_2, refined.log.join("\n")),
+                Err(error) => format!("failed: {error:#}\n"),
+            };
+            let path = logs.join(format!("{}__{}__{name}.log", result.cell, result.corner));
+            std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
+        }
+    }
     let listing = misses.join("\n") + if misses.is_empty() { "" } else { "\n" };
     std::fs::write(run_dir.join("misses.txt"), &listing)?;
     if !partial && options.corners.is_empty() {
@@ -543,7 +562,7 @@ pub fn characterize_cell(context: &Context, arcs: &[String], area: f64) -> Resul
                 scope.spawn(move || {
                     let evaluator = delay::DelayEvaluator { context, arc };
                     let bound = Bound { relative: method.delay_bound_relative, absolute: method.delay_bound_absolute };
-                    let limits = Limits { inserts_1: method.delay_inserts, inserts_2: method.delay_inserts, unseen: method.delay_unseen, seed: method.seed, rounds: method.rounds };
+                    let limits = Limits { inserts_1: method.delay_inserts, inserts_2: method.delay_inserts, unseen: method.delay_unseen, seed: method.seed, rounds: method.rounds, probe_share: method.probe_share };
                     refine::refine(&context.grids.delay_slews, &context.grids.delay_loads, 4, bound, limits, true, &evaluator)
                 })
             })
@@ -560,7 +579,7 @@ pub fn characterize_cell(context: &Context, arcs: &[String], area: f64) -> Resul
                         (context.grids.clock_slews.clone(), context.grids.constrained_slews.clone(), method.constraint_inserts)
                     };
                     let inserts_1 = if check.is_pulse() { method.pulse_inserts } else { method.constraint_inserts };
-                    let limits = Limits { inserts_1, inserts_2, unseen: method.constraint_unseen, seed: method.seed, rounds: method.rounds };
+                    let limits = Limits { inserts_1, inserts_2, unseen: method.constraint_unseen, seed: method.seed, rounds: method.rounds, probe_share: method.constraint_probe_share };
                     let mut refined = refine::refine(&index_1, &index_2, 1, bound, limits, false, &evaluator)?;
                     refined.cost = evaluator.cost();
                     Ok(refined)

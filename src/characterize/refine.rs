@@ -22,6 +22,7 @@ pub struct Limits {
     pub unseen: usize,
     pub seed: u64,
     pub rounds: usize, // times a miss at unseen points may add index values and draw new points
+    pub probe_share: f64, // share of the bound that the refinement's own probes hold to
 }
 
 #[derive(Clone, Debug)]
@@ -246,7 +247,7 @@ pub fn refine(
     let (mut inserted_1, mut inserted_2) = (0, 0);
     let mut checked: BTreeSet<(u64, u64, u64, u64)> = BTreeSet::new();
     let mut checked_edges: BTreeSet<(usize, u64, u64)> = BTreeSet::new();
-    let half = Bound { relative: bound.relative / 2.0, absolute: bound.absolute / 2.0 };
+    let half = Bound { relative: bound.relative * limits.probe_share, absolute: bound.absolute * limits.probe_share };
     let two_point = evaluator.straddle(&[])?.is_some();
     if two_point && (tables != 1 || bound.relative != 0.0) {
         bail!("two-point tests need one table and an absolute bound");
@@ -296,7 +297,7 @@ pub fn refine(
             };
             let tables_now = known.tables_at(&axis_1, &axis_2)?;
             let mut failing = std::mem::take(&mut forced);
-            // Intervals of the first and last row and column that miss, as (share, axis, low, high).
+            // Intervals that the two-point probes found missing, as (rank, axis, low, high).
             let mut failing_edges: Vec<(f64, usize, f64, f64)> = Vec::new();
             if failing.is_empty() {
                 let mut cells = Vec::new();
@@ -331,26 +332,52 @@ pub fn refine(
                 let checked_cells = cells.len();
                 let mut centres: Vec<Point> = cells.iter().map(|cell| (midpoint(cell.0, cell.1, false), midpoint(cell.2, cell.3, geometric_2))).collect();
 
-                // A boundary within half the bound of the interpolation needs no search.
+                // A boundary within the probes' share of the bound needs no search. A probe that
+                // misses is ranked by a second test at the whole bound, and a cell's edge midpoints
+                // tell which axis bends, all by two-point tests.
                 if two_point {
-                    let mut checks: Vec<(Point, f64, f64)> = centres.iter().map(|point| (*point, lookup(&tables_now, *point)[0], half.absolute)).collect();
-                    checks.extend(border.iter().map(|(_, _, _, point)| (*point, lookup(&tables_now, *point)[0], half.absolute)));
-                    let verdicts = evaluator.straddle(&checks)?.ok_or_else(|| anyhow::anyhow!("the evaluator stopped answering two-point tests"))?;
-                    let (centre_verdicts, border_verdicts) = verdicts.split_at(centres.len());
-                    let keep: Vec<bool> = centre_verdicts.iter().map(|verdict| *verdict != Straddle::Holds).collect();
-                    cells = cells.into_iter().zip(&keep).filter(|(_, keep)| **keep).map(|(cell, _)| cell).collect();
-                    centres = centres.into_iter().zip(&keep).filter(|(_, keep)| **keep).map(|(centre, _)| centre).collect();
-                    let missed: Vec<(usize, f64, f64, Point)> = border.iter().zip(border_verdicts).filter(|(_, verdict)| **verdict != Straddle::Holds).map(|(edge, _)| *edge).collect();
-                    if !missed.is_empty() {
-                        let points: Vec<Point> = missed.iter().map(|edge| edge.3).collect();
-                        let guesses: Vec<Option<Vec<f64>>> = points.iter().map(|point| Some(lookup(&tables_now, *point))).collect();
-                        let direct = evaluator.evaluate(&points, &guesses)?;
-                        evaluations += points.len();
-                        for (edge, figures) in missed.iter().zip(&direct) {
-                            let worst = share(figures, &lookup(&tables_now, edge.3), half);
-                            failing_edges.push((worst.max(1.0 + f64::EPSILON), edge.0, edge.1, edge.2));
+                    let probe = |points: &[Point], bound: f64| -> Result<Vec<bool>> {
+                        if points.is_empty() {
+                            return Ok(Vec::new());
+                        }
+                        let checks: Vec<(Point, f64, f64)> = points.iter().map(|point| (*point, lookup(&tables_now, *point)[0], bound)).collect();
+                        let verdicts = evaluator.straddle(&checks)?.ok_or_else(|| anyhow::anyhow!("the evaluator stopped answering two-point tests"))?;
+                        Ok(verdicts.iter().map(|verdict| *verdict != Straddle::Holds).collect())
+                    };
+                    let mut points = centres.clone();
+                    points.extend(border.iter().map(|edge| edge.3));
+                    let misses = probe(&points, half.absolute)?;
+                    let missed: Vec<Point> = points.iter().zip(&misses).filter(|(_, miss)| **miss).map(|(point, _)| *point).collect();
+                    let severe: BTreeSet<(u64, u64)> = missed.iter().zip(probe(&missed, bound.absolute)?).filter(|(_, miss)| *miss).map(|(point, _)| key(*point)).collect();
+                    let rank = |point: Point| if severe.contains(&key(point)) { 3.0 } else { 2.0 };
+                    let (centre_misses, border_misses) = misses.split_at(centres.len());
+                    for (edge, _) in border.iter().zip(border_misses).filter(|(_, miss)| **miss) {
+                        failing_edges.push((rank(edge.3), edge.0, edge.1, edge.2));
+                    }
+                    let cells_missed: Vec<(f64, f64, f64, f64)> = cells.iter().zip(centre_misses).filter(|(_, miss)| **miss).map(|(cell, _)| *cell).collect();
+                    let mut sides = Vec::new();
+                    for cell in &cells_missed {
+                        sides.push((midpoint(cell.0, cell.1, false), cell.2));
+                        sides.push((cell.0, midpoint(cell.2, cell.3, geometric_2)));
+                    }
+                    let side_misses = probe(&sides, half.absolute)?;
+                    for (number, cell) in cells_missed.iter().enumerate() {
+                        let centre = (midpoint(cell.0, cell.1, false), midpoint(cell.2, cell.3, geometric_2));
+                        let (along_1, along_2) = (side_misses[2 * number], side_misses[2 * number + 1]);
+                        // A bend that neither edge sees lies inside the cell, so both axes gain a value.
+                        if along_1 || !along_2 {
+                            failing_edges.push((rank(centre), 1, cell.0, cell.1));
+                        }
+                        if along_2 || !along_1 {
+                            failing_edges.push((rank(centre), 2, cell.2, cell.3));
                         }
                     }
+                    log.push(format!("probed the centres of {} cells and {} border intervals: {} and {} miss {:.2} ps, {} of them {:.2} ps", checked_cells, border.len(), cells_missed.len(), border_misses.iter().filter(|miss| **miss).count(), half.absolute * 1e12, severe.len(), bound.absolute * 1e12));
+                    if failing_edges.is_empty() {
+                        break;
+                    }
+                    cells.clear();
+                    centres.clear();
                 }
                 let guesses: Vec<Option<Vec<f64>>> = centres.iter().map(|point| Some(lookup(&tables_now, *point))).collect();
                 let direct = if centres.is_empty() { Vec::new() } else { evaluator.evaluate(&centres, &guesses)? };
@@ -358,13 +385,15 @@ pub fn refine(
                 for ((cell, centre), figures) in cells.iter().zip(&centres).zip(&direct) {
                     let interpolated = lookup(&tables_now, *centre);
                     let worst = share(figures, &interpolated, half);
-                    if worst > 1.0 || two_point {
-                        failing.push((worst.max(1.0 + f64::EPSILON), *cell));
+                    if worst > 1.0 {
+                        failing.push((worst, *cell));
                     }
                 }
-                log.push(format!("checked the centres of {} cells and {} border intervals, {} and {} miss half the bound", checked_cells, border.len(), failing.len(), failing_edges.len()));
-                if failing.is_empty() && failing_edges.is_empty() {
-                    break;
+                if !two_point {
+                    log.push(format!("checked {} midpoints, {} miss the probes' bound", checked_cells, failing.len()));
+                    if failing.is_empty() {
+                        break;
+                    }
                 }
             }
             failing.sort_by(|a, b| b.0.total_cmp(&a.0));
@@ -493,7 +522,7 @@ mod tests {
         }
     }
 
-    const LIMITS: Limits = Limits { inserts_1: 8, inserts_2: 8, unseen: 10, seed: 1, rounds: 0 };
+    const LIMITS: Limits = Limits { inserts_1: 8, inserts_2: 8, unseen: 10, seed: 1, rounds: 0, probe_share: 0.5 };
     const BOUND: Bound = Bound { relative: 0.0, absolute: 3e-12 };
 
     #[test]
@@ -564,9 +593,9 @@ mod tests {
     #[test]
     fn miss_at_unseen_points_adds_points_and_draws_afresh() {
         let surface = Surface { function: kink, calls: Cell::new(0) };
-        let once = refine(&[0.01e-9, 0.5e-9, 1.5e-9], &[1e-15], 1, BOUND, Limits { inserts_1: 6, inserts_2: 0, unseen: 10, seed: 1, rounds: 0 }, false, &surface).unwrap();
+        let once = refine(&[0.01e-9, 0.5e-9, 1.5e-9], &[1e-15], 1, BOUND, Limits { inserts_1: 6, inserts_2: 0, unseen: 10, seed: 1, rounds: 0, probe_share: 0.5 }, false, &surface).unwrap();
         let surface = Surface { function: kink, calls: Cell::new(0) };
-        let rounds = refine(&[0.01e-9, 0.5e-9, 1.5e-9], &[1e-15], 1, BOUND, Limits { inserts_1: 6, inserts_2: 0, unseen: 10, seed: 1, rounds: 3 }, false, &surface).unwrap();
+        let rounds = refine(&[0.01e-9, 0.5e-9, 1.5e-9], &[1e-15], 1, BOUND, Limits { inserts_1: 6, inserts_2: 0, unseen: 10, seed: 1, rounds: 3, probe_share: 0.5 }, false, &surface).unwrap();
         assert!(!once.passes(), "{:?}", once.log);
         assert_eq!(once.index_1.len(), 3);
         assert!(rounds.log.iter().any(|line| line.starts_with("round 0")), "{:?}", rounds.log);
@@ -635,7 +664,7 @@ mod tests {
         }
     }
 
-    const NO_INSERTS: Limits = Limits { inserts_1: 0, inserts_2: 0, unseen: 4, seed: 1, rounds: 0 };
+    const NO_INSERTS: Limits = Limits { inserts_1: 0, inserts_2: 0, unseen: 4, seed: 1, rounds: 0, probe_share: 0.5 };
 
     #[test]
     fn bend_inside_one_inner_cell_is_caught() {
@@ -702,7 +731,7 @@ mod constraint_hand_check {
 
     #[test]
     fn constraint_error_between_grid_points_matches_a_hand_calculation() {
-        let limits = Limits { inserts_1: 0, inserts_2: 0, unseen: 4, seed: 3, rounds: 2 };
+        let limits = Limits { inserts_1: 0, inserts_2: 0, unseen: 4, seed: 3, rounds: 2, probe_share: 0.5 };
         let bound = Bound { relative: 0.0, absolute: 3e-12 };
         let refined = refine(&[0.01e-9, 0.5e-9, 1.5e-9], &[0.01e-9], 1, bound, limits, false, &Fixed).unwrap();
         let miss = refined.worst_unseen[0].clone().unwrap();
