@@ -83,7 +83,7 @@ impl Default for Method {
             delay_unseen: 10,
             delay_inserts: 4,
             constraint_unseen: 4,
-            constraint_inserts: 4,
+            constraint_inserts: 5,
             pulse_inserts: 8,
             rounds: 2,
             probe_share: 0.5,
