@@ -147,7 +147,7 @@ keep.
        CI, and a corner that misses is left out and listed with its median.
      - The reference check of ``signoff run signoff/ogrin.toml``. ss_100C_1v60 was characterised and
        audited outside CI: ``signoff run signoff/ogrin-full.toml`` passed with a kit median of 20.7% at
-       that corner (run full-a4b3c78-2026-12-20), and reports/audit.md gives its findings.
+       that corner (run full-8de59d3-2026-12-20), and reports/audit.md gives its findings.
    * - R1
      - A clock-gate low-pulse width passes although the latch failed to take a disable.
      - high

@@ -287,8 +287,8 @@ pub fn conditions(corner: &CornerData, method: &Method) -> Result<Conditions> {
 
 // COUNT
 // The budget is held as this count times the measured seconds a transient.
-// Transients a search took in run ci-629c8c4-2026-12-20 (7.1 to 11.6 a table), rounded up.
-const SEARCH_TRANSIENTS: usize = 9;
+// Transients a search took in run ci-8de59d3-2026-12-20 (10.7 over all tables of the CI flow), rounded up.
+const SEARCH_TRANSIENTS: usize = 11;
 
 // A constraint table of n1 x n2 entries: a search an entry and an ample run a row, two-point tests at
 // the cell centres and border midpoints, and the check of every cell in each round.
@@ -347,7 +347,9 @@ pub fn run(options: &Options) -> Result<()> {
         println!("{cell:<28} {corner:<14} {kind:<38} {number:>10}");
     }
     let expected: usize = rows.iter().filter(|row| !row.2.contains("at most")).map(|row| row.3).sum();
+    let most: usize = rows.iter().filter(|row| !row.2.contains("before insertion")).map(|row| row.3).sum();
     println!("{:<28} {:<14} {:<38} {:>10}", "total before insertion", "", "", expected);
+    println!("{:<28} {:<14} {:<38} {:>10}", "total at most", "", "", most);
     if options.count {
         return Ok(());
     }
@@ -357,7 +359,7 @@ pub fn run(options: &Options) -> Result<()> {
     let engine = Engine::start(&flow, &description, &corners, &cells_selected, options.jobs, &root, &std::env::current_exe()?, None)?;
     let (sim, run, run_dir) = (&engine.sim, &engine.run, &engine.run_dir);
     if !std::io::IsTerminal::is_terminal(&std::io::stderr()) {
-        sim.report_every(PROGRESS_EVERY, expected);
+        sim.report_every(PROGRESS_EVERY, expected, most);
     }
     let engine = &engine;
     let lef = cells::expand(&description.kit.lef)?;

@@ -13,25 +13,27 @@ pub struct Simulator {
     pub hits: AtomicUsize,
     pub runs: AtomicUsize,
     every: AtomicUsize,    // a progress line every so many transients; 0 for none
-    expected: AtomicUsize, // the count printed before the run
+    expected: AtomicUsize, // the counts printed before the run: before insertion, and at most
+    most: AtomicUsize,
 }
 
 impl Simulator {
     pub fn new(pool: Pool, cache: Cache) -> Simulator {
-        Simulator { pool, cache, hits: AtomicUsize::new(0), runs: AtomicUsize::new(0), every: AtomicUsize::new(0), expected: AtomicUsize::new(0) }
+        Simulator { pool, cache, hits: AtomicUsize::new(0), runs: AtomicUsize::new(0), every: AtomicUsize::new(0), expected: AtomicUsize::new(0), most: AtomicUsize::new(0) }
     }
 
     // Where no progress bar can be drawn (a CI log), a line every so many transients says how far the run is.
-    pub fn report_every(&self, every: usize, expected: usize) {
+    pub fn report_every(&self, every: usize, expected: usize, most: usize) {
         self.every.store(every, Ordering::Relaxed);
         self.expected.store(expected, Ordering::Relaxed);
+        self.most.store(most, Ordering::Relaxed);
     }
 
     fn progress(&self) {
         let every = self.every.load(Ordering::Relaxed);
         let (runs, hits) = (self.runs.load(Ordering::Relaxed), self.hits.load(Ordering::Relaxed));
         if every > 0 && (runs + hits) % every == 0 {
-            eprintln!("{} transients done ({runs} simulated, {hits} from the cache) of {} counted before insertion", runs + hits, self.expected.load(Ordering::Relaxed));
+            eprintln!("{} transients done ({runs} simulated, {hits} from the cache); {} were counted before insertion and at most {}", runs + hits, self.expected.load(Ordering::Relaxed), self.most.load(Ordering::Relaxed));
         }
     }
 

@@ -24,7 +24,9 @@ ordering and the ring prediction) is listed in signoff/pending until it is built
 capacitance, leakage or an arc such as CLK-GCLK) and `-j` (worker processes, default the core count).
 `--count` prints the transients a flow will run, per cell, corner and job type, and runs nothing. Each
 corner's library is written to build/liberty/ogrin__CORNER.lib, and each run keeps its benches, worker
-logs and a summary in build/runs/RUN/, where RUN is the flow name, the commit and the date. Results are
+logs, a summary and each table's refinement log in build/runs/RUN/, where RUN is the flow name, the
+commit and the date. Where the output is not a terminal, a progress line every 500 transients replaces
+the progress bar. Results are
 cached in build/cache by a hash of everything that decides them.
 
 `ogrin audit --flow FLOW` takes `--cell`, `--corner` and `-j` too. For each corner it writes
@@ -34,10 +36,12 @@ build/audit/summary.md. Its own values come from the cache after a characterisat
 was never characterised is measured at the shipped grid points directly. flows/full.toml names every
 shipped corner and is run outside CI a corner at a time.
 
-The test command runs `cargo test`, characterises flows/ci.toml, audits it, runs `signoff run
-signoff/ogrin.toml` whole, and runs `ogrin pending`, which prints signoff/pending and the size of
-build/cache. It fails when sign-off fails, when the audit can not finish, when the cache passes 100 MB,
-when the pending list holds an accuracy gate, or when the list and the run disagree on what was left out.
+The test command runs `cargo test` (with the second benches of tests/cases/benches, run by the ngspice
+command), characterises flows/ci.toml, audits it, runs `signoff run signoff/ogrin.toml` whole, and runs
+`ogrin pending`, which prints signoff/pending and the size of build/cache and judges the written
+libraries at the fixed cases of tests/cases/bench_points.toml. It fails when sign-off fails, when the
+audit can not finish, when the cache passes 100 MB, when the pending list holds an accuracy gate, or
+when the list and the run disagree on what was left out or on a fixed case.
 
 ## What the project needs
 

@@ -110,24 +110,51 @@ A pulse narrower than its ramps keeps the index slope and is clipped into a tria
 V x (1/2 + W / 2R), so its 50% width is W and its PWL times always increase. The written widths are set
 by the cell; Ogrin applies no floor at R.
 
-Constraint tables gain index values as the delay tables do, against 3 ps absolute (1.5 ps for
-insertion), with at most 4 inserted values an axis for setup and hold and 8 for pulse width and at most
-two fresh draws of check points. A point needs no full search to be checked. With the interpolated value
-V and the bound B it holds when the pass test passes at V + B and fails at V - B, two transients, since
-a search's passing and failing sides are monotonic by the same assumption that the bisection rests on.
-The refinement tests every cell centre this way at half the bound, and searches in full only the centres
-and edge midpoints of a cell that does not hold, to choose the axis that gains a value. The final check
-visits every cell of the final grid: one point drawn inside each cell with seed 1 (both axes off the
-grid, between 5% and 95% of the cell), and the midpoint of every interval of the first and last row and
-column. A point that does not hold is searched in full and its error is reported. A miss adds index
-values in its cell and draws the points afresh with the next seed, at most twice, and a table that still
-misses is left out and listed with its worst error. The run record gives, for each table, the check
-points, those searched in full, the worst error found with its point, and the transients a search.
+Constraint tables gain index values against 3 ps absolute, with at most 4 inserted values an axis for
+setup and hold and 8 for pulse width and at most two fresh draws of check points. A point needs no full
+search to be checked. With the interpolated value V and the bound B it holds when the pass test passes
+at V + B and fails at V - B, two transients, since a search's passing and failing sides are monotonic by
+the same assumption that the bisection rests on. The refinement tests every cell centre and the
+midpoint of every interval of the first and last row and column this way, since a bend along the border
+is seen by no centre. A cell that misses asks for a value on the axis whose edge midpoint also misses,
+or on both axes when neither or both do, and a border interval asks for one on its own axis.
 
-A second bench checks the pushout figure of the enabling setup. tests/cases/benches/dlclkp_1_setup_rise.sp
-is a plain deck with .meas lines, run by the ngspice command with a fixed 1 ps step. At tt_025C_1v80,
-10 ps slews and the shipped setup of 100.877 ps it gives 5.07% against 5.10% from Ogrin's run, and with
-GATE held high it gives the slower reference above (tests/second_bench.rs).
+The probes hold to the whole bound, not half of it as for delay tables. With half the bound the limit
+was spent on cells that were within 3 ps, and eight setup and hold tables of the CI flow were left out
+(run ci-63fae6a-2026-12-20); with the whole bound all four at tt_025C_1v80 passed with one more run of
+the same limits.
+
+The final check visits every cell of the final grid: one point drawn inside each cell with seed 1 (both
+axes off the grid, between 5% and 95% of the cell), and the midpoint of every interval of the first and
+last row and column. A point that does not hold is searched in full and its error is reported. A miss
+adds index values in its cell and draws the points afresh with the next seed, at most twice, and a table
+that still misses is left out and listed with its worst error. The run record gives, for each table,
+the check points, those searched in full, the worst error found with its point, and the transients a
+search, and build/runs/RUN/tables/ holds each table's refinement step by step.
+
+Each constraint kind has a second bench: a plain deck under tests/cases/benches with .meas lines, run
+by the ngspice command with a fixed 1 ps step, that implements the stated pass test and its own
+bisection to 0.25 ps in a .control block. tests/second_bench.rs runs them against Ogrin's cold search
+at tt_025C_1v80, 0.5 fF, and requires 0.5 ps:
+
+| kind | slews | Ogrin | second bench |
+|---|---|---|---|
+| setup_rising rise (enabling) | 10 ps, 10 ps | 92.78 ps | 92.78 ps |
+| setup_rising rise (enabling) | 255 ps, 255 ps | 119.34 ps | 119.09 ps |
+| setup_rising fall (disabling) | 10 ps, 10 ps | 114.84 ps | 114.84 ps |
+| hold_rising rise | 10 ps, 10 ps | -38.59 ps | -38.59 ps |
+| hold_rising fall | 10 ps, 10 ps | -102.50 ps | -102.63 ps |
+| min_pulse_width rise (high pulse) | 10 ps | 52.97 ps | 52.97 ps |
+| min_pulse_width fall (low pulse) | 10 ps | 157.19 ps | 157.19 ps |
+
+The setup at 255 ps slews moves about 3.3 ps for each ps of the ample run's delay, so it is sensitive
+to how the ample run is made. The independent bench that first compared it gave 118.65 ps with a margin
+that is not known. That point stays a fixed case in tests/cases/bench_points.toml with the bench's other
+points, judged against every CI library by `ogrin pending`, and it is listed in signoff/pending while it
+misses. tests/second_bench.rs also checks the pushout figure that the audit reports: at 10 ps slews and
+the shipped setup of 100.877 ps the plain deck gives 5.07% against 5.10% from Ogrin's run, and with GATE
+held high it gives the slower reference described above. tests/review.rs checks design-review finding 1:
+at Ogrin's disabling setup GCLK peaks at 9.6% of swing, and 1 ps inside it at 16.9%, which fails.
 
 ## Capacitance and leakage
 
