@@ -25,9 +25,9 @@ keep.
        gate's disabling setup and its enabling hold require GCLK to stand within 10% of swing over the
        whole run. Latch setup (D to Q pushout from the D edge) is written into the latch rows of
        signoff/pending.
-     - The arcs check of ``signoff run signoff/ogrin.toml`` (setup and hold of CLK-GATE at one grid
-       point: works at the written value, disturbed 30% short). The review's own test (GCLK peak at
-       most 0.18 V at the written GATE-fall setup, and a failure 1 ps inside it) is not written yet.
+     - tests/review.rs: at Ogrin's GATE-fall setup of dlclkp_1 at tt_025C_1v80 and 10 ps slews GCLK
+       peaks at most 0.18 V, and 1 ps inside it the test fails. The second bench of each clock-gate
+       kind (tests/second_bench.rs). The arcs check of ``signoff run signoff/ogrin.toml``.
    * - 2
      - The cache key left out temperature, so two corners that share a process section shared results.
      - high

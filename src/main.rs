@@ -1,5 +1,5 @@
 use anyhow::Result;
-use clap::{Parser, Subcommand};
+use clap::{Args, Parser, Subcommand};
 use std::path::PathBuf;
 
 #[derive(Parser)]
@@ -9,25 +9,32 @@ struct Cli {
     command: Commands,
 }
 
+// What a run covers: a flow, filtered to some of its cells and corners, on a number of workers.
+#[derive(Args)]
+struct Selection {
+    /// Flow file (TOML); the embedded CI flow when left out
+    #[arg(long)]
+    flow: Option<PathBuf>,
+    /// Only these cells (short or full names)
+    #[arg(long)]
+    cell: Vec<String>,
+    /// Only these corners
+    #[arg(long)]
+    corner: Vec<String>,
+    /// Worker processes (default: the core count)
+    #[arg(short = 'j', long)]
+    jobs: Option<usize>,
+}
+
 #[derive(Subcommand)]
 enum Commands {
     /// Characterise the cells and corners of a flow and write one Liberty file a corner
     Characterize {
-        /// Flow file (TOML); the embedded CI flow when left out
-        #[arg(long)]
-        flow: Option<PathBuf>,
-        /// Only these cells (short or full names)
-        #[arg(long)]
-        cell: Vec<String>,
-        /// Only these corners
-        #[arg(long)]
-        corner: Vec<String>,
+        #[command(flatten)]
+        selection: Selection,
         /// Only these arcs (delay, setup, hold, pulse, capacitance, leakage, or FROM-TO such as CLK-GCLK)
         #[arg(long)]
         arc: Vec<String>,
-        /// Worker processes (default: the core count)
-        #[arg(short = 'j', long)]
-        jobs: Option<usize>,
         /// Print the transients per cell, corner and job type, and run nothing
         #[arg(long)]
         count: bool,
@@ -36,18 +43,8 @@ enum Commands {
     /// measurements; writes build/audit/CORNER/ (entries.csv, findings.csv, report.md,
     /// histograms.svg) and build/audit/summary.md
     Audit {
-        /// Flow file (TOML); the embedded CI flow when left out
-        #[arg(long)]
-        flow: Option<PathBuf>,
-        /// Only these cells (short or full names)
-        #[arg(long)]
-        cell: Vec<String>,
-        /// Only these corners
-        #[arg(long)]
-        corner: Vec<String>,
-        /// Worker processes (default: the core count)
-        #[arg(short = 'j', long)]
-        jobs: Option<usize>,
+        #[command(flatten)]
+        selection: Selection,
     },
     /// Check signoff/pending against a run: no accuracy gate listed, every left-out part listed and
     /// nothing listed that the run wrote, every fixed case agreeing or listed, and the cache within
@@ -93,11 +90,11 @@ enum Commands {
 fn main() -> Result<()> {
     let cli = Cli::parse();
     match cli.command {
-        Commands::Characterize { flow, cell, corner, arc, jobs, count } => {
+        Commands::Characterize { selection: Selection { flow, cell, corner, jobs }, arc, count } => {
             let options = ogrin::characterize::Options { flow, cells: cell, corners: corner, arcs: arc, jobs, count };
             ogrin::characterize::run(&options)
         }
-        Commands::Audit { flow, cell, corner, jobs } => ogrin::audit::run(&ogrin::audit::Options { flow, cells: cell, corners: corner, jobs }),
+        Commands::Audit { selection: Selection { flow, cell, corner, jobs } } => ogrin::audit::run(&ogrin::audit::Options { flow, cells: cell, corners: corner, jobs }),
         Commands::Pending { flow, pending, left_out, cache, cases, liberty } => {
             let flow = ogrin::characterize::Flow::read(flow.as_deref())?;
             ogrin::pending::run(&pending, &left_out, &cache, &flow.corners, &cases, &liberty)

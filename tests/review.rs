@@ -1,29 +1,15 @@
-use ogrin::cells::Description;
+mod common;
+
+use common::Session;
 use ogrin::characterize::constraint::{low_pulse_widths, Check, ConstraintEvaluator};
 use ogrin::characterize::refine::Evaluate;
-use ogrin::characterize::{read_corner, Engine, Flow};
-use std::path::PathBuf;
-
-const WORKER: &str = env!("CARGO_BIN_EXE_ogrin");
-
-fn scratch(label: &str) -> PathBuf {
-    let folder = std::env::temp_dir().join(format!("ogrin-review-{}-{label}", std::process::id()));
-    std::fs::create_dir_all(&folder).expect("scratch folder");
-    folder
-}
 
 // Second review, case 1: a low CLK pulse can let GCLK fall in full while the latch misses a
 // disable, so the next CLK rise sends out an unwanted pulse. The search judges that rise.
 #[test]
 fn low_pulse_width_judges_the_next_clock_rise() {
-    let flow = Flow::read(None).expect("embedded flow");
-    let description = Description::for_kit(&flow.kit).expect("kit description");
-    let corner = read_corner(&description, "tt_025C_1v80").expect("shipped tt corner");
-    let cells = vec!["dlclkp_1".to_string()];
-    let root = scratch("low-pulse");
-    let engine = Engine::start(&flow, &description, std::slice::from_ref(&corner), &cells, Some(3), &root, std::path::Path::new(WORKER), None).expect("engine");
-    let cell = description.cell("dlclkp_1").expect("cell");
-    let context = engine.context(&corner, &description, cell, &flow.method).expect("context");
+    let session = Session::clock_gate_tt("low-pulse", 3);
+    let context = session.context();
     let clock_slew = context.grids.pulse_slews[0];
     let widths = low_pulse_widths(&context, clock_slew).expect("low pulse searches");
     println!(
@@ -36,7 +22,6 @@ fn low_pulse_width_judges_the_next_clock_rise() {
     assert!(widths.disabling - widths.fall_only > 3e-12, "the fall-only criterion would have written a width short enough to miss a disable");
     let written = widths.disabling.max(widths.enabling);
     assert!(written >= widths.fall_only);
-    std::fs::remove_dir_all(&root).ok();
 }
 
 // Design review, finding 1: the disabling setup of a clock gate once settled on a 1.32 V GCLK runt.
@@ -44,14 +29,8 @@ fn low_pulse_width_judges_the_next_clock_rise() {
 // 1.8 V), and 1 ps inside it the pass test must fail.
 #[test]
 fn disabling_setup_keeps_gclk_within_a_tenth_of_swing() {
-    let flow = Flow::read(None).expect("embedded flow");
-    let description = Description::for_kit(&flow.kit).expect("kit description");
-    let corner = read_corner(&description, "tt_025C_1v80").expect("shipped tt corner");
-    let cells = vec!["dlclkp_1".to_string()];
-    let root = scratch("disabling-setup");
-    let engine = Engine::start(&flow, &description, std::slice::from_ref(&corner), &cells, Some(2), &root, std::path::Path::new(WORKER), None).expect("engine");
-    let cell = description.cell("dlclkp_1").expect("cell");
-    let context = engine.context(&corner, &description, cell, &flow.method).expect("context");
+    let session = Session::clock_gate_tt("disabling-setup", 2);
+    let context = session.context();
     let vdd = context.conditions.vdd;
     let point = (10e-12, 10e-12);
     let evaluator = ConstraintEvaluator::new(&context, Check::SetupFall);
@@ -76,5 +55,4 @@ fn disabling_setup_keeps_gclk_within_a_tenth_of_swing() {
     );
     assert!(passes && excursion <= 0.10, "the written setup {:.3} ps lets GCLK reach {:.3} V", setup * 1e12, excursion * vdd);
     assert!(!passes_inside && excursion_inside > 0.10, "1 ps inside the written setup GCLK reaches only {:.3} V and the test passes", excursion_inside * vdd);
-    std::fs::remove_dir_all(&root).ok();
 }

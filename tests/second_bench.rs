@@ -1,23 +1,19 @@
+mod common;
+
+use common::Session;
 use ogrin::cells::{self, Description};
 use ogrin::characterize::constraint::{Check, ConstraintEvaluator};
 use ogrin::characterize::refine::Evaluate;
-use ogrin::characterize::{read_corner, Context, Engine, Flow};
+use ogrin::characterize::Context;
 use ogrin::pending::parse_pending;
 use std::collections::{BTreeMap, BTreeSet};
-use std::path::{Path, PathBuf};
+use std::path::Path;
 use std::process::Command;
 use std::time::Instant;
 
-const WORKER: &str = env!("CARGO_BIN_EXE_ogrin");
 const AGREEMENT: f64 = 0.5e-12;
 const PENDING: &str = "signoff/pending";
 const PENDING_PREFIX: &str = "case:second-bench:";
-
-fn scratch(label: &str) -> PathBuf {
-    let folder = std::env::temp_dir().join(format!("ogrin-second-{}-{label}", std::process::id()));
-    std::fs::create_dir_all(&folder).expect("scratch folder");
-    folder
-}
 
 // Fills a deck of tests/cases/benches and runs it with the ngspice command; returns the figures it
 // prints as NAME = VALUE.
@@ -83,21 +79,16 @@ fn corner_values(description: &Description, context: &Context) -> BTreeMap<&'sta
 // GATE slews 10 ps, the shipped 100.877 ps.
 #[test]
 fn setup_pushout_at_the_shipped_value_matches_a_second_bench() {
-    let flow = Flow::read(None).expect("embedded flow");
-    let description = Description::for_kit(&flow.kit).expect("kit description");
-    let corner = read_corner(&description, "tt_025C_1v80").expect("shipped tt corner");
-    let cells_wanted = vec!["dlclkp_1".to_string()];
-    let root = scratch("setup");
-    let engine = Engine::start(&flow, &description, std::slice::from_ref(&corner), &cells_wanted, Some(2), &root, Path::new(WORKER), None).expect("engine");
-    let cell = description.cell("dlclkp_1").expect("cell");
-    let context = engine.context(&corner, &description, cell, &flow.method).expect("context");
+    let session = Session::clock_gate_tt("setup", 2);
+    let context = session.context();
+    let (description, root) = (&session.description, &session.root);
     let slew = 10e-12;
     let shipped = 100.877e-12;
     let evaluator = ConstraintEvaluator::new(&context, Check::SetupRise);
     let verdicts = evaluator.verdicts((slew, slew), shipped).expect("verdict at the shipped value");
     let ours = verdicts[0].1.pushout.expect("a pushout at the shipped value");
 
-    let mut values = corner_values(&description, &context);
+    let mut values = corner_values(description, &context);
     values.insert("clock_ramp", format!("{:e}", context.conditions.ramp(slew, true)));
     values.insert("gate_ramp", format!("{:e}", context.conditions.ramp(slew, true)));
     let runs: Vec<BTreeMap<String, f64>> = std::thread::scope(|scope| {
@@ -124,7 +115,6 @@ fn setup_pushout_at_the_shipped_value_matches_a_second_bench() {
     println!("held GATE: CLK to GCLK {:.3} ps, stack node {:.3} V against {:.3} V 1 ns after a GATE edge", held * 1e12, runs[2]["stack"], runs[0]["stack"]);
     assert!(held - ample > 0.3e-12 && runs[2]["stack"] - runs[0]["stack"] > 0.1, "held {:.3} ps against ample {:.3} ps", held * 1e12, ample * 1e12);
     assert!((bench - ours).abs() < 0.005, "pushout {:.2}% on the second bench against {:.2}% in the audit", bench * 100.0, ours * 100.0);
-    std::fs::remove_dir_all(&root).ok();
 }
 
 // EVERY CONSTRAINT KIND AGAINST ITS OWN BISECTION
@@ -201,14 +191,9 @@ fn listed_misses(text: &str, origin: &str) -> anyhow::Result<BTreeSet<String>> {
 #[test]
 fn every_constraint_kind_matches_its_second_bench() {
     let started = Instant::now();
-    let flow = Flow::read(None).expect("embedded flow");
-    let description = Description::for_kit(&flow.kit).expect("kit description");
-    let corner = read_corner(&description, "tt_025C_1v80").expect("shipped tt corner");
-    let cells_wanted = vec!["dlclkp_1".to_string()];
-    let root = scratch("kinds");
-    let engine = Engine::start(&flow, &description, std::slice::from_ref(&corner), &cells_wanted, Some(2), &root, Path::new(WORKER), None).expect("engine");
-    let cell = description.cell("dlclkp_1").expect("cell");
-    let context = engine.context(&corner, &description, cell, &flow.method).expect("context");
+    let session = Session::clock_gate_tt("kinds", 2);
+    let context = session.context();
+    let (description, root) = (&session.description, &session.root);
     let listed = listed_misses(&std::fs::read_to_string(PENDING).expect("signoff/pending"), PENDING).expect("signoff/pending reads");
 
     // The decks take their ramps from the slews directly, so Ogrin must agree on them.
@@ -216,7 +201,7 @@ fn every_constraint_kind_matches_its_second_bench() {
         assert!((context.conditions.ramp(slew, true) - ramp(slew)).abs() < 1e-18, "Ogrin's ramp of {slew:e} s is {:e} s", context.conditions.ramp(slew, true));
     }
     assert!((context.grids.constrained_fastest - FAST).abs() < 1e-18, "fastest GATE slew of the shipped setup table is {:e} s", context.grids.constrained_fastest);
-    let corner_values = corner_values(&description, &context);
+    let corner_values = corner_values(description, &context);
 
     let outcomes: Vec<Outcome> = std::thread::scope(|scope| {
         let handles: Vec<_> = COMPARISONS
@@ -254,7 +239,6 @@ fn every_constraint_kind_matches_its_second_bench() {
     println!("whole comparison {:.1} s", started.elapsed().as_secs_f64());
     let problems = judge(&outcomes, &listed);
     assert!(problems.is_empty(), "{}", problems.join("\n"));
-    std::fs::remove_dir_all(&root).ok();
 }
 
 // RULES OF THE COMPARISON
