@@ -280,7 +280,6 @@ fn pulse_delays(context: &Context, check: Check, plan: &Plan, result: &JobResult
     Ok((delay, 0.0))
 }
 
-
 fn pulse_verdict(context: &Context, check: Check, clock_slew: f64, width: f64, enabling: bool, reference: &Reference, judge_next_rise: bool) -> Result<Verdict> {
     let vdd = context.conditions.vdd;
     let fraction = context.method.swing_fraction;

@@ -355,15 +355,17 @@ pub fn refine(
                         failing_edges.push((rank(edge.3), edge.0, edge.1, edge.2));
                     }
                     let cells_missed: Vec<(f64, f64, f64, f64)> = cells.iter().zip(centre_misses).filter(|(_, miss)| **miss).map(|(cell, _)| *cell).collect();
+                    // A table of one column can only gain values on its first axis.
+                    let one_column = axis_2.len() == 1;
                     let mut sides = Vec::new();
-                    for cell in &cells_missed {
+                    for cell in cells_missed.iter().filter(|_| !one_column) {
                         sides.push((midpoint(cell.0, cell.1, false), cell.2));
                         sides.push((cell.0, midpoint(cell.2, cell.3, geometric_2)));
                     }
                     let side_misses = probe(&sides, half.absolute)?;
                     for (number, cell) in cells_missed.iter().enumerate() {
                         let centre = (midpoint(cell.0, cell.1, false), midpoint(cell.2, cell.3, geometric_2));
-                        let (along_1, along_2) = (side_misses[2 * number], side_misses[2 * number + 1]);
+                        let (along_1, along_2) = if one_column { (true, false) } else { (side_misses[2 * number], side_misses[2 * number + 1]) };
                         // A bend that neither edge sees lies inside the cell, so both axes gain a value.
                         if along_1 || !along_2 {
                             failing_edges.push((rank(centre), 1, cell.0, cell.1));
