@@ -25,7 +25,9 @@ fn run_deck(template: &str, values: &BTreeMap<&str, String>, folder: &Path, name
     assert!(!text.contains('{'), "a placeholder of {template} is left unfilled");
     let deck = folder.join(format!("{name}.sp"));
     std::fs::write(&deck, &text).expect("deck");
-    let output = Command::new("ngspice").arg("-b").arg(&deck).current_dir(folder).output().expect("the ngspice command");
+    // One thread a run: ngspice reads .spiceinit from the folder it starts in.
+    std::fs::write(folder.join(".spiceinit"), "set num_threads=1\n").expect(".spiceinit");
+    let output = Command::new("ngspice").arg("-b").arg(&deck).env("OMP_NUM_THREADS", "1").current_dir(folder).output().expect("the ngspice command");
     let printed = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
     std::fs::write(folder.join(format!("{name}.log")), &printed).expect("deck log");
     assert!(output.status.success(), "ngspice failed on {}:\n{printed}", deck.display());

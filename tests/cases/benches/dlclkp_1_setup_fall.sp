@@ -38,6 +38,8 @@ xdut clk gate vgnd vgnd vpwr vpwr gclk sky130_fd_sc_hd__dlclkp_1
 cgclk gclk 0 'load'
 
 .control
+* one thread a run, as every ngspice run of the project
+set num_threads=1
 let value = hi
 let pass_at = hi
 let fail_at = lo

@@ -44,6 +44,8 @@ xdut clk gate vgnd vgnd vpwr vpwr gclk sky130_fd_sc_hd__dlclkp_1
 cgclk gclk 0 'load'
 
 .control
+* one thread a run, as every ngspice run of the project
+set num_threads=1
 let half = vdd/2
 let reference_delay = -1
 let value = hi
