@@ -60,6 +60,44 @@ fn ramp(transition: f64) -> f64 {
     transition / 0.6
 }
 
+// The audit's GCLK excursion at a disabling-setup value, against a hand-written deck run by the ngspice
+// command: dlclkp_1 GATE setup_rising fall_constraint at tt_025C_1v80, 10 ps slews, at the shipped
+// 126.51 ps (GCLK stands) and at 100 ps, well inside Ogrin's setup (GCLK pulses). A factor of two or a
+// move measured from the wrong rail shows as tens of percent.
+#[test]
+fn disabling_excursion_matches_a_second_bench() {
+    let session = Session::clock_gate_tt("excursion", 2);
+    let context = session.context();
+    let (description, root) = (&session.description, &session.root);
+    let slew = 10e-12;
+    let evaluator = ConstraintEvaluator::new(&context, Check::SetupFall);
+    let mut values = corner_values(description, &context);
+    values.insert("clock_ramp", format!("{:e}", context.conditions.ramp(slew, true)));
+    values.insert("gate_ramp", format!("{:e}", context.conditions.ramp(slew, false)));
+    let cases = [("stands", 126.5118e-12), ("pulses", 100e-12)];
+    let runs: Vec<(f64, f64)> = std::thread::scope(|scope| {
+        let handles: Vec<_> = cases
+            .iter()
+            .map(|&(name, setup)| {
+                let mut values = values.clone();
+                values.insert("setup", format!("{setup:e}"));
+                let evaluator = &evaluator;
+                scope.spawn(move || {
+                    let ours = evaluator.verdicts((slew, slew), setup).expect("verdict")[0].1.excursion.expect("an excursion");
+                    let figures = run_deck("dlclkp_1_gate_fall_peak.sp", &values, root, name);
+                    (ours, figure(&figures, "peak", name).expect("the deck's peak") / 1.8)
+                })
+            })
+            .collect();
+        handles.into_iter().map(|handle| handle.join().expect("case thread")).collect()
+    });
+    for (&(name, setup), &(ours, bench)) in cases.iter().zip(&runs) {
+        println!("GATE falling {:.2} ps before CLK ({name}): GCLK moves {:.1}% of swing in the audit, {:.1}% on the second bench", setup * 1e12, ours * 100.0, bench * 100.0);
+        assert!((ours - bench).abs() <= 0.05, "{name}: {:.1}% against {:.1}%", ours * 100.0, bench * 100.0);
+    }
+    assert!(runs[0].0 < 0.1 && runs[1].0 > 0.9, "the two cases do not span a standing and a pulsing GCLK: {runs:?}");
+}
+
 // Placeholders every deck of dlclkp_1 at tt_025C_1v80 takes.
 fn corner_values(description: &Description, context: &Context) -> BTreeMap<&'static str, String> {
     assert_eq!(context.conditions.vdd, 1.8, "tt_025C_1v80 supply");
