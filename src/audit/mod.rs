@@ -158,6 +158,7 @@ pub fn run(options: &Options) -> Result<()> {
 
     // REPORTS
     let audit_dir = root.join("build/audit");
+    std::fs::create_dir_all(&audit_dir).with_context(|| format!("cannot create {}", audit_dir.display()))?;
     let mut failures = Vec::new();
     for corner in &corners {
         let folder = audit_dir.join(&corner.name);
@@ -188,6 +189,9 @@ pub fn run(options: &Options) -> Result<()> {
         }
         write_corner(&folder, &record)?;
         eprintln!("wrote {}", folder.display());
+    }
+    for failure in &failures {
+        eprintln!("audit failed: {failure}");
     }
     let records = read_records(&audit_dir)?;
     let text = summary(&records);

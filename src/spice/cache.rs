@@ -80,3 +80,27 @@ pub fn size(folder: &Path) -> Result<u64> {
     }
     Ok(total)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::super::job::{Crossing, JobResult, WindowResult};
+
+    // A search's next cut rests on figures from the cache or from a fresh run, so both must read the
+    // same bits: a value off by one unit in the last place moved a secant search by 0.001 ps.
+    #[test]
+    fn results_come_back_from_json_bit_for_bit() {
+        let awkward = [1.0000000000000001e-11, 6.428248978986380e-11, 2.2250738585072014e-308, 0.1 + 0.2, 1.2345678901234567e300, -3.3e-12];
+        let result = JobResult {
+            crossings: vec![awkward.iter().map(|&time| Crossing { time, level: 3, rising: true }).collect()],
+            initial: awkward.to_vec(),
+            last: awkward.iter().map(|value| value * 7.0 / 3.0).collect(),
+            windows: vec![WindowResult { min: awkward[1], max: awkward[3], integral: awkward[5] }],
+            points: 12,
+        };
+        let back: JobResult = serde_json::from_str(&serde_json::to_string(&result).unwrap()).unwrap();
+        let bits = |values: &[f64]| values.iter().map(|value| value.to_bits()).collect::<Vec<_>>();
+        assert_eq!(bits(&back.initial), bits(&result.initial));
+        assert_eq!(bits(&back.last), bits(&result.last));
+        assert_eq!(back, result);
+    }
+}

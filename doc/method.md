@@ -26,6 +26,10 @@ at ten levels (10%, the slew and delay thresholds and 90% of the supply) and the
 integral in named windows. A job fails on any ngspice error or warning during it. The kit's BSIM4 bins
 print the same parameter-check warnings ("Eta0 is negative") at every circuit setup, so each worker
 learns them from one operating point after the load and fails a job on any warning outside that set.
+Answers travel and are cached as JSON, read with serde_json's exact float round trip, so that a search
+reads the same bits from the cache as from a fresh run. Without it a figure could come back one unit in
+the last place off, which moved a secant search by 0.001 ps and made the audit's written-library check
+fail on a clean clone (run ci-80bf12e-2026-12-20).
 
 ## Transient settings
 
@@ -151,9 +155,11 @@ The setup at 255 ps slews moves about 3.3 ps for each ps of the ample run's dela
 to how the ample run is made. The independent bench that first compared it gave 118.65 ps with a margin
 that is not known. That point stays a fixed case in tests/cases/bench_points.toml with the bench's other
 points, judged against every CI library by `ogrin pending`, and it is listed in signoff/pending while it
-misses. tests/second_bench.rs also checks the pushout figure that the audit reports: at 10 ps slews and
-the shipped setup of 100.877 ps the plain deck gives 5.07% against 5.10% from Ogrin's run, and with GATE
-held high it gives the slower reference described above. tests/review.rs checks design-review finding 1:
+misses. tests/second_bench.rs also checks the two figures that the audit reports at shipped values. At 10 ps
+slews and the shipped enabling setup of 100.877 ps the plain deck gives a pushout of 5.07% against 5.10%
+from Ogrin's run, and with GATE held high it gives the slower reference described above. With GATE
+falling 126.51 ps (the shipped disabling setup) and 100 ps before CLK, GCLK moves 0.9% and 108.3% of
+swing in both. The decks run one ngspice thread each, as every run of the project does. tests/review.rs checks design-review finding 1:
 at Ogrin's disabling setup GCLK peaks at 9.6% of swing, and 1 ps inside it at 16.9%, which fails.
 
 ## Capacitance and leakage
