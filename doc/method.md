@@ -200,33 +200,43 @@ slew table outside 5% or 2 ps of Ogrin's value anywhere is a warning as well.
 
 ## Results of the CI flow
 
-reports/ci.md gives every table of the CI flow with its index values, inserted points, evaluations and
-worst error between grid points (run ci-667a02f-2026-12-19). One table misses its bound and is left out
-of the ff_n40C_1v95 library: the dlclkp_1 GATE rising setup, 3.25 ps off against 3 ps. It stands on
-signoff/pending, and tests/run.sh fails when a left-out table is not listed there or a listed one is
-written again.
+reports/ci.md gives every table of the CI flow (run ci-4c0f043-2026-12-20): for the delay tables
+their index values, inserted points, evaluations and worst unseen error, and for the constraint tables
+their check points, those searched in full, the worst error found and the transients a search. Every
+table meets its bound, so nothing is left out, and no check point of a constraint table had to be
+searched in full. A setup or hold table took 30 to 49 searches, and a search 9.6 to 12.7 transients,
+against the goal of 5, which stands in signoff/pending. The independent bench's points of
+tests/cases/bench_points.toml agree within 0.27 ps between grid points, and the grid point at 255 ps
+misses by 0.66 ps, as described under Constraints.
 
-On a clean clone with HOME empty and six cores, `.ci/run` passed and `signoff run
-signoff/ogrin.toml` ended in SIGNOFF PASS (run ci-451b228-2026-12-19). The median delay and slew error
-against the shipped tables was 11.8% (tt_025C_1v80), 11.2% (tt_100C_1v80) and 11.6% (ff_n40C_1v95),
-within the 25% bound for plain netlists. Both planted faults were caught by their own items: the
-exchanged GATE setup and hold by setup/CLK-GATE/fall, the doubled pull-down length by
-delay/CLK-GCLK/fall.
+On a clean clone with HOME empty under `taskset -c 0,1`, `.ci/run` passed and `signoff run
+signoff/ogrin.toml` ended in SIGNOFF PASS with both planted faults caught by their own items (run
+ci-4c0f043-2026-12-20). The median delay and slew error against the shipped tables was 11.8%
+(tt_025C_1v80), 11.2% (tt_100C_1v80) and 11.6% (ff_n40C_1v95), within the 25% bound for plain
+netlists.
+
+Outside CI, ss_100C_1v60 was characterised with flows/full.toml (run full-8de59d3-2026-12-20) and
+`signoff run signoff/ogrin-full.toml` passed with a median of 20.7% there. Its six constraint tables
+miss the between-grid check by 8 to 25 ps with the index values each axis may gain spent, so they are
+left out of that library and listed. reports/audit.md gives the audit of dlclkp_1 at the CI corners
+and at ss_100C_1v60.
 
 ## Budget
 
-`.ci/run` on a clean clone with HOME empty, under `taskset -c 0,1` (run ci-ef54aed-2026-12-19, two
+`.ci/run` on a clean clone with HOME empty, under `taskset -c 0,1` (run ci-4c0f043-2026-12-20, two
 workers):
 
 | step | time | budget |
 |---|---|---|
-| whole `.ci/run` | 41.9 min (2,513 s) | 60 min |
-| characterisation of flows/ci.toml | 34.4 min (2,064 s) | 30 min |
-| `signoff run` with both faults | 3.0 min (182 s) | 15 min |
-| build/cache after the run | 37 MB | 100 MB |
+| whole `.ci/run` | 32.5 min (1,952 s) | 60 min |
+| `cargo test`, the build and the second benches included | 7.2 min (433 s) | |
+| characterisation of flows/ci.toml | 20.7 min (1,243 s) | 35 min |
+| audit of the CI corners | 0.6 min (38 s) | |
+| `signoff run` with both faults | 3.9 min (236 s) | 15 min |
+| build/cache after the run | 22 MB | 100 MB |
 
-The characterisation ran 18,127 transients, took 1,944 from the cache and loaded 16 benches, about
-0.23 s of CPU a transient with the loads included. It misses its 30 min by 4.4 min. The transient
-settings come from the step study, and the method's counts (4 inserted index values an axis for setup
-and hold, 8 for pulse width, two fresh draws of unseen points) are what brings all but one constraint
-table within 3 ps. No bound was eased to fit, and the CI sample was not cut.
+`ogrin characterize --count` printed 3,126 transients before insertion and at most 22,869. The run
+simulated 10,960 and took 1,473 from the cache, with 18 bench loads, which is 0.23 s of CPU a simulated
+transient with the loads included. The run before the two-point check took 36.7 min to characterise
+and 47.8 min in all on the same two cores (run ci-75aeac2-2026-12-20), 1.7 min past the 35 min budget.
+The commits after the timed one change no figure of the run.

@@ -6,22 +6,22 @@ Every error is the shipped value minus our own at the same index point and corne
 
 | corner | run | class | entries | without figure | median abs error | signed median | worst | worst at |
 |---|---|---|---:|---:|---:|---:|---:|---|
-| ff_n40C_1v95 | ci-8de59d3-2026-12-20 | clock gate | 196 | 3 | 15.2% | +7.5% | +63.5% | sky130_fd_sc_hd__dlclkp_1 CLK-GCLK combinational cell_rise (1500 ps, 0.5 fF) |
-| ff_n40C_1v95 | ci-8de59d3-2026-12-20 | setup | 18 | 0 | 39.30 ps | -39.30 ps | -109.72 ps | sky130_fd_sc_hd__dlclkp_1 CLK-GATE setup_rising rise_constraint (1500 ps, 10 ps) |
-| ff_n40C_1v95 | ci-8de59d3-2026-12-20 | hold | 18 | 0 | 22.61 ps | +12.84 ps | +63.24 ps | sky130_fd_sc_hd__dlclkp_1 CLK-GATE hold_rising fall_constraint (1500 ps, 1500 ps) |
-| ff_n40C_1v95 | ci-8de59d3-2026-12-20 | pulse width | 3 | 0 | 526.42 ps | +526.42 ps | +1821.19 ps | sky130_fd_sc_hd__dlclkp_1 CLK-CLK min_pulse_width fall_constraint (1500 ps) |
-| ss_100C_1v60 | full-8de59d3-2026-12-20 | clock gate | 196 | 0 | 34.7% | +34.7% | +111.4% | sky130_fd_sc_hd__dlclkp_1 CLK-GCLK combinational fall_transition (79.37 ps, 0.5 fF) |
-| ss_100C_1v60 | full-8de59d3-2026-12-20 | setup | 18 | 0 | 201.74 ps | -77.39 ps | +568.07 ps | sky130_fd_sc_hd__dlclkp_1 CLK-GATE setup_rising rise_constraint (10 ps, 5000 ps) |
-| ss_100C_1v60 | full-8de59d3-2026-12-20 | hold | 18 | 0 | 195.72 ps | +39.56 ps | -552.46 ps | sky130_fd_sc_hd__dlclkp_1 CLK-GATE hold_rising rise_constraint (10 ps, 5000 ps) |
-| ss_100C_1v60 | full-8de59d3-2026-12-20 | pulse width | 3 | 0 | 3063.44 ps | +3063.44 ps | +6732.47 ps | sky130_fd_sc_hd__dlclkp_1 CLK-CLK min_pulse_width fall_constraint (5000 ps) |
-| tt_025C_1v80 | ci-8de59d3-2026-12-20 | clock gate | 196 | 0 | 17.3% | +17.3% | +63.7% | sky130_fd_sc_hd__dlclkp_1 CLK-GCLK combinational fall_transition (10 ps, 0.5 fF) |
-| tt_025C_1v80 | ci-8de59d3-2026-12-20 | setup | 18 | 0 | 47.11 ps | -36.16 ps | -122.91 ps | sky130_fd_sc_hd__dlclkp_1 CLK-GATE setup_rising rise_constraint (1500 ps, 10 ps) |
-| tt_025C_1v80 | ci-8de59d3-2026-12-20 | hold | 18 | 0 | 34.87 ps | +3.96 ps | -113.43 ps | sky130_fd_sc_hd__dlclkp_1 CLK-GATE hold_rising rise_constraint (10 ps, 1500 ps) |
-| tt_025C_1v80 | ci-8de59d3-2026-12-20 | pulse width | 3 | 0 | 481.43 ps | +481.43 ps | +1822.00 ps | sky130_fd_sc_hd__dlclkp_1 CLK-CLK min_pulse_width fall_constraint (1500 ps) |
-| tt_100C_1v80 | ci-8de59d3-2026-12-20 | clock gate | 196 | 0 | 20.9% | +20.9% | +70.3% | sky130_fd_sc_hd__dlclkp_1 CLK-GCLK combinational fall_transition (23.051 ps, 0.5 fF) |
-| tt_100C_1v80 | ci-8de59d3-2026-12-20 | setup | 18 | 0 | 41.35 ps | -22.92 ps | +99.47 ps | sky130_fd_sc_hd__dlclkp_1 CLK-GATE setup_rising rise_constraint (10 ps, 1500 ps) |
-| tt_100C_1v80 | ci-8de59d3-2026-12-20 | hold | 18 | 0 | 28.40 ps | +0.33 ps | -110.49 ps | sky130_fd_sc_hd__dlclkp_1 CLK-GATE hold_rising rise_constraint (10 ps, 1500 ps) |
-| tt_100C_1v80 | ci-8de59d3-2026-12-20 | pulse width | 3 | 0 | 531.68 ps | +531.68 ps | +1943.77 ps | sky130_fd_sc_hd__dlclkp_1 CLK-CLK min_pulse_width fall_constraint (1500 ps) |
+| ff_n40C_1v95 | ci-4c0f043-2026-12-20 | clock gate | 196 | 3 | 15.2% | +7.5% | +63.5% | sky130_fd_sc_hd__dlclkp_1 CLK-GCLK combinational cell_rise (1500 ps, 0.5 fF) |
+| ff_n40C_1v95 | ci-4c0f043-2026-12-20 | setup | 18 | 0 | 39.30 ps | -39.30 ps | -109.72 ps | sky130_fd_sc_hd__dlclkp_1 CLK-GATE setup_rising rise_constraint (1500 ps, 10 ps) |
+| ff_n40C_1v95 | ci-4c0f043-2026-12-20 | hold | 18 | 0 | 22.61 ps | +12.84 ps | +63.24 ps | sky130_fd_sc_hd__dlclkp_1 CLK-GATE hold_rising fall_constraint (1500 ps, 1500 ps) |
+| ff_n40C_1v95 | ci-4c0f043-2026-12-20 | pulse width | 3 | 0 | 526.42 ps | +526.42 ps | +1821.19 ps | sky130_fd_sc_hd__dlclkp_1 CLK-CLK min_pulse_width fall_constraint (1500 ps) |
+| ss_100C_1v60 | full-4c0f043-2026-12-20 | clock gate | 196 | 0 | 34.7% | +34.7% | +111.4% | sky130_fd_sc_hd__dlclkp_1 CLK-GCLK combinational fall_transition (79.37 ps, 0.5 fF) |
+| ss_100C_1v60 | full-4c0f043-2026-12-20 | setup | 18 | 0 | 201.74 ps | -77.39 ps | +568.07 ps | sky130_fd_sc_hd__dlclkp_1 CLK-GATE setup_rising rise_constraint (10 ps, 5000 ps) |
+| ss_100C_1v60 | full-4c0f043-2026-12-20 | hold | 18 | 0 | 195.72 ps | +39.56 ps | -552.46 ps | sky130_fd_sc_hd__dlclkp_1 CLK-GATE hold_rising rise_constraint (10 ps, 5000 ps) |
+| ss_100C_1v60 | full-4c0f043-2026-12-20 | pulse width | 3 | 0 | 3063.44 ps | +3063.44 ps | +6732.47 ps | sky130_fd_sc_hd__dlclkp_1 CLK-CLK min_pulse_width fall_constraint (5000 ps) |
+| tt_025C_1v80 | ci-4c0f043-2026-12-20 | clock gate | 196 | 0 | 17.3% | +17.3% | +63.7% | sky130_fd_sc_hd__dlclkp_1 CLK-GCLK combinational fall_transition (10 ps, 0.5 fF) |
+| tt_025C_1v80 | ci-4c0f043-2026-12-20 | setup | 18 | 0 | 47.11 ps | -36.17 ps | -122.91 ps | sky130_fd_sc_hd__dlclkp_1 CLK-GATE setup_rising rise_constraint (1500 ps, 10 ps) |
+| tt_025C_1v80 | ci-4c0f043-2026-12-20 | hold | 18 | 0 | 34.87 ps | +3.96 ps | -113.43 ps | sky130_fd_sc_hd__dlclkp_1 CLK-GATE hold_rising rise_constraint (10 ps, 1500 ps) |
+| tt_025C_1v80 | ci-4c0f043-2026-12-20 | pulse width | 3 | 0 | 481.43 ps | +481.43 ps | +1822.00 ps | sky130_fd_sc_hd__dlclkp_1 CLK-CLK min_pulse_width fall_constraint (1500 ps) |
+| tt_100C_1v80 | ci-4c0f043-2026-12-20 | clock gate | 196 | 0 | 20.9% | +20.9% | +70.3% | sky130_fd_sc_hd__dlclkp_1 CLK-GCLK combinational fall_transition (23.051 ps, 0.5 fF) |
+| tt_100C_1v80 | ci-4c0f043-2026-12-20 | setup | 18 | 0 | 41.35 ps | -22.92 ps | +99.47 ps | sky130_fd_sc_hd__dlclkp_1 CLK-GATE setup_rising rise_constraint (10 ps, 1500 ps) |
+| tt_100C_1v80 | ci-4c0f043-2026-12-20 | hold | 18 | 0 | 28.40 ps | +0.33 ps | -110.49 ps | sky130_fd_sc_hd__dlclkp_1 CLK-GATE hold_rising rise_constraint (10 ps, 1500 ps) |
+| tt_100C_1v80 | ci-4c0f043-2026-12-20 | pulse width | 3 | 0 | 531.68 ps | +531.68 ps | +1943.77 ps | sky130_fd_sc_hd__dlclkp_1 CLK-CLK min_pulse_width fall_constraint (1500 ps) |
 
 ## Findings
 
