@@ -13,7 +13,6 @@ use crate::characterize::{self, CornerData, Engine, Flow};
 use crate::liberty::{self, Group};
 use anyhow::{anyhow, bail, Context as _, Result};
 use compare::Entry;
-use report::CornerSummary;
 use serde::{Deserialize, Serialize};
 use std::path::{Path, PathBuf};
 use std::sync::atomic::Ordering;
@@ -102,20 +101,6 @@ pub fn read_records(audit: &Path) -> Result<Vec<Record>> {
     Ok(records)
 }
 
-pub fn summary(records: &[Record]) -> String {
-    let corners: Vec<CornerSummary> = records
-        .iter()
-        .map(|record| {
-            let mut notes = record.notes.clone();
-            if !record.agreements.is_empty() {
-                notes.push(format!("{} tables agree with the corner's written library at every shipped point", record.agreements.len()));
-            }
-            CornerSummary { corner: record.corner.clone(), run: record.run.clone(), entries: record.entries.clone(), findings: record.findings.clone(), notes }
-        })
-        .collect();
-    report::summary(&corners)
-}
-
 pub fn run(options: &Options) -> Result<()> {
     let flow = Flow::read(options.flow.as_deref())?;
     let description = Description::for_kit(&flow.kit)?;
@@ -194,7 +179,7 @@ pub fn run(options: &Options) -> Result<()> {
         eprintln!("audit failed: {failure}");
     }
     let records = read_records(&audit_dir)?;
-    let text = summary(&records);
+    let text = report::summary(&records);
     std::fs::write(audit_dir.join("summary.md"), &text).with_context(|| format!("cannot write {}", audit_dir.join("summary.md").display()))?;
     println!("{text}");
     println!(

@@ -2,20 +2,11 @@ use super::compare::{
     class_figures, histogram, summarize, trimmed, Class, Entry, Summary, RELATIVE_FLOOR,
 };
 use super::finding::{Finding, Severity};
+use super::Record;
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
 
 const BAR_WIDTH: usize = 60; // longest bar of a text histogram, in characters
-
-/// Everything one corner's audit contributes to the committed summary.
-#[derive(Clone, Debug)]
-pub struct CornerSummary {
-    pub corner: String,
-    pub run: String,
-    pub entries: Vec<Entry>,
-    pub findings: Vec<Finding>,
-    pub notes: Vec<String>,
-}
 
 // CORNER REPORT
 
@@ -135,7 +126,7 @@ fn text_histogram(entries: &[Entry], class: Class, members: usize) -> String {
 
 // COMMITTED SUMMARY
 
-pub fn summary(corners: &[CornerSummary]) -> String {
+pub fn summary(corners: &[Record]) -> String {
     let mut text = String::from("# Shipped Liberty audit\n\n");
     text.push_str("Written by `ogrin audit` (src/audit/report.rs) into build/audit/summary.md from the audit.json of every corner audited so far; each row names the run that made it.\n\n");
     text.push_str(&convention());
@@ -197,15 +188,13 @@ pub fn summary(corners: &[CornerSummary]) -> String {
         }
     }
 
-    let notes: Vec<String> = corners
-        .iter()
-        .flat_map(|corner| {
-            corner
-                .notes
-                .iter()
-                .map(move |note| format!("- {}: {note}", corner.corner))
-        })
-        .collect();
+    let mut notes: Vec<String> = Vec::new();
+    for corner in corners {
+        notes.extend(corner.notes.iter().map(|note| format!("- {}: {note}", corner.corner)));
+        if !corner.agreements.is_empty() {
+            notes.push(format!("- {}: {} tables agree with the corner's written library at every shipped point", corner.corner, corner.agreements.len()));
+        }
+    }
     if !notes.is_empty() {
         text.push_str("\n## Notes\n\n");
         for note in notes {
@@ -396,7 +385,7 @@ mod tests {
     #[test]
     fn summary_names_run_and_condenses_info() {
         let corners = [
-            CornerSummary {
+            Record {
                 corner: "tt_025C_1v80".into(),
                 run: "ci-one".into(),
                 entries: constructed(),
@@ -405,13 +394,15 @@ mod tests {
                     finding(Severity::Error, "table", "tt_025C_1v80"),
                 ],
                 notes: vec![],
+                agreements: vec![],
             },
-            CornerSummary {
+            Record {
                 corner: "ff_n40C_1v95".into(),
                 run: "ci-two".into(),
                 entries: vec![],
                 findings: vec![finding(Severity::Info, "statetable", "ff_n40C_1v95")],
                 notes: vec!["no own library".into()],
+                agreements: vec!["a table agrees".into()],
             },
         ];
         let text = summary(&corners);
@@ -423,6 +414,7 @@ mod tests {
         assert!(text.contains("| ff_n40C_1v95 | ci-two | none | 0 | 0 |"));
         assert!(text.contains("| table | latch_posedge | latch_posedge | error | none |"));
         assert!(!text.contains("| statetable | latch_posedge"));
+        assert!(text.contains("- ff_n40C_1v95: 1 tables agree with the corner's written library"), "{text}");
         assert!(
             text.contains("| statetable | 2 | ff_n40C_1v95, tt_025C_1v80 | dlclkp_1 |"),
             "{text}"

@@ -1,9 +1,9 @@
-use super::compare::{median, Axis, Class, Entry};
+use super::compare::{Axis, Class, Entry, Summary};
 use super::finding::{Finding, Severity};
 use crate::cells::Kind;
 use crate::characterize::constraint::{Check, ConstraintEvaluator, Verdict};
 use crate::characterize::delay::{self, DelayArc, DelayEvaluator, TABLE_NAMES};
-use crate::characterize::refine::{Evaluate, Point};
+use crate::characterize::refine::{Bound, Evaluate, Point};
 use crate::characterize::Context;
 use crate::liberty::{self, template_variables, Group, Table};
 use anyhow::{anyhow, bail, Context as _, Result};
@@ -385,12 +385,13 @@ pub fn table_findings(context: &Context, entries: &[Entry]) -> Vec<Finding> {
     let mut findings = Vec::new();
     for (key, group) in by_table {
         let first = group[0];
-        let within = group.iter().all(|entry| entry.absolute().abs() <= (method.delay_bound_relative * entry.own.abs()).max(method.delay_bound_absolute));
-        let median = median(group.iter().filter_map(|entry| entry.relative()).collect());
+        let bound = Bound { relative: method.delay_bound_relative, absolute: method.delay_bound_absolute };
+        let within = group.iter().all(|entry| entry.absolute().abs() <= bound.allowed(entry.own));
+        let median = Summary::of(&group).median_signed;
         let worst = group.iter().copied().max_by(|a, b| a.absolute().abs().total_cmp(&b.absolute().abs()).then_with(|| b.order(a))).expect("a group holds at least one entry");
         let seen = format!(
             "median {} against Ogrin, worst {:+.1} ps ({}) at {}",
-            median.map(|median| format!("{:+.1}%", median * 100.0)).unwrap_or_else(|| "not defined".to_string()),
+            median.map(|median| format!("{median:+.1}%")).unwrap_or_else(|| "not defined".to_string()),
             worst.absolute() * 1e12,
             worst.relative().map(|relative| format!("{:+.1}%", relative * 100.0)).unwrap_or_else(|| "no relative error".to_string()),
             worst.point()
