@@ -97,7 +97,7 @@ fn main() -> Result<()> {
         Commands::Audit { selection: Selection { flow, cell, corner, jobs } } => ogrin::audit::run(&ogrin::audit::Options { flow, cells: cell, corners: corner, jobs }),
         Commands::Pending { flow, pending, left_out, cache, cases, liberty } => {
             let flow = ogrin::characterize::Flow::read(flow.as_deref())?;
-            ogrin::pending::run(&pending, &left_out, &cache, &flow.corners, &cases, &liberty)
+            ogrin::pending::run(&pending, &left_out, &cache, &flow.corners(), &cases, &liberty)
         }
         Commands::Study { flow, corner, jobs } => {
             let flow = ogrin::characterize::Flow::read(flow.as_deref())?;

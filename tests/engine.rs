@@ -422,14 +422,14 @@ fn slow_input_gives_a_negative_fall_delay_that_ngspice_agrees_with() {
     let method = Method::default();
     let grids = characterize::grids(&corner.library, &corner.header, cell, &full_name).unwrap_or_else(|error| panic!("{error:#}"));
     let context = Context { sim: &sim, bench, cell, full_name: full_name.clone(), conditions: conditions.clone(), method: &method, grids };
-    let arc = delay::arcs(&context).unwrap_or_else(|error| panic!("{error:#}")).remove(0);
-    let engine = delay::measure_state(&context, &arc, 0, INVERTER_SLEW, INVERTER_LOAD).unwrap_or_else(|error| panic!("{error:#}")).fall_delay;
+    let arc = delay::arcs(cell).unwrap_or_else(|error| panic!("{error:#}")).remove(0);
+    let engine = delay::measure_state(&context, &arc, 0, INVERTER_SLEW, INVERTER_LOAD).unwrap_or_else(|error| panic!("{error:#}")).fall.expect("the inverter's output falls").0;
 
     // Command line reference
     let vdd = conditions.vdd;
     let ramp = INVERTER_SLEW / 0.6;
     assert!((conditions.ramp(INVERTER_SLEW, true) - ramp).abs() < 1e-18, "the engine ramps over {:e} s, not transition / 0.6", conditions.ramp(INVERTER_SLEW, true));
-    let start = delay::plan(&context, &arc, 0, INVERTER_SLEW, INVERTER_LOAD).unwrap_or_else(|error| panic!("{error:#}")).first;
+    let start = delay::plan(&context, &arc, 0, INVERTER_SLEW, INVERTER_LOAD).unwrap_or_else(|error| panic!("{error:#}")).edges[0].0;
     let subckt = netlist::read_subckt(&tools.netlist, &full_name).unwrap_or_else(|error| panic!("{error:#}"));
     let ports: Vec<String> = subckt
         .ports

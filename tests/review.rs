@@ -33,7 +33,7 @@ fn disabling_setup_keeps_gclk_within_a_tenth_of_swing() {
     let context = session.context();
     let vdd = context.conditions.vdd;
     let point = (10e-12, 10e-12);
-    let evaluator = ConstraintEvaluator::new(&context, Check::SetupFall);
+    let evaluator = ConstraintEvaluator::new(&context, Check::SetupFall).expect("evaluator");
     let setup = evaluator.evaluate(&[point], &[None]).expect("cold GATE-fall setup search")[0][0];
 
     let excursion_at = |value: f64| {

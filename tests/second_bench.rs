@@ -70,7 +70,7 @@ fn disabling_excursion_matches_a_second_bench() {
     let context = session.context();
     let (description, root) = (&session.description, &session.root);
     let slew = 10e-12;
-    let evaluator = ConstraintEvaluator::new(&context, Check::SetupFall);
+    let evaluator = ConstraintEvaluator::new(&context, Check::SetupFall).expect("evaluator");
     let mut values = corner_values(description, &context);
     values.insert("clock_ramp", format!("{:e}", context.conditions.ramp(slew, true)));
     values.insert("gate_ramp", format!("{:e}", context.conditions.ramp(slew, false)));
@@ -124,7 +124,7 @@ fn setup_pushout_at_the_shipped_value_matches_a_second_bench() {
     let (description, root) = (&session.description, &session.root);
     let slew = 10e-12;
     let shipped = 100.877e-12;
-    let evaluator = ConstraintEvaluator::new(&context, Check::SetupRise);
+    let evaluator = ConstraintEvaluator::new(&context, Check::SetupRise).expect("evaluator");
     let verdicts = evaluator.verdicts((slew, slew), shipped).expect("verdict at the shipped value");
     let ours = verdicts[0].1.pushout.expect("a pushout at the shipped value");
 
@@ -250,7 +250,7 @@ fn every_constraint_kind_matches_its_second_bench() {
                 let (context, root, corner_values) = (&context, &root, &corner_values);
                 scope.spawn(move || {
                     let began = Instant::now();
-                    let evaluator = ConstraintEvaluator::new(context, comparison.check);
+                    let evaluator = ConstraintEvaluator::new(context, comparison.check).expect("evaluator");
                     let found = evaluator.evaluate(&[(comparison.clock_slew, comparison.gate_slew)], &[None]).unwrap_or_else(|error| panic!("{}: Ogrin's search: {error:#}", comparison.label));
                     let ours = found[0][0];
                     let searched = began.elapsed().as_secs_f64();

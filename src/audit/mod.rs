@@ -63,13 +63,13 @@ fn audit_cell(engine: &Engine, corner: &CornerData, description: &Description, n
     Ok(CellAudit { entries: compared.entries, findings: structural, notes: compared.notes, agreements: compared.agreements })
 }
 
-fn read_written(root: &Path, corner: &str) -> Result<Option<(Group, String)>> {
-    let path = root.join("build/liberty").join(format!("ogrin__{corner}.lib"));
+fn read_written(root: &Path, library: &str, corner: &str) -> Result<Option<(Group, String)>> {
+    let path = characterize::liberty_path(root, library, corner);
     if !path.is_file() {
         return Ok(None);
     }
-    let library = liberty::parse_file(&path).with_context(|| format!("written library {}", path.display()))?;
-    Ok(Some((library, format!("build/liberty/ogrin__{corner}.lib"))))
+    let written = liberty::parse_file(&path).with_context(|| format!("written library {}", path.display()))?;
+    Ok(Some((written, format!("build/liberty/{library}__{corner}.lib"))))
 }
 
 pub fn write_corner(folder: &Path, record: &Record) -> Result<()> {
@@ -104,39 +104,44 @@ pub fn read_records(audit: &Path) -> Result<Vec<Record>> {
 pub fn run(options: &Options) -> Result<()> {
     let flow = Flow::read(options.flow.as_deref())?;
     let description = Description::for_kit(&flow.kit)?;
-    let (cells, corner_names) = characterize::select(&flow, &description, &options.cells, &options.corners)?;
-    let mut audited = Vec::new();
+    let selected = characterize::select(&flow, &description, &options.cells, &options.corners)?;
+    let mut parts = Vec::new();
     let mut left = Vec::new();
-    for name in &cells {
-        if description.cell(name)?.kind == Kind::ClockGate {
-            audited.push(name.clone());
+    for part in selected {
+        if description.cell(&part.cell)?.kind == Kind::ClockGate {
+            parts.push(part);
         } else {
-            left.push(format!("{name} is not audited: the audit covers clock-gate, latch and scan arcs"));
+            let note = format!("{} is not audited: the audit covers clock-gate, latch and scan arcs", part.cell);
+            if !left.contains(&note) {
+                left.push(note);
+            }
         }
     }
-    if audited.is_empty() {
+    if parts.is_empty() {
         bail!("flow {} leaves no cell the audit covers ({})", flow.name, left.join("; "));
     }
 
+    let corner_names = characterize::corners_of(&parts);
     eprintln!("reading {} shipped corner(s)", corner_names.len());
     let corners = characterize::read_corners(&description, &corner_names)?;
     let root = std::env::current_dir()?;
-    let engine = Engine::start(&flow, &description, &corners, &audited, options.jobs, &root, &std::env::current_exe()?, Some("audit"))?;
+    let engine = Engine::start(&flow, &description, &corners, &parts, options.jobs, &root, &std::env::current_exe()?, Some("audit"))?;
     let method = &flow.method;
 
     // EVERY CELL AT EVERY CORNER
     let mut written = Vec::new();
-    for corner in &corners {
-        written.push(read_written(&root, &corner.name)?);
+    for part in &parts {
+        let corner = corners.iter().find(|corner| corner.name == part.corner).ok_or_else(|| anyhow!("corner {} was not read", part.corner))?;
+        written.push((corner, read_written(&root, &part.library, &part.corner)?));
     }
     let outcomes: Vec<(String, Result<CellAudit>)> = std::thread::scope(|scope| {
         let mut handles = Vec::new();
-        for (corner, written) in corners.iter().zip(&written) {
-            for name in &audited {
-                let (engine, description) = (&engine, &description);
-                let written = written.as_ref().map(|(library, path)| tables::Written { library, path: path.clone() });
-                handles.push((corner.name.clone(), scope.spawn(move || audit_cell(engine, corner, description, name, method, written.as_ref()).with_context(|| format!("audit of {name} at {}", corner.name)))));
-            }
+        for (part, (corner, written)) in parts.iter().zip(&written) {
+            let corner = *corner;
+            let (engine, description) = (&engine, &description);
+            let written = written.as_ref().map(|(library, path)| tables::Written { library, path: path.clone() });
+            let name = &part.cell;
+            handles.push((corner.name.clone(), scope.spawn(move || audit_cell(engine, corner, description, name, method, written.as_ref()).with_context(|| format!("audit of {name} at {}", corner.name)))));
         }
         handles.into_iter().map(|(corner, handle)| (corner, handle.join().unwrap_or_else(|_| Err(anyhow!("audit thread panicked"))))).collect()
     });

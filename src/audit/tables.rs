@@ -1,7 +1,7 @@
 use super::compare::{Axis, Class, Entry, Summary};
 use super::finding::{Finding, Severity};
 use crate::cells::Kind;
-use crate::characterize::constraint::{Check, ConstraintEvaluator, Verdict};
+use crate::characterize::constraint::{self, Check, ConstraintEvaluator, Verdict};
 use crate::characterize::delay::{self, DelayArc, DelayEvaluator, TABLE_NAMES};
 use crate::characterize::refine::{Bound, Evaluate, Point};
 use crate::characterize::Context;
@@ -35,19 +35,14 @@ pub fn own_arcs(context: &Context) -> Result<Vec<OwnArc>> {
         bail!("the audit covers clock-gate, latch and scan arcs; {} is a {:?}", context.full_name, cell.kind);
     }
     let mut arcs = Vec::new();
-    for arc in delay::arcs(context)? {
+    for arc in delay::arcs(cell)? {
         arcs.push(OwnArc { pin: arc.to.clone(), related_pin: arc.from.clone(), timing_type: "combinational".to_string(), tables: TABLE_NAMES.to_vec(), class: Class::ClockGate, source: Source::Delay(arc) });
     }
-    for check in Check::all() {
-        let (timing_type, table) = check.name().split_once('/').ok_or_else(|| anyhow!("check name {} has no table part", check.name()))?;
-        let (pin, related) = check.pins(cell)?;
+    let plans = constraint::plans(cell)?;
+    for check in plans.checks() {
+        let (pin, related) = plans.pins(check);
         let class = if check.is_pulse() { Class::PulseWidth } else if check.is_setup() { Class::Setup } else { Class::Hold };
-        let table = match table {
-            "rise_constraint" => "rise_constraint",
-            "fall_constraint" => "fall_constraint",
-            other => bail!("check {} names no constraint table ({other})", check.name()),
-        };
-        arcs.push(OwnArc { pin: pin.to_string(), related_pin: related.to_string(), timing_type: timing_type.to_string(), tables: vec![table], class, source: Source::Check(check) });
+        arcs.push(OwnArc { pin: pin.to_string(), related_pin: related.to_string(), timing_type: plans.timing_type(check).to_string(), tables: vec![check.table()], class, source: Source::Check(check) });
     }
     Ok(arcs)
 }
@@ -159,7 +154,7 @@ fn own_values(context: &Context, arc: &OwnArc, shipped: &ShippedTable) -> Result
     let guesses = vec![None; points.len()];
     match &arc.source {
         Source::Delay(delay_arc) => DelayEvaluator { context, arc: delay_arc }.evaluate(&points, &guesses),
-        Source::Check(check) => ConstraintEvaluator::new(context, *check).evaluate(&points, &guesses),
+        Source::Check(check) => ConstraintEvaluator::new(context, *check)?.evaluate(&points, &guesses),
     }
 }
 
@@ -251,7 +246,7 @@ pub fn compare(context: &Context, library: &Group, shipped_cell: &Group, written
             .check()?;
             if let Source::Check(check) = &arc.source {
                 let point = (x1, x2.unwrap_or(context.grids.constrained_fastest));
-                let states = ConstraintEvaluator::new(context, *check).verdicts(point, entry.shipped).with_context(|| format!("{} at the shipped value {:.2} ps, {}", shipped.label(), entry.shipped * 1e12, entry.point()))?;
+                let states = ConstraintEvaluator::new(context, *check)?.verdicts(point, entry.shipped).with_context(|| format!("{} at the shipped value {:.2} ps, {}", shipped.label(), entry.shipped * 1e12, entry.point()))?;
                 point_verdicts.push(PointVerdict { first: x1, second: x2, shipped: entry.shipped, own: own_value, states });
             }
             entries.push(entry);
@@ -344,7 +339,8 @@ fn describe_states(verdicts: &[PointVerdict]) -> String {
 pub fn criterion_findings(context: &Context, verdicts: &[(ShippedTable, Vec<PointVerdict>)]) -> Result<Vec<Finding>> {
     let mut findings = Vec::new();
     for (shipped, points) in verdicts {
-        let check = Check::from_name(&format!("{}/{}", shipped.timing_type, shipped.table)).ok_or_else(|| anyhow!("{} is not one of Ogrin's checks", shipped.label()))?;
+        let plans = constraint::plans(context.cell)?;
+        let check = plans.from_name(&format!("{}/{}", shipped.timing_type, shipped.table)).ok_or_else(|| anyhow!("{} is not one of Ogrin's checks", shipped.label()))?;
         let passing = points.iter().filter(|point| point.pass()).count();
         let optimistic = points.iter().map(|point| point.own - point.shipped).fold(f64::NEG_INFINITY, f64::max);
         let degrade = match shipped.degrade_pct {
@@ -365,7 +361,7 @@ pub fn criterion_findings(context: &Context, verdicts: &[(ShippedTable, Vec<Poin
             arc: format!("{}-{} {}/{}", shipped.related_pin, shipped.pin, shipped.timing_type, shipped.table),
             corner: context.conditions.corner.clone(),
             topic: "criterion".to_string(),
-            expected: format!("Ogrin's test: {}", check.criterion()),
+            expected: format!("Ogrin's test: {}", plans.criterion(check)),
             seen,
             severity,
             action,

@@ -1,5 +1,7 @@
 pub mod logic;
 
+use logic::Expr;
+
 use anyhow::{bail, Context, Result};
 use serde::Deserialize;
 use std::collections::BTreeMap;
@@ -26,7 +28,18 @@ pub struct Kit {
 #[serde(rename_all = "snake_case")]
 pub enum Kind {
     ClockGate,
+    Latch,
     Inverter,
+}
+
+// A transparent latch as Liberty's latch group states it: the stored node and its complement, the
+// enable expression (one input, plain or negated) and the data input.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Latch {
+    pub states: [String; 2],
+    pub enable: String,
+    pub data_in: String,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -44,6 +57,8 @@ pub struct Cell {
     pub statetable_inputs: Option<String>,
     #[serde(default)]
     pub statetable: Option<String>,
+    #[serde(default)]
+    pub latch: Option<Latch>,
     pub roles: BTreeMap<String, String>,
     pub functions: BTreeMap<String, String>,
 }
@@ -92,19 +107,47 @@ impl Cell {
                 bail!("cell {} pin {pin} has no role", self.name);
             }
         }
+        for pin in self.roles.keys() {
+            if !self.inputs.contains(pin) && !self.outputs.contains(pin) {
+                bail!("cell {} field roles: {pin} is neither an input nor an output", self.name);
+            }
+        }
         for output in &self.outputs {
             if !self.functions.contains_key(output) {
                 bail!("cell {} output {output} has no function", self.name);
             }
         }
-        if self.kind == Kind::ClockGate && (self.statetable.is_none() || self.internal.is_none()) {
-            bail!("clock gate {} needs a statetable and an internal node", self.name);
+
+        // Functions may name inputs and the cell's stored nodes only.
+        let mut known: Vec<&str> = self.inputs.iter().map(String::as_str).collect();
+        known.extend(self.internal.as_deref());
+        if let Some(latch) = &self.latch {
+            known.extend(latch.states.iter().map(String::as_str));
+        }
+        for (output, text) in &self.functions {
+            let expr = Expr::parse(text).with_context(|| format!("cell {} field functions.{output}", self.name))?;
+            if let Some(name) = expr.variables().into_iter().find(|name| !known.contains(&name.as_str())) {
+                bail!("cell {} field functions.{output}: \"{text}\" names '{name}', which is no input or stored node", self.name);
+            }
+        }
+
+        match self.kind {
+            Kind::ClockGate if self.statetable.is_none() || self.internal.is_none() => bail!("clock gate {} needs a statetable and an internal node", self.name),
+            Kind::Latch => {
+                let latch = self.latch.as_ref().with_context(|| format!("cell {} field latch: a latch needs a latch group", self.name))?;
+                self.latch_enable().with_context(|| format!("cell {} field latch.enable", self.name))?;
+                if !self.inputs.contains(&latch.data_in) {
+                    bail!("cell {} field latch.data_in: '{}' is not an input", self.name, latch.data_in);
+                }
+            }
+            _ if self.latch.is_some() => bail!("cell {} field latch: only a latch has a latch group", self.name),
+            _ => {}
         }
         Ok(())
     }
 
-    pub fn role(&self, pin: &str) -> &str {
-        self.roles.get(pin).map(String::as_str).unwrap_or("")
+    pub fn role(&self, pin: &str) -> Option<&str> {
+        self.roles.get(pin).map(String::as_str)
     }
 
     pub fn pin_with_role(&self, role: &str) -> Result<&str> {
@@ -113,6 +156,35 @@ impl Cell {
             .find(|(_, value)| value.as_str() == role)
             .map(|(pin, _)| pin.as_str())
             .with_context(|| format!("cell {} has no pin with role {role}", self.name))
+    }
+
+    pub fn latch(&self) -> Result<&Latch> {
+        self.latch.as_ref().with_context(|| format!("cell {} has no latch group", self.name))
+    }
+
+    // The enable pin and whether the latch opens on its rising edge, from the enable expression.
+    pub fn latch_enable(&self) -> Result<(&str, bool)> {
+        let latch = self.latch()?;
+        let expr = Expr::parse(&latch.enable)?;
+        let names = expr.variables();
+        let [pin] = names.iter().collect::<Vec<_>>()[..] else {
+            bail!("\"{}\" must name exactly one pin", latch.enable);
+        };
+        let pin = self.inputs.iter().find(|input| *input == pin).with_context(|| format!("\"{}\" names '{pin}', which is not an input", latch.enable))?;
+        if self.role(pin) != Some("latch_enable") {
+            bail!("\"{}\" names {pin}, whose role is not latch_enable", latch.enable);
+        }
+        let open_high = expr.eval(&|_| Some(true))?;
+        if open_high == expr.eval(&|_| Some(false))? {
+            bail!("\"{}\" does not depend on {pin}", latch.enable);
+        }
+        Ok((pin.as_str(), open_high))
+    }
+
+    // The output that follows the stored node, which the latch pass tests judge.
+    pub fn latch_output(&self) -> Result<&str> {
+        let stored = &self.latch()?.states[0];
+        self.outputs.iter().find(|output| self.functions.get(*output) == Some(stored)).map(String::as_str).with_context(|| format!("cell {} has no output whose function is {stored}", self.name))
     }
 }
 
@@ -169,7 +241,7 @@ mod tests {
         let gate = description.cell("sky130_fd_sc_hd__dlclkp_1").unwrap();
         assert_eq!(gate.kind, Kind::ClockGate);
         assert_eq!(gate.pin_with_role("clock_gate_enable").unwrap(), "GATE");
-        assert!(description.cell("dlxtp_1").is_err());
+        assert!(description.cell("sdfxtp_1").is_err());
     }
 
     #[test]
@@ -180,6 +252,42 @@ mod tests {
         let error = shipped_liberty(&description.kit, "tt_999C_9v99").unwrap_err().to_string();
         assert!(error.contains("ships no corner 'tt_999C_9v99'"), "{error}");
         assert!(process_of("xx_025C_1v80").is_err());
+    }
+
+    #[test]
+    fn latches_read_with_their_enables() {
+        let description = Description::for_kit("sky130_fd_sc_hd").unwrap();
+        let high = description.cell("dlxtp_1").unwrap();
+        assert_eq!(high.kind, Kind::Latch);
+        assert_eq!(high.latch_enable().unwrap(), ("GATE", true));
+        assert_eq!(high.latch_output().unwrap(), "Q");
+        let low = description.cell("dlxbn_2").unwrap();
+        assert_eq!(low.latch_enable().unwrap(), ("GATE_N", false));
+        assert_eq!(low.latch_output().unwrap(), "Q");
+    }
+
+    #[test]
+    fn latch_enable_naming_a_missing_pin_fails_with_cell_and_field() {
+        let text = SKY130_FD_SC_HD.replace("enable = \"!GATE_N\"", "enable = \"!GATE_B\"");
+        let error = format!("{:#}", Description::parse(&text).unwrap_err());
+        assert!(error.contains("dlxbn_2") && error.contains("latch.enable") && error.contains("GATE_B"), "{error}");
+    }
+
+    #[test]
+    fn garbled_function_fails_with_cell_and_field() {
+        let text = SKY130_FD_SC_HD.replace("Q_N = \"IQ_N\"", "Q_N = \"IQ_N &\"");
+        let error = format!("{:#}", Description::parse(&text).unwrap_err());
+        assert!(error.contains("dlxbn_2") && error.contains("functions.Q_N"), "{error}");
+        let text = SKY130_FD_SC_HD.replace("Q = \"IQ\"\n\n# Transparent", "Q = \"IX\"\n\n# Transparent");
+        let error = format!("{:#}", Description::parse(&text).unwrap_err());
+        assert!(error.contains("dlxtp_1") && error.contains("functions.Q") && error.contains("'IX'"), "{error}");
+    }
+
+    #[test]
+    fn latch_without_its_group_or_data_pin_fails() {
+        let text = SKY130_FD_SC_HD.replace("data_in = \"D\"\n[cell.roles]\nD = \"data\"\nGATE_N", "data_in = \"DX\"\n[cell.roles]\nD = \"data\"\nGATE_N");
+        let error = format!("{:#}", Description::parse(&text).unwrap_err());
+        assert!(error.contains("dlxbn_2") && error.contains("latch.data_in"), "{error}");
     }
 
     #[test]

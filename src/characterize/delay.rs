@@ -1,10 +1,10 @@
 use super::refine::{Evaluate, Point};
 use super::stimulus::{self, edges, Conditions, Stimulus};
 use super::Context;
-use crate::cells::Kind;
+use crate::cells::{Cell, Kind};
 use crate::measure::{crossing, pass};
 use crate::spice::job::{JobResult, Window};
-use anyhow::{bail, Context as _, Result};
+use anyhow::{anyhow, bail, Context as _, Result};
 
 pub const CELL_RISE: usize = 0;
 pub const CELL_FALL: usize = 1;
@@ -12,24 +12,49 @@ pub const RISE_TRANSITION: usize = 2;
 pub const FALL_TRANSITION: usize = 3;
 pub const TABLE_NAMES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
 
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum ArcKind {
+    Combinational,
+    Transparent, // a latch's data to output while the latch is open
+    Enable,      // a latch's enable edge that opens it
+}
+
 #[derive(Clone, Debug)]
 pub struct DelayArc {
     pub from: String,
     pub to: String,
-    pub positive: bool,
+    pub kind: ArcKind,
     pub states: Vec<String>,
 }
 
-pub fn arcs(context: &Context) -> Result<Vec<DelayArc>> {
-    let cell = context.cell;
+impl DelayArc {
+    pub fn label(&self) -> String {
+        format!("{}-{}", self.from, self.to)
+    }
+}
+
+pub fn arcs(cell: &Cell) -> Result<Vec<DelayArc>> {
+    let arc = |from: &str, to: &str, kind: ArcKind, states: &[&str]| DelayArc { from: from.to_string(), to: to.to_string(), kind, states: states.iter().map(|state| state.to_string()).collect() };
     match cell.kind {
-        Kind::Inverter => Ok(vec![DelayArc { from: cell.inputs[0].clone(), to: cell.outputs[0].clone(), positive: false, states: vec![format!("{}", cell.inputs[0])] }]),
-        Kind::ClockGate => Ok(vec![DelayArc {
-            from: cell.pin_with_role("clock_gate_clock")?.to_string(),
-            to: cell.pin_with_role("clock_gate_out")?.to_string(),
-            positive: true,
-            states: vec!["enable held".to_string(), "enable falls while the clock is high".to_string()],
-        }]),
+        Kind::Inverter => Ok(vec![arc(&cell.inputs[0], &cell.outputs[0], ArcKind::Combinational, &[&cell.inputs[0]])]),
+        Kind::ClockGate => Ok(vec![arc(
+            cell.pin_with_role("clock_gate_clock")?,
+            cell.pin_with_role("clock_gate_out")?,
+            ArcKind::Combinational,
+            &["enable held", "enable falls while the clock is high"],
+        )]),
+        Kind::Latch => {
+            let (enable, _) = cell.latch_enable()?;
+            let data = &cell.latch()?.data_in;
+            let mut found = Vec::new();
+            for output in &cell.outputs {
+                found.push(arc(data, output, ArcKind::Transparent, &["latch open"]));
+            }
+            for output in &cell.outputs {
+                found.push(arc(enable, output, ArcKind::Enable, &["D high while closed", "D low while closed"]));
+            }
+            Ok(found)
+        }
     }
 }
 
@@ -38,81 +63,123 @@ pub fn settle(load: f64, ramp: f64) -> f64 {
     0.4e-9 + ramp + 40e3 * load
 }
 
+// One transient and the input edges whose output answers it measures: ramp start and direction.
 pub struct EdgePlan {
     pub stimulus: Stimulus,
-    pub first: f64,  // start of the input's rising ramp
-    pub second: f64, // start of the input's falling ramp
+    pub edges: Vec<(f64, bool)>,
 }
 
-// One transient carries both edges of the input.
 pub fn plan(context: &Context, arc: &DelayArc, state: usize, slew: f64, load: f64) -> Result<EdgePlan> {
     let conditions = &context.conditions;
+    let cell = context.cell;
     let vdd = conditions.vdd;
     let rise = conditions.ramp(slew, true);
     let fall = conditions.ramp(slew, false);
     let first = 0.1e-9;
+    if state >= arc.states.len() {
+        bail!("{} has no side state {state}", arc.label());
+    }
+
+    // LATCH ENABLE: OPEN WITH D AT THE OLD LEVEL, CLOSE, MOVE D, OPEN AGAIN
+    if arc.kind == ArcKind::Enable {
+        let (enable, open_high) = cell.latch_enable()?;
+        let data = &cell.latch()?.data_in;
+        let new_high = state == 0;
+        let fast = conditions.ramp(context.grids.constrained_fastest, true);
+        let ramp = conditions.ramp(slew, open_high);
+        let close = first + settle(load, fast);
+        let change = close + fast + 0.2e-9;
+        let open = change + fast + settle(load, fast);
+        let end = open + ramp + settle(load, ramp);
+        let mut stimulus = Stimulus::new(end);
+        stimulus.waveform(enable, edges(open_high, vdd, &[(close, fast), (open, ramp)])?, fast.min(ramp));
+        stimulus.waveform(data, edges(!new_high, vdd, &[(change, fast)])?, fast);
+        stimulus.load(&arc.to, load);
+        return Ok(EdgePlan { stimulus, edges: vec![(open, open_high)] });
+    }
+
     let second = first + rise + settle(load, rise);
     let end = second + fall + settle(load, fall);
     let mut stimulus = Stimulus::new(end);
     stimulus.waveform(&arc.from, edges(false, vdd, &[(first, rise), (second, fall)])?, rise.min(fall));
     stimulus.load(&arc.to, load);
-    if context.cell.kind == Kind::ClockGate {
-        let enable = context.cell.pin_with_role("clock_gate_enable")?;
-        match state {
-            0 => stimulus.hold(enable, vdd),
-            1 => {
-                let ramp = conditions.ramp(context.grids.constrained_fastest, false);
-                let change = first + rise + 0.5 * settle(load, rise);
-                stimulus.waveform(enable, edges(true, vdd, &[(change, ramp)])?, ramp);
+    match cell.kind {
+        Kind::ClockGate => {
+            let enable = cell.pin_with_role("clock_gate_enable")?;
+            match state {
+                0 => stimulus.hold(enable, vdd),
+                _ => {
+                    let ramp = conditions.ramp(context.grids.constrained_fastest, false);
+                    let change = first + rise + 0.5 * settle(load, rise);
+                    stimulus.waveform(enable, edges(true, vdd, &[(change, ramp)])?, ramp);
+                }
             }
-            _ => bail!("clock gate delay state {state} is not defined"),
         }
+        Kind::Latch => {
+            let (enable, open_high) = cell.latch_enable()?;
+            stimulus.hold(enable, if open_high { vdd } else { 0.0 });
+        }
+        Kind::Inverter => {}
     }
-    Ok(EdgePlan { stimulus, first, second })
+    Ok(EdgePlan { stimulus, edges: vec![(first, true), (second, false)] })
 }
+
+// What the output did after each measured input edge: the input's direction and the output's, if it moved.
+pub type Observed = Vec<(bool, Option<bool>)>;
 
 #[derive(Clone, Debug)]
 pub struct EdgeFigures {
-    pub rise_delay: f64,
-    pub rise_slew: f64,
-    pub fall_delay: f64,
-    pub fall_slew: f64,
+    pub rise: Option<(f64, f64)>, // delay and slew of the output's rise
+    pub fall: Option<(f64, f64)>,
+    pub observed: Observed,
 }
 
 pub fn figures(conditions: &Conditions, arc: &DelayArc, plan: &EdgePlan, result: &JobResult) -> Result<EdgeFigures> {
     let input = &result.crossings[0];
     let output = &result.crossings[1];
-    let (in_mid_rise, in_mid_fall) = (stimulus::IN_RISE, stimulus::IN_FALL);
-    let mid = |rising: bool| if rising { stimulus::OUT_RISE } else { stimulus::OUT_FALL };
-    let slew = |rising: bool, after: f64| -> Result<f64> {
-        let (low, high) = if rising { (stimulus::SLEW_LOW_RISE, stimulus::SLEW_HIGH_RISE) } else { (stimulus::SLEW_LOW_FALL, stimulus::SLEW_HIGH_FALL) };
-        Ok(conditions.slew_from(crossing::slew(output, low, high, rising, after)?))
-    };
+    let end = plan.stimulus.end;
+    let mut found = EdgeFigures { rise: None, fall: None, observed: Vec::new() };
+    for (position, &(start, input_rising)) in plan.edges.iter().enumerate() {
+        let by = plan.edges.get(position + 1).map(|edge| edge.0).unwrap_or(end);
 
-    // Each output edge must finish before the next input edge starts.
-    let out_first = arc.positive;
-    let settled = |rising: bool, by: f64| -> Result<()> {
-        let level = if rising { stimulus::L90 } else { stimulus::L10 };
-        match crossing::first_after(output, level, rising, plan.first) {
-            Some(time) if time <= by => Ok(()),
-            _ => bail!("{} did not finish its {} edge before {by:e} s", arc.to, if rising { "rising" } else { "falling" }),
+        // The output's first mid crossing after the edge starts, in either direction, gives its answer.
+        let up = crossing::first_after(output, stimulus::OUT_RISE, true, start).filter(|time| *time < by);
+        let down = crossing::first_after(output, stimulus::OUT_FALL, false, start).filter(|time| *time < by);
+        let output_rising = match (up, down) {
+            (Some(up), Some(down)) => up < down,
+            (Some(_), None) => true,
+            (None, Some(_)) => false,
+            (None, None) => {
+                found.observed.push((input_rising, None));
+                continue;
+            }
+        };
+        found.observed.push((input_rising, Some(output_rising)));
+
+        // Each output edge must finish before the next input edge starts.
+        let level = if output_rising { stimulus::L90 } else { stimulus::L10 };
+        if !crossing::first_after(output, level, output_rising, start).is_some_and(|time| time <= by) {
+            bail!("{} did not finish its {} edge before {by:e} s", arc.to, if output_rising { "rising" } else { "falling" });
         }
-    };
-    settled(out_first, plan.second)?;
-
-    let first_delay = crossing::delay(input, output, in_mid_rise, mid(out_first), true, out_first, plan.first)?;
-    let first_slew = slew(out_first, plan.first)?;
-    let second_delay = crossing::delay(input, output, in_mid_fall, mid(!out_first), false, !out_first, plan.second)?;
-    let second_slew = slew(!out_first, plan.second)?;
-    let last = result.last[1];
-    if !pass::reaches(last, !out_first, conditions.vdd, 0.1) {
-        bail!("{} ended at {last:.3} V, short of its rail", arc.to);
+        let input_mid = if input_rising { stimulus::IN_RISE } else { stimulus::IN_FALL };
+        let output_mid = if output_rising { stimulus::OUT_RISE } else { stimulus::OUT_FALL };
+        let delay = crossing::delay(input, output, input_mid, output_mid, input_rising, output_rising, start)?;
+        let (low, high) = if output_rising { (stimulus::SLEW_LOW_RISE, stimulus::SLEW_HIGH_RISE) } else { (stimulus::SLEW_LOW_FALL, stimulus::SLEW_HIGH_FALL) };
+        let slew = conditions.slew_from(crossing::slew(output, low, high, output_rising, start)?);
+        let slot = if output_rising { &mut found.rise } else { &mut found.fall };
+        if slot.is_some() {
+            bail!("{} rose or fell twice in one transient, so its edges can not be told apart", arc.to);
+        }
+        *slot = Some((delay, slew));
     }
-    Ok(if out_first {
-        EdgeFigures { rise_delay: first_delay, rise_slew: first_slew, fall_delay: second_delay, fall_slew: second_slew }
-    } else {
-        EdgeFigures { rise_delay: second_delay, rise_slew: second_slew, fall_delay: first_delay, fall_slew: first_slew }
-    })
+
+    let last = result.last[1];
+    if let Some(&(_, Some(rising))) = found.observed.iter().rev().find(|(_, output)| output.is_some()) {
+        if !pass::reaches(last, rising, conditions.vdd, 0.1) {
+            bail!("{} ended at {last:.3} V, short of its rail", arc.to);
+        }
+    }
+    Ok(found)
 }
 
 pub fn measure_state(context: &Context, arc: &DelayArc, state: usize, slew: f64, load: f64) -> Result<EdgeFigures> {
@@ -120,20 +187,96 @@ pub fn measure_state(context: &Context, arc: &DelayArc, state: usize, slew: f64,
     let probes = vec![stimulus::probe(&arc.from), stimulus::probe(&arc.to)];
     let job = stimulus::job(&context.conditions, &plan.stimulus, &probes, Vec::<Window>::new())?;
     let result = context.sim.run(&context.bench, job)?;
-    figures(&context.conditions, arc, &plan, &result).with_context(|| format!("{}-{} state '{}' at slew {slew:e} s, load {load:e} F", arc.from, arc.to, arc.states[state]))
+    figures(&context.conditions, arc, &plan, &result).with_context(|| format!("{} state '{}' at slew {slew:e} s, load {load:e} F", arc.label(), arc.states[state]))
 }
 
-// The table entry is the slowest side state, with that state's own slew.
+// The table entry is the slowest side state that gives each output edge, with that state's own slew.
+pub fn slowest_edges(arc: &DelayArc, states: &[EdgeFigures]) -> Result<Vec<f64>> {
+    let pick = |rising: bool| -> Result<(f64, f64)> {
+        let given: Vec<(f64, f64)> = states.iter().filter_map(|state| if rising { state.rise } else { state.fall }).collect();
+        if given.is_empty() {
+            bail!("no side state of {} gives an output {}", arc.label(), if rising { "rise" } else { "fall" });
+        }
+        let (_, delay, slew) = pass::slowest(&given)?;
+        Ok((delay, slew))
+    };
+    let (rise_delay, rise_slew) = pick(true)?;
+    let (fall_delay, fall_slew) = pick(false)?;
+    Ok(vec![rise_delay, fall_delay, rise_slew, fall_slew])
+}
+
 pub fn measure_point(context: &Context, arc: &DelayArc, slew: f64, load: f64) -> Result<Vec<f64>> {
     let states: Vec<EdgeFigures> = std::thread::scope(|scope| {
         let handles: Vec<_> = (0..arc.states.len()).map(|state| scope.spawn(move || measure_state(context, arc, state, slew, load))).collect();
-        handles.into_iter().map(|handle| handle.join().map_err(|_| anyhow::anyhow!("measurement thread panicked"))?).collect::<Result<Vec<_>>>()
+        handles.into_iter().map(|handle| handle.join().map_err(|_| anyhow!("measurement thread panicked"))?).collect::<Result<Vec<_>>>()
     })?;
-    let rises: Vec<(f64, f64)> = states.iter().map(|state| (state.rise_delay, state.rise_slew)).collect();
-    let falls: Vec<(f64, f64)> = states.iter().map(|state| (state.fall_delay, state.fall_slew)).collect();
-    let (_, rise_delay, rise_slew) = pass::slowest(&rises)?;
-    let (_, fall_delay, fall_slew) = pass::slowest(&falls)?;
-    Ok(vec![rise_delay, fall_delay, rise_slew, fall_slew])
+    slowest_edges(arc, &states)
+}
+
+// SENSE AND TIMING TYPE, FROM WHAT THE OUTPUT DID
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Sense {
+    Positive,
+    Negative,
+    Non,
+}
+
+impl Sense {
+    pub fn liberty(self) -> &'static str {
+        match self {
+            Sense::Positive => "positive_unate",
+            Sense::Negative => "negative_unate",
+            Sense::Non => "non_unate",
+        }
+    }
+}
+
+pub fn sense(observed: &[(bool, Option<bool>)]) -> Result<Sense> {
+    let answered: Vec<(bool, bool)> = observed.iter().filter_map(|&(input, output)| output.map(|output| (input, output))).collect();
+    if answered.is_empty() {
+        bail!("the output never moved, so the arc has no sense");
+    }
+    let follows = answered.iter().any(|(input, output)| input == output);
+    let opposes = answered.iter().any(|(input, output)| input != output);
+    Ok(match (follows, opposes) {
+        (true, false) => Sense::Positive,
+        (false, true) => Sense::Negative,
+        _ => Sense::Non,
+    })
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Behaviour {
+    pub sense: Sense,
+    pub timing_type: &'static str,
+}
+
+// An enable arc's type is the one input edge that moves the output; the others are combinational.
+pub fn behaviour(arc: &DelayArc, observed: &[(bool, Option<bool>)]) -> Result<Behaviour> {
+    let sense = sense(observed)?;
+    let timing_type = match arc.kind {
+        ArcKind::Combinational | ArcKind::Transparent => "combinational",
+        ArcKind::Enable => {
+            let moving: Vec<bool> = observed.iter().filter(|(_, output)| output.is_some()).map(|(input, _)| *input).collect();
+            match (moving.iter().all(|rising| *rising), moving.iter().all(|rising| !*rising)) {
+                (true, false) => "rising_edge",
+                (false, true) => "falling_edge",
+                _ => bail!("{} moves its output on both edges of {}, so it is no edge arc", arc.label(), arc.from),
+            }
+        }
+    };
+    Ok(Behaviour { sense, timing_type })
+}
+
+// Every side state at the table's first grid point; the grid's own runs then come from the cache.
+pub fn simulate_behaviour(context: &Context, arc: &DelayArc) -> Result<Behaviour> {
+    let (slews, loads) = context.grids.delay_grid(arc)?;
+    let (slew, load) = (slews[0], loads[0]);
+    let mut observed = Vec::new();
+    for state in 0..arc.states.len() {
+        observed.extend(measure_state(context, arc, state, slew, load)?.observed);
+    }
+    behaviour(arc, &observed).with_context(|| format!("{} at slew {slew:e} s, load {load:e} F", arc.label()))
 }
 
 pub struct DelayEvaluator<'a> {
@@ -145,7 +288,50 @@ impl Evaluate for DelayEvaluator<'_> {
     fn evaluate(&self, points: &[Point], _guesses: &[Option<Vec<f64>>]) -> Result<Vec<Vec<f64>>> {
         std::thread::scope(|scope| {
             let handles: Vec<_> = points.iter().map(|&(slew, load)| scope.spawn(move || measure_point(self.context, self.arc, slew, load))).collect();
-            handles.into_iter().map(|handle| handle.join().map_err(|_| anyhow::anyhow!("measurement thread panicked"))?).collect()
+            handles.into_iter().map(|handle| handle.join().map_err(|_| anyhow!("measurement thread panicked"))?).collect()
         })
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn sense_from_what_the_output_did() {
+        assert_eq!(sense(&[(true, Some(true)), (false, Some(false))]).unwrap(), Sense::Positive);
+        assert_eq!(sense(&[(true, Some(false)), (false, Some(true))]).unwrap(), Sense::Negative);
+        assert_eq!(sense(&[(true, Some(true)), (true, Some(false))]).unwrap(), Sense::Non);
+        assert_eq!(sense(&[(true, Some(false)), (true, Some(true))]).unwrap(), Sense::Non);
+        assert_eq!(sense(&[(true, None), (false, Some(false))]).unwrap(), Sense::Positive);
+        assert!(sense(&[(true, None), (false, None)]).is_err());
+        assert!(sense(&[]).is_err());
+    }
+
+    fn enable_arc() -> DelayArc {
+        DelayArc { from: "GATE".to_string(), to: "Q".to_string(), kind: ArcKind::Enable, states: vec!["D high".to_string(), "D low".to_string()] }
+    }
+
+    #[test]
+    fn edge_type_from_the_moving_edge() {
+        let arc = enable_arc();
+        assert_eq!(behaviour(&arc, &[(true, Some(true)), (true, Some(false))]).unwrap(), Behaviour { sense: Sense::Non, timing_type: "rising_edge" });
+        assert_eq!(behaviour(&arc, &[(false, Some(true)), (false, Some(false))]).unwrap().timing_type, "falling_edge");
+        assert!(behaviour(&arc, &[(true, Some(true)), (false, Some(false))]).is_err());
+        let transparent = DelayArc { kind: ArcKind::Transparent, ..arc };
+        assert_eq!(behaviour(&transparent, &[(true, Some(true)), (false, Some(false))]).unwrap().timing_type, "combinational");
+    }
+
+    #[test]
+    fn slowest_state_of_each_edge_in_both_orders() {
+        let arc = enable_arc();
+        let high = EdgeFigures { rise: Some((120e-12, 40e-12)), fall: None, observed: vec![(true, Some(true))] };
+        let low = EdgeFigures { rise: None, fall: Some((90e-12, 30e-12)), observed: vec![(true, Some(false))] };
+        let slow = EdgeFigures { rise: Some((150e-12, 45e-12)), fall: Some((80e-12, 20e-12)), observed: vec![] };
+        let forward = slowest_edges(&arc, &[high.clone(), low.clone(), slow.clone()]).unwrap();
+        let backward = slowest_edges(&arc, &[slow, low, high.clone()]).unwrap();
+        assert_eq!(forward, vec![150e-12, 90e-12, 45e-12, 30e-12]);
+        assert_eq!(forward, backward);
+        assert!(slowest_edges(&arc, &[high]).unwrap_err().to_string().contains("output fall"));
     }
 }

@@ -6,7 +6,7 @@ pub mod stimulus;
 pub mod study;
 pub mod write;
 
-use crate::cells::{self, Cell, Description, Kind};
+use crate::cells::{self, Cell, Description};
 use crate::liberty::{self, Group, Header, Table};
 use crate::spice::bench::{self, Bench, BenchInput};
 use crate::spice::cache::{self, Cache};
@@ -41,10 +41,49 @@ pub struct Options {
 pub struct Flow {
     pub name: String,
     pub kit: String,
-    pub cells: Vec<String>,
-    pub corners: Vec<String>,
+    #[serde(rename = "library")]
+    pub libraries: Vec<Library>,
     #[serde(default)]
     pub method: Method,
+}
+
+// One Liberty file a corner, written as build/liberty/NAME__CORNER.lib with every cell listed.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Library {
+    pub name: String,
+    pub cells: Vec<String>,
+    pub corners: Vec<String>,
+}
+
+// One cell at one corner, and the library that holds it.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Part {
+    pub library: String,
+    pub cell: String,
+    pub corner: String,
+}
+
+pub fn liberty_path(root: &Path, library: &str, corner: &str) -> PathBuf {
+    root.join("build/liberty").join(format!("{library}__{corner}.lib"))
+}
+
+fn unique(names: impl Iterator<Item = String>) -> Vec<String> {
+    let mut found: Vec<String> = Vec::new();
+    for name in names {
+        if !found.contains(&name) {
+            found.push(name);
+        }
+    }
+    found
+}
+
+pub fn cells_of(parts: &[Part]) -> Vec<String> {
+    unique(parts.iter().map(|part| part.cell.clone()))
+}
+
+pub fn corners_of(parts: &[Part]) -> Vec<String> {
+    unique(parts.iter().map(|part| part.corner.clone()))
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -114,19 +153,60 @@ impl Flow {
             None => (CI_FLOW.to_string(), "the embedded CI flow".to_string()),
         };
         let flow: Flow = toml::from_str(&text).with_context(|| format!("cannot read {origin}"))?;
-        if flow.cells.is_empty() || flow.corners.is_empty() {
-            bail!("{origin} names no cell or no corner");
+        if flow.libraries.is_empty() {
+            bail!("{origin} names no library");
+        }
+        let mut seen: Vec<(&str, &str)> = Vec::new();
+        for (position, library) in flow.libraries.iter().enumerate() {
+            if library.name.is_empty() || !library.name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+                bail!("{origin}: library '{}' needs a name of letters, digits and underscores", library.name);
+            }
+            if flow.libraries[..position].iter().any(|other| other.name == library.name) {
+                bail!("{origin}: library {} is named twice", library.name);
+            }
+            if library.cells.is_empty() || library.corners.is_empty() {
+                bail!("{origin}: library {} names no cell or no corner", library.name);
+            }
+            for cell in &library.cells {
+                for corner in &library.corners {
+                    if seen.contains(&(cell.as_str(), corner.as_str())) {
+                        bail!("{origin}: {cell} at {corner} is in two libraries");
+                    }
+                    seen.push((cell, corner));
+                }
+            }
         }
         Ok(flow)
+    }
+
+    pub fn parts(&self) -> Vec<Part> {
+        let mut parts = Vec::new();
+        for library in &self.libraries {
+            for corner in &library.corners {
+                for cell in &library.cells {
+                    parts.push(Part { library: library.name.clone(), cell: cell.clone(), corner: corner.clone() });
+                }
+            }
+        }
+        parts
+    }
+
+    pub fn cells(&self) -> Vec<String> {
+        cells_of(&self.parts())
+    }
+
+    pub fn corners(&self) -> Vec<String> {
+        corners_of(&self.parts())
     }
 }
 
 // Index grids taken from the shipped corner: only the index values, never a table entry.
 #[derive(Clone, Debug)]
 pub struct Grids {
-    pub delay_slews: Vec<f64>,
+    pub delay_slews: Vec<f64>, // the first delay arc's, for runs that need a typical input edge and load
     pub delay_loads: Vec<f64>,
-    pub clock_slews: Vec<f64>,
+    pub delay_grids: Vec<(String, Vec<f64>, Vec<f64>)>, // each delay arc's, by its label
+    pub clock_slews: Vec<f64>, // the related pin's: CLK of a clock gate, the enable of a latch
     pub constrained_slews: Vec<f64>,
     pub pulse_slews: Vec<f64>,
     pub constraint_load: f64,
@@ -141,10 +221,6 @@ pub fn grids(library: &Group, header: &Header, cell: &Cell, full_name: &str) -> 
     let shipped = liberty::cell(library, full_name).ok_or_else(|| anyhow!("the shipped corner has no cell {full_name}"))?;
     let time = header.units.time;
     let cap = header.units.capacitance;
-    let (input, output) = match cell.kind {
-        Kind::Inverter => (cell.inputs[0].as_str(), cell.outputs[0].as_str()),
-        Kind::ClockGate => (cell.pin_with_role("clock_gate_clock")?, cell.pin_with_role("clock_gate_out")?),
-    };
     let find = |pin: &str, related: &str, timing_type: &str, kind: &str| -> Result<Table> {
         let group = liberty::pin(shipped, pin).ok_or_else(|| anyhow!("{full_name} has no pin {pin} in the shipped corner"))?;
         for timing in liberty::timing_groups(group) {
@@ -156,26 +232,53 @@ pub fn grids(library: &Group, header: &Header, cell: &Cell, full_name: &str) -> 
         }
         bail!("{full_name} pin {pin} has no {timing_type} {kind} table related to {related}")
     };
-    let delay = find(output, input, "combinational", "cell_rise")?;
-    let (delay_slews, delay_loads) = index_of(&delay, (time, cap));
-    let (clock_slews, constrained_slews, pulse_slews) = if cell.kind == Kind::ClockGate {
-        let enable = cell.pin_with_role("clock_gate_enable")?;
-        let setup = find(enable, input, "setup_rising", "rise_constraint")?;
-        let (clock, constrained) = index_of(&setup, (time, time));
-        let pulse = find(input, input, "min_pulse_width", "fall_constraint")?;
-        (clock, constrained, pulse.index_1.iter().map(|x| x * time).collect())
-    } else {
-        (Vec::new(), Vec::new(), Vec::new())
+
+    // Each delay arc starts from its own shipped grid; the outputs of one cell may differ in load.
+    let mut delay_grids = Vec::new();
+    for arc in delay::arcs(cell)? {
+        let timing_type = match arc.kind {
+            delay::ArcKind::Enable if cell.latch_enable()?.1 => "rising_edge",
+            delay::ArcKind::Enable => "falling_edge",
+            _ => "combinational",
+        };
+        let (slews, loads) = index_of(&find(&arc.to, &arc.from, timing_type, "cell_rise")?, (time, cap));
+        if slews.is_empty() || loads.is_empty() {
+            bail!("the shipped {} table of {full_name} has an empty index", arc.label());
+        }
+        delay_grids.push((arc.label(), slews, loads));
+    }
+    let (_, delay_slews, delay_loads) = delay_grids.first().cloned().ok_or_else(|| anyhow!("{full_name} has no delay arc"))?;
+
+    let (clock_slews, constrained_slews, pulse_slews) = match constraint::checks(cell)?.as_slice() {
+        [] => (Vec::new(), Vec::new(), Vec::new()),
+        checks => {
+            let plans = constraint::plans(cell)?;
+            let (constrained, related) = plans.pins(Check::SetupRise);
+            let setup = find(constrained, related, plans.timing_type(Check::SetupRise), Check::SetupRise.table())?;
+            let (clock, constrained) = index_of(&setup, (time, time));
+            let pulse_check = checks.iter().rev().find(|check| check.is_pulse()).ok_or_else(|| anyhow!("{full_name} has no pulse-width check"))?;
+            let (pin, related) = plans.pins(*pulse_check);
+            let pulse = find(pin, related, plans.timing_type(*pulse_check), pulse_check.table())?;
+            (clock, constrained, pulse.index_1.iter().map(|x| x * time).collect())
+        }
     };
     Ok(Grids {
         constraint_load: delay_loads[0],
         constrained_fastest: constrained_slews.first().copied().unwrap_or(delay_slews[0]),
         delay_slews,
         delay_loads,
+        delay_grids,
         clock_slews,
         constrained_slews,
         pulse_slews,
     })
+}
+
+impl Grids {
+    pub fn delay_grid(&self, arc: &delay::DelayArc) -> Result<(&[f64], &[f64])> {
+        let label = arc.label();
+        self.delay_grids.iter().find(|(name, _, _)| *name == label).map(|(_, slews, loads)| (slews.as_slice(), loads.as_slice())).ok_or_else(|| anyhow!("no shipped grid was read for {label}"))
+    }
 }
 
 pub struct Context<'a> {
@@ -188,12 +291,19 @@ pub struct Context<'a> {
     pub grids: Grids,
 }
 
+pub struct DelayResult {
+    pub arc: delay::DelayArc,
+    pub behaviour: Result<delay::Behaviour>, // sense and timing type, from what the output did
+    pub refined: Result<Refined>,
+}
+
 pub struct CellResult {
+    pub library: String,
     pub cell: String,
     pub full_name: String,
     pub corner: String,
     pub area: f64,
-    pub delays: Vec<(delay::DelayArc, Result<Refined>)>,
+    pub delays: Vec<DelayResult>,
     pub constraints: Vec<(Check, Result<Refined>)>,
     pub capacitance: Vec<(String, Result<statics::PinCapacitance>)>,
     pub leakage: Option<Result<Vec<statics::Leakage>>>,
@@ -221,33 +331,31 @@ pub fn run_id(flow: &str) -> String {
     format!("{flow}-{commit}-{date}")
 }
 
-// Cells and corners of a flow that the filters keep; a filter naming anything outside the flow fails.
-pub fn select(flow: &Flow, description: &Description, cells: &[String], corners: &[String]) -> Result<(Vec<String>, Vec<String>)> {
-    let cells_selected: Vec<String> = flow
-        .cells
-        .iter()
-        .filter(|cell| cells.is_empty() || cells.iter().any(|filter| filter == *cell || filter.strip_prefix(&description.kit.prefix) == Some(cell.as_str())))
-        .cloned()
-        .collect();
-    let corners_selected: Vec<String> = flow.corners.iter().filter(|corner| corners.is_empty() || corners.contains(corner)).cloned().collect();
+// The parts of a flow that the filters keep; a filter naming anything outside the flow fails.
+pub fn select(flow: &Flow, description: &Description, cells: &[String], corners: &[String]) -> Result<Vec<Part>> {
+    let flow_cells = flow.cells();
+    let flow_corners = flow.corners();
     for filter in corners {
-        if !flow.corners.contains(filter) {
+        if !flow_corners.contains(filter) {
             bail!("corner '{filter}' is not in flow {}", flow.name);
         }
     }
+    let mut wanted_cells = Vec::new();
     for filter in cells {
         let cell = description.cell(filter)?;
-        if !flow.cells.contains(&cell.name) {
+        if !flow_cells.contains(&cell.name) {
             bail!("cell '{filter}' is not in flow {}", flow.name);
         }
+        wanted_cells.push(cell.name.clone());
     }
-    if cells_selected.is_empty() || corners_selected.is_empty() {
-        bail!("the filters leave no cell or no corner of flow {}", flow.name);
+    let parts: Vec<Part> = flow.parts().into_iter().filter(|part| (wanted_cells.is_empty() || wanted_cells.contains(&part.cell)) && (corners.is_empty() || corners.contains(&part.corner))).collect();
+    if parts.is_empty() {
+        bail!("the filters leave no cell at any corner of flow {}", flow.name);
     }
-    for cell in &cells_selected {
-        description.cell(cell)?;
+    for cell in cells_of(&parts) {
+        description.cell(&cell)?;
     }
-    Ok((cells_selected, corners_selected))
+    Ok(parts)
 }
 
 pub fn read_corners(description: &Description, names: &[String]) -> Result<Vec<CornerData>> {
@@ -299,34 +407,42 @@ fn constraint_transients(n1: usize, n2: usize, rounds: usize) -> usize {
     n1 * n2 * SEARCH_TRANSIENTS + n1 + 2 * (cells + border) + 2 * checks * rounds
 }
 
-pub fn count(flow: &Flow, description: &Description, corners: &[CornerData], selected: &[String]) -> Result<Vec<(String, String, String, usize)>> {
+pub fn count(flow: &Flow, description: &Description, corners: &[CornerData], parts: &[Part]) -> Result<Vec<(String, String, String, usize)>> {
     let method = &flow.method;
     let mut rows = Vec::new();
-    for name in selected {
-        let cell = description.cell(name)?;
+    for part in parts {
+        let cell = description.cell(&part.cell)?;
         let full = description.full_name(cell);
-        for corner in corners {
-            let grids = grids(&corner.library, &corner.header, cell, &full)?;
-            let states = if cell.kind == Kind::ClockGate { 2 } else { 1 };
-            let (n1, n2) = (grids.delay_slews.len(), grids.delay_loads.len());
-            let delay = states * (n1 * n2 + (n1 - 1) * (n2 - 1) + method.delay_unseen);
-            rows.push((full.clone(), corner.name.clone(), "delay and slew, before insertion".to_string(), delay));
-            let most = states * ((n1 + method.delay_inserts) * (n2 + method.delay_inserts) * 4 + method.delay_unseen);
-            rows.push((full.clone(), corner.name.clone(), "delay and slew, at most".to_string(), most));
-            if cell.kind == Kind::ClockGate {
-                let (c1, c2) = (grids.clock_slews.len(), grids.constrained_slews.len());
-                rows.push((full.clone(), corner.name.clone(), "setup and hold, 4 tables, before insertion".to_string(), 4 * constraint_transients(c1, c2, 1)));
-                let (i1, i2) = (c1 + method.constraint_inserts, c2 + method.constraint_inserts);
-                rows.push((full.clone(), corner.name.clone(), "setup and hold, 4 tables, at most".to_string(), 4 * constraint_transients(i1, i2, 1 + method.rounds)));
-                let p1 = grids.pulse_slews.len();
-                rows.push((full.clone(), corner.name.clone(), "pulse width, 3 searches an entry, before insertion".to_string(), 3 * constraint_transients(p1, 1, 1)));
-                rows.push((full.clone(), corner.name.clone(), "pulse width, 3 searches an entry, at most".to_string(), 3 * constraint_transients(p1 + method.pulse_inserts, 1, 1 + method.rounds)));
-            }
-            let inputs = cell.inputs.len();
-            rows.push((full.clone(), corner.name.clone(), "capacitance".to_string(), inputs * (1 << (inputs - 1))));
-            let leak = if cell.kind == Kind::ClockGate { 6 } else { 2 };
-            rows.push((full.clone(), corner.name.clone(), "leakage".to_string(), leak));
+        let corner = corners.iter().find(|corner| corner.name == part.corner).ok_or_else(|| anyhow!("corner {} was not read", part.corner))?;
+        let grids = grids(&corner.library, &corner.header, cell, &full)?;
+        let mut row = |kind: String, number: usize| rows.push((full.clone(), corner.name.clone(), kind, number));
+
+        let (mut before, mut most) = (0, 0);
+        for arc in delay::arcs(cell)? {
+            let (slews, loads) = grids.delay_grid(&arc)?;
+            let (n1, n2, states) = (slews.len(), loads.len(), arc.states.len());
+            before += states * (n1 * n2 + (n1 - 1) * (n2 - 1) + method.delay_unseen);
+            most += states * ((n1 + method.delay_inserts) * (n2 + method.delay_inserts) * 4 + method.delay_unseen);
         }
+        row("delay and slew, before insertion".to_string(), before);
+        row("delay and slew, at most".to_string(), most);
+
+        let checks = constraint::checks(cell)?;
+        if !checks.is_empty() {
+            let plans = constraint::plans(cell)?;
+            let tables = checks.iter().filter(|check| !check.is_pulse()).count();
+            let (c1, c2) = (grids.clock_slews.len(), grids.constrained_slews.len());
+            row(format!("setup and hold, {tables} tables, before insertion"), tables * constraint_transients(c1, c2, 1));
+            let (i1, i2) = (c1 + method.constraint_inserts, c2 + method.constraint_inserts);
+            row(format!("setup and hold, {tables} tables, at most"), tables * constraint_transients(i1, i2, 1 + method.rounds));
+            let searches: usize = checks.iter().filter(|check| check.is_pulse()).map(|check| plans.states(*check).len()).sum();
+            let p1 = grids.pulse_slews.len();
+            row(format!("pulse width, {searches} searches an entry, before insertion"), searches * constraint_transients(p1, 1, 1));
+            row(format!("pulse width, {searches} searches an entry, at most"), searches * constraint_transients(p1 + method.pulse_inserts, 1, 1 + method.rounds));
+        }
+        let inputs = cell.inputs.len();
+        row("capacitance".to_string(), inputs * (1 << (inputs - 1)));
+        row("leakage".to_string(), statics::leak_state_count(cell)?);
     }
     Ok(rows)
 }
@@ -336,12 +452,13 @@ pub fn run(options: &Options) -> Result<()> {
     let description = Description::for_kit(&flow.kit)?;
     let method = flow.method.clone();
 
-    let (cells_selected, corners_selected) = select(&flow, &description, &options.cells, &options.corners)?;
+    let parts = select(&flow, &description, &options.cells, &options.corners)?;
+    let corners_selected = corners_of(&parts);
 
     eprintln!("reading {} shipped corner(s) for their headers and index grids", corners_selected.len());
     let corners = read_corners(&description, &corners_selected)?;
 
-    let rows = count(&flow, &description, &corners, &cells_selected)?;
+    let rows = count(&flow, &description, &corners, &parts)?;
     println!("{:<28} {:<14} {:<38} {:>10}", "cell", "corner", "job type", "transients");
     for (cell, corner, kind, number) in &rows {
         println!("{cell:<28} {corner:<14} {kind:<38} {number:>10}");
@@ -356,7 +473,7 @@ pub fn run(options: &Options) -> Result<()> {
 
     let root = std::env::current_dir()?;
     let started = std::time::Instant::now();
-    let engine = Engine::start(&flow, &description, &corners, &cells_selected, options.jobs, &root, &std::env::current_exe()?, None)?;
+    let engine = Engine::start(&flow, &description, &corners, &parts, options.jobs, &root, &std::env::current_exe()?, None)?;
     let (sim, run, run_dir) = (&engine.sim, &engine.run, &engine.run_dir);
     if !std::io::IsTerminal::is_terminal(&std::io::stderr()) {
         sim.report_every(PROGRESS_EVERY, expected, most);
@@ -365,28 +482,27 @@ pub fn run(options: &Options) -> Result<()> {
     let lef = cells::expand(&description.kit.lef)?;
 
     // CHARACTERISE EVERY CELL AT EVERY CORNER
-    let progress = indicatif::ProgressBar::new((cells_selected.len() * corners.len()) as u64);
+    let progress = indicatif::ProgressBar::new(parts.len() as u64);
     progress.set_style(indicatif::ProgressStyle::with_template("{elapsed_precise} [{bar:30}] {pos}/{len} cell-corners {msg}").map_err(|error| anyhow!("{error}"))?);
     let results: Vec<CellResult> = std::thread::scope(|scope| {
         let mut handles = Vec::new();
-        for corner in &corners {
-            for name in &cells_selected {
-                let sim = &sim;
-                let description = &description;
-                let method = &method;
-                let lef = &lef;
-                let progress = &progress;
-                let arcs = &options.arcs;
-                handles.push(scope.spawn(move || -> Result<CellResult> {
-                    let cell = description.cell(name)?;
-                    let context = engine.context(corner, description, cell, method)?;
-                    let area = cells::lef_area(lef, &context.full_name)?;
-                    let result = characterize_cell(&context, arcs, area)?;
-                    progress.inc(1);
-                    progress.set_message(format!("{} at {} done, {} transients run, {} from cache", cell.name, corner.name, sim.runs.load(std::sync::atomic::Ordering::Relaxed), sim.hits.load(std::sync::atomic::Ordering::Relaxed)));
-                    Ok(result)
-                }));
-            }
+        for part in &parts {
+            let corner = corners.iter().find(|corner| corner.name == part.corner).ok_or_else(|| anyhow!("corner {} was not read", part.corner))?;
+            let sim = &sim;
+            let description = &description;
+            let method = &method;
+            let lef = &lef;
+            let progress = &progress;
+            let arcs = &options.arcs;
+            handles.push(scope.spawn(move || -> Result<CellResult> {
+                let cell = description.cell(&part.cell)?;
+                let context = engine.context(corner, description, cell, method)?;
+                let area = cells::lef_area(lef, &context.full_name)?;
+                let result = characterize_cell(&context, &part.library, arcs, area)?;
+                progress.inc(1);
+                progress.set_message(format!("{} at {} done, {} transients run, {} from cache", cell.name, corner.name, sim.runs.load(std::sync::atomic::Ordering::Relaxed), sim.hits.load(std::sync::atomic::Ordering::Relaxed)));
+                Ok(result)
+            }));
         }
         handles.into_iter().map(|handle| handle.join().map_err(|_| anyhow!("characterisation thread panicked"))?).collect::<Result<Vec<_>>>()
     })?;
@@ -397,17 +513,19 @@ pub fn run(options: &Options) -> Result<()> {
     std::fs::create_dir_all(&liberty_dir)?;
     let partial = !options.arcs.is_empty() || !options.cells.is_empty();
     let mut misses = Vec::new();
-    for corner in &corners {
-        let at_corner: Vec<&CellResult> = results.iter().filter(|result| result.corner == corner.name).collect();
-        let conditions = conditions(corner, &method)?;
-        let path = liberty_dir.join(format!("ogrin__{}.lib", corner.name));
-        let previous = if partial && path.is_file() { Some(liberty::parse_file(&path)?) } else { None };
-        let (library, corner_misses) = write::library(&conditions, &description, &at_corner, previous.as_ref())?;
-        misses.extend(corner_misses);
-        std::fs::write(&path, liberty::write(&library)).with_context(|| format!("cannot write {}", path.display()))?;
-        eprintln!("wrote {}", path.display());
+    for library in &flow.libraries {
+        for corner in corners.iter().filter(|corner| parts.iter().any(|part| part.library == library.name && part.corner == corner.name)) {
+            let at_corner: Vec<&CellResult> = results.iter().filter(|result| result.library == library.name && result.corner == corner.name).collect();
+            let conditions = conditions(corner, &method)?;
+            let path = liberty_path(&root, &library.name, &corner.name);
+            let previous = if partial && path.is_file() { Some(liberty::parse_file(&path)?) } else { None };
+            let (written, corner_misses) = write::library(&library.name, &conditions, &description, &at_corner, previous.as_ref())?;
+            misses.extend(corner_misses);
+            std::fs::write(&path, liberty::write(&written)).with_context(|| format!("cannot write {}", path.display()))?;
+            eprintln!("wrote {}", path.display());
+        }
     }
-    let mut record = write::record(&run, &results, &misses, &method);
+    let mut record = write::record(&run, &description, &results, &misses, &method)?;
     let elapsed = started.elapsed().as_secs();
     record.push_str(&format!(
         "\nThe run simulated {} transients and took {} from the cache, with {} bench loads, in {} min {} s on {} workers.\n",
@@ -424,8 +542,9 @@ pub fn run(options: &Options) -> Result<()> {
     let logs = run_dir.join("tables");
     std::fs::create_dir_all(&logs)?;
     for result in &results {
-        let parts = result.delays.iter().map(|(arc, refined)| (format!("{}-{}", arc.from, arc.to), refined)).chain(result.constraints.iter().map(|(check, refined)| (check.name().replace('/', "__"), refined)));
-        for (name, refined) in parts {
+        let plans = if result.constraints.is_empty() { None } else { Some(constraint::plans(description.cell(&result.cell)?)?) };
+        let tables = result.delays.iter().map(|found| (found.arc.label(), &found.refined)).chain(result.constraints.iter().filter_map(|(check, refined)| plans.as_ref().map(|plans| (plans.name(*check).replace('/', "__"), refined))));
+        for (name, refined) in tables {
             let text = match refined {
                 Ok(refined) => format!("index_1 {:?}\nindex_2 {:?}\n{}\n", refined.index_1, refined.index_2, refined.log.join("\n")),
                 Err(error) => format!("failed: {error:#}\n"),
@@ -460,7 +579,7 @@ pub struct Engine {
 
 impl Engine {
     // Workers keep their folders under build/runs/RUN, or under RUN/PART for a second command of the same run.
-    pub fn start(flow: &Flow, description: &Description, corners: &[CornerData], cells_selected: &[String], jobs: Option<usize>, root: &Path, exe: &Path, part: Option<&str>) -> Result<Engine> {
+    pub fn start(flow: &Flow, description: &Description, corners: &[CornerData], parts: &[Part], jobs: Option<usize>, root: &Path, exe: &Path, part: Option<&str>) -> Result<Engine> {
         let method = &flow.method;
         let run = run_id(&flow.name);
         let run_dir = match part {
@@ -490,7 +609,7 @@ impl Engine {
                 let files = netlist::model_files(&models, &process)?;
                 model_hashes.insert(process.clone(), netlist::hash_files(&files)?);
             }
-            for name in cells_selected {
+            for name in cells_of(parts).iter().filter(|name| parts.iter().any(|part| &part.cell == *name && part.corner == corner.name)) {
                 let cell = description.cell(name)?;
                 let key = (cell.name.clone(), process.clone());
                 if benches.contains_key(&key) {
@@ -526,10 +645,11 @@ fn joined<T>(outcome: std::thread::Result<Result<T>>, what: &str) -> Result<T> {
     outcome.unwrap_or_else(|_| Err(anyhow!("{what}: measurement thread panicked")))
 }
 
-pub fn characterize_cell(context: &Context, arcs: &[String], area: f64) -> Result<CellResult> {
+pub fn characterize_cell(context: &Context, library: &str, arcs: &[String], area: f64) -> Result<CellResult> {
     let cell = context.cell;
     let method = context.method;
     let mut result = CellResult {
+        library: library.to_string(),
         cell: cell.name.clone(),
         full_name: context.full_name.clone(),
         corner: context.conditions.corner.clone(),
@@ -539,22 +659,8 @@ pub fn characterize_cell(context: &Context, arcs: &[String], area: f64) -> Resul
         capacitance: Vec::new(),
         leakage: None,
     };
-    let delay_arcs: Vec<delay::DelayArc> = delay::arcs(context)?.into_iter().filter(|arc| wanted(arcs, &["delay", &format!("{}-{}", arc.from, arc.to)])).collect();
-    let checks: Vec<Check> = if cell.kind == Kind::ClockGate {
-        Check::all()
-            .into_iter()
-            .filter(|check| {
-                let label = match check {
-                    Check::SetupRise | Check::SetupFall => "setup",
-                    Check::HoldRise | Check::HoldFall => "hold",
-                    Check::PulseHigh | Check::PulseLow => "pulse",
-                };
-                wanted(arcs, &[label])
-            })
-            .collect()
-    } else {
-        Vec::new()
-    };
+    let delay_arcs: Vec<delay::DelayArc> = delay::arcs(cell)?.into_iter().filter(|arc| wanted(arcs, &["delay", &arc.label()])).collect();
+    let checks: Vec<Check> = constraint::checks(cell)?.into_iter().filter(|check| wanted(arcs, &[check.family()])).collect();
     let pins: Vec<&String> = if wanted(arcs, &["capacitance"]) { cell.inputs.iter().collect() } else { Vec::new() };
 
     std::thread::scope(|scope| {
@@ -562,10 +668,12 @@ pub fn characterize_cell(context: &Context, arcs: &[String], area: f64) -> Resul
             .iter()
             .map(|arc| {
                 scope.spawn(move || {
+                    let behaviour = delay::simulate_behaviour(context, arc);
                     let evaluator = delay::DelayEvaluator { context, arc };
                     let bound = Bound { relative: method.delay_bound_relative, absolute: method.delay_bound_absolute };
                     let limits = Limits { inserts_1: method.delay_inserts, inserts_2: method.delay_inserts, unseen: method.delay_unseen, seed: method.seed, rounds: method.rounds, probe_share: method.probe_share };
-                    refine::refine(&context.grids.delay_slews, &context.grids.delay_loads, 4, bound, limits, true, &evaluator)
+                    let (slews, loads) = context.grids.delay_grid(arc)?;
+                    Ok((behaviour, refine::refine(slews, loads, 4, bound, limits, true, &evaluator)))
                 })
             })
             .collect();
@@ -573,7 +681,7 @@ pub fn characterize_cell(context: &Context, arcs: &[String], area: f64) -> Resul
             .iter()
             .map(|&check| {
                 scope.spawn(move || {
-                    let evaluator = constraint::ConstraintEvaluator::new(context, check);
+                    let evaluator = constraint::ConstraintEvaluator::new(context, check)?;
                     let bound = Bound { relative: 0.0, absolute: method.constraint_bound };
                     let (index_1, index_2, inserts_2) = if check.is_pulse() {
                         (context.grids.pulse_slews.clone(), vec![context.grids.constrained_fastest], 0)
@@ -592,10 +700,14 @@ pub fn characterize_cell(context: &Context, arcs: &[String], area: f64) -> Resul
         let leakage_handle = if wanted(arcs, &["leakage"]) { Some(scope.spawn(|| statics::leakage(context))) } else { None };
 
         for (arc, handle) in delay_arcs.iter().zip(delay_handles) {
-            result.delays.push((arc.clone(), joined(handle.join(), &format!("{}-{}", arc.from, arc.to))));
+            let (behaviour, refined) = match joined(handle.join(), &arc.label()) {
+                Ok(found) => found,
+                Err(error) => (Err(anyhow!("{error:#}")), Err(error)),
+            };
+            result.delays.push(DelayResult { arc: arc.clone(), behaviour, refined });
         }
         for (check, handle) in checks.iter().zip(constraint_handles) {
-            result.constraints.push((*check, joined(handle.join(), check.name())));
+            result.constraints.push((*check, joined(handle.join(), &format!("{check:?}"))));
         }
         for (pin, handle) in pins.iter().zip(capacitance_handles) {
             result.capacitance.push((pin.to_string(), joined(handle.join(), pin)));
@@ -636,12 +748,33 @@ mod tests {
     }
 
     #[test]
+    fn flow_with_a_part_in_two_libraries_fails() {
+        let error = format!("{:#}", Flow::read(Some(Path::new("tests/cases/flows/twice.toml"))).unwrap_err());
+        assert!(error.contains("dlclkp_1 at tt_025C_1v80 is in two libraries"), "{error}");
+    }
+
+    #[test]
+    fn ci_flow_writes_two_libraries() {
+        let flow = Flow::read(None).unwrap();
+        let names: Vec<&str> = flow.libraries.iter().map(|library| library.name.as_str()).collect();
+        assert_eq!(names, ["ogrin", "ogrin_seq"]);
+        let parts = flow.parts();
+        assert_eq!(parts.len(), 8);
+        assert!(parts.contains(&Part { library: "ogrin_seq".into(), cell: "dlxbn_2".into(), corner: "tt_025C_1v80".into() }));
+        assert_eq!(liberty_path(Path::new("/r"), "ogrin_seq", "tt_025C_1v80"), Path::new("/r/build/liberty/ogrin_seq__tt_025C_1v80.lib"));
+        let description = Description::for_kit("sky130_fd_sc_hd").unwrap();
+        let latches = select(&flow, &description, &["dlxtp_1".to_string()], &[]).unwrap();
+        assert_eq!(latches, vec![Part { library: "ogrin_seq".into(), cell: "dlxtp_1".into(), corner: "tt_025C_1v80".into() }]);
+        assert!(select(&flow, &description, &["dlxtp_1".to_string()], &["ff_n40C_1v95".to_string()]).is_err());
+    }
+
+    #[test]
     fn filters_outside_the_flow_fail() {
         let mut wrong = options("flows/ci.toml");
         wrong.corners = vec!["ss_100C_1v60".to_string()];
         assert!(format!("{:#}", run(&wrong).unwrap_err()).contains("not in flow ci"));
         let mut wrong = options("flows/ci.toml");
-        wrong.cells = vec!["dlxtp_1".to_string()];
+        wrong.cells = vec!["sdfxtp_1".to_string()];
         assert!(run(&wrong).is_err());
     }
 }

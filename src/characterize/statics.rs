@@ -1,6 +1,7 @@
 use super::stimulus::{self, edges, Stimulus};
 use super::Context;
-use crate::cells::Kind;
+use crate::cells::logic::Expr;
+use crate::cells::{Cell, Kind};
 use crate::spice::job::Window;
 use anyhow::{bail, Result};
 
@@ -66,16 +67,18 @@ struct LeakState {
     stimulus: Stimulus,
 }
 
-fn leak_states(context: &Context) -> Result<Vec<LeakState>> {
-    let vdd = context.conditions.vdd;
-    let ramp = context.conditions.ramp(context.grids.delay_slews[0], true);
+pub fn leak_state_count(cell: &Cell) -> Result<usize> {
+    Ok(leak_states(cell, 1.0, 1e-11)?.len())
+}
+
+fn leak_states(cell: &Cell, vdd: f64, ramp: f64) -> Result<Vec<LeakState>> {
     // Internal latch nodes settle over microseconds, so each state is held for 10 us.
     let end = 10e-6;
     let mut states = Vec::new();
-    match context.cell.kind {
+    match cell.kind {
         Kind::Inverter => {
-            let input = &context.cell.inputs[0];
-            let output = &context.cell.outputs[0];
+            let input = &cell.inputs[0];
+            let output = &cell.outputs[0];
             for high in [false, true] {
                 let mut stimulus = Stimulus::new(end);
                 stimulus.hold(input, if high { vdd } else { 0.0 });
@@ -84,9 +87,9 @@ fn leak_states(context: &Context) -> Result<Vec<LeakState>> {
             }
         }
         Kind::ClockGate => {
-            let clock = context.cell.pin_with_role("clock_gate_clock")?;
-            let enable = context.cell.pin_with_role("clock_gate_enable")?;
-            let out = context.cell.pin_with_role("clock_gate_out")?;
+            let clock = cell.pin_with_role("clock_gate_clock")?;
+            let enable = cell.pin_with_role("clock_gate_enable")?;
+            let out = cell.pin_with_role("clock_gate_out")?;
             // Clock low: the latch follows GATE. Clock high: the held value and GATE are free.
             for gate in [false, true] {
                 let mut stimulus = Stimulus::new(end);
@@ -105,6 +108,38 @@ fn leak_states(context: &Context) -> Result<Vec<LeakState>> {
                 }
             }
         }
+        Kind::Latch => {
+            // Open: the stored value is D. Closed: it was taken while open, then D may move.
+            let (enable, open_high) = cell.latch_enable()?;
+            let data = &cell.latch()?.data_in;
+            let level = |high: bool| if high { vdd } else { 0.0 };
+            let literal = |pin: &str, high: bool| format!("{}{pin}", if high { "" } else { "!" });
+            let outputs = |stored: bool| -> Result<String> {
+                let mut terms = Vec::new();
+                for output in &cell.outputs {
+                    let function = Expr::parse(&cell.functions[output])?;
+                    let states = &cell.latch()?.states;
+                    let value = function.eval(&|name| if name == states[0] { Some(stored) } else if name == states[1] { Some(!stored) } else { None })?;
+                    terms.push(literal(output, value));
+                }
+                Ok(terms.join("&"))
+            };
+            for stored in [false, true] {
+                let mut stimulus = Stimulus::new(end);
+                stimulus.hold(enable, level(open_high));
+                stimulus.hold(data, level(stored));
+                states.push(LeakState { when: format!("{}&{}&{}", literal(data, stored), literal(enable, open_high), outputs(stored)?), stimulus });
+            }
+            for stored in [false, true] {
+                for data_high in [false, true] {
+                    let mut stimulus = Stimulus::new(end);
+                    stimulus.waveform(enable, edges(open_high, vdd, &[(0.1e-9, ramp)])?, ramp);
+                    let toggles: Vec<(f64, f64)> = if stored == data_high { vec![] } else { vec![(1.0e-9, ramp)] };
+                    stimulus.waveform(data, edges(stored, vdd, &toggles)?, ramp);
+                    states.push(LeakState { when: format!("{}&{}&{}", literal(data, data_high), literal(enable, !open_high), outputs(stored)?), stimulus });
+                }
+            }
+        }
     }
     Ok(states)
 }
@@ -113,7 +148,8 @@ fn leak_states(context: &Context) -> Result<Vec<LeakState>> {
 pub fn leakage(context: &Context) -> Result<Vec<Leakage>> {
     let vdd = context.conditions.vdd;
     let mut found = Vec::new();
-    for mut state in leak_states(context)? {
+    let ramp = context.conditions.ramp(context.grids.delay_slews[0], true);
+    for mut state in leak_states(context.cell, vdd, ramp)? {
         for output in &context.cell.outputs {
             state.stimulus.load(output, context.grids.constraint_load);
         }
@@ -136,4 +172,21 @@ pub fn leakage(context: &Context) -> Result<Vec<Leakage>> {
         found.push(Leakage { when: state.when, watts });
     }
     Ok(found)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cells::Description;
+
+    #[test]
+    fn latch_leakage_covers_every_reachable_state() {
+        let description = Description::for_kit("sky130_fd_sc_hd").unwrap();
+        let whens = |name: &str| leak_states(description.cell(name).unwrap(), 1.8, 1e-11).unwrap().into_iter().map(|state| state.when).collect::<Vec<_>>();
+        assert_eq!(whens("dlxtp_1"), ["!D&GATE&!Q", "D&GATE&Q", "!D&!GATE&!Q", "D&!GATE&!Q", "!D&!GATE&Q", "D&!GATE&Q"]);
+        let low = whens("dlxbn_2");
+        assert_eq!(low.len(), 6);
+        assert!(low.contains(&"D&!GATE_N&Q&!Q_N".to_string()) && low.contains(&"D&GATE_N&!Q&Q_N".to_string()), "{low:?}");
+        assert_eq!(leak_state_count(description.cell("dlclkp_1").unwrap()).unwrap(), 6);
+    }
 }

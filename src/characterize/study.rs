@@ -1,6 +1,6 @@
 use super::delay;
 use super::stimulus::Transient;
-use super::{conditions, grids, read_corner, Context, Engine, Flow};
+use super::{conditions, grids, read_corner, Context, Engine, Flow, Part};
 use crate::cells::Description;
 use anyhow::{bail, Result};
 use std::path::Path;
@@ -17,10 +17,14 @@ pub struct Row {
     pub state: String,
     pub slew: f64,
     pub load: f64,
-    pub figures: Vec<[f64; 4]>, // per rung: rise delay, fall delay, rise slew, fall slew
+    pub figures: Vec<Vec<f64>>, // per rung: delay and slew of each output edge the state gives
 }
 
-pub fn moved(coarse: &[f64; 4], fine: &[f64; 4]) -> f64 {
+// Rungs that disagree on which output edges came never settle.
+pub fn moved(coarse: &[f64], fine: &[f64]) -> f64 {
+    if coarse.len() != fine.len() {
+        return f64::INFINITY;
+    }
     coarse
         .iter()
         .zip(fine)
@@ -41,18 +45,20 @@ pub fn coarsest(rows: &[Row]) -> Result<usize> {
 pub fn run(flow: &Flow, corner: &str, jobs: Option<usize>, root: &Path) -> Result<String> {
     let description = Description::for_kit(&flow.kit)?;
     let corner_data = read_corner(&description, corner)?;
-    let engine = Engine::start(flow, &description, std::slice::from_ref(&corner_data), &flow.cells, jobs, root, &std::env::current_exe()?, None)?;
+    let parts: Vec<Part> = flow.cells().into_iter().map(|cell| Part { library: "study".to_string(), cell, corner: corner.to_string() }).collect();
+    let engine = Engine::start(flow, &description, std::slice::from_ref(&corner_data), &parts, jobs, root, &std::env::current_exe()?, None)?;
     let mut rows = Vec::new();
-    for name in &flow.cells {
+    for name in &flow.cells() {
         let cell = description.cell(name)?;
         let full_name = description.full_name(cell);
         let process = crate::cells::process_of(corner)?.to_string();
         let base = conditions(&corner_data, &flow.method)?;
         let grid = grids(&corner_data.library, &corner_data.header, cell, &full_name)?;
-        let slews = [grid.delay_slews[0], grid.delay_slews[grid.delay_slews.len() - 1]];
-        let loads = [grid.delay_loads[0], grid.delay_loads[grid.delay_loads.len() - 1]];
         let probe = Context { sim: &engine.sim, bench: Arc::clone(&engine.benches[&(cell.name.clone(), process.clone())]), cell, full_name: full_name.clone(), conditions: base.clone(), method: &flow.method, grids: grid.clone() };
-        for arc in delay::arcs(&probe)? {
+        for arc in delay::arcs(cell)? {
+            let (arc_slews, arc_loads) = grid.delay_grid(&arc)?;
+            let slews = [arc_slews[0], arc_slews[arc_slews.len() - 1]];
+            let loads = [arc_loads[0], arc_loads[arc_loads.len() - 1]];
             for (state, state_name) in arc.states.iter().enumerate() {
                 for slew in slews {
                     for load in loads {
@@ -64,7 +70,7 @@ pub fn run(flow: &Flow, corner: &str, jobs: Option<usize>, root: &Path) -> Resul
                                     conditions.tran_options = Transient { reltol, max_step_per_ramp: max_step, max_step_floor: floor, ..base.tran_options };
                                     let context = Context { conditions, bench: Arc::clone(&probe.bench), grids: grid.clone(), full_name: full_name.clone(), ..probe };
                                     let arc = arc.clone();
-                                    scope.spawn(move || delay::measure_state(&context, &arc, state, slew, load).map(|edge| [edge.rise_delay, edge.fall_delay, edge.rise_slew, edge.fall_slew]))
+                                    scope.spawn(move || delay::measure_state(&context, &arc, state, slew, load).map(|edge| edge.rise.into_iter().chain(edge.fall).flat_map(|(delay, slew)| [delay, slew]).collect::<Vec<f64>>()))
                                 })
                                 .collect();
                             handles.into_iter().map(|handle| handle.join().map_err(|_| anyhow::anyhow!("study thread panicked"))?).collect::<Result<Vec<_>>>()
@@ -109,7 +115,7 @@ mod tests {
     use super::*;
 
     fn row(rungs: Vec<[f64; 4]>) -> Row {
-        Row { cell: "x".into(), state: "s".into(), slew: 1e-11, load: 1e-15, figures: rungs }
+        Row { cell: "x".into(), state: "s".into(), slew: 1e-11, load: 1e-15, figures: rungs.into_iter().map(|rung| rung.to_vec()).collect() }
     }
 
     #[test]
@@ -124,5 +130,6 @@ mod tests {
         assert_eq!(coarsest(&[row(vec![small_moved, small, small, small, small])]).unwrap(), 1);
         let never = [1e-9, 2e-9, 3e-9, 4e-9];
         assert!(coarsest(&[row(vec![never, [2e-9; 4], [3e-9; 4], [4e-9; 4], [5e-9; 4]])]).is_err());
+        assert_eq!(moved(&[1e-10, 2e-11], &[1e-10, 2e-11, 1e-10, 2e-11]), f64::INFINITY);
     }
 }

@@ -1,6 +1,7 @@
 use super::delay::TABLE_NAMES;
 use super::refine::Refined;
 use super::stimulus::Conditions;
+use super::constraint::{self, Check, Plans};
 use super::{CellResult, Method};
 use crate::cells::{Description, Kind};
 use crate::liberty::{Group, Item, Table, Value};
@@ -31,11 +32,11 @@ fn unit(value: f64, base: &str) -> String {
 }
 
 // HEADER
-fn header(conditions: &Conditions, templates: &BTreeSet<(String, Vec<String>, Vec<usize>)>, ramp_slews: &[f64]) -> Result<Group> {
+fn header(name: &str, conditions: &Conditions, templates: &BTreeSet<(String, Vec<String>, Vec<usize>)>, ramp_slews: &[f64]) -> Result<Group> {
     let header = &conditions.header;
     let units = &header.units;
     let thresholds = &header.thresholds;
-    let mut library = Group::new("library", vec![text(&format!("ogrin__{}", conditions.corner))]);
+    let mut library = Group::new("library", vec![text(&format!("{name}__{}", conditions.corner))]);
     library.push_complex("technology", vec![word("cmos")]);
     library.push_simple("delay_model", word("table_lookup"));
     library.push_simple("time_unit", text(&unit(units.time, "s")));
@@ -122,10 +123,19 @@ fn scaled(refined: &Refined, table: usize, template: &str, units: (f64, f64, f64
 }
 
 // Axis names with the factor and unit each is printed in.
-pub type Axes = [(&'static str, f64, &'static str); 2];
-pub const DELAY_AXES: Axes = [("slew", 1e12, "ps"), ("load", 1e15, "fF")];
-pub const CONSTRAINT_AXES: Axes = [("CLK slew", 1e12, "ps"), ("GATE slew", 1e12, "ps")];
-pub const PULSE_AXES: Axes = [("CLK slew", 1e12, "ps"), ("GATE edges of", 1e12, "ps")];
+pub type Axes = [(String, f64, &'static str); 2];
+
+pub fn delay_axes() -> Axes {
+    [("slew".to_string(), 1e12, "ps"), ("load".to_string(), 1e15, "fF")]
+}
+
+// A setup or hold table runs along the related pin's slew, then the constrained pin's; a pulse-width
+// table along the pulse's slew, with the other edges of the run at the fastest slew.
+pub fn constraint_axes(plans: &dyn Plans, check: Check) -> Axes {
+    let (constrained, related) = plans.pins(check);
+    let second = if check.is_pulse() { "other edges of".to_string() } else { format!("{constrained} slew") };
+    [(format!("{related} slew"), 1e12, "ps"), (second, 1e12, "ps")]
+}
 
 fn describe_miss(refined: &Refined, names: &[&str], axes: &Axes) -> String {
     refined
@@ -134,7 +144,7 @@ fn describe_miss(refined: &Refined, names: &[&str], axes: &Axes) -> String {
         .flatten()
         .filter(|miss| !(miss.ratio() <= 1.0))
         .map(|miss| {
-            let (first, second) = (axes[0], axes[1]);
+            let (first, second) = (&axes[0], &axes[1]);
             format!(
                 "{} off by {:.2} ps at {} {:.2} {}, {} {:.2} {} against {:.2} ps allowed",
                 names[miss.table],
@@ -172,7 +182,7 @@ fn accepted<'a>(refined: &'a Result<Refined>, label: &str, names: &[&str], axes:
     }
 }
 
-pub fn library(conditions: &Conditions, description: &Description, results: &[&CellResult], previous: Option<&Group>) -> Result<(Group, Vec<String>)> {
+pub fn library(name: &str, conditions: &Conditions, description: &Description, results: &[&CellResult], previous: Option<&Group>) -> Result<(Group, Vec<String>)> {
     let units = &conditions.header.units;
     let mut templates = BTreeSet::new();
     let mut cells = Vec::new();
@@ -187,6 +197,7 @@ pub fn library(conditions: &Conditions, description: &Description, results: &[&C
 
     for result in results {
         let cell = description.cell(&result.cell)?;
+        let plans = if result.constraints.is_empty() { None } else { Some(constraint::plans(cell)?) };
         let mut group = Group::new("cell", vec![text(&result.full_name)]);
         group.push_simple("area", number(result.area));
         if let Some(kind) = &cell.clock_gating_integrated_cell {
@@ -220,12 +231,15 @@ pub fn library(conditions: &Conditions, description: &Description, results: &[&C
         for pin in &cell.inputs {
             let mut group_pin = pin_group(pin, "input");
             match cell.role(pin) {
-                "clock_gate_clock" => {
+                Some("clock_gate_clock") => {
                     group_pin.push_simple("clock", word("true"));
                     group_pin.push_simple("clock_gate_clock_pin", word("true"));
                 }
-                "clock_gate_enable" => {
+                Some("clock_gate_enable") => {
                     group_pin.push_simple("clock_gate_enable_pin", word("true"));
+                }
+                Some("latch_enable") => {
+                    group_pin.push_simple("clock", word("true"));
                 }
                 _ => {}
             }
@@ -241,15 +255,17 @@ pub fn library(conditions: &Conditions, description: &Description, results: &[&C
             }
 
             // CONSTRAINTS
-            let mut by_type: Vec<(&str, Vec<Group>)> = Vec::new();
+            let mut by_type: Vec<(&str, String, Vec<Group>)> = Vec::new();
             for (check, refined) in &result.constraints {
-                let constrained = if check.is_pulse() { cell.pin_with_role("clock_gate_clock")? } else { cell.pin_with_role("clock_gate_enable")? };
+                let plans = plans.as_deref().ok_or_else(|| anyhow!("{} has constraints and no plans", cell.name))?;
+                let (constrained, related) = plans.pins(*check);
                 if constrained != pin {
                     continue;
                 }
-                let label = format!("{}/{}/{}", result.full_name, result.corner, check.name());
-                let Some(refined) = accepted(refined, &label, &["constraint"], if check.is_pulse() { &PULSE_AXES } else { &CONSTRAINT_AXES }, &mut misses) else { continue };
-                let (timing_type, kind) = check.name().split_once('/').ok_or_else(|| anyhow!("bad check name"))?;
+                let name = plans.name(*check);
+                let label = format!("{}/{}/{name}", result.full_name, result.corner);
+                let Some(refined) = accepted(refined, &label, &["constraint"], &constraint_axes(plans, *check), &mut misses) else { continue };
+                let (timing_type, kind) = (plans.timing_type(*check), check.table());
                 let template = if check.is_pulse() {
                     let name = format!("mpw_{}", refined.index_1.len());
                     templates.insert((name.clone(), vec!["related_pin_transition".to_string()], vec![refined.index_1.len()]));
@@ -265,22 +281,23 @@ pub fn library(conditions: &Conditions, description: &Description, results: &[&C
                 } else {
                     scaled(refined, 0, &template, (units.time, units.time, units.time))?
                 };
-                let position = by_type.iter().position(|(name, _)| *name == timing_type);
+                let position = by_type.iter().position(|(name, _, _)| *name == timing_type);
                 let slot = match position {
                     Some(index) => index,
                     None => {
-                        by_type.push((timing_type, Vec::new()));
+                        by_type.push((timing_type, related.to_string(), Vec::new()));
                         by_type.len() - 1
                     }
                 };
-                by_type[slot].1.push(table.to_group(kind));
+                by_type[slot].2.push(table.to_group(kind));
             }
-            for (timing_type, tables) in by_type {
+            for (timing_type, related, tables) in by_type {
                 let mut timing = Group::new("timing", vec![]);
-                timing.push_simple("related_pin", text(cell.pin_with_role("clock_gate_clock")?));
+                timing.push_simple("related_pin", text(&related));
                 timing.push_simple("timing_type", word(timing_type));
                 if timing_type == "min_pulse_width" {
-                    timing.push_simple("related_output_pin", text(cell.pin_with_role("clock_gate_out")?));
+                    let output = if cell.kind == Kind::Latch { cell.latch_output()? } else { cell.pin_with_role("clock_gate_out")? };
+                    timing.push_simple("related_output_pin", text(output));
                 }
                 for table in tables {
                     timing.push_group(table);
@@ -300,19 +317,27 @@ pub fn library(conditions: &Conditions, description: &Description, results: &[&C
             } else {
                 group_pin.push_simple("function", text(function));
             }
-            for (arc, refined) in &result.delays {
+            for found in &result.delays {
+                let arc = &found.arc;
                 if &arc.to != pin {
                     continue;
                 }
-                let label = format!("{}/{}/{}-{}", result.full_name, result.corner, arc.from, arc.to);
-                let Some(refined) = accepted(refined, &label, &TABLE_NAMES, &DELAY_AXES, &mut misses) else { continue };
+                let label = format!("{}/{}/{}", result.full_name, result.corner, arc.label());
+                let behaviour = match &found.behaviour {
+                    Ok(behaviour) => behaviour,
+                    Err(error) => {
+                        misses.push(format!("{label}: failed, {}", one_line(&format!("sense and timing type: {error:#}"))));
+                        continue;
+                    }
+                };
+                let Some(refined) = accepted(&found.refined, &label, &TABLE_NAMES, &delay_axes(), &mut misses) else { continue };
                 ramp_bits.extend(refined.index_1.iter().map(|slew| slew.to_bits()));
                 let template = format!("del_{}_{}", refined.index_1.len(), refined.index_2.len());
                 templates.insert((template.clone(), vec!["input_net_transition".to_string(), "total_output_net_capacitance".to_string()], vec![refined.index_1.len(), refined.index_2.len()]));
                 let mut timing = Group::new("timing", vec![]);
                 timing.push_simple("related_pin", text(&arc.from));
-                timing.push_simple("timing_sense", word(if arc.positive { "positive_unate" } else { "negative_unate" }));
-                timing.push_simple("timing_type", word("combinational"));
+                timing.push_simple("timing_sense", word(behaviour.sense.liberty()));
+                timing.push_simple("timing_type", word(behaviour.timing_type));
                 for (index, kind) in TABLE_NAMES.iter().enumerate() {
                     let table = scaled(refined, index, &template, (units.time, units.capacitance, units.time))?;
                     timing.push_group(table.to_group(kind));
@@ -322,6 +347,12 @@ pub fn library(conditions: &Conditions, description: &Description, results: &[&C
             group.push_group(group_pin);
         }
 
+        if let Some(latch) = &cell.latch {
+            let mut group_latch = Group::new("latch", vec![text(&latch.states[0]), text(&latch.states[1])]);
+            group_latch.push_simple("data_in", text(&latch.data_in));
+            group_latch.push_simple("enable", text(&latch.enable));
+            group.push_group(group_latch);
+        }
         if let (Some(internal), Some(table), Some(inputs)) = (&cell.internal, &cell.statetable, &cell.statetable_inputs) {
             let mut node = Group::new("pin", vec![text(internal)]);
             node.push_simple("direction", word("internal"));
@@ -337,7 +368,7 @@ pub fn library(conditions: &Conditions, description: &Description, results: &[&C
     let mut ramp_slews: Vec<f64> = ramp_bits.into_iter().map(f64::from_bits).collect();
     ramp_slews.sort_by(f64::total_cmp);
     ramp_slews.dedup_by(|a, b| (*a - *b).abs() <= 1e-5 * b.abs());
-    let mut library = header(conditions, &templates, &ramp_slews)?;
+    let mut library = header(name, conditions, &templates, &ramp_slews)?;
 
     // A run filtered to some cells or arcs keeps the rest of the previous library.
     if let Some(previous) = previous {
@@ -455,21 +486,29 @@ fn constraint_row(refined: &Result<Refined>, axes: &Axes, bound: f64) -> String 
     }
 }
 
-pub fn record(run: &str, results: &[CellResult], misses: &[String], method: &Method) -> String {
+pub fn record(run: &str, description: &Description, results: &[CellResult], misses: &[String], method: &Method) -> Result<String> {
     let mut text = format!("# Characterisation run {run}\n\nWritten by `ogrin characterize` (src/characterize/write.rs) into build/runs/RUN/summary.md; reports/ci.md is its copy for the CI flow. Inserted counts are index values added on each axis.\n\n");
     text.push_str("## Delay and slew\n\nThe last column is the worst error at points the grid never saw, as a share of its bound.\n\n");
-    text.push_str("| cell | corner | arc | index values | inserted | evaluations | worst unseen error (share of bound) |\n|---|---|---|---|---|---|---|\n");
+    text.push_str("| cell | corner | arc | type and sense, simulated | index values | inserted | evaluations | worst unseen error (share of bound) |\n|---|---|---|---|---|---|---|---|\n");
     for result in results {
-        for (arc, refined) in &result.delays {
-            text.push_str(&format!("| {} | {} | {}-{} delay and slew | {} |\n", result.cell, result.corner, arc.from, arc.to, record_row(refined)));
+        for found in &result.delays {
+            let behaviour = match &found.behaviour {
+                Ok(behaviour) => format!("{}, {}", behaviour.timing_type, behaviour.sense.liberty()),
+                Err(_) => "failed".to_string(),
+            };
+            text.push_str(&format!("| {} | {} | {} delay and slew | {behaviour} | {} |\n", result.cell, result.corner, found.arc.label(), record_row(&found.refined)));
         }
     }
     text.push_str("\n## Constraints\n\nEvery cell of the final grid holds one check point drawn inside it, and every interval of the first and last row and column its midpoint. A check point holds when the pass test passes at the interpolated value plus the bound and fails at it less the bound; one that does not is searched in full, and the worst error of those is given with its point. Searches and transients a search count every full search of the table, the grid's own included; two-point transients are those of the check points and of the refinement's cell centres.\n\n");
     text.push_str("| cell | corner | table | index values | inserted | check points | searched in full | worst error found | searches | transients a search | two-point transients |\n|---|---|---|---|---|---|---|---|---|---|---|\n");
     for result in results {
+        if result.constraints.is_empty() {
+            continue;
+        }
+        let plans = constraint::plans(description.cell(&result.cell)?)?;
         for (check, refined) in &result.constraints {
-            let axes = if check.is_pulse() { &PULSE_AXES } else { &CONSTRAINT_AXES };
-            text.push_str(&format!("| {} | {} | {} | {} |\n", result.cell, result.corner, check.name(), constraint_row(refined, axes, method.constraint_bound)));
+            let axes = constraint_axes(plans.as_ref(), *check);
+            text.push_str(&format!("| {} | {} | {} | {} |\n", result.cell, result.corner, plans.name(*check), constraint_row(refined, &axes, method.constraint_bound)));
         }
     }
     text.push_str(&format!(
@@ -487,5 +526,5 @@ pub fn record(run: &str, results: &[CellResult], misses: &[String], method: &Met
             text.push_str(&format!("- {miss}\n"));
         }
     }
-    text
+    Ok(text)
 }

@@ -1,4 +1,7 @@
 name = "garbled"
 kit = "sky130_fd_sc_hd"
+
+[[library]]
+name = "ogrin"
 cells = ["dlclkp_1"
 corners = ["tt_025C_1v80"]

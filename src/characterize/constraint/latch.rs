@@ -1,0 +1,294 @@
+use super::{Check, Plans, Reference, Verdict};
+use crate::characterize::delay::settle;
+use crate::characterize::refine::Point;
+use crate::characterize::stimulus::{self, edges, Stimulus};
+use crate::characterize::Context;
+use crate::cells::Cell;
+use crate::measure::pulse;
+use crate::measure::{crossing, pass};
+use crate::spice::job::{JobResult, Window, WindowResult};
+use anyhow::{anyhow, bail, Result};
+
+// Transparent latch: D setup and hold to the edge that closes it, and the open pulse width of the
+// enable. The tests judge the output that follows the stored node.
+pub struct Latch {
+    data: String,
+    enable: String,
+    open_high: bool,
+    output: String,
+    ample_scale: f64, // the setup reference's ample margin, as a multiple of the method's
+}
+
+impl Latch {
+    pub fn new(cell: &Cell, ample_scale: f64) -> Result<Latch> {
+        let (enable, open_high) = cell.latch_enable()?;
+        Ok(Latch { data: cell.latch()?.data_in.clone(), enable: enable.to_string(), open_high, output: cell.latch_output()?.to_string(), ample_scale })
+    }
+
+    fn open_pulse(&self) -> Check {
+        if self.open_high {
+            Check::PulseHigh
+        } else {
+            Check::PulseLow
+        }
+    }
+
+    fn level(&self, vdd: f64, open: bool) -> f64 {
+        if open == self.open_high {
+            vdd
+        } else {
+            0.0
+        }
+    }
+
+    fn run(&self, context: &Context, plan: &Plan) -> Result<JobResult> {
+        let probes = vec![stimulus::probe(&plan.input), stimulus::probe(&self.output)];
+        let job = stimulus::job(&context.conditions, &plan.stimulus, &probes, plan.windows.clone())?;
+        context.sim.run(&context.bench, job)
+    }
+
+    // D SETUP AND HOLD ON THE CLOSING EDGE
+    // D moves from the level the open latch holds at the operating point; its 50% point lies
+    // `value` ahead of the closing edge's for setup and `value` after it for hold.
+    fn data_plan(&self, context: &Context, check: Check, enable_slew: f64, data_slew: f64, value: f64) -> Result<Plan> {
+        let vdd = context.conditions.vdd;
+        let load = context.grids.constraint_load;
+        let close_ramp = context.conditions.ramp(enable_slew, !self.open_high);
+        let data_ramp = context.conditions.ramp(data_slew, check.rises());
+        let after = if check.is_setup() { -value } else { value };
+        let close_mid = 0.1e-9 + (close_ramp / 2.0).max(data_ramp / 2.0 - after);
+        let data_start = close_mid + after - data_ramp / 2.0;
+        let last = (close_mid + close_ramp / 2.0).max(data_start + data_ramp);
+        let end = last + settle(load, close_ramp.max(data_ramp));
+
+        let mut stimulus = Stimulus::new(end);
+        stimulus.waveform(&self.enable, edges(self.open_high, vdd, &[(close_mid - close_ramp / 2.0, close_ramp)])?, close_ramp);
+        stimulus.waveform(&self.data, edges(!check.rises(), vdd, &[(data_start, data_ramp)])?, data_ramp);
+        for output in &context.cell.outputs {
+            stimulus.load(output, load);
+        }
+        Ok(Plan { stimulus, input: self.data.clone(), windows: vec![Window { probe: 1, from: 0.0, to: end - stimulus::WINDOW_GUARD }], edge: data_start, input_rising: check.rises() })
+    }
+
+    // Far enough ahead of the closing edge that Q has finished following D before it starts.
+    fn ample_margin(&self, context: &Context, data_slew: f64, rising: bool) -> f64 {
+        let ramp = context.conditions.ramp(data_slew, rising);
+        self.ample_scale * 2.0 * settle(context.grids.constraint_load, ramp)
+    }
+
+    // ENABLE OPEN PULSE
+    // The open latch holds the old level, closes, sees D move, and opens for one pulse of `width`.
+    fn pulse_plan(&self, context: &Context, pulse_slew: f64, width: f64, new_high: bool) -> Result<Plan> {
+        let vdd = context.conditions.vdd;
+        let load = context.grids.constraint_load;
+        let fast = context.conditions.ramp(context.grids.constrained_fastest, true);
+        let ramp = context.conditions.ramp(pulse_slew, self.open_high);
+        let close = 0.1e-9;
+        let change = close + fast + 0.2e-9;
+        let start = change + fast + settle(load, fast);
+        let end = start + width + ramp + settle(load, ramp);
+
+        let (open, closed) = (self.level(vdd, true), self.level(vdd, false));
+        let mut enable = vec![(0.0, open)];
+        enable.extend(pulse::ramp(close, open, closed, fast));
+        enable.extend(pulse::pulse(start, closed, open, ramp, width)?);
+        let mut stimulus = Stimulus::new(end);
+        stimulus.waveform(&self.enable, stimulus::dedupe(enable)?, fast.min(ramp));
+        stimulus.waveform(&self.data, edges(!new_high, vdd, &[(change, fast)])?, fast);
+        for output in &context.cell.outputs {
+            stimulus.load(output, load);
+        }
+        Ok(Plan { stimulus, input: self.enable.clone(), windows: Vec::new(), edge: start, input_rising: self.open_high })
+    }
+
+    fn wide(&self, context: &Context, pulse_slew: f64) -> f64 {
+        let ramp = context.conditions.ramp(pulse_slew, self.open_high);
+        ramp + settle(context.grids.constraint_load, ramp)
+    }
+}
+
+struct Plan {
+    stimulus: Stimulus,
+    input: String, // the pin whose edge the delay starts from
+    windows: Vec<Window>,
+    edge: f64, // start of that edge
+    input_rising: bool,
+}
+
+// Input 50% to output 50% of the edge that starts at `edge`, once the output has reached 90% of
+// swing the new way; None where it never did.
+fn delay_to(edge: f64, input_rising: bool, result: &JobResult, output_rising: bool) -> Option<f64> {
+    let level = if output_rising { stimulus::L90 } else { stimulus::L10 };
+    crossing::first_after(&result.crossings[1], level, output_rising, edge)?;
+    let input_mid = if input_rising { stimulus::IN_RISE } else { stimulus::IN_FALL };
+    let output_mid = if output_rising { stimulus::OUT_RISE } else { stimulus::OUT_FALL };
+    crossing::delay(&result.crossings[0], &result.crossings[1], input_mid, output_mid, input_rising, output_rising, edge).ok()
+}
+
+// Setup and pulse width: Q reaches the new level within the pushout and is there at the end.
+fn moved(edge: f64, input_rising: bool, result: &JobResult, new_high: bool, reference: f64, vdd: f64, pushout: f64, fraction: f64) -> Verdict {
+    let delay = delay_to(edge, input_rising, result, new_high);
+    let in_time = delay.is_some_and(|delay| pass::within_pushout(delay, reference, pushout));
+    Verdict { pass: in_time && pass::reaches(result.last[1], new_high, vdd, fraction), pushout: delay.map(|delay| pass::pushout(delay, reference)), excursion: None }
+}
+
+// Hold: Q never leaves the captured level by more than the swing fraction.
+fn kept(window: &WindowResult, captured_high: bool, vdd: f64, fraction: f64) -> Verdict {
+    Verdict { pass: pass::stands(window, captured_high, vdd, fraction), pushout: None, excursion: Some(pass::excursion(window, captured_high, vdd)) }
+}
+
+impl Plans for Latch {
+    fn checks(&self) -> Vec<Check> {
+        vec![Check::SetupRise, Check::SetupFall, Check::HoldRise, Check::HoldFall, self.open_pulse()]
+    }
+
+    fn pins(&self, check: Check) -> (&str, &str) {
+        if check.is_pulse() {
+            (&self.enable, &self.enable)
+        } else {
+            (&self.data, &self.enable)
+        }
+    }
+
+    fn timing_type(&self, check: Check) -> &'static str {
+        match (check.is_pulse(), check.is_setup(), self.open_high) {
+            (true, _, _) => "min_pulse_width",
+            (false, true, true) => "setup_falling",
+            (false, true, false) => "setup_rising",
+            (false, false, true) => "hold_falling",
+            (false, false, false) => "hold_rising",
+        }
+    }
+
+    fn criterion(&self, check: Check) -> &'static str {
+        if check.is_setup() {
+            "Q reaches the new value and keeps it after the latch closes, with D to Q, measured from the D edge, at most 10% longer than while the latch is transparent (one ample-margin run for each D slew)"
+        } else if check.is_hold() {
+            "Q keeps the captured value: it never moves by more than 10% of swing"
+        } else {
+            "the open pulse lets D through, both ways: Q completes its transition to within 10% of swing with the enable to Q delay at most 10% longer than with a wide pulse, and keeps the new value after the latch closes; the entry is the larger width"
+        }
+    }
+
+    fn states(&self, check: Check) -> &'static [&'static str] {
+        if check.is_pulse() {
+            &["D rises", "D falls"]
+        } else {
+            &[""]
+        }
+    }
+
+    fn needs_reference(&self, check: Check) -> bool {
+        !check.is_hold()
+    }
+
+    fn judges_pushout(&self, check: Check) -> bool {
+        !check.is_hold()
+    }
+
+    // Setup's reference is D to Q, so it follows the D slew; the pulse's follows the enable's.
+    fn reference_slew(&self, check: Check, point: Point) -> f64 {
+        if check.is_setup() {
+            point.1
+        } else {
+            point.0
+        }
+    }
+
+    fn reference(&self, context: &Context, check: Check, point: Point, state: usize) -> Result<Reference> {
+        let (plan, new_high) = if check.is_setup() {
+            let margin = self.ample_margin(context, point.1, check.rises());
+            (self.data_plan(context, check, context.grids.clock_slews[0], point.1, margin)?, check.rises())
+        } else if check.is_pulse() {
+            (self.pulse_plan(context, point.0, self.wide(context, point.0), state == 0)?, state == 0)
+        } else {
+            bail!("{check:?} of a latch judges a level and has no reference run");
+        };
+        let result = self.run(context, &plan)?;
+        let delay = delay_to(plan.edge, plan.input_rising, &result, new_high).ok_or_else(|| anyhow!("the reference run of {} never takes Q to the new level", self.name(check)))?;
+        Ok(Reference { delay, reach90: 0.0 })
+    }
+
+    fn verdict(&self, context: &Context, check: Check, point: Point, value: f64, state: usize, reference: Option<&Reference>) -> Result<Verdict> {
+        let vdd = context.conditions.vdd;
+        let fraction = context.method.swing_fraction;
+        if check.is_hold() {
+            let plan = self.data_plan(context, check, point.0, point.1, value)?;
+            let result = self.run(context, &plan)?;
+            return Ok(kept(&result.windows[0], !check.rises(), vdd, fraction));
+        }
+
+        let reference = reference.ok_or_else(|| anyhow!("{} needs its reference run", self.name(check)))?;
+        let (plan, new_high) = if check.is_setup() {
+            (self.data_plan(context, check, point.0, point.1, value)?, check.rises())
+        } else {
+            (self.pulse_plan(context, point.0, value, state == 0)?, state == 0)
+        };
+        let result = self.run(context, &plan)?;
+        Ok(moved(plan.edge, plan.input_rising, &result, new_high, reference.delay, vdd, context.method.pushout, fraction))
+    }
+
+    fn cold_guess(&self, context: &Context, check: Check, point: Point) -> f64 {
+        if check.is_setup() {
+            0.1e-9
+        } else if check.is_hold() {
+            -0.1e-9
+        } else {
+            0.15e-9 + 0.3 * context.conditions.ramp(point.0, self.open_high)
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::spice::job::Crossing;
+
+    const VDD: f64 = 1.8;
+
+    // D rises at 1 ns (50% at 1.01 ns); Q crosses 50% and 90% `delay` and `delay` + 20 ps later.
+    fn record(delay: f64, last: f64) -> JobResult {
+        let at = |time: f64, level: usize| Crossing { time, level, rising: true };
+        JobResult {
+            crossings: vec![vec![at(1.01e-9, stimulus::IN_RISE)], vec![at(1.01e-9 + delay, stimulus::OUT_RISE), at(1.03e-9 + delay, stimulus::L90)]],
+            initial: vec![0.0, 0.0],
+            last: vec![VDD, last],
+            windows: Vec::new(),
+            points: 0,
+        }
+    }
+
+    #[test]
+    fn setup_pushout_just_inside_and_just_past_ten_percent() {
+        let reference = 200e-12;
+        assert!(moved(1e-9, true, &record(219.9e-12, VDD), true, reference, VDD, 0.10, 0.10).pass);
+        let late = moved(1e-9, true, &record(220.1e-12, VDD), true, reference, VDD, 0.10, 0.10);
+        assert!(!late.pass);
+        assert!((late.pushout.unwrap() - 0.1005).abs() < 1e-9);
+    }
+
+    #[test]
+    fn setup_fails_when_q_does_not_keep_the_new_value() {
+        assert!(moved(1e-9, true, &record(150e-12, 0.9 * VDD + 0.001), true, 200e-12, VDD, 0.10, 0.10).pass);
+        assert!(!moved(1e-9, true, &record(150e-12, 0.9 * VDD - 0.001), true, 200e-12, VDD, 0.10, 0.10).pass);
+    }
+
+    #[test]
+    fn setup_fails_on_a_record_with_no_output_edge() {
+        let mut silent = record(150e-12, 0.0);
+        silent.crossings[1].clear();
+        let verdict = moved(1e-9, true, &silent, true, 200e-12, VDD, 0.10, 0.10);
+        assert!(!verdict.pass && verdict.pushout.is_none());
+        assert!(!moved(1e-9, true, &record(150e-12, VDD), false, 200e-12, VDD, 0.10, 0.10).pass, "a rise judged as a fall");
+    }
+
+    #[test]
+    fn hold_just_inside_and_just_past_a_tenth_of_swing() {
+        let window = |min: f64, max: f64| WindowResult { min, max, integral: 0.0 };
+        assert!(kept(&window(0.0, 0.0999 * VDD), false, VDD, 0.10).pass);
+        assert!(!kept(&window(0.0, 0.1001 * VDD), false, VDD, 0.10).pass);
+        assert!(kept(&window(0.9001 * VDD, VDD), true, VDD, 0.10).pass);
+        let dropped = kept(&window(0.8999 * VDD, VDD), true, VDD, 0.10);
+        assert!(!dropped.pass && (dropped.excursion.unwrap() - 0.1001).abs() < 1e-9);
+    }
+}
