@@ -23,11 +23,14 @@ keep.
      - high
      - A pass test for each case (``Check::criterion`` in src/characterize/constraint.rs). The clock
        gate's disabling setup and its enabling hold require GCLK to stand within 10% of swing over the
-       whole run. Latch setup (D to Q pushout from the D edge) is written into the latch rows of
-       signoff/pending.
+       whole run. Latch setup judges D to Q from the D edge against the transparent latch
+       (``Latch::criterion`` in src/characterize/constraint/latch.rs).
      - tests/review.rs: at Ogrin's GATE-fall setup of dlclkp_1 at tt_025C_1v80 and 10 ps slews GCLK
        peaks at most 0.18 V, and 1 ps inside it the test fails. The second bench of each clock-gate
-       kind (tests/second_bench.rs). The arcs check of ``signoff run signoff/ogrin.toml``.
+       kind (tests/second_bench.rs). The arcs check of ``signoff run signoff/ogrin.toml``. Latch part:
+       tests/review.rs runs the dlxtp_1 setup (rise and fall) at tt_025C_1v80 and 10 ps slews with the
+       ample margin and with twice it and allows 0.25 ps between them; the latch second benches and the
+       arcs check of ``signoff run signoff/ogrin_seq.toml``.
    * - 2
      - The cache key left out temperature, so two corners that share a process section shared results.
      - high
@@ -60,8 +63,13 @@ keep.
    * - 6
      - Yosys can not map a usual design with the written library.
      - high
-     - Not built yet: the mapping step and its design.
-     - signoff/pending row ``mission:yosys``.
+     - The design is one inferred latch of each enable polarity and an instantiated dlclkp_1, mapped by
+       ``ogrin map`` (src/map.rs) with ``read_liberty -lib``, ``simplemap``, ``dfflibmap -liberty`` and
+       ``stat -liberty``. Yosys 0.69 refuses the wide ``$dlatch`` that ``proc`` leaves, so ``simplemap``
+       comes before ``dfflibmap``.
+     - The unit tests of src/map.rs (a generic latch left, a warning naming a written library, a
+       non-zero exit, an unreadable stat, a latch missing), one real Yosys run on the design, and the
+       mapping step of the test command on the written libraries of every CI run.
    * - 7
      - The sign-off faults budget left out each fault's rebuild.
      - high
@@ -129,10 +137,11 @@ keep.
      - A sign-off that reads build/liberty/*.lib picks up the second library, and CI named one
        configuration.
      - medium
-     - Each locked limits file names its corner files exactly. The ogrin_seq configuration and its run
-       in the test command come with the latches.
-     - The lock check of ``signoff run``; signoff/pending rows ``mission:cell:dlxtp_1``,
-       ``mission:cell:dlxbn_2`` and ``mission:fault:latch_sense``.
+     - Each locked limits file names its corner files exactly. A flow names its libraries, each written
+       as build/liberty/NAME__CORNER.lib, and the test command runs ``signoff run`` on signoff/ogrin.toml
+       and signoff/ogrin_seq.toml and fails when either fails.
+     - The lock check of ``signoff run``; tests/run.sh prints both verdicts, and the latch sense fault
+       is among the faults of the ogrin_seq report.
    * - 16
      - A locked cell list can not grow with the scan cells.
      - medium
@@ -172,8 +181,9 @@ keep.
    * - R4
      - One ample-margin run a row gives a wrong reference for latch setup.
      - medium
-     - The clock gate takes one ample-margin run for each CLK slew (the edge its reference delay starts
-       from). Latch setup must take one for each D slew; that rule is in the latch rows of the pending
-       list.
-     - ``ConstraintEvaluator::reference`` keyed by clock slew; signoff/pending rows
-       ``mission:cell:dlxtp_1`` and ``mission:cell:dlxbn_2``.
+     - Each kind states the slew its reference depends on (``Plans::reference_slew``), and one run
+       serves every entry that shares it. The clock gate takes one ample-margin run for each CLK slew,
+       the edge its reference delay starts from. Latch setup takes one for each D slew, since its
+       reference is the transparent latch's D to Q.
+     - The unit test ``setup_reference_follows_the_data_slew`` in src/characterize/constraint/latch.rs;
+       the latch setup second benches (tests/second_bench.rs); tests/review.rs for the ample margin.

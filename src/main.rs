@@ -76,6 +76,13 @@ enum Commands {
         #[arg(short = 'j', long)]
         jobs: Option<usize>,
     },
+    /// Map a small design of latches and a clock gate with Yosys onto the written libraries; writes
+    /// build/map/CORNER/ (map.ys, map.log) and build/map/summary.md
+    Map {
+        /// Flow file (TOML); the embedded CI flow when left out
+        #[arg(long)]
+        flow: Option<PathBuf>,
+    },
     #[command(hide = true)]
     Worker {
         #[arg(long)]
@@ -97,7 +104,7 @@ fn main() -> Result<()> {
         Commands::Audit { selection: Selection { flow, cell, corner, jobs } } => ogrin::audit::run(&ogrin::audit::Options { flow, cells: cell, corners: corner, jobs }),
         Commands::Pending { flow, pending, left_out, cache, cases, liberty } => {
             let flow = ogrin::characterize::Flow::read(flow.as_deref())?;
-            ogrin::pending::run(&pending, &left_out, &cache, &flow.corners(), &cases, &liberty)
+            ogrin::pending::run(&pending, &left_out, &cache, &flow.parts(), &cases, &liberty)
         }
         Commands::Study { flow, corner, jobs } => {
             let flow = ogrin::characterize::Flow::read(flow.as_deref())?;
@@ -105,6 +112,7 @@ fn main() -> Result<()> {
             println!("{text}");
             Ok(())
         }
+        Commands::Map { flow } => ogrin::map::run(flow.as_deref()),
         Commands::Worker { bench, log, version_only } => {
             if version_only {
                 println!("{}", ogrin::spice::worker::version_only()?);

@@ -1,3 +1,4 @@
+use crate::characterize::{corners_of, Part};
 use crate::liberty::{self, template_variables, Group, Header};
 use crate::spice::cache;
 use anyhow::{anyhow, bail, ensure, Context, Result};
@@ -243,7 +244,8 @@ pub fn case_problems(rows: &[Row], outcomes: &[(Case, Outcome)]) -> Vec<String> 
     found
 }
 
-pub fn run(pending: &Path, left_out: &Path, cache_folder: &Path, flow_corners: &[String], cases: &Path, liberty_dir: &Path) -> Result<()> {
+pub fn run(pending: &Path, left_out: &Path, cache_folder: &Path, parts: &[Part], cases: &Path, liberty_dir: &Path) -> Result<()> {
+    let flow_corners = &corners_of(parts);
     if flow_corners.is_empty() {
         bail!("no corner of the flow was given, so no left-out row can be compared with the run");
     }
@@ -267,14 +269,16 @@ pub fn run(pending: &Path, left_out: &Path, cache_folder: &Path, flow_corners: &
     let mut outcomes = Vec::new();
     let mut libraries: BTreeMap<String, Group> = BTreeMap::new();
     for case in parse_cases(&cases_text, &cases.display().to_string())? {
-        if !flow_corners.contains(&case.corner) {
-            bail!("case {} is at {}, which the flow does not cover", case.name, case.corner);
+        let short = case.cell.rsplit("__").next().unwrap_or(&case.cell);
+        let Some(part) = parts.iter().find(|part| part.cell == short && part.corner == case.corner) else {
+            bail!("case {} is {} at {}, which the flow does not cover", case.name, case.cell, case.corner);
+        };
+        let file = format!("{}__{}.lib", part.library, part.corner);
+        if !libraries.contains_key(&file) {
+            let path = liberty_dir.join(&file);
+            libraries.insert(file.clone(), liberty::parse_file(&path).with_context(|| format!("case {}", case.name))?);
         }
-        if !libraries.contains_key(&case.corner) {
-            let path = liberty_dir.join(format!("ogrin__{}.lib", case.corner));
-            libraries.insert(case.corner.clone(), liberty::parse_file(&path).with_context(|| format!("case {}", case.name))?);
-        }
-        let outcome = judge(&case, &libraries[&case.corner])?;
+        let outcome = judge(&case, &libraries[&file])?;
         println!("case {}: {}", case.name, match outcome {
             Outcome::Agrees(difference) => format!("written {difference:+.2} ps from the bench's {} ps, within {} ps", case.bench_ps, case.allowed_ps),
             Outcome::Misses(difference) => format!("written {difference:+.2} ps from the bench's {} ps, past {} ps", case.bench_ps, case.allowed_ps),
@@ -316,6 +320,10 @@ mod tests {
 
     fn flow() -> Vec<String> {
         ["tt_025C_1v80", "tt_100C_1v80", "ff_n40C_1v95"].map(String::from).to_vec()
+    }
+
+    fn parts() -> Vec<Part> {
+        flow().into_iter().flat_map(|corner| ["dlclkp_1", "clkinv_1"].map(|cell| Part { library: "ogrin".to_string(), cell: cell.to_string(), corner: corner.clone() })).collect()
     }
 
     fn rows(text: &str) -> Vec<Row> {
@@ -427,11 +435,11 @@ mod tests {
 
     #[test]
     fn missing_files_fail_with_their_path() {
-        let message = error(run(&case("absent.pending"), &case("good_left_out.txt"), &case("cache"), &flow(), &case("no_cases.toml"), &case("liberty")));
+        let message = error(run(&case("absent.pending"), &case("good_left_out.txt"), &case("cache"), &parts(), &case("no_cases.toml"), &case("liberty")));
         assert!(message.contains("absent.pending"), "{message}");
-        let message = error(run(&case("good.pending"), &case("absent_left_out.txt"), &case("cache"), &flow(), &case("no_cases.toml"), &case("liberty")));
+        let message = error(run(&case("good.pending"), &case("absent_left_out.txt"), &case("cache"), &parts(), &case("no_cases.toml"), &case("liberty")));
         assert!(message.contains("absent_left_out.txt"), "{message}");
-        let message = error(run(&case("good.pending"), &case("good_left_out.txt"), &case("absent_cache"), &flow(), &case("no_cases.toml"), &case("liberty")));
+        let message = error(run(&case("good.pending"), &case("good_left_out.txt"), &case("absent_cache"), &parts(), &case("no_cases.toml"), &case("liberty")));
         assert!(message.contains("absent_cache") && message.contains("missing"), "{message}");
         let message = error(run(&case("good.pending"), &case("good_left_out.txt"), &case("cache"), &[], &case("no_cases.toml"), &case("liberty")));
         assert!(message.contains("no corner of the flow"), "{message}");
@@ -439,8 +447,8 @@ mod tests {
 
     #[test]
     fn run_passes_on_good_files_and_lists_every_problem() {
-        run(&case("good.pending"), &case("good_left_out.txt"), &case("cache"), &flow(), &case("no_cases.toml"), &case("liberty")).unwrap();
-        let message = error(run(&case("gates.pending"), &case("good_left_out.txt"), &case("cache"), &flow(), &case("no_cases.toml"), &case("liberty")));
+        run(&case("good.pending"), &case("good_left_out.txt"), &case("cache"), &parts(), &case("no_cases.toml"), &case("liberty")).unwrap();
+        let message = error(run(&case("gates.pending"), &case("good_left_out.txt"), &case("cache"), &parts(), &case("no_cases.toml"), &case("liberty")));
         assert!(message.starts_with("7 problem(s)"), "{message}");
     }
 
@@ -483,9 +491,9 @@ mod tests {
         assert!(message.contains("garbled_cases.toml"), "{message}");
         let doubled = read("cases.toml").replace("name = \"misses\"", "name = \"agrees\"");
         assert!(error(parse_cases(&doubled, "doubled")).contains("given twice"));
-        let message = error(run(&case("good.pending"), &case("good_left_out.txt"), &case("cache"), &flow(), &case("absent_cases.toml"), &case("liberty")));
+        let message = error(run(&case("good.pending"), &case("good_left_out.txt"), &case("cache"), &parts(), &case("absent_cases.toml"), &case("liberty")));
         assert!(message.contains("absent_cases.toml"), "{message}");
-        let message = error(run(&case("good.pending"), &case("good_left_out.txt"), &case("cache"), &flow(), &case("cases.toml"), &case("absent_liberty")));
+        let message = error(run(&case("good.pending"), &case("good_left_out.txt"), &case("cache"), &parts(), &case("cases.toml"), &case("absent_liberty")));
         assert!(message.contains("absent_liberty"), "{message}");
     }
 

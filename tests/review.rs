@@ -1,7 +1,7 @@
 mod common;
 
 use common::Session;
-use ogrin::characterize::constraint::{low_pulse_widths, Check, ConstraintEvaluator};
+use ogrin::characterize::constraint::{low_pulse_widths, Check, ConstraintEvaluator, Latch};
 use ogrin::characterize::refine::Evaluate;
 
 // Second review, case 1: a low CLK pulse can let GCLK fall in full while the latch misses a
@@ -55,4 +55,24 @@ fn disabling_setup_keeps_gclk_within_a_tenth_of_swing() {
     );
     assert!(passes && excursion <= 0.10, "the written setup {:.3} ps lets GCLK reach {:.3} V", setup * 1e12, excursion * vdd);
     assert!(!passes_inside && excursion_inside > 0.10, "1 ps inside the written setup GCLK reaches only {:.3} V and the test passes", excursion_inside * vdd);
+}
+
+// Design review, finding 1, latch part: with "GATE to Q at most 10% longer" a latch's setup tracked
+// the chosen ample margin. D to Q is judged from the D edge against the transparent latch, so
+// doubling the ample margin must leave the setup where it was.
+#[test]
+fn latch_setup_does_not_follow_the_ample_margin() {
+    let session = Session::tt("dlxtp_1", "latch-ample", 2);
+    let context = session.context();
+    let point = (10e-12, 10e-12);
+    for check in [Check::SetupRise, Check::SetupFall] {
+        let setup = |scale: f64| {
+            let plans = Box::new(Latch::new(context.cell, scale).expect("latch plans"));
+            let evaluator = ConstraintEvaluator::with_plans(&context, check, plans).expect("evaluator");
+            evaluator.evaluate(&[point], &[None]).expect("cold setup search")[0][0]
+        };
+        let (single, double) = (setup(1.0), setup(2.0));
+        println!("dlxtp_1 {check:?} at tt_025C_1v80, 10 ps slews: {:.3} ps with the ample margin, {:.3} ps with twice it", single * 1e12, double * 1e12);
+        assert!((double - single).abs() <= 0.25e-12, "{check:?} moved by {:.3} ps when the ample margin was doubled", (double - single) * 1e12);
+    }
 }

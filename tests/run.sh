@@ -19,14 +19,26 @@ echo "characterisation took $(( $(date +%s) - characterise_start )) s"
 stamp "audit flows/ci.toml"
 ./build/target/debug/ogrin audit --flow flows/ci.toml ${OGRIN_JOBS:+-j "$OGRIN_JOBS"}
 
-stamp "signoff run signoff/ogrin.toml"
+stamp "yosys mapping"
+map_status=0
+./build/target/debug/ogrin map --flow flows/ci.toml || map_status=$?
+
+# One configuration a library of the CI flow; each must end in PASS, or OPEN with listed rows only.
 signoff_status=0
-signoff run signoff/ogrin.toml 2>&1 | tee build/signoff.log || signoff_status=$?
-last=$(tail -n 1 build/signoff.log)
-case "$last" in
-    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;;
-    *) signoff_status=1 ;;
-esac
+verdicts=""
+for config in ogrin ogrin_seq; do
+    stamp "signoff run signoff/$config.toml"
+    status_one=0
+    signoff run "signoff/$config.toml" 2>&1 | tee "build/signoff-$config.log" || status_one=$?
+    last=$(tail -n 1 "build/signoff-$config.log")
+    verdicts="$verdicts
+$config: $last"
+    case "$last" in
+        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;;
+        *) status_one=1 ;;
+    esac
+    [ "$status_one" = 0 ] || signoff_status=1
+done
 
 # The pending list holds no accuracy gate, every left-out part and nothing the run wrote; the cache
 # stays within 100 MB.
@@ -34,8 +46,13 @@ stamp "pending"
 status=0
 ./build/target/debug/ogrin pending --flow flows/ci.toml || status=1
 
+echo "signoff verdicts:$verdicts"
 if [ "$signoff_status" != 0 ]; then
-    echo "FAIL: signoff ended with: $last" >&2
+    echo "FAIL: a signoff run did not end in PASS or OPEN" >&2
+    status=1
+fi
+if [ "$map_status" != 0 ]; then
+    echo "FAIL: the Yosys mapping step failed" >&2
     status=1
 fi
 stamp "done"

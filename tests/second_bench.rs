@@ -9,6 +9,8 @@ use ogrin::pending::parse_pending;
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
 use std::process::Command;
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::Mutex;
 use std::time::Instant;
 
 const AGREEMENT: f64 = 0.5e-12;
@@ -98,7 +100,7 @@ fn disabling_excursion_matches_a_second_bench() {
     assert!(runs[0].0 < 0.1 && runs[1].0 > 0.9, "the two cases do not span a standing and a pulsing GCLK: {runs:?}");
 }
 
-// Placeholders every deck of dlclkp_1 at tt_025C_1v80 takes.
+// Placeholders every deck at tt_025C_1v80 takes.
 fn corner_values(description: &Description, context: &Context) -> BTreeMap<&'static str, String> {
     assert_eq!(context.conditions.vdd, 1.8, "tt_025C_1v80 supply");
     assert_eq!(context.conditions.temperature, 25.0, "tt_025C_1v80 temperature");
@@ -225,6 +227,20 @@ fn listed_misses(text: &str, origin: &str) -> anyhow::Result<BTreeSet<String>> {
     Ok(parse_pending(text, origin)?.into_iter().filter_map(|row| row.key.strip_prefix(PENDING_PREFIX).map(str::to_string)).collect())
 }
 
+// The cell a label compares: a latch label starts with its cell, and the clock gate's carry none.
+fn cell_of(label: &str) -> &str {
+    label.split_once(':').map_or("dlclkp_1", |(cell, _)| cell)
+}
+
+fn listed_rows() -> BTreeSet<String> {
+    listed_misses(&std::fs::read_to_string(PENDING).expect("signoff/pending"), PENDING).expect("signoff/pending reads")
+}
+
+// Second-bench rows of signoff/pending that belong to the given cells.
+fn rows_of(cells: &[&str]) -> BTreeSet<String> {
+    listed_rows().into_iter().filter(|label| cells.contains(&cell_of(label))).collect()
+}
+
 // Ogrin's cold search of each constraint kind of dlclkp_1 at tt_025C_1v80 against a hand-written deck
 // that runs the same pass test with its own bisection in the ngspice command, from a bracket of 8 ps
 // either side of Ogrin's value. Kinds run in parallel, so deck loads overlap Ogrin's searches.
@@ -234,7 +250,7 @@ fn every_constraint_kind_matches_its_second_bench() {
     let session = Session::clock_gate_tt("kinds", 2);
     let context = session.context();
     let (description, root) = (&session.description, &session.root);
-    let listed = listed_misses(&std::fs::read_to_string(PENDING).expect("signoff/pending"), PENDING).expect("signoff/pending reads");
+    let listed = rows_of(&["dlclkp_1"]);
 
     // The decks take their ramps from the slews directly, so Ogrin must agree on them.
     for slew in [FAST, SLOW] {
@@ -281,6 +297,141 @@ fn every_constraint_kind_matches_its_second_bench() {
     assert!(problems.is_empty(), "{}", problems.join("\n"));
 }
 
+// LATCHES
+struct LatchComparison {
+    label: &'static str, // pending key after case:second-bench:
+    check: Check,
+    deck: &'static str,
+}
+
+const LATCH_WORKERS: usize = 3;
+const LATCH_DECKS_AT_ONCE: usize = 3;
+
+const DLXTP_1: [LatchComparison; 5] = [
+    LatchComparison { label: "dlxtp_1:setup_rise", check: Check::SetupRise, deck: "dlxtp_1_setup.sp" },
+    LatchComparison { label: "dlxtp_1:setup_fall", check: Check::SetupFall, deck: "dlxtp_1_setup.sp" },
+    LatchComparison { label: "dlxtp_1:hold_rise", check: Check::HoldRise, deck: "dlxtp_1_hold.sp" },
+    LatchComparison { label: "dlxtp_1:hold_fall", check: Check::HoldFall, deck: "dlxtp_1_hold.sp" },
+    LatchComparison { label: "dlxtp_1:pulse_high", check: Check::PulseHigh, deck: "dlxtp_1_pulse_high.sp" },
+];
+
+const DLXBN_2: [LatchComparison; 5] = [
+    LatchComparison { label: "dlxbn_2:setup_rise", check: Check::SetupRise, deck: "dlxbn_2_setup.sp" },
+    LatchComparison { label: "dlxbn_2:setup_fall", check: Check::SetupFall, deck: "dlxbn_2_setup.sp" },
+    LatchComparison { label: "dlxbn_2:hold_rise", check: Check::HoldRise, deck: "dlxbn_2_hold.sp" },
+    LatchComparison { label: "dlxbn_2:hold_fall", check: Check::HoldFall, deck: "dlxbn_2_hold.sp" },
+    LatchComparison { label: "dlxbn_2:pulse_low", check: Check::PulseLow, deck: "dlxbn_2_pulse_low.sp" },
+];
+
+// Runs every job on at most `threads` threads at once and returns the results in job order.
+fn at_most<T: Sync, R: Send>(jobs: &[T], threads: usize, work: impl Fn(&T) -> R + Sync) -> Vec<R> {
+    let next = AtomicUsize::new(0);
+    let done = Mutex::new(Vec::new());
+    std::thread::scope(|scope| {
+        for _ in 0..threads.min(jobs.len()) {
+            scope.spawn(|| loop {
+                let index = next.fetch_add(1, Ordering::Relaxed);
+                let Some(job) = jobs.get(index) else { break };
+                let result = work(job);
+                done.lock().expect("results lock").push((index, result));
+            });
+        }
+    });
+    let mut done = done.into_inner().expect("results lock");
+    done.sort_by_key(|(index, _)| *index);
+    done.into_iter().map(|(_, result)| result).collect()
+}
+
+// Ogrin's cold search of one latch's kinds at one point (enable slew, D slew), then each kind's deck
+// from a bracket of 8 ps either side of Ogrin's value. The decks start once the searches are done and
+// the session's workers are gone, so no more than three simulations run at once.
+fn compare_latch(cell: &str, comparisons: &[LatchComparison], point: (f64, f64)) -> Vec<Outcome> {
+    let session = Session::tt(cell, &format!("kinds-{cell}"), LATCH_WORKERS);
+    let context = session.context();
+    for slew in [FAST, point.0, point.1] {
+        for rising in [true, false] {
+            assert!((context.conditions.ramp(slew, rising) - ramp(slew)).abs() < 1e-18, "{cell}: Ogrin's ramp of {slew:e} s is {:e} s", context.conditions.ramp(slew, rising));
+        }
+    }
+    assert!((context.grids.clock_slews[0] - FAST).abs() < 1e-18, "{cell}: fastest enable slew of the shipped setup table is {:e} s", context.grids.clock_slews[0]);
+    assert!((context.grids.constrained_fastest - FAST).abs() < 1e-18, "{cell}: fastest D slew of the shipped setup table is {:e} s", context.grids.constrained_fastest);
+
+    let searched: Vec<(f64, f64)> = std::thread::scope(|scope| {
+        let handles: Vec<_> = comparisons
+            .iter()
+            .map(|comparison| {
+                let context = &context;
+                scope.spawn(move || {
+                    let began = Instant::now();
+                    let evaluator = ConstraintEvaluator::new(context, comparison.check).expect("evaluator");
+                    let found = evaluator.evaluate(&[point], &[None]).unwrap_or_else(|error| panic!("{}: Ogrin's search: {error:#}", comparison.label));
+                    (found[0][0], began.elapsed().as_secs_f64())
+                })
+            })
+            .collect();
+        handles.into_iter().map(|handle| handle.join().expect("search thread")).collect()
+    });
+    let corner_values = corner_values(&session.description, &context);
+    drop(session);
+
+    let folder = common::scratch(&format!("decks-{cell}"));
+    let jobs: Vec<(&LatchComparison, f64)> = comparisons.iter().zip(searched.iter().map(|&(ours, _)| ours)).collect();
+    let benched = at_most(&jobs, LATCH_DECKS_AT_ONCE, |&(comparison, ours)| {
+        let mut values = corner_values.clone();
+        values.insert("enable_ramp", format!("{:e}", ramp(point.0)));
+        values.insert("pulse_ramp", format!("{:e}", ramp(point.0)));
+        values.insert("data_ramp", format!("{:e}", ramp(point.1)));
+        values.insert("fast_enable_ramp", format!("{:e}", ramp(FAST)));
+        values.insert("fast_data_ramp", format!("{:e}", ramp(FAST)));
+        values.insert("rising", u8::from(comparison.check.rises()).to_string());
+        values.insert("lo", format!("{:e}", ours - BRACKET));
+        values.insert("hi", format!("{:e}", ours + BRACKET));
+        let began = Instant::now();
+        let name = comparison.label.replace(':', "_");
+        let figures = run_deck(comparison.deck, &values, &folder, &name);
+        let bench = figure(&figures, "boundary", comparison.deck).unwrap_or_else(|error| panic!("{}: {error}", comparison.label));
+        (bench, began.elapsed().as_secs_f64())
+    });
+    std::fs::remove_dir_all(&folder).ok();
+
+    comparisons
+        .iter()
+        .zip(searched.iter().zip(&benched))
+        .map(|(comparison, (&(ours, search_time), &(bench, deck_time)))| {
+            println!("{}: Ogrin's search took {search_time:.1} s, the second bench {deck_time:.1} s", comparison.label);
+            Outcome { label: comparison.label.to_string(), ours, bench }
+        })
+        .collect()
+}
+
+// Every constraint kind of dlxtp_1 and dlxbn_2 at tt_025C_1v80, 10 ps enable and D slews, against a
+// hand-written deck with its own bisection. The two cells run one after the other.
+#[test]
+fn every_latch_kind_matches_its_second_bench() {
+    let started = Instant::now();
+    let listed = rows_of(&["dlxtp_1", "dlxbn_2"]);
+    let mut outcomes = compare_latch("dlxtp_1", &DLXTP_1, (FAST, FAST));
+    outcomes.extend(compare_latch("dlxbn_2", &DLXBN_2, (FAST, FAST)));
+
+    println!("latches at tt_025C_1v80, enable and D slews 10 ps:");
+    for outcome in &outcomes {
+        let listed_here = if listed.contains(&outcome.label) { ", listed" } else { "" };
+        println!("  {:<20} Ogrin {:9.3} ps  bench {:9.3} ps  difference {:+7.3} ps{listed_here}", outcome.label, outcome.ours * 1e12, outcome.bench * 1e12, (outcome.bench - outcome.ours) * 1e12);
+    }
+    println!("whole comparison {:.1} s", started.elapsed().as_secs_f64());
+    let problems = judge(&outcomes, &listed);
+    assert!(problems.is_empty(), "{}", problems.join("\n"));
+}
+
+// A second-bench row of signoff/pending must name a comparison of some test here, since each test
+// judges only the rows of its own cells.
+#[test]
+fn every_listed_second_bench_row_names_a_comparison() {
+    let known: BTreeSet<&str> = COMPARISONS.iter().map(|comparison| comparison.label).chain(DLXTP_1.iter().chain(&DLXBN_2).map(|comparison| comparison.label)).collect();
+    let unknown: Vec<String> = listed_rows().into_iter().filter(|label| !known.contains(label.as_str())).collect();
+    assert!(unknown.is_empty(), "{PENDING} lists second-bench rows that name no comparison: {unknown:?}");
+}
+
 // RULES OF THE COMPARISON
 fn outcome(label: &str, ours: f64, bench: f64) -> Outcome {
     Outcome { label: label.to_string(), ours, bench }
@@ -317,6 +468,13 @@ fn listed_row_without_a_comparison_fails() {
     let problems = judge(&[outcome("pulse_low", 157e-12, 157.1e-12)], &labels(&["pulse_lo"]));
     assert_eq!(problems.len(), 1);
     assert!(problems[0].contains("case:second-bench:pulse_lo names no second-bench comparison"), "{}", problems[0]);
+}
+
+#[test]
+fn rows_belong_to_the_cell_they_name() {
+    assert_eq!(cell_of("setup_rise_255ps"), "dlclkp_1");
+    assert_eq!(cell_of("dlxbn_2:pulse_low"), "dlxbn_2");
+    assert_eq!(cell_of("dlxtp_1:hold_fall"), "dlxtp_1");
 }
 
 #[test]

@@ -1,5 +1,6 @@
 pub mod compare;
 pub mod finding;
+pub mod latch;
 pub mod plot;
 pub mod probe;
 pub mod report;
@@ -9,7 +10,7 @@ pub mod tables;
 pub use finding::{Finding, Severity};
 
 use crate::cells::{Description, Kind};
-use crate::characterize::{self, CornerData, Engine, Flow};
+use crate::characterize::{self, delay, CornerData, Engine, Flow};
 use crate::liberty::{self, Group};
 use anyhow::{anyhow, bail, Context as _, Result};
 use compare::Entry;
@@ -46,21 +47,35 @@ fn audit_cell(engine: &Engine, corner: &CornerData, description: &Description, n
     let cell = description.cell(name)?;
     let context = engine.context(corner, description, cell, method)?;
     let shipped = liberty::cell(&corner.library, &context.full_name).ok_or_else(|| anyhow!("the shipped corner {} has no cell {}", corner.name, context.full_name))?;
+    let subject = structure::Subject { cell, full_name: &context.full_name, corner: &corner.name, shipped };
+
+    // STRUCTURE, FROM A PROBE SIMULATION
+    let mut findings = match cell.kind {
+        Kind::ClockGate => {
+            let clock = cell.pin_with_role("clock_gate_clock")?;
+            let enable = cell.pin_with_role("clock_gate_enable")?;
+            let out = cell.pin_with_role("clock_gate_out")?;
+            let observation = probe::observe(&context, &probe::clock_gate_sequence(clock, enable), out)?;
+            structure::clock_gate(&subject, &observation)?
+        }
+        Kind::Latch => {
+            let (enable, open_high) = cell.latch_enable()?;
+            let observations = probe::observe_outputs(&context, &probe::latch_sequence(enable, open_high, &cell.latch()?.data_in), &cell.outputs)?;
+            let mut behaviours = Vec::new();
+            for arc in delay::arcs(cell)? {
+                let behaviour = delay::simulate_behaviour(&context, &arc).with_context(|| format!("sense and timing type of {}", arc.label()))?;
+                behaviours.push((arc, behaviour));
+            }
+            latch::latch(&subject, &observations, &behaviours)?
+        }
+        Kind::Inverter => bail!("{} is an inverter, which the audit does not cover", context.full_name),
+    };
 
     // TABLES
     let compared = tables::compare(&context, &corner.library, shipped, written)?;
-    let mut findings = tables::table_findings(&context, &compared.entries);
+    findings.extend(tables::table_findings(&context, &compared.entries));
     findings.extend(tables::criterion_findings(&context, &compared.verdicts)?);
-
-    // STRUCTURE, FROM A PROBE SIMULATION
-    let clock = cell.pin_with_role("clock_gate_clock")?;
-    let enable = cell.pin_with_role("clock_gate_enable")?;
-    let out = cell.pin_with_role("clock_gate_out")?;
-    let observation = probe::observe(&context, &probe::clock_gate_sequence(clock, enable), out)?;
-    let subject = structure::Subject { cell, full_name: &context.full_name, corner: &corner.name, shipped };
-    let mut structural = structure::clock_gate(&subject, &observation)?;
-    structural.append(&mut findings);
-    Ok(CellAudit { entries: compared.entries, findings: structural, notes: compared.notes, agreements: compared.agreements })
+    Ok(CellAudit { entries: compared.entries, findings, notes: compared.notes, agreements: compared.agreements })
 }
 
 fn read_written(root: &Path, library: &str, corner: &str) -> Result<Option<(Group, String)>> {
@@ -108,7 +123,7 @@ pub fn run(options: &Options) -> Result<()> {
     let mut parts = Vec::new();
     let mut left = Vec::new();
     for part in selected {
-        if description.cell(&part.cell)?.kind == Kind::ClockGate {
+        if matches!(description.cell(&part.cell)?.kind, Kind::ClockGate | Kind::Latch) {
             parts.push(part);
         } else {
             let note = format!("{} is not audited: the audit covers clock-gate, latch and scan arcs", part.cell);

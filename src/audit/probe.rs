@@ -3,7 +3,7 @@ use crate::characterize::delay::settle;
 use crate::characterize::stimulus::{self, edges, Stimulus};
 use crate::characterize::Context;
 use crate::spice::job::Window;
-use anyhow::{bail, ensure, Result};
+use anyhow::{anyhow, bail, ensure, Result};
 use std::collections::BTreeMap;
 
 // Input levels of one phase of a behaviour probe, by pin.
@@ -26,6 +26,16 @@ pub fn clock_gate_sequence(clock: &str, enable: &str) -> Vec<Phase> {
         .collect()
 }
 
+// Latch: the probe starts open, so the output is known from the first phase and the operating
+// point never has to pick a stored value. D moves each way while the latch is open and while it
+// is closed, and the latch closes and opens again with D at both levels.
+pub fn latch_sequence(enable: &str, open_high: bool, data: &str) -> Vec<Phase> {
+    [(true, false), (true, true), (false, true), (false, false), (true, false), (false, false), (false, true), (true, true), (true, false), (false, false)]
+        .iter()
+        .map(|&(open, data_level)| BTreeMap::from([(enable.to_string(), open == open_high), (data.to_string(), data_level)]))
+        .collect()
+}
+
 // Ramp-to-level judgement over the last part of a phase: within 10% of a rail, else Unknown.
 pub fn level_of(min: f64, max: f64, vdd: f64, fraction: f64) -> Level {
     if max <= fraction * vdd {
@@ -37,10 +47,17 @@ pub fn level_of(min: f64, max: f64, vdd: f64, fraction: f64) -> Level {
     }
 }
 
-// One transient through the phases, at the fastest shipped slew and the constraint load. Each
-// phase lasts twice the settling allowance, and the output is judged over its last 40%.
 pub fn observe(context: &Context, phases: &[Phase], output: &str) -> Result<Observation> {
+    let mut found = observe_outputs(context, phases, &[output.to_string()])?;
+    found.pop().ok_or_else(|| anyhow!("the probe of {} returned no observation", context.full_name))
+}
+
+// One transient through the phases, at the fastest shipped slew and the constraint load, with
+// every output watched. Each phase lasts twice the settling allowance, and an output is judged
+// over the last 40% of it.
+pub fn observe_outputs(context: &Context, phases: &[Phase], outputs: &[String]) -> Result<Vec<Observation>> {
     ensure!(!phases.is_empty(), "a behaviour probe needs at least one phase");
+    ensure!(!outputs.is_empty(), "a behaviour probe needs at least one output");
     let pins: Vec<String> = phases[0].keys().cloned().collect();
     for (number, phase) in phases.iter().enumerate() {
         ensure!(phase.keys().eq(pins.iter()), "phase {number} of the probe drives other pins than the first");
@@ -50,8 +67,10 @@ pub fn observe(context: &Context, phases: &[Phase], output: &str) -> Result<Obse
             bail!("{} has no input {pin}", context.full_name);
         }
     }
-    if !context.cell.outputs.iter().any(|name| name == output) {
-        bail!("{} has no output {output}", context.full_name);
+    for output in outputs {
+        if !context.cell.outputs.contains(output) {
+            bail!("{} has no output {output}", context.full_name);
+        }
     }
 
     let vdd = context.conditions.vdd;
@@ -84,17 +103,27 @@ pub fn observe(context: &Context, phases: &[Phase], output: &str) -> Result<Obse
         stimulus.load(pin, load);
     }
 
-    let windows: Vec<Window> = (0..phases.len())
-        .map(|number| {
+    // Windows run output by output, each through every phase.
+    let mut windows = Vec::new();
+    for probe in 0..outputs.len() {
+        for number in 0..phases.len() {
             let start = lead + length * number as f64;
-            Window { probe: 0, from: start + 0.6 * length, to: (start + length).min(end - stimulus::WINDOW_GUARD) }
-        })
-        .collect();
-    let job = stimulus::job(&context.conditions, &stimulus, &[stimulus::probe(output)], windows)?;
+            windows.push(Window { probe, from: start + 0.6 * length, to: (start + length).min(end - stimulus::WINDOW_GUARD) });
+        }
+    }
+    let probes: Vec<String> = outputs.iter().map(|output| stimulus::probe(output)).collect();
+    let job = stimulus::job(&context.conditions, &stimulus, &probes, windows)?;
     let result = context.sim.run(&context.bench, job)?;
-    ensure!(result.windows.len() == phases.len(), "the probe returned {} windows for {} phases", result.windows.len(), phases.len());
-    let levels = result.windows.iter().map(|window| level_of(window.min, window.max, vdd, context.method.swing_fraction)).collect();
-    Ok(Observation { phases: phases.to_vec(), output: output.to_string(), levels })
+    let wanted = phases.len() * outputs.len();
+    ensure!(result.windows.len() == wanted, "the probe returned {} windows for {} phases of {} output(s)", result.windows.len(), phases.len(), outputs.len());
+    Ok(outputs
+        .iter()
+        .zip(result.windows.chunks(phases.len()))
+        .map(|(output, windows)| {
+            let levels = windows.iter().map(|window| level_of(window.min, window.max, vdd, context.method.swing_fraction)).collect();
+            Observation { phases: phases.to_vec(), output: output.clone(), levels }
+        })
+        .collect())
 }
 
 #[cfg(test)]
@@ -107,6 +136,28 @@ mod tests {
         assert_eq!(level_of(0.0, 0.1801, 1.8, 0.1), Level::Unknown);
         assert_eq!(level_of(1.62, 1.8, 1.8, 0.1), Level::High);
         assert_eq!(level_of(1.6199, 1.8, 1.8, 0.1), Level::Unknown);
+    }
+
+    #[test]
+    fn latch_sequence_opens_and_closes_with_data_at_both_levels() {
+        for (enable, open_high) in [("GATE", true), ("GATE_N", false)] {
+            let phases = latch_sequence(enable, open_high, "D");
+            assert_eq!(phases.len(), 10);
+            assert_eq!(phases[0][enable], open_high, "the probe starts open");
+            for pair in phases.windows(2) {
+                let changed = pair[0].iter().filter(|(pin, level)| pair[1][*pin] != **level).count();
+                assert_eq!(changed, 1, "{pair:?}");
+            }
+
+            // (open after the change, D after the change) for D changes, (opens, D) for enable changes
+            let open = |phase: &Phase| phase[enable] == open_high;
+            let data_changes: Vec<(bool, bool)> = phases.windows(2).filter(|pair| pair[0]["D"] != pair[1]["D"]).map(|pair| (open(&pair[1]), pair[1]["D"])).collect();
+            let enable_changes: Vec<(bool, bool)> = phases.windows(2).filter(|pair| pair[0][enable] != pair[1][enable]).map(|pair| (open(&pair[1]), pair[1]["D"])).collect();
+            for wanted in [(true, true), (true, false), (false, true), (false, false)] {
+                assert!(data_changes.contains(&wanted), "{data_changes:?}");
+                assert!(enable_changes.contains(&wanted), "{enable_changes:?}");
+            }
+        }
     }
 
     #[test]

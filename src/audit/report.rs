@@ -71,6 +71,9 @@ pub fn corner_report(
         }
     }
 
+    text.push_str("\n## Pass tests\n\n");
+    text.push_str(&pass_tests(findings));
+
     text.push_str("\n## Findings\n\n");
     text.push_str(&findings_table(findings));
 
@@ -163,6 +166,9 @@ pub fn summary(corners: &[Record]) -> String {
     let (info, serious): (Vec<Finding>, Vec<Finding>) = all
         .into_iter()
         .partition(|finding| finding.severity == Severity::Info);
+    text.push_str("\n## Pass tests\n\n");
+    text.push_str(&pass_tests(&serious.iter().chain(&info).cloned().collect::<Vec<_>>()));
+
     text.push_str("\n## Findings\n\n");
     text.push_str(&findings_table(&serious));
     if !info.is_empty() {
@@ -213,6 +219,36 @@ fn convention() -> String {
          (counted as without figure). Setup, hold and pulse width errors are in ps.\n",
         trimmed(RELATIVE_FLOOR / 1e-12, 3)
     )
+}
+
+// Each test once, with the checks it judged: constraint criteria by arc, the rest by count.
+fn pass_tests(findings: &[Finding]) -> String {
+    let mut tests: BTreeMap<String, (usize, BTreeSet<String>, BTreeSet<String>)> = BTreeMap::new();
+    for finding in findings {
+        let (test, arc) = match finding.topic.as_str() {
+            "criterion" => (finding.expected.trim_start_matches("Ogrin's test: ").to_string(), Some(format!("{} {}", finding.cell, finding.arc))),
+            "table" => (format!("delay and slew: {}", finding.expected), None),
+            _ if finding.evidence.ends_with("by simulation") => ("structure: the shipped group or attribute states what the probe simulation shows".to_string(), None),
+            _ => continue,
+        };
+        let (count, cells, arcs) = tests.entry(test).or_default();
+        *count += 1;
+        cells.insert(finding.cell.clone());
+        arcs.extend(arc);
+    }
+    if tests.is_empty() {
+        return "None.\n".to_string();
+    }
+    let mut text = String::from("| pass test | judged |\n|---|---|\n");
+    for (test, (count, cells, arcs)) in tests {
+        let judged = if arcs.is_empty() {
+            format!("{count} finding(s) of {}", cells.into_iter().collect::<Vec<_>>().join(", "))
+        } else {
+            arcs.into_iter().collect::<Vec<_>>().join(", ")
+        };
+        let _ = writeln!(text, "| {} | {} |", cell(&test), cell(&judged));
+    }
+    text
 }
 
 fn findings_table(findings: &[Finding]) -> String {
@@ -372,6 +408,30 @@ mod tests {
         assert!(report.contains("1 of 4 entries have an own value under 10 ps"));
         assert!(report.contains("| dlclkp_1 | GCLK | CLK-GCLK | tt_025C_1v80 | criterion | latch_posedge | latch_posedge | warning | none |"));
         assert!(report.ends_with("## Notes\n\n- own setup table left out\n"));
+    }
+
+    #[test]
+    fn pass_tests_are_stated_once_each() {
+        let mut criterion = finding(Severity::Warning, "criterion", "tt_025C_1v80");
+        criterion.expected = "Ogrin's test: Q keeps the captured value".into();
+        criterion.arc = "GATE-D hold_falling/rise_constraint".into();
+        let mut other = criterion.clone();
+        other.arc = "GATE-D hold_falling/fall_constraint".into();
+        let mut table = finding(Severity::Info, "table", "tt_025C_1v80");
+        table.expected = "within 5% or 2 ps".into();
+        let mut structural = finding(Severity::Error, "latch", "tt_025C_1v80");
+        structural.evidence = "refuted by simulation".into();
+        let unjudged = finding(Severity::Info, "note", "tt_025C_1v80");
+        let findings = [other, criterion, table.clone(), table, structural, unjudged];
+        for order in [findings.to_vec(), findings.iter().rev().cloned().collect()] {
+            let report = corner_report("tt_025C_1v80", "ci-test", &[], &order, &[]);
+            let section = &report[report.find("## Pass tests").unwrap()..report.find("## Findings").unwrap()];
+            assert_eq!(section.lines().filter(|line| line.starts_with("| ") && !line.starts_with("| pass test")).count(), 3, "{section}");
+            assert!(section.contains("| Q keeps the captured value | dlclkp_1 GATE-D hold_falling/fall_constraint, dlclkp_1 GATE-D hold_falling/rise_constraint |"), "{section}");
+            assert!(section.contains("| delay and slew: within 5% or 2 ps | 2 finding(s) of dlclkp_1 |"), "{section}");
+            assert!(section.contains("| structure: the shipped group or attribute states what the probe simulation shows | 1 finding(s) of dlclkp_1 |"), "{section}");
+        }
+        assert!(corner_report("tt_025C_1v80", "ci-test", &[], &[], &[]).contains("## Pass tests\n\nNone.\n"));
     }
 
     #[test]

@@ -1,6 +1,6 @@
 use super::finding::{Finding, Severity};
 use super::probe::{Observation, Phase};
-use crate::cells::logic::{Expr, Level, Statetable};
+use crate::cells::logic::{self, Expr, Level, Statetable};
 use crate::cells::Cell;
 use crate::liberty::{self, Group, Value};
 use anyhow::{anyhow, bail, Context as _, Result};
@@ -8,16 +8,69 @@ use std::collections::{BTreeMap, BTreeSet};
 
 const SETTLE_LIMIT: usize = 8;
 
-// A cell's behaviour as Liberty states it: an optional statetable and the output's function.
+// Liberty's latch group: while enable is true the first state takes data_in and the second its
+// complement, and otherwise both hold.
+#[derive(Clone, Debug)]
+pub struct LatchGroup {
+    pub states: [String; 2],
+    pub enable: Expr,
+    pub data_in: Expr,
+}
+
+impl LatchGroup {
+    pub fn new(states: [String; 2], enable: &str, data_in: &str) -> Result<LatchGroup> {
+        Ok(LatchGroup { states, enable: Expr::parse(enable).context("latch enable")?, data_in: Expr::parse(data_in).context("latch data_in")? })
+    }
+
+    // Same enable and data_in for every input level, whatever the names of the states.
+    pub fn same_as(&self, other: &LatchGroup) -> Result<bool> {
+        Ok(logic::equivalent(&self.enable, &other.enable)?.is_none() && logic::equivalent(&self.data_in, &other.data_in)?.is_none())
+    }
+
+    fn settle(&self, inputs: &BTreeMap<String, Level>, state: &mut BTreeMap<String, Level>) -> Result<()> {
+        let enable = evaluate(&self.enable, inputs).context("latch enable")?;
+        let data = evaluate(&self.data_in, inputs).context("latch data_in")?;
+        let stored = state[&self.states[0]];
+        let next = match enable {
+            Level::High => data,
+            Level::Low => stored,
+            Level::Unknown if stored == data => stored,
+            Level::Unknown => Level::Unknown,
+        };
+        state.insert(self.states[0].clone(), next);
+        state.insert(self.states[1].clone(), invert(next));
+        Ok(())
+    }
+
+    pub fn text(&self) -> String {
+        format!("enable {}, data_in {}", self.enable, self.data_in)
+    }
+}
+
+fn invert(level: Level) -> Level {
+    match level {
+        Level::Low => Level::High,
+        Level::High => Level::Low,
+        Level::Unknown => Level::Unknown,
+    }
+}
+
+// A cell's behaviour as Liberty states it: an optional statetable or latch group, and the output's
+// function.
 #[derive(Clone, Debug)]
 pub struct Model {
     pub statetable: Option<Statetable>,
+    pub latch: Option<LatchGroup>,
     pub function: Expr,
 }
 
 impl Model {
     pub fn new(statetable: Option<Statetable>, function: &str) -> Result<Model> {
-        Ok(Model { statetable, function: Expr::parse(function)? })
+        Ok(Model { statetable, latch: None, function: Expr::parse(function)? })
+    }
+
+    pub fn with_latch(latch: LatchGroup, function: &str) -> Result<Model> {
+        Ok(Model { statetable: None, latch: Some(latch), function: Expr::parse(function)? })
     }
 
     // The output at the end of each phase, starting from an unknown state.
@@ -26,6 +79,11 @@ impl Model {
         if let Some(table) = &self.statetable {
             for internal in table.internals() {
                 state.insert(internal.clone(), Level::Unknown);
+            }
+        }
+        if let Some(latch) = &self.latch {
+            for name in &latch.states {
+                state.insert(name.clone(), Level::Unknown);
             }
         }
         let mut levels = Vec::new();
@@ -38,6 +96,9 @@ impl Model {
                     .map(|name| inputs.get(name).copied().map(|level| (name.clone(), level)).ok_or_else(|| anyhow!("the statetable reads {name}, which the cell does not drive")))
                     .collect::<Result<_>>()?;
                 state = table.settle(&wanted, &state, SETTLE_LIMIT)?;
+            }
+            if let Some(latch) = &self.latch {
+                latch.settle(&inputs, &mut state)?;
             }
             let mut known = inputs.clone();
             known.extend(state.clone());
@@ -82,7 +143,7 @@ pub fn disagreements(predicted: &[Level], observed: &[Level]) -> Vec<usize> {
     predicted.iter().zip(observed).enumerate().filter(|(_, (predicted, observed))| **predicted != Level::Unknown && predicted != observed).map(|(number, _)| number).collect()
 }
 
-fn levels_text(levels: &[Level]) -> String {
+pub(super) fn levels_text(levels: &[Level]) -> String {
     levels.iter().map(|level| level.to_string()).collect::<Vec<_>>().join(" ")
 }
 
@@ -142,6 +203,25 @@ fn pins_with(shipped: &Group, attribute: &str) -> BTreeSet<String> {
         .collect()
 }
 
+// The cell's latch group; None where it has none, an error where it has one the audit can not model.
+pub fn shipped_latch(shipped: &Group) -> Result<Option<LatchGroup>> {
+    let mut groups = shipped.groups("latch");
+    let Some(group) = groups.next() else { return Ok(None) };
+    if groups.next().is_some() {
+        bail!("the shipped cell has more than one latch group");
+    }
+    let names: Vec<&str> = group.names.iter().map(Value::as_str).collect();
+    let [stored, complement] = names.as_slice() else { bail!("the shipped latch group names {} states, not two", names.len()) };
+    for attribute in ["clear", "preset", "clear_preset_var1", "clear_preset_var2"] {
+        if group.simple(attribute).is_some() {
+            bail!("the shipped latch group has {attribute}, which a latch without clear or preset can not have");
+        }
+    }
+    let enable = text_attribute(group, "enable").ok_or_else(|| anyhow!("the shipped latch group has no enable"))?;
+    let data_in = text_attribute(group, "data_in").ok_or_else(|| anyhow!("the shipped latch group has no data_in"))?;
+    Ok(Some(LatchGroup::new([stored.to_string(), complement.to_string()], enable, data_in).context("shipped latch group")?))
+}
+
 pub fn shipped_model(shipped: &Group, output: &str) -> Result<Model> {
     let statetable = match shipped.groups("statetable").next() {
         Some(group) => {
@@ -152,9 +232,19 @@ pub fn shipped_model(shipped: &Group, output: &str) -> Result<Model> {
         }
         None => None,
     };
+    let latch = shipped_latch(shipped)?;
+    if statetable.is_some() && latch.is_some() {
+        bail!("the shipped cell has both a statetable and a latch group");
+    }
     let pin = liberty::pin(shipped, output).ok_or_else(|| anyhow!("the shipped cell has no pin {output}"))?;
     let function = text_attribute(pin, "state_function").or_else(|| text_attribute(pin, "function")).ok_or_else(|| anyhow!("the shipped pin {output} has neither state_function nor function"))?;
-    Model::new(statetable, function).with_context(|| format!("shipped function of {output}"))
+    let model = Model::new(statetable, function).with_context(|| format!("shipped function of {output}"))?;
+    Ok(Model { latch, ..model })
+}
+
+pub fn description_latch(cell: &Cell) -> Result<LatchGroup> {
+    let latch = cell.latch()?;
+    LatchGroup::new(latch.states.clone(), &latch.enable, &latch.data_in).with_context(|| format!("cell {} field latch", cell.name))
 }
 
 pub fn description_model(cell: &Cell, output: &str) -> Result<Model> {
@@ -162,8 +252,10 @@ pub fn description_model(cell: &Cell, output: &str) -> Result<Model> {
         (Some(inputs), Some(internal), Some(table)) => Some(Statetable::parse(inputs, internal, table).with_context(|| format!("cell {} field statetable", cell.name))?),
         _ => None,
     };
+    let latch = if cell.latch.is_some() { Some(description_latch(cell)?) } else { None };
     let function = cell.functions.get(output).ok_or_else(|| anyhow!("cell {} has no function for {output}", cell.name))?;
-    Model::new(statetable, function).with_context(|| format!("cell {} field functions.{output}", cell.name))
+    let model = Model::new(statetable, function).with_context(|| format!("cell {} field functions.{output}", cell.name))?;
+    Ok(Model { latch, ..model })
 }
 
 // FINDINGS OF A CLOCK GATE
@@ -174,7 +266,7 @@ pub struct Subject<'a> {
     pub shipped: &'a Group,
 }
 
-fn finding(subject: &Subject, pin: &str, arc: &str, topic: &str, expected: String, seen: String, confirmed: bool, action_refuted: &str) -> Finding {
+pub(super) fn finding(subject: &Subject, pin: &str, arc: &str, topic: &str, expected: String, seen: String, confirmed: bool, action_refuted: &str) -> Finding {
     Finding {
         cell: subject.full_name.to_string(),
         pin: pin.to_string(),
@@ -196,6 +288,9 @@ pub fn clock_gate(subject: &Subject, observation: &Observation) -> Result<Vec<Fi
     let out = cell.pin_with_role("clock_gate_out")?;
     let observed = &observation.levels;
     let phases = &observation.phases;
+    if observation.output != out {
+        bail!("the probe of {} watched {}, not the gated clock {out}", subject.full_name, observation.output);
+    }
     if let Some(number) = observed.iter().position(|level| *level == Level::Unknown) {
         bail!("{} at {}: {out} did not settle to a rail in probe phase {number} ({})", subject.full_name, subject.corner, levels_text(observed));
     }
@@ -247,11 +342,31 @@ pub fn clock_gate(subject: &Subject, observation: &Observation) -> Result<Vec<Fi
     }
 
     // STATETABLE AND STATE FUNCTION
+    findings.push(model_finding(
+        subject,
+        observation,
+        "statetable and state_function",
+        "do not use the shipped statetable or state_function for functional simulation or equivalence checks; use the behaviour found here",
+        "do not use the shipped statetable or state_function; use the behaviour found here",
+    ));
+
+    // SETUP AND HOLD ON THE CLOSING EDGE
+    let Some(closing) = simulated.closing else {
+        bail!("{} is a clock gate without a latch, so it has no closing edge", subject.full_name);
+    };
+    findings.extend(closing_edge_findings(subject, enable, clock, closing)?);
+    Ok(findings)
+}
+
+// The shipped model of one output against what the output did in every probe phase. A phase the
+// model leaves unknown counts against it.
+pub fn model_finding(subject: &Subject, observation: &Observation, topic: &str, action_refuted: &str, action_unreadable: &str) -> Finding {
+    let out = observation.output.as_str();
+    let observed = &observation.levels;
     let expected_text = format!("{out} by phase {}", levels_text(observed));
-    match shipped_model(shipped, out) {
+    match shipped_model(subject.shipped, out) {
         Ok(model) => {
-            let predicted = model.predict(phases);
-            let (confirmed, seen) = match predicted {
+            let (confirmed, seen) = match model.predict(&observation.phases) {
                 Ok(predicted) => {
                     let misses = disagreements(&predicted, observed);
                     let unknown = predicted.iter().filter(|level| **level == Level::Unknown).count();
@@ -259,35 +374,36 @@ pub fn clock_gate(subject: &Subject, observation: &Observation) -> Result<Vec<Fi
                 }
                 Err(error) => (false, format!("shipped model can not be evaluated: {error:#}")),
             };
-            findings.push(finding(subject, out, "cell", "statetable and state_function", expected_text, seen, confirmed, "do not use the shipped statetable or state_function for functional simulation or equivalence checks; use the behaviour found here"));
+            finding(subject, out, "cell", topic, expected_text, seen, confirmed, action_refuted)
         }
-        Err(error) => findings.push(finding(subject, out, "cell", "statetable and state_function", expected_text, format!("{error:#}"), false, "do not use the shipped statetable or state_function; use the behaviour found here")),
+        Err(error) => finding(subject, out, "cell", topic, expected_text, format!("{error:#}"), false, action_unreadable),
     }
+}
 
-    // SETUP AND HOLD ON THE CLOSING EDGE
-    let edge = match simulated.closing {
-        Some(Closing::Rising) => "rising",
-        Some(Closing::Falling) => "falling",
-        None => bail!("{} is a clock gate without a latch, so it has no closing edge", subject.full_name),
+// Setup and hold of `constrained` must be taken to `related` on the edge where the latch closes.
+pub fn closing_edge_findings(subject: &Subject, constrained: &str, related: &str, closing: Closing) -> Result<Vec<Finding>> {
+    let edge = match closing {
+        Closing::Rising => "rising",
+        Closing::Falling => "falling",
     };
-    let enable_pin = liberty::pin(shipped, enable).ok_or_else(|| anyhow!("the shipped {} has no pin {enable}", subject.full_name))?;
+    let pin = liberty::pin(subject.shipped, constrained).ok_or_else(|| anyhow!("the shipped {} has no pin {constrained}", subject.full_name))?;
+    let mut findings = Vec::new();
     for check in ["setup", "hold"] {
-        let wanted = format!("{check}_{edge}");
-        let seen: BTreeSet<String> = liberty::timing_groups(enable_pin)
+        let seen: BTreeSet<String> = liberty::timing_groups(pin)
             .filter(|timing| timing.timing_type.starts_with(check))
             .map(|timing| format!("{} to {}", timing.timing_type, timing.related_pin.unwrap_or("no related_pin")))
             .collect();
-        let expected = format!("{wanted} to {clock}");
+        let expected = format!("{check}_{edge} to {related}");
         let seen_text = if seen.is_empty() { "none".to_string() } else { seen.iter().cloned().collect::<Vec<_>>().join(", ") };
         findings.push(finding(
             subject,
-            enable,
-            &format!("{clock}-{enable}"),
+            constrained,
+            &format!("{related}-{constrained}"),
             "timing_type",
-            format!("{expected} (the latch closes on the {clock} {} edge)", if edge == "rising" { "rising" } else { "falling" }),
+            format!("{expected} (the latch closes on the {related} {edge} edge)"),
             seen_text,
             seen == BTreeSet::from([expected.clone()]),
-            &format!("re-characterise the {enable} {check} check on the {clock} {edge} edge: the shipped check is taken on an edge where the latch does not close"),
+            &format!("re-characterise the {constrained} {check} check on the {related} {edge} edge: the shipped check is taken on an edge where the latch does not close"),
         ));
     }
     Ok(findings)

@@ -1,8 +1,8 @@
 use super::compare::{Axis, Class, Entry, Summary};
 use super::finding::{Finding, Severity};
-use crate::cells::Kind;
+use crate::cells::{Cell, Kind};
 use crate::characterize::constraint::{self, Check, ConstraintEvaluator, Verdict};
-use crate::characterize::delay::{self, DelayArc, DelayEvaluator, TABLE_NAMES};
+use crate::characterize::delay::{self, ArcKind, DelayArc, DelayEvaluator, TABLE_NAMES};
 use crate::characterize::refine::{Bound, Evaluate, Point};
 use crate::characterize::Context;
 use crate::liberty::{self, template_variables, Group, Table};
@@ -29,14 +29,17 @@ pub struct OwnArc {
     pub source: Source,
 }
 
-pub fn own_arcs(context: &Context) -> Result<Vec<OwnArc>> {
-    let cell = context.cell;
-    if cell.kind != Kind::ClockGate {
-        bail!("the audit covers clock-gate, latch and scan arcs; {} is a {:?}", context.full_name, cell.kind);
-    }
+pub fn own_arcs(cell: &Cell) -> Result<Vec<OwnArc>> {
     let mut arcs = Vec::new();
     for arc in delay::arcs(cell)? {
-        arcs.push(OwnArc { pin: arc.to.clone(), related_pin: arc.from.clone(), timing_type: "combinational".to_string(), tables: TABLE_NAMES.to_vec(), class: Class::ClockGate, source: Source::Delay(arc) });
+        let (class, timing_type) = match (cell.kind, arc.kind) {
+            (Kind::ClockGate, _) => (Class::ClockGate, "combinational"),
+            (Kind::Latch, ArcKind::Transparent) => (Class::LatchTransparency, "combinational"),
+            (Kind::Latch, ArcKind::Enable) if cell.latch_enable()?.1 => (Class::LatchEnable, "rising_edge"),
+            (Kind::Latch, ArcKind::Enable) => (Class::LatchEnable, "falling_edge"),
+            _ => bail!("{} has no clock-gate, latch or scan arcs, which are all that the audit covers", cell.name),
+        };
+        arcs.push(OwnArc { pin: arc.to.clone(), related_pin: arc.from.clone(), timing_type: timing_type.to_string(), tables: TABLE_NAMES.to_vec(), class, source: Source::Delay(arc) });
     }
     let plans = constraint::plans(cell)?;
     for check in plans.checks() {
@@ -201,7 +204,7 @@ pub struct Written<'a> {
 pub fn compare(context: &Context, library: &Group, shipped_cell: &Group, written: Option<&Written>) -> Result<Compared> {
     let units = &context.conditions.header.units;
     let tables = shipped_tables(library, shipped_cell, units.time, units.capacitance).with_context(|| format!("shipped {} at {}", context.full_name, context.conditions.corner))?;
-    let own = own_arcs(context)?;
+    let own = own_arcs(context.cell)?;
     let mut entries = Vec::new();
     let mut verdicts = Vec::new();
     let mut notes = Vec::new();
@@ -439,6 +442,33 @@ mod tests {
         assert_eq!((pulse.second.is_none(), pulse.points().len(), pulse.degrade_pct), (true, 2, Some(10.0)));
         let hold = tables.iter().find(|table| table.timing_type == "hold_rising" && table.table == "fall_constraint").unwrap();
         assert!((hold.values[1][0] - 0.05e-9).abs() < 1e-21, "{:?}", hold.values);
+    }
+
+    // Every shipped table of the constructed latches finds its own arc, in the class the histograms show.
+    #[test]
+    fn latch_tables_meet_own_arcs() {
+        let description = crate::cells::Description::for_kit("sky130_fd_sc_hd").unwrap();
+        for (case, name, enable_type) in [("latch_correct.lib", "dlxtp_1", "rising_edge"), ("latch_low_correct.lib", "dlxbn_2", "falling_edge")] {
+            let library = read_shipped(&Path::new("tests/cases/audit").join(case)).unwrap();
+            let cell = description.cell(name).unwrap();
+            let shipped = liberty::cell(&library, &format!("sky130_fd_sc_hd__{name}")).unwrap();
+            let tables = shipped_tables(&library, shipped, 1e-9, 1e-12).unwrap();
+            let own = own_arcs(cell).unwrap();
+            let mut classes = Vec::new();
+            for table in &tables {
+                let arc = own.iter().find(|arc| arc.pin == table.pin && arc.related_pin == table.related_pin && arc.timing_type == table.timing_type && arc.tables.contains(&table.table));
+                let arc = arc.unwrap_or_else(|| panic!("{case}: {} has no own arc", table.label()));
+                if !classes.contains(&arc.class) {
+                    classes.push(arc.class);
+                }
+            }
+            classes.sort();
+            assert_eq!(classes, [Class::LatchTransparency, Class::LatchEnable, Class::Setup, Class::Hold, Class::PulseWidth], "{case}");
+            let enable = own.iter().find(|arc| arc.class == Class::LatchEnable).unwrap();
+            assert_eq!(enable.timing_type, enable_type);
+        }
+        let inverter = description.cell("clkinv_1").unwrap();
+        assert!(own_arcs(inverter).unwrap_err().to_string().contains("clkinv_1 has no clock-gate, latch or scan arcs"));
     }
 
     #[test]

@@ -94,7 +94,7 @@ pub fn plan(context: &Context, arc: &DelayArc, state: usize, slew: f64, load: f6
         let mut stimulus = Stimulus::new(end);
         stimulus.waveform(enable, edges(open_high, vdd, &[(close, fast), (open, ramp)])?, fast.min(ramp));
         stimulus.waveform(data, edges(!new_high, vdd, &[(change, fast)])?, fast);
-        stimulus.load(&arc.to, load);
+        load_outputs(context, &mut stimulus, &arc.to, load);
         return Ok(EdgePlan { stimulus, edges: vec![(open, open_high)] });
     }
 
@@ -102,7 +102,7 @@ pub fn plan(context: &Context, arc: &DelayArc, state: usize, slew: f64, load: f6
     let end = second + fall + settle(load, fall);
     let mut stimulus = Stimulus::new(end);
     stimulus.waveform(&arc.from, edges(false, vdd, &[(first, rise), (second, fall)])?, rise.min(fall));
-    stimulus.load(&arc.to, load);
+    load_outputs(context, &mut stimulus, &arc.to, load);
     match cell.kind {
         Kind::ClockGate => {
             let enable = cell.pin_with_role("clock_gate_enable")?;
@@ -122,6 +122,13 @@ pub fn plan(context: &Context, arc: &DelayArc, state: usize, slew: f64, load: f6
         Kind::Inverter => {}
     }
     Ok(EdgePlan { stimulus, edges: vec![(first, true), (second, false)] })
+}
+
+// The measured output takes the table's load and every other output the smallest of the grid.
+fn load_outputs(context: &Context, stimulus: &mut Stimulus, measured: &str, load: f64) {
+    for output in &context.cell.outputs {
+        stimulus.load(output, if output == measured { load } else { context.grids.constraint_load });
+    }
 }
 
 // What the output did after each measured input edge: the input's direction and the output's, if it moved.

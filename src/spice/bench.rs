@@ -14,6 +14,28 @@ pub struct Bench {
     pub model_hash: String,
     pub subckt_hash: String,
     pub path: PathBuf,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<String>,
+}
+
+impl Bench {
+    // A job sets every source and load of the bench, so nothing carries over from the worker's last job
+    // and the cache key, made of the job's lines, names the whole circuit.
+    pub fn check_job(&self, lines: &[String]) -> Result<()> {
+        for pin in &self.inputs {
+            let wanted = format!("alter @{}[pwl]", source(pin));
+            if !lines.iter().any(|line| line.starts_with(&wanted)) {
+                bail!("a job on {} leaves input {pin} undriven", self.cell);
+            }
+        }
+        for pin in &self.outputs {
+            let wanted = format!("alter {} =", load(pin));
+            if !lines.iter().any(|line| line.starts_with(&wanted)) {
+                bail!("a job on {} leaves the load on output {pin} unset", self.cell);
+            }
+        }
+        Ok(())
+    }
 }
 
 pub struct BenchInput<'a> {
@@ -78,5 +100,24 @@ pub fn build(input: &BenchInput, folder: &Path) -> Result<Bench> {
         model_hash: input.model_hash.to_string(),
         text,
         path,
+        inputs: input.inputs.to_vec(),
+        outputs: input.outputs.to_vec(),
     })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn job_must_drive_every_input_and_load_every_output() {
+        let bench = Bench { id: "x".into(), cell: "dlxbn_2".into(), process: "tt".into(), text: String::new(), model_hash: String::new(), subckt_hash: String::new(), path: PathBuf::new(), inputs: vec!["D".into(), "GATE_N".into()], outputs: vec!["Q".into(), "Q_N".into()] };
+        let mut lines = vec!["alter @vd[pwl] = [ 0 0 ]".to_string(), "alter @vgate_n[pwl] = [ 0 0 ]".to_string(), "alter cload_q = 5e-16".to_string()];
+        let error = bench.check_job(&lines).unwrap_err().to_string();
+        assert!(error.contains("Q_N"), "{error}");
+        lines.push("alter cload_q_n = 5e-16".to_string());
+        bench.check_job(&lines).unwrap();
+        lines.remove(1);
+        assert!(bench.check_job(&lines).unwrap_err().to_string().contains("GATE_N"));
+    }
 }

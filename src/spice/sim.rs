@@ -38,6 +38,7 @@ impl Simulator {
     }
 
     pub fn run(&self, bench: &Arc<Bench>, job: Job) -> Result<JobResult> {
+        bench.check_job(&job.lines)?;
         let key = self.cache.key(bench, &job);
         if let Some(result) = self.cache.get(&key) {
             self.hits.fetch_add(1, Ordering::Relaxed);

@@ -282,6 +282,26 @@ mod tests {
         assert!(!moved(1e-9, true, &record(150e-12, VDD), false, 200e-12, VDD, 0.10, 0.10).pass, "a rise judged as a fall");
     }
 
+    // Review case: one ample run a row of one enable slew would give the wrong D to Q for every
+    // other D slew, so the setup reference is keyed by the D slew and the pulse's by its own slew.
+    #[test]
+    fn setup_reference_follows_the_data_slew() {
+        let description = crate::cells::Description::for_kit("sky130_fd_sc_hd").unwrap();
+        for name in ["dlxtp_1", "dlxbn_2"] {
+            let latch = Latch::new(description.cell(name).unwrap(), 1.0).unwrap();
+            assert_eq!(latch.reference_slew(Check::SetupRise, (10e-12, 500e-12)), 500e-12);
+            assert_eq!(latch.reference_slew(Check::SetupFall, (500e-12, 10e-12)), 10e-12);
+            let pulse = latch.checks().into_iter().find(|check| check.is_pulse()).unwrap();
+            assert_eq!(latch.reference_slew(pulse, (500e-12, 10e-12)), 500e-12);
+            assert!(!latch.needs_reference(Check::HoldRise) && !latch.needs_reference(Check::HoldFall));
+        }
+        let high = Latch::new(description.cell("dlxtp_1").unwrap(), 1.0).unwrap();
+        assert_eq!((high.timing_type(Check::SetupRise), high.timing_type(Check::HoldFall), high.name(Check::PulseHigh)), ("setup_falling", "hold_falling", "min_pulse_width/rise_constraint".to_string()));
+        let low = Latch::new(description.cell("dlxbn_2").unwrap(), 1.0).unwrap();
+        assert_eq!((low.timing_type(Check::SetupFall), low.timing_type(Check::HoldRise), low.name(Check::PulseLow)), ("setup_rising", "hold_rising", "min_pulse_width/fall_constraint".to_string()));
+        assert_eq!(low.pins(Check::SetupRise), ("D", "GATE_N"));
+    }
+
     #[test]
     fn hold_just_inside_and_just_past_a_tenth_of_swing() {
         let window = |min: f64, max: f64| WindowResult { min, max, integral: 0.0 };

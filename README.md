@@ -6,9 +6,12 @@ is built to audit the shipped Liberty corners against those measurements. A shut
 decide which shipped corner it can trust against its on-chip ring oscillators.
 
 This release characterises dlclkp_1 (the integrated clock gate) and clkinv_1 (the ring's inverter) at
-tt_025C_1v80, tt_100C_1v80 and ff_n40C_1v95, and audits the shipped dlclkp_1 tables and groups against
-its own measurements at any shipped corner. The rest of the mission (the other four cells, corner
-ordering and the ring prediction) is listed in signoff/pending until it is built.
+tt_025C_1v80, tt_100C_1v80 and ff_n40C_1v95 into the library `ogrin`, and the transparent latches
+dlxtp_1 and dlxbn_2 at tt_025C_1v80 into the library `ogrin_seq`. It audits the shipped clock-gate and
+latch tables and groups against its own measurements at any shipped corner, and maps a small latch
+design onto the written libraries with Yosys. The rest of the mission (the scan cells and sdlclkp_4,
+the latches at the other corners, corner ordering and the ring prediction) is listed in signoff/pending
+until it is built.
 
 ## Commands
 
@@ -19,11 +22,13 @@ ordering and the ring prediction) is listed in signoff/pending until it is built
 | tests | `bash tests/run.sh` |
 | transient step and tolerance study | `cargo run -- study` |
 | pending-list checks after a run | `cargo run -- pending --flow flows/ci.toml` |
+| Yosys mapping onto the written libraries | `cargo run -- map --flow flows/ci.toml` |
 
 `ogrin characterize --flow FLOW` takes `--cell`, `--corner`, `--arc` (delay, setup, hold, pulse,
 capacitance, leakage or an arc such as CLK-GCLK) and `-j` (worker processes, default the core count).
-`--count` prints the transients a flow will run, per cell, corner and job type, and runs nothing. Each
-corner's library is written to build/liberty/ogrin__CORNER.lib, and each run keeps its benches, worker
+`--count` prints the transients a flow will run, per cell, corner and job type, and runs nothing. A flow
+names one or more libraries, each with its cells and corners, and each library is written as
+build/liberty/NAME__CORNER.lib, one file a corner. Each run keeps its benches, worker
 logs, a summary and each table's refinement log in build/runs/RUN/, where RUN is the flow name, the
 commit and the date. Where the output is not a terminal, a progress line every 500 transients replaces
 the progress bar. Results are
@@ -36,12 +41,23 @@ build/audit/summary.md. Its own values come from the cache after a characterisat
 was never characterised is measured at the shipped grid points directly. flows/full.toml names every
 shipped corner and is run outside CI a corner at a time.
 
+`ogrin map --flow FLOW` maps tests/cases/yosys/latches.v (an enable-high and an enable-low inferred
+latch and an instantiated dlclkp_1) with Yosys at each corner that has both a clock-gate library and a
+latch library: `read_liberty -lib` of the first, `simplemap` and `dfflibmap -liberty` of the second,
+then `stat -liberty`. Yosys 0.69 stops `dfflibmap` on the wide `$dlatch` that `proc` leaves, hence the
+`simplemap`. The step fails on a non-zero exit, an error, a warning that names a written library or one
+of its cells, a generic cell left, a stat it can not read, or a latch or the clock gate missing from
+the result. Its logs and build/map/summary.md are kept in build/map/.
+
 The test command runs `cargo test` (with the second benches of tests/cases/benches, run by the ngspice
-command), characterises flows/ci.toml, audits it, runs `signoff run signoff/ogrin.toml` whole, and runs
+command), characterises flows/ci.toml, audits it, runs the Yosys mapping, runs
+`signoff run signoff/ogrin.toml` and `signoff run signoff/ogrin_seq.toml` whole (one configuration for
+each library, with its reports in build/signoff/ogrin/ and build/signoff/ogrin_seq/), and runs
 `ogrin pending`, which prints signoff/pending and the size of build/cache and judges the written
-libraries at the fixed cases of tests/cases/bench_points.toml. It fails when sign-off fails, when the
-audit can not finish, when the cache passes 100 MB, when the pending list holds an accuracy gate, or
-when the list and the run disagree on what was left out or on a fixed case.
+libraries at the fixed cases of tests/cases/bench_points.toml. It fails when either sign-off run ends
+in anything but PASS or OPEN, when the audit or the mapping fails, when the cache passes 100 MB, when
+the pending list holds an accuracy gate, or when the list and the run disagree on what was left out or
+on a fixed case.
 
 ## What the project needs
 
@@ -51,6 +67,7 @@ when the list and the run disagree on what was left out or on a fixed case.
 | libngspice (ngspice-45) | every simulation; NGSPICE_LIBRARY names it where it is not on the loader path |
 | the sky130A kit under $PDK_ROOT | cell netlists, combined device models, shipped Liberty headers and index grids, LEF sizes |
 | `signoff` | the project's sign-off |
+| Yosys 0.69 | the mapping step |
 
 `signoff` is the sign-off tool this project relies on. It simulates the written libraries again and
 judges them; its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN`
@@ -67,13 +84,14 @@ serde, serde_json and toml, sha2 (cache keys), csv, indicatif (progress) and any
 | src/spice/ | libngspice binding, worker process, worker pool, bench template, cache, netlist reader |
 | src/measure/ | crossings, delay and slew, pass tests, pulse builder, bisection |
 | src/cells/ | cell descriptions, Liberty function strings and statetables |
-| src/characterize/ | delay tables and refinement, constraint searches, capacitance, leakage, the writer |
+| src/characterize/ | delay tables and refinement, constraint searches with one module of plans and pass tests for each kind of sequential cell, capacitance, leakage, the writer |
+| src/map.rs | the Yosys mapping step |
 | src/audit/ | table comparison, probe simulation, structural findings, histograms and reports |
 | src/pending.rs | the checks CI makes on signoff/pending |
 | decks/ | SPICE bench template |
 | cells/sky130_fd_sc_hd.toml | pins, roles, sequential group and functions of each cell |
 | flows/ | run definitions |
-| signoff/ | sign-off configurations (ogrin.toml for CI, ogrin-full.toml for corners outside it), the locked limits, the pending list |
-| tests/ | engine tests, second benches (tests/cases/benches), constructed cases, planted-fault patches |
+| signoff/ | sign-off configurations (ogrin.toml and ogrin_seq.toml for CI, ogrin-full.toml for corners outside it), the locked limits, the pending list |
+| tests/ | engine tests, second benches (tests/cases/benches), the mapping design (tests/cases/yosys), constructed cases, planted-fault patches |
 | reports/ | short committed reports, each naming its run |
 | doc/ | method notes and the design-review table |

@@ -54,11 +54,27 @@ the criterion, and on the coarsest rung (reltol 1e-4) by 9.4 times.
 
 ## Delay and slew
 
-Each delay arc is measured on one transient that carries a rising and a falling input edge, in every
-side state the cell's function allows, and the table entry is the slowest state with that state's own
-slew. dlclkp_1 has two states for CLK to GCLK: GATE held high, and GATE falling while CLK is high (GCLK
-still falls with CLK). The output crossing is searched from the start of the input ramp, so a negative
-delay is kept (clkinv_1 at ff_n40C_1v95 has one at 1.5 ns and 0.5 fF).
+Each delay arc is measured in every side state the cell's function allows, and the table entry is the
+slowest state that gives each output edge, with that state's own slew. The output crossing is searched
+from the start of the input ramp, so a negative delay is kept (clkinv_1 at ff_n40C_1v95 has one at
+1.5 ns and 0.5 fF). The measured output carries the table's load and every other output the smallest
+load of the grid, and a job that leaves an input undriven or an output load unset is refused, so that
+nothing carries over from a worker's previous job.
+
+| cell | arc | side states | transient |
+|---|---|---|---|
+| clkinv_1 | A to Y | one | A rises and falls |
+| dlclkp_1 | CLK to GCLK | GATE held high; GATE falling while CLK is high | CLK rises and falls |
+| dlxtp_1, dlxbn_2 | D to Q (and Q_N), transparency | latch held open | D rises and falls |
+| dlxtp_1, dlxbn_2 | enable to Q (and Q_N) | D high while closed (Q rises); D low while closed (Q falls) | the open latch takes the old D, closes, D moves, the latch opens |
+
+The timing_sense and timing_type of each arc come from what the output did, never from the shipped
+file. For every measured input edge the output's first 50% crossing after the edge starts gives its
+direction. An output that follows its input is positive_unate, one that opposes it negative_unate, and
+one that does both non_unate, and an arc whose output never moves fails. An enable arc is a
+rising_edge or falling_edge arc by the one enable edge that moves the output. The run record gives
+the simulated type and sense of every arc. At tt_025C_1v80 the D to Q arcs are positive_unate, D to
+Q_N negative_unate, and GATE to Q (rising_edge) and GATE_N to Q and Q_N (falling_edge) non_unate.
 
 After the shipped grid, every cell's centre is simulated directly (geometric midpoint for load). Where
 interpolation misses it by more than half the bound (2.5% or 1 ps), the two edge midpoints tell which
@@ -110,6 +126,29 @@ every run, so its ample run holds GATE high too.
 | min_pulse_width, rise (high pulse) | latch holds 1 | GCLK completes its rise to within 10% of swing, with CLK to GCLK at most 10% longer than with a wide pulse |
 | min_pulse_width, fall (low pulse) | latch opposite to GATE, both ways | disabling: GCLK completes its fall with at most 10% pushout and does not move past 10% at the next CLK rise; enabling: the next CLK rise gives the full GCLK pulse with at most 10% pushout. The entry is the larger width |
 
+The latches are judged on Q, the output that follows the stored node. Their setup and hold are taken
+on the closing edge (GATE fall of dlxtp_1, GATE_N rise of dlxbn_2), with the latch open from the
+operating point and D at its old level.
+
+| table | a point passes when |
+|---|---|
+| setup, rise and fall | Q reaches the new value and is there at the end of the run, with D to Q (D 50% to Q 50%) at most 10% longer than in the ample-margin run of the same D slew |
+| hold, rise and fall | Q keeps the captured value: it never moves by more than 10% of swing over the run |
+| min_pulse_width (GATE high, GATE_N low) | with D moved while the latch was closed, both ways, the open pulse takes Q to within 10% of swing with the enable to Q delay at most 10% longer than with a wide pulse, and Q keeps the new value after the latch closes. The entry is the larger width |
+
+The setup reference is the transparent latch's D to Q, so its ample-margin run depends on the D slew
+and not on the enable's. One such run serves every entry of one D slew. Its margin is twice the
+settling allowance of that D edge (0.4 ns plus the ramp plus 40 ns/pF of load), and its closing edge
+takes the fastest enable slew, long after Q has settled. Because D moves at the same time from the start
+of every run, doubling the margin leaves the written setup where it was (tests/review.rs, 0.25 ps
+allowed). A latch setup judged by enable to Q instead tracks the chosen margin, which is design-review
+finding 1. Hold and the pulse width need no D to Q reference, and the pulse width's wide-pulse run
+depends on the enable slew.
+
+Each kind of sequential cell keeps its stimulus plans and pass tests in a module of its own
+(src/characterize/constraint/clock_gate.rs and latch.rs) behind one interface, and the searches,
+checks and refinement are shared.
+
 A pulse narrower than its ramps keeps the index slope and is clipped into a triangle whose peak is
 V x (1/2 + W / 2R), so its 50% width is W and its PWL times always increase. The written widths are set
 by the cell; Ogrin applies no floor at R.
@@ -151,6 +190,27 @@ at tt_025C_1v80, 0.5 fF, and requires 0.5 ps:
 | min_pulse_width rise (high pulse) | 10 ps | 52.97 ps | 52.97 ps |
 | min_pulse_width fall (low pulse) | 10 ps | 157.19 ps | 157.19 ps |
 
+The latch kinds have their decks too (tests/cases/benches/dlxtp_1_*.sp and dlxbn_2_*.sp), at the
+enable and D slews of 10 ps and 0.5 fF on every output. The table gives the figures of the helper run
+that wrote them, on the code of this landing.
+
+| cell | kind | Ogrin | second bench |
+|---|---|---|---|
+| dlxtp_1 | setup_falling rise | 142.29 ps | 142.29 ps |
+| dlxtp_1 | setup_falling fall | 36.26 ps | 36.26 ps |
+| dlxtp_1 | hold_falling rise | -137.66 ps | -137.66 ps |
+| dlxtp_1 | hold_falling fall | -29.84 ps | -29.84 ps |
+| dlxtp_1 | min_pulse_width rise (GATE high) | 119.18 ps | 119.18 ps |
+| dlxbn_2 | setup_rising rise | 151.54 ps | 151.54 ps |
+| dlxbn_2 | setup_rising fall | 90.30 ps | 90.30 ps |
+| dlxbn_2 | hold_rising rise | -144.22 ps | -144.22 ps |
+| dlxbn_2 | hold_rising fall | -80.94 ps | -80.94 ps |
+| dlxbn_2 | min_pulse_width fall (GATE_N low) | 175.42 ps | 175.67 ps |
+
+The decks bisect from Ogrin's value on a 0.25 ps grid, so equal figures mean agreement within 0.25 ps.
+Their stimulus timing follows latch.rs, and what they check independently is the pass test, judged by
+ngspice's .meas lines against Ogrin's own crossing code.
+
 The setup at 255 ps slews moves about 3.3 ps for each ps of the ample run's delay, so it is sensitive
 to how the ample run is made. The independent bench that first compared it gave 118.65 ps with a margin
 that is not known. That point stays a fixed case in tests/cases/bench_points.toml with the bench's other
@@ -166,13 +226,15 @@ at Ogrin's disabling setup GCLK peaks at 9.6% of swing, and 1 ps inside it at 16
 
 Pin capacitance is the charge the input source delivers during its edge (rise and fall apart, at the
 smallest slew), divided by the supply, taken as the largest over the states of the other inputs.
+A latch's leakage states are the six it can hold: open with D at either level, and closed with either
+stored value and D at either level, each stored value taken while the latch was open.
 Leakage is the power from every source over the last tenth of a 10 us hold in each state: the latch's
 internal nodes still settle after several nanoseconds (1.7 nA at 6 ns against 24 pA at 10 us for
 dlclkp_1 with CLK and GATE high at tt), so a short hold reads leakage a hundred times too high.
 
 ## Audit
 
-`ogrin audit` compares each shipped table of a clock gate with Ogrin's own value at every shipped grid
+`ogrin audit` compares each shipped table of a clock gate or latch with Ogrin's own value at every shipped grid
 point of the same corner. The own values come from the same evaluators and jobs as the first fill of a
 characterisation, so after `ogrin characterize` they come from the cache. Where the corner's written
 library exists, its entries at the shipped index values must equal them, or the audit stops. A table
@@ -192,6 +254,17 @@ description must predict every phase, or the audit stops. The probe then decides
 | statetable and state_function | GCLK in every phase | the phases that the shipped statetable and state_function predict |
 | timing_type | setup and hold on the edge where the latch closes | the enable pin's setup and hold groups |
 | criterion | Ogrin's stated pass test | violation_delay_degrade_pct, and Ogrin's pass test run at each shipped value |
+
+A latch has a probe of its own, one transient of 10 phases that starts with the latch open. D moves
+both ways while the latch is open and while it is closed, and the latch closes and opens again with D at
+both levels, with every output watched. Of the eight latch groups that two inputs allow (either one as
+the enable, plain or inverted), exactly one must predict every phase, and it must be the description's.
+The probe then decides the latch group (enable and data_in) and the output functions, compared with the
+shipped latch group and each output's function, and the edge on which the latch closes, compared with
+the timing_type of the shipped D setup and hold. The timing_sense and timing_type of every shipped delay
+group, and the related pins of each output, are compared with the ones that the characterisation finds
+by simulation (see Delay and slew). Delay tables fall into the latch transparency class (D to Q and
+Q_N) and the latch enable class (enable to Q and Q_N). Each report gives every pass test once.
 
 A finding that the probe confirms is reported as info with the action to trust the group. A refuted one
 is an error. A constraint table whose shipped values fail Ogrin's test at some grid point is a warning
