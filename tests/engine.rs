@@ -560,3 +560,27 @@ fn worker_that_exits_is_replaced_and_the_next_job_retried() {
     drop(pool);
     std::fs::remove_dir_all(&folder).ok();
 }
+
+// A slot that alternates between two benches keeps both workers, so each bench loads once and the
+// repeated job gives the same answer.
+#[test]
+fn a_slot_keeps_the_worker_of_each_bench() {
+    let folder = scratch("two-benches");
+    let vdd = conditions(typical()).vdd;
+    let gate = kit_bench(tools().description.cell("dlclkp_1").expect("dlclkp_1 is described"), "tt", vdd, &folder);
+    let inverter = kit_bench(tools().description.cell("clkinv_1").expect("clkinv_1 is described"), "tt", vdd, &folder);
+    let pool = single_worker(&folder);
+
+    let ramp = conditions(typical()).ramp(CLOCK_SLEW, true);
+    let mut stimulus = Stimulus::new(CLOCK_START + ramp + settle(CLOCK_LOAD, ramp));
+    stimulus.waveform("A", edges(false, vdd, &[(CLOCK_START, ramp)]).expect("A ramp"), ramp);
+    stimulus.load("Y", CLOCK_LOAD);
+    let inverter_job = stimulus::job(&conditions(typical()), &stimulus, &[stimulus::probe("A"), stimulus::probe("Y")], Vec::new()).unwrap_or_else(|error| panic!("{error:#}"));
+
+    let first = clock_to_gclk(&pool.run(&gate, clock_gate_job(25.0)).unwrap_or_else(|error| panic!("{error:#}")));
+    pool.run(&inverter, inverter_job.clone()).unwrap_or_else(|error| panic!("{error:#}"));
+    let again = clock_to_gclk(&pool.run(&gate, clock_gate_job(25.0)).unwrap_or_else(|error| panic!("{error:#}")));
+    pool.run(&inverter, inverter_job).unwrap_or_else(|error| panic!("{error:#}"));
+    assert_eq!(pool.loads(), 2, "a bench was loaded again when the slot came back to it");
+    assert_eq!(first, again);
+}

@@ -127,6 +127,25 @@ fn share(direct: &[f64], interpolated: &[f64], bound: Bound) -> f64 {
     direct.iter().zip(interpolated).map(|(direct, interpolated)| (interpolated - direct).abs() / bound.allowed(*direct)).fold(0.0, f64::max)
 }
 
+// A point on an inserted index value, where no whole rows surround it, takes the line through the two
+// nearest known values of its row, else of its column.
+fn line_guess(known: &Known, point: Point, axis_1: &[f64], axis_2: &[f64]) -> Option<Vec<f64>> {
+    let row: Vec<(f64, &Vec<f64>)> = axis_2.iter().filter_map(|&x2| known.values.get(&key((point.0, x2))).map(|figures| (x2, figures))).collect();
+    let column: Vec<(f64, &Vec<f64>)> = axis_1.iter().filter_map(|&x1| known.values.get(&key((x1, point.1))).map(|figures| (x1, figures))).collect();
+    along(&row, point.1).or_else(|| along(&column, point.0))
+}
+
+// Known values in increasing x; inside them the bracketing pair, outside the two nearest.
+fn along(known: &[(f64, &Vec<f64>)], x: f64) -> Option<Vec<f64>> {
+    if known.len() < 2 {
+        return None;
+    }
+    let upper = known.iter().position(|(at, _)| *at > x).unwrap_or(known.len()).clamp(1, known.len() - 1);
+    let ((x0, y0), (x1, y1)) = (known[upper - 1], known[upper]);
+    let share = (x - x0) / (x1 - x0);
+    Some(y0.iter().zip(y1.iter()).map(|(a, b)| a + (b - a) * share).collect())
+}
+
 fn lookup(tables: &[Table], point: Point) -> Vec<f64> {
     tables.iter().map(|table| table.lookup(point.0, point.1)).collect()
 }
@@ -269,7 +288,7 @@ pub fn refine(
             let tables = known.tables_at(&axis_1.iter().copied().filter(|x1| axis_2.iter().all(|x2| known.values.contains_key(&key((*x1, *x2))))).collect::<Vec<_>>(), axis_2);
             match tables {
                 Ok(tables) => missing.iter().map(|point| Some(lookup(&tables, *point))).collect(),
-                Err(_) => vec![None; missing.len()],
+                Err(_) => missing.iter().map(|point| line_guess(known, *point, axis_1, axis_2)).collect(),
             }
         };
         let figures = evaluator.evaluate(&missing, &guesses)?;
@@ -510,6 +529,20 @@ pub fn refine(
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn inserted_points_take_the_line_of_their_row_or_column() {
+        let mut known = Known { tables: 1, values: BTreeMap::new() };
+        for (x1, x2, value) in [(1.0, 1.0, 10.0), (1.0, 3.0, 30.0), (1.0, 4.0, 50.0), (2.0, 1.0, 100.0), (4.0, 1.0, 160.0)] {
+            known.values.insert(key((x1, x2)), vec![value]);
+        }
+        let (axis_1, axis_2) = ([1.0, 2.0, 3.0, 4.0], [1.0, 2.0, 3.0, 4.0]);
+        // inside the row, past its last value, and down a column where the row has too few
+        assert_eq!(line_guess(&known, (1.0, 2.0), &axis_1, &axis_2), Some(vec![20.0]));
+        assert_eq!(line_guess(&known, (1.0, 5.0), &axis_1, &axis_2), Some(vec![70.0]));
+        assert_eq!(line_guess(&known, (3.0, 1.0), &axis_1, &axis_2), Some(vec![130.0]));
+        assert_eq!(line_guess(&known, (3.0, 2.0), &axis_1, &axis_2), None);
+    }
     use std::cell::Cell;
 
     struct Surface<F: Fn(f64, f64) -> f64> {

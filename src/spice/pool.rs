@@ -106,7 +106,6 @@ impl Drop for Pool {
 }
 
 struct Session {
-    bench: String,
     child: Child,
     input: ChildStdin,
     answers: BufReader<ChildStdout>,
@@ -146,7 +145,7 @@ impl Session {
             .with_context(|| format!("cannot start worker {}", shared.exe.display()))?;
         let input = child.stdin.take().context("worker has no stdin")?;
         let answers = BufReader::new(child.stdout.take().context("worker has no stdout")?);
-        let mut session = Session { bench: bench.id.clone(), child, input, answers, log };
+        let mut session = Session { child, input, answers, log };
         shared.loads.fetch_add(1, Ordering::Relaxed);
         match session.read()? {
             Answer::Ready { .. } => Ok(session),
@@ -205,22 +204,26 @@ fn take(shared: &Shared, current: Option<&str>) -> Option<Task> {
     }
 }
 
+// A slot keeps the worker of every bench it has served, idle between its jobs, because a bench load
+// costs about 10 s and the jobs of a run's cells and corners arrive interleaved.
 fn serve(shared: Arc<Shared>, slot: usize) {
-    let mut session: Option<Session> = None;
+    let mut sessions: BTreeMap<String, Session> = BTreeMap::new();
     let mut bound: Option<String> = None;
     while let Some(mut task) = take(&shared, bound.as_deref()) {
-        bound = Some(task.bench.id.clone());
-        if session.as_ref().map(|session| session.bench != task.bench.id).unwrap_or(true) {
-            session = None;
+        let id = task.bench.id.clone();
+        bound = Some(id.clone());
+        if !sessions.contains_key(&id) {
             match Session::start(&shared, slot, &task.bench) {
-                Ok(started) => session = Some(started),
+                Ok(started) => {
+                    sessions.insert(id.clone(), started);
+                }
                 Err(error) => {
                     task.reply.send(Err(error)).ok();
                     continue;
                 }
             }
         }
-        let Some(active) = session.as_mut() else { continue };
+        let Some(active) = sessions.get_mut(&id) else { continue };
         match active.run(&task.job) {
             Ok(Answer::Done(result)) => {
                 shared.transients.fetch_add(1, Ordering::Relaxed);
@@ -232,10 +235,10 @@ fn serve(shared: Arc<Shared>, slot: usize) {
             }
             Ok(Answer::Ready { .. }) => {
                 task.reply.send(Err(anyhow!("worker answered a job with a second ready"))).ok();
-                session = None;
+                sessions.remove(&id);
             }
             Err(crash) => {
-                session = None;
+                sessions.remove(&id);
                 let retry = match shared.state.lock() {
                     Ok(mut state) => {
                         state.replacements += 1;

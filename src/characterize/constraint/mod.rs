@@ -258,24 +258,19 @@ impl Evaluate for ConstraintEvaluator<'_> {
 
     fn evaluate(&self, points: &[Point], guesses: &[Option<Vec<f64>>]) -> Result<Vec<Vec<f64>>> {
         let method = self.context.method;
-        let warm = guesses.iter().all(Option::is_some);
-        if warm {
-            return std::thread::scope(|scope| {
-                let handles: Vec<_> = points.iter().zip(guesses).map(|(point, guess)| {
-                    let start = guess.as_ref().map(|figures| (figures[0], method.warm_half_width));
-                    scope.spawn(move || self.entry(*point, start).map(|value| vec![value]))
-                }).collect();
-                handles.into_iter().map(|handle| handle.join().map_err(|_| anyhow!("search thread panicked"))?).collect()
-            });
+        for point in points {
+            if !(point.0 >= 0.0 && point.1 >= 0.0) {
+                bail!("a constraint grid point has a negative or undefined slew: {point:?}");
+            }
+        }
+        if guesses.iter().any(Option::is_some) {
+            return self.evaluate_lines(points, guesses);
         }
 
         // A cold grid runs row by row, so that each entry starts from what its neighbours along the
         // row and along the column predict, in a bracket as narrow as their disagreement allows.
         let mut rows: BTreeMap<u64, Vec<usize>> = BTreeMap::new();
         for (index, point) in points.iter().enumerate() {
-            if !(point.0 >= 0.0 && point.1 >= 0.0) {
-                bail!("a constraint grid point has a negative or undefined slew: {point:?}");
-            }
             rows.entry(point.0.to_bits()).or_default().push(index);
         }
         let mut columns: BTreeMap<u64, Vec<(f64, f64)>> = BTreeMap::new();
@@ -291,6 +286,58 @@ impl Evaluate for ConstraintEvaluator<'_> {
                 columns.entry(x2.to_bits()).or_default().push((x1, value));
                 values[index] = value;
             }
+        }
+        Ok(values.into_iter().map(|value| vec![value]).collect())
+    }
+}
+
+impl ConstraintEvaluator<'_> {
+    // Points added by refinement lie on inserted index values. Each such line is searched in order
+    // along it, and a point starts from its guess moved by the error the line's previous point showed,
+    // because a bend that the grid missed changes slowly along the inserted value. Lines run in parallel.
+    fn evaluate_lines(&self, points: &[Point], guesses: &[Option<Vec<f64>>]) -> Result<Vec<Vec<f64>>> {
+        let method = self.context.method;
+        let distinct = |pick: fn(&Point) -> f64| points.iter().map(|point| pick(point).to_bits()).collect::<std::collections::BTreeSet<u64>>().len();
+        let by_column = distinct(|point| point.1) < distinct(|point| point.0);
+        let mut lines: BTreeMap<u64, Vec<usize>> = BTreeMap::new();
+        for (index, point) in points.iter().enumerate() {
+            lines.entry(if by_column { point.1 } else { point.0 }.to_bits()).or_default().push(index);
+        }
+        let along = |index: usize| if by_column { points[index].0 } else { points[index].1 };
+        for line in lines.values_mut() {
+            line.sort_by(|a, b| along(*a).total_cmp(&along(*b)));
+        }
+
+        let found: Vec<Vec<(usize, f64)>> = std::thread::scope(|scope| {
+            let handles: Vec<_> = lines
+                .values()
+                .map(|line| {
+                    scope.spawn(move || -> Result<Vec<(usize, f64)>> {
+                        let mut done: Vec<(usize, f64)> = Vec::new();
+                        let mut error: Option<f64> = None;
+                        let mut trail: Vec<(f64, f64)> = Vec::new();
+                        for &index in line {
+                            let guess = guesses[index].as_ref().map(|figures| figures[0]);
+                            let start = match guess {
+                                Some(guess) => Some((guess + error.unwrap_or(0.0), method.warm_half_width)),
+                                None => neighbour_guess(row_guess(&trail, along(index)), None, 0.5 * method.warm_half_width, method.warm_half_width),
+                            };
+                            let value = self.entry(points[index], start)?;
+                            if let Some(guess) = guess {
+                                error = Some(value - guess);
+                            }
+                            trail.push((along(index), value));
+                            done.push((index, value));
+                        }
+                        Ok(done)
+                    })
+                })
+                .collect();
+            handles.into_iter().map(|handle| handle.join().map_err(|_| anyhow!("search thread panicked"))?).collect::<Result<Vec<_>>>()
+        })?;
+        let mut values = vec![f64::NAN; points.len()];
+        for (index, value) in found.into_iter().flatten() {
+            values[index] = value;
         }
         Ok(values.into_iter().map(|value| vec![value]).collect())
     }
