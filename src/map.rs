@@ -1,5 +1,5 @@
 use crate::cells::{Description, Kind};
-use crate::characterize::{liberty_path, Flow};
+use crate::characterize::{liberty_path, unique, Flow};
 use crate::liberty;
 use anyhow::{bail, Context as _, Result};
 use std::path::{Path, PathBuf};
@@ -82,16 +82,6 @@ fn shown(path: &Path, root: &Path) -> String {
 }
 
 // SCRIPT
-
-fn unique(paths: impl Iterator<Item = String>) -> Vec<String> {
-    let mut found: Vec<String> = Vec::new();
-    for path in paths {
-        if !found.contains(&path) {
-            found.push(path);
-        }
-    }
-    found
-}
 
 pub fn script(mapping: &Mapping, design: &Path, root: &Path, others: &[String]) -> Result<String> {
     let design = shown(design, root);

@@ -68,7 +68,8 @@ pub fn liberty_path(root: &Path, library: &str, corner: &str) -> PathBuf {
     root.join("build/liberty").join(format!("{library}__{corner}.lib"))
 }
 
-fn unique(names: impl Iterator<Item = String>) -> Vec<String> {
+// Names in their first order, each once.
+pub fn unique(names: impl Iterator<Item = String>) -> Vec<String> {
     let mut found: Vec<String> = Vec::new();
     for name in names {
         if !found.contains(&name) {

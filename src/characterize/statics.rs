@@ -71,6 +71,33 @@ pub fn leak_state_count(cell: &Cell) -> Result<usize> {
     Ok(leak_states(cell, 1.0, 1e-11)?.len())
 }
 
+fn literal(pin: &str, high: bool) -> String {
+    format!("{}{pin}", if high { "" } else { "!" })
+}
+
+// Open from the operating point, a latch holds its data at either level. Closed, it keeps what it took
+// while open, and the data may then move. `when` names a state by (open, data high, stored high).
+fn latch_states(enable: &str, open_high: bool, data: &str, vdd: f64, ramp: f64, end: f64, when: &dyn Fn(bool, bool, bool) -> Result<String>) -> Result<Vec<LeakState>> {
+    let level = |high: bool| if high { vdd } else { 0.0 };
+    let mut states = Vec::new();
+    for stored in [false, true] {
+        let mut stimulus = Stimulus::new(end);
+        stimulus.hold(enable, level(open_high));
+        stimulus.hold(data, level(stored));
+        states.push(LeakState { when: when(true, stored, stored)?, stimulus });
+    }
+    for stored in [false, true] {
+        for data_high in [false, true] {
+            let mut stimulus = Stimulus::new(end);
+            stimulus.waveform(enable, edges(open_high, vdd, &[(0.1e-9, ramp)])?, ramp);
+            let toggles: Vec<(f64, f64)> = if stored == data_high { vec![] } else { vec![(1.0e-9, ramp)] };
+            stimulus.waveform(data, edges(stored, vdd, &toggles)?, ramp);
+            states.push(LeakState { when: when(false, data_high, stored)?, stimulus });
+        }
+    }
+    Ok(states)
+}
+
 fn leak_states(cell: &Cell, vdd: f64, ramp: f64) -> Result<Vec<LeakState>> {
     // Internal latch nodes settle over microseconds, so each state is held for 10 us.
     let end = 10e-6;
@@ -87,33 +114,16 @@ fn leak_states(cell: &Cell, vdd: f64, ramp: f64) -> Result<Vec<LeakState>> {
             }
         }
         Kind::ClockGate => {
+            // The clock gate's latch is open while CLK is low and takes GATE; GCLK is CLK and the held value.
             let clock = cell.pin_with_role("clock_gate_clock")?;
             let enable = cell.pin_with_role("clock_gate_enable")?;
             let out = cell.pin_with_role("clock_gate_out")?;
-            // Clock low: the latch follows GATE. Clock high: the held value and GATE are free.
-            for gate in [false, true] {
-                let mut stimulus = Stimulus::new(end);
-                stimulus.hold(clock, 0.0);
-                stimulus.hold(enable, if gate { vdd } else { 0.0 });
-                states.push(LeakState { when: format!("!{clock}&{}{enable}&!{out}", if gate { "" } else { "!" }), stimulus });
-            }
-            for held in [false, true] {
-                for gate in [false, true] {
-                    let mut stimulus = Stimulus::new(end);
-                    stimulus.waveform(clock, edges(false, vdd, &[(0.1e-9, ramp)])?, ramp);
-                    let toggles: Vec<(f64, f64)> = if held == gate { vec![] } else { vec![(1.0e-9, ramp)] };
-                    stimulus.waveform(enable, edges(held, vdd, &toggles)?, ramp);
-                    let when = format!("{clock}&{}{enable}&{}{out}", if gate { "" } else { "!" }, if held { "" } else { "!" });
-                    states.push(LeakState { when, stimulus });
-                }
-            }
+            let when = |open: bool, data: bool, stored: bool| Ok(format!("{}&{}&{}", literal(clock, !open), literal(enable, data), literal(out, !open && stored)));
+            states = latch_states(clock, false, enable, vdd, ramp, end, &when)?;
         }
         Kind::Latch => {
-            // Open: the stored value is D. Closed: it was taken while open, then D may move.
             let (enable, open_high) = cell.latch_enable()?;
             let data = &cell.latch()?.data_in;
-            let level = |high: bool| if high { vdd } else { 0.0 };
-            let literal = |pin: &str, high: bool| format!("{}{pin}", if high { "" } else { "!" });
             let outputs = |stored: bool| -> Result<String> {
                 let mut terms = Vec::new();
                 for output in &cell.outputs {
@@ -124,21 +134,8 @@ fn leak_states(cell: &Cell, vdd: f64, ramp: f64) -> Result<Vec<LeakState>> {
                 }
                 Ok(terms.join("&"))
             };
-            for stored in [false, true] {
-                let mut stimulus = Stimulus::new(end);
-                stimulus.hold(enable, level(open_high));
-                stimulus.hold(data, level(stored));
-                states.push(LeakState { when: format!("{}&{}&{}", literal(data, stored), literal(enable, open_high), outputs(stored)?), stimulus });
-            }
-            for stored in [false, true] {
-                for data_high in [false, true] {
-                    let mut stimulus = Stimulus::new(end);
-                    stimulus.waveform(enable, edges(open_high, vdd, &[(0.1e-9, ramp)])?, ramp);
-                    let toggles: Vec<(f64, f64)> = if stored == data_high { vec![] } else { vec![(1.0e-9, ramp)] };
-                    stimulus.waveform(data, edges(stored, vdd, &toggles)?, ramp);
-                    states.push(LeakState { when: format!("{}&{}&{}", literal(data, data_high), literal(enable, !open_high), outputs(stored)?), stimulus });
-                }
-            }
+            let when = |open: bool, data_high: bool, stored: bool| Ok(format!("{}&{}&{}", literal(data, data_high), literal(enable, open == open_high), outputs(stored)?));
+            states = latch_states(enable, open_high, data, vdd, ramp, end, &when)?;
         }
     }
     Ok(states)
@@ -187,6 +184,8 @@ mod tests {
         let low = whens("dlxbn_2");
         assert_eq!(low.len(), 6);
         assert!(low.contains(&"D&!GATE_N&Q&!Q_N".to_string()) && low.contains(&"D&GATE_N&!Q&Q_N".to_string()), "{low:?}");
+        let gate = whens("dlclkp_1");
+        assert_eq!(gate, ["!CLK&!GATE&!GCLK", "!CLK&GATE&!GCLK", "CLK&!GATE&!GCLK", "CLK&GATE&!GCLK", "CLK&!GATE&GCLK", "CLK&GATE&GCLK"]);
         assert_eq!(leak_state_count(description.cell("dlclkp_1").unwrap()).unwrap(), 6);
     }
 }

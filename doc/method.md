@@ -140,8 +140,9 @@ The setup reference is the transparent latch's D to Q, so its ample-margin run d
 and not on the enable's. One such run serves every entry of one D slew. Its margin is twice the
 settling allowance of that D edge (0.4 ns plus the ramp plus 40 ns/pF of load), and its closing edge
 takes the fastest enable slew, long after Q has settled. Because D moves at the same time from the start
-of every run, doubling the margin leaves the written setup where it was (tests/review.rs, 0.25 ps
-allowed). A latch setup judged by enable to Q instead tracks the chosen margin, which is design-review
+of every run, doubling the margin leaves the written setup where it was. tests/review.rs allows 0.25 ps,
+and on commit ba598a1 the dlxtp_1 setup at 10 ps slews came out at 142.285 ps (rise) and 36.256 ps
+(fall) with both margins. A latch setup judged by enable to Q instead tracks the chosen margin, which is design-review
 finding 1. Hold and the pulse width need no D to Q reference, and the pulse width's wide-pulse run
 depends on the enable slew.
 
@@ -191,8 +192,8 @@ at tt_025C_1v80, 0.5 fF, and requires 0.5 ps:
 | min_pulse_width fall (low pulse) | 10 ps | 157.19 ps | 157.19 ps |
 
 The latch kinds have their decks too (tests/cases/benches/dlxtp_1_*.sp and dlxbn_2_*.sp), at the
-enable and D slews of 10 ps and 0.5 fF on every output. The table gives the figures of the helper run
-that wrote them, on the code of this landing.
+enable and D slews of 10 ps and 0.5 fF on every output. The figures are those that
+`cargo test --test second_bench latch -- --nocapture` printed on commit ba598a1.
 
 | cell | kind | Ogrin | second bench |
 |---|---|---|---|
