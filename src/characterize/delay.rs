@@ -152,15 +152,24 @@ pub fn figures(conditions: &Conditions, arc: &DelayArc, plan: &EdgePlan, result:
         // The output's first mid crossing after the edge starts, in either direction, gives its answer.
         let up = crossing::first_after(output, stimulus::OUT_RISE, true, start).filter(|time| *time < by);
         let down = crossing::first_after(output, stimulus::OUT_FALL, false, start).filter(|time| *time < by);
+        // An edge the output answers late, after the next input edge, would be paired with that edge.
+        // So an input edge either gets no output movement at all or exactly one output edge.
+        let moves = |level: usize| output.iter().filter(|crossing| crossing.level == level && crossing.time >= start && crossing.time < by).count();
         let output_rising = match (up, down) {
             (Some(up), Some(down)) => up < down,
             (Some(_), None) => true,
             (None, Some(_)) => false,
             (None, None) => {
+                if moves(stimulus::L10) + moves(stimulus::L90) > 0 {
+                    bail!("{} moved without crossing 50% between {start:e} s and {by:e} s, so the run can not tell what it answered", arc.to);
+                }
                 found.observed.push((input_rising, None));
                 continue;
             }
         };
+        if up.is_some() && down.is_some() {
+            bail!("{} crossed 50% both ways between {start:e} s and {by:e} s: it was still answering an earlier edge when this one came, or it glitched", arc.to);
+        }
         found.observed.push((input_rising, Some(output_rising)));
 
         // Each output edge must finish before the next input edge starts.
@@ -303,6 +312,69 @@ impl Evaluate for DelayEvaluator<'_> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    use crate::characterize::stimulus::Transient;
+    use crate::spice::job::Crossing;
+
+    fn conditions() -> Conditions {
+        let header = crate::liberty::Header::from_library(&crate::liberty::kit::library().0).unwrap();
+        Conditions { corner: "tt_025C_1v80".into(), vdd: 1.8, temperature: 25.0, header, tran_options: Transient { reltol: 1e-6, step_per_ramp: 0.1, max_step_per_ramp: 0.25, max_step_floor: 40e-12 } }
+    }
+
+    // Every level an edge crosses, in order, from `start` over `span`.
+    fn edge(start: f64, span: f64, rising: bool) -> Vec<Crossing> {
+        let order = [stimulus::L10, stimulus::SLEW_LOW_RISE, stimulus::SLEW_LOW_FALL, stimulus::IN_RISE, stimulus::IN_FALL, stimulus::OUT_RISE, stimulus::OUT_FALL, stimulus::SLEW_HIGH_RISE, stimulus::SLEW_HIGH_FALL, stimulus::L90];
+        let count = order.len() as f64;
+        let mut found: Vec<Crossing> = order.iter().enumerate().map(|(position, &level)| Crossing { time: start + span * position as f64 / count, level, rising }).collect();
+        if !rising {
+            found.reverse();
+            for (position, crossing) in found.iter_mut().enumerate() {
+                crossing.time = start + span * position as f64 / count;
+            }
+        }
+        found
+    }
+
+    // D to Q_N: D rises at 100 ps and falls at 550 ps; Q_N's edges start where given.
+    fn record(falls_at: f64, rises_at: f64) -> (EdgePlan, JobResult) {
+        let plan = EdgePlan { stimulus: Stimulus::new(1000e-12), edges: vec![(100e-12, true), (550e-12, false)] };
+        let input = [edge(100e-12, 17e-12, true), edge(550e-12, 17e-12, false)].concat();
+        let mut output = [edge(falls_at, 30e-12, false), edge(rises_at, 30e-12, true)].concat();
+        output.sort_by(|a, b| a.time.total_cmp(&b.time));
+        (plan, JobResult { crossings: vec![input, output], initial: vec![0.0, 1.8], last: vec![0.0, 1.8], windows: Vec::new(), points: 0 })
+    }
+
+    fn transparency() -> DelayArc {
+        DelayArc { from: "D".into(), to: "Q_N".into(), kind: ArcKind::Transparent, states: vec!["latch open".into()] }
+    }
+
+    #[test]
+    fn each_input_edge_takes_its_own_output_edge() {
+        let (plan, result) = record(300e-12, 700e-12);
+        let found = figures(&conditions(), &transparency(), &plan, &result).unwrap();
+        assert_eq!(found.observed, vec![(true, Some(false)), (false, Some(true))]);
+        let (fall, rise) = (found.fall.unwrap().0, found.rise.unwrap().0);
+        // D 50% at 100 + 17 x 3/10 and 550 + 17 x 5/10 ps; Q_N 50% at 300 + 30 x 3/10 and 700 + 30 x 5/10 ps
+        assert!((fall - 203.9e-12).abs() < 1e-15, "{fall:e}");
+        assert!((rise - 156.5e-12).abs() < 1e-15, "{rise:e}");
+    }
+
+    // At ss_100C_1v60 dlxbn_2's Q_N answered the D rise only after the D fall had begun; that must
+    // fail and never give the D fall a 20 ps delay.
+    #[test]
+    fn an_edge_answered_after_the_next_input_edge_fails() {
+        let (plan, result) = record(565e-12, 915e-12);
+        let error = figures(&conditions(), &transparency(), &plan, &result).unwrap_err().to_string();
+        assert!(error.contains("both ways"), "{error}");
+    }
+
+    #[test]
+    fn movement_short_of_fifty_percent_fails() {
+        let (plan, mut result) = record(300e-12, 700e-12);
+        result.crossings[1] = vec![Crossing { time: 200e-12, level: stimulus::L90, rising: false }, Crossing { time: 250e-12, level: stimulus::L90, rising: true }];
+        let error = figures(&conditions(), &transparency(), &plan, &result).unwrap_err().to_string();
+        assert!(error.contains("without crossing 50%"), "{error}");
+    }
 
     #[test]
     fn sense_from_what_the_output_did() {
