@@ -274,43 +274,56 @@ slew table outside 5% or 2 ps of Ogrin's value anywhere is a warning as well.
 
 ## Results of the CI flow
 
-reports/ci.md gives every table of the CI flow (run ci-4c0f043-2026-12-20): for the delay tables
-their index values, inserted points, evaluations and worst unseen error, and for the constraint tables
-their check points, those searched in full, the worst error found and the transients a search. Every
-table meets its bound, so nothing is left out, and no check point of a constraint table had to be
-searched in full. A setup or hold table took 30 to 49 searches, and a search 9.6 to 12.7 transients,
-against the goal of 5, which stands in signoff/pending. The independent bench's points of
-tests/cases/bench_points.toml agree within 0.27 ps between grid points, and the grid point at 255 ps
-misses by 0.66 ps, as described under Constraints.
+reports/ci.md gives every table of the CI flow (run ci-ba598a1-2026-12-20): for the delay tables
+their index values, inserted points, evaluations, worst unseen error and the simulated timing type and
+sense, and for the constraint tables their check points, those searched in full, the worst error found
+and the transients a search. Every table of both libraries meets its bound, so nothing is left out, and
+no check point of a constraint table had to be searched in full. A setup or hold table took 30 to 56
+searches, and a search 7.8 to 12.7 transients, against the goal of 5, which stands in signoff/pending.
+The latch tables grew from the shipped 3 x 3 to between 6 x 6 and 8 x 7. The independent bench's points
+of tests/cases/bench_points.toml agree within 0.27 ps between grid points, and the grid point at 255 ps
+misses by 0.69 ps, as described under Constraints.
 
-On a clean clone with HOME empty under `taskset -c 0,1`, `.ci/run` passed and `signoff run
-signoff/ogrin.toml` ended in SIGNOFF PASS with both planted faults caught by their own items (run
-ci-4c0f043-2026-12-20). The median delay and slew error against the shipped tables was 11.8%
-(tt_025C_1v80), 11.2% (tt_100C_1v80) and 11.6% (ff_n40C_1v95), within the 25% bound for plain
-netlists.
+On a clean clone with HOME empty under `taskset -c 0,1`, `.ci/run` passed (run ci-ba598a1-2026-12-20).
+`signoff run signoff/ogrin.toml` and `signoff run signoff/ogrin_seq.toml` both ended in SIGNOFF PASS,
+each planted fault caught by its own item (the latch sense fault by the dlxtp_1 senses item of the
+liberty check), and `ogrin map` mapped the latch design onto dlxtp_1, dlxbn_2 and dlclkp_1 with no
+generic cell left. The median delay and slew error against the shipped tables, within the 25% bound
+for plain netlists, was 11.8% (tt_025C_1v80), 11.2% (tt_100C_1v80) and 11.6% (ff_n40C_1v95) for
+`ogrin` and 18.6% (tt_025C_1v80) for `ogrin_seq`. reports/audit.md gives the latch classes at
+tt_025C_1v80 by the audit's own measure: 22.2% (latch transparency) and 23.6% (latch enable).
 
 Outside CI, ss_100C_1v60 was characterised with flows/full.toml (run full-8de59d3-2026-12-20) and
 `signoff run signoff/ogrin-full.toml` passed with a median of 20.7% there. Its six constraint tables
 miss the between-grid check by 8 to 25 ps with the index values each axis may gain spent, so they are
-left out of that library and listed. reports/audit.md gives the audit of dlclkp_1 at the CI corners
-and at ss_100C_1v60.
+left out of that library and listed. reports/audit.md gives the audit of dlclkp_1 at the CI corners and
+at ss_100C_1v60, and of dlxtp_1 at tt_025C_1v80 and ss_100C_1v60 (run full-d61a85f-2026-12-20) and
+dlxbn_2 at tt_025C_1v80. dlxbn_2 can not be audited at ss_100C_1v60 yet: its Q_N answers the D rise about
+480 ps after the edge, later than the delay plan's next edge, and the run fails rather than pair the
+late edge with the next one.
 
 ## Budget
 
-`.ci/run` on a clean clone with HOME empty, under `taskset -c 0,1` (run ci-4c0f043-2026-12-20, two
+`.ci/run` on a clean clone with HOME empty, under `taskset -c 0,1` (run ci-ba598a1-2026-12-20, two
 workers):
 
 | step | time | budget |
 |---|---|---|
-| whole `.ci/run` | 32.5 min (1,952 s) | 60 min |
-| `cargo test`, the build and the second benches included | 7.2 min (433 s) | |
-| characterisation of flows/ci.toml | 20.7 min (1,243 s) | 35 min |
-| audit of the CI corners | 0.6 min (38 s) | |
-| `signoff run` with both faults | 3.9 min (236 s) | 15 min |
-| build/cache after the run | 22 MB | 100 MB |
+| whole `.ci/run` | 46.4 min (2,785 s) | 60 min |
+| `cargo test`, the build and the second benches included | 11.3 min (677 s) | |
+| characterisation of flows/ci.toml, both libraries | 28.2 min (1,694 s) | 35 min |
+| audit of the CI corners | 0.9 min (56 s) | |
+| Yosys mapping | under 1 s | |
+| `signoff run` of both configurations with their three faults | 5.9 min (356 s) | 10 min |
+| build/cache after the run | 30 MB | 100 MB |
 
-`ogrin characterize --count` printed 3,126 transients before insertion and at most 22,869. The run
-simulated 10,960 and took 1,473 from the cache, with 18 bench loads, which is 0.23 s of CPU a simulated
-transient with the loads included. The run before the two-point check took 36.7 min to characterise
-and 47.8 min in all on the same two cores (run ci-75aeac2-2026-12-20), 1.7 min past the 35 min budget.
-The commits after the timed one change no figure of the run.
+During the `cargo test` step another `cargo test` ran on the other cores of the machine, so that step
+is an upper figure. `ogrin characterize --count` printed 5,393 transients before insertion and at most
+39,047. The run simulated 17,691 and took 2,385 from the cache, with 12 bench loads, which is 0.19 s of
+CPU a simulated transient with the loads included. Two changes made the latches fit the budget. The
+first run of this flow (ci-51e99bb-2026-12-20, characterisation only, on the same two cores) took
+34.5 min with 43 bench loads, because a pool slot dropped its worker whenever it turned to another
+cell's jobs. A slot now keeps the worker of each bench it has served, so each bench loads once a slot.
+A search on an inserted index value also starts from the error that the previous point on the same
+value showed, which brought dlxtp_1 from 3,868 to 3,516 simulated transients. The commits after the
+timed one change no figure of the run.
