@@ -296,8 +296,8 @@ pub fn library(name: &str, conditions: &Conditions, description: &Description, r
                 timing.push_simple("related_pin", text(&related));
                 timing.push_simple("timing_type", word(timing_type));
                 if timing_type == "min_pulse_width" {
-                    let output = if cell.kind == Kind::Latch { cell.latch_output()? } else { cell.pin_with_role("clock_gate_out")? };
-                    timing.push_simple("related_output_pin", text(output));
+                    let plans = plans.as_deref().ok_or_else(|| anyhow!("{} has constraints and no plans", cell.name))?;
+                    timing.push_simple("related_output_pin", text(plans.output()));
                 }
                 for table in tables {
                     timing.push_group(table);

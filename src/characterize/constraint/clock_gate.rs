@@ -15,11 +15,12 @@ use anyhow::{anyhow, bail, Result};
 pub struct ClockGate {
     clock: String,
     enable: String,
+    out: String,
 }
 
 impl ClockGate {
     pub fn new(cell: &Cell) -> Result<ClockGate> {
-        Ok(ClockGate { clock: cell.pin_with_role("clock_gate_clock")?.to_string(), enable: cell.pin_with_role("clock_gate_enable")?.to_string() })
+        Ok(ClockGate { clock: cell.pin_with_role("clock_gate_clock")?.to_string(), enable: cell.pin_with_role("clock_gate_enable")?.to_string(), out: cell.pin_with_role("clock_gate_out")?.to_string() })
     }
 }
 
@@ -31,6 +32,10 @@ impl Plans for ClockGate {
     fn pins(&self, check: Check) -> (&str, &str) {
         let constrained = if check.is_pulse() { &self.clock } else { &self.enable };
         (constrained, &self.clock)
+    }
+
+    fn output(&self) -> &str {
+        &self.out
     }
 
     fn timing_type(&self, check: Check) -> &'static str {

@@ -150,6 +150,10 @@ impl Plans for Latch {
         }
     }
 
+    fn output(&self) -> &str {
+        &self.output
+    }
+
     fn timing_type(&self, check: Check) -> &'static str {
         match (check.is_pulse(), check.is_setup(), self.open_high) {
             (true, _, _) => "min_pulse_width",
@@ -300,6 +304,7 @@ mod tests {
         let low = Latch::new(description.cell("dlxbn_2").unwrap(), 1.0).unwrap();
         assert_eq!((low.timing_type(Check::SetupFall), low.timing_type(Check::HoldRise), low.name(Check::PulseLow)), ("setup_rising", "hold_rising", "min_pulse_width/fall_constraint".to_string()));
         assert_eq!(low.pins(Check::SetupRise), ("D", "GATE_N"));
+        assert_eq!(low.output(), "Q");
     }
 
     #[test]

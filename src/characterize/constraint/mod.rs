@@ -88,6 +88,8 @@ pub trait Plans: Send + Sync {
     fn checks(&self) -> Vec<Check>;
     // Constrained pin and related pin.
     fn pins(&self, check: Check) -> (&str, &str);
+    // The output whose behaviour the pass tests judge.
+    fn output(&self) -> &str;
     fn timing_type(&self, check: Check) -> &'static str;
     // The pass test, as the reports state it.
     fn criterion(&self, check: Check) -> &'static str;
