@@ -235,10 +235,15 @@ pub fn check_points(index_1: &[f64], index_2: &[f64], seed: u64, geometric_2: bo
     points
 }
 
-// The larger share of its bound wins; on a tie the point seen first stays.
+// The larger share of its bound wins; on a tie the point seen first stays. A share that is no number
+// (a failed comparison) is worse than any figure, so it is never hidden behind one.
 pub fn keep_worse(slot: &mut Option<Miss>, candidate: Miss) {
     let worse = match slot {
-        Some(current) => candidate.ratio() > current.ratio(),
+        Some(current) => match (candidate.ratio().is_nan(), current.ratio().is_nan()) {
+            (true, false) => true,
+            (false, false) => candidate.ratio() > current.ratio(),
+            _ => false,
+        },
         None => true,
     };
     if worse {
@@ -607,6 +612,20 @@ mod tests {
         keep_worse(&mut backward, small);
         assert_eq!(forward.unwrap().x1, 2.0);
         assert_eq!(backward.unwrap().x1, 2.0);
+    }
+
+    #[test]
+    fn a_failed_comparison_is_kept_over_any_figure_in_either_order() {
+        let large = Miss { table: 0, x1: 2.0, x2: 2.0, direct: 100e-12, interpolated: 90e-12, allowed: 3e-12 };
+        let failed = Miss { table: 0, x1: 3.0, x2: 3.0, direct: f64::NAN, interpolated: 90e-12, allowed: 3e-12 };
+        let mut forward = None;
+        keep_worse(&mut forward, large.clone());
+        keep_worse(&mut forward, failed.clone());
+        let mut backward = None;
+        keep_worse(&mut backward, failed);
+        keep_worse(&mut backward, large);
+        assert_eq!(forward.unwrap().x1, 3.0);
+        assert_eq!(backward.unwrap().x1, 3.0);
     }
 
     #[test]

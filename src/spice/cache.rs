@@ -75,8 +75,9 @@ pub fn size(folder: &Path) -> Result<u64> {
     let mut total = 0;
     for entry in std::fs::read_dir(folder).with_context(|| format!("cannot list {}", folder.display()))? {
         let entry = entry?;
-        let path = entry.path();
-        total += if path.is_dir() { size(&path)? } else { entry.metadata()?.len() };
+        // The entry's own type, so a link to a folder counts as the link and is never followed.
+        let kind = entry.file_type()?;
+        total += if kind.is_dir() { size(&entry.path())? } else { entry.metadata()?.len() };
     }
     Ok(total)
 }
@@ -84,6 +85,25 @@ pub fn size(folder: &Path) -> Result<u64> {
 #[cfg(test)]
 mod tests {
     use super::super::job::{Crossing, JobResult, WindowResult};
+
+    #[test]
+    fn size_counts_files_and_never_follows_a_linked_folder() {
+        let folder = std::env::temp_dir().join(format!("ogrin-cache-size-{}", std::process::id()));
+        let inner = folder.join("ab");
+        std::fs::create_dir_all(&inner).unwrap();
+        std::fs::write(inner.join("one.json"), vec![b'x'; 300]).unwrap();
+        std::fs::write(folder.join("two.json"), vec![b'x'; 45]).unwrap();
+        let outside = std::env::temp_dir().join(format!("ogrin-cache-size-outside-{}", std::process::id()));
+        std::fs::create_dir_all(&outside).unwrap();
+        std::fs::write(outside.join("big.json"), vec![b'x'; 10_000]).unwrap();
+        std::os::unix::fs::symlink(&outside, folder.join("linked")).unwrap();
+        let counted = super::size(&folder).unwrap();
+        let link = std::fs::symlink_metadata(folder.join("linked")).unwrap().len();
+        assert_eq!(counted, 345 + link);
+        assert!(super::size(&folder.join("absent")).is_err());
+        std::fs::remove_dir_all(&folder).ok();
+        std::fs::remove_dir_all(&outside).ok();
+    }
 
     // A search's next cut rests on figures from the cache or from a fresh run, so both must read the
     // same bits: a value off by one unit in the last place moved a secant search by 0.001 ps.
