@@ -119,10 +119,11 @@ keep.
      - Check points and the refinement's cell centres cost two transients each, and only a point that
        does not hold is searched in full. Searches start from both neighbours. The budget stays 60 min
        for the whole run and 35 min of characterisation on 2 cores. The scan cells and sdlclkp_4 stay
-       out of CI.
+       out of CI. With the latches, a pool slot keeps the worker of each bench it has served, and a
+       search on an inserted index value starts from the error of its neighbour on that value.
      - The timed clean-clone run under ``taskset -c 0,1`` in doc/method.md, with ``--count`` printed
-       first. The latches are not built yet (signoff/pending rows ``mission:cell:dlxtp_1`` and
-       ``mission:cell:dlxbn_2``).
+       first: with the latches at tt_025C_1v80 the whole run took 46.4 min and the characterisation
+       28.2 min (run ci-ba598a1-2026-12-20).
    * - 14
      - A check that covers every interval of each axis still misses a bend inside one cell (the GATE
        hold at tt, 4.4 ps off at 210 ps and 146 ps).
