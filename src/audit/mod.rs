@@ -146,7 +146,7 @@ pub fn run(options: &Options) -> Result<()> {
     // EVERY CELL AT EVERY CORNER
     let mut written = Vec::new();
     for part in &parts {
-        let corner = corners.iter().find(|corner| corner.name == part.corner).ok_or_else(|| anyhow!("corner {} was not read", part.corner))?;
+        let corner = characterize::corner_of(&corners, part)?;
         written.push((corner, read_written(&root, &part.library, &part.corner)?));
     }
     let outcomes: Vec<(String, Result<CellAudit>)> = std::thread::scope(|scope| {

@@ -32,13 +32,13 @@ pub struct OwnArc {
 pub fn own_arcs(cell: &Cell) -> Result<Vec<OwnArc>> {
     let mut arcs = Vec::new();
     for arc in delay::arcs(cell)? {
-        let (class, timing_type) = match (cell.kind, arc.kind) {
-            (Kind::ClockGate, _) => (Class::ClockGate, "combinational"),
-            (Kind::Latch, ArcKind::Transparent) => (Class::LatchTransparency, "combinational"),
-            (Kind::Latch, ArcKind::Enable) if cell.latch_enable()?.1 => (Class::LatchEnable, "rising_edge"),
-            (Kind::Latch, ArcKind::Enable) => (Class::LatchEnable, "falling_edge"),
+        let class = match (cell.kind, arc.kind) {
+            (Kind::ClockGate, _) => Class::ClockGate,
+            (Kind::Latch, ArcKind::Transparent) => Class::LatchTransparency,
+            (Kind::Latch, ArcKind::Enable) => Class::LatchEnable,
             _ => bail!("{} has no clock-gate, latch or scan arcs, which are all that the audit covers", cell.name),
         };
+        let timing_type = delay::stated_timing_type(cell, &arc)?;
         arcs.push(OwnArc { pin: arc.to.clone(), related_pin: arc.from.clone(), timing_type: timing_type.to_string(), tables: TABLE_NAMES.to_vec(), class, source: Source::Delay(arc) });
     }
     let plans = constraint::plans(cell)?;

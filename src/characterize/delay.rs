@@ -58,6 +58,16 @@ pub fn arcs(cell: &Cell) -> Result<Vec<DelayArc>> {
     }
 }
 
+// The timing type the cell description gives an arc, which names its shipped group. The written one
+// comes from simulation (see behaviour).
+pub fn stated_timing_type(cell: &Cell, arc: &DelayArc) -> Result<&'static str> {
+    Ok(match arc.kind {
+        ArcKind::Enable if cell.latch_enable()?.1 => "rising_edge",
+        ArcKind::Enable => "falling_edge",
+        ArcKind::Combinational | ArcKind::Transparent => "combinational",
+    })
+}
+
 // Output settling allowance for a load, generous enough for the weakest drive at the slow corners.
 pub fn settle(load: f64, ramp: f64) -> f64 {
     0.4e-9 + ramp + 40e3 * load

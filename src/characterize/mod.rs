@@ -79,6 +79,10 @@ pub fn unique(names: impl Iterator<Item = String>) -> Vec<String> {
     found
 }
 
+pub fn corner_of<'a>(corners: &'a [CornerData], part: &Part) -> Result<&'a CornerData> {
+    corners.iter().find(|corner| corner.name == part.corner).ok_or_else(|| anyhow!("corner {} was not read", part.corner))
+}
+
 pub fn cells_of(parts: &[Part]) -> Vec<String> {
     unique(parts.iter().map(|part| part.cell.clone()))
 }
@@ -237,12 +241,7 @@ pub fn grids(library: &Group, header: &Header, cell: &Cell, full_name: &str) -> 
     // Each delay arc starts from its own shipped grid; the outputs of one cell may differ in load.
     let mut delay_grids = Vec::new();
     for arc in delay::arcs(cell)? {
-        let timing_type = match arc.kind {
-            delay::ArcKind::Enable if cell.latch_enable()?.1 => "rising_edge",
-            delay::ArcKind::Enable => "falling_edge",
-            _ => "combinational",
-        };
-        let (slews, loads) = index_of(&find(&arc.to, &arc.from, timing_type, "cell_rise")?, (time, cap));
+        let (slews, loads) = index_of(&find(&arc.to, &arc.from, delay::stated_timing_type(cell, &arc)?, "cell_rise")?, (time, cap));
         if slews.is_empty() || loads.is_empty() {
             bail!("the shipped {} table of {full_name} has an empty index", arc.label());
         }
@@ -414,7 +413,7 @@ pub fn count(flow: &Flow, description: &Description, corners: &[CornerData], par
     for part in parts {
         let cell = description.cell(&part.cell)?;
         let full = description.full_name(cell);
-        let corner = corners.iter().find(|corner| corner.name == part.corner).ok_or_else(|| anyhow!("corner {} was not read", part.corner))?;
+        let corner = corner_of(corners, part)?;
         let grids = grids(&corner.library, &corner.header, cell, &full)?;
         let mut row = |kind: String, number: usize| rows.push((full.clone(), corner.name.clone(), kind, number));
 
@@ -488,7 +487,7 @@ pub fn run(options: &Options) -> Result<()> {
     let results: Vec<CellResult> = std::thread::scope(|scope| {
         let mut handles = Vec::new();
         for part in &parts {
-            let corner = corners.iter().find(|corner| corner.name == part.corner).ok_or_else(|| anyhow!("corner {} was not read", part.corner))?;
+            let corner = corner_of(&corners, part)?;
             let sim = &sim;
             let description = &description;
             let method = &method;
