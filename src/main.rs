@@ -114,8 +114,15 @@ fn main() -> Result<()> {
         }
         Commands::Map { flow } => ogrin::map::run(flow.as_deref()),
         Commands::Worker { bench, log, version_only } => {
+            // The coordinator quotes this answer, so an error goes out as one plain line.
             if version_only {
-                println!("{}", ogrin::spice::worker::version_only()?);
+                match ogrin::spice::worker::version_only() {
+                    Ok(version) => println!("{version}"),
+                    Err(error) => {
+                        eprintln!("{error:#}");
+                        std::process::exit(1);
+                    }
+                }
                 return Ok(());
             }
             let bench = bench.ok_or_else(|| anyhow::anyhow!("worker needs --bench"))?;

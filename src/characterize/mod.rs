@@ -589,7 +589,7 @@ impl Engine {
         std::fs::create_dir_all(&run_dir)?;
         let version = std::process::Command::new(exe).args(["worker", "--version-only"]).output().context("cannot ask libngspice for its version")?;
         if !version.status.success() {
-            bail!("libngspice did not start: {}", String::from_utf8_lossy(&version.stderr));
+            bail!("libngspice did not start: {}", String::from_utf8_lossy(&version.stderr).trim());
         }
         let version = String::from_utf8_lossy(&version.stdout).trim().to_string();
         let workers = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1));

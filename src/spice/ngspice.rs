@@ -207,9 +207,12 @@ pub struct NgSpice {
 
 impl NgSpice {
     pub fn open(echo: Option<std::fs::File>) -> Result<NgSpice> {
-        let path = std::env::var("NGSPICE_LIBRARY").unwrap_or_else(|_| "libngspice.so.0".to_string());
-        let library = unsafe { Library::new(&path) }
-            .with_context(|| format!("cannot open libngspice ({path}); set NGSPICE_LIBRARY"))?;
+        let named = std::env::var("NGSPICE_LIBRARY").ok();
+        let path = named.clone().unwrap_or_else(|| "libngspice.so.0".to_string());
+        let library = unsafe { Library::new(&path) }.with_context(|| match named {
+            Some(_) => format!("cannot open {path}, which NGSPICE_LIBRARY names"),
+            None => format!("cannot open {path} from the loader path; set NGSPICE_LIBRARY to the library's path"),
+        })?;
         let (init, command, circ) = unsafe {
             let init: Symbol<InitFn> = library.get(b"ngSpice_Init\0")?;
             let command: Symbol<CommandFn> = library.get(b"ngSpice_Command\0")?;
