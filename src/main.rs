@@ -15,25 +15,29 @@ struct Selection {
     /// Flow file (TOML); the embedded CI flow when left out
     #[arg(long)]
     flow: Option<PathBuf>,
-    /// Only these cells (short or full names)
-    #[arg(long)]
+    /// Only these cells (short or full names); repeat the option or separate names with commas
+    #[arg(long, value_delimiter = ',')]
     cell: Vec<String>,
-    /// Only these corners
-    #[arg(long)]
+    /// Only these corners; repeat the option or separate names with commas
+    #[arg(long, value_delimiter = ',')]
     corner: Vec<String>,
-    /// Worker processes (default: the core count)
-    #[arg(short = 'j', long)]
+    /// Worker processes, at least 1 (default: the core count)
+    #[arg(short = 'j', long, value_parser = workers)]
     jobs: Option<usize>,
 }
 
 #[derive(Subcommand)]
 enum Commands {
-    /// Characterise the cells and corners of a flow and write one Liberty file a corner
+    /// Characterise the cells and corners of a flow; writes one Liberty file a library and corner,
+    /// build/liberty/NAME__CORNER.lib, and the run's record, worker logs and table logs in
+    /// build/runs/RUN/. A run filtered by --cell or --arc rewrites only what it measured and keeps the
+    /// rest of each library as it was.
     Characterize {
         #[command(flatten)]
         selection: Selection,
-        /// Only these arcs (delay, setup, hold, pulse, capacitance, leakage, or FROM-TO such as CLK-GCLK)
-        #[arg(long)]
+        /// Only these arcs (delay, setup, hold, pulse, capacitance, leakage, or FROM-TO such as CLK-GCLK);
+        /// repeat the option or separate names with commas
+        #[arg(long, value_delimiter = ',')]
         arc: Vec<String>,
         /// Print the transients per cell, corner and job type, and run nothing
         #[arg(long)]
@@ -53,19 +57,24 @@ enum Commands {
         /// Flow file (TOML) whose corners the run covered; the embedded CI flow when left out
         #[arg(long)]
         flow: Option<PathBuf>,
+        /// The pending list to check and print
         #[arg(long, default_value = "signoff/pending")]
         pending: PathBuf,
+        /// What the last whole run of the flow left out of its libraries
         #[arg(long, default_value = "build/liberty/left_out.txt")]
         left_out: PathBuf,
+        /// Result cache whose size is held to 100 MB
         #[arg(long, default_value = "build/cache")]
         cache: PathBuf,
         /// Points where an independent bench disagreed, judged on the written libraries
         #[arg(long, default_value = "tests/cases/bench_points.toml")]
         cases: PathBuf,
+        /// Folder of the written libraries that the fixed cases are judged on
         #[arg(long, default_value = "build/liberty")]
         liberty: PathBuf,
     },
-    /// Step and tolerance study: delays and slews at the grid corners on a ladder of transient settings
+    /// Step and tolerance study: delays and slews at the grid corners on a ladder of transient
+    /// settings; prints the table and writes it to build/runs/RUN/study.md
     Study {
         /// Flow file (TOML); the embedded CI flow when left out
         #[arg(long)]
@@ -73,7 +82,8 @@ enum Commands {
         /// Corner of the study
         #[arg(long, default_value = "tt_025C_1v80")]
         corner: String,
-        #[arg(short = 'j', long)]
+        /// Worker processes, at least 1 (default: the core count)
+        #[arg(short = 'j', long, value_parser = workers)]
         jobs: Option<usize>,
     },
     /// Map a small design of latches and a clock gate with Yosys onto the written libraries; writes
@@ -92,6 +102,14 @@ enum Commands {
         #[arg(long)]
         version_only: bool,
     },
+}
+
+fn workers(text: &str) -> Result<usize, String> {
+    match text.parse::<usize>() {
+        Ok(0) => Err("at least one worker is needed".to_string()),
+        Ok(count) => Ok(count),
+        Err(error) => Err(error.to_string()),
+    }
 }
 
 fn main() -> Result<()> {
@@ -129,5 +147,23 @@ fn main() -> Result<()> {
             let log = log.ok_or_else(|| anyhow::anyhow!("worker needs --log"))?;
             ogrin::spice::worker::run(&bench, &log)
         }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn parser_refuses_no_workers_and_splits_lists() {
+        assert!(Cli::try_parse_from(["ogrin", "characterize", "-j", "0"]).is_err());
+        assert!(Cli::try_parse_from(["ogrin", "audit", "-j", "0"]).is_err());
+        assert!(Cli::try_parse_from(["ogrin", "study", "-j", "x"]).is_err());
+        let Commands::Characterize { selection, arc, .. } = Cli::try_parse_from(["ogrin", "characterize", "-j", "1", "--cell", "dlclkp_1,clkinv_1", "--cell", "dlxtp_1", "--arc", "CLK-GCLK,setup"]).unwrap().command else {
+            panic!("not a characterize command");
+        };
+        assert_eq!(selection.cell, ["dlclkp_1", "clkinv_1", "dlxtp_1"]);
+        assert_eq!(arc, ["CLK-GCLK", "setup"]);
+        assert_eq!(selection.jobs, Some(1));
     }
 }

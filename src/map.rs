@@ -147,7 +147,7 @@ fn other_sequentials(mapping: &Mapping) -> Result<Vec<String>> {
 pub fn run_corner(mapping: &Mapping, design: &Path, root: &Path, folder: &Path) -> Result<Verdict> {
     for path in std::iter::once(design).chain(mapping.gate_libraries.iter().map(PathBuf::as_path)).chain(mapping.latch_libraries.iter().map(PathBuf::as_path)) {
         if !path.is_file() {
-            bail!("missing file {}", path.display());
+            bail!("missing file {}; characterise the flow first", path.display());
         }
     }
     let others = other_sequentials(mapping)?;
@@ -196,7 +196,7 @@ pub fn run(flow_path: Option<&Path>) -> Result<()> {
         let verdict = run_corner(mapping, &design, &root, &folder).unwrap_or_else(|error| Verdict { cells: Vec::new(), failures: vec![format!("{error:#}")] });
         text += &section(mapping, &verdict, &root, &log);
         if !verdict.passed() {
-            failed.push(mapping.corner.clone());
+            failed.push(format!("{}: {}", mapping.corner, verdict.failures.join(", ")));
         }
     }
     let skipped: Vec<String> = flow.corners().into_iter().filter(|corner| !mappings.iter().any(|mapping| &mapping.corner == corner)).collect();
@@ -209,7 +209,7 @@ pub fn run(flow_path: Option<&Path>) -> Result<()> {
     std::fs::write(&summary, &text).with_context(|| format!("cannot write {}", summary.display()))?;
     println!("{text}");
     if !failed.is_empty() {
-        bail!("Yosys mapping failed at {}", failed.join(", "));
+        bail!("Yosys mapping failed at {}", failed.join("; "));
     }
     Ok(())
 }

@@ -12,6 +12,7 @@ pub use finding::{Finding, Severity};
 use crate::cells::{Description, Kind};
 use crate::characterize::{self, delay, CornerData, Engine, Flow};
 use crate::liberty::{self, Group};
+use crate::spice::sim::Progress;
 use anyhow::{anyhow, bail, Context as _, Result};
 use compare::Entry;
 use serde::{Deserialize, Serialize};
@@ -78,6 +79,45 @@ fn audit_cell(engine: &Engine, corner: &CornerData, description: &Description, n
     Ok(CellAudit { entries: compared.entries, findings, notes: compared.notes, agreements: compared.agreements })
 }
 
+// What the audit's progress counts against: the probe transients, Ogrin's own value at every shipped
+// point (each search counted at the measured transients a search, as `characterize --count` does) and
+// the pass test at each shipped constraint value. Values from the cache count as done.
+pub fn count(description: &Description, corners: &[CornerData], parts: &[characterize::Part]) -> Result<usize> {
+    let mut total = 0;
+    for part in parts {
+        let cell = description.cell(&part.cell)?;
+        let corner = characterize::corner_of(corners, part)?;
+        let full_name = description.full_name(cell);
+        let shipped = liberty::cell(&corner.library, &full_name).ok_or_else(|| anyhow!("the shipped corner {} has no cell {full_name}", corner.name))?;
+        let units = &corner.header.units;
+        total += 1;
+        if cell.kind == Kind::Latch {
+            total += delay::arcs(cell)?.iter().map(|arc| arc.states.len()).sum::<usize>();
+        }
+        let own = tables::own_arcs(cell)?;
+        let plans = characterize::constraint::plans(cell)?;
+        let mut measured: Vec<(usize, Vec<f64>, Option<Vec<f64>>)> = Vec::new();
+        for table in tables::shipped_tables(&corner.library, shipped, units.time, units.capacitance)? {
+            let Some((number, arc)) = tables::counterpart(&own, &table) else { continue };
+            let points = table.points().len();
+            let first_time = !measured.contains(&(number, table.first.clone(), table.second.clone()));
+            measured.push((number, table.first.clone(), table.second.clone()));
+            match &arc.source {
+                tables::Source::Delay(delay_arc) if first_time => total += points * delay_arc.states.len(),
+                tables::Source::Delay(_) => {}
+                tables::Source::Check(check) => {
+                    let states = plans.states(*check).len();
+                    if first_time {
+                        total += points * states * characterize::SEARCH_TRANSIENTS + table.first.len();
+                    }
+                    total += points * states;
+                }
+            }
+        }
+    }
+    Ok(total)
+}
+
 fn read_written(root: &Path, library: &str, corner: &str) -> Result<Option<(Group, String)>> {
     let path = characterize::liberty_path(root, library, corner);
     if !path.is_file() {
@@ -140,7 +180,10 @@ pub fn run(options: &Options) -> Result<()> {
     eprintln!("reading {} shipped corner(s)", corner_names.len());
     let corners = characterize::read_corners(&description, &corner_names)?;
     let root = std::env::current_dir()?;
-    let engine = Engine::start(&flow, &description, &corners, &parts, options.jobs, &root, &std::env::current_exe()?, Some("audit"))?;
+    let expected = count(&description, &corners, &parts)?;
+    eprintln!("the audit counts about {expected} transients, a search at {} transients", characterize::SEARCH_TRANSIENTS);
+    let engine = Engine::start(&flow, &description, &corners, &parts, options.jobs, &root, &std::env::current_exe()?)?;
+    engine.sim.show_progress(Progress::new(expected, None, std::io::IsTerminal::is_terminal(&std::io::stderr()))?)?;
     let method = &flow.method;
 
     // EVERY CELL AT EVERY CORNER
@@ -160,6 +203,8 @@ pub fn run(options: &Options) -> Result<()> {
         }
         handles.into_iter().map(|(corner, handle)| (corner, handle.join().unwrap_or_else(|_| Err(anyhow!("audit thread panicked"))))).collect()
     });
+
+    engine.sim.finish_progress();
 
     // REPORTS
     let audit_dir = root.join("build/audit");

@@ -50,6 +50,11 @@ pub fn own_arcs(cell: &Cell) -> Result<Vec<OwnArc>> {
     Ok(arcs)
 }
 
+// Ogrin's arc that measures a shipped table, with its place in the list.
+pub fn counterpart<'a>(own: &'a [OwnArc], shipped: &ShippedTable) -> Option<(usize, &'a OwnArc)> {
+    own.iter().enumerate().find(|(_, arc)| arc.pin == shipped.pin && arc.related_pin == shipped.related_pin && arc.timing_type == shipped.timing_type && arc.tables.contains(&shipped.table))
+}
+
 // One shipped table, with its index values in SI, slew first, and its values in seconds.
 #[derive(Clone, Debug)]
 pub struct ShippedTable {
@@ -214,7 +219,7 @@ pub fn compare(context: &Context, library: &Group, shipped_cell: &Group, written
     // Tables that share an arc and a grid are measured once.
     let mut cached: Vec<(usize, Vec<f64>, Option<Vec<f64>>, Vec<Vec<f64>>)> = Vec::new();
     for shipped in &tables {
-        let Some((number, arc)) = own.iter().enumerate().find(|(_, arc)| arc.pin == shipped.pin && arc.related_pin == shipped.related_pin && arc.timing_type == shipped.timing_type && arc.tables.contains(&shipped.table)) else {
+        let Some((number, arc)) = counterpart(&own, shipped) else {
             notes.push(format!("{}: the shipped table {} has no counterpart among Ogrin's arcs of this cell, so it is not compared", context.full_name, shipped.label()));
             continue;
         };

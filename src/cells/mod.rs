@@ -189,17 +189,45 @@ impl Cell {
 }
 
 pub fn expand(path: &str) -> Result<PathBuf> {
+    expand_under(path, std::env::var("PDK_ROOT").ok().as_deref())
+}
+
+fn expand_under(path: &str, root: Option<&str>) -> Result<PathBuf> {
     let mut text = path.to_string();
     if text.contains("$PDK_ROOT") {
-        let root = std::env::var("PDK_ROOT").context("PDK_ROOT is not set; it names the folder that holds sky130A")?;
-        text = text.replace("$PDK_ROOT", &root);
+        let root = root.context("PDK_ROOT is not set; it names the folder that holds sky130A")?;
+        text = text.replace("$PDK_ROOT", root);
     }
     Ok(PathBuf::from(text))
+}
+
+// The process kit's folder under PDK_ROOT (sky130A), as the kit's paths name it.
+fn kit_folder(kit: &Kit) -> Option<&str> {
+    kit.liberty.strip_prefix("$PDK_ROOT/")?.split('/').next()
+}
+
+// An empty or wrong PDK_ROOT is reported as such, before any corner is blamed.
+pub fn check_kit(kit: &Kit) -> Result<()> {
+    check_kit_under(kit, std::env::var("PDK_ROOT").ok().as_deref())
+}
+
+fn check_kit_under(kit: &Kit, root: Option<&str>) -> Result<()> {
+    let folder = kit_folder(kit).unwrap_or(kit.name.as_str());
+    for (what, template) in [("the cell netlist", &kit.netlist), ("the device models", &kit.models), ("the LEF", &kit.lef), ("the Liberty folder", &kit.liberty)] {
+        let path = expand_under(template, root)?;
+        let path = if template.contains("{corner}") { path.parent().map(Path::to_path_buf).unwrap_or(path) } else { path };
+        if !path.exists() {
+            let place = root.map(|root| format!("{root} (PDK_ROOT)")).unwrap_or_else(|| "the kit's paths".to_string());
+            bail!("no {folder} kit with {} was found under {place}: {what} {} is missing", kit.name, path.display());
+        }
+    }
+    Ok(())
 }
 
 pub fn shipped_liberty(kit: &Kit, corner: &str) -> Result<PathBuf> {
     let path = expand(&kit.liberty.replace("{corner}", corner))?;
     if !path.is_file() {
+        check_kit(kit)?;
         bail!("{} ships no corner '{corner}' (no file {})", kit.name, path.display());
     }
     Ok(path)
@@ -252,6 +280,23 @@ mod tests {
         let error = shipped_liberty(&description.kit, "tt_999C_9v99").unwrap_err().to_string();
         assert!(error.contains("ships no corner 'tt_999C_9v99'"), "{error}");
         assert!(process_of("xx_025C_1v80").is_err());
+    }
+
+    // An empty or wrong PDK_ROOT names the path and the missing kit, never a corner.
+    #[test]
+    fn missing_kit_is_named_with_its_path() {
+        let description = Description::for_kit("sky130_fd_sc_hd").unwrap();
+        let empty = std::env::temp_dir().join(format!("ogrin-empty-pdk-{}", std::process::id()));
+        std::fs::create_dir_all(&empty).unwrap();
+        let root = empty.to_str().unwrap();
+        let error = check_kit_under(&description.kit, Some(root)).unwrap_err().to_string();
+        assert_eq!(error, format!("no sky130A kit with sky130_fd_sc_hd was found under {root} (PDK_ROOT): the cell netlist {root}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice is missing"));
+        let error = check_kit_under(&description.kit, Some("/nonexistent/pdk")).unwrap_err().to_string();
+        assert!(error.starts_with("no sky130A kit with sky130_fd_sc_hd was found under /nonexistent/pdk (PDK_ROOT)"), "{error}");
+        let error = check_kit_under(&description.kit, None).unwrap_err().to_string();
+        assert!(error.contains("PDK_ROOT is not set"), "{error}");
+        std::fs::remove_dir_all(&empty).unwrap();
+        check_kit(&description.kit).unwrap();
     }
 
     #[test]

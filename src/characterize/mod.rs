@@ -12,7 +12,7 @@ use crate::spice::bench::{self, Bench, BenchInput};
 use crate::spice::cache::{self, Cache};
 use crate::spice::netlist;
 use crate::spice::pool::Pool;
-use crate::spice::sim::Simulator;
+use crate::spice::sim::{Progress, Simulator};
 use anyhow::{anyhow, bail, Context as _, Result};
 use constraint::Check;
 use refine::{Bound, Limits, Refined};
@@ -24,8 +24,7 @@ use stimulus::{Conditions, Transient};
 
 pub const CI_FLOW: &str = include_str!("../../flows/ci.toml");
 
-// Transients between progress lines where no progress bar can be drawn.
-const PROGRESS_EVERY: usize = 500;
+const RUNS_A_DAY: usize = 9999; // serials of one flow, commit and date
 
 pub struct Options {
     pub flow: Option<PathBuf>,
@@ -314,6 +313,67 @@ fn wanted(filters: &[String], names: &[&str]) -> bool {
     filters.is_empty() || filters.iter().any(|filter| names.iter().any(|name| name.eq_ignore_ascii_case(filter)))
 }
 
+// What a run measures of one cell once the --arc filters are applied.
+pub struct Work {
+    pub delays: Vec<delay::DelayArc>,
+    pub checks: Vec<Check>,
+    pub pins: Vec<String>,
+    pub leakage: bool,
+}
+
+impl Work {
+    pub fn of(cell: &Cell, filters: &[String]) -> Result<Work> {
+        Ok(Work {
+            delays: delay::arcs(cell)?.into_iter().filter(|arc| wanted(filters, &["delay", &arc.label()])).collect(),
+            checks: constraint::checks(cell)?.into_iter().filter(|check| wanted(filters, &[check.family()])).collect(),
+            pins: if wanted(filters, &["capacitance"]) { cell.inputs.clone() } else { Vec::new() },
+            leakage: wanted(filters, &["leakage"]),
+        })
+    }
+
+    pub fn is_empty(&self) -> bool {
+        self.delays.is_empty() && self.checks.is_empty() && self.pins.is_empty() && !self.leakage
+    }
+}
+
+// The words --arc takes for a cell.
+pub fn arc_names(cell: &Cell) -> Result<Vec<String>> {
+    let mut names = vec!["delay".to_string()];
+    names.extend(delay::arcs(cell)?.iter().map(delay::DelayArc::label));
+    names.extend(unique(constraint::checks(cell)?.iter().map(|check| check.family().to_string())));
+    names.extend(["capacitance".to_string(), "leakage".to_string()]);
+    Ok(names)
+}
+
+// Every --arc filter must name something of the selected cells; parts left with nothing to run are
+// dropped, so their benches are never loaded and their groups stay as written.
+pub fn apply_arcs(description: &Description, parts: Vec<Part>, filters: &[String]) -> Result<Vec<Part>> {
+    let cells = cells_of(&parts);
+    let mut known: Vec<String> = Vec::new();
+    for name in &cells {
+        known.extend(arc_names(description.cell(name)?)?);
+    }
+    let known = unique(known.into_iter());
+    for filter in filters {
+        if !known.iter().any(|name| name.eq_ignore_ascii_case(filter)) {
+            bail!("unknown arc '{filter}': {} take{} {}", cells.join(", "), if cells.len() == 1 { "s" } else { "" }, known.join(", "));
+        }
+    }
+    let mut kept = Vec::new();
+    let mut untouched = Vec::new();
+    for part in parts {
+        if Work::of(description.cell(&part.cell)?, filters)?.is_empty() {
+            untouched.push(part.cell);
+        } else {
+            kept.push(part);
+        }
+    }
+    if !untouched.is_empty() {
+        eprintln!("--arc {} names nothing of {}, which stay as written", filters.join(","), unique(untouched.into_iter()).join(", "));
+    }
+    Ok(kept)
+}
+
 pub fn run_id(flow: &str) -> String {
     let commit = std::process::Command::new("git")
         .args(["rev-parse", "--short=7", "HEAD"])
@@ -331,21 +391,39 @@ pub fn run_id(flow: &str) -> String {
     format!("{flow}-{commit}-{date}")
 }
 
+// A run's folder is made here and nowhere else, so two runs of one flow, commit and day never share
+// one: the first free serial after the flow, commit and date names it.
+pub fn new_run(root: &Path, flow: &str) -> Result<(String, PathBuf)> {
+    let runs = root.join("build/runs");
+    std::fs::create_dir_all(&runs).with_context(|| format!("cannot create {}", runs.display()))?;
+    let base = run_id(flow);
+    for serial in 1..=RUNS_A_DAY {
+        let run = format!("{base}-{serial}");
+        let folder = runs.join(&run);
+        match std::fs::create_dir(&folder) {
+            Ok(()) => return Ok((run, folder)),
+            Err(error) if error.kind() == std::io::ErrorKind::AlreadyExists => continue,
+            Err(error) => return Err(error).with_context(|| format!("cannot create {}", folder.display())),
+        }
+    }
+    bail!("{} already holds {RUNS_A_DAY} runs named {base}-N; clear old runs from it", runs.display())
+}
+
 // The parts of a flow that the filters keep; a filter naming anything outside the flow fails.
 pub fn select(flow: &Flow, description: &Description, cells: &[String], corners: &[String]) -> Result<Vec<Part>> {
     let flow_cells = flow.cells();
     let flow_corners = flow.corners();
     for filter in corners {
         if !flow_corners.contains(filter) {
-            bail!("corner '{filter}' is not in flow {}", flow.name);
+            bail!("corner '{filter}' is not in flow {}, which has {}", flow.name, flow_corners.join(", "));
         }
     }
     let mut wanted_cells = Vec::new();
     for filter in cells {
-        let cell = description.cell(filter)?;
-        if !flow_cells.contains(&cell.name) {
-            bail!("cell '{filter}' is not in flow {}", flow.name);
-        }
+        let known = description.cell(filter).ok().filter(|cell| flow_cells.contains(&cell.name));
+        let Some(cell) = known else {
+            bail!("cell '{filter}' is not in flow {}, which has {}", flow.name, flow_cells.join(", "));
+        };
         wanted_cells.push(cell.name.clone());
     }
     let parts: Vec<Part> = flow.parts().into_iter().filter(|part| (wanted_cells.is_empty() || wanted_cells.contains(&part.cell)) && (corners.is_empty() || corners.contains(&part.corner))).collect();
@@ -359,6 +437,7 @@ pub fn select(flow: &Flow, description: &Description, cells: &[String], corners:
 }
 
 pub fn read_corners(description: &Description, names: &[String]) -> Result<Vec<CornerData>> {
+    cells::check_kit(&description.kit)?;
     std::thread::scope(|scope| {
         let handles: Vec<_> = names.iter().map(|corner| scope.spawn(|| read_corner(description, corner))).collect();
         handles.into_iter().map(|handle| handle.join().map_err(|_| anyhow!("corner reader panicked"))?).collect::<Result<Vec<_>>>()
@@ -396,7 +475,7 @@ pub fn conditions(corner: &CornerData, method: &Method) -> Result<Conditions> {
 // COUNT
 // The budget is held as this count times the measured seconds a transient.
 // Transients a search took in run ci-8de59d3-2026-12-20 (10.7 over all tables of the CI flow), rounded up.
-const SEARCH_TRANSIENTS: usize = 11;
+pub const SEARCH_TRANSIENTS: usize = 11;
 
 // A constraint table of n1 x n2 entries: a search an entry and an ample run a row, two-point tests at
 // the cell centres and border midpoints, and the check of every cell in each round.
@@ -407,7 +486,7 @@ fn constraint_transients(n1: usize, n2: usize, rounds: usize) -> usize {
     n1 * n2 * SEARCH_TRANSIENTS + n1 + 2 * (cells + border) + 2 * checks * rounds
 }
 
-pub fn count(flow: &Flow, description: &Description, corners: &[CornerData], parts: &[Part]) -> Result<Vec<(String, String, String, usize)>> {
+pub fn count(flow: &Flow, description: &Description, corners: &[CornerData], parts: &[Part], filters: &[String]) -> Result<Vec<(String, String, String, usize)>> {
     let method = &flow.method;
     let mut rows = Vec::new();
     for part in parts {
@@ -415,34 +494,43 @@ pub fn count(flow: &Flow, description: &Description, corners: &[CornerData], par
         let full = description.full_name(cell);
         let corner = corner_of(corners, part)?;
         let grids = grids(&corner.library, &corner.header, cell, &full)?;
+        let work = Work::of(cell, filters)?;
         let mut row = |kind: String, number: usize| rows.push((full.clone(), corner.name.clone(), kind, number));
 
-        let (mut before, mut most) = (0, 0);
-        for arc in delay::arcs(cell)? {
-            let (slews, loads) = grids.delay_grid(&arc)?;
-            let (n1, n2, states) = (slews.len(), loads.len(), arc.states.len());
-            before += states * (n1 * n2 + (n1 - 1) * (n2 - 1) + method.delay_unseen);
-            most += states * ((n1 + method.delay_inserts) * (n2 + method.delay_inserts) * 4 + method.delay_unseen);
+        if !work.delays.is_empty() {
+            let (mut before, mut most) = (0, 0);
+            for arc in &work.delays {
+                let (slews, loads) = grids.delay_grid(arc)?;
+                let (n1, n2, states) = (slews.len(), loads.len(), arc.states.len());
+                before += states * (n1 * n2 + (n1 - 1) * (n2 - 1) + method.delay_unseen);
+                most += states * ((n1 + method.delay_inserts) * (n2 + method.delay_inserts) * 4 + method.delay_unseen);
+            }
+            row("delay and slew, before insertion".to_string(), before);
+            row("delay and slew, at most".to_string(), most);
         }
-        row("delay and slew, before insertion".to_string(), before);
-        row("delay and slew, at most".to_string(), most);
 
-        let checks = constraint::checks(cell)?;
-        if !checks.is_empty() {
+        if !work.checks.is_empty() {
             let plans = constraint::plans(cell)?;
-            let tables = checks.iter().filter(|check| !check.is_pulse()).count();
-            let (c1, c2) = (grids.clock_slews.len(), grids.constrained_slews.len());
-            row(format!("setup and hold, {tables} tables, before insertion"), tables * constraint_transients(c1, c2, 1));
-            let (i1, i2) = (c1 + method.constraint_inserts, c2 + method.constraint_inserts);
-            row(format!("setup and hold, {tables} tables, at most"), tables * constraint_transients(i1, i2, 1 + method.rounds));
-            let searches: usize = checks.iter().filter(|check| check.is_pulse()).map(|check| plans.states(*check).len()).sum();
-            let p1 = grids.pulse_slews.len();
-            row(format!("pulse width, {searches} searches an entry, before insertion"), searches * constraint_transients(p1, 1, 1));
-            row(format!("pulse width, {searches} searches an entry, at most"), searches * constraint_transients(p1 + method.pulse_inserts, 1, 1 + method.rounds));
+            let tables = work.checks.iter().filter(|check| !check.is_pulse()).count();
+            if tables > 0 {
+                let (c1, c2) = (grids.clock_slews.len(), grids.constrained_slews.len());
+                row(format!("setup and hold, {tables} tables, before insertion"), tables * constraint_transients(c1, c2, 1));
+                let (i1, i2) = (c1 + method.constraint_inserts, c2 + method.constraint_inserts);
+                row(format!("setup and hold, {tables} tables, at most"), tables * constraint_transients(i1, i2, 1 + method.rounds));
+            }
+            let searches: usize = work.checks.iter().filter(|check| check.is_pulse()).map(|check| plans.states(*check).len()).sum();
+            if searches > 0 {
+                let p1 = grids.pulse_slews.len();
+                row(format!("pulse width, {searches} searches an entry, before insertion"), searches * constraint_transients(p1, 1, 1));
+                row(format!("pulse width, {searches} searches an entry, at most"), searches * constraint_transients(p1 + method.pulse_inserts, 1, 1 + method.rounds));
+            }
         }
-        let inputs = cell.inputs.len();
-        row("capacitance".to_string(), inputs * (1 << (inputs - 1)));
-        row("leakage".to_string(), statics::leak_state_count(cell)?);
+        if !work.pins.is_empty() {
+            row("capacitance".to_string(), work.pins.len() * (1 << (cell.inputs.len() - 1)));
+        }
+        if work.leakage {
+            row("leakage".to_string(), statics::leak_state_count(cell)?);
+        }
     }
     Ok(rows)
 }
@@ -453,12 +541,16 @@ pub fn run(options: &Options) -> Result<()> {
     let method = flow.method.clone();
 
     let parts = select(&flow, &description, &options.cells, &options.corners)?;
+    let parts = apply_arcs(&description, parts, &options.arcs)?;
+    if parts.is_empty() {
+        bail!("--arc {} names nothing of the selected cells", options.arcs.join(","));
+    }
     let corners_selected = corners_of(&parts);
 
     eprintln!("reading {} shipped corner(s) for their headers and index grids", corners_selected.len());
     let corners = read_corners(&description, &corners_selected)?;
 
-    let rows = count(&flow, &description, &corners, &parts)?;
+    let rows = count(&flow, &description, &corners, &parts, &options.arcs)?;
     println!("{:<28} {:<14} {:<38} {:>10}", "cell", "corner", "job type", "transients");
     for (cell, corner, kind, number) in &rows {
         println!("{cell:<28} {corner:<14} {kind:<38} {number:>10}");
@@ -471,61 +563,63 @@ pub fn run(options: &Options) -> Result<()> {
         return Ok(());
     }
 
+    // A filtered run merges into the libraries it rewrites, so they are read before anything runs.
     let root = std::env::current_dir()?;
-    let started = std::time::Instant::now();
-    let engine = Engine::start(&flow, &description, &corners, &parts, options.jobs, &root, &std::env::current_exe()?, None)?;
-    let (sim, run, run_dir) = (&engine.sim, &engine.run, &engine.run_dir);
-    if !std::io::IsTerminal::is_terminal(&std::io::stderr()) {
-        sim.report_every(PROGRESS_EVERY, expected, most);
+    let partial = !options.arcs.is_empty() || !options.cells.is_empty();
+    let mut previous: BTreeMap<(String, String), Group> = BTreeMap::new();
+    for library in &flow.libraries {
+        for corner in corners_of(&parts.iter().filter(|part| part.library == library.name).cloned().collect::<Vec<_>>()) {
+            let path = liberty_path(&root, &library.name, &corner);
+            if partial && path.is_file() {
+                previous.insert((library.name.clone(), corner.clone()), earlier_library(&path, &library.name, &corner)?);
+            }
+        }
     }
+
+    let started = std::time::Instant::now();
+    let engine = Engine::start(&flow, &description, &corners, &parts, options.jobs, &root, &std::env::current_exe()?)?;
+    let (sim, run, run_dir) = (&engine.sim, &engine.run, &engine.run_dir);
+    sim.show_progress(Progress::new(expected, Some(most), std::io::IsTerminal::is_terminal(&std::io::stderr()))?)?;
     let engine = &engine;
     let lef = cells::expand(&description.kit.lef)?;
 
     // CHARACTERISE EVERY CELL AT EVERY CORNER
-    let progress = indicatif::ProgressBar::new(parts.len() as u64);
-    progress.set_style(indicatif::ProgressStyle::with_template("{elapsed_precise} [{bar:30}] {pos}/{len} cell-corners {msg}").map_err(|error| anyhow!("{error}"))?);
     let results: Vec<CellResult> = std::thread::scope(|scope| {
         let mut handles = Vec::new();
         for part in &parts {
             let corner = corner_of(&corners, part)?;
-            let sim = &sim;
             let description = &description;
             let method = &method;
             let lef = &lef;
-            let progress = &progress;
             let arcs = &options.arcs;
             handles.push(scope.spawn(move || -> Result<CellResult> {
                 let cell = description.cell(&part.cell)?;
                 let context = engine.context(corner, description, cell, method)?;
                 let area = cells::lef_area(lef, &context.full_name)?;
-                let result = characterize_cell(&context, &part.library, arcs, area)?;
-                progress.inc(1);
-                progress.set_message(format!("{} at {} done, {} transients run, {} from cache", cell.name, corner.name, sim.runs.load(std::sync::atomic::Ordering::Relaxed), sim.hits.load(std::sync::atomic::Ordering::Relaxed)));
-                Ok(result)
+                characterize_cell(&context, &part.library, arcs, area)
             }));
         }
         handles.into_iter().map(|handle| handle.join().map_err(|_| anyhow!("characterisation thread panicked"))?).collect::<Result<Vec<_>>>()
     })?;
-    progress.finish();
+    sim.finish_progress();
 
     // LIBRARIES AND THE RUN'S RECORD
     let liberty_dir = root.join("build/liberty");
     std::fs::create_dir_all(&liberty_dir)?;
-    let partial = !options.arcs.is_empty() || !options.cells.is_empty();
     let mut misses = Vec::new();
     for library in &flow.libraries {
         for corner in corners.iter().filter(|corner| parts.iter().any(|part| part.library == library.name && part.corner == corner.name)) {
             let at_corner: Vec<&CellResult> = results.iter().filter(|result| result.library == library.name && result.corner == corner.name).collect();
             let conditions = conditions(corner, &method)?;
             let path = liberty_path(&root, &library.name, &corner.name);
-            let previous = if partial && path.is_file() { Some(liberty::parse_file(&path)?) } else { None };
-            let (written, corner_misses) = write::library(&library.name, &conditions, &description, &at_corner, previous.as_ref())?;
+            let earlier = previous.get(&(library.name.clone(), corner.name.clone()));
+            let (written, corner_misses) = write::library(&library.name, &conditions, &description, &library.cells, &at_corner, earlier)?;
             misses.extend(corner_misses);
             std::fs::write(&path, liberty::write(&written)).with_context(|| format!("cannot write {}", path.display()))?;
             eprintln!("wrote {}", path.display());
         }
     }
-    let mut record = write::record(&run, &description, &results, &misses, &method)?;
+    let mut record = write::record(run, &description, &results, &misses, &method)?;
     let elapsed = started.elapsed().as_secs();
     record.push_str(&format!(
         "\nThe run simulated {} transients and took {} from the cache, with {} bench loads, in {} min {} s on {} workers.\n",
@@ -560,13 +654,24 @@ pub fn run(options: &Options) -> Result<()> {
     }
     println!("{record}");
     println!(
-        "run {run}: {} transients simulated, {} taken from the cache, {} bench loads; cache {} bytes",
+        "run {run}: {} transients simulated, {} taken from the cache, {} bench loads; record {}; cache {} bytes",
         sim.runs.load(std::sync::atomic::Ordering::Relaxed),
         sim.hits.load(std::sync::atomic::Ordering::Relaxed),
         sim.pool.loads(),
+        run_dir.join("summary.md").strip_prefix(&root).unwrap_or(&run_dir.join("summary.md")).display(),
         cache::size(&root.join("build/cache"))?
     );
     Ok(())
+}
+
+// A library that a filtered run rewrites must read cleanly and be the one of its name and corner.
+pub fn earlier_library(path: &Path, library: &str, corner: &str) -> Result<Group> {
+    let group = liberty::parse_file(path).with_context(|| format!("the earlier library {} that this filtered run merges into cannot be read; remove it or run the whole library", path.display()))?;
+    let expected = format!("{library}__{corner}");
+    if group.kind != "library" || group.name() != Some(expected.as_str()) {
+        bail!("{} holds {} where library (\"{expected}\") was expected; remove it or run the whole library", path.display(), group.title());
+    }
+    Ok(group)
 }
 
 pub struct Engine {
@@ -578,15 +683,12 @@ pub struct Engine {
 }
 
 impl Engine {
-    // Workers keep their folders under build/runs/RUN, or under RUN/PART for a second command of the same run.
-    pub fn start(flow: &Flow, description: &Description, corners: &[CornerData], parts: &[Part], jobs: Option<usize>, root: &Path, exe: &Path, part: Option<&str>) -> Result<Engine> {
+    // Each command is a run of its own, with its workers' folders under build/runs/RUN.
+    pub fn start(flow: &Flow, description: &Description, corners: &[CornerData], parts: &[Part], jobs: Option<usize>, root: &Path, exe: &Path) -> Result<Engine> {
         let method = &flow.method;
-        let run = run_id(&flow.name);
-        let run_dir = match part {
-            Some(part) => root.join("build/runs").join(&run).join(part),
-            None => root.join("build/runs").join(&run),
-        };
-        std::fs::create_dir_all(&run_dir)?;
+        let (run, run_dir) = new_run(root, &flow.name)?;
+        let command: Vec<String> = std::env::args().collect();
+        std::fs::write(run_dir.join("command.txt"), command.join(" ") + "\n").with_context(|| format!("cannot write {}", run_dir.join("command.txt").display()))?;
         let version = std::process::Command::new(exe).args(["worker", "--version-only"]).output().context("cannot ask libngspice for its version")?;
         if !version.status.success() {
             bail!("libngspice did not start: {}", String::from_utf8_lossy(&version.stderr).trim());
@@ -659,9 +761,7 @@ pub fn characterize_cell(context: &Context, library: &str, arcs: &[String], area
         capacitance: Vec::new(),
         leakage: None,
     };
-    let delay_arcs: Vec<delay::DelayArc> = delay::arcs(cell)?.into_iter().filter(|arc| wanted(arcs, &["delay", &arc.label()])).collect();
-    let checks: Vec<Check> = constraint::checks(cell)?.into_iter().filter(|check| wanted(arcs, &[check.family()])).collect();
-    let pins: Vec<&String> = if wanted(arcs, &["capacitance"]) { cell.inputs.iter().collect() } else { Vec::new() };
+    let Work { delays: delay_arcs, checks, pins, leakage } = Work::of(cell, arcs)?;
 
     std::thread::scope(|scope| {
         let delay_handles: Vec<_> = delay_arcs
@@ -697,7 +797,7 @@ pub fn characterize_cell(context: &Context, library: &str, arcs: &[String], area
             })
             .collect();
         let capacitance_handles: Vec<_> = pins.iter().map(|pin| scope.spawn(move || statics::capacitance(context, pin))).collect();
-        let leakage_handle = if wanted(arcs, &["leakage"]) { Some(scope.spawn(|| statics::leakage(context))) } else { None };
+        let leakage_handle = if leakage { Some(scope.spawn(|| statics::leakage(context))) } else { None };
 
         for (arc, handle) in delay_arcs.iter().zip(delay_handles) {
             let (behaviour, refined) = match joined(handle.join(), &arc.label()) {
@@ -766,6 +866,78 @@ mod tests {
         let latches = select(&flow, &description, &["dlxtp_1".to_string()], &[]).unwrap();
         assert_eq!(latches, vec![Part { library: "ogrin_seq".into(), cell: "dlxtp_1".into(), corner: "tt_025C_1v80".into() }]);
         assert!(select(&flow, &description, &["dlxtp_1".to_string()], &["ff_n40C_1v95".to_string()]).is_err());
+    }
+
+    // Every name is checked before the kit is read or a worker starts, so these runs (not counts) fail at once.
+    #[test]
+    fn unknown_names_fail_naming_the_valid_ones() {
+        let mut wrong = options("flows/ci.toml");
+        wrong.count = false;
+        wrong.cells = vec!["clkinv_1".to_string()];
+        wrong.arcs = vec!["BOGUS".to_string()];
+        let error = format!("{:#}", run(&wrong).unwrap_err());
+        assert_eq!(error, "unknown arc 'BOGUS': clkinv_1 takes delay, A-Y, capacitance, leakage");
+        wrong.arcs = vec!["setup".to_string()];
+        assert!(format!("{:#}", run(&wrong).unwrap_err()).starts_with("unknown arc 'setup'"));
+        wrong.arcs = Vec::new();
+        wrong.cells = vec!["clkinv_2".to_string()];
+        assert_eq!(format!("{:#}", run(&wrong).unwrap_err()), "cell 'clkinv_2' is not in flow ci, which has dlclkp_1, clkinv_1, dlxtp_1, dlxbn_2");
+        wrong.cells = Vec::new();
+        wrong.corners = vec!["tt_025C_1v8".to_string()];
+        assert_eq!(format!("{:#}", run(&wrong).unwrap_err()), "corner 'tt_025C_1v8' is not in flow ci, which has tt_025C_1v80, tt_100C_1v80, ff_n40C_1v95");
+    }
+
+    #[test]
+    fn arc_filters_are_case_blind_and_drop_untouched_parts() {
+        let flow = Flow::read(None).unwrap();
+        let description = Description::for_kit("sky130_fd_sc_hd").unwrap();
+        let parts = select(&flow, &description, &[], &["tt_025C_1v80".to_string()]).unwrap();
+        let kept = apply_arcs(&description, parts.clone(), &["clk-gclk".to_string()]).unwrap();
+        assert_eq!(cells_of(&kept), ["dlclkp_1"]);
+        let kept = apply_arcs(&description, parts.clone(), &["hold".to_string()]).unwrap();
+        assert_eq!(cells_of(&kept), ["dlclkp_1", "dlxtp_1", "dlxbn_2"]);
+        assert_eq!(apply_arcs(&description, parts, &[]).unwrap().len(), 4);
+    }
+
+    // --count honours --arc: the clock gate's CLK to GCLK arc alone is a part of its whole count.
+    #[test]
+    fn count_honours_the_arc_filter() {
+        let flow = Flow::read(None).unwrap();
+        let description = Description::for_kit("sky130_fd_sc_hd").unwrap();
+        let corners = read_corners(&description, &["tt_025C_1v80".to_string()]).unwrap();
+        let parts = select(&flow, &description, &["dlclkp_1".to_string()], &["tt_025C_1v80".to_string()]).unwrap();
+        let total = |filters: &[&str]| -> usize {
+            let filters: Vec<String> = filters.iter().map(|filter| filter.to_string()).collect();
+            count(&flow, &description, &corners, &parts, &filters).unwrap().iter().filter(|row| !row.2.contains("at most")).map(|row| row.3).sum()
+        };
+        let (whole, clock, setup, leakage) = (total(&[]), total(&["CLK-GCLK"]), total(&["setup"]), total(&["leakage"]));
+        assert!(clock < whole && setup < whole && leakage < clock, "{whole} {clock} {setup} {leakage}");
+        assert_eq!(total(&["CLK-GCLK", "setup", "hold", "pulse", "capacitance", "leakage"]), whole);
+        assert_eq!(total(&["delay"]), clock);
+    }
+
+    // Two runs of one flow on one commit and day keep two folders, and so two records.
+    #[test]
+    fn runs_of_one_day_keep_their_own_folders() {
+        let root = std::env::temp_dir().join(format!("ogrin-runs-{}", std::process::id()));
+        let (first, first_folder) = new_run(&root, "ci").unwrap();
+        let (second, second_folder) = new_run(&root, "ci").unwrap();
+        assert_ne!(first, second);
+        assert!(first.ends_with("-1") && second.ends_with("-2"), "{first} {second}");
+        std::fs::write(first_folder.join("summary.md"), "first").unwrap();
+        std::fs::write(second_folder.join("summary.md"), "second").unwrap();
+        assert_eq!(std::fs::read_to_string(first_folder.join("summary.md")).unwrap(), "first");
+        std::fs::remove_dir_all(&root).unwrap();
+    }
+
+    // A filtered run reads the library it merges into before anything runs.
+    #[test]
+    fn corrupt_earlier_library_fails_before_the_run() {
+        let error = format!("{:#}", earlier_library(Path::new("tests/cases/liberty/garbled_missing_brace.lib"), "ogrin", "tt_025C_1v80").unwrap_err());
+        assert!(error.contains("the earlier library tests/cases/liberty/garbled_missing_brace.lib that this filtered run merges into cannot be read"), "{error}");
+        let error = format!("{:#}", earlier_library(Path::new("tests/cases/write/ogrin__tt_025C_1v80.lib"), "ogrin", "ff_n40C_1v95").unwrap_err());
+        assert!(error.contains("where library (\"ogrin__ff_n40C_1v95\") was expected"), "{error}");
+        assert!(earlier_library(Path::new("tests/cases/write/ogrin__tt_025C_1v80.lib"), "ogrin", "tt_025C_1v80").is_ok());
     }
 
     #[test]

@@ -46,7 +46,7 @@ pub fn run(flow: &Flow, corner: &str, jobs: Option<usize>, root: &Path) -> Resul
     let description = Description::for_kit(&flow.kit)?;
     let corner_data = read_corner(&description, corner)?;
     let parts: Vec<Part> = flow.cells().into_iter().map(|cell| Part { library: "study".to_string(), cell, corner: corner.to_string() }).collect();
-    let engine = Engine::start(flow, &description, std::slice::from_ref(&corner_data), &parts, jobs, root, &std::env::current_exe()?, None)?;
+    let engine = Engine::start(flow, &description, std::slice::from_ref(&corner_data), &parts, jobs, root, &std::env::current_exe()?)?;
     let mut rows = Vec::new();
     for name in &flow.cells() {
         let cell = description.cell(name)?;

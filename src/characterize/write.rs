@@ -2,11 +2,11 @@ use super::delay::TABLE_NAMES;
 use super::refine::Refined;
 use super::stimulus::Conditions;
 use super::constraint::{self, Check, Plans};
-use super::{CellResult, Method};
-use crate::cells::{Description, Kind};
-use crate::liberty::{Group, Item, Table, Value};
-use anyhow::{anyhow, Result};
-use std::collections::BTreeSet;
+use super::{delay, CellResult, Method};
+use crate::cells::{Cell, Description, Kind};
+use crate::liberty::{self, Group, Item, Table, Units, Value};
+use anyhow::{anyhow, bail, Context as _, Result};
+use std::collections::BTreeMap;
 
 fn text(value: &str) -> Value {
     Value::Str(value.to_string())
@@ -32,7 +32,7 @@ fn unit(value: f64, base: &str) -> String {
 }
 
 // HEADER
-fn header(name: &str, conditions: &Conditions, templates: &BTreeSet<(String, Vec<String>, Vec<usize>)>, ramp_slews: &[f64]) -> Result<Group> {
+fn header<'a>(name: &str, conditions: &Conditions, templates: impl Iterator<Item = &'a Group>, ramp_slews: &[f64]) -> Result<Group> {
     let header = &conditions.header;
     let units = &header.units;
     let thresholds = &header.thresholds;
@@ -75,30 +75,15 @@ fn header(name: &str, conditions: &Conditions, templates: &BTreeSet<(String, Vec
     driver_template.push_complex("index_1", vec![text(&(1..=ramp_slews.len()).map(|n| n.to_string()).collect::<Vec<_>>().join(", "))]);
     driver_template.push_complex("index_2", vec![text("1, 2")]);
     library.push_group(driver_template);
-    let rows: Vec<Vec<f64>> = ramp_slews
-        .iter()
-        .map(|slew| {
-            let rising = header.ramp_time(*slew, true) / units.time;
-            vec![0.0, rising]
-        })
-        .collect();
-    let table = Table::new_2d("driver_waveform_template", ramp_slews.iter().map(|slew| slew / units.time).collect(), vec![0.0, 1.0], rows)?;
+    let rows: Vec<Vec<f64>> = ramp_slews.iter().map(|slew| vec![0.0, header.ramp_time(slew * units.time, true) / units.time]).collect();
+    let table = Table::new_2d("driver_waveform_template", ramp_slews.to_vec(), vec![0.0, 1.0], rows)?;
     let mut waveform = table.to_group("normalized_driver_waveform");
     waveform.push_simple("driver_waveform_name", text("ramp"));
     library.push_group(waveform);
     let widest = ramp_slews.last().ok_or_else(|| anyhow!("the driver waveform has no transition"))?;
-    library.push_simple("default_max_transition", number(widest / units.time));
-
-    for (name, variables, sizes) in templates {
-        let mut template = Group::new("lu_table_template", vec![text(name)]);
-        for (position, variable) in variables.iter().enumerate() {
-            template.push_simple(&format!("variable_{}", position + 1), word(variable));
-        }
-        for (position, size) in sizes.iter().enumerate() {
-            let index: Vec<String> = (1..=*size).map(|n| n.to_string()).collect();
-            template.push_complex(&format!("index_{}", position + 1), vec![text(&index.join(", "))]);
-        }
-        library.push_group(template);
+    library.push_simple("default_max_transition", number(*widest));
+    for template in templates {
+        library.push_group(template.clone());
     }
     Ok(library)
 }
@@ -182,263 +167,297 @@ fn accepted<'a>(refined: &'a Result<Refined>, label: &str, names: &[&str], axes:
     }
 }
 
-pub fn library(name: &str, conditions: &Conditions, description: &Description, results: &[&CellResult], previous: Option<&Group>) -> Result<(Group, Vec<String>)> {
-    let units = &conditions.header.units;
-    let mut templates = BTreeSet::new();
-    let mut cells = Vec::new();
-    let mut misses = Vec::new();
-    // The driver waveform covers the shipped transitions and every written delay index.
-    let mut ramp_bits: BTreeSet<u64> = conditions
-        .header
-        .driver_waveform
-        .iter()
-        .flat_map(|waveform| waveform.transitions.iter().map(|transition| (transition * conditions.header.units.time).to_bits()))
-        .collect();
-
-    for result in results {
-        let cell = description.cell(&result.cell)?;
-        let plans = if result.constraints.is_empty() { None } else { Some(constraint::plans(cell)?) };
-        let mut group = Group::new("cell", vec![text(&result.full_name)]);
-        group.push_simple("area", number(result.area));
-        if let Some(kind) = &cell.clock_gating_integrated_cell {
-            group.push_simple("clock_gating_integrated_cell", text(kind));
-        }
-
-        // LEAKAGE
-        match &result.leakage {
-            Some(Ok(states)) => {
-                let mean = states.iter().map(|state| state.watts).sum::<f64>() / states.len() as f64;
-                group.push_simple("cell_leakage_power", number(mean / units.leakage_power));
-                for state in states {
-                    let mut leakage = Group::new("leakage_power", vec![]);
-                    leakage.push_simple("value", number(state.watts / units.leakage_power));
-                    leakage.push_simple("when", text(&state.when));
-                    group.push_group(leakage);
-                }
-            }
-            Some(Err(error)) => misses.push(format!("{}/{}/leakage: failed, {}", result.full_name, result.corner, one_line(&format!("{error:#}")))),
-            None => {}
-        }
-
-        for (name, kind) in [("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power")] {
-            let mut pg = Group::new("pg_pin", vec![text(name)]);
-            pg.push_simple("pg_type", word(kind));
-            pg.push_simple("voltage_name", text(name));
-            group.push_group(pg);
-        }
-
-        // INPUT PINS
-        for pin in &cell.inputs {
-            let mut group_pin = pin_group(pin, "input");
-            match cell.role(pin) {
-                Some("clock_gate_clock") => {
-                    group_pin.push_simple("clock", word("true"));
-                    group_pin.push_simple("clock_gate_clock_pin", word("true"));
-                }
-                Some("clock_gate_enable") => {
-                    group_pin.push_simple("clock_gate_enable_pin", word("true"));
-                }
-                Some("latch_enable") => {
-                    group_pin.push_simple("clock", word("true"));
-                }
-                _ => {}
-            }
-            if let Some((_, found)) = result.capacitance.iter().find(|(name, _)| name == pin) {
-                match found {
-                    Ok(capacitance) => {
-                        group_pin.push_simple("capacitance", number(capacitance.rise.max(capacitance.fall) / units.capacitance));
-                        group_pin.push_simple("rise_capacitance", number(capacitance.rise / units.capacitance));
-                        group_pin.push_simple("fall_capacitance", number(capacitance.fall / units.capacitance));
-                    }
-                    Err(error) => misses.push(format!("{}/{}/capacitance/{pin}: failed, {}", result.full_name, result.corner, one_line(&format!("{error:#}")))),
-                }
-            }
-
-            // CONSTRAINTS
-            let mut by_type: Vec<(&str, String, Vec<Group>)> = Vec::new();
-            for (check, refined) in &result.constraints {
-                let plans = plans.as_deref().ok_or_else(|| anyhow!("{} has constraints and no plans", cell.name))?;
-                let (constrained, related) = plans.pins(*check);
-                if constrained != pin {
-                    continue;
-                }
-                let name = plans.name(*check);
-                let label = format!("{}/{}/{name}", result.full_name, result.corner);
-                let Some(refined) = accepted(refined, &label, &["constraint"], &constraint_axes(plans, *check), &mut misses) else { continue };
-                let (timing_type, kind) = (plans.timing_type(*check), check.table());
-                let template = if check.is_pulse() {
-                    let name = format!("mpw_{}", refined.index_1.len());
-                    templates.insert((name.clone(), vec!["related_pin_transition".to_string()], vec![refined.index_1.len()]));
-                    name
-                } else {
-                    let name = format!("vio_{}_{}", refined.index_1.len(), refined.index_2.len());
-                    templates.insert((name.clone(), vec!["related_pin_transition".to_string(), "constrained_pin_transition".to_string()], vec![refined.index_1.len(), refined.index_2.len()]));
-                    name
-                };
-                let table = if check.is_pulse() {
-                    let raw = refined.table(0, &template)?;
-                    Table::new_1d(&template, raw.index_1.iter().map(|x| x / units.time).collect(), raw.values.iter().map(|row| row[0] / units.time).collect())?
-                } else {
-                    scaled(refined, 0, &template, (units.time, units.time, units.time))?
-                };
-                let position = by_type.iter().position(|(name, _, _)| *name == timing_type);
-                let slot = match position {
-                    Some(index) => index,
-                    None => {
-                        by_type.push((timing_type, related.to_string(), Vec::new()));
-                        by_type.len() - 1
-                    }
-                };
-                by_type[slot].2.push(table.to_group(kind));
-            }
-            for (timing_type, related, tables) in by_type {
-                let mut timing = Group::new("timing", vec![]);
-                timing.push_simple("related_pin", text(&related));
-                timing.push_simple("timing_type", word(timing_type));
-                if timing_type == "min_pulse_width" {
-                    let plans = plans.as_deref().ok_or_else(|| anyhow!("{} has constraints and no plans", cell.name))?;
-                    timing.push_simple("related_output_pin", text(plans.output()));
-                }
-                for table in tables {
-                    timing.push_group(table);
-                }
-                group_pin.push_group(timing);
-            }
-            group.push_group(group_pin);
-        }
-
-        // OUTPUT PINS
-        for pin in &cell.outputs {
-            let mut group_pin = pin_group(pin, "output");
-            let function = &cell.functions[pin];
-            if cell.kind == Kind::ClockGate {
-                group_pin.push_simple("clock_gate_out_pin", word("true"));
-                group_pin.push_simple("state_function", text(function));
-            } else {
-                group_pin.push_simple("function", text(function));
-            }
-            for found in &result.delays {
-                let arc = &found.arc;
-                if &arc.to != pin {
-                    continue;
-                }
-                let label = format!("{}/{}/{}", result.full_name, result.corner, arc.label());
-                let behaviour = match &found.behaviour {
-                    Ok(behaviour) => behaviour,
-                    Err(error) => {
-                        misses.push(format!("{label}: failed, {}", one_line(&format!("sense and timing type: {error:#}"))));
-                        continue;
-                    }
-                };
-                let Some(refined) = accepted(&found.refined, &label, &TABLE_NAMES, &delay_axes(), &mut misses) else { continue };
-                ramp_bits.extend(refined.index_1.iter().map(|slew| slew.to_bits()));
-                let template = format!("del_{}_{}", refined.index_1.len(), refined.index_2.len());
-                templates.insert((template.clone(), vec!["input_net_transition".to_string(), "total_output_net_capacitance".to_string()], vec![refined.index_1.len(), refined.index_2.len()]));
-                let mut timing = Group::new("timing", vec![]);
-                timing.push_simple("related_pin", text(&arc.from));
-                timing.push_simple("timing_sense", word(behaviour.sense.liberty()));
-                timing.push_simple("timing_type", word(behaviour.timing_type));
-                for (index, kind) in TABLE_NAMES.iter().enumerate() {
-                    let table = scaled(refined, index, &template, (units.time, units.capacitance, units.time))?;
-                    timing.push_group(table.to_group(kind));
-                }
-                group_pin.push_group(timing);
-            }
-            group.push_group(group_pin);
-        }
-
-        if let Some(latch) = &cell.latch {
-            let mut group_latch = Group::new("latch", vec![text(&latch.states[0]), text(&latch.states[1])]);
-            group_latch.push_simple("data_in", text(&latch.data_in));
-            group_latch.push_simple("enable", text(&latch.enable));
-            group.push_group(group_latch);
-        }
-        if let (Some(internal), Some(table), Some(inputs)) = (&cell.internal, &cell.statetable, &cell.statetable_inputs) {
-            let mut node = Group::new("pin", vec![text(internal)]);
-            node.push_simple("direction", word("internal"));
-            node.push_simple("internal_node", text(internal));
-            group.push_group(node);
-            let mut state = Group::new("statetable", vec![text(inputs), text(internal)]);
-            state.push_simple("table", text(table));
-            group.push_group(state);
-        }
-        cells.push(group);
-    }
-
-    let mut ramp_slews: Vec<f64> = ramp_bits.into_iter().map(f64::from_bits).collect();
-    ramp_slews.sort_by(f64::total_cmp);
-    ramp_slews.dedup_by(|a, b| (*a - *b).abs() <= 1e-5 * b.abs());
-    let mut library = header(name, conditions, &templates, &ramp_slews)?;
-
-    // A run filtered to some cells or arcs keeps the rest of the previous library.
-    if let Some(previous) = previous {
-        for item in &previous.items {
-            if let Item::Group(old) = item {
-                if old.kind == "lu_table_template" && !library.groups("lu_table_template").any(|new| new.names == old.names) {
-                    library.push_group(old.clone());
-                }
-            }
-        }
-        for item in &previous.items {
-            if let Item::Group(old) = item {
-                if old.kind == "cell" {
-                    match cells.iter_mut().find(|new| new.names == old.names) {
-                        Some(new) => *new = merge_cell(old, new),
-                        None => cells.push(old.clone()),
-                    }
-                }
-            }
-        }
-    }
-    for cell in cells {
-        library.push_group(cell);
-    }
-    Ok((library, misses))
+// What a filtered run did not measure comes from the library it rewrites, slot by slot and in the
+// writer's own order, so every part it did not run keeps its bytes. A slot that was run and failed is
+// left out, never filled from the earlier file.
+fn old_pin<'a>(old: Option<&'a Group>, pin: &str) -> Option<&'a Group> {
+    old.and_then(|cell| cell.group_named("pin", pin))
 }
 
-// Keeps every pin timing group and attribute of the old cell that the new one did not measure.
-fn merge_cell(old: &Group, new: &Group) -> Group {
-    let mut merged = new.clone();
-    for item in &old.items {
-        match item {
-            Item::Group(old_pin) if old_pin.kind == "pin" => {
-                let Some(new_pin) = merged.items.iter_mut().find_map(|item| match item {
-                    Item::Group(group) if group.kind == "pin" && group.names == old_pin.names => Some(group),
-                    _ => None,
-                }) else {
-                    merged.push_group(old_pin.clone());
-                    continue;
-                };
-                for old_item in &old_pin.items {
-                    let present = new_pin.items.iter().any(|new_item| same_slot(old_item, new_item));
-                    if !present {
-                        new_pin.items.push(old_item.clone());
-                    }
-                }
+fn old_simples(group: Option<&Group>, names: &[&str]) -> Vec<Item> {
+    let Some(group) = group else { return Vec::new() };
+    group.items.iter().filter(|item| matches!(item, Item::Simple { name, .. } if names.contains(&name.as_str()))).cloned().collect()
+}
+
+fn old_timing<'a>(pin: Option<&'a Group>, related: &str, timing_type: Option<&str>) -> Option<&'a Group> {
+    pin?.groups("timing").find(|timing| {
+        timing.simple("related_pin").map(|value| value.as_str()) == Some(related) && timing_type.is_none_or(|wanted| timing.simple("timing_type").map(|value| value.as_str()) == Some(wanted))
+    })
+}
+
+fn push_items(group: &mut Group, items: Vec<Item>) {
+    group.items.extend(items);
+}
+
+fn cell_group(cell: &Cell, result: &CellResult, old: Option<&Group>, units: &Units, templates: &mut BTreeMap<String, Group>, misses: &mut Vec<String>) -> Result<Group> {
+    let plans = if constraint::checks(cell)?.is_empty() { None } else { Some(constraint::plans(cell)?) };
+    let mut group = Group::new("cell", vec![text(&result.full_name)]);
+    group.push_simple("area", number(result.area));
+    if let Some(kind) = &cell.clock_gating_integrated_cell {
+        group.push_simple("clock_gating_integrated_cell", text(kind));
+    }
+
+    // LEAKAGE
+    match &result.leakage {
+        Some(Ok(states)) => {
+            let mean = states.iter().map(|state| state.watts).sum::<f64>() / states.len() as f64;
+            group.push_simple("cell_leakage_power", number(mean / units.leakage_power));
+            for state in states {
+                let mut leakage = Group::new("leakage_power", vec![]);
+                leakage.push_simple("value", number(state.watts / units.leakage_power));
+                leakage.push_simple("when", text(&state.when));
+                group.push_group(leakage);
             }
-            Item::Group(old_group) if old_group.kind == "leakage_power" => {
-                if !merged.groups("leakage_power").any(|_| true) {
-                    merged.push_group(old_group.clone());
-                }
+        }
+        Some(Err(error)) => misses.push(format!("{}/{}/leakage: failed, {}", result.full_name, result.corner, one_line(&format!("{error:#}")))),
+        None => {
+            push_items(&mut group, old_simples(old, &["cell_leakage_power"]));
+            for leakage in old.into_iter().flat_map(|old| old.groups("leakage_power")) {
+                group.push_group(leakage.clone());
             }
-            Item::Simple { name, .. } if name == "cell_leakage_power" => {
-                if merged.simple(name).is_none() {
-                    merged.items.insert(1, item.clone());
-                }
+        }
+    }
+
+    for (name, kind) in [("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power")] {
+        let mut pg = Group::new("pg_pin", vec![text(name)]);
+        pg.push_simple("pg_type", word(kind));
+        pg.push_simple("voltage_name", text(name));
+        group.push_group(pg);
+    }
+
+    // INPUT PINS
+    let checks = constraint::checks(cell)?;
+    for pin in &cell.inputs {
+        let old_input = old_pin(old, pin);
+        let mut group_pin = pin_group(pin, "input");
+        match cell.role(pin) {
+            Some("clock_gate_clock") => {
+                group_pin.push_simple("clock", word("true"));
+                group_pin.push_simple("clock_gate_clock_pin", word("true"));
+            }
+            Some("clock_gate_enable") => {
+                group_pin.push_simple("clock_gate_enable_pin", word("true"));
+            }
+            Some("latch_enable") => {
+                group_pin.push_simple("clock", word("true"));
             }
             _ => {}
         }
+        match result.capacitance.iter().find(|(name, _)| name == pin) {
+            Some((_, Ok(capacitance))) => {
+                group_pin.push_simple("capacitance", number(capacitance.rise.max(capacitance.fall) / units.capacitance));
+                group_pin.push_simple("rise_capacitance", number(capacitance.rise / units.capacitance));
+                group_pin.push_simple("fall_capacitance", number(capacitance.fall / units.capacitance));
+            }
+            Some((_, Err(error))) => misses.push(format!("{}/{}/capacitance/{pin}: failed, {}", result.full_name, result.corner, one_line(&format!("{error:#}")))),
+            None => push_items(&mut group_pin, old_simples(old_input, &["capacitance", "rise_capacitance", "fall_capacitance"])),
+        }
+
+        // CONSTRAINTS
+        let mut by_type: Vec<(&str, String, Vec<Group>)> = Vec::new();
+        for check in &checks {
+            let plans = plans.as_deref().ok_or_else(|| anyhow!("{} has constraints and no plans", cell.name))?;
+            let (constrained, related) = plans.pins(*check);
+            if constrained != pin {
+                continue;
+            }
+            let (timing_type, kind) = (plans.timing_type(*check), check.table());
+            let table = match result.constraints.iter().find(|(ran, _)| ran == check) {
+                Some((_, refined)) => {
+                    let label = format!("{}/{}/{}", result.full_name, result.corner, plans.name(*check));
+                    let Some(refined) = accepted(refined, &label, &["constraint"], &constraint_axes(plans, *check), misses) else { continue };
+                    let template = if check.is_pulse() {
+                        let name = format!("mpw_{}", refined.index_1.len());
+                        templates.insert(name.clone(), template_group(&name, &["related_pin_transition"], &[refined.index_1.len()]));
+                        name
+                    } else {
+                        let name = format!("vio_{}_{}", refined.index_1.len(), refined.index_2.len());
+                        templates.insert(name.clone(), template_group(&name, &["related_pin_transition", "constrained_pin_transition"], &[refined.index_1.len(), refined.index_2.len()]));
+                        name
+                    };
+                    let table = if check.is_pulse() {
+                        let raw = refined.table(0, &template)?;
+                        Table::new_1d(&template, raw.index_1.iter().map(|x| x / units.time).collect(), raw.values.iter().map(|row| row[0] / units.time).collect())?
+                    } else {
+                        scaled(refined, 0, &template, (units.time, units.time, units.time))?
+                    };
+                    table.to_group(kind)
+                }
+                None => match old_timing(old_input, related, Some(timing_type)).and_then(|timing| timing.groups(kind).next()) {
+                    Some(table) => table.clone(),
+                    None => continue,
+                },
+            };
+            let slot = match by_type.iter().position(|(name, _, _)| *name == timing_type) {
+                Some(index) => index,
+                None => {
+                    by_type.push((timing_type, related.to_string(), Vec::new()));
+                    by_type.len() - 1
+                }
+            };
+            by_type[slot].2.push(table);
+        }
+        for (timing_type, related, tables) in by_type {
+            let mut timing = Group::new("timing", vec![]);
+            timing.push_simple("related_pin", text(&related));
+            timing.push_simple("timing_type", word(timing_type));
+            if timing_type == "min_pulse_width" {
+                let plans = plans.as_deref().ok_or_else(|| anyhow!("{} has constraints and no plans", cell.name))?;
+                timing.push_simple("related_output_pin", text(plans.output()));
+            }
+            for table in tables {
+                timing.push_group(table);
+            }
+            group_pin.push_group(timing);
+        }
+        group.push_group(group_pin);
     }
-    merged
+
+    // OUTPUT PINS
+    for pin in &cell.outputs {
+        let old_output = old_pin(old, pin);
+        let mut group_pin = pin_group(pin, "output");
+        let function = &cell.functions[pin];
+        if cell.kind == Kind::ClockGate {
+            group_pin.push_simple("clock_gate_out_pin", word("true"));
+            group_pin.push_simple("state_function", text(function));
+        } else {
+            group_pin.push_simple("function", text(function));
+        }
+        for arc in delay::arcs(cell)?.iter().filter(|arc| &arc.to == pin) {
+            let Some(found) = result.delays.iter().find(|found| found.arc.label() == arc.label()) else {
+                if let Some(timing) = old_timing(old_output, &arc.from, None) {
+                    group_pin.push_group(timing.clone());
+                }
+                continue;
+            };
+            let label = format!("{}/{}/{}", result.full_name, result.corner, arc.label());
+            let behaviour = match &found.behaviour {
+                Ok(behaviour) => behaviour,
+                Err(error) => {
+                    misses.push(format!("{label}: failed, {}", one_line(&format!("sense and timing type: {error:#}"))));
+                    continue;
+                }
+            };
+            let Some(refined) = accepted(&found.refined, &label, &TABLE_NAMES, &delay_axes(), misses) else { continue };
+            let template = format!("del_{}_{}", refined.index_1.len(), refined.index_2.len());
+            templates.insert(template.clone(), template_group(&template, &["input_net_transition", "total_output_net_capacitance"], &[refined.index_1.len(), refined.index_2.len()]));
+            let mut timing = Group::new("timing", vec![]);
+            timing.push_simple("related_pin", text(&arc.from));
+            timing.push_simple("timing_sense", word(behaviour.sense.liberty()));
+            timing.push_simple("timing_type", word(behaviour.timing_type));
+            for (index, kind) in TABLE_NAMES.iter().enumerate() {
+                let table = scaled(refined, index, &template, (units.time, units.capacitance, units.time))?;
+                timing.push_group(table.to_group(kind));
+            }
+            group_pin.push_group(timing);
+        }
+        group.push_group(group_pin);
+    }
+
+    if let Some(latch) = &cell.latch {
+        let mut group_latch = Group::new("latch", vec![text(&latch.states[0]), text(&latch.states[1])]);
+        group_latch.push_simple("data_in", text(&latch.data_in));
+        group_latch.push_simple("enable", text(&latch.enable));
+        group.push_group(group_latch);
+    }
+    if let (Some(internal), Some(table), Some(inputs)) = (&cell.internal, &cell.statetable, &cell.statetable_inputs) {
+        let mut node = Group::new("pin", vec![text(internal)]);
+        node.push_simple("direction", word("internal"));
+        node.push_simple("internal_node", text(internal));
+        group.push_group(node);
+        let mut state = Group::new("statetable", vec![text(inputs), text(internal)]);
+        state.push_simple("table", text(table));
+        group.push_group(state);
+    }
+    Ok(group)
 }
 
-fn same_slot(old: &Item, new: &Item) -> bool {
-    match (old, new) {
-        (Item::Simple { name: a, .. }, Item::Simple { name: b, .. }) => a == b,
-        (Item::Group(a), Item::Group(b)) if a.kind == "timing" && b.kind == "timing" => a.simple("related_pin") == b.simple("related_pin") && a.simple("timing_type") == b.simple("timing_type"),
-        (Item::Group(a), Item::Group(b)) => a.kind == b.kind && a.names == b.names,
-        _ => false,
+fn template_group(name: &str, variables: &[&str], sizes: &[usize]) -> Group {
+    let mut template = Group::new("lu_table_template", vec![text(name)]);
+    for (position, variable) in variables.iter().enumerate() {
+        template.push_simple(&format!("variable_{}", position + 1), word(variable));
     }
+    for (position, size) in sizes.iter().enumerate() {
+        let index: Vec<String> = (1..=*size).map(|n| n.to_string()).collect();
+        template.push_complex(&format!("index_{}", position + 1), vec![text(&index.join(", "))]);
+    }
+    template
+}
+
+// Every table group of a cell: the groups inside its timing groups that carry values.
+fn tables_of(cell: &Group) -> impl Iterator<Item = (&Group, &Group, &Group)> {
+    cell.groups("pin").flat_map(|pin| pin.groups("timing").flat_map(move |timing| timing.items.iter().filter_map(move |item| match item {
+        Item::Group(table) if table.complex("values").is_some() => Some((pin, timing, table)),
+        _ => None,
+    })))
+}
+
+// A value as the file prints it, so a table read back gives the same driver waveform as a fresh one.
+fn printed(value: f64) -> Result<f64> {
+    number(value).as_f64()
+}
+
+// `cells` is the flow's list for this library, in its order; `results` are the parts this run measured.
+pub fn library(name: &str, conditions: &Conditions, description: &Description, cells: &[String], results: &[&CellResult], previous: Option<&Group>) -> Result<(Group, Vec<String>)> {
+    let units = &conditions.header.units;
+    let mut templates: BTreeMap<String, Group> = BTreeMap::new();
+    let mut written = Vec::new();
+    let mut misses = Vec::new();
+    for short in cells {
+        let cell = description.cell(short)?;
+        let full_name = description.full_name(cell);
+        let old = previous.and_then(|library| liberty::cell(library, &full_name));
+        match results.iter().find(|result| result.cell == cell.name) {
+            Some(result) => written.push(cell_group(cell, result, old, units, &mut templates, &mut misses)?),
+            None => written.extend(old.cloned()),
+        }
+    }
+    if let Some(result) = results.iter().find(|result| !cells.contains(&result.cell)) {
+        bail!("{} was measured for library {name}, which does not name it", result.cell);
+    }
+    for old in previous.into_iter().flat_map(|library| library.groups("cell")) {
+        if !written.iter().any(|cell| cell.names == old.names) {
+            eprintln!("keeping {} in {name} at {}: the earlier file holds it and the flow's library no longer names it", old.title(), conditions.corner);
+            written.push(old.clone());
+        }
+    }
+
+    // TEMPLATES AND DRIVER WAVEFORM, FROM THE TABLES WRITTEN
+    // The driver waveform covers the shipped transitions and every written delay index.
+    let mut used: BTreeMap<String, Group> = BTreeMap::new();
+    let mut ramp_slews: Vec<f64> = Vec::new();
+    for transition in conditions.header.driver_waveform.iter().flat_map(|waveform| &waveform.transitions) {
+        ramp_slews.push(printed(*transition)?);
+    }
+    for cell in &written {
+        for (pin, _, table) in tables_of(cell) {
+            let template = table.name().ok_or_else(|| anyhow!("{}: a {} group has no template", cell.title(), table.kind))?.to_string();
+            if !used.contains_key(&template) {
+                let definition = match templates.get(&template) {
+                    Some(definition) => definition.clone(),
+                    None => previous
+                        .and_then(|library| library.groups("lu_table_template").find(|group| group.name() == Some(template.as_str())))
+                        .cloned()
+                        .ok_or_else(|| anyhow!("{}: table template {template} is defined neither by this run nor by the earlier library", cell.title()))?,
+                };
+                used.insert(template.clone(), definition);
+            }
+            if pin.simple("direction").map(|value| value.as_str()) == Some("output") && table.kind == TABLE_NAMES[0] {
+                let index = Table::from_group(table).with_context(|| format!("{} pin {}", cell.title(), pin.title()))?.index_1;
+                for slew in index {
+                    ramp_slews.push(printed(slew)?);
+                }
+            }
+        }
+    }
+    ramp_slews.sort_by(f64::total_cmp);
+    ramp_slews.dedup_by(|a, b| (*a - *b).abs() <= 1e-5 * b.abs());
+    let mut library = header(name, conditions, used.values(), &ramp_slews)?;
+    for cell in written {
+        library.push_group(cell);
+    }
+    Ok((library, misses))
 }
 
 // RUN RECORD
@@ -527,4 +546,133 @@ pub fn record(run: &str, description: &Description, results: &[CellResult], miss
         }
     }
     Ok(text)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::characterize::delay::{Behaviour, Sense};
+    use crate::characterize::refine::Cost;
+    use crate::characterize::{conditions, CornerData, DelayResult};
+    use crate::liberty::Header;
+
+    // Written by `ogrin characterize --flow flows/ci.toml` in run ci-e333446-2026-12-20 (see tests/cases/write/README.md).
+    const SAMPLE: &str = "tests/cases/write/ogrin__tt_025C_1v80.lib";
+
+    fn tt() -> Conditions {
+        let library = crate::liberty::kit::library().0.clone();
+        let header = Header::from_library(&library).unwrap();
+        conditions(&CornerData { name: "tt_025C_1v80".into(), header, library }, &Method::default()).unwrap()
+    }
+
+    fn sample() -> (String, Group) {
+        let text = std::fs::read_to_string(SAMPLE).unwrap();
+        let group = liberty::parse(&text).unwrap();
+        (text, group)
+    }
+
+    // The clkinv_1 A to Y arc measured again on the sample's own grid.
+    fn inverter_rerun(previous: &Group, delay: Result<Refined>) -> CellResult {
+        let description = Description::for_kit("sky130_fd_sc_hd").unwrap();
+        let cell = description.cell("clkinv_1").unwrap();
+        let arc = delay::arcs(cell).unwrap().remove(0);
+        CellResult {
+            library: "ogrin".into(),
+            cell: "clkinv_1".into(),
+            full_name: "sky130_fd_sc_hd__clkinv_1".into(),
+            corner: "tt_025C_1v80".into(),
+            area: liberty::cell(previous, "sky130_fd_sc_hd__clkinv_1").unwrap().simple("area").unwrap().as_f64().unwrap(),
+            delays: vec![DelayResult { arc, behaviour: Ok(Behaviour { sense: Sense::Negative, timing_type: "combinational" }), refined: delay }],
+            constraints: Vec::new(),
+            capacitance: Vec::new(),
+            leakage: None,
+        }
+    }
+
+    fn scaled_arc(previous: &Group, factor: f64) -> Refined {
+        let pin = liberty::pin(liberty::cell(previous, "sky130_fd_sc_hd__clkinv_1").unwrap(), "Y").unwrap();
+        let timing = pin.groups("timing").next().unwrap();
+        let tables: Vec<Table> = TABLE_NAMES.iter().map(|kind| Table::from_group(timing.groups(kind).next().unwrap()).unwrap()).collect();
+        Refined {
+            index_1: tables[0].index_1.iter().map(|x| x * 1e-9).collect(),
+            index_2: tables[0].index_2.iter().map(|x| x * 1e-12).collect(),
+            values: tables.iter().map(|table| table.values.iter().map(|row| row.iter().map(|value| value * factor * 1e-9).collect()).collect()).collect(),
+            inserted_1: 0,
+            inserted_2: 0,
+            evaluations: 0,
+            worst_unseen: vec![None; 4],
+            checked: 0,
+            searched: 0,
+            cost: Cost::default(),
+            log: Vec::new(),
+        }
+    }
+
+    fn header_text(text: &str) -> &str {
+        &text[..text.find("    cell (").unwrap()]
+    }
+
+    fn pin_text(library: &Group, cell: &str, pin: &str) -> String {
+        liberty::write(liberty::pin(liberty::cell(library, cell).unwrap(), pin).unwrap())
+    }
+
+    #[test]
+    fn sample_reads_back_to_its_own_bytes() {
+        let (text, group) = sample();
+        assert_eq!(liberty::write(&group), text);
+    }
+
+    // A run of one arc rewrites that timing group alone; the header, the other cell, and every other
+    // group of the same cell keep their bytes.
+    #[test]
+    fn filtered_run_keeps_every_group_it_did_not_run() {
+        let (text, previous) = sample();
+        let description = Description::for_kit("sky130_fd_sc_hd").unwrap();
+        let result = inverter_rerun(&previous, Ok(scaled_arc(&previous, 1.01)));
+        let cells = ["dlclkp_1".to_string(), "clkinv_1".to_string()];
+        let (written, misses) = library("ogrin", &tt(), &description, &cells, &[&result], Some(&previous)).unwrap();
+        assert!(misses.is_empty(), "{misses:?}");
+        let out = liberty::write(&written);
+        assert_eq!(header_text(&out), header_text(&text));
+        let clock_gate = "sky130_fd_sc_hd__dlclkp_1";
+        assert_eq!(liberty::write(liberty::cell(&written, clock_gate).unwrap()), liberty::write(liberty::cell(&previous, clock_gate).unwrap()));
+        let inverter = "sky130_fd_sc_hd__clkinv_1";
+        assert_eq!(pin_text(&written, inverter, "A"), pin_text(&previous, inverter, "A"));
+        assert_ne!(pin_text(&written, inverter, "Y"), pin_text(&previous, inverter, "Y"));
+        let (old_cell, new_cell) = (liberty::cell(&previous, inverter).unwrap(), liberty::cell(&written, inverter).unwrap());
+        let leakage = |cell: &Group| cell.groups("leakage_power").map(liberty::write).collect::<Vec<_>>().join("");
+        assert_eq!(leakage(new_cell), leakage(old_cell));
+        assert_eq!(new_cell.simple("cell_leakage_power"), old_cell.simple("cell_leakage_power"));
+        let names = |library: &Group| library.groups("cell").map(Group::title).collect::<Vec<_>>();
+        assert_eq!(names(&written), names(&previous));
+
+        // Given the same figures as before, the rewrite is the earlier file to the byte.
+        let same = inverter_rerun(&previous, Ok(scaled_arc(&previous, 1.0)));
+        let (again, _) = library("ogrin", &tt(), &description, &cells, &[&same], Some(&previous)).unwrap();
+        assert_eq!(liberty::write(&again), text);
+    }
+
+    // A slot that was run and failed is left out and listed, never filled from the earlier file.
+    #[test]
+    fn failed_slot_is_left_out_not_kept() {
+        let (_, previous) = sample();
+        let description = Description::for_kit("sky130_fd_sc_hd").unwrap();
+        let result = inverter_rerun(&previous, Err(anyhow!("a constructed failure")));
+        let cells = ["dlclkp_1".to_string(), "clkinv_1".to_string()];
+        let (written, misses) = library("ogrin", &tt(), &description, &cells, &[&result], Some(&previous)).unwrap();
+        assert_eq!(misses.len(), 1, "{misses:?}");
+        assert!(misses[0].contains("sky130_fd_sc_hd__clkinv_1/tt_025C_1v80/A-Y: failed, a constructed failure"), "{misses:?}");
+        let pin = liberty::pin(liberty::cell(&written, "sky130_fd_sc_hd__clkinv_1").unwrap(), "Y").unwrap();
+        assert_eq!(pin.groups("timing").count(), 0);
+    }
+
+    // A cell measured for a library that does not name it is refused rather than written.
+    #[test]
+    fn result_outside_the_library_fails() {
+        let (_, previous) = sample();
+        let description = Description::for_kit("sky130_fd_sc_hd").unwrap();
+        let result = inverter_rerun(&previous, Ok(scaled_arc(&previous, 1.01)));
+        let error = library("ogrin", &tt(), &description, &["dlclkp_1".to_string()], &[&result], Some(&previous)).unwrap_err();
+        assert!(error.to_string().contains("clkinv_1 was measured for library ogrin, which does not name it"), "{error}");
+    }
 }

@@ -29,7 +29,7 @@ impl Session {
         let corner = read_corner(&description, "tt_025C_1v80").expect("shipped tt corner");
         let root = scratch(label);
         let parts = vec![Part { library: "test".to_string(), cell: cell.to_string(), corner: corner.name.clone() }];
-        let engine = Engine::start(&flow, &description, std::slice::from_ref(&corner), &parts, Some(workers), &root, Path::new(WORKER), None).expect("engine");
+        let engine = Engine::start(&flow, &description, std::slice::from_ref(&corner), &parts, Some(workers), &root, Path::new(WORKER)).expect("engine");
         Session { flow, description, corner, engine, root, cell: cell.to_string() }
     }
 

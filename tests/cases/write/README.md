@@ -1,0 +1,5 @@
+# Written-library sample
+
+ogrin__tt_025C_1v80.lib is Ogrin's own output, not a kit file: `ogrin characterize --flow flows/ci.toml`
+wrote it in run ci-e333446-2026-12-20. The writer tests in src/characterize/write.rs merge constructed
+results into it and compare the groups they did not run, byte for byte.
