@@ -1,5 +1,6 @@
 pub mod constraint;
 pub mod delay;
+pub mod limits;
 pub mod refine;
 pub mod statics;
 pub mod stimulus;

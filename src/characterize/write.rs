@@ -2,7 +2,7 @@ use super::delay::TABLE_NAMES;
 use super::refine::Refined;
 use super::stimulus::Conditions;
 use super::constraint::{self, Check, Plans};
-use super::{CellResult, Method};
+use super::{limits, CellResult, Method};
 use crate::cells::{Description, Kind};
 use crate::liberty::{Group, Item, Table, Value};
 use anyhow::{anyhow, Result};
@@ -347,6 +347,9 @@ pub fn library(name: &str, conditions: &Conditions, description: &Description, r
             group.push_group(group_pin);
         }
 
+        // LOAD AND SLEW LIMITS
+        limits::annotate(&mut group, &|template| templates.iter().find(|(name, _, _)| name == template).map(|(_, variables, _)| variables.clone()))?;
+
         if let Some(latch) = &cell.latch {
             let mut group_latch = Group::new("latch", vec![text(&latch.states[0]), text(&latch.states[1])]);
             group_latch.push_simple("data_in", text(&latch.data_in));
@@ -527,4 +530,56 @@ pub fn record(run: &str, description: &Description, results: &[CellResult], miss
         }
     }
     Ok(text)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::liberty::{parse, pin};
+
+    fn cell(text: &str) -> Group {
+        parse(&format!("library (l) {{ cell (c) {{ {text} }} }}")).unwrap().group_named("cell", "c").unwrap().without_lines()
+    }
+
+    fn values(cell: &Group, pin_name: &str, name: &str) -> Vec<String> {
+        pin(cell, pin_name)
+            .unwrap()
+            .items
+            .iter()
+            .filter_map(|item| match item {
+                Item::Simple { name: found, value, .. } if found == name => Some(value.as_str().to_string()),
+                _ => None,
+            })
+            .collect()
+    }
+
+    // MERGED LIMITS
+    #[test]
+    fn an_old_limit_stays_only_where_no_new_table_was_written() {
+        let table = "index_1 (\"0.01, 1.5\"); index_2 (\"0.0005, 0.19044\"); values (\"0.1, 0.5\", \"0.3, 0.7\");";
+        let old = cell(&format!(
+            "pin (A) {{ direction : input ; capacitance : 0.002 ; max_transition : 1.2 ; }} \
+             pin (Y) {{ direction : output ; function : \"!A\" ; max_capacitance : 0.3 ; max_transition : 1.1 ; \
+               timing () {{ related_pin : \"A\" ; timing_type : combinational ; fall_transition (del) {{ {table} }} }} }}"
+        ));
+        let variables = |template: &str| (template == "del").then(|| vec!["input_net_transition".to_string(), "total_output_net_capacitance".to_string()]);
+
+        let mut capacitance_only = cell("pin (A) { direction : input ; capacitance : 0.0025 ; } pin (Y) { direction : output ; function : \"!A\" ; }");
+        limits::annotate(&mut capacitance_only, &variables).unwrap();
+        let merged = merge_cell(&old, &capacitance_only);
+        assert_eq!(values(&merged, "A", "max_transition"), ["1.2"]);
+        assert_eq!(values(&merged, "Y", "max_capacitance"), ["0.3"]);
+        assert_eq!(values(&merged, "Y", "max_transition"), ["1.1"]);
+
+        let mut delay_only = cell(&format!(
+            "pin (A) {{ direction : input ; }} \
+             pin (Y) {{ direction : output ; function : \"!A\" ; \
+               timing () {{ related_pin : \"A\" ; timing_type : combinational ; fall_transition (del) {{ {table} }} }} }}"
+        ));
+        limits::annotate(&mut delay_only, &variables).unwrap();
+        let merged = merge_cell(&old, &delay_only);
+        assert_eq!(values(&merged, "A", "max_transition"), ["1.5"]);
+        assert_eq!(values(&merged, "Y", "max_capacitance"), ["0.19044"]);
+        assert_eq!(values(&merged, "Y", "max_transition"), ["0.7"]);
+    }
 }
