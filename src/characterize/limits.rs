@@ -188,7 +188,8 @@ pub fn annotate(cell: &mut Group, variables: &dyn Fn(&str) -> Option<Vec<String>
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::liberty::{parse, pin};
+    use crate::liberty::{parse, parse_file, pin, template_variables};
+    use std::path::Path;
 
     fn transition(pin: &str) -> Axis {
         Axis { pin: pin.to_string(), quantity: Quantity::Transition }
@@ -367,5 +368,30 @@ mod tests {
         }
         let unknown = annotate(&mut parse(CELL).unwrap().group_named("cell", "c").unwrap().clone(), &|_| Some(vec!["output_net_length".to_string()])).unwrap_err();
         assert!(format!("{unknown:#}").contains("output_net_length"), "{unknown:#}");
+    }
+
+    // HAND READING
+    // The figures of the Load and slew limits section of the characterisation method.
+    #[test]
+    fn written_sample_gives_the_hand_read_limits() {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("liberty/samples/ogrin_clkinv_1__tt_025C_1v80.lib");
+        let library = parse_file(&path).unwrap_or_else(|error| panic!("{error:#}"));
+        let cell = library.group_named("cell", "sky130_fd_sc_hd__clkinv_1").expect("clkinv_1 in the sample");
+        let attribute = |pin_name: &str, name: &str| -> f64 {
+            let found = pin(cell, pin_name).unwrap_or_else(|| panic!("pin {pin_name}"));
+            found.simple(name).unwrap_or_else(|| panic!("{pin_name} has no {name}")).as_f64().unwrap()
+        };
+        assert_eq!(attribute("Y", "max_capacitance"), 0.19044);
+        assert_eq!(attribute("Y", "max_transition"), 1.337261904);
+        assert_eq!(attribute("A", "max_transition"), 1.5);
+
+        let timing = timing_groups(pin(cell, "Y").unwrap()).next().expect("the A to Y timing group");
+        let fall = timing.table("fall_transition", &library).unwrap().expect("fall_transition");
+        assert_eq!((fall.index_1[10], fall.index_2[10], fall.values[10][10]), (1.5, 0.19044, 1.337261904));
+
+        let variables = |template: &str| template_variables(&library, template);
+        let found = limits(&written(cell, &variables).unwrap()).unwrap();
+        assert_eq!(found["Y"], Limit { max_capacitance: Some(0.19044), max_transition: Some(1.337261904) });
+        assert_eq!(found["A"], Limit { max_capacitance: None, max_transition: Some(1.5) });
     }
 }

@@ -68,6 +68,7 @@ on a fixed case.
 | the sky130A kit under $PDK_ROOT | cell netlists, combined device models, shipped Liberty headers and index grids, LEF sizes |
 | `signoff` | the project's sign-off |
 | Yosys 0.69 | the mapping step |
+| OpenSTA 3.1.0 (`sta`) | the load and slew limit cases of `cargo test` |
 
 `signoff` is the sign-off tool this project relies on. It simulates the written libraries again and
 judges them; its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN`
@@ -93,5 +94,6 @@ serde, serde_json and toml, sha2 (cache keys), csv, indicatif (progress) and any
 | flows/ | run definitions |
 | signoff/ | sign-off configurations (ogrin.toml and ogrin_seq.toml for CI, ogrin-full.toml for corners outside it), the locked limits, the pending list |
 | tests/ | engine tests, second benches (tests/cases/benches), the mapping design (tests/cases/yosys), constructed cases, planted-fault patches |
+| liberty/samples/ | cells cut from Ogrin's own written libraries, for tests and hand readings |
 | reports/ | short committed reports, each naming its run |
 | doc/ | method notes and the design-review table |

@@ -233,6 +233,41 @@ Leakage is the power from every source over the last tenth of a 10 us hold in ea
 internal nodes still settle after several nanoseconds (1.7 nA at 6 ns against 24 pA at 10 us for
 dlclkp_1 with CLK and GATE high at tt), so a short hold reads leakage a hundred times too high.
 
+## Load and slew limits
+
+Each written pin carries limits taken from its own written tables, in the library's units. An output's
+max_capacitance is the least, over its written delay and slew tables, of their largest load index, so
+that every one of them covers that load. Its max_transition is the largest rise_transition or
+fall_transition entry of those tables at that load, over every input slew, arc and edge, which is the
+slowest edge the cell was measured to drive within its tables. A table whose loads run further is read
+at that load by interpolation. An input's max_transition is the least largest transition index over
+every written table indexed by that pin's transition, so that no table of the pin is read past its
+grid. These are the delay tables where it is the related pin, the setup and hold tables where it is
+the related or the constrained pin, and its pulse-width tables. A pin none of whose tables was written
+gets no limit, and the library's default_max_transition stands for it. A run filtered to some cells or
+arcs writes limits for the pins it wrote tables for, and a pin of the previous library with no new
+table keeps its old ones.
+
+The clkinv_1 cell of liberty/samples/ogrin_clkinv_1__tt_025C_1v80.lib (run ci-7c7bfbe-2026-12-20)
+reads by hand as follows. All four tables of Y end their index_2 at 0.19044 pF, so max_capacitance is
+0.19044. In that last column the fall_transition table is largest in its last row (index_1 1.5 ns), at
+1.337261904 ns, against 1.223071501 ns for rise_transition in the same place, so Y's max_transition is
+1.337261904. A's max_transition is 1.5, the last index_1 entry of the same tables. The written
+attributes equal these numbers.
+
+OpenSTA 3.1.0 reads the sample with a one-cell netlist, and each case of tests/cases/limits sets the
+input slew and the load 0.1% inside or past these limits. `report_check_types -verbose` gives the
+worst pin of each check:
+
+| case | A slew | Y load | max capacitance | max slew, worst pin |
+|---|---|---|---|---|
+| inside | 1.4985 ns | 0.19025 pF | met | met, Y |
+| load_past | 1.4985 ns | 0.19063 pF | violated | violated, Y |
+| slew_past | 1.5015 ns | 0.19025 pF | met | violated, A |
+
+The verbose report is read because OpenSTA 3.1.0 leaves a capacitance overshoot under about 1 fF out
+of the `-violators` list, which showed no violation at 0.19063 pF.
+
 ## Audit
 
 `ogrin audit` compares each shipped table of a clock gate or latch with Ogrin's own value at every shipped grid
