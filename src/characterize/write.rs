@@ -2,7 +2,7 @@ use super::delay::TABLE_NAMES;
 use super::refine::Refined;
 use super::stimulus::Conditions;
 use super::constraint::{self, Check, Plans};
-use super::{delay, CellResult, Method};
+use super::{delay, limits, CellResult, Method};
 use crate::cells::{Cell, Description, Kind};
 use crate::liberty::{self, Group, Item, Table, Units, Value};
 use anyhow::{anyhow, bail, Context as _, Result};
@@ -189,7 +189,7 @@ fn push_items(group: &mut Group, items: Vec<Item>) {
     group.items.extend(items);
 }
 
-fn cell_group(cell: &Cell, result: &CellResult, old: Option<&Group>, units: &Units, templates: &mut BTreeMap<String, Group>, misses: &mut Vec<String>) -> Result<Group> {
+fn cell_group(cell: &Cell, result: &CellResult, old: Option<&Group>, previous: Option<&Group>, units: &Units, templates: &mut BTreeMap<String, Group>, misses: &mut Vec<String>) -> Result<Group> {
     let plans = if constraint::checks(cell)?.is_empty() { None } else { Some(constraint::plans(cell)?) };
     let mut group = Group::new("cell", vec![text(&result.full_name)]);
     group.push_simple("area", number(result.area));
@@ -355,6 +355,14 @@ fn cell_group(cell: &Cell, result: &CellResult, old: Option<&Group>, units: &Uni
         group.push_group(group_pin);
     }
 
+    // LOAD AND SLEW LIMITS
+    // Taken from the cell's final tables, the earlier file's included, so a filtered run writes the
+    // limits a full one would.
+    limits::annotate(&mut group, &|template| {
+        let definition = templates.get(template).or_else(|| previous.and_then(|library| library.groups("lu_table_template").find(|group| group.name() == Some(template))))?;
+        Some((1..=2).map_while(|position| definition.simple(&format!("variable_{position}")).map(|value| value.as_str().to_string())).collect())
+    })?;
+
     if let Some(latch) = &cell.latch {
         let mut group_latch = Group::new("latch", vec![text(&latch.states[0]), text(&latch.states[1])]);
         group_latch.push_simple("data_in", text(&latch.data_in));
@@ -409,7 +417,7 @@ pub fn library(name: &str, conditions: &Conditions, description: &Description, c
         let full_name = description.full_name(cell);
         let old = previous.and_then(|library| liberty::cell(library, &full_name));
         match results.iter().find(|result| result.cell == cell.name) {
-            Some(result) => written.push(cell_group(cell, result, old, units, &mut templates, &mut misses)?),
+            Some(result) => written.push(cell_group(cell, result, old, previous, units, &mut templates, &mut misses)?),
             None => written.extend(old.cloned()),
         }
     }
@@ -556,7 +564,7 @@ mod tests {
     use crate::characterize::{conditions, CornerData, DelayResult};
     use crate::liberty::Header;
 
-    // Written by `ogrin characterize --flow flows/ci.toml` in run ci-e333446-2026-12-20 (see tests/cases/write/README.md).
+    // Written by `ogrin characterize --flow flows/ci.toml` in run ci-1c7692e-2026-12-20-1 (see tests/cases/write/README.md).
     const SAMPLE: &str = "tests/cases/write/ogrin__tt_025C_1v80.lib";
 
     fn tt() -> Conditions {
@@ -639,6 +647,9 @@ mod tests {
         let inverter = "sky130_fd_sc_hd__clkinv_1";
         assert_eq!(pin_text(&written, inverter, "A"), pin_text(&previous, inverter, "A"));
         assert_ne!(pin_text(&written, inverter, "Y"), pin_text(&previous, inverter, "Y"));
+        let limit = |library: &Group, pin: &str, name: &str| liberty::pin(liberty::cell(library, inverter).unwrap(), pin).unwrap().simple(name).unwrap().as_f64().unwrap();
+        assert_eq!(limit(&written, "Y", "max_capacitance"), limit(&previous, "Y", "max_capacitance"));
+        assert!((limit(&written, "Y", "max_transition") / limit(&previous, "Y", "max_transition") - 1.01).abs() < 1e-9);
         let (old_cell, new_cell) = (liberty::cell(&previous, inverter).unwrap(), liberty::cell(&written, inverter).unwrap());
         let leakage = |cell: &Group| cell.groups("leakage_power").map(liberty::write).collect::<Vec<_>>().join("");
         assert_eq!(leakage(new_cell), leakage(old_cell));
@@ -664,6 +675,9 @@ mod tests {
         assert!(misses[0].contains("sky130_fd_sc_hd__clkinv_1/tt_025C_1v80/A-Y: failed, a constructed failure"), "{misses:?}");
         let pin = liberty::pin(liberty::cell(&written, "sky130_fd_sc_hd__clkinv_1").unwrap(), "Y").unwrap();
         assert_eq!(pin.groups("timing").count(), 0);
+        assert!(pin.simple("max_capacitance").is_none() && pin.simple("max_transition").is_none());
+        let input = liberty::pin(liberty::cell(&written, "sky130_fd_sc_hd__clkinv_1").unwrap(), "A").unwrap();
+        assert!(input.simple("max_transition").is_none() && input.simple("capacitance").is_some());
     }
 
     // A cell measured for a library that does not name it is refused rather than written.

@@ -144,6 +144,7 @@ library ("ogrin__tt_025C_1v80") {
             capacitance : 0.002637342894 ;
             rise_capacitance : 0.002637342894 ;
             fall_capacitance : 0.002623402777 ;
+            max_transition : 1.5 ;
             timing () {
                 related_pin : "CLK" ;
                 timing_type : min_pulse_width ;
@@ -166,6 +167,7 @@ library ("ogrin__tt_025C_1v80") {
             capacitance : 0.001285526769 ;
             rise_capacitance : 0.001285526769 ;
             fall_capacitance : 0.001271768001 ;
+            max_transition : 1.5 ;
             timing () {
                 related_pin : "CLK" ;
                 timing_type : setup_rising ;
@@ -224,6 +226,8 @@ library ("ogrin__tt_025C_1v80") {
             related_ground_pin : "VGND" ;
             clock_gate_out_pin : true ;
             state_function : "(CLK*M0)" ;
+            max_capacitance : 0.152903 ;
+            max_transition : 1.613031246 ;
             timing () {
                 related_pin : "CLK" ;
                 timing_sense : positive_unate ;
@@ -324,12 +328,15 @@ library ("ogrin__tt_025C_1v80") {
             capacitance : 0.002452605255 ;
             rise_capacitance : 0.002452605255 ;
             fall_capacitance : 0.002451023081 ;
+            max_transition : 1.5 ;
         }
         pin ("Y") {
             direction : output ;
             related_power_pin : "VPWR" ;
             related_ground_pin : "VGND" ;
             function : "!A" ;
+            max_capacitance : 0.19044 ;
+            max_transition : 1.337261904 ;
             timing () {
                 related_pin : "A" ;
                 timing_sense : negative_unate ;
