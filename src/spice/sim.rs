@@ -20,6 +20,7 @@ pub struct Simulator {
 pub struct Progress {
     bar: Option<indicatif::ProgressBar>,
     every: usize,
+    printed: AtomicUsize, // lines printed so far, so that threads that count together print once
     expected: usize,     // the count printed before the run
     most: Option<usize>, // and the most it may come to, where refinement can add runs
 }
@@ -38,7 +39,7 @@ impl Progress {
         } else {
             None
         };
-        Ok(Progress { bar, every: line_spacing(expected), expected, most })
+        Ok(Progress { bar, every: line_spacing(expected), printed: AtomicUsize::new(0), expected, most })
     }
 
     fn tick(&self, runs: usize, hits: usize) {
@@ -51,9 +52,15 @@ impl Progress {
                 bar.set_position(done as u64);
                 bar.set_message(format!("({runs} simulated, {hits} from the cache{})", self.limit()));
             }
-            None if done % self.every == 0 => eprintln!("{}", self.line(runs, hits)),
+            None if self.due(done) => eprintln!("{}", self.line(runs, hits)),
             None => {}
         }
+    }
+
+    // A line is due each time the count passes another spacing, even where threads skip a value.
+    fn due(&self, done: usize) -> bool {
+        let lines = done / self.every;
+        self.printed.fetch_max(lines, Ordering::Relaxed) < lines
     }
 
     fn limit(&self) -> String {
@@ -124,6 +131,8 @@ mod tests {
         let progress = Progress::new(703, Some(2_000), false).unwrap();
         assert_eq!(progress.line(30, 5), "35 of 703 transients done (30 simulated, 5 from the cache; at most 2000)");
         let progress = Progress::new(703, None, false).unwrap();
+        let due: Vec<usize> = [34, 35, 35, 36, 69, 71, 71, 70, 105].into_iter().filter(|done| progress.due(*done)).collect();
+        assert_eq!(due, [35, 71, 105]);
         assert_eq!(progress.line(700, 5), "705 of 703 transients done (700 simulated, 5 from the cache)");
     }
 }

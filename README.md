@@ -25,14 +25,19 @@ until it is built.
 | Yosys mapping onto the written libraries | `cargo run -- map --flow flows/ci.toml` |
 
 `ogrin characterize --flow FLOW` takes `--cell`, `--corner`, `--arc` (delay, setup, hold, pulse,
-capacitance, leakage or an arc such as CLK-GCLK) and `-j` (worker processes, default the core count).
-`--count` prints the transients a flow will run, per cell, corner and job type, and runs nothing. A flow
-names one or more libraries, each with its cells and corners, and each library is written as
-build/liberty/NAME__CORNER.lib, one file a corner. Each run keeps its benches, worker
-logs, a summary and each table's refinement log in build/runs/RUN/, where RUN is the flow name, the
-commit and the date. Where the output is not a terminal, a progress line every 500 transients replaces
-the progress bar. Results are
-cached in build/cache by a hash of everything that decides them.
+capacitance, leakage or an arc such as CLK-GCLK), each repeated or as a comma-separated list, and `-j`
+(worker processes, default the core count). A name that the flow or its cells do not have fails before
+anything runs, and the message lists the names that are valid. `--count` prints the transients a run
+will take, per cell, corner and job type, with the same filters, and runs nothing. A flow names one or
+more libraries, each with its cells and corners, and each library is written as
+build/liberty/NAME__CORNER.lib, one file a corner. A run filtered by `--cell` or `--arc` reads the
+libraries it rewrites before it starts, rewrites only the groups it measured, and keeps every other
+group as it was, byte for byte. Each run keeps its command line, benches, worker logs, a summary and
+each table's refinement log in build/runs/RUN/, where RUN is the flow name, the commit, the date and a
+serial, so that every run of the day keeps its own record (for example `ci-8814606-2026-12-20-2`).
+Both `characterize` and `audit` show the transients done against the count printed first, as a bar on
+a terminal and otherwise as a line every twentieth of the count (at most every 500 transients).
+Results are cached in build/cache by a hash of everything that decides them.
 
 `ogrin audit --flow FLOW` takes `--cell`, `--corner` and `-j` too. For each corner it writes
 build/audit/CORNER/ with entries.csv (one row per compared table entry), findings.csv, report.md and
