@@ -1,4 +1,6 @@
 use super::finding::Finding;
+use crate::characterize::refine::Bound;
+use crate::characterize::Method;
 use anyhow::{bail, ensure, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::cmp::Ordering;
@@ -7,6 +9,13 @@ use std::path::Path;
 
 /// Smallest own value a relative error is taken against (10 ps).
 pub const RELATIVE_FLOOR: f64 = 10e-12;
+
+/// Share of the ramp within which a shipped pulse width is the ramp itself. The kit prints its
+/// widths to seven or eight significant digits (0.8333333 ns for 0.5 ns / 0.6).
+pub const RAMP_MATCH: f64 = 1e-6;
+
+/// Bins a histogram aims at; the step is rounded up to 1, 2, 2.5 or 5 times a power of ten.
+const TARGET_BINS: f64 = 16.0;
 
 const PICO: f64 = 1e-12;
 const FEMTO: f64 = 1e-15;
@@ -64,9 +73,53 @@ impl Class {
         }
     }
 
-    /// Histogram bin edges in the class's unit, -50 to 50 in steps of 5.
-    pub fn edges(self) -> Vec<f64> {
-        (-10..=10).map(|step| f64::from(step) * 5.0).collect()
+    /// What the optimistic side is optimistic for.
+    pub fn optimistic_for(self) -> &'static str {
+        if self.is_constraint() {
+            "optimistic"
+        } else {
+            "optimistic for setup"
+        }
+    }
+}
+
+// JUDGEMENT
+
+/// The bounds an entry is judged against, from the run's method.
+#[derive(Clone, Copy, Debug)]
+pub struct Bounds {
+    pub delay: Bound,
+    pub constraint: f64, // seconds a passing constraint may lie above Ogrin's value
+}
+
+impl Bounds {
+    pub fn of(method: &Method) -> Bounds {
+        Bounds {
+            delay: Bound {
+                relative: method.delay_bound_relative,
+                absolute: method.delay_bound_absolute,
+            },
+            constraint: method.constraint_bound,
+        }
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub enum Judgement {
+    Within,
+    Optimistic,
+    Pessimistic,
+    RampFloor,
+}
+
+impl Judgement {
+    pub fn name(self) -> &'static str {
+        match self {
+            Judgement::Within => "within",
+            Judgement::Optimistic => "optimistic",
+            Judgement::Pessimistic => "pessimistic",
+            Judgement::RampFloor => "ramp floor",
+        }
     }
 }
 
@@ -90,6 +143,14 @@ impl Axis {
                 Ok(Axis::Capacitance)
             }
             _ => bail!("template variable '{variable}' is neither a transition nor a load"),
+        }
+    }
+
+    /// What the index of the axis is of a pin, as in "CLK slew".
+    pub fn quantity(self) -> &'static str {
+        match self {
+            Axis::Time => "slew",
+            Axis::Capacitance => "load",
         }
     }
 
@@ -133,10 +194,19 @@ pub struct Entry {
     pub class: Class,
     pub index_1: f64,
     pub axis_1: Axis,
+    pub pin_1: String, // the pin whose slew or load index_1 is
     pub index_2: Option<f64>,
     pub axis_2: Option<Axis>,
+    pub pin_2: Option<String>,
     pub shipped: f64,
     pub own: f64,
+    pub passes: Option<bool>, // constraints: Ogrin's pass test run at the shipped value
+    pub ramp: Option<f64>,    // pulse widths: full-swing ramp of the table's transition
+}
+
+/// True where a shipped pulse width equals the full-swing ramp to within RAMP_MATCH of the ramp.
+pub fn ramp_floor(shipped: f64, ramp: f64) -> bool {
+    (shipped - ramp).abs() <= RAMP_MATCH * ramp.abs()
 }
 
 impl Entry {
@@ -154,6 +224,7 @@ impl Entry {
             ("pin", &self.pin),
             ("related_pin", &self.related_pin),
             ("timing_type", &self.timing_type),
+            ("pin_1", &self.pin_1),
         ] {
             ensure!(!text.trim().is_empty(), "{field} is empty");
         }
@@ -184,11 +255,28 @@ impl Entry {
             );
         }
         ensure!(self.index_1.is_finite(), "index_1 is {}", self.index_1);
-        match (self.index_2, self.axis_2) {
-            (Some(value), Some(_)) => ensure!(value.is_finite(), "index_2 is {value}"),
-            (None, None) => {}
-            (Some(_), None) => bail!("index_2 is given without its axis"),
-            (None, Some(_)) => bail!("axis_2 is given without index_2"),
+        match (self.index_2, self.axis_2, &self.pin_2) {
+            (Some(value), Some(_), Some(pin)) => {
+                ensure!(value.is_finite(), "index_2 is {value}");
+                ensure!(!pin.trim().is_empty(), "pin_2 is empty");
+            }
+            (None, None, None) => {}
+            (Some(_), None, _) => bail!("index_2 is given without its axis"),
+            (None, Some(_), _) => bail!("axis_2 is given without index_2"),
+            (Some(_), Some(_), None) => bail!("index_2 is given without its pin"),
+            (None, None, Some(_)) => bail!("pin_2 is given without index_2"),
+        }
+        ensure!(
+            self.passes.is_some() == self.class.is_constraint(),
+            "the pass test at the shipped value is {} for class {}",
+            if self.passes.is_some() { "given" } else { "missing" },
+            self.class.name()
+        );
+        match (self.ramp, self.class) {
+            (Some(ramp), Class::PulseWidth) => ensure!(ramp.is_finite() && ramp > 0.0, "ramp is {ramp}"),
+            (None, Class::PulseWidth) => bail!("a pulse width is given without its ramp"),
+            (Some(_), _) => bail!("a ramp is given for class {}", self.class.name()),
+            (None, _) => {}
         }
         ensure!(
             self.shipped.is_finite(),
@@ -207,17 +295,31 @@ impl Entry {
         )
     }
 
-    /// Index point in printed units, e.g. "(10 ps, 0.5 fF)".
+    /// Name of the first index, e.g. "CLK slew".
+    pub fn name_1(&self) -> String {
+        format!("{} {}", self.pin_1, self.axis_1.quantity())
+    }
+
+    /// Name of the second index, e.g. "GCLK load".
+    pub fn name_2(&self) -> Option<String> {
+        match (&self.pin_2, self.axis_2) {
+            (Some(pin), Some(axis)) => Some(format!("{pin} {}", axis.quantity())),
+            _ => None,
+        }
+    }
+
+    /// Index point with its axes, e.g. "(CLK slew 10 ps, GCLK load 0.5 fF)".
     pub fn point(&self) -> String {
         let first = format!(
-            "{} {}",
+            "{} {} {}",
+            self.name_1(),
             trimmed(self.index_1 / self.axis_1.scale(), 3),
             self.axis_1.unit()
         );
-        match (self.index_2, self.axis_2) {
-            (Some(value), Some(axis)) => {
+        match (self.index_2, self.axis_2, self.name_2()) {
+            (Some(value), Some(axis), Some(name)) => {
                 format!(
-                    "({first}, {} {})",
+                    "({first}, {name} {} {})",
                     trimmed(value / axis.scale(), 3),
                     axis.unit()
                 )
@@ -242,6 +344,39 @@ impl Entry {
         self.shipped - self.own
     }
 
+    /// A shipped pulse width equal to the full-swing ramp of its transition, which is no
+    /// measured width.
+    pub fn at_ramp_floor(&self) -> bool {
+        match self.ramp {
+            Some(ramp) => ramp_floor(self.shipped, ramp),
+            None => false,
+        }
+    }
+
+    /// Optimistic where Ogrin's test fails at a shipped constraint, or where a shipped delay or
+    /// slew lies below Ogrin's by more than the bound (optimistic for setup timing).
+    pub fn judgement(&self, bounds: &Bounds) -> Judgement {
+        if self.at_ramp_floor() {
+            return Judgement::RampFloor;
+        }
+        let error = self.absolute();
+        match self.passes {
+            Some(false) => Judgement::Optimistic,
+            Some(true) if error > bounds.constraint => Judgement::Pessimistic,
+            Some(true) => Judgement::Within,
+            None => {
+                let allowed = bounds.delay.allowed(self.own);
+                if error < -allowed {
+                    Judgement::Optimistic
+                } else if error > allowed {
+                    Judgement::Pessimistic
+                } else {
+                    Judgement::Within
+                }
+            }
+        }
+    }
+
     /// Shipped minus own over |own|, where |own| reaches the floor.
     pub fn relative(&self) -> Option<f64> {
         if self.own.abs() >= RELATIVE_FLOOR {
@@ -251,9 +386,12 @@ impl Entry {
         }
     }
 
-    /// The judged error: ps for constraints, % for delay and slew (none under the floor).
+    /// The judged error: ps for constraints, % for delay and slew (none under the floor, none
+    /// at the ramp floor).
     pub fn figure(&self) -> Option<f64> {
-        if self.class.is_constraint() {
+        if self.at_ramp_floor() {
+            None
+        } else if self.class.is_constraint() {
             Some(self.absolute() / PICO)
         } else {
             self.relative().map(|relative| relative * 100.0)
@@ -364,8 +502,7 @@ pub fn class_figures(entries: &[Entry], class: Class) -> Vec<f64> {
 
 // HISTOGRAMS
 
-/// counts[0] is below edges[0], counts[i] is [edges[i-1], edges[i]), the last is at or above
-/// the last edge.
+/// counts[i] holds the values in [edges[i], edges[i + 1]); no value lies outside the edges.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Histogram {
     pub edges: Vec<f64>,
@@ -373,23 +510,24 @@ pub struct Histogram {
 }
 
 impl Histogram {
-    /// Range of bin `bin`, e.g. "< -50", "-50 to -45" or ">= 50".
+    /// Range of bin `bin`, e.g. "-50 to -45".
     pub fn bin_label(&self, bin: usize) -> String {
-        let last = self.edges.len();
-        match bin {
-            0 => format!("< {}", trimmed(self.edges[0], 3)),
-            _ if bin == last => format!(">= {}", trimmed(self.edges[last - 1], 3)),
-            _ => format!(
-                "{} to {}",
-                trimmed(self.edges[bin - 1], 3),
-                trimmed(self.edges[bin], 3)
-            ),
-        }
+        format!(
+            "{} to {}",
+            trimmed(self.edges[bin], 3),
+            trimmed(self.edges[bin + 1], 3)
+        )
+    }
+
+    /// Bins that lie below zero, the side where the shipped value is under Ogrin's.
+    pub fn below_zero(&self) -> usize {
+        self.edges[1..].iter().filter(|edge| **edge <= 0.0).count()
     }
 }
 
+/// Bins of every value, values outside the edges being an error.
 pub fn histogram(values: &[f64], edges: &[f64]) -> Result<Histogram> {
-    ensure!(!edges.is_empty(), "histogram has no bin edges");
+    ensure!(edges.len() >= 2, "histogram needs two bin edges or more, not {}", edges.len());
     if let Some(bad) = edges.iter().find(|edge| !edge.is_finite()) {
         bail!("histogram bin edge {bad} is not finite");
     }
@@ -402,7 +540,8 @@ pub fn histogram(values: &[f64], edges: &[f64]) -> Result<Histogram> {
         );
     }
 
-    let mut counts = vec![0; edges.len() + 1];
+    let mut counts = vec![0; edges.len() - 1];
+    let (first, last) = (edges[0], edges[edges.len() - 1]);
     for (position, value) in values.iter().enumerate() {
         ensure!(
             value.is_finite(),
@@ -411,7 +550,11 @@ pub fn histogram(values: &[f64], edges: &[f64]) -> Result<Histogram> {
             position + 1,
             values.len()
         );
-        counts[edges.partition_point(|edge| edge <= value)] += 1;
+        ensure!(
+            *value >= first && *value < last,
+            "histogram value {value} lies outside the bins {first} to {last}"
+        );
+        counts[edges.partition_point(|edge| edge <= value) - 1] += 1;
     }
     Ok(Histogram {
         edges: edges.to_vec(),
@@ -419,10 +562,50 @@ pub fn histogram(values: &[f64], edges: &[f64]) -> Result<Histogram> {
     })
 }
 
+/// Edges at whole steps that take in every value and zero, so that the optimistic side of a
+/// class always starts at an edge.
+pub fn bin_edges(values: &[f64]) -> Result<Vec<f64>> {
+    ensure!(!values.is_empty(), "there is no value to bin");
+    if let Some((position, bad)) = values.iter().enumerate().find(|(_, value)| !value.is_finite()) {
+        bail!("value {bad} (number {} of {}) is not finite", position + 1, values.len());
+    }
+    let low = values.iter().copied().fold(0.0, f64::min);
+    let high = values.iter().copied().fold(0.0, f64::max);
+    let step = if high > low { nice_step((high - low) / TARGET_BINS) } else { 1.0 };
+
+    // Rounding of k x step is met by moving an end out a step.
+    let edge = |k: i64| k as f64 * step;
+    let mut first = (low / step).floor() as i64;
+    let mut last = (high / step).floor() as i64 + 1;
+    while edge(first) > low {
+        first -= 1;
+    }
+    while edge(last) <= high {
+        last += 1;
+    }
+    Ok((first..=last).map(edge).collect())
+}
+
+/// The least of 1, 2, 2.5 and 5 times a power of ten that is at least `raw`.
+fn nice_step(raw: f64) -> f64 {
+    let power = 10f64.powf(raw.log10().floor());
+    for factor in [1.0, 2.0, 2.5, 5.0] {
+        if factor * power >= raw {
+            return factor * power;
+        }
+    }
+    10.0 * power
+}
+
+/// Bins that follow the values.
+pub fn binned(values: &[f64]) -> Result<Histogram> {
+    histogram(values, &bin_edges(values)?)
+}
+
 // CSV
 
 /// Index columns are in the axis unit given in the column beside them; values are in ps.
-pub fn write_entries(path: &Path, entries: &[Entry]) -> Result<()> {
+pub fn write_entries(path: &Path, entries: &[Entry], bounds: &Bounds) -> Result<()> {
     let mut writer = csv::Writer::from_path(path)
         .with_context(|| format!("cannot create {}", path.display()))?;
     let write = |writer: &mut csv::Writer<std::fs::File>| -> Result<()> {
@@ -434,14 +617,19 @@ pub fn write_entries(path: &Path, entries: &[Entry]) -> Result<()> {
             "timing_type",
             "table",
             "class",
+            "index_1_name",
             "index_1",
             "index_1_unit",
+            "index_2_name",
             "index_2",
             "index_2_unit",
             "shipped_ps",
             "own_ps",
             "error_ps",
             "error_pct",
+            "test_at_shipped",
+            "ramp_ps",
+            "judgement",
         ])?;
         for entry in entries {
             entry
@@ -453,6 +641,11 @@ pub fn write_entries(path: &Path, entries: &[Entry]) -> Result<()> {
                 }
                 _ => (String::new(), String::new()),
             };
+            let test = match entry.passes {
+                Some(true) => "pass",
+                Some(false) => "fail",
+                None => "",
+            };
             writer.write_record([
                 entry.cell.clone(),
                 entry.corner.clone(),
@@ -461,8 +654,10 @@ pub fn write_entries(path: &Path, entries: &[Entry]) -> Result<()> {
                 entry.timing_type.clone(),
                 entry.table.clone(),
                 entry.class.name().to_string(),
+                entry.name_1(),
                 trimmed(entry.index_1 / entry.axis_1.scale(), 6),
                 entry.axis_1.unit().to_string(),
+                entry.name_2().unwrap_or_default(),
                 index_2,
                 index_2_unit,
                 trimmed(entry.shipped / PICO, 6),
@@ -472,6 +667,9 @@ pub fn write_entries(path: &Path, entries: &[Entry]) -> Result<()> {
                     Some(relative) => trimmed(relative * 100.0, 6),
                     None => String::new(),
                 },
+                test.to_string(),
+                entry.ramp.map(|ramp| trimmed(ramp / PICO, 6)).unwrap_or_default(),
+                entry.judgement(bounds).name().to_string(),
             ])?;
         }
         writer.flush()?;
@@ -545,21 +743,37 @@ pub(crate) mod tests {
             class,
             index_1,
             axis_1: Axis::Time,
+            pin_1: "CLK".into(),
             index_2: Some(0.0005 * PF),
             axis_2: Some(Axis::Capacitance),
+            pin_2: Some("GCLK".into()),
             shipped,
             own,
+            passes: None,
+            ramp: None,
         }
         .check()
         .unwrap()
     }
 
+    // Ogrin's test passes at the shipped value where it is not below Ogrin's.
     pub(crate) fn constraint(
         timing_type: &str,
         class: Class,
         index_1: f64,
         shipped: f64,
         own: f64,
+    ) -> Entry {
+        tested(timing_type, class, index_1, shipped, own, shipped >= own)
+    }
+
+    pub(crate) fn tested(
+        timing_type: &str,
+        class: Class,
+        index_1: f64,
+        shipped: f64,
+        own: f64,
+        passes: bool,
     ) -> Entry {
         Entry {
             cell: "dlclkp_1".into(),
@@ -571,10 +785,39 @@ pub(crate) mod tests {
             class,
             index_1,
             axis_1: Axis::Time,
+            pin_1: "CLK".into(),
             index_2: Some(0.01 * NS),
             axis_2: Some(Axis::Time),
+            pin_2: Some("GATE".into()),
             shipped,
             own,
+            passes: Some(passes),
+            ramp: None,
+        }
+        .check()
+        .unwrap()
+    }
+
+    // A CLK low pulse width at the tt thresholds, whose ramp is the transition / 0.6.
+    pub(crate) fn pulse(index_1: f64, shipped: f64, own: f64) -> Entry {
+        Entry {
+            cell: "dlclkp_1".into(),
+            corner: "tt_025C_1v80".into(),
+            pin: "CLK".into(),
+            related_pin: "CLK".into(),
+            timing_type: "min_pulse_width".into(),
+            table: "fall_constraint".into(),
+            class: Class::PulseWidth,
+            index_1,
+            axis_1: Axis::Time,
+            pin_1: "CLK".into(),
+            index_2: None,
+            axis_2: None,
+            pin_2: None,
+            shipped,
+            own,
+            passes: Some(shipped >= own),
+            ramp: Some(index_1 / 0.6),
         }
         .check()
         .unwrap()
@@ -593,22 +836,22 @@ pub(crate) mod tests {
     #[test]
     fn histogram_matches_hand_count() {
         // Edges -10, -5, 0, 5, 10:
-        //   below -10: -12            -> 1
-        //   [-10, -5): none           -> 0
+        //   [-10, -5): -10            -> 1
         //   [-5, 0):   -3             -> 1
         //   [0, 5):    0, 4.9         -> 2
-        //   [5, 10):   5              -> 1
-        //   10 and up: 17, 60         -> 2
+        //   [5, 10):   5, 9.99        -> 2
         let edges = [-10.0, -5.0, 0.0, 5.0, 10.0];
-        let counts = histogram(&[-12.0, -3.0, 0.0, 4.9, 5.0, 17.0, 60.0], &edges).unwrap();
-        assert_eq!(counts.counts, vec![1, 0, 1, 2, 1, 2]);
+        let counts = histogram(&[-10.0, -3.0, 0.0, 4.9, 5.0, 9.99], &edges).unwrap();
+        assert_eq!(counts.counts, vec![1, 1, 2, 2]);
+        assert_eq!(counts.bin_label(0), "-10 to -5");
+        assert_eq!(counts.bin_label(3), "5 to 10");
+        assert_eq!(counts.below_zero(), 2);
 
-        // Just under and exactly on the first edge
-        let counts = histogram(&[-10.000001, -10.0], &edges).unwrap();
-        assert_eq!(counts.counts, vec![1, 1, 0, 0, 0, 0]);
-        assert_eq!(counts.bin_label(0), "< -10");
-        assert_eq!(counts.bin_label(1), "-10 to -5");
-        assert_eq!(counts.bin_label(5), ">= 10");
+        // Just under the first edge and on the last one fall outside the bins
+        for outside in [-10.000001, 10.0, 60.0] {
+            let error = histogram(&[1.0, outside], &edges).unwrap_err().to_string();
+            assert!(error.contains("lies outside the bins -10 to 10"), "{error}");
+        }
     }
 
     #[test]
@@ -618,19 +861,112 @@ pub(crate) mod tests {
         assert!(histogram(&[1.0], &[5.0, 0.0]).is_err());
         assert!(histogram(&[1.0], &[0.0, f64::INFINITY]).is_err());
         assert!(histogram(&[1.0], &[]).is_err());
+        assert!(histogram(&[1.0], &[0.0]).is_err());
         let error = histogram(&[1.0, f64::NAN], &[0.0, 5.0])
             .unwrap_err()
             .to_string();
         assert!(error.contains("NaN (number 2 of 2)"), "{error}");
     }
 
+    fn covers(values: &[f64]) -> Histogram {
+        let binned = binned(values).unwrap();
+        let least = values.iter().copied().fold(f64::INFINITY, f64::min);
+        let greatest = values.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+        let edges = &binned.edges;
+        assert!(edges[0] <= least && greatest < edges[edges.len() - 1], "{edges:?} for {values:?}");
+        assert!(edges.contains(&0.0), "{edges:?}");
+        assert!(edges.len() <= 20, "{} edges", edges.len());
+        assert_eq!(binned.counts.iter().sum::<usize>(), values.len());
+        binned
+    }
+
     #[test]
-    fn class_edges_span_fifty() {
-        let edges = Class::Setup.edges();
-        assert_eq!(edges.len(), 21);
-        assert_eq!(edges[0], -50.0);
-        assert_eq!(edges[20], 50.0);
-        assert!(histogram(&[], &edges).is_ok());
+    fn bins_take_in_the_least_and_the_greatest_value() {
+        // The ff setup and hold spread that the fixed -50 to 50 bins lost: 173 / 16 = 10.8 is
+        // rounded up to a step of 20, from -120 to 80
+        let binned = covers(&[-109.72, -39.3, 12.84, 63.24]);
+        assert_eq!((binned.edges[0], binned.edges[binned.edges.len() - 1]), (-120.0, 80.0));
+        assert_eq!(binned.bin_label(0), "-120 to -100");
+        assert_eq!(binned.below_zero(), 6);
+
+        // One far outlier: (1822 + 3) / 16 = 114 is rounded up to a step of 200
+        let binned = covers(&[-3.0, -1.0, 2.0, 4.0, 1821.19]);
+        assert_eq!(binned.edges, vec![-200.0, 0.0, 200.0, 400.0, 600.0, 800.0, 1000.0, 1200.0, 1400.0, 1600.0, 1800.0, 2000.0]);
+        assert_eq!(binned.counts[0], 2);
+        assert_eq!(binned.counts[10], 1);
+
+        // A greatest value on an edge still gets a bin, values all on one side still reach zero
+        let binned = covers(&[16.0, 4.0]);
+        assert_eq!(binned.edges[0], 0.0);
+        covers(&[-0.004, -0.001]);
+        covers(&[0.0]);
+        covers(&[-123.4]);
+
+        // Order does not move an edge
+        assert_eq!(bin_edges(&[5.0, -123.4, 1822.0]).unwrap(), bin_edges(&[1822.0, 5.0, -123.4]).unwrap());
+    }
+
+    #[test]
+    fn bins_of_nothing_or_of_a_garbled_value_fail() {
+        assert!(bin_edges(&[]).unwrap_err().to_string().contains("no value to bin"));
+        for bad in [f64::NAN, f64::INFINITY, f64::NEG_INFINITY] {
+            let error = binned(&[1.0, bad]).unwrap_err().to_string();
+            assert!(error.contains("(number 2 of 2) is not finite"), "{error}");
+        }
+    }
+
+    // RAMP FLOOR
+
+    #[test]
+    fn pulse_width_at_the_ramp_is_the_floor() {
+        // 0.5 ns / 0.6 = 833.333 ps, printed by the kit as 0.8333333 ns
+        let at = pulse(0.5 * NS, 0.8333333 * NS, 300.0 * PS);
+        assert!(at.at_ramp_floor());
+        assert_eq!(at.figure(), None);
+        let bounds = Bounds::of(&Method::default());
+        assert_eq!(at.judgement(&bounds), Judgement::RampFloor);
+
+        // One part in a million of the ramp is the limit either way
+        let ramp = 1.5 * NS / 0.6;
+        assert!(pulse(1.5 * NS, ramp * (1.0 + 0.9e-6), 300.0 * PS).at_ramp_floor());
+        assert!(pulse(1.5 * NS, ramp * (1.0 - 0.9e-6), 300.0 * PS).at_ramp_floor());
+        for off in [ramp * (1.0 + 1.1e-6), ramp * (1.0 - 1.1e-6), ramp + 1.0 * PS] {
+            let entry = pulse(1.5 * NS, off, 300.0 * PS);
+            assert!(!entry.at_ramp_floor(), "{off:e}");
+            assert_eq!(entry.judgement(&bounds), Judgement::Pessimistic);
+            assert!(entry.figure().is_some());
+        }
+
+        // A width with no ramp is refused, and so is a ramp on another class
+        let error = Entry { ramp: None, ..at.clone() }.check().unwrap_err();
+        assert!(format!("{error:#}").contains("without its ramp"), "{error:#}");
+        let setup = constraint("setup_rising", Class::Setup, 0.01 * NS, 1.0 * PS, 1.0 * PS);
+        let error = Entry { ramp: Some(1.0 * NS), ..setup }.check().unwrap_err();
+        assert!(format!("{error:#}").contains("a ramp is given for class setup"), "{error:#}");
+    }
+
+    // JUDGEMENT
+
+    #[test]
+    fn judgement_at_each_bound() {
+        let bounds = Bounds::of(&Method::default()); // 3 ps for constraints, 5% or 2 ps for delays
+        let own = 100.0 * PS;
+        let judge = |shipped: f64, passes: bool| tested("setup_rising", Class::Setup, 0.01 * NS, shipped, own, passes).judgement(&bounds);
+        assert_eq!(judge(own - 0.01 * PS, false), Judgement::Optimistic);
+        assert_eq!(judge(own, true), Judgement::Within);
+        assert_eq!(judge(own + 2.99 * PS, true), Judgement::Within);
+        assert_eq!(judge(own + 3.01 * PS, true), Judgement::Pessimistic);
+        // The test decides, not the sign: a pass just under Ogrin's value is within
+        assert_eq!(judge(own - 0.1 * PS, true), Judgement::Within);
+
+        // 5% of 100 ps is 5 ps, above the 2 ps floor; 2 ps rules under 40 ps
+        let delay_judge = |shipped: f64, own: f64| delay(Class::ClockGate, 0.01 * NS, shipped, own).judgement(&bounds);
+        assert_eq!(delay_judge(94.99 * PS, own), Judgement::Optimistic);
+        assert_eq!(delay_judge(95.01 * PS, own), Judgement::Within);
+        assert_eq!(delay_judge(104.99 * PS, own), Judgement::Within);
+        assert_eq!(delay_judge(105.01 * PS, own), Judgement::Pessimistic);
+        assert_eq!(delay_judge(7.99 * PS, 10.0 * PS), Judgement::Optimistic);
+        assert_eq!(delay_judge(8.01 * PS, 10.0 * PS), Judgement::Within);
     }
 
     // ERRORS
@@ -683,7 +1019,7 @@ pub(crate) mod tests {
         let entry = delay(Class::ClockGate, 0.01 * NS, 0.0897527 * NS, 80.0 * PS);
         close(entry.figure().unwrap(), 12.190875);
         assert_eq!(entry.arc_key(), "CLK-GCLK combinational cell_rise");
-        assert_eq!(entry.point(), "(10 ps, 0.5 fF)");
+        assert_eq!(entry.point(), "(CLK slew 10 ps, GCLK load 0.5 fF)");
     }
 
     #[test]
@@ -731,10 +1067,12 @@ pub(crate) mod tests {
         assert_eq!(gate.count, 3);
 
         let values = class_figures(&entries, Class::ClockGate);
-        let counts = histogram(&values, &Class::ClockGate.edges()).unwrap();
-        // -21 in [-25, -20), 4 in [0, 5), 12 in [10, 15)
-        assert_eq!(counts.counts[6], 1);
-        assert_eq!(counts.counts[11], 1);
+        let counts = binned(&values).unwrap();
+        // 33 / 16 is rounded up to a step of 2.5 from -22.5: -21 in [-22.5, -20), 4 in [2.5, 5),
+        // 12 in [10, 12.5)
+        assert_eq!(counts.edges[0], -22.5);
+        assert_eq!(counts.counts[0], 1);
+        assert_eq!(counts.counts[10], 1);
         assert_eq!(counts.counts[13], 1);
         assert_eq!(counts.counts.iter().sum::<usize>(), 3);
     }
@@ -812,7 +1150,7 @@ pub(crate) mod tests {
         let text = format!("{error:#}");
         assert!(
             text.contains(
-                "dlclkp_1 tt_025C_1v80 CLK-GCLK combinational cell_rise at (10 ps, 0.5 fF)"
+                "dlclkp_1 tt_025C_1v80 CLK-GCLK combinational cell_rise at (CLK slew 10 ps, GCLK load 0.5 fF)"
             ),
             "{text}"
         );
@@ -849,6 +1187,26 @@ pub(crate) mod tests {
         .check()
         .unwrap_err();
         assert!(format!("{error:#}").contains("index_2 is given without its axis"));
+
+        let error = Entry {
+            pin_2: None,
+            ..good.clone()
+        }
+        .check()
+        .unwrap_err();
+        assert!(format!("{error:#}").contains("index_2 is given without its pin"));
+
+        let error = Entry {
+            passes: Some(true),
+            ..good.clone()
+        }
+        .check()
+        .unwrap_err();
+        assert!(format!("{error:#}").contains("the pass test at the shipped value is given for class clock gate"));
+
+        let setup = constraint("setup_rising", Class::Setup, 0.01 * NS, 1.0 * PS, 1.0 * PS);
+        let error = Entry { passes: None, ..setup }.check().unwrap_err();
+        assert!(format!("{error:#}").contains("the pass test at the shipped value is missing for class setup"));
 
         let error = Entry {
             cell: String::new(),
@@ -891,23 +1249,26 @@ pub(crate) mod tests {
         let entries = vec![
             delay(Class::ClockGate, 0.01 * NS, 0.0897527 * NS, 80.0 * PS),
             constraint("hold_rising", Class::Hold, 0.01 * NS, -2.0 * PS, 1.0 * PS),
+            pulse(0.5 * NS, 0.8333333 * NS, 300.0 * PS),
         ];
         let path = scratch("entries.csv");
-        write_entries(&path, &entries).unwrap();
+        write_entries(&path, &entries, &Bounds::of(&Method::default())).unwrap();
         let text = std::fs::read_to_string(&path).unwrap();
         let lines: Vec<&str> = text.lines().collect();
-        assert_eq!(lines.len(), 3);
-        assert!(lines[0].ends_with("shipped_ps,own_ps,error_ps,error_pct"));
+        assert_eq!(lines.len(), 4);
+        assert!(lines[0].ends_with("class,index_1_name,index_1,index_1_unit,index_2_name,index_2,index_2_unit,shipped_ps,own_ps,error_ps,error_pct,test_at_shipped,ramp_ps,judgement"), "{}", lines[0]);
         assert!(
-            lines[1].ends_with("clock gate,10,ps,0.5,fF,89.7527,80,9.7527,12.190875"),
+            lines[1].ends_with("clock gate,CLK slew,10,ps,GCLK load,0.5,fF,89.7527,80,9.7527,12.190875,,,pessimistic"),
             "{}",
             lines[1]
         );
         assert!(
-            lines[2].ends_with("hold,10,ps,10,ps,-2,1,-3,"),
+            lines[2].ends_with("hold,CLK slew,10,ps,GATE slew,10,ps,-2,1,-3,,fail,,optimistic"),
             "{}",
             lines[2]
         );
+        assert!(lines[3].contains("pulse width,CLK slew,500,ps,,,,833.3333,300,533.3333,"), "{}", lines[3]);
+        assert!(lines[3].ends_with(",pass,833.333333,ramp floor"), "{}", lines[3]);
 
         let finding = Finding {
             cell: "dlclkp_1".into(),
@@ -944,7 +1305,7 @@ pub(crate) mod tests {
         let path = std::env::temp_dir()
             .join("ogrin-no-such-folder")
             .join("entries.csv");
-        let error = write_entries(&path, &[]).unwrap_err().to_string();
+        let error = write_entries(&path, &[], &Bounds::of(&Method::default())).unwrap_err().to_string();
         assert!(
             error.contains("ogrin-no-such-folder/entries.csv"),
             "{error}"
@@ -961,7 +1322,7 @@ pub(crate) mod tests {
         let mut entry = delay(Class::ClockGate, 0.01 * NS, 90.0 * PS, 80.0 * PS);
         entry.own = f64::NAN;
         let path = scratch("bad.csv");
-        let error = format!("{:#}", write_entries(&path, &[entry]).unwrap_err());
+        let error = format!("{:#}", write_entries(&path, &[entry], &Bounds::of(&Method::default())).unwrap_err());
         assert!(
             error.contains("bad.csv") && error.contains("own value is NaN"),
             "{error}"

@@ -6,6 +6,7 @@ pub mod probe;
 pub mod report;
 pub mod structure;
 pub mod tables;
+pub mod verdict;
 
 pub use finding::{Finding, Severity};
 
@@ -73,8 +74,8 @@ fn audit_cell(engine: &Engine, corner: &CornerData, description: &Description, n
 
     // TABLES
     let compared = tables::compare(&context, &corner.library, shipped, written)?;
-    findings.extend(tables::table_findings(&context, &compared.entries));
-    findings.extend(tables::criterion_findings(&context, &compared.verdicts)?);
+    findings.extend(tables::table_findings(&context, &compared.entries, &compared.own_tables)?);
+    findings.extend(tables::criterion_findings(&context, &compared.verdicts, &compare::Bounds::of(method))?);
     Ok(CellAudit { entries: compared.entries, findings, notes: compared.notes, agreements: compared.agreements })
 }
 
@@ -87,12 +88,12 @@ fn read_written(root: &Path, library: &str, corner: &str) -> Result<Option<(Grou
     Ok(Some((written, format!("build/liberty/{library}__{corner}.lib"))))
 }
 
-pub fn write_corner(folder: &Path, record: &Record) -> Result<()> {
+pub fn write_corner(folder: &Path, record: &Record, bounds: &compare::Bounds) -> Result<()> {
     std::fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
-    compare::write_entries(&folder.join("entries.csv"), &record.entries)?;
+    compare::write_entries(&folder.join("entries.csv"), &record.entries, bounds)?;
     compare::write_findings(&folder.join("findings.csv"), &record.findings)?;
     let notes: Vec<String> = record.notes.iter().chain(&record.agreements).cloned().collect();
-    let text = report::corner_report(&record.corner, &record.run, &record.entries, &record.findings, &notes);
+    let text = report::corner_report(&record.corner, &record.run, &record.entries, &record.findings, &notes, bounds);
     std::fs::write(folder.join("report.md"), text).with_context(|| format!("cannot write {}", folder.join("report.md").display()))?;
     let panels = plot::class_panels(&record.entries)?;
     let svg = plot::histograms_svg(&format!("Shipped against Ogrin, {} (run {})", record.corner, record.run), &panels);
@@ -110,7 +111,7 @@ pub fn read_records(audit: &Path) -> Result<Vec<Record>> {
     for folder in folders.into_iter().filter(|path| path.is_dir()) {
         let path = folder.join("audit.json");
         let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
-        let record: Record = serde_json::from_str(&text).with_context(|| format!("cannot read {}", path.display()))?;
+        let record: Record = serde_json::from_str(&text).with_context(|| format!("cannot read {}; where an older ogrin wrote it, audit that corner again", path.display()))?;
         records.push(record);
     }
     Ok(records)
@@ -192,14 +193,14 @@ pub fn run(options: &Options) -> Result<()> {
         if !complete {
             continue;
         }
-        write_corner(&folder, &record)?;
+        write_corner(&folder, &record, &compare::Bounds::of(method))?;
         eprintln!("wrote {}", folder.display());
     }
     for failure in &failures {
         eprintln!("audit failed: {failure}");
     }
     let records = read_records(&audit_dir)?;
-    let text = report::summary(&records);
+    let text = report::summary(&records, &compare::Bounds::of(method));
     std::fs::write(audit_dir.join("summary.md"), &text).with_context(|| format!("cannot write {}", audit_dir.join("summary.md").display()))?;
     println!("{text}");
     println!(

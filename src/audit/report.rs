@@ -1,7 +1,9 @@
 use super::compare::{
-    class_figures, histogram, summarize, trimmed, Class, Entry, Summary, RELATIVE_FLOOR,
+    binned, class_figures, summarize, trimmed, Bounds, Class, Entry, Summary, RAMP_MATCH,
+    RELATIVE_FLOOR,
 };
 use super::finding::{Finding, Severity};
+use super::verdict::Verdict;
 use super::Record;
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
@@ -16,10 +18,28 @@ pub fn corner_report(
     entries: &[Entry],
     findings: &[Finding],
     notes: &[String],
+    bounds: &Bounds,
 ) -> String {
     let mut text = String::new();
     let _ = writeln!(text, "# Audit of {}, run {}\n", cell(corner), cell(run));
-    text.push_str(&convention());
+    let verdict = Verdict::of(entries, findings, bounds);
+    let _ = writeln!(text, "**Verdict.** {}\n", verdict.line());
+    if !verdict.optimistic.is_empty() {
+        text.push_str("| optimistic class | entries | worst below Ogrin's | worst at |\n|---|---:|---:|---|\n");
+        for class in &verdict.optimistic {
+            let _ = writeln!(
+                text,
+                "| {} | {} of {} | {} | {} |",
+                class.class.name(),
+                class.count,
+                class.judged,
+                class.amount_text(),
+                cell(&format!("{} {} {}", class.worst.cell, class.worst.arc_key(), class.worst.point()))
+            );
+        }
+        text.push('\n');
+    }
+    text.push_str(&convention(bounds));
 
     // Classes
     text.push_str("\n## Classes\n\n");
@@ -71,6 +91,8 @@ pub fn corner_report(
         }
     }
 
+    text.push_str(&ramp_floors(entries));
+
     text.push_str("\n## Pass tests\n\n");
     text.push_str(&pass_tests(findings));
 
@@ -91,23 +113,50 @@ fn text_histogram(entries: &[Entry], class: Class, members: usize) -> String {
     let mut text = String::new();
     let _ = writeln!(text, "\n### {} ({})\n", class.name(), class.unit());
     let figures = class_figures(entries, class);
-    let counts = match histogram(&figures, &class.edges()) {
+    let floors = entries.iter().filter(|entry| entry.class == class && entry.at_ramp_floor()).count();
+    let under = members - figures.len() - floors;
+    let mut left_out = Vec::new();
+    if under > 0 {
+        left_out.push(format!("{under} of {members} entries have an own value under {} ps", trimmed(RELATIVE_FLOOR / 1e-12, 3)));
+    }
+    if floors > 0 {
+        left_out.push(format!("{floors} of {members} entries sit at the ramp floor"));
+    }
+    if figures.is_empty() {
+        let _ = writeln!(text, "No entry of this class has a figure to bin ({}).", left_out.join(", and "));
+        return text;
+    }
+    let counts = match binned(&figures) {
         Ok(counts) => counts,
         Err(error) => {
             let _ = writeln!(text, "Not binned: {error:#}.");
             return text;
         }
     };
+    let least = figures.iter().copied().fold(f64::INFINITY, f64::min);
+    let greatest = figures.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+    let _ = writeln!(
+        text,
+        "Error, shipped minus Ogrin's, in {}, against the number of entries. The least is {} and the greatest {}.\n",
+        class.unit(),
+        figure(class, least, true),
+        figure(class, greatest, true)
+    );
 
     let tallest = counts.counts.iter().copied().max().unwrap_or(0);
     let per_mark = tallest.div_ceil(BAR_WIDTH).max(1);
     let labels: Vec<String> = (0..counts.counts.len())
         .map(|bin| counts.bin_label(bin))
         .collect();
-    let label_width = labels.iter().map(String::len).max().unwrap_or(0);
-    let count_width = tallest.to_string().len();
+    let axis = format!("error ({})", class.unit());
+    let label_width = labels.iter().map(String::len).chain([axis.len()]).max().unwrap_or(0);
+    let count_width = tallest.to_string().len().max("entries".len());
     text.push_str("```text\n");
-    for (label, count) in labels.iter().zip(&counts.counts) {
+    let _ = writeln!(text, "{axis:>label_width$}  {:>count_width$}", "entries");
+    for (bin, (label, count)) in labels.iter().zip(&counts.counts).enumerate() {
+        if bin == counts.below_zero() {
+            let _ = writeln!(text, "{}  above this line the shipped value is below Ogrin's ({})", "-".repeat(label_width), class.optimistic_for());
+        }
         let bar = "#".repeat(count.div_ceil(per_mark));
         let line = format!("{label:>label_width$}  {count:>count_width$}  {bar}");
         let _ = writeln!(text, "{}", line.trim_end());
@@ -116,12 +165,31 @@ fn text_histogram(entries: &[Entry], class: Class, members: usize) -> String {
     if per_mark > 1 {
         let _ = writeln!(text, "\nEach # stands for up to {per_mark} entries.");
     }
-    if figures.len() < members {
+    if !left_out.is_empty() {
+        let _ = writeln!(text, "\nNot binned: {}.", left_out.join(", and "));
+    }
+    text
+}
+
+// Shipped pulse widths that are the ramp of their transition, apart from every figure.
+fn ramp_floors(entries: &[Entry]) -> String {
+    let floors: Vec<(&Entry, f64)> = entries.iter().filter(|entry| entry.at_ramp_floor()).filter_map(|entry| entry.ramp.map(|ramp| (entry, ramp))).collect();
+    if floors.is_empty() {
+        return String::new();
+    }
+    let mut text = String::from("\n## Ramp floor\n\n");
+    text.push_str("These shipped pulse widths equal the full-swing ramp of their transition, so they state the ramp and not a measured width. They are left out of every figure above.\n\n");
+    text.push_str("| cell | arc | point | shipped | full-swing ramp | Ogrin |\n|---|---|---|---:|---:|---:|\n");
+    for (entry, ramp) in floors {
         let _ = writeln!(
             text,
-            "\n{} of {members} entries have an own value under {} ps and are not binned.",
-            members - figures.len(),
-            trimmed(RELATIVE_FLOOR / 1e-12, 3)
+            "| {} | {} | {} | {} ps | {} ps | {} ps |",
+            cell(&entry.cell),
+            cell(&entry.arc_key()),
+            cell(&entry.point()),
+            trimmed(entry.shipped / 1e-12, 2),
+            trimmed(ramp / 1e-12, 2),
+            trimmed(entry.own / 1e-12, 2)
         );
     }
     text
@@ -129,10 +197,16 @@ fn text_histogram(entries: &[Entry], class: Class, members: usize) -> String {
 
 // COMMITTED SUMMARY
 
-pub fn summary(corners: &[Record]) -> String {
+pub fn summary(corners: &[Record], bounds: &Bounds) -> String {
     let mut text = String::from("# Shipped Liberty audit\n\n");
     text.push_str("Written by `ogrin audit` (src/audit/report.rs) into build/audit/summary.md from the audit.json of every corner audited so far; each row names the run that made it.\n\n");
-    text.push_str(&convention());
+    text.push_str("| corner | run | verdict |\n|---|---|---|\n");
+    for corner in corners {
+        let verdict = Verdict::of(&corner.entries, &corner.findings, bounds);
+        let _ = writeln!(text, "| {} | {} | {} |", cell(&corner.corner), cell(&corner.run), cell(&verdict.line()));
+    }
+    text.push('\n');
+    text.push_str(&convention(bounds));
 
     text.push_str("\n| corner | run | class | entries | without figure | median abs error | signed median | worst | worst at |\n");
     text.push_str("|---|---|---|---:|---:|---:|---:|---:|---|\n");
@@ -212,12 +286,30 @@ pub fn summary(corners: &[Record]) -> String {
 
 // SHARED PIECES
 
-fn convention() -> String {
+fn convention(bounds: &Bounds) -> String {
     format!(
-        "Every error is the shipped value minus our own at the same index point and corner. \
-         Delay and slew errors are relative to our own value and are left out where it is under {} ps \
-         (counted as without figure). Setup, hold and pulse width errors are in ps.\n",
-        trimmed(RELATIVE_FLOOR / 1e-12, 3)
+        "Every error is the shipped value minus Ogrin's at the same index point and corner. \
+         Delay and slew errors are relative to Ogrin's value and are left out where it is under {floor} ps. \
+         Setup, hold and pulse width errors are in ps. \
+         Without figure counts those delays and slews and the pulse widths at the ramp floor.\n\n\
+         A setup, hold or pulse-width entry is optimistic where Ogrin's pass test fails at the shipped value, \
+         which then lies below Ogrin's value. It is pessimistic where the test passes and the shipped value lies \
+         more than {constraint} ps above Ogrin's, wasting that margin. \
+         A delay or slew entry is optimistic for setup timing where the shipped value lies below Ogrin's by more than \
+         {relative}% of Ogrin's value or {absolute} ps, whichever is larger, and pessimistic where it lies as far above. \
+         A corner's sequential tables can be trusted as they are where no entry is optimistic. \
+         Otherwise the verdict names each optimistic class with its count of entries and how far its worst entry lies below Ogrin's.\n\n\
+         A shipped pulse width that equals the full-swing ramp of its transition, transition x slew_derate / \
+         (upper - lower slew threshold) at the corner's thresholds, to within {ramp_match} ppm of the ramp, is the ramp floor \
+         and not a measured width. Such entries are listed apart and left out of every figure, histogram and verdict.\n\n\
+         Ogrin's values come from the kit's pre-layout netlists (the plain netlist under libs.ref/sky130_fd_sc_hd/spice), \
+         with no layout parasitics. Where a shipped table includes the wiring inside the cell, part of its error comes \
+         from that wiring and not from a fault of the table.\n",
+        floor = trimmed(RELATIVE_FLOOR / 1e-12, 3),
+        constraint = trimmed(bounds.constraint / 1e-12, 3),
+        relative = trimmed(bounds.delay.relative * 100.0, 3),
+        absolute = trimmed(bounds.delay.absolute / 1e-12, 3),
+        ramp_match = trimmed(RAMP_MATCH * 1e6, 3),
     )
 }
 
@@ -351,9 +443,15 @@ fn cell(text: &str) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::audit::compare::tests::{constraint, delay};
+    use crate::audit::compare::tests::{constraint, delay, pulse, tested};
+    use crate::characterize::Method;
 
     const PS: f64 = 1e-12;
+    const NS: f64 = 1e-9;
+
+    fn bounds() -> Bounds {
+        Bounds::of(&Method::default())
+    }
 
     fn finding(severity: Severity, topic: &str, corner: &str) -> Finding {
         Finding {
@@ -391,23 +489,73 @@ mod tests {
     fn corner_report_carries_hand_medians() {
         let findings = [finding(Severity::Warning, "criterion", "tt_025C_1v80")];
         let notes = ["own setup table left out".to_string()];
-        let report = corner_report("tt_025C_1v80", "ci-test", &constructed(), &findings, &notes);
+        let report = corner_report("tt_025C_1v80", "ci-test", &constructed(), &findings, &notes, &bounds());
 
-        assert!(report.starts_with("# Audit of tt_025C_1v80, run ci-test\n"));
+        assert!(report.starts_with("# Audit of tt_025C_1v80, run ci-test\n\n**Verdict.** Do not use the shipped sequential tables as they are, since they are optimistic in clock gate delay and slew for setup timing (1 of 4 entries, by up to 21 ps or 21%) and setup (1 of 4 entries, by up to 3 ps).\n"), "{report}");
+        assert!(report.contains("| setup | 1 of 4 | 3 ps | dlclkp_1 CLK-GATE setup_rising rise_constraint (CLK slew 10 ps, GATE slew 10 ps) |"), "{report}");
         assert!(
-            report.contains("| clock gate | 4 | 1 | 12.0% | +4.0% | -21.0% | dlclkp_1 CLK-GCLK combinational cell_rise (30 ps, 0.5 fF) |"),
+            report.contains("| clock gate | 4 | 1 | 12.0% | +4.0% | -21.0% | dlclkp_1 CLK-GCLK combinational cell_rise (CLK slew 30 ps, GCLK load 0.5 fF) |"),
             "{report}"
         );
         assert!(
-            report.contains("| setup | 4 | 0 | 2.50 ps | +1.50 ps | +6.00 ps | dlclkp_1 CLK-GATE setup_rising rise_constraint (40 ps, 10 ps) |"),
+            report.contains("| setup | 4 | 0 | 2.50 ps | +1.50 ps | +6.00 ps | dlclkp_1 CLK-GATE setup_rising rise_constraint (CLK slew 40 ps, GATE slew 10 ps) |"),
             "{report}"
         );
-        assert!(report.contains("| dlclkp_1 | CLK-GCLK combinational cell_rise | clock gate | 4 | 1 | 12.0% | +4.0% | -21.0% | (30 ps, 0.5 fF) |"));
-        assert!(report.contains("\n-25 to -20  1  #\n"), "{report}");
-        assert!(report.contains("\n   5 to 10  1  #\n"), "{report}"); // setup +6 ps
+        assert!(report.contains("| dlclkp_1 | CLK-GCLK combinational cell_rise | clock gate | 4 | 1 | 12.0% | +4.0% | -21.0% | (CLK slew 30 ps, GCLK load 0.5 fF) |"));
+        assert!(report.contains("\n   error (%)  entries\n-22.5 to -20        1  #\n"), "{report}");
+        assert!(report.contains("\n    5 to 6        1  #\n"), "{report}"); // setup +6 ps, a float just under 6
+        assert!(report.contains("\n   -1 to 0        0\n----------  above this line the shipped value is below Ogrin's (optimistic)\n    0 to 1        1  #\n"), "{report}");
+        assert!(report.contains("The least is -3.00 ps and the greatest +6.00 ps."), "{report}");
         assert!(report.contains("1 of 4 entries have an own value under 10 ps"));
+        assert!(report.contains("the plain netlist under libs.ref/sky130_fd_sc_hd/spice), with no layout parasitics"));
+        assert_eq!(report.matches("A setup, hold or pulse-width entry is optimistic where").count(), 1);
         assert!(report.contains("| dlclkp_1 | GCLK | CLK-GCLK | tt_025C_1v80 | criterion | latch_posedge | latch_posedge | warning | none |"));
         assert!(report.ends_with("## Notes\n\n- own setup table left out\n"));
+    }
+
+    // The CLK low pulse of dlclkp_1 at tt: 0.5 and 1.5 ns ship as the ramp, 0.01 ns is measured.
+    #[test]
+    fn ramp_floors_are_listed_apart() {
+        let entries = vec![
+            pulse(0.01 * NS, 132.8 * PS, 140.0 * PS),
+            pulse(0.5 * NS, 0.8333333 * NS, 300.0 * PS),
+            pulse(1.5 * NS, 2.5 * NS, 678.0 * PS),
+        ];
+        let report = corner_report("tt_025C_1v80", "ci-test", &entries, &[], &[], &bounds());
+        assert!(report.contains("optimistic in pulse width (1 of 1 entry, by up to 7.2 ps). 2 pulse-width entries sit at the ramp floor and are listed apart.\n"), "{report}");
+        assert!(report.contains("| pulse width | 3 | 2 | 7.20 ps | -7.20 ps | -7.20 ps |"), "{report}");
+        assert!(report.contains("\n## Ramp floor\n"), "{report}");
+        assert!(report.contains("| dlclkp_1 | CLK-CLK min_pulse_width fall_constraint | (CLK slew 500 ps) | 833.33 ps | 833.33 ps | 300 ps |"), "{report}");
+        assert!(report.contains("| dlclkp_1 | CLK-CLK min_pulse_width fall_constraint | (CLK slew 1500 ps) | 2500 ps | 2500 ps | 678 ps |"), "{report}");
+        assert!(report.contains("Not binned: 2 of 3 entries sit at the ramp floor."), "{report}");
+        assert!(!report.contains("2200"), "{report}");
+
+        // Without a measured width there is nothing to bin
+        let report = corner_report("tt_025C_1v80", "ci-test", &entries[1..], &[], &[], &bounds());
+        assert!(report.contains("No entry of this class has a figure to bin (2 of 2 entries sit at the ramp floor)."), "{report}");
+        assert!(report.contains("**Verdict.** Trust the shipped sequential tables as they are, since none of the 2 compared entries is optimistic. 2 pulse-width entries sit"), "{report}");
+    }
+
+    #[test]
+    fn verdicts_lead_the_summary() {
+        let own = 100.0 * PS;
+        let trusted = Record {
+            corner: "ff_n40C_1v95".into(),
+            run: "ci-two".into(),
+            entries: vec![constraint("hold_rising", Class::Hold, 0.01 * NS, 101.0 * PS, own)],
+            findings: vec![],
+            notes: vec![],
+            agreements: vec![],
+        };
+        let optimistic = Record {
+            corner: "tt_025C_1v80".into(),
+            run: "ci-one".into(),
+            entries: vec![tested("setup_rising", Class::Setup, 0.01 * NS, 99.0 * PS, own, false)],
+            ..trusted.clone()
+        };
+        let text = summary(&[trusted, optimistic], &bounds());
+        assert!(text.contains("| corner | run | verdict |\n|---|---|---|\n| ff_n40C_1v95 | ci-two | Trust the shipped sequential tables as they are, since none of the 1 compared entries is optimistic. |\n| tt_025C_1v80 | ci-one | Do not use the shipped sequential tables as they are, since they are optimistic in setup (1 of 1 entry, by up to 1 ps). |\n"), "{text}");
+        assert_eq!(text.matches("A setup, hold or pulse-width entry is optimistic where").count(), 1);
     }
 
     #[test]
@@ -424,19 +572,19 @@ mod tests {
         let unjudged = finding(Severity::Info, "note", "tt_025C_1v80");
         let findings = [other, criterion, table.clone(), table, structural, unjudged];
         for order in [findings.to_vec(), findings.iter().rev().cloned().collect()] {
-            let report = corner_report("tt_025C_1v80", "ci-test", &[], &order, &[]);
+            let report = corner_report("tt_025C_1v80", "ci-test", &[], &order, &[], &bounds());
             let section = &report[report.find("## Pass tests").unwrap()..report.find("## Findings").unwrap()];
             assert_eq!(section.lines().filter(|line| line.starts_with("| ") && !line.starts_with("| pass test")).count(), 3, "{section}");
             assert!(section.contains("| Q keeps the captured value | dlclkp_1 GATE-D hold_falling/fall_constraint, dlclkp_1 GATE-D hold_falling/rise_constraint |"), "{section}");
             assert!(section.contains("| delay and slew: within 5% or 2 ps | 2 finding(s) of dlclkp_1 |"), "{section}");
             assert!(section.contains("| structure: the shipped group or attribute states what the probe simulation shows | 1 finding(s) of dlclkp_1 |"), "{section}");
         }
-        assert!(corner_report("tt_025C_1v80", "ci-test", &[], &[], &[]).contains("## Pass tests\n\nNone.\n"));
+        assert!(corner_report("tt_025C_1v80", "ci-test", &[], &[], &[], &bounds()).contains("## Pass tests\n\nNone.\n"));
     }
 
     #[test]
     fn empty_corner_report_says_so() {
-        let report = corner_report("tt_025C_1v80", "ci-test", &[], &[], &[]);
+        let report = corner_report("tt_025C_1v80", "ci-test", &[], &[], &[], &bounds());
         assert!(report.contains("No table entries were compared."));
         assert!(report.contains("## Findings\n\nNone.\n"));
         assert!(!report.contains("## Histograms"));
@@ -465,7 +613,7 @@ mod tests {
                 agreements: vec!["a table agrees".into()],
             },
         ];
-        let text = summary(&corners);
+        let text = summary(&corners, &bounds());
         assert!(
             text.contains("| tt_025C_1v80 | ci-one | setup | 4 | 0 | 2.50 ps | +1.50 ps |"),
             "{text}"

@@ -1,9 +1,9 @@
-use super::compare::{Axis, Class, Entry, Summary};
+use super::compare::{Axis, Bounds, Class, Entry, Judgement, Summary};
 use super::finding::{Finding, Severity};
 use crate::cells::{Cell, Kind};
 use crate::characterize::constraint::{self, Check, ConstraintEvaluator, Verdict};
 use crate::characterize::delay::{self, ArcKind, DelayArc, DelayEvaluator, TABLE_NAMES};
-use crate::characterize::refine::{Bound, Evaluate, Point};
+use crate::characterize::refine::{Evaluate, Point};
 use crate::characterize::Context;
 use crate::liberty::{self, template_variables, Group, Table};
 use anyhow::{anyhow, bail, Context as _, Result};
@@ -60,6 +60,7 @@ pub struct ShippedTable {
     pub first: Vec<f64>,
     pub second: Option<Vec<f64>>,
     pub axes: (Axis, Option<Axis>),
+    pub axis_pins: (String, Option<String>), // the pin whose slew or load each index is
     pub values: Vec<Vec<f64>>, // [first][second]
     pub degrade_pct: Option<f64>,
 }
@@ -78,6 +79,20 @@ impl ShippedTable {
 
     pub fn label(&self) -> String {
         format!("{}-{} {} {}", self.related_pin, self.pin, self.timing_type, self.table)
+    }
+}
+
+// The pin a template variable indexes: the related pin's slew, the constrained pin's slew or the
+// output's load.
+fn axis_pin(variable: &str, pin: &str, related: &str, timing: &Group) -> Result<String> {
+    match variable {
+        "input_net_transition" | "related_pin_transition" => Ok(related.to_string()),
+        "constrained_pin_transition" | "total_output_net_capacitance" => Ok(pin.to_string()),
+        "related_out_total_output_net_capacitance" => match timing.simple("related_output_pin") {
+            Some(output) => Ok(output.as_str().to_string()),
+            None => bail!("template variable {variable} without a related_output_pin"),
+        },
+        _ => bail!("template variable '{variable}' names no pin"),
     }
 }
 
@@ -106,23 +121,27 @@ pub fn shipped_tables(library: &Group, cell: &Group, time: f64, capacitance: f64
                     bail!("{label}: a scalar table can not be compared point by point");
                 }
                 let variables = template_variables(library, &table.template).ok_or_else(|| anyhow!("{label}: template {} is not in the library", table.template))?;
-                let axis_1 = Axis::from_variable(variables.first().ok_or_else(|| anyhow!("{label}: template {} names no variable", table.template))?)?;
+                let variable_1 = variables.first().ok_or_else(|| anyhow!("{label}: template {} names no variable", table.template))?;
+                let axis_1 = Axis::from_variable(variable_1)?;
+                let pin_1 = axis_pin(variable_1, pin_name, related, timing.group).with_context(|| label.clone())?;
                 let scale_1 = axis_scale(axis_1, time, capacitance);
                 let index_1: Vec<f64> = table.index_1.iter().map(|x| x * scale_1).collect();
                 let values: Vec<Vec<f64>> = table.values.iter().map(|row| row.iter().map(|value| value * time).collect()).collect();
                 let shipped = if table.is_2d() {
-                    let axis_2 = Axis::from_variable(variables.get(1).ok_or_else(|| anyhow!("{label}: template {} names one variable for a 2-D table", table.template))?)?;
+                    let variable_2 = variables.get(1).ok_or_else(|| anyhow!("{label}: template {} names one variable for a 2-D table", table.template))?;
+                    let axis_2 = Axis::from_variable(variable_2)?;
+                    let pin_2 = axis_pin(variable_2, pin_name, related, timing.group).with_context(|| label.clone())?;
                     let scale_2 = axis_scale(axis_2, time, capacitance);
                     let index_2: Vec<f64> = table.index_2.iter().map(|x| x * scale_2).collect();
                     // Slew first: a template that puts the load first is turned round.
                     if axis_1 == Axis::Capacitance && axis_2 == Axis::Time {
                         let turned: Vec<Vec<f64>> = (0..index_2.len()).map(|j| values.iter().map(|row| row[j]).collect()).collect();
-                        (index_2, Some(index_1), (axis_2, Some(axis_1)), turned)
+                        (index_2, Some(index_1), (axis_2, Some(axis_1)), (pin_2, Some(pin_1)), turned)
                     } else {
-                        (index_1, Some(index_2), (axis_1, Some(axis_2)), values)
+                        (index_1, Some(index_2), (axis_1, Some(axis_2)), (pin_1, Some(pin_2)), values)
                     }
                 } else {
-                    (index_1, None, (axis_1, None), values)
+                    (index_1, None, (axis_1, None), (pin_1, None), values)
                 };
                 let table_name = liberty::views::TABLE_KINDS.iter().find(|name| **name == kind).copied().ok_or_else(|| anyhow!("{label}: unknown table kind"))?;
                 found.push(ShippedTable {
@@ -133,7 +152,8 @@ pub fn shipped_tables(library: &Group, cell: &Group, time: f64, capacitance: f64
                     first: shipped.0,
                     second: shipped.1,
                     axes: shipped.2,
-                    values: shipped.3,
+                    axis_pins: shipped.3,
+                    values: shipped.4,
                     degrade_pct,
                 });
             }
@@ -173,9 +193,30 @@ fn written_table(written: &Group, cell: &str, shipped: &ShippedTable) -> Result<
     Ok(None)
 }
 
+// Where Ogrin's own version of a shipped table is, so an action never points to a table that was
+// not written.
+#[derive(Clone, Debug, PartialEq)]
+pub enum OwnTable {
+    Written(String),
+    LeftOut(String),
+    NotWritten,
+}
+
+impl OwnTable {
+    /// The end of an action: Ogrin's table to use instead, or why there is none.
+    pub fn instead(&self) -> String {
+        match self {
+            OwnTable::Written(path) => format!(", or use Ogrin's table in {path}"),
+            OwnTable::LeftOut(path) => format!(" (Ogrin's table is left out of {path}, so there is none to use instead)"),
+            OwnTable::NotWritten => " (build/liberty holds no library of Ogrin's for this corner, so there is none to use instead)".to_string(),
+        }
+    }
+}
+
 pub struct Compared {
     pub entries: Vec<Entry>,
-    pub verdicts: Vec<(ShippedTable, Vec<PointVerdict>)>,
+    pub verdicts: Vec<TableVerdict>,
+    pub own_tables: BTreeMap<String, OwnTable>, // by table label
     pub notes: Vec<String>,
     pub agreements: Vec<String>, // tables whose written entries equal the audit's at every shipped point
 }
@@ -183,17 +224,14 @@ pub struct Compared {
 // The pass test run at the shipped value of one grid point.
 #[derive(Clone, Debug)]
 pub struct PointVerdict {
-    pub first: f64,
-    pub second: Option<f64>,
-    pub shipped: f64,
-    pub own: f64,
+    pub entry: Entry,
     pub states: Vec<(&'static str, Verdict)>,
 }
 
-impl PointVerdict {
-    pub fn pass(&self) -> bool {
-        self.states.iter().all(|(_, verdict)| verdict.pass)
-    }
+pub struct TableVerdict {
+    pub shipped: ShippedTable,
+    pub points: Vec<PointVerdict>,
+    pub own_table: OwnTable,
 }
 
 pub struct Written<'a> {
@@ -202,11 +240,13 @@ pub struct Written<'a> {
 }
 
 pub fn compare(context: &Context, library: &Group, shipped_cell: &Group, written: Option<&Written>) -> Result<Compared> {
-    let units = &context.conditions.header.units;
+    let header = &context.conditions.header;
+    let units = &header.units;
     let tables = shipped_tables(library, shipped_cell, units.time, units.capacitance).with_context(|| format!("shipped {} at {}", context.full_name, context.conditions.corner))?;
     let own = own_arcs(context.cell)?;
     let mut entries = Vec::new();
     let mut verdicts = Vec::new();
+    let mut own_tables = BTreeMap::new();
     let mut notes = Vec::new();
     let mut agreements = Vec::new();
     let mut measured: BTreeMap<(String, String, String, &'static str), bool> = BTreeMap::new();
@@ -231,7 +271,10 @@ pub fn compare(context: &Context, library: &Group, shipped_cell: &Group, written
         let mut point_verdicts = Vec::new();
         for (number, &(i, j, x1, x2)) in shipped.points().iter().enumerate() {
             let own_value = *figures.get(number).and_then(|figures| figures.get(position)).ok_or_else(|| anyhow!("{}: no own figure at point {number}", shipped.label()))?;
-            let entry = Entry {
+
+            // A pulse starts with the edge its table is named for.
+            let ramp = (arc.class == Class::PulseWidth).then(|| header.ramp_time(x1, shipped.table == "rise_constraint"));
+            let mut entry = Entry {
                 cell: context.full_name.clone(),
                 corner: context.conditions.corner.clone(),
                 pin: shipped.pin.clone(),
@@ -241,27 +284,32 @@ pub fn compare(context: &Context, library: &Group, shipped_cell: &Group, written
                 class: arc.class,
                 index_1: x1,
                 axis_1: shipped.axes.0,
+                pin_1: shipped.axis_pins.0.clone(),
                 index_2: x2,
                 axis_2: shipped.axes.1,
+                pin_2: shipped.axis_pins.1.clone(),
                 shipped: shipped.values[i][j],
                 own: own_value,
-            }
-            .check()?;
+                passes: None,
+                ramp,
+            };
             if let Source::Check(check) = &arc.source {
                 let point = (x1, x2.unwrap_or(context.grids.constrained_fastest));
                 let states = ConstraintEvaluator::new(context, *check)?.verdicts(point, entry.shipped).with_context(|| format!("{} at the shipped value {:.2} ps, {}", shipped.label(), entry.shipped * 1e12, entry.point()))?;
-                point_verdicts.push(PointVerdict { first: x1, second: x2, shipped: entry.shipped, own: own_value, states });
+                entry.passes = Some(states.iter().all(|(_, verdict)| verdict.pass));
+                point_verdicts.push(PointVerdict { entry: entry.clone().check()?, states });
             }
-            entries.push(entry);
-        }
-        if matches!(arc.source, Source::Check(_)) {
-            verdicts.push((shipped.clone(), point_verdicts));
+            entries.push(entry.check()?);
         }
 
         // A written library of the corner holds the same figures at the shipped index values.
-        if let Some(written) = written {
-            match written_table(written.library, &context.full_name, shipped)? {
-                None => notes.push(format!("{}: {} is not in {} (left out or not written); its own values were measured at the shipped points", context.full_name, shipped.label(), written.path)),
+        let own_table = match written {
+            None => OwnTable::NotWritten,
+            Some(written) => match written_table(written.library, &context.full_name, shipped)? {
+                None => {
+                    notes.push(format!("{}: {} is not in {} (left out or not written); its own values were measured at the shipped points", context.full_name, shipped.label(), written.path));
+                    OwnTable::LeftOut(written.path.clone())
+                }
                 Some(table) => {
                     let scale_value = units.time;
                     let mut checked = 0;
@@ -274,8 +322,13 @@ pub fn compare(context: &Context, library: &Group, shipped_cell: &Group, written
                         checked += 1;
                     }
                     agreements.push(format!("{}: {} agrees with {} at all {checked} shipped points", context.full_name, shipped.label(), written.path));
+                    OwnTable::Written(written.path.clone())
                 }
-            }
+            },
+        };
+        own_tables.insert(shipped.label(), own_table.clone());
+        if matches!(arc.source, Source::Check(_)) {
+            verdicts.push(TableVerdict { shipped: shipped.clone(), points: point_verdicts, own_table });
         }
     }
     for arc in &own {
@@ -285,7 +338,7 @@ pub fn compare(context: &Context, library: &Group, shipped_cell: &Group, written
             }
         }
     }
-    Ok(Compared { entries, verdicts, notes, agreements })
+    Ok(Compared { entries, verdicts, own_tables, notes, agreements })
 }
 
 // The written entry at exactly one shipped index point; a written grid only gains points.
@@ -339,25 +392,60 @@ fn describe_states(verdicts: &[PointVerdict]) -> String {
     parts.join(", ")
 }
 
-pub fn criterion_findings(context: &Context, verdicts: &[(ShippedTable, Vec<PointVerdict>)]) -> Result<Vec<Finding>> {
+// Rounded up to a whole ps, past the last bits of a difference of two values in seconds.
+fn whole_ps(ps: f64) -> f64 {
+    (ps - 1e-6).ceil()
+}
+
+// The entry with the greatest figure, the one that sorts first among equals, whatever the order.
+fn greatest<'a>(entries: impl Iterator<Item = &'a Entry>, figure: impl Fn(&Entry) -> f64) -> Option<&'a Entry> {
+    entries.max_by(|a, b| figure(a).total_cmp(&figure(b)).then_with(|| b.order(a)))
+}
+
+/// Severity, the sign seen and the action for one constraint table. A shipped value at which
+/// Ogrin's test fails is optimistic, an error; a passing one more than the constraint bound above
+/// Ogrin's value is pessimistic, a warning with the margin it wastes. Ramp floors are left out.
+pub fn criterion_judgement(entries: &[&Entry], bounds: &Bounds, own_table: &OwnTable) -> (Severity, String, String) {
+    let floors = entries.iter().filter(|entry| entry.at_ramp_floor()).count();
+    let judged = entries.len() - floors;
+    let of = |judgement: Judgement| entries.iter().copied().filter(move |entry| entry.judgement(bounds) == judgement);
+    let optimistic = of(Judgement::Optimistic).count();
+    let pessimistic = of(Judgement::Pessimistic).count();
+    let bound = bounds.constraint * 1e12;
+
+    let (severity, mut seen, action) = if let Some(worst) = greatest(of(Judgement::Optimistic), |entry| -entry.absolute()) {
+        let below = -worst.absolute() * 1e12;
+        let amount = if below > 0.0 { format!("by up to {below:.1} ps below Ogrin's value") } else { format!("though not below Ogrin's value ({:+.1} ps)", -below) };
+        let seen = format!("optimistic: Ogrin's test fails at {optimistic} of {judged} shipped values, {amount}, at {}", worst.point());
+        let raise = if below > 0.0 { format!("raise it by {:.0} ps", whole_ps(below)) } else { "raise it until Ogrin's test passes".to_string() };
+        (Severity::Error, seen, format!("the shipped check is optimistic, so {raise}{}", own_table.instead()))
+    } else if let Some(worst) = greatest(of(Judgement::Pessimistic), Entry::absolute) {
+        let above = worst.absolute() * 1e12;
+        let seen = format!("pessimistic: Ogrin's test passes at every shipped value, {pessimistic} of {judged} lie more than {bound} ps above Ogrin's, by up to {above:.1} ps at {}", worst.point());
+        (Severity::Warning, seen, format!("keep the check, which is safe but wastes up to {:.0} ps of margin{}", whole_ps(above), own_table.instead()))
+    } else {
+        let seen = format!("Ogrin's test passes at every shipped value, none more than {bound} ps above Ogrin's");
+        (Severity::Info, seen, "trust the table".to_string())
+    };
+    if floors > 0 {
+        seen.push_str(&format!(", and {floors} value(s) at the ramp floor are left out"));
+    }
+    (severity, seen, action)
+}
+
+pub fn criterion_findings(context: &Context, verdicts: &[TableVerdict], bounds: &Bounds) -> Result<Vec<Finding>> {
+    let plans = constraint::plans(context.cell)?;
     let mut findings = Vec::new();
-    for (shipped, points) in verdicts {
-        let plans = constraint::plans(context.cell)?;
+    for verdict in verdicts {
+        let shipped = &verdict.shipped;
         let check = plans.from_name(&format!("{}/{}", shipped.timing_type, shipped.table)).ok_or_else(|| anyhow!("{} is not one of Ogrin's checks", shipped.label()))?;
-        let passing = points.iter().filter(|point| point.pass()).count();
-        let optimistic = points.iter().map(|point| point.own - point.shipped).fold(f64::NEG_INFINITY, f64::max);
+        let points: Vec<&Entry> = verdict.points.iter().map(|point| &point.entry).collect();
+        let (severity, judged, action) = criterion_judgement(&points, bounds, &verdict.own_table);
         let degrade = match shipped.degrade_pct {
             Some(pct) => format!("shipped with violation_delay_degrade_pct {pct}%"),
             None => "shipped without a stated criterion".to_string(),
         };
-        let seen = format!("{degrade}; at the shipped values Ogrin's test passes at {passing} of {} grid points ({})", points.len(), describe_states(points));
-        let all_pass = passing == points.len();
-        let (severity, action) = if all_pass {
-            (Severity::Info, format!("trust the table: it holds under Ogrin's test at every grid point{}", if optimistic > 0.0 { String::new() } else { format!(", with up to {:.1} ps to spare", -optimistic * 1e12) }))
-        } else {
-            let margin = (optimistic * 1e12).ceil().max(1.0);
-            (Severity::Warning, format!("add margin of {margin:.0} ps to this check, or use Ogrin's table"))
-        };
+        let seen = format!("{degrade}; {judged}; in the runs at the shipped values, {}", describe_states(&verdict.points));
         findings.push(Finding {
             cell: context.full_name.clone(),
             pin: shipped.pin.clone(),
@@ -368,15 +456,16 @@ pub fn criterion_findings(context: &Context, verdicts: &[(ShippedTable, Vec<Poin
             seen,
             severity,
             action,
-            evidence: format!("{} simulations at the shipped values", points.iter().map(|point| point.states.len()).sum::<usize>()),
+            evidence: format!("{} simulations at the shipped values", verdict.points.iter().map(|point| point.states.len()).sum::<usize>()),
         });
     }
     Ok(findings)
 }
 
 // DELAY AND SLEW FINDINGS
-pub fn table_findings(context: &Context, entries: &[Entry]) -> Vec<Finding> {
+pub fn table_findings(context: &Context, entries: &[Entry], own_tables: &BTreeMap<String, OwnTable>) -> Result<Vec<Finding>> {
     let method = context.method;
+    let bounds = Bounds::of(method);
     let mut by_table: BTreeMap<String, Vec<&Entry>> = BTreeMap::new();
     for entry in entries.iter().filter(|entry| !entry.class.is_constraint()) {
         by_table.entry(entry.arc_key()).or_default().push(entry);
@@ -384,22 +473,24 @@ pub fn table_findings(context: &Context, entries: &[Entry]) -> Vec<Finding> {
     let mut findings = Vec::new();
     for (key, group) in by_table {
         let first = group[0];
-        let bound = Bound { relative: method.delay_bound_relative, absolute: method.delay_bound_absolute };
-        let within = group.iter().all(|entry| entry.absolute().abs() <= bound.allowed(entry.own));
+        let own_table = own_tables.get(&key).ok_or_else(|| anyhow!("{key}: the audit lost where Ogrin's table is"))?;
+        let within = group.iter().all(|entry| entry.judgement(&bounds) == Judgement::Within);
+        let below = group.iter().filter(|entry| entry.judgement(&bounds) == Judgement::Optimistic).count();
         let median = Summary::of(&group).median_signed;
         let worst = group.iter().copied().max_by(|a, b| a.absolute().abs().total_cmp(&b.absolute().abs()).then_with(|| b.order(a))).expect("a group holds at least one entry");
         let seen = format!(
-            "median {} against Ogrin, worst {:+.1} ps ({}) at {}",
+            "median {} against Ogrin, worst {:+.1} ps ({}) at {}, {below} of {} below Ogrin's by more than the bound (optimistic for setup)",
             median.map(|median| format!("{median:+.1}%")).unwrap_or_else(|| "not defined".to_string()),
             worst.absolute() * 1e12,
             worst.relative().map(|relative| format!("{:+.1}%", relative * 100.0)).unwrap_or_else(|| "no relative error".to_string()),
-            worst.point()
+            worst.point(),
+            group.len()
         );
         let margin = (worst.absolute().abs() * 1e12).ceil();
         let (severity, action) = if within {
             (Severity::Info, "trust the table".to_string())
         } else {
-            (Severity::Warning, format!("allow {margin:.0} ps of uncertainty on paths through this arc, or use Ogrin's table"))
+            (Severity::Warning, format!("allow {margin:.0} ps of uncertainty on paths through this arc{}", own_table.instead()))
         };
         findings.push(Finding {
             cell: first.cell.clone(),
@@ -414,12 +505,13 @@ pub fn table_findings(context: &Context, entries: &[Entry]) -> Vec<Finding> {
             evidence: format!("{} shipped grid points against Ogrin's simulations", group.len()),
         });
     }
-    findings
+    Ok(findings)
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::audit::compare::tests::{pulse, tested};
     use crate::audit::structure::read_shipped;
     use std::path::Path;
 
@@ -469,6 +561,91 @@ mod tests {
         }
         let inverter = description.cell("clkinv_1").unwrap();
         assert!(own_arcs(inverter).unwrap_err().to_string().contains("clkinv_1 has no clock-gate, latch or scan arcs"));
+    }
+
+    // CRITERION JUDGEMENT
+
+    const PS: f64 = 1e-12;
+    const NS: f64 = 1e-9;
+
+    fn judged(entries: &[Entry], own_table: &OwnTable) -> (Severity, String, String) {
+        let points: Vec<&Entry> = entries.iter().collect();
+        criterion_judgement(&points, &Bounds::of(&crate::characterize::Method::default()), own_table)
+    }
+
+    fn setup(index_1: f64, shipped: f64, passes: bool) -> Entry {
+        tested("setup_rising", Class::Setup, index_1, shipped, 100.0 * PS, passes)
+    }
+
+    #[test]
+    fn a_shipped_check_below_ogrin_is_an_error_and_above_a_warning() {
+        let written = OwnTable::Written("build/liberty/ogrin__tt_025C_1v80.lib".into());
+
+        // Just past Ogrin's value downwards: the test fails, an error with the amount
+        let (severity, seen, action) = judged(&[setup(0.01 * NS, 99.99 * PS, false)], &written);
+        assert_eq!(severity, Severity::Error);
+        assert_eq!(seen, "optimistic: Ogrin's test fails at 1 of 1 shipped values, by up to 0.0 ps below Ogrin's value, at (CLK slew 10 ps, GATE slew 10 ps)");
+        assert_eq!(action, "the shipped check is optimistic, so raise it by 1 ps, or use Ogrin's table in build/liberty/ogrin__tt_025C_1v80.lib");
+
+        // Just inside: at Ogrin's value, and 2.99 ps above it
+        for shipped in [100.0 * PS, 102.99 * PS] {
+            let (severity, seen, action) = judged(&[setup(0.01 * NS, shipped, true)], &written);
+            assert_eq!((severity, action.as_str()), (Severity::Info, "trust the table"), "{seen}");
+        }
+
+        // Just past the constraint bound upwards: a warning with the wasted margin
+        let (severity, seen, action) = judged(&[setup(0.01 * NS, 103.01 * PS, true)], &written);
+        assert_eq!(severity, Severity::Warning);
+        assert!(seen.starts_with("pessimistic: Ogrin's test passes at every shipped value, 1 of 1 lie more than 3 ps above Ogrin's, by up to 3.0 ps"), "{seen}");
+        assert_eq!(action, "keep the check, which is safe but wastes up to 4 ps of margin, or use Ogrin's table in build/liberty/ogrin__tt_025C_1v80.lib");
+
+        // An optimistic point outweighs a pessimistic one, and a failing test decides over the sign
+        let (severity, seen, _) = judged(&[setup(0.01 * NS, 150.0 * PS, true), setup(0.5 * NS, 40.0 * PS, false)], &written);
+        assert_eq!(severity, Severity::Error);
+        assert!(seen.contains("fails at 1 of 2 shipped values, by up to 60.0 ps below"), "{seen}");
+        let (severity, seen, action) = judged(&[setup(0.01 * NS, 100.1 * PS, false)], &written);
+        assert_eq!(severity, Severity::Error);
+        assert!(seen.contains("though not below Ogrin's value (+0.1 ps)"), "{seen}");
+        assert!(action.contains("raise it until Ogrin's test passes"), "{action}");
+    }
+
+    #[test]
+    fn the_worst_point_does_not_follow_the_input_order() {
+        let written = OwnTable::NotWritten;
+        let near = setup(0.01 * NS, 90.0 * PS, false);
+        let far = setup(1.5 * NS, 70.0 * PS, false);
+        let twin = setup(0.5 * NS, 70.0 * PS, false);
+        for entries in [[near.clone(), far.clone(), twin.clone()], [twin.clone(), far.clone(), near.clone()], [far.clone(), twin.clone(), near.clone()]] {
+            let (_, seen, action) = judged(&entries, &written);
+            assert!(seen.ends_with("by up to 30.0 ps below Ogrin's value, at (CLK slew 500 ps, GATE slew 10 ps)"), "{seen}");
+            assert!(action.starts_with("the shipped check is optimistic, so raise it by 30 ps"), "{action}");
+        }
+    }
+
+    #[test]
+    fn ramp_floors_stay_out_of_the_criterion() {
+        let entries = [pulse(0.01 * NS, 140.0 * PS, 140.0 * PS), pulse(0.5 * NS, 0.8333333 * NS, 300.0 * PS), pulse(1.5 * NS, 2.5 * NS, 678.0 * PS)];
+        let (severity, seen, _) = judged(&entries, &OwnTable::NotWritten);
+        assert_eq!(severity, Severity::Info);
+        assert_eq!(seen, "Ogrin's test passes at every shipped value, none more than 3 ps above Ogrin's, and 2 value(s) at the ramp floor are left out");
+    }
+
+    // At ss the written library leaves six dlclkp_1 constraint tables out, and a corner outside the
+    // flow has none written.
+    #[test]
+    fn no_action_points_to_a_table_that_was_not_written() {
+        let left_out = OwnTable::LeftOut("build/liberty/ogrin__ss_100C_1v60.lib".into());
+        for own_table in [left_out, OwnTable::NotWritten] {
+            for entries in [[setup(0.01 * NS, 80.0 * PS, false)], [setup(0.01 * NS, 180.0 * PS, true)], [setup(0.01 * NS, 100.0 * PS, true)]] {
+                let (_, _, action) = judged(&entries, &own_table);
+                assert!(!action.contains("use Ogrin's table"), "{action}");
+            }
+            assert!(!own_table.instead().contains("use Ogrin's table"));
+        }
+        let (_, _, action) = judged(&[setup(0.01 * NS, 80.0 * PS, false)], &OwnTable::LeftOut("build/liberty/ogrin__ss_100C_1v60.lib".into()));
+        assert_eq!(action, "the shipped check is optimistic, so raise it by 20 ps (Ogrin's table is left out of build/liberty/ogrin__ss_100C_1v60.lib, so there is none to use instead)");
+        let (_, _, action) = judged(&[setup(0.01 * NS, 180.0 * PS, true)], &OwnTable::NotWritten);
+        assert_eq!(action, "keep the check, which is safe but wastes up to 80 ps of margin (build/liberty holds no library of Ogrin's for this corner, so there is none to use instead)");
     }
 
     #[test]

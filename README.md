@@ -35,9 +35,10 @@ the progress bar. Results are
 cached in build/cache by a hash of everything that decides them.
 
 `ogrin audit --flow FLOW` takes `--cell`, `--corner` and `-j` too. For each corner it writes
-build/audit/CORNER/ with entries.csv (one row per compared table entry), findings.csv, report.md and
-histograms.svg (error histograms per arc class), and it joins every audited corner into
-build/audit/summary.md. Its own values come from the cache after a characterisation, and a corner that
+build/audit/CORNER/ with entries.csv (one row per compared table entry, with the axis names, the pass
+test at the shipped value and the entry's judgement), findings.csv, report.md (opening with the
+corner's verdict) and histograms.svg (error histograms per arc class), and it joins every audited
+corner into build/audit/summary.md, which gives one verdict row per corner. Its own values come from the cache after a characterisation, and a corner that
 was never characterised is measured at the shipped grid points directly. flows/full.toml names every
 shipped corner and is run outside CI a corner at a time.
 

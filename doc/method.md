@@ -268,9 +268,27 @@ by simulation (see Delay and slew). Delay tables fall into the latch transparenc
 Q_N) and the latch enable class (enable to Q and Q_N). Each report gives every pass test once.
 
 A finding that the probe confirms is reported as info with the action to trust the group. A refuted one
-is an error. A constraint table whose shipped values fail Ogrin's test at some grid point is a warning
-with the margin to add, the largest amount by which Ogrin's value exceeds the shipped one. A delay or
-slew table outside 5% or 2 ps of Ogrin's value anywhere is a warning as well.
+is an error. Ogrin's pass test is run at every shipped setup, hold and pulse-width value. A constraint
+table where it fails at some grid point is optimistic, an error whose action raises the check by the
+largest amount by which Ogrin's value exceeds the shipped one. A table where it passes everywhere but
+some shipped value lies more than the constraint bound (3 ps) above Ogrin's is pessimistic, a warning
+with the margin it wastes. A delay or slew table outside 5% or 2 ps of Ogrin's value anywhere is a
+warning, and its finding counts the entries below Ogrin's by more than that, which are optimistic for
+setup timing. An action offers Ogrin's table only where the corner's written library holds it, and
+otherwise says that it is left out or that no library of the corner is written.
+
+The kit ships its pulse widths at 0.5 and 1.5 ns of transition as the full-swing ramp of that
+transition, transition x slew_derate / (upper - lower slew threshold), which is 0.8333333 and 2.5 ns
+at thresholds of 20% and 80%. The audit computes the ramp from the corner's header for the edge that
+starts the pulse, and a shipped width within 1 ppm of it is marked as the ramp floor in entries.csv
+and in report.md. Such entries stay out of every figure, histogram and verdict.
+
+Each report opens with a verdict line for its corner, and summary.md gives one row for each corner. A
+corner's sequential tables can be trusted as they are where no entry is optimistic. Otherwise the
+verdict names each optimistic class with its count of entries and how far its worst entry lies below
+Ogrin's. Points name their axes after the table's pins, as in (CLK slew 1500 ps, GATE slew 10 ps).
+Histogram bins follow the data, in 1, 2, 2.5 or 5 times a power of ten, about 16 to a class, and always
+take in zero and every value, so no value is lost to an open end bin.
 
 ## Results of the CI flow
 
