@@ -261,3 +261,21 @@ pub fn run(options: &Options) -> Result<()> {
     }
     Ok(())
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    // dlclkp_1 at tt_025C_1v80, by hand: the probe (1); CLK to GCLK at 49 points in 2 side states (98);
+    // four 3 x 3 setup and hold tables of one state, each 9 searches of 11, 3 ample rows and 9 runs at
+    // the shipped values (4 x 111); the low pulse, the only pulse-width table the corner ships, in 2
+    // states, 6 x 11 + 3 + 6 (75). That is 618.
+    #[test]
+    fn audit_count_of_the_clock_gate_by_hand() {
+        let flow = Flow::read(None).unwrap();
+        let description = Description::for_kit("sky130_fd_sc_hd").unwrap();
+        let parts = characterize::select(&flow, &description, &["dlclkp_1".to_string()], &["tt_025C_1v80".to_string()]).unwrap();
+        let corners = characterize::read_corners(&description, &["tt_025C_1v80".to_string()]).unwrap();
+        assert_eq!(count(&description, &corners, &parts).unwrap(), 618);
+    }
+}
