@@ -200,10 +200,12 @@ fn ramp_floors(entries: &[Entry]) -> String {
 pub fn summary(corners: &[Record], bounds: &Bounds) -> String {
     let mut text = String::from("# Shipped Liberty audit\n\n");
     text.push_str("Written by `ogrin audit` (src/audit/report.rs) into build/audit/summary.md from the audit.json of every corner audited so far; each row names the run that made it.\n\n");
-    text.push_str("| corner | run | verdict |\n|---|---|---|\n");
+    text.push_str("| corner | run | cells audited | verdict |\n|---|---|---|---|\n");
     for corner in corners {
         let verdict = Verdict::of(&corner.entries, &corner.findings, bounds);
-        let _ = writeln!(text, "| {} | {} | {} |", cell(&corner.corner), cell(&corner.run), cell(&verdict.line()));
+        let audited: BTreeSet<&str> = corner.entries.iter().map(|entry| entry.cell.as_str()).chain(corner.findings.iter().map(|finding| finding.cell.as_str())).collect();
+        let audited = if audited.is_empty() { "none".to_string() } else { audited.into_iter().collect::<Vec<_>>().join(", ") };
+        let _ = writeln!(text, "| {} | {} | {} | {} |", cell(&corner.corner), cell(&corner.run), cell(&audited), cell(&verdict.line()));
     }
     text.push('\n');
     text.push_str(&convention(bounds));
@@ -554,7 +556,7 @@ mod tests {
             ..trusted.clone()
         };
         let text = summary(&[trusted, optimistic], &bounds());
-        assert!(text.contains("| corner | run | verdict |\n|---|---|---|\n| ff_n40C_1v95 | ci-two | Trust the shipped sequential tables as they are, since none of the 1 compared entries is optimistic. |\n| tt_025C_1v80 | ci-one | Do not use the shipped sequential tables as they are, since they are optimistic in setup (1 of 1 entry, by up to 1 ps). |\n"), "{text}");
+        assert!(text.contains("| corner | run | cells audited | verdict |\n|---|---|---|---|\n| ff_n40C_1v95 | ci-two | dlclkp_1 | Trust the shipped sequential tables as they are, since none of the 1 compared entries is optimistic. |\n| tt_025C_1v80 | ci-one | dlclkp_1 | Do not use the shipped sequential tables as they are, since they are optimistic in setup (1 of 1 entry, by up to 1 ps). |\n"), "{text}");
         assert_eq!(text.matches("A setup, hold or pulse-width entry is optimistic where").count(), 1);
     }
 
