@@ -327,7 +327,7 @@ take in zero and every value, so no value is lost to an open end bin.
 
 ## Results of the CI flow
 
-reports/ci.md gives every table of the CI flow (run ci-ba598a1-2026-12-20): for the delay tables
+reports/ci.md gives every table of the CI flow (run ci-c8fbfcf-2026-12-20-1): for the delay tables
 their index values, inserted points, evaluations, worst unseen error and the simulated timing type and
 sense, and for the constraint tables their check points, those searched in full, the worst error found
 and the transients a search. Every table of both libraries meets its bound, so nothing is left out, and
@@ -337,7 +337,8 @@ The latch tables grew from the shipped 3 x 3 to between 6 x 6 and 8 x 7. The ind
 of tests/cases/bench_points.toml agree within 0.27 ps between grid points, and the grid point at 255 ps
 misses by 0.69 ps, as described under Constraints.
 
-On a clean clone with HOME empty under `taskset -c 0,1`, `.ci/run` passed (run ci-ba598a1-2026-12-20).
+On a clean clone with HOME empty under `taskset -c 0,1`, `.ci/run` passed (runs ci-c8fbfcf-2026-12-20-1 and
+ci-c8fbfcf-2026-12-20-2).
 `signoff run signoff/ogrin.toml` and `signoff run signoff/ogrin_seq.toml` both ended in SIGNOFF PASS,
 each planted fault caught by its own item (the latch sense fault by the dlxtp_1 senses item of the
 liberty check), and `ogrin map` mapped the latch design onto dlxtp_1, dlxbn_2 and dlclkp_1 with no
@@ -346,37 +347,41 @@ for plain netlists, was 11.8% (tt_025C_1v80), 11.2% (tt_100C_1v80) and 11.6% (ff
 `ogrin` and 18.6% (tt_025C_1v80) for `ogrin_seq`. reports/audit.md gives the latch classes at
 tt_025C_1v80 by the audit's own measure: 22.2% (latch transparency) and 23.6% (latch enable).
 
-Outside CI, ss_100C_1v60 was characterised with flows/full.toml (run full-8de59d3-2026-12-20) and
-`signoff run signoff/ogrin-full.toml` passed with a median of 20.7% there. Its six constraint tables
-miss the between-grid check by 8 to 25 ps with the index values each axis may gain spent, so they are
-left out of that library and listed. reports/audit.md gives the audit of dlclkp_1 at the CI corners and
-at ss_100C_1v60, and of dlxtp_1 at tt_025C_1v80 and ss_100C_1v60 (run full-d61a85f-2026-12-20) and
-dlxbn_2 at tt_025C_1v80. dlxbn_2 can not be audited at ss_100C_1v60 yet: its Q_N answers the D rise about
-480 ps after the edge, later than the delay plan's next edge, and the run fails rather than pair the
-late edge with the next one.
+Outside CI, ss_100C_1v60 was characterised with flows/full.toml (run full-c8fbfcf-2026-12-20-1) and
+`signoff run signoff/ogrin-full.toml` passed with a median of 20.7% there (reports/full.md). Its six
+constraint tables miss the between-grid check by 8 to 25 ps with the index values each axis may gain
+spent, so they are left out of that library and listed. reports/audit.md gives the audit of dlclkp_1
+at the CI corners and at ss_100C_1v60, of dlxtp_1 at tt_025C_1v80 and ss_100C_1v60, and of dlxbn_2 at
+tt_025C_1v80 (runs ci-c8fbfcf-2026-12-20-2 and full-c8fbfcf-2026-12-20-2). dlxbn_2 can not be audited at
+ss_100C_1v60 yet: its Q_N answers the D rise about 480 ps after the edge, later than the delay plan's
+next edge, and the run fails rather than pair the late edge with the next one.
 
 ## Budget
 
-`.ci/run` on a clean clone with HOME empty, under `taskset -c 0,1` (run ci-ba598a1-2026-12-20, two
-workers):
+`.ci/run` on a clean clone with HOME empty, under `taskset -c 0,1` (characterisation run
+ci-c8fbfcf-2026-12-20-1 and audit run ci-c8fbfcf-2026-12-20-2, two workers):
 
 | step | time | budget |
 |---|---|---|
-| whole `.ci/run` | 46.4 min (2,785 s) | 60 min |
-| `cargo test`, the build and the second benches included | 11.3 min (677 s) | |
-| characterisation of flows/ci.toml, both libraries | 28.2 min (1,694 s) | 35 min |
-| audit of the CI corners | 0.9 min (56 s) | |
+| whole `.ci/run` | 42.7 min (2,559 s) | 60 min |
+| `cargo test`, the build and the second benches included | 10.9 min (651 s) | |
+| characterisation of flows/ci.toml, both libraries | 25.4 min (1,523 s) | 35 min |
+| audit of the CI corners | 0.7 min (42 s) | |
 | Yosys mapping | under 1 s | |
-| `signoff run` of both configurations with their three faults | 5.9 min (356 s) | 10 min |
+| `signoff run` of both configurations with their three faults | 5.7 min (341 s) | 10 min |
 | build/cache after the run | 30 MB | 100 MB |
 
-During the `cargo test` step another `cargo test` ran on the other cores of the machine, so that step
-is an upper figure. `ogrin characterize --count` printed 5,393 transients before insertion and at most
-39,047. The run simulated 17,691 and took 2,385 from the cache, with 12 bench loads, which is 0.19 s of
-CPU a simulated transient with the loads included. Two changes made the latches fit the budget. The
-first run of this flow (ci-51e99bb-2026-12-20, characterisation only, on the same two cores) took
-34.5 min with 43 bench loads, because a pool slot dropped its worker whenever it turned to another
-cell's jobs. A slot now keeps the worker of each bench it has served, so each bench loads once a slot.
-A search on an inserted index value also starts from the error that the previous point on the same
-value showed, which brought dlxtp_1 from 3,868 to 3,516 simulated transients. The commits after the
-timed one change no figure of the run.
+While the CI run went on cores 0 and 1, runs from the result cache and `signoff run
+signoff/ogrin-full.toml` went on the machine's other cores. `ogrin characterize --count` printed 5,393
+transients before insertion and at most 39,047. The run simulated 17,691 and took 2,385 from the cache,
+with 12 bench loads, which is 0.17 s of CPU a simulated transient with the loads included. The audit
+counted 3,344 transients and took 3,927, of which 215 were simulated. The tables of this run are those of
+run ci-ba598a1-2026-12-20 to the last digit; the run took 28.2 min there on the same two cores, and no
+change since touches the measurement, so the difference is the machine's.
+
+Two changes made the latches fit the budget. The first run of this flow (ci-51e99bb-2026-12-20,
+characterisation only, on the same two cores) took 34.5 min with 43 bench loads, because a pool slot
+dropped its worker whenever it turned to another cell's jobs. A slot now keeps the worker of each bench
+it has served, so each bench loads once a slot. A search on an inserted index value also starts from
+the error that the previous point on the same value showed, which brought dlxtp_1 from 3,868 to 3,516
+simulated transients.

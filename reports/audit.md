@@ -2,12 +2,12 @@
 
 Written by `ogrin audit` (src/audit/report.rs) into build/audit/summary.md from the audit.json of every corner audited so far; each row names the run that made it.
 
-| corner | run | verdict |
-|---|---|---|
-| ff_n40C_1v95 | ci-d3458f4-2026-12-20-2 | Do not use the shipped sequential tables as they are, since they are optimistic in clock gate delay and slew for setup timing (53 of 196 entries, by up to 453.7 ps or 23.3%), setup (16 of 18 entries, by up to 109.7 ps) and hold (6 of 18 entries, by up to 47.2 ps). 2 pulse-width entries sit at the ramp floor and are listed apart. |
-| ss_100C_1v60 | full-d3458f4-2026-12-20-2 | Do not use the shipped sequential tables as they are, since they are optimistic in setup (15 of 36 entries, by up to 452.3 ps) and hold (20 of 36 entries, by up to 636.2 ps). 4 pulse-width entries sit at the ramp floor and are listed apart. |
-| tt_025C_1v80 | ci-d3458f4-2026-12-20-2 | Do not use the shipped sequential tables as they are, since they are optimistic in clock gate delay and slew for setup timing (15 of 196 entries, by up to 118.3 ps or 7.3%), latch transparency delay and slew for setup timing (42 of 588 entries, by up to 198.5 ps or 11.8%), latch enable delay and slew for setup timing (42 of 588 entries, by up to 195.6 ps or 11.6%), setup (24 of 54 entries, by up to 122.9 ps), hold (29 of 54 entries, by up to 134.5 ps) and pulse width (2 of 3 entries, by up to 24.4 ps). 6 pulse-width entries sit at the ramp floor and are listed apart. |
-| tt_100C_1v80 | ci-d3458f4-2026-12-20-2 | Do not use the shipped sequential tables as they are, since they are optimistic in clock gate delay and slew for setup timing (2 of 196 entries, by up to 82.2 ps or 5.2%), setup (10 of 18 entries, by up to 96.1 ps), hold (9 of 18 entries, by up to 110.5 ps) and pulse width (1 of 1 entry, by up to 12.4 ps). 2 pulse-width entries sit at the ramp floor and are listed apart. |
+| corner | run | cells audited | verdict |
+|---|---|---|---|
+| ff_n40C_1v95 | ci-c8fbfcf-2026-12-20-2 | sky130_fd_sc_hd__dlclkp_1 | Do not use the shipped sequential tables as they are, since they are optimistic in clock gate delay and slew for setup timing (53 of 196 entries, by up to 453.7 ps or 23.3%), setup (16 of 18 entries, by up to 109.7 ps) and hold (6 of 18 entries, by up to 47.2 ps). 2 pulse-width entries sit at the ramp floor and are listed apart. |
+| ss_100C_1v60 | full-c8fbfcf-2026-12-20-2 | sky130_fd_sc_hd__dlclkp_1, sky130_fd_sc_hd__dlxtp_1 | Do not use the shipped sequential tables as they are, since they are optimistic in setup (15 of 36 entries, by up to 452.3 ps) and hold (20 of 36 entries, by up to 636.2 ps). 4 pulse-width entries sit at the ramp floor and are listed apart. |
+| tt_025C_1v80 | ci-c8fbfcf-2026-12-20-2 | sky130_fd_sc_hd__dlclkp_1, sky130_fd_sc_hd__dlxbn_2, sky130_fd_sc_hd__dlxtp_1 | Do not use the shipped sequential tables as they are, since they are optimistic in clock gate delay and slew for setup timing (15 of 196 entries, by up to 118.3 ps or 7.3%), latch transparency delay and slew for setup timing (42 of 588 entries, by up to 198.5 ps or 11.8%), latch enable delay and slew for setup timing (42 of 588 entries, by up to 195.6 ps or 11.6%), setup (24 of 54 entries, by up to 122.9 ps), hold (29 of 54 entries, by up to 134.5 ps) and pulse width (2 of 3 entries, by up to 24.4 ps). 6 pulse-width entries sit at the ramp floor and are listed apart. |
+| tt_100C_1v80 | ci-c8fbfcf-2026-12-20-2 | sky130_fd_sc_hd__dlclkp_1 | Do not use the shipped sequential tables as they are, since they are optimistic in clock gate delay and slew for setup timing (2 of 196 entries, by up to 82.2 ps or 5.2%), setup (10 of 18 entries, by up to 96.1 ps), hold (9 of 18 entries, by up to 110.5 ps) and pulse width (1 of 1 entry, by up to 12.4 ps). 2 pulse-width entries sit at the ramp floor and are listed apart. |
 
 Every error is the shipped value minus Ogrin's at the same index point and corner. Delay and slew errors are relative to Ogrin's value and are left out where it is under 10 ps. Setup, hold and pulse width errors are in ps. Without figure counts those delays and slews and the pulse widths at the ramp floor.
 
@@ -19,26 +19,26 @@ Ogrin's values come from the kit's pre-layout netlists (the plain netlist under 
 
 | corner | run | class | entries | without figure | median abs error | signed median | worst | worst at |
 |---|---|---|---:|---:|---:|---:|---:|---|
-| ff_n40C_1v95 | ci-d3458f4-2026-12-20-2 | clock gate | 196 | 3 | 15.2% | +7.5% | +63.5% | sky130_fd_sc_hd__dlclkp_1 CLK-GCLK combinational cell_rise (CLK slew 1500 ps, GCLK load 0.5 fF) |
-| ff_n40C_1v95 | ci-d3458f4-2026-12-20-2 | setup | 18 | 0 | 39.30 ps | -39.30 ps | -109.72 ps | sky130_fd_sc_hd__dlclkp_1 CLK-GATE setup_rising rise_constraint (CLK slew 1500 ps, GATE slew 10 ps) |
-| ff_n40C_1v95 | ci-d3458f4-2026-12-20-2 | hold | 18 | 0 | 22.61 ps | +12.84 ps | +63.24 ps | sky130_fd_sc_hd__dlclkp_1 CLK-GATE hold_rising fall_constraint (CLK slew 1500 ps, GATE slew 1500 ps) |
-| ff_n40C_1v95 | ci-d3458f4-2026-12-20-2 | pulse width | 3 | 2 | 24.90 ps | +24.90 ps | +24.90 ps | sky130_fd_sc_hd__dlclkp_1 CLK-CLK min_pulse_width fall_constraint (CLK slew 10 ps) |
-| ss_100C_1v60 | full-d3458f4-2026-12-20-2 | clock gate | 196 | 0 | 34.7% | +34.7% | +111.4% | sky130_fd_sc_hd__dlclkp_1 CLK-GCLK combinational fall_transition (CLK slew 79.37 ps, GCLK load 0.5 fF) |
-| ss_100C_1v60 | full-d3458f4-2026-12-20-2 | latch transparency | 196 | 0 | 39.3% | +39.3% | +118.2% | sky130_fd_sc_hd__dlxtp_1 D-Q combinational cell_rise (D slew 5000 ps, Q load 0.5 fF) |
-| ss_100C_1v60 | full-d3458f4-2026-12-20-2 | latch enable | 196 | 0 | 54.7% | +54.7% | +130.1% | sky130_fd_sc_hd__dlxtp_1 GATE-Q rising_edge cell_fall (GATE slew 5000 ps, Q load 0.5 fF) |
-| ss_100C_1v60 | full-d3458f4-2026-12-20-2 | setup | 36 | 0 | 173.35 ps | +21.45 ps | +648.92 ps | sky130_fd_sc_hd__dlxtp_1 GATE-D setup_falling rise_constraint (GATE slew 10 ps, D slew 5000 ps) |
-| ss_100C_1v60 | full-d3458f4-2026-12-20-2 | hold | 36 | 0 | 177.20 ps | -75.37 ps | -636.24 ps | sky130_fd_sc_hd__dlxtp_1 GATE-D hold_falling rise_constraint (GATE slew 10 ps, D slew 5000 ps) |
-| ss_100C_1v60 | full-d3458f4-2026-12-20-2 | pulse width | 6 | 4 | 103.81 ps | +103.81 ps | +198.32 ps | sky130_fd_sc_hd__dlxtp_1 GATE-GATE min_pulse_width rise_constraint (GATE slew 10 ps) |
-| tt_025C_1v80 | ci-d3458f4-2026-12-20-2 | clock gate | 196 | 0 | 17.3% | +17.3% | +63.7% | sky130_fd_sc_hd__dlclkp_1 CLK-GCLK combinational fall_transition (CLK slew 10 ps, GCLK load 0.5 fF) |
-| tt_025C_1v80 | ci-d3458f4-2026-12-20-2 | latch transparency | 588 | 0 | 22.2% | +22.2% | +67.5% | sky130_fd_sc_hd__dlxtp_1 D-Q combinational cell_rise (D slew 1500 ps, Q load 0.5 fF) |
-| tt_025C_1v80 | ci-d3458f4-2026-12-20-2 | latch enable | 588 | 0 | 23.6% | +23.6% | +95.1% | sky130_fd_sc_hd__dlxtp_1 GATE-Q rising_edge cell_fall (GATE slew 1500 ps, Q load 0.5 fF) |
-| tt_025C_1v80 | ci-d3458f4-2026-12-20-2 | setup | 54 | 0 | 40.83 ps | +6.38 ps | +137.70 ps | sky130_fd_sc_hd__dlxtp_1 GATE-D setup_falling rise_constraint (GATE slew 10 ps, D slew 1500 ps) |
-| tt_025C_1v80 | ci-d3458f4-2026-12-20-2 | hold | 54 | 0 | 37.02 ps | -7.04 ps | -134.47 ps | sky130_fd_sc_hd__dlxtp_1 GATE-D hold_falling rise_constraint (GATE slew 1500 ps, D slew 1500 ps) |
-| tt_025C_1v80 | ci-d3458f4-2026-12-20-2 | pulse width | 9 | 6 | 24.38 ps | -24.31 ps | +58.29 ps | sky130_fd_sc_hd__dlxtp_1 GATE-GATE min_pulse_width rise_constraint (GATE slew 10 ps) |
-| tt_100C_1v80 | ci-d3458f4-2026-12-20-2 | clock gate | 196 | 0 | 20.9% | +20.9% | +70.3% | sky130_fd_sc_hd__dlclkp_1 CLK-GCLK combinational fall_transition (CLK slew 23.051 ps, GCLK load 0.5 fF) |
-| tt_100C_1v80 | ci-d3458f4-2026-12-20-2 | setup | 18 | 0 | 41.35 ps | -22.92 ps | +99.47 ps | sky130_fd_sc_hd__dlclkp_1 CLK-GATE setup_rising rise_constraint (CLK slew 10 ps, GATE slew 1500 ps) |
-| tt_100C_1v80 | ci-d3458f4-2026-12-20-2 | hold | 18 | 0 | 28.40 ps | +0.33 ps | -110.49 ps | sky130_fd_sc_hd__dlclkp_1 CLK-GATE hold_rising rise_constraint (CLK slew 10 ps, GATE slew 1500 ps) |
-| tt_100C_1v80 | ci-d3458f4-2026-12-20-2 | pulse width | 3 | 2 | 12.41 ps | -12.41 ps | -12.41 ps | sky130_fd_sc_hd__dlclkp_1 CLK-CLK min_pulse_width fall_constraint (CLK slew 10 ps) |
+| ff_n40C_1v95 | ci-c8fbfcf-2026-12-20-2 | clock gate | 196 | 3 | 15.2% | +7.5% | +63.5% | sky130_fd_sc_hd__dlclkp_1 CLK-GCLK combinational cell_rise (CLK slew 1500 ps, GCLK load 0.5 fF) |
+| ff_n40C_1v95 | ci-c8fbfcf-2026-12-20-2 | setup | 18 | 0 | 39.30 ps | -39.30 ps | -109.72 ps | sky130_fd_sc_hd__dlclkp_1 CLK-GATE setup_rising rise_constraint (CLK slew 1500 ps, GATE slew 10 ps) |
+| ff_n40C_1v95 | ci-c8fbfcf-2026-12-20-2 | hold | 18 | 0 | 22.61 ps | +12.84 ps | +63.24 ps | sky130_fd_sc_hd__dlclkp_1 CLK-GATE hold_rising fall_constraint (CLK slew 1500 ps, GATE slew 1500 ps) |
+| ff_n40C_1v95 | ci-c8fbfcf-2026-12-20-2 | pulse width | 3 | 2 | 24.90 ps | +24.90 ps | +24.90 ps | sky130_fd_sc_hd__dlclkp_1 CLK-CLK min_pulse_width fall_constraint (CLK slew 10 ps) |
+| ss_100C_1v60 | full-c8fbfcf-2026-12-20-2 | clock gate | 196 | 0 | 34.7% | +34.7% | +111.4% | sky130_fd_sc_hd__dlclkp_1 CLK-GCLK combinational fall_transition (CLK slew 79.37 ps, GCLK load 0.5 fF) |
+| ss_100C_1v60 | full-c8fbfcf-2026-12-20-2 | latch transparency | 196 | 0 | 39.3% | +39.3% | +118.2% | sky130_fd_sc_hd__dlxtp_1 D-Q combinational cell_rise (D slew 5000 ps, Q load 0.5 fF) |
+| ss_100C_1v60 | full-c8fbfcf-2026-12-20-2 | latch enable | 196 | 0 | 54.7% | +54.7% | +130.1% | sky130_fd_sc_hd__dlxtp_1 GATE-Q rising_edge cell_fall (GATE slew 5000 ps, Q load 0.5 fF) |
+| ss_100C_1v60 | full-c8fbfcf-2026-12-20-2 | setup | 36 | 0 | 173.35 ps | +21.45 ps | +648.92 ps | sky130_fd_sc_hd__dlxtp_1 GATE-D setup_falling rise_constraint (GATE slew 10 ps, D slew 5000 ps) |
+| ss_100C_1v60 | full-c8fbfcf-2026-12-20-2 | hold | 36 | 0 | 177.20 ps | -75.37 ps | -636.24 ps | sky130_fd_sc_hd__dlxtp_1 GATE-D hold_falling rise_constraint (GATE slew 10 ps, D slew 5000 ps) |
+| ss_100C_1v60 | full-c8fbfcf-2026-12-20-2 | pulse width | 6 | 4 | 103.81 ps | +103.81 ps | +198.32 ps | sky130_fd_sc_hd__dlxtp_1 GATE-GATE min_pulse_width rise_constraint (GATE slew 10 ps) |
+| tt_025C_1v80 | ci-c8fbfcf-2026-12-20-2 | clock gate | 196 | 0 | 17.3% | +17.3% | +63.7% | sky130_fd_sc_hd__dlclkp_1 CLK-GCLK combinational fall_transition (CLK slew 10 ps, GCLK load 0.5 fF) |
+| tt_025C_1v80 | ci-c8fbfcf-2026-12-20-2 | latch transparency | 588 | 0 | 22.2% | +22.2% | +67.5% | sky130_fd_sc_hd__dlxtp_1 D-Q combinational cell_rise (D slew 1500 ps, Q load 0.5 fF) |
+| tt_025C_1v80 | ci-c8fbfcf-2026-12-20-2 | latch enable | 588 | 0 | 23.6% | +23.6% | +95.1% | sky130_fd_sc_hd__dlxtp_1 GATE-Q rising_edge cell_fall (GATE slew 1500 ps, Q load 0.5 fF) |
+| tt_025C_1v80 | ci-c8fbfcf-2026-12-20-2 | setup | 54 | 0 | 40.83 ps | +6.38 ps | +137.70 ps | sky130_fd_sc_hd__dlxtp_1 GATE-D setup_falling rise_constraint (GATE slew 10 ps, D slew 1500 ps) |
+| tt_025C_1v80 | ci-c8fbfcf-2026-12-20-2 | hold | 54 | 0 | 37.02 ps | -7.04 ps | -134.47 ps | sky130_fd_sc_hd__dlxtp_1 GATE-D hold_falling rise_constraint (GATE slew 1500 ps, D slew 1500 ps) |
+| tt_025C_1v80 | ci-c8fbfcf-2026-12-20-2 | pulse width | 9 | 6 | 24.38 ps | -24.31 ps | +58.29 ps | sky130_fd_sc_hd__dlxtp_1 GATE-GATE min_pulse_width rise_constraint (GATE slew 10 ps) |
+| tt_100C_1v80 | ci-c8fbfcf-2026-12-20-2 | clock gate | 196 | 0 | 20.9% | +20.9% | +70.3% | sky130_fd_sc_hd__dlclkp_1 CLK-GCLK combinational fall_transition (CLK slew 23.051 ps, GCLK load 0.5 fF) |
+| tt_100C_1v80 | ci-c8fbfcf-2026-12-20-2 | setup | 18 | 0 | 41.35 ps | -22.92 ps | +99.47 ps | sky130_fd_sc_hd__dlclkp_1 CLK-GATE setup_rising rise_constraint (CLK slew 10 ps, GATE slew 1500 ps) |
+| tt_100C_1v80 | ci-c8fbfcf-2026-12-20-2 | hold | 18 | 0 | 28.40 ps | +0.33 ps | -110.49 ps | sky130_fd_sc_hd__dlclkp_1 CLK-GATE hold_rising rise_constraint (CLK slew 10 ps, GATE slew 1500 ps) |
+| tt_100C_1v80 | ci-c8fbfcf-2026-12-20-2 | pulse width | 3 | 2 | 12.41 ps | -12.41 ps | -12.41 ps | sky130_fd_sc_hd__dlclkp_1 CLK-CLK min_pulse_width fall_constraint (CLK slew 10 ps) |
 
 ## Pass tests
 

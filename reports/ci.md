@@ -1,4 +1,4 @@
-# Characterisation run ci-ba598a1-2026-12-20
+# Characterisation run ci-c8fbfcf-2026-12-20-1
 
 Written by `ogrin characterize` (src/characterize/write.rs) into build/runs/RUN/summary.md; reports/ci.md is its copy for the CI flow. Inserted counts are index values added on each axis.
 
@@ -60,4 +60,4 @@ Bounds: delay and slew 5% or 2 ps at unseen points, constraints 3 ps; searches t
 
 Nothing was left out.
 
-The run simulated 17691 transients and took 2385 from the cache, with 12 bench loads, in 28 min 12 s on 2 workers.
+The run simulated 17691 transients and took 2385 from the cache, with 12 bench loads, in 25 min 21 s on 2 workers.
