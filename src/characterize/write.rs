@@ -185,12 +185,14 @@ fn old_timing<'a>(pin: Option<&'a Group>, related: &str, timing_type: Option<&st
     })
 }
 
-fn push_items(group: &mut Group, items: Vec<Item>) {
-    group.items.extend(items);
+// A table template this run defined, else the one the earlier library defines.
+fn template_definition<'a>(templates: &'a BTreeMap<String, Group>, previous: Option<&'a Group>, name: &str) -> Option<&'a Group> {
+    templates.get(name).or_else(|| previous?.groups("lu_table_template").find(|group| group.name() == Some(name)))
 }
 
 fn cell_group(cell: &Cell, result: &CellResult, old: Option<&Group>, previous: Option<&Group>, units: &Units, templates: &mut BTreeMap<String, Group>, misses: &mut Vec<String>) -> Result<Group> {
-    let plans = if constraint::checks(cell)?.is_empty() { None } else { Some(constraint::plans(cell)?) };
+    let checks = constraint::checks(cell)?;
+    let plans = if checks.is_empty() { None } else { Some(constraint::plans(cell)?) };
     let mut group = Group::new("cell", vec![text(&result.full_name)]);
     group.push_simple("area", number(result.area));
     if let Some(kind) = &cell.clock_gating_integrated_cell {
@@ -211,7 +213,7 @@ fn cell_group(cell: &Cell, result: &CellResult, old: Option<&Group>, previous: O
         }
         Some(Err(error)) => misses.push(format!("{}/{}/leakage: failed, {}", result.full_name, result.corner, one_line(&format!("{error:#}")))),
         None => {
-            push_items(&mut group, old_simples(old, &["cell_leakage_power"]));
+            group.items.extend(old_simples(old, &["cell_leakage_power"]));
             for leakage in old.into_iter().flat_map(|old| old.groups("leakage_power")) {
                 group.push_group(leakage.clone());
             }
@@ -226,7 +228,6 @@ fn cell_group(cell: &Cell, result: &CellResult, old: Option<&Group>, previous: O
     }
 
     // INPUT PINS
-    let checks = constraint::checks(cell)?;
     for pin in &cell.inputs {
         let old_input = old_pin(old, pin);
         let mut group_pin = pin_group(pin, "input");
@@ -250,7 +251,7 @@ fn cell_group(cell: &Cell, result: &CellResult, old: Option<&Group>, previous: O
                 group_pin.push_simple("fall_capacitance", number(capacitance.fall / units.capacitance));
             }
             Some((_, Err(error))) => misses.push(format!("{}/{}/capacitance/{pin}: failed, {}", result.full_name, result.corner, one_line(&format!("{error:#}")))),
-            None => push_items(&mut group_pin, old_simples(old_input, &["capacitance", "rise_capacitance", "fall_capacitance"])),
+            None => group_pin.items.extend(old_simples(old_input, &["capacitance", "rise_capacitance", "fall_capacitance"])),
         }
 
         // CONSTRAINTS
@@ -358,10 +359,7 @@ fn cell_group(cell: &Cell, result: &CellResult, old: Option<&Group>, previous: O
     // LOAD AND SLEW LIMITS
     // Taken from the cell's final tables, the earlier file's included, so a filtered run writes the
     // limits a full one would.
-    limits::annotate(&mut group, &|template| {
-        let definition = templates.get(template).or_else(|| previous.and_then(|library| library.groups("lu_table_template").find(|group| group.name() == Some(template))))?;
-        Some((1..=2).map_while(|position| definition.simple(&format!("variable_{position}")).map(|value| value.as_str().to_string())).collect())
-    })?;
+    limits::annotate(&mut group, &|template| template_definition(templates, previous, template).map(liberty::variables_of))?;
 
     if let Some(latch) = &cell.latch {
         let mut group_latch = Group::new("latch", vec![text(&latch.states[0]), text(&latch.states[1])]);
@@ -442,14 +440,8 @@ pub fn library(name: &str, conditions: &Conditions, description: &Description, c
         for (pin, _, table) in tables_of(cell) {
             let template = table.name().ok_or_else(|| anyhow!("{}: a {} group has no template", cell.title(), table.kind))?.to_string();
             if !used.contains_key(&template) {
-                let definition = match templates.get(&template) {
-                    Some(definition) => definition.clone(),
-                    None => previous
-                        .and_then(|library| library.groups("lu_table_template").find(|group| group.name() == Some(template.as_str())))
-                        .cloned()
-                        .ok_or_else(|| anyhow!("{}: table template {template} is defined neither by this run nor by the earlier library", cell.title()))?,
-                };
-                used.insert(template.clone(), definition);
+                let definition = template_definition(&templates, previous, &template).ok_or_else(|| anyhow!("{}: table template {template} is defined neither by this run nor by the earlier library", cell.title()))?;
+                used.insert(template.clone(), definition.clone());
             }
             if pin.simple("direction").map(|value| value.as_str()) == Some("output") && table.kind == TABLE_NAMES[0] {
                 let index = Table::from_group(table).with_context(|| format!("{} pin {}", cell.title(), pin.title()))?.index_1;

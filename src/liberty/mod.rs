@@ -8,7 +8,7 @@ pub use ast::{Group, Item, Value};
 pub use parser::{parse, parse_file, ParseError};
 pub use table::Table;
 pub use views::{
-    cell, pin, template_variables, timing_groups, DriverWaveform, Header, OperatingConditions,
+    cell, pin, template_variables, timing_groups, variables_of, DriverWaveform, Header, OperatingConditions,
     Thresholds, TimingView, Units,
 };
 pub use writer::write;

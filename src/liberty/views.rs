@@ -298,13 +298,16 @@ pub fn template_variables(lib: &Group, template: &str) -> Option<Vec<String>> {
     let group = lib
         .group_named("lu_table_template", template)
         .or_else(|| lib.group_named("power_lut_template", template))?;
-    Some(
-        ["variable_1", "variable_2", "variable_3"]
-            .iter()
-            .filter_map(|v| group.simple(v))
-            .map(|v| v.as_str().to_string())
-            .collect(),
-    )
+    Some(variables_of(group))
+}
+
+// variable_1, variable_2 of one template group.
+pub fn variables_of(template: &Group) -> Vec<String> {
+    ["variable_1", "variable_2", "variable_3"]
+        .iter()
+        .filter_map(|v| template.simple(v))
+        .map(|v| v.as_str().to_string())
+        .collect()
 }
 
 #[derive(Clone, Copy, Debug)]
