@@ -598,6 +598,13 @@ fn nice_step(raw: f64) -> f64 {
 }
 
 /// Bins that follow the values.
+/// The least and the greatest of some values; none where there is no finite one.
+pub fn span(values: &[f64]) -> Option<(f64, f64)> {
+    let least = values.iter().copied().fold(f64::INFINITY, f64::min);
+    let greatest = values.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+    (least.is_finite() && greatest.is_finite()).then_some((least, greatest))
+}
+
 pub fn binned(values: &[f64]) -> Result<Histogram> {
     histogram(values, &bin_edges(values)?)
 }
@@ -868,10 +875,17 @@ pub(crate) mod tests {
         assert!(error.contains("NaN (number 2 of 2)"), "{error}");
     }
 
+    #[test]
+    fn span_takes_the_least_and_greatest_in_either_order() {
+        assert_eq!(span(&[3.0, -1.0, 2.0]), Some((-1.0, 3.0)));
+        assert_eq!(span(&[2.0, -1.0, 3.0]), Some((-1.0, 3.0)));
+        assert_eq!(span(&[]), None);
+        assert_eq!(span(&[f64::INFINITY]), None);
+    }
+
     fn covers(values: &[f64]) -> Histogram {
         let binned = binned(values).unwrap();
-        let least = values.iter().copied().fold(f64::INFINITY, f64::min);
-        let greatest = values.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+        let (least, greatest) = span(values).unwrap();
         let edges = &binned.edges;
         assert!(edges[0] <= least && greatest < edges[edges.len() - 1], "{edges:?} for {values:?}");
         assert!(edges.contains(&0.0), "{edges:?}");

@@ -1,4 +1,4 @@
-use super::compare::{binned, class_figures, trimmed, Class, Entry, Histogram};
+use super::compare::{binned, class_figures, span, trimmed, Class, Entry, Histogram};
 use anyhow::{Context, Result};
 use std::fmt::Write;
 
@@ -46,9 +46,7 @@ pub fn class_panels(entries: &[Entry]) -> Result<Vec<Panel>> {
         if figures.len() < members {
             write!(title, ", {} without figure", members - figures.len())?;
         }
-        if !figures.is_empty() {
-            let least = figures.iter().copied().fold(f64::INFINITY, f64::min);
-            let greatest = figures.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+        if let Some((least, greatest)) = span(&figures) {
             write!(title, ", least {} and greatest {}", trimmed(least, 2), trimmed(greatest, 2))?;
         }
         panels.push(Panel {

@@ -1,5 +1,5 @@
 use super::compare::{
-    binned, class_figures, summarize, trimmed, Bounds, Class, Entry, Summary, RAMP_MATCH,
+    binned, class_figures, span, summarize, trimmed, Bounds, Class, Entry, Summary, RAMP_MATCH,
     RELATIVE_FLOOR,
 };
 use super::finding::{Finding, Severity};
@@ -133,15 +133,15 @@ fn text_histogram(entries: &[Entry], class: Class, members: usize) -> String {
             return text;
         }
     };
-    let least = figures.iter().copied().fold(f64::INFINITY, f64::min);
-    let greatest = figures.iter().copied().fold(f64::NEG_INFINITY, f64::max);
-    let _ = writeln!(
-        text,
-        "Error, shipped minus Ogrin's, in {}, against the number of entries. The least is {} and the greatest {}.\n",
-        class.unit(),
-        figure(class, least, true),
-        figure(class, greatest, true)
-    );
+    if let Some((least, greatest)) = span(&figures) {
+        let _ = writeln!(
+            text,
+            "Error, shipped minus Ogrin's, in {}, against the number of entries. The least is {} and the greatest {}.\n",
+            class.unit(),
+            figure(class, least, true),
+            figure(class, greatest, true)
+        );
+    }
 
     let tallest = counts.counts.iter().copied().max().unwrap_or(0);
     let per_mark = tallest.div_ceil(BAR_WIDTH).max(1);

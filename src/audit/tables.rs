@@ -1,4 +1,4 @@
-use super::compare::{Axis, Bounds, Class, Entry, Judgement, Summary};
+use super::compare::{span, Axis, Bounds, Class, Entry, Judgement, Summary};
 use super::finding::{Finding, Severity};
 use crate::cells::{Cell, Kind};
 use crate::characterize::constraint::{self, Check, ConstraintEvaluator, Verdict};
@@ -378,11 +378,6 @@ fn describe_states(verdicts: &[PointVerdict]) -> String {
             }
         }
     }
-    let span = |values: &[f64]| -> Option<(f64, f64)> {
-        let low = values.iter().copied().fold(f64::INFINITY, f64::min);
-        let high = values.iter().copied().fold(f64::NEG_INFINITY, f64::max);
-        (low.is_finite() && high.is_finite()).then_some((low, high))
-    };
     let mut parts = Vec::new();
     if let Some((low, high)) = span(&pushouts) {
         parts.push(format!("delay pushout {low:.1}% to {high:.1}%"));
