@@ -377,7 +377,9 @@ transients before insertion and at most 39,047. The run simulated 17,691 and too
 with 12 bench loads, which is 0.17 s of CPU a simulated transient with the loads included. The audit
 counted 3,344 transients and took 3,927, of which 215 were simulated. The tables of this run are those of
 run ci-ba598a1-2026-12-20 to the last digit; the run took 28.2 min there on the same two cores, and no
-change since touches the measurement, so the difference is the machine's.
+change since touches the measurement, so the difference is the machine's. The commits after c8fbfcf
+only restructure the writer and the audit report: `.ci/run` on a fresh clone of 8efc482, on all cores
+of the machine, passed and wrote the four libraries of the timed run byte for byte.
 
 Two changes made the latches fit the budget. The first run of this flow (ci-51e99bb-2026-12-20,
 characterisation only, on the same two cores) took 34.5 min with 43 bench loads, because a pool slot
