@@ -112,8 +112,19 @@ fn workers(text: &str) -> Result<usize, String> {
     }
 }
 
-fn main() -> Result<()> {
-    let cli = Cli::parse();
+// An error ends the command with its message and causes, never a trace: RUST_BACKTRACE may be set for
+// ngspice's sake, and anyhow would print one under every user error.
+fn main() -> std::process::ExitCode {
+    match command(Cli::parse()) {
+        Ok(()) => std::process::ExitCode::SUCCESS,
+        Err(error) => {
+            eprintln!("error: {error:#}");
+            std::process::ExitCode::FAILURE
+        }
+    }
+}
+
+fn command(cli: Cli) -> Result<()> {
     match cli.command {
         Commands::Characterize { selection: Selection { flow, cell, corner, jobs }, arc, count } => {
             let options = ogrin::characterize::Options { flow, cells: cell, corners: corner, arcs: arc, jobs, count };

@@ -251,6 +251,9 @@ pub fn run(pending: &Path, left_out: &Path, cache_folder: &Path, parts: &[Part],
     }
     let pending_text = std::fs::read_to_string(pending).with_context(|| format!("cannot read the pending list {}", pending.display()))?;
     let rows = parse_pending(&pending_text, &pending.display().to_string())?;
+    if !left_out.is_file() {
+        bail!("{} is missing: only a whole run of the flow (characterize without --cell, --corner or --arc) writes the left-out list, and runs narrower than that keep it current", left_out.display());
+    }
     let left_out_text = std::fs::read_to_string(left_out).with_context(|| format!("cannot read the run's left-out list {}", left_out.display()))?;
     let entries = parse_left_out(&left_out_text, &left_out.display().to_string())?;
     if !cache_folder.is_dir() {
@@ -438,7 +441,7 @@ mod tests {
         let message = error(run(&case("absent.pending"), &case("good_left_out.txt"), &case("cache"), &parts(), &case("no_cases.toml"), &case("liberty")));
         assert!(message.contains("absent.pending"), "{message}");
         let message = error(run(&case("good.pending"), &case("absent_left_out.txt"), &case("cache"), &parts(), &case("no_cases.toml"), &case("liberty")));
-        assert!(message.contains("absent_left_out.txt"), "{message}");
+        assert!(message.contains("absent_left_out.txt is missing: only a whole run of the flow"), "{message}");
         let message = error(run(&case("good.pending"), &case("good_left_out.txt"), &case("absent_cache"), &parts(), &case("no_cases.toml"), &case("liberty")));
         assert!(message.contains("absent_cache") && message.contains("missing"), "{message}");
         let message = error(run(&case("good.pending"), &case("good_left_out.txt"), &case("cache"), &[], &case("no_cases.toml"), &case("liberty")));

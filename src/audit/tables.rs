@@ -433,6 +433,36 @@ pub fn criterion_judgement(entries: &[&Entry], bounds: &Bounds, own_table: &OwnT
     (severity, seen, action)
 }
 
+/// Severity, what was seen and the action for one delay or slew table. A shipped value more than the
+/// bound below Ogrin's is optimistic for setup, and only that asks for uncertainty; one above it is
+/// pessimistic, which is safe for setup, wastes margin there and is optimistic for hold.
+pub fn delay_judgement(group: &[&Entry], bounds: &Bounds, own_table: &OwnTable) -> (Severity, String, String) {
+    let of = |judgement: Judgement| group.iter().copied().filter(move |entry| entry.judgement(bounds) == judgement);
+    let below = of(Judgement::Optimistic).count();
+    let above = of(Judgement::Pessimistic).count();
+    let median = Summary::of(group).median_signed;
+    let worst = greatest(group.iter().copied(), |entry| entry.absolute().abs()).expect("a group holds at least one entry");
+    let seen = format!(
+        "median {} against Ogrin, worst {:+.1} ps ({}) at {}, {below} of {} below Ogrin's by more than the bound (optimistic for setup) and {above} above it (pessimistic for setup)",
+        median.map(|median| format!("{median:+.1}%")).unwrap_or_else(|| "not defined".to_string()),
+        worst.absolute() * 1e12,
+        worst.relative().map(|relative| format!("{:+.1}%", relative * 100.0)).unwrap_or_else(|| "no relative error".to_string()),
+        worst.point(),
+        group.len()
+    );
+    let short = greatest(of(Judgement::Optimistic), |entry| -entry.absolute()).map(|entry| whole_ps(-entry.absolute() * 1e12));
+    let long = greatest(of(Judgement::Pessimistic), Entry::absolute).map(|entry| whole_ps(entry.absolute() * 1e12));
+    let (severity, action) = match (short, long) {
+        (Some(short), long) => {
+            let also = long.map(|long| format!("; elsewhere it lies up to {long:.0} ps above Ogrin's, which hold checks should not rely on")).unwrap_or_default();
+            (Severity::Warning, format!("allow {short:.0} ps of uncertainty on setup paths through this arc, where the shipped value is up to {short:.0} ps short{also}{}", own_table.instead()))
+        }
+        (None, Some(long)) => (Severity::Warning, format!("keep the table for setup, which is safe but wastes up to {long:.0} ps of margin; it is optimistic for hold by as much{}", own_table.instead())),
+        (None, None) => (Severity::Info, "trust the table".to_string()),
+    };
+    (severity, seen, action)
+}
+
 pub fn criterion_findings(context: &Context, verdicts: &[TableVerdict], bounds: &Bounds) -> Result<Vec<Finding>> {
     let plans = constraint::plans(context.cell)?;
     let mut findings = Vec::new();
@@ -474,24 +504,7 @@ pub fn table_findings(context: &Context, entries: &[Entry], own_tables: &BTreeMa
     for (key, group) in by_table {
         let first = group[0];
         let own_table = own_tables.get(&key).ok_or_else(|| anyhow!("{key}: the audit lost where Ogrin's table is"))?;
-        let within = group.iter().all(|entry| entry.judgement(&bounds) == Judgement::Within);
-        let below = group.iter().filter(|entry| entry.judgement(&bounds) == Judgement::Optimistic).count();
-        let median = Summary::of(&group).median_signed;
-        let worst = group.iter().copied().max_by(|a, b| a.absolute().abs().total_cmp(&b.absolute().abs()).then_with(|| b.order(a))).expect("a group holds at least one entry");
-        let seen = format!(
-            "median {} against Ogrin, worst {:+.1} ps ({}) at {}, {below} of {} below Ogrin's by more than the bound (optimistic for setup)",
-            median.map(|median| format!("{median:+.1}%")).unwrap_or_else(|| "not defined".to_string()),
-            worst.absolute() * 1e12,
-            worst.relative().map(|relative| format!("{:+.1}%", relative * 100.0)).unwrap_or_else(|| "no relative error".to_string()),
-            worst.point(),
-            group.len()
-        );
-        let margin = (worst.absolute().abs() * 1e12).ceil();
-        let (severity, action) = if within {
-            (Severity::Info, "trust the table".to_string())
-        } else {
-            (Severity::Warning, format!("allow {margin:.0} ps of uncertainty on paths through this arc{}", own_table.instead()))
-        };
+        let (severity, seen, action) = delay_judgement(&group, &bounds, own_table);
         findings.push(Finding {
             cell: first.cell.clone(),
             pin: first.pin.clone(),
@@ -511,7 +524,7 @@ pub fn table_findings(context: &Context, entries: &[Entry], own_tables: &BTreeMa
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::audit::compare::tests::{pulse, tested};
+    use crate::audit::compare::tests::{delay, pulse, tested};
     use crate::audit::structure::read_shipped;
     use std::path::Path;
 
@@ -620,6 +633,40 @@ mod tests {
             assert!(seen.ends_with("by up to 30.0 ps below Ogrin's value, at (CLK slew 500 ps, GATE slew 10 ps)"), "{seen}");
             assert!(action.starts_with("the shipped check is optimistic, so raise it by 30 ps"), "{action}");
         }
+    }
+
+    // DELAY JUDGEMENT
+
+    fn delayed(entries: &[Entry]) -> (Severity, String, String) {
+        let points: Vec<&Entry> = entries.iter().collect();
+        delay_judgement(&points, &Bounds::of(&crate::characterize::Method::default()), &OwnTable::NotWritten)
+    }
+
+    // The bound at 100 ps is 5 ps: 94 ps is short of Ogrin's by more, 106 ps long by more.
+    #[test]
+    fn a_delay_finding_acts_on_its_own_sign() {
+        let short = delay(Class::ClockGate, 0.01 * NS, 94.0 * PS, 100.0 * PS);
+        let long = delay(Class::ClockGate, 0.5 * NS, 106.0 * PS, 100.0 * PS);
+        let inside = delay(Class::ClockGate, 1.5 * NS, 104.9 * PS, 100.0 * PS);
+        for entries in [[short.clone(), inside.clone()], [inside.clone(), short.clone()]] {
+            let (severity, seen, action) = delayed(&entries);
+            assert_eq!(severity, Severity::Warning);
+            assert!(seen.contains("1 of 2 below Ogrin's by more than the bound (optimistic for setup) and 0 above it"), "{seen}");
+            assert!(action.starts_with("allow 6 ps of uncertainty on setup paths through this arc, where the shipped value is up to 6 ps short ("), "{action}");
+        }
+        for entries in [[long.clone(), inside.clone()], [inside.clone(), long.clone()]] {
+            let (severity, seen, action) = delayed(&entries);
+            assert_eq!(severity, Severity::Warning);
+            assert!(seen.contains("0 of 2 below Ogrin's by more than the bound (optimistic for setup) and 1 above it"), "{seen}");
+            assert!(action.starts_with("keep the table for setup, which is safe but wastes up to 6 ps of margin"), "{action}");
+            assert!(!action.contains("uncertainty"), "{action}");
+        }
+        for entries in [[short.clone(), long.clone()], [long.clone(), short.clone()]] {
+            let (_, _, action) = delayed(&entries);
+            assert!(action.starts_with("allow 6 ps of uncertainty on setup paths") && action.contains("elsewhere it lies up to 6 ps above Ogrin's"), "{action}");
+        }
+        let (severity, _, action) = delayed(&[inside]);
+        assert_eq!((severity, action.as_str()), (Severity::Info, "trust the table"));
     }
 
     #[test]

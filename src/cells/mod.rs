@@ -92,7 +92,7 @@ impl Description {
         self.cells
             .iter()
             .find(|cell| cell.name == short)
-            .with_context(|| format!("{} has no description for cell '{name}'", self.kit.name))
+            .with_context(|| format!("{} has no description for cell '{name}'; cells/{}.toml describes {}", self.kit.name, self.kit.name, self.cells.iter().map(|cell| cell.name.as_str()).collect::<Vec<_>>().join(", ")))
     }
 
     pub fn full_name(&self, cell: &Cell) -> String {
@@ -195,7 +195,11 @@ pub fn expand(path: &str) -> Result<PathBuf> {
 fn expand_under(path: &str, root: Option<&str>) -> Result<PathBuf> {
     let mut text = path.to_string();
     if text.contains("$PDK_ROOT") {
-        let root = root.context("PDK_ROOT is not set; it names the folder that holds sky130A")?;
+        let root = match root {
+            None => bail!("PDK_ROOT is not set; it names the folder that holds sky130A"),
+            Some("") => bail!("PDK_ROOT is set but empty; it must name the folder that holds sky130A"),
+            Some(root) => root,
+        };
         text = text.replace("$PDK_ROOT", root);
     }
     Ok(PathBuf::from(text))
@@ -228,9 +232,27 @@ pub fn shipped_liberty(kit: &Kit, corner: &str) -> Result<PathBuf> {
     let path = expand(&kit.liberty.replace("{corner}", corner))?;
     if !path.is_file() {
         check_kit(kit)?;
-        bail!("{} ships no corner '{corner}' (no file {})", kit.name, path.display());
+        bail!("{} ships no corner '{corner}' (no file {}); its corners are {}", kit.name, path.display(), shipped_corners(kit)?.join(", "));
     }
     Ok(path)
+}
+
+// Every corner the kit's Liberty folder holds a file for, by the kit's file name pattern.
+pub fn shipped_corners(kit: &Kit) -> Result<Vec<String>> {
+    let pattern = expand(&kit.liberty)?;
+    let folder = pattern.parent().context("the kit's Liberty path names no folder")?;
+    let name = pattern.file_name().and_then(|name| name.to_str()).context("the kit's Liberty path has no file name")?;
+    let (before, after) = name.split_once("{corner}").context("the kit's Liberty file name has no {corner}")?;
+    let mut corners = Vec::new();
+    for entry in std::fs::read_dir(folder).with_context(|| format!("cannot read {}", folder.display()))? {
+        let file = entry?.file_name();
+        let Some(file) = file.to_str() else { continue };
+        if let Some(corner) = file.strip_prefix(before).and_then(|rest| rest.strip_suffix(after)) {
+            corners.push(corner.to_string());
+        }
+    }
+    corners.sort();
+    Ok(corners)
 }
 
 pub fn process_of(corner: &str) -> Result<&str> {
@@ -279,6 +301,9 @@ mod tests {
         let description = Description::for_kit("sky130_fd_sc_hd").unwrap();
         let error = shipped_liberty(&description.kit, "tt_999C_9v99").unwrap_err().to_string();
         assert!(error.contains("ships no corner 'tt_999C_9v99'"), "{error}");
+        assert!(error.contains("; its corners are ff_100C_1v65, ff_100C_1v95,") && error.contains(", tt_025C_1v80, tt_100C_1v80"), "{error}");
+        let error = format!("{:#}", description.cell("clkinv_2").unwrap_err());
+        assert_eq!(error, "sky130_fd_sc_hd has no description for cell 'clkinv_2'; cells/sky130_fd_sc_hd.toml describes dlclkp_1, clkinv_1, dlxtp_1, dlxbn_2");
         assert!(process_of("xx_025C_1v80").is_err());
     }
 
@@ -295,6 +320,8 @@ mod tests {
         assert!(error.starts_with("no sky130A kit with sky130_fd_sc_hd was found under /nonexistent/pdk (PDK_ROOT)"), "{error}");
         let error = check_kit_under(&description.kit, None).unwrap_err().to_string();
         assert!(error.contains("PDK_ROOT is not set"), "{error}");
+        let error = check_kit_under(&description.kit, Some("")).unwrap_err().to_string();
+        assert_eq!(error, "PDK_ROOT is set but empty; it must name the folder that holds sky130A");
         std::fs::remove_dir_all(&empty).unwrap();
         check_kit(&description.kit).unwrap();
     }

@@ -335,6 +335,29 @@ impl Work {
     pub fn is_empty(&self) -> bool {
         self.delays.is_empty() && self.checks.is_empty() && self.pins.is_empty() && !self.leakage
     }
+
+    // What this work measures, by the names that the run's record and the left-out list give it after
+    // CELL/CORNER/.
+    pub fn slots(&self, cell: &Cell) -> Result<Vec<String>> {
+        let mut slots: Vec<String> = self.delays.iter().map(delay::DelayArc::label).collect();
+        if !self.checks.is_empty() {
+            let plans = constraint::plans(cell)?;
+            slots.extend(self.checks.iter().map(|check| plans.name(*check)));
+        }
+        slots.extend(self.pins.iter().map(|pin| format!("capacitance/{pin}")));
+        if self.leakage {
+            slots.push("leakage".to_string());
+        }
+        Ok(slots)
+    }
+}
+
+// The left-out list after a run that measured only some parts: the lines of what it measured give way
+// to what it left out now, and every other line stays.
+pub fn merge_left_out(earlier: &str, measured: &[String], misses: &[String]) -> String {
+    let mut lines: Vec<&str> = earlier.lines().filter(|line| !measured.iter().any(|label| line.split(": ").next() == Some(label.as_str()))).collect();
+    lines.extend(misses.iter().map(String::as_str));
+    lines.iter().map(|line| format!("{line}\n")).collect()
 }
 
 // The words --arc takes for a cell.
@@ -355,10 +378,19 @@ pub fn apply_arcs(description: &Description, parts: Vec<Part>, filters: &[String
         known.extend(arc_names(description.cell(name)?)?);
     }
     let known = unique(known.into_iter());
+    let one = cells.len() == 1;
     for filter in filters {
-        if !known.iter().any(|name| name.eq_ignore_ascii_case(filter)) {
-            bail!("unknown arc '{filter}': {} take{} {}", cells.join(", "), if cells.len() == 1 { "s" } else { "" }, known.join(", "));
+        if known.iter().any(|name| name.eq_ignore_ascii_case(filter)) {
+            continue;
         }
+        let mut elsewhere = false;
+        for cell in &description.cells {
+            elsewhere |= arc_names(cell)?.iter().any(|name| name.eq_ignore_ascii_case(filter));
+        }
+        if elsewhere {
+            bail!("{} {} no arc '{filter}'; {} {}", cells.join(", "), if one { "has" } else { "have" }, if one { "it takes" } else { "they take" }, known.join(", "));
+        }
+        bail!("unknown arc '{filter}': {} take{} {}", cells.join(", "), if one { "s" } else { "" }, known.join(", "));
     }
     let mut kept = Vec::new();
     let mut untouched = Vec::new();
@@ -536,6 +568,17 @@ pub fn count(flow: &Flow, description: &Description, corners: &[CornerData], par
     Ok(rows)
 }
 
+// The count as a table whose columns are as wide as their longest entry.
+pub fn count_table(rows: &[(String, String, String, usize)], expected: usize, most: usize) -> String {
+    let mut lines: Vec<[String; 4]> = vec![["cell".into(), "corner".into(), "job type".into(), "transients".into()]];
+    lines.extend(rows.iter().map(|(cell, corner, kind, number)| [cell.clone(), corner.clone(), kind.clone(), number.to_string()]));
+    lines.push(["total before insertion".into(), String::new(), String::new(), expected.to_string()]);
+    lines.push(["total at most".into(), String::new(), String::new(), most.to_string()]);
+    let width = |column: usize| lines.iter().map(|line| line[column].chars().count()).max().unwrap_or(0);
+    let (cell, corner, kind, number) = (width(0), width(1), width(2), width(3));
+    lines.iter().map(|line| format!("{:<cell$}  {:<corner$}  {:<kind$}  {:>number$}\n", line[0], line[1], line[2], line[3])).collect()
+}
+
 pub fn run(options: &Options) -> Result<()> {
     let flow = Flow::read(options.flow.as_deref())?;
     let description = Description::for_kit(&flow.kit)?;
@@ -552,14 +595,9 @@ pub fn run(options: &Options) -> Result<()> {
     let corners = read_corners(&description, &corners_selected)?;
 
     let rows = count(&flow, &description, &corners, &parts, &options.arcs)?;
-    println!("{:<28} {:<14} {:<38} {:>10}", "cell", "corner", "job type", "transients");
-    for (cell, corner, kind, number) in &rows {
-        println!("{cell:<28} {corner:<14} {kind:<38} {number:>10}");
-    }
     let expected: usize = rows.iter().filter(|row| !row.2.contains("at most")).map(|row| row.3).sum();
     let most: usize = rows.iter().filter(|row| !row.2.contains("before insertion")).map(|row| row.3).sum();
-    println!("{:<28} {:<14} {:<38} {:>10}", "total before insertion", "", "", expected);
-    println!("{:<28} {:<14} {:<38} {:>10}", "total at most", "", "", most);
+    print!("{}", count_table(&rows, expected, most));
     if options.count {
         return Ok(());
     }
@@ -568,13 +606,8 @@ pub fn run(options: &Options) -> Result<()> {
     let root = std::env::current_dir()?;
     let partial = !options.arcs.is_empty() || !options.cells.is_empty();
     let mut previous: BTreeMap<(String, String), Group> = BTreeMap::new();
-    for library in &flow.libraries {
-        for corner in corners_of(&parts.iter().filter(|part| part.library == library.name).cloned().collect::<Vec<_>>()) {
-            let path = liberty_path(&root, &library.name, &corner);
-            if partial && path.is_file() {
-                previous.insert((library.name.clone(), corner.clone()), earlier_library(&path, &library.name, &corner)?);
-            }
-        }
+    if partial {
+        previous = earlier_libraries(&root, &flow, &description, &parts, &options.arcs)?;
     }
 
     let started = std::time::Instant::now();
@@ -650,8 +683,20 @@ pub fn run(options: &Options) -> Result<()> {
     }
     let listing = misses.join("\n") + if misses.is_empty() { "" } else { "\n" };
     std::fs::write(run_dir.join("misses.txt"), &listing)?;
+
+    // Only a whole run of the flow starts the left-out list; a narrower one keeps it current.
+    let left_out = liberty_dir.join("left_out.txt");
     if !partial && options.corners.is_empty() {
-        std::fs::write(liberty_dir.join("left_out.txt"), &listing)?;
+        std::fs::write(&left_out, &listing)?;
+    } else if left_out.is_file() {
+        let mut measured = Vec::new();
+        for part in &parts {
+            let cell = description.cell(&part.cell)?;
+            let full_name = description.full_name(cell);
+            measured.extend(Work::of(cell, &options.arcs)?.slots(cell)?.into_iter().map(|slot| format!("{full_name}/{}/{slot}", part.corner)));
+        }
+        let earlier = std::fs::read_to_string(&left_out).with_context(|| format!("cannot read {}", left_out.display()))?;
+        std::fs::write(&left_out, merge_left_out(&earlier, &measured, &misses))?;
     }
     println!("{record}");
     println!(
@@ -663,6 +708,30 @@ pub fn run(options: &Options) -> Result<()> {
         cache::size(&root.join("build/cache"))?
     );
     Ok(())
+}
+
+// The libraries a filtered run merges into. Each must exist and hold every group that the run leaves
+// to it, since the run rewrites only what it measures and copies the rest.
+pub fn earlier_libraries(root: &Path, flow: &Flow, description: &Description, parts: &[Part], arcs: &[String]) -> Result<BTreeMap<(String, String), Group>> {
+    let mut found = BTreeMap::new();
+    for library in &flow.libraries {
+        let ours: Vec<Part> = parts.iter().filter(|part| part.library == library.name).cloned().collect();
+        for corner in corners_of(&ours) {
+            let path = liberty_path(root, &library.name, &corner);
+            let shown = path.strip_prefix(root).unwrap_or(&path).display().to_string();
+            if !path.is_file() {
+                bail!("{shown} is not written yet, and a run filtered by --cell or --arc only rewrites part of a library: a whole run of library {} at {corner} (--corner {corner} without --cell or --arc) writes it first", library.name);
+            }
+            let earlier = earlier_library(&path, &library.name, &corner)?;
+            let measured: Vec<(String, Work)> = ours.iter().filter(|part| part.corner == corner).map(|part| Ok((part.cell.clone(), Work::of(description.cell(&part.cell)?, arcs)?))).collect::<Result<_>>()?;
+            let lacking = write::unheld(description, &library.cells, &measured, &earlier)?;
+            if !lacking.is_empty() {
+                bail!("{shown} lacks what this filtered run would keep from it: {}; add them to --cell and --arc, or run the whole library at {corner}", lacking.join(", "));
+            }
+            found.insert((library.name.clone(), corner), earlier);
+        }
+    }
+    Ok(found)
 }
 
 // A library that a filtered run rewrites must read cleanly and be the one of its name and corner.
@@ -879,7 +948,11 @@ mod tests {
         let error = format!("{:#}", run(&wrong).unwrap_err());
         assert_eq!(error, "unknown arc 'BOGUS': clkinv_1 takes delay, A-Y, capacitance, leakage");
         wrong.arcs = vec!["setup".to_string()];
-        assert!(format!("{:#}", run(&wrong).unwrap_err()).starts_with("unknown arc 'setup'"));
+        assert_eq!(format!("{:#}", run(&wrong).unwrap_err()), "clkinv_1 has no arc 'setup'; it takes delay, A-Y, capacitance, leakage");
+        wrong.cells = vec!["clkinv_1".to_string(), "dlclkp_1".to_string()];
+        wrong.arcs = vec!["D-Q".to_string()];
+        assert_eq!(format!("{:#}", run(&wrong).unwrap_err()), "dlclkp_1, clkinv_1 have no arc 'D-Q'; they take delay, CLK-GCLK, setup, hold, pulse, capacitance, leakage, A-Y");
+        wrong.cells = vec!["clkinv_1".to_string()];
         wrong.arcs = Vec::new();
         wrong.cells = vec!["clkinv_2".to_string()];
         assert_eq!(format!("{:#}", run(&wrong).unwrap_err()), "cell 'clkinv_2' is not in flow ci, which has dlclkp_1, clkinv_1, dlxtp_1, dlxbn_2");
@@ -915,6 +988,32 @@ mod tests {
         assert!(clock < whole && setup < whole && leakage < clock, "{whole} {clock} {setup} {leakage}");
         assert_eq!(total(&["CLK-GCLK", "setup", "hold", "pulse", "capacitance", "leakage"]), whole);
         assert_eq!(total(&["delay"]), clock);
+    }
+
+    #[test]
+    fn a_narrower_run_renews_only_its_own_lines_of_the_left_out_list() {
+        let earlier = "c/tt/setup_rising/rise_constraint: left out, off by 4 ps\nc/tt/CLK-GCLK: failed, no crossing\nc/ff/setup_rising/rise_constraint: left out, off by 5 ps\n";
+        let measured = vec!["c/tt/setup_rising/rise_constraint".to_string(), "c/tt/hold_rising/rise_constraint".to_string()];
+        let misses = vec!["c/tt/hold_rising/rise_constraint: left out, off by 3.5 ps".to_string()];
+        assert_eq!(merge_left_out(earlier, &measured, &misses), "c/tt/CLK-GCLK: failed, no crossing\nc/ff/setup_rising/rise_constraint: left out, off by 5 ps\nc/tt/hold_rising/rise_constraint: left out, off by 3.5 ps\n");
+        assert_eq!(merge_left_out("", &measured, &[]), "");
+        let description = Description::for_kit("sky130_fd_sc_hd").unwrap();
+        let gate = description.cell("dlclkp_1").unwrap();
+        assert_eq!(Work::of(gate, &["setup".to_string(), "leakage".to_string()]).unwrap().slots(gate).unwrap(), ["setup_rising/rise_constraint", "setup_rising/fall_constraint", "leakage"]);
+        assert_eq!(Work::of(gate, &["capacitance".to_string()]).unwrap().slots(gate).unwrap(), ["capacitance/CLK", "capacitance/GATE"]);
+    }
+
+    // The number column lines up whatever the length of a job type.
+    #[test]
+    fn count_columns_follow_the_longest_entry() {
+        let rows = vec![
+            ("sky130_fd_sc_hd__dlclkp_1".to_string(), "tt_025C_1v80".to_string(), "pulse width, 3 searches an entry, before insertion".to_string(), 144),
+            ("sky130_fd_sc_hd__clkinv_1".to_string(), "tt_025C_1v80".to_string(), "leakage".to_string(), 2),
+        ];
+        let table = count_table(&rows, 146, 900);
+        let ends: Vec<usize> = table.lines().map(|line| line.trim_end().chars().count()).collect();
+        assert!(ends.iter().all(|end| *end == ends[0]), "{table}");
+        assert!(table.lines().nth(1).unwrap().ends_with("before insertion         144"), "{table}");
     }
 
     // Two runs of one flow on one commit and day keep two folders, and so two records.

@@ -2,7 +2,7 @@ use super::delay::TABLE_NAMES;
 use super::refine::Refined;
 use super::stimulus::Conditions;
 use super::constraint::{self, Check, Plans};
-use super::{delay, limits, CellResult, Method};
+use super::{delay, limits, CellResult, Method, Work};
 use crate::cells::{Cell, Description, Kind};
 use crate::liberty::{self, Group, Item, Table, Units, Value};
 use anyhow::{anyhow, bail, Context as _, Result};
@@ -188,6 +188,46 @@ fn old_timing<'a>(pin: Option<&'a Group>, related: &str, timing_type: Option<&st
 // A table template this run defined, else the one the earlier library defines.
 fn template_definition<'a>(templates: &'a BTreeMap<String, Group>, previous: Option<&'a Group>, name: &str) -> Option<&'a Group> {
     templates.get(name).or_else(|| previous?.groups("lu_table_template").find(|group| group.name() == Some(name)))
+}
+
+// Every group of a cell that a filtered run leaves to the earlier library, and which that library lacks.
+// A filtered run writes the rest of each cell from there, so a gap would go into the new file unseen.
+pub fn unheld(description: &Description, cells: &[String], measured: &[(String, Work)], earlier: &Group) -> Result<Vec<String>> {
+    let mut lacking = Vec::new();
+    for short in cells {
+        let cell = description.cell(short)?;
+        let full_name = description.full_name(cell);
+        let old = liberty::cell(earlier, &full_name);
+        let whole = Work::of(cell, &[])?;
+        let ran = measured.iter().find(|(name, _)| name == &cell.name).map(|(_, work)| work);
+
+        // Each group the run does not measure, and whether the earlier cell holds it.
+        let mut kept: Vec<(String, bool)> = Vec::new();
+        if !ran.is_some_and(|work| work.leakage) {
+            kept.push(("leakage".to_string(), old.is_some_and(|old| old.simple("cell_leakage_power").is_some())));
+        }
+        for pin in whole.pins.iter().filter(|pin| !ran.is_some_and(|work| work.pins.contains(pin))) {
+            kept.push((format!("capacitance of {pin}"), old_pin(old, pin).and_then(|group| group.simple("capacitance")).is_some()));
+        }
+        for arc in whole.delays.iter().filter(|arc| !ran.is_some_and(|work| work.delays.iter().any(|done| done.label() == arc.label()))) {
+            kept.push((arc.label(), old_timing(old_pin(old, &arc.to), &arc.from, None).is_some()));
+        }
+        if !whole.checks.is_empty() {
+            let plans = constraint::plans(cell)?;
+            for check in whole.checks.iter().filter(|check| !ran.is_some_and(|work| work.checks.contains(check))) {
+                let (constrained, related) = plans.pins(*check);
+                let held = old_timing(old_pin(old, constrained), related, Some(plans.timing_type(*check))).and_then(|timing| timing.groups(check.table()).next()).is_some();
+                kept.push((format!("{related}-{constrained} {}", plans.name(*check)), held));
+            }
+        }
+
+        if old.is_none() && !kept.is_empty() {
+            lacking.push(format!("cell {full_name}"));
+        } else {
+            lacking.extend(kept.into_iter().filter(|(_, held)| !held).map(|(name, _)| format!("{full_name} {name}")));
+        }
+    }
+    Ok(lacking)
 }
 
 fn cell_group(cell: &Cell, result: &CellResult, old: Option<&Group>, previous: Option<&Group>, units: &Units, templates: &mut BTreeMap<String, Group>, misses: &mut Vec<String>) -> Result<Group> {

@@ -5,7 +5,7 @@ pub use clock_gate::{ample_margin, low_pulse_widths, ClockGate, LowPulseWidths};
 pub use latch::Latch;
 
 use super::refine::{Cost, Evaluate, Point, Straddle};
-use super::Context;
+use super::{Context, SEARCH_TRANSIENTS};
 use crate::cells::{Cell, Kind};
 use crate::measure::search::{neighbour_guess, row_guess, search, straddle, Probe, SearchSpec};
 use anyhow::{anyhow, bail, Context as _, Result};
@@ -166,6 +166,7 @@ impl<'a> ConstraintEvaluator<'a> {
 
     // The entry is the worst of its states, so it passes at a value where every state passes.
     fn straddle_one(&self, point: Point, value: f64, bound: f64) -> Result<Straddle> {
+        self.context.sim.plan(2 * self.states().len());
         straddle(value, bound, |x| {
             for state in self.states() {
                 self.check_runs.fetch_add(1, Ordering::Relaxed);
@@ -182,6 +183,7 @@ impl<'a> ConstraintEvaluator<'a> {
         if let Some(found) = self.references.lock().map_err(|_| anyhow!("lock poisoned"))?.get(&key) {
             return Ok(*found);
         }
+        self.context.sim.plan(1);
         let found = self.plans.reference(self.context, self.check, point, state)?;
         self.references.lock().map_err(|_| anyhow!("lock poisoned"))?.insert(key, found);
         Ok(found)
@@ -207,12 +209,19 @@ impl<'a> ConstraintEvaluator<'a> {
         let method = self.context.method;
         let (guess, half) = start.unwrap_or_else(|| (self.plans.cold_guess(self.context, self.check, point), method.cold_half_width));
         let spec = SearchSpec { guess, half_width: half, resolution: method.resolution, widenings: method.widenings, pass_above: true };
+
+        // The progress total takes the counted transients a search, and each one past them.
+        self.context.sim.plan(SEARCH_TRANSIENTS);
+        let runs = AtomicUsize::new(0);
         let attempt = |spec: &SearchSpec| {
             search(spec, |value| {
                 if self.check.is_pulse() && value <= PULSE_FLOOR {
                     return Ok(Probe::level(false));
                 }
                 self.search_runs.fetch_add(1, Ordering::Relaxed);
+                if runs.fetch_add(1, Ordering::Relaxed) >= SEARCH_TRANSIENTS {
+                    self.context.sim.plan(1);
+                }
                 self.probe(point, value, state)
             })
         };

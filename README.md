@@ -32,11 +32,16 @@ will take, per cell, corner and job type, with the same filters, and runs nothin
 more libraries, each with its cells and corners, and each library is written as
 build/liberty/NAME__CORNER.lib, one file a corner. A run filtered by `--cell` or `--arc` reads the
 libraries it rewrites before it starts, rewrites only the groups it measured, and keeps every other
-group as it was, byte for byte. Each run keeps its command line, benches, worker logs, a summary and
+group as it was, byte for byte. It therefore needs those libraries: it fails before anything runs where
+a library is not written yet (a whole run, filtered by `--corner` at most, writes it first) or lacks a
+cell or table that the run would keep, and names what is missing. Each run keeps its command line, benches, worker logs, a summary and
 each table's refinement log in build/runs/RUN/, where RUN is the flow name, the commit, the date and a
 serial, so that every run of the day keeps its own record (for example `ci-8814606-2026-12-20-2`).
-Both `characterize` and `audit` show the transients done against the count printed first, as a bar on
-a terminal and otherwise as a line every twentieth of the count (at most every 500 transients).
+Both `characterize` and `audit` show the transients done against a total, as a bar on a terminal and
+otherwise as a line every twentieth of the count (at most every 500 transients). The total starts at the
+count printed first and grows as refinement and widening searches add work, so the done count never
+passes it and never falls. build/liberty/left_out.txt lists what the last whole run of the flow left
+out; a run filtered by `--cell`, `--corner` or `--arc` renews the lines of what it measured.
 Results are cached in build/cache by a hash of everything that decides them.
 
 `ogrin audit --flow FLOW` takes `--cell`, `--corner` and `-j` too. For each corner it writes
