@@ -1,3 +1,5 @@
+mod common;
+
 use ogrin::cells::{self, Cell, Description};
 use ogrin::characterize::delay::{self, settle};
 use ogrin::characterize::refine::{self, Bound, Evaluate, Limits, Point};
@@ -16,7 +18,8 @@ use std::collections::BTreeMap;
 use std::io::{BufRead, BufReader, Write};
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
-use std::sync::{Arc, OnceLock};
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::{Arc, Barrier, OnceLock};
 use std::time::{SystemTime, UNIX_EPOCH};
 
 const KIT: &str = "sky130_fd_sc_hd";
@@ -403,6 +406,35 @@ fn cache_key_follows_temperature_and_measurement_code() {
     std::fs::remove_dir_all(&folder).ok();
 }
 
+// Sessions of one cargo test run share their cache, so a job that two of them ask for at the same
+// moment is simulated once and read by the other.
+#[test]
+fn two_sessions_asking_for_one_job_simulate_it_once() {
+    let sessions = [common::Session::clock_gate_tt("shared-first", 1), common::Session::clock_gate_tt("shared-second", 1)];
+    let start = Barrier::new(sessions.len());
+    let results: Vec<JobResult> = std::thread::scope(|scope| {
+        let handles: Vec<_> = sessions
+            .iter()
+            .map(|session| {
+                let start = &start;
+                scope.spawn(move || {
+                    let context = session.context();
+                    start.wait();
+                    context.sim.run(&context.bench, clock_gate_job(25.0)).unwrap_or_else(|error| panic!("{error:#}"))
+                })
+            })
+            .collect();
+        handles.into_iter().map(|handle| handle.join().expect("session thread")).collect()
+    });
+
+    let total = |counter: fn(&Simulator) -> &AtomicUsize| sessions.iter().map(|session| counter(&session.engine.sim).load(Ordering::Relaxed)).sum::<usize>();
+    let (runs, hits) = (total(|sim| &sim.runs), total(|sim| &sim.hits));
+    println!("two sessions asked for one job: {runs} simulated, {hits} from the cache");
+    assert_eq!(runs + hits, 2);
+    assert!(runs <= 1, "the two sessions simulated the job {runs} times");
+    assert_eq!(results[0], results[1]);
+}
+
 // NEGATIVE DELAY
 const INVERTER_SLEW: f64 = 1.5e-9;
 const INVERTER_LOAD: f64 = 0.5e-15;
@@ -484,7 +516,7 @@ fn surface(slew: f64, load: f64) -> f64 {
 struct Surface;
 
 impl Evaluate for Surface {
-    fn evaluate(&self, points: &[Point], _guesses: &[Option<Vec<f64>>]) -> anyhow::Result<Vec<Vec<f64>>> {
+    fn evaluate(&self, points: &[Point], _guesses: &[ogrin::characterize::predict::Guess]) -> anyhow::Result<Vec<Vec<f64>>> {
         Ok(points.iter().map(|&(slew, load)| vec![surface(slew, load)]).collect())
     }
 }
@@ -583,4 +615,6 @@ fn a_slot_keeps_the_worker_of_each_bench() {
     pool.run(&inverter, inverter_job).unwrap_or_else(|error| panic!("{error:#}"));
     assert_eq!(pool.loads(), 2, "a bench was loaded again when the slot came back to it");
     assert_eq!(first, again);
+    drop(pool);
+    std::fs::remove_dir_all(&folder).ok();
 }

@@ -55,3 +55,27 @@ fn filtered_run_on_a_library_without_a_table_names_it() {
     assert!(printed.contains("lacks what this filtered run would keep from it: sky130_fd_sc_hd__dlclkp_1 CLK-GATE setup_rising/fall_constraint;"), "{printed}");
     std::fs::remove_dir_all(folder).ok();
 }
+
+// Every cell of library ogrin with every arc, filtered away from the other library only: nothing would
+// be kept from an earlier file, so none is needed. The run goes ahead (and is stopped by its count).
+#[test]
+fn a_filter_that_keeps_a_whole_library_needs_no_earlier_one() {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let folder = common::scratch("whole-library");
+    let output = Command::new(common::WORKER)
+        .arg("characterize")
+        .arg("--flow")
+        .arg(root.join("flows/ci.toml"))
+        .args(["--cell", "dlclkp_1,clkinv_1", "--corner", "ff_n40C_1v95", "--count"])
+        .current_dir(&folder)
+        .output()
+        .unwrap();
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let ogrin = ogrin::characterize::Flow::read(Some(&root.join("flows/ci.toml"))).unwrap();
+    let description = ogrin::cells::Description::for_kit(&ogrin.kit).unwrap();
+    let parts = ogrin::characterize::select(&ogrin, &description, &["dlclkp_1".to_string(), "clkinv_1".to_string()], &["ff_n40C_1v95".to_string()]).unwrap();
+    assert!(ogrin::characterize::earlier_libraries(&folder, &ogrin, &description, &parts, &[]).unwrap().is_empty());
+    let one = ogrin::characterize::select(&ogrin, &description, &["dlclkp_1".to_string()], &["ff_n40C_1v95".to_string()]).unwrap();
+    assert!(ogrin::characterize::earlier_libraries(&folder, &ogrin, &description, &one, &[]).is_err());
+    std::fs::remove_dir_all(folder).ok();
+}

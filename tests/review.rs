@@ -34,7 +34,7 @@ fn disabling_setup_keeps_gclk_within_a_tenth_of_swing() {
     let vdd = context.conditions.vdd;
     let point = (10e-12, 10e-12);
     let evaluator = ConstraintEvaluator::new(&context, Check::SetupFall).expect("evaluator");
-    let setup = evaluator.evaluate(&[point], &[None]).expect("cold GATE-fall setup search")[0][0];
+    let setup = evaluator.evaluate(&[point], &[ogrin::characterize::predict::Guess::Cold]).expect("cold GATE-fall setup search")[0][0];
 
     let excursion_at = |value: f64| {
         let verdicts = evaluator.verdicts(point, value).expect("GATE-fall setup run");
@@ -69,7 +69,7 @@ fn latch_setup_does_not_follow_the_ample_margin() {
         let setup = |scale: f64| {
             let plans = Box::new(Latch::new(context.cell, scale).expect("latch plans"));
             let evaluator = ConstraintEvaluator::with_plans(&context, check, plans).expect("evaluator");
-            evaluator.evaluate(&[point], &[None]).expect("cold setup search")[0][0]
+            evaluator.evaluate(&[point], &[ogrin::characterize::predict::Guess::Cold]).expect("cold setup search")[0][0]
         };
         let (single, double) = (setup(1.0), setup(2.0));
         println!("dlxtp_1 {check:?} at tt_025C_1v80, 10 ps slews: {:.3} ps with the ample margin, {:.3} ps with twice it", single * 1e12, double * 1e12);

@@ -267,7 +267,7 @@ fn every_constraint_kind_matches_its_second_bench() {
                 scope.spawn(move || {
                     let began = Instant::now();
                     let evaluator = ConstraintEvaluator::new(context, comparison.check).expect("evaluator");
-                    let found = evaluator.evaluate(&[(comparison.clock_slew, comparison.gate_slew)], &[None]).unwrap_or_else(|error| panic!("{}: Ogrin's search: {error:#}", comparison.label));
+                    let found = evaluator.evaluate(&[(comparison.clock_slew, comparison.gate_slew)], &[ogrin::characterize::predict::Guess::Cold]).unwrap_or_else(|error| panic!("{}: Ogrin's search: {error:#}", comparison.label));
                     let ours = found[0][0];
                     let searched = began.elapsed().as_secs_f64();
 
@@ -364,7 +364,7 @@ fn compare_latch(cell: &str, comparisons: &[LatchComparison], point: (f64, f64))
                 scope.spawn(move || {
                     let began = Instant::now();
                     let evaluator = ConstraintEvaluator::new(context, comparison.check).expect("evaluator");
-                    let found = evaluator.evaluate(&[point], &[None]).unwrap_or_else(|error| panic!("{}: Ogrin's search: {error:#}", comparison.label));
+                    let found = evaluator.evaluate(&[point], &[ogrin::characterize::predict::Guess::Cold]).unwrap_or_else(|error| panic!("{}: Ogrin's search: {error:#}", comparison.label));
                     (found[0][0], began.elapsed().as_secs_f64())
                 })
             })

@@ -83,7 +83,7 @@ fn audit_cell(engine: &Engine, corner: &CornerData, description: &Description, n
 // What the audit's progress counts against: the probe transients, Ogrin's own value at every shipped
 // point (each search counted at the measured transients a search, as `characterize --count` does) and
 // the pass test at each shipped constraint value. Values from the cache count as done.
-pub fn count(description: &Description, corners: &[CornerData], parts: &[characterize::Part]) -> Result<usize> {
+pub fn count(description: &Description, corners: &[CornerData], parts: &[characterize::Part], per_search: f64) -> Result<usize> {
     let mut total = 0;
     for part in parts {
         let cell = description.cell(&part.cell)?;
@@ -109,7 +109,7 @@ pub fn count(description: &Description, corners: &[CornerData], parts: &[charact
                 tables::Source::Check(check) => {
                     let states = plans.states(*check).len();
                     if first_time {
-                        total += points * states * characterize::SEARCH_TRANSIENTS + table.first.len();
+                        total += (points as f64 * states as f64 * per_search).ceil() as usize + table.first.len();
                     }
                     total += points * states;
                 }
@@ -181,10 +181,13 @@ pub fn run(options: &Options) -> Result<()> {
     eprintln!("reading {} shipped corner(s)", corner_names.len());
     let corners = characterize::read_corners(&description, &corner_names)?;
     let root = std::env::current_dir()?;
-    let expected = count(&description, &corners, &parts)?;
-    eprintln!("the audit counts about {expected} transients, a search at {} transients", characterize::SEARCH_TRANSIENTS);
+    let costs = characterize::Costs::last(&root, &flow.name)?;
+    let per_search = costs.as_ref().map(characterize::Costs::per_search).unwrap_or(characterize::SEARCH_TRANSIENTS as f64);
+    let expected = count(&description, &corners, &parts, per_search)?;
+    eprintln!("the audit counts about {expected} transients; {}", characterize::Costs::source(costs.as_ref()));
     let engine = Engine::start(&flow, &description, &corners, &parts, options.jobs, &root, &std::env::current_exe()?)?;
     engine.sim.show_progress(Progress::new(expected, None, std::io::IsTerminal::is_terminal(&std::io::stderr()))?)?;
+    engine.sim.set_search_transients(per_search.ceil() as usize);
     let method = &flow.method;
 
     // EVERY CELL AT EVERY CORNER
@@ -276,6 +279,6 @@ mod tests {
         let description = Description::for_kit("sky130_fd_sc_hd").unwrap();
         let parts = characterize::select(&flow, &description, &["dlclkp_1".to_string()], &["tt_025C_1v80".to_string()]).unwrap();
         let corners = characterize::read_corners(&description, &["tt_025C_1v80".to_string()]).unwrap();
-        assert_eq!(count(&description, &corners, &parts).unwrap(), 618);
+        assert_eq!(count(&description, &corners, &parts, characterize::SEARCH_TRANSIENTS as f64).unwrap(), 618);
     }
 }

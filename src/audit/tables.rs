@@ -3,6 +3,7 @@ use super::finding::{Finding, Severity};
 use crate::cells::{Cell, Kind};
 use crate::characterize::constraint::{self, Check, ConstraintEvaluator, Verdict};
 use crate::characterize::delay::{self, ArcKind, DelayArc, DelayEvaluator, TABLE_NAMES};
+use crate::characterize::predict::Guess;
 use crate::characterize::refine::{Evaluate, Point};
 use crate::characterize::Context;
 use crate::liberty::{self, template_variables, Group, Table};
@@ -179,7 +180,7 @@ fn own_values(context: &Context, arc: &OwnArc, shipped: &ShippedTable) -> Result
             (_, None) => Err(anyhow!("{}: a one-axis table where Ogrin measures two", shipped.label())),
         })
         .collect::<Result<_>>()?;
-    let guesses = vec![None; points.len()];
+    let guesses = vec![Guess::Cold; points.len()];
     match &arc.source {
         Source::Delay(delay_arc) => DelayEvaluator { context, arc: delay_arc }.evaluate(&points, &guesses),
         Source::Check(check) => ConstraintEvaluator::new(context, *check)?.evaluate(&points, &guesses),

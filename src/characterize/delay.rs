@@ -1,3 +1,4 @@
+use super::predict::Guess;
 use super::refine::{Evaluate, Point};
 use super::stimulus::{self, edges, Conditions, Stimulus};
 use super::Context;
@@ -311,7 +312,7 @@ pub struct DelayEvaluator<'a> {
 }
 
 impl Evaluate for DelayEvaluator<'_> {
-    fn evaluate(&self, points: &[Point], _guesses: &[Option<Vec<f64>>]) -> Result<Vec<Vec<f64>>> {
+    fn evaluate(&self, points: &[Point], _guesses: &[Guess]) -> Result<Vec<Vec<f64>>> {
         self.context.sim.plan(points.len() * self.arc.states.len());
         std::thread::scope(|scope| {
             let handles: Vec<_> = points.iter().map(|&(slew, load)| scope.spawn(move || measure_point(self.context, self.arc, slew, load))).collect();

@@ -1,6 +1,7 @@
 pub mod constraint;
 pub mod delay;
 pub mod limits;
+pub mod predict;
 pub mod refine;
 pub mod statics;
 pub mod stimulus;
@@ -97,12 +98,10 @@ pub struct Method {
     pub seed: u64,
     pub delay_unseen: usize,
     pub delay_inserts: usize,       // index values a delay table may gain on each axis
-    pub constraint_unseen: usize,
     pub constraint_inserts: usize,  // on each axis of a constraint table
     pub pulse_inserts: usize,       // on the clock-slew axis of a pulse-width table
     pub rounds: usize,              // fresh draws of unseen points after a miss there
     pub probe_share: f64,           // share of the bound that delay refinement probes hold to
-    pub constraint_probe_share: f64, // and constraint refinement probes
     pub resolution: f64,            // seconds
     pub pushout: f64,
     pub swing_fraction: f64,
@@ -126,12 +125,10 @@ impl Default for Method {
             seed: 1,
             delay_unseen: 10,
             delay_inserts: 4,
-            constraint_unseen: 4,
             constraint_inserts: 5,
             pulse_inserts: 8,
             rounds: 2,
             probe_share: 0.5,
-            constraint_probe_share: 1.0,
             resolution: 0.25e-12,
             pushout: 0.10,
             swing_fraction: 0.10,
@@ -507,19 +504,90 @@ pub fn conditions(corner: &CornerData, method: &Method) -> Result<Conditions> {
 
 // COUNT
 // The budget is held as this count times the measured seconds a transient.
-// Transients a search took in run ci-8de59d3-2026-12-20 (10.7 over all tables of the CI flow), rounded up.
+// Transients a search took in run ci-8de59d3-2026-12-20 (10.7 over all tables of the CI flow), rounded
+// up; a count uses it only where no earlier run of the flow measured its own.
 pub const SEARCH_TRANSIENTS: usize = 11;
 
-// A constraint table of n1 x n2 entries: a search an entry and an ample run a row, two-point tests at
-// the cell centres and border midpoints, and the check of every cell in each round.
-fn constraint_transients(n1: usize, n2: usize, rounds: usize) -> usize {
-    let cells = (n1 - 1) * n2.saturating_sub(1).max(1);
-    let border = if n2 > 1 { 2 * (n1 - 1) + 2 * (n2 - 1) } else { 0 };
-    let checks = if n2 > 1 { cells + border } else { 2 * (n1 - 1) };
-    n1 * n2 * SEARCH_TRANSIENTS + n1 + 2 * (cells + border) + 2 * checks * rounds
+// What a run's constraint tables spent: searches and their transients, and the check points of their
+// final grids with the two-point transients that checking and refining them took.
+#[derive(Clone, Debug, Default, PartialEq, serde::Serialize, Deserialize)]
+pub struct Costs {
+    pub run: String,
+    pub searches: usize,
+    pub search_runs: usize,
+    pub checks: usize,
+    pub check_runs: usize,
+    pub reference_runs: usize,
 }
 
-pub fn count(flow: &Flow, description: &Description, corners: &[CornerData], parts: &[Part], filters: &[String]) -> Result<Vec<(String, String, String, usize)>> {
+impl Costs {
+    pub fn of(run: &str, results: &[CellResult]) -> Costs {
+        let mut costs = Costs { run: run.to_string(), ..Costs::default() };
+        for refined in results.iter().flat_map(|result| &result.constraints).filter_map(|(_, refined)| refined.as_ref().ok()) {
+            costs.searches += refined.cost.searches;
+            costs.search_runs += refined.cost.search_runs;
+            costs.checks += refined.checked;
+            costs.check_runs += refined.cost.check_runs;
+            costs.reference_runs += refined.cost.reference_runs;
+        }
+        costs
+    }
+
+    pub fn per_search(&self) -> f64 {
+        if self.searches == 0 { SEARCH_TRANSIENTS as f64 } else { self.search_runs as f64 / self.searches as f64 }
+    }
+
+    pub fn per_check(&self) -> f64 {
+        if self.checks == 0 { 2.0 } else { self.check_runs as f64 / self.checks as f64 }
+    }
+
+    // The costs of the newest run of a flow that measured constraint tables, from build/runs/RUN/costs.json.
+    pub fn last(root: &Path, flow: &str) -> Result<Option<Costs>> {
+        let runs = root.join("build/runs");
+        let Ok(folders) = std::fs::read_dir(&runs) else { return Ok(None) };
+        let mut newest: Option<(std::time::SystemTime, PathBuf)> = None;
+        for folder in folders {
+            let path = folder?.path().join("costs.json");
+            let named = path.parent().and_then(|folder| folder.file_name()).and_then(|name| name.to_str()).is_some_and(|name| name.starts_with(&format!("{flow}-")));
+            if !named || !path.is_file() {
+                continue;
+            }
+            let written = std::fs::metadata(&path)?.modified()?;
+            if newest.as_ref().is_none_or(|(time, _)| written > *time) {
+                newest = Some((written, path));
+            }
+        }
+        let Some((_, path)) = newest else { return Ok(None) };
+        let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
+        let costs: Costs = serde_json::from_str(&text).with_context(|| format!("cannot read {}; remove it or run the flow again", path.display()))?;
+        Ok(Some(costs).filter(|costs| costs.searches > 0))
+    }
+
+    // The count's line on where its figures come from.
+    pub fn source(costs: Option<&Costs>) -> String {
+        match costs {
+            Some(costs) => format!("constraint searches counted at {:.1} transients and check points at {:.1}, as run {} measured them", costs.per_search(), costs.per_check(), costs.run),
+            None => format!("constraint searches counted at {SEARCH_TRANSIENTS} transients and check points at 2, since no earlier run of the flow measured them"),
+        }
+    }
+}
+
+// Check points of a grid of n1 x n2: one in each cell and one in each interval of the border, or two
+// in each interval of a grid of one column.
+fn check_count(n1: usize, n2: usize) -> usize {
+    if n2 > 1 { (n1 - 1) * (n2 - 1) + 2 * (n1 - 1) + 2 * (n2 - 1) } else { 2 * (n1 - 1) }
+}
+
+// A constraint table of n1 x n2 entries: a search an entry, an ample run a row, and its check points.
+fn constraint_transients(n1: usize, n2: usize, costs: Option<&Costs>) -> usize {
+    let (per_search, per_check) = match costs {
+        Some(costs) => (costs.per_search(), costs.per_check()),
+        None => (SEARCH_TRANSIENTS as f64, 2.0),
+    };
+    ((n1 * n2) as f64 * per_search + n1 as f64 + check_count(n1, n2) as f64 * per_check).ceil() as usize
+}
+
+pub fn count(flow: &Flow, description: &Description, corners: &[CornerData], parts: &[Part], filters: &[String], costs: Option<&Costs>) -> Result<Vec<(String, String, String, usize)>> {
     let method = &flow.method;
     let mut rows = Vec::new();
     for part in parts {
@@ -547,15 +615,15 @@ pub fn count(flow: &Flow, description: &Description, corners: &[CornerData], par
             let tables = work.checks.iter().filter(|check| !check.is_pulse()).count();
             if tables > 0 {
                 let (c1, c2) = (grids.clock_slews.len(), grids.constrained_slews.len());
-                row(format!("setup and hold, {tables} tables, before insertion"), tables * constraint_transients(c1, c2, 1));
+                row(format!("setup and hold, {tables} tables, before insertion"), tables * constraint_transients(c1, c2, costs));
                 let (i1, i2) = (c1 + method.constraint_inserts, c2 + method.constraint_inserts);
-                row(format!("setup and hold, {tables} tables, at most"), tables * constraint_transients(i1, i2, 1 + method.rounds));
+                row(format!("setup and hold, {tables} tables, at most"), tables * constraint_transients(i1, i2, costs));
             }
             let searches: usize = work.checks.iter().filter(|check| check.is_pulse()).map(|check| plans.states(*check).len()).sum();
             if searches > 0 {
                 let p1 = grids.pulse_slews.len();
-                row(format!("pulse width, {searches} searches an entry, before insertion"), searches * constraint_transients(p1, 1, 1));
-                row(format!("pulse width, {searches} searches an entry, at most"), searches * constraint_transients(p1 + method.pulse_inserts, 1, 1 + method.rounds));
+                row(format!("pulse width, {searches} searches an entry, before insertion"), searches * constraint_transients(p1, 1, costs));
+                row(format!("pulse width, {searches} searches an entry, at most"), searches * constraint_transients(p1 + method.pulse_inserts, 1, costs));
             }
         }
         if !work.pins.is_empty() {
@@ -594,7 +662,10 @@ pub fn run(options: &Options) -> Result<()> {
     eprintln!("reading {} shipped corner(s) for their headers and index grids", corners_selected.len());
     let corners = read_corners(&description, &corners_selected)?;
 
-    let rows = count(&flow, &description, &corners, &parts, &options.arcs)?;
+    let root = std::env::current_dir()?;
+    let costs = Costs::last(&root, &flow.name)?;
+    let rows = count(&flow, &description, &corners, &parts, &options.arcs, costs.as_ref())?;
+    println!("{}", Costs::source(costs.as_ref()));
     let expected: usize = rows.iter().filter(|row| !row.2.contains("at most")).map(|row| row.3).sum();
     let most: usize = rows.iter().filter(|row| !row.2.contains("before insertion")).map(|row| row.3).sum();
     print!("{}", count_table(&rows, expected, most));
@@ -603,7 +674,6 @@ pub fn run(options: &Options) -> Result<()> {
     }
 
     // A filtered run merges into the libraries it rewrites, so they are read before anything runs.
-    let root = std::env::current_dir()?;
     let partial = !options.arcs.is_empty() || !options.cells.is_empty();
     let mut previous: BTreeMap<(String, String), Group> = BTreeMap::new();
     if partial {
@@ -614,6 +684,9 @@ pub fn run(options: &Options) -> Result<()> {
     let engine = Engine::start(&flow, &description, &corners, &parts, options.jobs, &root, &std::env::current_exe()?)?;
     let (sim, run, run_dir) = (&engine.sim, &engine.run, &engine.run_dir);
     sim.show_progress(Progress::new(expected, Some(most), std::io::IsTerminal::is_terminal(&std::io::stderr()))?)?;
+    if let Some(costs) = &costs {
+        sim.set_search_transients(costs.per_search().ceil() as usize);
+    }
     let engine = &engine;
     let lef = cells::expand(&description.kit.lef)?;
 
@@ -665,6 +738,7 @@ pub fn run(options: &Options) -> Result<()> {
         engine.workers
     ));
     std::fs::write(run_dir.join("summary.md"), &record)?;
+    std::fs::write(run_dir.join("costs.json"), serde_json::to_string_pretty(&Costs::of(run, &results))?)?;
 
     // Each table's refinement, step by step, beside the summary.
     let logs = run_dir.join("tables");
@@ -719,11 +793,16 @@ pub fn earlier_libraries(root: &Path, flow: &Flow, description: &Description, pa
         for corner in corners_of(&ours) {
             let path = liberty_path(root, &library.name, &corner);
             let shown = path.strip_prefix(root).unwrap_or(&path).display().to_string();
+            let measured: Vec<(String, Work)> = ours.iter().filter(|part| part.corner == corner).map(|part| Ok((part.cell.clone(), Work::of(description.cell(&part.cell)?, arcs)?))).collect::<Result<_>>()?;
+
+            // A run that measures the whole library needs none before it.
             if !path.is_file() {
+                if write::unheld(description, &library.cells, &measured, &Group::new("library", Vec::new()))?.is_empty() {
+                    continue;
+                }
                 bail!("{shown} is not written yet, and a run filtered by --cell or --arc only rewrites part of a library: a whole run of library {} at {corner} (--corner {corner} without --cell or --arc) writes it first", library.name);
             }
             let earlier = earlier_library(&path, &library.name, &corner)?;
-            let measured: Vec<(String, Work)> = ours.iter().filter(|part| part.corner == corner).map(|part| Ok((part.cell.clone(), Work::of(description.cell(&part.cell)?, arcs)?))).collect::<Result<_>>()?;
             let lacking = write::unheld(description, &library.cells, &measured, &earlier)?;
             if !lacking.is_empty() {
                 bail!("{shown} lacks what this filtered run would keep from it: {}; add them to --cell and --arc, or run the whole library at {corner}", lacking.join(", "));
@@ -859,7 +938,8 @@ pub fn characterize_cell(context: &Context, library: &str, arcs: &[String], area
                         (context.grids.clock_slews.clone(), context.grids.constrained_slews.clone(), method.constraint_inserts)
                     };
                     let inserts_1 = if check.is_pulse() { method.pulse_inserts } else { method.constraint_inserts };
-                    let limits = Limits { inserts_1, inserts_2, unseen: method.constraint_unseen, seed: method.seed, rounds: method.rounds, probe_share: method.constraint_probe_share };
+                    // Checked at its check points, so unseen points, rounds and probe shares are the delay tables' only.
+                    let limits = Limits { inserts_1, inserts_2, unseen: 0, seed: method.seed, rounds: 0, probe_share: 1.0 };
                     let mut refined = refine::refine(&index_1, &index_2, 1, bound, limits, false, &evaluator)?;
                     refined.cost = evaluator.cost();
                     Ok(refined)
@@ -982,7 +1062,7 @@ mod tests {
         let parts = select(&flow, &description, &["dlclkp_1".to_string()], &["tt_025C_1v80".to_string()]).unwrap();
         let total = |filters: &[&str]| -> usize {
             let filters: Vec<String> = filters.iter().map(|filter| filter.to_string()).collect();
-            count(&flow, &description, &corners, &parts, &filters).unwrap().iter().filter(|row| !row.2.contains("at most")).map(|row| row.3).sum()
+            count(&flow, &description, &corners, &parts, &filters, None).unwrap().iter().filter(|row| !row.2.contains("at most")).map(|row| row.3).sum()
         };
         let (whole, clock, setup, leakage) = (total(&[]), total(&["CLK-GCLK"]), total(&["setup"]), total(&["leakage"]));
         assert!(clock < whole && setup < whole && leakage < clock, "{whole} {clock} {setup} {leakage}");
@@ -1001,6 +1081,37 @@ mod tests {
         let gate = description.cell("dlclkp_1").unwrap();
         assert_eq!(Work::of(gate, &["setup".to_string(), "leakage".to_string()]).unwrap().slots(gate).unwrap(), ["setup_rising/rise_constraint", "setup_rising/fall_constraint", "leakage"]);
         assert_eq!(Work::of(gate, &["capacitance".to_string()]).unwrap().slots(gate).unwrap(), ["capacitance/CLK", "capacitance/GATE"]);
+    }
+
+    // --count takes its figures from the newest costs.json of the flow's runs, whatever their names.
+    #[test]
+    fn count_follows_the_last_run_of_the_flow() {
+        let root = std::env::temp_dir().join(format!("ogrin-costs-{}", std::process::id()));
+        let write = |run: &str, costs: &Costs| {
+            std::fs::create_dir_all(root.join("build/runs").join(run)).unwrap();
+            std::fs::write(root.join("build/runs").join(run).join("costs.json"), serde_json::to_string(costs).unwrap()).unwrap();
+            std::thread::sleep(std::time::Duration::from_millis(20));
+        };
+        assert_eq!(Costs::last(&root, "ci").unwrap(), None);
+        let cheap = Costs { run: "ci-bbbbbbb-2026-12-20-1".into(), searches: 100, search_runs: 500, checks: 50, check_runs: 90, reference_runs: 20 };
+        let dear = Costs { run: "ci-aaaaaaa-2026-12-20-2".into(), searches: 100, search_runs: 900, checks: 50, check_runs: 120, reference_runs: 20 };
+        write(&dear.run, &dear);
+        write(&cheap.run, &cheap);
+        write("full-ccccccc-2026-12-20-1", &Costs { run: "full-ccccccc-2026-12-20-1".into(), searches: 10, search_runs: 300, checks: 5, check_runs: 10, reference_runs: 2 });
+        let last = Costs::last(&root, "ci").unwrap().unwrap();
+        assert_eq!(last, cheap);
+        assert_eq!((last.per_search(), last.per_check()), (5.0, 1.8));
+        assert_eq!(Costs::source(Some(&last)), "constraint searches counted at 5.0 transients and check points at 1.8, as run ci-bbbbbbb-2026-12-20-1 measured them");
+
+        // a 3 x 3 table: 9 searches, 3 ample runs and 12 check points
+        assert_eq!(constraint_transients(3, 3, Some(&last)), 45 + 3 + 22);
+        assert_eq!(constraint_transients(3, 3, None), 99 + 3 + 24);
+        write(&dear.run, &dear);
+        assert_eq!(Costs::last(&root, "ci").unwrap().unwrap(), dear);
+
+        std::fs::write(root.join("build/runs").join(&dear.run).join("costs.json"), "{\"run\": 3").unwrap();
+        assert!(format!("{:#}", Costs::last(&root, "ci").unwrap_err()).contains("costs.json"));
+        std::fs::remove_dir_all(&root).unwrap();
     }
 
     // The number column lines up whatever the length of a job type.

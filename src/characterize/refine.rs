@@ -1,3 +1,4 @@
+use super::predict::{self, Guess, Line};
 use crate::liberty::table::Table;
 pub use crate::measure::search::Straddle;
 use anyhow::{bail, Result};
@@ -51,6 +52,7 @@ pub struct Cost {
     pub searches: usize,
     pub search_runs: usize, // transients of the searches, ample runs left out
     pub check_runs: usize,  // transients of the two-point tests
+    pub reference_runs: usize, // ample-margin and wide-pulse runs
 }
 
 #[derive(Clone, Debug)]
@@ -84,14 +86,19 @@ impl Refined {
 
 pub type Point = (f64, f64);
 
-// Points in, one figure a table out for each point; guesses are the current table's interpolation.
+// Points in, one figure a table out for each point, with what the table already predicts there.
 pub trait Evaluate {
-    fn evaluate(&self, points: &[Point], guesses: &[Option<Vec<f64>>]) -> Result<Vec<Vec<f64>>>;
+    fn evaluate(&self, points: &[Point], guesses: &[Guess]) -> Result<Vec<Vec<f64>>>;
 
     // A one-table evaluator whose figure is a pass/fail boundary can tell, in two transients, whether
     // the boundary at a point lies within a bound of a value: None where it can only measure.
     fn straddle(&self, _checks: &[(Point, f64, f64)]) -> Result<Option<Vec<Straddle>>> {
         Ok(None)
+    }
+
+    // What its searches and two-point tests have cost so far, where it counts them.
+    fn spent(&self) -> Option<Cost> {
+        None
     }
 }
 
@@ -125,25 +132,6 @@ impl Known {
 // The largest miss over the tables at one point, as a share of its bound.
 fn share(direct: &[f64], interpolated: &[f64], bound: Bound) -> f64 {
     direct.iter().zip(interpolated).map(|(direct, interpolated)| (interpolated - direct).abs() / bound.allowed(*direct)).fold(0.0, f64::max)
-}
-
-// A point on an inserted index value, where no whole rows surround it, takes the line through the two
-// nearest known values of its row, else of its column.
-fn line_guess(known: &Known, point: Point, axis_1: &[f64], axis_2: &[f64]) -> Option<Vec<f64>> {
-    let row: Vec<(f64, &Vec<f64>)> = axis_2.iter().filter_map(|&x2| known.values.get(&key((point.0, x2))).map(|figures| (x2, figures))).collect();
-    let column: Vec<(f64, &Vec<f64>)> = axis_1.iter().filter_map(|&x1| known.values.get(&key((x1, point.1))).map(|figures| (x1, figures))).collect();
-    along(&row, point.1).or_else(|| along(&column, point.0))
-}
-
-// Known values in increasing x; inside them the bracketing pair, outside the two nearest.
-fn along(known: &[(f64, &Vec<f64>)], x: f64) -> Option<Vec<f64>> {
-    if known.len() < 2 {
-        return None;
-    }
-    let upper = known.iter().position(|(at, _)| *at > x).unwrap_or(known.len()).clamp(1, known.len() - 1);
-    let ((x0, y0), (x1, y1)) = (known[upper - 1], known[upper]);
-    let share = (x - x0) / (x1 - x0);
-    Some(y0.iter().zip(y1.iter()).map(|(a, b)| a + (b - a) * share).collect())
 }
 
 fn lookup(tables: &[Table], point: Point) -> Vec<f64> {
@@ -192,49 +180,6 @@ pub fn unseen_points(index_1: &[f64], index_2: &[f64], count: usize, seed: u64, 
         .collect()
 }
 
-// The between-grid check of a constraint table: one point drawn inside every cell, off the grid on both
-// axes, and the midpoint of every interval of the first and last row and column. A table of one column
-// gets a drawn point and the midpoint of every interval.
-pub fn check_points(index_1: &[f64], index_2: &[f64], seed: u64, geometric_2: bool) -> Vec<Point> {
-    let mut random = Lcg::new(seed);
-    let inside = |low: f64, high: f64, geometric: bool, draw: f64| -> f64 {
-        let share = 0.05 + 0.9 * draw;
-        if geometric && low > 0.0 {
-            low * (high / low).powf(share)
-        } else {
-            low + (high - low) * share
-        }
-    };
-    let mut points = Vec::new();
-    if index_2.len() == 1 {
-        for pair in index_1.windows(2) {
-            points.push((inside(pair[0], pair[1], false, random.next()), index_2[0]));
-        }
-        for pair in index_1.windows(2) {
-            points.push((midpoint(pair[0], pair[1], false), index_2[0]));
-        }
-        return points;
-    }
-    for pair_1 in index_1.windows(2) {
-        for pair_2 in index_2.windows(2) {
-            let x1 = inside(pair_1[0], pair_1[1], false, random.next());
-            let x2 = inside(pair_2[0], pair_2[1], geometric_2, random.next());
-            points.push((x1, x2));
-        }
-    }
-    for x1 in [index_1[0], index_1[index_1.len() - 1]] {
-        for pair in index_2.windows(2) {
-            points.push((x1, midpoint(pair[0], pair[1], geometric_2)));
-        }
-    }
-    for x2 in [index_2[0], index_2[index_2.len() - 1]] {
-        for pair in index_1.windows(2) {
-            points.push((midpoint(pair[0], pair[1], false), x2));
-        }
-    }
-    points
-}
-
 // The larger share of its bound wins; on a tie the point seen first stays. A share that is no number
 // (a failed comparison) is worse than any figure, so it is never hidden behind one.
 pub fn keep_worse(slot: &mut Option<Miss>, candidate: Miss) {
@@ -251,6 +196,91 @@ pub fn keep_worse(slot: &mut Option<Miss>, candidate: Miss) {
     }
 }
 
+// FILL
+// A figure for every grid point not known yet. The first fill knows nothing; a later one passes each
+// point what the grid before this round's insertions predicts there. Where `staged`, the points on
+// both inserted values of a crossing come after the lines, from their neighbours on those lines.
+fn fill(known: &mut Known, previous: Option<(&[f64], &[f64])>, axis_1: &[f64], axis_2: &[f64], staged: bool, evaluator: &dyn Evaluate, evaluations: &mut usize, log: &mut Vec<String>) -> Result<()> {
+    let missing: Vec<Point> = axis_1.iter().flat_map(|&x1| axis_2.iter().map(move |&x2| (x1, x2))).filter(|point| !known.values.contains_key(&key(*point))).collect();
+    if missing.is_empty() {
+        return Ok(());
+    }
+    let Some((before_1, before_2)) = previous else {
+        let spent = evaluator.spent();
+        known.add(&missing, &evaluator.evaluate(&missing, &vec![Guess::Cold; missing.len()])?, evaluations)?;
+        note(log, "of the first fill", missing.len(), spent, evaluator.spent());
+        return Ok(());
+    };
+    let before = known.tables_at(before_1, before_2)?;
+    let on_line = |point: &Point| before_1.contains(&point.0) || before_2.contains(&point.1);
+    let (lines, crossings): (Vec<Point>, Vec<Point>) = if staged { missing.iter().partition(|point| on_line(point)) } else { (missing.clone(), Vec::new()) };
+    let guesses: Vec<Guess> = lines
+        .iter()
+        .map(|point| {
+            let line = if before_1.contains(&point.0) { Line { axis: 2, value: point.1.to_bits() } } else { Line { axis: 1, value: point.0.to_bits() } };
+            let higher: Option<Vec<f64>> = (0..known.tables).map(|table| predict::second_order(before_1, before_2, |i, j| known.values[&key((before_1[i], before_2[j]))][table], *point)).collect();
+            Guess::OnLine { line, linear: lookup(&before, *point), higher }
+        })
+        .collect();
+    let spent = evaluator.spent();
+    let figures = evaluator.evaluate(&lines, &guesses)?;
+    known.add(&lines, &figures, evaluations)?;
+    note(log, "on inserted lines", lines.len(), spent, evaluator.spent());
+    if crossings.is_empty() {
+        return Ok(());
+    }
+
+    // Each crossing lies between index values of the grid before, on lines now known.
+    let neighbours = |axis: &[f64], x: f64| -> Result<(f64, f64)> {
+        let upper = axis.partition_point(|value| *value <= x);
+        match (upper.checked_sub(2).map(|below| axis[below]), axis.get(upper)) {
+            (Some(low), Some(high)) => Ok((low, *high)),
+            _ => bail!("an inserted index value {x:e} lies at the end of its axis"),
+        }
+    };
+    let guesses: Vec<Guess> = crossings
+        .iter()
+        .map(|&(x1, x2)| {
+            let ((low_1, high_1), (low_2, high_2)) = (neighbours(axis_1, x1)?, neighbours(axis_2, x2)?);
+            let between = |a: Point, b: Point, share: f64| -> Vec<f64> { known.values[&key(a)].iter().zip(&known.values[&key(b)]).map(|(a, b)| a + (b - a) * share).collect() };
+            Ok(Guess::Between { along_1: between((low_1, x2), (high_1, x2), (x1 - low_1) / (high_1 - low_1)), along_2: between((x1, low_2), (x1, high_2), (x2 - low_2) / (high_2 - low_2)) })
+        })
+        .collect::<Result<_>>()?;
+    let spent = evaluator.spent();
+    let figures = evaluator.evaluate(&crossings, &guesses)?;
+    known.add(&crossings, &figures, evaluations)?;
+    note(log, "where inserted lines cross", crossings.len(), spent, evaluator.spent());
+    Ok(())
+}
+
+// The log's line on what a fill cost, where the evaluator counts it.
+fn note(log: &mut Vec<String>, what: &str, points: usize, before: Option<Cost>, after: Option<Cost>) {
+    if let (Some(before), Some(after)) = (before, after) {
+        log.push(format!("{points} entries {what}: {} searches, {} transients", after.searches - before.searches, after.search_runs - before.search_runs));
+    }
+}
+
+impl Known {
+    fn add(&mut self, points: &[Point], figures: &[Vec<f64>], evaluations: &mut usize) -> Result<()> {
+        if figures.len() != points.len() {
+            bail!("an evaluation gave {} answers for {} points", figures.len(), points.len());
+        }
+        for (point, figure) in points.iter().zip(figures) {
+            if figure.len() != self.tables {
+                bail!("an evaluation gave {} figures for {} tables", figure.len(), self.tables);
+            }
+            self.values.insert(key(*point), figure.clone());
+        }
+        *evaluations += points.len();
+        Ok(())
+    }
+}
+
+// A point measured on its own, as a probe or a check point is, with the current table's value there.
+fn alone(tables: &[Table], point: Point) -> Guess {
+    Guess::OnLine { line: Line { axis: 0, value: 0 }, linear: lookup(tables, point), higher: None }
+}
+
 pub fn refine(
     index_1: &[f64],
     index_2: &[f64],
@@ -263,6 +293,12 @@ pub fn refine(
     if index_1.len() < 2 || index_2.is_empty() {
         bail!("a table to refine needs two points on its first axis");
     }
+    if evaluator.straddle(&[])?.is_some() {
+        if tables != 1 || bound.relative != 0.0 {
+            bail!("two-point tests need one table and an absolute bound");
+        }
+        return refine_checked(index_1, index_2, bound, limits, geometric_2, evaluator);
+    }
     let mut axis_1: Vec<f64> = index_1.to_vec();
     let mut axis_2: Vec<f64> = index_2.to_vec();
     let mut known = Known { tables, values: BTreeMap::new() };
@@ -270,44 +306,9 @@ pub fn refine(
     let mut log = Vec::new();
     let (mut inserted_1, mut inserted_2) = (0, 0);
     let mut checked: BTreeSet<(u64, u64, u64, u64)> = BTreeSet::new();
-    let mut checked_edges: BTreeSet<(usize, u64, u64)> = BTreeSet::new();
     let half = Bound { relative: bound.relative * limits.probe_share, absolute: bound.absolute * limits.probe_share };
-    let two_point = evaluator.straddle(&[])?.is_some();
-    if two_point && (tables != 1 || bound.relative != 0.0) {
-        bail!("two-point tests need one table and an absolute bound");
-    }
-    let (mut check_count, mut searched);
 
-    let fill = |known: &mut Known, axis_1: &[f64], axis_2: &[f64], evaluations: &mut usize| -> Result<()> {
-        let missing: Vec<Point> = axis_1
-            .iter()
-            .flat_map(|&x1| axis_2.iter().map(move |&x2| (x1, x2)))
-            .filter(|point| !known.values.contains_key(&key(*point)))
-            .collect();
-        if missing.is_empty() {
-            return Ok(());
-        }
-        let guesses: Vec<Option<Vec<f64>>> = if known.values.is_empty() {
-            vec![None; missing.len()]
-        } else {
-            let tables = known.tables_at(&axis_1.iter().copied().filter(|x1| axis_2.iter().all(|x2| known.values.contains_key(&key((*x1, *x2))))).collect::<Vec<_>>(), axis_2);
-            match tables {
-                Ok(tables) => missing.iter().map(|point| Some(lookup(&tables, *point))).collect(),
-                Err(_) => missing.iter().map(|point| line_guess(known, *point, axis_1, axis_2)).collect(),
-            }
-        };
-        let figures = evaluator.evaluate(&missing, &guesses)?;
-        *evaluations += missing.len();
-        for (point, figure) in missing.iter().zip(figures) {
-            if figure.len() != known.tables {
-                bail!("an evaluation gave {} figures for {} tables", figure.len(), known.tables);
-            }
-            known.values.insert(key(*point), figure);
-        }
-        Ok(())
-    };
-
-    fill(&mut known, &axis_1, &axis_2, &mut evaluations)?;
+    fill(&mut known, None, &axis_1, &axis_2, false, evaluator, &mut evaluations, &mut log)?;
 
     let mut forced: Vec<(f64, (f64, f64, f64, f64))> = Vec::new();
     let mut round = 0;
@@ -321,8 +322,6 @@ pub fn refine(
             };
             let tables_now = known.tables_at(&axis_1, &axis_2)?;
             let mut failing = std::mem::take(&mut forced);
-            // Intervals that the two-point probes found missing, as (rank, axis, low, high).
-            let mut failing_edges: Vec<(f64, usize, f64, f64)> = Vec::new();
             if failing.is_empty() {
                 let mut cells = Vec::new();
                 for pair_1 in axis_1.windows(2) {
@@ -333,80 +332,12 @@ pub fn refine(
                         }
                     }
                 }
-
-                // A bend along the table's border is seen by the midpoints of its edges, not by the
-                // centres, so a two-point refinement probes those too.
-                let mut border: Vec<(usize, f64, f64, Point)> = Vec::new();
-                if two_point && axis_2.len() > 1 {
-                    for x1 in [axis_1[0], axis_1[axis_1.len() - 1]] {
-                        for pair in axis_2.windows(2) {
-                            border.push((2, pair[0], pair[1], (x1, midpoint(pair[0], pair[1], geometric_2))));
-                        }
-                    }
-                    for x2 in [axis_2[0], axis_2[axis_2.len() - 1]] {
-                        for pair in axis_1.windows(2) {
-                            border.push((1, pair[0], pair[1], (midpoint(pair[0], pair[1], false), x2)));
-                        }
-                    }
-                    border.retain(|(axis, _, _, point)| checked_edges.insert((*axis, point.0.to_bits(), point.1.to_bits())));
-                }
-                if cells.is_empty() && border.is_empty() {
+                if cells.is_empty() {
                     break;
                 }
-                let checked_cells = cells.len();
-                let mut centres: Vec<Point> = cells.iter().map(|cell| (midpoint(cell.0, cell.1, false), midpoint(cell.2, cell.3, geometric_2))).collect();
-
-                // A boundary within the probes' share of the bound needs no search. A probe that
-                // misses is ranked by a second test at the whole bound, and a cell's edge midpoints
-                // tell which axis bends, all by two-point tests.
-                if two_point {
-                    let probe = |points: &[Point], bound: f64| -> Result<Vec<bool>> {
-                        if points.is_empty() {
-                            return Ok(Vec::new());
-                        }
-                        let checks: Vec<(Point, f64, f64)> = points.iter().map(|point| (*point, lookup(&tables_now, *point)[0], bound)).collect();
-                        let verdicts = evaluator.straddle(&checks)?.ok_or_else(|| anyhow::anyhow!("the evaluator stopped answering two-point tests"))?;
-                        Ok(verdicts.iter().map(|verdict| *verdict != Straddle::Holds).collect())
-                    };
-                    let mut points = centres.clone();
-                    points.extend(border.iter().map(|edge| edge.3));
-                    let misses = probe(&points, half.absolute)?;
-                    let missed: Vec<Point> = points.iter().zip(&misses).filter(|(_, miss)| **miss).map(|(point, _)| *point).collect();
-                    let severe: BTreeSet<(u64, u64)> = missed.iter().zip(probe(&missed, bound.absolute)?).filter(|(_, miss)| *miss).map(|(point, _)| key(*point)).collect();
-                    let rank = |point: Point| if severe.contains(&key(point)) { 3.0 } else { 2.0 };
-                    let (centre_misses, border_misses) = misses.split_at(centres.len());
-                    for (edge, _) in border.iter().zip(border_misses).filter(|(_, miss)| **miss) {
-                        failing_edges.push((rank(edge.3), edge.0, edge.1, edge.2));
-                    }
-                    let cells_missed: Vec<(f64, f64, f64, f64)> = cells.iter().zip(centre_misses).filter(|(_, miss)| **miss).map(|(cell, _)| *cell).collect();
-                    // A table of one column can only gain values on its first axis.
-                    let one_column = axis_2.len() == 1;
-                    let mut sides = Vec::new();
-                    for cell in cells_missed.iter().filter(|_| !one_column) {
-                        sides.push((midpoint(cell.0, cell.1, false), cell.2));
-                        sides.push((cell.0, midpoint(cell.2, cell.3, geometric_2)));
-                    }
-                    let side_misses = probe(&sides, half.absolute)?;
-                    for (number, cell) in cells_missed.iter().enumerate() {
-                        let centre = (midpoint(cell.0, cell.1, false), midpoint(cell.2, cell.3, geometric_2));
-                        let (along_1, along_2) = if one_column { (true, false) } else { (side_misses[2 * number], side_misses[2 * number + 1]) };
-                        // A bend that neither edge sees lies inside the cell, so both axes gain a value.
-                        if along_1 || !along_2 {
-                            failing_edges.push((rank(centre), 1, cell.0, cell.1));
-                        }
-                        if along_2 || !along_1 {
-                            failing_edges.push((rank(centre), 2, cell.2, cell.3));
-                        }
-                    }
-                    log.push(format!("probed the centres of {} cells and {} border intervals: {} and {} miss {:.2} ps, {} of them {:.2} ps", checked_cells, border.len(), cells_missed.len(), border_misses.iter().filter(|miss| **miss).count(), half.absolute * 1e12, severe.len(), bound.absolute * 1e12));
-                    if failing_edges.is_empty() {
-                        break;
-                    }
-                    cells.clear();
-                    centres.clear();
-                }
-                let guesses: Vec<Option<Vec<f64>>> = centres.iter().map(|point| Some(lookup(&tables_now, *point))).collect();
-                let direct = if centres.is_empty() { Vec::new() } else { evaluator.evaluate(&centres, &guesses)? };
+                let centres: Vec<Point> = cells.iter().map(|cell| (midpoint(cell.0, cell.1, false), midpoint(cell.2, cell.3, geometric_2))).collect();
+                let guesses: Vec<Guess> = centres.iter().map(|point| alone(&tables_now, *point)).collect();
+                let direct = evaluator.evaluate(&centres, &guesses)?;
                 evaluations += centres.len();
                 for ((cell, centre), figures) in cells.iter().zip(&centres).zip(&direct) {
                     let interpolated = lookup(&tables_now, *centre);
@@ -415,11 +346,9 @@ pub fn refine(
                         failing.push((worst, *cell));
                     }
                 }
-                if !two_point {
-                    log.push(format!("checked {} midpoints, {} miss the probes' bound", checked_cells, failing.len()));
-                    if failing.is_empty() {
-                        break;
-                    }
+                log.push(format!("checked {} midpoints, {} miss the probes' bound", cells.len(), failing.len()));
+                if failing.is_empty() {
+                    break;
                 }
             }
             failing.sort_by(|a, b| b.0.total_cmp(&a.0));
@@ -432,7 +361,7 @@ pub fn refine(
                     edges.push((cell.0, midpoint(cell.2, cell.3, geometric_2)));
                 }
             }
-            let edge_guesses: Vec<Option<Vec<f64>>> = edges.iter().map(|point| Some(lookup(&tables_now, *point))).collect();
+            let edge_guesses: Vec<Guess> = edges.iter().map(|point| alone(&tables_now, *point)).collect();
             let edge_direct = if edges.is_empty() { Vec::new() } else { evaluator.evaluate(&edges, &edge_guesses)? };
             evaluations += edges.len();
             let edge_ratio = |index: usize| -> f64 {
@@ -452,44 +381,21 @@ pub fn refine(
                     wanted.push((*worst, 2, midpoint(cell.2, cell.3, geometric_2)));
                 }
             }
-            for (worst, axis, low, high) in &failing_edges {
-                wanted.push((*worst, *axis, midpoint(*low, *high, *axis == 2 && geometric_2)));
-            }
             wanted.sort_by(|a, b| b.0.total_cmp(&a.0));
 
-            let mut added = false;
-            for (_, axis, value) in wanted {
-                let (values, inserted, limit) = if axis == 1 { (&mut axis_1, &mut inserted_1, limits.inserts_1) } else { (&mut axis_2, &mut inserted_2, limits.inserts_2) };
-                if *inserted < limit && !values.iter().any(|x| *x == value) {
-                    values.push(value);
-                    values.sort_by(f64::total_cmp);
-                    *inserted += 1;
-                    added = true;
-                    log.push(format!("inserted {value:e} on axis {axis}"));
-                }
-            }
-            if !added {
-                log.push("insertion limit reached".to_string());
+            let previous = (axis_1.clone(), axis_2.clone());
+            let wanted: Vec<(usize, f64)> = wanted.into_iter().map(|(_, axis, value)| (axis, value)).collect();
+            if !insert(&wanted, &mut axis_1, &mut axis_2, (&mut inserted_1, &mut inserted_2), &limits, &mut log) {
                 break;
             }
-            fill(&mut known, &axis_1, &axis_2, &mut evaluations)?;
+            fill(&mut known, Some((&previous.0, &previous.1)), &axis_1, &axis_2, false, evaluator, &mut evaluations, &mut log)?;
         }
 
-
-        // UNSEEN POINTS, OR THE CHECK OF EVERY CELL
+        // UNSEEN POINTS
         let tables_final = known.tables_at(&axis_1, &axis_2)?;
-        let drawn = if two_point { check_points(&axis_1, &axis_2, limits.seed + round as u64, geometric_2) } else { unseen_points(&axis_1, &axis_2, limits.unseen, limits.seed + round as u64, geometric_2) };
-        check_count = drawn.len();
-        let points: Vec<Point> = if two_point {
-            let checks: Vec<(Point, f64, f64)> = drawn.iter().map(|point| (*point, lookup(&tables_final, *point)[0], bound.absolute)).collect();
-            let verdicts = evaluator.straddle(&checks)?.ok_or_else(|| anyhow::anyhow!("the evaluator stopped answering two-point tests"))?;
-            drawn.iter().zip(&verdicts).filter(|(_, verdict)| **verdict != Straddle::Holds).map(|(point, _)| *point).collect()
-        } else {
-            drawn
-        };
-        searched = points.len();
-        log.push(format!("round {round}: {check_count} check points, {searched} searched in full"));
-        let guesses: Vec<Option<Vec<f64>>> = points.iter().map(|point| Some(lookup(&tables_final, *point))).collect();
+        let points = unseen_points(&axis_1, &axis_2, limits.unseen, limits.seed + round as u64, geometric_2);
+        log.push(format!("round {round}: {} unseen points", points.len()));
+        let guesses: Vec<Guess> = points.iter().map(|point| alone(&tables_final, *point)).collect();
         let direct = if points.is_empty() { Vec::new() } else { evaluator.evaluate(&points, &guesses)? };
         evaluations += points.len();
         let mut worst_unseen: Vec<Option<Miss>> = vec![None; tables];
@@ -501,53 +407,302 @@ pub fn refine(
             }
         }
 
-
-            // A miss at points the grid never saw adds an index value there, and fresh points are drawn.
-            let cell_of = |axis: &[f64], x: f64| -> (f64, f64) {
-                if axis.len() == 1 {
-                    return (axis[0], axis[0]);
-                }
-                let upper = axis.partition_point(|value| *value < x).clamp(1, axis.len() - 1);
-                (axis[upper - 1], axis[upper])
-            };
-            let mut missed: Vec<(f64, (f64, f64, f64, f64))> = Vec::new();
-            for miss in worst_unseen.iter().flatten().filter(|miss| miss.ratio() > 1.0) {
-                let (low_1, high_1) = cell_of(&axis_1, miss.x1);
-                let (low_2, high_2) = cell_of(&axis_2, miss.x2);
-                missed.push((miss.ratio(), (low_1, high_1, low_2, high_2)));
-            }
-            let room = inserted_1 < limits.inserts_1 || inserted_2 < limits.inserts_2;
-            if missed.is_empty() || round >= limits.rounds || !room {
-                break worst_unseen;
-            }
-            log.push(format!("round {round}: {} tables miss at unseen points; inserting there and drawing new points", missed.len()));
-            forced = missed;
-            round += 1;
+        // A miss at points the grid never saw adds an index value there, and fresh points are drawn.
+        let mut missed: Vec<(f64, (f64, f64, f64, f64))> = Vec::new();
+        for miss in worst_unseen.iter().flatten().filter(|miss| miss.ratio() > 1.0) {
+            let (low_1, high_1) = cell_of(&axis_1, miss.x1);
+            let (low_2, high_2) = cell_of(&axis_2, miss.x2);
+            missed.push((miss.ratio(), (low_1, high_1, low_2, high_2)));
+        }
+        let room = inserted_1 < limits.inserts_1 || inserted_2 < limits.inserts_2;
+        if missed.is_empty() || round >= limits.rounds || !room {
+            break worst_unseen;
+        }
+        log.push(format!("round {round}: {} tables miss at unseen points; inserting there and drawing new points", missed.len()));
+        forced = missed;
+        round += 1;
     };
 
     let values = (0..tables)
         .map(|table| axis_1.iter().map(|&x1| axis_2.iter().map(|&x2| known.values[&key((x1, x2))][table]).collect()).collect())
         .collect();
-    Ok(Refined { index_1: axis_1, index_2: axis_2, values, inserted_1, inserted_2, evaluations, worst_unseen, checked: check_count, searched, cost: Cost::default(), log })
+    let checked = limits.unseen;
+    Ok(Refined { index_1: axis_1, index_2: axis_2, values, inserted_1, inserted_2, evaluations, worst_unseen, checked, searched: checked, cost: Cost::default(), log })
+}
+
+// The interval of an axis that holds x, or the axis's one value twice.
+fn cell_of(axis: &[f64], x: f64) -> (f64, f64) {
+    if axis.len() == 1 {
+        return (axis[0], axis[0]);
+    }
+    let upper = axis.partition_point(|value| *value < x).clamp(1, axis.len() - 1);
+    (axis[upper - 1], axis[upper])
+}
+
+// Each wanted value goes onto its axis while that axis has room; false where none went in.
+fn insert(wanted: &[(usize, f64)], axis_1: &mut Vec<f64>, axis_2: &mut Vec<f64>, inserted: (&mut usize, &mut usize), limits: &Limits, log: &mut Vec<String>) -> bool {
+    let (inserted_1, inserted_2) = inserted;
+    let mut added = false;
+    for &(axis, value) in wanted {
+        let (values, inserted, limit) = if axis == 1 { (&mut *axis_1, &mut *inserted_1, limits.inserts_1) } else { (&mut *axis_2, &mut *inserted_2, limits.inserts_2) };
+        if *inserted < limit && !values.contains(&value) {
+            values.push(value);
+            values.sort_by(f64::total_cmp);
+            *inserted += 1;
+            added = true;
+            log.push(format!("inserted {value:e} on axis {axis}"));
+        }
+    }
+    if !added {
+        log.push("insertion limit reached".to_string());
+    }
+    added
+}
+
+// THE CHECK OF A CONSTRAINT TABLE
+// What a check point stands for: a cell of the grid (its bounds on both axes), or an interval of the
+// first or last row or column (the axis it runs along, the other axis's value, and its bounds).
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+enum Spot {
+    Cell(u64, u64, u64, u64),
+    Edge(usize, u64, u64, u64),
+}
+
+// The point drawn inside a cell, between 5% and 95% of it on both axes. Each coordinate is drawn for
+// its interval of the axis, from a generator seeded by the method's seed and that interval's bounds, so
+// a cell keeps its point whatever else the grid gains, and the cells of one row share the first axis's
+// coordinate, as those of one column share the second's. A pass test's reference run depends on one
+// slew of the point, so one such run serves a whole row or column of check points.
+fn drawn(seed: u64, cell: (f64, f64, f64, f64), geometric_2: bool) -> Point {
+    let inside = |axis: u64, low: f64, high: f64, geometric: bool| -> f64 {
+        let mix = [low, high].iter().fold(seed ^ axis.wrapping_mul(0x9e3779b97f4a7c15), |hash, value| (hash ^ value.to_bits()).wrapping_mul(0x100000001b3).rotate_left(29));
+        let share = 0.05 + 0.9 * Lcg::new(mix).next();
+        if geometric && low > 0.0 {
+            low * (high / low).powf(share)
+        } else {
+            low + (high - low) * share
+        }
+    };
+    let x1 = inside(1, cell.0, cell.1, false);
+    let x2 = if cell.2 == cell.3 { cell.2 } else { inside(2, cell.2, cell.3, geometric_2) };
+    (x1, x2)
+}
+
+// Every check point of a grid: one drawn inside each cell, and the midpoint of every interval of the
+// first and last row and column. A table of one column has a drawn point and the midpoint in each
+// interval of its one axis.
+fn spots(axis_1: &[f64], axis_2: &[f64], seed: u64, geometric_2: bool) -> Vec<(Spot, Point)> {
+    let bits = |value: f64| value.to_bits();
+    let mut found = Vec::new();
+    if axis_2.len() == 1 {
+        let x2 = axis_2[0];
+        for pair in axis_1.windows(2) {
+            found.push((Spot::Cell(bits(pair[0]), bits(pair[1]), bits(x2), bits(x2)), drawn(seed, (pair[0], pair[1], x2, x2), geometric_2)));
+            found.push((Spot::Edge(1, bits(x2), bits(pair[0]), bits(pair[1])), (midpoint(pair[0], pair[1], false), x2)));
+        }
+        return found;
+    }
+    for pair_1 in axis_1.windows(2) {
+        for pair_2 in axis_2.windows(2) {
+            let cell = (pair_1[0], pair_1[1], pair_2[0], pair_2[1]);
+            found.push((Spot::Cell(bits(cell.0), bits(cell.1), bits(cell.2), bits(cell.3)), drawn(seed, cell, geometric_2)));
+        }
+    }
+    for x1 in [axis_1[0], axis_1[axis_1.len() - 1]] {
+        for pair in axis_2.windows(2) {
+            found.push((Spot::Edge(2, bits(x1), bits(pair[0]), bits(pair[1])), (x1, midpoint(pair[0], pair[1], geometric_2))));
+        }
+    }
+    for x2 in [axis_2[0], axis_2[axis_2.len() - 1]] {
+        for pair in axis_1.windows(2) {
+            found.push((Spot::Edge(1, bits(x2), bits(pair[0]), bits(pair[1])), (midpoint(pair[0], pair[1], false), x2)));
+        }
+    }
+    found
+}
+
+// A constraint table is checked, and refined, at its check points alone. Each check point is a two-point
+// test against the bound: the pass test passes at the interpolated value plus the bound and fails at
+// it less the bound. A cell or border interval whose check point holds is decided and is never probed
+// again, since its interpolation depends only on its own corners, which stay as they are until an
+// inserted value splits it; the parts of a split get check points of their own. A missed cell asks for
+// a value on the axis whose edge midpoint also misses, or on both axes where neither or both do, and a
+// missed border interval for one on its own axis. When nothing misses, or the axes have no room left,
+// the check of the final grid is the set of its check points, and those that missed are searched in
+// full for their error.
+fn refine_checked(index_1: &[f64], index_2: &[f64], bound: Bound, limits: Limits, geometric_2: bool, evaluator: &dyn Evaluate) -> Result<Refined> {
+    let mut axis_1: Vec<f64> = index_1.to_vec();
+    let mut axis_2: Vec<f64> = index_2.to_vec();
+    let mut known = Known { tables: 1, values: BTreeMap::new() };
+    let mut evaluations = 0;
+    let mut log = Vec::new();
+    let (mut inserted_1, mut inserted_2) = (0, 0);
+    let mut decided: BTreeMap<Spot, bool> = BTreeMap::new();
+    let one_column = axis_2.len() == 1;
+    let two_point = |tables: &[Table], points: &[Point]| -> Result<Vec<bool>> {
+        if points.is_empty() {
+            return Ok(Vec::new());
+        }
+        let checks: Vec<(Point, f64, f64)> = points.iter().map(|point| (*point, lookup(tables, *point)[0], bound.absolute)).collect();
+        let verdicts = evaluator.straddle(&checks)?.ok_or_else(|| anyhow::anyhow!("the evaluator stopped answering two-point tests"))?;
+        Ok(verdicts.iter().map(|verdict| *verdict == Straddle::Holds).collect())
+    };
+
+    fill(&mut known, None, &axis_1, &axis_2, true, evaluator, &mut evaluations, &mut log)?;
+    loop {
+        let tables_now = known.tables_at(&axis_1, &axis_2)?;
+        let pending: Vec<(Spot, Point)> = spots(&axis_1, &axis_2, limits.seed, geometric_2).into_iter().filter(|(spot, _)| !decided.contains_key(spot)).collect();
+        if pending.is_empty() {
+            break;
+        }
+        let value = f64::from_bits;
+
+        // BORDER INTERVALS FIRST
+        // A missed border interval asks for a value on its own axis, and a cell that such a value
+        // splits is left to the next round, where its parts are checked instead.
+        let (edges, cells): (Vec<(Spot, Point)>, Vec<(Spot, Point)>) = pending.iter().partition(|(spot, _)| matches!(spot, Spot::Edge(..)));
+        let edge_points: Vec<Point> = edges.iter().map(|(_, point)| *point).collect();
+        let edge_holds = two_point(&tables_now, &edge_points)?;
+        let mut wanted: Vec<(usize, f64)> = Vec::new();
+        for ((spot, _), holds) in edges.iter().zip(&edge_holds) {
+            decided.insert(*spot, *holds);
+            if let (Spot::Edge(axis, _, low, high), false) = (spot, holds) {
+                wanted.push((*axis, midpoint(value(*low), value(*high), *axis == 2 && geometric_2)));
+            }
+        }
+        let planned = {
+            let (mut trial_1, mut trial_2, mut room_1, mut room_2) = (axis_1.clone(), axis_2.clone(), inserted_1, inserted_2);
+            insert(&wanted, &mut trial_1, &mut trial_2, (&mut room_1, &mut room_2), &limits, &mut Vec::new());
+            (trial_1, trial_2)
+        };
+        let split = |spot: &Spot| match *spot {
+            Spot::Cell(low_1, high_1, low_2, high_2) => planned.0.iter().any(|x| *x > value(low_1) && *x < value(high_1)) || planned.1.iter().any(|x| *x > value(low_2) && *x < value(high_2)),
+            Spot::Edge(..) => false,
+        };
+        let (left, cells): (Vec<(Spot, Point)>, Vec<(Spot, Point)>) = cells.into_iter().partition(|(spot, _)| split(spot));
+
+        // CELLS
+        let cell_points: Vec<Point> = cells.iter().map(|(_, point)| *point).collect();
+        let cell_holds = two_point(&tables_now, &cell_points)?;
+        let mut missed = Vec::new();
+        for ((spot, _), holds) in cells.iter().zip(&cell_holds) {
+            decided.insert(*spot, *holds);
+            if !holds {
+                missed.push(*spot);
+            }
+        }
+        log.push(format!(
+            "checked {} cells and {} border intervals: {} and {} miss {:.2} ps; {} cells left to the split that the border asks for",
+            cells.len(),
+            edges.len(),
+            missed.len(),
+            edge_holds.iter().filter(|holds| !**holds).count(),
+            bound.absolute * 1e12,
+            left.len()
+        ));
+
+        // A missed cell's edge midpoints tell which axis bends.
+        let mut sides = Vec::new();
+        for spot in &missed {
+            if let (Spot::Cell(low_1, high_1, low_2, high_2), false) = (spot, one_column) {
+                sides.push((midpoint(value(*low_1), value(*high_1), false), value(*low_2)));
+                sides.push((value(*low_1), midpoint(value(*low_2), value(*high_2), geometric_2)));
+            }
+        }
+        let side_holds = two_point(&tables_now, &sides)?;
+        let mut side = 0;
+        for spot in &missed {
+            match *spot {
+                Spot::Cell(low_1, high_1, _, _) if one_column => wanted.push((1, midpoint(value(low_1), value(high_1), false))),
+                Spot::Cell(low_1, high_1, low_2, high_2) => {
+                    let (along_1, along_2) = (!side_holds[side], !side_holds[side + 1]);
+                    side += 2;
+                    if along_1 || !along_2 {
+                        wanted.push((1, midpoint(value(low_1), value(high_1), false)));
+                    }
+                    if along_2 || !along_1 {
+                        wanted.push((2, midpoint(value(low_2), value(high_2), geometric_2)));
+                    }
+                }
+                Spot::Edge(..) => {}
+            }
+        }
+        if wanted.is_empty() && left.is_empty() {
+            break;
+        }
+        let previous = (axis_1.clone(), axis_2.clone());
+        if !insert(&wanted, &mut axis_1, &mut axis_2, (&mut inserted_1, &mut inserted_2), &limits, &mut log) {
+            break;
+        }
+        fill(&mut known, Some((&previous.0, &previous.1)), &axis_1, &axis_2, true, evaluator, &mut evaluations, &mut log)?;
+    }
+
+    // THE CHECK OF THE FINAL GRID
+    let tables_final = known.tables_at(&axis_1, &axis_2)?;
+    let final_spots = spots(&axis_1, &axis_2, limits.seed, geometric_2);
+    let misses: Vec<Point> = final_spots.iter().filter(|(spot, _)| decided.get(spot) != Some(&true)).map(|(_, point)| *point).collect();
+    log.push(format!("the final grid: {} check points, {} searched in full", final_spots.len(), misses.len()));
+    let guesses: Vec<Guess> = misses.iter().map(|point| alone(&tables_final, *point)).collect();
+    let direct = if misses.is_empty() { Vec::new() } else { evaluator.evaluate(&misses, &guesses)? };
+    evaluations += misses.len();
+    let mut worst = None;
+    for (point, figures) in misses.iter().zip(&direct) {
+        keep_worse(&mut worst, Miss { table: 0, x1: point.0, x2: point.1, direct: figures[0], interpolated: lookup(&tables_final, *point)[0], allowed: bound.absolute });
+    }
+
+    let values = vec![axis_1.iter().map(|&x1| axis_2.iter().map(|&x2| known.values[&key((x1, x2))][0]).collect()).collect()];
+    Ok(Refined { index_1: axis_1, index_2: axis_2, values, inserted_1, inserted_2, evaluations, worst_unseen: vec![worst], checked: final_spots.len(), searched: misses.len(), cost: Cost::default(), log })
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
 
-    #[test]
-    fn inserted_points_take_the_line_of_their_row_or_column() {
-        let mut known = Known { tables: 1, values: BTreeMap::new() };
-        for (x1, x2, value) in [(1.0, 1.0, 10.0), (1.0, 3.0, 30.0), (1.0, 4.0, 50.0), (2.0, 1.0, 100.0), (4.0, 1.0, 160.0)] {
-            known.values.insert(key((x1, x2)), vec![value]);
-        }
-        let (axis_1, axis_2) = ([1.0, 2.0, 3.0, 4.0], [1.0, 2.0, 3.0, 4.0]);
-        // inside the row, past its last value, and down a column where the row has too few
-        assert_eq!(line_guess(&known, (1.0, 2.0), &axis_1, &axis_2), Some(vec![20.0]));
-        assert_eq!(line_guess(&known, (1.0, 5.0), &axis_1, &axis_2), Some(vec![70.0]));
-        assert_eq!(line_guess(&known, (3.0, 1.0), &axis_1, &axis_2), Some(vec![130.0]));
-        assert_eq!(line_guess(&known, (3.0, 2.0), &axis_1, &axis_2), None);
+    // Records what each evaluation was given, and answers from a table whose corners all differ.
+    struct Recorder {
+        given: std::cell::RefCell<Vec<Vec<(Point, Guess)>>>,
     }
+
+    impl Evaluate for Recorder {
+        fn evaluate(&self, points: &[Point], guesses: &[Guess]) -> Result<Vec<Vec<f64>>> {
+            self.given.borrow_mut().push(points.iter().copied().zip(guesses.iter().cloned()).collect());
+            Ok(points.iter().map(|(x1, x2)| vec![10.0 + 2.0 * x1 + 3.0 * x2 + 0.5 * x1 * x1 + x1 * x2]).collect())
+        }
+    }
+
+    // A round that inserts a row and a column: the points on the lines come first with the previous
+    // grid's first and second order, then the crossing with the interpolations between its neighbours.
+    #[test]
+    fn a_staged_fill_gives_lines_first_and_crossings_after() {
+        let recorder = Recorder { given: std::cell::RefCell::new(Vec::new()) };
+        let table = |x1: f64, x2: f64| 10.0 + 2.0 * x1 + 3.0 * x2 + 0.5 * x1 * x1 + x1 * x2;
+        let mut known = Known { tables: 1, values: BTreeMap::new() };
+        let mut evaluations = 0;
+        let (before_1, before_2) = (vec![0.0, 2.0, 4.0], vec![0.0, 4.0]);
+        fill(&mut known, None, &before_1, &before_2, true, &recorder, &mut evaluations, &mut Vec::new()).unwrap();
+        assert!(recorder.given.borrow()[0].iter().all(|(_, guess)| *guess == Guess::Cold));
+        let (axis_1, axis_2) = (vec![0.0, 1.0, 2.0, 4.0], vec![0.0, 2.0, 4.0]);
+        fill(&mut known, Some((&before_1, &before_2)), &axis_1, &axis_2, true, &recorder, &mut evaluations, &mut Vec::new()).unwrap();
+        assert_eq!(evaluations, 12);
+        let given = recorder.given.borrow();
+        assert_eq!(given.len(), 3);
+
+        // (1, 0) lies on the inserted row: first order 13, second order 12.5, the table itself
+        let (point, guess) = given[1].iter().find(|(point, _)| *point == (1.0, 0.0)).unwrap().clone();
+        assert_eq!(guess, Guess::OnLine { line: Line { axis: 1, value: point.0.to_bits() }, linear: vec![13.0], higher: Some(vec![table(1.0, 0.0)]) });
+        // (4, 2) lies on the inserted column, along a row of the previous grid
+        let (_, guess) = given[1].iter().find(|(point, _)| *point == (4.0, 2.0)).unwrap().clone();
+        let Guess::OnLine { line, linear, .. } = guess else { panic!("{guess:?}") };
+        assert_eq!((line, linear), (Line { axis: 2, value: 2.0f64.to_bits() }, vec![0.5 * (table(4.0, 0.0) + table(4.0, 4.0))]));
+        assert_eq!(given[1].len(), 5);
+
+        // the crossing (1, 2), between (0, 2) and (2, 2) and between (1, 0) and (1, 4)
+        assert_eq!(given[2].len(), 1);
+        let along_1 = 0.5 * (table(0.0, 2.0) + table(2.0, 2.0));
+        let along_2 = 0.5 * (table(1.0, 0.0) + table(1.0, 4.0));
+        assert_eq!(given[2][0], ((1.0, 2.0), Guess::Between { along_1: vec![along_1], along_2: vec![along_2] }));
+    }
+
     use std::cell::Cell;
 
     struct Surface<F: Fn(f64, f64) -> f64> {
@@ -556,7 +711,7 @@ mod tests {
     }
 
     impl<F: Fn(f64, f64) -> f64> Evaluate for Surface<F> {
-        fn evaluate(&self, points: &[Point], _guesses: &[Option<Vec<f64>>]) -> Result<Vec<Vec<f64>>> {
+        fn evaluate(&self, points: &[Point], _guesses: &[Guess]) -> Result<Vec<Vec<f64>>> {
             self.calls.set(self.calls.get() + points.len());
             Ok(points.iter().map(|point| vec![(self.function)(point.0, point.1)]).collect())
         }
@@ -671,7 +826,7 @@ mod tests {
     }
 
     impl<F: Fn(f64, f64) -> f64> Evaluate for Boundary<F> {
-        fn evaluate(&self, points: &[Point], _guesses: &[Option<Vec<f64>>]) -> Result<Vec<Vec<f64>>> {
+        fn evaluate(&self, points: &[Point], _guesses: &[Guess]) -> Result<Vec<Vec<f64>>> {
             Ok(points.iter().map(|point| vec![(self.function)(point.0, point.1)]).collect())
         }
 
@@ -686,9 +841,10 @@ mod tests {
 
     #[test]
     fn one_check_point_inside_every_cell() {
-        let points = check_points(&UNEQUAL_1, &UNEQUAL_2, 7, false);
-        assert_eq!(points, check_points(&UNEQUAL_1, &UNEQUAL_2, 7, false));
-        assert_ne!(points, check_points(&UNEQUAL_1, &UNEQUAL_2, 8, false));
+        let found = spots(&UNEQUAL_1, &UNEQUAL_2, 7, false);
+        assert_eq!(found, spots(&UNEQUAL_1, &UNEQUAL_2, 7, false));
+        assert_ne!(found, spots(&UNEQUAL_1, &UNEQUAL_2, 8, false));
+        let points: Vec<Point> = found.iter().map(|(_, point)| *point).collect();
         let cells = (UNEQUAL_1.len() - 1) * (UNEQUAL_2.len() - 1);
         for (i, pair_1) in UNEQUAL_1.windows(2).enumerate() {
             for (j, pair_2) in UNEQUAL_2.windows(2).enumerate() {
@@ -704,8 +860,25 @@ mod tests {
         let has = |x1: f64, x2: f64| edges.iter().any(|point| (point.0 - x1).abs() < 1e-21 && (point.1 - x2).abs() < 1e-21);
         assert!(has(0.01e-9, 0.225e-9) && has(1.5e-9, 0.875e-9) && has(0.35e-9, 0.01e-9) && has(0.95e-9, 1.5e-9));
 
+        // the cells of one row share the first coordinate, those of one column the second
+        for pair in points[..cells].chunks(UNEQUAL_2.len() - 1) {
+            assert!(pair.iter().all(|point| point.0 == pair[0].0));
+        }
+        assert!((0..UNEQUAL_2.len() - 1).all(|j| (0..UNEQUAL_1.len() - 1).all(|i| points[i * (UNEQUAL_2.len() - 1) + j].1 == points[j].1)));
+
+        // a cell keeps its point when the grid gains a value elsewhere
+        let mut wider = UNEQUAL_1.to_vec();
+        wider.insert(3, 0.35e-9);
+        let again = spots(&wider, &UNEQUAL_2, 7, false);
+        for (spot, point) in &found {
+            if let Some((_, kept)) = again.iter().find(|(other, _)| other == spot) {
+                assert_eq!(point, kept);
+            }
+        }
+        assert_eq!(again.iter().filter(|(spot, _)| found.iter().any(|(other, _)| other == spot)).count(), cells - 3 + 2 * (UNEQUAL_2.len() - 1) + 2 * (UNEQUAL_1.len() - 2));
+
         // one column: a drawn point and the midpoint of every interval
-        let row = check_points(&UNEQUAL_1, &[0.01e-9], 3, false);
+        let row = spots(&UNEQUAL_1, &[0.01e-9], 3, false);
         assert_eq!(row.len(), 2 * (UNEQUAL_1.len() - 1));
     }
 
@@ -758,11 +931,51 @@ mod tests {
         assert!(refined.passes(), "{:?}", refined.worst_unseen);
     }
 
+    // Counts the points of each batch of two-point tests.
+    struct Counted<F: Fn(f64, f64) -> f64> {
+        function: F,
+        batches: std::cell::RefCell<Vec<Vec<Point>>>,
+    }
+
+    impl<F: Fn(f64, f64) -> f64> Evaluate for Counted<F> {
+        fn evaluate(&self, points: &[Point], _guesses: &[Guess]) -> Result<Vec<Vec<f64>>> {
+            Ok(points.iter().map(|point| vec![(self.function)(point.0, point.1)]).collect())
+        }
+
+        fn straddle(&self, checks: &[(Point, f64, f64)]) -> Result<Option<Vec<Straddle>>> {
+            if !checks.is_empty() {
+                self.batches.borrow_mut().push(checks.iter().map(|check| check.0).collect());
+            }
+            Boundary { function: &self.function }.straddle(checks)
+        }
+    }
+
+    // A bend along axis 2 that every row shows: the first row's border intervals miss and ask for
+    // values on axis 2, so the cells those values split are never tested on the shipped grid, and every
+    // cell of the final grid is.
+    #[test]
+    fn cells_the_border_splits_wait_for_their_parts() {
+        let surface = Counted { function: |x: f64, y: f64| 50e-12 + 20.0 * x + 120e-12 * bump(y, 0.01e-9, 1.5e-9), batches: std::cell::RefCell::new(Vec::new()) };
+        let refined = refine(&UNEQUAL_1, &UNEQUAL_2, 1, BOUND, LIMITS, false, &surface).unwrap();
+        assert!(refined.passes(), "{:?}", refined.log);
+        let batches = surface.batches.borrow();
+        let edges = 2 * (UNEQUAL_2.len() - 1) + 2 * (UNEQUAL_1.len() - 1);
+        assert_eq!(batches[0].len(), edges, "{:?}", refined.log);
+        // The one border interval that misses first runs from 0.25 to 1.5 ns; its midpoint splits the
+        // four cells of that column band, and the other eight are tested.
+        assert_eq!(refined.log[1], "inserted 8.75e-10 on axis 2", "{:?}", refined.log);
+        assert!(refined.log[0].ends_with("4 cells left to the split that the border asks for"), "{:?}", refined.log);
+        let first_cells: Vec<&Point> = batches[1].iter().filter(|point| !UNEQUAL_1.contains(&point.0) && !UNEQUAL_2.contains(&point.1)).collect();
+        assert_eq!(first_cells.len(), 8);
+        assert!(first_cells.iter().all(|point| point.1 < 0.25e-9), "{first_cells:?}");
+        assert_eq!(refined.checked, (refined.index_1.len() - 1) * (refined.index_2.len() - 1) + 2 * (refined.index_1.len() - 1) + 2 * (refined.index_2.len() - 1));
+    }
+
     #[test]
     fn failed_evaluation_fails_the_table() {
         struct Broken;
         impl Evaluate for Broken {
-            fn evaluate(&self, _points: &[Point], _guesses: &[Option<Vec<f64>>]) -> Result<Vec<Vec<f64>>> {
+            fn evaluate(&self, _points: &[Point], _guesses: &[Guess]) -> Result<Vec<Vec<f64>>> {
                 bail!("transient failed")
             }
         }
@@ -778,7 +991,7 @@ mod constraint_hand_check {
 
     // A pulse-width row whose true curve bends between its grid points.
     impl Evaluate for Fixed {
-        fn evaluate(&self, points: &[Point], _guesses: &[Option<Vec<f64>>]) -> Result<Vec<Vec<f64>>> {
+        fn evaluate(&self, points: &[Point], _guesses: &[Guess]) -> Result<Vec<Vec<f64>>> {
             Ok(points.iter().map(|(x, _)| vec![100e-12 + 40e-12 * (x / 1e-9) - 30e-12 * (x / 1e-9).powi(2)]).collect())
         }
     }

@@ -530,7 +530,7 @@ fn constraint_row(refined: &Result<Refined>, axes: &Axes, bound: f64) -> String 
             let cost = refined.cost;
             let per_search = if cost.searches == 0 { "none".to_string() } else { format!("{:.1}", cost.search_runs as f64 / cost.searches as f64) };
             format!(
-                "{} x {} | {} + {} | {} | {} | {worst} | {} | {per_search} | {}",
+                "{} x {} | {} + {} | {} | {} | {worst} | {} | {per_search} | {} | {}",
                 refined.index_1.len(),
                 refined.index_2.len(),
                 refined.inserted_1,
@@ -538,10 +538,11 @@ fn constraint_row(refined: &Result<Refined>, axes: &Axes, bound: f64) -> String 
                 refined.checked,
                 refined.searched,
                 cost.searches,
-                cost.check_runs
+                cost.check_runs,
+                cost.reference_runs
             )
         }
-        Err(error) => format!("failed: {} | | | | | | | |", one_line(&format!("{error:#}"))),
+        Err(error) => format!("failed: {} | | | | | | | | |", one_line(&format!("{error:#}"))),
     }
 }
 
@@ -558,8 +559,8 @@ pub fn record(run: &str, description: &Description, results: &[CellResult], miss
             text.push_str(&format!("| {} | {} | {} delay and slew | {behaviour} | {} |\n", result.cell, result.corner, found.arc.label(), record_row(&found.refined)));
         }
     }
-    text.push_str("\n## Constraints\n\nEvery cell of the final grid holds one check point drawn inside it, and every interval of the first and last row and column its midpoint. A check point holds when the pass test passes at the interpolated value plus the bound and fails at it less the bound; one that does not is searched in full, and the worst error of those is given with its point. Searches and transients a search count every full search of the table, the grid's own included; two-point transients are those of the check points and of the refinement's cell centres.\n\n");
-    text.push_str("| cell | corner | table | index values | inserted | check points | searched in full | worst error found | searches | transients a search | two-point transients |\n|---|---|---|---|---|---|---|---|---|---|---|\n");
+    text.push_str("\n## Constraints\n\nEvery cell of the final grid holds one check point drawn inside it, and every interval of the first and last row and column its midpoint. A check point holds when the pass test passes at the interpolated value plus the bound and fails at it less the bound; one that does not is searched in full, and the worst error of those is given with its point. Searches and transients a search count every full search of the table, the grid's own included, and a search's transients include the tests of an entry's further states at the worst value found. Two-point transients are those of the check points of every grid the refinement passed through and of the edge midpoints that chose an axis; reference transients are the ample-margin and wide-pulse runs.\n\n");
+    text.push_str("| cell | corner | table | index values | inserted | check points | searched in full | worst error found | searches | transients a search | two-point transients | reference transients |\n|---|---|---|---|---|---|---|---|---|---|---|---|\n");
     for result in results {
         if result.constraints.is_empty() {
             continue;

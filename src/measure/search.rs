@@ -39,8 +39,9 @@ impl Probe {
 
 // BISECTION
 
-/// Bracket the pass/fail boundary around the guess, widening where both ends agree, then
-/// halve until the bracket is no wider than the resolution. A test error ends the search.
+/// Test the guess, then step away from it toward the other verdict, a half-width first and twice as
+/// far at each widening, until the verdict changes; then halve the bracket until it is no wider than
+/// the resolution. A test error ends the search.
 pub fn bisect(
     spec: &SearchSpec,
     mut test: impl FnMut(f64) -> Result<bool>,
@@ -50,6 +51,10 @@ pub fn bisect(
 
 /// As `bisect`, but where the test gives figures the bracket is cut at the secant's root, just
 /// inside its passing side, with a halving whenever two cuts have not halved the bracket.
+///
+/// The guess is tested first because a good prediction then costs one run less than testing both
+/// ends of a bracket around it: a boundary within the half-width of the guess is bracketed by the
+/// guess and one step, half as wide as the bracket of both ends.
 pub fn search(
     spec: &SearchSpec,
     mut test: impl FnMut(f64) -> Result<Probe>,
@@ -70,56 +75,37 @@ pub fn search(
         spec.resolution
     );
 
-    // both ends first
+    // the guess, then steps toward the other verdict
     let outward = if spec.pass_above { 1.0 } else { -1.0 };
-    let mut pass_end = spec.guess + outward * spec.half_width;
-    let mut fail_end = spec.guess - outward * spec.half_width;
     let mut runs = 0;
-    let mut pass_probe = run(&mut test, &mut runs, pass_end)?;
-    let mut fail_probe = run(&mut test, &mut runs, fail_end)?;
-    let first_pass_end = pass_end;
-    let first_fail_end = fail_end;
-
-    // widen until the ends disagree
+    let centre = run(&mut test, &mut runs, spec.guess)?;
+    let toward = if centre.pass { -outward } else { outward };
+    let (mut near_end, mut near_probe) = (spec.guess, centre);
+    let mut reach = spec.half_width;
     let mut widened = 0;
-    loop {
-        match (pass_probe.pass, fail_probe.pass) {
-            (true, false) => break,
-            (false, true) => bail!(
-                "test is not monotonic over {}: {pass_end:e} should pass but fails and {fail_end:e} should fail but passes",
-                span(pass_end, fail_end)
-            ),
-            _ => {}
+    let (far_end, far_probe) = loop {
+        let x = spec.guess + toward * reach;
+        let probe = run(&mut test, &mut runs, x)?;
+        if probe.pass != centre.pass {
+            break (x, probe);
         }
         if widened == spec.widenings {
-            let (far_end, verdict) = if pass_probe.pass {
-                (first_pass_end, "pass")
-            } else {
-                (first_fail_end, "fail")
-            };
-            let near_end = if pass_probe.pass { fail_end } else { pass_end };
+            let verdict = if centre.pass { "pass" } else { "fail" };
             bail!(
-                "bracket {} does not straddle the limit after {widened} widenings: both ends {verdict} ({far_end:e} and {near_end:e})",
-                span(far_end, near_end)
+                "bracket {} does not straddle the limit after {widened} widenings: both ends {verdict} ({:e} and {x:e})",
+                span(spec.guess, x),
+                spec.guess
             );
         }
         widened += 1;
-
-        // The end that agreed with the other moves out, and its old place tightens the other side.
-        if pass_probe.pass {
-            let reach = 2.0 * (spec.guess - fail_end).abs();
-            pass_end = fail_end;
-            pass_probe = fail_probe;
-            fail_end = spec.guess - outward * reach;
-            fail_probe = run(&mut test, &mut runs, fail_end)?;
-        } else {
-            let reach = 2.0 * (pass_end - spec.guess).abs();
-            fail_end = pass_end;
-            fail_probe = pass_probe;
-            pass_end = spec.guess + outward * reach;
-            pass_probe = run(&mut test, &mut runs, pass_end)?;
-        }
-    }
+        (near_end, near_probe) = (x, probe);
+        reach *= 2.0;
+    };
+    let (mut pass_end, mut pass_probe, mut fail_end, mut fail_probe) = if centre.pass {
+        (near_end, near_probe, far_end, far_probe)
+    } else {
+        (far_end, far_probe, near_end, near_probe)
+    };
 
     // cut
     let resolution = spec.resolution;
@@ -300,13 +286,13 @@ mod tests {
     #[test]
     fn resolution_limit_is_honoured_exactly() {
         // Powers of two times the resolution keep every midpoint exact.
-        // Bracket [0, 8R] ends exactly R wide after three halvings.
+        // The guess 4R passes and 0 fails: [0, 4R] ends exactly R wide after two halvings.
         let exact = spec(4.0 * RESOLUTION, 4.0 * RESOLUTION, true);
         let threshold = RESOLUTION * (1.0 + 1e-6);
         let result = bisect(&exact, |x| Ok(x >= threshold)).unwrap();
         assert_eq!(result.value, 2.0 * RESOLUTION);
         assert_eq!(result.failing, RESOLUTION);
-        assert_eq!(result.runs, 2 + 3);
+        assert_eq!(result.runs, 2 + 2);
         check_final_bracket(&result);
 
         // threshold on a midpoint passes there
@@ -314,11 +300,15 @@ mod tests {
         assert_eq!(result.value, RESOLUTION);
         assert_eq!(result.failing, 0.0);
 
-        // a hair wider needs a fourth halving
+        // a hair wider needs a third halving
         let wider = spec(0.0, 4.0 * RESOLUTION * (1.0 + 1e-9), true);
         let result = bisect(&wider, |x| Ok(x >= 0.1 * RESOLUTION)).unwrap();
-        assert_eq!(result.runs, 2 + 4);
+        assert_eq!(result.runs, 2 + 3);
         check_final_bracket(&result);
+
+        // a guess within the resolution of the boundary costs two runs
+        let result = bisect(&spec(10.0 * RESOLUTION, RESOLUTION, true), |x| Ok(x >= 9.5 * RESOLUTION)).unwrap();
+        assert_eq!((result.runs, result.value, result.failing), (2, 10.0 * RESOLUTION, 9.0 * RESOLUTION));
     }
 
     #[test]
@@ -354,10 +344,11 @@ mod tests {
         assert!(bisect(&spec(0.0, 10e-12, true), |_| Ok(false)).is_err());
     }
 
+    // A test that passes on the wrong side never shows the other verdict where it is sought.
     #[test]
-    fn reversed_bracket_fails() {
+    fn reversed_test_fails() {
         let error = bisect(&spec(0.0, 10e-12, true), |x| Ok(x < 1e-12)).unwrap_err();
-        assert!(error.to_string().contains("not monotonic"), "{error}");
+        assert!(error.to_string().contains("does not straddle"), "{error}");
     }
 
     #[test]

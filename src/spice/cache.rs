@@ -3,9 +3,33 @@ use super::job::{Job, JobResult};
 use super::netlist::hex;
 use anyhow::{Context, Result};
 use sha2::{Digest, Sha256};
+use std::collections::BTreeSet;
 use std::path::{Path, PathBuf};
+use std::sync::{Condvar, Mutex, PoisonError};
 
 pub const MEASURE_HASH: &str = env!("OGRIN_MEASURE_HASH");
+
+// Entries being simulated by a thread of this process, by path, so that a second thread asking for the
+// same job waits for the first instead of running it again.
+static SIMULATING: (Mutex<BTreeSet<PathBuf>>, Condvar) = (Mutex::new(BTreeSet::new()), Condvar::new());
+
+pub enum Lookup {
+    Cached(JobResult),
+    Claimed(Claim), // the caller simulates the job and puts the result
+}
+
+// Dropped once the result is put or the run has failed, which lets a waiting thread look again.
+pub struct Claim {
+    path: PathBuf,
+}
+
+impl Drop for Claim {
+    fn drop(&mut self) {
+        let (simulating, ended) = &SIMULATING;
+        simulating.lock().unwrap_or_else(PoisonError::into_inner).remove(&self.path);
+        ended.notify_all();
+    }
+}
 
 // Figures and crossing times keyed by everything that decides them. Failed runs never get here.
 pub struct Cache {
@@ -30,6 +54,25 @@ impl Cache {
     pub fn get(&self, key: &str) -> Option<JobResult> {
         let text = std::fs::read_to_string(self.path(key)).ok()?;
         serde_json::from_str(&text).ok()
+    }
+
+    // The cached result, or a claim to simulate the job. A failed run leaves no entry, so the next
+    // waiting thread claims the job and runs it itself.
+    pub fn lookup(&self, key: &str) -> Lookup {
+        if let Some(result) = self.get(key) {
+            return Lookup::Cached(result);
+        }
+        let path = self.path(key);
+        let (simulating, ended) = &SIMULATING;
+        let mut busy = simulating.lock().unwrap_or_else(PoisonError::into_inner);
+        while busy.contains(&path) {
+            busy = ended.wait(busy).unwrap_or_else(PoisonError::into_inner);
+        }
+        if let Some(result) = self.get(key) {
+            return Lookup::Cached(result);
+        }
+        busy.insert(path.clone());
+        Lookup::Claimed(Claim { path })
     }
 
     pub fn put(&self, key: &str, result: &JobResult) -> Result<()> {
@@ -85,6 +128,8 @@ pub fn size(folder: &Path) -> Result<u64> {
 #[cfg(test)]
 mod tests {
     use super::super::job::{Crossing, JobResult, WindowResult};
+    use super::Lookup;
+    use std::time::Duration;
 
     #[test]
     fn size_counts_files_and_never_follows_a_linked_folder() {
@@ -122,5 +167,39 @@ mod tests {
         assert_eq!(bits(&back.initial), bits(&result.initial));
         assert_eq!(bits(&back.last), bits(&result.last));
         assert_eq!(back, result);
+    }
+
+    // A second thread asking for a job that is being simulated waits and reads the result. A claim
+    // dropped without a result hands the job to the waiting thread.
+    #[test]
+    fn a_job_being_simulated_is_waited_for_and_never_run_twice() {
+        let folder = std::env::temp_dir().join(format!("ogrin-cache-lookup-{}", std::process::id()));
+        let cache = super::Cache::new(&folder, "ngspice-test").unwrap();
+        let claim = |lookup: Lookup| match lookup {
+            Lookup::Claimed(claim) => claim,
+            Lookup::Cached(_) => panic!("a job that was never simulated came from the cache"),
+        };
+
+        let (simulated, failed) = ("ab".repeat(32), "cd".repeat(32));
+        let result = JobResult { points: 7, ..JobResult::default() };
+        for key in [&simulated, &failed] {
+            let first = claim(cache.lookup(key));
+            std::thread::scope(|scope| {
+                let second = scope.spawn(|| cache.lookup(key));
+                std::thread::sleep(Duration::from_millis(50));
+                assert!(!second.is_finished(), "a second lookup went ahead while the job was simulated");
+                if key == &simulated {
+                    cache.put(key, &result).unwrap();
+                }
+                drop(first);
+                match (second.join().unwrap(), key == &simulated) {
+                    (Lookup::Cached(found), true) => assert_eq!(found, result),
+                    (Lookup::Claimed(_), false) => {}
+                    (Lookup::Claimed(_), true) => panic!("the waiting thread was given a job that was already simulated"),
+                    (Lookup::Cached(_), false) => panic!("a failed run left a result"),
+                }
+            });
+        }
+        std::fs::remove_dir_all(&folder).ok();
     }
 }

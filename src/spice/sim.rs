@@ -1,5 +1,5 @@
 use super::bench::Bench;
-use super::cache::Cache;
+use super::cache::{Cache, Lookup};
 use super::job::{Job, JobResult};
 use super::pool::Pool;
 use anyhow::{anyhow, Result};
@@ -13,6 +13,7 @@ pub struct Simulator {
     pub hits: AtomicUsize,
     pub runs: AtomicUsize,
     progress: OnceLock<Progress>,
+    search_transients: AtomicUsize, // what a search is expected to cost, where the caller knows it
 }
 
 // Transients done against a total: a bar on a terminal, otherwise a line every so many transients, so
@@ -113,7 +114,7 @@ impl Progress {
 
 impl Simulator {
     pub fn new(pool: Pool, cache: Cache) -> Simulator {
-        Simulator { pool, cache, hits: AtomicUsize::new(0), runs: AtomicUsize::new(0), progress: OnceLock::new() }
+        Simulator { pool, cache, hits: AtomicUsize::new(0), runs: AtomicUsize::new(0), progress: OnceLock::new(), search_transients: AtomicUsize::new(0) }
     }
 
     pub fn show_progress(&self, progress: Progress) -> Result<()> {
@@ -124,6 +125,15 @@ impl Simulator {
         if let Some(progress) = self.progress.get() {
             eprintln!("{}", progress.finish(self.runs.load(Ordering::Relaxed), self.hits.load(Ordering::Relaxed)));
         }
+    }
+
+    // The transients a search is planned at, as the last run measured them; None before it is set.
+    pub fn set_search_transients(&self, transients: usize) {
+        self.search_transients.store(transients, Ordering::Relaxed);
+    }
+
+    pub fn search_transients(&self) -> Option<usize> {
+        Some(self.search_transients.load(Ordering::Relaxed)).filter(|transients| *transients > 0)
     }
 
     // Transients a measurement is about to run; the progress total grows where they pass the count.
@@ -144,14 +154,18 @@ impl Simulator {
     pub fn run(&self, bench: &Arc<Bench>, job: Job) -> Result<JobResult> {
         bench.check_job(&job.lines)?;
         let key = self.cache.key(bench, &job);
-        if let Some(result) = self.cache.get(&key) {
-            self.hits.fetch_add(1, Ordering::Relaxed);
-            self.progress();
-            return Ok(result);
-        }
+        let claim = match self.cache.lookup(&key) {
+            Lookup::Cached(result) => {
+                self.hits.fetch_add(1, Ordering::Relaxed);
+                self.progress();
+                return Ok(result);
+            }
+            Lookup::Claimed(claim) => claim,
+        };
         let result = self.pool.run(bench, job)?;
         self.runs.fetch_add(1, Ordering::Relaxed);
         self.cache.put(&key, &result)?;
+        drop(claim);
         self.progress();
         Ok(result)
     }

@@ -4,14 +4,15 @@ mod latch;
 pub use clock_gate::{ample_margin, low_pulse_widths, ClockGate, LowPulseWidths};
 pub use latch::Latch;
 
+use super::predict::{self, Guess, Start, Widths};
 use super::refine::{Cost, Evaluate, Point, Straddle};
 use super::{Context, SEARCH_TRANSIENTS};
 use crate::cells::{Cell, Kind};
-use crate::measure::search::{neighbour_guess, row_guess, search, straddle, Probe, SearchSpec};
+use crate::measure::search::{search, straddle, Probe, SearchResult, SearchSpec};
 use anyhow::{anyhow, bail, Context as _, Result};
 use std::collections::BTreeMap;
 use std::sync::atomic::{AtomicUsize, Ordering};
-use std::sync::Mutex;
+use std::sync::{Arc, Mutex, OnceLock};
 
 // A pulse this narrow never passes, so a search never builds it.
 const PULSE_FLOOR: f64 = 1e-13;
@@ -130,11 +131,18 @@ pub fn checks(cell: &Cell) -> Result<Vec<Check>> {
 }
 
 // SEARCHES
+// A search of one table entry; a bracket that never holds fails with the table and the point.
+pub fn search_at(table: &str, point: Point, spec: &SearchSpec, test: impl FnMut(f64) -> Result<Probe>) -> Result<SearchResult> {
+    let (related, constrained) = point;
+    search(spec, test).with_context(|| format!("{table} search at related slew {related:e} s, constrained slew {constrained:e} s"))
+}
+
 pub struct ConstraintEvaluator<'a> {
     pub context: &'a Context<'a>,
     pub check: Check,
     pub plans: Box<dyn Plans>,
-    references: Mutex<BTreeMap<(u64, usize), Reference>>,
+    references: Mutex<BTreeMap<(u64, usize), Arc<OnceLock<Result<Reference, String>>>>>,
+    reference_runs: AtomicUsize,
     searches: AtomicUsize,
     search_runs: AtomicUsize,
     check_runs: AtomicUsize,
@@ -149,7 +157,7 @@ impl<'a> ConstraintEvaluator<'a> {
         if !plans.checks().contains(&check) {
             bail!("cell {} has no {check:?} table", context.cell.name);
         }
-        Ok(ConstraintEvaluator { context, check, plans, references: Mutex::new(BTreeMap::new()), searches: AtomicUsize::new(0), search_runs: AtomicUsize::new(0), check_runs: AtomicUsize::new(0) })
+        Ok(ConstraintEvaluator { context, check, plans, references: Mutex::new(BTreeMap::new()), reference_runs: AtomicUsize::new(0), searches: AtomicUsize::new(0), search_runs: AtomicUsize::new(0), check_runs: AtomicUsize::new(0) })
     }
 
     pub fn name(&self) -> String {
@@ -157,7 +165,7 @@ impl<'a> ConstraintEvaluator<'a> {
     }
 
     pub fn cost(&self) -> Cost {
-        Cost { searches: self.searches.load(Ordering::Relaxed), search_runs: self.search_runs.load(Ordering::Relaxed), check_runs: self.check_runs.load(Ordering::Relaxed) }
+        Cost { searches: self.searches.load(Ordering::Relaxed), search_runs: self.search_runs.load(Ordering::Relaxed), check_runs: self.check_runs.load(Ordering::Relaxed), reference_runs: self.reference_runs.load(Ordering::Relaxed) }
     }
 
     fn states(&self) -> std::ops::Range<usize> {
@@ -178,15 +186,17 @@ impl<'a> ConstraintEvaluator<'a> {
         })
     }
 
+    // One run serves every point that shares the reference's slew. Threads that ask for it at once
+    // wait for the first one's run rather than simulate it again.
     fn reference(&self, point: Point, state: usize) -> Result<Reference> {
         let key = (self.plans.reference_slew(self.check, point).to_bits(), state);
-        if let Some(found) = self.references.lock().map_err(|_| anyhow!("lock poisoned"))?.get(&key) {
-            return Ok(*found);
-        }
-        self.context.sim.plan(1);
-        let found = self.plans.reference(self.context, self.check, point, state)?;
-        self.references.lock().map_err(|_| anyhow!("lock poisoned"))?.insert(key, found);
-        Ok(found)
+        let slot = Arc::clone(self.references.lock().map_err(|_| anyhow!("lock poisoned"))?.entry(key).or_default());
+        let found = slot.get_or_init(|| {
+            self.context.sim.plan(1);
+            self.reference_runs.fetch_add(1, Ordering::Relaxed);
+            self.plans.reference(self.context, self.check, point, state).map_err(|error| format!("{error:#}"))
+        });
+        found.clone().map_err(|error| anyhow!("{error}"))
     }
 
     fn verdict(&self, point: Point, value: f64, state: usize) -> Result<Verdict> {
@@ -204,37 +214,28 @@ impl<'a> ConstraintEvaluator<'a> {
         Ok(found)
     }
 
-    // Start: the guess and half-width a neighbour or the table predicts; None starts cold.
-    fn search_one(&self, point: Point, start: Option<(f64, f64)>, state: usize) -> Result<f64> {
+    // Start: the guess and half-width the table predicts; None starts cold.
+    fn search_one(&self, point: Point, start: Option<Start>, state: usize) -> Result<f64> {
         let method = self.context.method;
-        let (guess, half) = start.unwrap_or_else(|| (self.plans.cold_guess(self.context, self.check, point), method.cold_half_width));
-        let spec = SearchSpec { guess, half_width: half, resolution: method.resolution, widenings: method.widenings, pass_above: true };
+        let start = start.unwrap_or_else(|| Start { guess: self.plans.cold_guess(self.context, self.check, point), half_width: method.cold_half_width });
+        let spec = SearchSpec { guess: start.guess, half_width: start.half_width, resolution: method.resolution, widenings: method.widenings, pass_above: true };
 
-        // The progress total takes the counted transients a search, and each one past them.
-        self.context.sim.plan(SEARCH_TRANSIENTS);
+        // The progress total takes the transients a search is planned at, and each one past them.
+        let planned = self.context.sim.search_transients().unwrap_or(SEARCH_TRANSIENTS);
+        self.context.sim.plan(planned);
         let runs = AtomicUsize::new(0);
-        let attempt = |spec: &SearchSpec| {
-            search(spec, |value| {
-                if self.check.is_pulse() && value <= PULSE_FLOOR {
-                    return Ok(Probe::level(false));
-                }
-                self.search_runs.fetch_add(1, Ordering::Relaxed);
-                if runs.fetch_add(1, Ordering::Relaxed) >= SEARCH_TRANSIENTS {
-                    self.context.sim.plan(1);
-                }
-                self.probe(point, value, state)
-            })
-        };
-
-        // A warm bracket that lands on a non-monotonic stretch near the boundary is tried once more, wide.
-        let mut result = attempt(&spec);
-        if result.is_err() && start.is_some() {
-            result = attempt(&SearchSpec { half_width: method.cold_half_width, ..spec });
-        }
+        let result = search_at(&self.name(), point, &spec, |value| {
+            if self.check.is_pulse() && value <= PULSE_FLOOR {
+                return Ok(Probe::level(false));
+            }
+            self.search_runs.fetch_add(1, Ordering::Relaxed);
+            if runs.fetch_add(1, Ordering::Relaxed) >= planned {
+                self.context.sim.plan(1);
+            }
+            self.probe(point, value, state)
+        });
         self.searches.fetch_add(1, Ordering::Relaxed);
-        let (related, constrained) = point;
-        let result = result.with_context(|| format!("{} search at related slew {related:e} s, constrained slew {constrained:e} s", self.name()))?;
-        Ok(result.value)
+        Ok(result?.value)
     }
 
     fn probe(&self, point: Point, value: f64, state: usize) -> Result<Probe> {
@@ -249,10 +250,19 @@ impl<'a> ConstraintEvaluator<'a> {
         })
     }
 
-    fn entry(&self, point: Point, start: Option<(f64, f64)>) -> Result<f64> {
-        let mut worst = f64::NEG_INFINITY;
-        for state in self.states() {
-            worst = worst.max(self.search_one(point, start, state)?);
+    // The entry is the worst of its states. The first state is searched; each other one is tested at the
+    // worst value so far, and searched above it only where it fails there, since the entry is then the
+    // passing end of a state within the resolution of the worst boundary.
+    fn entry(&self, point: Point, start: Option<Start>) -> Result<f64> {
+        let mut worst = self.search_one(point, start, 0)?;
+        for state in self.states().skip(1) {
+            self.search_runs.fetch_add(1, Ordering::Relaxed);
+            self.context.sim.plan(1);
+            if self.probe(point, worst, state)?.pass {
+                continue;
+            }
+            let step = start.map(|start| start.half_width).unwrap_or(self.context.method.warm_half_width).max(self.context.method.resolution);
+            worst = worst.max(self.search_one(point, Some(Start { guess: worst + step, half_width: step }), state)?);
         }
         Ok(worst)
     }
@@ -267,56 +277,83 @@ impl Evaluate for ConstraintEvaluator<'_> {
         .map(Some)
     }
 
-    fn evaluate(&self, points: &[Point], guesses: &[Option<Vec<f64>>]) -> Result<Vec<Vec<f64>>> {
-        let method = self.context.method;
+    fn spent(&self) -> Option<Cost> {
+        Some(self.cost())
+    }
+
+    fn evaluate(&self, points: &[Point], guesses: &[Guess]) -> Result<Vec<Vec<f64>>> {
         for point in points {
             if !(point.0 >= 0.0 && point.1 >= 0.0) {
                 bail!("a constraint grid point has a negative or undefined slew: {point:?}");
             }
         }
-        if guesses.iter().any(Option::is_some) {
-            return self.evaluate_lines(points, guesses);
+        if guesses.len() != points.len() {
+            bail!("{} guesses for {} points", guesses.len(), points.len());
         }
+        if guesses.iter().all(|guess| *guess == Guess::Cold) {
+            return self.first_fill(points);
+        }
+        self.evaluate_lines(points, guesses)
+    }
+}
 
-        // A cold grid runs row by row, so that each entry starts from what its neighbours along the
-        // row and along the column predict, in a bracket as narrow as their disagreement allows.
+impl ConstraintEvaluator<'_> {
+    fn widths(&self) -> Widths {
+        let method = self.context.method;
+        Widths { resolution: method.resolution, warm: method.warm_half_width, cold: method.cold_half_width }
+    }
+
+    // A cold grid runs row by row, so that each entry starts from what the entries found before it
+    // along its row and its column predict (predict::first_fill).
+    fn first_fill(&self, points: &[Point]) -> Result<Vec<Vec<f64>>> {
+        let widths = self.widths();
         let mut rows: BTreeMap<u64, Vec<usize>> = BTreeMap::new();
         for (index, point) in points.iter().enumerate() {
             rows.entry(point.0.to_bits()).or_default().push(index);
         }
+        let mut found: BTreeMap<(u64, u64), f64> = BTreeMap::new();
         let mut columns: BTreeMap<u64, Vec<(f64, f64)>> = BTreeMap::new();
+        let mut twist = None;
         let mut values = vec![f64::NAN; points.len()];
         for row in rows.values() {
             let mut done: Vec<(f64, f64)> = Vec::new();
             for &index in row {
-                let (x1, x2) = points[index];
-                let column = columns.get(&x2.to_bits()).map(Vec::as_slice).unwrap_or(&[]);
-                let start = neighbour_guess(row_guess(&done, x2), row_guess(column, x1), 0.5 * method.warm_half_width, method.warm_half_width);
-                let value = self.entry(points[index], start)?;
-                done.push((x2, value));
-                columns.entry(x2.to_bits()).or_default().push((x1, value));
+                let point = points[index];
+                let column = columns.get(&point.1.to_bits()).map(Vec::as_slice).unwrap_or(&[]);
+                let corner = match (done.last(), column.last()) {
+                    (Some(&(x2, _)), Some(&(x1, _))) => found.get(&(x1.to_bits(), x2.to_bits())).map(|value| ((x1, x2), *value)),
+                    _ => None,
+                };
+                let start = predict::first_fill(&done, column, corner.map(|(_, value)| value), twist, point, &widths);
+                let value = self.entry(point, start)?;
+                if let (Some(((x1, x2), _)), Some(start)) = (corner, start) {
+                    twist = Some(predict::twist(start.guess, value, (x1, x2), point));
+                }
+                done.push((point.1, value));
+                columns.entry(point.1.to_bits()).or_default().push((point.0, value));
+                found.insert((point.0.to_bits(), point.1.to_bits()), value);
                 values[index] = value;
             }
         }
         Ok(values.into_iter().map(|value| vec![value]).collect())
     }
-}
 
-impl ConstraintEvaluator<'_> {
-    // Points added by refinement lie on inserted index values. Each such line is searched in order
-    // along it, and a point starts from its guess moved by the error the line's previous point showed,
-    // because a bend that the grid missed changes slowly along the inserted value. Lines run in parallel.
-    fn evaluate_lines(&self, points: &[Point], guesses: &[Option<Vec<f64>>]) -> Result<Vec<Vec<f64>>> {
-        let method = self.context.method;
-        let distinct = |pick: fn(&Point) -> f64| points.iter().map(|point| pick(point).to_bits()).collect::<std::collections::BTreeSet<u64>>().len();
-        let by_column = distinct(|point| point.1) < distinct(|point| point.0);
-        let mut lines: BTreeMap<u64, Vec<usize>> = BTreeMap::new();
-        for (index, point) in points.iter().enumerate() {
-            lines.entry(if by_column { point.1 } else { point.0 }.to_bits()).or_default().push(index);
+    // Points added by refinement lie on inserted index values. Each line is searched in order along it,
+    // and a point starts from the grid's interpolation moved by the error that the line's previous point
+    // showed (predict::on_line). Points where two inserted lines cross start between their neighbours
+    // (predict::between). Lines, and crossings, run in parallel.
+    fn evaluate_lines(&self, points: &[Point], guesses: &[Guess]) -> Result<Vec<Vec<f64>>> {
+        let widths = self.widths();
+        let mut lines: BTreeMap<(usize, u64, usize), Vec<usize>> = BTreeMap::new();
+        for (index, guess) in guesses.iter().enumerate() {
+            let line = match guess {
+                Guess::OnLine { line, .. } if line.axis != 0 => (line.axis, line.value, 0),
+                _ => (0, 0, index),
+            };
+            lines.entry(line).or_default().push(index);
         }
-        let along = |index: usize| if by_column { points[index].0 } else { points[index].1 };
-        for line in lines.values_mut() {
-            line.sort_by(|a, b| along(*a).total_cmp(&along(*b)));
+        for ((axis, _, _), line) in lines.iter_mut() {
+            line.sort_by(|a, b| if *axis == 1 { points[*a].1.total_cmp(&points[*b].1) } else { points[*a].0.total_cmp(&points[*b].0) });
         }
 
         let found: Vec<Vec<(usize, f64)>> = std::thread::scope(|scope| {
@@ -325,19 +362,17 @@ impl ConstraintEvaluator<'_> {
                 .map(|line| {
                     scope.spawn(move || -> Result<Vec<(usize, f64)>> {
                         let mut done: Vec<(usize, f64)> = Vec::new();
-                        let mut error: Option<f64> = None;
-                        let mut trail: Vec<(f64, f64)> = Vec::new();
+                        let mut errors: Vec<f64> = Vec::new();
                         for &index in line {
-                            let guess = guesses[index].as_ref().map(|figures| figures[0]);
-                            let start = match guess {
-                                Some(guess) => Some((guess + error.unwrap_or(0.0), method.warm_half_width)),
-                                None => neighbour_guess(row_guess(&trail, along(index)), None, 0.5 * method.warm_half_width, method.warm_half_width),
+                            let start = match &guesses[index] {
+                                Guess::OnLine { linear, higher, .. } => predict::on_line(linear[0], higher.as_ref().map(|higher| higher[0]), &errors, &widths),
+                                Guess::Between { along_1, along_2 } => predict::between(along_1[0], along_2[0], &widths),
+                                Guess::Cold => bail!("a cold point among the points of inserted lines"),
                             };
-                            let value = self.entry(points[index], start)?;
-                            if let Some(guess) = guess {
-                                error = Some(value - guess);
+                            let value = self.entry(points[index], Some(start))?;
+                            if let Guess::OnLine { linear, .. } = &guesses[index] {
+                                errors.push(value - linear[0]);
                             }
-                            trail.push((along(index), value));
                             done.push((index, value));
                         }
                         Ok(done)
@@ -351,5 +386,32 @@ impl ConstraintEvaluator<'_> {
             values[index] = value;
         }
         Ok(values.into_iter().map(|value| vec![value]).collect())
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    // A bracket that never holds gives up after its widenings and names the table and the point.
+    #[test]
+    fn a_search_that_never_brackets_names_its_point() {
+        let spec = SearchSpec { guess: 100e-12, half_width: 0.5e-12, resolution: 0.25e-12, widenings: 3, pass_above: true };
+        let mut runs = 0;
+        let error = search_at("setup_rising/rise_constraint", (0.01e-9, 0.5e-9), &spec, |_| {
+            runs += 1;
+            Ok(Probe::level(true))
+        })
+        .unwrap_err();
+        let message = format!("{error:#}");
+        assert!(message.starts_with("setup_rising/rise_constraint search at related slew 1e-11 s, constrained slew 5e-10 s: "), "{message}");
+        assert!(message.contains("after 3 widenings: both ends pass"), "{message}");
+        assert_eq!(runs, 1 + 4);
+
+        // one widening more reaches a boundary 3.9 ps below the guess
+        let spec = SearchSpec { widenings: 4, ..spec };
+        let found = search_at("setup_rising/rise_constraint", (0.01e-9, 0.5e-9), &spec, |x| Ok(Probe::level(x >= 96.1e-12))).unwrap();
+        assert!(found.value >= 96.1e-12 && found.value - 96.1e-12 <= 0.25e-12, "{found:?}");
+        assert_eq!(found.widened, 3);
     }
 }

@@ -28,7 +28,9 @@ until it is built.
 capacitance, leakage or an arc such as CLK-GCLK), each repeated or as a comma-separated list, and `-j`
 (worker processes, default the core count). A name that the flow or its cells do not have fails before
 anything runs, and the message lists the names that are valid. `--count` prints the transients a run
-will take, per cell, corner and job type, with the same filters, and runs nothing. A flow names one or
+will take, per cell, corner and job type, with the same filters, and runs nothing. It counts each
+constraint search and each check point at the transients that the last run of the same flow measured
+(build/runs/RUN/costs.json), and says which run that was. A flow names one or
 more libraries, each with its cells and corners, and each library is written as
 build/liberty/NAME__CORNER.lib, one file a corner. A run filtered by `--cell` or `--arc` reads the
 libraries it rewrites before it starts, rewrites only the groups it measured, and keeps every other

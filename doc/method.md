@@ -89,13 +89,24 @@ that of the last set, which the grid never saw.
 
 ## Constraints
 
-Searches end on a bracket of 0.25 ps and return its passing end. A search on the shipped grid starts
-from what its neighbours along the row and along the column predict (each a line through the last two
-entries), at their mean, with a half-width of half their disagreement and at least 1 ps. With one
-neighbour it takes 2 ps, with none the cold guess and 40 ps, and an entry added by refinement starts
-from the table's interpolation with 2 ps. The bracket must show one passing and one failing end before
-it is cut, and it may double its width 10 times before the search fails with an error. A warm bracket
-that lands on a non-monotonic stretch is tried once more at 40 ps.
+Searches end on a bracket of 0.25 ps and return its passing end. A search starts from a guess and a
+half-width that the table's own entries predict (src/characterize/predict.rs). It tests the guess, then
+steps by the half-width toward the other verdict, doubling the step up to 10 times, and fails with the
+table and its point when no step changes the verdict. A good prediction so costs two transients and a
+bisection of the half-width, one transient fewer than testing both ends of a bracket around the guess.
+
+| entry | guess | half-width, its own error |
+|---|---|---|
+| first fill, row and column known with the entry where they meet | the parallelogram through the three | the twist that the table's last parallelogram showed, over this cell's area (2 ps before any) |
+| first fill, two entries along the row or column | the line through them | the step that line predicts |
+| first fill, one entry or none | that entry, or the plan's cold guess | 40 ps |
+| first point of an inserted line | second order interpolation of the grid before the insertion (three index values an axis) | its distance from the first order |
+| later points of the line | first order moved by the error the line's last point showed | the change of that error over the last two points (0.5 ps after one) |
+| where two inserted lines cross, found after the lines | the mean of the interpolations along each axis between its neighbours | a quarter of their disagreement |
+
+No half-width is narrower than the resolution. An entry that is the worst of several states searches
+the first state; each further state is tested once at the worst value so far and searched above it
+only where it fails there.
 
 Tests that judge a level (GCLK must stand) are bisected, because GCLK regenerates and the figure is
 close to a step. Tests that judge a pushout (the enabling setup and both pulse widths) give the pushout
@@ -154,27 +165,32 @@ A pulse narrower than its ramps keeps the index slope and is clipped into a tria
 V x (1/2 + W / 2R), so its 50% width is W and its PWL times always increase. The written widths are set
 by the cell; Ogrin applies no floor at R.
 
-Constraint tables gain index values against 3 ps absolute, with at most 4 inserted values an axis for
-setup and hold and 8 for pulse width and at most two fresh draws of check points. A point needs no full
-search to be checked. With the interpolated value V and the bound B it holds when the pass test passes
-at V + B and fails at V - B, two transients, since a search's passing and failing sides are monotonic by
-the same assumption that the bisection rests on. The refinement tests every cell centre and the
-midpoint of every interval of the first and last row and column this way, since a bend along the border
-is seen by no centre. A cell that misses asks for a value on the axis whose edge midpoint also misses,
-or on both axes when neither or both do, and a border interval asks for one on its own axis.
+Constraint tables gain index values against 3 ps absolute, with at most 5 inserted values an axis for
+setup and hold and 8 for pulse width. A point needs no full search to be checked. With the interpolated
+value V and the bound B it holds when the pass test passes at V + B and fails at V - B, two transients,
+since a search's passing and failing sides are monotonic by the same assumption that the bisection
+rests on.
 
-The probes hold to the whole bound, not half of it as for delay tables. With half the bound the limit
-was spent on cells that were within 3 ps, and eight setup and hold tables of the CI flow were left out
-(run ci-63fae6a-2026-12-20); with the whole bound all four at tt_025C_1v80 passed with one more run of
-the same limits.
+The table is checked, and refined, at its check points alone: one point drawn inside each cell of the
+grid (both axes off the grid, between 5% and 95% of the cell, from a generator seeded with seed 1 and
+the cell's own bounds), and the midpoint of every interval of the first and last row and column, since
+a bend along the border is seen by no cell's point. A table of one column has a drawn point and the
+midpoint in each interval. Each round tests the border intervals first, and a missed one asks for a
+value on its own axis. A cell that such a value splits is not tested in that round, because its point
+would not be one of the final grid's: its two parts get points of their own and are tested in the next
+round. The remaining cells are tested, and a missed cell asks for a value on the axis whose edge
+midpoint also misses, or on both axes where neither or both do. A cell or border interval whose point
+holds is never tested again, since its interpolation depends only on its own corners, and these stay
+as they are until an inserted value splits it.
 
-The final check visits every cell of the final grid: one point drawn inside each cell with seed 1 (both
-axes off the grid, between 5% and 95% of the cell), and the midpoint of every interval of the first and
-last row and column. A point that does not hold is searched in full and its error is reported. A miss
-adds index values in its cell and draws the points afresh with the next seed, at most twice, and a table
-that still misses is left out and listed with its worst error. The run record gives, for each table,
-the check points, those searched in full, the worst error found with its point, and the transients a
-search, and build/runs/RUN/tables/ holds each table's refinement step by step.
+The check of the final grid is therefore the set of its check points, each tested at the whole bound
+after its cell last changed. The rules above only leave untested the points of cells that are split
+before the end and so are not cells of the final grid, and that is why they can not hide a bend that the
+3 ps check would find. A point that does not hold when the axes have no room left is searched in full and
+its error reported, and a table with such a miss is left out and listed with its worst error. The run
+record gives, for each table, the check points, those searched in full, the worst error found with its
+point, the transients a search, the two-point transients and the reference runs, and
+build/runs/RUN/tables/ holds each table's refinement step by step with what each fill cost.
 
 Each constraint kind has a second bench: a plain deck under tests/cases/benches with .meas lines, run
 by the ngspice command with a fixed 1 ps step, that implements the stated pass test and its own
