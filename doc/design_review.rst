@@ -116,22 +116,25 @@ keep.
      - The CI budget does not close with the latches at the measured cost of a search, and the scan
        cells can not enter CI.
      - high
-     - Check points and the refinement's cell centres cost two transients each, and only a point that
-       does not hold is searched in full. Searches start from both neighbours. The budget stays 60 min
-       for the whole run and 35 min of characterisation on 2 cores. The scan cells and sdlclkp_4 stay
-       out of CI. With the latches, a pool slot keeps the worker of each bench it has served, and a
-       search on an inserted index value starts from the error of its neighbour on that value.
+     - Check points cost two transients each, and only a point that does not hold is searched in
+       full. A table is checked and refined at its check points alone, each cell once, border
+       intervals first. A search starts from what the table's own entries predict, with a half-width
+       from that prediction's own error, and tests the guess first. The budget stays 60 min for the
+       whole run and 35 min of characterisation on 2 cores. The scan cells and sdlclkp_4 stay out of
+       CI. With the latches, a pool slot keeps the worker of each bench it has served.
      - The timed clean-clone run under ``taskset -c 0,1`` in doc/method.md, with ``--count`` printed
-       first: with the latches at tt_025C_1v80 the whole run took 46.4 min and the characterisation
-       28.2 min (run ci-ba598a1-2026-12-20).
+       first: the whole run took 39.2 min and the characterisation 20.5 min for 11,596 transients at
+       6.2 transients a search (run ci-035d356-2026-12-20-1), against 46.4 and 28.2 min for 17,691
+       with the latches first (run ci-ba598a1-2026-12-20).
    * - 14
      - A check that covers every interval of each axis still misses a bend inside one cell (the GATE
        hold at tt, 4.4 ps off at 210 ps and 146 ps).
      - high
      - One check point drawn inside every cell of the final grid and the midpoint of every interval of
-       the first and last row and column (``refine::check_points``).
+       the first and last row and column (the check points of ``refine::refine``).
      - ``refine`` tests: one point inside every cell of a table of unequal intervals, the same draw for
-       the same seed; a bend inside one inner cell and one inside one edge interval are caught. The
+       the same seed, kept when the grid gains a value elsewhere; a bend inside one inner cell and one
+       inside one edge interval are caught; cells that the border splits are checked as their parts. The
        independent bench's points in tests/cases/bench_points.toml, judged on every CI run by
        ``ogrin pending``.
    * - 15

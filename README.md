@@ -17,9 +17,9 @@ until it is built.
 
 | what | command |
 |---|---|
-| main job, on the embedded CI flow | `cargo run -- characterize` (25.4 min on 2 workers from an empty cache, run ci-c8fbfcf-2026-12-20-1) |
-| audit of the shipped tables and groups | `cargo run -- audit --flow flows/ci.toml` (0.7 min on 2 workers after the CI flow, run ci-c8fbfcf-2026-12-20-2) |
-| tests | `bash tests/run.sh` (42.7 min on 2 cores, everything included) |
+| main job, on the embedded CI flow | `cargo run -- characterize` (20.5 min on 2 workers from an empty cache, run ci-035d356-2026-12-20-1) |
+| audit of the shipped tables and groups | `cargo run -- audit --flow flows/ci.toml` (1.0 min on 2 workers after the CI flow, run ci-035d356-2026-12-20-2) |
+| tests | `bash tests/run.sh` (39.2 min on 2 cores, everything included) |
 | transient step and tolerance study | `cargo run -- study` |
 | pending-list checks after a run | `cargo run -- pending --flow flows/ci.toml` |
 | Yosys mapping onto the written libraries | `cargo run -- map --flow flows/ci.toml` |

@@ -195,11 +195,14 @@ build/runs/RUN/tables/ holds each table's refinement step by step with what each
 Each constraint kind has a second bench: a plain deck under tests/cases/benches with .meas lines, run
 by the ngspice command with a fixed 1 ps step, that implements the stated pass test and its own
 bisection to 0.25 ps in a .control block. tests/second_bench.rs runs them against Ogrin's cold search
-at tt_025C_1v80, 0.5 fF, and requires 0.5 ps:
+at tt_025C_1v80, 0.5 fF, and requires 0.5 ps. The figures are those that
+`cargo test --test second_bench -- --nocapture` printed on commit 035d356; the cold search is the one
+that gives the written table its entry at the fastest slews, so each figure at 10 ps is also the written
+entry of run ci-035d356-2026-12-20-1.
 
 | kind | slews | Ogrin | second bench |
 |---|---|---|---|
-| setup_rising rise (enabling) | 10 ps, 10 ps | 92.78 ps | 92.78 ps |
+| setup_rising rise (enabling) | 10 ps, 10 ps | 92.80 ps | 92.80 ps |
 | setup_rising rise (enabling) | 255 ps, 255 ps | 119.34 ps | 119.09 ps |
 | setup_rising fall (disabling) | 10 ps, 10 ps | 114.84 ps | 114.84 ps |
 | hold_rising rise | 10 ps, 10 ps | -38.59 ps | -38.59 ps |
@@ -207,9 +210,9 @@ at tt_025C_1v80, 0.5 fF, and requires 0.5 ps:
 | min_pulse_width rise (high pulse) | 10 ps | 52.97 ps | 52.97 ps |
 | min_pulse_width fall (low pulse) | 10 ps | 157.19 ps | 157.19 ps |
 
-The latch kinds have their decks too (tests/cases/benches/dlxtp_1_*.sp and dlxbn_2_*.sp), at the
-enable and D slews of 10 ps and 0.5 fF on every output. The figures are those that
-`cargo test --test second_bench latch -- --nocapture` printed on commit ba598a1.
+At 255 ps the written table's grid entry comes from a search along an inserted line, 119.32 ps, within
+0.25 ps of the second bench. The latch kinds have their decks too (tests/cases/benches/dlxtp_1_*.sp and
+dlxbn_2_*.sp), at the enable and D slews of 10 ps and 0.5 fF on every output.
 
 | cell | kind | Ogrin | second bench |
 |---|---|---|---|
@@ -222,7 +225,7 @@ enable and D slews of 10 ps and 0.5 fF on every output. The figures are those th
 | dlxbn_2 | setup_rising fall | 90.30 ps | 90.30 ps |
 | dlxbn_2 | hold_rising rise | -144.22 ps | -144.22 ps |
 | dlxbn_2 | hold_rising fall | -80.94 ps | -80.94 ps |
-| dlxbn_2 | min_pulse_width fall (GATE_N low) | 175.42 ps | 175.67 ps |
+| dlxbn_2 | min_pulse_width fall (GATE_N low) | 175.43 ps | 175.43 ps |
 
 The decks bisect from Ogrin's value on a 0.25 ps grid, so equal figures mean agreement within 0.25 ps.
 Their stimulus timing follows latch.rs, and what they check independently is the pass test, judged by
@@ -343,63 +346,82 @@ take in zero and every value, so no value is lost to an open end bin.
 
 ## Results of the CI flow
 
-reports/ci.md gives every table of the CI flow (run ci-c8fbfcf-2026-12-20-1): for the delay tables
+reports/ci.md gives every table of the CI flow (run ci-035d356-2026-12-20-1): for the delay tables
 their index values, inserted points, evaluations, worst unseen error and the simulated timing type and
-sense, and for the constraint tables their check points, those searched in full, the worst error found
-and the transients a search. Every table of both libraries meets its bound, so nothing is left out, and
-no check point of a constraint table had to be searched in full. A setup or hold table took 30 to 56
-searches, and a search 7.8 to 12.7 transients, against the goal of 5, which stands in signoff/pending.
-The latch tables grew from the shipped 3 x 3 to between 6 x 6 and 8 x 7. The independent bench's points
-of tests/cases/bench_points.toml agree within 0.27 ps between grid points, and the grid point at 255 ps
-misses by 0.69 ps, as described under Constraints.
+sense, and for the constraint tables their check points, those searched in full, the worst error found,
+the transients a search, the two-point transients and the reference runs. Every table of both libraries
+meets its bound, so nothing is left out, and no check point of a constraint table had to be searched in
+full. The constraint tables ended on the same grids as with the method before commit 035d356, except
+the dlxtp_1 hold_falling fall table (7 x 6 against 8 x 7), and their entries at the grid points they
+share are within 0.25 ps of those of run ci-5612dc8-2026-12-20-1, the search's resolution. The
+independent bench's points of tests/cases/bench_points.toml agree within 0.27 ps between grid points,
+and the grid point at 255 ps misses by 0.67 ps, as described under Constraints.
 
-On a clean clone with HOME empty under `taskset -c 0,1`, `.ci/run` passed (runs ci-c8fbfcf-2026-12-20-1 and
-ci-c8fbfcf-2026-12-20-2).
-`signoff run signoff/ogrin.toml` and `signoff run signoff/ogrin_seq.toml` both ended in SIGNOFF PASS,
-each planted fault caught by its own item (the latch sense fault by the dlxtp_1 senses item of the
-liberty check), and `ogrin map` mapped the latch design onto dlxtp_1, dlxbn_2 and dlclkp_1 with no
-generic cell left. The median delay and slew error against the shipped tables, within the 25% bound
-for plain netlists, was 11.8% (tt_025C_1v80), 11.2% (tt_100C_1v80) and 11.6% (ff_n40C_1v95) for
-`ogrin` and 18.6% (tt_025C_1v80) for `ogrin_seq`. reports/audit.md gives the latch classes at
-tt_025C_1v80 by the audit's own measure: 22.2% (latch transparency) and 23.6% (latch enable).
+| constraint cost, run ci-035d356-2026-12-20-1 | before (run ci-6be486b-2026-12-20-1) | now |
+|---|---|---|
+| searches | 935 | 906 |
+| transients a search | 9.5 | 6.2 |
+| two-point transients | 7,038 | 2,841 |
+| reference runs | about 900 | 419 |
+| transients simulated by the CI flow | 17,691 | 11,596 |
 
-Outside CI, ss_100C_1v60 was characterised with flows/full.toml (run full-c8fbfcf-2026-12-20-1) and
+The 6.2 transients a search split as the table logs give them: 9.4 in the first fill of the shipped
+grids (180 searches), 4.6 along inserted lines (554), 6.4 where inserted lines cross (97), and 10.5 and
+9.3 in the first fill and inserted values of the pulse-width tables (75 in all). The first fill is
+dearest because its entries, 0.5 to 1 ns of slew apart, are predicted from one or two neighbours or not
+at all, so the goal of 5 stands in signoff/pending with these figures. Most of the saving in two-point
+transients comes from testing each cell once, at its own check point, where the method before tested
+every cell's centre during refinement and drew a second point in every cell of the final grid; the
+reference runs halved because the cells of one row share the slew of their check points.
+
+These counts are the evaluators' own. A second route gives the same total: the run's 11,596 simulated
+and 279 cached transients, less the 3,021 (2,772 simulated, 249 cached) that
+`ogrin characterize --arc delay,capacitance,leakage` took from an empty cache in a scratch clone of the
+same commit with the same libraries, leave 8,854, against 8,858 counted as searches, two-point tests
+and reference runs. Where the four counted in excess come from was not traced.
+
+On a clean clone with HOME empty under `taskset -c 0,1`, `.ci/run` passed (runs ci-035d356-2026-12-20-1
+and ci-035d356-2026-12-20-2). `signoff run signoff/ogrin.toml` and `signoff run signoff/ogrin_seq.toml`
+both ended in SIGNOFF PASS, each planted fault caught by its own item (the latch sense fault by the
+dlxtp_1 senses item of the liberty check), and `ogrin map` mapped the latch design onto dlxtp_1, dlxbn_2
+and dlclkp_1 with no generic cell left. The median delay and slew error against the shipped tables,
+within the 25% bound for plain netlists, was 11.8% (tt_025C_1v80), 11.2% (tt_100C_1v80) and 11.6%
+(ff_n40C_1v95) for `ogrin` and 18.6% (tt_025C_1v80) for `ogrin_seq`. reports/audit.md gives the latch
+classes at tt_025C_1v80 by the audit's own measure: 22.2% (latch transparency) and 23.6% (latch enable).
+
+Outside CI, ss_100C_1v60 was characterised with flows/full.toml (run full-035d356-2026-12-20-1) and
 `signoff run signoff/ogrin-full.toml` passed with a median of 20.7% there (reports/full.md). Its six
 constraint tables miss the between-grid check by 8 to 25 ps with the index values each axis may gain
-spent, so they are left out of that library and listed. reports/audit.md gives the audit of dlclkp_1
-at the CI corners and at ss_100C_1v60, of dlxtp_1 at tt_025C_1v80 and ss_100C_1v60, and of dlxbn_2 at
-tt_025C_1v80 (runs ci-c8fbfcf-2026-12-20-2 and full-c8fbfcf-2026-12-20-2). dlxbn_2 can not be audited at
+spent, so they are left out of that library and listed. Its searches took 7.4 transients each, and the
+corner 4,674 transients against 6,669 before. reports/audit.md gives the audit of dlclkp_1 at the CI
+corners and at ss_100C_1v60, of dlxtp_1 at tt_025C_1v80 and ss_100C_1v60, and of dlxbn_2 at
+tt_025C_1v80 (runs ci-035d356-2026-12-20-2 and full-035d356-2026-12-20-2). dlxbn_2 can not be audited at
 ss_100C_1v60 yet: its Q_N answers the D rise about 480 ps after the edge, later than the delay plan's
 next edge, and the run fails rather than pair the late edge with the next one.
 
 ## Budget
 
-`.ci/run` on a clean clone with HOME empty, under `taskset -c 0,1` (characterisation run
-ci-c8fbfcf-2026-12-20-1 and audit run ci-c8fbfcf-2026-12-20-2, two workers):
+`.ci/run` on a clean clone of 035d356 with HOME empty, under `taskset -c 0,1` (characterisation run
+ci-035d356-2026-12-20-1 and audit run ci-035d356-2026-12-20-2, two workers):
 
 | step | time | budget |
 |---|---|---|
-| whole `.ci/run` | 42.7 min (2,559 s) | 60 min |
-| `cargo test`, the build and the second benches included | 10.9 min (651 s) | |
-| characterisation of flows/ci.toml, both libraries | 25.4 min (1,523 s) | 35 min |
-| audit of the CI corners | 0.7 min (42 s) | |
+| whole `.ci/run` | 39.2 min (2,353 s) | 60 min |
+| `cargo test`, the build and the second benches included | 11.1 min (665 s) | |
+| characterisation of flows/ci.toml, both libraries | 20.5 min (1,227 s) | 35 min |
+| audit of the CI corners | 1.0 min (60 s) | |
 | Yosys mapping | under 1 s | |
-| `signoff run` of both configurations with their three faults | 5.7 min (341 s) | 10 min |
-| build/cache after the run | 30 MB | 100 MB |
+| `signoff run` of both configurations with their three faults | 6.7 min (399 s) | 10 min |
+| build/cache after the run | 22 MB | 100 MB |
 
-While the CI run went on cores 0 and 1, runs from the result cache and `signoff run
-signoff/ogrin-full.toml` went on the machine's other cores. `ogrin characterize --count` printed 5,393
-transients before insertion and at most 39,047. The run simulated 17,691 and took 2,385 from the cache,
-with 12 bench loads, which is 0.17 s of CPU a simulated transient with the loads included. The audit
-counted 3,344 transients and took 3,927, of which 215 were simulated. The tables of this run are those of
-run ci-ba598a1-2026-12-20 to the last digit; the run took 28.2 min there on the same two cores, and no
-change since touches the measurement, so the difference is the machine's. The commits after c8fbfcf
-only restructure the writer and the audit report: `.ci/run` on a fresh clone of 8efc482, on all cores
-of the machine, passed and wrote the four libraries of the timed run byte for byte.
+While the CI run went on cores 0 and 1, the characterisation of ss_100C_1v60, `signoff run
+signoff/ogrin-full.toml`, the audits outside CI and the second benches went on the machine's other
+cores. On the clean clone `ogrin characterize --count` had no earlier run to read, so it counted a
+search at 11 transients and a check point at 2, and printed 4,861 transients before insertion and at
+most 28,507. The run simulated 11,596 and took 279 from the cache, with 12 bench loads, which is 0.21 s
+of CPU a simulated transient with the loads included. The audit counted 2,344 transients at the 6.2
+transients a search that the characterisation had just measured, and took 3,085, of which 215 were
+simulated.
 
-Two changes made the latches fit the budget. The first run of this flow (ci-51e99bb-2026-12-20,
-characterisation only, on the same two cores) took 34.5 min with 43 bench loads, because a pool slot
-dropped its worker whenever it turned to another cell's jobs. A slot now keeps the worker of each bench
-it has served, so each bench loads once a slot. A search on an inserted index value also starts from
-the error that the previous point on the same value showed, which brought dlxtp_1 from 3,868 to 3,516
-simulated transients.
+The pool keeps the worker of each bench a slot has served, so each bench loads once a slot (12 loads),
+where the first run of this flow with the latches (ci-51e99bb-2026-12-20) made 43.
