@@ -349,6 +349,12 @@ impl Work {
     }
 }
 
+// What the run's record and the left-out list call one measured group: CELL/CORNER/SLOT, where SLOT is
+// one of Work::slots.
+pub fn slot_label(full_name: &str, corner: &str, slot: &str) -> String {
+    format!("{full_name}/{corner}/{slot}")
+}
+
 // The left-out list after a run that measured only some parts: the lines of what it measured give way
 // to what it left out now, and every other line stays.
 pub fn merge_left_out(earlier: &str, measured: &[String], misses: &[String]) -> String {
@@ -767,7 +773,7 @@ pub fn run(options: &Options) -> Result<()> {
         for part in &parts {
             let cell = description.cell(&part.cell)?;
             let full_name = description.full_name(cell);
-            measured.extend(Work::of(cell, &options.arcs)?.slots(cell)?.into_iter().map(|slot| format!("{full_name}/{}/{slot}", part.corner)));
+            measured.extend(Work::of(cell, &options.arcs)?.slots(cell)?.iter().map(|slot| slot_label(&full_name, &part.corner, slot)));
         }
         let earlier = std::fs::read_to_string(&left_out).with_context(|| format!("cannot read {}", left_out.display()))?;
         std::fs::write(&left_out, merge_left_out(&earlier, &measured, &misses))?;

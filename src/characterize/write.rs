@@ -2,7 +2,7 @@ use super::delay::TABLE_NAMES;
 use super::refine::Refined;
 use super::stimulus::Conditions;
 use super::constraint::{self, Check, Plans};
-use super::{delay, limits, CellResult, Method, Work};
+use super::{delay, limits, slot_label, CellResult, Method, Work};
 use crate::cells::{Cell, Description, Kind};
 use crate::liberty::{self, Group, Item, Table, Units, Value};
 use anyhow::{anyhow, bail, Context as _, Result};
@@ -251,7 +251,7 @@ fn cell_group(cell: &Cell, result: &CellResult, old: Option<&Group>, previous: O
                 group.push_group(leakage);
             }
         }
-        Some(Err(error)) => misses.push(format!("{}/{}/leakage: failed, {}", result.full_name, result.corner, one_line(&format!("{error:#}")))),
+        Some(Err(error)) => misses.push(format!("{}: failed, {}", slot_label(&result.full_name, &result.corner, "leakage"), one_line(&format!("{error:#}")))),
         None => {
             group.items.extend(old_simples(old, &["cell_leakage_power"]));
             for leakage in old.into_iter().flat_map(|old| old.groups("leakage_power")) {
@@ -290,7 +290,7 @@ fn cell_group(cell: &Cell, result: &CellResult, old: Option<&Group>, previous: O
                 group_pin.push_simple("rise_capacitance", number(capacitance.rise / units.capacitance));
                 group_pin.push_simple("fall_capacitance", number(capacitance.fall / units.capacitance));
             }
-            Some((_, Err(error))) => misses.push(format!("{}/{}/capacitance/{pin}: failed, {}", result.full_name, result.corner, one_line(&format!("{error:#}")))),
+            Some((_, Err(error))) => misses.push(format!("{}: failed, {}", slot_label(&result.full_name, &result.corner, &format!("capacitance/{pin}")), one_line(&format!("{error:#}")))),
             None => group_pin.items.extend(old_simples(old_input, &["capacitance", "rise_capacitance", "fall_capacitance"])),
         }
 
@@ -305,7 +305,7 @@ fn cell_group(cell: &Cell, result: &CellResult, old: Option<&Group>, previous: O
             let (timing_type, kind) = (plans.timing_type(*check), check.table());
             let table = match result.constraints.iter().find(|(ran, _)| ran == check) {
                 Some((_, refined)) => {
-                    let label = format!("{}/{}/{}", result.full_name, result.corner, plans.name(*check));
+                    let label = slot_label(&result.full_name, &result.corner, &plans.name(*check));
                     let Some(refined) = accepted(refined, &label, &["constraint"], &constraint_axes(plans, *check), misses) else { continue };
                     let template = if check.is_pulse() {
                         let name = format!("mpw_{}", refined.index_1.len());
@@ -372,7 +372,7 @@ fn cell_group(cell: &Cell, result: &CellResult, old: Option<&Group>, previous: O
                 }
                 continue;
             };
-            let label = format!("{}/{}/{}", result.full_name, result.corner, arc.label());
+            let label = slot_label(&result.full_name, &result.corner, &arc.label());
             let behaviour = match &found.behaviour {
                 Ok(behaviour) => behaviour,
                 Err(error) => {

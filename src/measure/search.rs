@@ -191,20 +191,6 @@ fn span(a: f64, b: f64) -> String {
     format!("[{:e}, {:e}]", a.min(b), a.max(b))
 }
 
-// WARM START
-
-/// Value at `x` predicted from the neighbours already found along the row, linear through
-/// the last two, or the last one alone.
-pub fn row_guess(previous: &[(f64, f64)], x: f64) -> Option<f64> {
-    let guess = match previous {
-        [] => return None,
-        [(_, only)] => *only,
-        [.., (x1, _), (x2, v2)] if x2 == x1 => *v2,
-        [.., (x1, v1), (x2, v2)] => v2 + (v2 - v1) / (x2 - x1) * (x - x2),
-    };
-    guess.is_finite().then_some(guess)
-}
-
 // Where a boundary lies against a value and a bound: within it, or beyond value + bound or value - bound.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Straddle {
@@ -224,17 +210,6 @@ pub fn straddle(value: f64, bound: f64, mut passes: impl FnMut(f64) -> Result<bo
         return Ok(Straddle::Below);
     }
     Ok(Straddle::Holds)
-}
-
-/// Guess and half-width from the neighbours along the row and along the column: their mean, in a
-/// bracket as wide as half their disagreement and never narrower than `least`; one neighbour alone
-/// gets `single`.
-pub fn neighbour_guess(row: Option<f64>, column: Option<f64>, least: f64, single: f64) -> Option<(f64, f64)> {
-    match (row, column) {
-        (Some(row), Some(column)) => Some((0.5 * (row + column), (0.5 * (row - column).abs()).max(least))),
-        (Some(only), None) | (None, Some(only)) => Some((only, single)),
-        (None, None) => None,
-    }
 }
 
 #[cfg(test)]
@@ -474,26 +449,5 @@ mod tests {
         assert!(straddle(value, 0.0, |_| Ok(true)).is_err());
         assert!(straddle(f64::NAN, bound, |_| Ok(true)).is_err());
         assert!(straddle(value, bound, |_| anyhow::bail!("transient failed")).is_err());
-    }
-
-    #[test]
-    fn neighbour_guesses_in_either_order() {
-        assert_eq!(neighbour_guess(Some(10e-12), Some(16e-12), 1e-12, 2e-12), Some((13e-12, 3e-12)));
-        assert_eq!(neighbour_guess(Some(16e-12), Some(10e-12), 1e-12, 2e-12), Some((13e-12, 3e-12)));
-        assert_eq!(neighbour_guess(Some(10e-12), Some(10.5e-12), 1e-12, 2e-12), Some((10.25e-12, 1e-12)));
-        assert_eq!(neighbour_guess(None, Some(7e-12), 1e-12, 2e-12), Some((7e-12, 2e-12)));
-        assert_eq!(neighbour_guess(None, None, 1e-12, 2e-12), None);
-    }
-
-    #[test]
-    fn row_guesses() {
-        assert_eq!(row_guess(&[], 1.0), None);
-        assert_eq!(row_guess(&[(1.0, 5.0)], 3.0), Some(5.0));
-        assert_eq!(row_guess(&[(1.0, 5.0), (2.0, 7.0)], 4.0), Some(11.0));
-        assert_eq!(
-            row_guess(&[(0.0, 100.0), (1.0, 5.0), (2.0, 7.0)], 4.0),
-            Some(11.0)
-        );
-        assert_eq!(row_guess(&[(2.0, 5.0), (2.0, 7.0)], 4.0), Some(7.0));
     }
 }
