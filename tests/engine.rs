@@ -1,7 +1,8 @@
 mod common;
 
 use ogrin::cells::{self, Cell, Description};
-use ogrin::characterize::delay::{self, settle};
+use ogrin::characterize::delay;
+use ogrin::characterize::settling::{self, Settling};
 use ogrin::characterize::refine::{self, Bound, Evaluate, Limits, Point};
 use ogrin::characterize::stimulus::{self, edges, Conditions, Stimulus};
 use ogrin::characterize::{self as characterize, Context, CornerData, Method};
@@ -21,6 +22,12 @@ use std::process::{Command, Stdio};
 use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::{Arc, Barrier, OnceLock};
 use std::time::{SystemTime, UNIX_EPOCH};
+
+
+// Room after the clock edge for GCLK to answer, ample for dlclkp_1 at tt.
+fn wait_after(load: f64, ramp: f64) -> f64 {
+    0.4e-9 + ramp + 40e3 * load
+}
 
 const KIT: &str = "sky130_fd_sc_hd";
 const WORKER: &str = env!("CARGO_BIN_EXE_ogrin");
@@ -144,7 +151,7 @@ fn clock_gate_job(temperature: f64) -> Job {
     conditions.temperature = temperature;
     let vdd = conditions.vdd;
     let ramp = conditions.ramp(CLOCK_SLEW, true);
-    let mut stimulus = Stimulus::new(CLOCK_START + ramp + settle(CLOCK_LOAD, ramp));
+    let mut stimulus = Stimulus::new(CLOCK_START + ramp + wait_after(CLOCK_LOAD, ramp));
     stimulus.waveform("CLK", edges(false, vdd, &[(CLOCK_START, ramp)]).expect("CLK ramp"), ramp);
     stimulus.hold("GATE", vdd);
     stimulus.load("GCLK", CLOCK_LOAD);
@@ -453,7 +460,8 @@ fn slow_input_gives_a_negative_fall_delay_that_ngspice_agrees_with() {
     let sim = Simulator::new(single_worker(&folder), cache);
     let method = Method::default();
     let grids = characterize::grids(&corner.library, &corner.header, cell, &full_name).unwrap_or_else(|error| panic!("{error:#}"));
-    let context = Context { sim: &sim, bench, cell, full_name: full_name.clone(), conditions: conditions.clone(), method: &method, grids };
+    let mut context = Context { sim: &sim, bench, cell, full_name: full_name.clone(), conditions: conditions.clone(), method: &method, grids, settling: Settling::probe() };
+    context.settling = settling::measure(&context).unwrap_or_else(|error| panic!("{error:#}"));
     let arc = delay::arcs(cell).unwrap_or_else(|error| panic!("{error:#}")).remove(0);
     let engine = delay::measure_state(&context, &arc, 0, INVERTER_SLEW, INVERTER_LOAD).unwrap_or_else(|error| panic!("{error:#}")).fall.expect("the inverter's output falls").0;
 
@@ -604,7 +612,7 @@ fn a_slot_keeps_the_worker_of_each_bench() {
     let pool = single_worker(&folder);
 
     let ramp = conditions(typical()).ramp(CLOCK_SLEW, true);
-    let mut stimulus = Stimulus::new(CLOCK_START + ramp + settle(CLOCK_LOAD, ramp));
+    let mut stimulus = Stimulus::new(CLOCK_START + ramp + wait_after(CLOCK_LOAD, ramp));
     stimulus.waveform("A", edges(false, vdd, &[(CLOCK_START, ramp)]).expect("A ramp"), ramp);
     stimulus.load("Y", CLOCK_LOAD);
     let inverter_job = stimulus::job(&conditions(typical()), &stimulus, &[stimulus::probe("A"), stimulus::probe("Y")], Vec::new()).unwrap_or_else(|error| panic!("{error:#}"));

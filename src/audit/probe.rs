@@ -1,5 +1,4 @@
 use crate::cells::logic::Level;
-use crate::characterize::delay::settle;
 use crate::characterize::stimulus::{self, edges, Stimulus};
 use crate::characterize::Context;
 use crate::spice::job::Window;
@@ -77,7 +76,7 @@ pub fn observe_outputs(context: &Context, phases: &[Phase], outputs: &[String]) 
     let load = context.grids.constraint_load;
     let slew = context.grids.delay_slews[0];
     let ramp = context.conditions.ramp(slew, true).max(context.conditions.ramp(slew, false));
-    let length = 2.0 * settle(load, ramp);
+    let length = 2.0 * context.settling.allowance(ramp, load);
     let lead = 0.1e-9;
     let end = lead + length * phases.len() as f64;
 

@@ -69,11 +69,6 @@ pub fn stated_timing_type(cell: &Cell, arc: &DelayArc) -> Result<&'static str> {
     })
 }
 
-// Output settling allowance for a load, generous enough for the weakest drive at the slow corners.
-pub fn settle(load: f64, ramp: f64) -> f64 {
-    0.4e-9 + ramp + 40e3 * load
-}
-
 // One transient and the input edges whose output answers it measures: ramp start and direction.
 pub struct EdgePlan {
     pub stimulus: Stimulus,
@@ -86,6 +81,7 @@ pub fn plan(context: &Context, arc: &DelayArc, state: usize, slew: f64, load: f6
     let vdd = conditions.vdd;
     let rise = conditions.ramp(slew, true);
     let fall = conditions.ramp(slew, false);
+    let settling = &context.settling;
     let first = 0.1e-9;
     if state >= arc.states.len() {
         bail!("{} has no side state {state}", arc.label());
@@ -98,10 +94,10 @@ pub fn plan(context: &Context, arc: &DelayArc, state: usize, slew: f64, load: f6
         let new_high = state == 0;
         let fast = conditions.ramp(context.grids.constrained_fastest, true);
         let ramp = conditions.ramp(slew, open_high);
-        let close = first + settle(load, fast);
-        let change = close + fast + 0.2e-9;
-        let open = change + fast + settle(load, fast);
-        let end = open + ramp + settle(load, ramp);
+        let close = first + settling.allowance(fast, load);
+        let change = close + settling.allowance(fast, load);
+        let open = change + settling.allowance(fast, load);
+        let end = open + settling.allowance(ramp, load);
         let mut stimulus = Stimulus::new(end);
         stimulus.waveform(enable, edges(open_high, vdd, &[(close, fast), (open, ramp)])?, fast.min(ramp));
         stimulus.waveform(data, edges(!new_high, vdd, &[(change, fast)])?, fast);
@@ -109,8 +105,8 @@ pub fn plan(context: &Context, arc: &DelayArc, state: usize, slew: f64, load: f6
         return Ok(EdgePlan { stimulus, edges: vec![(open, open_high)] });
     }
 
-    let second = first + rise + settle(load, rise);
-    let end = second + fall + settle(load, fall);
+    let second = first + settling.allowance(rise, load);
+    let end = second + settling.allowance(fall, load);
     let mut stimulus = Stimulus::new(end);
     stimulus.waveform(&arc.from, edges(false, vdd, &[(first, rise), (second, fall)])?, rise.min(fall));
     load_outputs(context, &mut stimulus, &arc.to, load);
@@ -120,8 +116,12 @@ pub fn plan(context: &Context, arc: &DelayArc, state: usize, slew: f64, load: f6
             match state {
                 0 => stimulus.hold(enable, vdd),
                 _ => {
+                    // GATE falls once GCLK has answered the rise, so the closed latch is past its hold.
                     let ramp = conditions.ramp(context.grids.constrained_fastest, false);
-                    let change = first + rise + 0.5 * settle(load, rise);
+                    let change = first + settling.response(rise, load);
+                    if change + ramp > second {
+                        bail!("the enable's fall ({:.1} ps from {:.1} ps) does not fit before the clock falls at {:.1} ps", ramp * 1e12, change * 1e12, second * 1e12);
+                    }
                     stimulus.waveform(enable, edges(true, vdd, &[(change, ramp)])?, ramp);
                 }
             }

@@ -3,6 +3,7 @@ pub mod delay;
 pub mod limits;
 pub mod predict;
 pub mod refine;
+pub mod settling;
 pub mod statics;
 pub mod stimulus;
 pub mod study;
@@ -286,6 +287,7 @@ pub struct Context<'a> {
     pub conditions: Conditions,
     pub method: &'a Method,
     pub grids: Grids,
+    pub settling: settling::Settling,
 }
 
 pub struct DelayResult {
@@ -885,7 +887,7 @@ impl Engine {
         let full_name = description.full_name(cell);
         let process = cells::process_of(&corner.name)?.to_string();
         let bench = self.benches.get(&(cell.name.clone(), process.clone())).ok_or_else(|| anyhow!("no bench was built for {} at process {process}", cell.name))?;
-        Ok(Context {
+        let mut context = Context {
             sim: &self.sim,
             bench: Arc::clone(bench),
             cell,
@@ -893,7 +895,10 @@ impl Engine {
             conditions: conditions(corner, method)?,
             method,
             grids: grids(&corner.library, &corner.header, cell, &full_name)?,
-        })
+            settling: settling::Settling::probe(),
+        };
+        context.settling = settling::measure(&context)?;
+        Ok(context)
     }
 }
 

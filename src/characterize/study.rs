@@ -54,7 +54,8 @@ pub fn run(flow: &Flow, corner: &str, jobs: Option<usize>, root: &Path) -> Resul
         let process = crate::cells::process_of(corner)?.to_string();
         let base = conditions(&corner_data, &flow.method)?;
         let grid = grids(&corner_data.library, &corner_data.header, cell, &full_name)?;
-        let probe = Context { sim: &engine.sim, bench: Arc::clone(&engine.benches[&(cell.name.clone(), process.clone())]), cell, full_name: full_name.clone(), conditions: base.clone(), method: &flow.method, grids: grid.clone() };
+        let mut probe = Context { sim: &engine.sim, bench: Arc::clone(&engine.benches[&(cell.name.clone(), process.clone())]), cell, full_name: full_name.clone(), conditions: base.clone(), method: &flow.method, grids: grid.clone(), settling: super::settling::Settling::probe() };
+        probe.settling = super::settling::measure(&probe)?;
         for arc in delay::arcs(cell)? {
             let (arc_slews, arc_loads) = grid.delay_grid(&arc)?;
             let slews = [arc_slews[0], arc_slews[arc_slews.len() - 1]];
@@ -68,7 +69,7 @@ pub fn run(flow: &Flow, corner: &str, jobs: Option<usize>, root: &Path) -> Resul
                                 .map(|&(reltol, max_step, floor)| {
                                     let mut conditions = base.clone();
                                     conditions.tran_options = Transient { reltol, max_step_per_ramp: max_step, max_step_floor: floor, ..base.tran_options };
-                                    let context = Context { conditions, bench: Arc::clone(&probe.bench), grids: grid.clone(), full_name: full_name.clone(), ..probe };
+                                    let context = Context { conditions, bench: Arc::clone(&probe.bench), grids: grid.clone(), full_name: full_name.clone(), settling: probe.settling.clone(), ..probe };
                                     let arc = arc.clone();
                                     scope.spawn(move || delay::measure_state(&context, &arc, state, slew, load).map(|edge| edge.rise.into_iter().chain(edge.fall).flat_map(|(delay, slew)| [delay, slew]).collect::<Vec<f64>>()))
                                 })

@@ -1,5 +1,4 @@
-use super::{Check, Plans, Reference, Verdict, PULSE_FLOOR};
-use crate::characterize::delay::settle;
+use super::{reference_margin, window_tells, Check, Plans, Reference, Verdict, PULSE_FLOOR};
 use crate::characterize::refine::Point;
 use crate::characterize::stimulus::{self, edges, Stimulus};
 use crate::characterize::Context;
@@ -155,10 +154,10 @@ fn gate_plan(context: &Context, check: Check, clock_slew: f64, gate_slew: f64, o
     let lead = after.map(|after| (-after + gate_ramp / 2.0).max(0.0)).unwrap_or(0.0);
     let clock_mid = 0.1e-9 + (clock_ramp / 2.0).max(lead);
     let clock_start = clock_mid - clock_ramp / 2.0;
-    let gate_end = after.map(|after| clock_mid + after + gate_ramp / 2.0).unwrap_or(clock_mid);
-    let high = (clock_ramp + settle(load, clock_ramp)).max(gate_end - clock_mid + 0.3e-9);
-    let fall_start = clock_start + clock_ramp + high;
-    let end = fall_start + clock_ramp + settle(load, clock_ramp);
+    let settling = &context.settling;
+    let gate_start = after.map(|after| clock_mid + after - gate_ramp / 2.0);
+    let fall_start = gate_start.map(|start| start + settling.allowance(gate_ramp, load)).unwrap_or(0.0).max(clock_start + settling.allowance(clock_ramp, load));
+    let end = fall_start + settling.allowance(clock_ramp, load);
 
     let mut stimulus = Stimulus::new(end);
     stimulus.waveform(pins.clock, edges(false, vdd, &[(clock_start, clock_ramp), (fall_start, clock_ramp)])?, clock_ramp);
@@ -174,8 +173,7 @@ fn gate_plan(context: &Context, check: Check, clock_slew: f64, gate_slew: f64, o
 // operating point leaves the NAND's stack node fully charged, which no run with a GATE edge reaches
 // within a cycle, and at tt it made CLK to GCLK 0.55 ps slower than a GATE edge 1 ns ahead did.
 pub fn ample_margin(context: &Context) -> f64 {
-    let gate_ramp = context.conditions.ramp(context.grids.constrained_fastest, true);
-    2.0 * settle(context.grids.constraint_load, gate_ramp)
+    reference_margin(context, context.conditions.ramp(context.grids.constrained_fastest, true))
 }
 
 fn gate_reference(context: &Context, check: Check, clock_slew: f64) -> Result<Reference> {
@@ -207,6 +205,9 @@ fn gate_verdict(context: &Context, check: Check, clock_slew: f64, gate_slew: f64
             let reached = crossing::first_after(&result.crossings[1], stimulus::L90, true, plan.clock_edge).is_some();
             let delay = if reached { clock_to_out(&plan, &result, true).ok() } else { None };
             let reference = ample()?;
+            if !reached {
+                window_tells(plan.stimulus.end - clock_mid, reference, context.method.pushout)?;
+            }
             let pass = delay.is_some_and(|delay| pass::within_pushout(delay, reference.delay, context.method.pushout)) && pass::reaches(result.last[1], false, vdd, fraction);
             Verdict { pass, pushout: delay.map(|delay| pass::pushout(delay, reference.delay)), excursion: None }
         }
@@ -228,12 +229,13 @@ fn pulse_plan(context: &Context, check: Check, clock_slew: f64, width: f64, enab
     let load = context.grids.constraint_load;
     let ramp = context.conditions.ramp(clock_slew, check == Check::PulseHigh);
     let gate_ramp = context.conditions.ramp(context.grids.constrained_fastest, true);
+    let settling = &context.settling;
     let mut stimulus;
     let plan_edge;
     let rising;
     if check == Check::PulseHigh {
         let start = 0.1e-9;
-        let end = start + width + ramp + settle(load, ramp) + 0.2e-9;
+        let end = start + width + settling.allowance(ramp, load);
         stimulus = Stimulus::new(end);
         stimulus.waveform(pins.clock, stimulus::dedupe([vec![(0.0, 0.0)], pulse::pulse(start, 0.0, vdd, ramp, width)?].concat())?, ramp);
         stimulus.hold(pins.enable, vdd);
@@ -242,9 +244,9 @@ fn pulse_plan(context: &Context, check: Check, clock_slew: f64, width: f64, enab
     } else {
         // The latch is set opposite to GATE while CLK is high, so the low pulse alone must flip it.
         let first = 0.1e-9;
-        let change = first + ramp + 0.5 * settle(load, ramp);
-        let start = first + ramp + settle(load, ramp);
-        let end = start + width + ramp + settle(load, ramp);
+        let change = first + settling.response(ramp, load);
+        let start = (first + settling.allowance(ramp, load)).max(change + settling.allowance(gate_ramp, load));
+        let end = start + width + settling.allowance(ramp, load);
         stimulus = Stimulus::new(end);
         let mut clock = vec![(0.0, 0.0)];
         clock.extend(pulse::ramp(first, 0.0, vdd, ramp));
@@ -260,8 +262,7 @@ fn pulse_plan(context: &Context, check: Check, clock_slew: f64, width: f64, enab
 }
 
 fn wide(context: &Context, clock_slew: f64) -> f64 {
-    let ramp = context.conditions.ramp(clock_slew, true);
-    ramp + settle(context.grids.constraint_load, ramp)
+    reference_margin(context, context.conditions.ramp(clock_slew, true))
 }
 
 fn pulse_reference(context: &Context, check: Check, clock_slew: f64, enabling: bool) -> Result<Reference> {
@@ -269,7 +270,23 @@ fn pulse_reference(context: &Context, check: Check, clock_slew: f64, enabling: b
     let plan = pulse_plan(context, check, clock_slew, width, enabling)?;
     let result = run(context, &plan)?;
     let (delay, _) = pulse_delays(context, check, &plan, &result, width, clock_slew, enabling)?;
-    Ok(Reference { delay, reach90: 0.0 })
+    let (mid, reached) = pulse_reach(context, check, &plan, &result, width, clock_slew, enabling)?;
+    let reached = reached.ok_or_else(|| anyhow!("wide-pulse run: GCLK never completes the edge that the pulse governs"))?;
+    Ok(Reference { delay, reach90: reached - mid })
+}
+
+// The 50% point of the CLK edge that the pulse width governs, and when GCLK completed its answer to
+// it (90% of swing rising, 10% falling), if it did.
+fn pulse_reach(context: &Context, check: Check, plan: &Plan, result: &JobResult, width: f64, clock_slew: f64, enabling: bool) -> Result<(f64, Option<f64>)> {
+    let ramp = context.conditions.ramp(clock_slew, check == Check::PulseHigh);
+    let output = &result.crossings[1];
+    let first_mid = plan.clock_edge + ramp / 2.0;
+    Ok(match (check, enabling) {
+        (Check::PulseHigh, _) => (first_mid, crossing::first_after(output, stimulus::L90, true, plan.clock_edge)),
+        (Check::PulseLow, false) => (first_mid, crossing::first_after(output, stimulus::L10, false, plan.clock_edge)),
+        (Check::PulseLow, true) => (first_mid + width, crossing::first_after(output, stimulus::L90, true, first_mid + width)),
+        _ => bail!("{check:?} is not a pulse check"),
+    })
 }
 
 // CLK to GCLK of the edge that the pulse width governs: the rise for a high pulse, the fall
@@ -296,13 +313,11 @@ fn pulse_verdict(context: &Context, check: Check, clock_slew: f64, width: f64, e
         plan.windows.push(Window { probe: 1, from: after, to: plan.stimulus.end - stimulus::WINDOW_GUARD });
     }
     let result = run(context, &plan)?;
-    let output = &result.crossings[1];
-    let came = match (check, enabling) {
-        (Check::PulseHigh, _) => crossing::first_after(output, stimulus::L90, true, plan.clock_edge).is_some(),
-        (Check::PulseLow, false) => crossing::first_after(output, stimulus::L10, false, plan.clock_edge).is_some(),
-        (Check::PulseLow, true) => crossing::first_after(output, stimulus::L90, true, after).is_some(),
-        _ => bail!("{check:?} is not a pulse check"),
-    };
+    let (mid, reached) = pulse_reach(context, check, &plan, &result, width, clock_slew, enabling)?;
+    let came = reached.is_some();
+    if !came {
+        window_tells(plan.stimulus.end - mid, reference, context.method.pushout)?;
+    }
     let delay = if came { pulse_delays(context, check, &plan, &result, width, clock_slew, enabling).ok().map(|(delay, _)| delay) } else { None };
     let in_time = delay.is_some_and(|delay| pass::within_pushout(delay, reference.delay, context.method.pushout));
     let pushout = delay.map(|delay| pass::pushout(delay, reference.delay));

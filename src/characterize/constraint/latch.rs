@@ -1,5 +1,4 @@
-use super::{Check, Plans, Reference, Verdict};
-use crate::characterize::delay::settle;
+use super::{reference_margin, window_tells, Check, Plans, Reference, Verdict};
 use crate::characterize::refine::Point;
 use crate::characterize::stimulus::{self, edges, Stimulus};
 use crate::characterize::Context;
@@ -58,8 +57,8 @@ impl Latch {
         let after = if check.is_setup() { -value } else { value };
         let close_mid = 0.1e-9 + (close_ramp / 2.0).max(data_ramp / 2.0 - after);
         let data_start = close_mid + after - data_ramp / 2.0;
-        let last = (close_mid + close_ramp / 2.0).max(data_start + data_ramp);
-        let end = last + settle(load, close_ramp.max(data_ramp));
+        let settling = &context.settling;
+        let end = (close_mid - close_ramp / 2.0 + settling.allowance(close_ramp, load)).max(data_start + settling.allowance(data_ramp, load));
 
         let mut stimulus = Stimulus::new(end);
         stimulus.waveform(&self.enable, edges(self.open_high, vdd, &[(close_mid - close_ramp / 2.0, close_ramp)])?, close_ramp);
@@ -73,7 +72,7 @@ impl Latch {
     // Far enough ahead of the closing edge that Q has finished following D before it starts.
     fn ample_margin(&self, context: &Context, data_slew: f64, rising: bool) -> f64 {
         let ramp = context.conditions.ramp(data_slew, rising);
-        self.ample_scale * 2.0 * settle(context.grids.constraint_load, ramp)
+        self.ample_scale * reference_margin(context, ramp)
     }
 
     // ENABLE OPEN PULSE
@@ -83,10 +82,11 @@ impl Latch {
         let load = context.grids.constraint_load;
         let fast = context.conditions.ramp(context.grids.constrained_fastest, true);
         let ramp = context.conditions.ramp(pulse_slew, self.open_high);
+        let settling = &context.settling;
         let close = 0.1e-9;
-        let change = close + fast + 0.2e-9;
-        let start = change + fast + settle(load, fast);
-        let end = start + width + ramp + settle(load, ramp);
+        let change = close + settling.allowance(fast, load);
+        let start = change + settling.allowance(fast, load);
+        let end = start + width + settling.allowance(ramp, load);
 
         let (open, closed) = (self.level(vdd, true), self.level(vdd, false));
         let mut enable = vec![(0.0, open)];
@@ -102,8 +102,7 @@ impl Latch {
     }
 
     fn wide(&self, context: &Context, pulse_slew: f64) -> f64 {
-        let ramp = context.conditions.ramp(pulse_slew, self.open_high);
-        ramp + settle(context.grids.constraint_load, ramp)
+        reference_margin(context, context.conditions.ramp(pulse_slew, self.open_high))
     }
 }
 
@@ -123,6 +122,14 @@ fn delay_to(edge: f64, input_rising: bool, result: &JobResult, output_rising: bo
     let input_mid = if input_rising { stimulus::IN_RISE } else { stimulus::IN_FALL };
     let output_mid = if output_rising { stimulus::OUT_RISE } else { stimulus::OUT_FALL };
     crossing::delay(&result.crossings[0], &result.crossings[1], input_mid, output_mid, input_rising, output_rising, edge).ok()
+}
+
+// The input's 50% point of the edge that starts at `edge`, and when Q then reached 90% of swing the
+// new way (10% falling).
+fn reach(edge: f64, input_rising: bool, result: &JobResult, output_rising: bool) -> (Option<f64>, Option<f64>) {
+    let input_mid = if input_rising { stimulus::IN_RISE } else { stimulus::IN_FALL };
+    let level = if output_rising { stimulus::L90 } else { stimulus::L10 };
+    (crossing::first_after(&result.crossings[0], input_mid, input_rising, edge), crossing::first_after(&result.crossings[1], level, output_rising, edge))
 }
 
 // Setup and pulse width: Q reaches the new level within the pushout and is there at the end.
@@ -210,7 +217,9 @@ impl Plans for Latch {
         };
         let result = self.run(context, &plan)?;
         let delay = delay_to(plan.edge, plan.input_rising, &result, new_high).ok_or_else(|| anyhow!("the reference run of {} never takes Q to the new level", self.name(check)))?;
-        Ok(Reference { delay, reach90: 0.0 })
+        let (mid, reached) = reach(plan.edge, plan.input_rising, &result, new_high);
+        let reach90 = reached.zip(mid).map(|(reached, mid)| reached - mid).ok_or_else(|| anyhow!("the reference run of {} has no input edge or Q edge to time", self.name(check)))?;
+        Ok(Reference { delay, reach90 })
     }
 
     fn verdict(&self, context: &Context, check: Check, point: Point, value: f64, state: usize, reference: Option<&Reference>) -> Result<Verdict> {
@@ -229,6 +238,9 @@ impl Plans for Latch {
             (self.pulse_plan(context, point.0, value, state == 0)?, state == 0)
         };
         let result = self.run(context, &plan)?;
+        if let (Some(mid), None) = reach(plan.edge, plan.input_rising, &result, new_high) {
+            window_tells(plan.stimulus.end - mid, reference, context.method.pushout)?;
+        }
         Ok(moved(plan.edge, plan.input_rising, &result, new_high, reference.delay, vdd, context.method.pushout, fraction))
     }
 

@@ -17,6 +17,35 @@ use std::sync::{Arc, Mutex, OnceLock};
 // A pulse this narrow never passes, so a search never builds it.
 const PULSE_FLOOR: f64 = 1e-13;
 
+// Every reference run of a pushout test puts its constrained edge's 50% point this far ahead of the
+// related edge's (the wide pulse is this wide), or the constrained edge's own settling allowance past
+// half its ramp where that is longer. CLK to GCLK of dlclkp_1 drifts by tenths of a ps over
+// nanoseconds of GATE margin, so the margin is one rule at every corner.
+pub const REFERENCE_MARGIN: f64 = 3.0e-9;
+
+pub fn reference_margin(context: &Context, ramp: f64) -> f64 {
+    REFERENCE_MARGIN.max(ramp / 2.0 + context.settling.allowance(ramp, context.grids.constraint_load))
+}
+
+// A run whose output never came is a failure only where its window, from the related edge's 50%
+// point, is as long as the reference run took to reach 90% of swing plus the pushout. A shorter
+// window can not tell a late edge from a missing one.
+pub fn window_tells(room: f64, reference: &Reference, pushout: f64) -> Result<()> {
+    if !(reference.reach90.is_finite() && reference.reach90 > 0.0) {
+        bail!("the reference run gives no time to 90% of swing ({:e} s), so a run without an output edge can not be judged", reference.reach90);
+    }
+    let needed = reference.reach90 * (1.0 + pushout);
+    if room < needed {
+        bail!(
+            "the output never came in the {:.1} ps the run leaves after the edge, and the reference run took {:.1} ps to reach 90% of swing, {:.1} ps with the pushout, so the window is too short to tell a failure at this corner",
+            room * 1e12,
+            reference.reach90 * 1e12,
+            needed * 1e12
+        );
+    }
+    Ok(())
+}
+
 // The constrained pin's edge (setup and hold) or the pulse's level (pulse width).
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Check {
@@ -72,7 +101,7 @@ impl Check {
 #[derive(Clone, Copy, Debug)]
 pub struct Reference {
     pub delay: f64,   // constrained or clock 50% to output 50%
-    pub reach90: f64, // clock 50% to output 90% (clock gate only)
+    pub reach90: f64, // the same 50% point to the output's 90% of swing (10% falling)
 }
 
 // What one transient of a pass test showed: the verdict and the figures it rests on.
@@ -392,6 +421,17 @@ impl ConstraintEvaluator<'_> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    // The ample run reached 90% 200 ps after the edge, so with 10% pushout 220 ps of room tells.
+    #[test]
+    fn window_without_an_edge_tells_only_past_the_pushed_reference() {
+        let reference = Reference { delay: 150e-12, reach90: 200e-12 };
+        assert!(window_tells(220.5e-12, &reference, 0.10).is_ok());
+        let error = window_tells(219.5e-12, &reference, 0.10).unwrap_err().to_string();
+        assert!(error.contains("too short"), "{error}");
+        assert!(window_tells(1e-9, &Reference { delay: 150e-12, reach90: 0.0 }, 0.10).is_err());
+        assert!(window_tells(1e-9, &Reference { delay: 150e-12, reach90: f64::NAN }, 0.10).is_err());
+    }
 
     // A bracket that never holds gives up after its widenings and names the table and the point.
     #[test]

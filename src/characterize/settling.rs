@@ -1,0 +1,218 @@
+use super::delay::{self, DelayArc};
+use super::stimulus::{self, Conditions};
+use super::Context;
+use crate::spice::job::{Crossing, JobResult, Window};
+use anyhow::{anyhow, bail, Context as _, Result};
+
+// Every plan waits, after an input edge starts, for the allowance of its own ramp and load before the
+// next edge. The allowance is the cell's own response, measured at the smallest and the largest point
+// of its delay grids and carried between them by a straight line in load past the ramp.
+pub const MARGIN: f64 = 1.5;
+
+// The measuring runs wait this long, which no cell of the kit needs; a response that has not settled
+// within it fails the run.
+const PROBE_MARGIN: f64 = 2.0;
+const PROBE_INTRINSIC: f64 = 2.5e-9;
+const PROBE_PER_LOAD: f64 = 80e3;
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Response {
+    pub slew: f64,
+    pub ramp: f64,
+    pub load: f64,
+    pub time: f64, // from the start of the input ramp until the output stays within 10% of its rail
+    pub arc: String,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Settling {
+    pub margin: f64,
+    pub intrinsic: f64, // past the ramp, at no load
+    pub per_load: f64,  // seconds a farad
+    pub measured: Vec<Response>,
+}
+
+impl Settling {
+    pub fn probe() -> Settling {
+        Settling { margin: PROBE_MARGIN, intrinsic: PROBE_INTRINSIC, per_load: PROBE_PER_LOAD, measured: Vec::new() }
+    }
+
+    pub fn allowance(&self, ramp: f64, load: f64) -> f64 {
+        self.margin * self.response(ramp, load)
+    }
+
+    // The fitted response alone, without the margin.
+    pub fn response(&self, ramp: f64, load: f64) -> f64 {
+        ramp + self.intrinsic + self.per_load * load
+    }
+
+    // The line through the slowest response past its ramp at each end of the grid. A line that would
+    // fall with load is held flat at the larger time, so neither end falls below what it measured.
+    pub fn fit(small: &Response, large: &Response, margin: f64) -> Result<Settling> {
+        for response in [small, large] {
+            if !(response.time.is_finite() && response.time > 0.0 && response.ramp >= 0.0 && response.load >= 0.0) {
+                bail!("settling response of {} at slew {:e} s, load {:e} F is not a time past a ramp ({:e} s)", response.arc, response.slew, response.load, response.time);
+            }
+        }
+        if large.load <= small.load {
+            bail!("the settling runs need a larger load at the large point ({:e} F) than at the small one ({:e} F)", large.load, small.load);
+        }
+        let past_small = (small.time - small.ramp).max(0.0);
+        let past_large = (large.time - large.ramp).max(0.0);
+        let slope = (past_large - past_small) / (large.load - small.load);
+        let (intrinsic, per_load) = if slope >= 0.0 { (past_small - slope * small.load, slope) } else { (past_small.max(past_large), 0.0) };
+        Ok(Settling { margin, intrinsic: intrinsic.max(0.0), per_load, measured: vec![small.clone(), large.clone()] })
+    }
+
+    pub fn describe(&self) -> String {
+        let points: Vec<String> = self.measured.iter().map(|response| format!("{:.1} ps at slew {:.1} ps and {:.4} pF ({})", response.time * 1e12, response.slew * 1e12, response.load * 1e12, response.arc)).collect();
+        format!("{} x (ramp + {:.1} ps + {:.1} ps/fF x load), from {}", self.margin, self.intrinsic * 1e12, self.per_load * 1e-3, points.join(" and "))
+    }
+}
+
+// When the output last came within 10% of the rail it ends at, after the edge that starts at `start`
+// and before `by`; None where it never left the rail it started on.
+pub fn settled_at(output: &[Crossing], start: f64, by: f64) -> Option<f64> {
+    output.iter().filter(|crossing| crossing.time >= start && crossing.time < by && (crossing.level == stimulus::L10 || crossing.level == stimulus::L90)).last().map(|crossing| crossing.time)
+}
+
+// The slowest response of every delay arc and side state of the cell at one end of its grids.
+fn slowest(context: &Context, arcs: &[DelayArc], largest: bool) -> Result<Response> {
+    let mut slowest: Option<Response> = None;
+    for arc in arcs {
+        let (slews, loads) = context.grids.delay_grid(arc)?;
+        let pick = |values: &[f64]| if largest { values.last().copied() } else { values.first().copied() };
+        let (slew, load) = (pick(slews).ok_or_else(|| anyhow!("{} has an empty slew index", arc.label()))?, pick(loads).ok_or_else(|| anyhow!("{} has an empty load index", arc.label()))?);
+        for state in 0..arc.states.len() {
+            let plan = delay::plan(context, arc, state, slew, load)?;
+            let probes = vec![stimulus::probe(&arc.from), stimulus::probe(&arc.to)];
+            let job = stimulus::job(&context.conditions, &plan.stimulus, &probes, Vec::<Window>::new())?;
+            let result = context.sim.run(&context.bench, job)?;
+            let place = || place(&context.full_name, &context.conditions.corner, arc, state, slew, load);
+            for response in responses(&plan, &result, &context.conditions, slew, load).with_context(place)? {
+                let response = Response { arc: format!("{} state '{}'", arc.label(), arc.states[state]), ..response };
+                if slowest.as_ref().is_none_or(|found| response.time - response.ramp > found.time - found.ramp) {
+                    slowest = Some(response);
+                }
+            }
+        }
+    }
+    slowest.ok_or_else(|| anyhow!("{} at {}: no delay arc answered its settling runs", context.full_name, context.conditions.corner))
+}
+
+// Each measured edge's response. The probe leaves far more room than any cell needs, so an output
+// still moving when the next edge or the end comes has not settled and fails the run.
+fn place(full_name: &str, corner: &str, arc: &DelayArc, state: usize, slew: f64, load: f64) -> String {
+    format!("{full_name} at {corner}: settling run of {} state '{}' at slew {:.1} ps, load {:.4} pF", arc.label(), arc.states[state], slew * 1e12, load * 1e12)
+}
+
+fn responses(plan: &delay::EdgePlan, result: &JobResult, conditions: &Conditions, slew: f64, load: f64) -> Result<Vec<Response>> {
+    let output = &result.crossings[1];
+    let end = plan.stimulus.end;
+    let mut found = Vec::new();
+    for (position, &(start, rising)) in plan.edges.iter().enumerate() {
+        let by = plan.edges.get(position + 1).map(|edge| edge.0).unwrap_or(end);
+        let ramp = conditions.ramp(slew, rising);
+        let Some(time) = settled_at(output, start, by) else { continue };
+        let room = by - start;
+        if time - start > 0.8 * room {
+            bail!("the output was still moving {:.1} ps after the edge, within 20% of the {:.1} ps the run leaves, so it has not settled", (time - start) * 1e12, room * 1e12);
+        }
+        found.push(Response { slew, ramp, load, time: time - start, arc: String::new() });
+    }
+    Ok(found)
+}
+
+pub fn measure(context: &Context) -> Result<Settling> {
+    let arcs = delay::arcs(context.cell)?;
+    let small = slowest(context, &arcs, false)?;
+    let large = slowest(context, &arcs, true)?;
+    Settling::fit(&small, &large, MARGIN).with_context(|| format!("{} at {}", context.full_name, context.conditions.corner))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::characterize::stimulus::Stimulus;
+
+    fn response(ramp: f64, load: f64, time: f64) -> Response {
+        Response { slew: ramp * 0.6, ramp, load, time, arc: "A-Y".to_string() }
+    }
+
+    fn crossing(time: f64, level: usize, rising: bool) -> Crossing {
+        Crossing { time, level, rising }
+    }
+
+    // A slow response: 12 ps past a 20 ps ramp at 1 fF, 900 ps past a 2 ns ramp at 200 fF.
+    #[test]
+    fn allowance_scales_by_ramp_and_load_and_keeps_both_ends() {
+        let small = response(20e-12, 1e-15, 32e-12);
+        let large = response(2e-9, 200e-15, 2.9e-9);
+        let settling = Settling::fit(&small, &large, MARGIN).unwrap();
+        for end in [&small, &large] {
+            let allowance = settling.allowance(end.ramp, end.load);
+            assert!((allowance - MARGIN * end.time).abs() < 1e-15, "{allowance:e}");
+        }
+        let between = settling.allowance(1e-9, 100e-15);
+        let by_hand = MARGIN * (1e-9 + 12e-12 + (888e-12 / 199e-15) * (100e-15 - 1e-15));
+        assert!((between - by_hand).abs() < 1e-15, "{between:e} against {by_hand:e}");
+    }
+
+    // The larger end answers faster past its ramp here, so the line is held flat at the slower one.
+    #[test]
+    fn falling_line_is_held_at_the_slower_end_in_both_orders() {
+        let slow = response(20e-12, 1e-15, 520e-12);
+        let fast = response(2e-9, 200e-15, 2.3e-9);
+        let settling = Settling::fit(&slow, &fast, MARGIN).unwrap();
+        assert_eq!(settling.per_load, 0.0);
+        assert!((settling.intrinsic - 500e-12).abs() < 1e-18);
+        let swapped = Settling::fit(&response(20e-12, 1e-15, 320e-12), &response(2e-9, 200e-15, 2.5e-9), MARGIN).unwrap();
+        assert!((swapped.intrinsic - 300e-12 - (200e-12 / 199e-15) * -1e-15).abs() < 1e-18, "{:e}", swapped.intrinsic);
+        assert!(swapped.allowance(2e-9, 200e-15) >= 2.5e-9 * MARGIN - 1e-18);
+    }
+
+    #[test]
+    fn fit_refuses_garbled_responses() {
+        let good = response(2e-9, 200e-15, 2.9e-9);
+        assert!(Settling::fit(&response(20e-12, 1e-15, f64::NAN), &good, MARGIN).is_err());
+        assert!(Settling::fit(&response(20e-12, 1e-15, -1e-12), &good, MARGIN).is_err());
+        let error = Settling::fit(&good, &response(20e-12, 1e-15, 32e-12), MARGIN).unwrap_err().to_string();
+        assert!(error.contains("larger load"), "{error}");
+    }
+
+    // The settled time is the last 10% or 90% crossing, so a ringing output counts from its last entry.
+    #[test]
+    fn settled_time_lands_past_the_last_crossing() {
+        let output = vec![
+            crossing(1.0e-9, stimulus::L10, true),
+            crossing(1.2e-9, stimulus::OUT_RISE, true),
+            crossing(1.5e-9, stimulus::L90, true),
+            crossing(1.9e-9, stimulus::L90, false),
+            crossing(2.4e-9, stimulus::L90, true),
+            crossing(6.0e-9, stimulus::L90, false),
+        ];
+        assert_eq!(settled_at(&output, 0.9e-9, 5e-9), Some(2.4e-9));
+        assert_eq!(settled_at(&output, 2.5e-9, 5e-9), None);
+        let settling = Settling::fit(&response(20e-12, 1e-15, 2.4e-9 - 0.9e-9), &response(2e-9, 200e-15, 4e-9), MARGIN).unwrap();
+        assert!(0.9e-9 + settling.allowance(20e-12, 1e-15) > 2.4e-9);
+    }
+
+    // An output still moving when the next edge comes fails, and the error names cell, corner and plan.
+    #[test]
+    fn response_that_never_settles_fails_naming_cell_corner_and_plan() {
+        let header = crate::liberty::Header::from_library(&crate::liberty::kit::library().0).unwrap();
+        let conditions = Conditions { corner: "ss_100C_1v60".into(), vdd: 1.6, temperature: 100.0, header, tran_options: crate::characterize::stimulus::Transient { reltol: 1e-6, step_per_ramp: 0.1, max_step_per_ramp: 0.25, max_step_floor: 40e-12 } };
+        let plan = delay::EdgePlan { stimulus: Stimulus::new(4e-9), edges: vec![(0.1e-9, true), (2.0e-9, false)] };
+        let late = JobResult { crossings: vec![Vec::new(), vec![crossing(0.5e-9, stimulus::L10, true), crossing(1.95e-9, stimulus::L90, true)]], initial: vec![0.0; 2], last: vec![1.6; 2], windows: Vec::new(), points: 0 };
+        let arc = DelayArc { from: "D".into(), to: "Q_N".into(), kind: delay::ArcKind::Transparent, states: vec!["latch open".into()] };
+        let error = format!("{:#}", responses(&plan, &late, &conditions, 10e-12, 0.5e-15).with_context(|| place("sky130_fd_sc_hd__dlxbn_2", "ss_100C_1v60", &arc, 0, 10e-12, 0.5e-15)).unwrap_err());
+        for part in ["sky130_fd_sc_hd__dlxbn_2", "ss_100C_1v60", "D-Q_N state 'latch open'", "has not settled"] {
+            assert!(error.contains(part), "{error}");
+        }
+
+        let settled = JobResult { crossings: vec![Vec::new(), vec![crossing(0.5e-9, stimulus::L10, true), crossing(0.58e-9, stimulus::L90, true)]], ..late };
+        let found = responses(&plan, &settled, &conditions, 10e-12, 0.5e-15).unwrap();
+        assert_eq!(found.len(), 1);
+        assert!((found[0].time - 0.48e-9).abs() < 1e-18);
+    }
+}
