@@ -33,6 +33,12 @@ impl Latch {
         }
     }
 
+    // End of the enable edge that closes the latch, the last one of either plan.
+    fn closed(&self, plan: &Plan) -> Result<f64> {
+        let enable = plan.stimulus.inputs.get(&self.enable).and_then(|points| points.last());
+        enable.map(|point| point.0).ok_or_else(|| anyhow!("the plan drives no {} edge", self.enable))
+    }
+
     fn level(&self, vdd: f64, open: bool) -> f64 {
         if open == self.open_high {
             vdd
@@ -125,11 +131,27 @@ fn delay_to(edge: f64, input_rising: bool, result: &JobResult, output_rising: bo
     crossing::delay(&result.crossings[0], &result.crossings[1], input_mid, output_mid, input_rising, output_rising, edge).ok()
 }
 
-// Setup and pulse width: Q reaches the new level within the pushout and is there at the end.
-fn moved(edge: f64, input_rising: bool, result: &JobResult, new_high: bool, reference: f64, vdd: f64, pushout: f64, fraction: f64) -> Verdict {
+// Setup and pulse width: Q reaches the new level within the pushout and keeps it once the latch has
+// closed. The run's last window spans the closing edge's end to the end of the run.
+fn moved(edge: f64, input_rising: bool, closed: f64, result: &JobResult, new_high: bool, reference: f64, vdd: f64, pushout: f64, fraction: f64) -> Result<Verdict> {
     let delay = delay_to(edge, input_rising, result, new_high);
     let in_time = delay.is_some_and(|delay| pass::within_pushout(delay, reference, pushout));
-    Verdict { pass: in_time && pass::reaches(result.last[1], new_high, vdd, fraction), pushout: delay.map(|delay| pass::pushout(delay, reference)), excursion: None }
+    let after_close = result.windows.last().ok_or_else(|| anyhow!("the run has no window after the latch closes"))?;
+    Ok(Verdict { pass: in_time && keeps(edge, closed, after_close, result, new_high, vdd, fraction), pushout: delay.map(|delay| pass::pushout(delay, reference)), excursion: None })
+}
+
+// Q is judged from the later of its crossing to within 10% of the new rail and the closing edge's end.
+// Near the limit Q is still moving when the latch closes, so the window after the close would hold
+// its own edge. In that case a return through the same level after the crossing fails it instead.
+fn keeps(edge: f64, closed: f64, after_close: &WindowResult, result: &JobResult, new_high: bool, vdd: f64, fraction: f64) -> bool {
+    let level = if new_high { stimulus::L90 } else { stimulus::L10 };
+    let Some(arrived) = crossing::first_after(&result.crossings[1], level, new_high, edge) else { return false };
+    let stays = if arrived <= closed {
+        pass::stands(after_close, new_high, vdd, fraction)
+    } else {
+        crossing::first_after(&result.crossings[1], level, !new_high, arrived).is_none()
+    };
+    stays && pass::reaches(result.last[1], new_high, vdd, fraction)
 }
 
 // Hold: Q never leaves the captured level by more than the swing fraction.
@@ -223,13 +245,15 @@ impl Plans for Latch {
         }
 
         let reference = reference.ok_or_else(|| anyhow!("{} needs its reference run", self.name(check)))?;
-        let (plan, new_high) = if check.is_setup() {
+        let (mut plan, new_high) = if check.is_setup() {
             (self.data_plan(context, check, point.0, point.1, value)?, check.rises())
         } else {
             (self.pulse_plan(context, point.0, value, state == 0)?, state == 0)
         };
+        let closed = self.closed(&plan)?;
+        plan.windows.push(Window { probe: 1, from: closed, to: plan.stimulus.end - stimulus::WINDOW_GUARD });
         let result = self.run(context, &plan)?;
-        Ok(moved(plan.edge, plan.input_rising, &result, new_high, reference.delay, vdd, context.method.pushout, fraction))
+        moved(plan.edge, plan.input_rising, closed, &result, new_high, reference.delay, vdd, context.method.pushout, fraction)
     }
 
     fn cold_guess(&self, context: &Context, check: Check, point: Point) -> f64 {
@@ -250,14 +274,34 @@ mod tests {
 
     const VDD: f64 = 1.8;
 
-    // D rises at 1 ns (50% at 1.01 ns); Q crosses 50% and 90% `delay` and `delay` + 20 ps later.
+    const CLOSED: f64 = 1.5e-9; // end of the closing edge, after Q's 90% crossing in `record`
+
+    // D rises at 1 ns (50% at 1.01 ns); Q crosses 50% and 90% `delay` and `delay` + 20 ps later. The
+    // window after the close holds Q between `last` and the rail.
     fn record(delay: f64, last: f64) -> JobResult {
         let at = |time: f64, level: usize| Crossing { time, level, rising: true };
         JobResult {
             crossings: vec![vec![at(1.01e-9, stimulus::IN_RISE)], vec![at(1.01e-9 + delay, stimulus::OUT_RISE), at(1.03e-9 + delay, stimulus::L90)]],
             initial: vec![0.0, 0.0],
             last: vec![VDD, last],
-            windows: Vec::new(),
+            windows: vec![WindowResult { min: last.min(VDD), max: VDD, integral: 0.0 }],
+            points: 0,
+        }
+    }
+
+    // The enable opens at 1 ns (50% at 1.01 ns) and Q falls, reaching 10% of swing at 1.2 ns. After
+    // the close Q rises to `peak` and returns to the low rail by the end.
+    fn falling(peak: f64) -> JobResult {
+        let at = |time: f64, level: usize, rising: bool| Crossing { time, level, rising };
+        let mut output = vec![at(1.18e-9, stimulus::OUT_FALL, false), at(1.2e-9, stimulus::L10, false)];
+        if peak > 0.1 * VDD {
+            output.extend([at(1.6e-9, stimulus::L10, true), at(1.65e-9, stimulus::L10, false)]);
+        }
+        JobResult {
+            crossings: vec![vec![at(1.01e-9, stimulus::IN_RISE, true)], output],
+            initial: vec![0.0, VDD],
+            last: vec![VDD, 0.0],
+            windows: vec![WindowResult { min: 0.0, max: peak, integral: 0.0 }],
             points: 0,
         }
     }
@@ -265,25 +309,25 @@ mod tests {
     #[test]
     fn setup_pushout_just_inside_and_just_past_ten_percent() {
         let reference = 200e-12;
-        assert!(moved(1e-9, true, &record(219.9e-12, VDD), true, reference, VDD, 0.10, 0.10).pass);
-        let late = moved(1e-9, true, &record(220.1e-12, VDD), true, reference, VDD, 0.10, 0.10);
+        assert!(moved(1e-9, true, CLOSED, &record(219.9e-12, VDD), true, reference, VDD, 0.10, 0.10).unwrap().pass);
+        let late = moved(1e-9, true, CLOSED, &record(220.1e-12, VDD), true, reference, VDD, 0.10, 0.10).unwrap();
         assert!(!late.pass);
         assert!((late.pushout.unwrap() - 0.1005).abs() < 1e-9);
     }
 
     #[test]
     fn setup_fails_when_q_does_not_keep_the_new_value() {
-        assert!(moved(1e-9, true, &record(150e-12, 0.9 * VDD + 0.001), true, 200e-12, VDD, 0.10, 0.10).pass);
-        assert!(!moved(1e-9, true, &record(150e-12, 0.9 * VDD - 0.001), true, 200e-12, VDD, 0.10, 0.10).pass);
+        assert!(moved(1e-9, true, CLOSED, &record(150e-12, 0.9 * VDD + 0.001), true, 200e-12, VDD, 0.10, 0.10).unwrap().pass);
+        assert!(!moved(1e-9, true, CLOSED, &record(150e-12, 0.9 * VDD - 0.001), true, 200e-12, VDD, 0.10, 0.10).unwrap().pass);
     }
 
     #[test]
     fn setup_fails_on_a_record_with_no_output_edge() {
         let mut silent = record(150e-12, 0.0);
         silent.crossings[1].clear();
-        let verdict = moved(1e-9, true, &silent, true, 200e-12, VDD, 0.10, 0.10);
+        let verdict = moved(1e-9, true, CLOSED, &silent, true, 200e-12, VDD, 0.10, 0.10).unwrap();
         assert!(!verdict.pass && verdict.pushout.is_none());
-        assert!(!moved(1e-9, true, &record(150e-12, VDD), false, 200e-12, VDD, 0.10, 0.10).pass, "a rise judged as a fall");
+        assert!(!moved(1e-9, true, CLOSED, &record(150e-12, VDD), false, 200e-12, VDD, 0.10, 0.10).unwrap().pass, "a rise judged as a fall");
     }
 
     // Review case: one ample run a row of one enable slew would give the wrong D to Q for every
@@ -305,6 +349,62 @@ mod tests {
         assert_eq!((low.timing_type(Check::SetupFall), low.timing_type(Check::HoldRise), low.name(Check::PulseLow)), ("setup_rising", "hold_rising", "min_pulse_width/fall_constraint".to_string()));
         assert_eq!(low.pins(Check::SetupRise), ("D", "GATE_N"));
         assert_eq!(low.output(), "Q");
+    }
+
+    #[test]
+    fn glitch_after_the_close_fails_setup_even_when_q_recovers() {
+        for (dip, passes) in [(0.9001 * VDD, true), (0.8999 * VDD, false)] {
+            let mut glitch = record(150e-12, VDD);
+            glitch.windows[0].min = dip;
+            assert_eq!(moved(1e-9, true, CLOSED, &glitch, true, 200e-12, VDD, 0.10, 0.10).unwrap().pass, passes, "dip to {dip} V");
+        }
+    }
+
+    #[test]
+    fn glitch_after_the_close_fails_the_pulse_width_even_when_q_recovers() {
+        for (peak, passes) in [(0.0999 * VDD, true), (0.1001 * VDD, false), (0.5 * VDD, false)] {
+            let verdict = moved(1e-9, true, CLOSED, &falling(peak), false, 200e-12, VDD, 0.10, 0.10).unwrap();
+            assert_eq!(verdict.pass, passes, "peak of {peak} V");
+            assert!((verdict.pushout.unwrap() + 0.15).abs() < 1e-9);
+        }
+    }
+
+    // Near the limit Q crosses 90% only after the close; its own edge in the window is no excursion,
+    // and a return through 90% after the crossing is.
+    #[test]
+    fn q_still_moving_at_the_close_is_judged_from_its_crossing() {
+        let early_close = 1.1e-9;
+        let mut late = record(150e-12, VDD);
+        late.windows[0].min = 0.6 * VDD;
+        assert!(moved(1e-9, true, early_close, &late, true, 200e-12, VDD, 0.10, 0.10).unwrap().pass);
+        let back = |time: f64, rising: bool| Crossing { time, level: stimulus::L90, rising };
+        late.crossings[1].extend([back(1.3e-9, false), back(1.35e-9, true)]);
+        assert!(!moved(1e-9, true, early_close, &late, true, 200e-12, VDD, 0.10, 0.10).unwrap().pass);
+        let mut pulse = falling(0.5 * VDD);
+        pulse.windows[0].max = 0.7 * VDD;
+        assert!(!moved(1e-9, true, 1.1e-9, &pulse, false, 200e-12, VDD, 0.10, 0.10).unwrap().pass);
+        let mut clean = falling(0.0);
+        clean.windows[0].max = 0.7 * VDD;
+        assert!(moved(1e-9, true, 1.1e-9, &clean, false, 200e-12, VDD, 0.10, 0.10).unwrap().pass);
+    }
+
+    #[test]
+    fn setup_without_the_window_after_the_close_is_an_error() {
+        let mut bare = record(150e-12, VDD);
+        bare.windows.clear();
+        let error = moved(1e-9, true, CLOSED, &bare, true, 200e-12, VDD, 0.10, 0.10).unwrap_err().to_string();
+        assert!(error.contains("no window after the latch closes"), "{error}");
+    }
+
+    // Hold judges the whole run, so a glitch after the close fails though Q ends on the captured level.
+    #[test]
+    fn hold_fails_on_a_glitch_that_recovers() {
+        for (peak, passes) in [(0.0999 * VDD, true), (0.1001 * VDD, false)] {
+            let glitch = falling(peak);
+            let verdict = kept(&glitch.windows[0], false, VDD, 0.10);
+            assert_eq!(verdict.pass, passes, "peak of {peak} V");
+            assert!((verdict.excursion.unwrap() - peak / VDD).abs() < 1e-12);
+        }
     }
 
     #[test]

@@ -143,9 +143,14 @@ operating point and D at its old level.
 
 | table | a point passes when |
 |---|---|
-| setup, rise and fall | Q reaches the new value and is there at the end of the run, with D to Q (D 50% to Q 50%) at most 10% longer than in the ample-margin run of the same D slew |
+| setup, rise and fall | Q reaches the new value and keeps it after the latch closes, with D to Q (D 50% to Q 50%) at most 10% longer than in the ample-margin run of the same D slew |
 | hold, rise and fall | Q keeps the captured value: it never moves by more than 10% of swing over the run |
 | min_pulse_width (GATE high, GATE_N low) | with D moved while the latch was closed, both ways, the open pulse takes Q to within 10% of swing with the enable to Q delay at most 10% longer than with a wide pulse, and Q keeps the new value after the latch closes. The entry is the larger width |
+
+Q keeps the new value when it never comes back by more than 10% of swing between the later of its own
+90% crossing and the end of the closing edge, and the end of the run. A glitch after the close fails
+even when Q recovers before the end. Near the limit Q is still moving when the latch closes, so its
+own edge is not counted.
 
 The setup reference is the transparent latch's D to Q, so its ample-margin run depends on the D slew
 and not on the enable's. One such run serves every entry of one D slew. Its margin is twice the
