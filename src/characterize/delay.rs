@@ -295,15 +295,60 @@ pub fn behaviour(arc: &DelayArc, observed: &[(bool, Option<bool>)]) -> Result<Be
     Ok(Behaviour { sense, timing_type })
 }
 
-// Every side state at the table's first grid point; the grid's own runs then come from the cache.
+// Every side state at the table's first and last grid points, whose behaviour must agree. The grid's
+// own runs then come from the cache.
 pub fn simulate_behaviour(context: &Context, arc: &DelayArc) -> Result<Behaviour> {
     let (slews, loads) = context.grids.delay_grid(arc)?;
-    let (slew, load) = (slews[0], loads[0]);
-    let mut observed = Vec::new();
-    for state in 0..arc.states.len() {
-        observed.extend(measure_state(context, arc, state, slew, load)?.observed);
+    let (Some(first), Some(last)) = (grid_ends(slews), grid_ends(loads)) else {
+        bail!("{} {} has an empty delay grid", context.full_name, arc.label());
+    };
+    let points = [(first.0, last.0), (first.1, last.1)];
+    let observed = std::thread::scope(|scope| {
+        let handles: Vec<_> = points
+            .iter()
+            .map(|&(slew, load)| {
+                scope.spawn(move || -> Result<Observed> {
+                    let mut observed = Vec::new();
+                    for state in 0..arc.states.len() {
+                        observed.extend(measure_state(context, arc, state, slew, load)?.observed);
+                    }
+                    Ok(observed)
+                })
+            })
+            .collect();
+        handles.into_iter().map(|handle| handle.join().map_err(|_| anyhow!("measurement thread panicked"))?).collect::<Result<Vec<_>>>()
+    })?;
+    agreed(&context.full_name, arc, (points[0], &observed[0]), (points[1], &observed[1]))
+}
+
+// Smallest and largest value of one grid axis.
+fn grid_ends(axis: &[f64]) -> Option<(f64, f64)> {
+    let first = *axis.first()?;
+    Some(axis.iter().fold((first, first), |(low, high), &value| (low.min(value), high.max(value))))
+}
+
+// The behaviour at the grid's smallest slew and load and at its largest. An arc whose sense or timing
+// type changes across the grid has no single timing group, so it fails.
+pub fn agreed(cell: &str, arc: &DelayArc, first: (Point, &[(bool, Option<bool>)]), last: (Point, &[(bool, Option<bool>)])) -> Result<Behaviour> {
+    let at = |(point, observed): (Point, &[(bool, Option<bool>)])| behaviour(arc, observed).with_context(|| format!("{cell} {} at {}", arc.label(), describe(point)));
+    let (small, large) = (at(first)?, at(last)?);
+    if small != large {
+        bail!(
+            "{cell} {}: the output is {} {} at {} but {} {} at {}",
+            arc.label(),
+            small.sense.liberty(),
+            small.timing_type,
+            describe(first.0),
+            large.sense.liberty(),
+            large.timing_type,
+            describe(last.0)
+        );
     }
-    behaviour(arc, &observed).with_context(|| format!("{} at slew {slew:e} s, load {load:e} F", arc.label()))
+    Ok(small)
+}
+
+fn describe(point: Point) -> String {
+    format!("slew {:e} s, load {:e} F", point.0, point.1)
 }
 
 pub struct DelayEvaluator<'a> {
@@ -411,6 +456,44 @@ mod tests {
         assert!(behaviour(&arc, &[(true, Some(true)), (false, Some(false))]).is_err());
         let transparent = DelayArc { kind: ArcKind::Transparent, ..arc };
         assert_eq!(behaviour(&transparent, &[(true, Some(true)), (false, Some(false))]).unwrap().timing_type, "combinational");
+    }
+
+    #[test]
+    fn behaviour_must_agree_at_both_ends_of_the_grid() {
+        let arc = transparency();
+        let (small, large) = ((10e-12, 0.5e-15), (1.5e-9, 0.2e-12));
+        let follows = [(true, Some(true)), (false, Some(false))];
+        let opposes = [(true, Some(false)), (false, Some(true))];
+        let found = agreed("sky130_fd_sc_hd__dlxbn_2", &arc, (small, &opposes), (large, &opposes)).unwrap();
+        assert_eq!(found, Behaviour { sense: Sense::Negative, timing_type: "combinational" });
+        for (first, last) in [(&follows, &opposes), (&opposes, &follows)] {
+            let error = agreed("sky130_fd_sc_hd__dlxbn_2", &arc, (small, first), (large, last)).unwrap_err().to_string();
+            assert!(error.starts_with("sky130_fd_sc_hd__dlxbn_2 D-Q_N: the output is "), "{error}");
+            assert!(error.contains("at slew 1e-11 s, load 5e-16 F but ") && error.ends_with("at slew 1.5e-9 s, load 2e-13 F"), "{error}");
+            assert!(error.contains("positive_unate") && error.contains("negative_unate"), "{error}");
+        }
+    }
+
+    #[test]
+    fn edge_type_must_agree_at_both_ends_of_the_grid() {
+        let arc = enable_arc();
+        let (small, large) = ((10e-12, 0.5e-15), (1.5e-9, 0.2e-12));
+        let rising = [(true, Some(true)), (true, Some(false))];
+        let falling = [(false, Some(true)), (false, Some(false))];
+        assert_eq!(agreed("dlxtp_1", &arc, (small, &rising), (large, &rising)).unwrap().timing_type, "rising_edge");
+        for (first, last) in [(&rising, &falling), (&falling, &rising)] {
+            let error = agreed("dlxtp_1", &arc, (small, first), (large, last)).unwrap_err().to_string();
+            assert!(error.contains("rising_edge") && error.contains("falling_edge") && error.contains("dlxtp_1 GATE-Q"), "{error}");
+        }
+        let error = format!("{:#}", agreed("dlxtp_1", &arc, (small, &rising), (large, &[(true, None), (false, None)])).unwrap_err());
+        assert!(error.starts_with("dlxtp_1 GATE-Q at slew 1.5e-9 s, load 2e-13 F: ") && error.contains("never moved"), "{error}");
+    }
+
+    #[test]
+    fn grid_ends_take_the_smallest_and_largest() {
+        assert_eq!(grid_ends(&[0.01, 0.5, 1.5]), Some((0.01, 1.5)));
+        assert_eq!(grid_ends(&[1.5, 0.01, 0.5]), Some((0.01, 1.5)));
+        assert_eq!(grid_ends(&[]), None);
     }
 
     #[test]

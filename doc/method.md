@@ -72,7 +72,9 @@ The timing_sense and timing_type of each arc come from what the output did, neve
 file. For every measured input edge the output's first 50% crossing after the edge starts gives its
 direction. An output that follows its input is positive_unate, one that opposes it negative_unate, and
 one that does both non_unate, and an arc whose output never moves fails. An enable arc is a
-rising_edge or falling_edge arc by the one enable edge that moves the output. The run record gives
+rising_edge or falling_edge arc by the one enable edge that moves the output. Both are taken at the
+grid's smallest slew and load and again at its largest, and an arc that answers differently at the two
+points fails with both named. The run record gives
 the simulated type and sense of every arc. At tt_025C_1v80 the D to Q arcs are positive_unate, D to
 Q_N negative_unate, and GATE to Q (rising_edge) and GATE_N to Q and Q_N (falling_edge) non_unate.
 
