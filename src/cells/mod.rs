@@ -146,8 +146,8 @@ impl Cell {
         Ok(())
     }
 
-    pub fn role(&self, pin: &str) -> Option<&str> {
-        self.roles.get(pin).map(String::as_str)
+    pub fn role(&self, pin: &str) -> Result<&str> {
+        self.roles.get(pin).map(String::as_str).with_context(|| format!("cell {} pin {pin} has no role", self.name))
     }
 
     pub fn pin_with_role(&self, role: &str) -> Result<&str> {
@@ -171,7 +171,7 @@ impl Cell {
             bail!("\"{}\" must name exactly one pin", latch.enable);
         };
         let pin = self.inputs.iter().find(|input| *input == pin).with_context(|| format!("\"{}\" names '{pin}', which is not an input", latch.enable))?;
-        if self.role(pin) != Some("latch_enable") {
+        if self.role(pin)? != "latch_enable" {
             bail!("\"{}\" names {pin}, whose role is not latch_enable", latch.enable);
         }
         let open_high = expr.eval(&|_| Some(true))?;
@@ -365,6 +365,19 @@ mod tests {
     #[test]
     fn cell_without_role_fails() {
         let text = SKY130_FD_SC_HD.replace("A = \"data\"\n", "");
-        assert!(Description::parse(&text).is_err());
+        let error = format!("{:#}", Description::parse(&text).unwrap_err());
+        assert_eq!(error, "cell clkinv_1 pin A has no role");
+    }
+
+    #[test]
+    fn role_of_a_pin_without_one_fails_with_cell_and_pin() {
+        let description = Description::for_kit("sky130_fd_sc_hd").unwrap();
+        let mut latch = description.cell("dlxtp_1").unwrap().clone();
+        assert_eq!(latch.role("GATE").unwrap(), "latch_enable");
+        assert_eq!(latch.role("D").unwrap(), "data");
+        latch.roles.remove("GATE");
+        assert_eq!(latch.role("GATE").unwrap_err().to_string(), "cell dlxtp_1 pin GATE has no role");
+        assert_eq!(latch.role("CLK").unwrap_err().to_string(), "cell dlxtp_1 pin CLK has no role");
+        assert!(latch.latch_enable().is_err());
     }
 }

@@ -271,15 +271,15 @@ fn cell_group(cell: &Cell, result: &CellResult, old: Option<&Group>, previous: O
     for pin in &cell.inputs {
         let old_input = old_pin(old, pin);
         let mut group_pin = pin_group(pin, "input");
-        match cell.role(pin) {
-            Some("clock_gate_clock") => {
+        match cell.role(pin)? {
+            "clock_gate_clock" => {
                 group_pin.push_simple("clock", word("true"));
                 group_pin.push_simple("clock_gate_clock_pin", word("true"));
             }
-            Some("clock_gate_enable") => {
+            "clock_gate_enable" => {
                 group_pin.push_simple("clock_gate_enable_pin", word("true"));
             }
-            Some("latch_enable") => {
+            "latch_enable" => {
                 group_pin.push_simple("clock", word("true"));
             }
             _ => {}
