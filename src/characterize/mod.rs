@@ -363,6 +363,24 @@ pub fn merge_left_out(earlier: &str, measured: &[String], misses: &[String]) -> 
     lines.iter().map(|line| format!("{line}\n")).collect()
 }
 
+// The left-out labels of every part that a run with these --arc filters measures.
+pub fn measured_slots(description: &Description, parts: &[Part], arcs: &[String]) -> Result<Vec<String>> {
+    let mut measured = Vec::new();
+    for part in parts {
+        let cell = description.cell(&part.cell)?;
+        let full_name = description.full_name(cell);
+        measured.extend(Work::of(cell, arcs)?.slots(cell)?.iter().map(|slot| slot_label(&full_name, &part.corner, slot)));
+    }
+    Ok(measured)
+}
+
+// The file is rewritten whatever the run left out, so a part that now passes loses its old line. A
+// list left with no lines stays as an empty file, which `ogrin pending` reads as nothing left out.
+pub fn renew_left_out(path: &Path, measured: &[String], misses: &[String]) -> Result<()> {
+    let earlier = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+    std::fs::write(path, merge_left_out(&earlier, measured, misses)).with_context(|| format!("cannot write {}", path.display()))
+}
+
 // The words --arc takes for a cell.
 pub fn arc_names(cell: &Cell) -> Result<Vec<String>> {
     let mut names = vec!["delay".to_string()];
@@ -769,14 +787,7 @@ pub fn run(options: &Options) -> Result<()> {
     if !partial && options.corners.is_empty() {
         std::fs::write(&left_out, &listing)?;
     } else if left_out.is_file() {
-        let mut measured = Vec::new();
-        for part in &parts {
-            let cell = description.cell(&part.cell)?;
-            let full_name = description.full_name(cell);
-            measured.extend(Work::of(cell, &options.arcs)?.slots(cell)?.iter().map(|slot| slot_label(&full_name, &part.corner, slot)));
-        }
-        let earlier = std::fs::read_to_string(&left_out).with_context(|| format!("cannot read {}", left_out.display()))?;
-        std::fs::write(&left_out, merge_left_out(&earlier, &measured, &misses))?;
+        renew_left_out(&left_out, &measured_slots(&description, &parts, &options.arcs)?, &misses)?;
     }
     println!("{record}");
     println!(
@@ -1087,6 +1098,56 @@ mod tests {
         let gate = description.cell("dlclkp_1").unwrap();
         assert_eq!(Work::of(gate, &["setup".to_string(), "leakage".to_string()]).unwrap().slots(gate).unwrap(), ["setup_rising/rise_constraint", "setup_rising/fall_constraint", "leakage"]);
         assert_eq!(Work::of(gate, &["capacitance".to_string()]).unwrap().slots(gate).unwrap(), ["capacitance/CLK", "capacitance/GATE"]);
+    }
+
+    // A stale line of a part the run measured goes, with or without a new miss; a line of a part it did
+    // not run stays. The result must still read as a left-out list.
+    #[test]
+    fn a_partial_run_rewrites_the_left_out_list_for_what_it_ran() {
+        let description = Description::for_kit("sky130_fd_sc_hd").unwrap();
+        let part = |cell: &str, corner: &str| Part { library: "ogrin".to_string(), cell: cell.to_string(), corner: corner.to_string() };
+        let stale = std::fs::read_to_string("tests/cases/left_out/stale.txt").unwrap();
+        let kept = "sky130_fd_sc_hd__dlclkp_1/ff_n40C_1v95/setup_rising/rise_constraint: left out, constraint off by 3.25 ps\n";
+        let folder = std::env::temp_dir().join(format!("ogrin-left-out-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("left_out.txt");
+        let renewed = |parts: &[Part], arcs: &[&str], misses: &[&str]| -> String {
+            std::fs::write(&path, &stale).unwrap();
+            let arcs: Vec<String> = arcs.iter().map(|arc| arc.to_string()).collect();
+            let misses: Vec<String> = misses.iter().map(|miss| miss.to_string()).collect();
+            renew_left_out(&path, &measured_slots(&description, parts, &arcs).unwrap(), &misses).unwrap();
+            let text = std::fs::read_to_string(&path).unwrap();
+            crate::pending::parse_left_out(&text, "left_out.txt").unwrap();
+            text
+        };
+
+        // both parts with no misses, in either order
+        let (gate, latch) = (part("dlclkp_1", "tt_025C_1v80"), part("dlxtp_1", "tt_025C_1v80"));
+        assert_eq!(renewed(&[gate.clone(), latch.clone()], &[], &[]), kept);
+        assert_eq!(renewed(&[latch.clone(), gate.clone()], &[], &[]), kept);
+
+        // one part, so the other's line stays
+        let latch_line = "sky130_fd_sc_hd__dlxtp_1/tt_025C_1v80/D-Q: failed, no output edge\n";
+        assert_eq!(renewed(&[gate.clone()], &[], &[]), format!("{latch_line}{kept}"));
+        let gate_text = renewed(&[latch.clone()], &[], &[]);
+        assert!(!gate_text.contains("dlxtp_1") && gate_text.contains("dlclkp_1/tt_025C_1v80/CLK-GCLK") && gate_text.ends_with(kept), "{gate_text}");
+
+        // a new miss replaces the old line of the same slot
+        let miss = "sky130_fd_sc_hd__dlxtp_1/tt_025C_1v80/D-Q: left out, delay off by 2 ps";
+        assert_eq!(renewed(&[gate.clone(), latch.clone()], &[], &[miss]), format!("{kept}{miss}\n"));
+        assert_eq!(renewed(&[latch, gate], &[], &[miss]), format!("{kept}{miss}\n"));
+
+        // an --arc filter renews only the slots it names
+        let setup_only = renewed(&[part("dlclkp_1", "tt_025C_1v80")], &["setup"], &[]);
+        assert!(setup_only.contains("dlclkp_1/tt_025C_1v80/CLK-GCLK") && !setup_only.contains("dlclkp_1/tt_025C_1v80/setup_rising"), "{setup_only}");
+
+        // the list ends up empty but present, and a missing one is an error
+        let ff = renewed(&[part("dlclkp_1", "ff_n40C_1v95"), part("dlclkp_1", "tt_025C_1v80"), part("dlxtp_1", "tt_025C_1v80")], &[], &[]);
+        assert_eq!(ff, "");
+        assert!(crate::pending::parse_left_out(&ff, "left_out.txt").unwrap().is_empty());
+        std::fs::remove_file(&path).unwrap();
+        assert!(renew_left_out(&path, &[], &[]).unwrap_err().to_string().contains("cannot read"));
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     // --count takes its figures from the newest costs.json of the flow's runs, whatever their names.
