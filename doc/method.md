@@ -72,7 +72,9 @@ The timing_sense and timing_type of each arc come from what the output did, neve
 file. For every measured input edge the output's first 50% crossing after the edge starts gives its
 direction. An output that follows its input is positive_unate, one that opposes it negative_unate, and
 one that does both non_unate, and an arc whose output never moves fails. An enable arc is a
-rising_edge or falling_edge arc by the one enable edge that moves the output. The run record gives
+rising_edge or falling_edge arc by the one enable edge that moves the output. Both are taken at the
+grid's smallest slew and load and again at its largest, and an arc that answers differently at the two
+points fails with both named. The run record gives
 the simulated type and sense of every arc. At tt_025C_1v80 the D to Q arcs are positive_unate, D to
 Q_N negative_unate, and GATE to Q (rising_edge) and GATE_N to Q and Q_N (falling_edge) non_unate.
 
@@ -143,9 +145,14 @@ operating point and D at its old level.
 
 | table | a point passes when |
 |---|---|
-| setup, rise and fall | Q reaches the new value and is there at the end of the run, with D to Q (D 50% to Q 50%) at most 10% longer than in the ample-margin run of the same D slew |
+| setup, rise and fall | Q reaches the new value and keeps it after the latch closes, with D to Q (D 50% to Q 50%) at most 10% longer than in the ample-margin run of the same D slew |
 | hold, rise and fall | Q keeps the captured value: it never moves by more than 10% of swing over the run |
 | min_pulse_width (GATE high, GATE_N low) | with D moved while the latch was closed, both ways, the open pulse takes Q to within 10% of swing with the enable to Q delay at most 10% longer than with a wide pulse, and Q keeps the new value after the latch closes. The entry is the larger width |
+
+Q keeps the new value when it never comes back by more than 10% of swing between the later of its own
+90% crossing and the end of the closing edge, and the end of the run. A glitch after the close fails
+even when Q recovers before the end. Near the limit Q is still moving when the latch closes, so its
+own edge is not counted.
 
 The setup reference is the transparent latch's D to Q, so its ample-margin run depends on the D slew
 and not on the enable's. One such run serves every entry of one D slew. Its margin is twice the
