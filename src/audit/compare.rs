@@ -30,18 +30,20 @@ pub enum Class {
     LatchEnable,
     ClockToOutput,
     Clear,
+    Inverter,
     Setup,
     Hold,
     PulseWidth,
 }
 
 impl Class {
-    pub const ALL: [Class; 8] = [
+    pub const ALL: [Class; 9] = [
         Class::ClockGate,
         Class::LatchTransparency,
         Class::LatchEnable,
         Class::ClockToOutput,
         Class::Clear,
+        Class::Inverter,
         Class::Setup,
         Class::Hold,
         Class::PulseWidth,
@@ -54,6 +56,7 @@ impl Class {
             Class::LatchEnable => "latch enable",
             Class::ClockToOutput => "clock to output",
             Class::Clear => "clear",
+            Class::Inverter => "inverter",
             Class::Setup => "setup",
             Class::Hold => "hold",
             Class::PulseWidth => "pulse width",

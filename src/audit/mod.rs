@@ -1,6 +1,7 @@
 pub mod compare;
 pub mod finding;
 pub mod latch;
+pub mod library;
 pub mod plot;
 pub mod probe;
 pub mod report;
@@ -9,6 +10,7 @@ pub mod tables;
 pub mod verdict;
 
 pub use finding::{Finding, Severity};
+pub use library::{library_medians, median_of, read_library_medians, LibraryFigure, LibraryMedian};
 
 use crate::cells::{Description, Kind};
 use crate::characterize::{self, delay, CornerData, Engine, Flow};
@@ -36,6 +38,7 @@ pub struct Record {
     pub findings: Vec<Finding>,
     pub notes: Vec<String>,
     pub agreements: Vec<String>,
+    pub libraries: Vec<LibraryFigure>, // the flow's libraries at this corner
 }
 
 struct CellAudit {
@@ -70,7 +73,7 @@ fn audit_cell(engine: &Engine, corner: &CornerData, description: &Description, n
             }
             latch::latch(&subject, &observations, &behaviours)?
         }
-        Kind::Inverter => bail!("{} is an inverter, which the audit does not cover", context.full_name),
+        Kind::Inverter => Vec::new(),
     };
 
     // TABLES
@@ -91,12 +94,12 @@ pub fn count(description: &Description, corners: &[CornerData], parts: &[charact
         let full_name = description.full_name(cell);
         let shipped = liberty::cell(&corner.library, &full_name).ok_or_else(|| anyhow!("the shipped corner {} has no cell {full_name}", corner.name))?;
         let units = &corner.header.units;
-        total += 1;
-        if cell.kind == Kind::Latch {
-            total += delay::arcs(cell)?.iter().map(|arc| arc.states.len()).sum::<usize>();
+        match cell.kind {
+            Kind::ClockGate => total += 1,
+            Kind::Latch => total += 1 + delay::arcs(cell)?.iter().map(|arc| arc.states.len()).sum::<usize>(),
+            Kind::Inverter => {}
         }
         let own = tables::own_arcs(cell)?;
-        let plans = characterize::constraint::plans(cell)?;
         let mut measured: Vec<(usize, Vec<f64>, Option<Vec<f64>>)> = Vec::new();
         for table in tables::shipped_tables(&corner.library, shipped, units.time, units.capacitance)? {
             let Some((number, arc)) = tables::counterpart(&own, &table) else { continue };
@@ -107,7 +110,7 @@ pub fn count(description: &Description, corners: &[CornerData], parts: &[charact
                 tables::Source::Delay(delay_arc) if first_time => total += points * delay_arc.states.len(),
                 tables::Source::Delay(_) => {}
                 tables::Source::Check(check) => {
-                    let states = plans.states(*check).len();
+                    let states = characterize::constraint::plans(cell)?.states(*check).len();
                     if first_time {
                         total += (points as f64 * states as f64 * per_search).ceil() as usize + table.first.len();
                     }
@@ -117,6 +120,19 @@ pub fn count(description: &Description, corners: &[CornerData], parts: &[charact
         }
     }
     Ok(total)
+}
+
+// Each library of the flow at a corner with the full names of all its cells, whatever the run selected.
+fn libraries_at(flow: &Flow, description: &Description, corner: &str) -> Result<Vec<(String, Vec<String>)>> {
+    let mut libraries: Vec<(String, Vec<String>)> = Vec::new();
+    for part in flow.parts().into_iter().filter(|part| part.corner == corner) {
+        let full_name = description.full_name(description.cell(&part.cell)?);
+        match libraries.iter_mut().find(|(name, _)| *name == part.library) {
+            Some((_, cells)) => cells.push(full_name),
+            None => libraries.push((part.library, vec![full_name])),
+        }
+    }
+    Ok(libraries)
 }
 
 fn read_written(root: &Path, library: &str, corner: &str) -> Result<Option<(Group, String)>> {
@@ -152,6 +168,7 @@ pub fn read_records(audit: &Path) -> Result<Vec<Record>> {
         let path = folder.join("audit.json");
         let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
         let record: Record = serde_json::from_str(&text).with_context(|| format!("cannot read {}; where an older ogrin wrote it, audit that corner again", path.display()))?;
+        library::check_record(&record).with_context(|| format!("{} disagrees with its own entries", path.display()))?;
         records.push(record);
     }
     Ok(records)
@@ -160,22 +177,7 @@ pub fn read_records(audit: &Path) -> Result<Vec<Record>> {
 pub fn run(options: &Options) -> Result<()> {
     let flow = Flow::read(options.flow.as_deref())?;
     let description = Description::for_kit(&flow.kit)?;
-    let selected = characterize::select(&flow, &description, &options.cells, &options.corners)?;
-    let mut parts = Vec::new();
-    let mut left = Vec::new();
-    for part in selected {
-        if matches!(description.cell(&part.cell)?.kind, Kind::ClockGate | Kind::Latch) {
-            parts.push(part);
-        } else {
-            let note = format!("{} is not audited: the audit covers clock-gate, latch and scan arcs", part.cell);
-            if !left.contains(&note) {
-                left.push(note);
-            }
-        }
-    }
-    if parts.is_empty() {
-        bail!("flow {} leaves no cell the audit covers ({})", flow.name, left.join("; "));
-    }
+    let parts = characterize::select(&flow, &description, &options.cells, &options.corners)?;
 
     let corner_names = characterize::corners_of(&parts);
     eprintln!("reading {} shipped corner(s)", corner_names.len());
@@ -219,7 +221,7 @@ pub fn run(options: &Options) -> Result<()> {
         if folder.exists() {
             std::fs::remove_dir_all(&folder).with_context(|| format!("cannot clear {}", folder.display()))?;
         }
-        let mut record = Record { corner: corner.name.clone(), run: engine.run.clone(), entries: Vec::new(), findings: Vec::new(), notes: left.clone(), agreements: Vec::new() };
+        let mut record = Record { corner: corner.name.clone(), run: engine.run.clone(), entries: Vec::new(), findings: Vec::new(), notes: Vec::new(), agreements: Vec::new(), libraries: Vec::new() };
         let mut complete = true;
         for (at, outcome) in &outcomes {
             if at != &corner.name {
@@ -240,6 +242,9 @@ pub fn run(options: &Options) -> Result<()> {
         }
         if !complete {
             continue;
+        }
+        for (library, cells) in libraries_at(&flow, &description, &corner.name)? {
+            record.libraries.push(LibraryFigure::of(&library, &cells, &record.entries));
         }
         write_corner(&folder, &record, &compare::Bounds::of(method))?;
         eprintln!("wrote {}", folder.display());
@@ -280,5 +285,30 @@ mod tests {
         let parts = characterize::select(&flow, &description, &["dlclkp_1".to_string()], &["tt_025C_1v80".to_string()]).unwrap();
         let corners = characterize::read_corners(&description, &["tt_025C_1v80".to_string()]).unwrap();
         assert_eq!(count(&description, &corners, &parts, characterize::SEARCH_TRANSIENTS as f64).unwrap(), 618);
+    }
+
+    // clkinv_1 at tt_025C_1v80, by hand: no probe; A to Y ships its four tables on one 7 x 7 grid,
+    // measured once in its one state (49).
+    #[test]
+    fn audit_count_of_the_inverter_by_hand() {
+        let flow = Flow::read(None).unwrap();
+        let description = Description::for_kit("sky130_fd_sc_hd").unwrap();
+        let parts = characterize::select(&flow, &description, &["clkinv_1".to_string()], &["tt_025C_1v80".to_string()]).unwrap();
+        let corners = characterize::read_corners(&description, &["tt_025C_1v80".to_string()]).unwrap();
+        assert_eq!(count(&description, &corners, &parts, characterize::SEARCH_TRANSIENTS as f64).unwrap(), 49);
+    }
+
+    // Every cell of the library is named at a corner, also where the run selects one of them.
+    #[test]
+    fn libraries_at_a_corner_follow_the_flow() {
+        let flow = Flow::read(Some(Path::new("flows/full.toml"))).unwrap();
+        let description = Description::for_kit("sky130_fd_sc_hd").unwrap();
+        let libraries = libraries_at(&flow, &description, "ss_100C_1v60").unwrap();
+        let names: Vec<(&str, Vec<&str>)> = libraries.iter().map(|(name, cells)| (name.as_str(), cells.iter().map(String::as_str).collect())).collect();
+        assert_eq!(
+            names,
+            [("ogrin", vec!["sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__clkinv_1"]), ("ogrin_seq", vec!["sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlxbn_2"])]
+        );
+        assert!(libraries_at(&flow, &description, "nokit_corner").unwrap().is_empty());
     }
 }

@@ -234,6 +234,8 @@ pub fn summary(corners: &[Record], bounds: &Bounds) -> String {
         }
     }
 
+    text.push_str(&library_medians(corners));
+
     // Findings, with info rows condensed per topic
     let all: Vec<Finding> = corners
         .iter()
@@ -281,6 +283,40 @@ pub fn summary(corners: &[Record], bounds: &Bounds) -> String {
         text.push_str("\n## Notes\n\n");
         for note in notes {
             let _ = writeln!(text, "{note}");
+        }
+    }
+    text
+}
+
+// One row a library and corner, the figure the choice to refine a corner rests on.
+fn library_medians(corners: &[Record]) -> String {
+    if corners.iter().all(|corner| corner.libraries.is_empty()) {
+        return String::new();
+    }
+    let mut text = String::from("\n## Library medians\n\n");
+    let _ = writeln!(
+        text,
+        "Each median is the magnitude of the relative error over every delay and slew entry of the library's cells at the corner, own values under {} ps left out. A library whose cells the corner's record holds only in part gives no median.\n",
+        trimmed(RELATIVE_FLOOR / 1e-12, 3)
+    );
+    text.push_str("| corner | run | library | cells | entries | median abs error |\n|---|---|---|---|---:|---:|\n");
+    for corner in corners {
+        for library in &corner.libraries {
+            let median = match (library.missing.is_empty(), library.median_percent) {
+                (false, _) => format!("none, audited in part without {}", library.missing.join(", ")),
+                (true, Some(value)) => format!("{value:.1}%"),
+                (true, None) => "none, no entry has a figure".to_string(),
+            };
+            let _ = writeln!(
+                text,
+                "| {} | {} | {} | {} | {} | {} |",
+                cell(&corner.corner),
+                cell(&corner.run),
+                cell(&library.name),
+                cell(&library.cells.join(", ")),
+                library.entries,
+                cell(&median)
+            );
         }
     }
     text
@@ -446,6 +482,7 @@ fn cell(text: &str) -> String {
 mod tests {
     use super::*;
     use crate::audit::compare::tests::{constraint, delay, pulse, tested};
+    use crate::audit::LibraryFigure;
     use crate::characterize::Method;
 
     const PS: f64 = 1e-12;
@@ -548,6 +585,7 @@ mod tests {
             findings: vec![],
             notes: vec![],
             agreements: vec![],
+            libraries: vec![],
         };
         let optimistic = Record {
             corner: "tt_025C_1v80".into(),
@@ -605,6 +643,7 @@ mod tests {
                 ],
                 notes: vec![],
                 agreements: vec![],
+                libraries: vec![LibraryFigure::of("ogrin", &["dlclkp_1".to_string()], &constructed())],
             },
             Record {
                 corner: "ff_n40C_1v95".into(),
@@ -613,6 +652,7 @@ mod tests {
                 findings: vec![finding(Severity::Info, "statetable", "ff_n40C_1v95")],
                 notes: vec!["no own library".into()],
                 agreements: vec!["a table agrees".into()],
+                libraries: vec![LibraryFigure::of("ogrin", &["dlclkp_1".to_string(), "clkinv_1".to_string()], &[])],
             },
         ];
         let text = summary(&corners, &bounds());
@@ -622,6 +662,7 @@ mod tests {
         );
         assert!(text.contains("| tt_025C_1v80 | ci-one | clock gate | 4 | 1 | 12.0% | +4.0% |"));
         assert!(text.contains("| ff_n40C_1v95 | ci-two | none | 0 | 0 |"));
+        assert!(text.contains("| tt_025C_1v80 | ci-one | ogrin | dlclkp_1 | 3 | 12.0% |\n| ff_n40C_1v95 | ci-two | ogrin | dlclkp_1, clkinv_1 | 0 | none, audited in part without dlclkp_1, clkinv_1 |\n"), "{text}");
         assert!(text.contains("| table | latch_posedge | latch_posedge | error | none |"));
         assert!(!text.contains("| statetable | latch_posedge"));
         assert!(text.contains("- ff_n40C_1v95: 1 tables agree with the corner's written library"), "{text}");

@@ -37,10 +37,14 @@ pub fn own_arcs(cell: &Cell) -> Result<Vec<OwnArc>> {
             (Kind::ClockGate, _) => Class::ClockGate,
             (Kind::Latch, ArcKind::Transparent) => Class::LatchTransparency,
             (Kind::Latch, ArcKind::Enable) => Class::LatchEnable,
-            _ => bail!("{} has no clock-gate, latch or scan arcs, which are all that the audit covers", cell.name),
+            (Kind::Inverter, ArcKind::Combinational) => Class::Inverter,
+            (kind, arc_kind) => bail!("{}: a {arc_kind:?} arc of a {kind:?} cell falls in no class of the audit", cell.name),
         };
         let timing_type = delay::stated_timing_type(cell, &arc)?;
         arcs.push(OwnArc { pin: arc.to.clone(), related_pin: arc.from.clone(), timing_type: timing_type.to_string(), tables: TABLE_NAMES.to_vec(), class, source: Source::Delay(arc) });
+    }
+    if cell.kind == Kind::Inverter {
+        return Ok(arcs);
     }
     let plans = constraint::plans(cell)?;
     for check in plans.checks() {
@@ -465,6 +469,9 @@ pub fn delay_judgement(group: &[&Entry], bounds: &Bounds, own_table: &OwnTable) 
 }
 
 pub fn criterion_findings(context: &Context, verdicts: &[TableVerdict], bounds: &Bounds) -> Result<Vec<Finding>> {
+    if verdicts.is_empty() {
+        return Ok(Vec::new());
+    }
     let plans = constraint::plans(context.cell)?;
     let mut findings = Vec::new();
     for verdict in verdicts {
@@ -573,8 +580,18 @@ mod tests {
             let enable = own.iter().find(|arc| arc.class == Class::LatchEnable).unwrap();
             assert_eq!(enable.timing_type, enable_type);
         }
-        let inverter = description.cell("clkinv_1").unwrap();
-        assert!(own_arcs(inverter).unwrap_err().to_string().contains("clkinv_1 has no clock-gate, latch or scan arcs"));
+    }
+
+    // clkinv_1 gives one A to Y arc of four delay and slew tables, and no constraint arc.
+    #[test]
+    fn the_inverter_is_a_delay_arc_alone() {
+        let description = crate::cells::Description::for_kit("sky130_fd_sc_hd").unwrap();
+        let own = own_arcs(description.cell("clkinv_1").unwrap()).unwrap();
+        assert_eq!(own.len(), 1);
+        let arc = &own[0];
+        assert_eq!((arc.related_pin.as_str(), arc.pin.as_str(), arc.timing_type.as_str(), arc.class), ("A", "Y", "combinational", Class::Inverter));
+        assert_eq!(arc.tables, TABLE_NAMES);
+        assert!(matches!(&arc.source, Source::Delay(delay) if delay.states.len() == 1));
     }
 
     // CRITERION JUDGEMENT

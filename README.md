@@ -7,9 +7,9 @@ decide which shipped corner it can trust against its on-chip ring oscillators.
 
 This release characterises dlclkp_1 (the integrated clock gate) and clkinv_1 (the ring's inverter) at
 tt_025C_1v80, tt_100C_1v80 and ff_n40C_1v95 into the library `ogrin`, and the transparent latches
-dlxtp_1 and dlxbn_2 at tt_025C_1v80 into the library `ogrin_seq`. It audits the shipped clock-gate and
-latch tables and groups against its own measurements at any shipped corner, and maps a small latch
-design onto the written libraries with Yosys. The rest of the mission (the scan cells and sdlclkp_4,
+dlxtp_1 and dlxbn_2 at tt_025C_1v80 into the library `ogrin_seq`. It audits the shipped clock-gate,
+latch and inverter tables and the clock-gate and latch groups against its own measurements at any
+shipped corner, and maps a small latch design onto the written libraries with Yosys. The rest of the mission (the scan cells and sdlclkp_4,
 the latches at the other corners, corner ordering and the ring prediction) is listed in signoff/pending
 until it is built.
 
@@ -50,7 +50,9 @@ Results are cached in build/cache by a hash of everything that decides them.
 build/audit/CORNER/ with entries.csv (one row per compared table entry, with the axis names, the pass
 test at the shipped value and the entry's judgement), findings.csv, report.md (opening with the
 corner's verdict) and histograms.svg (error histograms per arc class), and it joins every audited
-corner into build/audit/summary.md, which gives one verdict row per corner. Its own values come from the cache after a characterisation, and a corner that
+corner into build/audit/summary.md, which gives one verdict row per corner and the median delay and
+slew error of each library at each corner (none where the corner was audited for part of the library's
+cells). Its own values come from the cache after a characterisation, and a corner that
 was never characterised is measured at the shipped grid points directly. flows/full.toml names every
 shipped corner and is run outside CI a corner at a time.
 

@@ -289,8 +289,8 @@ of the `-violators` list, which showed no violation at 0.19063 pF.
 
 ## Audit
 
-`ogrin audit` compares each shipped table of a clock gate or latch with Ogrin's own value at every shipped grid
-point of the same corner. The own values come from the same evaluators and jobs as the first fill of a
+`ogrin audit` compares each shipped table of a clock gate, latch or inverter with Ogrin's own value at every
+shipped grid point of the same corner. The own values come from the same evaluators and jobs as the first fill of a
 characterisation, so after `ogrin characterize` they come from the cache. Where the corner's written
 library exists, its entries at the shipped index values must equal them, or the audit stops. A table
 left out of the written library is measured all the same. Errors are the shipped value less Ogrin's.
@@ -321,6 +321,10 @@ group, and the related pins of each output, are compared with the ones that the 
 by simulation (see Delay and slew). Delay tables fall into the latch transparency class (D to Q and
 Q_N) and the latch enable class (enable to Q and Q_N). Each report gives every pass test once.
 
+clkinv_1 is audited for its A to Y delay and slew tables alone, in the inverter class. It has no probe
+and no structural findings, and its own values come from the same delay evaluator as the clock gate's
+CLK to GCLK.
+
 A finding that the probe confirms is reported as info with the action to trust the group. A refuted one
 is an error. Ogrin's pass test is run at every shipped setup, hold and pulse-width value. A constraint
 table where it fails at some grid point is optimistic, an error whose action raises the check by the
@@ -343,6 +347,14 @@ verdict names each optimistic class with its count of entries and how far its wo
 Ogrin's. Points name their axes after the table's pins, as in (CLK slew 1500 ps, GATE slew 10 ps).
 Histogram bins follow the data, in 1, 2, 2.5 or 5 times a power of ten, about 16 to a class, and always
 take in zero and every value, so no value is lost to an open end bin.
+
+Each audit.json also holds, for every library of the flow at its corner, the median magnitude of the
+relative error over all delay and slew entries of the library's cells (the clock gate, latch
+transparency, latch enable and inverter classes), with the count of entries that have a figure. A
+library of which the record lacks a cell gives no median and names the missing cells, so that a
+corner audited with `--cell` can not stand for the whole library. The choice to refine and sign off a
+corner, which needs it within 25%, rests on this median. The stored medians must follow from the
+record's own entries, or reading the record fails. summary.md lists the medians of every corner.
 
 ## Results of the CI flow
 
