@@ -755,6 +755,20 @@ mod tests {
         assert!(miss.error().abs() > 3e-12);
     }
 
+    // The limit is a count: a checked table that needs exactly the limit passes, and with one value
+    // fewer it is a miss that gives its worst error.
+    #[test]
+    fn index_limit_met_exactly_passes_and_one_short_misses() {
+        let run = |limit: usize| refine(&UNEQUAL_1, &UNEQUAL_2, 1, BOUND, Limits { inserts_1: limit, inserts_2: 0, ..LIMITS }, false, &Boundary { function: bend }).unwrap();
+        let needed = (0..=LIMITS.inserts_1).find(|&limit| run(limit).passes()).expect("the bend fits within the test's limit");
+        assert!(needed >= 2, "{needed}");
+        let exact = run(needed);
+        assert_eq!(exact.inserted_1, needed, "{:?}", exact.log);
+        let short = run(needed - 1);
+        assert!(!short.passes() && short.inserted_1 == needed - 1, "{:?}", short.log);
+        assert!(short.worst_unseen[0].as_ref().unwrap().error().abs() > BOUND.absolute);
+    }
+
     #[test]
     fn worst_unseen_point_is_the_same_in_either_order() {
         let small = Miss { table: 0, x1: 1.0, x2: 1.0, direct: 100e-12, interpolated: 101e-12, allowed: 3e-12 };

@@ -13,7 +13,8 @@
 * TIMING
 * GATE is high throughout, so the latch holds 1. The reference run takes a wide pulse.
 .param settle='0.4n + rclk + 40e3*load'
-.param wide='rclk + settle'
+* The wide pulse is the method's reference margin.
+.param wide='3n'
 .param reference=0
 .param width=hi
 .param w='reference ? wide : width'

@@ -16,7 +16,8 @@
 * disabling and rises when enabling. Only the low pulse can then flip the latch. A width passes when
 * it passes both ways, so the boundary is the larger of the two widths.
 .param settle='0.4n + rclk + 40e3*load'
-.param wide='rclk + settle'
+* The wide pulse is the method's reference margin.
+.param wide='3n'
 .param enabling=0
 .param reference=0
 .param width=hi

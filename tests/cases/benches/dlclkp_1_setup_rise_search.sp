@@ -14,9 +14,9 @@
 
 * TIMING
 * The ample run gives GATE the fastest edge of the table, because one ample run serves every GATE
-* slew of a CLK slew. Its margin is twice the settling allowance of that edge.
+* slew of a CLK slew. Its GATE 50% point lies the method's reference margin, 3.00 ns, ahead of CLK's.
 .param settle='0.4n + rclk + 40e3*load'
-.param ample='2*(0.4n + rfast + 40e3*load)'
+.param ample='3n'
 .param reference=0
 .param setup=hi
 .param margin='reference ? ample : setup'

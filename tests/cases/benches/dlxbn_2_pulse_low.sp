@@ -17,7 +17,8 @@
 * with D rising and with D falling, so the boundary is the larger of the two widths. The closing edge
 * and D take the fastest D edge of the table.
 .param settle='0.4n + rgate + 40e3*load'
-.param wide='rgate + settle'
+* The wide pulse is the method's reference margin.
+.param wide='3n'
 .param rising=1
 .param reference=0
 .param width=hi

@@ -15,9 +15,9 @@
 
 * TIMING
 * GATE_N is low from the start, so the latch is open and Q follows D's first level. D moves and
-* GATE_N rises, with D's 50% point `setup` ahead of GATE_N's. The transparent reference moves D twice
-* the settling allowance of its own edge ahead of a GATE_N rise at the fastest GATE_N slew of the table.
-.param ample='2*(0.4n + rd + 40e3*load)'
+* GATE_N rises, with D's 50% point `setup` ahead of GATE_N's. The transparent reference moves D the
+* method's reference margin, 3.00 ns, ahead of a GATE_N rise at the fastest GATE_N slew of the table.
+.param ample='3n'
 .param reference=0
 .param setup=hi
 .param margin='reference ? ample : setup'

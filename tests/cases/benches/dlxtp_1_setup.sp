@@ -15,9 +15,9 @@
 
 * TIMING
 * GATE is high from the start, so the latch is open and Q follows D's first level. D moves and GATE
-* falls, with D's 50% point `setup` ahead of GATE's. The transparent reference moves D twice the
-* settling allowance of its own edge ahead of a GATE fall at the fastest GATE slew of the table.
-.param ample='2*(0.4n + rd + 40e3*load)'
+* falls, with D's 50% point `setup` ahead of GATE's. The transparent reference moves D the method's
+* reference margin, 3.00 ns, ahead of a GATE fall at the fastest GATE slew of the table.
+.param ample='3n'
 .param reference=0
 .param setup=hi
 .param margin='reference ? ample : setup'
