@@ -83,7 +83,7 @@ fn audit_cell(engine: &Engine, corner: &CornerData, description: &Description, n
     Ok(CellAudit { entries: compared.entries, findings, notes: compared.notes, agreements: compared.agreements })
 }
 
-// What the audit's progress counts against: the probe transients, Ogrin's own value at every shipped
+// What the audit's progress counts against: the settling and probe transients, Ogrin's own value at every shipped
 // point (each search counted at the measured transients a search, as `characterize --count` does) and
 // the pass test at each shipped constraint value. Values from the cache count as done.
 pub fn count(description: &Description, corners: &[CornerData], parts: &[characterize::Part], per_search: f64) -> Result<usize> {
@@ -94,6 +94,7 @@ pub fn count(description: &Description, corners: &[CornerData], parts: &[charact
         let full_name = description.full_name(cell);
         let shipped = liberty::cell(&corner.library, &full_name).ok_or_else(|| anyhow!("the shipped corner {} has no cell {full_name}", corner.name))?;
         let units = &corner.header.units;
+        total += characterize::settling::count(cell)?;
         match cell.kind {
             Kind::ClockGate => total += 1,
             Kind::Latch => total += 1 + delay::arcs(cell)?.iter().map(|arc| arc.states.len()).sum::<usize>(),
@@ -274,28 +275,29 @@ pub fn run(options: &Options) -> Result<()> {
 mod tests {
     use super::*;
 
-    // dlclkp_1 at tt_025C_1v80, by hand: the probe (1); CLK to GCLK at 49 points in 2 side states (98);
+    // dlclkp_1 at tt_025C_1v80, by hand: the settling runs, CLK to GCLK in 2 side states at both ends
+    // of its grid (4); the probe (1); CLK to GCLK at 49 points in 2 side states (98);
     // four 3 x 3 setup and hold tables of one state, each 9 searches of 11, 3 ample rows and 9 runs at
     // the shipped values (4 x 111); the low pulse, the only pulse-width table the corner ships, in 2
-    // states, 6 x 11 + 3 + 6 (75). That is 618.
+    // states, 6 x 11 + 3 + 6 (75). That is 622.
     #[test]
     fn audit_count_of_the_clock_gate_by_hand() {
         let flow = Flow::read(None).unwrap();
         let description = Description::for_kit("sky130_fd_sc_hd").unwrap();
         let parts = characterize::select(&flow, &description, &["dlclkp_1".to_string()], &["tt_025C_1v80".to_string()]).unwrap();
         let corners = characterize::read_corners(&description, &["tt_025C_1v80".to_string()]).unwrap();
-        assert_eq!(count(&description, &corners, &parts, characterize::SEARCH_TRANSIENTS as f64).unwrap(), 618);
+        assert_eq!(count(&description, &corners, &parts, characterize::SEARCH_TRANSIENTS as f64).unwrap(), 622);
     }
 
-    // clkinv_1 at tt_025C_1v80, by hand: no probe; A to Y ships its four tables on one 7 x 7 grid,
-    // measured once in its one state (49).
+    // clkinv_1 at tt_025C_1v80, by hand: the settling runs at both ends of the grid (2); no probe; A
+    // to Y ships its four tables on one 7 x 7 grid, measured once in its one state (49). That is 51.
     #[test]
     fn audit_count_of_the_inverter_by_hand() {
         let flow = Flow::read(None).unwrap();
         let description = Description::for_kit("sky130_fd_sc_hd").unwrap();
         let parts = characterize::select(&flow, &description, &["clkinv_1".to_string()], &["tt_025C_1v80".to_string()]).unwrap();
         let corners = characterize::read_corners(&description, &["tt_025C_1v80".to_string()]).unwrap();
-        assert_eq!(count(&description, &corners, &parts, characterize::SEARCH_TRANSIENTS as f64).unwrap(), 49);
+        assert_eq!(count(&description, &corners, &parts, characterize::SEARCH_TRANSIENTS as f64).unwrap(), 51);
     }
 
     // Every cell of the library is named at a corner, also where the run selects one of them.

@@ -623,6 +623,7 @@ pub fn count(flow: &Flow, description: &Description, corners: &[CornerData], par
         let grids = grids(&corner.library, &corner.header, cell, &full)?;
         let work = Work::of(cell, filters)?;
         let mut row = |kind: String, number: usize| rows.push((full.clone(), corner.name.clone(), kind, number));
+        row("settling".to_string(), settling::count(cell)?);
 
         if !work.delays.is_empty() {
             let (mut before, mut most) = (0, 0);

@@ -123,6 +123,11 @@ fn responses(plan: &delay::EdgePlan, result: &JobResult, conditions: &Conditions
     Ok(found)
 }
 
+// Transients of the settling runs of one cell at one corner: every delay arc and side state, at both ends.
+pub fn count(cell: &crate::cells::Cell) -> Result<usize> {
+    Ok(2 * delay::arcs(cell)?.iter().map(|arc| arc.states.len()).sum::<usize>())
+}
+
 pub fn measure(context: &Context) -> Result<Settling> {
     let arcs = delay::arcs(context.cell)?;
     let small = slowest(context, &arcs, false)?;
