@@ -2,11 +2,11 @@ Design review findings
 ======================
 
 The architecture was read by three reviewers, each hunting one kind of failure (ordinary operation,
-limits and mode changes, budgets). A second reading of the plan added four cases (R1 to R4), and a
-review of the changes after the first landing added findings 12 to 16. This table keeps each finding
-with its failing case, its severity, what was done, and the test or run that covers it. A part
-that is not built yet points at its row in signoff/pending, which also carries the rule that part must
-keep.
+limits and mode changes, budgets). A second reading of the plan added four cases (R1 to R4), and
+reviews of the changes after the first and second landings added findings 12 to 16 and 17 to 20.
+This table keeps each finding with its failing case, its severity, what was done, and the test or
+run that covers it. A part that is not built yet points at its row in signoff/pending, which also
+carries the rule that part must keep.
 
 .. list-table::
    :header-rows: 1
@@ -152,6 +152,37 @@ keep.
      - ogrin_seq holds the two latches only; the scan cells and sdlclkp_4 are signed off outside CI in a
        configuration of their own.
      - The lock check of ``signoff run``, which compares every locked file on every run.
+   * - 17
+     - A library built in parts holds cells of several commits while its sign-off record names one
+       run.
+     - medium
+     - Each written cell names the runs that measured it in comments just inside its group
+       (``write::library_text``). A run that measures a cell whole names itself alone, one that
+       measures part of it adds itself to the earlier runs, and a filtered run fails before it starts
+       where the earlier library names no run for what it keeps. ``write::cell_runs`` reads them back
+       and fails on a cell without one. ``ogrin full report`` lists the runs of every library and
+       corner. Nothing yet refuses a record whose runs come from more than one commit.
+     - The ``write`` unit tests ``each_cell_names_the_runs_that_measured_it`` and
+       ``cell_without_a_run_fails``, and ``earlier_library_must_name_the_runs_of_what_is_kept`` in
+       src/characterize/mod.rs. The signoff liberty check read a library with these comments with no
+       OpenSTA complaint.
+   * - 18
+     - Deleting a left-out corner from a full configuration leaves its pending row covering nothing.
+     - medium
+     - ``ogrin full configs`` writes each full configuration from the audit's medians. A corner over
+       25% keeps its ``[[corner]]`` with process, supply and temperature and loses only ``lib``, and
+       the command prints its NAME_full:liberty:CORNER/present row. The locked corners come from the
+       limits file and are not repeated.
+     - The ``full`` unit test ``configuration_keeps_every_corner_and_drops_only_the_library``;
+       reports/full.md gives each configuration's verdict.
+   * - 19
+     - The budget of the missing corners was understated, and most ss work would be thrown away.
+     - low
+     - The audit runs first at every corner, and only a corner whose kit median is within 25% is
+       refined (``full::choose``). Runs record their transients, wall time and workers in costs.json.
+     - The ``full`` unit tests ``corner_within_the_limit_is_refined`` and
+       ``missing_or_partial_median_fails_naming_its_file``; reports/full.md gives each corner's median,
+       choice, transients and time.
    * - K
      - The shipped tables sit 16% (tt) and 25 to 34% (ss) from the plain netlist, so a faithful
        ss library would miss the kit-median bound on every landing.

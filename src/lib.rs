@@ -1,6 +1,7 @@
 pub mod audit;
 pub mod cells;
 pub mod characterize;
+pub mod full;
 pub mod liberty;
 pub mod map;
 pub mod measure;

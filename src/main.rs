@@ -93,6 +93,12 @@ enum Commands {
         #[arg(long)]
         flow: Option<PathBuf>,
     },
+    /// Choose from the audit's kit medians which corners of the full flow are refined and signed off,
+    /// and which are audited only
+    Full {
+        #[command(subcommand)]
+        action: Full,
+    },
     #[command(hide = true)]
     Worker {
         #[arg(long)]
@@ -101,6 +107,24 @@ enum Commands {
         log: Option<PathBuf>,
         #[arg(long)]
         version_only: bool,
+    },
+}
+
+#[derive(Subcommand)]
+enum Full {
+    /// Write signoff/NAME-full.toml for each library of the flow, with a library file at each refined
+    /// corner and none at a corner audited only, and print the pending rows of the corners left out
+    Configs {
+        /// Flow file (TOML)
+        #[arg(long, default_value = "flows/full.toml")]
+        flow: PathBuf,
+    },
+    /// Write reports/full.md: each library and corner with its kit median, choice, runs, sign-off
+    /// verdict, left-out tables and costs
+    Report {
+        /// Flow file (TOML)
+        #[arg(long, default_value = "flows/full.toml")]
+        flow: PathBuf,
     },
 }
 
@@ -142,6 +166,8 @@ fn command(cli: Cli) -> Result<()> {
             Ok(())
         }
         Commands::Map { flow } => ogrin::map::run(flow.as_deref()),
+        Commands::Full { action: Full::Configs { flow } } => ogrin::full::configs(&std::env::current_dir()?, &flow),
+        Commands::Full { action: Full::Report { flow } } => ogrin::full::report(&std::env::current_dir()?, &flow),
         Commands::Worker { bench, log, version_only } => {
             // The coordinator quotes this answer, so an error goes out as one plain line.
             if version_only {

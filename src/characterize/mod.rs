@@ -333,6 +333,12 @@ impl Work {
         self.delays.is_empty() && self.checks.is_empty() && self.pins.is_empty() && !self.leakage
     }
 
+    // Whether this is all a run can measure of the cell, so that none of it is kept from an earlier file.
+    pub fn is_whole(&self, cell: &Cell) -> Result<bool> {
+        let whole = Work::of(cell, &[])?;
+        Ok(self.delays.len() == whole.delays.len() && self.checks == whole.checks && self.pins == whole.pins && self.leakage == whole.leakage)
+    }
+
     // What this work measures, by the names that the run's record and the left-out list give it after
     // CELL/CORNER/.
     pub fn slots(&self, cell: &Cell) -> Result<Vec<String>> {
@@ -524,6 +530,14 @@ pub struct Costs {
     pub checks: usize,
     pub check_runs: usize,
     pub reference_runs: usize,
+    #[serde(default)]
+    pub simulated: Option<usize>, // transients, the whole run's
+    #[serde(default)]
+    pub cached: Option<usize>,
+    #[serde(default)]
+    pub seconds: Option<u64>, // wall time
+    #[serde(default)]
+    pub workers: Option<usize>,
 }
 
 impl Costs {
@@ -681,7 +695,7 @@ pub fn run(options: &Options) -> Result<()> {
 
     // A filtered run merges into the libraries it rewrites, so they are read before anything runs.
     let partial = !options.arcs.is_empty() || !options.cells.is_empty();
-    let mut previous: BTreeMap<(String, String), Group> = BTreeMap::new();
+    let mut previous: BTreeMap<(String, String), Earlier> = BTreeMap::new();
     if partial {
         previous = earlier_libraries(&root, &flow, &description, &parts, &options.arcs)?;
     }
@@ -726,25 +740,27 @@ pub fn run(options: &Options) -> Result<()> {
             let conditions = conditions(corner, &method)?;
             let path = liberty_path(&root, &library.name, &corner.name);
             let earlier = previous.get(&(library.name.clone(), corner.name.clone()));
-            let (written, corner_misses) = write::library(&library.name, &conditions, &description, &library.cells, &at_corner, earlier)?;
+            let (written, corner_misses) = write::library(&library.name, &conditions, &description, &library.cells, &at_corner, earlier.map(|earlier| &earlier.library))?;
             misses.extend(corner_misses);
-            std::fs::write(&path, liberty::write(&written)).with_context(|| format!("cannot write {}", path.display()))?;
+            let runs = write::cell_runs_after(&written, &description, &at_corner, run, earlier.map(|earlier| earlier.runs.as_slice()).unwrap_or(&[]))?;
+            std::fs::write(&path, write::library_text(&written, &runs)?).with_context(|| format!("cannot write {}", path.display()))?;
             eprintln!("wrote {}", path.display());
         }
     }
     let mut record = write::record(run, &description, &results, &misses, &method)?;
     let elapsed = started.elapsed().as_secs();
+    let simulated = sim.runs.load(std::sync::atomic::Ordering::Relaxed);
+    let cached = sim.hits.load(std::sync::atomic::Ordering::Relaxed);
     record.push_str(&format!(
-        "\nThe run simulated {} transients and took {} from the cache, with {} bench loads, in {} min {} s on {} workers.\n",
-        sim.runs.load(std::sync::atomic::Ordering::Relaxed),
-        sim.hits.load(std::sync::atomic::Ordering::Relaxed),
+        "\nThe run simulated {simulated} transients and took {cached} from the cache, with {} bench loads, in {} min {} s on {} workers.\n",
         sim.pool.loads(),
         elapsed / 60,
         elapsed % 60,
         engine.workers
     ));
     std::fs::write(run_dir.join("summary.md"), &record)?;
-    std::fs::write(run_dir.join("costs.json"), serde_json::to_string_pretty(&Costs::of(run, &results))?)?;
+    let costs = Costs { simulated: Some(simulated), cached: Some(cached), seconds: Some(elapsed), workers: Some(engine.workers), ..Costs::of(run, &results) };
+    std::fs::write(run_dir.join("costs.json"), serde_json::to_string_pretty(&costs)?)?;
 
     // Each table's refinement, step by step, beside the summary.
     let logs = run_dir.join("tables");
@@ -790,9 +806,16 @@ pub fn run(options: &Options) -> Result<()> {
     Ok(())
 }
 
+// A library that a filtered run merges into, with the runs each of its cells names.
+pub struct Earlier {
+    pub library: Group,
+    pub runs: Vec<(String, Vec<String>)>,
+}
+
 // The libraries a filtered run merges into. Each must exist and hold every group that the run leaves
-// to it, since the run rewrites only what it measures and copies the rest.
-pub fn earlier_libraries(root: &Path, flow: &Flow, description: &Description, parts: &[Part], arcs: &[String]) -> Result<BTreeMap<(String, String), Group>> {
+// to it, since the run rewrites only what it measures and copies the rest, and every cell that it
+// keeps in whole or in part must name the runs that measured it.
+pub fn earlier_libraries(root: &Path, flow: &Flow, description: &Description, parts: &[Part], arcs: &[String]) -> Result<BTreeMap<(String, String), Earlier>> {
     let mut found = BTreeMap::new();
     for library in &flow.libraries {
         let ours: Vec<Part> = parts.iter().filter(|part| part.library == library.name).cloned().collect();
@@ -813,7 +836,22 @@ pub fn earlier_libraries(root: &Path, flow: &Flow, description: &Description, pa
             if !lacking.is_empty() {
                 bail!("{shown} lacks what this filtered run would keep from it: {}; add them to --cell and --arc, or run the whole library at {corner}", lacking.join(", "));
             }
-            found.insert((library.name.clone(), corner), earlier);
+            let runs = write::runs_as_written(&path)?;
+            let mut unnamed = Vec::new();
+            for (name, named) in &runs {
+                let mut whole = false;
+                for (short, work) in &measured {
+                    let cell = description.cell(short)?;
+                    whole |= description.full_name(cell) == *name && work.is_whole(cell)?;
+                }
+                if !whole && named.is_empty() {
+                    unnamed.push(name.clone());
+                }
+            }
+            if !unnamed.is_empty() {
+                bail!("{shown} names no run for {}, which this filtered run would keep in whole or in part; a whole run of library {} at {corner} (--corner {corner} without --cell or --arc) writes it with the run of every cell", unnamed.join(", "), library.name);
+            }
+            found.insert((library.name.clone(), corner), Earlier { library: earlier, runs });
         }
     }
     Ok(found)
@@ -1099,11 +1137,11 @@ mod tests {
             std::thread::sleep(std::time::Duration::from_millis(20));
         };
         assert_eq!(Costs::last(&root, "ci").unwrap(), None);
-        let cheap = Costs { run: "ci-bbbbbbb-2026-12-20-1".into(), searches: 100, search_runs: 500, checks: 50, check_runs: 90, reference_runs: 20 };
-        let dear = Costs { run: "ci-aaaaaaa-2026-12-20-2".into(), searches: 100, search_runs: 900, checks: 50, check_runs: 120, reference_runs: 20 };
+        let cheap = Costs { run: "ci-bbbbbbb-2026-12-20-1".into(), searches: 100, search_runs: 500, checks: 50, check_runs: 90, reference_runs: 20, ..Costs::default() };
+        let dear = Costs { run: "ci-aaaaaaa-2026-12-20-2".into(), searches: 100, search_runs: 900, checks: 50, check_runs: 120, reference_runs: 20, ..Costs::default() };
         write(&dear.run, &dear);
         write(&cheap.run, &cheap);
-        write("full-ccccccc-2026-12-20-1", &Costs { run: "full-ccccccc-2026-12-20-1".into(), searches: 10, search_runs: 300, checks: 5, check_runs: 10, reference_runs: 2 });
+        write("full-ccccccc-2026-12-20-1", &Costs { run: "full-ccccccc-2026-12-20-1".into(), searches: 10, search_runs: 300, checks: 5, check_runs: 10, reference_runs: 2, ..Costs::default() });
         let last = Costs::last(&root, "ci").unwrap().unwrap();
         assert_eq!(last, cheap);
         assert_eq!((last.per_search(), last.per_check()), (5.0, 1.8));
@@ -1155,6 +1193,34 @@ mod tests {
         let error = format!("{:#}", earlier_library(Path::new("tests/cases/write/ogrin__tt_025C_1v80.lib"), "ogrin", "ff_n40C_1v95").unwrap_err());
         assert!(error.contains("where library (\"ogrin__ff_n40C_1v95\") was expected"), "{error}");
         assert!(earlier_library(Path::new("tests/cases/write/ogrin__tt_025C_1v80.lib"), "ogrin", "tt_025C_1v80").is_ok());
+    }
+
+    // A filtered run keeps cells of the earlier library only where that library names their runs.
+    #[test]
+    fn earlier_library_must_name_the_runs_of_what_is_kept() {
+        let root = std::env::temp_dir().join(format!("ogrin-earlier-runs-{}", std::process::id()));
+        std::fs::create_dir_all(root.join("build/liberty")).unwrap();
+        let path = liberty_path(&root, "ogrin", "tt_025C_1v80");
+        let sample = std::fs::read_to_string("tests/cases/write/ogrin__tt_025C_1v80.lib").unwrap();
+        let flow = Flow::read(None).unwrap();
+        let description = Description::for_kit("sky130_fd_sc_hd").unwrap();
+        let parts = select(&flow, &description, &["clkinv_1".to_string()], &["tt_025C_1v80".to_string()]).unwrap();
+
+        std::fs::write(&path, &sample).unwrap();
+        let error = format!("{:#}", earlier_libraries(&root, &flow, &description, &parts, &[]).err().unwrap());
+        assert!(error.contains("names no run for sky130_fd_sc_hd__dlclkp_1, which this filtered run would keep"), "{error}");
+
+        let gate = "    cell (\"sky130_fd_sc_hd__dlclkp_1\") {\n";
+        std::fs::write(&path, sample.replace(gate, &format!("{gate}        /* measured by run ci-1c7692e-2026-12-20-1 */\n"))).unwrap();
+        let found = earlier_libraries(&root, &flow, &description, &parts, &[]).unwrap();
+        let earlier = &found[&("ogrin".to_string(), "tt_025C_1v80".to_string())];
+        assert_eq!(earlier.runs[0], ("sky130_fd_sc_hd__dlclkp_1".to_string(), vec!["ci-1c7692e-2026-12-20-1".to_string()]));
+        assert!(earlier.runs[1].1.is_empty());
+
+        // The inverter's A to Y arc alone keeps the rest of a cell that names no run.
+        let error = format!("{:#}", earlier_libraries(&root, &flow, &description, &parts, &["A-Y".to_string()]).err().unwrap());
+        assert!(error.contains("names no run for sky130_fd_sc_hd__clkinv_1,"), "{error}");
+        std::fs::remove_dir_all(&root).unwrap();
     }
 
     #[test]

@@ -7,6 +7,7 @@ use crate::cells::{Cell, Description, Kind};
 use crate::liberty::{self, Group, Item, Table, Units, Value};
 use anyhow::{anyhow, bail, Context as _, Result};
 use std::collections::BTreeMap;
+use std::path::Path;
 
 fn text(value: &str) -> Value {
     Value::Str(value.to_string())
@@ -500,6 +501,105 @@ pub fn library(name: &str, conditions: &Conditions, description: &Description, c
     Ok((library, misses))
 }
 
+// RUNS OF EACH CELL
+// A library built in parts holds cells of several runs, so each cell names every run that measured a
+// part of it, one comment a run just inside its group. Liberty readers skip comments.
+const MEASURED_BY: &str = "measured by run ";
+
+fn measured_whole(description: &Description, result: &CellResult) -> Result<bool> {
+    let whole = Work::of(description.cell(&result.cell)?, &[])?;
+    Ok(result.delays.len() == whole.delays.len() && result.constraints.len() == whole.checks.len() && result.capacitance.len() == whole.pins.len() && result.leakage.is_some() == whole.leakage)
+}
+
+// A cell this run measured whole names this run alone, one it measured in part adds this run to the
+// runs the earlier file names, and one it kept keeps them.
+pub fn cell_runs_after(written: &Group, description: &Description, results: &[&CellResult], run: &str, earlier: &[(String, Vec<String>)]) -> Result<Vec<(String, Vec<String>)>> {
+    let mut runs = Vec::new();
+    for cell in written.groups("cell") {
+        let name = cell.name().ok_or_else(|| anyhow!("a written cell has no name"))?;
+        let before: Vec<String> = earlier.iter().find(|(held, _)| held == name).map(|(_, runs)| runs.clone()).unwrap_or_default();
+        let named = match results.iter().find(|result| result.full_name == name) {
+            Some(result) if measured_whole(description, result)? => vec![run.to_string()],
+            Some(_) if before.is_empty() => bail!("{name} was measured in part by run {run}, and the earlier library names no run for the rest of it"),
+            Some(_) => {
+                let mut named = before;
+                if !named.iter().any(|held| held == run) {
+                    named.push(run.to_string());
+                }
+                named
+            }
+            None if before.is_empty() => bail!("{name} is kept from the earlier library, which names no run that measured it"),
+            None => before,
+        };
+        runs.push((name.to_string(), named));
+    }
+    Ok(runs)
+}
+
+// The library as written to its file, with the runs of each cell.
+pub fn library_text(library: &Group, runs: &[(String, Vec<String>)]) -> Result<String> {
+    let runs_of = |name: &str| runs.iter().find(|(held, _)| held == name).map(|(_, runs)| runs.as_slice()).unwrap_or(&[]);
+    for cell in library.groups("cell") {
+        let name = cell.name().unwrap_or("");
+        let named = runs_of(name);
+        if named.is_empty() {
+            bail!("cell {name} names no run that measured it");
+        }
+        if let Some(odd) = named.iter().find(|run| run.is_empty() || !run.chars().all(|c| c.is_ascii_alphanumeric() || matches!(c, '-' | '_' | '.'))) {
+            bail!("run name '{odd}' of cell {name} can not stand in a Liberty comment");
+        }
+    }
+    Ok(liberty::write_noted(library, &|group| {
+        if group.kind != "cell" {
+            return Vec::new();
+        }
+        runs_of(group.name().unwrap_or("")).iter().map(|run| format!("{MEASURED_BY}{run}")).collect()
+    }))
+}
+
+// Every cell of a written library with the runs it names, none where it names none. The cells are
+// found by line and must be the ones the parser reads, so a file in another layout fails.
+pub fn runs_as_written(path: &Path) -> Result<Vec<(String, Vec<String>)>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+    runs_in(&text).with_context(|| path.display().to_string())
+}
+
+fn runs_in(text: &str) -> Result<Vec<(String, Vec<String>)>> {
+    let parsed = liberty::parse(text).map_err(|error| anyhow!("line {}: {}", error.line, error.message))?;
+    let mut found: Vec<(String, Vec<String>)> = Vec::new();
+    let mut opening = false;
+    for (index, line) in text.lines().enumerate() {
+        if let Some(name) = line.strip_prefix("    cell (").and_then(|rest| rest.strip_suffix(") {")) {
+            found.push((name.trim_matches('"').to_string(), Vec::new()));
+            opening = true;
+            continue;
+        }
+        let run = line.trim().strip_prefix("/* ").and_then(|rest| rest.strip_suffix(" */")).and_then(|note| note.strip_prefix(MEASURED_BY));
+        match (run, found.last_mut()) {
+            (Some(run), Some((_, runs))) if opening => runs.push(run.to_string()),
+            (Some(_), _) => bail!("line {}: '{}' stands outside the opening lines of a cell", index + 1, line.trim()),
+            (None, _) => opening = false,
+        }
+    }
+    let cells: Vec<&str> = parsed.groups("cell").filter_map(Group::name).collect();
+    if !found.iter().map(|(name, _)| name.as_str()).eq(cells.iter().copied()) {
+        bail!("the cell groups found line by line are not the {} that the parser reads, so the file is not laid out as Ogrin writes it", cells.len());
+    }
+    Ok(found)
+}
+
+// Each cell and a run that measured it, once for each run; a cell that names no run fails.
+pub fn cell_runs(path: &Path) -> Result<Vec<(String, String)>> {
+    let mut pairs = Vec::new();
+    for (cell, runs) in runs_as_written(path)? {
+        if runs.is_empty() {
+            bail!("{}: cell {cell} names no run that measured it", path.display());
+        }
+        pairs.extend(runs.into_iter().map(|run| (cell.clone(), run)));
+    }
+    Ok(pairs)
+}
+
 // RUN RECORD
 fn record_row(refined: &Result<Refined>) -> String {
     match refined {
@@ -594,7 +694,7 @@ mod tests {
     use super::*;
     use crate::characterize::delay::{Behaviour, Sense};
     use crate::characterize::refine::Cost;
-    use crate::characterize::{conditions, CornerData, DelayResult};
+    use crate::characterize::{conditions, statics, CornerData, DelayResult};
     use crate::liberty::Header;
 
     // Written by `ogrin characterize --flow flows/ci.toml` in run ci-1c7692e-2026-12-20-1 (see tests/cases/write/README.md).
@@ -711,6 +811,110 @@ mod tests {
         assert!(pin.simple("max_capacitance").is_none() && pin.simple("max_transition").is_none());
         let input = liberty::pin(liberty::cell(&written, "sky130_fd_sc_hd__clkinv_1").unwrap(), "A").unwrap();
         assert!(input.simple("max_transition").is_none() && input.simple("capacitance").is_some());
+    }
+
+    // The inverter measured whole: its arc, its input's capacitance and its leakage.
+    fn whole_inverter(previous: &Group) -> CellResult {
+        let mut result = inverter_rerun(previous, Ok(scaled_arc(previous, 1.0)));
+        result.capacitance = vec![("A".to_string(), Ok(statics::PinCapacitance { pin: "A".into(), rise: 2.45e-15, fall: 2.44e-15 }))];
+        result.leakage = Some(Ok(vec![statics::Leakage { when: "!A&Y".into(), watts: 3.3e-12 }, statics::Leakage { when: "A&!Y".into(), watts: 11.8e-12 }]));
+        result
+    }
+
+    // The clock gate's leakage alone.
+    fn gate_leakage(previous: &Group) -> CellResult {
+        CellResult {
+            library: "ogrin".into(),
+            cell: "dlclkp_1".into(),
+            full_name: "sky130_fd_sc_hd__dlclkp_1".into(),
+            corner: "tt_025C_1v80".into(),
+            area: liberty::cell(previous, "sky130_fd_sc_hd__dlclkp_1").unwrap().simple("area").unwrap().as_f64().unwrap(),
+            delays: Vec::new(),
+            constraints: Vec::new(),
+            capacitance: Vec::new(),
+            leakage: Some(Ok(vec![statics::Leakage { when: "!CLK&!GATE&!GCLK".into(), watts: 36e-12 }])),
+        }
+    }
+
+    fn pairs(list: &[(&str, &str)]) -> Vec<(String, String)> {
+        list.iter().map(|(cell, run)| (cell.to_string(), run.to_string())).collect()
+    }
+
+    const GATE: &str = "sky130_fd_sc_hd__dlclkp_1";
+    const INVERTER: &str = "sky130_fd_sc_hd__clkinv_1";
+    const SAMPLE_RUN: &str = "ci-1c7692e-2026-12-20-1";
+
+    // The sample as its own run wrote it, then `--cell clkinv_1` (run A) and `--cell dlclkp_1 --arc
+    // leakage` (run B): the inverter names A alone, the clock gate the sample's run and B.
+    #[test]
+    fn each_cell_names_the_runs_that_measured_it() {
+        let (_, sample) = sample();
+        let description = Description::for_kit("sky130_fd_sc_hd").unwrap();
+        let cells = ["dlclkp_1".to_string(), "clkinv_1".to_string()];
+        let folder = std::env::temp_dir().join(format!("ogrin-cell-runs-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("ogrin__tt_025C_1v80.lib");
+        let (first, second) = ("full-aaaaaaa-2026-12-20-1", "full-bbbbbbb-2026-12-20-1");
+        let sample_runs = vec![(GATE.to_string(), vec![SAMPLE_RUN.to_string()]), (INVERTER.to_string(), vec![SAMPLE_RUN.to_string()])];
+
+        let inverter = whole_inverter(&sample);
+        let (written, _) = library("ogrin", &tt(), &description, &cells, &[&inverter], Some(&sample)).unwrap();
+        let runs = cell_runs_after(&written, &description, &[&inverter], first, &sample_runs).unwrap();
+        let text = library_text(&written, &runs).unwrap();
+        assert_eq!(liberty::parse(&text).unwrap().without_lines(), written.without_lines());
+        assert!(text.contains(&format!("    cell (\"{INVERTER}\") {{\n        /* measured by run {first} */\n        area : ")), "{text}");
+        std::fs::write(&path, &text).unwrap();
+        assert_eq!(cell_runs(&path).unwrap(), pairs(&[(GATE, SAMPLE_RUN), (INVERTER, first)]));
+
+        let earlier = liberty::parse_file(&path).unwrap();
+        let gate = gate_leakage(&earlier);
+        let (written, misses) = library("ogrin", &tt(), &description, &cells, &[&gate], Some(&earlier)).unwrap();
+        assert!(misses.is_empty(), "{misses:?}");
+        let runs = cell_runs_after(&written, &description, &[&gate], second, &runs_as_written(&path).unwrap()).unwrap();
+        let text = library_text(&written, &runs).unwrap();
+        assert_eq!(liberty::parse(&text).unwrap().without_lines(), written.without_lines());
+        std::fs::write(&path, &text).unwrap();
+        assert_eq!(cell_runs(&path).unwrap(), pairs(&[(GATE, SAMPLE_RUN), (GATE, second), (INVERTER, first)]));
+        assert!(text.contains(&format!("    cell (\"{GATE}\") {{\n        /* measured by run {SAMPLE_RUN} */\n        /* measured by run {second} */\n        area : ")), "{text}");
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    // A cell with no run named fails, whether read back or about to be written.
+    #[test]
+    fn cell_without_a_run_fails() {
+        let error = format!("{:#}", cell_runs(Path::new(SAMPLE)).unwrap_err());
+        assert_eq!(error, format!("{SAMPLE}: cell {GATE} names no run that measured it"));
+
+        let (_, sample) = sample();
+        let description = Description::for_kit("sky130_fd_sc_hd").unwrap();
+        let cells = ["dlclkp_1".to_string(), "clkinv_1".to_string()];
+        let only_inverter = vec![(INVERTER.to_string(), vec![SAMPLE_RUN.to_string()])];
+        let inverter = whole_inverter(&sample);
+        let (written, _) = library("ogrin", &tt(), &description, &cells, &[&inverter], Some(&sample)).unwrap();
+        let error = cell_runs_after(&written, &description, &[&inverter], "full-aaaaaaa-2026-12-20-1", &only_inverter).unwrap_err();
+        assert_eq!(error.to_string(), format!("{GATE} is kept from the earlier library, which names no run that measured it"));
+
+        let only_gate = vec![(GATE.to_string(), vec![SAMPLE_RUN.to_string()])];
+        let arc = inverter_rerun(&sample, Ok(scaled_arc(&sample, 1.01)));
+        let (written, _) = library("ogrin", &tt(), &description, &cells, &[&arc], Some(&sample)).unwrap();
+        let error = cell_runs_after(&written, &description, &[&arc], "full-aaaaaaa-2026-12-20-1", &only_gate).unwrap_err();
+        assert!(error.to_string().contains(&format!("{INVERTER} was measured in part by run full-aaaaaaa-2026-12-20-1, and the earlier library names no run for the rest")), "{error}");
+        assert!(library_text(&written, &only_gate).unwrap_err().to_string().contains(&format!("cell {INVERTER} names no run")));
+        let odd = vec![(GATE.to_string(), vec!["a */ b".to_string()]), (INVERTER.to_string(), vec![SAMPLE_RUN.to_string()])];
+        assert!(library_text(&written, &odd).is_err());
+    }
+
+    // Run names anywhere but the opening lines of a cell, or cells laid out otherwise, fail the reader.
+    #[test]
+    fn misplaced_or_foreign_run_names_fail() {
+        let (text, _) = sample();
+        let named = text.replace("    cell (\"sky130_fd_sc_hd__dlclkp_1\") {\n", &format!("    cell (\"{GATE}\") {{\n        /* measured by run a */\n"));
+        assert_eq!(runs_in(&named).unwrap()[0], (GATE.to_string(), vec!["a".to_string()]));
+        let misplaced = named.replace("        area : 17.5168 ;\n", "        area : 17.5168 ;\n        /* measured by run b */\n");
+        assert!(runs_in(&misplaced).unwrap_err().to_string().contains("stands outside the opening lines of a cell"));
+        let foreign = text.replace("    cell (", "  cell (");
+        assert!(runs_in(&foreign).unwrap_err().to_string().contains("not laid out as Ogrin writes it"));
+        assert!(runs_in("library (x) {").is_err());
     }
 
     // A cell measured for a library that does not name it is refused rather than written.

@@ -11,7 +11,7 @@ pub use views::{
     cell, pin, template_variables, timing_groups, variables_of, DriverWaveform, Header, OperatingConditions,
     Thresholds, TimingView, Units,
 };
-pub use writer::write;
+pub use writer::{write, write_noted};
 
 // The one kit file the tests read, parsed once for all of them. Its absence fails the tests.
 #[cfg(test)]

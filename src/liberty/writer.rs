@@ -1,17 +1,28 @@
 use super::ast::{Group, Item, Value};
 
 pub fn write(group: &Group) -> String {
+    write_noted(group, &|_| Vec::new())
+}
+
+// Each line that `notes` gives a group is written as a comment just inside its opening brace. A note
+// may not hold "*/", since it would end its comment.
+pub fn write_noted(group: &Group, notes: &dyn Fn(&Group) -> Vec<String>) -> String {
     let mut out = String::new();
-    write_group(&mut out, group, 0);
+    write_group(&mut out, group, 0, notes);
     out
 }
 
-fn write_group(out: &mut String, group: &Group, depth: usize) {
+fn write_group(out: &mut String, group: &Group, depth: usize, notes: &dyn Fn(&Group) -> Vec<String>) {
     indent(out, depth);
     out.push_str(&group.kind);
     out.push_str(" (");
     push_args(out, &group.names, ", ");
     out.push_str(") {\n");
+    for note in notes(group) {
+        assert!(!note.contains("*/") && !note.contains('\n'), "a Liberty comment can not hold '*/' or a line break: {note}");
+        indent(out, depth + 1);
+        out.push_str(&format!("/* {note} */\n"));
+    }
     for item in &group.items {
         match item {
             Item::Simple { name, value, .. } => {
@@ -35,7 +46,7 @@ fn write_group(out: &mut String, group: &Group, depth: usize) {
                 }
                 out.push_str(");\n");
             }
-            Item::Group(child) => write_group(out, child, depth + 1),
+            Item::Group(child) => write_group(out, child, depth + 1, notes),
         }
     }
     indent(out, depth);

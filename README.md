@@ -23,6 +23,7 @@ until it is built.
 | transient step and tolerance study | `cargo run -- study` |
 | pending-list checks after a run | `cargo run -- pending --flow flows/ci.toml` |
 | Yosys mapping onto the written libraries | `cargo run -- map --flow flows/ci.toml` |
+| full-flow sign-off configurations and report | `cargo run -- full configs`, then `cargo run -- full report` |
 
 `ogrin characterize --flow FLOW` takes `--cell`, `--corner`, `--arc` (delay, setup, hold, pulse,
 capacitance, leakage or an arc such as CLK-GCLK), each repeated or as a comma-separated list, and `-j`
@@ -36,7 +37,11 @@ build/liberty/NAME__CORNER.lib, one file a corner. A run filtered by `--cell` or
 libraries it rewrites before it starts, rewrites only the groups it measured, and keeps every other
 group as it was, byte for byte. It therefore needs those libraries: it fails before anything runs where
 a library is not written yet (a whole run, filtered by `--corner` at most, writes it first) or lacks a
-cell or table that the run would keep, and names what is missing. Each run keeps its command line, benches, worker logs, a summary and
+cell or table that the run would keep, and names what is missing. Every cell of a written library
+names the runs that measured it, as comments (`/* measured by run RUN */`) just inside its `cell`
+group: a run that measures a whole cell names itself alone there, and one that measures part of a cell
+adds itself to the runs the earlier file names. A filtered run fails before it starts where the earlier
+library names no run for a cell that it would keep in whole or in part. Each run keeps its command line, benches, worker logs, a summary and
 each table's refinement log in build/runs/RUN/, where RUN is the flow name, the commit, the date and a
 serial, so that every run of the day keeps its own record (for example `ci-8814606-2026-12-20-2`).
 Both `characterize` and `audit` show the transients done against a total, as a bar on a terminal and
@@ -53,6 +58,17 @@ corner's verdict) and histograms.svg (error histograms per arc class), and it jo
 corner into build/audit/summary.md, which gives one verdict row per corner. Its own values come from the cache after a characterisation, and a corner that
 was never characterised is measured at the shipped grid points directly. flows/full.toml names every
 shipped corner and is run outside CI a corner at a time.
+
+`ogrin full configs --flow flows/full.toml` takes each library and corner's kit median of delay and
+slew from the audit (build/audit/CORNER/audit.json) and writes signoff/NAME-full.toml for each library
+of the flow. A corner within 25% is refined and its `[[corner]]` reads build/liberty/NAME__CORNER.lib.
+A corner over 25% is audited only: its `[[corner]]` keeps the process, supply and temperature and reads
+no library, and the command prints its signoff/pending row (NAME_full:liberty:CORNER/present, with the
+median and the audit's run). The locked corners come from the included limits file. A corner that has
+no audited median over all the library's cells fails the command. `ogrin full report --flow
+flows/full.toml` writes reports/full.md from the same medians, the runs that each written library
+names, build/liberty/left_out.txt, the runs' costs.json (transients, wall time and workers) and
+build/signoff/NAME_full/report.json.
 
 `ogrin map --flow FLOW` maps tests/cases/yosys/latches.v (an enable-high and an enable-low inferred
 latch and an instantiated dlclkp_1) with Yosys at each corner that has both a clock-gate library and a
@@ -100,12 +116,13 @@ serde, serde_json and toml, sha2 (cache keys), csv, indicatif (progress) and any
 | src/cells/ | cell descriptions, Liberty function strings and statetables |
 | src/characterize/ | delay tables and refinement, constraint searches with one module of plans and pass tests for each kind of sequential cell, capacitance, leakage, the writer |
 | src/map.rs | the Yosys mapping step |
+| src/full.rs | the refine-or-audit choice of each corner of the full flow, its sign-off configurations and reports/full.md |
 | src/audit/ | table comparison, probe simulation, structural findings, histograms and reports |
 | src/pending.rs | the checks CI makes on signoff/pending |
 | decks/ | SPICE bench template |
 | cells/sky130_fd_sc_hd.toml | pins, roles, sequential group and functions of each cell |
 | flows/ | run definitions |
-| signoff/ | sign-off configurations (ogrin.toml and ogrin_seq.toml for CI, ogrin-full.toml for corners outside it), the locked limits, the pending list |
+| signoff/ | sign-off configurations (ogrin.toml and ogrin_seq.toml for CI, ogrin-full.toml and ogrin_seq-full.toml for corners outside it), the locked limits, the pending list |
 | tests/ | engine tests, second benches (tests/cases/benches), the mapping design (tests/cases/yosys), constructed cases, planted-fault patches |
 | liberty/samples/ | cells cut from Ogrin's own written libraries, for tests and hand readings |
 | reports/ | short committed reports, each naming its run |

@@ -1,0 +1,1 @@
+A file beside the corner folders, which the loader passes over.
