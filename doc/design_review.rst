@@ -183,6 +183,19 @@ carries the rule that part must keep.
      - The ``full`` unit tests ``corner_within_the_limit_is_refined`` and
        ``missing_or_partial_median_fails_naming_its_file``; reports/full.md gives each corner's median,
        choice, transients and time.
+   * - 20
+     - One settling allowance for a whole grid lengthens the short transients (29% more analysis time
+       over dlclkp_1's tt grid with 5 ns everywhere), and the fixed allowance before it left 453 ps where
+       dlxbn_2's Q_N answers 480 ps after the D edge at ss_100C_1v60.
+     - low
+     - Each cell and corner measures its response at the smallest and largest point of its delay grids,
+       and each point's allowance is 1.5 times the line through them at its own ramp and load, never
+       below either end (src/characterize/settling.rs). The reference runs of pushout tests take one
+       stated margin, 3.00 ns, at every corner.
+     - The ``settling`` unit tests ``allowance_scales_by_ramp_and_load_and_keeps_both_ends``,
+       ``settled_time_lands_past_the_last_crossing`` and
+       ``response_that_never_settles_fails_naming_cell_corner_and_plan``; the audit of all 16 corners
+       and the timed CI run recorded in doc/method.md.
    * - K
      - The shipped tables sit 16% (tt) and 25 to 34% (ss) from the plain netlist, so a faithful
        ss library would miss the kit-median bound on every landing.

@@ -52,6 +52,29 @@ On the chosen rung no figure moves by more than 0.48 of the criterion on the nex
 coarser (reltol 1e-5, half the ramp, 80 ps) the 1.5 ns, 0.5 fF point of dlclkp_1 moves by 1.5 times
 the criterion, and on the coarsest rung (reltol 1e-4) by 9.4 times.
 
+## Settling allowance
+
+Every plan leaves each input edge room for the cell to answer before the next edge starts. The room
+follows the cell, the corner and the point. Before any table of a cell is measured at a corner, the
+delay plans of every delay arc and side state run at the smallest slew and load of the arc's grid and
+at the largest, with ample room (twice 2.5 ns plus the ramp plus 80 ns/pF of load). Each run gives the
+time from the start of each input ramp to the output's last crossing of 10% or 90% of swing, the point
+after which it stays within 10% of its rail. An output still moving in the last fifth of the room fails
+the run with the cell, corner, arc, state and point named (src/characterize/settling.rs).
+
+The slowest response past its own ramp at each end gives a straight line in load, t = ramp + t0 +
+R x load, through both ends. A line that would fall with load is held flat at the slower end, so
+neither end's allowance falls below what it measured. Each point's allowance is 1.5 times that line at
+its own ramp and load. A plan gives every edge this allowance from the start of its ramp, and a delay
+run whose output has not finished its edge before the next input edge still fails. The run record
+gives each cell's line and its two measured ends.
+
+One allowance for the whole grid would lengthen the short transients. 5 ns everywhere at tt costs 29%
+more analysis time over dlclkp_1's 7 x 7 grid, and twice as much at 10 ps and 0.5 fF. The allowance
+before this rule was 0.4 ns plus the ramp plus 40 ns/pF, the same for every cell and corner. It left
+453 ps where dlxbn_2's Q_N answers a D rise about 480 ps after the edge at ss_100C_1v60, and at
+ss_n40C_1v35, 1v40 and 1v44 GCLK had not finished its rise before CLK fell.
+
 ## Delay and slew
 
 Each delay arc is measured in every side state the cell's function allows, and the table entry is the
@@ -118,8 +141,7 @@ moved 0.1 ps to the passing side, and halved whenever two cuts have not halved i
 One ample-margin run serves every entry of one CLK slew, because CLK to GCLK starts from the clock edge.
 
 The ample-margin run gives GATE the same history as the search's runs. For the enabling setup GATE
-rises an ample margin before CLK, twice the settling allowance of the fastest GATE edge (0.87 ns at
-tt_025C_1v80). Until commit f43a708 the ample run held GATE high from the operating point instead. That
+rises the reference margin before CLK (see below). Until commit f43a708 the ample run held GATE high from the operating point instead. That
 leaves the node between the two series nMOS of the NAND ahead of GCLK's inverter at 1.37 V, against
 1.12 V 1 ns after a GATE edge, because after an edge it charges only slowly. CLK to GCLK therefore came
 out slower than after any GATE edge (61.71 ps against 61.17 ps on the second bench below, at 10 ps
@@ -155,9 +177,9 @@ even when Q recovers before the end. Near the limit Q is still moving when the l
 own edge is not counted.
 
 The setup reference is the transparent latch's D to Q, so its ample-margin run depends on the D slew
-and not on the enable's. One such run serves every entry of one D slew. Its margin is twice the
-settling allowance of that D edge (0.4 ns plus the ramp plus 40 ns/pF of load), and its closing edge
-takes the fastest enable slew, long after Q has settled. Because D moves at the same time from the start
+and not on the enable's. One such run serves every entry of one D slew. D's 50% point lies the
+reference margin ahead of the closing edge's, and the closing edge takes the fastest enable slew, long
+after Q has settled. Because D moves at the same time from the start
 of every run, doubling the margin leaves the written setup where it was. tests/review.rs allows 0.25 ps,
 and on commit ba598a1 the dlxtp_1 setup at 10 ps slews came out at 142.285 ps (rise) and 36.256 ps
 (fall) with both margins. A latch setup judged by enable to Q instead tracks the chosen margin, which is design-review
@@ -168,12 +190,39 @@ Each kind of sequential cell keeps its stimulus plans and pass tests in a module
 (src/characterize/constraint/clock_gate.rs and latch.rs) behind one interface, and the searches,
 checks and refinement are shared.
 
+### Reference margin
+
+Every reference run of a pushout test (the clock gate's enabling setup and both pulse widths, the
+latch setup and pulse width) follows one rule at every corner. The constrained edge's 50% point lies
+3.00 ns ahead of the related edge's 50% point, and a wide pulse is 3.00 ns wide. Where the constrained
+edge's own settling allowance past half its ramp is longer, that is used instead, which happens only
+at the slow corners' largest slews. The reference of a pushout test is not settled on a nanosecond
+scale in every cell. With an independent bench at tt_025C_1v80, CLK and GATE slews of 255 ps and
+0.5 fF, dlclkp_1's CLK to GCLK is 110.783 ps with GATE 0.87 ns ahead, 111.002 ps at 3.00 ns,
+111.159 ps at 11.0 ns and 111.687 ps with GATE held high. The enabling setup moves from 119.38 ps to
+118.65 ps to 118.16 ps with it, about 3.3 ps for each ps of reference delay. The margin is therefore
+stated once, given in the run record, and used by every second bench that checks a pushout figure.
+Before this rule the margin was twice the settling allowance of the fastest constrained edge (0.87 ns at
+tt_025C_1v80).
+
+A run whose output edge never came is a failure only where its window, from the related edge's 50%
+point to the end of the run, is at least as long as the reference run took to reach 90% of swing plus
+the 10% pushout. A shorter window can not tell a late edge from a missing one, so the run is an error
+and the point fails to measure rather than counting as a finding. At ss_100C_1v60 the audit had counted
+such runs as failures of the shipped value (5 of the 9 runs of the dlxtp_1 setup (fall) and 2 of the
+clock gate's enabling setup, run full-035d356-2026-12-20-2).
+
 A pulse narrower than its ramps keeps the index slope and is clipped into a triangle whose peak is
 V x (1/2 + W / 2R), so its 50% width is W and its PWL times always increase. The written widths are set
 by the cell; Ogrin applies no floor at R.
 
-Constraint tables gain index values against 3 ps absolute, with at most 5 inserted values an axis for
-setup and hold and 8 for pulse width. A point needs no full search to be checked. With the interpolated
+Constraint tables gain index values against 3 ps absolute, with at most 9 inserted values an axis for
+setup and hold and 12 for pulse width, so a shipped 3 x 3 grid may reach 12 values an axis. The limit is
+a count, never a time. Up to 5 and 8 were enough at tt and ff, while six dlclkp_1 tables at
+ss_100C_1v60 still missed by 8 to 25 ps with them spent (run full-035d356-2026-12-20-1). The shipped
+bends at ss are up to 180 ps along the clock-slew axis, and the limits were raised to the 12 values an
+axis that the architecture estimates for them. No ss corner is refined in the full flow (see Audit), so
+whether 9 and 12 fit there has not been measured. A point needs no full search to be checked. With the interpolated
 value V and the bound B it holds when the pass test passes at V + B and fails at V - B, two transients,
 since a search's passing and failing sides are monotonic by the same assumption that the bisection
 rests on.
