@@ -1,3 +1,4 @@
+use crate::audit::{read_library_medians, LibraryMedian};
 use crate::cells::Description;
 use crate::characterize::{liberty_path, write, Costs, Flow};
 use crate::pending;
@@ -5,59 +6,17 @@ use anyhow::{anyhow, bail, Context as _, Result};
 use serde::Deserialize;
 use sha2::{Digest, Sha256};
 use std::collections::BTreeMap;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 
 pub const REFINE_LIMIT: f64 = 25.0; // kit median of delay and slew, %, up to which a corner is refined
 
 // AUDITED MEDIANS
-#[derive(Clone, Debug, PartialEq, Deserialize)]
-pub struct CornerMedian {
-    pub library: String,
-    pub corner: String,
-    pub run: String,
-    pub entries: usize,
-    pub median: Option<f64>,
-    pub missing: Vec<String>, // cells of the library that the audit did not compare
-}
-
-#[derive(Deserialize)]
-struct AuditFile {
-    library_medians: Vec<CornerMedian>,
-}
-
 fn audit_file(corner: &str) -> String {
     format!("build/audit/{corner}/audit.json")
 }
 
-pub fn medians(root: &Path) -> Result<Vec<CornerMedian>> {
-    let folder = root.join("build/audit");
-    let listing = std::fs::read_dir(&folder).with_context(|| format!("cannot read {}; the audit runs first at every corner", folder.display()))?;
-    let mut corners: Vec<PathBuf> = Vec::new();
-    for entry in listing {
-        let path = entry?.path();
-        if path.is_dir() {
-            corners.push(path);
-        }
-    }
-    corners.sort();
-
-    let mut found: Vec<CornerMedian> = Vec::new();
-    for corner in corners {
-        let name = corner.file_name().and_then(|name| name.to_str()).unwrap_or_default().to_string();
-        let shown = audit_file(&name);
-        let text = std::fs::read_to_string(corner.join("audit.json")).with_context(|| format!("cannot read {shown}"))?;
-        let file: AuditFile = serde_json::from_str(&text).with_context(|| format!("cannot read the library medians of {shown}"))?;
-        for median in file.library_medians {
-            if median.corner != name {
-                bail!("{shown} gives library {} a median at corner {}", median.library, median.corner);
-            }
-            if found.iter().any(|other| other.library == median.library && other.corner == median.corner) {
-                bail!("{shown} gives library {} two medians", median.library);
-            }
-            found.push(median);
-        }
-    }
-    Ok(found)
+pub fn medians(root: &Path) -> Result<Vec<LibraryMedian>> {
+    read_library_medians(&root.join("build/audit")).context("the kit medians come from the audit, which runs first at every corner")
 }
 
 // REFINE OR AUDIT ONLY
@@ -71,22 +30,19 @@ pub struct Choice {
 }
 
 // Every library and corner of the flow, in its order. Each needs a median over all of its cells.
-pub fn choose(flow: &Flow, medians: &[CornerMedian]) -> Result<Vec<Choice>> {
+pub fn choose(flow: &Flow, medians: &[LibraryMedian]) -> Result<Vec<Choice>> {
     let mut choices = Vec::new();
     for library in &flow.libraries {
         let name = &library.name;
         for corner in &library.corners {
             let file = audit_file(corner);
-            let found = medians
-                .iter()
-                .find(|median| &median.library == name && &median.corner == corner)
-                .ok_or_else(|| anyhow!("{file} gives no kit median for library {name} at {corner}; the audit of that corner comes first"))?;
-            if !found.missing.is_empty() {
-                bail!("{file}: the kit median of library {name} at {corner} lacks {}, so it is not the whole library's", found.missing.join(", "));
-            }
-            let Some(median) = found.median else {
-                bail!("{file} gives library {name} at {corner} no kit median ({} entries compared)", found.entries);
+            let found: Vec<&LibraryMedian> = medians.iter().filter(|median| &median.library == name && &median.corner == corner).collect();
+            let found = match found[..] {
+                [] => bail!("{file} gives no kit median for library {name} at {corner}; the audit of that corner comes first"),
+                [one] => one,
+                _ => bail!("{} audit records give library {name} at {corner}, where only {file} may", found.len()),
             };
+            let median = found.value().map_err(|error| anyhow!("{file}: {error}"))?;
             if !median.is_finite() || median < 0.0 {
                 bail!("{file} gives library {name} at {corner} a kit median of {median}%");
             }
@@ -515,8 +471,16 @@ mod tests {
         toml::from_str(&format!("name = \"full\"\nkit = \"sky130_fd_sc_hd\"\n[[library]]\nname = \"ogrin_seq\"\ncells = [\"dlxtp_1\", \"dlxbn_2\"]\ncorners = [{listed}]\n")).unwrap()
     }
 
-    fn median(corner: &str, value: Option<f64>) -> CornerMedian {
-        CornerMedian { library: "ogrin_seq".into(), corner: corner.into(), run: format!("full-aaaaaaa-2026-12-20-{corner}"), entries: 1176, median: value, missing: Vec::new() }
+    fn median(corner: &str, value: Option<f64>) -> LibraryMedian {
+        LibraryMedian {
+            library: "ogrin_seq".into(),
+            corner: corner.into(),
+            run: format!("full-aaaaaaa-2026-12-20-{corner}"),
+            cells: vec!["sky130_fd_sc_hd__dlxtp_1".into(), "sky130_fd_sc_hd__dlxbn_2".into()],
+            missing: Vec::new(),
+            entries: 1176,
+            median_percent: value,
+        }
     }
 
     fn refined(choices: &[Choice]) -> Vec<(&str, bool)> {
@@ -544,27 +508,56 @@ mod tests {
     fn missing_or_partial_median_fails_naming_its_file() {
         let flow = flow(&[TT, SS]);
         let error = choose(&flow, &[median(TT, Some(12.0)), median(SS, None)]).unwrap_err().to_string();
-        assert_eq!(error, format!("build/audit/{SS}/audit.json gives library ogrin_seq at {SS} no kit median (1176 entries compared)"));
+        assert!(error.starts_with(&format!("build/audit/{SS}/audit.json: library ogrin_seq at {SS} (run full-aaaaaaa-2026-12-20-{SS}) has no delay or slew entry with a figure")), "{error}");
         let error = choose(&flow, &[median(TT, Some(12.0))]).unwrap_err().to_string();
         assert!(error.starts_with(&format!("build/audit/{SS}/audit.json gives no kit median for library ogrin_seq at {SS}")), "{error}");
-        let mut partial = median(SS, Some(12.0));
-        partial.missing = vec!["dlxbn_2".into()];
+        let error = choose(&flow, &[median(TT, Some(12.0)), median(SS, Some(12.0)), median(SS, Some(30.0))]).unwrap_err().to_string();
+        assert!(error.starts_with(&format!("2 audit records give library ogrin_seq at {SS}")), "{error}");
+        let mut partial = median(SS, None);
+        partial.missing = vec!["sky130_fd_sc_hd__dlxbn_2".into()];
         let error = choose(&flow, &[median(TT, Some(12.0)), partial]).unwrap_err().to_string();
-        assert!(error.contains(&format!("build/audit/{SS}/audit.json: the kit median of library ogrin_seq at {SS} lacks dlxbn_2")), "{error}");
-        assert!(choose(&flow, &[median(TT, Some(12.0)), median(SS, Some(f64::NAN))]).is_err());
-        assert!(choose(&flow, &[median(TT, Some(12.0)), median(SS, Some(-1.0))]).is_err());
+        assert!(error.starts_with(&format!("build/audit/{SS}/audit.json: library ogrin_seq at {SS} was audited in part")) && error.contains("lacks sky130_fd_sc_hd__dlxbn_2,"), "{error}");
+
+        // A record cannot hold these, but the choice refuses them all the same
+        assert!(choose(&flow, &[median(TT, Some(12.0)), median(SS, Some(f64::NAN))]).unwrap_err().to_string().contains("a kit median of NaN%"));
+        assert!(choose(&flow, &[median(TT, Some(12.0)), median(SS, Some(-1.0))]).unwrap_err().to_string().contains("a kit median of -1%"));
     }
 
+    // audited/ holds real records with three delay and slew entries for each library and corner,
+    // except ogrin_seq at ss_n40C_1v28, which has a setup entry alone for dlxbn_2.
     #[test]
     fn medians_are_read_from_every_audited_corner() {
         let found = medians(&Path::new(CASES).join("audited")).unwrap();
-        let keys: Vec<(&str, &str, Option<f64>)> = found.iter().map(|median| (median.library.as_str(), median.corner.as_str(), median.median)).collect();
-        assert_eq!(keys, [("ogrin", SS, Some(31.2)), ("ogrin_seq", SS, None), ("ogrin", TT, Some(11.8)), ("ogrin_seq", TT, Some(18.6))]);
+        let keys: Vec<(&str, &str, usize, Vec<String>)> = found.iter().map(|median| (median.library.as_str(), median.corner.as_str(), median.entries, median.missing.clone())).collect();
+        assert_eq!(
+            keys,
+            [
+                ("ogrin", SS, 3, vec![]),
+                ("ogrin_seq", SS, 1, vec!["sky130_fd_sc_hd__dlxbn_2".to_string()]),
+                ("ogrin", TT, 3, vec![]),
+                ("ogrin_seq", TT, 3, vec![])
+            ]
+        );
+        for (index, expected) in [(0, Some(31.2)), (1, None), (2, Some(11.8)), (3, Some(18.6))] {
+            match (found[index].median_percent, expected) {
+                (Some(value), Some(expected)) => assert!((value - expected).abs() < 1e-9, "{:?}", found[index]),
+                (value, expected) => assert_eq!(value, expected),
+            }
+        }
         let error = format!("{:#}", choose(&flow(&[TT, SS]), &found).unwrap_err());
-        assert!(error.contains(&format!("build/audit/{SS}/audit.json: the kit median of library ogrin_seq at {SS} lacks dlxbn_2")), "{error}");
+        assert!(error.starts_with(&format!("build/audit/{SS}/audit.json: library ogrin_seq at {SS} was audited in part (run full-bbbbbbb-2026-12-20-1)")), "{error}");
+        assert!(error.contains("lacks sky130_fd_sc_hd__dlxbn_2,"), "{error}");
+        let choices = choose(&flow(&[TT]), &found).unwrap();
+        assert_eq!((choices[0].run.as_str(), choices[0].refined), ("full-aaaaaaa-2026-12-20-1", true));
+        assert!((choices[0].median - 18.6).abs() < 1e-9);
+    }
 
-        let error = format!("{:#}", medians(&Path::new(CASES).join("garbled")).unwrap_err());
-        assert!(error.contains(&format!("cannot read the library medians of build/audit/{TT}/audit.json")) && error.contains("library_medians"), "{error}");
+    #[test]
+    fn a_garbled_or_refused_record_fails_naming_its_file() {
+        for (case, reason) in [("garbled", "EOF while parsing"), ("nan_median", "expected value"), ("negative_median", "library ogrin states 1 entries, median -11.8")] {
+            let error = format!("{:#}", medians(&Path::new(CASES).join(case)).unwrap_err());
+            assert!(error.contains(&format!("{case}/build/audit/{TT}/audit.json")) && error.contains(reason), "{error}");
+        }
         let error = format!("{:#}", medians(&Path::new(CASES).join("absent")).unwrap_err());
         assert!(error.contains("absent/build/audit"), "{error}");
     }
@@ -712,3 +705,4 @@ temp = -40
         assert_eq!(lines.len(), 11);
     }
 }
+
