@@ -251,6 +251,8 @@ mod tests {
         }
         let error = format!("{:#}", read_library_medians(Path::new("tests/cases/audit/records_stale")).unwrap_err());
         assert!(error.contains("records_stale/tt_025C_1v80/audit.json") && error.contains("library ogrin states 1 entries, median 25%"), "{error}");
+        let error = format!("{:#}", read_library_medians(Path::new("tests/cases/audit/records_misplaced")).unwrap_err());
+        assert!(error.contains("records_misplaced/ss_100C_1v60/audit.json holds the record of corner tt_025C_1v80"), "{error}");
         let error = format!("{:#}", read_library_medians(Path::new("tests/cases/audit/no_such_folder")).unwrap_err());
         assert!(error.contains("cannot read tests/cases/audit/no_such_folder"), "{error}");
     }

@@ -170,6 +170,9 @@ pub fn read_records(audit: &Path) -> Result<Vec<Record>> {
         let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
         let record: Record = serde_json::from_str(&text).with_context(|| format!("cannot read {}; where an older ogrin wrote it, audit that corner again", path.display()))?;
         library::check_record(&record).with_context(|| format!("{} disagrees with its own entries", path.display()))?;
+        if folder.file_name().and_then(|name| name.to_str()) != Some(record.corner.as_str()) {
+            bail!("{} holds the record of corner {}, not of its own folder", path.display(), record.corner);
+        }
         records.push(record);
     }
     Ok(records)
