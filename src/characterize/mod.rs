@@ -306,6 +306,7 @@ pub struct CellResult {
     pub constraints: Vec<(Check, Result<Refined>)>,
     pub capacitance: Vec<(String, Result<statics::PinCapacitance>)>,
     pub leakage: Option<Result<Vec<statics::Leakage>>>,
+    pub settling: String, // the allowance its plans took
 }
 
 // ARC FILTERS
@@ -970,6 +971,7 @@ pub fn characterize_cell(context: &Context, library: &str, arcs: &[String], area
         constraints: Vec::new(),
         capacitance: Vec::new(),
         leakage: None,
+        settling: context.settling.describe(),
     };
     let Work { delays: delay_arcs, checks, pins, leakage } = Work::of(cell, arcs)?;
 

@@ -5,9 +5,13 @@ use crate::spice::job::{Crossing, JobResult, Window};
 use anyhow::{anyhow, bail, Context as _, Result};
 
 // Every plan waits, after an input edge starts, for the allowance of its own ramp and load before the
-// next edge. The allowance is the cell's own response, measured at the smallest and the largest point
-// of its delay grids and carried between them by a straight line in load past the ramp.
-pub const MARGIN: f64 = 1.5;
+// next edge. The allowance comes from the cell's own response, measured at the smallest and the largest
+// point of its delay grids: half the ramp, an intrinsic time and a time that grows with load, a straight
+// line through both ends. The allowance takes the whole ramp, five times the intrinsic time and 1.5 times
+// the load's share. Near a setup or hold limit the stored node resolves slowly: at tt_025C_1v80 the
+// dlclkp_1 GATE hold (rise) moves by 2 ps unless CLK stays high for about 3.5 times the intrinsic time.
+pub const INTRINSIC_MARGIN: f64 = 5.0;
+pub const LOAD_MARGIN: f64 = 1.5;
 
 // The measuring runs wait this long, which no cell of the kit needs; a response that has not settled
 // within it fails the run.
@@ -26,29 +30,30 @@ pub struct Response {
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct Settling {
-    pub margin: f64,
-    pub intrinsic: f64, // past the ramp, at no load
+    pub intrinsic_margin: f64,
+    pub load_margin: f64,
+    pub intrinsic: f64, // past half the ramp, at no load
     pub per_load: f64,  // seconds a farad
     pub measured: Vec<Response>,
 }
 
 impl Settling {
     pub fn probe() -> Settling {
-        Settling { margin: PROBE_MARGIN, intrinsic: PROBE_INTRINSIC, per_load: PROBE_PER_LOAD, measured: Vec::new() }
+        Settling { intrinsic_margin: PROBE_MARGIN, load_margin: PROBE_MARGIN, intrinsic: PROBE_INTRINSIC, per_load: PROBE_PER_LOAD, measured: Vec::new() }
     }
 
     pub fn allowance(&self, ramp: f64, load: f64) -> f64 {
-        self.margin * self.response(ramp, load)
+        ramp + self.intrinsic_margin * self.intrinsic + self.load_margin * self.per_load * load
     }
 
-    // The fitted response alone, without the margin.
+    // The fitted response alone, without the margins.
     pub fn response(&self, ramp: f64, load: f64) -> f64 {
-        ramp + self.intrinsic + self.per_load * load
+        ramp / 2.0 + self.intrinsic + self.per_load * load
     }
 
-    // The line through the slowest response past its ramp at each end of the grid. A line that would
-    // fall with load is held flat at the larger time, so neither end falls below what it measured.
-    pub fn fit(small: &Response, large: &Response, margin: f64) -> Result<Settling> {
+    // The line through the slowest response past half its ramp at each end of the grid. A line that
+    // would fall with load is held flat at the larger time, so neither end falls below what it measured.
+    pub fn fit(small: &Response, large: &Response) -> Result<Settling> {
         for response in [small, large] {
             if !(response.time.is_finite() && response.time > 0.0 && response.ramp >= 0.0 && response.load >= 0.0) {
                 bail!("settling response of {} at slew {:e} s, load {:e} F is not a time past a ramp ({:e} s)", response.arc, response.slew, response.load, response.time);
@@ -57,16 +62,23 @@ impl Settling {
         if large.load <= small.load {
             bail!("the settling runs need a larger load at the large point ({:e} F) than at the small one ({:e} F)", large.load, small.load);
         }
-        let past_small = (small.time - small.ramp).max(0.0);
-        let past_large = (large.time - large.ramp).max(0.0);
+        let past_small = (small.time - small.ramp / 2.0).max(0.0);
+        let past_large = (large.time - large.ramp / 2.0).max(0.0);
         let slope = (past_large - past_small) / (large.load - small.load);
         let (intrinsic, per_load) = if slope >= 0.0 { (past_small - slope * small.load, slope) } else { (past_small.max(past_large), 0.0) };
-        Ok(Settling { margin, intrinsic: intrinsic.max(0.0), per_load, measured: vec![small.clone(), large.clone()] })
+        Ok(Settling { intrinsic_margin: INTRINSIC_MARGIN, load_margin: LOAD_MARGIN, intrinsic: intrinsic.max(0.0), per_load, measured: vec![small.clone(), large.clone()] })
     }
 
     pub fn describe(&self) -> String {
         let points: Vec<String> = self.measured.iter().map(|response| format!("{:.1} ps at slew {:.1} ps and {:.4} pF ({})", response.time * 1e12, response.slew * 1e12, response.load * 1e12, response.arc)).collect();
-        format!("{} x (ramp + {:.1} ps + {:.1} ps/fF x load), from {}", self.margin, self.intrinsic * 1e12, self.per_load * 1e-3, points.join(" and "))
+        format!(
+            "ramp + {} x {:.1} ps + {} x {:.3} ps/fF x load, from {}",
+            self.intrinsic_margin,
+            self.intrinsic * 1e12,
+            self.load_margin,
+            self.per_load * 1e-3,
+            points.join(" and ")
+        )
     }
 }
 
@@ -74,6 +86,13 @@ impl Settling {
 // and before `by`; None where it never left the rail it started on.
 pub fn settled_at(output: &[Crossing], start: f64, by: f64) -> Option<f64> {
     output.iter().filter(|crossing| crossing.time >= start && crossing.time < by && (crossing.level == stimulus::L10 || crossing.level == stimulus::L90)).last().map(|crossing| crossing.time)
+}
+
+fn slower(found: Option<Response>, response: Response) -> Response {
+    match found {
+        Some(found) if found.time - found.ramp / 2.0 >= response.time - response.ramp / 2.0 => found,
+        _ => response,
+    }
 }
 
 // The slowest response of every delay arc and side state of the cell at one end of its grids.
@@ -91,9 +110,7 @@ fn slowest(context: &Context, arcs: &[DelayArc], largest: bool) -> Result<Respon
             let place = || place(&context.full_name, &context.conditions.corner, arc, state, slew, load);
             for response in responses(&plan, &result, &context.conditions, slew, load).with_context(place)? {
                 let response = Response { arc: format!("{} state '{}'", arc.label(), arc.states[state]), ..response };
-                if slowest.as_ref().is_none_or(|found| response.time - response.ramp > found.time - found.ramp) {
-                    slowest = Some(response);
-                }
+                slowest = Some(slower(slowest, response));
             }
         }
     }
@@ -132,7 +149,7 @@ pub fn measure(context: &Context) -> Result<Settling> {
     let arcs = delay::arcs(context.cell)?;
     let small = slowest(context, &arcs, false)?;
     let large = slowest(context, &arcs, true)?;
-    Settling::fit(&small, &large, MARGIN).with_context(|| format!("{} at {}", context.full_name, context.conditions.corner))
+    Settling::fit(&small, &large).with_context(|| format!("{} at {}", context.full_name, context.conditions.corner))
 }
 
 #[cfg(test)]
@@ -148,40 +165,53 @@ mod tests {
         Crossing { time, level, rising }
     }
 
-    // A slow response: 12 ps past a 20 ps ramp at 1 fF, 900 ps past a 2 ns ramp at 200 fF.
+    // A slow response: 22 ps past half a 20 ps ramp at 1 fF, 1.9 ns past half a 2 ns ramp at 200 fF.
     #[test]
     fn allowance_scales_by_ramp_and_load_and_keeps_both_ends() {
         let small = response(20e-12, 1e-15, 32e-12);
         let large = response(2e-9, 200e-15, 2.9e-9);
-        let settling = Settling::fit(&small, &large, MARGIN).unwrap();
+        let settling = Settling::fit(&small, &large).unwrap();
+        let slope = (1.9e-9 - 22e-12) / 199e-15;
+        let intrinsic = 22e-12 - slope * 1e-15;
+        assert!((settling.per_load - slope).abs() < 1e-3 && (settling.intrinsic - intrinsic).abs() < 1e-18, "{settling:?}");
         for end in [&small, &large] {
-            let allowance = settling.allowance(end.ramp, end.load);
-            assert!((allowance - MARGIN * end.time).abs() < 1e-15, "{allowance:e}");
+            assert!((settling.response(end.ramp, end.load) - end.time).abs() < 1e-18);
+            assert!(settling.allowance(end.ramp, end.load) > end.time);
         }
         let between = settling.allowance(1e-9, 100e-15);
-        let by_hand = MARGIN * (1e-9 + 12e-12 + (888e-12 / 199e-15) * (100e-15 - 1e-15));
-        assert!((between - by_hand).abs() < 1e-15, "{between:e} against {by_hand:e}");
+        let by_hand = 1e-9 + INTRINSIC_MARGIN * intrinsic + LOAD_MARGIN * slope * 100e-15;
+        assert!((between - by_hand).abs() < 1e-18, "{between:e} against {by_hand:e}");
     }
 
     // The larger end answers faster past its ramp here, so the line is held flat at the slower one.
     #[test]
     fn falling_line_is_held_at_the_slower_end_in_both_orders() {
-        let slow = response(20e-12, 1e-15, 520e-12);
-        let fast = response(2e-9, 200e-15, 2.3e-9);
-        let settling = Settling::fit(&slow, &fast, MARGIN).unwrap();
+        let slow = response(20e-12, 1e-15, 510e-12);
+        let fast = response(2e-9, 200e-15, 1.3e-9);
+        let settling = Settling::fit(&slow, &fast).unwrap();
         assert_eq!(settling.per_load, 0.0);
         assert!((settling.intrinsic - 500e-12).abs() < 1e-18);
-        let swapped = Settling::fit(&response(20e-12, 1e-15, 320e-12), &response(2e-9, 200e-15, 2.5e-9), MARGIN).unwrap();
-        assert!((swapped.intrinsic - 300e-12 - (200e-12 / 199e-15) * -1e-15).abs() < 1e-18, "{:e}", swapped.intrinsic);
-        assert!(swapped.allowance(2e-9, 200e-15) >= 2.5e-9 * MARGIN - 1e-18);
+        let rising = Settling::fit(&response(20e-12, 1e-15, 310e-12), &response(2e-9, 200e-15, 1.5e-9)).unwrap();
+        assert!(rising.per_load > 0.0);
+        assert!((rising.response(20e-12, 1e-15) - 310e-12).abs() < 1e-18 && (rising.response(2e-9, 200e-15) - 1.5e-9).abs() < 1e-18);
+    }
+
+    // Of two responses the one slower past half its ramp is kept, given in either order.
+    #[test]
+    fn slower_response_is_kept_in_both_orders() {
+        let early = response(20e-12, 1e-15, 80e-12);
+        let late = Response { arc: "D-Q_N".to_string(), ..response(20e-12, 1e-15, 480e-12) };
+        assert_eq!(slower(Some(early.clone()), late.clone()), late);
+        assert_eq!(slower(Some(late.clone()), early.clone()), late);
+        assert_eq!(slower(None, early.clone()), early);
     }
 
     #[test]
     fn fit_refuses_garbled_responses() {
         let good = response(2e-9, 200e-15, 2.9e-9);
-        assert!(Settling::fit(&response(20e-12, 1e-15, f64::NAN), &good, MARGIN).is_err());
-        assert!(Settling::fit(&response(20e-12, 1e-15, -1e-12), &good, MARGIN).is_err());
-        let error = Settling::fit(&good, &response(20e-12, 1e-15, 32e-12), MARGIN).unwrap_err().to_string();
+        assert!(Settling::fit(&response(20e-12, 1e-15, f64::NAN), &good).is_err());
+        assert!(Settling::fit(&response(20e-12, 1e-15, -1e-12), &good).is_err());
+        let error = Settling::fit(&good, &response(20e-12, 1e-15, 32e-12)).unwrap_err().to_string();
         assert!(error.contains("larger load"), "{error}");
     }
 
@@ -198,7 +228,7 @@ mod tests {
         ];
         assert_eq!(settled_at(&output, 0.9e-9, 5e-9), Some(2.4e-9));
         assert_eq!(settled_at(&output, 2.5e-9, 5e-9), None);
-        let settling = Settling::fit(&response(20e-12, 1e-15, 2.4e-9 - 0.9e-9), &response(2e-9, 200e-15, 4e-9), MARGIN).unwrap();
+        let settling = Settling::fit(&response(20e-12, 1e-15, 2.4e-9 - 0.9e-9), &response(2e-9, 200e-15, 4e-9)).unwrap();
         assert!(0.9e-9 + settling.allowance(20e-12, 1e-15) > 2.4e-9);
     }
 

@@ -648,6 +648,11 @@ fn constraint_row(refined: &Result<Refined>, axes: &Axes, bound: f64) -> String 
 
 pub fn record(run: &str, description: &Description, results: &[CellResult], misses: &[String], method: &Method) -> Result<String> {
     let mut text = format!("# Characterisation run {run}\n\nWritten by `ogrin characterize` (src/characterize/write.rs) into build/runs/RUN/summary.md; reports/ci.md is its copy for the CI flow. Inserted counts are index values added on each axis.\n\n");
+    text.push_str("## Settling allowance\n\nEach plan leaves an input edge, from the start of its ramp, the whole ramp, five times the cell's intrinsic response and 1.5 times its response to load before the next edge; the response is measured at the smallest and the largest point of the cell's delay grids.\n\n| cell | corner | allowance |\n|---|---|---|\n");
+    for result in results {
+        text.push_str(&format!("| {} | {} | {} |\n", result.cell, result.corner, result.settling));
+    }
+    text.push('\n');
     text.push_str("## Delay and slew\n\nThe last column is the worst error at points the grid never saw, as a share of its bound.\n\n");
     text.push_str("| cell | corner | arc | type and sense, simulated | index values | inserted | evaluations | worst unseen error (share of bound) |\n|---|---|---|---|---|---|---|---|\n");
     for result in results {
@@ -727,6 +732,7 @@ mod tests {
             constraints: Vec::new(),
             capacitance: Vec::new(),
             leakage: None,
+            settling: String::new(),
         }
     }
 
@@ -833,6 +839,7 @@ mod tests {
             constraints: Vec::new(),
             capacitance: Vec::new(),
             leakage: Some(Ok(vec![statics::Leakage { when: "!CLK&!GATE&!GCLK".into(), watts: 36e-12 }])),
+            settling: String::new(),
         }
     }
 
