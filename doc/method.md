@@ -62,12 +62,19 @@ time from the start of each input ramp to the output's last crossing of 10% or 9
 after which it stays within 10% of its rail. An output still moving in the last fifth of the room fails
 the run with the cell, corner, arc, state and point named (src/characterize/settling.rs).
 
-The slowest response past its own ramp at each end gives a straight line in load, t = ramp + t0 +
-R x load, through both ends. A line that would fall with load is held flat at the slower end, so
-neither end's allowance falls below what it measured. Each point's allowance is 1.5 times that line at
-its own ramp and load. A plan gives every edge this allowance from the start of its ramp, and a delay
-run whose output has not finished its edge before the next input edge still fails. The run record
-gives each cell's line and its two measured ends.
+The response is modelled as half the ramp, where the cell switches, plus an intrinsic time t0 and a
+load term R x load. The slowest response past half its ramp at each end of the grid gives the straight
+line through both ends, and a line that would fall with load is held flat at the slower end. Each
+point's allowance is its whole ramp plus 5 x t0 plus 1.5 x R x load, so neither end's allowance falls
+below what it measured, and the whole ramp covers the internal delay that grows with a slow input. The
+intrinsic margin is the larger one because near a setup or hold limit the stored node resolves slowly.
+The second bench of the dlclkp_1 GATE hold (rise) at tt_025C_1v80 and 10 ps slews, with its CLK high
+for the ramp plus 0.10, 0.15, 0.20, 0.25 and 0.45 ns, gives a limit of -41.41, -39.22, -38.75, -38.59
+and -38.59 ps (commit 6c2be75, tests/cases/benches/dlclkp_1_hold_rise.sp with its settling term
+varied), so CLK must stay high for about 3.5 times the intrinsic time of about 70 ps. A margin of 1.5
+on the whole response had given -40.63 ps, 2 ps short. A plan gives every edge its allowance from the
+start of its ramp, and a delay run whose output has not finished its edge before the next input edge
+still fails. The run record gives each cell's line and its two measured ends.
 
 One allowance for the whole grid would lengthen the short transients. 5 ns everywhere at tt costs 29%
 more analysis time over dlclkp_1's 7 x 7 grid, and twice as much at 10 ps and 0.5 fF. The allowance
