@@ -559,6 +559,17 @@ pub struct Costs {
     pub seconds: Option<u64>, // wall time
     #[serde(default)]
     pub workers: Option<usize>,
+    #[serde(default)]
+    pub inserted: Vec<Inserted>, // the most index values a table gained, by library and corner
+}
+
+// The most index values any setup or hold table gained on one axis, and any pulse-width table.
+#[derive(Clone, Debug, Default, PartialEq, Eq, serde::Serialize, Deserialize)]
+pub struct Inserted {
+    pub library: String,
+    pub corner: String,
+    pub setup_hold: usize,
+    pub pulse_width: usize,
 }
 
 impl Costs {
@@ -570,6 +581,24 @@ impl Costs {
             costs.checks += refined.checked;
             costs.check_runs += refined.cost.check_runs;
             costs.reference_runs += refined.cost.reference_runs;
+        }
+        for result in results {
+            let at = match costs.inserted.iter().position(|held| held.library == result.library && held.corner == result.corner) {
+                Some(at) => at,
+                None => {
+                    costs.inserted.push(Inserted { library: result.library.clone(), corner: result.corner.clone(), ..Inserted::default() });
+                    costs.inserted.len() - 1
+                }
+            };
+            for (check, refined) in &result.constraints {
+                let Ok(refined) = refined else { continue };
+                let held = &mut costs.inserted[at];
+                if check.is_pulse() {
+                    held.pulse_width = held.pulse_width.max(refined.inserted_1);
+                } else {
+                    held.setup_hold = held.setup_hold.max(refined.inserted_1).max(refined.inserted_2);
+                }
+            }
         }
         costs
     }
