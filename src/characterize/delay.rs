@@ -116,9 +116,10 @@ pub fn plan(context: &Context, arc: &DelayArc, state: usize, slew: f64, load: f6
             match state {
                 0 => stimulus.hold(enable, vdd),
                 _ => {
-                    // GATE falls once GCLK has answered the rise, so the closed latch is past its hold.
+                    // GATE falls once the CLK rise has ended and GCLK has answered it, so the closed
+                    // latch is past its hold even at the slowest CLK ramp.
                     let ramp = conditions.ramp(context.grids.constrained_fastest, false);
-                    let change = first + settling.response(rise, load);
+                    let change = first + settling.after_ramp(rise, load);
                     if change + ramp > second {
                         bail!("the enable's fall ({:.1} ps from {:.1} ps) does not fit before the clock falls at {:.1} ps", ramp * 1e12, change * 1e12, second * 1e12);
                     }

@@ -133,7 +133,7 @@ impl Default for Method {
             resolution: 0.25e-12,
             pushout: 0.10,
             swing_fraction: 0.10,
-            widenings: 10,
+            widenings: 14,
             warm_half_width: 2e-12,
             cold_half_width: 40e-12,
             delay_bound_relative: 0.05,

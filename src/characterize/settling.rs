@@ -51,6 +51,12 @@ impl Settling {
         ramp / 2.0 + self.intrinsic + self.per_load * load
     }
 
+    // The whole ramp and the fitted answer after it, without the margins: an input that must wait
+    // until the edge has ended and the cell has answered it moves this long after the edge starts.
+    pub fn after_ramp(&self, ramp: f64, load: f64) -> f64 {
+        ramp + self.intrinsic + self.per_load * load
+    }
+
     // The line through the slowest response past half its ramp at each end of the grid. A line that
     // would fall with load is held flat at the larger time, so neither end falls below what it measured.
     pub fn fit(small: &Response, large: &Response) -> Result<Settling> {
@@ -204,6 +210,16 @@ mod tests {
         assert_eq!(slower(Some(early.clone()), late.clone()), late);
         assert_eq!(slower(Some(late.clone()), early.clone()), late);
         assert_eq!(slower(None, early.clone()), early);
+    }
+
+    // An input that waits for the edge to end and the cell to answer moves after the whole ramp.
+    #[test]
+    fn after_ramp_takes_the_whole_ramp_and_the_fitted_answer() {
+        let settling = Settling::fit(&response(20e-12, 1e-15, 32e-12), &response(2e-9, 200e-15, 2.9e-9)).unwrap();
+        let slope = (1.9e-9 - 22e-12) / 199e-15;
+        let by_hand = 4e-9 + (22e-12 - slope * 1e-15) + slope * 1e-15;
+        assert!((settling.after_ramp(4e-9, 1e-15) - by_hand).abs() < 1e-18);
+        assert!(settling.after_ramp(4e-9, 1e-15) > 4e-9 && settling.after_ramp(4e-9, 1e-15) < settling.allowance(4e-9, 1e-15));
     }
 
     #[test]

@@ -244,7 +244,7 @@ fn pulse_plan(context: &Context, check: Check, clock_slew: f64, width: f64, enab
     } else {
         // The latch is set opposite to GATE while CLK is high, so the low pulse alone must flip it.
         let first = 0.1e-9;
-        let change = first + settling.response(ramp, load);
+        let change = first + settling.after_ramp(ramp, load);
         let start = (first + settling.allowance(ramp, load)).max(change + settling.allowance(gate_ramp, load));
         let end = start + width + settling.allowance(ramp, load);
         stimulus = Stimulus::new(end);

@@ -73,7 +73,11 @@ for the ramp plus 0.10, 0.15, 0.20, 0.25 and 0.45 ns, gives a limit of -41.41, -
 and -38.59 ps (commit 6c2be75, tests/cases/benches/dlclkp_1_hold_rise.sp with its settling term
 varied), so CLK must stay high for about 3.5 times the intrinsic time of about 70 ps. A margin of 1.5
 on the whole response had given -40.63 ps, 2 ps short. A plan gives every edge its allowance from the
-start of its ramp, and a delay run whose output has not finished its edge before the next input edge
+start of its ramp. An input that must move once an edge has ended and the cell has answered it (the
+clock gate's GATE while CLK is high) moves the whole ramp plus t0 + R x load after that edge starts.
+Half the ramp is not enough there, because at the slow corners' 5 ns CLK slews GATE would fall inside
+the latch's hold window and the wide-pulse reference of the low pulse lost its GCLK fall (run
+full-dd27943-2026-12-20-1). A delay run whose output has not finished its edge before the next input edge
 still fails. The run record gives each cell's line and its two measured ends.
 
 One allowance for the whole grid would lengthen the short transients. 5 ns everywhere at tt costs 29%
@@ -123,8 +127,10 @@ that of the last set, which the grid never saw.
 
 Searches end on a bracket of 0.25 ps and return its passing end. A search starts from a guess and a
 half-width that the table's own entries predict (src/characterize/predict.rs). It tests the guess, then
-steps by the half-width toward the other verdict, doubling the step up to 10 times, and fails with the
-table and its point when no step changes the verdict. A good prediction so costs two transients and a
+steps by the half-width toward the other verdict, doubling the step up to 14 times, and fails with the
+table and its point when no step changes the verdict. Ten doublings of a 2 ps half-width reach 2 ns,
+which was short at ss_n40C_1v35 and ss_n40C_1v40, where the dlxtp_1 setup (rise) at 5 ns slews lies more
+than 2 ns below the value its neighbours predict (run full-dd27943-2026-12-20-1); 14 reach 33 ns. A good prediction so costs two transients and a
 bisection of the half-width, one transient fewer than testing both ends of a bracket around the guess.
 
 | entry | guess | half-width, its own error |
