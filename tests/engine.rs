@@ -418,24 +418,32 @@ fn cache_key_follows_temperature_and_measurement_code() {
 #[test]
 fn two_sessions_asking_for_one_job_simulate_it_once() {
     let sessions = [common::Session::clock_gate_tt("shared-first", 1), common::Session::clock_gate_tt("shared-second", 1)];
-    let start = Barrier::new(sessions.len());
+    let start = Barrier::new(sessions.len() + 1);
+    let total = |counter: fn(&Simulator) -> &AtomicUsize| sessions.iter().map(|session| counter(&session.engine.sim).load(Ordering::Relaxed)).sum::<usize>();
+
+    // Each context first measures the cell's settling, so the counts start once both have.
+    let ready = Barrier::new(sessions.len() + 1);
+    let mut before = (0, 0);
     let results: Vec<JobResult> = std::thread::scope(|scope| {
         let handles: Vec<_> = sessions
             .iter()
             .map(|session| {
-                let start = &start;
+                let (start, ready) = (&start, &ready);
                 scope.spawn(move || {
                     let context = session.context();
+                    ready.wait();
                     start.wait();
                     context.sim.run(&context.bench, clock_gate_job(25.0)).unwrap_or_else(|error| panic!("{error:#}"))
                 })
             })
             .collect();
+        ready.wait();
+        before = (total(|sim| &sim.runs), total(|sim| &sim.hits));
+        start.wait();
         handles.into_iter().map(|handle| handle.join().expect("session thread")).collect()
     });
 
-    let total = |counter: fn(&Simulator) -> &AtomicUsize| sessions.iter().map(|session| counter(&session.engine.sim).load(Ordering::Relaxed)).sum::<usize>();
-    let (runs, hits) = (total(|sim| &sim.runs), total(|sim| &sim.hits));
+    let (runs, hits) = (total(|sim| &sim.runs) - before.0, total(|sim| &sim.hits) - before.1);
     println!("two sessions asked for one job: {runs} simulated, {hits} from the cache");
     assert_eq!(runs + hits, 2);
     assert!(runs <= 1, "the two sessions simulated the job {runs} times");
