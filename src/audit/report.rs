@@ -5,6 +5,7 @@ use super::compare::{
 use super::finding::{Finding, Severity};
 use super::verdict::Verdict;
 use super::Record;
+use std::cmp::{Ordering, Reverse};
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
 
@@ -236,7 +237,7 @@ pub fn summary(corners: &[Record], bounds: &Bounds) -> String {
 
     text.push_str(&library_medians(corners));
 
-    // Findings, with info rows condensed per topic
+    // Findings, condensed by corner, cell and severity, info rows by topic
     let all: Vec<Finding> = corners
         .iter()
         .flat_map(|corner| corner.findings.iter().cloned())
@@ -248,7 +249,7 @@ pub fn summary(corners: &[Record], bounds: &Bounds) -> String {
     text.push_str(&pass_tests(&serious.iter().chain(&info).cloned().collect::<Vec<_>>()));
 
     text.push_str("\n## Findings\n\n");
-    text.push_str(&findings_table(&serious));
+    text.push_str(&condensed_findings(&serious));
     if !info.is_empty() {
         let mut topics: BTreeMap<&str, (usize, BTreeSet<&str>, BTreeSet<&str>, BTreeSet<&str>)> = BTreeMap::new();
         for finding in &info {
@@ -381,21 +382,28 @@ fn pass_tests(findings: &[Finding]) -> String {
     text
 }
 
+// Errors first, then by place, and by text where two findings share a place
+fn listed_order(first: &Finding, second: &Finding) -> Ordering {
+    second
+        .severity
+        .cmp(&first.severity)
+        .then_with(|| first.corner.cmp(&second.corner))
+        .then_with(|| first.cell.cmp(&second.cell))
+        .then_with(|| first.pin.cmp(&second.pin))
+        .then_with(|| first.arc.cmp(&second.arc))
+        .then_with(|| first.topic.cmp(&second.topic))
+        .then_with(|| first.expected.cmp(&second.expected))
+        .then_with(|| first.seen.cmp(&second.seen))
+        .then_with(|| first.action.cmp(&second.action))
+        .then_with(|| first.evidence.cmp(&second.evidence))
+}
+
 fn findings_table(findings: &[Finding]) -> String {
     if findings.is_empty() {
         return "None.\n".to_string();
     }
     let mut sorted: Vec<&Finding> = findings.iter().collect();
-    sorted.sort_by(|first, second| {
-        second
-            .severity
-            .cmp(&first.severity)
-            .then_with(|| first.corner.cmp(&second.corner))
-            .then_with(|| first.cell.cmp(&second.cell))
-            .then_with(|| first.pin.cmp(&second.pin))
-            .then_with(|| first.arc.cmp(&second.arc))
-            .then_with(|| first.topic.cmp(&second.topic))
-    });
+    sorted.sort_by(|first, second| listed_order(first, second));
     let mut text = String::from(
         "| cell | pin | arc | corner | topic | expected | seen | severity | action | evidence |\n",
     );
@@ -416,6 +424,54 @@ fn findings_table(findings: &[Finding]) -> String {
             cell(&finding.evidence)
         );
     }
+    text
+}
+
+// Whether the verdict counts a finding as optimistic. Only a constraint finding says so, by its
+// severity, since it is an error exactly where Ogrin's test fails at a shipped value. A delay or
+// slew warning may be optimistic or only pessimistic for setup and does not say which.
+fn optimistic(finding: &Finding) -> Option<bool> {
+    match finding.topic.as_str() {
+        "criterion" => Some(finding.severity == Severity::Error),
+        "table" => None,
+        _ => Some(false),
+    }
+}
+
+// One row a corner, cell and severity. A finding carries no figure to rank by, so the row names
+// the first finding in the order of the corner's report.
+fn condensed_findings(findings: &[Finding]) -> String {
+    if findings.is_empty() {
+        return "None.\n".to_string();
+    }
+    let mut groups: BTreeMap<(&str, &str, Reverse<Severity>), Vec<&Finding>> = BTreeMap::new();
+    for finding in findings {
+        groups.entry((finding.corner.as_str(), finding.cell.as_str(), Reverse(finding.severity))).or_default().push(finding);
+    }
+    let mut text = String::from("| corner | cell | severity | findings | optimistic | first finding | seen |\n|---|---|---|---:|---|---|---|\n");
+    for ((corner, cell_name, Reverse(severity)), group) in groups {
+        let unstated = group.iter().filter(|finding| optimistic(finding).is_none()).count();
+        let mut counted = group.iter().filter(|finding| optimistic(finding) == Some(true)).count().to_string();
+        if unstated > 0 {
+            counted.push_str(&format!(", {unstated} not stated"));
+        }
+        let Some(first) = group.iter().copied().min_by(|a, b| listed_order(a, b)) else { continue };
+        let _ = writeln!(
+            text,
+            "| {} | {} | {severity} | {} | {counted} | {} | {} |",
+            cell(corner),
+            cell(cell_name),
+            group.len(),
+            cell(&format!("{} ({})", first.arc, first.topic)),
+            cell(&first.seen)
+        );
+    }
+    text.push_str(
+        "\nA constraint finding (topic criterion) is optimistic where it is an error, because Ogrin's test then fails at a shipped value. \
+         A structural finding never is, and a delay or slew finding (topic table) does not state whether it is, so it counts as not stated. \
+         The first finding column names the finding that the corner's report lists first for that cell and severity. \
+         Every finding, with its expected and seen text and its action, is listed in full in build/audit/CORNER/findings.csv and build/audit/CORNER/report.md.\n",
+    );
     text
 }
 
@@ -663,14 +719,97 @@ mod tests {
         assert!(text.contains("| tt_025C_1v80 | ci-one | clock gate | 4 | 1 | 12.0% | +4.0% |"));
         assert!(text.contains("| ff_n40C_1v95 | ci-two | none | 0 | 0 |"));
         assert!(text.contains("| tt_025C_1v80 | ci-one | ogrin | dlclkp_1 | 3 | 12.0% |\n| ff_n40C_1v95 | ci-two | ogrin | dlclkp_1, clkinv_1 | 0 | none, audited in part without dlclkp_1, clkinv_1 |\n"), "{text}");
-        assert!(text.contains("| table | latch_posedge | latch_posedge | error | none |"));
-        assert!(!text.contains("| statetable | latch_posedge"));
+        assert!(text.contains("## Findings\n\n| corner | cell | severity | findings | optimistic | first finding | seen |\n|---|---|---|---:|---|---|---|\n| tt_025C_1v80 | dlclkp_1 | error | 1 | 0, 1 not stated | CLK-GCLK (table) | latch_posedge |\n\nA constraint finding"), "{text}");
+        assert!(!text.contains("| info |"), "{text}");
+        assert!(text.contains("Every finding, with its expected and seen text and its action, is listed in full in build/audit/CORNER/findings.csv and build/audit/CORNER/report.md.\n"));
         assert!(text.contains("- ff_n40C_1v95: 1 tables agree with the corner's written library"), "{text}");
         assert!(
             text.contains("| statetable | 2 | ff_n40C_1v95, tt_025C_1v80 | dlclkp_1 |"),
             "{text}"
         );
         assert!(text.contains("- ff_n40C_1v95: no own library"));
+    }
+
+    #[test]
+    fn summary_condenses_findings_by_corner_cell_and_severity() {
+        let placed = |severity: Severity, topic: &str, corner: &str, pin: &str, arc: &str, seen: &str| Finding {
+            pin: pin.into(),
+            arc: arc.into(),
+            seen: seen.into(),
+            ..finding(severity, topic, corner)
+        };
+        let long = "shipped with violation_delay_degrade_pct 10%; optimistic: Ogrin's test fails at 6 of 9 shipped values, by up to 552.5 ps below Ogrin's value, at (CLK slew 10 ps, GATE slew 5000 ps); in the runs at the shipped values, output moves 0.1% to 109.1% of swing";
+        let typical = vec![
+            placed(Severity::Error, "criterion", "tt_025C_1v80", "GATE", "CLK-GATE setup_rising/rise_constraint", "optimistic by 9 ps"),
+            placed(Severity::Error, "statetable", "tt_025C_1v80", "GCLK", "cell", "a | b"),
+            placed(Severity::Error, "criterion", "tt_025C_1v80", "GATE", "CLK-GATE hold_rising/rise_constraint", long),
+            placed(Severity::Error, "criterion", "ff_n40C_1v95", "GATE", "CLK-GATE setup_rising/fall_constraint", "optimistic by 3 ps"),
+            placed(Severity::Warning, "table", "ff_n40C_1v95", "GCLK", "CLK-GCLK combinational cell_rise", "median +4.0%"),
+            placed(Severity::Error, "criterion", "ff_n40C_1v95", "GATE", "CLK-GATE hold_rising/fall_constraint", "optimistic by 7 ps"),
+            placed(Severity::Warning, "criterion", "ff_n40C_1v95", "GATE", "CLK-GATE setup_rising/rise_constraint", "pessimistic by 40 ps"),
+            placed(Severity::Info, "statetable", "ff_n40C_1v95", "GCLK", "cell", "latch_posedge"),
+        ];
+        let record = |corner: &str, findings: Vec<Finding>| Record {
+            corner: corner.into(),
+            run: "ci-test".into(),
+            entries: vec![],
+            findings,
+            notes: vec![],
+            agreements: vec![],
+            libraries: vec![],
+        };
+        let section = |text: &str| text[text.find("## Findings").unwrap()..text.find("\nA constraint finding").unwrap()].to_string();
+        let mut sections = Vec::new();
+        for order in [typical.clone(), typical.iter().rev().cloned().collect()] {
+            let (first, second): (Vec<Finding>, Vec<Finding>) = order.into_iter().partition(|finding| finding.corner == "ff_n40C_1v95");
+            let text = summary(&[record("ff_n40C_1v95", first), record("tt_025C_1v80", second)], &bounds());
+            sections.push(section(&text));
+        }
+        assert_eq!(sections[0], sections[1]);
+        let expected = format!(
+            "## Findings\n\n| corner | cell | severity | findings | optimistic | first finding | seen |\n|---|---|---|---:|---|---|---|\n\
+             | ff_n40C_1v95 | dlclkp_1 | error | 2 | 2 | CLK-GATE hold_rising/fall_constraint (criterion) | optimistic by 7 ps |\n\
+             | ff_n40C_1v95 | dlclkp_1 | warning | 2 | 0, 1 not stated | CLK-GATE setup_rising/rise_constraint (criterion) | pessimistic by 40 ps |\n\
+             | tt_025C_1v80 | dlclkp_1 | error | 3 | 2 | CLK-GATE hold_rising/rise_constraint (criterion) | {long} |\n"
+        );
+        assert_eq!(sections[0], expected);
+
+        // The structural finding leads where its pin sorts first, escaped and not cut short
+        let mut moved = typical.clone();
+        moved[1].pin = "CLK".into();
+        let text = summary(&[record("tt_025C_1v80", moved)], &bounds());
+        assert!(text.contains("| tt_025C_1v80 | dlclkp_1 | error | 3 | 2 | cell (statetable) | a \\| b |\n"), "{text}");
+
+        // No finding, or information only
+        let text = summary(&[record("tt_025C_1v80", vec![])], &bounds());
+        assert!(text.contains("## Findings\n\nNone.\n"), "{text}");
+        assert!(!text.contains("A constraint finding"), "{text}");
+        let text = summary(&[record("ff_n40C_1v95", typical[7..].to_vec())], &bounds());
+        assert!(text.contains("## Findings\n\nNone.\n\nInformation only, by topic:\n"), "{text}");
+    }
+
+    // 16 corners, 4 cells and 2 severities give at most 128 rows, however many findings each holds.
+    #[test]
+    fn condensed_findings_stay_short_at_every_corner() {
+        let seen = "x".repeat(330); // the longest seen text of the committed audit
+        let mut findings = Vec::new();
+        for corner in 0..16 {
+            for name in ["dlclkp_1", "clkinv_1", "dlxtp_1", "dlxbn_2"] {
+                for severity in [Severity::Error, Severity::Warning] {
+                    for arc in 0..6 {
+                        findings.push(Finding {
+                            cell: format!("sky130_fd_sc_hd__{name}"),
+                            arc: format!("arc {arc}"),
+                            seen: seen.clone(),
+                            ..finding(severity, "criterion", &format!("corner_{corner:02}"))
+                        });
+                    }
+                }
+            }
+        }
+        let table = condensed_findings(&findings);
+        assert_eq!(table.lines().filter(|line| line.starts_with("| corner_")).count(), 128);
+        assert!(table.len() < 64 * 1024, "{} bytes", table.len());
     }
 
     #[test]
