@@ -427,82 +427,81 @@ record's own entries, or reading the record fails. summary.md lists the medians 
 
 ## Results of the CI flow
 
-reports/ci.md gives every table of the CI flow (run ci-035d356-2026-12-20-1): for the delay tables
+reports/ci.md gives every table of the CI flow (run ci-f785ec0-2026-12-20-1): for the delay tables
 their index values, inserted points, evaluations, worst unseen error and the simulated timing type and
-sense, and for the constraint tables their check points, those searched in full, the worst error found,
-the transients a search, the two-point transients and the reference runs. Every table of both libraries
-meets its bound, so nothing is left out, and no check point of a constraint table had to be searched in
-full. The constraint tables ended on the same grids as with the method before commit 035d356, except
-the dlxtp_1 hold_falling fall table (7 x 6 against 8 x 7), and their entries at the grid points they
-share are within 0.25 ps of those of run ci-5612dc8-2026-12-20-1, the search's resolution. The
-independent bench's points of tests/cases/bench_points.toml agree within 0.27 ps between grid points,
-and the grid point at 255 ps misses by 0.67 ps, as described under Constraints.
+sense, for the constraint tables their check points, those searched in full, the worst error found,
+the transients a search, the two-point transients and the reference runs, and for each cell and corner
+its settling allowance. Every table of both libraries meets its bound, so nothing is left out. The
+independent bench's points of tests/cases/bench_points.toml agree within their allowance, and the grid
+point at 255 ps slews, which missed by 0.67 ps with the reference margin of 0.87 ns, agrees at the
+stated margin of 3.00 ns (the second bench gives 118.66 ps there against the independent bench's
+118.65 ps, commit dd27943).
 
-| constraint cost, run ci-035d356-2026-12-20-1 | before (run ci-6be486b-2026-12-20-1) | now |
+| constraint cost | run ci-035d356-2026-12-20-1 | run ci-f785ec0-2026-12-20-1 |
 |---|---|---|
-| searches | 935 | 906 |
-| transients a search | 9.5 | 6.2 |
-| two-point transients | 7,038 | 2,841 |
-| reference runs | about 900 | 419 |
-| transients simulated by the CI flow | 17,691 | 11,596 |
+| searches | 906 | 906 |
+| transients a search | 6.2 | 6.2 |
+| two-point transients | 2,841 | 2,841 |
+| reference runs | 419 | 419 |
+| transients simulated by the CI flow | 11,596 | 11,647 |
 
-The 6.2 transients a search split as the table logs give them: 9.4 in the first fill of the shipped
-grids (180 searches), 4.6 along inserted lines (554), 6.4 where inserted lines cross (97), and 10.5 and
-9.3 in the first fill and inserted values of the pulse-width tables (75 in all). The first fill is
-dearest because its entries, 0.5 to 1 ns of slew apart, are predicted from one or two neighbours or not
-at all, so the goal of 5 stands in signoff/pending with these figures. Most of the saving in two-point
-transients comes from testing each cell once, at its own check point, where the method before tested
-every cell's centre during refinement and drew a second point in every cell of the final grid; the
-reference runs halved because the cells of one row share the slew of their check points.
+The run simulated 51 transients more than run ci-035d356-2026-12-20-1. The settling runs are 36 of
+them (four for each corner of dlclkp_1, two for each of clkinv_1, six for dlxtp_1 and twelve for
+dlxbn_2), and where the other 15 come from was not traced. The search counts did not change. The
+6.2 transients a search split, in run ci-035d356-2026-12-20-1, into 9.4 in the first fill of the
+shipped grids, 4.6 along inserted lines, 6.4 where inserted lines cross, and 10.5 and 9.3 in the first
+fill and inserted values of the pulse-width tables. The first fill is dearest because its entries, 0.5
+to 1 ns of slew apart, are predicted from one or two neighbours or not at all, so the goal of 5 stands
+in signoff/pending.
 
-These counts are the evaluators' own. A second route gives the same total: the run's 11,596 simulated
-and 279 cached transients, less the 3,021 (2,772 simulated, 249 cached) that
-`ogrin characterize --arc delay,capacitance,leakage` took from an empty cache in a scratch clone of the
-same commit with the same libraries, leave 8,854, against 8,858 counted as searches, two-point tests
-and reference runs. Where the four counted in excess come from was not traced.
+On a clean clone with HOME empty under `taskset -c 0,1`, `.ci/run` passed (runs ci-f785ec0-2026-12-20-1
+and ci-f785ec0-2026-12-20-2). `signoff run signoff/ogrin.toml` and `signoff run signoff/ogrin_seq.toml`
+both ended in SIGNOFF PASS, each planted fault caught by its own item, and `ogrin map` mapped the latch
+design with no generic cell left. The median delay and slew error against the shipped tables, within
+the 25% bound for plain netlists, was 11.8% (tt_025C_1v80), 11.2% (tt_100C_1v80) and 11.6%
+(ff_n40C_1v95) for `ogrin` and 18.6% (tt_025C_1v80) for `ogrin_seq`.
 
-On a clean clone with HOME empty under `taskset -c 0,1`, `.ci/run` passed (runs ci-035d356-2026-12-20-1
-and ci-035d356-2026-12-20-2). `signoff run signoff/ogrin.toml` and `signoff run signoff/ogrin_seq.toml`
-both ended in SIGNOFF PASS, each planted fault caught by its own item (the latch sense fault by the
-dlxtp_1 senses item of the liberty check), and `ogrin map` mapped the latch design onto dlxtp_1, dlxbn_2
-and dlclkp_1 with no generic cell left. The median delay and slew error against the shipped tables,
-within the 25% bound for plain netlists, was 11.8% (tt_025C_1v80), 11.2% (tt_100C_1v80) and 11.6%
-(ff_n40C_1v95) for `ogrin` and 18.6% (tt_025C_1v80) for `ogrin_seq`. reports/audit.md gives the latch
-classes at tt_025C_1v80 by the audit's own measure: 22.2% (latch transparency) and 23.6% (latch enable).
+## Full flow
 
-Outside CI, ss_100C_1v60 was characterised with flows/full.toml (run full-035d356-2026-12-20-1) and
-`signoff run signoff/ogrin-full.toml` passed with a median of 20.7% there (reports/full.md). Its six
-constraint tables miss the between-grid check by 8 to 25 ps with the index values each axis may gain
-spent, so they are left out of that library and listed. Its searches took 7.4 transients each, and the
-corner 4,674 transients against 6,669 before. reports/audit.md gives the audit of dlclkp_1 at the CI
-corners and at ss_100C_1v60, of dlxtp_1 at tt_025C_1v80 and ss_100C_1v60, and of dlxbn_2 at
-tt_025C_1v80 (runs ci-035d356-2026-12-20-2 and full-035d356-2026-12-20-2). dlxbn_2 can not be audited at
-ss_100C_1v60 yet: its Q_N answers the D rise about 480 ps after the edge, later than the delay plan's
-next edge, and the run fails rather than pair the late edge with the next one.
+The audit of all 16 corners (run full-87cf5a9-2026-12-20-1) measured Ogrin's own values at every
+shipped grid point of the four cells and gave each library's median delay and slew error, by which
+`ogrin full configs` chose the corners to refine. reports/audit.md gives the audit and reports/full.md
+each library and corner with its median, choice, runs, sign-off verdict, left-out tables and the most
+index values a table gained. `ogrin` is refined at the two tt corners, the six ff corners and the six
+ss corners at -40 C (medians 11.9 to 23.7%), and is audited only at ss_100C_1v40 (31.1%) and
+ss_100C_1v60 (27.6%). `ogrin_seq` is refined at tt_025C_1v80 and the six ff corners (12.4 to 22.9%) and
+audited only at tt_100C_1v80 (26.0%) and the eight ss corners (32.3 to 45.5%). The audit's median is
+measured over the audit's delay and slew classes, and runs above signoff's kit median of the same
+corner (13.1% against 11.8% for `ogrin` at tt_025C_1v80).
+
+At tt and ff a setup or hold table gained at most 5 index values an axis and a pulse-width table 7. At
+ss_n40C_1v76 the dlclkp_1 tables needed 5 and 8. At the other five ss corners at -40 C the tables spent
+the 9 and 12 allowed, and 22 of the 30 dlclkp_1 setup, hold and pulse-width tables there still miss by
+3.4 to 143 ps (run full-87cf5a9-2026-12-20-2), so they are left out and listed in signoff/pending.
+The largest misses are in the low pulse width. At ss_n40C_1v40 its CLK-slew axis runs to 10 ns, the 12
+values went to halving every interval of it in turn, as each one missed, and the worst miss (143 ps at
+381 ps) lies in the first interval, 10 to 634 ps, which the last round reached.
 
 ## Budget
 
-`.ci/run` on a clean clone of 035d356 with HOME empty, under `taskset -c 0,1` (characterisation run
-ci-035d356-2026-12-20-1 and audit run ci-035d356-2026-12-20-2, two workers):
+`.ci/run` on a clean clone of f785ec0 with HOME empty, under `taskset -c 0,1` (characterisation run
+ci-f785ec0-2026-12-20-1 and audit run ci-f785ec0-2026-12-20-2, two workers):
 
 | step | time | budget |
 |---|---|---|
-| whole `.ci/run` | 39.2 min (2,353 s) | 60 min |
-| `cargo test`, the build and the second benches included | 11.1 min (665 s) | |
-| characterisation of flows/ci.toml, both libraries | 20.5 min (1,227 s) | 35 min |
-| audit of the CI corners | 1.0 min (60 s) | |
+| whole `.ci/run` | 43.9 min (2,636 s) | 60 min |
+| `cargo test`, the build and the second benches included | 15.8 min (949 s) | |
+| characterisation of flows/ci.toml, both libraries | 19.6 min (1,177 s) | 35 min |
+| audit of the CI corners | 0.9 min (56 s) | |
 | Yosys mapping | under 1 s | |
-| `signoff run` of both configurations with their three faults | 6.7 min (399 s) | 10 min |
+| `signoff run` of both configurations with their three faults | 7.6 min (454 s) | 10 min |
 | build/cache after the run | 22 MB | 100 MB |
 
-While the CI run went on cores 0 and 1, the characterisation of ss_100C_1v60, `signoff run
-signoff/ogrin-full.toml`, the audits outside CI and the second benches went on the machine's other
-cores. On the clean clone `ogrin characterize --count` had no earlier run to read, so it counted a
-search at 11 transients and a check point at 2, and printed 4,861 transients before insertion and at
-most 28,507. The run simulated 11,596 and took 279 from the cache, with 12 bench loads, which is 0.21 s
-of CPU a simulated transient with the loads included. The audit counted 2,344 transients at the 6.2
-transients a search that the characterisation had just measured, and took 3,085, of which 215 were
-simulated.
+While the CI run went on cores 0 and 1, the full flow's characterisation of both libraries went on the
+machine's six other cores, which is why `cargo test` took 15.8 min against 11.1 min on the run before
+(ci-035d356-2026-12-20-1). The run simulated 11,647 transients and took 281 from the cache in 19 min
+33 s, 0.20 s of CPU a simulated transient with the bench loads included. The audit took 3,280
+transients, of which 215 were simulated.
 
 The pool keeps the worker of each bench a slot has served, so each bench loads once a slot (12 loads),
 where the first run of this flow with the latches (ci-51e99bb-2026-12-20) made 43.

@@ -1,6 +1,21 @@
-# Characterisation run ci-035d356-2026-12-20-1
+# Characterisation run ci-f785ec0-2026-12-20-1
 
 Written by `ogrin characterize` (src/characterize/write.rs) into build/runs/RUN/summary.md; reports/ci.md is its copy for the CI flow. Inserted counts are index values added on each axis.
+
+## Settling allowance
+
+Each plan leaves an input edge, from the start of its ramp, the whole ramp, five times the cell's intrinsic response and 1.5 times its response to load before the next edge; the response is measured at the smallest and the largest point of the cell's delay grids.
+
+| cell | corner | allowance |
+|---|---|---|
+| dlclkp_1 | tt_025C_1v80 | ramp + 5 x 68.1 ps + 1.5 x 17.473 ps/fF x load, from 85.2 ps at slew 10.0 ps and 0.0005 pF (CLK-GCLK state 'enable held') and 3989.7 ps at slew 1500.0 ps and 0.1529 pF (CLK-GCLK state 'enable falls while the clock is high') |
+| clkinv_1 | tt_025C_1v80 | ramp + 5 x 15.3 ps + 1.5 x 13.672 ps/fF x load, from 30.5 ps at slew 10.0 ps and 0.0005 pF (A-Y state 'A') and 3868.9 ps at slew 1500.0 ps and 0.1904 pF (A-Y state 'A') |
+| dlclkp_1 | tt_100C_1v80 | ramp + 5 x 72.4 ps + 1.5 x 16.343 ps/fF x load, from 88.9 ps at slew 10.0 ps and 0.0005 pF (CLK-GCLK state 'enable held') and 3956.0 ps at slew 1500.0 ps and 0.1611 pF (CLK-GCLK state 'enable held') |
+| clkinv_1 | tt_100C_1v80 | ramp + 5 x 16.4 ps + 1.5 x 15.180 ps/fF x load, from 32.3 ps at slew 10.0 ps and 0.0005 pF (A-Y state 'A') and 3837.5 ps at slew 1500.0 ps and 0.1694 pF (A-Y state 'A') |
+| dlclkp_1 | ff_n40C_1v95 | ramp + 5 x 47.7 ps + 1.5 x 15.233 ps/fF x load, from 63.7 ps at slew 10.0 ps and 0.0005 pF (CLK-GCLK state 'enable held') and 4352.1 ps at slew 1500.0 ps and 0.2005 pF (CLK-GCLK state 'enable held') |
+| clkinv_1 | ff_n40C_1v95 | ramp + 5 x 13.2 ps + 1.5 x 10.644 ps/fF x load, from 26.9 ps at slew 10.0 ps and 0.0005 pF (A-Y state 'A') and 4274.6 ps at slew 1500.0 ps and 0.2829 pF (A-Y state 'A') |
+| dlxtp_1 | tt_025C_1v80 | ramp + 5 x 216.5 ps + 1.5 x 17.117 ps/fF x load, from 233.4 ps at slew 10.0 ps and 0.0005 pF (D-Q state 'latch open') and 4209.0 ps at slew 1500.0 ps and 0.1602 pF (GATE-Q state 'D high while closed') |
+| dlxbn_2 | tt_025C_1v80 | ramp + 5 x 328.7 ps + 1.5 x 9.294 ps/fF x load, from 341.7 ps at slew 10.0 ps and 0.0005 pF (GATE_N-Q_N state 'D high while closed') and 4488.8 ps at slew 1500.0 ps and 0.3131 pF (GATE_N-Q_N state 'D low while closed') |
 
 ## Delay and slew
 
@@ -27,37 +42,37 @@ Every cell of the final grid holds one check point drawn inside it, and every in
 
 | cell | corner | table | index values | inserted | check points | searched in full | worst error found | searches | transients a search | two-point transients | reference transients |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| dlclkp_1 | tt_025C_1v80 | setup_rising/rise_constraint | 7 x 7 | 4 + 4 | 60 | 0 | within 3 ps | 49 | 5.0 | 144 | 19 |
+| dlclkp_1 | tt_025C_1v80 | setup_rising/rise_constraint | 7 x 7 | 4 + 4 | 60 | 0 | within 3 ps | 49 | 5.2 | 144 | 19 |
 | dlclkp_1 | tt_025C_1v80 | setup_rising/fall_constraint | 7 x 6 | 4 + 3 | 52 | 0 | within 3 ps | 42 | 6.0 | 127 | 0 |
 | dlclkp_1 | tt_025C_1v80 | hold_rising/rise_constraint | 7 x 7 | 4 + 4 | 60 | 0 | within 3 ps | 49 | 6.3 | 145 | 0 |
 | dlclkp_1 | tt_025C_1v80 | hold_rising/fall_constraint | 6 x 6 | 3 + 3 | 45 | 0 | within 3 ps | 36 | 6.9 | 109 | 16 |
 | dlclkp_1 | tt_025C_1v80 | min_pulse_width/rise_constraint | 8 x 1 | 5 + 0 | 14 | 0 | within 3 ps | 8 | 8.2 | 33 | 22 |
-| dlclkp_1 | tt_025C_1v80 | min_pulse_width/fall_constraint | 5 x 1 | 2 + 0 | 8 | 0 | within 3 ps | 9 | 8.3 | 33 | 26 |
+| dlclkp_1 | tt_025C_1v80 | min_pulse_width/fall_constraint | 5 x 1 | 2 + 0 | 8 | 0 | within 3 ps | 9 | 8.2 | 33 | 26 |
 | dlclkp_1 | tt_100C_1v80 | setup_rising/rise_constraint | 6 x 6 | 3 + 3 | 45 | 0 | within 3 ps | 36 | 5.5 | 108 | 16 |
 | dlclkp_1 | tt_100C_1v80 | setup_rising/fall_constraint | 7 x 5 | 4 + 2 | 44 | 0 | within 3 ps | 35 | 6.3 | 108 | 0 |
 | dlclkp_1 | tt_100C_1v80 | hold_rising/rise_constraint | 7 x 6 | 4 + 3 | 52 | 0 | within 3 ps | 42 | 6.5 | 125 | 0 |
 | dlclkp_1 | tt_100C_1v80 | hold_rising/fall_constraint | 6 x 5 | 3 + 2 | 38 | 0 | within 3 ps | 30 | 7.0 | 91 | 16 |
 | dlclkp_1 | tt_100C_1v80 | min_pulse_width/rise_constraint | 7 x 1 | 4 + 0 | 12 | 0 | within 3 ps | 7 | 7.7 | 28 | 19 |
 | dlclkp_1 | tt_100C_1v80 | min_pulse_width/fall_constraint | 5 x 1 | 2 + 0 | 8 | 0 | within 3 ps | 9 | 10.1 | 34 | 26 |
-| dlclkp_1 | ff_n40C_1v95 | setup_rising/rise_constraint | 8 x 6 | 5 + 3 | 59 | 0 | within 3 ps | 48 | 4.9 | 144 | 22 |
+| dlclkp_1 | ff_n40C_1v95 | setup_rising/rise_constraint | 8 x 6 | 5 + 3 | 59 | 0 | within 3 ps | 48 | 4.8 | 144 | 22 |
 | dlclkp_1 | ff_n40C_1v95 | setup_rising/fall_constraint | 7 x 5 | 4 + 2 | 44 | 0 | within 3 ps | 35 | 6.3 | 108 | 0 |
 | dlclkp_1 | ff_n40C_1v95 | hold_rising/rise_constraint | 6 x 6 | 3 + 3 | 45 | 0 | within 3 ps | 36 | 7.1 | 109 | 0 |
 | dlclkp_1 | ff_n40C_1v95 | hold_rising/fall_constraint | 6 x 6 | 3 + 3 | 45 | 0 | within 3 ps | 36 | 6.9 | 110 | 16 |
-| dlclkp_1 | ff_n40C_1v95 | min_pulse_width/rise_constraint | 9 x 1 | 6 + 0 | 16 | 0 | within 3 ps | 9 | 7.1 | 41 | 25 |
-| dlclkp_1 | ff_n40C_1v95 | min_pulse_width/fall_constraint | 5 x 1 | 2 + 0 | 8 | 0 | within 3 ps | 9 | 14.1 | 39 | 26 |
-| dlxtp_1 | tt_025C_1v80 | setup_falling/rise_constraint | 6 x 7 | 3 + 4 | 52 | 0 | within 3 ps | 42 | 5.6 | 125 | 19 |
+| dlclkp_1 | ff_n40C_1v95 | min_pulse_width/rise_constraint | 9 x 1 | 6 + 0 | 16 | 0 | within 3 ps | 9 | 7.0 | 41 | 25 |
+| dlclkp_1 | ff_n40C_1v95 | min_pulse_width/fall_constraint | 5 x 1 | 2 + 0 | 8 | 0 | within 3 ps | 9 | 13.8 | 39 | 26 |
+| dlxtp_1 | tt_025C_1v80 | setup_falling/rise_constraint | 6 x 7 | 3 + 4 | 52 | 0 | within 3 ps | 42 | 5.7 | 125 | 19 |
 | dlxtp_1 | tt_025C_1v80 | setup_falling/fall_constraint | 7 x 6 | 4 + 3 | 52 | 0 | within 3 ps | 42 | 6.1 | 126 | 16 |
 | dlxtp_1 | tt_025C_1v80 | hold_falling/rise_constraint | 6 x 7 | 3 + 4 | 52 | 0 | within 3 ps | 42 | 5.2 | 126 | 0 |
 | dlxtp_1 | tt_025C_1v80 | hold_falling/fall_constraint | 7 x 6 | 4 + 3 | 52 | 0 | within 3 ps | 42 | 5.7 | 124 | 0 |
-| dlxtp_1 | tt_025C_1v80 | min_pulse_width/rise_constraint | 8 x 1 | 5 + 0 | 14 | 0 | within 3 ps | 8 | 8.9 | 56 | 44 |
+| dlxtp_1 | tt_025C_1v80 | min_pulse_width/rise_constraint | 8 x 1 | 5 + 0 | 14 | 0 | within 3 ps | 8 | 9.1 | 56 | 44 |
 | dlxbn_2 | tt_025C_1v80 | setup_rising/rise_constraint | 8 x 7 | 5 + 4 | 68 | 0 | within 3 ps | 56 | 4.8 | 164 | 19 |
-| dlxbn_2 | tt_025C_1v80 | setup_rising/fall_constraint | 8 x 6 | 5 + 3 | 59 | 0 | within 3 ps | 48 | 5.9 | 144 | 16 |
+| dlxbn_2 | tt_025C_1v80 | setup_rising/fall_constraint | 8 x 6 | 5 + 3 | 59 | 0 | within 3 ps | 48 | 5.8 | 144 | 16 |
 | dlxbn_2 | tt_025C_1v80 | hold_rising/rise_constraint | 7 x 7 | 4 + 4 | 60 | 0 | within 3 ps | 49 | 5.0 | 144 | 0 |
 | dlxbn_2 | tt_025C_1v80 | hold_rising/fall_constraint | 6 x 6 | 3 + 3 | 45 | 0 | within 3 ps | 36 | 5.6 | 108 | 0 |
-| dlxbn_2 | tt_025C_1v80 | min_pulse_width/fall_constraint | 10 x 1 | 7 + 0 | 18 | 0 | within 3 ps | 16 | 11.7 | 88 | 56 |
+| dlxbn_2 | tt_025C_1v80 | min_pulse_width/fall_constraint | 10 x 1 | 7 + 0 | 18 | 0 | within 3 ps | 16 | 11.4 | 88 | 56 |
 
 Bounds: delay and slew 5% or 2 ps at unseen points, constraints 3 ps; searches to 0.25 ps.
 
 Nothing was left out.
 
-The run simulated 11596 transients and took 279 from the cache, with 12 bench loads, in 20 min 26 s on 2 workers.
+The run simulated 11647 transients and took 281 from the cache, with 12 bench loads, in 19 min 33 s on 2 workers.
