@@ -202,9 +202,10 @@ carries the rule that part must keep.
      - high
      - CI corners are tt_025C_1v80, tt_100C_1v80 and ff_n40C_1v95. ss corners are characterised outside
        CI, and a corner that misses is left out and listed with its median.
-     - The reference check of ``signoff run signoff/ogrin.toml``. ss_100C_1v60 was characterised and
-       audited outside CI: ``signoff run signoff/ogrin-full.toml`` passed with a kit median of 20.7% at
-       that corner (run full-8de59d3-2026-12-20), and reports/audit.md gives its findings.
+     - The reference check of ``signoff run signoff/ogrin.toml``. Outside CI the audit of all 16
+       corners (run full-87cf5a9-2026-12-20-1) gives each library's median, and the corners within 25%
+       are refined and signed off with signoff/ogrin-full.toml and signoff/ogrin_seq-full.toml, the
+       others listed with their medians (reports/full.md, reports/audit.md).
    * - R1
      - A clock-gate low-pulse width passes although the latch failed to take a disable.
      - high

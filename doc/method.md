@@ -474,10 +474,17 @@ audited only at tt_100C_1v80 (26.0%) and the eight ss corners (32.3 to 45.5%). T
 measured over the audit's delay and slew classes, and runs above signoff's kit median of the same
 corner (13.1% against 11.8% for `ogrin` at tt_025C_1v80).
 
-At tt and ff a setup or hold table gained at most 5 index values an axis and a pulse-width table 7. At
+At tt and ff a setup or hold table gained at most 5 index values an axis and a pulse-width table 8. At
 ss_n40C_1v76 the dlclkp_1 tables needed 5 and 8. At the other five ss corners at -40 C the tables spent
 the 9 and 12 allowed, and 22 of the 30 dlclkp_1 setup, hold and pulse-width tables there still miss by
 3.4 to 143 ps (run full-87cf5a9-2026-12-20-2), so they are left out and listed in signoff/pending.
+The `ogrin` libraries were written by run full-87cf5a9-2026-12-20-2 (51,454 transients simulated in
+40 min 47 s on 6 workers) and the `ogrin_seq` ones by run full-1557dec-2026-12-20-1, which simulated only
+3,310 because run full-f785ec0-2026-12-20-1 of the same cells and corners, stopped at about 27,500 of its
+34,600 transients to start again on six workers instead of two, had filled the cache. No code that
+measures or writes changed between the three commits. Both full configurations end in SIGNOFF OPEN
+with only the rows of the corners audited only open (reports/full.md).
+
 The largest misses are in the low pulse width. At ss_n40C_1v40 its CLK-slew axis runs to 10 ns, the 12
 values went to halving every interval of it in turn, as each one missed, and the worst miss (143 ps at
 381 ps) lies in the first interval, 10 to 634 ps, which the last round reached.
