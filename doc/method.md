@@ -57,7 +57,7 @@ the criterion, and on the coarsest rung (reltol 1e-4) by 9.4 times.
 Every plan leaves each input edge room for the cell to answer before the next edge starts. The room
 follows the cell, the corner and the point. Before any table of a cell is measured at a corner, the
 delay plans of every delay arc and side state run at the smallest slew and load of the arc's grid and
-at the largest, with ample room (twice 2.5 ns plus the ramp plus 80 ns/pF of load). Each run gives the
+at the largest, with ample room (the ramp plus 5 ns plus 160 ns/pF of load). Each run gives the
 time from the start of each input ramp to the output's last crossing of 10% or 90% of swing, the point
 after which it stays within 10% of its rail. An output still moving in the last fifth of the room fails
 the run with the cell, corner, arc, state and point named (src/characterize/settling.rs).
@@ -154,7 +154,8 @@ moved 0.1 ps to the passing side, and halved whenever two cuts have not halved i
 One ample-margin run serves every entry of one CLK slew, because CLK to GCLK starts from the clock edge.
 
 The ample-margin run gives GATE the same history as the search's runs. For the enabling setup GATE
-rises the reference margin before CLK (see below). Until commit f43a708 the ample run held GATE high from the operating point instead. That
+rises the reference margin before CLK (see below). Until commit f43a708 the ample run held GATE high
+from the operating point instead. That
 leaves the node between the two series nMOS of the NAND ahead of GCLK's inverter at 1.37 V, against
 1.12 V 1 ns after a GATE edge, because after an edge it charges only slowly. CLK to GCLK therefore came
 out slower than after any GATE edge (61.71 ps against 61.17 ps on the second bench below, at 10 ps
@@ -207,14 +208,15 @@ checks and refinement are shared.
 
 Every reference run of a pushout test (the clock gate's enabling setup and both pulse widths, the
 latch setup and pulse width) follows one rule at every corner. The constrained edge's 50% point lies
-3.00 ns ahead of the related edge's 50% point, and a wide pulse is 3.00 ns wide. Where the constrained
-edge's own settling allowance past half its ramp is longer, that is used instead, which happens only
-at the slow corners' largest slews. The reference of a pushout test is not settled on a nanosecond
+3.00 ns ahead of the related edge's 50% point, and a wide pulse is 3.00 ns wide. Where half the
+constrained edge's ramp plus its own settling allowance is longer, that is used instead, as at a 1.5 ns
+slew at tt_025C_1v80 (a 2.5 ns ramp). The reference of a pushout test is not settled on a nanosecond
 scale in every cell. With an independent bench at tt_025C_1v80, CLK and GATE slews of 255 ps and
 0.5 fF, dlclkp_1's CLK to GCLK is 110.783 ps with GATE 0.87 ns ahead, 111.002 ps at 3.00 ns,
 111.159 ps at 11.0 ns and 111.687 ps with GATE held high. The enabling setup moves from 119.38 ps to
 118.65 ps to 118.16 ps with it, about 3.3 ps for each ps of reference delay. The margin is therefore
-stated once, given in the run record, and used by every second bench that checks a pushout figure.
+one constant (REFERENCE_MARGIN in src/characterize/constraint/mod.rs), and every second bench that
+checks a pushout figure uses it.
 Before this rule the margin was twice the settling allowance of the fastest constrained edge (0.87 ns at
 tt_025C_1v80).
 
