@@ -36,12 +36,7 @@ pub fn choose(flow: &Flow, medians: &[LibraryMedian]) -> Result<Vec<Choice>> {
         let name = &library.name;
         for corner in &library.corners {
             let file = audit_file(corner);
-            let found: Vec<&LibraryMedian> = medians.iter().filter(|median| &median.library == name && &median.corner == corner).collect();
-            let found = match found[..] {
-                [] => bail!("{file} gives no kit median for library {name} at {corner}; the audit of that corner comes first"),
-                [one] => one,
-                _ => bail!("{} audit records give library {name} at {corner}, where only {file} may", found.len()),
-            };
+            let found = crate::audit::library::find(medians, name, corner).map_err(|error| anyhow!("{file}: {error}"))?;
             let median = found.value().map_err(|error| anyhow!("{file}: {error}"))?;
             if !median.is_finite() || median < 0.0 {
                 bail!("{file} gives library {name} at {corner} a kit median of {median}%");
@@ -524,9 +519,9 @@ mod tests {
         let error = choose(&flow, &[median(TT, Some(12.0)), median(SS, None)]).unwrap_err().to_string();
         assert!(error.starts_with(&format!("build/audit/{SS}/audit.json: library ogrin_seq at {SS} (run full-aaaaaaa-2026-12-20-{SS}) has no delay or slew entry with a figure")), "{error}");
         let error = choose(&flow, &[median(TT, Some(12.0))]).unwrap_err().to_string();
-        assert!(error.starts_with(&format!("build/audit/{SS}/audit.json gives no kit median for library ogrin_seq at {SS}")), "{error}");
+        assert!(error.starts_with(&format!("build/audit/{SS}/audit.json: no audit record gives library ogrin_seq at {SS}")), "{error}");
         let error = choose(&flow, &[median(TT, Some(12.0)), median(SS, Some(12.0)), median(SS, Some(30.0))]).unwrap_err().to_string();
-        assert!(error.starts_with(&format!("2 audit records give library ogrin_seq at {SS}")), "{error}");
+        assert!(error.starts_with(&format!("build/audit/{SS}/audit.json: 2 audit records give library ogrin_seq at {SS}")), "{error}");
         let mut partial = median(SS, None);
         partial.missing = vec!["sky130_fd_sc_hd__dlxbn_2".into()];
         let error = choose(&flow, &[median(TT, Some(12.0)), partial]).unwrap_err().to_string();

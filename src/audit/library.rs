@@ -110,15 +110,20 @@ pub fn read_library_medians(audit: &Path) -> Result<Vec<LibraryMedian>> {
     Ok(library_medians(&super::read_records(audit)?))
 }
 
-/// The median of one library at one corner, which fails where no record holds the library at that
-/// corner or the record holds it in part.
-pub fn median_of(medians: &[LibraryMedian], library: &str, corner: &str) -> Result<f64> {
+/// The one record of a library at a corner, which fails where no record or more than one holds it.
+pub fn find<'a>(medians: &'a [LibraryMedian], library: &str, corner: &str) -> Result<&'a LibraryMedian> {
     let found: Vec<&LibraryMedian> = medians.iter().filter(|median| median.library == library && median.corner == corner).collect();
     match found.as_slice() {
         [] => bail!("no audit record gives library {library} at {corner}; audit that corner first"),
-        [one] => one.value(),
+        [one] => Ok(one),
         _ => bail!("{} audit records give library {library} at {corner}", found.len()),
     }
+}
+
+/// The median of one library at one corner, which fails where no record holds the library at that
+/// corner or the record holds it in part.
+pub fn median_of(medians: &[LibraryMedian], library: &str, corner: &str) -> Result<f64> {
+    find(medians, library, corner)?.value()
 }
 
 // Stored figures must follow from the record's own entries.

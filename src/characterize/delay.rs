@@ -323,7 +323,7 @@ pub fn simulate_behaviour(context: &Context, arc: &DelayArc) -> Result<Behaviour
 }
 
 // Smallest and largest value of one grid axis.
-fn grid_ends(axis: &[f64]) -> Option<(f64, f64)> {
+pub fn grid_ends(axis: &[f64]) -> Option<(f64, f64)> {
     let first = *axis.first()?;
     Some(axis.iter().fold((first, first), |(low, high), &value| (low.min(value), high.max(value))))
 }

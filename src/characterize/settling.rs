@@ -106,8 +106,10 @@ fn slowest(context: &Context, arcs: &[DelayArc], largest: bool) -> Result<Respon
     let mut slowest: Option<Response> = None;
     for arc in arcs {
         let (slews, loads) = context.grids.delay_grid(arc)?;
-        let pick = |values: &[f64]| if largest { values.last().copied() } else { values.first().copied() };
-        let (slew, load) = (pick(slews).ok_or_else(|| anyhow!("{} has an empty slew index", arc.label()))?, pick(loads).ok_or_else(|| anyhow!("{} has an empty load index", arc.label()))?);
+        let (Some(slew_ends), Some(load_ends)) = (delay::grid_ends(slews), delay::grid_ends(loads)) else {
+            bail!("{} has an empty delay grid", arc.label());
+        };
+        let (slew, load) = if largest { (slew_ends.1, load_ends.1) } else { (slew_ends.0, load_ends.0) };
         for state in 0..arc.states.len() {
             let plan = delay::plan(context, arc, state, slew, load)?;
             let probes = vec![stimulus::probe(&arc.from), stimulus::probe(&arc.to)];

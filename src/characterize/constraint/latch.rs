@@ -123,8 +123,7 @@ struct Plan {
 // Input 50% to output 50% of the edge that starts at `edge`, once the output has reached 90% of
 // swing the new way; None where it never did.
 fn delay_to(edge: f64, input_rising: bool, result: &JobResult, output_rising: bool) -> Option<f64> {
-    let level = if output_rising { stimulus::L90 } else { stimulus::L10 };
-    crossing::first_after(&result.crossings[1], level, output_rising, edge)?;
+    reach(edge, input_rising, result, output_rising).1?;
     let input_mid = if input_rising { stimulus::IN_RISE } else { stimulus::IN_FALL };
     let output_mid = if output_rising { stimulus::OUT_RISE } else { stimulus::OUT_FALL };
     crossing::delay(&result.crossings[0], &result.crossings[1], input_mid, output_mid, input_rising, output_rising, edge).ok()
