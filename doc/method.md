@@ -484,8 +484,11 @@ The `ogrin` libraries were written by run full-87cf5a9-2026-12-20-2 (51,454 tran
 40 min 47 s on 6 workers) and the `ogrin_seq` ones by run full-1557dec-2026-12-20-1, which simulated only
 3,310 because run full-f785ec0-2026-12-20-1 of the same cells and corners, stopped at about 27,500 of its
 34,600 transients to start again on six workers instead of two, had filled the cache. No code that
-measures or writes changed between the three commits. Both full configurations end in SIGNOFF OPEN
-with only the rows of the corners audited only open (reports/full.md).
+measures or writes changed between the three commits. At commit 22a105b, which only made the settling
+runs and the latch plans call code the project already had, both libraries were written again from
+the cache (runs full-22a105b-2026-12-20-1 and -2, no transient simulated, the same tables left out), so
+every written cell names one commit. Both full configurations end in SIGNOFF OPEN with only the rows of
+the corners audited only open (reports/full.md).
 
 The largest misses are in the low pulse width. At ss_n40C_1v40 its CLK-slew axis runs to 10 ns, the 12
 values went to halving every interval of it in turn, as each one missed, and the worst miss (143 ps at
