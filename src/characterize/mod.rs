@@ -71,6 +71,12 @@ pub fn liberty_path(root: &Path, library: &str, corner: &str) -> PathBuf {
         .join(format!("{library}__{corner}.lib"))
 }
 
+// What was left out of one library file, kept beside it and rewritten with it by any flow.
+pub fn left_out_path(root: &Path, library: &str, corner: &str) -> PathBuf {
+    root.join("build/liberty")
+        .join(format!("{library}__{corner}.left_out.txt"))
+}
+
 // Names in their first order, each once.
 pub fn unique(names: impl Iterator<Item = String>) -> Vec<String> {
     let mut found: Vec<String> = Vec::new();
