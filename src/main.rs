@@ -54,9 +54,10 @@ enum Commands {
         #[command(flatten)]
         selection: Selection,
     },
-    /// Check signoff/pending against a run: no accuracy gate listed, every left-out part listed and
-    /// nothing listed that the run wrote, every fixed case agreeing or listed, and the cache within
-    /// 100 MB; prints the list
+    /// Check signoff/pending against the flow's written libraries: no accuracy gate listed, every
+    /// part left out of a library (build/liberty/NAME__CORNER.left_out.txt) listed and nothing listed
+    /// that a library holds, every run a library names finished, every fixed case agreeing or listed,
+    /// and the cache within 100 MB; prints the list
     Pending {
         /// Flow file (TOML) whose corners the run covered; the embedded CI flow when left out
         #[arg(long)]
@@ -64,18 +65,12 @@ enum Commands {
         /// The pending list to check and print
         #[arg(long, default_value = "signoff/pending")]
         pending: PathBuf,
-        /// What the last whole run of the flow left out of its libraries
-        #[arg(long, default_value = "build/liberty/left_out.txt")]
-        left_out: PathBuf,
         /// Result cache whose size is held to 100 MB
         #[arg(long, default_value = "build/cache")]
         cache: PathBuf,
         /// Points where an independent bench disagreed, judged on the written libraries
         #[arg(long, default_value = "tests/cases/bench_points.toml")]
         cases: PathBuf,
-        /// Folder of the written libraries that the fixed cases are judged on
-        #[arg(long, default_value = "build/liberty")]
-        liberty: PathBuf,
     },
     /// Step and tolerance study: delays and slews at the grid corners on a ladder of transient
     /// settings; prints the table and writes it to build/runs/RUN/study.md
@@ -205,13 +200,17 @@ fn command(cli: Cli) -> Result<()> {
         Commands::Pending {
             flow,
             pending,
-            left_out,
             cache,
             cases,
-            liberty,
         } => {
             let flow = ogrin::characterize::Flow::read(flow.as_deref())?;
-            ogrin::pending::run(&pending, &left_out, &cache, &flow.parts(), &cases, &liberty)
+            ogrin::pending::run(
+                &std::env::current_dir()?,
+                &pending,
+                &cache,
+                &flow.parts(),
+                &cases,
+            )
         }
         Commands::Study { flow, corner, jobs } => {
             let flow = ogrin::characterize::Flow::read(flow.as_deref())?;

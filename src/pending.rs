@@ -1,4 +1,4 @@
-use crate::characterize::{corners_of, Part};
+use crate::characterize::{corners_of, left_out_path, liberty_path, unique, write, Part};
 use crate::liberty::{self, template_variables, Group, Header};
 use crate::spice::cache;
 use anyhow::{anyhow, bail, ensure, Context, Result};
@@ -22,6 +22,8 @@ pub struct Row {
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct LeftOut {
     pub label: String,
+    pub reason: String, // after the label's ': ', such as "left out, off by 3.25 ps"
+    pub origin: String, // the list it stands in
     pub line: usize,
 }
 
@@ -108,10 +110,68 @@ pub fn parse_left_out(text: &str, origin: &str) -> Result<Vec<LeftOut>> {
         }
         entries.push(LeftOut {
             label: label.to_string(),
+            reason: rest.to_string(),
+            origin: origin.to_string(),
             line,
         });
     }
     Ok(entries)
+}
+
+fn short_name(cell: &str) -> &str {
+    cell.split_once("__").map_or(cell, |(_, short)| short)
+}
+
+fn shown(path: &Path, root: &Path) -> String {
+    path.strip_prefix(root)
+        .unwrap_or(path)
+        .display()
+        .to_string()
+}
+
+// LEFT-OUT LIST OF A LIBRARY
+// A run writes a library file and its left-out list together, so one without the other is refused.
+// `cells` are the library's cells in the flow, by short or full name. None where neither is written.
+pub fn library_left_out(
+    root: &Path,
+    library: &str,
+    corner: &str,
+    cells: &[String],
+) -> Result<Option<Vec<LeftOut>>> {
+    let file = liberty_path(root, library, corner);
+    let list = left_out_path(root, library, corner);
+    let (file_shown, list_shown) = (shown(&file, root), shown(&list, root));
+    match (file.is_file(), list.is_file()) {
+        (false, false) => return Ok(None),
+        (true, false) => bail!("{file_shown} has no left-out list {list_shown} beside it; the library must be written again by a run of this version, which writes the list with it"),
+        (false, true) => bail!("{list_shown} stands without its library {file_shown}; the library must be written again by a run of this version, which writes the two together"),
+        (true, true) => {}
+    }
+    let text = std::fs::read_to_string(&list)
+        .with_context(|| format!("cannot read the left-out list {list_shown}"))?;
+    let entries = parse_left_out(&text, &list_shown)?;
+    for entry in &entries {
+        let mut parts = entry.label.split('/');
+        let (cell, at) = (parts.next().unwrap_or(""), parts.next().unwrap_or(""));
+        if at != corner {
+            bail!(
+                "{list_shown} line {}: {} is at {at}, but the list is that of library {library} at {corner}",
+                entry.line,
+                entry.label
+            );
+        }
+        if !cells
+            .iter()
+            .any(|name| short_name(name) == short_name(cell))
+        {
+            bail!(
+                "{list_shown} line {}: {cell} is not a cell of library {library} ({})",
+                entry.line,
+                cells.join(", ")
+            );
+        }
+    }
+    Ok(Some(entries))
 }
 
 // RULES
@@ -139,13 +199,11 @@ fn names_run(reason: &str) -> bool {
     })
 }
 
-// A left-out label is judged against the run only where the flow measures its cell at its corner;
-// `flow_cells` holds the cells' short names, and an empty list takes every cell as the flow's.
+// A left-out label is judged against the run only where the flow measures its cell at its corner.
 pub fn problems(
     rows: &[Row],
     left_out: &[LeftOut],
-    flow_corners: &[String],
-    flow_cells: &[String],
+    parts: &[Part],
     cache_bytes: u64,
 ) -> Vec<String> {
     let mut found = Vec::new();
@@ -171,11 +229,13 @@ pub fn problems(
         // Left-out rows state their measured error by design, so only their run is read.
         if let Some(label) = row.key.strip_prefix("left-out:") {
             let cell = label.split('/').next().unwrap_or("");
-            let short = cell.split_once("__").map_or(cell, |(_, short)| short);
-            let in_flow = flow_cells.is_empty()
-                || flow_cells.iter().any(|name| name == short || name == cell);
+            let measured = |corner: &str| {
+                parts
+                    .iter()
+                    .any(|part| part.corner == corner && short_name(&part.cell) == short_name(cell))
+            };
             match corner_of(label) {
-                Some(corner) if in_flow && flow_corners.iter().any(|flow| flow == corner) => {
+                Some(corner) if measured(corner) => {
                     if !written.contains(label) {
                         found.push(format!(
                             "{name}: {label} is listed as left out, but the run wrote it"
@@ -204,8 +264,8 @@ pub fn problems(
     for entry in left_out {
         if !listed.contains(entry.label.as_str()) {
             found.push(format!(
-                "left_out.txt line {}: {} is left out of the library but not listed as left-out:{}",
-                entry.line, entry.label, entry.label
+                "{} line {}: {} is left out of the library but not listed as left-out:{}",
+                entry.origin, entry.line, entry.label, entry.label
             ));
         }
     }
@@ -346,27 +406,62 @@ pub fn case_problems(rows: &[Row], outcomes: &[(Case, Outcome)]) -> Vec<String> 
     found
 }
 
+// Every run that a written library names must have finished, which its summary shows: a run that
+// failed while writing may leave libraries behind without one.
+pub fn unfinished_runs(root: &Path, library: &Path) -> Result<Vec<String>> {
+    let named = unique(write::cell_runs(library)?.into_iter().map(|(_, run)| run));
+    Ok(named
+        .into_iter()
+        .filter(|run| !root.join("build/runs").join(run).join("summary.md").is_file())
+        .map(|run| {
+            format!(
+                "{} names run {run}, but build/runs/{run}/ holds no summary.md, so that run did not finish",
+                shown(library, root)
+            )
+        })
+        .collect())
+}
+
 pub fn run(
+    root: &Path,
     pending: &Path,
-    left_out: &Path,
     cache_folder: &Path,
     parts: &[Part],
     cases: &Path,
-    liberty_dir: &Path,
 ) -> Result<()> {
-    let flow_corners = &corners_of(parts);
-    if flow_corners.is_empty() {
+    if corners_of(parts).is_empty() {
         bail!("no corner of the flow was given, so no left-out row can be compared with the run");
     }
     let pending_text = std::fs::read_to_string(pending)
         .with_context(|| format!("cannot read the pending list {}", pending.display()))?;
     let rows = parse_pending(&pending_text, &pending.display().to_string())?;
-    if !left_out.is_file() {
-        bail!("{} is missing: only a whole run of the flow (characterize without --cell, --corner or --arc) writes the left-out list, and runs narrower than that keep it current", left_out.display());
+
+    // LIBRARIES, THEIR LISTS AND RUNS
+    let mut entries = Vec::new();
+    let mut unfinished = Vec::new();
+    let mut read: Vec<(&str, &str)> = Vec::new();
+    for part in parts {
+        let key = (part.library.as_str(), part.corner.as_str());
+        if read.contains(&key) {
+            continue;
+        }
+        read.push(key);
+        let cells: Vec<String> = parts
+            .iter()
+            .filter(|other| other.library == part.library && other.corner == part.corner)
+            .map(|other| other.cell.clone())
+            .collect();
+        let file = liberty_path(root, &part.library, &part.corner);
+        let Some(found) = library_left_out(root, &part.library, &part.corner, &cells)? else {
+            bail!(
+                "{} is not written, so the pending list can not be compared with a run; characterise the flow first",
+                shown(&file, root)
+            );
+        };
+        entries.extend(found);
+        unfinished.extend(unfinished_runs(root, &file)?);
     }
-    let left_out_text = std::fs::read_to_string(left_out)
-        .with_context(|| format!("cannot read the run's left-out list {}", left_out.display()))?;
-    let entries = parse_left_out(&left_out_text, &left_out.display().to_string())?;
+
     if !cache_folder.is_dir() {
         bail!("cache folder {} is missing", cache_folder.display());
     }
@@ -403,7 +498,7 @@ pub fn run(
         };
         let file = format!("{}__{}.lib", part.library, part.corner);
         if !libraries.contains_key(&file) {
-            let path = liberty_dir.join(&file);
+            let path = liberty_path(root, &part.library, &part.corner);
             libraries.insert(
                 file.clone(),
                 liberty::parse_file(&path).with_context(|| format!("case {}", case.name))?,
@@ -428,16 +523,14 @@ pub fn run(
         outcomes.push((case, outcome));
     }
 
-    let flow_cells: Vec<String> =
-        crate::characterize::unique(parts.iter().map(|part| part.cell.clone()));
-    let mut found = problems(&rows, &entries, flow_corners, &flow_cells, cache_bytes);
+    let mut found = problems(&rows, &entries, parts, cache_bytes);
     found.extend(case_problems(&rows, &outcomes));
+    found.extend(unfinished);
     if !found.is_empty() {
         bail!(
-            "{} problem(s) with {}, {}, {} and {}:\n{}",
+            "{} problem(s) with {}, the flow's libraries with their left-out lists and runs, {} and {}:\n{}",
             found.len(),
             pending.display(),
-            left_out.display(),
             cache_folder.display(),
             cases.display(),
             found
@@ -467,23 +560,32 @@ mod tests {
         std::fs::read_to_string(case(name)).unwrap()
     }
 
-    fn flow() -> Vec<String> {
-        ["tt_025C_1v80", "tt_100C_1v80", "ff_n40C_1v95"]
-            .map(String::from)
-            .to_vec()
+    fn part(library: &str, cell: &str, corner: &str) -> Part {
+        Part {
+            library: library.to_string(),
+            cell: cell.to_string(),
+            corner: corner.to_string(),
+        }
     }
 
-    fn parts() -> Vec<Part> {
-        flow()
+    // The library ogrin of the CI flow, with the given cells at its three corners
+    fn flow_of(cells: &[&str]) -> Vec<Part> {
+        ["tt_025C_1v80", "tt_100C_1v80", "ff_n40C_1v95"]
             .into_iter()
-            .flat_map(|corner| {
-                ["dlclkp_1", "clkinv_1"].map(|cell| Part {
-                    library: "ogrin".to_string(),
-                    cell: cell.to_string(),
-                    corner: corner.clone(),
-                })
-            })
+            .flat_map(|corner| cells.iter().map(move |cell| part("ogrin", cell, corner)))
             .collect()
+    }
+
+    fn flow() -> Vec<Part> {
+        flow_of(&["dlclkp_1", "clkinv_1"])
+    }
+
+    // Two libraries at one corner, as written under tests/cases/pending/two_libraries
+    fn parts() -> Vec<Part> {
+        vec![
+            part("ogrin", "dlclkp_1", "tt_025C_1v80"),
+            part("ogrin_seq", "dlxtp_1", "tt_025C_1v80"),
+        ]
     }
 
     fn rows(text: &str) -> Vec<Row> {
@@ -501,8 +603,8 @@ mod tests {
     // LIMITS
     #[test]
     fn cache_passes_at_the_limit_and_fails_one_byte_over() {
-        assert!(problems(&[], &[], &flow(), &[], 100_000_000).is_empty());
-        let found = problems(&[], &[], &flow(), &[], 100_000_001);
+        assert!(problems(&[], &[], &flow(), 100_000_000).is_empty());
+        let found = problems(&[], &[], &flow(), 100_000_001);
         assert_eq!(found.len(), 1);
         assert!(found[0].contains("100000001 bytes"), "{found:?}");
     }
@@ -513,7 +615,6 @@ mod tests {
             &rows(&read("good.pending")),
             &left_out(&read("good_left_out.txt")),
             &flow(),
-            &[],
             0,
         );
         assert!(found.is_empty(), "{found:?}");
@@ -522,7 +623,7 @@ mod tests {
     // ACCURACY GATES
     #[test]
     fn every_form_of_accuracy_gate_fails() {
-        let found = problems(&rows(&read("gates.pending")), &[], &flow(), &[], 0);
+        let found = problems(&rows(&read("gates.pending")), &[], &flow(), 0);
         for key in [
             "ogrin:arcs:",
             "ogrin_seq:reference ",
@@ -549,7 +650,6 @@ mod tests {
             &rows(&text),
             &left_out(&format!("{SETUP}: left out, off by 3.25 ps\n")),
             &flow(),
-            &[],
             0,
         );
         assert!(found.is_empty(), "{found:?}");
@@ -560,19 +660,17 @@ mod tests {
     #[test]
     fn left_out_row_of_a_cell_outside_the_flow_names_its_run() {
         let label = "sky130_fd_sc_hd__sdfxtp_1/tt_025C_1v80/D/setup_rising/rise_constraint";
-        let cells = ["dlclkp_1".to_string(), "clkinv_1".to_string()];
         let with_run = format!("left-out:{label} left out of the library: off by 12.57 ps (run scan-c1dff23-2026-12-21-1)\n");
-        assert!(problems(&rows(&with_run), &[], &flow(), &cells, 0).is_empty());
+        assert!(problems(&rows(&with_run), &[], &flow(), 0).is_empty());
         let without = format!("left-out:{label} left out of the library: off by 12.57 ps\n");
-        let found = problems(&rows(&without), &[], &flow(), &cells, 0);
+        let found = problems(&rows(&without), &[], &flow(), 0);
         assert_eq!(found.len(), 1);
         assert!(
             found[0]
                 .contains("sky130_fd_sc_hd__sdfxtp_1 at corner tt_025C_1v80 is outside the flow"),
             "{found:?}"
         );
-        let in_flow = ["sdfxtp_1".to_string()];
-        let found = problems(&rows(&with_run), &[], &flow(), &in_flow, 0);
+        let found = problems(&rows(&with_run), &[], &flow_of(&["sdfxtp_1"]), 0);
         assert!(
             found.len() == 1 && found[0].contains("listed as left out, but the run wrote it"),
             "{found:?}"
@@ -585,7 +683,6 @@ mod tests {
             &[],
             &left_out(&format!("{SETUP}: left out, off by 3.25 ps\n")),
             &flow(),
-            &[],
             0,
         );
         assert_eq!(found.len(), 1);
@@ -597,10 +694,31 @@ mod tests {
 
     #[test]
     fn listed_table_written_again_fails() {
-        let found = problems(&rows(&read("good.pending")), &[], &flow(), &[], 0);
+        let found = problems(&rows(&read("good.pending")), &[], &flow(), 0);
         assert_eq!(found.len(), 1, "{found:?}");
         assert!(
             found[0].contains("pending line 4") && found[0].contains("the run wrote it"),
+            "{found:?}"
+        );
+    }
+
+    // The CI flow measures dlxtp_1 at tt_025C_1v80 alone, though ogrin covers tt_100C_1v80 too.
+    #[test]
+    fn cell_of_the_flow_at_a_corner_it_is_not_measured_at_needs_its_run() {
+        let label = "sky130_fd_sc_hd__dlxtp_1/tt_100C_1v80/D/setup_falling/rise_constraint";
+        let mut ci = flow();
+        ci.push(part("ogrin_seq", "dlxtp_1", "tt_025C_1v80"));
+        let with_run = format!("left-out:{label} off by 4.1 ps (run full-abc1234-2026-12-20)\n");
+        assert!(problems(&rows(&with_run), &[], &ci, 0).is_empty());
+        let found = problems(
+            &rows(&format!("left-out:{label} off by 4.1 ps\n")),
+            &[],
+            &ci,
+            0,
+        );
+        assert!(
+            found.len() == 1
+                && found[0].contains("dlxtp_1 at corner tt_100C_1v80 is outside the flow"),
             "{found:?}"
         );
     }
@@ -609,7 +727,7 @@ mod tests {
     fn corner_outside_the_flow_needs_its_run() {
         let label = "sky130_fd_sc_hd__dlclkp_1/ss_100C_1v60/GATE/hold_rising/fall_constraint";
         let with_run = format!("left-out:{label} off by 4.1 ps (run full-abc1234-2026-12-20)\n");
-        assert!(problems(&rows(&with_run), &[], &flow(), &[], 0).is_empty());
+        assert!(problems(&rows(&with_run), &[], &flow(), 0).is_empty());
         for reason in [
             "off by 4.1 ps",
             "off by 4.1 ps (run )",
@@ -619,7 +737,6 @@ mod tests {
                 &rows(&format!("left-out:{label} {reason}\n")),
                 &[],
                 &flow(),
-                &[],
                 0,
             );
             assert_eq!(found.len(), 1, "{reason}: {found:?}");
@@ -701,75 +818,189 @@ mod tests {
 
     #[test]
     fn missing_files_fail_with_their_path() {
+        let root = case("two_libraries");
         let message = error(run(
+            &root,
             &case("absent.pending"),
-            &case("good_left_out.txt"),
             &case("cache"),
             &parts(),
             &case("no_cases.toml"),
-            &case("liberty"),
         ));
         assert!(message.contains("absent.pending"), "{message}");
         let message = error(run(
-            &case("good.pending"),
-            &case("absent_left_out.txt"),
-            &case("cache"),
-            &parts(),
-            &case("no_cases.toml"),
-            &case("liberty"),
-        ));
-        assert!(
-            message.contains("absent_left_out.txt is missing: only a whole run of the flow"),
-            "{message}"
-        );
-        let message = error(run(
-            &case("good.pending"),
-            &case("good_left_out.txt"),
+            &root,
+            &case("two_libraries.pending"),
             &case("absent_cache"),
             &parts(),
             &case("no_cases.toml"),
-            &case("liberty"),
         ));
         assert!(
             message.contains("absent_cache") && message.contains("missing"),
             "{message}"
         );
         let message = error(run(
-            &case("good.pending"),
-            &case("good_left_out.txt"),
+            &root,
+            &case("two_libraries.pending"),
             &case("cache"),
             &[],
             &case("no_cases.toml"),
-            &case("liberty"),
         ));
         assert!(message.contains("no corner of the flow"), "{message}");
     }
 
     #[test]
     fn run_passes_on_good_files_and_lists_every_problem() {
-        run(
-            &case("good.pending"),
-            &case("good_left_out.txt"),
+        checked(&case("two_libraries"), &case("two_libraries.pending")).unwrap();
+        let message = error(run(
+            &case("two_libraries"),
+            &case("gates.pending"),
             &case("cache"),
             &parts(),
             &case("no_cases.toml"),
-            &case("liberty"),
+        ));
+        assert!(message.starts_with("8 problem(s)"), "{message}");
+    }
+
+    // LEFT-OUT LISTS BESIDE THE LIBRARIES
+    fn checked(root: &Path, pending: &Path) -> Result<()> {
+        run(root, pending, &case("cache"), &parts(), &case("cases.toml"))
+    }
+
+    // A copy of the two written libraries, their lists and runs, to change one file in
+    fn copied(test: &str) -> PathBuf {
+        fn copy(from: &Path, to: &Path) {
+            std::fs::create_dir_all(to).unwrap();
+            for entry in std::fs::read_dir(from).unwrap() {
+                let path = entry.unwrap().path();
+                let target = to.join(path.file_name().unwrap());
+                if path.is_dir() {
+                    copy(&path, &target);
+                } else {
+                    std::fs::copy(&path, &target).unwrap();
+                }
+            }
+        }
+        let root =
+            std::env::temp_dir().join(format!("ogrin-pending-{}-{test}", std::process::id()));
+        std::fs::remove_dir_all(&root).ok();
+        copy(&case("two_libraries"), &root);
+        root
+    }
+
+    const SEQ_LIST: &str = "build/liberty/ogrin_seq__tt_025C_1v80.left_out.txt";
+    const GATE_LIST: &str = "build/liberty/ogrin__tt_025C_1v80.left_out.txt";
+
+    #[test]
+    fn each_library_is_judged_by_its_own_list() {
+        let root = copied("own-list");
+        let full = read("two_libraries.pending");
+        for (dropped, list) in [("dlxtp_1", SEQ_LIST), ("dlclkp_1", GATE_LIST)] {
+            let pending = root.join("dropped.pending");
+            let kept: Vec<&str> = full
+                .lines()
+                .filter(|line| !(line.starts_with("left-out:") && line.contains(dropped)))
+                .collect();
+            std::fs::write(&pending, kept.join("\n") + "\n").unwrap();
+            let message = error(checked(&root, &pending));
+            assert!(
+                message.starts_with("1 problem(s)")
+                    && message.contains(&format!("{list} line 1: sky130_fd_sc_hd__{dropped}/")),
+                "{message}"
+            );
+        }
+
+        // A line of the other library's cell
+        let line = std::fs::read_to_string(root.join(SEQ_LIST)).unwrap();
+        std::fs::write(root.join(GATE_LIST), line).unwrap();
+        let message = error(checked(&root, &case("two_libraries.pending")));
+        assert!(
+            message.contains(&format!(
+                "{GATE_LIST} line 1: sky130_fd_sc_hd__dlxtp_1 is not a cell of library ogrin"
+            )),
+            "{message}"
+        );
+
+        // A line of another corner
+        std::fs::write(
+            root.join(GATE_LIST),
+            format!("{SETUP}: left out, off by 3.25 ps\n"),
         )
         .unwrap();
-        let message = error(run(
-            &case("gates.pending"),
-            &case("good_left_out.txt"),
-            &case("cache"),
-            &parts(),
-            &case("no_cases.toml"),
-            &case("liberty"),
-        ));
-        assert!(message.starts_with("7 problem(s)"), "{message}");
+        let message = error(checked(&root, &case("two_libraries.pending")));
+        assert!(
+            message.contains(&format!("{GATE_LIST} line 1: {SETUP} is at ff_n40C_1v95")),
+            "{message}"
+        );
+        std::fs::remove_dir_all(&root).unwrap();
+    }
+
+    #[test]
+    fn a_library_without_its_list_or_a_list_without_its_library_fails() {
+        let root = copied("unpaired");
+        std::fs::remove_file(root.join(SEQ_LIST)).unwrap();
+        let message = error(checked(&root, &case("two_libraries.pending")));
+        assert!(
+            message.contains(&format!(
+                "build/liberty/ogrin_seq__tt_025C_1v80.lib has no left-out list {SEQ_LIST}"
+            )) && message.contains("must be written again by a run of this version"),
+            "{message}"
+        );
+
+        let root = copied("unpaired");
+        std::fs::remove_file(root.join("build/liberty/ogrin_seq__tt_025C_1v80.lib")).unwrap();
+        let message = error(checked(&root, &case("two_libraries.pending")));
+        assert!(
+            message.contains(&format!(
+                "{SEQ_LIST} stands without its library build/liberty/ogrin_seq__tt_025C_1v80.lib"
+            )),
+            "{message}"
+        );
+
+        std::fs::remove_file(root.join(SEQ_LIST)).unwrap();
+        let message = error(checked(&root, &case("two_libraries.pending")));
+        assert!(
+            message.contains("build/liberty/ogrin_seq__tt_025C_1v80.lib is not written"),
+            "{message}"
+        );
+        std::fs::remove_dir_all(&root).unwrap();
+    }
+
+    #[test]
+    fn a_garbled_list_fails_naming_its_line() {
+        let root = copied("garbled");
+        std::fs::copy(case("garbled_left_out.txt"), root.join(GATE_LIST)).unwrap();
+        let message = error(checked(&root, &case("two_libraries.pending")));
+        assert!(
+            message.contains(&format!("{GATE_LIST} line 2")),
+            "{message}"
+        );
+        std::fs::remove_dir_all(&root).unwrap();
+    }
+
+    // ogrin_seq names ci-bbbbbbb-2026-12-20-2 after ci-aaaaaaa-2026-12-20-1, which ogrin names too.
+    #[test]
+    fn a_library_naming_a_run_without_its_summary_fails() {
+        let root = copied("summary");
+        checked(&root, &case("two_libraries.pending")).unwrap();
+        for run in ["ci-bbbbbbb-2026-12-20-2", "ci-aaaaaaa-2026-12-20-1"] {
+            let summary = root.join(format!("build/runs/{run}/summary.md"));
+            std::fs::rename(&summary, root.join("kept.md")).unwrap();
+            let message = error(checked(&root, &case("two_libraries.pending")));
+            let seq = format!("build/liberty/ogrin_seq__tt_025C_1v80.lib names run {run}, but build/runs/{run}/ holds no summary.md");
+            assert!(message.contains(&seq), "{message}");
+            let gate = message.contains(&format!("ogrin__tt_025C_1v80.lib names run {run}"));
+            assert_eq!(gate, run.contains("aaaaaaa"), "{message}");
+            std::fs::rename(root.join("kept.md"), &summary).unwrap();
+        }
+        checked(&root, &case("two_libraries.pending")).unwrap();
+        std::fs::remove_dir_all(&root).unwrap();
     }
 
     // FIXED CASES
     fn outcomes() -> Vec<(Case, Outcome)> {
-        let library = liberty::parse_file(&case("liberty/ogrin__tt_025C_1v80.lib")).unwrap();
+        let library =
+            liberty::parse_file(&case("two_libraries/build/liberty/ogrin__tt_025C_1v80.lib"))
+                .unwrap();
         let cases = parse_cases(&read("cases.toml"), "cases.toml").unwrap();
         cases
             .into_iter()
@@ -835,23 +1066,21 @@ mod tests {
         let doubled = read("cases.toml").replace("name = \"misses\"", "name = \"agrees\"");
         assert!(error(parse_cases(&doubled, "doubled")).contains("given twice"));
         let message = error(run(
-            &case("good.pending"),
-            &case("good_left_out.txt"),
+            &case("two_libraries"),
+            &case("two_libraries.pending"),
             &case("cache"),
             &parts(),
             &case("absent_cases.toml"),
-            &case("liberty"),
         ));
         assert!(message.contains("absent_cases.toml"), "{message}");
-        let message = error(run(
-            &case("good.pending"),
-            &case("good_left_out.txt"),
-            &case("cache"),
-            &parts(),
-            &case("cases.toml"),
-            &case("absent_liberty"),
+        let message = error(checked(
+            &case("absent_root"),
+            &case("two_libraries.pending"),
         ));
-        assert!(message.contains("absent_liberty"), "{message}");
+        assert!(
+            message.contains("build/liberty/ogrin__tt_025C_1v80.lib is not written"),
+            "{message}"
+        );
     }
 
     #[test]

@@ -1,5 +1,5 @@
-# Fixed cases on the constructed library of tests/cases/pending/liberty. Halfway along the CLK slew
-# axis at GATE slew 10 ps the setup (rise) table reads (110 + 90) / 2 = 100 ps.
+# Fixed cases on the constructed library two_libraries/build/liberty/ogrin__tt_025C_1v80.lib.
+# Halfway along the CLK slew axis at GATE slew 10 ps the setup (rise) table reads (110 + 90) / 2 = 100 ps.
 
 [[case]]
 name = "agrees"

@@ -35,6 +35,7 @@ library (ogrin__tt_025C_1v80) {
         index_1 ("1, 2");
     }
     cell ("sky130_fd_sc_hd__dlclkp_1") {
+        /* measured by run ci-aaaaaaa-2026-12-20-1 */
         clock_gating_integrated_cell : "latch_posedge";
         area : 17.5;
         pin ("CLK") {
