@@ -9,6 +9,22 @@ use std::collections::BTreeMap;
 use std::path::Path;
 
 pub const REFINE_LIMIT: f64 = 25.0; // kit median of delay and slew, %, up to which a corner is refined
+pub const FULL_FLOW: &str = "full";
+const AUDIT_FIRST: &str = "the full configurations need an audit of every corner of the full flow with every cell of each library first (`ogrin audit --flow flows/full.toml`, which takes hours)";
+
+// The configurations and the report are named after the full flow, so any other flow is refused
+// before anything else is read or written.
+pub fn full_flow(path: &Path) -> Result<Flow> {
+    let flow = Flow::read(Some(path))?;
+    if flow.name != FULL_FLOW {
+        bail!(
+            "{} is flow '{}', not the full flow '{FULL_FLOW}': `ogrin full` writes signoff/NAME-full.toml and reports/full.md for the full flow alone, so it writes nothing for this one",
+            path.display(),
+            flow.name
+        );
+    }
+    Ok(flow)
+}
 
 // AUDITED MEDIANS
 fn audit_file(corner: &str) -> String {
@@ -38,9 +54,29 @@ pub fn choose(flow: &Flow, medians: &[LibraryMedian]) -> Result<Vec<Choice>> {
         let name = &library.name;
         for corner in &library.corners {
             let file = audit_file(corner);
-            let found = crate::audit::library::find(medians, name, corner)
-                .map_err(|error| anyhow!("{file}: {error}"))?;
-            let median = found.value().map_err(|error| anyhow!("{file}: {error}"))?;
+            let others = crate::characterize::unique(
+                medians
+                    .iter()
+                    .filter(|median| median.corner == *corner && median.library != *name)
+                    .map(|median| median.library.clone()),
+            );
+            let found = crate::audit::library::find(medians, name, corner).map_err(|error| {
+                if others.is_empty() {
+                    anyhow!("{file}: {error}")
+                } else {
+                    anyhow!(
+                        "{file}: {error}; the audit there covered library {} instead, and {AUDIT_FIRST}",
+                        others.join(", ")
+                    )
+                }
+            })?;
+            let median = found.value().map_err(|error| {
+                if found.complete() {
+                    anyhow!("{file}: {error}")
+                } else {
+                    anyhow!("{file}: {error}; {AUDIT_FIRST}")
+                }
+            })?;
             if !median.is_finite() || median < 0.0 {
                 bail!("{file} gives library {name} at {corner} a kit median of {median}%");
             }
@@ -232,7 +268,7 @@ pub fn pending_rows(choices: &[Choice], locked: &[String]) -> Vec<(String, Strin
 }
 
 pub fn configs(root: &Path, flow_path: &Path) -> Result<()> {
-    let flow = Flow::read(Some(flow_path))?;
+    let flow = full_flow(flow_path)?;
     let mut choices = choose(&flow, &medians(root)?)?;
     mark_written(root, &mut choices);
     let command = format!("ogrin full configs --flow {}", flow_path.display());
@@ -420,16 +456,19 @@ pub fn run_cost(root: &Path, run: &str) -> Result<RunCost> {
     }
 }
 
-// Each left-out line of a library and corner, as its part and error.
-fn left_out_of(text: &str, full_names: &[String], corner: &str) -> Vec<String> {
-    text.lines()
-        .filter_map(|line| line.split_once(": "))
-        .filter_map(|(label, error)| {
-            let mut parts = label.splitn(3, '/');
-            let (cell, at, part) = (parts.next()?, parts.next()?, parts.next()?);
-            let error = error.strip_prefix("left out, ").unwrap_or(error);
-            (at == corner && full_names.iter().any(|name| name == cell))
-                .then(|| format!("{} {part} ({error})", short_name(cell)))
+// Each part left out of a library, with its error.
+fn left_out_parts(entries: &[pending::LeftOut]) -> Vec<String> {
+    entries
+        .iter()
+        .map(|entry| {
+            let mut parts = entry.label.splitn(3, '/');
+            let cell = parts.next().unwrap_or("");
+            let part = parts.nth(1).unwrap_or("");
+            let error = entry
+                .reason
+                .strip_prefix("left out, ")
+                .unwrap_or(&entry.reason);
+            format!("{} {part} ({error})", short_name(cell))
         })
         .collect()
 }
@@ -442,8 +481,6 @@ pub fn gather(root: &Path, flow: &Flow) -> Result<(Vec<Row>, Vec<Verdict>)> {
     let description = Description::for_kit(&flow.kit)?;
     let mut choices = choose(flow, &medians(root)?)?;
     mark_written(root, &mut choices);
-    let left_out_path = root.join("build/liberty/left_out.txt");
-    let mut left_out: Option<String> = None;
     let mut rows = Vec::new();
     let mut verdicts = Vec::new();
     for library in &flow.libraries {
@@ -457,11 +494,9 @@ pub fn gather(root: &Path, flow: &Flow) -> Result<(Vec<Row>, Vec<Verdict>)> {
                 .map(|report| report.not_run.clone())
                 .unwrap_or_default(),
         });
-        let full_names: Vec<String> = library
-            .cells
-            .iter()
-            .map(|cell| Ok(description.full_name(description.cell(cell)?)))
-            .collect::<Result<_>>()?;
+        for cell in &library.cells {
+            description.cell(cell)?;
+        }
 
         for choice in choices
             .iter()
@@ -478,7 +513,18 @@ pub fn gather(root: &Path, flow: &Flow) -> Result<(Vec<Row>, Vec<Verdict>)> {
             };
             let path = liberty_path(root, &library.name, &choice.corner);
             let read = (choice.refined && choice.written) || locked;
+            let left_out =
+                pending::library_left_out(root, &library.name, &choice.corner, &library.cells)?;
             if read {
+                let Some(left_out) = left_out else {
+                    bail!(
+                        "{} is not written, and the {} corner {} is signed off with it",
+                        library_file(&library.name, &choice.corner),
+                        if locked { "locked" } else { "refined" },
+                        choice.corner
+                    );
+                };
+                row.left_out = left_out_parts(&left_out);
                 for (cell, run) in write::cell_runs(&path)? {
                     match row.runs.iter_mut().find(|(held, _)| *held == run) {
                         Some((_, cells)) => cells.push(short_name(&cell).to_string()),
@@ -488,17 +534,6 @@ pub fn gather(root: &Path, flow: &Flow) -> Result<(Vec<Row>, Vec<Verdict>)> {
                 for (run, _) in &row.runs {
                     row.costs.push(run_cost(root, run)?);
                 }
-                if left_out.is_none() {
-                    let text = std::fs::read_to_string(&left_out_path)
-                        .with_context(|| format!("cannot read {}", left_out_path.display()))?;
-                    pending::parse_left_out(&text, "build/liberty/left_out.txt")?;
-                    left_out = Some(text);
-                }
-                row.left_out = left_out_of(
-                    left_out.as_deref().unwrap_or_default(),
-                    &full_names,
-                    &choice.corner,
-                );
             }
             if let Some(report) = &report {
                 let hash = if read { Some(sha256(&path)?) } else { None };
@@ -641,7 +676,7 @@ pub fn render(command: &str, rows: &[Row], verdicts: &[Verdict]) -> String {
 }
 
 pub fn report(root: &Path, flow_path: &Path) -> Result<()> {
-    let flow = Flow::read(Some(flow_path))?;
+    let flow = full_flow(flow_path)?;
     let (rows, verdicts) = gather(root, &flow)?;
     let text = render(
         &format!("ogrin full report --flow {}", flow_path.display()),
@@ -1052,20 +1087,137 @@ temp = -40
             .contains("has status 'skipped'"));
     }
 
+    // A project folder with the audited medians, the locked limits of ogrin_seq and, unless left
+    // bare, its library at tt_025C_1v80 with the list and costs of the run that wrote it
+    fn project(test: &str, bare: bool) -> std::path::PathBuf {
+        fn copy(from: &Path, to: &Path) {
+            std::fs::create_dir_all(to).unwrap();
+            for entry in std::fs::read_dir(from).unwrap() {
+                let path = entry.unwrap().path();
+                let target = to.join(path.file_name().unwrap());
+                if path.is_dir() {
+                    copy(&path, &target);
+                } else {
+                    std::fs::copy(&path, &target).unwrap();
+                }
+            }
+        }
+        let root = std::env::temp_dir().join(format!("ogrin-full-{}-{test}", std::process::id()));
+        std::fs::remove_dir_all(&root).ok();
+        copy(&Path::new(CASES).join("audited"), &root);
+        if !bare {
+            copy(&Path::new(CASES).join("written"), &root);
+        }
+        std::fs::create_dir_all(root.join("signoff")).unwrap();
+        std::fs::copy(
+            "signoff/ogrin_seq.limits.toml",
+            root.join("signoff/ogrin_seq.limits.toml"),
+        )
+        .unwrap();
+        root
+    }
+
+    fn listing(folder: &Path) -> Vec<String> {
+        let mut names: Vec<String> = std::fs::read_dir(folder)
+            .unwrap()
+            .map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned())
+            .collect();
+        names.sort();
+        names
+    }
+
     #[test]
-    fn left_out_lines_are_taken_by_library_and_corner() {
-        let text = "sky130_fd_sc_hd__dlxtp_1/tt_025C_1v80/D/setup_falling/rise_constraint: left out, off by 4.00 ps\n\
-                    sky130_fd_sc_hd__dlxtp_1/ss_100C_1v60/D-Q: failed, no crossing\n\
-                    sky130_fd_sc_hd__dlclkp_1/tt_025C_1v80/CLK-GCLK: failed, no crossing\n";
-        let names = [
-            "sky130_fd_sc_hd__dlxtp_1".to_string(),
-            "sky130_fd_sc_hd__dlxbn_2".to_string(),
-        ];
+    fn a_flow_other_than_the_full_flow_is_refused_before_anything_is_written() {
+        let root = project("refused", true);
+        let ci = Path::new("tests/cases/flows/seq_ci.toml");
+        for error in [configs(&root, ci), report(&root, ci)] {
+            let error = format!("{:#}", error.unwrap_err());
+            assert!(
+                error.starts_with(
+                    "tests/cases/flows/seq_ci.toml is flow 'ci', not the full flow 'full'"
+                ),
+                "{error}"
+            );
+        }
+        assert_eq!(listing(&root.join("signoff")), ["ogrin_seq.limits.toml"]);
+        assert!(!root.join("reports").exists());
+
+        // The same library and corner under the full flow's name is written.
+        configs(&root, Path::new("tests/cases/flows/seq_full.toml")).unwrap();
         assert_eq!(
-            left_out_of(text, &names, TT),
-            ["dlxtp_1 D/setup_falling/rise_constraint (off by 4.00 ps)"]
+            listing(&root.join("signoff")),
+            ["ogrin_seq-full.toml", "ogrin_seq.limits.toml"]
         );
-        assert!(left_out_of(text, &names, SS).is_empty());
+        std::fs::remove_dir_all(&root).unwrap();
+    }
+
+    #[test]
+    fn a_corner_audited_for_another_library_names_the_audit_it_needs() {
+        let mut other = median(SS, Some(12.0));
+        other.library = "ogrin".into();
+        let error = choose(&flow(&[TT, SS]), &[median(TT, Some(12.0)), other])
+            .unwrap_err()
+            .to_string();
+        assert!(
+            error.starts_with(&format!(
+                "build/audit/{SS}/audit.json: no audit record gives library ogrin_seq at {SS}"
+            )) && error.contains("the audit there covered library ogrin instead")
+                && error.contains(AUDIT_FIRST),
+            "{error}"
+        );
+        let mut partial = median(SS, None);
+        partial.missing = vec!["sky130_fd_sc_hd__dlxbn_2".into()];
+        let error = choose(&flow(&[TT, SS]), &[median(TT, Some(12.0)), partial])
+            .unwrap_err()
+            .to_string();
+        assert!(error.ends_with(AUDIT_FIRST), "{error}");
+    }
+
+    #[test]
+    fn report_reads_the_list_beside_each_library() {
+        let root = project("list", false);
+        let (rows, _) = gather(&root, &flow(&[TT])).unwrap();
+        assert_eq!(rows.len(), 1);
+        assert_eq!(
+            rows[0].left_out,
+            [
+                "dlxbn_2 D/setup_rising/fall_constraint (constraint off by 4.50 ps at GATE_N slew 10.00 ps, D slew 1500.00 ps against 3.00 ps allowed)",
+                "dlxtp_1 D-Q (failed, no crossing)"
+            ]
+        );
+        assert_eq!(
+            rows[0].runs,
+            [(
+                "full-ccccccc-2026-12-20-1".to_string(),
+                vec!["dlxtp_1".to_string(), "dlxbn_2".to_string()]
+            )]
+        );
+
+        let list = root.join("build/liberty/ogrin_seq__tt_025C_1v80.left_out.txt");
+        let library = root.join("build/liberty/ogrin_seq__tt_025C_1v80.lib");
+        std::fs::rename(&list, root.join("list.txt")).unwrap();
+        let error = format!("{:#}", gather(&root, &flow(&[TT])).unwrap_err());
+        assert!(
+            error.contains("build/liberty/ogrin_seq__tt_025C_1v80.lib has no left-out list")
+                && error.contains("written again by a run of this version"),
+            "{error}"
+        );
+
+        std::fs::rename(root.join("list.txt"), &list).unwrap();
+        std::fs::remove_file(&library).unwrap();
+        let error = format!("{:#}", gather(&root, &flow(&[TT])).unwrap_err());
+        assert!(
+            error.contains("left_out.txt stands without its library"),
+            "{error}"
+        );
+
+        std::fs::remove_file(&list).unwrap();
+        let error = format!("{:#}", gather(&root, &flow(&[TT])).unwrap_err());
+        assert!(
+            error.contains(&format!("build/liberty/ogrin_seq__tt_025C_1v80.lib is not written, and the locked corner {TT}")),
+            "{error}"
+        );
+        std::fs::remove_dir_all(&root).unwrap();
     }
 
     #[test]

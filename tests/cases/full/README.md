@@ -1,9 +1,9 @@
 # Full-flow cases
 
 Constructed inputs for the tests in src/full.rs, not taken from a run. Each folder other than
-report.json is a project folder that holds only build/audit/CORNER/audit.json, written as the audit
-writes its records, with a few made-up delay and slew entries against own values of 100 ps. Every
-stored median follows from its entries, because the reader takes each one again.
+report.json and written/ is a project folder that holds only build/audit/CORNER/audit.json, written
+as the audit writes its records, with a few made-up delay and slew entries against own values of
+100 ps. Every stored median follows from its entries, because the reader takes each one again.
 
 | folder | what it holds |
 |---|---|
@@ -11,6 +11,7 @@ stored median follows from its entries, because the reader takes each one again.
 | garbled/ | a record cut off in its first entry |
 | nan_median/ | a record whose median is written NaN, which JSON does not allow |
 | negative_median/ | a record whose median of -11.8% disagrees with its one entry of +11.8% |
+| written/ | ogrin_seq written at tt_025C_1v80 by one run, with its left-out list of two lines and the run's costs.json, laid over audited/ by the tests |
 
 report.json is a sign-off report of the shape that `signoff run` writes to build/signoff/NAME/, with
 a passing corner, a corner left out and pending, a failing item, and the hashes of two library files.
