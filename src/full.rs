@@ -457,7 +457,7 @@ pub fn run_cost(root: &Path, run: &str) -> Result<RunCost> {
 }
 
 // Each part left out of a library, with its error.
-fn left_out_parts(entries: &[pending::LeftOut]) -> Vec<String> {
+pub fn left_out_parts(entries: &[pending::LeftOut]) -> Vec<String> {
     entries
         .iter()
         .map(|entry| {
