@@ -163,7 +163,7 @@ fn other_sequentials(mapping: &Mapping) -> Result<Vec<String>> {
 
 // RUN
 
-pub fn run_corner(mapping: &Mapping, design: &Path, root: &Path, folder: &Path) -> Result<Verdict> {
+fn check_inputs(mapping: &Mapping, design: &Path) -> Result<()> {
     for path in std::iter::once(design)
         .chain(mapping.gate_libraries.iter().map(PathBuf::as_path))
         .chain(mapping.latch_libraries.iter().map(PathBuf::as_path))
@@ -175,21 +175,26 @@ pub fn run_corner(mapping: &Mapping, design: &Path, root: &Path, folder: &Path) 
             );
         }
     }
-    let others = other_sequentials(mapping)?;
-    let text = script(mapping, design, root, &others)?;
+    Ok(())
+}
 
-    std::fs::create_dir_all(folder)
-        .with_context(|| format!("cannot create {}", folder.display()))?;
-    let script_path = folder.join("map.ys");
+pub fn run_corner(mapping: &Mapping, design: &Path, root: &Path, folder: &Path) -> Result<Verdict> {
+    check_inputs(mapping, design)?;
+
+    // Remove the last run's log to avoid judging or naming it when Yosys writes none.
     let log_path = folder.join("map.log");
-    std::fs::write(&script_path, text)
-        .with_context(|| format!("cannot write {}", script_path.display()))?;
-
-    // Remove the last run's log to avoid judging it when Yosys writes none.
     if log_path.exists() {
         std::fs::remove_file(&log_path)
             .with_context(|| format!("cannot remove {}", log_path.display()))?;
     }
+
+    let others = other_sequentials(mapping)?;
+    let text = script(mapping, design, root, &others)?;
+    std::fs::create_dir_all(folder)
+        .with_context(|| format!("cannot create {}", folder.display()))?;
+    let script_path = folder.join("map.ys");
+    std::fs::write(&script_path, text)
+        .with_context(|| format!("cannot write {}", script_path.display()))?;
 
     // The log holds everything, so the console output of -q is dropped.
     let status = Command::new(TOOL)
@@ -219,29 +224,32 @@ pub fn run_corner(mapping: &Mapping, design: &Path, root: &Path, folder: &Path) 
 
 pub fn run(flow_path: Option<&Path>) -> Result<()> {
     let flow = Flow::read(flow_path)?;
-    let root = std::env::current_dir()?;
-    let mappings = plan(&flow, &root)?;
+    map(&std::env::current_dir()?, &flow)
+}
+
+pub fn map(root: &Path, flow: &Flow) -> Result<()> {
+    let mappings = plan(flow, root)?;
     if mappings.is_empty() {
         bail!("flow {} has no corner with both a clock-gate library and a latch library, so there is nothing to map", flow.name);
     }
     let design = root.join(DESIGN);
     let map_dir = root.join("build/map");
+    for mapping in &mappings {
+        check_inputs(mapping, &design)?;
+    }
 
     let mut text = format!("# Yosys mapping, flow {}\n", flow.name);
     let mut failed = Vec::new();
     for mapping in &mappings {
         let folder = map_dir.join(&mapping.corner);
-        let log = shown(&folder.join("map.log"), &root);
-        println!(
-            "mapping {DESIGN} at {} with {TOOL}, log {log}",
-            mapping.corner
-        );
-        let verdict =
-            run_corner(mapping, &design, &root, &folder).unwrap_or_else(|error| Verdict {
-                cells: Vec::new(),
-                failures: vec![format!("{error:#}")],
-            });
-        text += &section(mapping, &verdict, &root, &log);
+        println!("mapping {DESIGN} at {} with {TOOL}", mapping.corner);
+        let verdict = run_corner(mapping, &design, root, &folder).unwrap_or_else(|error| Verdict {
+            cells: Vec::new(),
+            failures: vec![format!("{error:#}")],
+        });
+        let log = folder.join("map.log");
+        let log = log.is_file().then(|| shown(&log, root));
+        text += &section(mapping, &verdict, root, log.as_deref());
         if !verdict.passed() {
             failed.push(format!(
                 "{}: {}",
@@ -274,7 +282,7 @@ pub fn run(flow_path: Option<&Path>) -> Result<()> {
     Ok(())
 }
 
-fn section(mapping: &Mapping, verdict: &Verdict, root: &Path, log: &str) -> String {
+fn section(mapping: &Mapping, verdict: &Verdict, root: &Path, log: Option<&str>) -> String {
     let gates: Vec<String> = mapping
         .gate_libraries
         .iter()
@@ -287,10 +295,14 @@ fn section(mapping: &Mapping, verdict: &Verdict, root: &Path, log: &str) -> Stri
         .collect();
     let mut text = format!("\n## {}\n\n", mapping.corner);
     text += &format!(
-        "The clock gate is read from {} and the latches are mapped onto {}. The log is {log}.\n\n",
+        "The clock gate is read from {} and the latches are mapped onto {}.",
         gates.join(", "),
         latches.join(", ")
     );
+    if let Some(log) = log {
+        text += &format!(" The log is {log}.");
+    }
+    text += "\n\n";
     if !verdict.cells.is_empty() {
         text += "| cell | count |\n|---|---:|\n";
         for (cell, count) in &verdict.cells {
@@ -633,6 +645,49 @@ mod tests {
             );
             assert!(error.contains(&library.display().to_string()), "{error}");
         }
+    }
+
+    // The libraries are checked before any corner is mapped, so no log is named or left behind.
+    #[test]
+    fn a_missing_library_fails_before_any_log_is_named() {
+        let project =
+            std::env::temp_dir().join(format!("ogrin-map-{}-unwritten", std::process::id()));
+        std::fs::remove_dir_all(&project).ok();
+        std::fs::create_dir_all(project.join("tests/cases/yosys")).unwrap();
+        std::fs::copy(root().join(DESIGN), project.join(DESIGN)).unwrap();
+        let error = format!(
+            "{:#}",
+            map(&project, &Flow::read(None).unwrap()).unwrap_err()
+        );
+        let library = liberty_path(&project, "ogrin", "tt_025C_1v80");
+        assert!(
+            error.contains(&format!("missing file {}", library.display()))
+                && !error.contains("map.log"),
+            "{error}"
+        );
+        assert!(!project.join("build/map").exists());
+        std::fs::remove_dir_all(&project).unwrap();
+    }
+
+    #[test]
+    fn section_names_the_log_only_when_it_was_written() {
+        let mapping = ci_mapping();
+        let failed = Verdict {
+            cells: Vec::new(),
+            failures: vec!["cannot run yosys".to_string()],
+        };
+        let text = section(&mapping, &failed, &root(), None);
+        assert!(!text.contains("log"), "{text}");
+        let text = section(
+            &mapping,
+            &failed,
+            &root(),
+            Some("build/map/tt_025C_1v80/map.log"),
+        );
+        assert!(
+            text.contains("The log is build/map/tt_025C_1v80/map.log."),
+            "{text}"
+        );
     }
 
     #[test]
