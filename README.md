@@ -24,10 +24,10 @@ other corners, corner ordering and the ring prediction) is listed in signoff/pen
 | audit of the shipped tables and groups | `cargo run -- audit --flow flows/ci.toml` (1.1 min on 2 workers after the CI flow, run ci-62621d1-2026-12-21-2) |
 | tests | `bash tests/run.sh` (38.8 min on 2 cores, everything included, on a clean clone of b195f2d) |
 | transient step and tolerance study | `cargo run -- study` |
-| pending-list checks after a run | `cargo run -- pending --flow flows/ci.toml` |
-| Yosys mapping onto the written libraries | `cargo run -- map --flow flows/ci.toml` |
-| full-flow sign-off configurations and report | `cargo run -- full configs`, then `cargo run -- full report` |
-| scan library, outside CI | `cargo run --release -- characterize --flow flows/scan.toml` (62 min on 6 workers, run scan-c1dff23-2026-12-21-1), `signoff run signoff/ogrin_scan.toml`, then `cargo run -- record` |
+| pending-list checks after a run, on each library of the flow with the left-out list beside it (build/liberty/NAME__CORNER.left_out.txt) and the summary of every run it names | `cargo run -- pending --flow flows/ci.toml` |
+| Yosys mapping onto the written libraries, every one of which must be written first | `cargo run -- map --flow flows/ci.toml` |
+| full-flow sign-off configurations and a report with the left-out list beside each library, for flows/full.toml only and after an audit of every corner with every cell of each library (`cargo run --release -- audit --flow flows/full.toml`, hours of work) | `cargo run -- full configs`, then `cargo run -- full report` |
+| scan library, outside CI, recorded with the left-out list beside each library | `cargo run --release -- characterize --flow flows/scan.toml` (62 min on 6 workers, run scan-c1dff23-2026-12-21-1), `signoff run signoff/ogrin_scan.toml`, then `cargo run -- record` |
 
 `ogrin characterize --flow FLOW` takes `--cell`, `--corner`, `--arc` (delay, setup, hold, pulse,
 capacitance, leakage or an arc such as CLK-GCLK), each repeated or as a comma-separated list, and `-j`
