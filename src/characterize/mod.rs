@@ -170,6 +170,17 @@ impl Flow {
             None => (CI_FLOW.to_string(), "the embedded CI flow".to_string()),
         };
         let flow: Flow = toml::from_str(&text).with_context(|| format!("cannot read {origin}"))?;
+        if flow.name.is_empty()
+            || !flow
+                .name
+                .chars()
+                .all(|c| c.is_ascii_alphanumeric() || c == '_' || c == '-')
+        {
+            bail!(
+                "{origin}: flow name '{}' must be letters, digits, _ and - only, since it starts every run name",
+                flow.name
+            );
+        }
         if flow.libraries.is_empty() {
             bail!("{origin} names no library");
         }
@@ -197,6 +208,19 @@ impl Flow {
                     "{origin}: library {} names no cell or no corner",
                     library.name
                 );
+            }
+            for (what, names) in [("cell", &library.cells), ("corner", &library.corners)] {
+                if let Some(twice) = names
+                    .iter()
+                    .enumerate()
+                    .find(|(at, name)| names[..*at].contains(name))
+                {
+                    bail!(
+                        "{origin}: {what} {} is named twice in library {}",
+                        twice.1,
+                        library.name
+                    );
+                }
             }
             for cell in &library.cells {
                 for corner in &library.corners {
@@ -2156,5 +2180,36 @@ mod tests {
         let mut wrong = options("flows/ci.toml");
         wrong.cells = vec!["sdfxtp_1".to_string()];
         assert!(run(&wrong).is_err());
+    }
+
+    // A flow name starts every run name and folder, so an odd one fails before any worker starts.
+    #[test]
+    fn flow_names_are_checked_on_reading() {
+        for (case, name) in [("spaced_name", "my flow"), ("dotted_name", "../../evil")] {
+            let path = format!("tests/cases/flows/{case}.toml");
+            let error = format!("{:#}", Flow::read(Some(Path::new(&path))).unwrap_err());
+            assert_eq!(error, format!("{path}: flow name '{name}' must be letters, digits, _ and - only, since it starts every run name"));
+            let mut attempt = options(&path);
+            attempt.count = false;
+            assert_eq!(format!("{:#}", run(&attempt).unwrap_err()), error);
+        }
+        assert_eq!(
+            Flow::read(Some(Path::new("tests/cases/flows/solo_two.toml")))
+                .unwrap()
+                .name,
+            "solo-two"
+        );
+    }
+
+    #[test]
+    fn a_cell_named_twice_in_one_library_says_so() {
+        let error = format!(
+            "{:#}",
+            Flow::read(Some(Path::new("tests/cases/flows/named_twice.toml"))).unwrap_err()
+        );
+        assert!(
+            error.ends_with("cell clkinv_1 is named twice in library mine"),
+            "{error}"
+        );
     }
 }

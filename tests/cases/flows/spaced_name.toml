@@ -1,0 +1,7 @@
+name = "my flow"
+kit = "sky130_fd_sc_hd"
+
+[[library]]
+name = "mine"
+cells = ["clkinv_1"]
+corners = ["tt_025C_1v80"]
