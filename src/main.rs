@@ -20,10 +20,10 @@ struct Selection {
     #[arg(long)]
     flow: Option<PathBuf>,
     /// Only these cells (short or full names); repeat the option or separate names with commas
-    #[arg(long, value_delimiter = ',')]
+    #[arg(long, value_delimiter = ',', value_parser = trimmed)]
     cell: Vec<String>,
     /// Only these corners; repeat the option or separate names with commas
-    #[arg(long, value_delimiter = ',')]
+    #[arg(long, value_delimiter = ',', value_parser = trimmed)]
     corner: Vec<String>,
     /// Worker processes, at least 1 (default: the core count)
     #[arg(short = 'j', long, value_parser = workers)]
@@ -41,7 +41,7 @@ enum Commands {
         selection: Selection,
         /// Only these arcs (delay, setup, hold, pulse, capacitance, leakage, or FROM-TO such as CLK-GCLK);
         /// repeat the option or separate names with commas
-        #[arg(long, value_delimiter = ',')]
+        #[arg(long, value_delimiter = ',', value_parser = trimmed)]
         arc: Vec<String>,
         /// Print the transients per cell, corner and job type, and run nothing
         #[arg(long)]
@@ -143,6 +143,11 @@ enum Full {
         #[arg(long, default_value = "flows/full.toml")]
         flow: PathBuf,
     },
+}
+
+// "a, b" names a and b.
+fn trimmed(text: &str) -> Result<String, String> {
+    Ok(text.trim().to_string())
 }
 
 fn workers(text: &str) -> Result<usize, String> {
@@ -268,11 +273,13 @@ mod tests {
             "-j",
             "1",
             "--cell",
-            "dlclkp_1,clkinv_1",
+            "dlclkp_1, clkinv_1",
             "--cell",
-            "dlxtp_1",
+            " dlxtp_1",
             "--arc",
-            "CLK-GCLK,setup",
+            "CLK-GCLK ,setup",
+            "--corner",
+            "tt_025C_1v80 , ff_n40C_1v95",
         ])
         .unwrap()
         .command
@@ -281,6 +288,7 @@ mod tests {
         };
         assert_eq!(selection.cell, ["dlclkp_1", "clkinv_1", "dlxtp_1"]);
         assert_eq!(arc, ["CLK-GCLK", "setup"]);
+        assert_eq!(selection.corner, ["tt_025C_1v80", "ff_n40C_1v95"]);
         assert_eq!(selection.jobs, Some(1));
     }
 }
