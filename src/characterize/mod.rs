@@ -513,15 +513,6 @@ pub fn measured_slots(
     Ok(measured)
 }
 
-// The file is rewritten whatever the run left out, so a part that now passes loses its old line. A
-// list left with no lines stays as an empty file, which `ogrin pending` reads as nothing left out.
-pub fn renew_left_out(path: &Path, measured: &[String], misses: &[String]) -> Result<()> {
-    let earlier =
-        std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
-    std::fs::write(path, merge_left_out(&earlier, measured, misses))
-        .with_context(|| format!("cannot write {}", path.display()))
-}
-
 // The words --arc takes for a cell.
 pub fn arc_names(cell: &Cell) -> Result<Vec<String>> {
     let mut names = vec!["delay".to_string()];
@@ -845,48 +836,171 @@ impl Costs {
         }
     }
 
-    // The costs of the newest run of a flow that measured constraint tables, from build/runs/RUN/costs.json.
-    pub fn last(root: &Path, flow: &str) -> Result<Option<Costs>> {
+    // Every costs.json of the flow's own runs, newest first: by the date in the run name, then by when
+    // the file was written, then by serial. A run name is matched by its parsed flow, never by prefix.
+    pub fn of_flow(root: &Path, flow: &str) -> Result<Vec<Costs>> {
         let runs = root.join("build/runs");
         let Ok(folders) = std::fs::read_dir(&runs) else {
-            return Ok(None);
+            return Ok(Vec::new());
         };
-        let mut newest: Option<(std::time::SystemTime, PathBuf)> = None;
+        let mut found = Vec::new();
         for folder in folders {
-            let path = folder?.path().join("costs.json");
-            let named = path
-                .parent()
-                .and_then(|folder| folder.file_name())
+            let folder = folder?.path();
+            let path = folder.join("costs.json");
+            let Some(id) = folder
+                .file_name()
                 .and_then(|name| name.to_str())
-                .is_some_and(|name| name.starts_with(&format!("{flow}-")));
-            if !named || !path.is_file() {
+                .and_then(RunId::parse)
+            else {
+                continue;
+            };
+            if id.flow != flow || !path.is_file() {
                 continue;
             }
             let written = std::fs::metadata(&path)?.modified()?;
-            if newest.as_ref().is_none_or(|(time, _)| written > *time) {
-                newest = Some((written, path));
-            }
+            let text = std::fs::read_to_string(&path)
+                .with_context(|| format!("cannot read {}", path.display()))?;
+            let costs: Costs = serde_json::from_str(&text).with_context(|| {
+                format!(
+                    "cannot read {}; remove it or run the flow again",
+                    path.display()
+                )
+            })?;
+            found.push(((id.date, written, id.serial), costs));
         }
-        let Some((_, path)) = newest else {
-            return Ok(None);
-        };
-        let text = std::fs::read_to_string(&path)
-            .with_context(|| format!("cannot read {}", path.display()))?;
-        let costs: Costs = serde_json::from_str(&text).with_context(|| {
-            format!(
-                "cannot read {}; remove it or run the flow again",
-                path.display()
-            )
-        })?;
-        Ok(Some(costs).filter(|costs| costs.searches > 0))
+        found.sort_by(|a, b| b.0.cmp(&a.0));
+        Ok(found.into_iter().map(|(_, costs)| costs).collect())
     }
 
-    // The count's line on where its figures come from.
+    // The newest run of the flow that measured constraint searches.
+    pub fn last(root: &Path, flow: &str) -> Result<Option<Costs>> {
+        Ok(Costs::of_flow(root, flow)?
+            .into_iter()
+            .find(|costs| costs.searches > 0))
+    }
+
+    // The audit's line on where its figures come from, all of one run.
     pub fn source(costs: Option<&Costs>) -> String {
         match costs {
             Some(costs) => format!("constraint searches counted at {:.1} transients and check points at {:.1}, as run {} measured them", costs.per_search(), costs.per_check(), costs.run),
             None => format!("constraint searches counted at {SEARCH_TRANSIENTS} transients and check points at 2, since no earlier run of the flow measured them"),
         }
+    }
+}
+
+// A run name taken apart: FLOW-COMMIT-DATE-N, where the flow may hold dashes of its own.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct RunId {
+    pub flow: String,
+    pub commit: String,
+    pub date: String,
+    pub serial: usize,
+}
+
+impl RunId {
+    pub fn parse(run: &str) -> Option<RunId> {
+        let digits = |word: &str, length: usize| {
+            word.len() == length && word.chars().all(|c| c.is_ascii_digit())
+        };
+        let words: Vec<&str> = run.split('-').collect();
+        let (serial, words) = words.split_last()?;
+        if serial.is_empty() || !serial.chars().all(|c| c.is_ascii_digit()) {
+            return None;
+        }
+        let (date, words) = match words {
+            [rest @ .., "nodate"] => ("nodate".to_string(), rest),
+            [rest @ .., year, month, day]
+                if digits(year, 4) && digits(month, 2) && digits(day, 2) =>
+            {
+                (format!("{year}-{month}-{day}"), rest)
+            }
+            _ => return None,
+        };
+        let (commit, flow) = words.split_last()?;
+        let flow = flow.join("-");
+        let hex = commit.len() == 7 && commit.chars().all(|c| c.is_ascii_hexdigit());
+        if flow.is_empty() || !(hex || *commit == "nocommit") {
+            return None;
+        }
+        Some(RunId {
+            flow,
+            commit: commit.to_string(),
+            date,
+            serial: serial.parse().ok()?,
+        })
+    }
+}
+
+// One figure of the count, with the run that measured it; none where the default stands.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Figure {
+    pub value: f64,
+    pub run: Option<String>,
+}
+
+impl Figure {
+    fn describe(&self, what: &str, flow: &str) -> String {
+        match &self.run {
+            Some(run) => format!(
+                "{what} at {:.1} transients, the mean of run {run}",
+                self.value
+            ),
+            None => format!(
+                "{what} at the default {} transients, since no run of flow {flow} measured one",
+                self.value
+            ),
+        }
+    }
+}
+
+// The mean costs a count is estimated at, each figure from the newest run of the flow that measured it.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Estimate {
+    pub search: Figure,
+    pub check: Figure,
+}
+
+impl Default for Estimate {
+    fn default() -> Self {
+        Estimate {
+            search: Figure {
+                value: SEARCH_TRANSIENTS as f64,
+                run: None,
+            },
+            check: Figure {
+                value: 2.0,
+                run: None,
+            },
+        }
+    }
+}
+
+impl Estimate {
+    pub fn newest(root: &Path, flow: &str) -> Result<Estimate> {
+        let runs = Costs::of_flow(root, flow)?;
+        let mut estimate = Estimate::default();
+        if let Some(costs) = runs.iter().find(|costs| costs.searches > 0) {
+            estimate.search = Figure {
+                value: costs.per_search(),
+                run: Some(costs.run.clone()),
+            };
+        }
+        if let Some(costs) = runs.iter().find(|costs| costs.checks > 0) {
+            estimate.check = Figure {
+                value: costs.per_check(),
+                run: Some(costs.run.clone()),
+            };
+        }
+        Ok(estimate)
+    }
+
+    // The figures as the count and the run's summary name them.
+    pub fn source(&self, flow: &str) -> String {
+        format!(
+            "{}, and {}",
+            self.search.describe("a constraint search", flow),
+            self.check.describe("a check point", flow)
+        )
     }
 }
 
@@ -901,13 +1015,25 @@ fn check_count(n1: usize, n2: usize) -> usize {
 }
 
 // A constraint table of n1 x n2 entries: a search an entry, an ample run a row, and its check points.
-fn constraint_transients(n1: usize, n2: usize, costs: Option<&Costs>) -> usize {
-    let (per_search, per_check) = match costs {
-        Some(costs) => (costs.per_search(), costs.per_check()),
-        None => (SEARCH_TRANSIENTS as f64, 2.0),
-    };
-    ((n1 * n2) as f64 * per_search + n1 as f64 + check_count(n1, n2) as f64 * per_check).ceil()
-        as usize
+fn constraint_transients(n1: usize, n2: usize, estimate: &Estimate) -> usize {
+    ((n1 * n2) as f64 * estimate.search.value
+        + n1 as f64
+        + check_count(n1, n2) as f64 * estimate.check.value)
+        .ceil() as usize
+}
+
+// The two ends of the count: every table at its shipped grid, and every table grown by the most index
+// values the method allows. Neither is a bound, since searches are counted at a mean.
+pub const BEFORE: &str = "before insertion";
+pub const MOST: &str = "with the most insertions";
+
+// The transients of the rows at one end of the count.
+pub fn total(rows: &[(String, String, String, usize)], end: &str) -> usize {
+    let other = if end == BEFORE { MOST } else { BEFORE };
+    rows.iter()
+        .filter(|row| !row.2.ends_with(other))
+        .map(|row| row.3)
+        .sum()
 }
 
 pub fn count(
@@ -916,7 +1042,7 @@ pub fn count(
     corners: &[CornerData],
     parts: &[Part],
     filters: &[String],
-    costs: Option<&Costs>,
+    estimate: &Estimate,
 ) -> Result<Vec<(String, String, String, usize)>> {
     let method = &flow.method;
     let mut rows = Vec::new();
@@ -941,8 +1067,8 @@ pub fn count(
                     * ((n1 + method.delay_inserts) * (n2 + method.delay_inserts) * 4
                         + method.delay_unseen);
             }
-            row("delay and slew, before insertion".to_string(), before);
-            row("delay and slew, at most".to_string(), most);
+            row(format!("delay and slew, {BEFORE}"), before);
+            row(format!("delay and slew, {MOST}"), most);
         }
 
         if !work.checks.is_empty() {
@@ -963,16 +1089,16 @@ pub fn count(
                     format!("{tables} tables, {states} searches an entry")
                 };
                 row(
-                    format!("setup and hold, {label}, before insertion"),
-                    states * constraint_transients(c1, c2, costs),
+                    format!("setup and hold, {label}, {BEFORE}"),
+                    states * constraint_transients(c1, c2, estimate),
                 );
                 let (i1, i2) = (
                     c1 + method.constraint_inserts,
                     c2 + method.constraint_inserts,
                 );
                 row(
-                    format!("setup and hold, {label}, at most"),
-                    states * constraint_transients(i1, i2, costs),
+                    format!("setup and hold, {label}, {MOST}"),
+                    states * constraint_transients(i1, i2, estimate),
                 );
             }
             let searches: usize = work
@@ -984,12 +1110,12 @@ pub fn count(
             if searches > 0 {
                 let p1 = grids.pulse_slews.len();
                 row(
-                    format!("pulse width, {searches} searches an entry, before insertion"),
-                    searches * constraint_transients(p1, 1, costs),
+                    format!("pulse width, {searches} searches an entry, {BEFORE}"),
+                    searches * constraint_transients(p1, 1, estimate),
                 );
                 row(
-                    format!("pulse width, {searches} searches an entry, at most"),
-                    searches * constraint_transients(p1 + method.pulse_inserts, 1, costs),
+                    format!("pulse width, {searches} searches an entry, {MOST}"),
+                    searches * constraint_transients(p1 + method.pulse_inserts, 1, estimate),
                 );
             }
         }
@@ -1027,13 +1153,13 @@ pub fn count_table(
         ]
     }));
     lines.push([
-        "total before insertion".into(),
+        format!("estimated total {BEFORE}"),
         String::new(),
         String::new(),
         expected.to_string(),
     ]);
     lines.push([
-        "total at most".into(),
+        format!("estimated total {MOST}"),
         String::new(),
         String::new(),
         most.to_string(),
@@ -1079,37 +1205,33 @@ pub fn run(options: &Options) -> Result<()> {
     let corners = read_corners(&description, &corners_selected)?;
 
     let root = std::env::current_dir()?;
-    let costs = Costs::last(&root, &flow.name)?;
+    let estimate = Estimate::newest(&root, &flow.name)?;
     let rows = count(
         &flow,
         &description,
         &corners,
         &parts,
         &options.arcs,
-        costs.as_ref(),
+        &estimate,
     )?;
-    println!("{}", Costs::source(costs.as_ref()));
-    let expected: usize = rows
-        .iter()
-        .filter(|row| !row.2.contains("at most"))
-        .map(|row| row.3)
-        .sum();
-    let most: usize = rows
-        .iter()
-        .filter(|row| !row.2.contains("before insertion"))
-        .map(|row| row.3)
-        .sum();
-    print!("{}", count_table(&rows, expected, most));
+    let (expected, most) = (total(&rows, BEFORE), total(&rows, MOST));
     if options.count {
+        println!("estimated with {}", estimate.source(&flow.name));
+        print!("{}", count_table(&rows, expected, most));
         return Ok(());
     }
 
-    // A filtered run merges into the libraries it rewrites, so they are read before anything runs.
+    // CHECKS BEFORE ANY WORKER STARTS
+    let writes = library_corners(&parts);
+    refuse_foreign_cells(&root, &flow, &description, &writes)?;
     let partial = !options.arcs.is_empty() || !options.cells.is_empty();
     let mut previous: BTreeMap<(String, String), Earlier> = BTreeMap::new();
     if partial {
         previous = earlier_libraries(&root, &flow, &description, &parts, &options.arcs)?;
     }
+    check_outputs(&root, &writes)?;
+    println!("estimated with {}", estimate.source(&flow.name));
+    print!("{}", count_table(&rows, expected, most));
 
     let started = std::time::Instant::now();
     let engine = Engine::start(
@@ -1127,8 +1249,8 @@ pub fn run(options: &Options) -> Result<()> {
         Some(most),
         std::io::IsTerminal::is_terminal(&std::io::stderr()),
     )?)?;
-    if let Some(costs) = &costs {
-        sim.set_search_transients(costs.per_search().ceil() as usize);
+    if estimate.search.run.is_some() {
+        sim.set_search_transients(estimate.search.value.ceil() as usize);
     }
     let engine = &engine;
     let lef = cells::expand(&description.kit.lef)?;
@@ -1160,46 +1282,44 @@ pub fn run(options: &Options) -> Result<()> {
     })?;
     sim.finish_progress();
 
-    // LIBRARIES AND THE RUN'S RECORD
-    let liberty_dir = root.join("build/liberty");
-    std::fs::create_dir_all(&liberty_dir)?;
+    // LIBRARIES AND LEFT-OUT LISTS
+    let mut files = Vec::new();
     let mut misses = Vec::new();
-    for library in &flow.libraries {
-        for corner in corners.iter().filter(|corner| {
-            parts
-                .iter()
-                .any(|part| part.library == library.name && part.corner == corner.name)
-        }) {
-            let at_corner: Vec<&CellResult> = results
-                .iter()
-                .filter(|result| result.library == library.name && result.corner == corner.name)
-                .collect();
-            let conditions = conditions(corner, &method)?;
-            let path = liberty_path(&root, &library.name, &corner.name);
-            let earlier = previous.get(&(library.name.clone(), corner.name.clone()));
-            let (written, corner_misses) = write::library(
-                &library.name,
-                &conditions,
-                &description,
-                &library.cells,
-                &at_corner,
-                earlier.map(|earlier| &earlier.library),
-            )?;
-            misses.extend(corner_misses);
-            let runs = write::cell_runs_after(
-                &written,
-                &description,
-                &at_corner,
-                run,
-                earlier
-                    .map(|earlier| earlier.runs.as_slice())
-                    .unwrap_or(&[]),
-            )?;
-            std::fs::write(&path, write::library_text(&written, &runs)?)
-                .with_context(|| format!("cannot write {}", path.display()))?;
-            eprintln!("wrote {}", path.display());
-        }
+    for (library_name, corner_name) in &writes {
+        let library = flow
+            .libraries
+            .iter()
+            .find(|library| &library.name == library_name)
+            .ok_or_else(|| anyhow!("library {library_name} is not in flow {}", flow.name))?;
+        let corner = corners
+            .iter()
+            .find(|corner| &corner.name == corner_name)
+            .ok_or_else(|| anyhow!("corner {corner_name} was not read"))?;
+        let at_corner: Vec<&CellResult> = results
+            .iter()
+            .filter(|result| &result.library == library_name && &result.corner == corner_name)
+            .collect();
+        let here: Vec<Part> = parts
+            .iter()
+            .filter(|part| &part.library == library_name && &part.corner == corner_name)
+            .cloned()
+            .collect();
+        let staged = stage_library(
+            &root,
+            library,
+            &conditions(corner, &method)?,
+            &description,
+            &at_corner,
+            previous.get(&(library_name.clone(), corner_name.clone())),
+            &measured_slots(&description, &here, &options.arcs)?,
+            run,
+        )?;
+        misses.extend(staged.misses);
+        files.push(staged.library);
+        files.push(staged.left_out);
     }
+
+    // THE RUN'S RECORD
     let mut record = write::record(run, &description, &results, &misses, &method)?;
     let elapsed = started.elapsed().as_secs();
     let simulated = sim.runs.load(std::sync::atomic::Ordering::Relaxed);
@@ -1211,7 +1331,11 @@ pub fn run(options: &Options) -> Result<()> {
         elapsed % 60,
         engine.workers
     ));
-    std::fs::write(run_dir.join("summary.md"), &record)?;
+    record.push_str(&format!(
+        "Its {} transients stand against the count's estimate of {expected} {BEFORE} and {most} {MOST}, made with {}.\n",
+        simulated + cached,
+        estimate.source(&flow.name)
+    ));
     let costs = Costs {
         simulated: Some(simulated),
         cached: Some(cached),
@@ -1219,10 +1343,6 @@ pub fn run(options: &Options) -> Result<()> {
         workers: Some(engine.workers),
         ..Costs::of(run, &results)
     };
-    std::fs::write(
-        run_dir.join("costs.json"),
-        serde_json::to_string_pretty(&costs)?,
-    )?;
 
     // Each table's refinement, step by step, beside the summary.
     let logs = run_dir.join("tables");
@@ -1257,25 +1377,27 @@ pub fn run(options: &Options) -> Result<()> {
                 .with_context(|| format!("cannot write {}", path.display()))?;
         }
     }
-    let listing = misses.join("\n") + if misses.is_empty() { "" } else { "\n" };
-    std::fs::write(run_dir.join("misses.txt"), &listing)?;
+    std::fs::write(run_dir.join("misses.txt"), listing(&misses))?;
 
-    // Only a whole run of the flow starts the left-out list; a narrower one keeps it current.
-    let left_out = liberty_dir.join("left_out.txt");
-    if !partial && options.corners.is_empty() {
-        std::fs::write(&left_out, &listing)?;
-    } else if left_out.is_file() {
-        renew_left_out(
-            &left_out,
-            &measured_slots(&description, &parts, &options.arcs)?,
-            &misses,
-        )?;
+    // The summary and costs go in before any library is renamed into place, so that every run a
+    // library names has its record.
+    place(&files, || {
+        let summary = run_dir.join("summary.md");
+        std::fs::write(&summary, &record)
+            .with_context(|| format!("cannot write {}", summary.display()))?;
+        let path = run_dir.join("costs.json");
+        std::fs::write(&path, serde_json::to_string_pretty(&costs)?)
+            .with_context(|| format!("cannot write {}", path.display()))
+    })?;
+    for (path, _) in &files {
+        eprintln!(
+            "wrote {}",
+            path.strip_prefix(&root).unwrap_or(path).display()
+        );
     }
     println!("{record}");
     println!(
-        "run {run}: {} transients simulated, {} taken from the cache, {} bench loads; record {}; cache {} bytes",
-        sim.runs.load(std::sync::atomic::Ordering::Relaxed),
-        sim.hits.load(std::sync::atomic::Ordering::Relaxed),
+        "run {run}: {simulated} transients simulated, {cached} taken from the cache, {} bench loads; record {}; cache {} bytes",
         sim.pool.loads(),
         run_dir.join("summary.md").strip_prefix(&root).unwrap_or(&run_dir.join("summary.md")).display(),
         cache::size(&root.join("build/cache"))?
@@ -1283,10 +1405,301 @@ pub fn run(options: &Options) -> Result<()> {
     Ok(())
 }
 
-// A library that a filtered run merges into, with the runs each of its cells names.
+// Each library and corner that a run writes, in the flow's order.
+pub fn library_corners(parts: &[Part]) -> Vec<(String, String)> {
+    let mut found: Vec<(String, String)> = Vec::new();
+    for part in parts {
+        let pair = (part.library.clone(), part.corner.clone());
+        if !found.contains(&pair) {
+            found.push(pair);
+        }
+    }
+    found
+}
+
+// LEFT-OUT LISTS
+// Lines as the list holds them, each ended by a newline.
+pub fn listing(lines: &[String]) -> String {
+    lines.iter().map(|line| format!("{line}\n")).collect()
+}
+
+// Every line of a library's list must be CELL/CORNER/SLOT: reason, for a cell of that library at its
+// own corner.
+pub fn check_left_out(text: &str, origin: &str, cells: &[String], corner: &str) -> Result<()> {
+    for (index, line) in text.lines().enumerate() {
+        let fields = line.split_once(": ").and_then(|(label, reason)| {
+            let mut parts = label.splitn(3, '/');
+            Some((parts.next()?, parts.next()?, parts.next()?, reason))
+        });
+        let fits = fields.is_some_and(|(cell, at, slot, reason)| {
+            cells.iter().any(|name| name == cell)
+                && at == corner
+                && !slot.is_empty()
+                && !reason.trim().is_empty()
+        });
+        if !fits {
+            bail!(
+                "{origin} line {}: '{line}' is not a line CELL/CORNER/SLOT: reason of a cell of this library at {corner}",
+                index + 1
+            );
+        }
+    }
+    Ok(())
+}
+
+// One library file and its left-out list as a run writes them, with what was left out.
+pub struct Staged {
+    pub library: (PathBuf, String),
+    pub left_out: (PathBuf, String),
+    pub misses: Vec<String>,
+}
+
+// A library merged into an earlier file merges into its list too: the lines of what the run measured
+// give way and every other line stays. Otherwise the list is rewritten whole.
+pub fn stage_library(
+    root: &Path,
+    library: &Library,
+    conditions: &Conditions,
+    description: &Description,
+    results: &[&CellResult],
+    earlier: Option<&Earlier>,
+    measured: &[String],
+    run: &str,
+) -> Result<Staged> {
+    let corner = &conditions.corner;
+    let (written, misses) = write::library(
+        &library.name,
+        conditions,
+        description,
+        &library.cells,
+        results,
+        earlier.map(|earlier| &earlier.library),
+    )?;
+    let runs = write::cell_runs_after(
+        &written,
+        description,
+        results,
+        run,
+        earlier
+            .map(|earlier| earlier.runs.as_slice())
+            .unwrap_or(&[]),
+    )?;
+    let list = match earlier.and_then(|earlier| earlier.left_out.as_deref()) {
+        Some(before) => merge_left_out(before, measured, &misses),
+        None => listing(&misses),
+    };
+    let path = left_out_path(root, &library.name, corner);
+    check_left_out(
+        &list,
+        &path.display().to_string(),
+        &full_names(description, &library.cells)?,
+        corner,
+    )?;
+    Ok(Staged {
+        library: (
+            liberty_path(root, &library.name, corner),
+            write::library_text(&written, &runs)?,
+        ),
+        left_out: (path, list),
+        misses,
+    })
+}
+
+fn full_names(description: &Description, cells: &[String]) -> Result<Vec<String>> {
+    cells
+        .iter()
+        .map(|short| Ok(description.full_name(description.cell(short)?)))
+        .collect()
+}
+
+// Each file goes to a temporary beside it first. Once all are written, `between` runs, and only then
+// are they renamed into place, so a failure up to that point leaves every earlier file as it was.
+pub fn place(files: &[(PathBuf, String)], between: impl FnOnce() -> Result<()>) -> Result<()> {
+    let mut temporaries: Vec<(PathBuf, &Path)> = Vec::new();
+    let stage = || -> Result<()> {
+        for (path, text) in files {
+            let (Some(folder), Some(name)) = (path.parent(), path.file_name()) else {
+                bail!("{} names no file in a folder", path.display());
+            };
+            std::fs::create_dir_all(folder)
+                .with_context(|| format!("cannot create {}", folder.display()))?;
+            let temporary = folder.join(format!(
+                ".{}.{}.tmp",
+                name.to_string_lossy(),
+                std::process::id()
+            ));
+            std::fs::write(&temporary, text)
+                .with_context(|| format!("cannot write {}", temporary.display()))?;
+            temporaries.push((temporary, path));
+        }
+        between()
+    };
+    if let Err(error) = stage() {
+        for (temporary, _) in &temporaries {
+            std::fs::remove_file(temporary).ok();
+        }
+        return Err(error);
+    }
+    for (temporary, path) in &temporaries {
+        std::fs::rename(temporary, path).with_context(|| {
+            format!("cannot move {} to {}", temporary.display(), path.display())
+        })?;
+    }
+    Ok(())
+}
+
+// OUTPUTS
+// Every library file and list the run writes, and its run folder, must be writable before a worker
+// starts, since a run that fails after its simulations has nothing to show for them.
+pub fn check_outputs(root: &Path, writes: &[(String, String)]) -> Result<()> {
+    for (library, corner) in writes {
+        writable_file(&liberty_path(root, library, corner))?;
+        writable_file(&left_out_path(root, library, corner))?;
+    }
+    writable_folder(&root.join("build/runs"))
+}
+
+fn writable_file(path: &Path) -> Result<()> {
+    if path.is_dir() {
+        bail!(
+            "{} is a folder where the run writes a file; remove it",
+            path.display()
+        );
+    }
+    if path.exists() {
+        std::fs::OpenOptions::new()
+            .append(true)
+            .open(path)
+            .with_context(|| format!("cannot write {}", path.display()))?;
+    }
+    let folder = path
+        .parent()
+        .ok_or_else(|| anyhow!("{} has no folder", path.display()))?;
+    writable_folder(folder)
+}
+
+// A folder that does not exist yet must have a folder as its nearest existing ancestor, and that
+// ancestor must take a new file.
+fn writable_folder(folder: &Path) -> Result<()> {
+    let mut existing = folder;
+    while std::fs::symlink_metadata(existing).is_err() {
+        existing = existing
+            .parent()
+            .ok_or_else(|| anyhow!("no part of {} exists", folder.display()))?;
+    }
+    if !existing.is_dir() {
+        bail!(
+            "{} is not a folder, so the run can not write {}",
+            existing.display(),
+            folder.display()
+        );
+    }
+    let probe = existing.join(format!(".ogrin-probe-{}", std::process::id()));
+    std::fs::write(&probe, "")
+        .with_context(|| format!("cannot write in {}", existing.display()))?;
+    std::fs::remove_file(&probe).with_context(|| format!("cannot remove {}", probe.display()))
+}
+
+// FOREIGN CELLS
+// A run writes each library from its own flow's list of cells, so a file that holds another cell would
+// lose it. Such a file is refused, naming the flows under flows/ that do name the cell there.
+pub fn refuse_foreign_cells(
+    root: &Path,
+    flow: &Flow,
+    description: &Description,
+    writes: &[(String, String)],
+) -> Result<()> {
+    for (library_name, corner) in writes {
+        let Some(library) = flow
+            .libraries
+            .iter()
+            .find(|library| &library.name == library_name)
+        else {
+            continue;
+        };
+        let path = liberty_path(root, library_name, corner);
+        if !path.is_file() {
+            continue;
+        }
+        let shown = path
+            .strip_prefix(root)
+            .unwrap_or(&path)
+            .display()
+            .to_string();
+        let held = liberty::parse_file(&path).with_context(|| {
+            format!("cannot read the cells of {shown}, which this run would write over; remove it or mend it")
+        })?;
+        let named = full_names(description, &library.cells)?;
+        let foreign: Vec<String> = held
+            .groups("cell")
+            .filter_map(Group::name)
+            .filter(|name| !named.iter().any(|ours| ours == name))
+            .map(str::to_string)
+            .collect();
+        if foreign.is_empty() {
+            continue;
+        }
+        let it = if foreign.len() == 1 { "it" } else { "them" };
+        let owners = flows_naming(root, description, library_name, corner, &foreign);
+        let owners = match owners.len() {
+            0 => format!("no flow under flows/ names {it} there"),
+            1 => format!("{} names {it} there", owners[0]),
+            _ => format!("{} name {it} there", owners.join(" and ")),
+        };
+        bail!(
+            "{shown} holds {}, which library {library_name} of flow {} does not name, so this run would drop {it} from the file; {owners}. Run a flow that names {it}, or give this flow's library another name",
+            foreign.join(", "),
+            flow.name
+        );
+    }
+    Ok(())
+}
+
+// The flows under flows/ whose library of this name names any of these cells at this corner.
+fn flows_naming(
+    root: &Path,
+    description: &Description,
+    library: &str,
+    corner: &str,
+    cells: &[String],
+) -> Vec<String> {
+    let mut paths: Vec<PathBuf> = std::fs::read_dir(root.join("flows"))
+        .into_iter()
+        .flatten()
+        .flatten()
+        .map(|entry| entry.path())
+        .filter(|path| {
+            path.extension()
+                .is_some_and(|extension| extension == "toml")
+        })
+        .collect();
+    paths.sort();
+    let mut found = Vec::new();
+    for path in paths {
+        let Ok(other) = Flow::read(Some(&path)) else {
+            continue;
+        };
+        let names = other.libraries.iter().any(|held| {
+            held.name == library
+                && held.corners.iter().any(|at| at == corner)
+                && full_names(description, &held.cells)
+                    .is_ok_and(|names| names.iter().any(|name| cells.contains(name)))
+        });
+        if names {
+            let shown = path.strip_prefix(root).unwrap_or(&path).display();
+            found.push(format!("flow {} ({shown})", other.name));
+        }
+    }
+    found
+}
+
+// A library that a filtered run merges into, with the runs each of its cells names and its left-out
+// list. The list is none where the run measures the whole library at that corner, so that it is
+// written whole.
 pub struct Earlier {
     pub library: Group,
     pub runs: Vec<(String, Vec<String>)>,
+    pub left_out: Option<String>,
 }
 
 // The libraries a filtered run merges into. Each must exist and hold every group that the run leaves
@@ -1325,15 +1738,15 @@ pub fn earlier_libraries(
                 .collect::<Result<_>>()?;
 
             // A run that measures the whole library needs none before it.
+            let whole = write::unheld(
+                description,
+                &library.cells,
+                &measured,
+                &Group::new("library", Vec::new()),
+            )?
+            .is_empty();
             if !path.is_file() {
-                if write::unheld(
-                    description,
-                    &library.cells,
-                    &measured,
-                    &Group::new("library", Vec::new()),
-                )?
-                .is_empty()
-                {
+                if whole {
                     continue;
                 }
                 bail!("{shown} is not written yet, and a run filtered by --cell or --arc only rewrites part of a library: a whole run of library {} at {corner} (--corner {corner} without --cell or --arc) writes it first", library.name);
@@ -1358,16 +1771,50 @@ pub fn earlier_libraries(
             if !unnamed.is_empty() {
                 bail!("{shown} names no run for {}, which this filtered run would keep in whole or in part; a whole run of library {} at {corner} (--corner {corner} without --cell or --arc) writes it with the run of every cell", unnamed.join(", "), library.name);
             }
+            let left_out = if whole {
+                None
+            } else {
+                Some(earlier_left_out(root, description, library, &corner)?)
+            };
             found.insert(
                 (library.name.clone(), corner),
                 Earlier {
                     library: earlier,
                     runs,
+                    left_out,
                 },
             );
         }
     }
     Ok(found)
+}
+
+// The list beside a library that a filtered run merges into must be there and read cleanly, since the
+// run keeps every line of what it does not measure.
+pub fn earlier_left_out(
+    root: &Path,
+    description: &Description,
+    library: &Library,
+    corner: &str,
+) -> Result<String> {
+    let path = left_out_path(root, &library.name, corner);
+    let shown = path
+        .strip_prefix(root)
+        .unwrap_or(&path)
+        .display()
+        .to_string();
+    if !path.is_file() {
+        bail!("{shown} is missing, and this filtered run merges into the library beside it: a whole run of library {} at {corner} (--corner {corner} without --cell or --arc) writes both", library.name);
+    }
+    let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {shown}"))?;
+    check_left_out(
+        &text,
+        &shown,
+        &full_names(description, &library.cells)?,
+        corner,
+    )
+    .context("the left-out list that this filtered run merges into is garbled; a whole run of the library rewrites it")?;
+    Ok(text)
 }
 
 // A library that a filtered run rewrites must read cleanly and be the one of its name and corner.
@@ -1798,12 +2245,18 @@ mod tests {
         .unwrap();
         let total = |filters: &[&str]| -> usize {
             let filters: Vec<String> = filters.iter().map(|filter| filter.to_string()).collect();
-            count(&flow, &description, &corners, &parts, &filters, None)
-                .unwrap()
-                .iter()
-                .filter(|row| !row.2.contains("at most"))
-                .map(|row| row.3)
-                .sum()
+            total(
+                &count(
+                    &flow,
+                    &description,
+                    &corners,
+                    &parts,
+                    &filters,
+                    &Estimate::default(),
+                )
+                .unwrap(),
+                BEFORE,
+            )
         };
         let (whole, clock, setup, leakage) = (
             total(&[]),
@@ -1873,20 +2326,14 @@ mod tests {
         };
         let stale = std::fs::read_to_string("tests/cases/left_out/stale.txt").unwrap();
         let kept = "sky130_fd_sc_hd__dlclkp_1/ff_n40C_1v95/GATE/setup_rising/rise_constraint: left out, constraint off by 3.25 ps\n";
-        let folder = std::env::temp_dir().join(format!("ogrin-left-out-{}", std::process::id()));
-        std::fs::create_dir_all(&folder).unwrap();
-        let path = folder.join("left_out.txt");
         let renewed = |parts: &[Part], arcs: &[&str], misses: &[&str]| -> String {
-            std::fs::write(&path, &stale).unwrap();
             let arcs: Vec<String> = arcs.iter().map(|arc| arc.to_string()).collect();
             let misses: Vec<String> = misses.iter().map(|miss| miss.to_string()).collect();
-            renew_left_out(
-                &path,
+            let text = merge_left_out(
+                &stale,
                 &measured_slots(&description, parts, &arcs).unwrap(),
                 &misses,
-            )
-            .unwrap();
-            let text = std::fs::read_to_string(&path).unwrap();
+            );
             crate::pending::parse_left_out(&text, "left_out.txt").unwrap();
             text
         };
@@ -1932,7 +2379,7 @@ mod tests {
             "{setup_only}"
         );
 
-        // the list ends up empty but present, and a missing one is an error
+        // the list ends up empty
         let ff = renewed(
             &[
                 part("dlclkp_1", "ff_n40C_1v95"),
@@ -1946,12 +2393,6 @@ mod tests {
         assert!(crate::pending::parse_left_out(&ff, "left_out.txt")
             .unwrap()
             .is_empty());
-        std::fs::remove_file(&path).unwrap();
-        assert!(renew_left_out(&path, &[], &[])
-            .unwrap_err()
-            .to_string()
-            .contains("cannot read"));
-        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     // --count takes its figures from the newest costs.json of the flow's runs, whatever their names.
@@ -2006,8 +2447,12 @@ mod tests {
         assert_eq!(Costs::source(Some(&last)), "constraint searches counted at 5.0 transients and check points at 1.8, as run ci-bbbbbbb-2026-12-20-1 measured them");
 
         // a 3 x 3 table: 9 searches, 3 ample runs and 12 check points
-        assert_eq!(constraint_transients(3, 3, Some(&last)), 45 + 3 + 22);
-        assert_eq!(constraint_transients(3, 3, None), 99 + 3 + 24);
+        let estimate = Estimate::newest(&root, "ci").unwrap();
+        assert_eq!(constraint_transients(3, 3, &estimate), 45 + 3 + 22);
+        assert_eq!(
+            constraint_transients(3, 3, &Estimate::default()),
+            99 + 3 + 24
+        );
         write(&dear.run, &dear);
         assert_eq!(Costs::last(&root, "ci").unwrap().unwrap(), dear);
 
@@ -2125,6 +2570,7 @@ mod tests {
         .unwrap();
 
         std::fs::write(&path, &sample).unwrap();
+        std::fs::write(left_out_path(&root, "ogrin", "tt_025C_1v80"), "").unwrap();
         let error = format!(
             "{:#}",
             earlier_libraries(&root, &flow, &description, &parts, &[])
@@ -2211,5 +2657,395 @@ mod tests {
             error.ends_with("cell clkinv_1 is named twice in library mine"),
             "{error}"
         );
+    }
+
+    #[test]
+    fn run_names_are_taken_apart_from_the_right() {
+        let id = RunId::parse("ci-x-62621d1-2026-12-21-12").unwrap();
+        assert_eq!(
+            id,
+            RunId {
+                flow: "ci-x".into(),
+                commit: "62621d1".into(),
+                date: "2026-12-21".into(),
+                serial: 12
+            }
+        );
+        assert_eq!(RunId::parse("ci-62621d1-2026-12-21-1").unwrap().flow, "ci");
+        assert_eq!(
+            RunId::parse("ci-nocommit-nodate-3").unwrap(),
+            RunId {
+                flow: "ci".into(),
+                commit: "nocommit".into(),
+                date: "nodate".into(),
+                serial: 3
+            }
+        );
+        for odd in [
+            "ci-62621d1-2026-12-21",
+            "ci-62621d1-2026-12-21-x",
+            "ci-62621d1-2026-12-21-",
+            "ci-62621g1-2026-12-21-1",
+            "ci-62621d-2026-12-21-1",
+            "ci-62621d1-2026-1-21-1",
+            "62621d1-2026-12-21-1",
+            "-62621d1-2026-12-21-1",
+            "",
+        ] {
+            assert_eq!(RunId::parse(odd), None, "{odd}");
+        }
+    }
+
+    fn write_costs(root: &Path, costs: &Costs) {
+        let folder = root.join("build/runs").join(&costs.run);
+        std::fs::create_dir_all(&folder).unwrap();
+        std::fs::write(
+            folder.join("costs.json"),
+            serde_json::to_string(costs).unwrap(),
+        )
+        .unwrap();
+        std::thread::sleep(std::time::Duration::from_millis(20));
+    }
+
+    fn costs(
+        run: &str,
+        searches: usize,
+        search_runs: usize,
+        checks: usize,
+        check_runs: usize,
+    ) -> Costs {
+        Costs {
+            run: run.into(),
+            searches,
+            search_runs,
+            checks,
+            check_runs,
+            ..Costs::default()
+        }
+    }
+
+    // A flow whose name starts the same way is another flow, whichever of the two ran last.
+    #[test]
+    fn count_takes_no_figure_from_a_flow_that_starts_the_same_way() {
+        let root = std::env::temp_dir().join(format!("ogrin-prefix-{}", std::process::id()));
+        let ours = costs("ci-aaaaaaa-2026-12-20-1", 10, 50, 10, 30);
+        let theirs = costs("ci-x-bbbbbbb-2026-12-21-1", 10, 200, 10, 90);
+        write_costs(&root, &ours);
+        write_costs(&root, &theirs);
+        assert_eq!(Costs::last(&root, "ci").unwrap(), Some(ours.clone()));
+        assert_eq!(Costs::last(&root, "ci-x").unwrap(), Some(theirs.clone()));
+        let estimate = Estimate::newest(&root, "ci").unwrap();
+        assert_eq!(estimate.search.run.as_deref(), Some(ours.run.as_str()));
+        assert_eq!((estimate.search.value, estimate.check.value), (5.0, 3.0));
+
+        // the other order on disk
+        write_costs(&root, &ours);
+        let estimate = Estimate::newest(&root, "ci-x").unwrap();
+        assert_eq!((estimate.search.value, estimate.check.value), (20.0, 9.0));
+        assert_eq!(Estimate::newest(&root, "c").unwrap(), Estimate::default());
+        std::fs::remove_dir_all(&root).unwrap();
+    }
+
+    // Each figure comes from the newest run that measured it: a run of the delay arcs alone measures
+    // neither, and a run of pulse tables alone measures searches but no check point.
+    #[test]
+    fn each_count_figure_comes_from_the_newest_run_that_measured_it() {
+        let root = std::env::temp_dir().join(format!("ogrin-figures-{}", std::process::id()));
+        let whole = costs("ci-aaaaaaa-2026-12-20-1", 100, 900, 50, 120);
+        let pulse = costs("ci-aaaaaaa-2026-12-20-2", 10, 300, 0, 0);
+        let delay = costs("ci-aaaaaaa-2026-12-20-3", 0, 0, 0, 0);
+        for run in [&whole, &pulse, &delay] {
+            write_costs(&root, run);
+        }
+        let estimate = Estimate::newest(&root, "ci").unwrap();
+        assert_eq!(
+            estimate,
+            Estimate {
+                search: Figure {
+                    value: 30.0,
+                    run: Some(pulse.run.clone())
+                },
+                check: Figure {
+                    value: 2.4,
+                    run: Some(whole.run.clone())
+                },
+            }
+        );
+        assert_eq!(estimate.source("ci"), "a constraint search at 30.0 transients, the mean of run ci-aaaaaaa-2026-12-20-2, and a check point at 2.4 transients, the mean of run ci-aaaaaaa-2026-12-20-1");
+
+        // a later day wins over a file written later
+        let later = costs("ci-bbbbbbb-2026-12-21-1", 10, 70, 10, 20);
+        write_costs(&root, &later);
+        write_costs(&root, &whole);
+        let estimate = Estimate::newest(&root, "ci").unwrap();
+        assert_eq!(
+            (
+                estimate.search.run.as_deref(),
+                estimate.check.run.as_deref()
+            ),
+            (Some(later.run.as_str()), Some(later.run.as_str()))
+        );
+        std::fs::remove_dir_all(&root).unwrap();
+        assert_eq!(Estimate::newest(&root, "ci").unwrap().source("ci"), "a constraint search at the default 11 transients, since no run of flow ci measured one, and a check point at the default 2 transients, since no run of flow ci measured one");
+    }
+
+    // An earlier list must hold lines of the library's own cells at its own corner only.
+    #[test]
+    fn left_out_lines_must_belong_to_the_library() {
+        let cells = ["sky130_fd_sc_hd__clkinv_1".to_string()];
+        let tt = "tt_025C_1v80";
+        let good = "sky130_fd_sc_hd__clkinv_1/tt_025C_1v80/A-Y: failed, no crossing\n";
+        assert!(check_left_out(good, "list", &cells, tt).is_ok());
+        assert!(check_left_out("", "list", &cells, tt).is_ok());
+        for (bad, line) in [
+            (
+                "sky130_fd_sc_hd__clkinv_1/ff_n40C_1v95/A-Y: failed, no crossing\n",
+                1,
+            ),
+            (
+                "sky130_fd_sc_hd__dlclkp_1/tt_025C_1v80/CLK-GCLK: failed, no crossing\n",
+                1,
+            ),
+            ("sky130_fd_sc_hd__clkinv_1/tt_025C_1v80/A-Y failed\n", 1),
+            ("sky130_fd_sc_hd__clkinv_1/tt_025C_1v80: failed\n", 1),
+            ("sky130_fd_sc_hd__clkinv_1/tt_025C_1v80/A-Y: \n", 1),
+            ("\n", 1),
+        ] {
+            let text = format!("{good}{bad}");
+            let error = check_left_out(&text, "list", &cells, tt)
+                .unwrap_err()
+                .to_string();
+            assert!(
+                error.starts_with(&format!("list line {}:", line + 1)),
+                "{error}"
+            );
+        }
+    }
+
+    // A scratch project folder with the written sample as ogrin at tt_025C_1v80, each cell naming a run.
+    fn sample_project(label: &str) -> PathBuf {
+        let root = std::env::temp_dir().join(format!("ogrin-{label}-{}", std::process::id()));
+        std::fs::create_dir_all(root.join("build/liberty")).unwrap();
+        let mut sample =
+            std::fs::read_to_string("tests/cases/write/ogrin__tt_025C_1v80.lib").unwrap();
+        for cell in ["dlclkp_1", "clkinv_1"] {
+            let opening = format!("    cell (\"sky130_fd_sc_hd__{cell}\") {{\n");
+            sample = sample.replace(
+                &opening,
+                &format!("{opening}        /* measured by run ci-1c7692e-2026-12-20-1 */\n"),
+            );
+        }
+        std::fs::write(liberty_path(&root, "ogrin", "tt_025C_1v80"), sample).unwrap();
+        root
+    }
+
+    // A filtered run keeps the lines of what it does not measure, so it needs the list beside the
+    // library; one that measures the whole library writes the list whole and needs none.
+    #[test]
+    fn a_filtered_run_needs_the_list_of_the_library_it_merges_into() {
+        let root = sample_project("earlier-list");
+        let flow = Flow::read(None).unwrap();
+        let description = Description::for_kit("sky130_fd_sc_hd").unwrap();
+        let tt = ["tt_025C_1v80".to_string()];
+        let inverter = select(&flow, &description, &["clkinv_1".to_string()], &tt).unwrap();
+        let error = format!(
+            "{:#}",
+            earlier_libraries(&root, &flow, &description, &inverter, &[])
+                .err()
+                .unwrap()
+        );
+        assert!(error.starts_with("build/liberty/ogrin__tt_025C_1v80.left_out.txt is missing, and this filtered run merges into the library beside it"), "{error}");
+
+        let list = left_out_path(&root, "ogrin", "tt_025C_1v80");
+        std::fs::write(
+            &list,
+            "sky130_fd_sc_hd__dlxtp_1/tt_025C_1v80/D-Q: failed, no crossing\n",
+        )
+        .unwrap();
+        let error = format!(
+            "{:#}",
+            earlier_libraries(&root, &flow, &description, &inverter, &[])
+                .err()
+                .unwrap()
+        );
+        assert!(
+            error.contains("is garbled") && error.contains("line 1"),
+            "{error}"
+        );
+
+        let line = "sky130_fd_sc_hd__dlclkp_1/tt_025C_1v80/CLK-GCLK: failed, no crossing\n";
+        std::fs::write(&list, line).unwrap();
+        let found = earlier_libraries(&root, &flow, &description, &inverter, &[]).unwrap();
+        let earlier = &found[&("ogrin".to_string(), "tt_025C_1v80".to_string())];
+        assert_eq!(earlier.left_out.as_deref(), Some(line));
+
+        std::fs::remove_file(&list).unwrap();
+        let both = select(
+            &flow,
+            &description,
+            &["clkinv_1".to_string(), "dlclkp_1".to_string()],
+            &tt,
+        )
+        .unwrap();
+        let found = earlier_libraries(&root, &flow, &description, &both, &[]).unwrap();
+        assert_eq!(
+            found[&("ogrin".to_string(), "tt_025C_1v80".to_string())].left_out,
+            None
+        );
+        std::fs::remove_dir_all(&root).unwrap();
+    }
+
+    // A flow whose library takes another flow's name would drop that flow's cells from the file.
+    #[test]
+    fn a_library_file_holding_a_cell_the_flow_does_not_name_is_refused() {
+        let root = sample_project("foreign");
+        let description = Description::for_kit("sky130_fd_sc_hd").unwrap();
+        let mine = Flow::read(Some(Path::new("tests/cases/flows/mine.toml"))).unwrap();
+        let writes = library_corners(&mine.parts());
+        let error = refuse_foreign_cells(&root, &mine, &description, &writes)
+            .unwrap_err()
+            .to_string();
+        assert_eq!(error, "build/liberty/ogrin__tt_025C_1v80.lib holds sky130_fd_sc_hd__dlclkp_1, which library ogrin of flow mine does not name, so this run would drop it from the file; no flow under flows/ names it there. Run a flow that names it, or give this flow's library another name");
+
+        std::fs::create_dir_all(root.join("flows")).unwrap();
+        for name in ["ci", "full", "scan"] {
+            std::fs::copy(
+                format!("flows/{name}.toml"),
+                root.join(format!("flows/{name}.toml")),
+            )
+            .unwrap();
+        }
+        let error = refuse_foreign_cells(&root, &mine, &description, &writes)
+            .unwrap_err()
+            .to_string();
+        assert!(
+            error.contains(
+                "; flow ci (flows/ci.toml) and flow full (flows/full.toml) name it there."
+            ),
+            "{error}"
+        );
+
+        // the flow that names every cell of the file, and a file not there yet
+        let ci = Flow::read(None).unwrap();
+        refuse_foreign_cells(&root, &ci, &description, &library_corners(&ci.parts())).unwrap();
+        std::fs::remove_file(liberty_path(&root, "ogrin", "tt_025C_1v80")).unwrap();
+        refuse_foreign_cells(&root, &mine, &description, &writes).unwrap();
+
+        // a file that can not be read is not written over
+        std::fs::write(
+            liberty_path(&root, "ogrin", "tt_025C_1v80"),
+            "library (x) {",
+        )
+        .unwrap();
+        let error = format!(
+            "{:#}",
+            refuse_foreign_cells(&root, &mine, &description, &writes).unwrap_err()
+        );
+        assert!(
+            error.starts_with("cannot read the cells of build/liberty/ogrin__tt_025C_1v80.lib"),
+            "{error}"
+        );
+        std::fs::remove_dir_all(&root).unwrap();
+    }
+
+    #[test]
+    fn outputs_that_can_not_be_written_are_found_first() {
+        let root = std::env::temp_dir().join(format!("ogrin-outputs-{}", std::process::id()));
+        std::fs::create_dir_all(&root).unwrap();
+        let writes = vec![
+            ("ogrin".to_string(), "tt_025C_1v80".to_string()),
+            ("ogrin_seq".to_string(), "tt_025C_1v80".to_string()),
+        ];
+        check_outputs(&root, &writes).unwrap();
+        assert!(!root.join("build").exists(), "the check made a folder");
+
+        let blocked = liberty_path(&root, "ogrin_seq", "tt_025C_1v80");
+        std::fs::create_dir_all(&blocked).unwrap();
+        let error = check_outputs(&root, &writes).unwrap_err().to_string();
+        assert_eq!(
+            error,
+            format!(
+                "{} is a folder where the run writes a file; remove it",
+                blocked.display()
+            )
+        );
+        std::fs::remove_dir(&blocked).unwrap();
+
+        let list = left_out_path(&root, "ogrin", "tt_025C_1v80");
+        std::fs::create_dir_all(&list).unwrap();
+        assert!(check_outputs(&root, &writes)
+            .unwrap_err()
+            .to_string()
+            .contains(".left_out.txt is a folder"));
+        std::fs::remove_dir(&list).unwrap();
+        check_outputs(&root, &writes).unwrap();
+
+        let runs = root.join("build/runs");
+        std::fs::write(&runs, "").unwrap();
+        assert_eq!(
+            check_outputs(&root, &writes).unwrap_err().to_string(),
+            format!(
+                "{} is not a folder, so the run can not write {}",
+                runs.display(),
+                runs.display()
+            )
+        );
+        std::fs::remove_file(&runs).unwrap();
+
+        std::fs::remove_dir_all(root.join("build")).unwrap();
+        std::fs::write(root.join("build"), "").unwrap();
+        let error = check_outputs(&root, &writes).unwrap_err().to_string();
+        assert!(error.contains("build is not a folder"), "{error}");
+        std::fs::remove_dir_all(&root).unwrap();
+    }
+
+    // Temporaries are removed where the step between them and the renames fails, and the earlier files
+    // keep their text.
+    #[test]
+    fn files_are_placed_only_once_every_one_is_written() {
+        let root = std::env::temp_dir().join(format!("ogrin-place-{}", std::process::id()));
+        let first = root.join("build/liberty/a__tt.lib");
+        let second = root.join("build/liberty/a__tt.left_out.txt");
+        let files = vec![
+            (first.clone(), "new a\n".to_string()),
+            (second.clone(), String::new()),
+        ];
+        std::fs::create_dir_all(first.parent().unwrap()).unwrap();
+        std::fs::write(&first, "old a\n").unwrap();
+        let error = place(&files, || bail!("no summary")).unwrap_err();
+        assert_eq!(error.to_string(), "no summary");
+        assert_eq!(std::fs::read_to_string(&first).unwrap(), "old a\n");
+        assert!(!second.exists());
+        assert_eq!(
+            std::fs::read_dir(first.parent().unwrap()).unwrap().count(),
+            1
+        );
+
+        let mut between = false;
+        place(&files, || {
+            between = true;
+            assert_eq!(std::fs::read_to_string(&first).unwrap(), "old a\n");
+            Ok(())
+        })
+        .unwrap();
+        assert!(between);
+        assert_eq!(std::fs::read_to_string(&first).unwrap(), "new a\n");
+        assert_eq!(std::fs::read_to_string(&second).unwrap(), "");
+        assert_eq!(
+            std::fs::read_dir(first.parent().unwrap()).unwrap().count(),
+            2
+        );
+
+        let blocked = vec![
+            (second.clone(), "x\n".to_string()),
+            (root.join("build/liberty/a__tt.lib/inside"), String::new()),
+        ];
+        assert!(place(&blocked, || Ok(())).is_err());
+        assert_eq!(std::fs::read_to_string(&second).unwrap(), "");
+        assert_eq!(
+            std::fs::read_dir(first.parent().unwrap()).unwrap().count(),
+            2
+        );
+        std::fs::remove_dir_all(&root).unwrap();
     }
 }

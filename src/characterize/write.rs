@@ -918,8 +918,11 @@ pub fn library(
         .flat_map(|library| library.groups("cell"))
     {
         if !written.iter().any(|cell| cell.names == old.names) {
-            eprintln!("keeping {} in {name} at {}: the earlier file holds it and the flow's library no longer names it", old.title(), conditions.corner);
-            written.push(old.clone());
+            bail!(
+                "the earlier {name} at {} holds {}, which the flow's library does not name",
+                conditions.corner,
+                old.title()
+            );
         }
     }
 
@@ -2084,5 +2087,164 @@ mod tests {
                 .contains("clkinv_1 was measured for library ogrin, which does not name it"),
             "{error}"
         );
+    }
+
+    // LIBRARY AND LEFT-OUT LIST TOGETHER
+    const SOLO_TT: (&str, &str) = ("solo", "tt_025C_1v80");
+
+    // The inverter measured whole with its arc failed, so that arc is left out of the file and listed.
+    fn failed_inverter(previous: &Group) -> CellResult {
+        let mut result = whole_inverter(previous);
+        result.delays[0].refined = Err(anyhow!("no output edge"));
+        result
+    }
+
+    // Writes library solo at tt_025C_1v80 as a run of `flow` would, merging where `arcs` filter it.
+    fn write_solo(root: &Path, flow: &str, result: &CellResult, arcs: &[&str], run: &str) {
+        let flow = crate::characterize::Flow::read(Some(Path::new(&format!(
+            "tests/cases/flows/{flow}.toml"
+        ))))
+        .unwrap();
+        let description = Description::for_kit("sky130_fd_sc_hd").unwrap();
+        let arcs: Vec<String> = arcs.iter().map(|arc| arc.to_string()).collect();
+        let parts = crate::characterize::select(&flow, &description, &[], &[SOLO_TT.1.to_string()])
+            .unwrap();
+        let earlier = if arcs.is_empty() {
+            BTreeMap::new()
+        } else {
+            crate::characterize::earlier_libraries(root, &flow, &description, &parts, &arcs)
+                .unwrap()
+        };
+        let staged = crate::characterize::stage_library(
+            root,
+            &flow.libraries[0],
+            &tt(),
+            &description,
+            &[result],
+            earlier.get(&(SOLO_TT.0.to_string(), SOLO_TT.1.to_string())),
+            &crate::characterize::measured_slots(&description, &parts, &arcs).unwrap(),
+            run,
+        )
+        .unwrap();
+        crate::characterize::place(&[staged.library, staged.left_out], || Ok(())).unwrap();
+    }
+
+    // The list beside the file, after checking that it lists the inverter's arc exactly where the file
+    // lacks its timing group.
+    fn solo_list(root: &Path) -> String {
+        let path = crate::characterize::liberty_path(root, SOLO_TT.0, SOLO_TT.1);
+        let written = liberty::parse_file(&path).unwrap();
+        let timing = liberty::pin(
+            liberty::cell(&written, "sky130_fd_sc_hd__clkinv_1").unwrap(),
+            "Y",
+        )
+        .unwrap()
+        .groups("timing")
+        .count();
+        let list = std::fs::read_to_string(crate::characterize::left_out_path(
+            root, SOLO_TT.0, SOLO_TT.1,
+        ))
+        .unwrap();
+        let listed = list.contains("sky130_fd_sc_hd__clkinv_1/tt_025C_1v80/A-Y: ");
+        assert_eq!(timing == 0, listed, "{list}");
+        list
+    }
+
+    // Flows solo_one and solo-two both write library solo. In either order the list beside the file is
+    // the one of the run that wrote it last, and a run of another library leaves both alone.
+    #[test]
+    fn two_flows_over_one_library_leave_the_list_that_matches_the_file() {
+        let (_, previous) = sample();
+        let root = std::env::temp_dir().join(format!("ogrin-two-flows-{}", std::process::id()));
+        let elsewhere = crate::characterize::left_out_path(&root, "ogrin_scan", SOLO_TT.1);
+        std::fs::create_dir_all(elsewhere.parent().unwrap()).unwrap();
+        let scan_line = "sky130_fd_sc_hd__sdfxtp_1/tt_025C_1v80/CLK-Q: failed, no output edge\n";
+        std::fs::write(&elsewhere, scan_line).unwrap();
+        let miss = "sky130_fd_sc_hd__clkinv_1/tt_025C_1v80/A-Y: failed, no output edge\n";
+
+        write_solo(
+            &root,
+            "solo_one",
+            &failed_inverter(&previous),
+            &[],
+            "solo_one-aaaaaaa-2026-12-20-1",
+        );
+        assert_eq!(solo_list(&root), miss);
+        write_solo(
+            &root,
+            "solo_two",
+            &whole_inverter(&previous),
+            &[],
+            "solo-two-aaaaaaa-2026-12-20-1",
+        );
+        assert_eq!(solo_list(&root), "");
+
+        write_solo(
+            &root,
+            "solo_two",
+            &whole_inverter(&previous),
+            &[],
+            "solo-two-aaaaaaa-2026-12-20-2",
+        );
+        assert_eq!(solo_list(&root), "");
+        write_solo(
+            &root,
+            "solo_one",
+            &failed_inverter(&previous),
+            &[],
+            "solo_one-aaaaaaa-2026-12-20-2",
+        );
+        assert_eq!(solo_list(&root), miss);
+
+        // A filtered run that fails the arc again renews its line, and one that passes it removes it.
+        let mut again = failed_inverter(&previous);
+        again.capacitance.clear();
+        write_solo(
+            &root,
+            "solo_two",
+            &again,
+            &["A-Y", "leakage"],
+            "solo-two-aaaaaaa-2026-12-20-3",
+        );
+        assert_eq!(solo_list(&root), miss);
+        let arc = inverter_rerun(&previous, Ok(scaled_arc(&previous, 1.0)));
+        write_solo(
+            &root,
+            "solo_two",
+            &arc,
+            &["A-Y"],
+            "solo-two-aaaaaaa-2026-12-20-4",
+        );
+        assert_eq!(solo_list(&root), "");
+
+        assert_eq!(std::fs::read_to_string(&elsewhere).unwrap(), scan_line);
+        assert!(!crate::characterize::left_out_path(&root, SOLO_TT.0, "ff_n40C_1v95").exists());
+        assert!(!root.join("build/liberty/left_out.txt").exists());
+        std::fs::remove_dir_all(&root).unwrap();
+    }
+
+    // A run filtered by --corner writes each library at that corner whole, list and all.
+    #[test]
+    fn a_run_filtered_by_corner_writes_the_lists_of_its_libraries() {
+        let flow = crate::characterize::Flow::read(None).unwrap();
+        let description = Description::for_kit("sky130_fd_sc_hd").unwrap();
+        let parts =
+            crate::characterize::select(&flow, &description, &[], &["ff_n40C_1v95".to_string()])
+                .unwrap();
+        assert_eq!(
+            crate::characterize::library_corners(&parts),
+            [("ogrin".to_string(), "ff_n40C_1v95".to_string())]
+        );
+        let (_, previous) = sample();
+        let root = std::env::temp_dir().join(format!("ogrin-by-corner-{}", std::process::id()));
+        write_solo(
+            &root,
+            "solo_one",
+            &failed_inverter(&previous),
+            &[],
+            "solo_one-aaaaaaa-2026-12-20-1",
+        );
+        assert!(solo_list(&root).contains("A-Y: failed"));
+        std::fs::remove_dir_all(&root).unwrap();
     }
 }
