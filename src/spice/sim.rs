@@ -4,7 +4,8 @@ use super::job::{Job, JobResult};
 use super::pool::Pool;
 use anyhow::{anyhow, Result};
 use std::sync::atomic::{AtomicUsize, Ordering};
-use std::sync::{Arc, OnceLock};
+use std::sync::{Arc, Mutex, OnceLock};
+use std::time::{Duration, Instant};
 
 // Cache in front of the pool.
 pub struct Simulator {
@@ -16,25 +17,35 @@ pub struct Simulator {
     search_transients: AtomicUsize, // what a search is expected to cost, where the caller knows it
 }
 
-// Transients done against a total: a bar on a terminal, otherwise a line every so many transients, so
-// that a log shows the run moving too. The total starts at the count printed before the run and grows
-// as the measurements announce work past it (refinement, a search that widens), so the done count never
-// passes it. Threads read the counters at different moments, so both shown figures only ever rise.
+// Transients done against a total: a bar on a terminal, otherwise a line every so many transients and
+// at most one every few seconds, so that a log shows the run moving without filling up. The total starts
+// at the count printed before the run and grows as the measurements announce work past it
+// (refinement, a search that widens), so the done count never passes it. Threads tick in any order,
+// so the shown figures are taken and shown under one lock and only ever rise.
 pub struct Progress {
     bar: Option<indicatif::ProgressBar>,
     every: usize,
-    printed: AtomicUsize, // lines printed so far, so that threads that count together print once
-    counted: usize,       // the count printed before the run
-    most: Option<usize>,  // and the most it may come to, where refinement can add runs
-    planned: AtomicUsize, // transients the measurements announced so far
-    total: AtomicUsize,   // the total shown
-    shown: AtomicUsize,   // the done count shown
+    pause: Duration,     // least time between two log lines
+    counted: usize,      // the count printed before the run
+    most: Option<usize>, // its estimate with the most insertions, where refinement can add runs
+    shown: Mutex<Shown>,
+}
+
+#[derive(Default)]
+struct Shown {
+    planned: usize, // transients the measurements announced so far
+    total: usize,
+    done: usize,
+    lines: usize,          // spacings passed at the last log line
+    last: Option<Instant>, // when that line was printed
 }
 
 // Lines in a log: one every twentieth of the count, and at least every 500 transients.
 pub fn line_spacing(expected: usize) -> usize {
     (expected / 20).clamp(1, 500)
 }
+
+pub const LINE_PAUSE: Duration = Duration::from_secs(5);
 
 impl Progress {
     pub fn new(expected: usize, most: Option<usize>, terminal: bool) -> Result<Progress> {
@@ -43,13 +54,14 @@ impl Progress {
         } else {
             None
         };
-        Progress::with_bar(expected, most, bar)
+        Progress::with_bar(expected, most, bar, LINE_PAUSE)
     }
 
     fn with_bar(
         expected: usize,
         most: Option<usize>,
         bar: Option<indicatif::ProgressBar>,
+        pause: Duration,
     ) -> Result<Progress> {
         if let Some(bar) = &bar {
             bar.set_style(
@@ -62,31 +74,42 @@ impl Progress {
         Ok(Progress {
             bar,
             every: line_spacing(expected),
-            printed: AtomicUsize::new(0),
+            pause,
             counted: expected,
             most,
-            planned: AtomicUsize::new(0),
-            total: AtomicUsize::new(expected),
-            shown: AtomicUsize::new(0),
+            shown: Mutex::new(Shown {
+                total: expected,
+                ..Shown::default()
+            }),
         })
+    }
+
+    fn shown(&self) -> std::sync::MutexGuard<'_, Shown> {
+        self.shown
+            .lock()
+            .unwrap_or_else(|poisoned| poisoned.into_inner())
     }
 
     // Work a measurement is about to run, at most this many transients.
     pub fn plan(&self, transients: usize) {
-        let planned = self.planned.fetch_add(transients, Ordering::Relaxed) + transients;
-        self.total.fetch_max(planned, Ordering::Relaxed);
+        let mut shown = self.shown();
+        shown.planned += transients;
+        shown.total = shown.total.max(shown.planned);
     }
 
-    // The done and total counts to show, each no lower than before, and done never above total.
-    fn advance(&self, done: usize) -> (usize, usize) {
-        let done = self.shown.fetch_max(done, Ordering::Relaxed).max(done);
-        let total = self.total.fetch_max(done, Ordering::Relaxed).max(done);
-        (done, total)
-    }
-
-    // The line to print, where one is due.
-    fn tick(&self, runs: usize, hits: usize) -> Option<String> {
-        let (done, total) = self.advance(runs + hits);
+    // Moves the shown counts on and hands `print` the log line where one is due. The counters are read
+    // and the line printed under the lock, so that no thread shows a lower count after a higher one.
+    fn tick(
+        &self,
+        counters: impl FnOnce() -> (usize, usize),
+        now: Instant,
+        print: impl FnOnce(&str),
+    ) {
+        let mut shown = self.shown();
+        let (runs, hits) = counters();
+        shown.done = shown.done.max(runs + hits);
+        shown.total = shown.total.max(shown.done);
+        let (done, total) = (shown.done, shown.total);
         match &self.bar {
             Some(bar) => {
                 bar.set_length(total as u64);
@@ -95,22 +118,24 @@ impl Progress {
                     "({runs} simulated, {hits} from the cache{})",
                     self.limit()
                 ));
-                None
             }
-            None if self.due(done) => Some(self.line(done, total, runs, hits)),
-            None => None,
+            None => {
+                let lines = done / self.every;
+                let rested = shown
+                    .last
+                    .is_none_or(|last| now.duration_since(last) >= self.pause);
+                if lines > shown.lines && rested {
+                    shown.lines = lines;
+                    shown.last = Some(now);
+                    print(&self.line(done, total, runs, hits));
+                }
+            }
         }
-    }
-
-    // A line is due each time the count passes another spacing, even where threads skip a value.
-    fn due(&self, done: usize) -> bool {
-        let lines = done / self.every;
-        self.printed.fetch_max(lines, Ordering::Relaxed) < lines
     }
 
     fn limit(&self) -> String {
         self.most
-            .map(|most| format!("; at most {most}"))
+            .map(|most| format!("; {most} estimated {}", crate::characterize::MOST))
             .unwrap_or_default()
     }
 
@@ -121,15 +146,19 @@ impl Progress {
         )
     }
 
-    // Every job has ended, so the total is what was done.
+    // Every job has ended, so the total is what was done. A bar is left on its own line, since
+    // indicatif leaves the cursor at its end.
     pub fn finish(&self, runs: usize, hits: usize) -> String {
         let done = runs + hits;
+        let mut text = String::new();
         if let Some(bar) = &self.bar {
             bar.set_length(done as u64);
             bar.set_position(done as u64);
             bar.finish();
+            text.push('\n');
         }
-        format!("{done} transients done ({runs} simulated, {hits} from the cache), against {} counted before the run", self.counted)
+        text.push_str(&format!("{done} transients done ({runs} simulated, {hits} from the cache), against {} counted before the run", self.counted));
+        text
     }
 }
 
@@ -181,12 +210,16 @@ impl Simulator {
 
     fn progress(&self) {
         if let Some(progress) = self.progress.get() {
-            if let Some(line) = progress.tick(
-                self.runs.load(Ordering::Relaxed),
-                self.hits.load(Ordering::Relaxed),
-            ) {
-                eprintln!("{line}");
-            }
+            progress.tick(
+                || {
+                    (
+                        self.runs.load(Ordering::Relaxed),
+                        self.hits.load(Ordering::Relaxed),
+                    )
+                },
+                Instant::now(),
+                |line| eprintln!("{line}"),
+            );
         }
     }
 
@@ -214,6 +247,17 @@ impl Simulator {
 mod tests {
     use super::*;
 
+    // A log that pauses no time between lines, and one that holds its lines in memory.
+    fn unpaused(expected: usize, most: Option<usize>) -> Progress {
+        Progress::with_bar(expected, most, None, Duration::ZERO).unwrap()
+    }
+
+    fn ticked(progress: &Progress, done: usize, now: Instant) -> Option<String> {
+        let mut printed = None;
+        progress.tick(|| (done, 0), now, |line| printed = Some(line.to_string()));
+        printed
+    }
+
     #[test]
     fn log_lines_follow_the_count() {
         assert_eq!(line_spacing(703), 35);
@@ -222,17 +266,44 @@ mod tests {
         assert_eq!(line_spacing(10_000), 500);
         assert_eq!(line_spacing(10_019), 500);
         assert_eq!(line_spacing(9_999), 499);
-        let progress = Progress::new(703, Some(2_000), false).unwrap();
+        let progress = unpaused(703, Some(2_000));
         assert_eq!(
             progress.line(35, 703, 30, 5),
-            "35 of 703 transients done (30 simulated, 5 from the cache; at most 2000)"
+            "35 of 703 transients done (30 simulated, 5 from the cache; 2000 estimated with the most insertions)"
         );
-        let progress = Progress::new(703, None, false).unwrap();
+        let progress = unpaused(703, None);
+        let now = Instant::now();
         let due: Vec<usize> = [34, 35, 35, 36, 69, 71, 71, 70, 105]
             .into_iter()
-            .filter(|done| progress.due(*done))
+            .filter(|done| ticked(&progress, *done, now).is_some())
             .collect();
         assert_eq!(due, [35, 71, 105]);
+    }
+
+    // An all-cache run ticks hundreds of times in half a second; its log gets the first line alone
+    // until the pause has passed, and then the next one due.
+    #[test]
+    fn log_lines_wait_out_the_pause() {
+        let progress = Progress::new(400, None, false).unwrap();
+        let start = Instant::now();
+        let mut printed = Vec::new();
+        for done in 1..=400 {
+            let now = start + Duration::from_micros(1_250 * done as u64);
+            printed.extend(ticked(&progress, done, now));
+        }
+        assert_eq!(
+            printed,
+            ["20 of 400 transients done (20 simulated, 0 from the cache)"]
+        );
+        let just_short =
+            start + Duration::from_micros(25_000) + LINE_PAUSE - Duration::from_millis(1);
+        assert_eq!(ticked(&progress, 401, just_short), None);
+        let after = start + Duration::from_micros(25_000) + LINE_PAUSE;
+        assert_eq!(
+            ticked(&progress, 401, after).as_deref(),
+            Some("401 of 401 transients done (401 simulated, 0 from the cache)")
+        );
+        assert_eq!(ticked(&progress, 402, after + LINE_PAUSE), None);
     }
 
     // "X of Y" from a progress line.
@@ -246,9 +317,10 @@ mod tests {
     // A job list counted at 10 that refinement grows to 40 while it runs, ticked by threads that read the
     // counters late (done 6, then 4, then 3), and work past every announcement at the end.
     fn replay(progress: &Progress) -> Vec<(usize, usize)> {
+        let now = Instant::now();
         let mut shown = Vec::new();
         let mut record = |progress: &Progress, done: usize| {
-            let line = progress.tick(done, 0);
+            let line = ticked(progress, done, now);
             match &progress.bar {
                 Some(bar) => shown.push((bar.position() as usize, bar.length().unwrap() as usize)),
                 None => shown.extend(line.map(|line| counts(&line))),
@@ -291,13 +363,48 @@ mod tests {
 
     #[test]
     fn a_growing_job_list_never_shows_done_past_its_total_or_falling() {
-        holds(&replay(&Progress::new(10, None, false).unwrap()));
+        holds(&replay(&unpaused(10, None)));
         let bar = indicatif::ProgressBar::with_draw_target(
             Some(10),
             indicatif::ProgressDrawTarget::hidden(),
         );
-        let progress = Progress::with_bar(10, None, Some(bar)).unwrap();
+        let progress = Progress::with_bar(10, None, Some(bar), LINE_PAUSE).unwrap();
         holds(&replay(&progress));
-        assert_eq!(progress.finish(40, 4), "44 transients done (40 simulated, 4 from the cache), against 10 counted before the run");
+        assert_eq!(progress.finish(40, 4), "\n44 transients done (40 simulated, 4 from the cache), against 10 counted before the run");
+        assert_eq!(
+            unpaused(10, None).finish(40, 4),
+            "44 transients done (40 simulated, 4 from the cache), against 10 counted before the run"
+        );
+    }
+
+    // Threads that count a job and tick at once, as the simulator's do: the printed counts never fall.
+    #[test]
+    fn progress_from_many_threads_never_goes_backwards() {
+        let progress = unpaused(309, None);
+        let runs = AtomicUsize::new(0);
+        let printed = Mutex::new(Vec::new());
+        std::thread::scope(|scope| {
+            for _ in 0..8 {
+                scope.spawn(|| {
+                    for _ in 0..300 {
+                        runs.fetch_add(1, Ordering::Relaxed);
+                        progress.tick(
+                            || (runs.load(Ordering::Relaxed), 0),
+                            Instant::now(),
+                            |line| printed.lock().unwrap().push(counts(line)),
+                        );
+                    }
+                });
+            }
+        });
+        let printed = printed.into_inner().unwrap();
+        assert!(printed.len() > 100, "{}", printed.len());
+        for pair in printed.windows(2) {
+            assert!(
+                pair[1].0 > pair[0].0 && pair[1].1 >= pair[0].1,
+                "a count fell: {pair:?}"
+            );
+        }
+        assert_eq!(*printed.last().unwrap(), (2_400, 2_400));
     }
 }
