@@ -33,15 +33,18 @@ other corners, corner ordering and the ring prediction) is listed in signoff/pen
 capacitance, leakage or an arc such as CLK-GCLK), each repeated or as a comma-separated list, and `-j`
 (worker processes, default the core count). A name that the flow or its cells do not have fails before
 anything runs, and the message lists the names that are valid. `--count` prints the transients a run
-will take, per cell, corner and job type, with the same filters, and runs nothing. It counts each
-constraint search and each check point at the transients that the last run of the same flow measured
-(build/runs/RUN/costs.json), and says which run that was. A flow names one or
+will take, per cell, corner and job type, with the same filters, and runs nothing. It estimates each
+constraint search and each check point at its mean in the newest run of the same flow that measured one
+(build/runs/RUN/costs.json), or at default costs where no run did, and names the run behind each
+figure. Its two totals, before insertion and with the most insertions, are estimates rather than
+bounds, and the run's summary.md gives the transients it took against them. A flow names one or
 more libraries, each with its cells and corners, and each library is written as
 build/liberty/NAME__CORNER.lib, one file a corner. A run filtered by `--cell` or `--arc` reads the
 libraries it rewrites before it starts, rewrites only the groups it measured, and keeps every other
 group as it was, byte for byte. It therefore needs those libraries: it fails before anything runs where
-a library is not written yet (a whole run, filtered by `--corner` at most, writes it first) or lacks a
-cell or table that the run would keep, and names what is missing. Every cell of a written library
+a library or its left-out list is not written yet (a whole run, or one filtered by `--corner` only,
+writes both first) or the library lacks a cell or table that the run would keep, and names what is
+missing. Every cell of a written library
 names the runs that measured it, as comments (`/* measured by run RUN */`) just inside its `cell`
 group: a run that measures a whole cell names itself alone there, and one that measures part of a cell
 adds itself to the runs the earlier file names. A filtered run fails before it starts where the earlier
@@ -49,10 +52,17 @@ library names no run for a cell that it would keep in whole or in part. Each run
 each table's refinement log in build/runs/RUN/, where RUN is the flow name, the commit, the date and a
 serial, so that every run of the day keeps its own record (for example `ci-8814606-2026-12-20-2`).
 Both `characterize` and `audit` show the transients done against a total, as a bar on a terminal and
-otherwise as a line every twentieth of the count (at most every 500 transients). The total starts at the
-count printed first and grows as refinement and widening searches add work, so the done count never
-passes it and never falls. build/liberty/left_out.txt lists what the last whole run of the flow left
-out; a run filtered by `--cell`, `--corner` or `--arc` renews the lines of what it measured.
+otherwise as a line every twentieth of the count (every 500 transients on a long run), no more than one
+every 5 s, and a closing line. The total starts at the count printed first and grows as refinement and
+widening searches add work, so the done count never passes it and never falls.
+
+Each library file has its left-out list beside it, build/liberty/NAME__CORNER.left_out.txt, with a
+line `CELL/CORNER/SLOT: reason` for each group left out of that file. Whichever flow writes the library
+rewrites the list with it. A run filtered by `--cell` or `--arc` renews only the lines of what it
+measured and keeps the others. Before any simulation a run checks that every library, list and its run
+folder can be written, and it refuses to write over a library file that holds a cell its own flow's
+library does not name. Libraries and lists are written to temporary files and renamed into place once
+the run's summary.md and costs.json are written.
 Results are cached in build/cache by a hash of everything that decides them.
 
 `ogrin audit --flow FLOW` takes `--cell`, `--corner` and `-j` too. For each corner it writes
@@ -75,7 +85,7 @@ either, and its row says that it is not refined yet. The locked corners come fro
 file. A corner that has
 no audited median over all the library's cells fails the command. `ogrin full report --flow
 flows/full.toml` writes reports/full.md from the same medians, the runs that each written library
-names, build/liberty/left_out.txt, the runs' costs.json (transients, wall time and workers) and
+names, the left-out list beside each library file, the runs' costs.json (transients, wall time and workers) and
 build/signoff/NAME_full/report.json.
 
 The scan library `ogrin_scan` (sdlclkp_4 and sdfxtp_1) costs more than the whole CI flow, so it is
