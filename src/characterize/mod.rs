@@ -942,11 +942,11 @@ impl Figure {
     fn describe(&self, what: &str, flow: &str) -> String {
         match &self.run {
             Some(run) => format!(
-                "{what} at {:.1} transients, the mean of run {run}",
+                "{:.1} transients a {what}, the mean of run {run}",
                 self.value
             ),
             None => format!(
-                "{what} at the default {} transients, since no run of flow {flow} measured one",
+                "the default {} transients a {what}, since no run of flow {flow} measured one",
                 self.value
             ),
         }
@@ -994,13 +994,23 @@ impl Estimate {
         Ok(estimate)
     }
 
-    // The figures as the count and the run's summary name them.
+    // The figures as the count and the run's summary name them, after "estimated at".
     pub fn source(&self, flow: &str) -> String {
-        format!(
-            "{}, and {}",
-            self.search.describe("a constraint search", flow),
-            self.check.describe("a check point", flow)
-        )
+        match (&self.search.run, &self.check.run) {
+            (None, None) => format!(
+                "the default costs, {} transients a constraint search and {} a check point, since no run of flow {flow} measured them",
+                self.search.value, self.check.value
+            ),
+            (Some(search), Some(check)) if search == check => format!(
+                "the mean costs of run {search}, {:.1} transients a constraint search and {:.1} a check point",
+                self.search.value, self.check.value
+            ),
+            _ => format!(
+                "{}, and {}",
+                self.search.describe("constraint search", flow),
+                self.check.describe("check point", flow)
+            ),
+        }
     }
 }
 
@@ -1216,7 +1226,7 @@ pub fn run(options: &Options) -> Result<()> {
     )?;
     let (expected, most) = (total(&rows, BEFORE), total(&rows, MOST));
     if options.count {
-        println!("estimated with {}", estimate.source(&flow.name));
+        println!("estimated at {}", estimate.source(&flow.name));
         print!("{}", count_table(&rows, expected, most));
         return Ok(());
     }
@@ -1230,7 +1240,7 @@ pub fn run(options: &Options) -> Result<()> {
         previous = earlier_libraries(&root, &flow, &description, &parts, &options.arcs)?;
     }
     check_outputs(&root, &writes)?;
-    println!("estimated with {}", estimate.source(&flow.name));
+    println!("estimated at {}", estimate.source(&flow.name));
     print!("{}", count_table(&rows, expected, most));
 
     let started = std::time::Instant::now();
@@ -1332,7 +1342,7 @@ pub fn run(options: &Options) -> Result<()> {
         engine.workers
     ));
     record.push_str(&format!(
-        "Its {} transients stand against the count's estimate of {expected} {BEFORE} and {most} {MOST}, made with {}.\n",
+        "Its {} transients stand against the count's estimate of {expected} {BEFORE} and {most} {MOST}, made at {}.\n",
         simulated + cached,
         estimate.source(&flow.name)
     ));
@@ -2771,7 +2781,7 @@ mod tests {
                 },
             }
         );
-        assert_eq!(estimate.source("ci"), "a constraint search at 30.0 transients, the mean of run ci-aaaaaaa-2026-12-20-2, and a check point at 2.4 transients, the mean of run ci-aaaaaaa-2026-12-20-1");
+        assert_eq!(estimate.source("ci"), "30.0 transients a constraint search, the mean of run ci-aaaaaaa-2026-12-20-2, and 2.4 transients a check point, the mean of run ci-aaaaaaa-2026-12-20-1");
 
         // a later day wins over a file written later
         let later = costs("ci-bbbbbbb-2026-12-21-1", 10, 70, 10, 20);
@@ -2785,8 +2795,9 @@ mod tests {
             ),
             (Some(later.run.as_str()), Some(later.run.as_str()))
         );
+        assert_eq!(estimate.source("ci"), "the mean costs of run ci-bbbbbbb-2026-12-21-1, 7.0 transients a constraint search and 2.0 a check point");
         std::fs::remove_dir_all(&root).unwrap();
-        assert_eq!(Estimate::newest(&root, "ci").unwrap().source("ci"), "a constraint search at the default 11 transients, since no run of flow ci measured one, and a check point at the default 2 transients, since no run of flow ci measured one");
+        assert_eq!(Estimate::newest(&root, "ci").unwrap().source("ci"), "the default costs, 11 transients a constraint search and 2 a check point, since no run of flow ci measured them");
     }
 
     // An earlier list must hold lines of the library's own cells at its own corner only.
