@@ -49,10 +49,14 @@ enum Commands {
     },
     /// Compare the shipped tables and groups of each clock gate, latch and scan cell with Ogrin's own
     /// measurements; writes build/audit/CORNER/ (entries.csv, findings.csv, report.md,
-    /// histograms.svg) and build/audit/summary.md
+    /// histograms.svg) and build/audit/summary.md. An audit of some cells replaces only those cells
+    /// in each corner's record and keeps the rest
     Audit {
         #[command(flatten)]
         selection: Selection,
+        /// Print the estimated transients per cell and corner, and run nothing
+        #[arg(long)]
+        count: bool,
     },
     /// Check signoff/pending against a run: no accuracy gate listed, every left-out part listed and
     /// nothing listed that the run wrote, every fixed case agreeing or listed, and the cache within
@@ -196,11 +200,13 @@ fn command(cli: Cli) -> Result<()> {
                     corner,
                     jobs,
                 },
+            count,
         } => ogrin::audit::run(&ogrin::audit::Options {
             flow,
             cells: cell,
             corners: corner,
             jobs,
+            count,
         }),
         Commands::Pending {
             flow,

@@ -20,6 +20,10 @@ const TARGET_BINS: f64 = 16.0;
 const PICO: f64 = 1e-12;
 const FEMTO: f64 = 1e-15;
 
+// A difference of two values in seconds is off in its last bits, so an error within a millionth
+// of a ps of a bound is taken to lie on it.
+const BOUND_SLACK: f64 = 1e-18;
+
 // CLASSES
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash, Serialize, Deserialize)]
@@ -371,19 +375,20 @@ impl Entry {
         }
     }
 
-    /// Optimistic where Ogrin's test fails at a shipped constraint, or where a shipped delay or
-    /// slew lies below Ogrin's by more than the bound (optimistic for setup timing).
+    /// Optimistic where Ogrin's test fails at a shipped constraint that lies more than the
+    /// constraint bound below Ogrin's value, or where a shipped delay or slew lies below Ogrin's by
+    /// more than the delay bound (optimistic for setup timing).
     pub fn judgement(&self, bounds: &Bounds) -> Judgement {
         if self.at_ramp_floor() {
             return Judgement::RampFloor;
         }
         let error = self.absolute();
         match self.passes {
-            Some(false) => Judgement::Optimistic,
-            Some(true) if error > bounds.constraint => Judgement::Pessimistic,
-            Some(true) => Judgement::Within,
+            Some(false) if error < -bounds.constraint - BOUND_SLACK => Judgement::Optimistic,
+            Some(true) if error > bounds.constraint + BOUND_SLACK => Judgement::Pessimistic,
+            Some(_) => Judgement::Within,
             None => {
-                let allowed = bounds.delay.allowed(self.own);
+                let allowed = bounds.delay.allowed(self.own) + BOUND_SLACK;
                 if error < -allowed {
                     Judgement::Optimistic
                 } else if error > allowed {
@@ -392,6 +397,19 @@ impl Entry {
                     Judgement::Within
                 }
             }
+        }
+    }
+
+    /// Seconds the error lies past its bound, for an optimistic or pessimistic entry only.
+    pub fn past_bound(&self, bounds: &Bounds) -> Option<f64> {
+        let bound = if self.class.is_constraint() {
+            bounds.constraint
+        } else {
+            bounds.delay.allowed(self.own)
+        };
+        match self.judgement(bounds) {
+            Judgement::Optimistic | Judgement::Pessimistic => Some(self.absolute().abs() - bound),
+            Judgement::Within | Judgement::RampFloor => None,
         }
     }
 
@@ -540,6 +558,13 @@ impl Histogram {
     /// Bins that lie below zero, the side where the shipped value is under Ogrin's.
     pub fn below_zero(&self) -> usize {
         self.edges[1..].iter().filter(|edge| **edge <= 0.0).count()
+    }
+
+    /// The bin that holds a value, none outside the edges.
+    pub fn bin_of(&self, value: f64) -> Option<usize> {
+        let (first, last) = (self.edges[0], self.edges[self.edges.len() - 1]);
+        (value >= first && value < last)
+            .then(|| self.edges.partition_point(|edge| *edge <= value) - 1)
     }
 }
 
@@ -727,8 +752,17 @@ pub fn write_findings(path: &Path, findings: &[Finding]) -> Result<()> {
         .with_context(|| format!("cannot create {}", path.display()))?;
     let write = |writer: &mut csv::Writer<std::fs::File>| -> Result<()> {
         writer.write_record([
-            "cell", "pin", "arc", "corner", "topic", "expected", "seen", "severity", "action",
+            "cell",
+            "pin",
+            "arc",
+            "corner",
+            "topic",
+            "expected",
+            "seen",
+            "severity",
+            "action",
             "evidence",
+            "past_bound_ps",
         ])?;
         for finding in findings {
             writer.write_record([
@@ -742,6 +776,10 @@ pub fn write_findings(path: &Path, findings: &[Finding]) -> Result<()> {
                 &finding.severity.to_string(),
                 &finding.action,
                 &finding.evidence,
+                &finding
+                    .past_bound
+                    .map(|past| trimmed(past / PICO, 6))
+                    .unwrap_or_default(),
             ])?;
         }
         writer.flush()?;
@@ -1051,12 +1089,33 @@ pub(crate) mod tests {
             )
             .judgement(&bounds)
         };
-        assert_eq!(judge(own - 0.01 * PS, false), Judgement::Optimistic);
+        assert_eq!(judge(own - 2.9 * PS, false), Judgement::Within);
+        assert_eq!(judge(own - 3.1 * PS, false), Judgement::Optimistic);
+        assert_eq!(judge(own - 0.01 * PS, false), Judgement::Within);
         assert_eq!(judge(own, true), Judgement::Within);
         assert_eq!(judge(own + 2.99 * PS, true), Judgement::Within);
         assert_eq!(judge(own + 3.01 * PS, true), Judgement::Pessimistic);
-        // The test decides, not the sign: a pass just under Ogrin's value is within
+        // The test decides as well as the bound: a pass under Ogrin's value is within, and so is a
+        // failing test at a value above it
         assert_eq!(judge(own - 0.1 * PS, true), Judgement::Within);
+        assert_eq!(judge(own - 3.1 * PS, true), Judgement::Within);
+        assert_eq!(judge(own + 3.1 * PS, false), Judgement::Within);
+
+        // Past the bound by what lies beyond it, on either side
+        let past = |shipped: f64, passes: bool| {
+            tested(
+                "setup_rising",
+                Class::Setup,
+                0.01 * NS,
+                shipped,
+                own,
+                passes,
+            )
+            .past_bound(&bounds)
+        };
+        assert!((past(own - 3.1 * PS, false).unwrap() - 0.1 * PS).abs() < 1e-18);
+        assert!((past(own + 3.5 * PS, true).unwrap() - 0.5 * PS).abs() < 1e-18);
+        assert_eq!(past(own - 2.9 * PS, false), None);
 
         // 5% of 100 ps is 5 ps, above the 2 ps floor; 2 ps rules under 40 ps
         let delay_judge = |shipped: f64, own: f64| {
@@ -1068,6 +1127,12 @@ pub(crate) mod tests {
         assert_eq!(delay_judge(105.01 * PS, own), Judgement::Pessimistic);
         assert_eq!(delay_judge(7.99 * PS, 10.0 * PS), Judgement::Optimistic);
         assert_eq!(delay_judge(8.01 * PS, 10.0 * PS), Judgement::Within);
+        let past = |shipped: f64, own: f64| {
+            delay(Class::ClockGate, 0.01 * NS, shipped, own).past_bound(&bounds)
+        };
+        assert!((past(94.9 * PS, own).unwrap() - 0.1 * PS).abs() < 1e-18);
+        assert!((past(7.9 * PS, 10.0 * PS).unwrap() - 0.1 * PS).abs() < 1e-18);
+        assert_eq!(past(95.1 * PS, own), None);
     }
 
     // ERRORS
@@ -1356,7 +1421,7 @@ pub(crate) mod tests {
     fn csv_writers_round_trip() {
         let entries = vec![
             delay(Class::ClockGate, 0.01 * NS, 0.0897527 * NS, 80.0 * PS),
-            constraint("hold_rising", Class::Hold, 0.01 * NS, -2.0 * PS, 1.0 * PS),
+            constraint("hold_rising", Class::Hold, 0.01 * NS, -2.5 * PS, 1.0 * PS),
             pulse(0.5 * NS, 0.8333333 * NS, 300.0 * PS),
         ];
         let path = scratch("entries.csv");
@@ -1371,7 +1436,7 @@ pub(crate) mod tests {
             lines[1]
         );
         assert!(
-            lines[2].ends_with("hold,CLK slew,10,ps,GATE slew,10,ps,-2,1,-3,,fail,,optimistic"),
+            lines[2].ends_with("hold,CLK slew,10,ps,GATE slew,10,ps,-2.5,1,-3.5,,fail,,optimistic"),
             "{}",
             lines[2]
         );
@@ -1397,16 +1462,17 @@ pub(crate) mod tests {
             severity: Severity::Warning,
             action: "check".into(),
             evidence: "table comparison".into(),
+            past_bound: Some(2.9e-12),
         };
         let path = scratch("findings.csv");
         write_findings(&path, &[finding]).unwrap();
         let text = std::fs::read_to_string(&path).unwrap();
         assert_eq!(
             text.lines().next().unwrap(),
-            "cell,pin,arc,corner,topic,expected,seen,severity,action,evidence"
+            "cell,pin,arc,corner,topic,expected,seen,severity,action,evidence,past_bound_ps"
         );
         assert!(
-            text.contains("\"+5.9 ps, with a comma\",warning,check,table comparison"),
+            text.contains("\"+5.9 ps, with a comma\",warning,check,table comparison,2.9\n"),
             "{text}"
         );
 

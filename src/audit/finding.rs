@@ -32,4 +32,6 @@ pub struct Finding {
     pub severity: Severity,
     pub action: String,
     pub evidence: String, // what the finding rests on: the description, a probe simulation, the table comparison
+    #[serde(default)]
+    pub past_bound: Option<f64>, // seconds its worst entry lies past the bound, for an optimistic or pessimistic table
 }

@@ -98,6 +98,15 @@ impl LibraryMedian {
 
     /// The median in percent, or an error where the corner was audited in part or gave no figure.
     pub fn value(&self) -> Result<f64> {
+        if !self.cells.is_empty() && self.missing.len() == self.cells.len() {
+            bail!(
+                "library {} at {} was not audited (run {}): the audit record holds none of {}; audit the corner with every cell of the library",
+                self.library,
+                self.corner,
+                self.run,
+                self.cells.join(", ")
+            );
+        }
         if !self.complete() {
             bail!(
                 "library {} at {} was audited in part (run {}): the audit record lacks {}, so it gives no median; audit the corner with every cell of the library",
@@ -111,6 +120,24 @@ impl LibraryMedian {
     }
 }
 
+/// The runs that measured a library's cells in a record, or the run that wrote the record where
+/// none of them was measured.
+pub fn library_runs(record: &Record, cells: &[String]) -> String {
+    let mut runs: Vec<String> = record
+        .cell_runs()
+        .into_iter()
+        .filter(|listed| cells.contains(&listed.cell))
+        .map(|listed| listed.run)
+        .collect();
+    runs.sort();
+    runs.dedup();
+    if runs.is_empty() {
+        record.run.clone()
+    } else {
+        runs.join(", ")
+    }
+}
+
 /// Every library of every record, in record order and the flow's library order.
 pub fn library_medians(records: &[Record]) -> Vec<LibraryMedian> {
     let mut found = Vec::new();
@@ -119,7 +146,7 @@ pub fn library_medians(records: &[Record]) -> Vec<LibraryMedian> {
             found.push(LibraryMedian {
                 library: figure.name.clone(),
                 corner: record.corner.clone(),
-                run: record.run.clone(),
+                run: library_runs(record, &figure.cells),
                 cells: figure.cells.clone(),
                 missing: figure.missing.clone(),
                 entries: figure.entries,
@@ -207,6 +234,7 @@ mod tests {
             notes: vec![],
             agreements: vec![],
             libraries,
+            cells: vec![],
         }
     }
 
@@ -309,7 +337,10 @@ mod tests {
             .to_string();
         assert!(error.contains("library ogrin at tt_025C_1v80 was audited in part (run full-test): the audit record lacks dlclkp_1,"), "{error}");
         let error = medians[1].value().unwrap_err().to_string();
-        assert!(error.contains("lacks dlxtp_1, dlxbn_2,"), "{error}");
+        assert!(
+            error.contains("library ogrin_seq at tt_025C_1v80 was not audited (run full-test): the audit record holds none of dlxtp_1, dlxbn_2;"),
+            "{error}"
+        );
 
         // A cell with constraint entries alone still lacks its delays
         let entries = vec![

@@ -17,7 +17,7 @@ use crate::cells::{Description, Kind};
 use crate::characterize::{self, delay, CornerData, Engine, Flow};
 use crate::liberty::{self, Group};
 use crate::spice::sim::Progress;
-use anyhow::{anyhow, bail, Context as _, Result};
+use anyhow::{anyhow, bail, ensure, Context as _, Result};
 use compare::Entry;
 use serde::{Deserialize, Serialize};
 use std::path::{Path, PathBuf};
@@ -28,18 +28,183 @@ pub struct Options {
     pub cells: Vec<String>,
     pub corners: Vec<String>,
     pub jobs: Option<usize>,
+    pub count: bool, // print the estimate and start no worker
 }
 
 // What one corner's audit found, kept beside its report so a summary can join corners of several runs.
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct Record {
     pub corner: String,
-    pub run: String,
+    pub run: String, // the run that wrote the record last
     pub entries: Vec<Entry>,
     pub findings: Vec<Finding>,
     pub notes: Vec<String>,
     pub agreements: Vec<String>,
     pub libraries: Vec<LibraryFigure>, // the flow's libraries at this corner
+    #[serde(default)]
+    pub cells: Vec<CellRun>, // every audited cell, with the run that measured it
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct CellRun {
+    pub cell: String, // full name, as in the entries
+    pub run: String,
+}
+
+// A note or agreement names its cell before the first colon.
+fn names_cell(note: &str, cell: &str) -> bool {
+    note.strip_prefix(cell)
+        .is_some_and(|rest| rest.starts_with(": "))
+}
+
+impl Record {
+    pub fn empty(corner: &str, run: &str) -> Record {
+        Record {
+            corner: corner.to_string(),
+            run: run.to_string(),
+            entries: Vec::new(),
+            findings: Vec::new(),
+            notes: Vec::new(),
+            agreements: Vec::new(),
+            libraries: Vec::new(),
+            cells: Vec::new(),
+        }
+    }
+
+    /// The record's cells with their runs. A record written before the cells were listed was
+    /// written whole by its one run, so each cell of its entries and findings is given that run.
+    pub fn cell_runs(&self) -> Vec<CellRun> {
+        if !self.cells.is_empty() {
+            return self.cells.clone();
+        }
+        let mut cells: Vec<CellRun> = Vec::new();
+        for cell in self
+            .entries
+            .iter()
+            .map(|entry| &entry.cell)
+            .chain(self.findings.iter().map(|finding| &finding.cell))
+        {
+            if !cells.iter().any(|listed| &listed.cell == cell) {
+                cells.push(CellRun {
+                    cell: cell.clone(),
+                    run: self.run.clone(),
+                });
+            }
+        }
+        cells
+    }
+
+    /// Every cell named by an entry or finding is listed once, with a run.
+    fn check_cells(&self) -> Result<()> {
+        for (position, listed) in self.cells.iter().enumerate() {
+            if listed.cell.trim().is_empty() || listed.run.trim().is_empty() {
+                bail!("cell {} of the list has an empty name or run", position + 1);
+            }
+            if self.cells[..position]
+                .iter()
+                .any(|earlier| earlier.cell == listed.cell)
+            {
+                bail!("cell {} is listed twice", listed.cell);
+            }
+        }
+        for cell in self
+            .entries
+            .iter()
+            .map(|entry| &entry.cell)
+            .chain(self.findings.iter().map(|finding| &finding.cell))
+        {
+            if !self.cells.iter().any(|listed| &listed.cell == cell) {
+                bail!("{cell} has entries or findings but is not among the audited cells");
+            }
+        }
+        Ok(())
+    }
+
+    /// The runs that measured the record's cells, each once, in sorted order.
+    pub fn runs(&self) -> Vec<String> {
+        let mut runs: Vec<String> = self
+            .cell_runs()
+            .into_iter()
+            .map(|listed| listed.run)
+            .collect();
+        if runs.is_empty() {
+            runs.push(self.run.clone());
+        }
+        runs.sort();
+        runs.dedup();
+        runs
+    }
+
+    /// "run A" or "runs A, B".
+    pub fn runs_label(&self) -> String {
+        match self.runs().as_slice() {
+            [one] => format!("run {one}"),
+            runs => format!("runs {}", runs.join(", ")),
+        }
+    }
+
+    /// This record with the cells of `fresh` put in place of the same cells of `self`. Every other
+    /// cell keeps what its own run found, and the library figures are taken again from the joined
+    /// entries, those of `libraries` over any of the same name.
+    pub fn merged(self, fresh: Record, libraries: &[(String, Vec<String>)]) -> Result<Record> {
+        ensure!(
+            self.corner == fresh.corner,
+            "the record of corner {} can not take cells audited at {}",
+            self.corner,
+            fresh.corner
+        );
+        let fresh_cells = fresh.cell_runs();
+        let earlier_cells = self.cell_runs();
+        let replaced = |cell: &str| fresh_cells.iter().any(|listed| listed.cell == cell);
+        let kept_note = |note: &String| {
+            !fresh_cells
+                .iter()
+                .any(|listed| names_cell(note, &listed.cell))
+        };
+        let mut record = Record {
+            corner: fresh.corner.clone(),
+            run: fresh.run.clone(),
+            entries: self
+                .entries
+                .into_iter()
+                .filter(|entry| !replaced(&entry.cell))
+                .collect(),
+            findings: self
+                .findings
+                .into_iter()
+                .filter(|finding| !replaced(&finding.cell))
+                .collect(),
+            notes: self.notes.into_iter().filter(kept_note).collect(),
+            agreements: self.agreements.into_iter().filter(kept_note).collect(),
+            libraries: Vec::new(),
+            cells: earlier_cells
+                .into_iter()
+                .filter(|listed| !replaced(&listed.cell))
+                .collect(),
+        };
+        record.entries.extend(fresh.entries);
+        record.findings.extend(fresh.findings);
+        record.notes.extend(fresh.notes);
+        record.agreements.extend(fresh.agreements);
+        record.cells.extend(fresh_cells);
+
+        let mut named: Vec<(String, Vec<String>)> = self
+            .libraries
+            .into_iter()
+            .map(|figure| (figure.name, figure.cells))
+            .collect();
+        for (name, cells) in libraries {
+            match named.iter_mut().find(|(held, _)| held == name) {
+                Some((_, held)) => *held = cells.clone(),
+                None => named.push((name.clone(), cells.clone())),
+            }
+        }
+        record.libraries = named
+            .iter()
+            .map(|(name, cells)| LibraryFigure::of(name, cells, &record.entries))
+            .collect();
+        Ok(record)
+    }
 }
 
 struct CellAudit {
@@ -166,8 +331,21 @@ pub fn count(
     parts: &[characterize::Part],
     per_search: f64,
 ) -> Result<usize> {
-    let mut total = 0;
+    Ok(count_parts(description, corners, parts, per_search)?
+        .iter()
+        .sum())
+}
+
+/// The count of each part, in the order of `parts`.
+pub fn count_parts(
+    description: &Description,
+    corners: &[CornerData],
+    parts: &[characterize::Part],
+    per_search: f64,
+) -> Result<Vec<usize>> {
+    let mut counts = Vec::new();
     for part in parts {
+        let mut total = 0;
         let cell = description.cell(&part.cell)?;
         let corner = characterize::corner_of(corners, part)?;
         let full_name = description.full_name(cell);
@@ -209,8 +387,9 @@ pub fn count(
                 }
             }
         }
+        counts.push(total);
     }
-    Ok(total)
+    Ok(counts)
 }
 
 // The sense and timing type of each delay arc come from every side state at both ends of its grid.
@@ -268,7 +447,7 @@ pub fn write_corner(folder: &Path, record: &Record, bounds: &compare::Bounds) ->
         .collect();
     let text = report::corner_report(
         &record.corner,
-        &record.run,
+        &record.runs(),
         &record.entries,
         &record.findings,
         &notes,
@@ -276,11 +455,12 @@ pub fn write_corner(folder: &Path, record: &Record, bounds: &compare::Bounds) ->
     );
     std::fs::write(folder.join("report.md"), text)
         .with_context(|| format!("cannot write {}", folder.join("report.md").display()))?;
-    let panels = plot::class_panels(&record.entries)?;
+    let panels = plot::class_panels(&record.entries, bounds)?;
     let svg = plot::histograms_svg(
         &format!(
-            "Shipped against Ogrin, {} (run {})",
-            record.corner, record.run
+            "Shipped against Ogrin, {} ({})",
+            record.corner,
+            record.runs_label()
         ),
         &panels,
     );
@@ -292,6 +472,33 @@ pub fn write_corner(folder: &Path, record: &Record, bounds: &compare::Bounds) ->
     Ok(())
 }
 
+// One corner's record, checked against its own entries and its folder's name.
+fn read_record(folder: &Path) -> Result<Record> {
+    let path = folder.join("audit.json");
+    let text = std::fs::read_to_string(&path)
+        .with_context(|| format!("cannot read {}", path.display()))?;
+    let mut record: Record = serde_json::from_str(&text).with_context(|| {
+        format!(
+            "cannot read {}; where an older ogrin wrote it, audit that corner again",
+            path.display()
+        )
+    })?;
+    record.cells = record.cell_runs();
+    record
+        .check_cells()
+        .with_context(|| format!("{} disagrees with its own entries", path.display()))?;
+    library::check_record(&record)
+        .with_context(|| format!("{} disagrees with its own entries", path.display()))?;
+    if folder.file_name().and_then(|name| name.to_str()) != Some(record.corner.as_str()) {
+        bail!(
+            "{} holds the record of corner {}, not of its own folder",
+            path.display(),
+            record.corner
+        );
+    }
+    Ok(record)
+}
+
 // Every corner audited so far, whichever run audited it, in corner order.
 pub fn read_records(audit: &Path) -> Result<Vec<Record>> {
     let mut records = Vec::new();
@@ -301,27 +508,55 @@ pub fn read_records(audit: &Path) -> Result<Vec<Record>> {
         .collect::<std::io::Result<_>>()?;
     folders.sort();
     for folder in folders.into_iter().filter(|path| path.is_dir()) {
-        let path = folder.join("audit.json");
-        let text = std::fs::read_to_string(&path)
-            .with_context(|| format!("cannot read {}", path.display()))?;
-        let record: Record = serde_json::from_str(&text).with_context(|| {
-            format!(
-                "cannot read {}; where an older ogrin wrote it, audit that corner again",
-                path.display()
-            )
-        })?;
-        library::check_record(&record)
-            .with_context(|| format!("{} disagrees with its own entries", path.display()))?;
-        if folder.file_name().and_then(|name| name.to_str()) != Some(record.corner.as_str()) {
-            bail!(
-                "{} holds the record of corner {}, not of its own folder",
-                path.display(),
-                record.corner
-            );
-        }
-        records.push(record);
+        records.push(read_record(&folder)?);
     }
     Ok(records)
+}
+
+/// The record a corner holds from earlier audits, none where the corner was never audited. A
+/// folder whose record can not be read fails, since the audit would otherwise replace it.
+pub fn earlier_record(audit: &Path, corner: &str) -> Result<Option<Record>> {
+    let folder = audit.join(corner);
+    if !folder.exists() {
+        return Ok(None);
+    }
+    read_record(&folder).map(Some).with_context(|| {
+        format!(
+            "the audit adds its cells to the earlier record of {corner}; mend or remove {} first",
+            folder.display()
+        )
+    })
+}
+
+// What the audit will simulate, said before any worker starts.
+fn estimate_text(
+    description: &Description,
+    parts: &[characterize::Part],
+    per_part: &[usize],
+    flow: &str,
+    costs: Option<&characterize::Costs>,
+    per_search: f64,
+) -> Result<String> {
+    let total: usize = per_part.iter().sum();
+    let mut text = format!(
+        "Estimate: the audit counts about {total} transients, where a value already in build/cache counts as one and takes no simulation.\n"
+    );
+    let source = match costs {
+        Some(costs) => format!(
+            "Each constraint search is counted at {per_search:.1} transients, as run {} measured them.",
+            costs.run
+        ),
+        None => format!(
+            "Each constraint search is counted at {per_search:.1} transients, since no earlier run of flow {flow} measured its searches."
+        ),
+    };
+    text.push_str(&source);
+    text.push('\n');
+    for (part, transients) in parts.iter().zip(per_part) {
+        let full_name = description.full_name(description.cell(&part.cell)?);
+        text.push_str(&format!("  {full_name} at {}: {transients}\n", part.corner));
+    }
+    Ok(text)
 }
 
 pub fn run(options: &Options) -> Result<()> {
@@ -338,11 +573,29 @@ pub fn run(options: &Options) -> Result<()> {
         .as_ref()
         .map(characterize::Costs::per_search)
         .unwrap_or(characterize::SEARCH_TRANSIENTS as f64);
-    let expected = count(&description, &corners, &parts, per_search)?;
-    eprintln!(
-        "the audit counts about {expected} transients; {}",
-        characterize::Costs::source(costs.as_ref())
-    );
+    let per_part = count_parts(&description, &corners, &parts, per_search)?;
+    let expected: usize = per_part.iter().sum();
+    let estimate = estimate_text(
+        &description,
+        &parts,
+        &per_part,
+        &flow.name,
+        costs.as_ref(),
+        per_search,
+    )?;
+    if options.count {
+        print!("{estimate}");
+        return Ok(());
+    }
+    eprint!("{estimate}");
+
+    // Earlier records take the new cells, so each must be readable before anything runs.
+    let audit_dir = root.join("build/audit");
+    let mut earlier = Vec::new();
+    for corner in &corners {
+        earlier.push(earlier_record(&audit_dir, &corner.name)?);
+    }
+
     let engine = Engine::start(
         &flow,
         &description,
@@ -366,7 +619,7 @@ pub fn run(options: &Options) -> Result<()> {
         let corner = characterize::corner_of(&corners, part)?;
         written.push((corner, read_written(&root, &part.library, &part.corner)?));
     }
-    let outcomes: Vec<(String, Result<CellAudit>)> = std::thread::scope(|scope| {
+    let outcomes: Vec<(String, String, Result<CellAudit>)> = std::thread::scope(|scope| {
         let mut handles = Vec::new();
         for (part, (corner, written)) in parts.iter().zip(&written) {
             let corner = *corner;
@@ -378,6 +631,7 @@ pub fn run(options: &Options) -> Result<()> {
             let name = &part.cell;
             handles.push((
                 corner.name.clone(),
+                part.cell.clone(),
                 scope.spawn(move || {
                     audit_cell(engine, corner, description, name, method, written.as_ref())
                         .with_context(|| format!("audit of {name} at {}", corner.name))
@@ -386,9 +640,10 @@ pub fn run(options: &Options) -> Result<()> {
         }
         handles
             .into_iter()
-            .map(|(corner, handle)| {
+            .map(|(corner, cell, handle)| {
                 (
                     corner,
+                    cell,
                     handle
                         .join()
                         .unwrap_or_else(|_| Err(anyhow!("audit thread panicked"))),
@@ -400,36 +655,29 @@ pub fn run(options: &Options) -> Result<()> {
     engine.sim.finish_progress();
 
     // REPORTS
-    let audit_dir = root.join("build/audit");
     std::fs::create_dir_all(&audit_dir)
         .with_context(|| format!("cannot create {}", audit_dir.display()))?;
     let mut failures = Vec::new();
-    for corner in &corners {
-        let folder = audit_dir.join(&corner.name);
-        if folder.exists() {
-            std::fs::remove_dir_all(&folder)
-                .with_context(|| format!("cannot clear {}", folder.display()))?;
-        }
-        let mut record = Record {
-            corner: corner.name.clone(),
-            run: engine.run.clone(),
-            entries: Vec::new(),
-            findings: Vec::new(),
-            notes: Vec::new(),
-            agreements: Vec::new(),
-            libraries: Vec::new(),
-        };
+    for (corner, earlier) in corners.iter().zip(earlier) {
+        let mut fresh = Record::empty(&corner.name, &engine.run);
         let mut complete = true;
-        for (at, outcome) in &outcomes {
+        for (at, cell, outcome) in &outcomes {
             if at != &corner.name {
                 continue;
             }
             match outcome {
                 Ok(found) => {
-                    record.entries.extend(found.entries.iter().cloned());
-                    record.findings.extend(found.findings.iter().cloned());
-                    record.notes.extend(found.notes.iter().cloned());
-                    record.agreements.extend(found.agreements.iter().cloned());
+                    let full_name = description.full_name(description.cell(cell)?);
+                    if !fresh.cells.iter().any(|listed| listed.cell == full_name) {
+                        fresh.cells.push(CellRun {
+                            cell: full_name,
+                            run: engine.run.clone(),
+                        });
+                    }
+                    fresh.entries.extend(found.entries.iter().cloned());
+                    fresh.findings.extend(found.findings.iter().cloned());
+                    fresh.notes.extend(found.notes.iter().cloned());
+                    fresh.agreements.extend(found.agreements.iter().cloned());
                 }
                 Err(error) => {
                     complete = false;
@@ -437,13 +685,19 @@ pub fn run(options: &Options) -> Result<()> {
                 }
             }
         }
+
+        // A corner with a failed cell keeps its earlier record as it was.
         if !complete {
             continue;
         }
-        for (library, cells) in libraries_at(&flow, &description, &corner.name)? {
-            record
-                .libraries
-                .push(LibraryFigure::of(&library, &cells, &record.entries));
+        let libraries = libraries_at(&flow, &description, &corner.name)?;
+        let record = earlier
+            .unwrap_or_else(|| Record::empty(&corner.name, &engine.run))
+            .merged(fresh, &libraries)?;
+        let folder = audit_dir.join(&corner.name);
+        if folder.exists() {
+            std::fs::remove_dir_all(&folder)
+                .with_context(|| format!("cannot clear {}", folder.display()))?;
         }
         write_corner(&folder, &record, &compare::Bounds::of(method))?;
         eprintln!("wrote {}", folder.display());

@@ -1,4 +1,6 @@
-use super::compare::{binned, class_figures, span, trimmed, Class, Entry, Histogram};
+use super::compare::{
+    bin_edges, class_figures, histogram, span, trimmed, Bounds, Class, Entry, Histogram, Judgement,
+};
 use anyhow::{Context, Result};
 use std::fmt::Write;
 
@@ -23,28 +25,83 @@ const OPTIMISTIC_SHADE: &str = "#f6dddc";
 pub struct Panel {
     pub title: String,
     pub unit: String,
-    pub optimistic: String, // what the side below zero is optimistic for
+    pub optimistic_for: String, // what an entry past the bound below Ogrin's is optimistic for
+    pub bound: f64,             // in the class's unit, drawn at both signs
+    pub bound_text: String,     // e.g. "3 ps" or "5%, or 2 ps under 40 ps"
     pub histogram: Option<Histogram>, // none where no entry of the class has a figure
+    pub optimistic: Vec<usize>, // of each bin's count, the entries the verdict counts as optimistic
+    pub optimistic_unbinned: usize, // optimistic entries without a figure
 }
 
-/// One panel per class present in `entries`, with bins that follow its figures.
-pub fn class_panels(entries: &[Entry]) -> Result<Vec<Panel>> {
+/// The bound of a class in its own unit. A delay or slew bound is relative down to the own value
+/// where the absolute bound takes over.
+fn class_bound(class: Class, bounds: &Bounds) -> (f64, String) {
+    if class.is_constraint() {
+        let bound = bounds.constraint / 1e-12;
+        (bound, format!("{} ps", trimmed(bound, 3)))
+    } else {
+        let percent = bounds.delay.relative * 100.0;
+        let text = if bounds.delay.absolute > 0.0 && bounds.delay.relative > 0.0 {
+            format!(
+                "{}%, or {} ps under {} ps",
+                trimmed(percent, 3),
+                trimmed(bounds.delay.absolute / 1e-12, 3),
+                trimmed(bounds.delay.absolute / bounds.delay.relative / 1e-12, 3)
+            )
+        } else {
+            format!("{}%", trimmed(percent, 3))
+        };
+        (percent, text)
+    }
+}
+
+/// One panel per class present in `entries`, with bins that follow its figures and take in the
+/// bound on both sides.
+pub fn class_panels(entries: &[Entry], bounds: &Bounds) -> Result<Vec<Panel>> {
     let mut panels = Vec::new();
     for class in Class::ALL {
-        let members = entries.iter().filter(|entry| entry.class == class).count();
-        if members == 0 {
+        let members: Vec<&Entry> = entries
+            .iter()
+            .filter(|entry| entry.class == class)
+            .collect();
+        if members.is_empty() {
             continue;
         }
+        let (bound, bound_text) = class_bound(class, bounds);
         let figures = class_figures(entries, class);
         let histogram = if figures.is_empty() {
             None
         } else {
-            Some(binned(&figures).with_context(|| format!("histogram of class {}", class.name()))?)
+            let reach = [figures.as_slice(), &[-bound, bound]].concat();
+            let bins = bin_edges(&reach)
+                .and_then(|edges| histogram(&figures, &edges))
+                .with_context(|| format!("histogram of class {}", class.name()))?;
+            Some(bins)
         };
-        let noun = if members == 1 { "entry" } else { "entries" };
-        let mut title = format!("{}, {members} {noun}", class.name());
-        if figures.len() < members {
-            write!(title, ", {} without figure", members - figures.len())?;
+        let mut optimistic = vec![0; histogram.as_ref().map_or(0, |bins| bins.counts.len())];
+        let mut optimistic_unbinned = 0;
+        for entry in members
+            .iter()
+            .filter(|entry| entry.judgement(bounds) == Judgement::Optimistic)
+        {
+            match (entry.figure(), &histogram) {
+                (Some(figure), Some(bins)) => {
+                    let bin = bins.bin_of(figure).with_context(|| {
+                        format!(
+                            "histogram of class {}: {figure} lies outside the bins",
+                            class.name()
+                        )
+                    })?;
+                    optimistic[bin] += 1;
+                }
+                _ => optimistic_unbinned += 1,
+            }
+        }
+        let count = members.len();
+        let noun = if count == 1 { "entry" } else { "entries" };
+        let mut title = format!("{}, {count} {noun}", class.name());
+        if figures.len() < count {
+            write!(title, ", {} without figure", count - figures.len())?;
         }
         if let Some((least, greatest)) = span(&figures) {
             write!(
@@ -57,8 +114,12 @@ pub fn class_panels(entries: &[Entry]) -> Result<Vec<Panel>> {
         panels.push(Panel {
             title,
             unit: class.unit().to_string(),
-            optimistic: class.optimistic_for().to_string(),
+            optimistic_for: class.optimistic_for().to_string(),
+            bound,
+            bound_text,
             histogram,
+            optimistic,
+            optimistic_unbinned,
         });
     }
     Ok(panels)
@@ -140,27 +201,57 @@ fn draw_panel(svg: &mut String, panel: &Panel, top: f64) {
     let counts = &histogram.counts;
     let bin_width = width / counts.len().max(1) as f64;
     let tallest = counts.iter().copied().max().unwrap_or(0);
-    let zero = LEFT + bin_width * histogram.below_zero() as f64;
+    let (first, last) = (
+        histogram.edges[0],
+        histogram.edges[histogram.edges.len() - 1],
+    );
+    let at = |value: f64| LEFT + width * (value - first) / (last - first);
 
-    // Optimistic side, shaded left of zero, with its key at the right
-    if zero > LEFT {
+    // Past the bound below, shaded, with the bound at both signs and zero between
+    let low = at(-panel.bound).clamp(LEFT, LEFT + width);
+    if low > LEFT {
         let _ = writeln!(
             svg,
             r#"<rect class="optimistic" x="{LEFT}" y="{:.1}" width="{:.1}" height="{BAR_HEIGHT}" fill="{OPTIMISTIC_SHADE}"/>"#,
             top + BAR_TOP,
-            zero - LEFT
+            low - LEFT
         );
     }
+    let zero = at(0.0);
     let _ = writeln!(
         svg,
-        r#"<line x1="{zero:.1}" y1="{:.1}" x2="{zero:.1}" y2="{base:.1}" stroke="{OPTIMISTIC_BAR}" stroke-width="1.5"/>"#,
-        top + BAR_TOP - 4.0
+        r#"<line class="zero" x1="{zero:.1}" y1="{:.1}" x2="{zero:.1}" y2="{base:.1}" stroke="gray"/>"#,
+        top + BAR_TOP
     );
-    let key = format!("left of 0: shipped below Ogrin's, {}", panel.optimistic);
+    for (sign, value) in [("-", -panel.bound), ("+", panel.bound)] {
+        let x = at(value);
+        if !(LEFT..=LEFT + width).contains(&x) {
+            continue;
+        }
+        let _ = writeln!(
+            svg,
+            r#"<line class="bound" x1="{x:.1}" y1="{:.1}" x2="{x:.1}" y2="{base:.1}" stroke="{OPTIMISTIC_BAR}" stroke-width="1.5" stroke-dasharray="4 3"/>"#,
+            top + BAR_TOP - 4.0
+        );
+        let _ = writeln!(
+            svg,
+            r#"<text x="{x:.1}" y="{:.1}" font-size="10" text-anchor="middle" fill="{OPTIMISTIC_BAR}">{sign}{}</text>"#,
+            top + BAR_TOP - 7.0,
+            escape(&format!("{}{}", trimmed(panel.bound, 3), panel.unit))
+        );
+    }
+    let red: usize = panel.optimistic.iter().sum();
+    let mut key = format!(
+        "red: {red} past the bound below Ogrin's, {}; dashed: bound {}",
+        panel.optimistic_for, panel.bound_text
+    );
+    if panel.optimistic_unbinned > 0 {
+        write!(key, "; {} more without figure", panel.optimistic_unbinned).ok();
+    }
     let key_left = WIDTH - RIGHT - KEY_CHARACTER * key.len() as f64 - 14.0;
     let _ = writeln!(
         svg,
-        r#"<rect x="{key_left:.1}" y="{:.1}" width="10" height="10" fill="{OPTIMISTIC_SHADE}" stroke="{OPTIMISTIC_BAR}"/>"#,
+        r#"<rect x="{key_left:.1}" y="{:.1}" width="10" height="10" fill="{OPTIMISTIC_BAR}"/>"#,
         top + 27.0
     );
     let _ = writeln!(
@@ -181,25 +272,31 @@ fn draw_panel(svg: &mut String, panel: &Panel, top: f64) {
         );
     }
 
-    // Bars and counts
+    // Bars and counts, the optimistic part of each in red at its foot
     for (bin, count) in counts.iter().enumerate() {
         if *count == 0 {
             continue;
         }
         let left = LEFT + bin_width * bin as f64;
         let bar = BAR_HEIGHT * *count as f64 / tallest as f64;
-        let fill = if bin < histogram.below_zero() {
-            OPTIMISTIC_BAR
-        } else {
-            BAR
-        };
         let _ = writeln!(
             svg,
-            r#"<rect class="bar" x="{:.1}" y="{:.1}" width="{:.1}" height="{bar:.1}" fill="{fill}"/>"#,
+            r#"<rect class="bar" x="{:.1}" y="{:.1}" width="{:.1}" height="{bar:.1}" fill="{BAR}"/>"#,
             left + 1.0,
             base - bar,
             (bin_width - 2.0).max(1.0)
         );
+        let optimistic = panel.optimistic.get(bin).copied().unwrap_or(0);
+        if optimistic > 0 {
+            let part = BAR_HEIGHT * optimistic as f64 / tallest as f64;
+            let _ = writeln!(
+                svg,
+                r#"<rect class="optimistic-bar" data-count="{optimistic}" x="{:.1}" y="{:.1}" width="{:.1}" height="{part:.1}" fill="{OPTIMISTIC_BAR}"/>"#,
+                left + 1.0,
+                base - part,
+                (bin_width - 2.0).max(1.0)
+            );
+        }
         let _ = writeln!(
             svg,
             r#"<text x="{:.1}" y="{:.1}" font-size="10" text-anchor="middle">{count}</text>"#,
@@ -236,31 +333,52 @@ fn escape(text: &str) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::audit::compare::histogram;
-    use crate::audit::compare::tests::{constraint, delay, pulse};
+    use crate::audit::compare::tests::{constraint, delay, pulse, tested};
+    use crate::audit::verdict::Verdict;
+    use crate::characterize::Method;
 
     const PS: f64 = 1e-12;
     const NS: f64 = 1e-9;
+
+    fn bounds() -> Bounds {
+        Bounds::of(&Method::default())
+    }
+
+    fn panel(title: &str, unit: &str, histogram: Option<Histogram>) -> Panel {
+        let bins = histogram.as_ref().map_or(0, |bins| bins.counts.len());
+        Panel {
+            title: title.into(),
+            unit: unit.into(),
+            optimistic_for: "optimistic".into(),
+            bound: 3.0,
+            bound_text: "3 ps".into(),
+            histogram,
+            optimistic: vec![0; bins],
+            optimistic_unbinned: 0,
+        }
+    }
+
+    // Red parts of the bars and the entries they stand for, from data-count.
+    fn red(svg: &str) -> (usize, usize) {
+        let counts: Vec<usize> = svg
+            .split(r#"class="optimistic-bar" data-count=""#)
+            .skip(1)
+            .map(|rest| rest[..rest.find('"').unwrap()].parse().unwrap())
+            .collect();
+        (counts.len(), counts.iter().sum())
+    }
 
     #[test]
     fn one_title_per_panel_and_one_bar_per_filled_bin() {
         let edges = [-15.0, -10.0, -5.0, 0.0, 5.0, 10.0];
         let first = histogram(&[-12.0, -3.0, 0.0, 4.9, 5.0], &edges).unwrap(); // 4 filled bins
         let second = histogram(&[1.0, 2.0], &edges).unwrap(); // 1 filled bin
-        let panels = [
-            Panel {
-                title: "clock gate".into(),
-                unit: "%".into(),
-                optimistic: "optimistic for setup".into(),
-                histogram: Some(first),
-            },
-            Panel {
-                title: "setup & hold".into(),
-                unit: "ps".into(),
-                optimistic: "optimistic".into(),
-                histogram: Some(second),
-            },
-        ];
+        let mut gate = panel("clock gate", "%", Some(first));
+        gate.optimistic_for = "optimistic for setup".into();
+        gate.bound = 5.0;
+        gate.bound_text = "5%, or 2 ps under 40 ps".into();
+        gate.optimistic[0] = 1; // the -12 entry
+        let panels = [gate, panel("setup & hold", "ps", Some(second))];
         let svg = histograms_svg("tt_025C_1v80 <audit>", &panels);
 
         assert_eq!(svg.matches(r#"class="panel-title""#).count(), 2);
@@ -273,31 +391,34 @@ mod tests {
         assert!(svg.starts_with("<svg ") && svg.ends_with("</svg>\n"));
         assert!(!svg.contains("<script"));
 
-        // Axis titles, the optimistic side and a font that ImageMagick finds
+        // Axis titles, the bound at both signs, the key and a font that ImageMagick finds
         assert!(svg.contains(r#"font-family="DejaVu Sans""#));
         assert_eq!(svg.matches(">number of entries</text>").count(), 2);
         assert!(
             svg.contains(">error, shipped minus Ogrin's (%)</text>")
                 && svg.contains(">error, shipped minus Ogrin's (ps)</text>")
         );
-        assert!(svg.contains(">left of 0: shipped below Ogrin's, optimistic for setup</text>"));
-        assert_eq!(svg.matches(r#"class="optimistic""#).count(), 2);
-        assert_eq!(
-            svg.matches(&format!(r#"fill="{OPTIMISTIC_BAR}"/>"#))
-                .count(),
-            2
-        ); // the -12 and -3 bars
+        assert!(svg.contains(">red: 1 past the bound below Ogrin's, optimistic for setup; dashed: bound 5%, or 2 ps under 40 ps</text>"), "{svg}");
+        assert!(
+            svg.contains(">-5%</text>") && svg.contains(">+5%</text>"),
+            "{svg}"
+        );
+        assert!(
+            svg.contains(">-3ps</text>") && svg.contains(">+3ps</text>"),
+            "{svg}"
+        );
+        assert_eq!(svg.matches(r#"class="bound""#).count(), 4);
+        assert_eq!(svg.matches(r#"class="zero""#).count(), 2);
+        assert_eq!(red(&svg), (1, 1));
+
+        // Shading ends at the bound: -5 of -15 to 10 is 10 of 25 bins' width
+        let shade = r#"<rect class="optimistic" x="50" y="96.0" width="292.0""#;
+        assert!(svg.contains(shade), "{svg}");
     }
 
     #[test]
     fn class_without_figures_draws_no_bar() {
-        let panels = [Panel {
-            title: "hold".into(),
-            unit: "ps".into(),
-            optimistic: "optimistic".into(),
-            histogram: None,
-        }];
-        let svg = histograms_svg("empty", &panels);
+        let svg = histograms_svg("empty", &[panel("hold", "ps", None)]);
         assert_eq!(svg.matches(r#"class="bar""#).count(), 0);
         assert!(svg.contains("no figures"));
     }
@@ -310,7 +431,7 @@ mod tests {
             constraint("hold_rising", Class::Hold, 10.0 * PS, -2.0 * PS, 1.0 * PS),
             pulse(0.5 * NS, 0.8333333 * NS, 300.0 * PS),
         ];
-        let panels = class_panels(&entries).unwrap();
+        let panels = class_panels(&entries, &bounds()).unwrap();
         let titles: Vec<&str> = panels.iter().map(|panel| panel.title.as_str()).collect();
         assert_eq!(
             titles,
@@ -332,6 +453,118 @@ mod tests {
         );
         assert_eq!(panels[1].unit, "ps");
         assert!(panels[2].histogram.is_none());
+
+        // The bins reach past the bound on both sides, also where every figure lies inside it
+        let hold = panels[1].histogram.as_ref().unwrap();
+        assert!(hold.edges[0] <= -3.0 && hold.edges[hold.edges.len() - 1] > 3.0);
+        assert_eq!((panels[1].bound, panels[0].bound), (3.0, 5.0));
+    }
+
+    // Clock gate entries of 100 ps on either side of the 5 ps bound, and setup entries on either side
+    // of the 3 ps bound, some failing Ogrin's test inside it: only those past the bound are red, as
+    // many as the verdict counts, whatever the order of the entries.
+    #[test]
+    fn red_entries_are_the_verdicts_count() {
+        let own = 100.0 * PS;
+        let entries = vec![
+            delay(Class::ClockGate, 10.0 * PS, 99.0 * PS, own),
+            delay(Class::ClockGate, 20.0 * PS, 95.1 * PS, own),
+            delay(Class::ClockGate, 30.0 * PS, 94.9 * PS, own),
+            delay(Class::ClockGate, 40.0 * PS, 80.0 * PS, own),
+            delay(Class::ClockGate, 50.0 * PS, 106.0 * PS, own),
+            tested(
+                "setup_rising",
+                Class::Setup,
+                10.0 * PS,
+                98.0 * PS,
+                own,
+                false,
+            ),
+            tested(
+                "setup_rising",
+                Class::Setup,
+                20.0 * PS,
+                97.1 * PS,
+                own,
+                false,
+            ),
+            tested(
+                "setup_rising",
+                Class::Setup,
+                30.0 * PS,
+                96.9 * PS,
+                own,
+                false,
+            ),
+            tested(
+                "setup_rising",
+                Class::Setup,
+                40.0 * PS,
+                90.0 * PS,
+                own,
+                false,
+            ),
+            tested(
+                "setup_rising",
+                Class::Setup,
+                50.0 * PS,
+                96.0 * PS,
+                own,
+                true,
+            ),
+            tested(
+                "setup_rising",
+                Class::Setup,
+                60.0 * PS,
+                110.0 * PS,
+                own,
+                true,
+            ),
+        ];
+        for order in [entries.clone(), entries.iter().rev().cloned().collect()] {
+            let verdict = Verdict::of(&order, &[], &bounds());
+            let counts: Vec<(Class, usize)> = verdict
+                .optimistic
+                .iter()
+                .map(|class| (class.class, class.count))
+                .collect();
+            assert_eq!(counts, [(Class::ClockGate, 2), (Class::Setup, 2)]);
+
+            let panels = class_panels(&order, &bounds()).unwrap();
+            for (panel, class) in panels.iter().zip(&verdict.optimistic) {
+                assert_eq!(panel.optimistic.iter().sum::<usize>(), class.count);
+                let svg = histograms_svg("straddling", std::slice::from_ref(panel));
+                assert_eq!(red(&svg).1, class.count, "{svg}");
+            }
+
+            // Every bin of the clock gate's red entries lies at or below -5%
+            let gate = panels[0].histogram.as_ref().unwrap();
+            for (bin, red) in panels[0].optimistic.iter().enumerate() {
+                if *red > 0 {
+                    assert!(gate.edges[bin] < -5.0, "{gate:?}");
+                }
+            }
+        }
+    }
+
+    // An optimistic entry under the floor has no figure to bin, and the key names it.
+    #[test]
+    fn an_optimistic_entry_without_figure_is_named() {
+        let entries = vec![
+            delay(Class::Inverter, 10.0 * PS, 6.0 * PS, 9.0 * PS),
+            delay(Class::Inverter, 20.0 * PS, 100.0 * PS, 100.0 * PS),
+        ];
+        let panels = class_panels(&entries, &bounds()).unwrap();
+        assert_eq!(
+            (
+                panels[0].optimistic.iter().sum::<usize>(),
+                panels[0].optimistic_unbinned
+            ),
+            (0, 1)
+        );
+        assert_eq!(Verdict::of(&entries, &[], &bounds()).optimistic[0].count, 1);
+        let svg = histograms_svg("floor", &panels);
+        assert!(svg.contains("; 1 more without figure</text>"), "{svg}");
     }
 
     // A far outlier keeps its bar, in the last bin
@@ -353,12 +586,13 @@ mod tests {
                 100.0 * PS,
             ),
         ];
-        let panels = class_panels(&entries).unwrap();
+        let panels = class_panels(&entries, &bounds()).unwrap();
         let histogram = panels[0].histogram.as_ref().unwrap();
         assert_eq!(histogram.counts.iter().sum::<usize>(), 2);
         assert_eq!(histogram.counts[histogram.counts.len() - 1], 1);
         let svg = histograms_svg("outlier", &panels);
         assert_eq!(svg.matches(r#"class="bar""#).count(), 2);
+        assert_eq!(red(&svg), (1, 1));
     }
 
     #[test]
@@ -380,7 +614,7 @@ mod tests {
                 1.0 * PS,
             ),
         ];
-        let titles: Vec<String> = class_panels(&entries)
+        let titles: Vec<String> = class_panels(&entries, &bounds())
             .unwrap()
             .into_iter()
             .map(|panel| panel.title)

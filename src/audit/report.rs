@@ -1,8 +1,9 @@
 use super::compare::{
-    binned, class_figures, span, summarize, trimmed, Bounds, Class, Entry, Summary, RAMP_MATCH,
-    RELATIVE_FLOOR,
+    binned, class_figures, span, summarize, trimmed, Bounds, Class, Entry, Judgement, Summary,
+    RAMP_MATCH, RELATIVE_FLOOR,
 };
 use super::finding::{Finding, Severity};
+use super::library::library_runs;
 use super::verdict::Verdict;
 use super::Record;
 use std::cmp::{Ordering, Reverse};
@@ -15,14 +16,20 @@ const BAR_WIDTH: usize = 60; // longest bar of a text histogram, in characters
 
 pub fn corner_report(
     corner: &str,
-    run: &str,
+    runs: &[String],
     entries: &[Entry],
     findings: &[Finding],
     notes: &[String],
     bounds: &Bounds,
 ) -> String {
     let mut text = String::new();
-    let _ = writeln!(text, "# Audit of {}, run {}\n", cell(corner), cell(run));
+    let label = if runs.len() == 1 { "run" } else { "runs" };
+    let _ = writeln!(
+        text,
+        "# Audit of {}, {label} {}\n",
+        cell(corner),
+        cell(&runs.join(", "))
+    );
     let verdict = Verdict::of(entries, findings, bounds);
     let _ = writeln!(text, "**Verdict.** {}\n", verdict.line());
     if !verdict.optimistic.is_empty() {
@@ -92,7 +99,7 @@ pub fn corner_report(
         for class in Class::ALL {
             let members = entries.iter().filter(|entry| entry.class == class).count();
             if members > 0 {
-                text.push_str(&text_histogram(entries, class, members));
+                text.push_str(&text_histogram(entries, class, members, bounds));
             }
         }
     }
@@ -115,7 +122,7 @@ pub fn corner_report(
     text
 }
 
-fn text_histogram(entries: &[Entry], class: Class, members: usize) -> String {
+fn text_histogram(entries: &[Entry], class: Class, members: usize, bounds: &Bounds) -> String {
     let mut text = String::new();
     let _ = writeln!(text, "\n### {} ({})\n", class.name(), class.unit());
     let figures = class_figures(entries, class);
@@ -180,9 +187,8 @@ fn text_histogram(entries: &[Entry], class: Class, members: usize) -> String {
         if bin == counts.below_zero() {
             let _ = writeln!(
                 text,
-                "{}  above this line the shipped value is below Ogrin's ({})",
-                "-".repeat(label_width),
-                class.optimistic_for()
+                "{}  above this line the shipped value is below Ogrin's",
+                "-".repeat(label_width)
             );
         }
         let bar = "#".repeat(count.div_ceil(per_mark));
@@ -192,6 +198,31 @@ fn text_histogram(entries: &[Entry], class: Class, members: usize) -> String {
     text.push_str("```\n");
     if per_mark > 1 {
         let _ = writeln!(text, "\nEach # stands for up to {per_mark} entries.");
+    }
+    let optimistic = entries
+        .iter()
+        .filter(|entry| entry.class == class && entry.judgement(bounds) == Judgement::Optimistic)
+        .count();
+    let bound = if class.is_constraint() {
+        format!("{} ps", trimmed(bounds.constraint / 1e-12, 3))
+    } else {
+        format!(
+            "{}% or {} ps",
+            trimmed(bounds.delay.relative * 100.0, 3),
+            trimmed(bounds.delay.absolute / 1e-12, 3)
+        )
+    };
+    if optimistic == 0 {
+        let _ = writeln!(
+            text,
+            "\nNo entry lies below Ogrin's by more than the bound of {bound}."
+        );
+    } else {
+        let _ = writeln!(
+            text,
+            "\nThe verdict counts {optimistic} of the {members} entries as {}, since they lie below Ogrin's by more than the bound of {bound}.",
+            class.optimistic_for()
+        );
     }
     if !left_out.is_empty() {
         let _ = writeln!(text, "\nNot binned: {}.", left_out.join(", and "));
@@ -231,26 +262,33 @@ fn ramp_floors(entries: &[Entry]) -> String {
 
 pub fn summary(corners: &[Record], bounds: &Bounds) -> String {
     let mut text = String::from("# Shipped Liberty audit\n\n");
-    text.push_str("Written by `ogrin audit` (src/audit/report.rs) into build/audit/summary.md from the audit.json of every corner audited so far; each row names the run that made it.\n\n");
+    text.push_str("Written by `ogrin audit` (src/audit/report.rs) into build/audit/summary.md from the audit.json of every corner audited so far. An audit of some cells replaces only those cells in a corner's record, so each row names the runs that measured its cells, and a cell is marked with its run where a corner holds several.\n\n");
     text.push_str("| corner | run | cells audited | verdict |\n|---|---|---|---|\n");
     for corner in corners {
         let verdict = Verdict::of(&corner.entries, &corner.findings, bounds);
-        let audited: BTreeSet<&str> = corner
-            .entries
-            .iter()
-            .map(|entry| entry.cell.as_str())
-            .chain(corner.findings.iter().map(|finding| finding.cell.as_str()))
-            .collect();
+        let runs = corner.runs();
+        let mut audited = corner.cell_runs();
+        audited.sort_by(|first, second| first.cell.cmp(&second.cell));
         let audited = if audited.is_empty() {
             "none".to_string()
         } else {
-            audited.into_iter().collect::<Vec<_>>().join(", ")
+            audited
+                .iter()
+                .map(|listed| {
+                    if runs.len() > 1 {
+                        format!("{} ({})", listed.cell, listed.run)
+                    } else {
+                        listed.cell.clone()
+                    }
+                })
+                .collect::<Vec<_>>()
+                .join(", ")
         };
         let _ = writeln!(
             text,
             "| {} | {} | {} | {} |",
             cell(&corner.corner),
-            cell(&corner.run),
+            cell(&runs.join(", ")),
             cell(&audited),
             cell(&verdict.line())
         );
@@ -266,7 +304,7 @@ pub fn summary(corners: &[Record], bounds: &Bounds) -> String {
                 text,
                 "| {} | {} | none | 0 | 0 | | | | |",
                 cell(&corner.corner),
-                cell(&corner.run)
+                cell(&corner.runs().join(", "))
             );
         }
         for (class, summary) in summarize(&corner.entries, |entry| entry.class) {
@@ -274,7 +312,7 @@ pub fn summary(corners: &[Record], bounds: &Bounds) -> String {
                 text,
                 "| {} | {} | {} | {} | {} |",
                 cell(&corner.corner),
-                cell(&corner.run),
+                cell(&corner.runs().join(", ")),
                 class.name(),
                 columns(class, &summary),
                 worst_place(&summary, true)
@@ -359,25 +397,30 @@ fn library_medians(corners: &[Record]) -> String {
     let mut text = String::from("\n## Library medians\n\n");
     let _ = writeln!(
         text,
-        "Each median is the magnitude of the relative error over every delay and slew entry of the library's cells at the corner, own values under {} ps left out. A library whose cells the corner's record holds only in part gives no median.\n",
+        "Each median is the magnitude of the relative error over every delay and slew entry of the library's cells at the corner, own values under {} ps left out. A library whose cells the corner's record holds only in part gives no median, and one with none of its cells in the record is not audited.\n",
         trimmed(RELATIVE_FLOOR / 1e-12, 3)
     );
     text.push_str("| corner | run | library | cells | entries | median abs error |\n|---|---|---|---|---:|---:|\n");
     for corner in corners {
         for library in &corner.libraries {
-            let median = match (library.missing.is_empty(), library.median_percent) {
-                (false, _) => format!(
-                    "none, audited in part without {}",
-                    library.missing.join(", ")
-                ),
-                (true, Some(value)) => format!("{value:.1}%"),
-                (true, None) => "none, no entry has a figure".to_string(),
-            };
+            let median =
+                if !library.cells.is_empty() && library.missing.len() == library.cells.len() {
+                    "none, not audited".to_string()
+                } else {
+                    match (library.missing.is_empty(), library.median_percent) {
+                        (false, _) => format!(
+                            "none, audited in part without {}",
+                            library.missing.join(", ")
+                        ),
+                        (true, Some(value)) => format!("{value:.1}%"),
+                        (true, None) => "none, no entry has a figure".to_string(),
+                    }
+                };
             let _ = writeln!(
                 text,
                 "| {} | {} | {} | {} | {} | {} |",
                 cell(&corner.corner),
-                cell(&corner.run),
+                cell(&library_runs(corner, &library.cells)),
                 cell(&library.name),
                 cell(&library.cells.join(", ")),
                 library.entries,
@@ -397,12 +440,13 @@ fn convention(bounds: &Bounds) -> String {
          Setup, hold and pulse width errors are in ps, and so are those of scan setup and scan hold, \
          the checks on a clock gate's test enable and on a flip-flop's scan data and scan enable. \
          Without figure counts those delays and slews and the pulse widths at the ramp floor.\n\n\
-         A setup, hold or pulse-width entry is optimistic where Ogrin's pass test fails at the shipped value, \
-         which then lies below Ogrin's value. It is pessimistic where the test passes and the shipped value lies \
+         A setup, hold or pulse-width entry is optimistic where Ogrin's pass test fails at the shipped value \
+         and that value lies more than {constraint} ps below Ogrin's. It is pessimistic where the test passes and the shipped value lies \
          more than {constraint} ps above Ogrin's, wasting that margin. \
          A delay or slew entry is optimistic for setup timing where the shipped value lies below Ogrin's by more than \
          {relative}% of Ogrin's value or {absolute} ps, whichever is larger, and pessimistic where it lies as far above. \
-         A corner's sequential tables can be trusted as they are where no entry is optimistic. \
+         A table finding is an error where one of its entries is optimistic and a warning where some are pessimistic and none optimistic. \
+         A corner's tables can be trusted as they are where no entry is optimistic. \
          Otherwise the verdict names each optimistic class with its count of entries and how far its worst entry lies below Ogrin's.\n\n\
          A shipped pulse width that equals the full-swing ramp of its transition, transition x slew_derate / \
          (upper - lower slew threshold) at the corner's thresholds, to within {ramp_match} ppm of the ramp, is the ramp floor \
@@ -506,19 +550,21 @@ fn findings_table(findings: &[Finding]) -> String {
     text
 }
 
-// Whether the verdict counts a finding as optimistic. Only a constraint finding says so, by its
-// severity, since it is an error exactly where Ogrin's test fails at a shipped value. A delay or
-// slew warning may be optimistic or only pessimistic for setup and does not say which.
-fn optimistic(finding: &Finding) -> Option<bool> {
-    match finding.topic.as_str() {
-        "criterion" => Some(finding.severity == Severity::Error),
-        "table" => None,
-        _ => Some(false),
-    }
+// Whether the verdict counts a finding as optimistic. A table finding is an error exactly where a
+// shipped value lies past the bound on the optimistic side, and a structural finding never is.
+fn optimistic(finding: &Finding) -> bool {
+    matches!(finding.topic.as_str(), "criterion" | "table") && finding.severity == Severity::Error
 }
 
-// One row a corner, cell and severity. A finding carries no figure to rank by, so the row names
-// the first finding in the order of the corner's report.
+// Furthest past the bound first, findings without an amount after them, ties in listed order.
+fn worst_order(first: &Finding, second: &Finding) -> Ordering {
+    let past = |finding: &Finding| finding.past_bound.unwrap_or(f64::NEG_INFINITY);
+    past(second)
+        .total_cmp(&past(first))
+        .then_with(|| listed_order(first, second))
+}
+
+// One row a corner, cell and severity, which names the group's worst finding.
 fn condensed_findings(findings: &[Finding]) -> String {
     if findings.is_empty() {
         return "None.\n".to_string();
@@ -534,37 +580,31 @@ fn condensed_findings(findings: &[Finding]) -> String {
             .or_default()
             .push(finding);
     }
-    let mut text = String::from("| corner | cell | severity | findings | optimistic | first finding | seen |\n|---|---|---|---:|---|---|---|\n");
+    let mut text = String::from("| corner | cell | severity | findings | optimistic | worst finding | past the bound | seen |\n|---|---|---|---:|---:|---|---:|---|\n");
     for ((corner, cell_name, Reverse(severity)), group) in groups {
-        let unstated = group
-            .iter()
-            .filter(|finding| optimistic(finding).is_none())
-            .count();
-        let mut counted = group
-            .iter()
-            .filter(|finding| optimistic(finding) == Some(true))
-            .count()
-            .to_string();
-        if unstated > 0 {
-            counted.push_str(&format!(", {unstated} not stated"));
-        }
-        let Some(first) = group.iter().copied().min_by(|a, b| listed_order(a, b)) else {
+        let counted = group.iter().filter(|finding| optimistic(finding)).count();
+        let Some(worst) = group.iter().copied().min_by(|a, b| worst_order(a, b)) else {
             continue;
         };
+        let past = worst
+            .past_bound
+            .map(|past| format!("{} ps", trimmed(past / 1e-12, 1)))
+            .unwrap_or_default();
         let _ = writeln!(
             text,
-            "| {} | {} | {severity} | {} | {counted} | {} | {} |",
+            "| {} | {} | {severity} | {} | {counted} | {} | {past} | {} |",
             cell(corner),
             cell(cell_name),
             group.len(),
-            cell(&format!("{} ({})", first.arc, first.topic)),
-            cell(&first.seen)
+            cell(&format!("{} ({})", worst.arc, worst.topic)),
+            cell(&worst.seen)
         );
     }
     text.push_str(
-        "\nA constraint finding (topic criterion) is optimistic where it is an error, because Ogrin's test then fails at a shipped value. \
-         A structural finding never is, and a delay or slew finding (topic table) does not state whether it is, so it counts as not stated. \
-         The first finding column names the finding that the corner's report lists first for that cell and severity. \
+        "\nA table finding, of a constraint (topic criterion) or of a delay or slew (topic table), is optimistic where it is an error, \
+         because a shipped value then lies past the bound below Ogrin's. A structural finding never is. \
+         The worst finding is the one whose worst entry lies furthest past the bound. \
+         Structural findings carry no such amount and follow the table findings in the order of the corner's report. \
          Every finding, with its expected and seen text and its action, is listed in full in build/audit/CORNER/findings.csv and build/audit/CORNER/report.md.\n",
     );
     text
@@ -643,6 +683,10 @@ mod tests {
         Bounds::of(&Method::default())
     }
 
+    fn runs() -> Vec<String> {
+        vec!["ci-test".to_string()]
+    }
+
     fn finding(severity: Severity, topic: &str, corner: &str) -> Finding {
         Finding {
             cell: "dlclkp_1".into(),
@@ -655,6 +699,7 @@ mod tests {
             severity,
             action: "none".into(),
             evidence: "description".into(),
+            past_bound: None,
         }
     }
 
@@ -681,15 +726,16 @@ mod tests {
         let notes = ["own setup table left out".to_string()];
         let report = corner_report(
             "tt_025C_1v80",
-            "ci-test",
+            &runs(),
             &constructed(),
             &findings,
             &notes,
             &bounds(),
         );
 
-        assert!(report.starts_with("# Audit of tt_025C_1v80, run ci-test\n\n**Verdict.** Do not use the shipped sequential tables as they are, since they are optimistic in clock gate delay and slew for setup timing (1 of 4 entries, by up to 21 ps or 21%) and setup (1 of 4 entries, by up to 3 ps).\n"), "{report}");
-        assert!(report.contains("| setup | 1 of 4 | 3 ps | dlclkp_1 CLK-GATE setup_rising rise_constraint (CLK slew 10 ps, GATE slew 10 ps) |"), "{report}");
+        // The setup entry 3 ps below Ogrin's lies on the bound, not past it
+        assert!(report.starts_with("# Audit of tt_025C_1v80, run ci-test\n\n**Verdict.** Do not use the shipped clock-gate tables as they are, since they are optimistic in clock gate delay and slew for setup timing (1 of 4 entries, by up to 21 ps or 21%).\n"), "{report}");
+        assert!(report.contains("| clock gate | 1 of 4 | 21 ps or 21% | dlclkp_1 CLK-GCLK combinational cell_rise (CLK slew 30 ps, GCLK load 0.5 fF) |\n\n"), "{report}");
         assert!(
             report.contains("| clock gate | 4 | 1 | 12.0% | +4.0% | -21.0% | dlclkp_1 CLK-GCLK combinational cell_rise (CLK slew 30 ps, GCLK load 0.5 fF) |"),
             "{report}"
@@ -704,7 +750,12 @@ mod tests {
             "{report}"
         );
         assert!(report.contains("\n    5 to 6        1  #\n"), "{report}"); // setup +6 ps, a float just under 6
-        assert!(report.contains("\n   -1 to 0        0\n----------  above this line the shipped value is below Ogrin's (optimistic)\n    0 to 1        1  #\n"), "{report}");
+        assert!(report.contains("\n   -1 to 0        0\n----------  above this line the shipped value is below Ogrin's\n    0 to 1        1  #\n"), "{report}");
+        assert!(report.contains("```\n\nThe verdict counts 1 of the 4 entries as optimistic for setup, since they lie below Ogrin's by more than the bound of 5% or 2 ps.\n"), "{report}");
+        assert!(
+            report.contains("```\n\nNo entry lies below Ogrin's by more than the bound of 3 ps.\n"),
+            "{report}"
+        );
         assert!(
             report.contains("The least is -3.00 ps and the greatest +6.00 ps."),
             "{report}"
@@ -731,7 +782,7 @@ mod tests {
             pulse(0.5 * NS, 0.8333333 * NS, 300.0 * PS),
             pulse(1.5 * NS, 2.5 * NS, 678.0 * PS),
         ];
-        let report = corner_report("tt_025C_1v80", "ci-test", &entries, &[], &[], &bounds());
+        let report = corner_report("tt_025C_1v80", &runs(), &entries, &[], &[], &bounds());
         assert!(report.contains("optimistic in pulse width (1 of 1 entry, by up to 7.2 ps). 2 pulse-width entries sit at the ramp floor and are listed apart.\n"), "{report}");
         assert!(
             report.contains("| pulse width | 3 | 2 | 7.20 ps | -7.20 ps | -7.20 ps |"),
@@ -747,16 +798,9 @@ mod tests {
         assert!(!report.contains("2200"), "{report}");
 
         // Without a measured width there is nothing to bin
-        let report = corner_report(
-            "tt_025C_1v80",
-            "ci-test",
-            &entries[1..],
-            &[],
-            &[],
-            &bounds(),
-        );
+        let report = corner_report("tt_025C_1v80", &runs(), &entries[1..], &[], &[], &bounds());
         assert!(report.contains("No entry of this class has a figure to bin (2 of 2 entries sit at the ramp floor)."), "{report}");
-        assert!(report.contains("**Verdict.** Trust the shipped sequential tables as they are, since none of the 2 compared entries is optimistic. 2 pulse-width entries sit"), "{report}");
+        assert!(report.contains("**Verdict.** Trust the shipped tables as they are, since none of the 2 compared entries is optimistic. 2 pulse-width entries sit"), "{report}");
     }
 
     #[test]
@@ -776,6 +820,7 @@ mod tests {
             notes: vec![],
             agreements: vec![],
             libraries: vec![],
+            cells: vec![],
         };
         let optimistic = Record {
             corner: "tt_025C_1v80".into(),
@@ -784,14 +829,14 @@ mod tests {
                 "setup_rising",
                 Class::Setup,
                 0.01 * NS,
-                99.0 * PS,
+                96.0 * PS,
                 own,
                 false,
             )],
             ..trusted.clone()
         };
         let text = summary(&[trusted, optimistic], &bounds());
-        assert!(text.contains("| corner | run | cells audited | verdict |\n|---|---|---|---|\n| ff_n40C_1v95 | ci-two | dlclkp_1 | Trust the shipped sequential tables as they are, since none of the 1 compared entries is optimistic. |\n| tt_025C_1v80 | ci-one | dlclkp_1 | Do not use the shipped sequential tables as they are, since they are optimistic in setup (1 of 1 entry, by up to 1 ps). |\n"), "{text}");
+        assert!(text.contains("| corner | run | cells audited | verdict |\n|---|---|---|---|\n| ff_n40C_1v95 | ci-two | dlclkp_1 | Trust the shipped tables as they are, since none of the 1 compared entries is optimistic. |\n| tt_025C_1v80 | ci-one | dlclkp_1 | Do not use the shipped tables as they are, since they are optimistic in setup (1 of 1 entry, by up to 4 ps). |\n"), "{text}");
         assert_eq!(
             text.matches("A setup, hold or pulse-width entry is optimistic where")
                 .count(),
@@ -813,7 +858,7 @@ mod tests {
         let unjudged = finding(Severity::Info, "note", "tt_025C_1v80");
         let findings = [other, criterion, table.clone(), table, structural, unjudged];
         for order in [findings.to_vec(), findings.iter().rev().cloned().collect()] {
-            let report = corner_report("tt_025C_1v80", "ci-test", &[], &order, &[], &bounds());
+            let report = corner_report("tt_025C_1v80", &runs(), &[], &order, &[], &bounds());
             let section =
                 &report[report.find("## Pass tests").unwrap()..report.find("## Findings").unwrap()];
             assert_eq!(
@@ -833,14 +878,14 @@ mod tests {
             assert!(section.contains("| structure: the shipped group or attribute states what the probe simulation shows | 1 finding(s) of dlclkp_1 |"), "{section}");
         }
         assert!(
-            corner_report("tt_025C_1v80", "ci-test", &[], &[], &[], &bounds())
+            corner_report("tt_025C_1v80", &runs(), &[], &[], &[], &bounds())
                 .contains("## Pass tests\n\nNone.\n")
         );
     }
 
     #[test]
     fn empty_corner_report_says_so() {
-        let report = corner_report("tt_025C_1v80", "ci-test", &[], &[], &[], &bounds());
+        let report = corner_report("tt_025C_1v80", &runs(), &[], &[], &[], &bounds());
         assert!(report.contains("No table entries were compared."));
         assert!(report.contains("## Findings\n\nNone.\n"));
         assert!(!report.contains("## Histograms"));
@@ -864,6 +909,7 @@ mod tests {
                     &["dlclkp_1".to_string()],
                     &constructed(),
                 )],
+                cells: vec![],
             },
             Record {
                 corner: "ff_n40C_1v95".into(),
@@ -877,6 +923,7 @@ mod tests {
                     &["dlclkp_1".to_string(), "clkinv_1".to_string()],
                     &[],
                 )],
+                cells: vec![],
             },
         ];
         let text = summary(&corners, &bounds());
@@ -886,8 +933,8 @@ mod tests {
         );
         assert!(text.contains("| tt_025C_1v80 | ci-one | clock gate | 4 | 1 | 12.0% | +4.0% |"));
         assert!(text.contains("| ff_n40C_1v95 | ci-two | none | 0 | 0 |"));
-        assert!(text.contains("| tt_025C_1v80 | ci-one | ogrin | dlclkp_1 | 3 | 12.0% |\n| ff_n40C_1v95 | ci-two | ogrin | dlclkp_1, clkinv_1 | 0 | none, audited in part without dlclkp_1, clkinv_1 |\n"), "{text}");
-        assert!(text.contains("## Findings\n\n| corner | cell | severity | findings | optimistic | first finding | seen |\n|---|---|---|---:|---|---|---|\n| tt_025C_1v80 | dlclkp_1 | error | 1 | 0, 1 not stated | CLK-GCLK (table) | latch_posedge |\n\nA constraint finding"), "{text}");
+        assert!(text.contains("| tt_025C_1v80 | ci-one | ogrin | dlclkp_1 | 3 | 12.0% |\n| ff_n40C_1v95 | ci-two | ogrin | dlclkp_1, clkinv_1 | 0 | none, not audited |\n"), "{text}");
+        assert!(text.contains("## Findings\n\n| corner | cell | severity | findings | optimistic | worst finding | past the bound | seen |\n|---|---|---|---:|---:|---|---:|---|\n| tt_025C_1v80 | dlclkp_1 | error | 1 | 1 | CLK-GCLK (table) |  | latch_posedge |\n\nA table finding, of"), "{text}");
         assert!(!text.contains("| info |"), "{text}");
         assert!(text.contains("Every finding, with its expected and seen text and its action, is listed in full in build/audit/CORNER/findings.csv and build/audit/CORNER/report.md.\n"));
         assert!(
@@ -901,140 +948,213 @@ mod tests {
         assert!(text.contains("- ff_n40C_1v95: no own library"));
     }
 
+    fn placed(
+        severity: Severity,
+        topic: &str,
+        corner: &str,
+        pin: &str,
+        arc: &str,
+        seen: &str,
+        past_ps: Option<f64>,
+    ) -> Finding {
+        Finding {
+            pin: pin.into(),
+            arc: arc.into(),
+            seen: seen.into(),
+            past_bound: past_ps.map(|past| past * PS),
+            ..finding(severity, topic, corner)
+        }
+    }
+
+    fn holding(corner: &str, findings: Vec<Finding>) -> Record {
+        Record {
+            findings,
+            ..Record::empty(corner, "ci-test")
+        }
+    }
+
+    fn findings_section(text: &str) -> String {
+        text[text.find("## Findings").unwrap()..text.find("\nA table finding, of").unwrap()]
+            .to_string()
+    }
+
     #[test]
     fn summary_condenses_findings_by_corner_cell_and_severity() {
-        let placed =
-            |severity: Severity, topic: &str, corner: &str, pin: &str, arc: &str, seen: &str| {
-                Finding {
-                    pin: pin.into(),
-                    arc: arc.into(),
-                    seen: seen.into(),
-                    ..finding(severity, topic, corner)
-                }
-            };
-        let long = "shipped with violation_delay_degrade_pct 10%; optimistic: Ogrin's test fails at 6 of 9 shipped values, by up to 552.5 ps below Ogrin's value, at (CLK slew 10 ps, GATE slew 5000 ps); in the runs at the shipped values, output moves 0.1% to 109.1% of swing";
+        let long = "shipped with violation_delay_degrade_pct 10%; optimistic: Ogrin's test fails at 6 of 9 shipped values, 6 of them more than 3 ps below Ogrin's value, by up to 552.5 ps, at (CLK slew 10 ps, GATE slew 5000 ps); in the runs at the shipped values, output moves 0.1% to 109.1% of swing";
+        let (tt, ff) = ("tt_025C_1v80", "ff_n40C_1v95");
         let typical = vec![
             placed(
                 Severity::Error,
                 "criterion",
-                "tt_025C_1v80",
+                tt,
                 "GATE",
                 "CLK-GATE setup_rising/rise_constraint",
                 "optimistic by 9 ps",
+                Some(6.0),
             ),
             placed(
                 Severity::Error,
                 "statetable",
-                "tt_025C_1v80",
+                tt,
                 "GCLK",
                 "cell",
                 "a | b",
+                None,
             ),
             placed(
                 Severity::Error,
                 "criterion",
-                "tt_025C_1v80",
+                tt,
                 "GATE",
                 "CLK-GATE hold_rising/rise_constraint",
                 long,
+                Some(549.5),
             ),
             placed(
                 Severity::Error,
                 "criterion",
-                "ff_n40C_1v95",
+                ff,
                 "GATE",
                 "CLK-GATE setup_rising/fall_constraint",
-                "optimistic by 3 ps",
+                "optimistic by 5 ps",
+                Some(2.0),
             ),
             placed(
                 Severity::Warning,
                 "table",
-                "ff_n40C_1v95",
+                ff,
                 "GCLK",
                 "CLK-GCLK combinational cell_rise",
                 "median +4.0%",
+                Some(1.5),
             ),
             placed(
                 Severity::Error,
                 "criterion",
-                "ff_n40C_1v95",
+                ff,
                 "GATE",
                 "CLK-GATE hold_rising/fall_constraint",
                 "optimistic by 7 ps",
+                Some(4.0),
             ),
             placed(
                 Severity::Warning,
                 "criterion",
-                "ff_n40C_1v95",
+                ff,
                 "GATE",
                 "CLK-GATE setup_rising/rise_constraint",
                 "pessimistic by 40 ps",
+                Some(37.0),
             ),
             placed(
                 Severity::Info,
                 "statetable",
-                "ff_n40C_1v95",
+                ff,
                 "GCLK",
                 "cell",
                 "latch_posedge",
+                None,
             ),
         ];
-        let record = |corner: &str, findings: Vec<Finding>| Record {
-            corner: corner.into(),
-            run: "ci-test".into(),
-            entries: vec![],
-            findings,
-            notes: vec![],
-            agreements: vec![],
-            libraries: vec![],
-        };
-        let section = |text: &str| {
-            text[text.find("## Findings").unwrap()..text.find("\nA constraint finding").unwrap()]
-                .to_string()
-        };
         let mut sections = Vec::new();
         for order in [typical.clone(), typical.iter().rev().cloned().collect()] {
-            let (first, second): (Vec<Finding>, Vec<Finding>) = order
-                .into_iter()
-                .partition(|finding| finding.corner == "ff_n40C_1v95");
-            let text = summary(
-                &[
-                    record("ff_n40C_1v95", first),
-                    record("tt_025C_1v80", second),
-                ],
-                &bounds(),
-            );
-            sections.push(section(&text));
+            let (first, second): (Vec<Finding>, Vec<Finding>) =
+                order.into_iter().partition(|finding| finding.corner == ff);
+            let text = summary(&[holding(ff, first), holding(tt, second)], &bounds());
+            sections.push(findings_section(&text));
         }
         assert_eq!(sections[0], sections[1]);
         let expected = format!(
-            "## Findings\n\n| corner | cell | severity | findings | optimistic | first finding | seen |\n|---|---|---|---:|---|---|---|\n\
-             | ff_n40C_1v95 | dlclkp_1 | error | 2 | 2 | CLK-GATE hold_rising/fall_constraint (criterion) | optimistic by 7 ps |\n\
-             | ff_n40C_1v95 | dlclkp_1 | warning | 2 | 0, 1 not stated | CLK-GATE setup_rising/rise_constraint (criterion) | pessimistic by 40 ps |\n\
-             | tt_025C_1v80 | dlclkp_1 | error | 3 | 2 | CLK-GATE hold_rising/rise_constraint (criterion) | {long} |\n"
+            "## Findings\n\n| corner | cell | severity | findings | optimistic | worst finding | past the bound | seen |\n|---|---|---|---:|---:|---|---:|---|\n\
+             | ff_n40C_1v95 | dlclkp_1 | error | 2 | 2 | CLK-GATE hold_rising/fall_constraint (criterion) | 4 ps | optimistic by 7 ps |\n\
+             | ff_n40C_1v95 | dlclkp_1 | warning | 2 | 0 | CLK-GATE setup_rising/rise_constraint (criterion) | 37 ps | pessimistic by 40 ps |\n\
+             | tt_025C_1v80 | dlclkp_1 | error | 3 | 2 | CLK-GATE hold_rising/rise_constraint (criterion) | 549.5 ps | {long} |\n"
         );
         assert_eq!(sections[0], expected);
 
-        // The structural finding leads where its pin sorts first, escaped and not cut short
-        let mut moved = typical.clone();
-        moved[1].pin = "CLK".into();
-        let text = summary(&[record("tt_025C_1v80", moved)], &bounds());
+        // Structural findings alone: the first in the report's order, escaped and not cut short
+        let mut structural = vec![typical[1].clone(), typical[1].clone()];
+        structural[0].pin = "CLK".into();
+        structural[0].seen = "c | d".into();
+        let text = summary(&[holding(tt, structural)], &bounds());
         assert!(
             text.contains(
-                "| tt_025C_1v80 | dlclkp_1 | error | 3 | 2 | cell (statetable) | a \\| b |\n"
+                "| tt_025C_1v80 | dlclkp_1 | error | 2 | 0 | cell (statetable) |  | c \\| d |\n"
             ),
             "{text}"
         );
 
         // No finding, or information only
-        let text = summary(&[record("tt_025C_1v80", vec![])], &bounds());
+        let text = summary(&[holding(tt, vec![])], &bounds());
         assert!(text.contains("## Findings\n\nNone.\n"), "{text}");
-        assert!(!text.contains("A constraint finding"), "{text}");
-        let text = summary(&[record("ff_n40C_1v95", typical[7..].to_vec())], &bounds());
+        assert!(!text.contains("A table finding, of"), "{text}");
+        let text = summary(&[holding(ff, typical[7..].to_vec())], &bounds());
         assert!(
             text.contains("## Findings\n\nNone.\n\nInformation only, by topic:\n"),
             "{text}"
         );
+    }
+
+    // The clock gate's CLK pulse width, 0.5 ps past its bound, lists before its hold, 133 ps past, in
+    // the report's order. The summary names the hold whichever comes first, and of two findings
+    // equally far past it names the one the report lists first.
+    #[test]
+    fn summary_names_the_worst_finding_in_either_order() {
+        let tt = "tt_025C_1v80";
+        let pulse = placed(
+            Severity::Error,
+            "criterion",
+            tt,
+            "CLK",
+            "CLK-CLK min_pulse_width/fall_constraint",
+            "raise it by 4 ps",
+            Some(0.5),
+        );
+        let hold = placed(
+            Severity::Error,
+            "criterion",
+            tt,
+            "GATE",
+            "CLK-GATE hold_rising/rise_constraint",
+            "raise it by 136 ps",
+            Some(133.0),
+        );
+        let structural = placed(
+            Severity::Error,
+            "statetable",
+            tt,
+            "CLK",
+            "cell",
+            "refuted",
+            None,
+        );
+        assert_eq!(listed_order(&pulse, &hold), Ordering::Less);
+        for order in [
+            vec![pulse.clone(), hold.clone(), structural.clone()],
+            vec![structural.clone(), hold.clone(), pulse.clone()],
+        ] {
+            let text = summary(&[holding(tt, order)], &bounds());
+            assert!(
+                findings_section(&text).ends_with("| tt_025C_1v80 | dlclkp_1 | error | 3 | 2 | CLK-GATE hold_rising/rise_constraint (criterion) | 133 ps | raise it by 136 ps |\n"),
+                "{text}"
+            );
+        }
+
+        let twin = Finding {
+            past_bound: Some(133.0 * PS),
+            seen: "raise it by 136 ps too".into(),
+            ..pulse.clone()
+        };
+        for order in [
+            vec![hold.clone(), twin.clone()],
+            vec![twin.clone(), hold.clone()],
+        ] {
+            let text = summary(&[holding(tt, order)], &bounds());
+            assert!(
+                findings_section(&text).contains("| CLK-CLK min_pulse_width/fall_constraint (criterion) | 133 ps | raise it by 136 ps too |"),
+                "{text}"
+            );
+        }
     }
 
     // 16 corners, 4 cells and 2 severities give at most 128 rows, however many findings each holds.
@@ -1091,16 +1211,16 @@ mod tests {
             "hold_rising",
             Class::ScanHold,
             10.0 * PS,
-            98.0 * PS,
+            96.0 * PS,
             own,
         ));
-        let report = corner_report("tt_025C_1v80", "ci-test", &entries, &[], &[], &bounds());
+        let report = corner_report("tt_025C_1v80", &runs(), &entries, &[], &[], &bounds());
         assert!(
             report.contains("| scan setup | 1 | 0 | 10.00 ps | +10.00 ps | +10.00 ps |"),
             "{report}"
         );
         assert!(
-            report.contains("| scan hold | 1 | 0 | 2.00 ps | -2.00 ps | -2.00 ps |"),
+            report.contains("| scan hold | 1 | 0 | 4.00 ps | -4.00 ps | -4.00 ps |"),
             "{report}"
         );
         assert!(
@@ -1121,7 +1241,7 @@ mod tests {
             ]
         );
         assert!(
-            report.contains("scan hold (1 of 1 entry, by up to 2 ps)"),
+            report.contains("scan hold (1 of 1 entry, by up to 4 ps)"),
             "{report}"
         );
     }

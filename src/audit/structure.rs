@@ -658,6 +658,7 @@ pub(super) fn finding(
         } else {
             "refuted by simulation".to_string()
         },
+        past_bound: None,
     }
 }
 

@@ -1,4 +1,4 @@
-use super::compare::{span, Axis, Bounds, Class, Entry, Judgement, Summary};
+use super::compare::{span, trimmed, Axis, Bounds, Class, Entry, Judgement, Summary};
 use super::finding::{Finding, Severity};
 use crate::cells::{Cell, Kind};
 use crate::characterize::constraint::{self, Check, ConstraintEvaluator, Verdict};
@@ -625,14 +625,27 @@ fn greatest<'a>(
     entries.max_by(|a, b| figure(a).total_cmp(&figure(b)).then_with(|| b.order(a)))
 }
 
+/// What one table's judgement gives a finding.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Judged {
+    pub severity: Severity,
+    pub seen: String,
+    pub action: String,
+    pub past_bound: Option<f64>, // seconds, of the worst entry on the side that set the severity
+}
+
+// The worst entry past the bound on one side, the one that sorts first among equals.
+fn furthest<'a>(entries: impl Iterator<Item = &'a Entry>, bounds: &Bounds) -> Option<&'a Entry> {
+    greatest(entries, |entry| {
+        entry.past_bound(bounds).unwrap_or(f64::NEG_INFINITY)
+    })
+}
+
 /// Severity, the sign seen and the action for one constraint table. A shipped value at which
-/// Ogrin's test fails is optimistic, an error; a passing one more than the constraint bound above
-/// Ogrin's value is pessimistic, a warning with the margin it wastes. Ramp floors are left out.
-pub fn criterion_judgement(
-    entries: &[&Entry],
-    bounds: &Bounds,
-    own_table: &OwnTable,
-) -> (Severity, String, String) {
+/// Ogrin's test fails and which lies more than the constraint bound below Ogrin's value is
+/// optimistic, an error. A passing one more than the bound above is pessimistic, a warning with the
+/// margin it wastes. Ramp floors are left out.
+pub fn criterion_judgement(entries: &[&Entry], bounds: &Bounds, own_table: &OwnTable) -> Judged {
     let floors = entries.iter().filter(|entry| entry.at_ramp_floor()).count();
     let judged = entries.len() - floors;
     let of = |judgement: Judgement| {
@@ -643,65 +656,75 @@ pub fn criterion_judgement(
     };
     let optimistic = of(Judgement::Optimistic).count();
     let pessimistic = of(Judgement::Pessimistic).count();
-    let bound = bounds.constraint * 1e12;
-
-    let (severity, mut seen, action) = if let Some(worst) =
-        greatest(of(Judgement::Optimistic), |entry| -entry.absolute())
-    {
-        let below = -worst.absolute() * 1e12;
-        let amount = if below > 0.0 {
-            format!("by up to {below:.1} ps below Ogrin's value")
-        } else {
-            format!("though not below Ogrin's value ({:+.1} ps)", -below)
-        };
-        let seen = format!("optimistic: Ogrin's test fails at {optimistic} of {judged} shipped values, {amount}, at {}", worst.point());
-        let raise = if below > 0.0 {
-            format!("raise it by {:.0} ps", whole_ps(below))
-        } else {
-            "raise it until Ogrin's test passes".to_string()
-        };
-        (
-            Severity::Error,
-            seen,
-            format!(
-                "the shipped check is optimistic, so {raise}{}",
-                own_table.instead()
-            ),
-        )
-    } else if let Some(worst) = greatest(of(Judgement::Pessimistic), Entry::absolute) {
-        let above = worst.absolute() * 1e12;
-        let seen = format!("pessimistic: Ogrin's test passes at every shipped value, {pessimistic} of {judged} lie more than {bound} ps above Ogrin's, by up to {above:.1} ps at {}", worst.point());
-        (
-            Severity::Warning,
-            seen,
-            format!(
-                "keep the check, which is safe but wastes up to {:.0} ps of margin{}",
-                whole_ps(above),
-                own_table.instead()
-            ),
-        )
+    let failing = entries
+        .iter()
+        .filter(|entry| !entry.at_ramp_floor() && entry.passes == Some(false))
+        .count();
+    let bound = trimmed(bounds.constraint * 1e12, 3);
+    let tests = if failing == 0 {
+        "Ogrin's test passes at every shipped value".to_string()
     } else {
-        let seen = format!(
-            "Ogrin's test passes at every shipped value, none more than {bound} ps above Ogrin's"
-        );
-        (Severity::Info, seen, "trust the table".to_string())
+        format!("Ogrin's test fails at {failing} of {judged} shipped values")
+    };
+
+    let mut judgement = if let Some(worst) = furthest(of(Judgement::Optimistic), bounds) {
+        let below = -worst.absolute() * 1e12;
+        Judged {
+            severity: Severity::Error,
+            seen: format!(
+                "optimistic: {tests}, {optimistic} of them more than {bound} ps below Ogrin's value, by up to {below:.1} ps, at {}",
+                worst.point()
+            ),
+            action: format!(
+                "the shipped check is optimistic, so raise it by {:.0} ps{}",
+                whole_ps(below),
+                own_table.instead()
+            ),
+            past_bound: worst.past_bound(bounds),
+        }
+    } else {
+        let tests = if failing == 0 {
+            tests
+        } else {
+            format!("{tests}, none more than {bound} ps below Ogrin's")
+        };
+        if let Some(worst) = furthest(of(Judgement::Pessimistic), bounds) {
+            let above = worst.absolute() * 1e12;
+            Judged {
+                severity: Severity::Warning,
+                seen: format!(
+                    "pessimistic: {tests}, {pessimistic} of {judged} lie more than {bound} ps above Ogrin's, by up to {above:.1} ps at {}",
+                    worst.point()
+                ),
+                action: format!(
+                    "keep the check, which is safe but wastes up to {:.0} ps of margin{}",
+                    whole_ps(above),
+                    own_table.instead()
+                ),
+                past_bound: worst.past_bound(bounds),
+            }
+        } else {
+            Judged {
+                severity: Severity::Info,
+                seen: format!("{tests}, none more than {bound} ps above Ogrin's"),
+                action: "trust the table".to_string(),
+                past_bound: None,
+            }
+        }
     };
     if floors > 0 {
-        seen.push_str(&format!(
+        judgement.seen.push_str(&format!(
             ", and {floors} value(s) at the ramp floor are left out"
         ));
     }
-    (severity, seen, action)
+    judgement
 }
 
 /// Severity, what was seen and the action for one delay or slew table. A shipped value more than the
-/// bound below Ogrin's is optimistic for setup, and only that asks for uncertainty; one above it is
-/// pessimistic, which is safe for setup, wastes margin there and is optimistic for hold.
-pub fn delay_judgement(
-    group: &[&Entry],
-    bounds: &Bounds,
-    own_table: &OwnTable,
-) -> (Severity, String, String) {
+/// bound below Ogrin's is optimistic for setup, an error, and only that asks for uncertainty. One
+/// above it is pessimistic, a warning, since it is safe for setup, wastes margin there and is
+/// optimistic for hold.
+pub fn delay_judgement(group: &[&Entry], bounds: &Bounds, own_table: &OwnTable) -> Judged {
     let of = |judgement: Judgement| {
         group
             .iter()
@@ -721,19 +744,31 @@ pub fn delay_judgement(
         worst.point(),
         group.len()
     );
-    let short = greatest(of(Judgement::Optimistic), |entry| -entry.absolute())
-        .map(|entry| whole_ps(-entry.absolute() * 1e12));
-    let long = greatest(of(Judgement::Pessimistic), Entry::absolute)
-        .map(|entry| whole_ps(entry.absolute() * 1e12));
-    let (severity, action) = match (short, long) {
+    let short = furthest(of(Judgement::Optimistic), bounds);
+    let long = furthest(of(Judgement::Pessimistic), bounds);
+    let whole = |entry: &Entry| whole_ps(entry.absolute().abs() * 1e12);
+    let (severity, action, past_bound) = match (short, long) {
         (Some(short), long) => {
-            let also = long.map(|long| format!("; elsewhere it lies up to {long:.0} ps above Ogrin's, which hold checks should not rely on")).unwrap_or_default();
-            (Severity::Warning, format!("allow {short:.0} ps of uncertainty on setup paths through this arc, where the shipped value is up to {short:.0} ps short{also}{}", own_table.instead()))
+            let also = long.map(|long| format!("; elsewhere it lies up to {:.0} ps above Ogrin's, which hold checks should not rely on", whole(long))).unwrap_or_default();
+            (
+                Severity::Error,
+                format!("allow {0:.0} ps of uncertainty on setup paths through this arc, where the shipped value is up to {0:.0} ps short{also}{1}", whole(short), own_table.instead()),
+                short.past_bound(bounds),
+            )
         }
-        (None, Some(long)) => (Severity::Warning, format!("keep the table for setup, which is safe but wastes up to {long:.0} ps of margin; it is optimistic for hold by as much{}", own_table.instead())),
-        (None, None) => (Severity::Info, "trust the table".to_string()),
+        (None, Some(long)) => (
+            Severity::Warning,
+            format!("keep the table for setup, which is safe but wastes up to {:.0} ps of margin; it is optimistic for hold by as much{}", whole(long), own_table.instead()),
+            long.past_bound(bounds),
+        ),
+        (None, None) => (Severity::Info, "trust the table".to_string(), None),
     };
-    (severity, seen, action)
+    Judged {
+        severity,
+        seen,
+        action,
+        past_bound,
+    }
 }
 
 pub fn criterion_findings(
@@ -755,13 +790,14 @@ pub fn criterion_findings(
             ))
             .ok_or_else(|| anyhow!("{} is not one of Ogrin's checks", shipped.label()))?;
         let points: Vec<&Entry> = verdict.points.iter().map(|point| &point.entry).collect();
-        let (severity, judged, action) = criterion_judgement(&points, bounds, &verdict.own_table);
+        let judged = criterion_judgement(&points, bounds, &verdict.own_table);
         let degrade = match shipped.degrade_pct {
             Some(pct) => format!("shipped with violation_delay_degrade_pct {pct}%"),
             None => "shipped without a stated criterion".to_string(),
         };
         let seen = format!(
-            "{degrade}; {judged}; in the runs at the shipped values, {}",
+            "{degrade}; {}; in the runs at the shipped values, {}",
+            judged.seen,
             describe_states(&verdict.points)
         );
         findings.push(Finding {
@@ -775,8 +811,8 @@ pub fn criterion_findings(
             topic: "criterion".to_string(),
             expected: format!("Ogrin's test: {}", plans.criterion(check)),
             seen,
-            severity,
-            action,
+            severity: judged.severity,
+            action: judged.action,
             evidence: format!(
                 "{} simulations at the shipped values",
                 verdict
@@ -785,6 +821,7 @@ pub fn criterion_findings(
                     .map(|point| point.states.len())
                     .sum::<usize>()
             ),
+            past_bound: judged.past_bound,
         });
     }
     Ok(findings)
@@ -808,7 +845,7 @@ pub fn table_findings(
         let own_table = own_tables
             .get(&key)
             .ok_or_else(|| anyhow!("{key}: the audit lost where Ogrin's table is"))?;
-        let (severity, seen, action) = delay_judgement(&group, &bounds, own_table);
+        let judged = delay_judgement(&group, &bounds, own_table);
         findings.push(Finding {
             cell: first.cell.clone(),
             pin: first.pin.clone(),
@@ -820,13 +857,14 @@ pub fn table_findings(
                 method.delay_bound_relative * 100.0,
                 method.delay_bound_absolute * 1e12
             ),
-            seen,
-            severity,
-            action,
+            seen: judged.seen,
+            severity: judged.severity,
+            action: judged.action,
             evidence: format!(
                 "{} shipped grid points against Ogrin's simulations",
                 group.len()
             ),
+            past_bound: judged.past_bound,
         });
     }
     Ok(findings)
@@ -956,11 +994,12 @@ mod tests {
 
     fn judged(entries: &[Entry], own_table: &OwnTable) -> (Severity, String, String) {
         let points: Vec<&Entry> = entries.iter().collect();
-        criterion_judgement(
+        let judged = criterion_judgement(
             &points,
             &Bounds::of(&crate::characterize::Method::default()),
             own_table,
-        )
+        );
+        (judged.severity, judged.seen, judged.action)
     }
 
     fn setup(index_1: f64, shipped: f64, passes: bool) -> Entry {
@@ -975,14 +1014,22 @@ mod tests {
     }
 
     #[test]
-    fn a_shipped_check_below_ogrin_is_an_error_and_above_a_warning() {
+    fn a_shipped_check_past_the_bound_below_is_an_error_and_above_a_warning() {
         let written = OwnTable::Written("build/liberty/ogrin__tt_025C_1v80.lib".into());
 
-        // Just past Ogrin's value downwards: the test fails, an error with the amount
-        let (severity, seen, action) = judged(&[setup(0.01 * NS, 99.99 * PS, false)], &written);
+        // Just past the constraint bound downwards: an error with the amount
+        let (severity, seen, action) = judged(&[setup(0.01 * NS, 96.9 * PS, false)], &written);
         assert_eq!(severity, Severity::Error);
-        assert_eq!(seen, "optimistic: Ogrin's test fails at 1 of 1 shipped values, by up to 0.0 ps below Ogrin's value, at (CLK slew 10 ps, GATE slew 10 ps)");
-        assert_eq!(action, "the shipped check is optimistic, so raise it by 1 ps, or use Ogrin's table in build/liberty/ogrin__tt_025C_1v80.lib");
+        assert_eq!(seen, "optimistic: Ogrin's test fails at 1 of 1 shipped values, 1 of them more than 3 ps below Ogrin's value, by up to 3.1 ps, at (CLK slew 10 ps, GATE slew 10 ps)");
+        assert_eq!(action, "the shipped check is optimistic, so raise it by 4 ps, or use Ogrin's table in build/liberty/ogrin__tt_025C_1v80.lib");
+
+        // Just inside downwards, where the test fails: no error, and the failure is still stated
+        let (severity, seen, action) = judged(&[setup(0.01 * NS, 97.1 * PS, false)], &written);
+        assert_eq!(
+            (severity, action.as_str()),
+            (Severity::Info, "trust the table")
+        );
+        assert_eq!(seen, "Ogrin's test fails at 1 of 1 shipped values, none more than 3 ps below Ogrin's, none more than 3 ps above Ogrin's");
 
         // Just inside: at Ogrin's value, and 2.99 ps above it
         for shipped in [100.0 * PS, 102.99 * PS] {
@@ -1000,7 +1047,7 @@ mod tests {
         assert!(seen.starts_with("pessimistic: Ogrin's test passes at every shipped value, 1 of 1 lie more than 3 ps above Ogrin's, by up to 3.0 ps"), "{seen}");
         assert_eq!(action, "keep the check, which is safe but wastes up to 4 ps of margin, or use Ogrin's table in build/liberty/ogrin__tt_025C_1v80.lib");
 
-        // An optimistic point outweighs a pessimistic one, and a failing test decides over the sign
+        // An optimistic point outweighs a pessimistic one
         let (severity, seen, _) = judged(
             &[
                 setup(0.01 * NS, 150.0 * PS, true),
@@ -1010,18 +1057,39 @@ mod tests {
         );
         assert_eq!(severity, Severity::Error);
         assert!(
-            seen.contains("fails at 1 of 2 shipped values, by up to 60.0 ps below"),
+            seen.contains("fails at 1 of 2 shipped values, 1 of them more than 3 ps below Ogrin's value, by up to 60.0 ps"),
             "{seen}"
         );
-        let (severity, seen, action) = judged(&[setup(0.01 * NS, 100.1 * PS, false)], &written);
-        assert_eq!(severity, Severity::Error);
-        assert!(
-            seen.contains("though not below Ogrin's value (+0.1 ps)"),
-            "{seen}"
+
+        // A failing test at a value above Ogrin's is no error
+        let (severity, seen, _) = judged(&[setup(0.01 * NS, 100.1 * PS, false)], &written);
+        assert_eq!(severity, Severity::Info, "{seen}");
+    }
+
+    // The clock gate's CLK low pulse at tt ships 1.3 ps short of Ogrin's, and its hold 136 ps short.
+    #[test]
+    fn a_check_short_by_less_than_the_bound_is_no_error() {
+        let bounds = Bounds::of(&crate::characterize::Method::default());
+        let short = pulse(0.01 * NS, 138.7 * PS, 140.0 * PS);
+        assert_eq!(short.passes, Some(false));
+        assert_eq!(short.judgement(&bounds), Judgement::Within);
+        let judged = criterion_judgement(&[&short], &bounds, &OwnTable::NotWritten);
+        assert_eq!(judged.severity, Severity::Info);
+        assert_eq!(judged.past_bound, None);
+
+        let hold = tested(
+            "hold_rising",
+            Class::Hold,
+            0.01 * NS,
+            -36.0 * PS,
+            100.0 * PS,
+            false,
         );
+        let judged = criterion_judgement(&[&hold], &bounds, &OwnTable::NotWritten);
+        assert_eq!(judged.severity, Severity::Error);
         assert!(
-            action.contains("raise it until Ogrin's test passes"),
-            "{action}"
+            (judged.past_bound.unwrap() - 133.0 * PS).abs() < 1e-18,
+            "{judged:?}"
         );
     }
 
@@ -1038,9 +1106,7 @@ mod tests {
         ] {
             let (_, seen, action) = judged(&entries, &written);
             assert!(
-                seen.ends_with(
-                    "by up to 30.0 ps below Ogrin's value, at (CLK slew 500 ps, GATE slew 10 ps)"
-                ),
+                seen.ends_with("by up to 30.0 ps, at (CLK slew 500 ps, GATE slew 10 ps)"),
                 "{seen}"
             );
             assert!(
@@ -1054,14 +1120,16 @@ mod tests {
 
     fn delayed(entries: &[Entry]) -> (Severity, String, String) {
         let points: Vec<&Entry> = entries.iter().collect();
-        delay_judgement(
+        let judged = delay_judgement(
             &points,
             &Bounds::of(&crate::characterize::Method::default()),
             &OwnTable::NotWritten,
-        )
+        );
+        (judged.severity, judged.seen, judged.action)
     }
 
-    // The bound at 100 ps is 5 ps: 94 ps is short of Ogrin's by more, 106 ps long by more.
+    // The bound at 100 ps is 5 ps: 94 ps is short of Ogrin's by more, an error for setup, and
+    // 106 ps long by more, a warning.
     #[test]
     fn a_delay_finding_acts_on_its_own_sign() {
         let short = delay(Class::ClockGate, 0.01 * NS, 94.0 * PS, 100.0 * PS);
@@ -1072,7 +1140,7 @@ mod tests {
             [inside.clone(), short.clone()],
         ] {
             let (severity, seen, action) = delayed(&entries);
-            assert_eq!(severity, Severity::Warning);
+            assert_eq!(severity, Severity::Error);
             assert!(seen.contains("1 of 2 below Ogrin's by more than the bound (optimistic for setup) and 0 above it"), "{seen}");
             assert!(action.starts_with("allow 6 ps of uncertainty on setup paths through this arc, where the shipped value is up to 6 ps short ("), "{action}");
         }
@@ -1092,7 +1160,8 @@ mod tests {
             assert!(!action.contains("uncertainty"), "{action}");
         }
         for entries in [[short.clone(), long.clone()], [long.clone(), short.clone()]] {
-            let (_, _, action) = delayed(&entries);
+            let (severity, _, action) = delayed(&entries);
+            assert_eq!(severity, Severity::Error);
             assert!(
                 action.starts_with("allow 6 ps of uncertainty on setup paths")
                     && action.contains("elsewhere it lies up to 6 ps above Ogrin's"),
@@ -1104,6 +1173,32 @@ mod tests {
             (severity, action.as_str()),
             (Severity::Info, "trust the table")
         );
+    }
+
+    // 4.9 ps short of 100 ps is inside the 5 ps bound and 5.1 ps short past it. Under 40 ps the
+    // 2 ps floor of the bound holds: 1.9 ps short of 20 ps is inside and 2.1 ps past it.
+    #[test]
+    fn a_delay_just_past_the_bound_is_an_error() {
+        let bounds = Bounds::of(&crate::characterize::Method::default());
+        for (shipped, own, severity) in [
+            (95.1 * PS, 100.0 * PS, Severity::Info),
+            (94.9 * PS, 100.0 * PS, Severity::Error),
+            (104.9 * PS, 100.0 * PS, Severity::Info),
+            (105.1 * PS, 100.0 * PS, Severity::Warning),
+            (18.1 * PS, 20.0 * PS, Severity::Info),
+            (17.9 * PS, 20.0 * PS, Severity::Error),
+        ] {
+            let entry = delay(Class::Inverter, 0.01 * NS, shipped, own);
+            let judged = delay_judgement(&[&entry], &bounds, &OwnTable::NotWritten);
+            assert_eq!(judged.severity, severity, "{shipped:e} against {own:e}");
+            match severity {
+                Severity::Info => assert_eq!(judged.past_bound, None),
+                _ => assert!(
+                    (judged.past_bound.unwrap() - 0.1 * PS).abs() < 1e-18,
+                    "{judged:?}"
+                ),
+            }
+        }
     }
 
     #[test]

@@ -41,6 +41,18 @@ pub struct Verdict {
     pub optimistic: Vec<Optimistic>, // in class order
     pub ramp_floors: usize,
     pub structural_errors: usize,
+    pub kinds: Vec<&'static str>, // of the cells compared, from their delay classes
+}
+
+// The kind of cell a delay class belongs to; a constraint class may belong to several.
+fn kind_of(class: Class) -> Option<&'static str> {
+    match class {
+        Class::ClockGate => Some("clock-gate"),
+        Class::LatchTransparency | Class::LatchEnable => Some("latch"),
+        Class::ClockToOutput | Class::Clear => Some("flip-flop"),
+        Class::Inverter => Some("inverter"),
+        _ => None,
+    }
 }
 
 impl Verdict {
@@ -72,7 +84,20 @@ impl Verdict {
                 });
             }
         }
+        let mut kinds = Vec::new();
+        for kind in Class::ALL.into_iter().filter_map(|class| {
+            entries
+                .iter()
+                .any(|entry| entry.class == class)
+                .then(|| kind_of(class))
+                .flatten()
+        }) {
+            if !kinds.contains(&kind) {
+                kinds.push(kind);
+            }
+        }
         Verdict {
+            kinds,
             compared: entries.len(),
             optimistic,
             ramp_floors: entries.iter().filter(|entry| entry.at_ramp_floor()).count(),
@@ -90,12 +115,26 @@ impl Verdict {
         self.compared > 0 && self.optimistic.is_empty()
     }
 
+    // "the shipped clock-gate and inverter tables"
+    fn tables(&self) -> String {
+        let kinds: Vec<String> = self.kinds.iter().map(|kind| kind.to_string()).collect();
+        if kinds.is_empty() {
+            "the shipped tables".to_string()
+        } else {
+            format!("the shipped {} tables", joined(&kinds))
+        }
+    }
+
     /// One line a designer can act on.
     pub fn line(&self) -> String {
         let mut text = if self.compared == 0 {
             "No shipped table was compared at this corner, so the audit gives no verdict on its tables.".to_string()
         } else if self.optimistic.is_empty() {
-            format!("Trust the shipped sequential tables as they are, since none of the {} compared entries is optimistic.", self.compared)
+            format!(
+                "Trust {} as they are, since none of the {} compared entries is optimistic.",
+                self.tables(),
+                self.compared
+            )
         } else {
             let parts: Vec<String> = self
                 .optimistic
@@ -110,7 +149,11 @@ impl Verdict {
                     )
                 })
                 .collect();
-            format!("Do not use the shipped sequential tables as they are, since they are optimistic in {}.", joined(&parts))
+            format!(
+                "Do not use {} as they are, since they are optimistic in {}.",
+                self.tables(),
+                joined(&parts)
+            )
         };
         if self.ramp_floors > 0 {
             let verb = if self.ramp_floors == 1 { "sits" } else { "sit" };
@@ -192,7 +235,7 @@ mod tests {
             ),
             (Class::Setup, 1, 2)
         );
-        assert_eq!(verdict.line(), "Do not use the shipped sequential tables as they are, since they are optimistic in setup (1 of 2 entries, by up to 10 ps).");
+        assert_eq!(verdict.line(), "Do not use the shipped clock-gate tables as they are, since they are optimistic in setup (1 of 2 entries, by up to 10 ps).");
 
         // The same entry passing Ogrin's test is trusted
         let passing: Vec<Entry> = entries
@@ -204,7 +247,7 @@ mod tests {
             .collect();
         let verdict = Verdict::of(&passing, &[], &bounds());
         assert!(verdict.trusted());
-        assert_eq!(verdict.line(), "Trust the shipped sequential tables as they are, since none of the 4 compared entries is optimistic.");
+        assert_eq!(verdict.line(), "Trust the shipped clock-gate tables as they are, since none of the 4 compared entries is optimistic.");
     }
 
     #[test]
@@ -227,6 +270,7 @@ mod tests {
             severity: Severity::Error,
             action: "c".into(),
             evidence: "refuted by simulation".into(),
+            past_bound: None,
         };
         let criterion = Finding {
             topic: "criterion".into(),
@@ -235,7 +279,7 @@ mod tests {
         let verdict = Verdict::of(&entries, &[error.clone(), criterion], &bounds());
         assert_eq!(
             verdict.line(),
-            "Do not use the shipped sequential tables as they are, since they are optimistic in clock gate delay and slew for setup timing (1 of 1 entry, by up to 23 ps or 23%), hold (1 of 1 entry, by up to 60 ps) and pulse width (1 of 1 entry, by up to 10 ps). 1 pulse-width entry sits at the ramp floor and is listed apart. 1 structural finding is an error."
+            "Do not use the shipped clock-gate tables as they are, since they are optimistic in clock gate delay and slew for setup timing (1 of 1 entry, by up to 23 ps or 23%), hold (1 of 1 entry, by up to 60 ps) and pulse width (1 of 1 entry, by up to 10 ps). 1 pulse-width entry sits at the ramp floor and is listed apart. 1 structural finding is an error."
         );
         error.severity = Severity::Warning;
         assert_eq!(
@@ -245,6 +289,39 @@ mod tests {
         assert!(Verdict::of(&[], &[], &bounds())
             .line()
             .starts_with("No shipped table was compared"));
+    }
+
+    // The inverter is no sequential cell, so its verdict names its own kind of table.
+    #[test]
+    fn the_verdict_names_the_kinds_of_cell_compared() {
+        let own = 100.0 * PS;
+        let inverter = delay(Class::Inverter, 0.01 * NS, 101.0 * PS, own);
+        let short = delay(Class::Inverter, 0.5 * NS, 80.0 * PS, own);
+        assert_eq!(
+            Verdict::of(std::slice::from_ref(&inverter), &[], &bounds()).line(),
+            "Trust the shipped inverter tables as they are, since none of the 1 compared entries is optimistic."
+        );
+        assert_eq!(
+            Verdict::of(&[inverter.clone(), short], &[], &bounds()).line(),
+            "Do not use the shipped inverter tables as they are, since they are optimistic in inverter delay and slew for setup timing (1 of 2 entries, by up to 20 ps or 20%)."
+        );
+
+        // Kinds follow the order of the classes, whatever the order of the entries
+        let latch = delay(Class::LatchEnable, 0.01 * NS, 100.0 * PS, own);
+        let gate = delay(Class::ClockGate, 0.01 * NS, 100.0 * PS, own);
+        let flop = delay(Class::ClockToOutput, 0.01 * NS, 100.0 * PS, own);
+        let setup = constraint("setup_rising", Class::Setup, 0.01 * NS, 100.0 * PS, own);
+        let entries = [inverter, latch, setup.clone(), gate, flop];
+        for order in [entries.to_vec(), entries.iter().rev().cloned().collect()] {
+            assert!(Verdict::of(&order, &[], &bounds()).line().starts_with(
+                "Trust the shipped clock-gate, latch, flip-flop and inverter tables as they are"
+            ));
+        }
+
+        // Constraint entries alone name no kind
+        assert!(Verdict::of(&[setup], &[], &bounds())
+            .line()
+            .starts_with("Trust the shipped tables as they are"));
     }
 
     #[test]
