@@ -539,7 +539,7 @@ fn estimate_text(
 ) -> Result<String> {
     let total: usize = per_part.iter().sum();
     let mut text = format!(
-        "Estimate: the audit counts about {total} transients, where a value already in build/cache counts as one and takes no simulation.\n"
+        "Estimate: the audit counts about {total} transients, those whose values build/cache already holds included, though they take no simulation.\n"
     );
     let source = match costs {
         Some(costs) => format!(
@@ -727,6 +727,348 @@ pub fn run(options: &Options) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::audit::compare::tests::{delay, tested};
+    use crate::audit::compare::Class;
+    use crate::characterize::Method;
+
+    const PS: f64 = 1e-12;
+    const TT: &str = "tt_025C_1v80";
+    const GATE: &str = "sky130_fd_sc_hd__sdlclkp_4";
+    const INVERTER: &str = "sky130_fd_sc_hd__clkinv_1";
+
+    fn scratch(name: &str) -> PathBuf {
+        let folder =
+            std::env::temp_dir().join(format!("ogrin-records-{}-{name}", std::process::id()));
+        if folder.exists() {
+            std::fs::remove_dir_all(&folder).unwrap();
+        }
+        std::fs::create_dir_all(&folder).unwrap();
+        folder
+    }
+
+    fn bounds() -> compare::Bounds {
+        compare::Bounds::of(&Method::default())
+    }
+
+    fn libraries() -> Vec<(String, Vec<String>)> {
+        vec![
+            (
+                "ogrin".to_string(),
+                vec![
+                    "sky130_fd_sc_hd__dlclkp_1".to_string(),
+                    INVERTER.to_string(),
+                ],
+            ),
+            (
+                "ogrin_scan".to_string(),
+                vec![GATE.to_string(), "sky130_fd_sc_hd__sdfxtp_1".to_string()],
+            ),
+        ]
+    }
+
+    // What one run found for one cell: a delay entry per shipped value, and one table finding.
+    fn audited(cell: &str, run: &str, shipped: &[f64]) -> Record {
+        let mut record = Record::empty(TT, run);
+        for (position, value) in shipped.iter().enumerate() {
+            let mut entry = delay(
+                Class::Inverter,
+                (10 + position) as f64 * PS,
+                value * PS,
+                100.0 * PS,
+            );
+            entry.cell = cell.to_string();
+            record.entries.push(entry);
+        }
+        let mut hold = tested(
+            "hold_rising",
+            Class::Hold,
+            10.0 * PS,
+            -36.0 * PS,
+            100.0 * PS,
+            false,
+        );
+        hold.cell = cell.to_string();
+        record.entries.push(hold);
+        record.findings.push(Finding {
+            cell: cell.to_string(),
+            pin: "Y".into(),
+            arc: "A-Y combinational cell_rise".into(),
+            corner: TT.into(),
+            topic: "table".into(),
+            expected: "within 5% or 2 ps".into(),
+            seen: format!("found by {run}"),
+            severity: Severity::Error,
+            action: "allow".into(),
+            evidence: "shipped grid points".into(),
+            past_bound: Some(1.0 * PS),
+        });
+        record.notes.push(format!("{cell}: noted by {run}"));
+        record.agreements.push(format!("{cell}: agreed in {run}"));
+        record.cells.push(CellRun {
+            cell: cell.to_string(),
+            run: run.to_string(),
+        });
+        record
+    }
+
+    // One audit of `fresh` at the corner, as `run` joins it to the folder's earlier record.
+    fn audit_into(audit: &Path, fresh: Record) -> Record {
+        let record = earlier_record(audit, TT)
+            .unwrap()
+            .unwrap_or_else(|| Record::empty(TT, &fresh.run))
+            .merged(fresh, &libraries())
+            .unwrap();
+        let folder = audit.join(TT);
+        if folder.exists() {
+            std::fs::remove_dir_all(&folder).unwrap();
+        }
+        write_corner(&folder, &record, &bounds()).unwrap();
+        record
+    }
+
+    fn rows_of(path: &Path, cell: &str) -> usize {
+        std::fs::read_to_string(path)
+            .unwrap()
+            .lines()
+            .filter(|line| line.starts_with(&format!("{cell},")))
+            .count()
+    }
+
+    // The clock gate from the scan flow, then the inverter from another flow: both stay in the
+    // corner's entries, findings and summary, each with the run that measured it.
+    #[test]
+    fn an_audit_of_one_cell_keeps_the_others() {
+        let audit = scratch("keeps");
+        audit_into(&audit, audited(GATE, "scan-1", &[90.0, 101.0]));
+        let record = audit_into(&audit, audited(INVERTER, "ci-2", &[99.0, 98.0, 97.0]));
+        let folder = audit.join(TT);
+        for (cell, entries) in [(GATE, 3), (INVERTER, 4)] {
+            assert_eq!(
+                rows_of(&folder.join("entries.csv"), cell),
+                entries,
+                "{cell}"
+            );
+            assert_eq!(rows_of(&folder.join("findings.csv"), cell), 1, "{cell}");
+        }
+        assert_eq!(
+            record.cells,
+            [
+                CellRun {
+                    cell: GATE.into(),
+                    run: "scan-1".into()
+                },
+                CellRun {
+                    cell: INVERTER.into(),
+                    run: "ci-2".into()
+                }
+            ]
+        );
+        assert_eq!(record.run, "ci-2");
+        assert_eq!(record.notes.len(), 2);
+
+        let records = read_records(&audit).unwrap();
+        assert_eq!(records[0].cells, record.cells);
+        let summary = report::summary(&records, &bounds());
+        assert!(
+            summary.contains(&format!(
+                "| {TT} | ci-2, scan-1 | {INVERTER} (ci-2), {GATE} (scan-1) |"
+            )),
+            "{summary}"
+        );
+        assert!(
+            summary.contains(&format!("| {TT} | {GATE} | error | 1 | 1 |")),
+            "{summary}"
+        );
+        assert!(
+            summary.contains(&format!("| {TT} | {INVERTER} | error | 1 | 1 |")),
+            "{summary}"
+        );
+        let report = std::fs::read_to_string(folder.join("report.md")).unwrap();
+        assert!(
+            report.starts_with(&format!("# Audit of {TT}, runs ci-2, scan-1\n")),
+            "{report}"
+        );
+
+        // Each library keeps the cells it was given and names what it lacks
+        let medians = library_medians(&records);
+        assert_eq!(
+            medians
+                .iter()
+                .map(|median| (
+                    median.library.as_str(),
+                    median.run.as_str(),
+                    median.missing.len()
+                ))
+                .collect::<Vec<_>>(),
+            [("ogrin", "ci-2", 1), ("ogrin_scan", "scan-1", 1)]
+        );
+        std::fs::remove_dir_all(audit).unwrap();
+    }
+
+    // The inverter again replaces its own entries, findings and notes and nothing of the gate's.
+    #[test]
+    fn an_audit_again_replaces_only_its_own_cell() {
+        let audit = scratch("again");
+        audit_into(&audit, audited(GATE, "scan-1", &[90.0, 101.0]));
+        let before = audit_into(&audit, audited(INVERTER, "ci-2", &[99.0, 98.0, 97.0]));
+        let after = audit_into(&audit, audited(INVERTER, "ci-3", &[120.0]));
+
+        let of = |record: &Record, cell: &str| -> Vec<Entry> {
+            record
+                .entries
+                .iter()
+                .filter(|entry| entry.cell == cell)
+                .cloned()
+                .collect()
+        };
+        assert_eq!(of(&after, GATE), of(&before, GATE));
+        assert_eq!(of(&after, INVERTER).len(), 2);
+        assert!((of(&after, INVERTER)[0].shipped - 120.0 * PS).abs() < 1e-18);
+        let seen: Vec<&str> = after
+            .findings
+            .iter()
+            .map(|finding| finding.seen.as_str())
+            .collect();
+        assert_eq!(seen, ["found by scan-1", "found by ci-3"]);
+        assert_eq!(
+            after.notes,
+            [
+                format!("{GATE}: noted by scan-1"),
+                format!("{INVERTER}: noted by ci-3")
+            ]
+        );
+        assert_eq!(
+            after
+                .cells
+                .iter()
+                .map(|listed| listed.run.as_str())
+                .collect::<Vec<_>>(),
+            ["scan-1", "ci-3"]
+        );
+        let folder = audit.join(TT);
+        assert_eq!(rows_of(&folder.join("entries.csv"), INVERTER), 2);
+        assert_eq!(rows_of(&folder.join("entries.csv"), GATE), 3);
+        std::fs::remove_dir_all(audit).unwrap();
+    }
+
+    // The inverter at 110 ps in one run and the clock gate at 80 ps in another: ogrin's median over
+    // both cells, |+10%| and |-20%|, is 15%.
+    #[test]
+    fn a_library_median_follows_the_joined_entries() {
+        let audit = scratch("median");
+        let mut gate = audited("sky130_fd_sc_hd__dlclkp_1", "ci-1", &[80.0]);
+        gate.findings.clear();
+        audit_into(&audit, gate);
+        let record = audit_into(&audit, audited(INVERTER, "ci-2", &[110.0]));
+        let ogrin = &record.libraries[0];
+        assert_eq!((ogrin.name.as_str(), ogrin.missing.len()), ("ogrin", 0));
+        assert!(
+            (ogrin.median_percent.unwrap() - 15.0).abs() < 1e-9,
+            "{ogrin:?}"
+        );
+        let medians = read_library_medians(&audit).unwrap();
+        assert_eq!(medians[0].run, "ci-1, ci-2");
+        std::fs::remove_dir_all(audit).unwrap();
+    }
+
+    // A record that can not be read stops the audit before anything runs, and is left as it was.
+    #[test]
+    fn a_garbled_earlier_record_fails() {
+        let audit = scratch("garbled");
+        let folder = audit.join(TT);
+        std::fs::create_dir_all(&folder).unwrap();
+        let error = format!("{:#}", earlier_record(&audit, TT).unwrap_err());
+        assert!(
+            error.contains(&format!("mend or remove {} first", folder.display())),
+            "{error}"
+        );
+        assert!(error.contains("audit.json"), "{error}");
+
+        std::fs::write(
+            folder.join("audit.json"),
+            "{\"corner\": \"tt_025C_1v80\", \"run\"",
+        )
+        .unwrap();
+        let error = format!("{:#}", earlier_record(&audit, TT).unwrap_err());
+        assert!(
+            error.contains("cannot read") && error.contains("EOF while parsing"),
+            "{error}"
+        );
+        assert_eq!(
+            std::fs::read_to_string(folder.join("audit.json")).unwrap(),
+            "{\"corner\": \"tt_025C_1v80\", \"run\""
+        );
+
+        // An entry of a cell the record does not list
+        let mut record = audited(GATE, "scan-1", &[90.0]);
+        record.cells.clear();
+        record.cells.push(CellRun {
+            cell: INVERTER.into(),
+            run: "scan-1".into(),
+        });
+        std::fs::write(
+            folder.join("audit.json"),
+            serde_json::to_string(&record).unwrap(),
+        )
+        .unwrap();
+        let error = format!("{:#}", earlier_record(&audit, TT).unwrap_err());
+        assert!(
+            error.contains(&format!(
+                "{GATE} has entries or findings but is not among the audited cells"
+            )),
+            "{error}"
+        );
+
+        // A cell listed twice
+        record.cells = vec![
+            CellRun {
+                cell: GATE.into(),
+                run: "scan-1".into(),
+            },
+            CellRun {
+                cell: GATE.into(),
+                run: "scan-2".into(),
+            },
+        ];
+        std::fs::write(
+            folder.join("audit.json"),
+            serde_json::to_string(&record).unwrap(),
+        )
+        .unwrap();
+        let error = format!("{:#}", earlier_record(&audit, TT).unwrap_err());
+        assert!(
+            error.contains(&format!("cell {GATE} is listed twice")),
+            "{error}"
+        );
+
+        assert!(earlier_record(&audit, "ss_100C_1v60").unwrap().is_none());
+        std::fs::remove_dir_all(audit).unwrap();
+    }
+
+    // A record written before the cells were listed gives each of its cells its one run.
+    #[test]
+    fn a_record_without_its_cell_list_was_one_run() {
+        let records = read_records(Path::new("tests/cases/full/audited/build/audit")).unwrap();
+        let record = &records[1];
+        assert_eq!(record.corner, TT);
+        let cells = record.cell_runs();
+        assert_eq!(cells.len(), 4);
+        assert!(cells.iter().all(|listed| listed.run == record.run));
+
+        let mut fresh = audited(INVERTER, "ci-9", &[100.0]);
+        fresh.findings.clear();
+        let merged = record.clone().merged(fresh, &libraries()).unwrap();
+        let runs: Vec<(&str, &str)> = merged
+            .cells
+            .iter()
+            .map(|listed| (listed.cell.as_str(), listed.run.as_str()))
+            .collect();
+        assert_eq!(runs.len(), 4);
+        assert_eq!(runs[3], (INVERTER, "ci-9"));
+
+        let elsewhere = Record::empty("ss_100C_1v60", "ci-9");
+        assert!(record.clone().merged(elsewhere, &[]).is_err());
+    }
 
     // dlclkp_1 at tt_025C_1v80, by hand: the settling runs, CLK to GCLK in 2 side states at both ends
     // of its grid (4); the probe (1); CLK to GCLK at 49 points in 2 side states (98);
@@ -783,6 +1125,62 @@ mod tests {
             .unwrap(),
             51
         );
+    }
+
+    // The estimate names the costs it rests on: the flow's last run, or the fixed figure.
+    #[test]
+    fn the_estimate_says_what_it_rests_on() {
+        let description = Description::for_kit("sky130_fd_sc_hd").unwrap();
+        let parts = vec![
+            characterize::Part {
+                library: "ogrin".into(),
+                cell: "clkinv_1".into(),
+                corner: TT.into(),
+            },
+            characterize::Part {
+                library: "ogrin".into(),
+                cell: "dlclkp_1".into(),
+                corner: TT.into(),
+            },
+        ];
+        let text = estimate_text(&description, &parts, &[51, 622], "ci", None, 11.0).unwrap();
+        assert_eq!(
+            text,
+            "Estimate: the audit counts about 673 transients, those whose values build/cache already holds included, though they take no simulation.\n\
+             Each constraint search is counted at 11.0 transients, since no earlier run of flow ci measured its searches.\n  \
+             sky130_fd_sc_hd__clkinv_1 at tt_025C_1v80: 51\n  \
+             sky130_fd_sc_hd__dlclkp_1 at tt_025C_1v80: 622\n"
+        );
+        let costs = characterize::Costs {
+            run: "ci-0000000-2026-12-21-1".into(),
+            searches: 10,
+            search_runs: 107,
+            ..characterize::Costs::default()
+        };
+        let text = estimate_text(
+            &description,
+            &parts[..1],
+            &[51],
+            "ci",
+            Some(&costs),
+            costs.per_search(),
+        )
+        .unwrap();
+        assert!(text.contains("Each constraint search is counted at 10.7 transients, as run ci-0000000-2026-12-21-1 measured them.\n"), "{text}");
+        let error = estimate_text(
+            &description,
+            &[characterize::Part {
+                library: "ogrin".into(),
+                cell: "nokit_cell".into(),
+                corner: TT.into(),
+            }],
+            &[1],
+            "ci",
+            None,
+            11.0,
+        )
+        .unwrap_err();
+        assert!(format!("{error:#}").contains("nokit_cell"), "{error:#}");
     }
 
     // Every cell of the library is named at a corner, also where the run selects one of them.

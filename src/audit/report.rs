@@ -1157,6 +1157,32 @@ mod tests {
         }
     }
 
+    // A corner audited for clkinv_1 alone holds ogrin in part and none of ogrin_seq.
+    #[test]
+    fn a_library_without_an_audited_cell_is_not_audited() {
+        let mut inverter = delay(Class::Inverter, 10.0 * PS, 110.0 * PS, 100.0 * PS);
+        inverter.cell = "clkinv_1".into();
+        let names = |cells: &[&str]| {
+            cells
+                .iter()
+                .map(|cell| cell.to_string())
+                .collect::<Vec<_>>()
+        };
+        let entries = vec![inverter];
+        let record = Record {
+            libraries: vec![
+                LibraryFigure::of("ogrin", &names(&["dlclkp_1", "clkinv_1"]), &entries),
+                LibraryFigure::of("ogrin_seq", &names(&["dlxtp_1", "dlxbn_2"]), &entries),
+            ],
+            entries,
+            ..Record::empty("tt_025C_1v80", "ci-test")
+        };
+        let text = summary(&[record], &bounds());
+        assert!(text.contains("| tt_025C_1v80 | ci-test | clkinv_1 | Trust the shipped inverter tables as they are, since none of the 1 compared entries is optimistic. |"), "{text}");
+        assert!(text.contains("| tt_025C_1v80 | ci-test | ogrin | dlclkp_1, clkinv_1 | 1 | none, audited in part without dlclkp_1 |\n| tt_025C_1v80 | ci-test | ogrin_seq | dlxtp_1, dlxbn_2 | 0 | none, not audited |\n"), "{text}");
+        assert!(!text.contains("sequential"), "{text}");
+    }
+
     // 16 corners, 4 cells and 2 severities give at most 128 rows, however many findings each holds.
     #[test]
     fn condensed_findings_stay_short_at_every_corner() {
