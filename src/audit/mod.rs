@@ -589,11 +589,15 @@ pub fn run(options: &Options) -> Result<()> {
     }
     eprint!("{estimate}");
 
-    // Earlier records take the new cells, so each must be readable before anything runs.
+    // Earlier records take the new cells and the summary joins them all, so each must be readable
+    // before anything runs.
     let audit_dir = root.join("build/audit");
     let mut earlier = Vec::new();
     for corner in &corners {
         earlier.push(earlier_record(&audit_dir, &corner.name)?);
+    }
+    if audit_dir.is_dir() {
+        read_records(&audit_dir).context("the summary joins every earlier record")?;
     }
 
     let engine = Engine::start(

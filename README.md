@@ -55,13 +55,21 @@ passes it and never falls. build/liberty/left_out.txt lists what the last whole 
 out; a run filtered by `--cell`, `--corner` or `--arc` renews the lines of what it measured.
 Results are cached in build/cache by a hash of everything that decides them.
 
-`ogrin audit --flow FLOW` takes `--cell`, `--corner` and `-j` too. For each corner it writes
+`ogrin audit --flow FLOW` takes `--cell`, `--corner` and `-j` too, and `--count` prints the estimated
+transients per cell and corner, with the search cost the estimate rests on, and starts no worker. A
+normal run prints the same estimate before it simulates. For each corner it writes
 build/audit/CORNER/ with entries.csv (one row per compared table entry, with the axis names, the pass
 test at the shipped value and the entry's judgement), findings.csv, report.md (opening with the
-corner's verdict) and histograms.svg (error histograms per arc class), and it joins every audited
-corner into build/audit/summary.md, which gives one verdict row per corner and the median delay and
-slew error of each library at each corner (none where the corner was audited for part of the library's
-cells). Its own values come from the cache after a characterisation, and a corner that
+corner's verdict) and histograms.svg (error histograms per arc class, with the entries past the bound
+below Ogrin's in red and the bound drawn at both signs), and it joins every audited corner into
+build/audit/summary.md. The summary gives one verdict row per corner, the worst finding of each
+corner, cell and severity, and the median delay and slew error of each library at each corner (none
+where the corner was audited for part of the library's cells). An audit of some cells replaces only
+those cells in a corner's record and keeps the others, and audit.json lists each cell with the run
+that measured it. A record that cannot be read stops the audit before it simulates. A table finding is
+an error where a shipped value lies past the bound on the optimistic side (below Ogrin's, and for a
+constraint also failing Ogrin's test) and a warning where it lies past the bound only on the other side.
+Its own values come from the cache after a characterisation, and a corner that
 was never characterised is measured at the shipped grid points directly. flows/full.toml names every
 shipped corner and is run outside CI a corner at a time.
 
