@@ -21,6 +21,7 @@ const KEY_CHARACTER: f64 = 6.4; // mean width of an 11 px DejaVu Sans character,
 const BAR: &str = "#4a78b0";
 const OPTIMISTIC_BAR: &str = "#c0504d";
 const OPTIMISTIC_SHADE: &str = "#f6dddc";
+const BOUND_LINE: &str = "#333333";
 
 pub struct Panel {
     pub title: String,
@@ -207,7 +208,7 @@ fn draw_panel(svg: &mut String, panel: &Panel, top: f64) {
     );
     let at = |value: f64| LEFT + width * (value - first) / (last - first);
 
-    // Past the bound below, shaded, with the bound at both signs and zero between
+    // Past the bound below, shaded
     let low = at(-panel.bound).clamp(LEFT, LEFT + width);
     if low > LEFT {
         let _ = writeln!(
@@ -215,29 +216,6 @@ fn draw_panel(svg: &mut String, panel: &Panel, top: f64) {
             r#"<rect class="optimistic" x="{LEFT}" y="{:.1}" width="{:.1}" height="{BAR_HEIGHT}" fill="{OPTIMISTIC_SHADE}"/>"#,
             top + BAR_TOP,
             low - LEFT
-        );
-    }
-    let zero = at(0.0);
-    let _ = writeln!(
-        svg,
-        r#"<line class="zero" x1="{zero:.1}" y1="{:.1}" x2="{zero:.1}" y2="{base:.1}" stroke="gray"/>"#,
-        top + BAR_TOP
-    );
-    for (sign, value) in [("-", -panel.bound), ("+", panel.bound)] {
-        let x = at(value);
-        if !(LEFT..=LEFT + width).contains(&x) {
-            continue;
-        }
-        let _ = writeln!(
-            svg,
-            r#"<line class="bound" x1="{x:.1}" y1="{:.1}" x2="{x:.1}" y2="{base:.1}" stroke="{OPTIMISTIC_BAR}" stroke-width="1.5" stroke-dasharray="4 3"/>"#,
-            top + BAR_TOP - 4.0
-        );
-        let _ = writeln!(
-            svg,
-            r#"<text x="{x:.1}" y="{:.1}" font-size="10" text-anchor="middle" fill="{OPTIMISTIC_BAR}">{sign}{}</text>"#,
-            top + BAR_TOP - 7.0,
-            escape(&format!("{}{}", trimmed(panel.bound, 3), panel.unit))
         );
     }
     let red: usize = panel.optimistic.iter().sum();
@@ -302,6 +280,32 @@ fn draw_panel(svg: &mut String, panel: &Panel, top: f64) {
             r#"<text x="{:.1}" y="{:.1}" font-size="10" text-anchor="middle">{count}</text>"#,
             left + bin_width / 2.0,
             base - bar - 3.0
+        );
+    }
+
+    // Zero and the bound, over the bars
+    let zero = at(0.0);
+    let _ = writeln!(
+        svg,
+        r#"<line class="zero" x1="{zero:.1}" y1="{:.1}" x2="{zero:.1}" y2="{base:.1}" stroke="gray"/>"#,
+        top + BAR_TOP
+    );
+    // The labels lean away from each other, since a narrow bound puts them close together.
+    for (sign, value, anchor) in [("-", -panel.bound, "end"), ("+", panel.bound, "start")] {
+        let x = at(value);
+        if !(LEFT..=LEFT + width).contains(&x) {
+            continue;
+        }
+        let _ = writeln!(
+            svg,
+            r#"<line class="bound" x1="{x:.1}" y1="{:.1}" x2="{x:.1}" y2="{base:.1}" stroke="{BOUND_LINE}" stroke-width="1.5" stroke-dasharray="4 3"/>"#,
+            top + BAR_TOP - 4.0
+        );
+        let _ = writeln!(
+            svg,
+            r#"<text x="{x:.1}" y="{:.1}" font-size="10" text-anchor="{anchor}" fill="{OPTIMISTIC_BAR}">{sign}{}</text>"#,
+            top + BAR_TOP - 7.0,
+            escape(&format!("{}{}", trimmed(panel.bound, 3), panel.unit))
         );
     }
 
