@@ -521,7 +521,7 @@ record's own entries, or reading the record fails. summary.md lists the medians 
 
 ## Results of the CI flow
 
-reports/ci.md gives every table of the CI flow (run ci-f785ec0-2026-12-20-1): for the delay tables
+reports/ci.md gives every table of the CI flow (run ci-16d1597-2026-12-21-1): for the delay tables
 their index values, inserted points, evaluations, worst unseen error and the simulated timing type and
 sense, for the constraint tables their check points, those searched in full, the worst error found,
 the transients a search, the two-point transients and the reference runs, and for each cell and corner
@@ -588,37 +588,39 @@ values went to halving every interval of it in turn, as each one missed, and the
 
 ## Budget
 
-`.ci/run` on a clean clone of b195f2d, after the flip-flop hold took both initial states, with HOME
-empty and under `taskset -c 0,1`, exited 0 in 38.8 min (2,329 s): `cargo test` 819 s, characterisation
-1,099 s (run ci-b195f2d-2026-12-21-1), audit 58 s, both sign-offs 351 s, while the machine's other six
-cores ran the scan library's audit for part of the time. The table is the run before it, on a clean
-clone of 62621d1 (characterisation run ci-62621d1-2026-12-21-1 and audit run ci-62621d1-2026-12-21-2,
-two workers):
+`.ci/run` on a clean clone of 16d1597, with the left-out list kept beside each library, with HOME
+empty and under `taskset -c 0,1`, exited 0 in 41.7 min (2,503 s), while the machine's other six cores
+ran the scan library's characterisation (runs scan-28c1587-2026-12-21-1 and scan-923cec6-2026-12-21-1):
 
 | step | time | budget |
 |---|---|---|
-| whole `.ci/run` | 43.5 min (2,610 s) | 60 min |
-| `cargo test`, the build and the second benches included | 13.7 min (822 s) | |
-| characterisation of flows/ci.toml, both libraries | 21.3 min (1,276 s) | 35 min |
-| audit of the CI corners | 1.1 min (63 s) | |
+| whole `.ci/run` | 41.7 min (2,503 s) | 60 min |
+| `cargo test`, the build and the second benches included | 14.4 min (865 s) | |
+| characterisation of flows/ci.toml, both libraries (run ci-16d1597-2026-12-21-1) | 18.1 min (1,086 s) | 35 min |
+| audit of the CI corners (run ci-16d1597-2026-12-21-2) | 0.9 min (56 s) | |
 | Yosys mapping | under 1 s | |
-| `signoff run` of both configurations with their three faults | 7.5 min (447 s) | 10 min |
+| `signoff run` of both configurations with their three faults, and `ogrin pending` | 8.3 min (495 s) | 10 min |
 | build/cache after the run | 22 MB | 100 MB |
 
-While the CI run went on cores 0 and 1, the scan library's characterisation (run
-scan-c1dff23-2026-12-21-1) went on the machine's six other cores. The CI run simulated 11,647
-transients and took 281 from the cache, the same counts as the run before the scan cells
-(ci-f785ec0-2026-12-20-1, 43.9 min), since the CI flow's decks did not change. The second benches of
+The run on a clean clone of b195f2d took 38.8 min (2,329 s), with the sign-offs at 351 s, and the one
+of 62621d1 43.5 min. The characterisation simulated 11,647 transients and took 281 from the cache in
+each of them. The count printed 4,897 transients before insertion and 50,575 with the most insertions,
+both estimates at the default costs since a clean clone holds no earlier run, and the run's summary
+gives its 11,928 against them.
+
+The CI flow's transients are the same as in the run before the scan cells (ci-f785ec0-2026-12-20-1,
+43.9 min), since the CI flow's decks did not change. The second benches of
 sdlclkp_4's SCE and of sdfxtp_1 add about 3 minutes to `cargo test`. The audit took 3,280 transients,
-of which 215 were simulated.
+of which 215 were simulated (run ci-16d1597-2026-12-21-2).
 
 The scan library is not in CI. `ogrin characterize --flow flows/scan.toml --corner tt_025C_1v80
---count` gives 5,047 transients before insertion and at most 64,859, counting each search at the
+--count` gave 5,047 transients before insertion and 64,859 with the most insertions, counting each search at the
 8.5 transients and each check point at the 3.8 that run scan-c1dff23-2026-12-21-1 measured. That run
 simulated 42,351 transients and took 17,214 from the cache over the three scan corners in 61 min 57 s
 on 6 workers, 0.53 s of a worker a simulated transient. At that cost the tt corner alone is 45 min of
-one worker before insertion and at most 9.5 hours, and about 20,000 transients a corner were needed
+one worker before insertion and 9.5 hours with the most insertions, and about 20,000 transients a corner were needed
 (59,565 over three), some 2.9 hours of one worker or 88 min on CI's two cores, more than the CI budget.
 
-The pool keeps the worker of each bench a slot has served, so each bench loads once a slot (12 loads),
+The pool keeps the worker of each bench a slot has served, so each bench loads once a slot (11 loads in
+run ci-16d1597-2026-12-21-1),
 where the first run of this flow with the latches (ci-51e99bb-2026-12-20) made 43.
