@@ -985,3 +985,112 @@ fn deck_output_is_read_by_name() {
         Err("dlclkp_1_pulse_low.sp printed boundary = NaN".to_string())
     );
 }
+
+// FIXED CASES BETWEEN GRID POINTS
+// The independent bench's figure at a fixed case between grid points, against the second bench of the
+// same kind, so that the case judges the written library against a figure that two benches give.
+struct FixedCase {
+    file: &'static str,
+    name: &'static str,
+    deck: &'static str,
+}
+
+const FIXED_CASES: [FixedCase; 3] = [
+    FixedCase {
+        file: "tests/cases/bench_points.toml",
+        name: "hold-fall-55-782",
+        deck: "dlxtp_1_hold.sp",
+    },
+    FixedCase {
+        file: "tests/cases/bench_points_scan.toml",
+        name: "setup-fall-52-76",
+        deck: "sdfxtp_1_setup.sp",
+    },
+    FixedCase {
+        file: "tests/cases/bench_points_scan.toml",
+        name: "setup-fall-41-71",
+        deck: "sdfxtp_1_setup.sp",
+    },
+];
+
+fn fixed_case(file: &str, name: &str) -> ogrin::pending::Case {
+    let text = std::fs::read_to_string(file).unwrap_or_else(|error| panic!("{file}: {error}"));
+    ogrin::pending::parse_cases(&text, file)
+        .unwrap_or_else(|error| panic!("{error:#}"))
+        .into_iter()
+        .find(|case| case.name == name)
+        .unwrap_or_else(|| panic!("{file} has no case {name}"))
+}
+
+#[test]
+fn fixed_cases_between_grid_points_match_the_second_bench() {
+    let cases: Vec<ogrin::pending::Case> = FIXED_CASES
+        .iter()
+        .map(|fixed| fixed_case(fixed.file, fixed.name))
+        .collect();
+    let mut by_cell: BTreeMap<&str, Vec<(&FixedCase, &ogrin::pending::Case)>> = BTreeMap::new();
+    for (fixed, case) in FIXED_CASES.iter().zip(&cases) {
+        let short = case.cell.rsplit("__").next().expect("cell name");
+        by_cell.entry(short).or_default().push((fixed, case));
+    }
+
+    let mut problems = Vec::new();
+    for (cell, list) in by_cell {
+        let session = Session::tt(cell, &format!("fixed-{cell}"), 1);
+        let context = session.context();
+        let load = context.grids.constraint_load;
+        assert!(
+            (load - 0.5e-15).abs() < 1e-21,
+            "{cell}: constraint load {load:e} F, the independent bench's is 0.5 fF"
+        );
+        let mut values = corner_values(&session.description, &context);
+        values.insert(
+            "settle",
+            format!("{:e}", context.settling.allowance(0.0, load)),
+        );
+        values.insert("fast_data_ramp", format!("{:e}", ramp(FAST)));
+        let folder = common::scratch(&format!("fixed-decks-{cell}"));
+        drop(session);
+
+        let outcomes = at_most(&list, DECKS_AT_ONCE, |&(fixed, case)| {
+            let mut values = values.clone();
+            let (related, constrained) = (
+                ramp(case.related_slew_ps * 1e-12),
+                ramp(case.constrained_slew_ps * 1e-12),
+            );
+            values.insert("enable_ramp", format!("{related:e}"));
+            values.insert("clock_ramp", format!("{related:e}"));
+            values.insert("data_ramp", format!("{constrained:e}"));
+            values.insert(
+                "rising",
+                u8::from(case.table == "rise_constraint").to_string(),
+            );
+            let independent = case.bench_ps * 1e-12;
+            values.insert("lo", format!("{:e}", independent - BRACKET));
+            values.insert("hi", format!("{:e}", independent + BRACKET));
+            let figures = run_deck(fixed.deck, &values, &folder, fixed.name);
+            figure(&figures, "boundary", fixed.deck)
+                .unwrap_or_else(|error| panic!("{}: {error}", fixed.name))
+        });
+        std::fs::remove_dir_all(&folder).ok();
+        for ((_, case), second) in list.iter().zip(outcomes) {
+            let difference = second - case.bench_ps * 1e-12;
+            println!(
+                "case {}: independent bench {:.2} ps, second bench {:.2} ps, difference {:+.2} ps",
+                case.name,
+                case.bench_ps,
+                second * 1e12,
+                difference * 1e12
+            );
+            if difference.abs() > AGREEMENT {
+                problems.push(format!(
+                    "case {}: the second bench gives {:.2} ps against the independent bench's {} ps",
+                    case.name,
+                    second * 1e12,
+                    case.bench_ps
+                ));
+            }
+        }
+    }
+    assert!(problems.is_empty(), "{}", problems.join("\n"));
+}
