@@ -1014,11 +1014,11 @@ impl Estimate {
     }
 }
 
-// Check points of a grid of n1 x n2: one in each cell and one in each interval of the border, or two
-// in each interval of a grid of one column.
+// Check points of a grid of n1 x n2: two in each cell (drawn and centre) and one in each interval of
+// the border, or two in each interval of a grid of one column.
 fn check_count(n1: usize, n2: usize) -> usize {
     if n2 > 1 {
-        (n1 - 1) * (n2 - 1) + 2 * (n1 - 1) + 2 * (n2 - 1)
+        2 * (n1 - 1) * (n2 - 1) + 2 * (n1 - 1) + 2 * (n2 - 1)
     } else {
         2 * (n1 - 1)
     }
@@ -2456,12 +2456,12 @@ mod tests {
         assert_eq!((last.per_search(), last.per_check()), (5.0, 1.8));
         assert_eq!(Costs::source(Some(&last)), "constraint searches counted at 5.0 transients and check points at 1.8, as run ci-bbbbbbb-2026-12-20-1 measured them");
 
-        // a 3 x 3 table: 9 searches, 3 ample runs and 12 check points
+        // a 3 x 3 table: 9 searches, 3 ample runs and 16 check points
         let estimate = Estimate::newest(&root, "ci").unwrap();
-        assert_eq!(constraint_transients(3, 3, &estimate), 45 + 3 + 22);
+        assert_eq!(constraint_transients(3, 3, &estimate), 45 + 3 + 29);
         assert_eq!(
             constraint_transients(3, 3, &Estimate::default()),
-            99 + 3 + 24
+            99 + 3 + 32
         );
         write(&dear.run, &dear);
         assert_eq!(Costs::last(&root, "ci").unwrap().unwrap(), dear);

@@ -725,12 +725,23 @@ fn insert(
 }
 
 // THE CHECK OF A CONSTRAINT TABLE
-// What a check point stands for: a cell of the grid (its bounds on both axes), or an interval of the
-// first or last row or column (the axis it runs along, the other axis's value, and its bounds).
+// What a check point stands for: the point drawn in a cell of the grid or the cell's centre (its bounds
+// on both axes), or an interval of the first or last row or column (the axis it runs along, the other
+// axis's value, and its bounds).
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
 enum Spot {
     Cell(u64, u64, u64, u64),
+    Centre(u64, u64, u64, u64),
     Edge(usize, u64, u64, u64),
+}
+
+impl Spot {
+    fn cell(&self) -> Option<(u64, u64, u64, u64)> {
+        match *self {
+            Spot::Cell(a, b, c, d) | Spot::Centre(a, b, c, d) => Some((a, b, c, d)),
+            Spot::Edge(..) => None,
+        }
+    }
 }
 
 // The point drawn inside a cell, between 5% and 95% of it on both axes. Each coordinate is drawn for
@@ -764,9 +775,14 @@ fn drawn(seed: u64, cell: (f64, f64, f64, f64), geometric_2: bool) -> Point {
     (x1, x2)
 }
 
-// Every check point of a grid: one drawn inside each cell, and the midpoint of every interval of the
-// first and last row and column. A table of one column has a drawn point and the midpoint in each
-// interval of its one axis.
+// Every check point of a grid: one drawn inside each cell and the cell's centre, and the midpoint of
+// every interval of the first and last row and column. A table of one column has a drawn point and the
+// midpoint in each interval of its one axis.
+//
+// The centre is checked because a smooth bend inside a cell gives an interpolation error that peaks
+// there and falls to nothing at the cell's corners, so a drawn point near a corner can hold while the
+// middle of the cell misses by more than the bound. The drawn point stays for a kink that lies off
+// the centre.
 fn spots(axis_1: &[f64], axis_2: &[f64], seed: u64, geometric_2: bool) -> Vec<(Spot, Point)> {
     let bits = |value: f64| value.to_bits();
     let mut found = Vec::new();
@@ -790,6 +806,22 @@ fn spots(axis_1: &[f64], axis_2: &[f64], seed: u64, geometric_2: bool) -> Vec<(S
             found.push((
                 Spot::Cell(bits(cell.0), bits(cell.1), bits(cell.2), bits(cell.3)),
                 drawn(seed, cell, geometric_2),
+            ));
+        }
+    }
+    for pair_1 in axis_1.windows(2) {
+        for pair_2 in axis_2.windows(2) {
+            found.push((
+                Spot::Centre(
+                    bits(pair_1[0]),
+                    bits(pair_1[1]),
+                    bits(pair_2[0]),
+                    bits(pair_2[1]),
+                ),
+                (
+                    midpoint(pair_1[0], pair_1[1], false),
+                    midpoint(pair_2[0], pair_2[1], geometric_2),
+                ),
             ));
         }
     }
@@ -909,8 +941,8 @@ fn refine_checked(
             );
             (trial_1, trial_2)
         };
-        let split = |spot: &Spot| match *spot {
-            Spot::Cell(low_1, high_1, low_2, high_2) => {
+        let split = |spot: &Spot| match spot.cell() {
+            Some((low_1, high_1, low_2, high_2)) => {
                 planned
                     .0
                     .iter()
@@ -920,7 +952,7 @@ fn refine_checked(
                         .iter()
                         .any(|x| *x > value(low_2) && *x < value(high_2))
             }
-            Spot::Edge(..) => false,
+            None => false,
         };
         let (left, cells): (Vec<(Spot, Point)>, Vec<(Spot, Point)>) =
             cells.into_iter().partition(|(spot, _)| split(spot));
@@ -931,12 +963,14 @@ fn refine_checked(
         let mut missed = Vec::new();
         for ((spot, _), holds) in cells.iter().zip(&cell_holds) {
             decided.insert(*spot, *holds);
-            if !holds {
-                missed.push(*spot);
+            if let (Some(cell), false) = (spot.cell(), holds) {
+                if !missed.contains(&Spot::Cell(cell.0, cell.1, cell.2, cell.3)) {
+                    missed.push(Spot::Cell(cell.0, cell.1, cell.2, cell.3));
+                }
             }
         }
         log.push(format!(
-            "checked {} cells and {} border intervals: {} and {} miss {:.2} ps; {} cells left to the split that the border asks for",
+            "checked {} cell points and {} border intervals: {} cells and {} intervals miss {:.2} ps; {} cell points left to the split that the border asks for",
             cells.len(),
             edges.len(),
             missed.len(),
@@ -976,7 +1010,7 @@ fn refine_checked(
                         wanted.push((2, midpoint(value(low_2), value(high_2), geometric_2)));
                     }
                 }
-                Spot::Edge(..) => {}
+                Spot::Centre(..) | Spot::Edge(..) => {}
             }
         }
         if wanted.is_empty() && left.is_empty() {
@@ -1536,8 +1570,26 @@ mod tests {
             .iter()
             .all(|(x1, x2)| !UNEQUAL_1.contains(x1) && !UNEQUAL_2.contains(x2)));
 
+        // the centre of every cell, on the geometric mean of a geometric second axis
+        let near = |points: &[Point], x1: f64, x2: f64| {
+            points
+                .iter()
+                .any(|point| (point.0 - x1).abs() < 1e-21 && (point.1 - x2).abs() < 1e-21)
+        };
+        let centres = &points[cells..2 * cells];
+        assert!(near(centres, 0.35e-9, 0.225e-9) && near(centres, 0.95e-9, 0.875e-9));
+        let geometric: Vec<Point> = spots(&UNEQUAL_1, &UNEQUAL_2, 7, true)
+            .iter()
+            .map(|(_, point)| *point)
+            .collect();
+        assert!(near(
+            &geometric[cells..2 * cells],
+            0.35e-9,
+            (0.2e-9_f64 * 0.25e-9).sqrt()
+        ));
+
         // the midpoint of every interval on the first and last row and column
-        let edges = &points[cells..];
+        let edges = &points[2 * cells..];
         assert_eq!(
             edges.len(),
             2 * (UNEQUAL_2.len() - 1) + 2 * (UNEQUAL_1.len() - 1)
@@ -1575,7 +1627,7 @@ mod tests {
                 .iter()
                 .filter(|(spot, _)| found.iter().any(|(other, _)| other == spot))
                 .count(),
-            cells - 3 + 2 * (UNEQUAL_2.len() - 1) + 2 * (UNEQUAL_1.len() - 2)
+            2 * (cells - 3) + 2 * (UNEQUAL_2.len() - 1) + 2 * (UNEQUAL_1.len() - 2)
         );
 
         // one column: a drawn point and the midpoint of every interval
@@ -1601,6 +1653,98 @@ mod tests {
         probe_share: 0.5,
     };
 
+    // A bend inside the cell 0.05-0.3 ns by 0.2-0.25 ns on a plane whose corners all differ: zero on the
+    // cell's edges, `peak` above the plane at its centre, and shaped by `power` so that it stands
+    // `at_drawn` above the plane at the cell's drawn point.
+    const BENT: (f64, f64, f64, f64) = (0.05e-9, 0.3e-9, 0.2e-9, 0.25e-9);
+
+    fn drawn_share() -> (f64, f64) {
+        let point = drawn(NO_INSERTS.seed, BENT, false);
+        (
+            (point.0 - BENT.0) / (BENT.1 - BENT.0),
+            (point.1 - BENT.2) / (BENT.3 - BENT.2),
+        )
+    }
+
+    fn bent(peak: f64, at_drawn: f64) -> impl Fn(f64, f64) -> f64 {
+        let (s, t) = drawn_share();
+        let base = (std::f64::consts::PI * s).sin() * (std::f64::consts::PI * t).sin();
+        let power = (at_drawn / peak).ln() / base.ln();
+        move |x: f64, y: f64| {
+            let shape = bump(x, BENT.0, BENT.1) * bump(y, BENT.2, BENT.3);
+            50e-12 + 20.0 * x + 10.0 * y + peak * shape.powf(power)
+        }
+    }
+
+    #[test]
+    fn bend_peaking_at_the_centre_is_refined_though_the_drawn_point_holds() {
+        let function = bent(3.5e-12, 1.5e-12);
+        let (s, t) = drawn_share();
+        assert!(
+            (s - 0.5).abs() > 0.05 || (t - 0.5).abs() > 0.05,
+            "the drawn point ({s:.3}, {t:.3}) lies at the centre"
+        );
+
+        // the drawn point alone holds, so a rule that checked only it would keep the shipped grid
+        let point = drawn(NO_INSERTS.seed, BENT, false);
+        let plane = 50e-12 + 20.0 * point.0 + 10.0 * point.1;
+        assert!(((function)(point.0, point.1) - plane - 1.5e-12).abs() < 1e-16);
+        let surface = Boundary {
+            function: &function,
+        };
+        assert_eq!(
+            surface
+                .straddle(&[(point, plane, BOUND.absolute)])
+                .unwrap()
+                .unwrap(),
+            vec![Straddle::Holds]
+        );
+
+        // the centre misses, so the cell gains values inside it and the refined table holds
+        let refined = refine(&UNEQUAL_1, &UNEQUAL_2, 1, BOUND, LIMITS, false, &surface).unwrap();
+        assert!(refined.passes(), "{:?}", refined.log);
+        assert!(
+            refined.index_1.iter().any(|x| *x > BENT.0 && *x < BENT.1)
+                || refined.index_2.iter().any(|x| *x > BENT.2 && *x < BENT.3),
+            "{:?}",
+            refined.log
+        );
+
+        // with no room to insert, the centre is the listed miss
+        let stuck = refine(
+            &UNEQUAL_1, &UNEQUAL_2, 1, BOUND, NO_INSERTS, false, &surface,
+        )
+        .unwrap();
+        assert!(!stuck.passes(), "{:?}", stuck.log);
+        let miss = stuck.worst_unseen[0].clone().unwrap();
+        assert!(
+            (miss.x1 - 0.175e-9).abs() < 1e-21 && (miss.x2 - 0.225e-9).abs() < 1e-21,
+            "{miss:?}"
+        );
+        assert!((miss.error() + 3.5e-12).abs() < 1e-15, "{miss:?}");
+    }
+
+    #[test]
+    fn bend_at_the_centre_just_inside_the_bound_passes_and_just_past_it_misses() {
+        for (peak, holds) in [(2.9e-12, true), (3.1e-12, false)] {
+            let function = bent(peak, 0.5 * peak);
+            let refined = refine(
+                &UNEQUAL_1,
+                &UNEQUAL_2,
+                1,
+                BOUND,
+                NO_INSERTS,
+                false,
+                &Boundary {
+                    function: &function,
+                },
+            )
+            .unwrap();
+            assert_eq!(refined.passes(), holds, "{peak:e}: {:?}", refined.log);
+            assert_eq!(refined.searched == 0, holds, "{peak:e}: {:?}", refined.log);
+        }
+    }
+
     #[test]
     fn bend_inside_one_inner_cell_is_caught() {
         let plane = |x: f64, y: f64| 50e-12 + 20.0 * x + 10.0 * y;
@@ -1619,7 +1763,7 @@ mod tests {
             miss.x1 > 0.05e-9 && miss.x1 < 0.3e-9 && miss.x2 > 0.2e-9 && miss.x2 < 0.25e-9,
             "{miss:?}"
         );
-        assert_eq!(refined.checked, 12 + 6 + 8);
+        assert_eq!(refined.checked, 2 * 12 + 6 + 8);
         assert!(refined.searched >= 1 && refined.searched < refined.checked);
 
         // the same table without the bump passes with no full search
@@ -1719,14 +1863,15 @@ mod tests {
         let edges = 2 * (UNEQUAL_2.len() - 1) + 2 * (UNEQUAL_1.len() - 1);
         assert_eq!(batches[0].len(), edges, "{:?}", refined.log);
         // The one border interval that misses first runs from 0.25 to 1.5 ns; its midpoint splits the
-        // four cells of that column band, and the other eight are tested.
+        // four cells of that column band, and the other eight are tested at their drawn points and
+        // centres.
         assert_eq!(
             refined.log[1], "inserted 8.75e-10 on axis 2",
             "{:?}",
             refined.log
         );
         assert!(
-            refined.log[0].ends_with("4 cells left to the split that the border asks for"),
+            refined.log[0].ends_with("8 cell points left to the split that the border asks for"),
             "{:?}",
             refined.log
         );
@@ -1734,14 +1879,14 @@ mod tests {
             .iter()
             .filter(|point| !UNEQUAL_1.contains(&point.0) && !UNEQUAL_2.contains(&point.1))
             .collect();
-        assert_eq!(first_cells.len(), 8);
+        assert_eq!(first_cells.len(), 16);
         assert!(
             first_cells.iter().all(|point| point.1 < 0.25e-9),
             "{first_cells:?}"
         );
         assert_eq!(
             refined.checked,
-            (refined.index_1.len() - 1) * (refined.index_2.len() - 1)
+            2 * (refined.index_1.len() - 1) * (refined.index_2.len() - 1)
                 + 2 * (refined.index_1.len() - 1)
                 + 2 * (refined.index_2.len() - 1)
         );
