@@ -277,9 +277,18 @@ rests on.
 
 The table is checked, and refined, at its check points alone: one point drawn inside each cell of the
 grid (both axes off the grid, between 5% and 95% of the cell, from a generator seeded with seed 1 and
-the cell's own bounds), and the midpoint of every interval of the first and last row and column, since
-a bend along the border is seen by no cell's point. A table of one column has a drawn point and the
-midpoint in each interval. Each round tests the border intervals first, and a missed one asks for a
+the cell's own bounds), the centre of each cell (the geometric midpoint on a geometric axis), and the
+midpoint of every interval of the first and last row and column, since a bend along the border is seen
+by no cell's point. A table of one column has a drawn point and the midpoint in each interval.
+
+The centre is checked because a smooth bend inside a cell gives an interpolation error that vanishes at
+the cell's corners and peaks near its middle, so a drawn point near a corner can hold while the middle
+misses. With the drawn point alone, sdfxtp_1's D setup_rising fall_constraint at tt_025C_1v80 held its
+check and yet an independent bench found it 3.25 ps off at its drawn cell's point (51.59, 76.34) ps
+and 3.50 ps off at that cell's centre (40.625, 71.25) ps, and dlxtp_1's D hold_falling
+fall_constraint was 3.11 ps off at (55.47, 781.57) ps (runs scan-c94be1c-2026-12-21-1 and
+ci-c94be1c-2026-12-21-1, GATE or CLK slew first). The drawn point stays for a bend that lies off the
+middle of its cell, and each cell stands decided only when both its points hold. Each round tests the border intervals first, and a missed one asks for a
 value on its own axis. A cell that such a value splits is not tested in that round, because its point
 would not be one of the final grid's: its two parts get points of their own and are tested in the next
 round. The remaining cells are tested, and a missed cell asks for a value on the axis whose edge
