@@ -284,7 +284,7 @@ by no cell's point. A table of one column has a drawn point and the midpoint in 
 The centre is checked because a smooth bend inside a cell gives an interpolation error that vanishes at
 the cell's corners and peaks near its middle, so a drawn point near a corner can hold while the middle
 misses. With the drawn point alone, sdfxtp_1's D setup_rising fall_constraint at tt_025C_1v80 held its
-check and yet an independent bench found it 3.25 ps off at its drawn cell's point (51.59, 76.34) ps
+check and yet an independent bench found it 3.25 ps off at (51.59, 76.34) ps
 and 3.50 ps off at that cell's centre (40.625, 71.25) ps, and dlxtp_1's D hold_falling
 fall_constraint was 3.11 ps off at (55.47, 781.57) ps (runs scan-c94be1c-2026-12-21-1 and
 ci-c94be1c-2026-12-21-1, GATE or CLK slew first). The drawn point stays for a bend that lies off the
