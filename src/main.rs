@@ -72,9 +72,10 @@ enum Commands {
         /// Result cache whose size is held to 100 MB
         #[arg(long, default_value = "build/cache")]
         cache: PathBuf,
-        /// Points where an independent bench disagreed, judged on the written libraries
-        #[arg(long, default_value = "tests/cases/bench_points.toml")]
-        cases: PathBuf,
+        /// Points where an independent bench disagreed, judged on the written libraries (default: the
+        /// files the flow's `cases` names)
+        #[arg(long)]
+        cases: Vec<PathBuf>,
     },
     /// Step and tolerance study: delays and slews at the grid corners on a ladder of transient
     /// settings; prints the table and writes it to build/runs/RUN/study.md
@@ -215,6 +216,11 @@ fn command(cli: Cli) -> Result<()> {
             cases,
         } => {
             let flow = ogrin::characterize::Flow::read(flow.as_deref())?;
+            let cases = if cases.is_empty() {
+                flow.cases.clone()
+            } else {
+                cases
+            };
             ogrin::pending::run(
                 &std::env::current_dir()?,
                 &pending,

@@ -4,7 +4,7 @@ use crate::spice::cache;
 use anyhow::{anyhow, bail, ensure, Context, Result};
 use serde::Deserialize;
 use std::collections::{BTreeMap, BTreeSet};
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 pub const CACHE_LIMIT: u64 = 100_000_000;
 
@@ -427,7 +427,7 @@ pub fn run(
     pending: &Path,
     cache_folder: &Path,
     parts: &[Part],
-    cases: &Path,
+    case_files: &[PathBuf],
 ) -> Result<()> {
     if corners_of(parts).is_empty() {
         bail!("no corner of the flow was given, so no left-out row can be compared with the run");
@@ -479,11 +479,26 @@ pub fn run(
         cache_bytes as f64 / 1e6
     );
 
-    let cases_text = std::fs::read_to_string(cases)
-        .with_context(|| format!("cannot read the fixed cases {}", cases.display()))?;
+    let mut cases = Vec::new();
+    for file in case_files {
+        let text = std::fs::read_to_string(file)
+            .with_context(|| format!("cannot read the fixed cases {}", file.display()))?;
+        cases.extend(parse_cases(&text, &file.display().to_string())?);
+    }
+    let mut names = BTreeSet::new();
+    for case in &cases {
+        ensure!(
+            names.insert(case.name.clone()),
+            "case {} is given in two of the fixed-case files",
+            case.name
+        );
+    }
+    if case_files.is_empty() {
+        println!("the flow names no fixed cases");
+    }
     let mut outcomes = Vec::new();
     let mut libraries: BTreeMap<String, Group> = BTreeMap::new();
-    for case in parse_cases(&cases_text, &cases.display().to_string())? {
+    for case in cases {
         let short = case.cell.rsplit("__").next().unwrap_or(&case.cell);
         let Some(part) = parts
             .iter()
@@ -528,11 +543,14 @@ pub fn run(
     found.extend(unfinished);
     if !found.is_empty() {
         bail!(
-            "{} problem(s) with {}, the flow's libraries with their left-out lists and runs, {} and {}:\n{}",
+            "{} problem(s) with {}, the flow's libraries with their left-out lists and runs, {} and the fixed cases{}:\n{}",
             found.len(),
             pending.display(),
             cache_folder.display(),
-            cases.display(),
+            case_files
+                .iter()
+                .map(|file| format!(" {}", file.display()))
+                .collect::<String>(),
             found
                 .iter()
                 .map(|problem| format!("  {problem}"))
@@ -824,7 +842,7 @@ mod tests {
             &case("absent.pending"),
             &case("cache"),
             &parts(),
-            &case("no_cases.toml"),
+            &[case("no_cases.toml")],
         ));
         assert!(message.contains("absent.pending"), "{message}");
         let message = error(run(
@@ -832,7 +850,7 @@ mod tests {
             &case("two_libraries.pending"),
             &case("absent_cache"),
             &parts(),
-            &case("no_cases.toml"),
+            &[case("no_cases.toml")],
         ));
         assert!(
             message.contains("absent_cache") && message.contains("missing"),
@@ -843,7 +861,7 @@ mod tests {
             &case("two_libraries.pending"),
             &case("cache"),
             &[],
-            &case("no_cases.toml"),
+            &[case("no_cases.toml")],
         ));
         assert!(message.contains("no corner of the flow"), "{message}");
     }
@@ -856,14 +874,35 @@ mod tests {
             &case("gates.pending"),
             &case("cache"),
             &parts(),
-            &case("no_cases.toml"),
+            &[case("no_cases.toml")],
         ));
         assert!(message.starts_with("8 problem(s)"), "{message}");
     }
 
     // LEFT-OUT LISTS BESIDE THE LIBRARIES
     fn checked(root: &Path, pending: &Path) -> Result<()> {
-        run(root, pending, &case("cache"), &parts(), &case("cases.toml"))
+        run(
+            root,
+            pending,
+            &case("cache"),
+            &parts(),
+            &[case("cases.toml")],
+        )
+    }
+
+    #[test]
+    fn fixed_cases_come_from_every_file_named_and_each_name_once() {
+        let root = case("two_libraries");
+        let pending = case("two_libraries.pending");
+        let run_with = |files: &[PathBuf]| run(&root, &pending, &case("cache"), &parts(), files);
+        run_with(&[case("cases.toml"), case("no_cases.toml")]).unwrap();
+        let message = error(run_with(&[case("cases.toml"), case("cases.toml")]));
+        assert!(
+            message.contains("given in two of the fixed-case files"),
+            "{message}"
+        );
+        let message = error(run_with(&[case("cases.toml"), case("absent_cases.toml")]));
+        assert!(message.contains("absent_cases.toml"), "{message}");
     }
 
     // A copy of the two written libraries, their lists and runs, to change one file in
@@ -1070,7 +1109,7 @@ mod tests {
             &case("two_libraries.pending"),
             &case("cache"),
             &parts(),
-            &case("absent_cases.toml"),
+            &[case("absent_cases.toml")],
         ));
         assert!(message.contains("absent_cases.toml"), "{message}");
         let message = error(checked(
@@ -1084,17 +1123,30 @@ mod tests {
     }
 
     #[test]
-    fn real_fixed_cases_parse() {
-        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/bench_points.toml");
-        assert_eq!(
-            parse_cases(
-                &std::fs::read_to_string(&path).unwrap(),
-                "bench_points.toml"
-            )
-            .unwrap()
-            .len(),
-            4
-        );
+    fn every_flow_names_fixed_cases_that_it_covers() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        for (flow, count) in [("ci", 5), ("scan", 2), ("full", 7)] {
+            let path = root.join(format!("flows/{flow}.toml"));
+            let flow = crate::characterize::Flow::read(Some(&path)).unwrap();
+            let parts = flow.parts();
+            let mut cases = Vec::new();
+            for file in &flow.cases {
+                let text = std::fs::read_to_string(root.join(file)).unwrap();
+                cases.extend(parse_cases(&text, &file.display().to_string()).unwrap());
+            }
+            assert_eq!(cases.len(), count, "{}", flow.name);
+            for case in &cases {
+                let short = case.cell.rsplit("__").next().unwrap();
+                assert!(
+                    parts
+                        .iter()
+                        .any(|part| part.cell == short && part.corner == case.corner),
+                    "{}: case {}",
+                    flow.name,
+                    case.name
+                );
+            }
+        }
     }
 
     #[test]

@@ -47,6 +47,8 @@ pub struct Flow {
     pub libraries: Vec<Library>,
     #[serde(default)]
     pub method: Method,
+    #[serde(default)]
+    pub cases: Vec<PathBuf>, // fixed cases that `ogrin pending` judges on the flow's libraries
 }
 
 // One Liberty file a corner, written as build/liberty/NAME__CORNER.lib with every cell listed.

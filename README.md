@@ -120,7 +120,8 @@ command), characterises flows/ci.toml, audits it, runs the Yosys mapping, runs
 `signoff run signoff/ogrin.toml` and `signoff run signoff/ogrin_seq.toml` whole (one configuration for
 each library, with its reports in build/signoff/ogrin/ and build/signoff/ogrin_seq/), and runs
 `ogrin pending`, which prints signoff/pending and the size of build/cache and judges the written
-libraries at the fixed cases of tests/cases/bench_points.toml. It fails when either sign-off run ends
+libraries at the fixed cases that the flow's `cases` names (tests/cases/bench_points.toml for the CI
+flow, tests/cases/bench_points_scan.toml for the scan flow, both for the full flow). It fails when either sign-off run ends
 in anything but PASS or OPEN, when the audit or the mapping fails, when the cache passes 100 MB, when
 the pending list holds an accuracy gate, or when the list and the run disagree on what was left out or
 on a fixed case.
