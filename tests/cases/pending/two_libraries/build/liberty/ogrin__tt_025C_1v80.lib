@@ -1,4 +1,5 @@
-/* A constructed written library for the fixed-case tests; every number is made up. */
+/* A constructed written library for the fixed-case and table tests, with every table its cell derives
+   but the one its list names; every number is made up. */
 library (ogrin__tt_025C_1v80) {
     delay_model : table_lookup;
     time_unit : "1ns";
@@ -38,11 +39,22 @@ library (ogrin__tt_025C_1v80) {
         /* measured by run ci-aaaaaaa-2026-12-20-1 */
         clock_gating_integrated_cell : "latch_posedge";
         area : 17.5;
+        cell_leakage_power : 0.21;
+        leakage_power () {
+            value : 0.18;
+            when : "!CLK&!GATE";
+        }
+        leakage_power () {
+            value : 0.24;
+            when : "CLK&GATE";
+        }
         pin ("CLK") {
             clock_gate_clock_pin : "true";
             clock : "true";
             direction : "input";
             capacitance : 0.004;
+            rise_capacitance : 0.0038;
+            fall_capacitance : 0.004;
             timing () {
                 fall_constraint ("mpw_2") {
                     index_1 ("0.01, 1.5");
@@ -58,6 +70,8 @@ library (ogrin__tt_025C_1v80) {
             clock_gate_enable_pin : "true";
             direction : "input";
             capacitance : 0.002;
+            rise_capacitance : 0.002;
+            fall_capacitance : 0.0019;
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
@@ -106,6 +120,16 @@ library (ogrin__tt_025C_1v80) {
                     index_1 ("0.01, 1.5");
                     index_2 ("0.0005, 0.15");
                     values ("0.16, 0.9", "0.30, 1.1");
+                }
+                rise_transition ("del_2_2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.15");
+                    values ("0.02, 1.5", "0.2, 1.6");
+                }
+                fall_transition ("del_2_2") {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.15");
+                    values ("0.02, 1.0", "0.15, 1.1");
                 }
             }
         }
