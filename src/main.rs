@@ -59,9 +59,10 @@ enum Commands {
         count: bool,
     },
     /// Check signoff/pending against the flow's written libraries: no accuracy gate listed, every
-    /// part left out of a library (build/liberty/NAME__CORNER.left_out.txt) listed and nothing listed
-    /// that a library holds, every run a library names finished, every fixed case agreeing or listed,
-    /// and the cache within 100 MB; prints the list
+    /// table the cell description derives in its library or on the library's left-out list
+    /// (build/liberty/NAME__CORNER.left_out.txt), every part left out listed and nothing listed that a
+    /// library holds, every run a library names finished, every fixed case agreeing or listed, and
+    /// the cache within 100 MB; prints the list
     Pending {
         /// Flow file (TOML) whose corners the run covered; the embedded CI flow when left out
         #[arg(long)]
@@ -226,6 +227,7 @@ fn command(cli: Cli) -> Result<()> {
                 &pending,
                 &cache,
                 &flow.parts(),
+                &ogrin::cells::Description::for_kit(&flow.kit)?,
                 &cases,
             )
         }

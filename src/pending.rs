@@ -1,5 +1,9 @@
-use crate::characterize::{corners_of, left_out_path, liberty_path, unique, write, Part};
-use crate::liberty::{self, template_variables, Group, Header};
+use crate::cells::{Cell, Description};
+use crate::characterize::delay::TABLE_NAMES;
+use crate::characterize::{
+    constraint, corners_of, left_out_path, liberty_path, slot_label, unique, write, Part, Work,
+};
+use crate::liberty::{self, template_variables, Group, Header, Table, TimingView};
 use crate::spice::cache;
 use anyhow::{anyhow, bail, ensure, Context, Result};
 use serde::Deserialize;
@@ -172,6 +176,207 @@ pub fn library_left_out(
         }
     }
     Ok(Some(entries))
+}
+
+// TABLES OF A WRITTEN LIBRARY
+// The sign-off notes a missing setup or hold table without failing, so a library written before its
+// constraint tables were measured would pass. Every group the cell description derives must therefore
+// be in the file, readable, or on the left-out list beside it, and never both.
+#[derive(Debug)]
+enum Piece {
+    Held,
+    Absent,
+    Garbled(String),
+}
+
+fn number_piece(group: Option<&Group>, name: &str) -> Piece {
+    match group.and_then(|group| group.simple(name)) {
+        None => Piece::Absent,
+        Some(value) => match value.as_f64() {
+            Ok(number) if number.is_finite() => Piece::Held,
+            Ok(number) => Piece::Garbled(format!("{number} is not a finite number")),
+            Err(error) => Piece::Garbled(error.to_string()),
+        },
+    }
+}
+
+// The first table of that kind among the timing groups, read with the library's templates.
+fn table_piece<'a>(
+    mut timings: impl Iterator<Item = TimingView<'a>>,
+    kind: &str,
+    library: &Group,
+) -> Piece {
+    match timings.find_map(|timing| timing.table_group(kind)) {
+        None => Piece::Absent,
+        Some(table) => match Table::from_group_with_templates(table, library) {
+            Ok(_) => Piece::Held,
+            Err(error) => Piece::Garbled(format!("{error:#}")),
+        },
+    }
+}
+
+type Pieces = Vec<(&'static str, Piece)>;
+
+// Each slot of the whole cell, as Work::slots names it, with the pieces the writer puts in the file.
+fn slot_pieces(cell: &Cell, group: &Group, library: &Group) -> Result<Vec<(String, Pieces)>> {
+    let work = Work::of(cell, &[])?;
+    let mut slots = Vec::new();
+
+    // DELAY ARCS
+    for arc in &work.delays {
+        let pin = liberty::pin(group, &arc.to);
+        let pieces = TABLE_NAMES
+            .iter()
+            .map(|&kind| {
+                let timings = pin
+                    .into_iter()
+                    .flat_map(liberty::timing_groups)
+                    .filter(|timing| timing.is_related_to(&arc.from));
+                (kind, table_piece(timings, kind, library))
+            })
+            .collect();
+        slots.push((arc.label(), pieces));
+    }
+
+    // CONSTRAINTS
+    if !work.checks.is_empty() {
+        let plans = constraint::plans(cell)?;
+        for check in &work.checks {
+            let (constrained, related) = plans.pins(*check);
+            let timing_type = plans.timing_type(*check);
+            let timings = liberty::pin(group, constrained)
+                .into_iter()
+                .flat_map(liberty::timing_groups)
+                .filter(|timing| {
+                    timing.is_related_to(related) && timing.timing_type == timing_type
+                });
+            let piece = table_piece(timings, check.table(), library);
+            slots.push((plans.name(*check), vec![(check.table(), piece)]));
+        }
+    }
+
+    // CAPACITANCE AND LEAKAGE
+    for name in &work.pins {
+        let pin = liberty::pin(group, name);
+        let pieces = ["capacitance", "rise_capacitance", "fall_capacitance"]
+            .into_iter()
+            .map(|simple| (simple, number_piece(pin, simple)))
+            .collect();
+        slots.push((format!("capacitance/{name}"), pieces));
+    }
+    if work.leakage {
+        let states: Vec<&Group> = group.groups("leakage_power").collect();
+        let state_piece = if states.is_empty() {
+            Piece::Absent
+        } else {
+            states
+                .iter()
+                .map(|state| number_piece(Some(state), "value"))
+                .find(|piece| !matches!(piece, Piece::Held))
+                .unwrap_or(Piece::Held)
+        };
+        slots.push((
+            "leakage".to_string(),
+            vec![
+                (
+                    "cell_leakage_power",
+                    number_piece(Some(group), "cell_leakage_power"),
+                ),
+                ("leakage_power", state_piece),
+            ],
+        ));
+    }
+    Ok(slots)
+}
+
+// Problems with the tables of `cells` (short names) in one written library, naming `file`.
+pub fn missing_slots(
+    file: &str,
+    library: &Group,
+    description: &Description,
+    cells: &[String],
+    corner: &str,
+    left_out: &[LeftOut],
+) -> Result<Vec<String>> {
+    let mut found = Vec::new();
+    for short in cells {
+        let cell = description.cell(short)?;
+        let full_name = description.full_name(cell);
+        let derived = Work::of(cell, &[])?.slots(cell)?;
+
+        // The list's lines of this cell, by slot
+        let mut listed: BTreeMap<&str, &LeftOut> = BTreeMap::new();
+        for entry in left_out {
+            let mut parts = entry.label.splitn(3, '/');
+            let (name, at, slot) = (
+                parts.next().unwrap_or(""),
+                parts.next().unwrap_or(""),
+                parts.next().unwrap_or(""),
+            );
+            if short_name(name) != cell.name || at != corner {
+                continue;
+            }
+            if !derived.iter().any(|known| known == slot) {
+                found.push(format!(
+                    "{} line {}: {} names {slot}, which the cell description does not derive for {full_name} ({})",
+                    entry.origin,
+                    entry.line,
+                    entry.label,
+                    derived.join(", ")
+                ));
+            }
+            listed.insert(slot, entry);
+        }
+
+        let Some(group) = liberty::cell(library, &full_name) else {
+            let unlisted: Vec<&str> = derived
+                .iter()
+                .map(String::as_str)
+                .filter(|slot| !listed.contains_key(slot))
+                .collect();
+            if !unlisted.is_empty() {
+                found.push(format!(
+                    "{file} holds no cell {full_name}, and its left-out list does not name {}",
+                    unlisted.join(", ")
+                ));
+            }
+            continue;
+        };
+
+        for (slot, pieces) in slot_pieces(cell, group, library)? {
+            let label = slot_label(&full_name, corner, &slot);
+            let names = |wanted: fn(&Piece) -> bool| -> Vec<&str> {
+                pieces
+                    .iter()
+                    .filter(|(_, piece)| wanted(piece))
+                    .map(|(name, _)| *name)
+                    .collect()
+            };
+            let held = names(|piece| !matches!(piece, Piece::Absent));
+            let absent = names(|piece| matches!(piece, Piece::Absent));
+            for (name, piece) in &pieces {
+                if let Piece::Garbled(why) = piece {
+                    found.push(format!(
+                        "{file}: {label} has a {name} that can not be read: {why}"
+                    ));
+                }
+            }
+            match listed.get(slot.as_str()) {
+                Some(entry) if !held.is_empty() => found.push(format!(
+                    "{file} holds {label} ({}), which {} line {} lists as left out",
+                    held.join(", "),
+                    entry.origin,
+                    entry.line
+                )),
+                None if !absent.is_empty() => found.push(format!(
+                    "{file} lacks {label} ({} missing), and its left-out list does not name it",
+                    absent.join(", ")
+                )),
+                _ => {}
+            }
+        }
+    }
+    Ok(found)
 }
 
 // RULES
@@ -427,6 +632,7 @@ pub fn run(
     pending: &Path,
     cache_folder: &Path,
     parts: &[Part],
+    description: &Description,
     case_files: &[PathBuf],
 ) -> Result<()> {
     if corners_of(parts).is_empty() {
@@ -436,9 +642,11 @@ pub fn run(
         .with_context(|| format!("cannot read the pending list {}", pending.display()))?;
     let rows = parse_pending(&pending_text, &pending.display().to_string())?;
 
-    // LIBRARIES, THEIR LISTS AND RUNS
+    // LIBRARIES, THEIR LISTS, TABLES AND RUNS
     let mut entries = Vec::new();
     let mut unfinished = Vec::new();
+    let mut untabled = Vec::new();
+    let mut libraries: BTreeMap<String, Group> = BTreeMap::new();
     let mut read: Vec<(&str, &str)> = Vec::new();
     for part in parts {
         let key = (part.library.as_str(), part.corner.as_str());
@@ -458,6 +666,16 @@ pub fn run(
                 shown(&file, root)
             );
         };
+        let library = liberty::parse_file(&file)?;
+        untabled.extend(missing_slots(
+            &shown(&file, root),
+            &library,
+            description,
+            &cells,
+            &part.corner,
+            &found,
+        )?);
+        libraries.insert(format!("{}__{}.lib", part.library, part.corner), library);
         entries.extend(found);
         unfinished.extend(unfinished_runs(root, &file)?);
     }
@@ -497,7 +715,6 @@ pub fn run(
         println!("the flow names no fixed cases");
     }
     let mut outcomes = Vec::new();
-    let mut libraries: BTreeMap<String, Group> = BTreeMap::new();
     for case in cases {
         let short = case.cell.rsplit("__").next().unwrap_or(&case.cell);
         let Some(part) = parts
@@ -512,13 +729,6 @@ pub fn run(
             );
         };
         let file = format!("{}__{}.lib", part.library, part.corner);
-        if !libraries.contains_key(&file) {
-            let path = liberty_path(root, &part.library, &part.corner);
-            libraries.insert(
-                file.clone(),
-                liberty::parse_file(&path).with_context(|| format!("case {}", case.name))?,
-            );
-        }
         let outcome = judge(&case, &libraries[&file])?;
         println!(
             "case {}: {}",
@@ -540,10 +750,11 @@ pub fn run(
 
     let mut found = problems(&rows, &entries, parts, cache_bytes);
     found.extend(case_problems(&rows, &outcomes));
+    found.extend(untabled);
     found.extend(unfinished);
     if !found.is_empty() {
         bail!(
-            "{} problem(s) with {}, the flow's libraries with their left-out lists and runs, {} and the fixed cases{}:\n{}",
+            "{} problem(s) with {}, the flow's libraries with their tables, left-out lists and runs, {} and the fixed cases{}:\n{}",
             found.len(),
             pending.display(),
             cache_folder.display(),
@@ -612,6 +823,10 @@ mod tests {
 
     fn left_out(text: &str) -> Vec<LeftOut> {
         parse_left_out(text, "left_out.txt").unwrap()
+    }
+
+    fn kit() -> Description {
+        Description::for_kit("sky130_fd_sc_hd").unwrap()
     }
 
     fn error(result: Result<impl std::fmt::Debug>) -> String {
@@ -842,6 +1057,7 @@ mod tests {
             &case("absent.pending"),
             &case("cache"),
             &parts(),
+            &kit(),
             &[case("no_cases.toml")],
         ));
         assert!(message.contains("absent.pending"), "{message}");
@@ -850,6 +1066,7 @@ mod tests {
             &case("two_libraries.pending"),
             &case("absent_cache"),
             &parts(),
+            &kit(),
             &[case("no_cases.toml")],
         ));
         assert!(
@@ -861,6 +1078,7 @@ mod tests {
             &case("two_libraries.pending"),
             &case("cache"),
             &[],
+            &kit(),
             &[case("no_cases.toml")],
         ));
         assert!(message.contains("no corner of the flow"), "{message}");
@@ -874,6 +1092,7 @@ mod tests {
             &case("gates.pending"),
             &case("cache"),
             &parts(),
+            &kit(),
             &[case("no_cases.toml")],
         ));
         assert!(message.starts_with("8 problem(s)"), "{message}");
@@ -886,6 +1105,7 @@ mod tests {
             pending,
             &case("cache"),
             &parts(),
+            &kit(),
             &[case("cases.toml")],
         )
     }
@@ -894,7 +1114,8 @@ mod tests {
     fn fixed_cases_come_from_every_file_named_and_each_name_once() {
         let root = case("two_libraries");
         let pending = case("two_libraries.pending");
-        let run_with = |files: &[PathBuf]| run(&root, &pending, &case("cache"), &parts(), files);
+        let run_with =
+            |files: &[PathBuf]| run(&root, &pending, &case("cache"), &parts(), &kit(), files);
         run_with(&[case("cases.toml"), case("no_cases.toml")]).unwrap();
         let message = error(run_with(&[case("cases.toml"), case("cases.toml")]));
         assert!(
@@ -1035,6 +1256,271 @@ mod tests {
         std::fs::remove_dir_all(&root).unwrap();
     }
 
+    // TABLES OF A WRITTEN LIBRARY
+    const GATE_LIBRARY: &str = "build/liberty/ogrin__tt_025C_1v80.lib";
+    const SEQ_LIBRARY: &str = "build/liberty/ogrin_seq__tt_025C_1v80.lib";
+    const GATE_HOLD: &str =
+        "sky130_fd_sc_hd__dlclkp_1/tt_025C_1v80/GATE/hold_rising/fall_constraint";
+    const HOLD_VALUES: &str = "values (\"-0.12, -0.47\", \"0.05, -0.30\");";
+
+    // The text without the table group whose values line holds `values`.
+    fn cut(text: &str, values: &str) -> String {
+        let lines: Vec<&str> = text.lines().collect();
+        let at = lines.iter().position(|line| line.contains(values)).unwrap();
+        let start = (0..at).rev().find(|&n| lines[n].ends_with(") {")).unwrap();
+        let end = (at..lines.len()).find(|&n| lines[n].trim() == "}").unwrap();
+        let kept: Vec<&str> = lines[..start]
+            .iter()
+            .chain(&lines[end + 1..])
+            .copied()
+            .collect();
+        kept.join("\n") + "\n"
+    }
+
+    fn edit(root: &Path, file: &str, change: impl Fn(&str) -> String) {
+        let path = root.join(file);
+        let text = std::fs::read_to_string(&path).unwrap();
+        let changed = change(&text);
+        assert_ne!(changed, text, "{file} did not change");
+        std::fs::write(&path, changed).unwrap();
+    }
+
+    // Problems with the tables of one cell of a library given as text, against a list given as text.
+    fn slot_problems(library: &str, cell: &str, list: &str) -> Vec<String> {
+        let library = liberty::parse(library).unwrap();
+        missing_slots(
+            "lib",
+            &library,
+            &kit(),
+            &[cell.to_string()],
+            "tt_025C_1v80",
+            &left_out(list),
+        )
+        .unwrap()
+    }
+
+    fn gate_library() -> String {
+        read(&format!("two_libraries/{GATE_LIBRARY}"))
+    }
+
+    fn gate_list() -> String {
+        read(&format!("two_libraries/{GATE_LIST}"))
+    }
+
+    #[test]
+    fn complete_libraries_have_every_table_they_derive() {
+        assert!(slot_problems(&gate_library(), "dlclkp_1", &gate_list()).is_empty());
+        let seq = read(&format!("two_libraries/{SEQ_LIBRARY}"));
+        let seq_list = read(&format!("two_libraries/{SEQ_LIST}"));
+        assert!(slot_problems(&seq, "dlxtp_1", &seq_list).is_empty());
+    }
+
+    // The inverter as a run of the CI flow wrote it
+    #[test]
+    fn a_written_sample_has_every_table_it_derives() {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR"))
+            .join("liberty/samples/ogrin_clkinv_1__tt_025C_1v80.lib");
+        let text = std::fs::read_to_string(path).unwrap();
+        assert!(slot_problems(&text, "clkinv_1", "").is_empty());
+        let found = slot_problems(
+            &text,
+            "clkinv_1",
+            "sky130_fd_sc_hd__clkinv_1/tt_025C_1v80/A-Y: failed, no bench\n",
+        );
+        assert!(
+            found.len() == 1
+                && found[0].contains("(cell_rise, cell_fall, rise_transition, fall_transition), which left_out.txt line 1 lists as left out"),
+            "{found:?}"
+        );
+    }
+
+    #[test]
+    fn slots_checked_are_those_the_description_derives() {
+        let library = liberty::parse(&gate_library()).unwrap();
+        let group = liberty::cell(&library, "sky130_fd_sc_hd__dlclkp_1").unwrap();
+        for cell in &kit().cells {
+            let checked: Vec<String> = slot_pieces(cell, group, &library)
+                .unwrap()
+                .into_iter()
+                .map(|(slot, _)| slot)
+                .collect();
+            assert_eq!(
+                checked,
+                Work::of(cell, &[]).unwrap().slots(cell).unwrap(),
+                "{}",
+                cell.name
+            );
+        }
+    }
+
+    #[test]
+    fn a_missing_table_that_its_list_does_not_name_fails_pending() {
+        let root = copied("missing-table");
+        edit(&root, GATE_LIBRARY, |text| cut(text, HOLD_VALUES));
+        let message = error(checked(&root, &case("two_libraries.pending")));
+        assert!(
+            message.starts_with("1 problem(s)")
+                && message.contains(&format!(
+                    "{GATE_LIBRARY} lacks {GATE_HOLD} (fall_constraint missing), and its left-out list does not name it"
+                )),
+            "{message}"
+        );
+        std::fs::remove_dir_all(&root).unwrap();
+    }
+
+    #[test]
+    fn the_same_table_named_on_its_list_passes() {
+        let root = copied("listed-table");
+        edit(&root, GATE_LIBRARY, |text| cut(text, HOLD_VALUES));
+        edit(&root, GATE_LIST, |text| {
+            format!("{text}{GATE_HOLD}: left out, constraint off by 3.10 ps\n")
+        });
+        let pending = root.join("listed.pending");
+        std::fs::write(
+            &pending,
+            format!(
+                "{}left-out:{GATE_HOLD} left out of the library: off by 3.10 ps (run ci-aaaaaaa-2026-12-20-1)\n",
+                read("two_libraries.pending")
+            ),
+        )
+        .unwrap();
+        checked(&root, &pending).unwrap();
+        std::fs::remove_dir_all(&root).unwrap();
+    }
+
+    // One of the four tables of a delay arc gone is enough to fail it.
+    #[test]
+    fn a_delay_arc_short_of_one_table_fails() {
+        let text = cut(&gate_library(), "values (\"0.02, 1.0\", \"0.15, 1.1\");");
+        let found = slot_problems(&text, "dlclkp_1", &gate_list());
+        assert_eq!(
+            found,
+            ["lib lacks sky130_fd_sc_hd__dlclkp_1/tt_025C_1v80/CLK-GCLK (fall_transition missing), and its left-out list does not name it"]
+        );
+    }
+
+    #[test]
+    fn a_table_without_values_fails_even_where_listed() {
+        let text = gate_library().replace(&format!("\n                    {HOLD_VALUES}"), "");
+        let found = slot_problems(&text, "dlclkp_1", &gate_list());
+        assert!(
+            found.len() == 1
+                && found[0].contains(&format!(
+                    "lib: {GATE_HOLD} has a fall_constraint that can not be read"
+                ))
+                && found[0].contains("no values"),
+            "{found:?}"
+        );
+        let list = format!("{}{GATE_HOLD}: left out, off by 3.10 ps\n", gate_list());
+        let found = slot_problems(&text, "dlclkp_1", &list);
+        assert!(
+            found.len() == 2
+                && found[0].contains("can not be read")
+                && found[1].contains("lib holds")
+                && found[1].contains("lists as left out"),
+            "{found:?}"
+        );
+
+        // A row short of one number
+        let text = gate_library().replace("\"0.05, -0.30\"", "\"0.05\"");
+        let found = slot_problems(&text, "dlclkp_1", &gate_list());
+        assert!(
+            found.len() == 1 && found[0].contains("values row 2 has 1 numbers"),
+            "{found:?}"
+        );
+    }
+
+    #[test]
+    fn capacitance_and_leakage_must_be_numbers_and_all_there() {
+        let label = "sky130_fd_sc_hd__dlclkp_1/tt_025C_1v80";
+        let library = gate_library();
+        for (changed, expected) in [
+            (
+                library.replace("rise_capacitance : 0.002;", "rise_capacitance : \"x\";"),
+                format!("lib: {label}/capacitance/GATE has a rise_capacitance that can not be read: 'x' is not a number"),
+            ),
+            (
+                library.replace("            fall_capacitance : 0.0019;\n", ""),
+                format!("lib lacks {label}/capacitance/GATE (fall_capacitance missing)"),
+            ),
+            (
+                library.replace("cell_leakage_power : 0.21;", "cell_leakage_power : nan;"),
+                format!("lib: {label}/leakage has a cell_leakage_power that can not be read: NaN is not a finite number"),
+            ),
+            (
+                library.replace("            value : 0.24;\n", ""),
+                format!("lib lacks {label}/leakage (leakage_power missing)"),
+            ),
+            (
+                library.replace("leakage_power ()", "leakage_state ()"),
+                format!("lib lacks {label}/leakage (leakage_power missing)"),
+            ),
+        ] {
+            assert_ne!(changed, library, "{expected}");
+            let found = slot_problems(&changed, "dlclkp_1", &gate_list());
+            assert!(
+                found.len() == 1 && found[0].starts_with(&expected),
+                "{expected}: {found:?}"
+            );
+        }
+    }
+
+    #[test]
+    fn a_table_both_written_and_listed_fails() {
+        let list = format!("{}{GATE_HOLD}: left out, off by 3.10 ps\n", gate_list());
+        let found = slot_problems(&gate_library(), "dlclkp_1", &list);
+        assert_eq!(
+            found,
+            [format!("lib holds {GATE_HOLD} (fall_constraint), which left_out.txt line 2 lists as left out")]
+        );
+    }
+
+    #[test]
+    fn a_list_line_of_no_derived_table_fails() {
+        let label = "sky130_fd_sc_hd__dlclkp_1/tt_025C_1v80/GATE/recovery_rising/rise_constraint";
+        let list = format!("{}{label}: left out, off by 3.10 ps\n", gate_list());
+        let found = slot_problems(&gate_library(), "dlclkp_1", &list);
+        assert!(
+            found.len() == 1
+                && found[0].starts_with(&format!("left_out.txt line 2: {label} names GATE/recovery_rising/rise_constraint, which the cell description does not derive")),
+            "{found:?}"
+        );
+    }
+
+    #[test]
+    fn a_cell_missing_from_the_file_fails_unless_its_list_names_every_table() {
+        let empty = "library (ogrin__tt_025C_1v80) {\n    time_unit : \"1ns\";\n}\n";
+        let found = slot_problems(empty, "dlclkp_1", &gate_list());
+        assert!(
+            found.len() == 1
+                && found[0].starts_with("lib holds no cell sky130_fd_sc_hd__dlclkp_1, and its left-out list does not name CLK-GCLK, GATE/setup_rising/rise_constraint")
+                && !found[0].contains("CLK/min_pulse_width/rise_constraint")
+                && found[0].ends_with("capacitance/GATE, leakage"),
+            "{found:?}"
+        );
+        let cell = kit();
+        let cell = cell.cell("dlclkp_1").unwrap();
+        let every: String = Work::of(cell, &[])
+            .unwrap()
+            .slots(cell)
+            .unwrap()
+            .iter()
+            .map(|slot| {
+                format!("sky130_fd_sc_hd__dlclkp_1/tt_025C_1v80/{slot}: failed, no bench\n")
+            })
+            .collect();
+        assert!(slot_problems(empty, "dlclkp_1", &every).is_empty());
+    }
+
+    #[test]
+    fn an_unreadable_library_fails_pending() {
+        let root = copied("unreadable");
+        edit(&root, SEQ_LIBRARY, |text| text.replacen('}', "", 1));
+        let message = error(checked(&root, &case("two_libraries.pending")));
+        assert!(message.contains("ogrin_seq__tt_025C_1v80.lib"), "{message}");
+        std::fs::remove_dir_all(&root).unwrap();
+    }
+
     // FIXED CASES
     fn outcomes() -> Vec<(Case, Outcome)> {
         let library =
@@ -1109,6 +1595,7 @@ mod tests {
             &case("two_libraries.pending"),
             &case("cache"),
             &parts(),
+            &kit(),
             &[case("absent_cases.toml")],
         ));
         assert!(message.contains("absent_cases.toml"), "{message}");
