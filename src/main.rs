@@ -106,6 +106,7 @@ enum Commands {
     },
     /// Record a sign-off made outside CI: each corner's cells with the runs that wrote them, the
     /// sign-off at that corner and the costs; refuses a library whose cells come from several commits
+    /// or that lacks a table its left-out list does not name
     Record {
         /// Flow file (TOML) of the library
         #[arg(long, default_value = "flows/scan.toml")]

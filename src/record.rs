@@ -1,7 +1,8 @@
 use crate::cells::Description;
 use crate::characterize::{liberty_path, write, Flow};
 use crate::full::{corner_outcome, left_out_parts, read_report_at, run_cost, sha256, RunCost};
-use crate::pending::library_left_out;
+use crate::liberty;
+use crate::pending::{library_left_out, missing_slots};
 use anyhow::{bail, Context as _, Result};
 use std::path::Path;
 
@@ -139,6 +140,30 @@ pub fn gather(
                     path.display()
                 );
             };
+            let shown = path
+                .strip_prefix(root)
+                .unwrap_or(&path)
+                .display()
+                .to_string();
+            let missing = missing_slots(
+                &shown,
+                &liberty::parse_file(&path)?,
+                &description,
+                &library.cells,
+                corner,
+                &left_out,
+            )?;
+            if !missing.is_empty() {
+                bail!(
+                    "{} problem(s) with the tables of {shown}:\n{}",
+                    missing.len(),
+                    missing
+                        .iter()
+                        .map(|problem| format!("  {problem}"))
+                        .collect::<Vec<_>>()
+                        .join("\n")
+                );
+            }
             let mut record = CornerRecord {
                 corner: corner.clone(),
                 runs: Vec::new(),
@@ -422,5 +447,56 @@ mod tests {
             lines[6],
             "| tt_025C_1v80 | scan-aaaaaaa-2026-12-21-1 (sdlclkp_4, sdfxtp_1) | sdfxtp_1 D/setup_rising/fall_constraint (constraint off by 5.54 ps at CLK slew 1454.76 ps, D slew 82.07 ps against 3.00 ps allowed) | not run | scan-aaaaaaa-2026-12-21-1: 24322 simulated and 40222 cached, 33 min 33 s on 8 workers |"
         );
+    }
+
+    // A copy of written/ whose library lacks the setup table of SCD rising, which its list does not name
+    #[test]
+    fn a_library_missing_an_unlisted_table_is_not_recorded() {
+        let root = std::env::temp_dir().join(format!("ogrin-record-tables-{}", std::process::id()));
+        std::fs::remove_dir_all(&root).ok();
+        let library = "build/liberty/ogrin_scan__tt_025C_1v80.lib";
+        for file in [
+            library,
+            "build/liberty/ogrin_scan__tt_025C_1v80.left_out.txt",
+            "build/runs/scan-aaaaaaa-2026-12-21-1/costs.json",
+            "signoff/scan.toml",
+        ] {
+            std::fs::create_dir_all(root.join(file).parent().unwrap()).unwrap();
+            std::fs::copy(Path::new(WRITTEN).join(file), root.join(file)).unwrap();
+        }
+        let text = std::fs::read_to_string(root.join(library)).unwrap();
+        let lines: Vec<&str> = text.lines().collect();
+        let cell = lines
+            .iter()
+            .position(|line| line.contains("sky130_fd_sc_hd__sdfxtp_1"))
+            .unwrap();
+        let pin = cell
+            + lines[cell..]
+                .iter()
+                .position(|line| line.contains("pin (\"SCD\")"))
+                .unwrap();
+        let setup = pin
+            + lines[pin..]
+                .iter()
+                .position(|line| line.contains("rise_constraint"))
+                .unwrap();
+        let kept: Vec<&str> = lines[..setup]
+            .iter()
+            .chain(&lines[setup + 5..])
+            .copied()
+            .collect();
+        std::fs::write(root.join(library), kept.join("\n") + "\n").unwrap();
+
+        let flow: Flow = toml::from_str("name = \"scan\"\nkit = \"sky130_fd_sc_hd\"\n[[library]]\nname = \"ogrin_scan\"\ncells = [\"sdlclkp_4\", \"sdfxtp_1\"]\ncorners = [\"tt_025C_1v80\"]\n").unwrap();
+        let error = format!(
+            "{:#}",
+            gather(&root, &flow, Path::new("signoff/scan.toml")).unwrap_err()
+        );
+        assert!(
+            error.starts_with(&format!("1 problem(s) with the tables of {library}"))
+                && error.contains(&format!("{library} lacks sky130_fd_sc_hd__sdfxtp_1/tt_025C_1v80/SCD/setup_rising/rise_constraint (rise_constraint missing)")),
+            "{error}"
+        );
+        std::fs::remove_dir_all(&root).unwrap();
     }
 }
