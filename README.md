@@ -24,10 +24,10 @@ other corners, corner ordering and the ring prediction) is listed in signoff/pen
 | audit of the shipped tables and groups | `cargo run -- audit --flow flows/ci.toml` (0.9 min on 2 workers after the CI flow, run ci-16d1597-2026-12-21-2) |
 | tests | `bash tests/run.sh` (41.7 min on 2 cores, everything included, on a clean clone of 16d1597) |
 | transient step and tolerance study | `cargo run -- study` |
-| pending-list checks after a run, on each library of the flow with the left-out list beside it (build/liberty/NAME__CORNER.left_out.txt) and the summary of every run it names | `cargo run -- pending --flow flows/ci.toml` |
+| pending-list checks after a run, on each library of the flow with the left-out list beside it (build/liberty/NAME__CORNER.left_out.txt), every table the cell description derives in the library or on that list, and the summary of every run it names | `cargo run -- pending --flow flows/ci.toml` |
 | Yosys mapping onto the written libraries, every one of which must be written first | `cargo run -- map --flow flows/ci.toml` |
 | full-flow sign-off configurations and a report with the left-out list beside each library, for flows/full.toml only and after an audit of every corner with every cell of each library (`cargo run --release -- audit --flow flows/full.toml`, hours of work) | `cargo run -- full configs`, then `cargo run -- full report` |
-| scan library, outside CI, recorded with the left-out list beside each library | `cargo run --release -- characterize --flow flows/scan.toml` (62 min on 6 workers, run scan-c1dff23-2026-12-21-1), `signoff run signoff/ogrin_scan.toml`, then `cargo run -- record` |
+| scan library, outside CI, recorded with the left-out list beside each library once every derived table is in the library or on that list | `cargo run --release -- characterize --flow flows/scan.toml` (62 min on 6 workers, run scan-c1dff23-2026-12-21-1), `signoff run signoff/ogrin_scan.toml`, then `cargo run -- record` |
 
 `ogrin characterize --flow FLOW` takes `--cell`, `--corner`, `--arc` (delay, setup, hold, pulse,
 capacitance, leakage or an arc such as CLK-GCLK), each repeated or as a comma-separated list, and `-j`
@@ -101,9 +101,10 @@ characterised with flows/scan.toml and signed off with `signoff run signoff/ogri
 CI. That configuration includes the locked signoff/ogrin_scan.limits.toml, which names sdfrtp_4 too, so
 sdfrtp_4 stands on signoff/pending until it is built. `ogrin record` then writes reports/scan.md: each
 corner's cells with the runs that wrote them, the sign-off at that corner, the verdict and the costs.
-It refuses a library whose cells come from more than one commit, and a sign-off that read other files
-than the ones written now. After a change to the code that builds the library, the library is run
-again (through the cache where the measurement did not change), signed off and recorded.
+It refuses a library whose cells come from more than one commit, a library that lacks a table its
+left-out list does not name, and a sign-off that read other files than the ones written now. After a
+change to the code that builds the library, the library is run again (through the cache where the
+measurement did not change), signed off and recorded.
 
 `ogrin map --flow FLOW` maps tests/cases/yosys/latches.v (an enable-high and an enable-low inferred
 latch and an instantiated dlclkp_1) with Yosys at each corner that has both a clock-gate library and a
@@ -123,8 +124,8 @@ each library, with its reports in build/signoff/ogrin/ and build/signoff/ogrin_s
 libraries at the fixed cases that the flow's `cases` names (tests/cases/bench_points.toml for the CI
 flow, tests/cases/bench_points_scan.toml for the scan flow, both for the full flow). It fails when either sign-off run ends
 in anything but PASS or OPEN, when the audit or the mapping fails, when the cache passes 100 MB, when
-the pending list holds an accuracy gate, or when the list and the run disagree on what was left out or
-on a fixed case.
+the pending list holds an accuracy gate, when a library lacks a table that its left-out list does not
+name, or when the list and the run disagree on what was left out or on a fixed case.
 
 ## What the project needs
 
