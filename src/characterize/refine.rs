@@ -53,6 +53,8 @@ pub struct Cost {
     pub search_runs: usize, // transients of the searches, ample runs left out
     pub check_runs: usize,  // transients of the two-point tests
     pub reference_runs: usize, // ample-margin and wide-pulse runs
+    pub further_searches: usize, // states an entry searched after its first, as they failed at its value
+    pub settled: usize,          // states that passed at an entry's value, settled by one transient
 }
 
 #[derive(Clone, Debug)]

@@ -268,6 +268,7 @@ pub struct ConstraintEvaluator<'a> {
     searches: AtomicUsize,
     search_runs: AtomicUsize,
     check_runs: AtomicUsize,
+    entries: Entries,
 }
 
 impl<'a> ConstraintEvaluator<'a> {
@@ -292,6 +293,7 @@ impl<'a> ConstraintEvaluator<'a> {
             searches: AtomicUsize::new(0),
             search_runs: AtomicUsize::new(0),
             check_runs: AtomicUsize::new(0),
+            entries: Entries::default(),
         })
     }
 
@@ -305,6 +307,8 @@ impl<'a> ConstraintEvaluator<'a> {
             search_runs: self.search_runs.load(Ordering::Relaxed),
             check_runs: self.check_runs.load(Ordering::Relaxed),
             reference_runs: self.reference_runs.load(Ordering::Relaxed),
+            further_searches: self.entries.further_searches.load(Ordering::Relaxed),
+            settled: self.entries.settled.load(Ordering::Relaxed),
         }
     }
 
@@ -430,33 +434,6 @@ impl<'a> ConstraintEvaluator<'a> {
             Probe::level(verdict.pass)
         })
     }
-
-    // The entry is the worst of its states. The first state is searched; each other one is tested at the
-    // worst value so far, and searched above it only where it fails there, since the entry is then the
-    // passing end of a state within the resolution of the worst boundary.
-    fn entry(&self, point: Point, start: Option<Start>) -> Result<f64> {
-        let mut worst = self.search_one(point, start, 0)?;
-        for state in self.states().skip(1) {
-            self.search_runs.fetch_add(1, Ordering::Relaxed);
-            self.context.sim.plan(1);
-            if self.probe(point, worst, state)?.pass {
-                continue;
-            }
-            let step = start
-                .map(|start| start.half_width)
-                .unwrap_or(self.context.method.warm_half_width)
-                .max(self.context.method.resolution);
-            worst = worst.max(self.search_one(
-                point,
-                Some(Start {
-                    guess: worst + step,
-                    half_width: step,
-                }),
-                state,
-            )?);
-        }
-        Ok(worst)
-    }
 }
 
 impl Evaluate for ConstraintEvaluator<'_> {
@@ -485,22 +462,25 @@ impl Evaluate for ConstraintEvaluator<'_> {
     }
 
     fn evaluate(&self, points: &[Point], guesses: &[Guess]) -> Result<Vec<Vec<f64>>> {
-        for point in points {
-            if !(point.0 >= 0.0 && point.1 >= 0.0) {
-                bail!("a constraint grid point has a negative or undefined slew: {point:?}");
-            }
-        }
-        if guesses.len() != points.len() {
-            bail!("{} guesses for {} points", guesses.len(), points.len());
-        }
-        if guesses.iter().all(|guess| *guess == Guess::Cold) {
-            return self.first_fill(points);
-        }
-        self.evaluate_lines(points, guesses)
+        self.entries.evaluate(self, points, guesses)
     }
 }
 
-impl ConstraintEvaluator<'_> {
+impl States for ConstraintEvaluator<'_> {
+    fn count(&self) -> usize {
+        self.states().len()
+    }
+
+    fn search(&self, point: Point, start: Option<Start>, state: usize) -> Result<f64> {
+        self.search_one(point, start, state)
+    }
+
+    fn passes(&self, point: Point, value: f64, state: usize) -> Result<bool> {
+        self.search_runs.fetch_add(1, Ordering::Relaxed);
+        self.context.sim.plan(1);
+        Ok(self.probe(point, value, state)?.pass)
+    }
+
     fn widths(&self) -> Widths {
         let method = self.context.method;
         Widths {
@@ -509,11 +489,140 @@ impl ConstraintEvaluator<'_> {
             cold: method.cold_half_width,
         }
     }
+}
+
+// ENTRIES OF SEVERAL STATES
+// What settling an entry asks of its table: a full search of one state, or one transient of it.
+trait States: Sync {
+    fn count(&self) -> usize;
+    fn search(&self, point: Point, start: Option<Start>, state: usize) -> Result<f64>;
+    fn passes(&self, point: Point, value: f64, state: usize) -> Result<bool>;
+    fn widths(&self) -> Widths;
+}
+
+// The state that was worst at each entry of the table searched so far, and how its further states
+// were settled.
+#[derive(Default)]
+struct Entries {
+    worst: Mutex<BTreeMap<(u64, u64), usize>>,
+    further_searches: AtomicUsize,
+    settled: AtomicUsize,
+}
+
+// Distance on log slew axes, so that 10 to 20 ps is as far as 1 to 2 ns. A zero slew is near only
+// to itself.
+fn log_distance(a: Point, b: Point) -> f64 {
+    let along = |a: f64, b: f64| {
+        if a == b {
+            0.0
+        } else if a > 0.0 && b > 0.0 {
+            (a.max(b) / a.min(b)).ln()
+        } else {
+            f64::INFINITY
+        }
+    };
+    along(a.0, b.0).hypot(along(a.1, b.1))
+}
+
+// The state worst at the nearest entry found, the lowest point on a tie; the first state where none
+// is found.
+fn first_state(found: &BTreeMap<(u64, u64), usize>, point: Point) -> usize {
+    let mut nearest: Option<(f64, usize)> = None;
+    for (&(x1, x2), &state) in found {
+        let distance = log_distance((f64::from_bits(x1), f64::from_bits(x2)), point);
+        if distance.is_finite() && nearest.map_or(true, |(closest, _)| distance < closest) {
+            nearest = Some((distance, state));
+        }
+    }
+    nearest.map_or(0, |(_, state)| state)
+}
+
+fn key(point: Point) -> (u64, u64) {
+    (point.0.to_bits(), point.1.to_bits())
+}
+
+impl Entries {
+    fn evaluate(
+        &self,
+        states: &impl States,
+        points: &[Point],
+        guesses: &[Guess],
+    ) -> Result<Vec<Vec<f64>>> {
+        for point in points {
+            if !(point.0 >= 0.0 && point.1 >= 0.0) {
+                bail!("a constraint grid point has a negative or undefined slew: {point:?}");
+            }
+        }
+        if guesses.len() != points.len() {
+            bail!("{} guesses for {} points", guesses.len(), points.len());
+        }
+        let known = self
+            .worst
+            .lock()
+            .map_err(|_| anyhow!("lock poisoned"))?
+            .clone();
+        let found = if guesses.iter().all(|guess| *guess == Guess::Cold) {
+            self.first_fill(states, points, known)?
+        } else {
+            self.lines(states, points, guesses, &known)?
+        };
+
+        // Entries of one batch are kept only once the batch is done, in the order of its points.
+        let mut worst = self.worst.lock().map_err(|_| anyhow!("lock poisoned"))?;
+        for (point, (_, state)) in points.iter().zip(&found) {
+            worst.insert(key(*point), *state);
+        }
+        Ok(found.into_iter().map(|(value, _)| vec![value]).collect())
+    }
+
+    // The entry is the worst of its states, and gives it. The state worst at the nearest entry found
+    // so far is searched first. Each other state is run once at the worst value so far and searched
+    // above it only where it fails there, since the entry is then the passing end of a state within
+    // the resolution of the worst boundary.
+    fn entry(
+        &self,
+        states: &impl States,
+        point: Point,
+        start: Option<Start>,
+        first: usize,
+    ) -> Result<(f64, usize)> {
+        let widths = states.widths();
+        let mut worst = (states.search(point, start, first)?, first);
+        for state in (0..states.count()).filter(|state| *state != first) {
+            if states.passes(point, worst.0, state)? {
+                self.settled.fetch_add(1, Ordering::Relaxed);
+                continue;
+            }
+            self.further_searches.fetch_add(1, Ordering::Relaxed);
+            let step = start
+                .map(|start| start.half_width)
+                .unwrap_or(widths.warm)
+                .max(widths.resolution);
+            let value = states.search(
+                point,
+                Some(Start {
+                    guess: worst.0 + step,
+                    half_width: step,
+                }),
+                state,
+            )?;
+            if value > worst.0 {
+                worst = (value, state);
+            }
+        }
+        Ok(worst)
+    }
 
     // A cold grid runs row by row, so that each entry starts from what the entries found before it
-    // along its row and its column predict (predict::first_fill).
-    fn first_fill(&self, points: &[Point]) -> Result<Vec<Vec<f64>>> {
-        let widths = self.widths();
+    // along its row and its column predict (predict::first_fill). Its entries run in one thread, so
+    // each one also takes its first state from those found before it.
+    fn first_fill(
+        &self,
+        states: &impl States,
+        points: &[Point],
+        mut known: BTreeMap<(u64, u64), usize>,
+    ) -> Result<Vec<(f64, usize)>> {
+        let widths = states.widths();
         let mut rows: BTreeMap<u64, Vec<usize>> = BTreeMap::new();
         for (index, point) in points.iter().enumerate() {
             rows.entry(point.0.to_bits()).or_default().push(index);
@@ -521,7 +630,7 @@ impl ConstraintEvaluator<'_> {
         let mut found: BTreeMap<(u64, u64), f64> = BTreeMap::new();
         let mut columns: BTreeMap<u64, Vec<(f64, f64)>> = BTreeMap::new();
         let mut twist = None;
-        let mut values = vec![f64::NAN; points.len()];
+        let mut entries = vec![(f64::NAN, 0); points.len()];
         for row in rows.values() {
             let mut done: Vec<(f64, f64)> = Vec::new();
             for &index in row {
@@ -544,7 +653,8 @@ impl ConstraintEvaluator<'_> {
                     point,
                     &widths,
                 );
-                let value = self.entry(point, start)?;
+                let (value, worst) =
+                    self.entry(states, point, start, first_state(&known, point))?;
                 if let (Some(((x1, x2), _)), Some(start)) = (corner, start) {
                     twist = Some(predict::twist(start.guess, value, (x1, x2), point));
                 }
@@ -553,19 +663,30 @@ impl ConstraintEvaluator<'_> {
                     .entry(point.1.to_bits())
                     .or_default()
                     .push((point.0, value));
-                found.insert((point.0.to_bits(), point.1.to_bits()), value);
-                values[index] = value;
+                found.insert(key(point), value);
+                known.insert(key(point), worst);
+                entries[index] = (value, worst);
             }
         }
-        Ok(values.into_iter().map(|value| vec![value]).collect())
+        Ok(entries)
     }
 
     // Points added by refinement lie on inserted index values. Each line is searched in order along it,
     // and a point starts from the grid's interpolation moved by the error that the line's previous point
     // showed (predict::on_line). Points where two inserted lines cross start between their neighbours
     // (predict::between). Lines, and crossings, run in parallel.
-    fn evaluate_lines(&self, points: &[Point], guesses: &[Guess]) -> Result<Vec<Vec<f64>>> {
-        let widths = self.widths();
+    //
+    // A point takes its first state from the entries found before the batch and the earlier points of
+    // its own line only. A line running in another thread must never decide it, or the transients
+    // spent would follow the threads' timing and a run would not repeat.
+    fn lines(
+        &self,
+        states: &impl States,
+        points: &[Point],
+        guesses: &[Guess],
+        known: &BTreeMap<(u64, u64), usize>,
+    ) -> Result<Vec<(f64, usize)>> {
+        let widths = states.widths();
         let mut lines: BTreeMap<(usize, u64, usize), Vec<usize>> = BTreeMap::new();
         for (index, guess) in guesses.iter().enumerate() {
             let line = match guess {
@@ -584,12 +705,13 @@ impl ConstraintEvaluator<'_> {
             });
         }
 
-        let found: Vec<Vec<(usize, f64)>> = std::thread::scope(|scope| {
+        let found: Vec<Vec<(usize, (f64, usize))>> = std::thread::scope(|scope| {
             let handles: Vec<_> = lines
                 .values()
                 .map(|line| {
-                    scope.spawn(move || -> Result<Vec<(usize, f64)>> {
-                        let mut done: Vec<(usize, f64)> = Vec::new();
+                    scope.spawn(move || -> Result<Vec<(usize, (f64, usize))>> {
+                        let mut known = known.clone();
+                        let mut done = Vec::new();
                         let mut errors: Vec<f64> = Vec::new();
                         for &index in line {
                             let start = match &guesses[index] {
@@ -606,11 +728,14 @@ impl ConstraintEvaluator<'_> {
                                     bail!("a cold point among the points of inserted lines")
                                 }
                             };
-                            let value = self.entry(points[index], Some(start))?;
+                            let point = points[index];
+                            let (value, worst) =
+                                self.entry(states, point, Some(start), first_state(&known, point))?;
                             if let Guess::OnLine { linear, .. } = &guesses[index] {
                                 errors.push(value - linear[0]);
                             }
-                            done.push((index, value));
+                            known.insert(key(point), worst);
+                            done.push((index, (value, worst)));
                         }
                         Ok(done)
                     })
@@ -625,11 +750,11 @@ impl ConstraintEvaluator<'_> {
                 })
                 .collect::<Result<Vec<_>>>()
         })?;
-        let mut values = vec![f64::NAN; points.len()];
-        for (index, value) in found.into_iter().flatten() {
-            values[index] = value;
+        let mut entries = vec![(f64::NAN, 0); points.len()];
+        for (index, entry) in found.into_iter().flatten() {
+            entries[index] = entry;
         }
-        Ok(values.into_iter().map(|value| vec![value]).collect())
+        Ok(entries)
     }
 }
 
@@ -715,5 +840,387 @@ mod tests {
             "{found:?}"
         );
         assert_eq!(found.widened, 3);
+    }
+
+    // STATE ORDER
+    const RESOLUTION: f64 = 0.25e-12;
+
+    // A table whose states pass at and above boundaries it knows exactly, so that each search lands on
+    // its state's boundary. It keeps the full searches and single transients it was asked for.
+    struct Stepped {
+        states: usize,
+        boundary: fn(Point, usize) -> f64,
+        slow: Option<f64>, // related slew whose searches take 100 ms
+        searched: Mutex<Vec<(Point, usize)>>,
+        runs: Mutex<Vec<(Point, usize, bool)>>,
+    }
+
+    impl Stepped {
+        fn new(states: usize, boundary: fn(Point, usize) -> f64) -> Stepped {
+            Stepped {
+                states,
+                boundary,
+                slow: None,
+                searched: Mutex::new(Vec::new()),
+                runs: Mutex::new(Vec::new()),
+            }
+        }
+
+        fn first_searched(&self, point: Point) -> usize {
+            self.searched
+                .lock()
+                .unwrap()
+                .iter()
+                .find(|(at, _)| *at == point)
+                .map(|(_, state)| *state)
+                .unwrap_or_else(|| panic!("{point:?} was never searched"))
+        }
+
+        // The worst state's boundary, which the entry must give.
+        fn worst(&self, point: Point) -> f64 {
+            (0..self.states)
+                .map(|state| (self.boundary)(point, state))
+                .fold(f64::MIN, f64::max)
+        }
+    }
+
+    impl States for Stepped {
+        fn count(&self) -> usize {
+            self.states
+        }
+
+        fn search(&self, point: Point, _start: Option<Start>, state: usize) -> Result<f64> {
+            self.searched.lock().unwrap().push((point, state));
+            if Some(point.0) == self.slow {
+                std::thread::sleep(std::time::Duration::from_millis(100));
+            }
+            let boundary = (self.boundary)(point, state);
+            if !boundary.is_finite() {
+                bail!("no boundary at {point:?}");
+            }
+            Ok(boundary)
+        }
+
+        fn passes(&self, point: Point, value: f64, state: usize) -> Result<bool> {
+            let pass = value >= (self.boundary)(point, state);
+            self.runs.lock().unwrap().push((point, state, pass));
+            Ok(pass)
+        }
+
+        fn widths(&self) -> Widths {
+            Widths {
+                resolution: RESOLUTION,
+                warm: 2e-12,
+                cold: 40e-12,
+            }
+        }
+    }
+
+    // A point searched alone, as a check point is, with what the table gives there.
+    fn alone(value: f64) -> Guess {
+        Guess::OnLine {
+            line: predict::Line { axis: 0, value: 0 },
+            linear: vec![value],
+            higher: None,
+        }
+    }
+
+    // Each point a batch of its own, the first one cold.
+    fn one_by_one(entries: &Entries, table: &Stepped, points: &[Point]) -> Vec<f64> {
+        points
+            .iter()
+            .enumerate()
+            .map(|(at, point)| {
+                let guess = if at == 0 { Guess::Cold } else { alone(100e-12) };
+                entries.evaluate(table, &[*point], &[guess]).unwrap()[0][0]
+            })
+            .collect()
+    }
+
+    fn counts(entries: &Entries) -> (usize, usize) {
+        (
+            entries.further_searches.load(Ordering::Relaxed),
+            entries.settled.load(Ordering::Relaxed),
+        )
+    }
+
+    // The second state is worst by 10 ps below 0.1 ns of related slew, and the first above it.
+    fn split(point: Point, state: usize) -> f64 {
+        let worst = (state == 1) == (point.0 < 0.1e-9);
+        100e-12 + 0.02 * point.0 + if worst { 10e-12 } else { 0.0 }
+    }
+
+    const ROW: [Point; 4] = [
+        (0.01e-9, 0.05e-9),
+        (0.02e-9, 0.05e-9),
+        (0.5e-9, 0.05e-9),
+        (1.5e-9, 0.05e-9),
+    ];
+
+    #[test]
+    fn each_entry_searches_first_the_state_worst_at_the_nearest_point_in_both_orders() {
+        let reversed: Vec<Point> = ROW.iter().rev().copied().collect();
+        for (points, firsts, spent) in [
+            (ROW.to_vec(), [0, 1, 1, 0], (2, 2)),
+            (reversed, [0, 0, 0, 1], (1, 3)),
+        ] {
+            let table = Stepped::new(2, split);
+            let entries = Entries::default();
+            let values = one_by_one(&entries, &table, &points);
+            let searched_first: Vec<usize> = points
+                .iter()
+                .map(|point| table.first_searched(*point))
+                .collect();
+            assert_eq!(searched_first, firsts, "{points:?}");
+            assert_eq!(counts(&entries), spent, "{points:?}");
+
+            // the first state always first, as before
+            let before = Stepped::new(2, split);
+            let first_always = Entries::default();
+            for (point, value) in points.iter().zip(&values) {
+                let (old, _) = first_always.entry(&before, *point, None, 0).unwrap();
+                assert_eq!(*value, old, "{point:?}");
+                assert_eq!(*value, table.worst(*point), "{point:?}");
+            }
+        }
+    }
+
+    // Three states, the first worst everywhere by 5 ps and more.
+    fn first_worst(point: Point, state: usize) -> f64 {
+        100e-12 + 0.02 * point.0 + 0.01 * point.1 - 5e-12 * state as f64
+    }
+
+    const AXIS: [f64; 3] = [0.01e-9, 0.5e-9, 1.5e-9];
+    const INSERTED: f64 = 1.0e-9;
+
+    // The first fill of a 3 x 3 grid, then a batch of two inserted lines and their crossing.
+    fn grid_and_lines(entries: &Entries, table: &Stepped) -> Vec<Point> {
+        let grid: Vec<Point> = AXIS
+            .iter()
+            .flat_map(|&x1| AXIS.iter().map(move |&x2| (x1, x2)))
+            .collect();
+        entries
+            .evaluate(table, &grid, &vec![Guess::Cold; grid.len()])
+            .unwrap();
+        let on_line = |axis: usize| Guess::OnLine {
+            line: predict::Line {
+                axis,
+                value: INSERTED.to_bits(),
+            },
+            linear: vec![100e-12],
+            higher: None,
+        };
+        let mut points = Vec::new();
+        let mut guesses = Vec::new();
+        for &x in &AXIS {
+            points.push((INSERTED, x));
+            guesses.push(on_line(1));
+            points.push((x, INSERTED));
+            guesses.push(on_line(2));
+        }
+        points.push((INSERTED, INSERTED));
+        guesses.push(Guess::Between {
+            along_1: vec![100e-12],
+            along_2: vec![101e-12],
+        });
+        entries.evaluate(table, &points, &guesses).unwrap();
+        grid.into_iter().chain(points).collect()
+    }
+
+    #[test]
+    fn a_table_whose_first_state_is_always_worst_searches_as_before() {
+        let table = Stepped::new(3, first_worst);
+        let entries = Entries::default();
+        let points = grid_and_lines(&entries, &table);
+        assert_eq!(points.len(), 9 + 7);
+
+        // one search of the first state at each entry, and one passing transient of each other state
+        let searched = table.searched.lock().unwrap().clone();
+        assert_eq!(searched.len(), points.len());
+        assert!(
+            searched.iter().all(|(_, state)| *state == 0),
+            "{searched:?}"
+        );
+        let runs = table.runs.lock().unwrap().clone();
+        for point in &points {
+            let at: Vec<(usize, bool)> = runs
+                .iter()
+                .filter(|(run, _, _)| run == point)
+                .map(|(_, state, pass)| (*state, *pass))
+                .collect();
+            assert_eq!(at, [(1, true), (2, true)], "{point:?}");
+        }
+        assert_eq!(counts(&entries), (0, 2 * points.len()));
+    }
+
+    // Three states, the worst one turning with the point.
+    fn turning(point: Point, state: usize) -> f64 {
+        let turn = ((point.0 * 1e10).round() + (point.1 * 1e10).round()) as usize % 3;
+        100e-12
+            + if state == turn {
+                10e-12
+            } else {
+                state as f64 * 1e-12
+            }
+    }
+
+    #[test]
+    fn counts_per_table_add_up() {
+        let tables = [Stepped::new(2, split), Stepped::new(3, turning)];
+        let entries = [Entries::default(), Entries::default()];
+        let mut spent = Vec::new();
+        for (table, entries) in tables.iter().zip(&entries) {
+            let points = grid_and_lines(entries, table);
+            let (further, settled) = counts(entries);
+            let searches = table.searched.lock().unwrap().len();
+            let runs = table.runs.lock().unwrap().len();
+            assert_eq!(searches, points.len() + further);
+            assert_eq!(runs, further + settled);
+            assert_eq!(further + settled, points.len() * (table.states - 1));
+            spent.push((further, settled));
+        }
+        assert!(spent[1].0 > 0 && spent[1].1 > 0, "{spent:?}");
+
+        // a table's counts are its own
+        let again = Stepped::new(3, turning);
+        let separate = Entries::default();
+        grid_and_lines(&separate, &again);
+        assert_eq!(counts(&separate), spent[1]);
+    }
+
+    // The second state is worst below 1 ns of related slew, except at one point of line A.
+    const LINE_A: [Point; 2] = [(0.3e-9, 0.05e-9), (0.3e-9, 0.5e-9)];
+    const LINE_B: [Point; 2] = [(0.31e-9, 0.05e-9), (0.31e-9, 0.5e-9)];
+
+    fn patched(point: Point, state: usize) -> f64 {
+        let worst = if point == LINE_A[1] || point.0 >= 1e-9 {
+            0
+        } else {
+            1
+        };
+        100e-12 + if state == worst { 10e-12 } else { 0.0 }
+    }
+
+    // Line B runs slowly, so that line A is done before B's second point is decided. That point is
+    // nearest A's second point, yet it must follow its own line's first point and what came before.
+    #[test]
+    fn a_batch_decides_from_what_was_found_before_it_and_along_each_line() {
+        let mut decided = Vec::new();
+        for _ in 0..2 {
+            let mut table = Stepped::new(2, patched);
+            table.slow = Some(LINE_B[0].0);
+            let entries = Entries::default();
+            entries
+                .evaluate(&table, &[(1.5e-9, 0.05e-9)], &[Guess::Cold])
+                .unwrap();
+            let mut points = Vec::new();
+            let mut guesses = Vec::new();
+            for line in [LINE_A, LINE_B] {
+                for point in line {
+                    points.push(point);
+                    guesses.push(Guess::OnLine {
+                        line: predict::Line {
+                            axis: 1,
+                            value: point.0.to_bits(),
+                        },
+                        linear: vec![100e-12],
+                        higher: None,
+                    });
+                }
+            }
+            entries.evaluate(&table, &points, &guesses).unwrap();
+            let firsts: Vec<usize> = points
+                .iter()
+                .map(|point| table.first_searched(*point))
+                .collect();
+            assert_eq!(firsts, [0, 1, 0, 1]);
+
+            // a later batch sees the whole of this one
+            let near_a = (0.3e-9, 0.6e-9);
+            entries
+                .evaluate(&table, &[near_a], &[alone(100e-12)])
+                .unwrap();
+            assert_eq!(table.first_searched(near_a), 0);
+            decided.push((firsts, counts(&entries)));
+        }
+        assert_eq!(decided[0], decided[1]);
+    }
+
+    #[test]
+    fn the_nearest_entry_on_log_axes_decides_and_a_tie_goes_to_the_lower_point() {
+        let found = |list: &[(Point, usize)]| -> BTreeMap<(u64, u64), usize> {
+            list.iter()
+                .map(|(point, state)| (key(*point), *state))
+                .collect()
+        };
+        let point = (0.5e-9, 0.1e-9);
+        let (lower, upper) = ((0.25e-9, 0.1e-9), (1e-9, 0.1e-9));
+        assert_eq!(first_state(&found(&[(lower, 1), (upper, 2)]), point), 1);
+        assert_eq!(first_state(&found(&[(lower, 2), (upper, 1)]), point), 2);
+
+        // just nearer, on either side
+        let nearer_upper = (1e-9 * (1.0 - 1e-6), 0.1e-9);
+        let nearer_lower = (0.25e-9 * (1.0 + 1e-6), 0.1e-9);
+        assert_eq!(
+            first_state(&found(&[(lower, 1), (nearer_upper, 2)]), point),
+            2
+        );
+        assert_eq!(
+            first_state(&found(&[(nearer_lower, 2), (upper, 1)]), point),
+            2
+        );
+
+        // the second axis counts as the first does: 2 ns on 1 ns is as far as 0.2 on 0.1
+        let across = (0.5e-9, 0.2e-9 * (1.0 - 1e-6));
+        assert_eq!(first_state(&found(&[(upper, 1), (across, 2)]), point), 2);
+
+        // a zero slew is near only to itself, and with nothing near the first state leads
+        assert_eq!(first_state(&found(&[]), point), 0);
+        let zero = (0.0, 0.1e-9);
+        assert_eq!(first_state(&found(&[(upper, 2)]), zero), 0);
+        assert_eq!(
+            first_state(&found(&[(upper, 2), ((0.0, 0.2e-9), 1)]), zero),
+            1
+        );
+    }
+
+    #[test]
+    fn garbled_points_and_failed_searches_fail_the_batch() {
+        let table = Stepped::new(2, split);
+        let entries = Entries::default();
+        for point in [(-0.1e-9, 0.05e-9), (0.1e-9, f64::NAN)] {
+            let error = entries
+                .evaluate(&table, &[point], &[Guess::Cold])
+                .unwrap_err();
+            assert!(
+                error.to_string().contains("negative or undefined"),
+                "{error}"
+            );
+        }
+        let error = entries
+            .evaluate(&table, &ROW[..2], &[Guess::Cold])
+            .unwrap_err();
+        assert!(
+            error.to_string().contains("1 guesses for 2 points"),
+            "{error}"
+        );
+        let error = entries
+            .evaluate(&table, &ROW[..2], &[Guess::Cold, alone(100e-12)])
+            .unwrap_err();
+        assert!(error.to_string().contains("a cold point"), "{error:#}");
+
+        // a search that fails fails the batch, and nothing of it is kept
+        let broken = Stepped::new(2, |point, state| {
+            if point == ROW[1] && state == 1 {
+                f64::NAN
+            } else {
+                split(point, state)
+            }
+        });
+        let error = entries
+            .evaluate(&broken, &ROW, &vec![Guess::Cold; 4])
+            .unwrap_err();
+        assert!(error.to_string().contains("no boundary"), "{error:#}");
+        assert!(entries.worst.lock().unwrap().is_empty());
     }
 }
