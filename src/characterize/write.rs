@@ -1163,7 +1163,7 @@ fn constraint_row(refined: &Result<Refined>, axes: &Axes, bound: f64) -> String 
                 format!("{:.1}", cost.search_runs as f64 / cost.searches as f64)
             };
             format!(
-                "{} x {} | {} + {} | {} | {} | {worst} | {} | {per_search} | {} | {}",
+                "{} x {} | {} + {} | {} | {} | {worst} | {} | {per_search} | {} | {} | {} | {}",
                 refined.index_1.len(),
                 refined.index_2.len(),
                 refined.inserted_1,
@@ -1172,11 +1172,13 @@ fn constraint_row(refined: &Result<Refined>, axes: &Axes, bound: f64) -> String 
                 refined.searched,
                 cost.searches,
                 cost.check_runs,
-                cost.reference_runs
+                cost.reference_runs,
+                cost.further_searches,
+                cost.settled
             )
         }
         Err(error) => format!(
-            "failed: {} | | | | | | | | |",
+            "failed: {} | | | | | | | | | |",
             one_line(&format!("{error:#}"))
         ),
     }
@@ -1217,8 +1219,8 @@ pub fn record(
             ));
         }
     }
-    text.push_str("\n## Constraints\n\nEvery cell of the final grid holds one check point drawn inside it, and every interval of the first and last row and column its midpoint. A check point holds when the pass test passes at the interpolated value plus the bound and fails at it less the bound; one that does not is searched in full, and the worst error of those is given with its point. Searches and transients a search count every full search of the table, the grid's own included, and a search's transients include the tests of an entry's further states at the worst value found. Two-point transients are those of the check points of every grid the refinement passed through and of the edge midpoints that chose an axis; reference transients are the ample-margin and wide-pulse runs.\n\n");
-    text.push_str("| cell | corner | table | index values | inserted | check points | searched in full | worst error found | searches | transients a search | two-point transients | reference transients |\n|---|---|---|---|---|---|---|---|---|---|---|---|\n");
+    text.push_str("\n## Constraints\n\nEvery cell of the final grid holds one check point drawn inside it, and every interval of the first and last row and column its midpoint. A check point holds when the pass test passes at the interpolated value plus the bound and fails at it less the bound; one that does not is searched in full, and the worst error of those is given with its point. Searches and transients a search count every full search of the table, the grid's own included, and a search's transients include the tests of an entry's further states at the worst value found. Two-point transients are those of the check points of every grid the refinement passed through and of the edge midpoints that chose an axis; reference transients are the ample-margin and wide-pulse runs.\n\nAn entry of several states searches first the state that was worst at the nearest entry found before it on log slew axes, and the first state where there is none. Entries searched in parallel take it only from what was found before their batch or earlier on their own line, so a run repeats. Each further state is run once at the worst value so far. It is settled by that transient where it passes, and searched in full where it fails. The last two columns count these further states, so they add up to the entries searched times one less than the states, and the searches less the further searches are the entries searched.\n\n");
+    text.push_str("| cell | corner | table | index values | inserted | check points | searched in full | worst error found | searches | transients a search | two-point transients | reference transients | further states searched in full | further states settled by one transient |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n");
     for result in results {
         if result.constraints.is_empty() {
             continue;
@@ -2246,5 +2248,90 @@ mod tests {
         );
         assert!(solo_list(&root).contains("A-Y: failed"));
         std::fs::remove_dir_all(&root).unwrap();
+    }
+
+    // Two tables of dlxtp_1 with unlike counts of further states, and a third that failed.
+    #[test]
+    fn summary_counts_further_states_per_table() {
+        let description = Description::for_kit("sky130_fd_sc_hd").unwrap();
+        let cell = description.cell("dlxtp_1").unwrap();
+        let checks = constraint::checks(cell).unwrap();
+        let refined = |further_searches: usize, settled: usize| -> Result<Refined> {
+            Ok(Refined {
+                index_1: vec![0.01e-9, 1.5e-9],
+                index_2: vec![0.01e-9, 1.5e-9],
+                values: vec![vec![vec![100e-12, 120e-12], vec![110e-12, 130e-12]]],
+                inserted_1: 0,
+                inserted_2: 0,
+                evaluations: 4,
+                worst_unseen: vec![None],
+                checked: 5,
+                searched: 0,
+                cost: Cost {
+                    searches: 4 + further_searches,
+                    search_runs: 40,
+                    check_runs: 10,
+                    reference_runs: 2,
+                    further_searches,
+                    settled,
+                },
+                log: Vec::new(),
+            })
+        };
+        let result = CellResult {
+            library: "ogrin".into(),
+            cell: "dlxtp_1".into(),
+            full_name: "sky130_fd_sc_hd__dlxtp_1".into(),
+            corner: "tt_025C_1v80".into(),
+            area: 15.0,
+            delays: Vec::new(),
+            constraints: vec![
+                (checks[0], refined(3, 1)),
+                (checks[1], refined(1, 3)),
+                (checks[2], Err(anyhow!("no boundary"))),
+            ],
+            capacitance: Vec::new(),
+            leakage: None,
+            settling: String::new(),
+        };
+        let text = record("run", &description, &[result], &[], &Method::default()).unwrap();
+        let section = &text[text.find("## Constraints").unwrap()..];
+        let header = section
+            .lines()
+            .find(|line| line.starts_with("| cell"))
+            .unwrap();
+        assert!(
+            header.ends_with(
+                "| further states searched in full | further states settled by one transient |"
+            ),
+            "{header}"
+        );
+        let columns = header.matches('|').count();
+        let rows: Vec<&str> = section
+            .lines()
+            .filter(|line| line.starts_with("| dlxtp_1"))
+            .collect();
+        assert_eq!(rows.len(), 3, "{section}");
+        for row in &rows {
+            assert_eq!(row.matches('|').count(), columns, "{row}");
+        }
+        let plans = constraint::plans(cell).unwrap();
+        let cells = |row: &str| -> Vec<String> {
+            row.split('|').map(|cell| cell.trim().to_string()).collect()
+        };
+        for (row, (check, searches, further, settled)) in rows
+            .iter()
+            .zip([(checks[0], "7", "3", "1"), (checks[1], "5", "1", "3")])
+        {
+            let cells = cells(row);
+            assert_eq!(cells[3], plans.name(check));
+            assert_eq!(cells[9], searches, "{row}");
+            assert_eq!(
+                cells[cells.len() - 3..cells.len() - 1],
+                [further, settled],
+                "{row}"
+            );
+        }
+        assert!(rows[2].contains("failed: no boundary"), "{}", rows[2]);
     }
 }
