@@ -143,8 +143,12 @@ bisection of the half-width, one transient fewer than testing both ends of a bra
 | where two inserted lines cross, found after the lines | the mean of the interpolations along each axis between its neighbours | a quarter of their disagreement |
 
 No half-width is narrower than the resolution. An entry that is the worst of several states searches
-the first state; each further state is tested once at the worst value so far and searched above it
-only where it fails there.
+first the state that was worst at the nearest entry of its table already found, with the distance
+taken on log slew axes, and the first state where none is found. Each further state is tested once at
+the worst value so far and searched above it only where it fails there, so the entry is the worst
+state whichever is searched first. Entries searched in parallel take their first state only from
+entries found before their batch or earlier on their own line, so that a run repeats. The run record
+counts, for each table, the further states searched in full and those settled by one transient.
 
 Tests that judge a level (GCLK must stand) are bisected, because GCLK regenerates and the figure is
 close to a step. Tests that judge a pushout (the enabling setup and both pulse widths) give the pushout
