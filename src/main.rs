@@ -230,6 +230,7 @@ fn command(cli: Cli) -> Result<()> {
                 &flow.parts(),
                 &ogrin::cells::Description::for_kit(&flow.kit)?,
                 &cases,
+                flow.cache_limit_mb.map(|megabytes| megabytes * 1_000_000),
             )
         }
         Commands::Study { flow, corner, jobs } => {

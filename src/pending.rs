@@ -10,8 +10,6 @@ use serde::Deserialize;
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 
-pub const CACHE_LIMIT: u64 = 100_000_000;
-
 // Reason wording that marks an accuracy gate, matched after folding case and '-' or '_' to a space
 const GATE_WORDS: [&str; 3] = ["kit median", "unseen", "timed path"];
 const ACCURACY_CHECKS: [&str; 2] = ["arcs", "reference"];
@@ -410,6 +408,7 @@ pub fn problems(
     left_out: &[LeftOut],
     parts: &[Part],
     cache_bytes: u64,
+    cache_limit: Option<u64>,
 ) -> Vec<String> {
     let mut found = Vec::new();
     let written: BTreeSet<&str> = left_out.iter().map(|entry| entry.label.as_str()).collect();
@@ -476,10 +475,12 @@ pub fn problems(
     }
 
     // CACHE
-    if cache_bytes > CACHE_LIMIT {
-        found.push(format!(
-            "the cache holds {cache_bytes} bytes, more than the {CACHE_LIMIT} allowed"
-        ));
+    if let Some(limit) = cache_limit {
+        if cache_bytes > limit {
+            found.push(format!(
+                "the cache holds {cache_bytes} bytes, more than the {limit} allowed"
+            ));
+        }
     }
     found
 }
@@ -634,6 +635,7 @@ pub fn run(
     parts: &[Part],
     description: &Description,
     case_files: &[PathBuf],
+    cache_limit: Option<u64>,
 ) -> Result<()> {
     if corners_of(parts).is_empty() {
         bail!("no corner of the flow was given, so no left-out row can be compared with the run");
@@ -691,10 +693,14 @@ pub fn run(
         println!();
     }
     println!(
-        "{}: {} bytes ({:.1} MB)",
+        "{}: {} bytes ({:.1} MB), {}",
         cache_folder.display(),
         cache_bytes,
-        cache_bytes as f64 / 1e6
+        cache_bytes as f64 / 1e6,
+        match cache_limit {
+            Some(limit) => format!("held to {:.0} MB by the flow", limit as f64 / 1e6),
+            None => "with no bound, since the flow names none".to_string(),
+        }
     );
 
     let mut cases = Vec::new();
@@ -748,7 +754,7 @@ pub fn run(
         outcomes.push((case, outcome));
     }
 
-    let mut found = problems(&rows, &entries, parts, cache_bytes);
+    let mut found = problems(&rows, &entries, parts, cache_bytes, cache_limit);
     found.extend(case_problems(&rows, &outcomes));
     found.extend(untabled);
     found.extend(unfinished);
@@ -778,6 +784,7 @@ mod tests {
     use std::path::PathBuf;
 
     const SETUP: &str = "sky130_fd_sc_hd__dlclkp_1/ff_n40C_1v95/GATE/setup_rising/rise_constraint";
+    const LIMIT: u64 = 100_000_000;
 
     fn case(name: &str) -> PathBuf {
         Path::new(env!("CARGO_MANIFEST_DIR"))
@@ -836,8 +843,11 @@ mod tests {
     // LIMITS
     #[test]
     fn cache_passes_at_the_limit_and_fails_one_byte_over() {
-        assert!(problems(&[], &[], &flow(), 100_000_000).is_empty());
-        let found = problems(&[], &[], &flow(), 100_000_001);
+        assert!(problems(&[], &[], &flow(), 100_000_000, Some(LIMIT)).is_empty());
+        assert!(problems(&[], &[], &flow(), 100_000_001, None).is_empty());
+        let ci = crate::characterize::Flow::read(None).unwrap();
+        assert_eq!(ci.cache_limit_mb, Some(100), "the CI sample's cache bound");
+        let found = problems(&[], &[], &flow(), 100_000_001, Some(LIMIT));
         assert_eq!(found.len(), 1);
         assert!(found[0].contains("100000001 bytes"), "{found:?}");
     }
@@ -849,6 +859,7 @@ mod tests {
             &left_out(&read("good_left_out.txt")),
             &flow(),
             0,
+            Some(LIMIT),
         );
         assert!(found.is_empty(), "{found:?}");
     }
@@ -856,7 +867,7 @@ mod tests {
     // ACCURACY GATES
     #[test]
     fn every_form_of_accuracy_gate_fails() {
-        let found = problems(&rows(&read("gates.pending")), &[], &flow(), 0);
+        let found = problems(&rows(&read("gates.pending")), &[], &flow(), 0, Some(LIMIT));
         for key in [
             "ogrin:arcs:",
             "ogrin_seq:reference ",
@@ -884,6 +895,7 @@ mod tests {
             &left_out(&format!("{SETUP}: left out, off by 3.25 ps\n")),
             &flow(),
             0,
+            Some(LIMIT),
         );
         assert!(found.is_empty(), "{found:?}");
     }
@@ -894,16 +906,22 @@ mod tests {
     fn left_out_row_of_a_cell_outside_the_flow_names_its_run() {
         let label = "sky130_fd_sc_hd__sdfxtp_1/tt_025C_1v80/D/setup_rising/rise_constraint";
         let with_run = format!("left-out:{label} left out of the library: off by 12.57 ps (run scan-c1dff23-2026-12-21-1)\n");
-        assert!(problems(&rows(&with_run), &[], &flow(), 0).is_empty());
+        assert!(problems(&rows(&with_run), &[], &flow(), 0, Some(LIMIT)).is_empty());
         let without = format!("left-out:{label} left out of the library: off by 12.57 ps\n");
-        let found = problems(&rows(&without), &[], &flow(), 0);
+        let found = problems(&rows(&without), &[], &flow(), 0, Some(LIMIT));
         assert_eq!(found.len(), 1);
         assert!(
             found[0]
                 .contains("sky130_fd_sc_hd__sdfxtp_1 at corner tt_025C_1v80 is outside the flow"),
             "{found:?}"
         );
-        let found = problems(&rows(&with_run), &[], &flow_of(&["sdfxtp_1"]), 0);
+        let found = problems(
+            &rows(&with_run),
+            &[],
+            &flow_of(&["sdfxtp_1"]),
+            0,
+            Some(LIMIT),
+        );
         assert!(
             found.len() == 1 && found[0].contains("listed as left out, but the run wrote it"),
             "{found:?}"
@@ -917,6 +935,7 @@ mod tests {
             &left_out(&format!("{SETUP}: left out, off by 3.25 ps\n")),
             &flow(),
             0,
+            Some(LIMIT),
         );
         assert_eq!(found.len(), 1);
         assert!(
@@ -927,7 +946,7 @@ mod tests {
 
     #[test]
     fn listed_table_written_again_fails() {
-        let found = problems(&rows(&read("good.pending")), &[], &flow(), 0);
+        let found = problems(&rows(&read("good.pending")), &[], &flow(), 0, Some(LIMIT));
         assert_eq!(found.len(), 1, "{found:?}");
         assert!(
             found[0].contains("pending line 4") && found[0].contains("the run wrote it"),
@@ -942,12 +961,13 @@ mod tests {
         let mut ci = flow();
         ci.push(part("ogrin_seq", "dlxtp_1", "tt_025C_1v80"));
         let with_run = format!("left-out:{label} off by 4.1 ps (run full-abc1234-2026-12-20)\n");
-        assert!(problems(&rows(&with_run), &[], &ci, 0).is_empty());
+        assert!(problems(&rows(&with_run), &[], &ci, 0, Some(LIMIT)).is_empty());
         let found = problems(
             &rows(&format!("left-out:{label} off by 4.1 ps\n")),
             &[],
             &ci,
             0,
+            Some(LIMIT),
         );
         assert!(
             found.len() == 1
@@ -960,7 +980,7 @@ mod tests {
     fn corner_outside_the_flow_needs_its_run() {
         let label = "sky130_fd_sc_hd__dlclkp_1/ss_100C_1v60/GATE/hold_rising/fall_constraint";
         let with_run = format!("left-out:{label} off by 4.1 ps (run full-abc1234-2026-12-20)\n");
-        assert!(problems(&rows(&with_run), &[], &flow(), 0).is_empty());
+        assert!(problems(&rows(&with_run), &[], &flow(), 0, Some(LIMIT)).is_empty());
         for reason in [
             "off by 4.1 ps",
             "off by 4.1 ps (run )",
@@ -971,6 +991,7 @@ mod tests {
                 &[],
                 &flow(),
                 0,
+                Some(LIMIT),
             );
             assert_eq!(found.len(), 1, "{reason}: {found:?}");
             assert!(
@@ -1059,6 +1080,7 @@ mod tests {
             &parts(),
             &kit(),
             &[case("no_cases.toml")],
+            Some(LIMIT),
         ));
         assert!(message.contains("absent.pending"), "{message}");
         let message = error(run(
@@ -1068,6 +1090,7 @@ mod tests {
             &parts(),
             &kit(),
             &[case("no_cases.toml")],
+            Some(LIMIT),
         ));
         assert!(
             message.contains("absent_cache") && message.contains("missing"),
@@ -1080,6 +1103,7 @@ mod tests {
             &[],
             &kit(),
             &[case("no_cases.toml")],
+            Some(LIMIT),
         ));
         assert!(message.contains("no corner of the flow"), "{message}");
     }
@@ -1094,6 +1118,7 @@ mod tests {
             &parts(),
             &kit(),
             &[case("no_cases.toml")],
+            Some(LIMIT),
         ));
         assert!(message.starts_with("8 problem(s)"), "{message}");
     }
@@ -1107,6 +1132,7 @@ mod tests {
             &parts(),
             &kit(),
             &[case("cases.toml")],
+            Some(LIMIT),
         )
     }
 
@@ -1114,8 +1140,17 @@ mod tests {
     fn fixed_cases_come_from_every_file_named_and_each_name_once() {
         let root = case("two_libraries");
         let pending = case("two_libraries.pending");
-        let run_with =
-            |files: &[PathBuf]| run(&root, &pending, &case("cache"), &parts(), &kit(), files);
+        let run_with = |files: &[PathBuf]| {
+            run(
+                &root,
+                &pending,
+                &case("cache"),
+                &parts(),
+                &kit(),
+                files,
+                Some(LIMIT),
+            )
+        };
         run_with(&[case("cases.toml"), case("no_cases.toml")]).unwrap();
         let message = error(run_with(&[case("cases.toml"), case("cases.toml")]));
         assert!(
@@ -1597,6 +1632,7 @@ mod tests {
             &parts(),
             &kit(),
             &[case("absent_cases.toml")],
+            Some(LIMIT),
         ));
         assert!(message.contains("absent_cases.toml"), "{message}");
         let message = error(checked(

@@ -49,6 +49,8 @@ pub struct Flow {
     pub method: Method,
     #[serde(default)]
     pub cases: Vec<PathBuf>, // fixed cases that `ogrin pending` judges on the flow's libraries
+    #[serde(default)]
+    pub cache_limit_mb: Option<u64>, // bound on build/cache that `ogrin pending` holds the flow to
 }
 
 // One Liberty file a corner, written as build/liberty/NAME__CORNER.lib with every cell listed.

@@ -123,7 +123,7 @@ each library, with its reports in build/signoff/ogrin/ and build/signoff/ogrin_s
 `ogrin pending`, which prints signoff/pending and the size of build/cache and judges the written
 libraries at the fixed cases that the flow's `cases` names (tests/cases/bench_points.toml for the CI
 flow, tests/cases/bench_points_scan.toml for the scan flow, both for the full flow). It fails when either sign-off run ends
-in anything but PASS or OPEN, when the audit or the mapping fails, when the cache passes 100 MB, when
+in anything but PASS or OPEN, when the audit or the mapping fails, when the cache passes the CI flow's 100 MB (its `cache_limit_mb`; other flows name no bound), when
 the pending list holds an accuracy gate, when a library lacks a table that its left-out list does not
 name, or when the list and the run disagree on what was left out or on a fixed case.
 
