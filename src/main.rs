@@ -46,6 +46,10 @@ enum Commands {
         /// Print the transients per cell, corner and job type, and run nothing
         #[arg(long)]
         count: bool,
+        /// Measure delay, slew, capacitance and leakage only, into the screening library
+        /// build/screen/NAME__CORNER.lib; build/liberty is left alone
+        #[arg(long, conflicts_with = "arc")]
+        screen: bool,
     },
     /// Compare the shipped tables and groups of each clock gate, latch and scan cell with Ogrin's own
     /// measurements; writes build/audit/CORNER/ (entries.csv, findings.csv, report.md,
@@ -182,6 +186,7 @@ fn command(cli: Cli) -> Result<()> {
                 },
             arc,
             count,
+            screen,
         } => {
             let options = ogrin::characterize::Options {
                 flow,
@@ -190,6 +195,7 @@ fn command(cli: Cli) -> Result<()> {
                 arcs: arc,
                 jobs,
                 count,
+                screen,
             };
             ogrin::characterize::run(&options)
         }
@@ -301,5 +307,17 @@ mod tests {
         assert_eq!(arc, ["CLK-GCLK", "setup"]);
         assert_eq!(selection.corner, ["tt_025C_1v80", "ff_n40C_1v95"]);
         assert_eq!(selection.jobs, Some(1));
+
+        assert!(
+            Cli::try_parse_from(["ogrin", "characterize", "--screen", "--arc", "delay"]).is_err()
+        );
+        let Commands::Characterize { screen, arc, .. } =
+            Cli::try_parse_from(["ogrin", "characterize", "--screen", "--cell", "clkinv_1"])
+                .unwrap()
+                .command
+        else {
+            panic!("not a characterize command");
+        };
+        assert!(screen && arc.is_empty());
     }
 }

@@ -151,11 +151,16 @@ fn a_filter_that_keeps_a_whole_library_needs_no_earlier_one() {
         &["ff_n40C_1v95".to_string()],
     )
     .unwrap();
-    assert!(
-        ogrin::characterize::earlier_libraries(&folder, &ogrin, &description, &parts, &[])
-            .unwrap()
-            .is_empty()
-    );
+    assert!(ogrin::characterize::earlier_libraries(
+        &folder,
+        ogrin::characterize::Target::Liberty,
+        &ogrin,
+        &description,
+        &parts,
+        &[]
+    )
+    .unwrap()
+    .is_empty());
     let one = ogrin::characterize::select(
         &ogrin,
         &description,
@@ -163,8 +168,83 @@ fn a_filter_that_keeps_a_whole_library_needs_no_earlier_one() {
         &["ff_n40C_1v95".to_string()],
     )
     .unwrap();
+    assert!(ogrin::characterize::earlier_libraries(
+        &folder,
+        ogrin::characterize::Target::Liberty,
+        &ogrin,
+        &description,
+        &one,
+        &[]
+    )
+    .is_err());
+    std::fs::remove_dir_all(folder).ok();
+}
+
+// Without --screen, the tables that screening takes still merge only into a library written whole
+// (design review finding 25).
+#[test]
+fn screening_arcs_without_screen_need_a_whole_library() {
+    let (printed, folder) = filtered(
+        "screen-arcs",
+        &[],
+        &[
+            "--corner",
+            "ff_n40C_1v95",
+            "--arc",
+            "delay,capacitance,leakage",
+        ],
+    );
     assert!(
-        ogrin::characterize::earlier_libraries(&folder, &ogrin, &description, &one, &[]).is_err()
+        printed.contains("build/liberty/ogrin__ff_n40C_1v95.lib is not written yet"),
+        "{printed}"
+    );
+    assert!(!folder.join("build/screen").exists());
+    std::fs::remove_dir_all(folder).ok();
+}
+
+// A screening count names no constraint job and writes nothing; a screening run that needs an earlier
+// screening library fails before its workers start and leaves build/liberty alone.
+#[test]
+fn a_screening_run_counts_and_fails_apart_from_build_liberty() {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let folder = common::scratch("screen-count");
+    let output = Command::new(common::WORKER)
+        .arg("characterize")
+        .arg("--flow")
+        .arg(root.join("flows/ci.toml"))
+        .args(["--screen", "--corner", "tt_025C_1v80", "--count"])
+        .current_dir(&folder)
+        .output()
+        .unwrap();
+    let table = String::from_utf8_lossy(&output.stdout).to_string();
+    assert!(
+        output.status.success(),
+        "{}",
+        String::from_utf8_lossy(&output.stderr)
+    );
+    assert!(
+        table.contains("delay and slew") && table.contains("leakage"),
+        "{table}"
+    );
+    for constraint in ["setup", "hold", "pulse"] {
+        assert!(!table.contains(constraint), "{table}");
+    }
+    assert!(!folder.join("build").exists());
+    std::fs::remove_dir_all(&folder).ok();
+
+    let whole = sample();
+    let (printed, folder) = filtered(
+        "screen-earlier",
+        &[("ogrin__tt_025C_1v80.lib", whole.clone())],
+        &["--screen", "--cell", "clkinv_1", "--corner", "tt_025C_1v80"],
+    );
+    assert!(
+        printed.contains("build/screen/ogrin__tt_025C_1v80.lib is not written yet"),
+        "{printed}"
+    );
+    assert_eq!(
+        std::fs::read_to_string(folder.join("build/liberty/ogrin__tt_025C_1v80.lib")).unwrap(),
+        whole
     );
     std::fs::remove_dir_all(folder).ok();
 }

@@ -36,6 +36,7 @@ pub struct Options {
     pub arcs: Vec<String>,
     pub jobs: Option<usize>,
     pub count: bool,
+    pub screen: bool, // delay, slew, capacitance and leakage only, to build/screen
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -68,15 +69,55 @@ pub struct Part {
     pub corner: String,
 }
 
+// WHERE A RUN WRITES
+// A screening library holds the tables that decide a corner's kit median and nothing else, so it is
+// kept apart from build/liberty, where every cell has had every table measured by some run.
+pub const SCREEN_ARCS: [&str; 3] = ["delay", "capacitance", "leakage"];
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Target {
+    Liberty,
+    Screen,
+}
+
+impl Target {
+    pub fn folder(self) -> &'static str {
+        match self {
+            Target::Liberty => "build/liberty",
+            Target::Screen => "build/screen",
+        }
+    }
+
+    pub fn library_path(self, root: &Path, library: &str, corner: &str) -> PathBuf {
+        root.join(self.folder())
+            .join(format!("{library}__{corner}.lib"))
+    }
+
+    pub fn left_out_path(self, root: &Path, library: &str, corner: &str) -> PathBuf {
+        root.join(self.folder())
+            .join(format!("{library}__{corner}.left_out.txt"))
+    }
+
+    // The --arc filters that make up a whole cell in this folder.
+    pub fn scope(self) -> Vec<String> {
+        match self {
+            Target::Liberty => Vec::new(),
+            Target::Screen => SCREEN_ARCS.iter().map(|arc| arc.to_string()).collect(),
+        }
+    }
+}
+
 pub fn liberty_path(root: &Path, library: &str, corner: &str) -> PathBuf {
-    root.join("build/liberty")
-        .join(format!("{library}__{corner}.lib"))
+    Target::Liberty.library_path(root, library, corner)
 }
 
 // What was left out of one library file, kept beside it and rewritten with it by any flow.
 pub fn left_out_path(root: &Path, library: &str, corner: &str) -> PathBuf {
-    root.join("build/liberty")
-        .join(format!("{library}__{corner}.left_out.txt"))
+    Target::Liberty.left_out_path(root, library, corner)
+}
+
+pub fn screen_path(root: &Path, library: &str, corner: &str) -> PathBuf {
+    Target::Screen.library_path(root, library, corner)
 }
 
 // Names in their first order, each once.
@@ -449,9 +490,10 @@ impl Work {
         self.delays.is_empty() && self.checks.is_empty() && self.pins.is_empty() && !self.leakage
     }
 
-    // Whether this is all a run can measure of the cell, so that none of it is kept from an earlier file.
-    pub fn is_whole(&self, cell: &Cell) -> Result<bool> {
-        let whole = Work::of(cell, &[])?;
+    // Whether this is all a run can measure of the cell in its folder (`scope` as Target::scope gives
+    // it), so that none of it is kept from an earlier file.
+    pub fn is_whole(&self, cell: &Cell, scope: &[String]) -> Result<bool> {
+        let whole = Work::of(cell, scope)?;
         Ok(self.delays.len() == whole.delays.len()
             && self.checks == whole.checks
             && self.pins == whole.pins
@@ -1199,13 +1241,29 @@ pub fn run(options: &Options) -> Result<()> {
     let flow = Flow::read(options.flow.as_deref())?;
     let description = Description::for_kit(&flow.kit)?;
     let method = flow.method.clone();
+    let target = if options.screen {
+        Target::Screen
+    } else {
+        Target::Liberty
+    };
+    if options.screen && !options.arcs.is_empty() {
+        bail!(
+            "--screen measures {} of each cell and nothing else, so it takes no --arc",
+            SCREEN_ARCS.join(", ")
+        );
+    }
+    let arcs = if options.screen {
+        target.scope()
+    } else {
+        options.arcs.clone()
+    };
 
     let parts = select(&flow, &description, &options.cells, &options.corners)?;
-    let parts = apply_arcs(&description, parts, &options.arcs)?;
+    let parts = apply_arcs(&description, parts, &arcs)?;
     if parts.is_empty() {
         bail!(
             "--arc {} names nothing of the selected cells",
-            options.arcs.join(",")
+            arcs.join(",")
         );
     }
     let corners_selected = corners_of(&parts);
@@ -1218,14 +1276,7 @@ pub fn run(options: &Options) -> Result<()> {
 
     let root = std::env::current_dir()?;
     let estimate = Estimate::newest(&root, &flow.name)?;
-    let rows = count(
-        &flow,
-        &description,
-        &corners,
-        &parts,
-        &options.arcs,
-        &estimate,
-    )?;
+    let rows = count(&flow, &description, &corners, &parts, &arcs, &estimate)?;
     let (expected, most) = (total(&rows, BEFORE), total(&rows, MOST));
     if options.count {
         println!("estimated at {}", estimate.source(&flow.name));
@@ -1235,13 +1286,13 @@ pub fn run(options: &Options) -> Result<()> {
 
     // CHECKS BEFORE ANY WORKER STARTS
     let writes = library_corners(&parts);
-    refuse_foreign_cells(&root, &flow, &description, &writes)?;
-    let partial = !options.arcs.is_empty() || !options.cells.is_empty();
+    refuse_foreign_cells(&root, target, &flow, &description, &writes)?;
+    let partial = !arcs.is_empty() || !options.cells.is_empty();
     let mut previous: BTreeMap<(String, String), Earlier> = BTreeMap::new();
     if partial {
-        previous = earlier_libraries(&root, &flow, &description, &parts, &options.arcs)?;
+        previous = earlier_libraries(&root, target, &flow, &description, &parts, &arcs)?;
     }
-    check_outputs(&root, &writes)?;
+    check_outputs(&root, target, &writes)?;
     println!("estimated at {}", estimate.source(&flow.name));
     print!("{}", count_table(&rows, expected, most));
 
@@ -1275,7 +1326,7 @@ pub fn run(options: &Options) -> Result<()> {
             let description = &description;
             let method = &method;
             let lef = &lef;
-            let arcs = &options.arcs;
+            let arcs = &arcs;
             handles.push(scope.spawn(move || -> Result<CellResult> {
                 let cell = description.cell(&part.cell)?;
                 let context = engine.context(corner, description, cell, method)?;
@@ -1318,12 +1369,13 @@ pub fn run(options: &Options) -> Result<()> {
             .collect();
         let staged = stage_library(
             &root,
+            target,
             library,
             &conditions(corner, &method)?,
             &description,
             &at_corner,
             previous.get(&(library_name.clone(), corner_name.clone())),
-            &measured_slots(&description, &here, &options.arcs)?,
+            &measured_slots(&description, &here, &arcs)?,
             run,
         )?;
         misses.extend(staged.misses);
@@ -1470,6 +1522,7 @@ pub struct Staged {
 // give way and every other line stays. Otherwise the list is rewritten whole.
 pub fn stage_library(
     root: &Path,
+    target: Target,
     library: &Library,
     conditions: &Conditions,
     description: &Description,
@@ -1495,12 +1548,13 @@ pub fn stage_library(
         earlier
             .map(|earlier| earlier.runs.as_slice())
             .unwrap_or(&[]),
+        &target.scope(),
     )?;
     let list = match earlier.and_then(|earlier| earlier.left_out.as_deref()) {
         Some(before) => merge_left_out(before, measured, &misses),
         None => listing(&misses),
     };
-    let path = left_out_path(root, &library.name, corner);
+    let path = target.left_out_path(root, &library.name, corner);
     check_left_out(
         &list,
         &path.display().to_string(),
@@ -1509,7 +1563,7 @@ pub fn stage_library(
     )?;
     Ok(Staged {
         library: (
-            liberty_path(root, &library.name, corner),
+            target.library_path(root, &library.name, corner),
             write::library_text(&written, &runs)?,
         ),
         left_out: (path, list),
@@ -1563,10 +1617,10 @@ pub fn place(files: &[(PathBuf, String)], between: impl FnOnce() -> Result<()>) 
 // OUTPUTS
 // Every library file and list the run writes, and its run folder, must be writable before a worker
 // starts, since a run that fails after its simulations has nothing to show for them.
-pub fn check_outputs(root: &Path, writes: &[(String, String)]) -> Result<()> {
+pub fn check_outputs(root: &Path, target: Target, writes: &[(String, String)]) -> Result<()> {
     for (library, corner) in writes {
-        writable_file(&liberty_path(root, library, corner))?;
-        writable_file(&left_out_path(root, library, corner))?;
+        writable_file(&target.library_path(root, library, corner))?;
+        writable_file(&target.left_out_path(root, library, corner))?;
     }
     writable_folder(&root.join("build/runs"))
 }
@@ -1617,6 +1671,7 @@ fn writable_folder(folder: &Path) -> Result<()> {
 // lose it. Such a file is refused, naming the flows under flows/ that do name the cell there.
 pub fn refuse_foreign_cells(
     root: &Path,
+    target: Target,
     flow: &Flow,
     description: &Description,
     writes: &[(String, String)],
@@ -1629,7 +1684,7 @@ pub fn refuse_foreign_cells(
         else {
             continue;
         };
-        let path = liberty_path(root, library_name, corner);
+        let path = target.library_path(root, library_name, corner);
         if !path.is_file() {
             continue;
         }
@@ -1719,11 +1774,13 @@ pub struct Earlier {
 // keeps in whole or in part must name the runs that measured it.
 pub fn earlier_libraries(
     root: &Path,
+    target: Target,
     flow: &Flow,
     description: &Description,
     parts: &[Part],
     arcs: &[String],
 ) -> Result<BTreeMap<(String, String), Earlier>> {
+    let scope = target.scope();
     let mut found = BTreeMap::new();
     for library in &flow.libraries {
         let ours: Vec<Part> = parts
@@ -1732,12 +1789,13 @@ pub fn earlier_libraries(
             .cloned()
             .collect();
         for corner in corners_of(&ours) {
-            let path = liberty_path(root, &library.name, &corner);
+            let path = target.library_path(root, &library.name, &corner);
             let shown = path
                 .strip_prefix(root)
                 .unwrap_or(&path)
                 .display()
                 .to_string();
+            let whole_run = whole_run(target, &library.name, &corner);
             let measured: Vec<(String, Work)> = ours
                 .iter()
                 .filter(|part| part.corner == corner)
@@ -1755,18 +1813,23 @@ pub fn earlier_libraries(
                 &library.cells,
                 &measured,
                 &Group::new("library", Vec::new()),
+                &scope,
             )?
             .is_empty();
             if !path.is_file() {
                 if whole {
                     continue;
                 }
-                bail!("{shown} is not written yet, and a run filtered by --cell or --arc only rewrites part of a library: a whole run of library {} at {corner} (--corner {corner} without --cell or --arc) writes it first", library.name);
+                bail!("{shown} is not written yet, and a run filtered by --cell or --arc only rewrites part of a library: {whole_run} writes it first");
             }
             let earlier = earlier_library(&path, &library.name, &corner)?;
-            let lacking = write::unheld(description, &library.cells, &measured, &earlier)?;
+            let lacking = write::unheld(description, &library.cells, &measured, &earlier, &scope)?;
             if !lacking.is_empty() {
-                bail!("{shown} lacks what this filtered run would keep from it: {}; add them to --cell and --arc, or run the whole library at {corner}", lacking.join(", "));
+                let add = match target {
+                    Target::Liberty => "add them to --cell and --arc",
+                    Target::Screen => "add them to --cell",
+                };
+                bail!("{shown} lacks what this filtered run would keep from it: {}; {add}, or run the whole library at {corner}", lacking.join(", "));
             }
             let runs = write::runs_as_written(&path)?;
             let mut unnamed = Vec::new();
@@ -1774,19 +1837,25 @@ pub fn earlier_libraries(
                 let mut whole = false;
                 for (short, work) in &measured {
                     let cell = description.cell(short)?;
-                    whole |= description.full_name(cell) == *name && work.is_whole(cell)?;
+                    whole |= description.full_name(cell) == *name && work.is_whole(cell, &scope)?;
                 }
                 if !whole && named.is_empty() {
                     unnamed.push(name.clone());
                 }
             }
             if !unnamed.is_empty() {
-                bail!("{shown} names no run for {}, which this filtered run would keep in whole or in part; a whole run of library {} at {corner} (--corner {corner} without --cell or --arc) writes it with the run of every cell", unnamed.join(", "), library.name);
+                bail!("{shown} names no run for {}, which this filtered run would keep in whole or in part; {whole_run} writes it with the run of every cell", unnamed.join(", "));
             }
             let left_out = if whole {
                 None
             } else {
-                Some(earlier_left_out(root, description, library, &corner)?)
+                Some(earlier_left_out(
+                    root,
+                    target,
+                    description,
+                    library,
+                    &corner,
+                )?)
             };
             found.insert(
                 (library.name.clone(), corner),
@@ -1801,22 +1870,34 @@ pub fn earlier_libraries(
     Ok(found)
 }
 
+// How a library is written whole at one corner, for the messages of a filtered run.
+fn whole_run(target: Target, library: &str, corner: &str) -> String {
+    match target {
+        Target::Liberty => format!("a whole run of library {library} at {corner} (--corner {corner} without --cell or --arc)"),
+        Target::Screen => format!("a whole screening run of library {library} at {corner} (--screen --corner {corner} without --cell)"),
+    }
+}
+
 // The list beside a library that a filtered run merges into must be there and read cleanly, since the
 // run keeps every line of what it does not measure.
 pub fn earlier_left_out(
     root: &Path,
+    target: Target,
     description: &Description,
     library: &Library,
     corner: &str,
 ) -> Result<String> {
-    let path = left_out_path(root, &library.name, corner);
+    let path = target.left_out_path(root, &library.name, corner);
     let shown = path
         .strip_prefix(root)
         .unwrap_or(&path)
         .display()
         .to_string();
     if !path.is_file() {
-        bail!("{shown} is missing, and this filtered run merges into the library beside it: a whole run of library {} at {corner} (--corner {corner} without --cell or --arc) writes both", library.name);
+        bail!(
+            "{shown} is missing, and this filtered run merges into the library beside it: {} writes both",
+            whole_run(target, &library.name, corner)
+        );
     }
     let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {shown}"))?;
     check_left_out(
@@ -2112,6 +2193,7 @@ mod tests {
             arcs: Vec::new(),
             jobs: Some(1),
             count: true,
+            screen: false,
         }
     }
 
@@ -2585,7 +2667,7 @@ mod tests {
         std::fs::write(left_out_path(&root, "ogrin", "tt_025C_1v80"), "").unwrap();
         let error = format!(
             "{:#}",
-            earlier_libraries(&root, &flow, &description, &parts, &[])
+            earlier_libraries(&root, Target::Liberty, &flow, &description, &parts, &[])
                 .err()
                 .unwrap()
         );
@@ -2605,7 +2687,8 @@ mod tests {
             ),
         )
         .unwrap();
-        let found = earlier_libraries(&root, &flow, &description, &parts, &[]).unwrap();
+        let found =
+            earlier_libraries(&root, Target::Liberty, &flow, &description, &parts, &[]).unwrap();
         let earlier = &found[&("ogrin".to_string(), "tt_025C_1v80".to_string())];
         assert_eq!(
             earlier.runs[0],
@@ -2619,9 +2702,16 @@ mod tests {
         // The inverter's A to Y arc alone keeps the rest of a cell that names no run.
         let error = format!(
             "{:#}",
-            earlier_libraries(&root, &flow, &description, &parts, &["A-Y".to_string()])
-                .err()
-                .unwrap()
+            earlier_libraries(
+                &root,
+                Target::Liberty,
+                &flow,
+                &description,
+                &parts,
+                &["A-Y".to_string()]
+            )
+            .err()
+            .unwrap()
         );
         assert!(
             error.contains("names no run for sky130_fd_sc_hd__clkinv_1,"),
@@ -2863,7 +2953,7 @@ mod tests {
         let inverter = select(&flow, &description, &["clkinv_1".to_string()], &tt).unwrap();
         let error = format!(
             "{:#}",
-            earlier_libraries(&root, &flow, &description, &inverter, &[])
+            earlier_libraries(&root, Target::Liberty, &flow, &description, &inverter, &[])
                 .err()
                 .unwrap()
         );
@@ -2877,7 +2967,7 @@ mod tests {
         .unwrap();
         let error = format!(
             "{:#}",
-            earlier_libraries(&root, &flow, &description, &inverter, &[])
+            earlier_libraries(&root, Target::Liberty, &flow, &description, &inverter, &[])
                 .err()
                 .unwrap()
         );
@@ -2888,7 +2978,8 @@ mod tests {
 
         let line = "sky130_fd_sc_hd__dlclkp_1/tt_025C_1v80/CLK-GCLK: failed, no crossing\n";
         std::fs::write(&list, line).unwrap();
-        let found = earlier_libraries(&root, &flow, &description, &inverter, &[]).unwrap();
+        let found =
+            earlier_libraries(&root, Target::Liberty, &flow, &description, &inverter, &[]).unwrap();
         let earlier = &found[&("ogrin".to_string(), "tt_025C_1v80".to_string())];
         assert_eq!(earlier.left_out.as_deref(), Some(line));
 
@@ -2900,10 +2991,123 @@ mod tests {
             &tt,
         )
         .unwrap();
-        let found = earlier_libraries(&root, &flow, &description, &both, &[]).unwrap();
+        let found =
+            earlier_libraries(&root, Target::Liberty, &flow, &description, &both, &[]).unwrap();
         assert_eq!(
             found[&("ogrin".to_string(), "tt_025C_1v80".to_string())].left_out,
             None
+        );
+        std::fs::remove_dir_all(&root).unwrap();
+    }
+
+    #[test]
+    fn screening_libraries_are_kept_apart() {
+        let root = Path::new("/r");
+        assert_eq!(
+            screen_path(root, "ogrin", "ss_100C_1v40"),
+            Path::new("/r/build/screen/ogrin__ss_100C_1v40.lib")
+        );
+        assert_eq!(
+            Target::Screen.left_out_path(root, "ogrin", "ss_100C_1v40"),
+            Path::new("/r/build/screen/ogrin__ss_100C_1v40.left_out.txt")
+        );
+        assert_eq!(
+            Target::Liberty.library_path(root, "ogrin", "ss_100C_1v40"),
+            liberty_path(root, "ogrin", "ss_100C_1v40")
+        );
+        assert_eq!(Target::Screen.scope(), ["delay", "capacitance", "leakage"]);
+        assert!(Target::Liberty.scope().is_empty());
+
+        let mut screened = options("flows/ci.toml");
+        screened.screen = true;
+        screened.arcs = vec!["delay".to_string()];
+        let error = run(&screened).unwrap_err().to_string();
+        assert_eq!(
+            error,
+            "--screen measures delay, capacitance, leakage of each cell and nothing else, so it takes no --arc"
+        );
+    }
+
+    // A screening run filtered by --cell merges into the screening library of its corner, which
+    // holds no constraint table; in build/liberty the same file can not stand for a whole library
+    // (design review finding 25).
+    #[test]
+    fn a_screening_run_merges_only_into_a_screening_library() {
+        let root = std::env::temp_dir().join(format!("ogrin-screen-{}", std::process::id()));
+        std::fs::remove_dir_all(&root).ok();
+        let flow = Flow::read(None).unwrap();
+        let description = Description::for_kit("sky130_fd_sc_hd").unwrap();
+        let tt = ["tt_025C_1v80".to_string()];
+        let scope = Target::Screen.scope();
+        let inverter = select(&flow, &description, &["clkinv_1".to_string()], &tt).unwrap();
+        let both = select(
+            &flow,
+            &description,
+            &["dlclkp_1".to_string(), "clkinv_1".to_string()],
+            &tt,
+        )
+        .unwrap();
+        let earlier = |target: Target, parts: &[Part], arcs: &[String]| {
+            earlier_libraries(&root, target, &flow, &description, parts, arcs)
+        };
+
+        assert!(earlier(Target::Screen, &both, &scope).unwrap().is_empty());
+        let error = format!(
+            "{:#}",
+            earlier(Target::Screen, &inverter, &scope).err().unwrap()
+        );
+        assert_eq!(error, "build/screen/ogrin__tt_025C_1v80.lib is not written yet, and a run filtered by --cell or --arc only rewrites part of a library: a whole screening run of library ogrin at tt_025C_1v80 (--screen --corner tt_025C_1v80 without --cell) writes it first");
+        let error = format!(
+            "{:#}",
+            earlier(Target::Liberty, &both, &scope).err().unwrap()
+        );
+        assert!(
+            error.starts_with("build/liberty/ogrin__tt_025C_1v80.lib is not written yet"),
+            "{error}"
+        );
+
+        let sample =
+            std::fs::read_to_string("tests/cases/write/screen_ogrin__tt_025C_1v80.lib").unwrap();
+        std::fs::create_dir_all(root.join("build/screen")).unwrap();
+        std::fs::write(screen_path(&root, "ogrin", "tt_025C_1v80"), &sample).unwrap();
+        let error = format!(
+            "{:#}",
+            earlier(Target::Screen, &inverter, &scope).err().unwrap()
+        );
+        assert!(
+            error.starts_with("build/screen/ogrin__tt_025C_1v80.left_out.txt is missing")
+                && error.contains("--screen --corner tt_025C_1v80 without --cell"),
+            "{error}"
+        );
+        std::fs::write(
+            Target::Screen.left_out_path(&root, "ogrin", "tt_025C_1v80"),
+            "",
+        )
+        .unwrap();
+        let found = earlier(Target::Screen, &inverter, &scope).unwrap();
+        let kept = &found[&("ogrin".to_string(), "tt_025C_1v80".to_string())];
+        assert_eq!(
+            kept.runs[0],
+            (
+                "sky130_fd_sc_hd__dlclkp_1".to_string(),
+                vec!["full-4f31840-2026-12-21-5".to_string()]
+            )
+        );
+        assert_eq!(kept.left_out.as_deref(), Some(""));
+
+        std::fs::create_dir_all(root.join("build/liberty")).unwrap();
+        std::fs::write(liberty_path(&root, "ogrin", "tt_025C_1v80"), &sample).unwrap();
+        std::fs::write(left_out_path(&root, "ogrin", "tt_025C_1v80"), "").unwrap();
+        let error = format!(
+            "{:#}",
+            earlier(Target::Liberty, &inverter, &[]).err().unwrap()
+        );
+        assert!(error.starts_with("build/liberty/ogrin__tt_025C_1v80.lib lacks what this filtered run would keep from it: sky130_fd_sc_hd__dlclkp_1 CLK-GATE setup_rising/rise_constraint,"), "{error}");
+        assert!(
+            error.ends_with(
+                "add them to --cell and --arc, or run the whole library at tt_025C_1v80"
+            ),
+            "{error}"
         );
         std::fs::remove_dir_all(&root).unwrap();
     }
@@ -2915,7 +3119,7 @@ mod tests {
         let description = Description::for_kit("sky130_fd_sc_hd").unwrap();
         let mine = Flow::read(Some(Path::new("tests/cases/flows/mine.toml"))).unwrap();
         let writes = library_corners(&mine.parts());
-        let error = refuse_foreign_cells(&root, &mine, &description, &writes)
+        let error = refuse_foreign_cells(&root, Target::Liberty, &mine, &description, &writes)
             .unwrap_err()
             .to_string();
         assert_eq!(error, "build/liberty/ogrin__tt_025C_1v80.lib holds sky130_fd_sc_hd__dlclkp_1, which library ogrin of flow mine does not name, so this run would drop it from the file; no flow under flows/ names it there. Run a flow that names it, or give this flow's library another name");
@@ -2928,7 +3132,7 @@ mod tests {
             )
             .unwrap();
         }
-        let error = refuse_foreign_cells(&root, &mine, &description, &writes)
+        let error = refuse_foreign_cells(&root, Target::Liberty, &mine, &description, &writes)
             .unwrap_err()
             .to_string();
         assert!(
@@ -2940,9 +3144,16 @@ mod tests {
 
         // the flow that names every cell of the file, and a file not there yet
         let ci = Flow::read(None).unwrap();
-        refuse_foreign_cells(&root, &ci, &description, &library_corners(&ci.parts())).unwrap();
+        refuse_foreign_cells(
+            &root,
+            Target::Liberty,
+            &ci,
+            &description,
+            &library_corners(&ci.parts()),
+        )
+        .unwrap();
         std::fs::remove_file(liberty_path(&root, "ogrin", "tt_025C_1v80")).unwrap();
-        refuse_foreign_cells(&root, &mine, &description, &writes).unwrap();
+        refuse_foreign_cells(&root, Target::Liberty, &mine, &description, &writes).unwrap();
 
         // a file that can not be read is not written over
         std::fs::write(
@@ -2952,7 +3163,7 @@ mod tests {
         .unwrap();
         let error = format!(
             "{:#}",
-            refuse_foreign_cells(&root, &mine, &description, &writes).unwrap_err()
+            refuse_foreign_cells(&root, Target::Liberty, &mine, &description, &writes).unwrap_err()
         );
         assert!(
             error.starts_with("cannot read the cells of build/liberty/ogrin__tt_025C_1v80.lib"),
@@ -2969,12 +3180,14 @@ mod tests {
             ("ogrin".to_string(), "tt_025C_1v80".to_string()),
             ("ogrin_seq".to_string(), "tt_025C_1v80".to_string()),
         ];
-        check_outputs(&root, &writes).unwrap();
+        check_outputs(&root, Target::Liberty, &writes).unwrap();
         assert!(!root.join("build").exists(), "the check made a folder");
 
         let blocked = liberty_path(&root, "ogrin_seq", "tt_025C_1v80");
         std::fs::create_dir_all(&blocked).unwrap();
-        let error = check_outputs(&root, &writes).unwrap_err().to_string();
+        let error = check_outputs(&root, Target::Liberty, &writes)
+            .unwrap_err()
+            .to_string();
         assert_eq!(
             error,
             format!(
@@ -2986,17 +3199,19 @@ mod tests {
 
         let list = left_out_path(&root, "ogrin", "tt_025C_1v80");
         std::fs::create_dir_all(&list).unwrap();
-        assert!(check_outputs(&root, &writes)
+        assert!(check_outputs(&root, Target::Liberty, &writes)
             .unwrap_err()
             .to_string()
             .contains(".left_out.txt is a folder"));
         std::fs::remove_dir(&list).unwrap();
-        check_outputs(&root, &writes).unwrap();
+        check_outputs(&root, Target::Liberty, &writes).unwrap();
 
         let runs = root.join("build/runs");
         std::fs::write(&runs, "").unwrap();
         assert_eq!(
-            check_outputs(&root, &writes).unwrap_err().to_string(),
+            check_outputs(&root, Target::Liberty, &writes)
+                .unwrap_err()
+                .to_string(),
             format!(
                 "{} is not a folder, so the run can not write {}",
                 runs.display(),
@@ -3007,7 +3222,9 @@ mod tests {
 
         std::fs::remove_dir_all(root.join("build")).unwrap();
         std::fs::write(root.join("build"), "").unwrap();
-        let error = check_outputs(&root, &writes).unwrap_err().to_string();
+        let error = check_outputs(&root, Target::Liberty, &writes)
+            .unwrap_err()
+            .to_string();
         assert!(error.contains("build is not a folder"), "{error}");
         std::fs::remove_dir_all(&root).unwrap();
     }

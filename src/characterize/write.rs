@@ -328,18 +328,20 @@ fn template_definition<'a>(
 
 // Every group of a cell that a filtered run leaves to the earlier library, and which that library lacks.
 // A filtered run writes the rest of each cell from there, so a gap would go into the new file unseen.
+// `scope` holds the --arc filters of a whole cell in the file (none for build/liberty).
 pub fn unheld(
     description: &Description,
     cells: &[String],
     measured: &[(String, Work)],
     earlier: &Group,
+    scope: &[String],
 ) -> Result<Vec<String>> {
     let mut lacking = Vec::new();
     for short in cells {
         let cell = description.cell(short)?;
         let full_name = description.full_name(cell);
         let old = liberty::cell(earlier, &full_name);
-        let whole = Work::of(cell, &[])?;
+        let whole = Work::of(cell, scope)?;
         let ran = measured
             .iter()
             .find(|(name, _)| name == &cell.name)
@@ -974,8 +976,12 @@ pub fn library(
 // part of it, one comment a run just inside its group. Liberty readers skip comments.
 const MEASURED_BY: &str = "measured by run ";
 
-fn measured_whole(description: &Description, result: &CellResult) -> Result<bool> {
-    let whole = Work::of(description.cell(&result.cell)?, &[])?;
+fn measured_whole(
+    description: &Description,
+    result: &CellResult,
+    scope: &[String],
+) -> Result<bool> {
+    let whole = Work::of(description.cell(&result.cell)?, scope)?;
     Ok(result.delays.len() == whole.delays.len()
         && result.constraints.len() == whole.checks.len()
         && result.capacitance.len() == whole.pins.len()
@@ -990,6 +996,7 @@ pub fn cell_runs_after(
     results: &[&CellResult],
     run: &str,
     earlier: &[(String, Vec<String>)],
+    scope: &[String],
 ) -> Result<Vec<(String, Vec<String>)>> {
     let mut runs = Vec::new();
     for cell in written.groups("cell") {
@@ -1002,7 +1009,7 @@ pub fn cell_runs_after(
             .map(|(_, runs)| runs.clone())
             .unwrap_or_default();
         let named = match results.iter().find(|result| result.full_name == name) {
-            Some(result) if measured_whole(description, result)? => vec![run.to_string()],
+            Some(result) if measured_whole(description, result, scope)? => vec![run.to_string()],
             Some(_) if before.is_empty() => bail!("{name} was measured in part by run {run}, and the earlier library names no run for the rest of it"),
             Some(_) => {
                 let mut named = before;
@@ -1570,8 +1577,15 @@ mod tests {
             Some(&sample),
         )
         .unwrap();
-        let runs =
-            cell_runs_after(&written, &description, &[&inverter], first, &sample_runs).unwrap();
+        let runs = cell_runs_after(
+            &written,
+            &description,
+            &[&inverter],
+            first,
+            &sample_runs,
+            &[],
+        )
+        .unwrap();
         let text = library_text(&written, &runs).unwrap();
         assert_eq!(
             liberty::parse(&text).unwrap().without_lines(),
@@ -1602,6 +1616,7 @@ mod tests {
             &[&gate],
             second,
             &runs_as_written(&path).unwrap(),
+            &[],
         )
         .unwrap();
         let text = library_text(&written, &runs).unwrap();
@@ -1616,6 +1631,27 @@ mod tests {
         );
         assert!(text.contains(&format!("    cell (\"{GATE}\") {{\n        /* measured by run {SAMPLE_RUN} */\n        /* measured by run {second} */\n        area : ")), "{text}");
         std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    // A cell measured in every table its folder takes (here leakage alone) names its run alone.
+    #[test]
+    fn a_cell_whole_within_its_scope_names_its_run_alone() {
+        let (_, sample) = sample();
+        let description = Description::for_kit("sky130_fd_sc_hd").unwrap();
+        let gate = gate_leakage(&sample);
+        let cells = ["dlclkp_1".to_string(), "clkinv_1".to_string()];
+        let (written, _) = library("ogrin", &tt(), &description, &cells, &[&gate], None).unwrap();
+        let run = "full-aaaaaaa-2026-12-21-1";
+        let scope = ["leakage".to_string()];
+        let runs = cell_runs_after(&written, &description, &[&gate], run, &[], &scope).unwrap();
+        assert_eq!(runs, [(GATE.to_string(), vec![run.to_string()])]);
+        let error = cell_runs_after(&written, &description, &[&gate], run, &[], &[]).unwrap_err();
+        assert!(
+            error
+                .to_string()
+                .contains("was measured in part by run full-aaaaaaa-2026-12-21-1"),
+            "{error}"
+        );
     }
 
     // A cell with no run named fails, whether read back or about to be written.
@@ -1647,6 +1683,7 @@ mod tests {
             &[&inverter],
             "full-aaaaaaa-2026-12-20-1",
             &only_inverter,
+            &[],
         )
         .unwrap_err();
         assert_eq!(
@@ -1664,6 +1701,7 @@ mod tests {
             &[&arc],
             "full-aaaaaaa-2026-12-20-1",
             &only_gate,
+            &[],
         )
         .unwrap_err();
         assert!(error.to_string().contains(&format!("{INVERTER} was measured in part by run full-aaaaaaa-2026-12-20-1, and the earlier library names no run for the rest")), "{error}");
@@ -2112,11 +2150,19 @@ mod tests {
         let earlier = if arcs.is_empty() {
             BTreeMap::new()
         } else {
-            crate::characterize::earlier_libraries(root, &flow, &description, &parts, &arcs)
-                .unwrap()
+            crate::characterize::earlier_libraries(
+                root,
+                crate::characterize::Target::Liberty,
+                &flow,
+                &description,
+                &parts,
+                &arcs,
+            )
+            .unwrap()
         };
         let staged = crate::characterize::stage_library(
             root,
+            crate::characterize::Target::Liberty,
             &flow.libraries[0],
             &tt(),
             &description,
