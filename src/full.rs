@@ -1,6 +1,6 @@
 use crate::audit::{read_library_medians, LibraryMedian};
 use crate::cells::Description;
-use crate::characterize::{liberty_path, write, Costs, Flow};
+use crate::characterize::{liberty_path, screen_path, unique, write, Costs, Flow};
 use crate::pending;
 use anyhow::{anyhow, bail, Context as _, Result};
 use serde::Deserialize;
@@ -8,9 +8,8 @@ use sha2::{Digest, Sha256};
 use std::collections::BTreeMap;
 use std::path::Path;
 
-pub const REFINE_LIMIT: f64 = 25.0; // kit median of delay and slew, %, up to which a corner is refined
+pub const REFINE_LIMIT: f64 = 25.0; // the sign-off's kit median of delay and slew, %, up to which a corner is refined
 pub const FULL_FLOW: &str = "full";
-const AUDIT_FIRST: &str = "the full configurations need an audit of every corner of the full flow with every cell of each library first (`ogrin audit --flow flows/full.toml`, which takes hours)";
 
 // The configurations and the report are named after the full flow, so any other flow is refused
 // before anything else is read or written.
@@ -18,7 +17,7 @@ pub fn full_flow(path: &Path) -> Result<Flow> {
     let flow = Flow::read(Some(path))?;
     if flow.name != FULL_FLOW {
         bail!(
-            "{} is flow '{}', not the full flow '{FULL_FLOW}': `ogrin full` writes signoff/NAME-full.toml and reports/full.md for the full flow alone, so it writes nothing for this one",
+            "{} is flow '{}', not the full flow '{FULL_FLOW}': `ogrin full` writes signoff/NAME-full.toml, signoff/NAME-screen.toml and reports/full.md for the full flow alone, so it writes nothing for this one",
             path.display(),
             flow.name
         );
@@ -26,66 +25,247 @@ pub fn full_flow(path: &Path) -> Result<Flow> {
     Ok(flow)
 }
 
-// AUDITED MEDIANS
-fn audit_file(corner: &str) -> String {
-    format!("build/audit/{corner}/audit.json")
-}
-
+// AUDIT MEDIANS
+// The audit's own figure, relative to Ogrin's value with entries under 10 ps left out. It is shown
+// beside the sign-off's median in the report and decides nothing.
 pub fn medians(root: &Path) -> Result<Vec<LibraryMedian>> {
-    read_library_medians(&root.join("build/audit"))
-        .context("the kit medians come from the audit, which runs first at every corner")
+    let folder = root.join("build/audit");
+    if !folder.exists() {
+        return Ok(Vec::new());
+    }
+    read_library_medians(&folder).context("cannot read the audit's medians")
 }
 
-// REFINE OR AUDIT ONLY
+pub fn audit_median(medians: &[LibraryMedian], library: &str, corner: &str) -> String {
+    match crate::audit::library::find(medians, library, corner) {
+        Err(_) => "not audited".to_string(),
+        Ok(found) => match found.value() {
+            Ok(value) => format!("{value:.1}% ({})", found.run),
+            Err(_) if !found.complete() => format!(
+                "none, audited without {} ({})",
+                found.missing.join(", "),
+                found.run
+            ),
+            Err(_) => format!("none ({})", found.run),
+        },
+    }
+}
+
+// SCREENING
+// Each corner is first written with its delay, slew, capacitance and leakage tables alone to
+// build/screen, and `signoff run signoff/NAME-screen.toml --only reference` judges those files.
+pub fn screen_config_name(library: &str) -> String {
+    format!("{library}_screen")
+}
+
+pub fn screen_config_path(library: &str) -> String {
+    format!("signoff/{library}-screen.toml")
+}
+
+fn screen_file(library: &str, corner: &str) -> String {
+    format!("build/screen/{library}__{corner}.lib")
+}
+
+fn screen_report_path(library: &str) -> String {
+    format!("build/signoff/{}/report.json", screen_config_name(library))
+}
+
+// The reference check's figure for one corner of plain netlists.
+fn median_figure(corner: &str) -> String {
+    format!("kit_median_error_{corner}_plain_pct")
+}
+
+// What the screening sign-off gave one library at one corner, and the screening file it read.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Screened {
+    pub median: f64,
+    pub runs: Vec<String>,    // that wrote the screening library
+    pub hash: String,         // SHA-256 of the screening library, as the report read it
+    pub missing: Vec<String>, // cells of the library's list that the screening library lacks
+}
+
+#[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Decision {
+    Locked, // signed off with its library in build/liberty, whatever its median
+    Refined,
+    Over,
+    Undecided(String), // the reason
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct Choice {
     pub library: String,
     pub corner: String,
-    pub median: f64,
-    pub run: String, // the audit's
-    pub refined: bool,
-    pub written: bool, // the library is written at this corner
+    pub decision: Decision,
+    pub screened: Option<Screened>,
+    pub written: bool, // the library is written at this corner in build/liberty
 }
 
-// Every library and corner of the flow, in its order. Each needs a median over all of its cells.
-pub fn choose(flow: &Flow, medians: &[LibraryMedian]) -> Result<Vec<Choice>> {
+impl Choice {
+    pub fn refined(&self) -> bool {
+        self.decision == Decision::Refined
+    }
+
+    pub fn reads_library(&self) -> bool {
+        self.refined() && self.written
+    }
+
+    pub fn state(&self) -> &'static str {
+        match (&self.decision, self.written) {
+            (Decision::Locked, _) => "locked corner",
+            (Decision::Refined, true) => "refined",
+            (Decision::Refined, false) => "not refined yet",
+            (Decision::Over, _) => "left out",
+            (Decision::Undecided(_), _) => "undecided",
+        }
+    }
+
+    // The screening library that the median was taken on.
+    fn screen_source(&self) -> String {
+        match &self.screened {
+            Some(screened) => format!(
+                "{}, sha256 {}, run {}",
+                screen_file(&self.library, &self.corner),
+                screened.hash,
+                screened.runs.join(", ")
+            ),
+            None => "no screening library judged".to_string(),
+        }
+    }
+
+    fn median(&self) -> f64 {
+        self.screened
+            .as_ref()
+            .map_or(f64::NAN, |screened| screened.median)
+    }
+}
+
+// A report that judged this corner must have read the screening library as it is now.
+fn screened(
+    root: &Path,
+    report: Option<&SignoffReport>,
+    library: &str,
+    cells: &[String],
+    corner: &str,
+) -> Result<(Decision, Option<Screened>)> {
+    let file = screen_file(library, corner);
+    let shown = screen_report_path(library);
+    let again = format!(
+        "run `signoff run {} --only reference` again",
+        screen_config_path(library)
+    );
+    let path = screen_path(root, library, corner);
+    if !path.is_file() {
+        if let Some(read) = report.and_then(|report| report.inputs.get(&file)) {
+            bail!("{shown} read {file} (sha256 {read}), which is no longer written; screen the corner again (`ogrin characterize --flow flows/full.toml --screen --corner {corner}`) and {again}");
+        }
+        return Ok((
+            Decision::Undecided(format!("not screened yet, {file} is not written")),
+            None,
+        ));
+    }
+    let hash = sha256(&path)?;
+    let held = write::cell_runs(&path).with_context(|| {
+        format!("cannot read the cells and runs of the screening library {file}")
+    })?;
+    let runs = unique(held.iter().map(|(_, run)| run.clone()));
+    let missing: Vec<String> = cells
+        .iter()
+        .filter(|cell| !held.iter().any(|(name, _)| name == *cell))
+        .cloned()
+        .collect();
+
+    let Some(report) = report else {
+        return Ok((
+            Decision::Undecided(format!(
+                "not judged yet, {shown} is not written; run `signoff run {} --only reference`",
+                screen_config_path(library)
+            )),
+            None,
+        ));
+    };
+    match report.inputs.get(&file) {
+        None => bail!("{shown} did not read {file} (sha256 {hash}); {again}"),
+        Some(read) if *read != hash => bail!(
+            "{shown} read {file} with sha256 {read}, but the file has sha256 {hash} now; {again}"
+        ),
+        Some(_) => {}
+    }
+    let key = median_figure(corner);
+    let median = match report.figures.get(&key) {
+        None => bail!("{shown} gives no reference figure {key} for {file}; {again}"),
+        Some(value) => value
+            .as_f64()
+            .ok_or_else(|| anyhow!("{shown}: reference figure {key} is {value}, not a number"))?,
+    };
+    if !median.is_finite() || median < 0.0 {
+        bail!("{shown}: reference figure {key} is {median}%");
+    }
+    let decision = if !missing.is_empty() {
+        Decision::Undecided(format!(
+            "{file} lacks {}, so the sign-off's median of {median:.1}% covers part of the library (run {}); screen the corner with every cell and {again}",
+            missing.join(", "),
+            runs.join(", ")
+        ))
+    } else if median <= REFINE_LIMIT {
+        Decision::Refined
+    } else {
+        Decision::Over
+    };
+    Ok((
+        decision,
+        Some(Screened {
+            median,
+            runs,
+            hash,
+            missing,
+        }),
+    ))
+}
+
+// The screening report of one library, which must be the screening configuration's own and hold the
+// reference check.
+pub fn screen_report(root: &Path, library: &str) -> Result<Option<SignoffReport>> {
+    let shown = screen_report_path(library);
+    let Some(report) = read_report_at(root, &shown)? else {
+        return Ok(None);
+    };
+    let name = screen_config_name(library);
+    if report.name != name {
+        bail!("{shown} is the report of '{}', not of {name}", report.name);
+    }
+    if !report.checks.contains_key("reference") {
+        bail!(
+            "{shown} holds no reference check; run `signoff run {} --only reference`",
+            screen_config_path(library)
+        );
+    }
+    Ok(Some(report))
+}
+
+// Every library and corner of the flow, in its order.
+pub fn choose(root: &Path, flow: &Flow) -> Result<Vec<Choice>> {
+    let description = Description::for_kit(&flow.kit)?;
     let mut choices = Vec::new();
     for library in &flow.libraries {
-        let name = &library.name;
+        let locked = locked_corners(root, &library.name)?;
+        let report = screen_report(root, &library.name)?;
+        let cells: Vec<String> = library
+            .cells
+            .iter()
+            .map(|short| Ok(description.full_name(description.cell(short)?)))
+            .collect::<Result<_>>()?;
         for corner in &library.corners {
-            let file = audit_file(corner);
-            let others = crate::characterize::unique(
-                medians
-                    .iter()
-                    .filter(|median| median.corner == *corner && median.library != *name)
-                    .map(|median| median.library.clone()),
-            );
-            let found = crate::audit::library::find(medians, name, corner).map_err(|error| {
-                if others.is_empty() {
-                    anyhow!("{file}: {error}")
-                } else {
-                    anyhow!(
-                        "{file}: {error}; the audit there covered library {} instead, and {AUDIT_FIRST}",
-                        others.join(", ")
-                    )
-                }
-            })?;
-            let median = found.value().map_err(|error| {
-                if found.complete() {
-                    anyhow!("{file}: {error}")
-                } else {
-                    anyhow!("{file}: {error}; {AUDIT_FIRST}")
-                }
-            })?;
-            if !median.is_finite() || median < 0.0 {
-                bail!("{file} gives library {name} at {corner} a kit median of {median}%");
-            }
+            let (decision, screened) = if locked.contains(corner) {
+                (Decision::Locked, None)
+            } else {
+                screened(root, report.as_ref(), &library.name, &cells, corner)?
+            };
             choices.push(Choice {
-                library: name.clone(),
+                library: library.name.clone(),
                 corner: corner.clone(),
-                median,
-                run: found.run.clone(),
-                refined: median <= REFINE_LIMIT,
+                decision,
+                screened,
                 written: false,
             });
         }
@@ -98,14 +278,6 @@ pub fn choose(flow: &Flow, medians: &[LibraryMedian]) -> Result<Vec<Choice>> {
 pub fn mark_written(root: &Path, choices: &mut [Choice]) {
     for choice in choices {
         choice.written = liberty_path(root, &choice.library, &choice.corner).is_file();
-    }
-}
-
-fn state_of(choice: &Choice) -> &'static str {
-    match (choice.refined, choice.written) {
-        (true, true) => "refined",
-        (true, false) => "not refined yet",
-        (false, _) => "audited only",
     }
 }
 
@@ -166,6 +338,17 @@ pub fn conditions(corner: &str) -> Result<Conditions> {
     })
 }
 
+fn corner_table(corner: &str) -> Result<String> {
+    let Conditions {
+        process,
+        vdd,
+        temperature,
+    } = conditions(corner)?;
+    Ok(format!(
+        "[[corner]]\nname = \"{corner}\"\nprocess = \"{process}\"\nvdd = {vdd}\ntemp = {temperature}\n"
+    ))
+}
+
 // CONFIGURATIONS
 pub fn config_name(library: &str) -> String {
     format!("{library}_full")
@@ -208,39 +391,73 @@ pub fn locked_corners(root: &Path, library: &str) -> Result<Vec<String>> {
         .collect())
 }
 
+// The screening configuration of one library. signoff requires the locked limits file, and included
+// files add up without overriding one another, so a locked corner keeps the library in build/liberty
+// that the limits file gives it and only the other corners read their screening libraries. A corner
+// not screened yet reads none, because the reference check stops at the first library it can not
+// find and gives no figure for the corners after it.
+pub fn screen_config_text(
+    library: &str,
+    command: &str,
+    locked: &[String],
+    corners: &[(String, bool)], // each corner, and whether its screening library is written
+) -> Result<String> {
+    let mut text = format!(
+        "# Generated by `{command}` (src/full.rs); run it again rather than editing.\n\
+         # Each corner reads its screening library, with delay, slew, capacitance and leakage alone, for\n\
+         # `signoff run {} --only reference`, whose kit medians decide the corners of {}.\n\
+         # The locked corners come from the limits file with their libraries in build/liberty.\n\
+         include = \"{}\"\nname = \"{}\"\n",
+        screen_config_path(library),
+        config_path(library),
+        limits_path(library),
+        screen_config_name(library)
+    );
+    for (corner, screened) in corners
+        .iter()
+        .filter(|(corner, _)| !locked.contains(corner))
+    {
+        text.push_str(if *screened {
+            "\n"
+        } else {
+            "\n# not screened yet\n"
+        });
+        text.push_str(&corner_table(corner)?);
+        if *screened {
+            text.push_str(&format!("lib = [\"{}\"]\n", screen_file(library, corner)));
+        }
+    }
+    Ok(text)
+}
+
 // One library's configuration. The locked corners come from the included limits file and are not
 // repeated, since included files add up and none can override another. Every other corner keeps its
 // [[corner]], and only a refined one reads a library, because signoff takes a corner without `lib`
 // as left out and a deleted one as nothing at all.
-pub fn config_text(
-    library: &str,
-    command: &str,
-    locked: &[String],
-    choices: &[Choice],
-) -> Result<String> {
+pub fn config_text(library: &str, command: &str, choices: &[Choice]) -> Result<String> {
     let mut text = format!(
-        "# Generated by `{command}` (src/full.rs) from the audit's kit medians; run it again rather than editing.\n\
-         # A corner within {REFINE_LIMIT}% is refined and read from its library, the others are audited only\n\
-         # and stand on signoff/pending, and the locked corners come from the limits file.\n\
+        "# Generated by `{command}` (src/full.rs) from the screening sign-off's kit medians; run it again rather than editing.\n\
+         # A corner within {REFINE_LIMIT}% is refined and read from its library, the others stand on signoff/pending,\n\
+         # and the locked corners come from the limits file.\n\
          include = \"{}\"\nname = \"{}\"\n",
         limits_path(library),
         config_name(library)
     );
     for choice in choices
         .iter()
-        .filter(|choice| choice.library == library && !locked.contains(&choice.corner))
+        .filter(|choice| choice.library == library && choice.decision != Decision::Locked)
     {
-        let Conditions {
-            process,
-            vdd,
-            temperature,
-        } = conditions(&choice.corner)?;
-        let state = state_of(choice);
-        text.push_str(&format!(
-            "\n# {state}, kit median {:.1}% (run {})\n[[corner]]\nname = \"{}\"\nprocess = \"{process}\"\nvdd = {vdd}\ntemp = {temperature}\n",
-            choice.median, choice.run, choice.corner
-        ));
-        if choice.refined && choice.written {
+        let detail = match &choice.decision {
+            Decision::Undecided(reason) => reason.clone(),
+            _ => format!(
+                "kit median {:.1}% ({})",
+                choice.median(),
+                choice.screen_source()
+            ),
+        };
+        text.push_str(&format!("\n# {}, {detail}\n", choice.state()));
+        text.push_str(&corner_table(&choice.corner)?);
+        if choice.reads_library() {
             text.push_str(&format!(
                 "lib = [\"{}\"]\n",
                 library_file(library, &choice.corner)
@@ -250,57 +467,78 @@ pub fn config_text(
     Ok(text)
 }
 
-// The signoff/pending rows of the corners left out, and of those within the limit not refined yet.
-pub fn pending_rows(choices: &[Choice], locked: &[String]) -> Vec<(String, String)> {
+// The signoff/pending rows of every corner that reads no library, locked ones aside.
+pub fn pending_rows(choices: &[Choice]) -> Vec<(String, String)> {
     choices
         .iter()
-        .filter(|choice| !(choice.refined && choice.written) && !locked.contains(&choice.corner))
+        .filter(|choice| !choice.reads_library() && choice.decision != Decision::Locked)
         .map(|choice| {
             let key = format!("{}:liberty:{}/present", config_name(&choice.library), choice.corner);
-            let reason = if choice.refined {
-                format!("not refined yet: the audit puts the kit median of delay and slew at {:.1}%, within the {REFINE_LIMIT}% up to which a corner is refined, and no library of {} is written at this corner yet (run {})", choice.median, choice.library, choice.run)
-            } else {
-                format!("left out: the audit puts the kit median of delay and slew at {:.1}%, over the {REFINE_LIMIT}% up to which a corner is refined (run {})", choice.median, choice.run)
+            let median = choice.median();
+            let reason = match &choice.decision {
+                Decision::Refined => format!("not refined yet: the screening sign-off puts the kit median of delay and slew at {median:.1}%, within the {REFINE_LIMIT}% up to which a corner is refined, and no library of {} is written at this corner yet ({})", choice.library, choice.screen_source()),
+                Decision::Over => format!("left out: the screening sign-off puts the kit median of delay and slew at {median:.1}%, over the {REFINE_LIMIT}% up to which a corner is refined ({})", choice.screen_source()),
+                Decision::Undecided(reason) => format!("undecided: {reason}"),
+                Decision::Locked => unreachable!("locked corners are filtered out above"),
             };
             (key, reason)
         })
         .collect()
 }
 
+fn write_configs(root: &Path, files: &[(String, String)]) -> Result<()> {
+    for (shown, text) in files {
+        let path = root.join(shown);
+        std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
+        eprintln!("wrote {shown}");
+    }
+    Ok(())
+}
+
+// The screening configurations are written before the choice is made, so that a choice refused for
+// a report that did not read a newly screened corner leaves a configuration that reads it.
 pub fn configs(root: &Path, flow_path: &Path) -> Result<()> {
     let flow = full_flow(flow_path)?;
-    let mut choices = choose(&flow, &medians(root)?)?;
-    mark_written(root, &mut choices);
     let command = format!("ogrin full configs --flow {}", flow_path.display());
-    let mut rows = Vec::new();
+    let mut screens = Vec::new();
     for library in &flow.libraries {
         let locked = locked_corners(root, &library.name)?;
-        for choice in choices.iter().filter(|choice| {
-            choice.library == library.name && !choice.refined && locked.contains(&choice.corner)
-        }) {
-            eprintln!(
-                "note: {} is locked in {}, so {} is signed off with its file although its kit median is {:.1}%",
-                choice.corner,
-                limits_path(&library.name),
-                library.name,
-                choice.median
-            );
-        }
+        let corners: Vec<(String, bool)> = library
+            .corners
+            .iter()
+            .map(|corner| {
+                let written = screen_path(root, &library.name, corner).is_file();
+                (corner.clone(), written)
+            })
+            .collect();
+        screens.push((
+            screen_config_path(&library.name),
+            screen_config_text(&library.name, &command, &locked, &corners)?,
+        ));
+    }
+    write_configs(root, &screens)?;
+
+    let mut choices = choose(root, &flow)?;
+    mark_written(root, &mut choices);
+    let mut files = Vec::new();
+    let mut rows = Vec::new();
+    for library in &flow.libraries {
         let ours: Vec<Choice> = choices
             .iter()
             .filter(|choice| choice.library == library.name)
             .cloned()
             .collect();
-        let path = root.join(config_path(&library.name));
-        std::fs::write(&path, config_text(&library.name, &command, &locked, &ours)?)
-            .with_context(|| format!("cannot write {}", path.display()))?;
-        eprintln!("wrote {}", config_path(&library.name));
-        rows.extend(pending_rows(&ours, &locked));
+        files.push((
+            config_path(&library.name),
+            config_text(&library.name, &command, &ours)?,
+        ));
+        rows.extend(pending_rows(&ours));
     }
+    write_configs(root, &files)?;
     let width = rows.iter().map(|(key, _)| key.len()).max().unwrap_or(0);
     if rows.is_empty() {
         println!(
-            "No corner is left out, so signoff/pending needs no row for the full configurations."
+            "Every corner is refined, so signoff/pending needs no row for the full configurations."
         );
     } else {
         println!("Rows for signoff/pending:");
@@ -325,7 +563,7 @@ pub struct RunCost {
 #[derive(Clone, Debug, PartialEq)]
 pub struct Row {
     pub choice: Choice,
-    pub locked: bool,
+    pub audit: String, // the audit's own median, which decides nothing
     pub runs: Vec<(String, Vec<String>)>, // each run of the written library with the cells it measured
     pub costs: Vec<RunCost>,
     pub signoff: String,
@@ -341,9 +579,13 @@ pub struct Verdict {
 
 #[derive(Deserialize)]
 pub struct SignoffReport {
+    #[serde(default)]
+    pub name: String,
     pub verdict: String,
     #[serde(default)]
     pub not_run: Vec<String>,
+    #[serde(default)]
+    figures: BTreeMap<String, serde_json::Value>,
     checks: BTreeMap<String, SignoffCheck>,
     #[serde(default)]
     inputs: BTreeMap<String, String>, // file and its SHA-256
@@ -479,12 +721,12 @@ fn short_name(full: &str) -> &str {
 
 pub fn gather(root: &Path, flow: &Flow) -> Result<(Vec<Row>, Vec<Verdict>)> {
     let description = Description::for_kit(&flow.kit)?;
-    let mut choices = choose(flow, &medians(root)?)?;
+    let mut choices = choose(root, flow)?;
     mark_written(root, &mut choices);
+    let audited = medians(root)?;
     let mut rows = Vec::new();
     let mut verdicts = Vec::new();
     for library in &flow.libraries {
-        let locked = locked_corners(root, &library.name)?;
         let report = read_report(root, &library.name)?;
         verdicts.push(Verdict {
             library: library.name.clone(),
@@ -502,17 +744,17 @@ pub fn gather(root: &Path, flow: &Flow) -> Result<(Vec<Row>, Vec<Verdict>)> {
             .iter()
             .filter(|choice| choice.library == library.name)
         {
-            let locked = locked.contains(&choice.corner);
+            let locked = choice.decision == Decision::Locked;
             let mut row = Row {
                 choice: choice.clone(),
-                locked,
+                audit: audit_median(&audited, &library.name, &choice.corner),
                 runs: Vec::new(),
                 costs: Vec::new(),
                 signoff: "not run".to_string(),
                 left_out: Vec::new(),
             };
             let path = liberty_path(root, &library.name, &choice.corner);
-            let read = (choice.refined && choice.written) || locked;
+            let read = choice.reads_library() || locked;
             let left_out =
                 pending::library_left_out(root, &library.name, &choice.corner, &library.cells)?;
             if read {
@@ -586,24 +828,41 @@ fn most_inserted(row: &Row) -> String {
     format!("{setup_hold}, {pulse_width}")
 }
 
+// The screening sign-off's median with the runs of the screening library, where it counts.
+fn screen_column(choice: &Choice) -> String {
+    match (&choice.decision, &choice.screened) {
+        (Decision::Locked, _) => "none, locked corner".to_string(),
+        (_, Some(screened)) if screened.missing.is_empty() => {
+            format!("{:.1}% ({})", screened.median, screened.runs.join(", "))
+        }
+        (_, Some(screened)) => format!(
+            "none, the screening library lacks {} ({})",
+            screened.missing.join(", "),
+            screened.runs.join(", ")
+        ),
+        (_, None) => "none".to_string(),
+    }
+}
+
 pub fn render(command: &str, rows: &[Row], verdicts: &[Verdict]) -> String {
     let mut text = format!(
         "# Sign-off outside CI\n\n\
-         Generated by `{command}` (src/full.rs). The audit's kit median of delay and slew decides each corner: \
-         within {REFINE_LIMIT}% it is refined and signed off with its written library, and otherwise it keeps its \
-         corner in the full configuration without a library and stands on signoff/pending.\n\n\
-         | library | corner | kit median (audit run) | choice | runs of its cells | sign-off | left out | most values inserted an axis (setup and hold, pulse width) | transients and time |\n\
-         |---|---|---|---|---|---|---|---|---|\n"
+         Generated by `{command}` (src/full.rs). The kit median of delay and slew that `signoff run signoff/NAME-screen.toml --only reference` \
+         gives each corner's screening library decides it: within {REFINE_LIMIT}% the corner is refined and signed off with its written library, \
+         and otherwise it keeps its corner in the full configuration without a library and stands on signoff/pending, as does a corner \
+         whose screening library lacks a cell or is not judged yet. The audit's median is its own figure and decides nothing.\n\n\
+         | library | corner | screening median (runs) | audit median, relative to Ogrin, entries under 10 ps left out (run) | choice | runs of its cells | sign-off | left out | most values inserted an axis (setup and hold, pulse width) | transients and time |\n\
+         |---|---|---|---|---|---|---|---|---|---|\n"
     );
     for row in rows {
         let choice = &row.choice;
-        let state = match (row.locked, choice.refined) {
-            (true, true) => "refined, locked corner".to_string(),
-            (true, false) => format!("locked corner, over {REFINE_LIMIT}%"),
-            (false, _) => state_of(choice).to_string(),
+        let state = match &choice.decision {
+            Decision::Undecided(reason) => format!("undecided: {reason}"),
+            _ => choice.state().to_string(),
         };
         let inserted = most_inserted(row);
-        let (runs, costs, left_out) = if row.locked || (choice.refined && choice.written) {
+        let read = choice.reads_library() || choice.decision == Decision::Locked;
+        let (runs, costs, left_out) = if read {
             let runs = row
                 .runs
                 .iter()
@@ -640,11 +899,12 @@ pub fn render(command: &str, rows: &[Row], verdicts: &[Verdict]) -> String {
             )
         };
         text.push_str(&format!(
-            "| {} | {} | {:.1}% ({}) | {state} | {} | {} | {} | {} | {} |\n",
+            "| {} | {} | {} | {} | {} | {} | {} | {} | {} | {} |\n",
             choice.library,
             choice.corner,
-            choice.median,
-            choice.run,
+            cell_text(&screen_column(choice)),
+            cell_text(&row.audit),
+            cell_text(&state),
             cell_text(&runs),
             cell_text(&row.signoff),
             cell_text(&left_out),
@@ -696,130 +956,431 @@ mod tests {
     use super::*;
 
     const CASES: &str = "tests/cases/full";
+    const TT: &str = "tt_025C_1v80";
+    const SS: &str = "ss_n40C_1v28";
+    const SS_HOT: &str = "ss_100C_1v60";
+    const FF: &str = "ff_n40C_1v95";
+    const SCREENED: &str = "build/signoff/ogrin_seq_screen/report.json";
 
     fn flow(corners: &[&str]) -> Flow {
+        toml::from_str(&flow_text(corners)).unwrap()
+    }
+
+    fn flow_text(corners: &[&str]) -> String {
         let listed = corners
             .iter()
             .map(|corner| format!("\"{corner}\""))
             .collect::<Vec<_>>()
             .join(", ");
-        toml::from_str(&format!("name = \"full\"\nkit = \"sky130_fd_sc_hd\"\n[[library]]\nname = \"ogrin_seq\"\ncells = [\"dlxtp_1\", \"dlxbn_2\"]\ncorners = [{listed}]\n")).unwrap()
+        format!("name = \"full\"\nkit = \"sky130_fd_sc_hd\"\n[[library]]\nname = \"ogrin_seq\"\ncells = [\"dlxtp_1\", \"dlxbn_2\"]\ncorners = [{listed}]\n")
     }
 
-    fn median(corner: &str, value: Option<f64>) -> LibraryMedian {
-        LibraryMedian {
-            library: "ogrin_seq".into(),
-            corner: corner.into(),
-            run: format!("full-aaaaaaa-2026-12-20-{corner}"),
-            cells: vec![
-                "sky130_fd_sc_hd__dlxtp_1".into(),
-                "sky130_fd_sc_hd__dlxbn_2".into(),
-            ],
-            missing: Vec::new(),
-            entries: 1176,
-            median_percent: value,
+    fn copy(from: &Path, to: &Path) {
+        std::fs::create_dir_all(to).unwrap();
+        for entry in std::fs::read_dir(from).unwrap() {
+            let path = entry.unwrap().path();
+            let target = to.join(path.file_name().unwrap());
+            if path.is_dir() {
+                copy(&path, &target);
+            } else {
+                std::fs::copy(&path, &target).unwrap();
+            }
         }
     }
 
-    fn refined(choices: &[Choice]) -> Vec<(&str, bool)> {
+    // A project folder with the locked limits of ogrin_seq and the given case folders laid over one
+    // another.
+    fn project(test: &str, cases: &[&str]) -> std::path::PathBuf {
+        let root = std::env::temp_dir().join(format!("ogrin-full-{}-{test}", std::process::id()));
+        std::fs::remove_dir_all(&root).ok();
+        for case in cases {
+            copy(&Path::new(CASES).join(case), &root);
+        }
+        std::fs::create_dir_all(root.join("signoff")).unwrap();
+        std::fs::copy(
+            "signoff/ogrin_seq.limits.toml",
+            root.join("signoff/ogrin_seq.limits.toml"),
+        )
+        .unwrap();
+        root
+    }
+
+    // The constructed screening report, edited.
+    fn edit_report(root: &Path, edit: impl FnOnce(&mut serde_json::Value)) {
+        let path = root.join(SCREENED);
+        let mut report: serde_json::Value =
+            serde_json::from_str(&std::fs::read_to_string(&path).unwrap()).unwrap();
+        edit(&mut report);
+        std::fs::write(&path, serde_json::to_string_pretty(&report).unwrap()).unwrap();
+    }
+
+    fn set_median(root: &Path, corner: &str, value: serde_json::Value) {
+        edit_report(root, |report| {
+            report["figures"][median_figure(corner)] = value;
+        });
+    }
+
+    fn decisions(choices: &[Choice]) -> Vec<(String, Decision)> {
         choices
             .iter()
-            .map(|choice| (choice.corner.as_str(), choice.refined))
+            .map(|choice| (choice.corner.clone(), choice.decision.clone()))
             .collect()
     }
 
-    const TT: &str = "tt_025C_1v80";
-    const SS: &str = "ss_n40C_1v28";
+    fn named(pairs: &[(&str, Decision)]) -> Vec<(String, Decision)> {
+        pairs
+            .iter()
+            .map(|(corner, decision)| (corner.to_string(), decision.clone()))
+            .collect()
+    }
 
+    fn error_of(root: &Path, corners: &[&str]) -> String {
+        format!("{:#}", choose(root, &flow(corners)).unwrap_err())
+    }
+
+    // screened/ holds screening libraries of ogrin_seq at ss_100C_1v60 and ss_n40C_1v28, with both
+    // cells, and at ff_n40C_1v95 without dlxbn_2, and the report that judged them (24.9%, 25.1% and
+    // 14.3%).
     #[test]
-    fn corner_within_the_limit_is_refined() {
-        let flow = flow(&[TT, SS]);
-        let (low, high) = (median(TT, Some(24.9)), median(SS, Some(25.1)));
+    fn a_screened_corner_within_the_limit_is_refined_in_either_order() {
+        let root = project("limit", &["screened"]);
+        for corners in [[TT, SS_HOT, SS], [TT, SS, SS_HOT]] {
+            let mut found = decisions(&choose(&root, &flow(&corners)).unwrap());
+            found.sort();
+            assert_eq!(
+                found,
+                named(&[
+                    (SS_HOT, Decision::Refined),
+                    (SS, Decision::Over),
+                    (TT, Decision::Locked)
+                ])
+            );
+        }
+
+        set_median(&root, SS_HOT, 25.1.into());
+        set_median(&root, SS, 24.9.into());
+        for corners in [[SS_HOT, SS], [SS, SS_HOT]] {
+            let mut found = decisions(&choose(&root, &flow(&corners)).unwrap());
+            found.sort();
+            assert_eq!(
+                found,
+                named(&[(SS_HOT, Decision::Over), (SS, Decision::Refined)])
+            );
+        }
+
+        set_median(&root, SS, 25.0.into());
+        set_median(&root, SS_HOT, 0.0.into());
+        let found = choose(&root, &flow(&[SS, SS_HOT])).unwrap();
         assert_eq!(
-            refined(&choose(&flow, &[low.clone(), high.clone()]).unwrap()),
-            [(TT, true), (SS, false)]
+            decisions(&found),
+            named(&[(SS, Decision::Refined), (SS_HOT, Decision::Refined)])
         );
+        let screened = found[0].screened.as_ref().unwrap();
+        assert_eq!(screened.runs, ["full-eeeeeee-2026-12-21-1"]);
         assert_eq!(
-            refined(&choose(&flow, &[high, low]).unwrap()),
-            [(TT, true), (SS, false)]
+            screened.hash,
+            sha256(&root.join("build/screen/ogrin_seq__ss_n40C_1v28.lib")).unwrap()
         );
-        let (high, low) = (median(TT, Some(25.1)), median(SS, Some(24.9)));
+        std::fs::remove_dir_all(&root).unwrap();
+    }
+
+    // The configuration records each corner's screening median, hash and run, reads the library of
+    // a refined corner and lists the one over the limit.
+    #[test]
+    fn full_configs_read_the_screening_report() {
+        let root = project("configs", &["screened"]);
+        std::fs::create_dir_all(root.join("flows")).unwrap();
+        std::fs::write(root.join("flows/full.toml"), flow_text(&[TT, SS_HOT, SS])).unwrap();
+        std::fs::create_dir_all(root.join("build/liberty")).unwrap();
+        for corner in [SS_HOT, SS] {
+            std::fs::write(liberty_path(&root, "ogrin_seq", corner), "").unwrap();
+        }
+        configs(&root, &root.join("flows/full.toml")).unwrap();
+
+        let text = std::fs::read_to_string(root.join("signoff/ogrin_seq-full.toml")).unwrap();
+        let hot = "49064e14d65164d4f9ec29fc5e664fb6e7a3ea553f460c4d903c8274297f3b2a";
+        let cold = "7bcb7d9d51d53977543091480949c92db2e8776396d5ef35978fb9a7eede51f9";
+        assert!(text.contains(&format!("\n# refined, kit median 24.9% (build/screen/ogrin_seq__ss_100C_1v60.lib, sha256 {hot}, run full-eeeeeee-2026-12-21-1)\n[[corner]]\nname = \"ss_100C_1v60\"\nprocess = \"ss\"\nvdd = 1.6\ntemp = 100\nlib = [\"build/liberty/ogrin_seq__ss_100C_1v60.lib\"]\n")), "{text}");
+        assert!(text.ends_with(&format!("\n# left out, kit median 25.1% (build/screen/ogrin_seq__ss_n40C_1v28.lib, sha256 {cold}, run full-eeeeeee-2026-12-21-1)\n[[corner]]\nname = \"ss_n40C_1v28\"\nprocess = \"ss\"\nvdd = 1.28\ntemp = -40\n")), "{text}");
+        assert!(!text.contains(TT), "{text}");
+        let parsed: toml::Value = toml::from_str(&text).unwrap();
+        assert_eq!(parsed["corner"].as_array().unwrap().len(), 2);
+
+        let screen = std::fs::read_to_string(root.join("signoff/ogrin_seq-screen.toml")).unwrap();
+        assert!(
+            screen.contains(
+                "include = \"signoff/ogrin_seq.limits.toml\"\nname = \"ogrin_seq_screen\"\n"
+            ),
+            "{screen}"
+        );
+        assert!(screen.contains("lib = [\"build/screen/ogrin_seq__ss_n40C_1v28.lib\"]\n"));
+
+        let mut choices = choose(&root, &flow(&[TT, SS_HOT, SS])).unwrap();
+        mark_written(&root, &mut choices);
+        let rows = pending_rows(&choices);
+        assert_eq!(rows.len(), 1);
+        assert_eq!(rows[0].0, "ogrin_seq_full:liberty:ss_n40C_1v28/present");
+        assert_eq!(rows[0].1, format!("left out: the screening sign-off puts the kit median of delay and slew at 25.1%, over the 25% up to which a corner is refined (build/screen/ogrin_seq__ss_n40C_1v28.lib, sha256 {cold}, run full-eeeeeee-2026-12-21-1)"));
+
+        // Within the limit without its library in build/liberty, the corner waits to be refined.
+        std::fs::remove_file(liberty_path(&root, "ogrin_seq", SS_HOT)).unwrap();
+        mark_written(&root, &mut choices);
+        let rows = pending_rows(&choices);
+        assert_eq!(rows.len(), 2);
+        assert_eq!(rows[0].0, "ogrin_seq_full:liberty:ss_100C_1v60/present");
+        assert!(rows[0].1.starts_with("not refined yet: the screening sign-off puts the kit median of delay and slew at 24.9%, within the 25% up to which a corner is refined, and no library of ogrin_seq is written at this corner yet (build/screen/"), "{}", rows[0].1);
+        let text = config_text("ogrin_seq", "ogrin full configs", &choices).unwrap();
+        assert!(
+            text.contains("\n# not refined yet, kit median 24.9%") && !text.contains("lib = "),
+            "{text}"
+        );
+        std::fs::remove_dir_all(&root).unwrap();
+    }
+
+    // Finding 27: a median counts only over every cell of the library's list.
+    #[test]
+    fn a_screening_library_without_a_cell_leaves_the_corner_undecided() {
+        let root = project("missing-cell", &["screened"]);
+        std::fs::create_dir_all(root.join("build/liberty")).unwrap();
+        std::fs::write(liberty_path(&root, "ogrin_seq", FF), "").unwrap();
+        let mut choices = choose(&root, &flow(&[FF, SS_HOT])).unwrap();
+        mark_written(&root, &mut choices);
+        let Decision::Undecided(reason) = &choices[0].decision else {
+            panic!("{:?}", choices[0]);
+        };
+        assert!(reason.starts_with("build/screen/ogrin_seq__ff_n40C_1v95.lib lacks sky130_fd_sc_hd__dlxbn_2, so the sign-off's median of 14.3% covers part of the library (run full-ddddddd-2026-12-20-3)"), "{reason}");
         assert_eq!(
-            refined(&choose(&flow, &[high.clone(), low.clone()]).unwrap()),
-            [(TT, false), (SS, true)]
+            choices[0].screened.as_ref().unwrap().missing,
+            ["sky130_fd_sc_hd__dlxbn_2"]
         );
-        assert_eq!(
-            refined(&choose(&flow, &[low, high]).unwrap()),
-            [(TT, false), (SS, true)]
+        assert!(!choices[0].reads_library());
+        assert_eq!(choices[1].decision, Decision::Refined);
+
+        let rows = pending_rows(&choices);
+        assert_eq!(rows.len(), 2);
+        assert_eq!(rows[0].0, "ogrin_seq_full:liberty:ff_n40C_1v95/present");
+        assert!(rows[0].1.starts_with("undecided: build/screen/ogrin_seq__ff_n40C_1v95.lib lacks sky130_fd_sc_hd__dlxbn_2,"), "{}", rows[0].1);
+        let text = config_text("ogrin_seq", "ogrin full configs", &choices).unwrap();
+        assert!(text.contains("\n# undecided, build/screen/ogrin_seq__ff_n40C_1v95.lib lacks sky130_fd_sc_hd__dlxbn_2,") && !text.contains("lib = [\"build/liberty/ogrin_seq__ff_n40C_1v95.lib\"]"), "{text}");
+        std::fs::remove_dir_all(&root).unwrap();
+    }
+
+    // Finding 27: a screening library rewritten after the report decides its corner again.
+    #[test]
+    fn a_report_that_read_another_screening_library_fails_naming_both_hashes() {
+        let root = project("rewritten", &["screened"]);
+        std::fs::create_dir_all(root.join("flows")).unwrap();
+        std::fs::write(root.join("flows/full.toml"), flow_text(&[TT, SS_HOT, SS])).unwrap();
+        let path = root.join("build/screen/ogrin_seq__ss_n40C_1v28.lib");
+        let text = std::fs::read_to_string(&path).unwrap();
+        std::fs::write(&path, text.replace("area : 21.3;", "area : 21.4;")).unwrap();
+        let now = sha256(&path).unwrap();
+        let error = format!(
+            "{:#}",
+            configs(&root, &root.join("flows/full.toml")).unwrap_err()
         );
-        let on = choose(&flow, &[median(TT, Some(25.0)), median(SS, Some(0.0))]).unwrap();
-        assert_eq!(refined(&on), [(TT, true), (SS, true)]);
-        assert_eq!(on[0].run, format!("full-aaaaaaa-2026-12-20-{TT}"));
+        assert_eq!(error, format!("{SCREENED} read build/screen/ogrin_seq__ss_n40C_1v28.lib with sha256 7bcb7d9d51d53977543091480949c92db2e8776396d5ef35978fb9a7eede51f9, but the file has sha256 {now} now; run `signoff run signoff/ogrin_seq-screen.toml --only reference` again"));
+        assert!(root.join("signoff/ogrin_seq-screen.toml").is_file());
+        assert!(!root.join("signoff/ogrin_seq-full.toml").exists());
+
+        // A screening library the report never read fails alike.
+        std::fs::copy(&path, root.join("build/screen/ogrin_seq__tt_100C_1v80.lib")).unwrap();
+        let error = error_of(&root, &["tt_100C_1v80"]);
+        assert!(
+            error.starts_with(&format!(
+                "{SCREENED} did not read build/screen/ogrin_seq__tt_100C_1v80.lib (sha256 {now})"
+            )),
+            "{error}"
+        );
+
+        // So does one the report read and that is gone.
+        std::fs::remove_file(&path).unwrap();
+        let error = error_of(&root, &[SS]);
+        assert!(
+            error.starts_with(&format!(
+                "{SCREENED} read build/screen/ogrin_seq__ss_n40C_1v28.lib (sha256 7bcb7d9d"
+            )) && error.contains("which is no longer written"),
+            "{error}"
+        );
+        std::fs::remove_dir_all(&root).unwrap();
     }
 
     #[test]
-    fn missing_or_partial_median_fails_naming_its_file() {
-        let flow = flow(&[TT, SS]);
-        let error = choose(&flow, &[median(TT, Some(12.0)), median(SS, None)])
-            .unwrap_err()
-            .to_string();
-        assert!(error.starts_with(&format!("build/audit/{SS}/audit.json: library ogrin_seq at {SS} (run full-aaaaaaa-2026-12-20-{SS}) has no delay or slew entry with a figure")), "{error}");
-        let error = choose(&flow, &[median(TT, Some(12.0))])
-            .unwrap_err()
-            .to_string();
-        assert!(
-            error.starts_with(&format!(
-                "build/audit/{SS}/audit.json: no audit record gives library ogrin_seq at {SS}"
-            )),
-            "{error}"
+    fn a_report_without_its_reference_figure_fails_naming_it() {
+        let root = project("figures", &["screened"]);
+        let key = median_figure(SS_HOT);
+        edit_report(&root, |report| {
+            report["figures"].as_object_mut().unwrap().remove(&key);
+        });
+        let error = error_of(&root, &[SS_HOT]);
+        assert!(error.starts_with(&format!("{SCREENED} gives no reference figure kit_median_error_ss_100C_1v60_plain_pct for build/screen/ogrin_seq__ss_100C_1v60.lib")), "{error}");
+        // The other corners of the same report still decide.
+        assert_eq!(
+            decisions(&choose(&root, &flow(&[SS])).unwrap()),
+            named(&[(SS, Decision::Over)])
         );
-        let error = choose(
-            &flow,
-            &[
-                median(TT, Some(12.0)),
-                median(SS, Some(12.0)),
-                median(SS, Some(30.0)),
-            ],
-        )
-        .unwrap_err()
-        .to_string();
+
+        for (value, says) in [
+            (serde_json::json!("24.9"), "is \"24.9\", not a number"),
+            (serde_json::json!(-1.0), "is -1%"),
+            (serde_json::Value::Null, "is null, not a number"),
+        ] {
+            set_median(&root, SS_HOT, value);
+            let error = error_of(&root, &[SS_HOT]);
+            assert!(error.contains(&format!("{key} {says}")), "{error}");
+        }
+
+        edit_report(&root, |report| {
+            report["checks"]
+                .as_object_mut()
+                .unwrap()
+                .remove("reference");
+        });
+        let error = error_of(&root, &[SS]);
+        assert!(error.starts_with(&format!("{SCREENED} holds no reference check; run `signoff run signoff/ogrin_seq-screen.toml --only reference`")), "{error}");
+
+        edit_report(&root, |report| report["name"] = "ogrin_seq_full".into());
+        let error = error_of(&root, &[SS]);
         assert!(
             error.starts_with(&format!(
-                "build/audit/{SS}/audit.json: 2 audit records give library ogrin_seq at {SS}"
+                "{SCREENED} is the report of 'ogrin_seq_full', not of ogrin_seq_screen"
             )),
-            "{error}"
-        );
-        let mut partial = median(SS, None);
-        partial.missing = vec!["sky130_fd_sc_hd__dlxbn_2".into()];
-        let error = choose(&flow, &[median(TT, Some(12.0)), partial])
-            .unwrap_err()
-            .to_string();
-        assert!(
-            error.starts_with(&format!(
-                "build/audit/{SS}/audit.json: library ogrin_seq at {SS} was audited in part"
-            )) && error.contains("lacks sky130_fd_sc_hd__dlxbn_2,"),
             "{error}"
         );
 
-        // A record cannot hold these, but the choice refuses them all the same
+        std::fs::write(root.join(SCREENED), "{\"name\": \"ogrin_seq_screen\", ").unwrap();
+        let error = error_of(&root, &[SS]);
         assert!(
-            choose(&flow, &[median(TT, Some(12.0)), median(SS, Some(f64::NAN))])
-                .unwrap_err()
-                .to_string()
-                .contains("a kit median of NaN%")
+            error.contains(&format!("cannot read the verdict and items of {SCREENED}")),
+            "{error}"
         );
+        std::fs::remove_dir_all(&root).unwrap();
+    }
+
+    // Before the screening sign-off has run, every corner with a screening library waits for it, and
+    // one without waits to be screened; the screening configuration reads only the libraries written.
+    #[test]
+    fn without_a_screening_report_every_corner_is_undecided() {
+        let root = project("unjudged", &["screened"]);
+        std::fs::remove_file(root.join(SCREENED)).unwrap();
+        let corners = [TT, "tt_100C_1v80", SS];
+        let choices = choose(&root, &flow(&corners)).unwrap();
+        assert_eq!(choices[0].decision, Decision::Locked);
+        assert_eq!(
+            choices[1].decision,
+            Decision::Undecided(
+                "not screened yet, build/screen/ogrin_seq__tt_100C_1v80.lib is not written".into()
+            )
+        );
+        assert_eq!(choices[2].decision, Decision::Undecided(format!("not judged yet, {SCREENED} is not written; run `signoff run signoff/ogrin_seq-screen.toml --only reference`")));
+        assert!(choices.iter().all(|choice| choice.screened.is_none()));
+
+        let text = screen_config_text(
+            "ogrin_seq",
+            "ogrin full configs --flow flows/full.toml",
+            &[TT.to_string()],
+            &[
+                (TT.to_string(), true),
+                ("tt_100C_1v80".to_string(), false),
+                (SS.to_string(), true),
+            ],
+        )
+        .unwrap();
+        let expected = "# Generated by `ogrin full configs --flow flows/full.toml` (src/full.rs); run it again rather than editing.
+# Each corner reads its screening library, with delay, slew, capacitance and leakage alone, for
+# `signoff run signoff/ogrin_seq-screen.toml --only reference`, whose kit medians decide the corners of signoff/ogrin_seq-full.toml.
+# The locked corners come from the limits file with their libraries in build/liberty.
+include = \"signoff/ogrin_seq.limits.toml\"
+name = \"ogrin_seq_screen\"
+
+# not screened yet
+[[corner]]
+name = \"tt_100C_1v80\"
+process = \"tt\"
+vdd = 1.8
+temp = 100
+
+[[corner]]
+name = \"ss_n40C_1v28\"
+process = \"ss\"
+vdd = 1.28
+temp = -40
+lib = [\"build/screen/ogrin_seq__ss_n40C_1v28.lib\"]
+";
+        assert_eq!(text, expected);
         assert!(
-            choose(&flow, &[median(TT, Some(12.0)), median(SS, Some(-1.0))])
-                .unwrap_err()
-                .to_string()
-                .contains("a kit median of -1%")
+            screen_config_text("ogrin_seq", "x", &[], &[("tt_025C_1v8x".into(), true)]).is_err()
         );
+        std::fs::remove_dir_all(&root).unwrap();
+    }
+
+    // The report that signoff wrote on two screening libraries of `ogrin`, with the real flow and limits.
+    #[test]
+    fn a_real_screening_report_decides_its_corners() {
+        let root = std::env::temp_dir().join(format!("ogrin-full-{}-real", std::process::id()));
+        std::fs::remove_dir_all(&root).ok();
+        copy(Path::new("tests/fixtures/full/screened_ogrin"), &root);
+        copy(Path::new("flows"), &root.join("flows"));
+        std::fs::create_dir_all(root.join("signoff")).unwrap();
+        for library in ["ogrin", "ogrin_seq", "ogrin_scan"] {
+            std::fs::copy(limits_path(library), root.join(limits_path(library))).unwrap();
+        }
+        configs(&root, Path::new("flows/full.toml")).unwrap();
+        let choices = choose(&root, &full_flow(Path::new("flows/full.toml")).unwrap()).unwrap();
+        assert_eq!(choices.len(), 48);
+        let medians: Vec<(&str, String, &str)> = choices
+            .iter()
+            .filter_map(|choice| {
+                choice.screened.as_ref().map(|screened| {
+                    (
+                        choice.corner.as_str(),
+                        format!("{:.3}", screened.median),
+                        screened.runs[0].as_str(),
+                    )
+                })
+            })
+            .collect();
+        assert_eq!(
+            medians,
+            [
+                (
+                    "ff_100C_1v65",
+                    "12.786".to_string(),
+                    "full-4f31840-2026-12-21-4"
+                ),
+                (
+                    "ss_100C_1v40",
+                    "20.132".to_string(),
+                    "full-4f31840-2026-12-21-2"
+                )
+            ]
+        );
+        let refined: Vec<&str> = choices
+            .iter()
+            .filter(|choice| choice.refined())
+            .map(|choice| choice.corner.as_str())
+            .collect();
+        assert_eq!(refined, ["ff_100C_1v65", "ss_100C_1v40"]);
+        assert_eq!(
+            choices
+                .iter()
+                .filter(|choice| choice.decision == Decision::Locked)
+                .count(),
+            5
+        );
+
+        let screen = std::fs::read_to_string(root.join("signoff/ogrin-screen.toml")).unwrap();
+        assert_eq!(screen.matches("lib = ").count(), 2, "{screen}");
+        assert_eq!(screen.matches("[[corner]]").count(), 13, "{screen}");
+        let full = std::fs::read_to_string(root.join("signoff/ogrin-full.toml")).unwrap();
+        assert!(full.contains("# not refined yet, kit median 20.1% (build/screen/ogrin__ss_100C_1v40.lib, sha256 97d1c26cbaa2aec4ad56b7f988007c9a5c444c2ccf30b5a373860bb62334ad33, run full-4f31840-2026-12-21-2)\n"), "{full}");
+        std::fs::remove_dir_all(&root).unwrap();
     }
 
     // audited/ holds real records with three delay and slew entries for each library and corner,
     // except ogrin_seq at ss_n40C_1v28, which has a setup entry alone for dlxbn_2.
     #[test]
-    fn medians_are_read_from_every_audited_corner() {
+    fn audit_medians_are_shown_under_their_own_name() {
         let found = medians(&Path::new(CASES).join("audited")).unwrap();
         let keys: Vec<(&str, &str, usize, Vec<String>)> = found
             .iter()
@@ -846,27 +1407,22 @@ mod tests {
                 ("ogrin_seq", TT, 3, vec![])
             ]
         );
-        for (index, expected) in [(0, Some(31.2)), (1, None), (2, Some(11.8)), (3, Some(18.6))] {
-            match (found[index].median_percent, expected) {
-                (Some(value), Some(expected)) => {
-                    assert!((value - expected).abs() < 1e-9, "{:?}", found[index])
-                }
-                (value, expected) => assert_eq!(value, expected),
-            }
-        }
-        let error = format!("{:#}", choose(&flow(&[TT, SS]), &found).unwrap_err());
-        assert!(error.starts_with(&format!("build/audit/{SS}/audit.json: library ogrin_seq at {SS} was audited in part (run full-bbbbbbb-2026-12-20-1)")), "{error}");
-        assert!(error.contains("lacks sky130_fd_sc_hd__dlxbn_2,"), "{error}");
-        let choices = choose(&flow(&[TT]), &found).unwrap();
         assert_eq!(
-            (choices[0].run.as_str(), choices[0].refined),
-            ("full-aaaaaaa-2026-12-20-1", true)
+            audit_median(&found, "ogrin_seq", TT),
+            "18.6% (full-aaaaaaa-2026-12-20-1)"
         );
-        assert!((choices[0].median - 18.6).abs() < 1e-9);
+        assert_eq!(
+            audit_median(&found, "ogrin_seq", SS),
+            "none, audited without sky130_fd_sc_hd__dlxbn_2 (full-bbbbbbb-2026-12-20-1)"
+        );
+        assert_eq!(audit_median(&found, "ogrin_seq", SS_HOT), "not audited");
+        assert!(medians(&Path::new(CASES).join("absent"))
+            .unwrap()
+            .is_empty());
     }
 
     #[test]
-    fn a_garbled_or_refused_record_fails_naming_its_file() {
+    fn a_garbled_or_refused_audit_record_fails_naming_its_file() {
         for (case, reason) in [
             ("garbled", "EOF while parsing"),
             ("nan_median", "expected value"),
@@ -882,11 +1438,6 @@ mod tests {
                 "{error}"
             );
         }
-        let error = format!(
-            "{:#}",
-            medians(&Path::new(CASES).join("absent")).unwrap_err()
-        );
-        assert!(error.contains("absent/build/audit"), "{error}");
     }
 
     #[test]
@@ -936,64 +1487,46 @@ mod tests {
         }
     }
 
-    fn choice(corner: &str, median: f64) -> Choice {
+    fn screened(median: f64) -> Option<Screened> {
+        Some(Screened {
+            median,
+            runs: vec!["full-eeeeeee-2026-12-21-1".into()],
+            hash: "4".repeat(64),
+            missing: Vec::new(),
+        })
+    }
+
+    fn choice(corner: &str, decision: Decision, median: Option<f64>) -> Choice {
         Choice {
             library: "ogrin_seq".into(),
             corner: corner.into(),
-            median,
-            run: "full-aaaaaaa-2026-12-20-2".into(),
-            refined: median <= REFINE_LIMIT,
+            decision,
+            screened: median.and_then(screened),
             written: true,
         }
     }
 
-    // A corner within the limit whose library is not written yet reads none and stands on the list.
-    #[test]
-    fn corner_within_the_limit_without_its_library_stands_on_the_list() {
-        let unwritten = Choice {
-            written: false,
-            ..choice("ss_100C_1v60", 22.04)
-        };
-        let text = config_text(
-            "ogrin_seq",
-            "ogrin full configs",
-            &[TT.to_string()],
-            &[choice(TT, 18.6), unwritten.clone()],
-        )
-        .unwrap();
-        assert!(
-            text.contains("# not refined yet, kit median 22.0%") && !text.contains("lib = "),
-            "{text}"
-        );
-        let rows = pending_rows(&[choice(TT, 18.6), unwritten], &[TT.to_string()]);
-        assert_eq!(rows.len(), 1);
-        assert_eq!(rows[0].0, "ogrin_seq_full:liberty:ss_100C_1v60/present");
-        assert!(rows[0].1.starts_with("not refined yet: the audit puts the kit median of delay and slew at 22.0%, within the 25% "), "{}", rows[0].1);
-    }
-
-    // The locked corner is left to the limits file, a refined corner reads its library, and a corner
-    // audited only keeps its conditions without one.
     #[test]
     fn configuration_keeps_every_corner_and_drops_only_the_library() {
         let choices = [
-            choice(TT, 18.6),
-            choice("ss_100C_1v60", 22.04),
-            choice(SS, 31.25),
+            choice(TT, Decision::Locked, None),
+            choice(SS_HOT, Decision::Refined, Some(22.04)),
+            choice(SS, Decision::Over, Some(31.25)),
         ];
         let text = config_text(
             "ogrin_seq",
             "ogrin full configs --flow flows/full.toml",
-            &[TT.to_string()],
             &choices,
         )
         .unwrap();
-        let expected = "# Generated by `ogrin full configs --flow flows/full.toml` (src/full.rs) from the audit's kit medians; run it again rather than editing.
-# A corner within 25% is refined and read from its library, the others are audited only
-# and stand on signoff/pending, and the locked corners come from the limits file.
+        let hash = "4".repeat(64);
+        let expected = format!("# Generated by `ogrin full configs --flow flows/full.toml` (src/full.rs) from the screening sign-off's kit medians; run it again rather than editing.
+# A corner within 25% is refined and read from its library, the others stand on signoff/pending,
+# and the locked corners come from the limits file.
 include = \"signoff/ogrin_seq.limits.toml\"
 name = \"ogrin_seq_full\"
 
-# refined, kit median 22.0% (run full-aaaaaaa-2026-12-20-2)
+# refined, kit median 22.0% (build/screen/ogrin_seq__ss_100C_1v60.lib, sha256 {hash}, run full-eeeeeee-2026-12-21-1)
 [[corner]]
 name = \"ss_100C_1v60\"
 process = \"ss\"
@@ -1001,29 +1534,24 @@ vdd = 1.6
 temp = 100
 lib = [\"build/liberty/ogrin_seq__ss_100C_1v60.lib\"]
 
-# audited only, kit median 31.2% (run full-aaaaaaa-2026-12-20-2)
+# left out, kit median 31.2% (build/screen/ogrin_seq__ss_n40C_1v28.lib, sha256 {hash}, run full-eeeeeee-2026-12-21-1)
 [[corner]]
 name = \"ss_n40C_1v28\"
 process = \"ss\"
 vdd = 1.28
 temp = -40
-";
+");
         assert_eq!(text, expected);
         let parsed: toml::Value = toml::from_str(&text).unwrap();
         assert_eq!(parsed["corner"].as_array().unwrap().len(), 2);
 
-        let rows = pending_rows(&choices, &[TT.to_string()]);
+        let rows = pending_rows(&choices);
         assert_eq!(rows.len(), 1);
         assert_eq!(rows[0].0, "ogrin_seq_full:liberty:ss_n40C_1v28/present");
-        assert!(
-            rows[0].1.contains("31.2%") && rows[0].1.ends_with("(run full-aaaaaaa-2026-12-20-2)"),
-            "{}",
-            rows[0].1
-        );
-        assert!(pending_rows(&[choice(TT, 40.0)], &[TT.to_string()]).is_empty());
+        assert!(pending_rows(&[choice(TT, Decision::Locked, None)]).is_empty());
 
-        let garbled = [choice("tt_025C_1v8x", 10.0)];
-        assert!(config_text("ogrin_seq", "ogrin full configs", &[], &garbled).is_err());
+        let garbled = [choice("tt_025C_1v8x", Decision::Refined, Some(10.0))];
+        assert!(config_text("ogrin_seq", "ogrin full configs", &garbled).is_err());
     }
 
     #[test]
@@ -1038,7 +1566,6 @@ temp = -40
                 .contains("signoff/nokit.limits.toml")
         );
     }
-
     fn signoff_report() -> SignoffReport {
         serde_json::from_str(
             &std::fs::read_to_string(Path::new(CASES).join("report.json")).unwrap(),
@@ -1087,36 +1614,6 @@ temp = -40
             .contains("has status 'skipped'"));
     }
 
-    // A project folder with the audited medians, the locked limits of ogrin_seq and, unless left
-    // bare, its library at tt_025C_1v80 with the list and costs of the run that wrote it
-    fn project(test: &str, bare: bool) -> std::path::PathBuf {
-        fn copy(from: &Path, to: &Path) {
-            std::fs::create_dir_all(to).unwrap();
-            for entry in std::fs::read_dir(from).unwrap() {
-                let path = entry.unwrap().path();
-                let target = to.join(path.file_name().unwrap());
-                if path.is_dir() {
-                    copy(&path, &target);
-                } else {
-                    std::fs::copy(&path, &target).unwrap();
-                }
-            }
-        }
-        let root = std::env::temp_dir().join(format!("ogrin-full-{}-{test}", std::process::id()));
-        std::fs::remove_dir_all(&root).ok();
-        copy(&Path::new(CASES).join("audited"), &root);
-        if !bare {
-            copy(&Path::new(CASES).join("written"), &root);
-        }
-        std::fs::create_dir_all(root.join("signoff")).unwrap();
-        std::fs::copy(
-            "signoff/ogrin_seq.limits.toml",
-            root.join("signoff/ogrin_seq.limits.toml"),
-        )
-        .unwrap();
-        root
-    }
-
     fn listing(folder: &Path) -> Vec<String> {
         let mut names: Vec<String> = std::fs::read_dir(folder)
             .unwrap()
@@ -1128,7 +1625,7 @@ temp = -40
 
     #[test]
     fn a_flow_other_than_the_full_flow_is_refused_before_anything_is_written() {
-        let root = project("refused", true);
+        let root = project("refused", &["audited"]);
         let ci = Path::new("tests/cases/flows/seq_ci.toml");
         for error in [configs(&root, ci), report(&root, ci)] {
             let error = format!("{:#}", error.unwrap_err());
@@ -1146,36 +1643,18 @@ temp = -40
         configs(&root, Path::new("tests/cases/flows/seq_full.toml")).unwrap();
         assert_eq!(
             listing(&root.join("signoff")),
-            ["ogrin_seq-full.toml", "ogrin_seq.limits.toml"]
+            [
+                "ogrin_seq-full.toml",
+                "ogrin_seq-screen.toml",
+                "ogrin_seq.limits.toml"
+            ]
         );
         std::fs::remove_dir_all(&root).unwrap();
     }
 
     #[test]
-    fn a_corner_audited_for_another_library_names_the_audit_it_needs() {
-        let mut other = median(SS, Some(12.0));
-        other.library = "ogrin".into();
-        let error = choose(&flow(&[TT, SS]), &[median(TT, Some(12.0)), other])
-            .unwrap_err()
-            .to_string();
-        assert!(
-            error.starts_with(&format!(
-                "build/audit/{SS}/audit.json: no audit record gives library ogrin_seq at {SS}"
-            )) && error.contains("the audit there covered library ogrin instead")
-                && error.contains(AUDIT_FIRST),
-            "{error}"
-        );
-        let mut partial = median(SS, None);
-        partial.missing = vec!["sky130_fd_sc_hd__dlxbn_2".into()];
-        let error = choose(&flow(&[TT, SS]), &[median(TT, Some(12.0)), partial])
-            .unwrap_err()
-            .to_string();
-        assert!(error.ends_with(AUDIT_FIRST), "{error}");
-    }
-
-    #[test]
     fn report_reads_the_list_beside_each_library() {
-        let root = project("list", false);
+        let root = project("list", &["audited", "written"]);
         let (rows, _) = gather(&root, &flow(&[TT])).unwrap();
         assert_eq!(rows.len(), 1);
         assert_eq!(
@@ -1223,8 +1702,8 @@ temp = -40
     #[test]
     fn report_gives_a_row_for_each_library_and_corner() {
         let refined_row = Row {
-            choice: choice("ss_100C_1v60", 20.71),
-            locked: false,
+            choice: choice(SS_HOT, Decision::Refined, Some(20.71)),
+            audit: "33.0% (full-aaaaaaa-2026-12-20-2)".into(),
             runs: vec![
                 ("full-ccccccc-2026-12-20-1".into(), vec!["dlxtp_1".into()]),
                 ("full-ddddddd-2026-12-20-1".into(), vec!["dlxbn_2".into()]),
@@ -1269,20 +1748,37 @@ temp = -40
             left_out: vec!["dlxtp_1 D-Q (failed, no crossing | at 10 ps)".into()],
         };
         let left_row = Row {
-            choice: choice(SS, 31.25),
-            locked: false,
+            choice: choice(SS, Decision::Over, Some(31.25)),
+            audit: "not audited".into(),
             runs: Vec::new(),
             costs: Vec::new(),
             signoff: "open: liberty:ss_n40C_1v28/present".into(),
             left_out: Vec::new(),
         };
         let locked_row = Row {
-            choice: choice(TT, 25.5),
-            locked: true,
+            choice: choice(TT, Decision::Locked, None),
+            audit: "25.5% (full-aaaaaaa-2026-12-20-2)".into(),
             runs: vec![(
                 "ci-eeeeeee-2026-12-20-1".into(),
                 vec!["dlxtp_1".into(), "dlxbn_2".into()],
             )],
+            costs: Vec::new(),
+            signoff: "not run".into(),
+            left_out: Vec::new(),
+        };
+        let mut partial = choice(
+            FF,
+            Decision::Undecided(
+                "build/screen/ogrin_seq__ff_n40C_1v95.lib lacks sky130_fd_sc_hd__dlxbn_2".into(),
+            ),
+            Some(14.3),
+        );
+        partial.screened.as_mut().unwrap().missing = vec!["sky130_fd_sc_hd__dlxbn_2".into()];
+        let undecided_row = Row {
+            choice: partial,
+            audit: "none, audited without sky130_fd_sc_hd__dlxbn_2 (full-bbbbbbb-2026-12-20-1)"
+                .into(),
+            runs: Vec::new(),
             costs: Vec::new(),
             signoff: "not run".into(),
             left_out: Vec::new(),
@@ -1306,7 +1802,7 @@ temp = -40
         ];
         let text = render(
             "ogrin full report --flow flows/full.toml",
-            &[locked_row, refined_row, left_row],
+            &[locked_row, refined_row, left_row, undecided_row],
             &verdicts,
         );
         let lines: Vec<&str> = text.lines().collect();
@@ -1317,17 +1813,18 @@ temp = -40
             ),
             "{text}"
         );
-        assert_eq!(lines[4], "| library | corner | kit median (audit run) | choice | runs of its cells | sign-off | left out | most values inserted an axis (setup and hold, pulse width) | transients and time |");
-        assert_eq!(lines[6], "| ogrin_seq | tt_025C_1v80 | 25.5% (full-aaaaaaa-2026-12-20-2) | locked corner, over 25% | ci-eeeeeee-2026-12-20-1 (dlxtp_1, dlxbn_2) | not run | nothing | none |  |");
+        assert_eq!(lines[4], "| library | corner | screening median (runs) | audit median, relative to Ogrin, entries under 10 ps left out (run) | choice | runs of its cells | sign-off | left out | most values inserted an axis (setup and hold, pulse width) | transients and time |");
+        assert_eq!(lines[6], "| ogrin_seq | tt_025C_1v80 | none, locked corner | 25.5% (full-aaaaaaa-2026-12-20-2) | locked corner | ci-eeeeeee-2026-12-20-1 (dlxtp_1, dlxbn_2) | not run | nothing | none |  |");
         assert_eq!(
             lines[7],
-            "| ogrin_seq | ss_100C_1v60 | 20.7% (full-aaaaaaa-2026-12-20-2) | refined | full-ccccccc-2026-12-20-1 (dlxtp_1); full-ddddddd-2026-12-20-1 (dlxbn_2) | pass, 52 items | dlxtp_1 D-Q (failed, no crossing \\| at 10 ps) | 7, 8 | full-ccccccc-2026-12-20-1: 4,674 simulated and 227 cached, 3 min 9 s on 6 workers; full-ddddddd-2026-12-20-1: 12 simulated and 1,234,567 cached, 0 min 59 s on 2 workers |"
+            "| ogrin_seq | ss_100C_1v60 | 20.7% (full-eeeeeee-2026-12-21-1) | 33.0% (full-aaaaaaa-2026-12-20-2) | refined | full-ccccccc-2026-12-20-1 (dlxtp_1); full-ddddddd-2026-12-20-1 (dlxbn_2) | pass, 52 items | dlxtp_1 D-Q (failed, no crossing \\| at 10 ps) | 7, 8 | full-ccccccc-2026-12-20-1: 4,674 simulated and 227 cached, 3 min 9 s on 6 workers; full-ddddddd-2026-12-20-1: 12 simulated and 1,234,567 cached, 0 min 59 s on 2 workers |"
         );
-        assert_eq!(lines[8], "| ogrin_seq | ss_n40C_1v28 | 31.2% (full-aaaaaaa-2026-12-20-2) | audited only | none | open: liberty:ss_n40C_1v28/present | the whole corner | none | none |");
+        assert_eq!(lines[8], "| ogrin_seq | ss_n40C_1v28 | 31.2% (full-eeeeeee-2026-12-21-1) | not audited | left out | none | open: liberty:ss_n40C_1v28/present | the whole corner | none | none |");
+        assert_eq!(lines[9], "| ogrin_seq | ff_n40C_1v95 | none, the screening library lacks sky130_fd_sc_hd__dlxbn_2 (full-eeeeeee-2026-12-21-1) | none, audited without sky130_fd_sc_hd__dlxbn_2 (full-bbbbbbb-2026-12-20-1) | undecided: build/screen/ogrin_seq__ff_n40C_1v95.lib lacks sky130_fd_sc_hd__dlxbn_2 | none | not run | the whole corner | none | none |");
         assert_eq!(
-            lines[10],
+            lines[11],
             "`signoff run signoff/ogrin-full.toml` ended in SIGNOFF PASS, and signoff/ogrin_seq-full.toml has not been run, and `signoff run signoff/ogrin_scan-full.toml` ended in SIGNOFF PARTIAL with logic, arcs not run. Transients and time are each whole run's, which may cover other corners too."
         );
-        assert_eq!(lines.len(), 11);
+        assert_eq!(lines.len(), 12);
     }
 }
