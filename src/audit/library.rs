@@ -79,7 +79,7 @@ fn percent(value: Option<f64>) -> String {
         .unwrap_or_else(|| "none".to_string())
 }
 
-/// One library at one audited corner, for the choice between refining a corner and auditing it only.
+/// One library at one audited corner, with the audit's own median, which decides nothing.
 #[derive(Clone, Debug, PartialEq)]
 pub struct LibraryMedian {
     pub library: String,

@@ -389,18 +389,19 @@ pub fn summary(corners: &[Record], bounds: &Bounds) -> String {
     text
 }
 
-// One row a library and corner, the figure the choice to refine a corner rests on.
+// One row a library and corner. The figure is the audit's own and decides nothing, since the corners
+// of the full flow are chosen by the sign-off's kit median of their screening libraries.
 fn library_medians(corners: &[Record]) -> String {
     if corners.iter().all(|corner| corner.libraries.is_empty()) {
         return String::new();
     }
-    let mut text = String::from("\n## Library medians\n\n");
+    let mut text = String::from("\n## Audit medians\n\n");
     let _ = writeln!(
         text,
-        "Each median is the magnitude of the relative error over every delay and slew entry of the library's cells at the corner, own values under {} ps left out. A library whose cells the corner's record holds only in part gives no median, and one with none of its cells in the record is not audited.\n",
+        "Each audit median is the magnitude of the error relative to Ogrin's value over every delay and slew entry of the library's cells at the corner, entries under {} ps left out. It is the audit's own figure, not the sign-off's kit median, and decides nothing. A library whose cells the corner's record holds only in part gives no median, and one with none of its cells in the record is not audited.\n",
         trimmed(RELATIVE_FLOOR / 1e-12, 3)
     );
-    text.push_str("| corner | run | library | cells | entries | median abs error |\n|---|---|---|---|---:|---:|\n");
+    text.push_str("| corner | run | library | cells | entries | audit median, relative to Ogrin |\n|---|---|---|---|---:|---:|\n");
     for corner in corners {
         for library in &corner.libraries {
             let median =
