@@ -202,10 +202,12 @@ carries the rule that part must keep.
      - high
      - CI corners are tt_025C_1v80, tt_100C_1v80 and ff_n40C_1v95. ss corners are characterised outside
        CI, and a corner that misses is left out and listed with its median.
-     - The reference check of ``signoff run signoff/ogrin.toml``. Outside CI the audit of all 16
-       corners (run full-87cf5a9-2026-12-20-1) gives each library's median, and the corners within 25%
-       are refined and signed off with signoff/ogrin-full.toml and signoff/ogrin_seq-full.toml, the
-       others listed with their medians (reports/full.md, reports/audit.md).
+     - The reference check of ``signoff run signoff/ogrin.toml``. Outside CI each corner is screened
+       into build/screen, ``signoff run signoff/NAME-screen.toml --only reference`` gives its median,
+       and the corners within 25% are refined and signed off with signoff/NAME-full.toml, the others
+       listed with their medians (``full_configs_read_the_screening_report`` and the other tests of
+       src/full.rs). The full configurations of reports/full.md were still chosen by the audit's own
+       median (run full-87cf5a9-2026-12-20-1).
    * - R1
      - A clock-gate low-pulse width passes although the latch failed to take a disable.
      - high

@@ -101,8 +101,8 @@ enum Commands {
         #[arg(long)]
         flow: Option<PathBuf>,
     },
-    /// Choose from the audit's kit medians which corners of the full flow are refined and signed off,
-    /// and which are audited only
+    /// Choose from the screening sign-off's kit medians which corners of the full flow are refined
+    /// and signed off, and which are left out
     Full {
         #[command(subcommand)]
         action: Full,
@@ -133,15 +133,16 @@ enum Commands {
 
 #[derive(Subcommand)]
 enum Full {
-    /// Write signoff/NAME-full.toml for each library of the flow, with a library file at each refined
-    /// corner and none at a corner audited only, and print the pending rows of the corners left out
+    /// Write signoff/NAME-screen.toml and signoff/NAME-full.toml for each library of the flow, the
+    /// second with a library file at each refined corner and none at a corner left out or undecided,
+    /// and print the pending rows of the corners that read no library
     Configs {
         /// Flow file (TOML)
         #[arg(long, default_value = "flows/full.toml")]
         flow: PathBuf,
     },
-    /// Write reports/full.md: each library and corner with its kit median, choice, runs, sign-off
-    /// verdict, left-out tables and costs
+    /// Write reports/full.md: each library and corner with its screening median, the audit's median,
+    /// choice, runs, sign-off verdict, left-out tables and costs
     Report {
         /// Flow file (TOML)
         #[arg(long, default_value = "flows/full.toml")]

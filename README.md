@@ -26,12 +26,13 @@ other corners, corner ordering and the ring prediction) is listed in signoff/pen
 | transient step and tolerance study | `cargo run -- study` |
 | pending-list checks after a run, on each library of the flow with the left-out list beside it (build/liberty/NAME__CORNER.left_out.txt) and the summary of every run it names | `cargo run -- pending --flow flows/ci.toml` |
 | Yosys mapping onto the written libraries, every one of which must be written first | `cargo run -- map --flow flows/ci.toml` |
-| full-flow sign-off configurations and a report with the left-out list beside each library, for flows/full.toml only and after an audit of every corner with every cell of each library (`cargo run --release -- audit --flow flows/full.toml`, hours of work) | `cargo run -- full configs`, then `cargo run -- full report` |
+| screening of the full flow, each corner's delay, slew, capacitance and leakage written to build/screen | `cargo run --release -- characterize --flow flows/full.toml --screen`, then `cargo run -- full configs` and `signoff run signoff/NAME-screen.toml --only reference` for each library |
+| full-flow sign-off configurations and a report with the left-out list beside each library, for flows/full.toml only and after the screening sign-off | `cargo run -- full configs`, then `cargo run -- full report` |
 | scan library, outside CI, recorded with the left-out list beside each library | `cargo run --release -- characterize --flow flows/scan.toml` (62 min on 6 workers, run scan-c1dff23-2026-12-21-1), `signoff run signoff/ogrin_scan.toml`, then `cargo run -- record` |
 
 `ogrin characterize --flow FLOW` takes `--cell`, `--corner`, `--arc` (delay, setup, hold, pulse,
-capacitance, leakage or an arc such as CLK-GCLK), each repeated or as a comma-separated list, and `-j`
-(worker processes, default the core count). A name that the flow or its cells do not have fails before
+capacitance, leakage or an arc such as CLK-GCLK), each repeated or as a comma-separated list, `-j`
+(worker processes, default the core count) and `--screen`. A name that the flow or its cells do not have fails before
 anything runs, and the message lists the names that are valid. `--count` prints the transients a run
 will take, per cell, corner and job type, with the same filters, and runs nothing. It estimates each
 constraint search and each check point at its mean in the newest run of the same flow that measured one
@@ -56,6 +57,12 @@ otherwise as a line every twentieth of the count (every 500 transients on a long
 every 5 s, and a closing line. The total starts at the count printed first and grows as refinement and
 widening searches add work, so the done count never passes it and never falls.
 
+`--screen` measures the delay, slew, capacitance and leakage of each cell and no constraint table, and
+writes the screening library build/screen/NAME__CORNER.lib with its left-out list beside it. It takes
+no `--arc` and never writes to build/liberty, so every cell there has had every table measured by some
+run. A screening run filtered by `--cell` merges into the earlier screening library as a filtered run
+does into build/liberty, and `--count` counts a screening run.
+
 Each library file has its left-out list beside it, build/liberty/NAME__CORNER.left_out.txt, with a
 line `CELL/CORNER/SLOT: reason` for each group left out of that file. Whichever flow writes the library
 rewrites the list with it. A run filtered by `--cell` or `--arc` renews only the lines of what it
@@ -73,8 +80,9 @@ test at the shipped value and the entry's judgement), findings.csv, report.md (o
 corner's verdict) and histograms.svg (error histograms per arc class, with the entries past the bound
 below Ogrin's in red and the bound drawn at both signs), and it joins every audited corner into
 build/audit/summary.md. The summary gives one verdict row per corner, the worst finding of each
-corner, cell and severity, and the median delay and slew error of each library at each corner (none
-where the corner was audited for part of the library's cells). An audit of some cells replaces only
+corner, cell and severity, and the audit median of each library at each corner (the delay and slew
+error relative to Ogrin's value, entries under 10 ps left out, none where the corner was audited for
+part of the library's cells), which decides nothing. An audit of some cells replaces only
 those cells in a corner's record and keeps the others, and audit.json lists each cell with the run
 that measured it. A record that cannot be read stops the audit before it simulates. A table finding is
 an error where a shipped value lies past the bound on the optimistic side (below Ogrin's, and for a
@@ -83,18 +91,28 @@ Its own values come from the cache after a characterisation, and a corner that
 was never characterised is measured at the shipped grid points directly. flows/full.toml names every
 shipped corner and is run outside CI a corner at a time.
 
-`ogrin full configs --flow flows/full.toml` takes each library and corner's kit median of delay and
-slew from the audit (build/audit/CORNER/audit.json) and writes signoff/NAME-full.toml for each library
-of the flow. A corner within 25% is refined and its `[[corner]]` reads build/liberty/NAME__CORNER.lib.
-A corner over 25% is audited only: its `[[corner]]` keeps the process, supply and temperature and reads
+`ogrin full configs --flow flows/full.toml` writes two configurations for each library of the flow.
+signoff/NAME-screen.toml (name NAME_screen) includes the locked limits file and reads the screening
+library of every other corner that has one, and `signoff run signoff/NAME-screen.toml --only reference`
+gives each corner's kit median of delay and slew in build/signoff/NAME_screen/report.json. The run ends
+in FAIL where a corner is over the 25% bound, which is how that corner is found. signoff/NAME-full.toml
+takes its choice from that report. A corner within 25% is refined and its `[[corner]]` reads
+build/liberty/NAME__CORNER.lib. A corner over 25% keeps the process, supply and temperature and reads
 no library, and the command prints its signoff/pending row (NAME_full:liberty:CORNER/present, with the
-median and the audit's run). A corner within 25% whose library is not written yet reads no library
-either, and its row says that it is not refined yet. The locked corners come from the included limits
-file. A corner that has
-no audited median over all the library's cells fails the command. `ogrin full report --flow
-flows/full.toml` writes reports/full.md from the same medians, the runs that each written library
-names, the left-out list beside each library file, the runs' costs.json (transients, wall time and workers) and
-build/signoff/NAME_full/report.json.
+median, the screening library's hash and its run). A median counts only where the screening library
+holds every cell of the library's list. Otherwise the corner is undecided and its row names the missing
+cell, as it is for a corner not screened or not judged yet. A corner within 25% whose library is not
+written yet reads no library either, and its row says that it is not refined yet. The configuration
+records each corner's median, hash and run in a comment. The command fails, naming both hashes, where
+the report read another version of a screening library, and it fails where the report did not read a
+screening library that is written or gives no figure for it, so a new cell or a rewritten table is
+judged again before it decides anything. The screening configurations are written first, so they
+already read a newly screened corner. The locked corners come from the included limits file and are
+signed off with their libraries in build/liberty, which must be written for the screening sign-off to
+run. `ogrin full report --flow flows/full.toml` writes reports/full.md from the same choice, the
+audit's own median (relative to Ogrin's value, entries under 10 ps left out, which decides nothing),
+the runs that each written library names, the left-out list beside each library file, the runs'
+costs.json (transients, wall time and workers) and build/signoff/NAME_full/report.json.
 
 The scan library `ogrin_scan` (sdlclkp_4 and sdfxtp_1) costs more than the whole CI flow, so it is
 characterised with flows/scan.toml and signed off with `signoff run signoff/ogrin_scan.toml` outside
@@ -154,14 +172,14 @@ serde, serde_json and toml, sha2 (cache keys), csv, indicatif (progress) and any
 | src/cells/ | cell descriptions, Liberty function strings and statetables |
 | src/characterize/ | delay tables and refinement, constraint searches with one module of plans and pass tests for each kind of sequential cell, capacitance, leakage, the writer |
 | src/map.rs | the Yosys mapping step |
-| src/full.rs | the refine-or-audit choice of each corner of the full flow, its sign-off configurations and reports/full.md |
+| src/full.rs | the screening and sign-off configurations of the full flow, the choice of each corner by the screening sign-off's median, and reports/full.md |
 | src/record.rs | the record of a sign-off made outside CI (reports/scan.md) |
 | src/audit/ | table comparison, probe simulation, structural findings, histograms and reports |
 | src/pending.rs | the checks CI makes on signoff/pending |
 | decks/ | SPICE bench template |
 | cells/sky130_fd_sc_hd.toml | pins, roles, sequential group and functions of each cell |
 | flows/ | run definitions |
-| signoff/ | sign-off configurations (ogrin.toml and ogrin_seq.toml for CI, ogrin_scan.toml for the scan library, ogrin-full.toml and ogrin_seq-full.toml for corners outside it), the locked limits, the pending list |
+| signoff/ | sign-off configurations (ogrin.toml and ogrin_seq.toml for CI, ogrin_scan.toml for the scan library, ogrin-full.toml and ogrin_seq-full.toml for corners outside it, and NAME-screen.toml once `ogrin full configs` has written it), the locked limits, the pending list |
 | tests/ | engine tests, second benches (tests/cases/benches), the mapping design (tests/cases/yosys), constructed cases, planted-fault patches |
 | liberty/samples/ | cells cut from Ogrin's own written libraries, for tests and hand readings |
 | reports/ | short committed reports, each naming its run |

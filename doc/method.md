@@ -520,13 +520,15 @@ Ogrin's. Points name their axes after the table's pins, as in (CLK slew 1500 ps,
 Histogram bins follow the data, in 1, 2, 2.5 or 5 times a power of ten, about 16 to a class, and always
 take in zero and every value, so no value is lost to an open end bin.
 
-Each audit.json also holds, for every library of the flow at its corner, the median magnitude of the
-relative error over all delay and slew entries of the library's cells (the clock gate, latch
-transparency, latch enable and inverter classes), with the count of entries that have a figure. A
-library of which the record lacks a cell gives no median and names the missing cells, so that a
-corner audited with `--cell` can not stand for the whole library. The choice to refine and sign off a
-corner, which needs it within 25%, rests on this median. The stored medians must follow from the
-record's own entries, or reading the record fails. summary.md lists the medians of every corner.
+Each audit.json also holds, for every library of the flow at its corner, the audit median: the
+magnitude of the error relative to Ogrin's value over all delay and slew entries of the library's
+cells (the clock gate, latch transparency, latch enable and inverter classes), entries under 10 ps
+left out, with the count of entries that have a figure. A library of which the record lacks a cell
+gives no median and names the missing cells, so that a corner audited with `--cell` can not stand for
+the whole library. The stored medians must follow from the record's own entries, or reading the record
+fails. summary.md lists the audit medians of every corner. The audit median is not the sign-off's kit
+median, which is taken against the kit's value over the sign-off's own entries, and it decides nothing
+(see Full flow).
 
 ## Results of the CI flow
 
@@ -565,6 +567,30 @@ the 25% bound for plain netlists, was 11.8% (tt_025C_1v80), 11.2% (tt_100C_1v80)
 (ff_n40C_1v95) for `ogrin` and 18.6% (tt_025C_1v80) for `ogrin_seq`.
 
 ## Full flow
+
+Each corner of the full flow is first screened. `ogrin characterize --flow flows/full.toml --screen`
+measures the delay, slew, capacitance and leakage of every cell and writes them to the screening
+library build/screen/NAME__CORNER.lib, never to build/liberty. `ogrin full configs` writes
+signoff/NAME-screen.toml, whose corners read those files, and `signoff run signoff/NAME-screen.toml
+--only reference` gives the sign-off's own kit median of each corner. The next `ogrin full configs`
+reads that report and refines a corner within 25%. A corner over 25% is left out and listed with its
+median and run. A corner is decided only on a screening library that holds every cell of the
+library's list and that the report read as it is now (by its SHA-256). A screening library short of a
+cell leaves its corner undecided and listed, naming the cell, and a rewritten one must be judged again
+before `ogrin full configs` goes on. The locked corners are signed off with their libraries in
+build/liberty whatever the median. A refined corner is then characterised whole into build/liberty,
+so only a run that measured every table of a cell writes there.
+
+We screen because a corner screened into build/liberty would stand at the path that the full
+configuration reads, and the sign-off only notes a missing setup or hold table in kind models, so a
+whole run before refinement would pass the corner (design review finding 25). The audit median
+decided the corners before the screen existed, and it differs from the sign-off's figure. The
+screening sign-off of `ogrin` puts ss_100C_1v40 at 20.1% (run full-4f31840-2026-12-21-2), where the
+audit median was 31.1%, and ff_100C_1v65 at 12.8% against 14.7% (run full-4f31840-2026-12-21-4). At
+tt_025C_1v80 the screening library gives 11.8%, the figure of the CI flow's whole library there.
+
+The configurations and reports/full.md described below were chosen by the audit median, before the
+screen. The corners are to be screened and decided again with the next run of the full flow.
 
 The audit of all 16 corners (run full-87cf5a9-2026-12-20-1) measured Ogrin's own values at every
 shipped grid point of the four cells and gave each library's median delay and slew error, by which
