@@ -46,6 +46,10 @@ enum Commands {
         /// Print the transients per cell, corner and job type, and run nothing
         #[arg(long)]
         count: bool,
+        /// Measure delay, slew, capacitance and leakage only, into the screening library
+        /// build/screen/NAME__CORNER.lib; build/liberty is left alone
+        #[arg(long, conflicts_with = "arc")]
+        screen: bool,
     },
     /// Compare the shipped tables and groups of each clock gate, latch and scan cell with Ogrin's own
     /// measurements; writes build/audit/CORNER/ (entries.csv, findings.csv, report.md,
@@ -98,8 +102,8 @@ enum Commands {
         #[arg(long)]
         flow: Option<PathBuf>,
     },
-    /// Choose from the audit's kit medians which corners of the full flow are refined and signed off,
-    /// and which are audited only
+    /// Choose from the screening sign-off's kit medians which corners of the full flow are refined
+    /// and signed off, and which are left out
     Full {
         #[command(subcommand)]
         action: Full,
@@ -131,15 +135,16 @@ enum Commands {
 
 #[derive(Subcommand)]
 enum Full {
-    /// Write signoff/NAME-full.toml for each library of the flow, with a library file at each refined
-    /// corner and none at a corner audited only, and print the pending rows of the corners left out
+    /// Write signoff/NAME-screen.toml and signoff/NAME-full.toml for each library of the flow, the
+    /// second with a library file at each refined corner and none at a corner left out or undecided,
+    /// and print the pending rows of the corners that read no library
     Configs {
         /// Flow file (TOML)
         #[arg(long, default_value = "flows/full.toml")]
         flow: PathBuf,
     },
-    /// Write reports/full.md: each library and corner with its kit median, choice, runs, sign-off
-    /// verdict, left-out tables and costs
+    /// Write reports/full.md: each library and corner with its screening median, the audit's median,
+    /// choice, runs, sign-off verdict, left-out tables and costs
     Report {
         /// Flow file (TOML)
         #[arg(long, default_value = "flows/full.toml")]
@@ -184,6 +189,7 @@ fn command(cli: Cli) -> Result<()> {
                 },
             arc,
             count,
+            screen,
         } => {
             let options = ogrin::characterize::Options {
                 flow,
@@ -192,6 +198,7 @@ fn command(cli: Cli) -> Result<()> {
                 arcs: arc,
                 jobs,
                 count,
+                screen,
             };
             ogrin::characterize::run(&options)
         }
@@ -305,5 +312,17 @@ mod tests {
         assert_eq!(arc, ["CLK-GCLK", "setup"]);
         assert_eq!(selection.corner, ["tt_025C_1v80", "ff_n40C_1v95"]);
         assert_eq!(selection.jobs, Some(1));
+
+        assert!(
+            Cli::try_parse_from(["ogrin", "characterize", "--screen", "--arc", "delay"]).is_err()
+        );
+        let Commands::Characterize { screen, arc, .. } =
+            Cli::try_parse_from(["ogrin", "characterize", "--screen", "--cell", "clkinv_1"])
+                .unwrap()
+                .command
+        else {
+            panic!("not a characterize command");
+        };
+        assert!(screen && arc.is_empty());
     }
 }
