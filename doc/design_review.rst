@@ -3,7 +3,9 @@ Design review findings
 
 The architecture was read by three reviewers, each hunting one kind of failure (ordinary operation,
 limits and mode changes, budgets). A second reading of the plan added four cases (R1 to R4), and
-reviews of the changes after the first and second landings added findings 12 to 16 and 17 to 20.
+reviews of the changes after the first and second landings added findings 12 to 16 and 17 to 20. The
+findings on the ring prediction (21 to 24) wait for it (signoff/pending row ``mission:ring``), and a
+review of the corner choice and the lists kept beside each library added findings 25 to 29.
 This table keeps each finding with its failing case, its severity, what was done, and the test or
 run that covers it. A part that is not built yet points at its row in signoff/pending, which also
 carries the rule that part must keep.
@@ -178,11 +180,12 @@ carries the rule that part must keep.
    * - 19
      - The budget of the missing corners was understated, and most ss work would be thrown away.
      - low
-     - The audit runs first at every corner, and only a corner whose kit median is within 25% is
-       refined (``full::choose``). Runs record their transients, wall time and workers in costs.json.
-     - The ``full`` unit tests ``corner_within_the_limit_is_refined`` and
-       ``missing_or_partial_median_fails_naming_its_file``; reports/full.md gives each corner's median,
-       choice, transients and time.
+     - Every corner is screened first (delay, slew, capacitance and leakage into build/screen), and only
+       a corner whose median in the sign-off's reference check is within 25% is refined
+       (``full::choose``). Runs record their transients, wall time and workers in costs.json.
+     - The ``full`` unit tests ``a_screened_corner_within_the_limit_is_refined_in_either_order`` and
+       ``a_report_without_its_reference_figure_fails_naming_it``; reports/full.md gives each corner's
+       median, choice, transients and time.
    * - 20
      - One settling allowance for a whole grid lengthens the short transients (29% more analysis time
        over dlclkp_1's tt grid with 5 ns everywhere), and the fixed allowance before it left 453 ps where
@@ -196,6 +199,60 @@ carries the rule that part must keep.
        ``settled_time_lands_past_the_last_crossing`` and
        ``response_that_never_settles_fails_naming_cell_corner_and_plan``; the audit of all 16 corners
        and the timed CI run recorded in doc/method.md.
+   * - 25
+     - A corner screened with its delay, capacitance and leakage into build/liberty/ sits at the path
+       that signoff/ogrin-full.toml names; the sign-off only notes a missing setup or hold table, so the
+       corner would pass before its refinement.
+     - high
+     - ``characterize --screen`` writes build/screen/NAME__CORNER.lib and signoff/NAME-screen.toml judges
+       it; a run filtered by ``--arc`` only merges into a library that a whole run wrote. ``ogrin
+       pending`` and ``ogrin record`` check that every table the cell description derives is in the file
+       or on its left-out list.
+     - ``screening_libraries_are_kept_apart`` and ``a_screening_run_merges_only_into_a_screening_library``
+       (src/characterize/mod.rs), ``a_missing_table_that_its_list_does_not_name_fails_pending``
+       (src/pending.rs), ``a_library_missing_an_unlisted_table_is_not_recorded`` (src/record.rs).
+   * - 26
+     - One left-out list a flow, while flows/ci.toml and flows/full.toml write the same library file, so
+       a table mended by one flow stayed listed by the other.
+     - medium
+     - Each library file has its list beside it (build/liberty/NAME__CORNER.left_out.txt), rewritten
+       whenever the file is written, by any flow and by a run filtered by ``--corner``; ``pending``,
+       ``full report`` and ``record`` read the lists of the files they name, and an audit record keeps
+       each cell's run.
+     - ``two_flows_over_one_library_leave_the_list_that_matches_the_file`` and
+       ``a_run_filtered_by_corner_writes_the_lists_of_its_libraries`` (src/characterize/write.rs),
+       ``each_library_is_judged_by_its_own_list`` (src/pending.rs), ``an_audit_of_one_cell_keeps_the_others``
+       (src/audit/mod.rs); the CI run of 16d1597 wrote the four lists of its libraries.
+   * - 27
+     - The sign-off's median covers only the cells the screened file holds, so a corner decided with
+       part of its cells could stay out, or be refined, under a figure that no longer holds.
+     - medium
+     - A median counts only where the screened file holds every cell of the library's list, and the
+       choice records the file's hash; until the file is whole and judged the corner is undecided and
+       listed, naming the missing cell, and a report that read another version of the file fails.
+     - ``a_screening_library_without_a_cell_leaves_the_corner_undecided`` and
+       ``a_report_that_read_another_screening_library_fails_naming_both_hashes`` (src/full.rs).
+   * - 28
+     - The scan budget counted a saving (one state searched, the others settled by one transient) that
+       the code already made, so the scan library's cost was underestimated.
+     - medium
+     - The proposal was dropped. The budget gives the measured cost: 23,018 transients simulated and 205
+       taken from the cache for sdlclkp_4 and sdfxtp_1 at tt_025C_1v80 from an empty cache, 75 min on 3
+       workers (run scan-28c1587-2026-12-21-1). The state worst at the nearest searched entry is searched
+       first, and the run summary counts, per table, the further states searched in full and those
+       settled by one transient.
+     - ``counts_per_table_add_up`` and
+       ``each_entry_searches_first_the_state_worst_at_the_nearest_point_in_both_orders``
+       (src/characterize/constraint/mod.rs), ``summary_counts_further_states_per_table``
+       (src/characterize/write.rs).
+   * - 29
+     - Settling the other states by one transient above the first search's pass end could pass a state
+       whose boundary lies just above that end, and write the entry short.
+     - low
+     - The one transient is taken at the pass end itself, and a state that fails there is searched in
+       full; the entry is the worst state.
+     - ``another_state_just_above_the_pass_end_is_searched_in_full``
+       (src/characterize/constraint/mod.rs).
    * - K
      - The shipped tables sit 16% (tt) and 25 to 34% (ss) from the plain netlist, so a faithful
        ss library would miss the kit-median bound on every landing.

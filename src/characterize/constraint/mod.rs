@@ -985,6 +985,25 @@ mod tests {
         }
     }
 
+    // The first state's pass end at 100.20 ps and the second state's boundary at 100.40 ps: a transient
+    // above the pass end (100.45 ps) would pass the second state and write the entry 0.2 ps short, so the
+    // one transient is taken at the pass end itself.
+    fn close(_point: Point, state: usize) -> f64 {
+        [100.20e-12, 100.40e-12][state]
+    }
+
+    #[test]
+    fn another_state_just_above_the_pass_end_is_searched_in_full() {
+        let table = Stepped::new(2, close);
+        let entries = Entries::default();
+        let point = (0.01e-9, 0.05e-9);
+        let value = entries.evaluate(&table, &[point], &[Guess::Cold]).unwrap()[0][0];
+        assert_eq!(value, 100.40e-12);
+        let runs = table.runs.lock().unwrap().clone();
+        assert_eq!(runs, [(point, 1, false)]);
+        assert_eq!(counts(&entries), (1, 0));
+    }
+
     // Three states, the first worst everywhere by 5 ps and more.
     fn first_worst(point: Point, state: usize) -> f64 {
         100e-12 + 0.02 * point.0 + 0.01 * point.1 - 5e-12 * state as f64
