@@ -292,7 +292,16 @@ check and yet an independent bench found it 3.25 ps off at (51.59, 76.34) ps
 and 3.50 ps off at that cell's centre (40.625, 71.25) ps, and dlxtp_1's D hold_falling
 fall_constraint was 3.11 ps off at (55.47, 781.57) ps (runs scan-c94be1c-2026-12-21-1 and
 ci-c94be1c-2026-12-21-1, GATE or CLK slew first). The drawn point stays for a bend that lies off the
-middle of its cell, and each cell stands decided only when both its points hold. Each round tests the border intervals first, and a missed one asks for a
+middle of its cell, and each cell stands decided only when both its points hold.
+
+The centre does not bound every cell. A bend whose curvature changes across the cell peaks off its
+middle: dlxtp_1's cell from 10 to 132.5 ps of GATE slew and 500 to 1,000 ps of D slew has
+interpolation errors of 2.83 ps at its arithmetic centre, 2.90 ps at the checked centre and 3.02 ps at
+(55.47, 781.57) ps by Ogrin's own searches, where the independent bench gives 3.11 ps. Its check
+points hold, the cell keeps its grid, and the case stands listed in signoff/pending as
+case:hold-fall-55-782.
+
+Each round tests the border intervals first, and a missed one asks for a
 value on its own axis. A cell that such a value splits is not tested in that round, because its point
 would not be one of the final grid's: its two parts get points of their own and are tested in the next
 round. The remaining cells are tested, and a missed cell asks for a value on the axis whose edge
