@@ -28,7 +28,7 @@ other corners, corner ordering and the ring prediction) is listed in signoff/pen
 | Yosys mapping onto the written libraries, every one of which must be written first | `cargo run -- map --flow flows/ci.toml` |
 | screening of the full flow, each corner's delay, slew, capacitance and leakage written to build/screen | `cargo run --release -- characterize --flow flows/full.toml --screen`, then `cargo run -- full configs` and `signoff run signoff/NAME-screen.toml --only reference` for each library |
 | full-flow sign-off configurations and a report with the left-out list beside each library, for flows/full.toml only and after the screening sign-off | `cargo run -- full configs`, then `cargo run -- full report` |
-| scan library, outside CI, recorded with the left-out list beside each library once every derived table is in the library or on that list | `cargo run --release -- characterize --flow flows/scan.toml` (26,404 transients at tt_025C_1v80 and 49,656 at the other two corners in runs scan-ee4b9f8-2026-12-21-1 and -2, about 0.5 s of a worker each), `signoff run signoff/ogrin_scan.toml`, then `cargo run -- record` |
+| scan library, outside CI, recorded with the left-out list beside each library once every derived table is in the library or on that list | `cargo run --release -- characterize --flow flows/scan.toml` (run scan-ee4b9f8-2026-12-21-1 took 26,404 transients at tt_025C_1v80, 9,898 of them simulated in 26.5 min on 3 workers, and run scan-ee4b9f8-2026-12-21-2 49,656 at the other two corners, 21,401 simulated in 22.4 min on 6 workers, the rest from the cache of earlier runs), `signoff run signoff/ogrin_scan.toml`, then `cargo run -- record` |
 
 `ogrin characterize --flow FLOW` takes `--cell`, `--corner`, `--arc` (delay, setup, hold, pulse,
 capacitance, leakage or an arc such as CLK-GCLK), each repeated or as a comma-separated list, `-j`
