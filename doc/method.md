@@ -661,13 +661,19 @@ The CI flow's transients are the same as in the run before the scan cells (ci-f7
 sdlclkp_4's SCE and of sdfxtp_1 add about 3 minutes to `cargo test`. The audit took 3,280 transients,
 of which 215 were simulated (run ci-16d1597-2026-12-21-2).
 
-The scan library is not in CI. `ogrin characterize --flow flows/scan.toml --corner tt_025C_1v80
---count` gave 5,047 transients before insertion and 64,859 with the most insertions, counting each search at the
-8.5 transients and each check point at the 3.8 that run scan-c1dff23-2026-12-21-1 measured. That run
-simulated 42,351 transients and took 17,214 from the cache over the three scan corners in 61 min 57 s
-on 6 workers, 0.53 s of a worker a simulated transient. At that cost the tt corner alone is 45 min of
-one worker before insertion and 9.5 hours with the most insertions, and about 20,000 transients a corner were needed
-(59,565 over three), some 2.9 hours of one worker or 88 min on CI's two cores, more than the CI budget.
+The scan library is not in CI. Its tt_025C_1v80 corner from an empty cache, before the centre of each
+cell was a check point, took 23,018 transients simulated and 205 from the cache in 75 min on 3 workers
+(run scan-28c1587-2026-12-21-1, a clean clone). With the centre checked it took 32,049 (run
+scan-923cec6-2026-12-21-2, 11,519 simulated and the rest from the first run's cache), and with the
+state worst at the nearest entry searched first as well, 26,404 (run scan-ee4b9f8-2026-12-21-1, 9,898
+simulated in 26.5 min on 3 workers), 14% more than before the centre check. The other two scan corners
+took 49,656 transients in run scan-ee4b9f8-2026-12-21-2 (21,401 simulated in 22.4 min on 6 workers,
+0.38 s of a worker a simulated transient). The centre check found two more tables past the bound,
+sdfxtp_1's SCE hold_rising fall_constraint at tt_025C_1v80 (3.87 ps) and rise_constraint at
+tt_100C_1v80 (4.25 ps), which are left out and listed, and both fixed cases of sdfxtp_1 now hold
+(+1.41 and +1.48 ps against 3.25 and 3.50 ps before). At the earlier runs' 0.53 s of a worker a
+transient, a scan corner of about 26,000 transients is some 3.8 hours of one worker, more than the CI
+budget.
 
 The pool keeps the worker of each bench a slot has served, so each bench loads once a slot (11 loads in
 run ci-16d1597-2026-12-21-1),
