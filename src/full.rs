@@ -975,26 +975,13 @@ mod tests {
         format!("name = \"full\"\nkit = \"sky130_fd_sc_hd\"\n[[library]]\nname = \"ogrin_seq\"\ncells = [\"dlxtp_1\", \"dlxbn_2\"]\ncorners = [{listed}]\n")
     }
 
-    fn copy(from: &Path, to: &Path) {
-        std::fs::create_dir_all(to).unwrap();
-        for entry in std::fs::read_dir(from).unwrap() {
-            let path = entry.unwrap().path();
-            let target = to.join(path.file_name().unwrap());
-            if path.is_dir() {
-                copy(&path, &target);
-            } else {
-                std::fs::copy(&path, &target).unwrap();
-            }
-        }
-    }
-
     // A project folder with the locked limits of ogrin_seq and the given case folders laid over one
     // another.
     fn project(test: &str, cases: &[&str]) -> std::path::PathBuf {
         let root = std::env::temp_dir().join(format!("ogrin-full-{}-{test}", std::process::id()));
         std::fs::remove_dir_all(&root).ok();
         for case in cases {
-            copy(&Path::new(CASES).join(case), &root);
+            crate::testing::copy_tree(&Path::new(CASES).join(case), &root);
         }
         std::fs::create_dir_all(root.join("signoff")).unwrap();
         std::fs::copy(
@@ -1319,8 +1306,8 @@ lib = [\"build/screen/ogrin_seq__ss_n40C_1v28.lib\"]
     fn a_real_screening_report_decides_its_corners() {
         let root = std::env::temp_dir().join(format!("ogrin-full-{}-real", std::process::id()));
         std::fs::remove_dir_all(&root).ok();
-        copy(Path::new("tests/fixtures/full/screened_ogrin"), &root);
-        copy(Path::new("flows"), &root.join("flows"));
+        crate::testing::copy_tree(Path::new("tests/fixtures/full/screened_ogrin"), &root);
+        crate::testing::copy_tree(Path::new("flows"), &root.join("flows"));
         std::fs::create_dir_all(root.join("signoff")).unwrap();
         for library in ["ogrin", "ogrin_seq", "ogrin_scan"] {
             std::fs::copy(limits_path(library), root.join(limits_path(library))).unwrap();

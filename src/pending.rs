@@ -1163,22 +1163,10 @@ mod tests {
 
     // A copy of the two written libraries, their lists and runs, to change one file in
     fn copied(test: &str) -> PathBuf {
-        fn copy(from: &Path, to: &Path) {
-            std::fs::create_dir_all(to).unwrap();
-            for entry in std::fs::read_dir(from).unwrap() {
-                let path = entry.unwrap().path();
-                let target = to.join(path.file_name().unwrap());
-                if path.is_dir() {
-                    copy(&path, &target);
-                } else {
-                    std::fs::copy(&path, &target).unwrap();
-                }
-            }
-        }
         let root =
             std::env::temp_dir().join(format!("ogrin-pending-{}-{test}", std::process::id()));
         std::fs::remove_dir_all(&root).ok();
-        copy(&case("two_libraries"), &root);
+        crate::testing::copy_tree(&case("two_libraries"), &root);
         root
     }
 
