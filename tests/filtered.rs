@@ -32,13 +32,6 @@ fn filtered(label: &str, libraries: &[(&str, String)], arguments: &[&str]) -> (S
     (printed, folder)
 }
 
-fn sample() -> String {
-    std::fs::read_to_string(
-        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/write/ogrin__tt_025C_1v80.lib"),
-    )
-    .unwrap()
-}
-
 #[test]
 fn filtered_run_without_an_earlier_library_fails_first() {
     let (printed, folder) = filtered(
@@ -70,7 +63,7 @@ fn filtered_run_without_an_earlier_library_fails_first() {
 
 #[test]
 fn filtered_run_on_a_library_without_a_cell_fails_first() {
-    let sample = sample();
+    let sample = common::sample();
     let start = sample
         .find("    cell (\"sky130_fd_sc_hd__dlclkp_1\")")
         .unwrap();
@@ -96,7 +89,7 @@ fn filtered_run_on_a_library_without_a_cell_fails_first() {
 
 #[test]
 fn filtered_run_on_a_library_without_a_table_names_it() {
-    let sample = sample();
+    let sample = common::sample();
     let setup = sample.find("timing_type : setup_rising").unwrap();
     let table = setup + sample[setup..].find("fall_constraint (").unwrap();
     assert!(
@@ -232,7 +225,7 @@ fn a_screening_run_counts_and_fails_apart_from_build_liberty() {
     assert!(!folder.join("build").exists());
     std::fs::remove_dir_all(&folder).ok();
 
-    let whole = sample();
+    let whole = common::sample();
     let (printed, folder) = filtered(
         "screen-earlier",
         &[("ogrin__tt_025C_1v80.lib", whole.clone())],

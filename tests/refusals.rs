@@ -37,13 +37,6 @@ fn refused(
     (printed, folder)
 }
 
-fn sample() -> String {
-    std::fs::read_to_string(
-        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/write/ogrin__tt_025C_1v80.lib"),
-    )
-    .unwrap()
-}
-
 #[test]
 fn flow_names_with_a_space_or_dots_fail_before_a_worker_starts() {
     for (case, name) in [("spaced_name", "my flow"), ("dotted_name", "../../evil")] {
@@ -89,7 +82,7 @@ fn a_library_file_holding_a_cell_the_flow_does_not_name_is_not_written_over() {
             std::fs::create_dir_all(folder.join("build/liberty")).unwrap();
             std::fs::write(
                 folder.join("build/liberty/ogrin__tt_025C_1v80.lib"),
-                sample(),
+                common::sample(),
             )
             .unwrap();
         },
@@ -102,7 +95,7 @@ fn a_library_file_holding_a_cell_the_flow_does_not_name_is_not_written_over() {
     );
     assert_eq!(
         std::fs::read_to_string(folder.join("build/liberty/ogrin__tt_025C_1v80.lib")).unwrap(),
-        sample()
+        common::sample()
     );
     std::fs::remove_dir_all(folder).ok();
 }
@@ -110,7 +103,7 @@ fn a_library_file_holding_a_cell_the_flow_does_not_name_is_not_written_over() {
 // The earlier library names the run of each cell, so only the missing list stops the run.
 #[test]
 fn a_filtered_run_without_the_list_beside_its_library_fails_first() {
-    let mut library = sample();
+    let mut library = common::sample();
     for cell in ["dlclkp_1", "clkinv_1"] {
         let opening = format!("    cell (\"sky130_fd_sc_hd__{cell}\") {{\n");
         library = library.replace(

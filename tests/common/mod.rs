@@ -7,6 +7,14 @@ use std::sync::OnceLock;
 
 pub const WORKER: &str = env!("CARGO_BIN_EXE_ogrin");
 
+// A written library of the CI flow at tt_025C_1v80, as a filtered run finds it.
+pub fn sample() -> String {
+    std::fs::read_to_string(
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/write/ogrin__tt_025C_1v80.lib"),
+    )
+    .unwrap()
+}
+
 pub fn scratch(label: &str) -> PathBuf {
     let folder = std::env::temp_dir().join(format!("ogrin-test-{}-{label}", std::process::id()));
     std::fs::create_dir_all(&folder).expect("scratch folder");
