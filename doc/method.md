@@ -545,7 +545,7 @@ median, which is taken against the kit's value over the sign-off's own entries, 
 
 ## Results of the CI flow
 
-reports/ci.md gives every table of the CI flow (run ci-16d1597-2026-12-21-1): for the delay tables
+reports/ci.md gives every table of the CI flow (run ci-b886cd8-2026-12-21-1): for the delay tables
 their index values, inserted points, evaluations, worst unseen error and the simulated timing type and
 sense, for the constraint tables their check points, those searched in full, the worst error found,
 the transients a search, the two-point transients and the reference runs, and for each cell and corner
@@ -636,30 +636,33 @@ values went to halving every interval of it in turn, as each one missed, and the
 
 ## Budget
 
-`.ci/run` on a clean clone of 16d1597, with the left-out list kept beside each library, with HOME
-empty and under `taskset -c 0,1`, exited 0 in 41.7 min (2,503 s), while the machine's other six cores
-ran the scan library's characterisation (runs scan-28c1587-2026-12-21-1 and scan-923cec6-2026-12-21-1):
+`.ci/run` on a clean clone of b886cd8, with the centre of each cell checked and the state worst at
+the nearest entry searched first, with HOME empty and under `taskset -c 0,1`, exited 0 in 43.7 min
+(2,624 s), while the machine's other six cores screened the full flow (run full-53c1f1a-2026-12-21-2):
 
 | step | time | budget |
 |---|---|---|
-| whole `.ci/run` | 41.7 min (2,503 s) | 60 min |
-| `cargo test`, the build and the second benches included | 14.4 min (865 s) | |
-| characterisation of flows/ci.toml, both libraries (run ci-16d1597-2026-12-21-1) | 18.1 min (1,086 s) | 35 min |
-| audit of the CI corners (run ci-16d1597-2026-12-21-2) | 0.9 min (56 s) | |
+| whole `.ci/run` | 43.7 min (2,624 s) | 60 min |
+| `cargo test`, the build and the second benches included | 14.6 min (876 s) | |
+| characterisation of flows/ci.toml, both libraries (run ci-b886cd8-2026-12-21-1) | 21.2 min (1,274 s) | 35 min |
+| audit of the CI corners (run ci-b886cd8-2026-12-21-2) | 0.9 min (52 s) | |
 | Yosys mapping | under 1 s | |
-| `signoff run` of both configurations with their three faults, and `ogrin pending` | 8.3 min (495 s) | 10 min |
-| build/cache after the run | 22 MB | 100 MB |
+| `signoff run` of both configurations with their three faults, and `ogrin pending` | 7.0 min (420 s) | 10 min |
+| build/cache after the run | 24 MB | 100 MB |
 
-The run on a clean clone of b195f2d took 38.8 min (2,329 s), with the sign-offs at 351 s, and the one
-of 62621d1 43.5 min. The characterisation simulated 11,647 transients and took 281 from the cache in
-each of them. The count printed 4,897 transients before insertion and 50,575 with the most insertions,
-both estimates at the default costs since a clean clone holds no earlier run, and the run's summary
-gives its 11,928 against them.
+The characterisation simulated 12,670 transients and took 276 from the cache, against 11,647 and 281
+before both changes (run ci-16d1597-2026-12-21-1 on a clean clone of 16d1597, 41.7 min in all, its
+characterisation 18.1 min). The same measurement code on a clean clone of 85d1a5d took 35.0 min in all
+and 14.4 min to characterise (run ci-85d1a5d-2026-12-21-1), with less else running on the machine.
+The count printed 5,057 transients before insertion and 55,415 with the most insertions, both
+estimates at the default costs since a clean clone holds no earlier run, and the run's summary gives
+its 12,946 against them.
 
 The CI flow's transients are the same as in the run before the scan cells (ci-f785ec0-2026-12-20-1,
 43.9 min), since the CI flow's decks did not change. The second benches of
 sdlclkp_4's SCE and of sdfxtp_1 add about 3 minutes to `cargo test`. The audit took 3,280 transients,
-of which 215 were simulated (run ci-16d1597-2026-12-21-2).
+of which 215 were simulated (run ci-16d1597-2026-12-21-2), and 3,246 with the same 215 simulated in
+run ci-b886cd8-2026-12-21-2.
 
 The scan library is not in CI. Its tt_025C_1v80 corner from an empty cache, before the centre of each
 cell was a check point, took 23,018 transients simulated and 205 from the cache in 75 min on 3 workers
@@ -675,6 +678,6 @@ tt_100C_1v80 (4.25 ps), which are left out and listed, and both fixed cases of s
 transient, a scan corner of about 26,000 transients is some 3.8 hours of one worker, more than the CI
 budget.
 
-The pool keeps the worker of each bench a slot has served, so each bench loads once a slot (11 loads in
-run ci-16d1597-2026-12-21-1),
+The pool keeps the worker of each bench a slot has served, so each bench loads once a slot (12 loads in
+run ci-b886cd8-2026-12-21-1),
 where the first run of this flow with the latches (ci-51e99bb-2026-12-20) made 43.
