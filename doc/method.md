@@ -602,6 +602,15 @@ screening sign-off of `ogrin` puts ss_100C_1v40 at 20.1% (run full-4f31840-2026-
 audit median was 31.1%, and ff_100C_1v65 at 12.8% against 14.7% (run full-4f31840-2026-12-21-4). At
 tt_025C_1v80 the screening library gives 11.8%, the figure of the CI flow's whole library there.
 
+The screen of `ogrin` at all 16 corners took 10,948 transients (9,684 simulated) in 4 min 35 s on 6
+workers (run full-53c1f1a-2026-12-21-1). The screen of the whole full flow, its three libraries at
+all 16 corners, then simulated 36,644 transients and took 13,784 from the cache in 49 min 54 s on 6
+workers (run full-53c1f1a-2026-12-21-2). It left sdlclkp_4's CLK-GCLK out of the screening library at
+ff_100C_1v65, ff_n40C_1v56, ss_n40C_1v35, ss_n40C_1v40, ss_n40C_1v60 and tt_100C_1v80, its
+fall_transition missing the delay bound at slews of 1.1 to 7.5 ns (the worst 58.95 ps against 5.00 ps
+allowed at ss_n40C_1v40). The screening sign-off of that run was not made, since the locked corners
+read the written libraries of build/liberty and those were not built beside it.
+
 The configurations and reports/full.md described below were chosen by the audit median, before the
 screen. The corners are to be screened and decided again with the next run of the full flow.
 
