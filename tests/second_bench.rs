@@ -987,19 +987,24 @@ fn deck_output_is_read_by_name() {
 }
 
 // FIXED CASES BETWEEN GRID POINTS
-// The independent bench's figure at a fixed case between grid points, against the second bench of the
-// same kind, so that the case judges the written library against a figure that two benches give.
+// Each fixed case's figure between grid points, run again on the second bench of its kind. A figure
+// from the independent bench so stands on two benches, and one from the second bench is repeated.
 struct FixedCase {
     file: &'static str,
     name: &'static str,
     deck: &'static str,
 }
 
-const FIXED_CASES: [FixedCase; 3] = [
+const FIXED_CASES: [FixedCase; 4] = [
     FixedCase {
         file: "tests/cases/bench_points.toml",
         name: "hold-fall-55-782",
         deck: "dlxtp_1_hold.sp",
+    },
+    FixedCase {
+        file: "tests/cases/bench_points.toml",
+        name: "setup-fall-35-750",
+        deck: "dlxtp_1_setup.sp",
     },
     FixedCase {
         file: "tests/cases/bench_points_scan.toml",
@@ -1041,7 +1046,7 @@ fn fixed_cases_between_grid_points_match_the_second_bench() {
         let load = context.grids.constraint_load;
         assert!(
             (load - 0.5e-15).abs() < 1e-21,
-            "{cell}: constraint load {load:e} F, the independent bench's is 0.5 fF"
+            "{cell}: constraint load {load:e} F, the fixed cases were benched at 0.5 fF"
         );
         let mut values = corner_values(&session.description, &context);
         values.insert(
@@ -1049,6 +1054,7 @@ fn fixed_cases_between_grid_points_match_the_second_bench() {
             format!("{:e}", context.settling.allowance(0.0, load)),
         );
         values.insert("fast_data_ramp", format!("{:e}", ramp(FAST)));
+        values.insert("fast_enable_ramp", format!("{:e}", ramp(FAST)));
         let folder = common::scratch(&format!("fixed-decks-{cell}"));
         drop(session);
 
@@ -1065,9 +1071,9 @@ fn fixed_cases_between_grid_points_match_the_second_bench() {
                 "rising",
                 u8::from(case.table == "rise_constraint").to_string(),
             );
-            let independent = case.bench_ps * 1e-12;
-            values.insert("lo", format!("{:e}", independent - BRACKET));
-            values.insert("hi", format!("{:e}", independent + BRACKET));
+            let benched = case.bench_ps * 1e-12;
+            values.insert("lo", format!("{:e}", benched - BRACKET));
+            values.insert("hi", format!("{:e}", benched + BRACKET));
             let figures = run_deck(fixed.deck, &values, &folder, fixed.name);
             figure(&figures, "boundary", fixed.deck)
                 .unwrap_or_else(|error| panic!("{}: {error}", fixed.name))
@@ -1076,7 +1082,7 @@ fn fixed_cases_between_grid_points_match_the_second_bench() {
         for ((_, case), second) in list.iter().zip(outcomes) {
             let difference = second - case.bench_ps * 1e-12;
             println!(
-                "case {}: independent bench {:.2} ps, second bench {:.2} ps, difference {:+.2} ps",
+                "case {}: the case's bench figure {:.2} ps, second bench {:.2} ps, difference {:+.2} ps",
                 case.name,
                 case.bench_ps,
                 second * 1e12,
@@ -1084,7 +1090,7 @@ fn fixed_cases_between_grid_points_match_the_second_bench() {
             );
             if difference.abs() > AGREEMENT {
                 problems.push(format!(
-                    "case {}: the second bench gives {:.2} ps against the independent bench's {} ps",
+                    "case {}: the second bench gives {:.2} ps against the case's bench figure of {} ps",
                     case.name,
                     second * 1e12,
                     case.bench_ps
