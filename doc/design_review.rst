@@ -5,7 +5,8 @@ The architecture was read by three reviewers, each hunting one kind of failure (
 limits and mode changes, budgets). A second reading of the plan added four cases (R1 to R4), and
 reviews of the changes after the first and second landings added findings 12 to 16 and 17 to 20. The
 findings on the ring prediction (21 to 24) wait for it (signoff/pending row ``mission:ring``), and a
-review of the corner choice and the lists kept beside each library added findings 25 to 29.
+review of the corner choice and the lists kept beside each library added findings 25 to 29, and a
+miss between grid points finding 30.
 This table keeps each finding with its failing case, its severity, what was done, and the test or
 run that covers it. A part that is not built yet points at its row in signoff/pending, which also
 carries the rule that part must keep.
@@ -253,6 +254,11 @@ carries the rule that part must keep.
        full; the entry is the worst state.
      - ``another_state_just_above_the_pass_end_is_searched_in_full``
        (src/characterize/constraint/mod.rs).
+   * - 30
+     - A bend peaking off its cell's centre passed both check points while the cell missed by 3.34 ps.
+     - high
+     - Centres and border midpoints hold half the bound, which bounds a one-signed bend's peak.
+     - ``bend_peaking_off_the_centre_is_bounded_by_half_the_bound_at_the_centre``; case setup-fall-35-750.
    * - K
      - The shipped tables sit 16% (tt) and 25 to 34% (ss) from the plain netlist, so a faithful
        ss library would miss the kit-median bound on every landing.

@@ -1636,7 +1636,7 @@ mod tests {
     #[test]
     fn every_flow_names_fixed_cases_that_it_covers() {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-        for (flow, count) in [("ci", 5), ("scan", 2), ("full", 7)] {
+        for (flow, count) in [("ci", 6), ("scan", 2), ("full", 8)] {
             let path = root.join(format!("flows/{flow}.toml"));
             let flow = crate::characterize::Flow::read(Some(&path)).unwrap();
             let parts = flow.parts();

@@ -157,8 +157,8 @@ pub struct Method {
     pub constraint_inserts: usize, // on each axis of a constraint table
     pub pulse_inserts: usize, // on the clock-slew axis of a pulse-width table
     pub rounds: usize,        // fresh draws of unseen points after a miss there
-    pub probe_share: f64,     // share of the bound that delay refinement probes hold to
-    pub resolution: f64,      // seconds
+    pub probe_share: f64, // share of the bound that refinement probes and constraint midpoints hold to
+    pub resolution: f64,  // seconds
     pub pushout: f64,
     pub swing_fraction: f64,
     pub widenings: usize,
@@ -2129,14 +2129,14 @@ pub fn characterize_cell(
                     } else {
                         method.constraint_inserts
                     };
-                    // Checked at its check points, so unseen points, rounds and probe shares are the delay tables' only.
+                    // Checked at its check points, so unseen points and rounds are the delay tables' only.
                     let limits = Limits {
                         inserts_1,
                         inserts_2,
                         unseen: 0,
                         seed: method.seed,
                         rounds: 0,
-                        probe_share: 1.0,
+                        probe_share: method.probe_share,
                     };
                     let mut refined =
                         refine::refine(&index_1, &index_2, 1, bound, limits, false, &evaluator)?;

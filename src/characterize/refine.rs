@@ -744,6 +744,15 @@ impl Spot {
             Spot::Edge(..) => None,
         }
     }
+
+    // The share of the bound that the spot's point must hold: the whole bound at a drawn point, the
+    // probe share at a midpoint, a cell's centre or a border interval's.
+    fn share(&self, probe_share: f64) -> f64 {
+        match self {
+            Spot::Cell(..) => 1.0,
+            Spot::Centre(..) | Spot::Edge(..) => probe_share,
+        }
+    }
 }
 
 // The point drawn inside a cell, between 5% and 95% of it on both axes. Each coordinate is drawn for
@@ -781,10 +790,11 @@ fn drawn(seed: u64, cell: (f64, f64, f64, f64), geometric_2: bool) -> Point {
 // every interval of the first and last row and column. A table of one column has a drawn point and the
 // midpoint in each interval of its one axis.
 //
-// The centre is checked because a smooth bend inside a cell gives an interpolation error that peaks
-// there and falls to nothing at the cell's corners, so a drawn point near a corner can hold while the
-// middle of the cell misses by more than the bound. The drawn point stays for a kink that lies off
-// the centre.
+// The midpoints hold the probe share of the bound, half of it. Along an axis where the bend keeps one
+// sign, the interpolation error is concave between two grid values and zero at both, so it is at least
+// half its peak at the middle: a midpoint within half the bound keeps the whole interval within the
+// bound wherever along it the bend peaks. The drawn point holds the whole bound, for a kink that lies
+// off the middle of its cell.
 fn spots(axis_1: &[f64], axis_2: &[f64], seed: u64, geometric_2: bool) -> Vec<(Spot, Point)> {
     let bits = |value: f64| value.to_bits();
     let mut found = Vec::new();
@@ -847,14 +857,14 @@ fn spots(axis_1: &[f64], axis_2: &[f64], seed: u64, geometric_2: bool) -> Vec<(S
 }
 
 // A constraint table is checked, and refined, at its check points alone. Each check point is a two-point
-// test against the bound: the pass test passes at the interpolated value plus the bound and fails at
-// it less the bound. A cell or border interval whose check point holds is decided and is never probed
-// again, since its interpolation depends only on its own corners, which stay as they are until an
-// inserted value splits it; the parts of a split get check points of their own. A missed cell asks for
-// a value on the axis whose edge midpoint also misses, or on both axes where neither or both do, and a
-// missed border interval for one on its own axis. When nothing misses, or the axes have no room left,
-// the check of the final grid is the set of its check points, and those that missed are searched in
-// full for their error.
+// test against its share of the bound: the pass test passes at the interpolated value plus that share
+// and fails at it less the share. A cell or border interval whose check point holds is decided and is
+// never probed again, since its interpolation depends only on its own corners, which stay as they are
+// until an inserted value splits it; the parts of a split get check points of their own. A missed cell
+// asks for a value on the axis whose edge midpoint also misses the probe share, or on both axes where
+// neither or both do, and a missed border interval for one on its own axis. When nothing misses, or the
+// axes have no room left, the check of the final grid is the set of its check points, and those that
+// missed are searched in full for their error and judged against the share they were tested at.
 fn refine_checked(
     index_1: &[f64],
     index_2: &[f64],
@@ -874,13 +884,18 @@ fn refine_checked(
     let (mut inserted_1, mut inserted_2) = (0, 0);
     let mut decided: BTreeMap<Spot, bool> = BTreeMap::new();
     let one_column = axis_2.len() == 1;
-    let two_point = |tables: &[Table], points: &[Point]| -> Result<Vec<bool>> {
+    let probe = limits.probe_share;
+    if !(probe > 0.0 && probe <= 1.0) {
+        bail!("the probe share of a constraint bound must lie above 0 and at most 1, not {probe}");
+    }
+    // Each point with the share of the bound it must hold.
+    let two_point = |tables: &[Table], points: &[(Point, f64)]| -> Result<Vec<bool>> {
         if points.is_empty() {
             return Ok(Vec::new());
         }
         let checks: Vec<(Point, f64, f64)> = points
             .iter()
-            .map(|point| (*point, lookup(tables, *point)[0], bound.absolute))
+            .map(|(point, share)| (*point, lookup(tables, *point)[0], bound.absolute * share))
             .collect();
         let verdicts = evaluator
             .straddle(&checks)?
@@ -918,7 +933,10 @@ fn refine_checked(
         let (edges, cells): (Vec<(Spot, Point)>, Vec<(Spot, Point)>) = pending
             .iter()
             .partition(|(spot, _)| matches!(spot, Spot::Edge(..)));
-        let edge_points: Vec<Point> = edges.iter().map(|(_, point)| *point).collect();
+        let edge_points: Vec<(Point, f64)> = edges
+            .iter()
+            .map(|(spot, point)| (*point, spot.share(probe)))
+            .collect();
         let edge_holds = two_point(&tables_now, &edge_points)?;
         let mut wanted: Vec<(usize, f64)> = Vec::new();
         for ((spot, _), holds) in edges.iter().zip(&edge_holds) {
@@ -960,7 +978,10 @@ fn refine_checked(
             cells.into_iter().partition(|(spot, _)| split(spot));
 
         // CELLS
-        let cell_points: Vec<Point> = cells.iter().map(|(_, point)| *point).collect();
+        let cell_points: Vec<(Point, f64)> = cells
+            .iter()
+            .map(|(spot, point)| (*point, spot.share(probe)))
+            .collect();
         let cell_holds = two_point(&tables_now, &cell_points)?;
         let mut missed = Vec::new();
         for ((spot, _), holds) in cells.iter().zip(&cell_holds) {
@@ -972,26 +993,33 @@ fn refine_checked(
             }
         }
         log.push(format!(
-            "checked {} cell points and {} border intervals: {} cells and {} intervals miss {:.2} ps; {} cell points left to the split that the border asks for",
+            "checked {} cell points and {} border intervals: {} cells and {} intervals miss {:.2} ps at a drawn point or {:.2} ps at a midpoint; {} cell points left to the split that the border asks for",
             cells.len(),
             edges.len(),
             missed.len(),
             edge_holds.iter().filter(|holds| !**holds).count(),
             bound.absolute * 1e12,
+            bound.absolute * probe * 1e12,
             left.len()
         ));
 
-        // A missed cell's edge midpoints tell which axis bends.
+        // A missed cell's edge midpoints tell which axis bends, held to the probe share as its centre is.
         let mut sides = Vec::new();
         for spot in &missed {
             if let (Spot::Cell(low_1, high_1, low_2, high_2), false) = (spot, one_column) {
                 sides.push((
-                    midpoint(value(*low_1), value(*high_1), false),
-                    value(*low_2),
+                    (
+                        midpoint(value(*low_1), value(*high_1), false),
+                        value(*low_2),
+                    ),
+                    probe,
                 ));
                 sides.push((
-                    value(*low_1),
-                    midpoint(value(*low_2), value(*high_2), geometric_2),
+                    (
+                        value(*low_1),
+                        midpoint(value(*low_2), value(*high_2), geometric_2),
+                    ),
+                    probe,
                 ));
             }
         }
@@ -1044,11 +1072,11 @@ fn refine_checked(
     // THE CHECK OF THE FINAL GRID
     let tables_final = known.tables_at(&axis_1, &axis_2)?;
     let final_spots = spots(&axis_1, &axis_2, limits.seed, geometric_2);
-    let misses: Vec<Point> = final_spots
+    let (misses, shares): (Vec<Point>, Vec<f64>) = final_spots
         .iter()
         .filter(|(spot, _)| decided.get(spot) != Some(&true))
-        .map(|(_, point)| *point)
-        .collect();
+        .map(|(spot, point)| (*point, spot.share(probe)))
+        .unzip();
     log.push(format!(
         "the final grid: {} check points, {} searched in full",
         final_spots.len(),
@@ -1065,7 +1093,7 @@ fn refine_checked(
     };
     evaluations += misses.len();
     let mut worst = None;
-    for (point, figures) in misses.iter().zip(&direct) {
+    for ((point, figures), share) in misses.iter().zip(&direct).zip(&shares) {
         keep_worse(
             &mut worst,
             Miss {
@@ -1074,7 +1102,7 @@ fn refine_checked(
                 x2: point.1,
                 direct: figures[0],
                 interpolated: lookup(&tables_final, *point)[0],
-                allowed: bound.absolute,
+                allowed: bound.absolute * share,
             },
         );
     }
@@ -1726,9 +1754,11 @@ mod tests {
         assert!((miss.error() + 3.5e-12).abs() < 1e-15, "{miss:?}");
     }
 
+    // The centre holds half the bound, so a peak there of 1.4 ps holds and one of 1.6 ps misses, while
+    // the drawn point, at half the peak, holds the whole bound either way.
     #[test]
-    fn bend_at_the_centre_just_inside_the_bound_passes_and_just_past_it_misses() {
-        for (peak, holds) in [(2.9e-12, true), (3.1e-12, false)] {
+    fn bend_at_the_centre_just_inside_half_the_bound_passes_and_just_past_it_misses() {
+        for (peak, holds) in [(1.4e-12, true), (1.6e-12, false)] {
             let function = bent(peak, 0.5 * peak);
             let refined = refine(
                 &UNEQUAL_1,
@@ -1745,6 +1775,109 @@ mod tests {
             assert_eq!(refined.passes(), holds, "{peak:e}: {:?}", refined.log);
             assert_eq!(refined.searched == 0, holds, "{peak:e}: {:?}", refined.log);
         }
+    }
+
+    // A bend of one sign inside BENT that peaks at a fifth of the cell along axis 1 and at its middle
+    // along axis 2, `peak` above the plane there and zero on the cell's edges.
+    fn off_centre(peak: f64) -> impl Fn(f64, f64) -> f64 {
+        let power = 0.5_f64.ln() / 0.2_f64.ln();
+        move |x: f64, y: f64| {
+            let plane = 50e-12 + 20.0 * x + 10.0 * y;
+            let (s, t) = (
+                (x - BENT.0) / (BENT.1 - BENT.0),
+                (y - BENT.2) / (BENT.3 - BENT.2),
+            );
+            if !(s > 0.0 && s < 1.0 && t > 0.0 && t < 1.0) {
+                return plane;
+            }
+            plane
+                + peak
+                    * (std::f64::consts::PI * s.powf(power)).sin()
+                    * (std::f64::consts::PI * t).sin()
+        }
+    }
+
+    // The largest interpolation error of a refined table over a 41 x 41 lattice of BENT.
+    fn worst_in_bent(refined: &Refined, function: &dyn Fn(f64, f64) -> f64) -> f64 {
+        let table = refined.table(0, "test").unwrap();
+        let mut worst: f64 = 0.0;
+        for i in 0..=40 {
+            for j in 0..=40 {
+                let x = BENT.0 + (BENT.1 - BENT.0) * i as f64 / 40.0;
+                let y = BENT.2 + (BENT.3 - BENT.2) * j as f64 / 40.0;
+                worst = worst.max((table.lookup(x, y) - function(x, y)).abs());
+            }
+        }
+        worst
+    }
+
+    // 3.3 ps at its peak and about 2.4 ps at the centre: the centre held to the whole bound and the
+    // drawn point both hold, and the cell keeps its grid with 3.3 ps inside it. The centre held to half
+    // the bound misses, and the refined table is within the bound all over the cell.
+    #[test]
+    fn bend_peaking_off_the_centre_is_bounded_by_half_the_bound_at_the_centre() {
+        let function = off_centre(3.3e-12);
+        let centre = (
+            midpoint(BENT.0, BENT.1, false),
+            midpoint(BENT.2, BENT.3, false),
+        );
+        let plane = |x: f64, y: f64| 50e-12 + 20.0 * x + 10.0 * y;
+        let at_centre = function(centre.0, centre.1) - plane(centre.0, centre.1);
+        let drawn_point = drawn(LIMITS.seed, BENT, false);
+        let at_drawn = function(drawn_point.0, drawn_point.1) - plane(drawn_point.0, drawn_point.1);
+        assert!(at_centre > 1.5e-12 && at_centre < 3e-12, "{at_centre:e}");
+        assert!(at_drawn < 3e-12, "{at_drawn:e}");
+
+        let surface = Boundary {
+            function: &function,
+        };
+        let whole = Limits {
+            probe_share: 1.0,
+            ..LIMITS
+        };
+        let kept = refine(&UNEQUAL_1, &UNEQUAL_2, 1, BOUND, whole, false, &surface).unwrap();
+        assert!(kept.passes() && kept.index_1 == UNEQUAL_1 && kept.index_2 == UNEQUAL_2);
+        assert!(worst_in_bent(&kept, &function) > 3.2e-12);
+
+        let refined = refine(&UNEQUAL_1, &UNEQUAL_2, 1, BOUND, LIMITS, false, &surface).unwrap();
+        assert!(refined.passes(), "{:?}", refined.log);
+        assert!(
+            worst_in_bent(&refined, &function) <= 3e-12,
+            "{:e}: {:?}",
+            worst_in_bent(&refined, &function),
+            refined.log
+        );
+
+        // with no room, the centre is the listed miss, judged against half the bound
+        let stuck = refine(
+            &UNEQUAL_1, &UNEQUAL_2, 1, BOUND, NO_INSERTS, false, &surface,
+        )
+        .unwrap();
+        assert!(!stuck.passes(), "{:?}", stuck.log);
+        let miss = stuck.worst_unseen[0].clone().unwrap();
+        assert_eq!((miss.x1, miss.x2), centre);
+        assert!((miss.allowed - 1.5e-12).abs() < 1e-18, "{miss:?}");
+        assert!((miss.error() + at_centre).abs() < 1e-15, "{miss:?}");
+    }
+
+    #[test]
+    fn a_probe_share_outside_zero_to_one_is_refused() {
+        let surface = Boundary {
+            function: off_centre(3.3e-12),
+        };
+        for share in [0.0, 1.01, f64::NAN] {
+            let limits = Limits {
+                probe_share: share,
+                ..LIMITS
+            };
+            let refused = refine(&UNEQUAL_1, &UNEQUAL_2, 1, BOUND, limits, false, &surface);
+            assert!(refused.is_err(), "{share}");
+        }
+        let one = Limits {
+            probe_share: 1.0,
+            ..LIMITS
+        };
+        assert!(refine(&UNEQUAL_1, &UNEQUAL_2, 1, BOUND, one, false, &surface).is_ok());
     }
 
     #[test]
@@ -1856,7 +1989,7 @@ mod tests {
     #[test]
     fn cells_the_border_splits_wait_for_their_parts() {
         let surface = Counted {
-            function: |x: f64, y: f64| 50e-12 + 20.0 * x + 120e-12 * bump(y, 0.01e-9, 1.5e-9),
+            function: |x: f64, y: f64| 50e-12 + 20.0 * x + 60e-12 * bump(y, 0.01e-9, 1.5e-9),
             batches: std::cell::RefCell::new(Vec::new()),
         };
         let refined = refine(&UNEQUAL_1, &UNEQUAL_2, 1, BOUND, LIMITS, false, &surface).unwrap();

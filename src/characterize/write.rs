@@ -1226,7 +1226,7 @@ pub fn record(
             ));
         }
     }
-    text.push_str("\n## Constraints\n\nEvery cell of the final grid holds two check points, one drawn inside it and its centre, and every interval of the first and last row and column its midpoint. A check point holds when the pass test passes at the interpolated value plus the bound and fails at it less the bound; one that does not is searched in full, and the worst error of those is given with its point. Searches and transients a search count every full search of the table, the grid's own included, and a search's transients include the tests of an entry's further states at the worst value found. Two-point transients are those of the check points of every grid the refinement passed through and of the edge midpoints that chose an axis; reference transients are the ample-margin and wide-pulse runs.\n\nAn entry of several states searches first the state that was worst at the nearest entry found before it on log slew axes, and the first state where there is none. Entries searched in parallel take it only from what was found before their batch or earlier on their own line, so a run repeats. Each further state is run once at the worst value so far. It is settled by that transient where it passes, and searched in full where it fails. The last two columns count these further states, so they add up to the entries searched times one less than the states, and the searches less the further searches are the entries searched.\n\n");
+    text.push_str("\n## Constraints\n\nEvery cell of the final grid holds two check points, one drawn inside it and its centre, and every interval of the first and last row and column its midpoint. A check point holds when the pass test passes at the interpolated value plus its share of the bound and fails at it less that share, the whole bound at a drawn point and the probe share at a midpoint, a cell's centre or a border interval's; one that does not is searched in full and judged against its share, and the worst error of those is given with its point. Searches and transients a search count every full search of the table, the grid's own included, and a search's transients include the tests of an entry's further states at the worst value found. Two-point transients are those of the check points of every grid the refinement passed through and of the edge midpoints that chose an axis; reference transients are the ample-margin and wide-pulse runs.\n\nAn entry of several states searches first the state that was worst at the nearest entry found before it on log slew axes, and the first state where there is none. Entries searched in parallel take it only from what was found before their batch or earlier on their own line, so a run repeats. Each further state is run once at the worst value so far. It is settled by that transient where it passes, and searched in full where it fails. The last two columns count these further states, so they add up to the entries searched times one less than the states, and the searches less the further searches are the entries searched.\n\n");
     text.push_str("| cell | corner | table | index values | inserted | check points | searched in full | worst error found | searches | transients a search | two-point transients | reference transients | further states searched in full | further states settled by one transient |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n");
     for result in results {
         if result.constraints.is_empty() {
@@ -1245,10 +1245,11 @@ pub fn record(
         }
     }
     text.push_str(&format!(
-        "\nBounds: delay and slew {}% or {} ps at unseen points, constraints {} ps; searches to {} ps.\n",
+        "\nBounds: delay and slew {}% or {} ps at unseen points, constraints {} ps, {} ps at their midpoints; searches to {} ps.\n",
         method.delay_bound_relative * 100.0,
         method.delay_bound_absolute * 1e12,
         method.constraint_bound * 1e12,
+        method.constraint_bound * method.probe_share * 1e12,
         method.resolution * 1e12
     ));
     if misses.is_empty() {

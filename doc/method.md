@@ -270,52 +270,49 @@ by the cell; Ogrin applies no floor at R.
 
 Constraint tables gain index values against 3 ps absolute, with at most 9 inserted values an axis for
 setup and hold and 12 for pulse width, so a shipped 3 x 3 grid may reach 12 values an axis. The limit is
-a count, never a time. Up to 5 and 8 were enough at tt and ff, while six dlclkp_1 tables at
-ss_100C_1v60 still missed by 8 to 25 ps with them spent (run full-035d356-2026-12-20-1). The shipped
-bends at ss are up to 180 ps along the clock-slew axis, and the limits were raised to the 12 values an
-axis that the architecture estimates for them. No ss corner is refined in the full flow (see Audit), so
-whether 9 and 12 fit there has not been measured. A point needs no full search to be checked. With the interpolated
-value V and the bound B it holds when the pass test passes at V + B and fails at V - B, two transients,
-since a search's passing and failing sides are monotonic by the same assumption that the bisection
-rests on.
+a count, never a time. The shipped bends at ss are up to 180 ps along the clock-slew axis, and 12
+values an axis is what the architecture estimates for them; six dlclkp_1 tables at ss_100C_1v60 missed
+by 8 to 25 ps with 5 and 8 spent (run full-035d356-2026-12-20-1). No ss corner is refined in the full
+flow (see Audit), so whether 9 and 12 fit there has not been measured. A point needs no full search to
+be checked. With the interpolated value V and the share S of the bound that the point must hold, it
+holds when the pass test passes at V + S and fails at V - S, two transients, since a search's passing
+and failing sides are monotonic by the same assumption that the bisection rests on.
 
-The table is checked, and refined, at its check points alone: one point drawn inside each cell of the
-grid (both axes off the grid, between 5% and 95% of the cell, from a generator seeded with seed 1 and
-the cell's own bounds), the centre of each cell (the geometric midpoint on a geometric axis), and the
-midpoint of every interval of the first and last row and column, since a bend along the border is seen
-by no cell's point. A table of one column has a drawn point and the midpoint in each interval.
+The table is checked, and refined, at its check points alone. One point is drawn inside each cell of
+the grid (both axes off the grid, between 5% and 95% of the cell, from a generator seeded with seed 1
+and the cell's own bounds) and holds the whole bound, 3 ps. The centre of each cell (the arithmetic
+midpoint of both slew axes) and the midpoint of every interval of the first and last row and column,
+where a bend along the border is seen by no cell's point, hold half the bound, 1.5 ps, the probe share
+that the delay tables' centres hold too. A table of one column has a drawn point and the midpoint in
+each interval. A cell stands decided only when both its points hold.
 
-The centre is checked because a smooth bend inside a cell gives an interpolation error that vanishes at
-the cell's corners and peaks near its middle, so a drawn point near a corner can hold while the middle
-misses. With the drawn point alone, sdfxtp_1's D setup_rising fall_constraint at tt_025C_1v80 held its
-check and yet an independent bench found it 3.25 ps off at (51.59, 76.34) ps
-and 3.50 ps off at that cell's centre (40.625, 71.25) ps, and dlxtp_1's D hold_falling
-fall_constraint was 3.11 ps off at (55.47, 781.57) ps (runs scan-c94be1c-2026-12-21-1 and
-ci-c94be1c-2026-12-21-1, GATE or CLK slew first). The drawn point stays for a bend that lies off the
-middle of its cell, and each cell stands decided only when both its points hold.
-
-The centre does not bound every cell. A bend whose curvature changes across the cell peaks off its
-middle: dlxtp_1's cell from 10 to 132.5 ps of GATE slew and 500 to 1,000 ps of D slew has
-interpolation errors of 2.83 ps at its arithmetic centre, 2.90 ps at the checked centre and 3.02 ps at
-(55.47, 781.57) ps by Ogrin's own searches, where the independent bench gives 3.11 ps. Its check
-points hold, the cell keeps its grid, and the case stands listed in signoff/pending as
-case:hold-fall-55-782.
+A cell's worst point can lie anywhere in it, and the midpoints hold half the bound so that they bound
+it. Along an axis where the bend keeps one sign, the interpolation error between two grid values is
+concave and zero at both, so at the middle it is at least half its peak: a midpoint within 1.5 ps
+keeps its interval within 3 ps wherever along it the bend peaks. That covers a bend along either axis
+of a cell and the sum of two such bends. A bend along both axes at once, the product of two kinks near
+one corner, can peak at up to four times its value at the centre; that shape is left to the drawn
+point. Two fixed cases of tests/cases/bench_points.toml lie where bends peak off the centre of
+dlxtp_1's cell from 10 to 132.5 ps of GATE slew and 500 to 1,000 ps of D slew, one in its setup and one
+in its hold table, and are judged on every CI run.
 
 Each round tests the border intervals first, and a missed one asks for a
 value on its own axis. A cell that such a value splits is not tested in that round, because its point
 would not be one of the final grid's: its two parts get points of their own and are tested in the next
 round. The remaining cells are tested, and a missed cell asks for a value on the axis whose edge
-midpoint also misses, or on both axes where neither or both do. A cell or border interval whose point
-holds is never tested again, since its interpolation depends only on its own corners, and these stay
-as they are until an inserted value splits it.
+midpoint also misses half the bound, or on both axes where neither or both do. A cell or border
+interval whose point holds is never tested again, since its interpolation depends only on its own
+corners, and these stay as they are until an inserted value splits it.
 
-The check of the final grid is therefore the set of its check points, each tested at the whole bound
-after its cell last changed. The rules above only leave untested the points of cells that are split
-before the end and so are not cells of the final grid, and that is why they can not hide a bend that the
-3 ps check would find. A point that does not hold when the axes have no room left is searched in full and
-its error reported, and a table with such a miss is left out and listed with its worst error. The run
-record gives, for each table, the check points, those searched in full, the worst error found with its
-point, the transients a search, the two-point transients and the reference runs, and
+The check of the final grid is therefore the set of its check points, each tested at its share of the
+bound after its cell last changed. The rules above only leave untested the points of cells that are
+split before the end and so are not cells of the final grid, and that is why they can not hide a bend
+that the check would find. A point that does not hold when the axes have no room left is searched in
+full and judged against the share it was tested at, so a midpoint more than 1.5 ps off leaves its
+table out, since the cell's worst point is then not bounded by 3 ps. A table with such a miss is left
+out and listed with its worst error. The run record gives, for each table, the check points, those
+searched in full, the worst error found with its point, the transients a search, the two-point
+transients and the reference runs, and
 build/runs/RUN/tables/ holds each table's refinement step by step with what each fill cost.
 
 Each constraint kind has a second bench: a plain deck under tests/cases/benches with .meas lines, run
