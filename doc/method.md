@@ -542,39 +542,33 @@ median, which is taken against the kit's value over the sign-off's own entries, 
 
 ## Results of the CI flow
 
-reports/ci.md gives every table of the CI flow (run ci-b886cd8-2026-12-21-1): for the delay tables
+reports/ci.md gives every table of the CI flow (run ci-9b2f32f-2026-12-21-1): for the delay tables
 their index values, inserted points, evaluations, worst unseen error and the simulated timing type and
 sense, for the constraint tables their check points, those searched in full, the worst error found,
 the transients a search, the two-point transients and the reference runs, and for each cell and corner
-its settling allowance. Every table of both libraries meets its bound, so nothing is left out. The
-independent bench's points of tests/cases/bench_points.toml agree within their allowance, and the grid
-point at 255 ps slews, which missed by 0.67 ps with the reference margin of 0.87 ns, agrees at the
-stated margin of 3.00 ns (the second bench gives 118.66 ps there against the independent bench's
-118.65 ps, commit dd27943).
+its settling allowance. Every table of both libraries meets its bound, so nothing is left out. Every
+point of tests/cases/bench_points.toml agrees within its allowance (`ogrin pending` in the same
+`.ci/run`): the two dlxtp_1 cases between grid points are written 0.53 ps (setup) and 0.60 ps (hold)
+from their benches, and the grid point at 255 ps slews agrees within 0.01 ps at the stated reference
+margin of 3.00 ns.
 
-| constraint cost | run ci-035d356-2026-12-20-1 | run ci-f785ec0-2026-12-20-1 |
+| constraint cost | run ci-5ce76c4-2026-12-21-1, midpoints at the whole bound | run ci-9b2f32f-2026-12-21-1, midpoints at half the bound |
 |---|---|---|
-| searches | 906 | 906 |
-| transients a search | 6.2 | 6.2 |
-| two-point transients | 2,841 | 2,841 |
-| reference runs | 419 | 419 |
-| transients simulated by the CI flow | 11,596 | 11,647 |
+| searches | 894 | 1,536 |
+| transients a search | 6.1 | 5.1 |
+| two-point transients | 4,027 | 7,001 |
+| reference runs | 419 | 536 |
+| transients simulated by the CI flow, from an empty cache | 12,670 | 18,084 |
 
-The run simulated 51 transients more than run ci-035d356-2026-12-20-1. The settling runs are 36 of
-them (four for each corner of dlclkp_1, two for each of clkinv_1, six for dlxtp_1 and twelve for
-dlxbn_2), and where the other 15 come from was not traced. The search counts did not change. The
-6.2 transients a search split, in run ci-035d356-2026-12-20-1, into 9.4 in the first fill of the
-shipped grids, 4.6 along inserted lines, 6.4 where inserted lines cross, and 10.5 and 9.3 in the first
-fill and inserted values of the pulse-width tables. The first fill is dearest because its entries, 0.5
-to 1 ns of slew apart, are predicted from one or two neighbours or not at all, so the goal of 5 stands
+Half the bound at the midpoints gives a setup or hold table 1 to 4 more index values an axis than the
+whole bound did (9 inserted, the limit, on the CLK axis of dlclkp_1's setup_rising rise_constraint
+at ff_n40C_1v95) and a pulse-width table up to 2 more. A search costs fewer transients on the finer grids,
+whose entries are predicted closer, but the goal of 5 transients a search is still not met and stands
 in signoff/pending.
 
-On a clean clone with HOME empty under `taskset -c 0,1`, `.ci/run` passed (runs ci-f785ec0-2026-12-20-1
-and ci-f785ec0-2026-12-20-2). `signoff run signoff/ogrin.toml` and `signoff run signoff/ogrin_seq.toml`
-both ended in SIGNOFF PASS, each planted fault caught by its own item, and `ogrin map` mapped the latch
-design with no generic cell left. The median delay and slew error against the shipped tables, within
-the 25% bound for plain netlists, was 11.8% (tt_025C_1v80), 11.2% (tt_100C_1v80) and 11.6%
-(ff_n40C_1v95) for `ogrin` and 18.6% (tt_025C_1v80) for `ogrin_seq`.
+On the same clean clone, `signoff run signoff/ogrin.toml` and `signoff run signoff/ogrin_seq.toml`
+both ended in SIGNOFF PASS (runs ci-9b2f32f-2026-12-21-1 and -2), each planted fault caught by its own
+item, and `ogrin map` mapped the latch design with no generic cell left.
 
 ## Full flow
 
@@ -642,33 +636,27 @@ values went to halving every interval of it in turn, as each one missed, and the
 
 ## Budget
 
-`.ci/run` on a clean clone of b886cd8, with the centre of each cell checked and the state worst at
-the nearest entry searched first, with HOME empty and under `taskset -c 0,1`, exited 0 in 43.7 min
-(2,624 s), while the machine's other six cores screened the full flow (run full-53c1f1a-2026-12-21-2):
+`.ci/run` on a clean clone of 9b2f32f, with HOME empty and under `taskset -c 0,1`, exited 0 in 53.3 min
+(3,196 s), while the machine's other six cores ran the scan flow (run scan-9b2f32f-2026-12-21-1) and,
+during the first 20 minutes, a second-bench probe on any core:
 
 | step | time | budget |
 |---|---|---|
-| whole `.ci/run` | 43.7 min (2,624 s) | 60 min |
-| `cargo test`, the build and the second benches included | 14.6 min (876 s) | |
-| characterisation of flows/ci.toml, both libraries (run ci-b886cd8-2026-12-21-1) | 21.2 min (1,274 s) | 35 min |
-| audit of the CI corners (run ci-b886cd8-2026-12-21-2) | 0.9 min (52 s) | |
+| whole `.ci/run` | 53.3 min (3,196 s) | 60 min |
+| `cargo test`, the build and the second benches included | 17.5 min (1,047 s) | |
+| characterisation of flows/ci.toml, both libraries (run ci-9b2f32f-2026-12-21-1) | 28.4 min (1,701 s) | 35 min |
+| audit of the CI corners (run ci-9b2f32f-2026-12-21-2) | 1.0 min (59 s) | |
 | Yosys mapping | under 1 s | |
-| `signoff run` of both configurations with their three faults, and `ogrin pending` | 7.0 min (420 s) | 10 min |
-| build/cache after the run | 24 MB | 100 MB |
+| `signoff run` of both configurations with their three faults, and `ogrin pending` | 6.5 min (387 s) | 10 min |
+| build/cache after the run | 33 MB | 100 MB |
 
-The characterisation simulated 12,670 transients and took 276 from the cache, against 11,647 and 281
-before both changes (run ci-16d1597-2026-12-21-1 on a clean clone of 16d1597, 41.7 min in all, its
-characterisation 18.1 min). The same measurement code on a clean clone of 85d1a5d took 35.0 min in all
-and 14.4 min to characterise (run ci-85d1a5d-2026-12-21-1), with less else running on the machine.
-The count printed 5,057 transients before insertion and 55,415 with the most insertions, both
+The characterisation simulated 18,084 transients and took 280 from the cache, against 12,670 and 276
+with the midpoints held to the whole bound (run ci-5ce76c4-2026-12-21-1, on 7 workers; the same
+12,670 as run ci-b886cd8-2026-12-21-1, which characterised in 21.2 min of a 43.7 min `.ci/run` on 2
+cores). The count printed 5,057 transients before insertion and 55,415 with the most insertions, both
 estimates at the default costs since a clean clone holds no earlier run, and the run's summary gives
-its 12,946 against them.
-
-The CI flow's transients are the same as in the run before the scan cells (ci-f785ec0-2026-12-20-1,
-43.9 min), since the CI flow's decks did not change. The second benches of
-sdlclkp_4's SCE and of sdfxtp_1 add about 3 minutes to `cargo test`. The audit took 3,280 transients,
-of which 215 were simulated (run ci-16d1597-2026-12-21-2), and 3,246 with the same 215 simulated in
-run ci-b886cd8-2026-12-21-2.
+its 18,364 against them. The audit took 3,246 transients, of which 215 were simulated. The margin to
+the 60 min budget is 6.7 min.
 
 The scan library is not in CI. Its tt_025C_1v80 corner from an empty cache, before the centre of each
 cell was a check point, took 23,018 transients simulated and 205 from the cache in 75 min on 3 workers
@@ -684,6 +672,6 @@ tt_100C_1v80 (4.25 ps), which are left out and listed, and both fixed cases of s
 transient, a scan corner of about 26,000 transients is some 3.8 hours of one worker, more than the CI
 budget.
 
-The pool keeps the worker of each bench a slot has served, so each bench loads once a slot (12 loads in
-run ci-b886cd8-2026-12-21-1),
+The pool keeps the worker of each bench a slot has served, so each bench loads once a slot (11 loads in
+run ci-9b2f32f-2026-12-21-1),
 where the first run of this flow with the latches (ci-51e99bb-2026-12-20) made 43.
