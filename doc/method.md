@@ -408,8 +408,9 @@ at Ogrin's disabling setup GCLK peaks at 9.6% of swing, and 1 ps inside it at 16
 
 ## Capacitance and leakage
 
-Pin capacitance is the charge the input source delivers during its edge (rise and fall apart, at the
-smallest slew), divided by the supply, taken as the largest over the states of the other inputs.
+Pin capacitance is the charge the input source delivers during its edge and the 1.5 ns hold that
+follows it (rise and fall apart, at the smallest slew), divided by the supply, taken as the largest
+over the states of the other inputs.
 A latch's leakage states are the six it can hold: open with D at either level, and closed with either
 stored value and D at either level, each stored value taken while the latch was open.
 Leakage is the power from every source over the last tenth of a 10 us hold in each state: the latch's
