@@ -1449,6 +1449,36 @@ mod tests {
         assert_eq!(backward.unwrap().x1, 3.0);
     }
 
+    // A midpoint 2.0 ps off against its 1.5 ps is a larger share of its bound than a drawn point 3.3 ps
+    // off against the whole 3 ps, so it is the table's worst whichever is found first.
+    #[test]
+    fn the_larger_share_of_its_own_bound_is_kept_in_either_order() {
+        let midpoint = Miss {
+            table: 0,
+            x1: 2.0,
+            x2: 2.0,
+            direct: 100e-12,
+            interpolated: 98e-12,
+            allowed: 1.5e-12,
+        };
+        let drawn = Miss {
+            table: 0,
+            x1: 3.0,
+            x2: 3.0,
+            direct: 100e-12,
+            interpolated: 96.7e-12,
+            allowed: 3e-12,
+        };
+        let mut forward = None;
+        keep_worse(&mut forward, midpoint.clone());
+        keep_worse(&mut forward, drawn.clone());
+        let mut backward = None;
+        keep_worse(&mut backward, drawn);
+        keep_worse(&mut backward, midpoint);
+        assert_eq!(forward.unwrap().x1, 2.0);
+        assert_eq!(backward.unwrap().x1, 2.0);
+    }
+
     #[test]
     fn bound_is_the_larger_of_share_and_floor() {
         let bound = Bound {
