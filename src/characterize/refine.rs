@@ -1393,90 +1393,50 @@ mod tests {
         assert!(short.worst_unseen[0].as_ref().unwrap().error().abs() > BOUND.absolute);
     }
 
+    // A miss at the point (x, x).
+    fn miss_at(x: f64, direct: f64, interpolated: f64, allowed: f64) -> Miss {
+        Miss {
+            table: 0,
+            x1: x,
+            x2: x,
+            direct,
+            interpolated,
+            allowed,
+        }
+    }
+
+    // Where the kept miss lies when `a` is found first and when `b` is.
+    fn kept_in_either_order(a: &Miss, b: &Miss) -> (f64, f64) {
+        let mut forward = None;
+        keep_worse(&mut forward, a.clone());
+        keep_worse(&mut forward, b.clone());
+        let mut backward = None;
+        keep_worse(&mut backward, b.clone());
+        keep_worse(&mut backward, a.clone());
+        (forward.unwrap().x1, backward.unwrap().x1)
+    }
+
     #[test]
     fn worst_unseen_point_is_the_same_in_either_order() {
-        let small = Miss {
-            table: 0,
-            x1: 1.0,
-            x2: 1.0,
-            direct: 100e-12,
-            interpolated: 101e-12,
-            allowed: 3e-12,
-        };
-        let large = Miss {
-            table: 0,
-            x1: 2.0,
-            x2: 2.0,
-            direct: 100e-12,
-            interpolated: 98e-12,
-            allowed: 3e-12,
-        };
-        let mut forward = None;
-        keep_worse(&mut forward, small.clone());
-        keep_worse(&mut forward, large.clone());
-        let mut backward = None;
-        keep_worse(&mut backward, large);
-        keep_worse(&mut backward, small);
-        assert_eq!(forward.unwrap().x1, 2.0);
-        assert_eq!(backward.unwrap().x1, 2.0);
+        let small = miss_at(1.0, 100e-12, 101e-12, 3e-12);
+        let large = miss_at(2.0, 100e-12, 98e-12, 3e-12);
+        assert_eq!(kept_in_either_order(&small, &large), (2.0, 2.0));
     }
 
     #[test]
     fn a_failed_comparison_is_kept_over_any_figure_in_either_order() {
-        let large = Miss {
-            table: 0,
-            x1: 2.0,
-            x2: 2.0,
-            direct: 100e-12,
-            interpolated: 90e-12,
-            allowed: 3e-12,
-        };
-        let failed = Miss {
-            table: 0,
-            x1: 3.0,
-            x2: 3.0,
-            direct: f64::NAN,
-            interpolated: 90e-12,
-            allowed: 3e-12,
-        };
-        let mut forward = None;
-        keep_worse(&mut forward, large.clone());
-        keep_worse(&mut forward, failed.clone());
-        let mut backward = None;
-        keep_worse(&mut backward, failed);
-        keep_worse(&mut backward, large);
-        assert_eq!(forward.unwrap().x1, 3.0);
-        assert_eq!(backward.unwrap().x1, 3.0);
+        let large = miss_at(2.0, 100e-12, 90e-12, 3e-12);
+        let failed = miss_at(3.0, f64::NAN, 90e-12, 3e-12);
+        assert_eq!(kept_in_either_order(&large, &failed), (3.0, 3.0));
     }
 
     // A midpoint 2.0 ps off against its 1.5 ps is a larger share of its bound than a drawn point 3.3 ps
     // off against the whole 3 ps, so it is the table's worst whichever is found first.
     #[test]
     fn the_larger_share_of_its_own_bound_is_kept_in_either_order() {
-        let midpoint = Miss {
-            table: 0,
-            x1: 2.0,
-            x2: 2.0,
-            direct: 100e-12,
-            interpolated: 98e-12,
-            allowed: 1.5e-12,
-        };
-        let drawn = Miss {
-            table: 0,
-            x1: 3.0,
-            x2: 3.0,
-            direct: 100e-12,
-            interpolated: 96.7e-12,
-            allowed: 3e-12,
-        };
-        let mut forward = None;
-        keep_worse(&mut forward, midpoint.clone());
-        keep_worse(&mut forward, drawn.clone());
-        let mut backward = None;
-        keep_worse(&mut backward, drawn);
-        keep_worse(&mut backward, midpoint);
-        assert_eq!(forward.unwrap().x1, 2.0);
-        assert_eq!(backward.unwrap().x1, 2.0);
+        let midpoint = miss_at(2.0, 100e-12, 98e-12, 1.5e-12);
+        let drawn = miss_at(3.0, 100e-12, 96.7e-12, 3e-12);
+        assert_eq!(kept_in_either_order(&midpoint, &drawn), (2.0, 2.0));
     }
 
     #[test]
@@ -1736,6 +1696,13 @@ mod tests {
         }
     }
 
+    // The table refined with no room to insert fails, and its worst check point is the listed miss.
+    fn listed_miss_with_no_room(surface: &dyn Evaluate) -> Miss {
+        let stuck = refine(&UNEQUAL_1, &UNEQUAL_2, 1, BOUND, NO_INSERTS, false, surface).unwrap();
+        assert!(!stuck.passes(), "{:?}", stuck.log);
+        stuck.worst_unseen[0].clone().unwrap()
+    }
+
     #[test]
     fn bend_peaking_at_the_centre_is_refined_though_the_drawn_point_holds() {
         let function = bent(3.5e-12, 1.5e-12);
@@ -1771,12 +1738,7 @@ mod tests {
         );
 
         // with no room to insert, the centre is the listed miss
-        let stuck = refine(
-            &UNEQUAL_1, &UNEQUAL_2, 1, BOUND, NO_INSERTS, false, &surface,
-        )
-        .unwrap();
-        assert!(!stuck.passes(), "{:?}", stuck.log);
-        let miss = stuck.worst_unseen[0].clone().unwrap();
+        let miss = listed_miss_with_no_room(&surface);
         assert!(
             (miss.x1 - 0.175e-9).abs() < 1e-21 && (miss.x2 - 0.225e-9).abs() < 1e-21,
             "{miss:?}"
@@ -1879,12 +1841,7 @@ mod tests {
         );
 
         // with no room, the centre is the listed miss, judged against half the bound
-        let stuck = refine(
-            &UNEQUAL_1, &UNEQUAL_2, 1, BOUND, NO_INSERTS, false, &surface,
-        )
-        .unwrap();
-        assert!(!stuck.passes(), "{:?}", stuck.log);
-        let miss = stuck.worst_unseen[0].clone().unwrap();
+        let miss = listed_miss_with_no_room(&surface);
         assert_eq!((miss.x1, miss.x2), centre);
         assert!((miss.allowed - 1.5e-12).abs() < 1e-18, "{miss:?}");
         assert!((miss.error() + at_centre).abs() < 1e-15, "{miss:?}");
