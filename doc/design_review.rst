@@ -255,9 +255,9 @@ carries the rule that part must keep.
      - ``another_state_just_above_the_pass_end_is_searched_in_full``
        (src/characterize/constraint/mod.rs).
    * - 30
-     - A bend peaking off its cell's centre passed both check points while the cell missed by 3.34 ps.
+     - A bend peaking off-centre passed both check points of its cell, which missed by 3.34 ps.
      - high
-     - Centres and border midpoints hold half the bound, which bounds a one-signed bend's peak.
+     - Midpoints hold half the bound, bounding a one-signed bend's peak; index limits rose to 12 and 15.
      - ``bend_peaking_off_the_centre_is_bounded_by_half_the_bound_at_the_centre``; case setup-fall-35-750.
    * - K
      - The shipped tables sit 16% (tt) and 25 to 34% (ss) from the plain netlist, so a faithful

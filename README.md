@@ -20,15 +20,15 @@ other corners, corner ordering and the ring prediction) is listed in signoff/pen
 
 | what | command |
 |---|---|
-| main job, on the embedded CI flow | `cargo run -- characterize` (28.4 min on 2 workers from an empty cache, run ci-9b2f32f-2026-12-21-1) |
-| audit of the shipped tables and groups | `cargo run -- audit --flow flows/ci.toml` (1.0 min on 2 workers after the CI flow, run ci-9b2f32f-2026-12-21-2) |
-| tests | `bash tests/run.sh` (53.3 min on 2 cores, everything included, on a clean clone of 9b2f32f) |
+| main job, on the embedded CI flow | `cargo run -- characterize` (28.5 min on 2 workers from an empty cache, run ci-c28317f-2026-12-21-1) |
+| audit of the shipped tables and groups | `cargo run -- audit --flow flows/ci.toml` (1.1 min on 2 workers after the CI flow, run ci-c28317f-2026-12-21-2) |
+| tests | `bash tests/run.sh` (51.7 min on 2 cores, everything included, on a clean clone of c28317f) |
 | transient step and tolerance study | `cargo run -- study` |
 | pending-list checks after a run, on each library of the flow with the left-out list beside it (build/liberty/NAME__CORNER.left_out.txt), every table the cell description derives in the library or on that list, and the summary of every run it names | `cargo run -- pending --flow flows/ci.toml` |
 | Yosys mapping onto the written libraries, every one of which must be written first | `cargo run -- map --flow flows/ci.toml` |
 | screening of the full flow, each corner's delay, slew, capacitance and leakage written to build/screen | `cargo run --release -- characterize --flow flows/full.toml --screen`, then `cargo run -- full configs` and `signoff run signoff/NAME-screen.toml --only reference` for each library |
 | full-flow sign-off configurations and a report with the left-out list beside each library, for flows/full.toml only and after the screening sign-off | `cargo run -- full configs`, then `cargo run -- full report` |
-| scan library, outside CI, recorded with the left-out list beside each library once every derived table is in the library or on that list | `cargo run --release -- characterize --flow flows/scan.toml` (run scan-ee4b9f8-2026-12-21-1 took 26,404 transients at tt_025C_1v80, 9,898 of them simulated in 26.5 min on 3 workers, and run scan-ee4b9f8-2026-12-21-2 49,656 at the other two corners, 21,401 simulated in 22.4 min on 6 workers, the rest from the cache of earlier runs), `signoff run signoff/ogrin_scan.toml`, then `cargo run -- record` |
+| scan library, outside CI, recorded with the left-out list beside each library once every derived table is in the library or on that list | `cargo run --release -- characterize --flow flows/scan.toml` (run scan-c28317f-2026-12-21-1 took 126,098 transients at the three corners, 27,063 of them simulated in 38.3 min on 6 workers and the rest from the cache of run scan-9b2f32f-2026-12-21-1, which simulated 103,118 from an empty cache in 131.3 min on 6 workers), `signoff run signoff/ogrin_scan.toml`, then `cargo run -- record` |
 
 `ogrin characterize --flow FLOW` takes `--cell`, `--corner`, `--arc` (delay, setup, hold, pulse,
 capacitance, leakage or an arc such as CLK-GCLK), each repeated or as a comma-separated list, `-j`

@@ -545,7 +545,7 @@ median, which is taken against the kit's value over the sign-off's own entries, 
 
 ## Results of the CI flow
 
-reports/ci.md gives every table of the CI flow (run ci-9b2f32f-2026-12-21-1): for the delay tables
+reports/ci.md gives every table of the CI flow (run ci-c28317f-2026-12-21-1): for the delay tables
 their index values, inserted points, evaluations, worst unseen error and the simulated timing type and
 sense, for the constraint tables their check points, those searched in full, the worst error found,
 the transients a search, the two-point transients and the reference runs, and for each cell and corner
@@ -555,7 +555,7 @@ point of tests/cases/bench_points.toml agrees within its allowance (`ogrin pendi
 from their benches, and the grid point at 255 ps slews agrees within 0.01 ps at the stated reference
 margin of 3.00 ns.
 
-| constraint cost | run ci-5ce76c4-2026-12-21-1, midpoints at the whole bound | run ci-9b2f32f-2026-12-21-1, midpoints at half the bound |
+| constraint cost | run ci-5ce76c4-2026-12-21-1, midpoints at the whole bound | run ci-c28317f-2026-12-21-1, midpoints at half the bound |
 |---|---|---|
 | searches | 894 | 1,536 |
 | transients a search | 6.1 | 5.1 |
@@ -564,13 +564,14 @@ margin of 3.00 ns.
 | transients simulated by the CI flow, from an empty cache | 12,670 | 18,084 |
 
 Half the bound at the midpoints gives a setup or hold table 1 to 4 more index values an axis than the
-whole bound did (9 inserted, the limit, on the CLK axis of dlclkp_1's setup_rising rise_constraint
-at ff_n40C_1v95) and a pulse-width table up to 2 more. A search costs fewer transients on the finer grids,
+whole bound did (at most 9 inserted, on the CLK axis of dlclkp_1's setup_rising rise_constraint at
+ff_n40C_1v95) and a pulse-width table up to 2 more. The same run under the limits of 9 and 12 index
+values (ci-9b2f32f-2026-12-21-1) wrote the same tables with the same transients. A search costs fewer transients on the finer grids,
 whose entries are predicted closer, but the goal of 5 transients a search is still not met and stands
 in signoff/pending.
 
 On the same clean clone, `signoff run signoff/ogrin.toml` and `signoff run signoff/ogrin_seq.toml`
-both ended in SIGNOFF PASS (runs ci-9b2f32f-2026-12-21-1 and -2), each planted fault caught by its own
+both ended in SIGNOFF PASS (runs ci-c28317f-2026-12-21-1 and -2), each planted fault caught by its own
 item, and `ogrin map` mapped the latch design with no generic cell left.
 
 ## Full flow
@@ -639,42 +640,40 @@ values went to halving every interval of it in turn, as each one missed, and the
 
 ## Budget
 
-`.ci/run` on a clean clone of 9b2f32f, with HOME empty and under `taskset -c 0,1`, exited 0 in 53.3 min
-(3,196 s), while the machine's other six cores ran the scan flow (run scan-9b2f32f-2026-12-21-1) and,
-during the first 20 minutes, a second-bench probe on any core:
+`.ci/run` on a clean clone of c28317f, with HOME empty and under `taskset -c 0,1`, exited 0 in 51.7 min
+(3,103 s), while the machine's other six cores ran the scan flow (run scan-c28317f-2026-12-21-1) and its
+sign-off:
 
 | step | time | budget |
 |---|---|---|
-| whole `.ci/run` | 53.3 min (3,196 s) | 60 min |
-| `cargo test`, the build and the second benches included | 17.5 min (1,047 s) | |
-| characterisation of flows/ci.toml, both libraries (run ci-9b2f32f-2026-12-21-1) | 28.4 min (1,701 s) | 35 min |
-| audit of the CI corners (run ci-9b2f32f-2026-12-21-2) | 1.0 min (59 s) | |
+| whole `.ci/run` | 51.7 min (3,103 s) | 60 min |
+| `cargo test`, the build and the second benches included | 14.7 min (881 s) | |
+| characterisation of flows/ci.toml, both libraries (run ci-c28317f-2026-12-21-1) | 28.5 min (1,711 s) | 35 min |
+| audit of the CI corners (run ci-c28317f-2026-12-21-2) | 1.1 min (63 s) | |
 | Yosys mapping | under 1 s | |
-| `signoff run` of both configurations with their three faults, and `ogrin pending` | 6.5 min (387 s) | 10 min |
+| `signoff run` of both configurations with their three faults, and `ogrin pending` | 7.5 min (447 s) | 10 min |
 | build/cache after the run | 33 MB | 100 MB |
 
 The characterisation simulated 18,084 transients and took 280 from the cache, against 12,670 and 276
 with the midpoints held to the whole bound (run ci-5ce76c4-2026-12-21-1, on 7 workers; the same
 12,670 as run ci-b886cd8-2026-12-21-1, which characterised in 21.2 min of a 43.7 min `.ci/run` on 2
-cores). The count printed 5,057 transients before insertion and 55,415 with the most insertions, both
+cores). The count printed 5,057 transients before insertion and 80,399 with the most insertions, both
 estimates at the default costs since a clean clone holds no earlier run, and the run's summary gives
 its 18,364 against them. The audit took 3,246 transients, of which 215 were simulated. The margin to
-the 60 min budget is 6.7 min.
+the 60 min budget is 8.3 min; a clean clone of 9b2f32f, under the limits of 9 and 12 index values,
+took 53.3 min, with a second-bench probe on any core during its `cargo test`.
 
-The scan library is not in CI. Its tt_025C_1v80 corner from an empty cache, before the centre of each
-cell was a check point, took 23,018 transients simulated and 205 from the cache in 75 min on 3 workers
-(run scan-28c1587-2026-12-21-1, a clean clone). With the centre checked it took 32,049 (run
-scan-923cec6-2026-12-21-2, 11,519 simulated and the rest from the first run's cache), and with the
-state worst at the nearest entry searched first as well, 26,404 (run scan-ee4b9f8-2026-12-21-1, 9,898
-simulated in 26.5 min on 3 workers), 14% more than before the centre check. The other two scan corners
-took 49,656 transients in run scan-ee4b9f8-2026-12-21-2 (21,401 simulated in 22.4 min on 6 workers,
-0.38 s of a worker a simulated transient). The centre check found two more tables past the bound,
-sdfxtp_1's SCE hold_rising fall_constraint at tt_025C_1v80 (3.87 ps) and rise_constraint at
-tt_100C_1v80 (4.25 ps), which are left out and listed, and both fixed cases of sdfxtp_1 now hold
-(+1.41 and +1.48 ps against 3.25 and 3.50 ps before). At the earlier runs' 0.53 s of a worker a
-transient, a scan corner of about 26,000 transients is some 3.8 hours of one worker, more than the CI
-budget.
+The scan library is not in CI. Run scan-c28317f-2026-12-21-1 wrote it at its three corners with
+126,098 transients, of which 27,063 were simulated in 38 min 17 s on 6 workers and the rest came from
+the cache of run scan-9b2f32f-2026-12-21-1. That run, with the limits of 9 and 12 index values,
+simulated 103,118 transients from an empty cache in 131 min 18 s on 6 workers (0.46 s of a worker a
+transient). The same three corners took 76,060 transients with the midpoints held to the whole bound
+(runs scan-ee4b9f8-2026-12-21-1 and -2). With the midpoints held to half the bound and 12 and 15
+values allowed, five SCE tables of sdfxtp_1 that held their whole-bound check then are left out and
+listed: with 12 values an axis spent, a midpoint of each is 2.08 to 3.08 ps off, against the 1.5 ps
+it must hold. Both fixed cases
+of sdfxtp_1 hold (`ogrin pending --flow flows/scan.toml`).
 
-The pool keeps the worker of each bench a slot has served, so each bench loads once a slot (11 loads in
-run ci-9b2f32f-2026-12-21-1),
+The pool keeps the worker of each bench a slot has served, so each bench loads once a slot (12 loads in
+run ci-c28317f-2026-12-21-1),
 where the first run of this flow with the latches (ci-51e99bb-2026-12-20) made 43.

@@ -1,4 +1,4 @@
-# Characterisation run ci-9b2f32f-2026-12-21-1
+# Characterisation run ci-c28317f-2026-12-21-1
 
 Written by `ogrin characterize` (src/characterize/write.rs) into build/runs/RUN/summary.md; reports/ci.md is its copy for the CI flow. Inserted counts are index values added on each axis.
 
@@ -77,5 +77,5 @@ Bounds: delay and slew 5% or 2 ps at unseen points, constraints 3 ps, 1.5 ps at 
 
 Nothing was left out.
 
-The run simulated 18084 transients and took 280 from the cache, with 11 bench loads, in 28 min 19 s on 2 workers.
-Its 18364 transients stand against the count's estimate of 5057 before insertion and 55415 with the most insertions, made at the default costs, 11 transients a constraint search and 2 a check point, since no run of flow ci measured them.
+The run simulated 18084 transients and took 280 from the cache, with 12 bench loads, in 28 min 29 s on 2 workers.
+Its 18364 transients stand against the count's estimate of 5057 before insertion and 80399 with the most insertions, made at the default costs, 11 transients a constraint search and 2 a check point, since no run of flow ci measured them.
