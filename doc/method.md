@@ -269,16 +269,19 @@ V x (1/2 + W / 2R), so its 50% width is W and its PWL times always increase. The
 by the cell; Ogrin applies no floor at R.
 
 Constraint tables gain index values against 3 ps absolute, with at most 12 inserted values an axis for
-setup and hold and 15 for pulse width, so a shipped 3 x 3 grid may reach 15 values an axis. The limit is
-a count, never a time. With the midpoints held to half the bound, nine values an axis left twelve
+setup and hold and 15 for pulse width, so a shipped 3 x 3 grid may reach 15 values an axis. The limit
+is a count, never a time. With the midpoints held to half the bound, nine values an axis left twelve
 setup and hold tables of the scan flip-flop and clock gate missing by 1.7 to 3.8 ps and three more of
 sdfxtp_1 at ff_n40C_1v95 by 15 to 23 ps, and twelve left three pulse-width tables of sdlclkp_4 missing
-(run scan-9b2f32f-2026-12-21-1). The shipped bends at ss are up to 180 ps along the clock-slew axis;
-six dlclkp_1 tables at ss_100C_1v60 missed by 8 to 25 ps with 5 and 8 values spent (run
-full-035d356-2026-12-20-1), and whether the limits fit the ss corners under the present check has not
-been measured. A point needs no full search to be checked. With the interpolated value V and the share S of the bound that the point must hold, it
-holds when the pass test passes at V + S and fails at V - S, two transients, since a search's passing
-and failing sides are monotonic by the same assumption that the bisection rests on.
+(run scan-9b2f32f-2026-12-21-1); with 12 and 15, seven SCE setup and hold tables of sdfxtp_1 still miss
+their midpoints by 2.00 to 3.08 ps, besides three tables of sdfxtp_1 at ff_n40C_1v95 by 13 to 16 ps and
+sdlclkp_4's low pulse width at tt_025C_1v80 by 4.78 ps (run scan-c28317f-2026-12-21-1, see Budget). The
+shipped bends at ss are up to 180 ps along the clock-slew axis; six dlclkp_1 tables at ss_100C_1v60
+missed by 8 to 25 ps with 5 and 8 values spent (run full-035d356-2026-12-20-1), and whether the limits
+fit the ss corners under the present check has not been measured. A point needs no full search to be
+checked. With the interpolated value V and the share S of the bound that the point must hold, it holds
+when the pass test passes at V + S and fails at V - S, two transients, since a search's passing and
+failing sides are monotonic by the same assumption that the bisection rests on.
 
 The table is checked, and refined, at its check points alone. One point is drawn inside each cell of
 the grid (both axes off the grid, between 5% and 95% of the cell, from a generator seeded with seed 1
