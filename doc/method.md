@@ -569,9 +569,9 @@ margin of 3.00 ns.
 Half the bound at the midpoints gives a setup or hold table 1 to 4 more index values an axis than the
 whole bound did (at most 9 inserted, on the CLK axis of dlclkp_1's setup_rising rise_constraint at
 ff_n40C_1v95) and a pulse-width table up to 2 more. The same run under the limits of 9 and 12 index
-values (ci-9b2f32f-2026-12-21-1) wrote the same tables with the same transients. A search costs fewer transients on the finer grids,
-whose entries are predicted closer, but the goal of 5 transients a search is still not met and stands
-in signoff/pending.
+values (ci-9b2f32f-2026-12-21-1) wrote the same tables with the same transients. A search costs fewer
+transients on the finer grids, whose entries are predicted closer, but the goal of 5 transients a
+search is still not met and stands in signoff/pending.
 
 On the same clean clone, `signoff run signoff/ogrin.toml` and `signoff run signoff/ogrin_seq.toml`
 both ended in SIGNOFF PASS (runs ci-c28317f-2026-12-21-1 and -2), each planted fault caught by its own
@@ -666,16 +666,13 @@ its 18,364 against them. The audit took 3,246 transients, of which 215 were simu
 the 60 min budget is 8.3 min; a clean clone of 9b2f32f, under the limits of 9 and 12 index values,
 took 53.3 min, with a second-bench probe on any core during its `cargo test`.
 
-The scan library is not in CI. Run scan-c28317f-2026-12-21-1 wrote it at its three corners with
-126,098 transients, of which 27,063 were simulated in 38 min 17 s on 6 workers and the rest came from
-the cache of run scan-9b2f32f-2026-12-21-1. That run, with the limits of 9 and 12 index values,
-simulated 103,118 transients from an empty cache in 131 min 18 s on 6 workers (0.46 s of a worker a
-transient). The same three corners took 76,060 transients with the midpoints held to the whole bound
-(runs scan-ee4b9f8-2026-12-21-1 and -2). With the midpoints held to half the bound and 12 and 15
-values allowed, five SCE tables of sdfxtp_1 that held their whole-bound check then are left out and
-listed: with 12 values an axis spent, a midpoint of each is 2.08 to 3.08 ps off, against the 1.5 ps
-it must hold. Both fixed cases
-of sdfxtp_1 hold (`ogrin pending --flow flows/scan.toml`).
+The scan library is not in CI. Run scan-c28317f-2026-12-21-1 wrote it at its three corners with 126,098
+transients, of which 27,063 were simulated in 38 min 17 s on 6 workers and the rest came from the cache
+of run scan-9b2f32f-2026-12-21-1. That run, with the limits of 9 and 12 index values, simulated 103,118
+transients from an empty cache in 131 min 18 s on 6 workers (0.46 s of a worker a transient). The same
+three corners took 76,060 transients with the midpoints held to the whole bound (runs
+scan-ee4b9f8-2026-12-21-1 and -2), when five of the SCE tables now left out (see Constraints) held
+their check. Both fixed cases of sdfxtp_1 hold (`ogrin pending --flow flows/scan.toml`).
 
 The pool keeps the worker of each bench a slot has served, so each bench loads once a slot (12 loads in
 run ci-c28317f-2026-12-21-1),
