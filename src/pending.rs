@@ -498,7 +498,7 @@ pub struct Case {
     pub timing_type: String,
     pub table: String,
     pub related_slew_ps: f64,
-    pub constrained_slew_ps: f64,
+    pub constrained_slew_ps: Option<f64>, // none for a pulse-width table
     pub bench_ps: f64,
     pub allowed_ps: f64,
 }
@@ -526,13 +526,10 @@ pub fn parse_cases(text: &str, origin: &str) -> Result<Vec<Case>> {
             case.allowed_ps
         );
         ensure!(
-            [
-                case.related_slew_ps,
-                case.constrained_slew_ps,
-                case.bench_ps
-            ]
-            .iter()
-            .all(|value| value.is_finite()),
+            [case.related_slew_ps, case.bench_ps]
+                .iter()
+                .chain(&case.constrained_slew_ps)
+                .all(|value| value.is_finite()),
             "{origin}: case {} has a figure that is not a number",
             case.name
         );
@@ -565,23 +562,28 @@ pub fn judge(case: &Case, library: &Group) -> Result<Outcome> {
     };
     let variables = template_variables(library, &table.template)
         .ok_or_else(|| anyhow!("case {}: template {} is missing", case.name, table.template))?;
-    let (related, constrained) = (
-        case.related_slew_ps * 1e-12 / time,
-        case.constrained_slew_ps * 1e-12 / time,
-    );
-    let value = match variables
-        .iter()
-        .map(String::as_str)
-        .collect::<Vec<_>>()
-        .as_slice()
-    {
-        ["related_pin_transition", "constrained_pin_transition"] => {
+    let related = case.related_slew_ps * 1e-12 / time;
+    let constrained = case.constrained_slew_ps.map(|slew| slew * 1e-12 / time);
+    let names: Vec<&str> = variables.iter().map(String::as_str).collect();
+    let value = match (names.as_slice(), constrained) {
+        (["related_pin_transition", "constrained_pin_transition"], Some(constrained)) => {
             table.lookup(related, constrained)
         }
-        ["constrained_pin_transition", "related_pin_transition"] => {
+        (["constrained_pin_transition", "related_pin_transition"], Some(constrained)) => {
             table.lookup(constrained, related)
         }
-        other => bail!(
+        (["related_pin_transition"], None) => table.lookup(related, 0.0),
+        ([_, _], None) => bail!(
+            "case {}: template {} has two variables and the case gives no constrained_slew_ps",
+            case.name,
+            table.template
+        ),
+        (["related_pin_transition"], Some(_)) => bail!(
+            "case {}: template {} has the related pin's slew alone, and the case gives a constrained_slew_ps",
+            case.name,
+            table.template
+        ),
+        (other, _) => bail!(
             "case {}: template {} has variables {other:?}",
             case.name,
             table.template
@@ -1583,6 +1585,27 @@ mod tests {
     }
 
     #[test]
+    fn pulse_width_case_reads_the_one_variable_table_and_needs_no_constrained_slew() {
+        // by hand: halfway between 0.14 and 2.4 ns is 1270 ps; 1272.9 is 2.9 ps off, 1266.9 is 3.1 ps off
+        let library =
+            liberty::parse_file(&case("two_libraries/build/liberty/ogrin__tt_025C_1v80.lib"))
+                .unwrap();
+        let cases = parse_cases(&read("pulse_cases.toml"), "pulse_cases.toml").unwrap();
+        match judge(&cases[0], &library).unwrap() {
+            Outcome::Agrees(difference) => assert!((difference + 2.9).abs() < 1e-9, "{difference}"),
+            other => panic!("{other:?}"),
+        }
+        match judge(&cases[1], &library).unwrap() {
+            Outcome::Misses(difference) => assert!((difference - 3.1).abs() < 1e-9, "{difference}"),
+            other => panic!("{other:?}"),
+        }
+        let given = error(judge(&cases[2], &library));
+        assert!(given.contains("gives a constrained_slew_ps"), "{given}");
+        let missing = error(judge(&cases[3], &library));
+        assert!(missing.contains("gives no constrained_slew_ps"), "{missing}");
+    }
+
+    #[test]
     fn fixed_case_rows_follow_their_outcomes() {
         let found = outcomes();
         let none = case_problems(&rows("mission:x not built yet\n"), &found);
@@ -1636,7 +1659,7 @@ mod tests {
     #[test]
     fn every_flow_names_fixed_cases_that_it_covers() {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-        for (flow, count) in [("ci", 6), ("scan", 2), ("full", 8)] {
+        for (flow, count) in [("ci", 7), ("scan", 2), ("full", 9)] {
             let path = root.join(format!("flows/{flow}.toml"));
             let flow = crate::characterize::Flow::read(Some(&path)).unwrap();
             let parts = flow.parts();

@@ -995,7 +995,12 @@ struct FixedCase {
     deck: &'static str,
 }
 
-const FIXED_CASES: [FixedCase; 4] = [
+const FIXED_CASES: [FixedCase; 5] = [
+    FixedCase {
+        file: "tests/cases/bench_points.toml",
+        name: "pulse-low-71",
+        deck: "dlclkp_1_pulse_low.sp",
+    },
     FixedCase {
         file: "tests/cases/bench_points.toml",
         name: "hold-fall-55-782",
@@ -1055,18 +1060,18 @@ fn fixed_cases_between_grid_points_match_the_second_bench() {
         );
         values.insert("fast_data_ramp", format!("{:e}", ramp(FAST)));
         values.insert("fast_enable_ramp", format!("{:e}", ramp(FAST)));
+        values.insert("fast_gate_ramp", format!("{:e}", ramp(FAST)));
         let folder = common::scratch(&format!("fixed-decks-{cell}"));
         drop(session);
 
         let outcomes = at_most(&list, DECKS_AT_ONCE, |&(fixed, case)| {
             let mut values = values.clone();
-            let (related, constrained) = (
-                ramp(case.related_slew_ps * 1e-12),
-                ramp(case.constrained_slew_ps * 1e-12),
-            );
+            let related = ramp(case.related_slew_ps * 1e-12);
             values.insert("enable_ramp", format!("{related:e}"));
             values.insert("clock_ramp", format!("{related:e}"));
-            values.insert("data_ramp", format!("{constrained:e}"));
+            if let Some(slew) = case.constrained_slew_ps {
+                values.insert("data_ramp", format!("{:e}", ramp(slew * 1e-12)));
+            }
             values.insert(
                 "rising",
                 u8::from(case.table == "rise_constraint").to_string(),

@@ -1,13 +1,15 @@
 # Points where a bench outside Ogrin's own searches disagreed with a written library. The first five come
 # from an independent bench (a hand-written deck with .meas lines, plain ngspice, a fixed 1 ps step, its
 # own bisection to 0.25 ps, 0.5 fF load), against the libraries of runs ci-bd030c2-2026-12-20 and
-# ci-c94be1c-2026-12-21-1; setup-fall-35-750 comes from the second bench of tests/cases/benches
-# (dlxtp_1_setup.sp, the same load and resolution), against the library of run ci-5ce76c4-2026-12-21-1.
-# Each is judged against the written library of every CI run: at a point between grid points within
-# the 3 ps between-grid bound, at a grid point within the 0.5 ps that a second bench must agree to. A
-# case that misses stays listed in signoff/pending as case:NAME. The figures of hold-fall-55-782 and
-# setup-fall-35-750 are run again by the second bench on every `cargo test` (tests/second_bench.rs,
-# fixed cases between grid points), which must give them within 0.5 ps.
+# ci-c94be1c-2026-12-21-1. setup-fall-35-750 and pulse-low-71 come from the second bench of
+# tests/cases/benches (dlxtp_1_setup.sp and dlclkp_1_pulse_low.sp, the same load and resolution),
+# against the libraries of runs ci-5ce76c4-2026-12-21-1 and ci-44c8c9d-2026-12-22-1. A case of a
+# pulse-width table gives no constrained slew. Each is judged against the written library of every CI
+# run: at a point between grid points within the 3 ps between-grid bound, at a grid point within the
+# 0.5 ps that a second bench must agree to. A case that misses stays listed in signoff/pending as
+# case:NAME. The figures of hold-fall-55-782, setup-fall-35-750 and pulse-low-71 are run again by the
+# second bench on every `cargo test` (tests/second_bench.rs, fixed cases between grid points), which
+# must give them within 0.5 ps.
 
 [[case]]
 name = "hold-rise-210-146"
@@ -85,4 +87,16 @@ table = "fall_constraint"
 related_slew_ps = 34.5
 constrained_slew_ps = 750
 bench_ps = 221.97
+allowed_ps = 3.0
+
+[[case]]
+name = "pulse-low-71"
+cell = "sky130_fd_sc_hd__dlclkp_1"
+corner = "tt_025C_1v80"
+pin = "CLK"
+related_pin = "CLK"
+timing_type = "min_pulse_width"
+table = "fall_constraint"
+related_slew_ps = 71.25
+bench_ps = 170.58
 allowed_ps = 3.0
