@@ -135,8 +135,8 @@ carries the rule that part must keep.
      - high
      - One check point drawn inside every cell of the final grid and the midpoint of every interval of
        the first and last row and column (the check points of ``refine::refine``).
-     - ``refine`` tests: one point inside every cell of a table of unequal intervals, the same draw for
-       the same seed, kept when the grid gains a value elsewhere; a bend inside one inner cell and one
+     - ``refine`` tests: two points inside every cell of a table of unequal intervals, kept when the
+       grid gains a value elsewhere; a bend inside one inner cell and one
        inside one edge interval are caught; cells that the border splits are checked as their parts. The
        independent bench's points in tests/cases/bench_points.toml, judged on every CI run by
        ``ogrin pending``.
@@ -258,7 +258,15 @@ carries the rule that part must keep.
      - A bend peaking off-centre passed both check points of its cell, which missed by 3.34 ps.
      - high
      - Midpoints hold half the bound, bounding a one-signed bend's peak; index limits rose to 12 and 15.
-     - ``bend_peaking_off_the_centre_is_bounded_by_half_the_bound_at_the_centre``; case setup-fall-35-750.
+     - ``bend_peaking_off_the_centre_is_bounded_by_half_the_bound_at_the_quarter_points``; case
+       setup-fall-35-750.
+   * - 31
+     - A bend changing sign inside an interval held at its midpoint, and dlclkp_1's low pulse was
+       written 11 ps wide.
+     - high
+     - Every interval and cell holds half the bound at its two quarter points, in place of midpoints,
+       centres and drawn points.
+     - ``bend_changing_sign_inside_an_interval_is_caught_at_its_quarter_points``; case pulse-low-71.
    * - K
      - The shipped tables sit 16% (tt) and 25 to 34% (ss) from the plain netlist, so a faithful
        ss library would miss the kit-median bound on every landing.

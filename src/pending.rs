@@ -1602,7 +1602,10 @@ mod tests {
         let given = error(judge(&cases[2], &library));
         assert!(given.contains("gives a constrained_slew_ps"), "{given}");
         let missing = error(judge(&cases[3], &library));
-        assert!(missing.contains("gives no constrained_slew_ps"), "{missing}");
+        assert!(
+            missing.contains("gives no constrained_slew_ps"),
+            "{missing}"
+        );
     }
 
     #[test]

@@ -157,7 +157,7 @@ pub struct Method {
     pub constraint_inserts: usize, // on each axis of a constraint table
     pub pulse_inserts: usize, // on the clock-slew axis of a pulse-width table
     pub rounds: usize,        // fresh draws of unseen points after a miss there
-    pub probe_share: f64, // share of the bound that refinement probes and constraint midpoints hold to
+    pub probe_share: f64, // share of the bound that refinement probes and constraint quarter points hold to
     pub resolution: f64,  // seconds
     pub pushout: f64,
     pub swing_fraction: f64,
@@ -1060,11 +1060,11 @@ impl Estimate {
     }
 }
 
-// Check points of a grid of n1 x n2: two in each cell (drawn and centre) and one in each interval of
-// the border, or two in each interval of a grid of one column.
+// Check points of a grid of n1 x n2: the two quarter points of each cell and of each interval of the
+// border, or of each interval of a grid of one column.
 fn check_count(n1: usize, n2: usize) -> usize {
     if n2 > 1 {
-        2 * (n1 - 1) * (n2 - 1) + 2 * (n1 - 1) + 2 * (n2 - 1)
+        2 * (n1 - 1) * (n2 - 1) + 4 * (n1 - 1) + 4 * (n2 - 1)
     } else {
         2 * (n1 - 1)
     }
@@ -2542,12 +2542,13 @@ mod tests {
         assert_eq!((last.per_search(), last.per_check()), (5.0, 1.8));
         assert_eq!(Costs::source(Some(&last)), "constraint searches counted at 5.0 transients and check points at 1.8, as run ci-bbbbbbb-2026-12-20-1 measured them");
 
-        // a 3 x 3 table: 9 searches, 3 ample runs and 16 check points
+        // a 3 x 3 table: 9 searches, 3 ample runs and 24 check points, 8 in its cells and 16 on its
+        // border; 24 x 1.8 is 43.2, rounded up with the rest
         let estimate = Estimate::newest(&root, "ci").unwrap();
-        assert_eq!(constraint_transients(3, 3, &estimate), 45 + 3 + 29);
+        assert_eq!(constraint_transients(3, 3, &estimate), 45 + 3 + 44);
         assert_eq!(
             constraint_transients(3, 3, &Estimate::default()),
-            99 + 3 + 32
+            99 + 3 + 48
         );
         write(&dear.run, &dear);
         assert_eq!(Costs::last(&root, "ci").unwrap().unwrap(), dear);

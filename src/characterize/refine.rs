@@ -172,6 +172,19 @@ fn midpoint(low: f64, high: f64, geometric: bool) -> f64 {
     }
 }
 
+// The point a quarter of the way into an interval from its low end, or from its high end.
+fn quarter(low: f64, high: f64, side: Side, geometric: bool) -> f64 {
+    let share = match side {
+        Side::Low => 0.25,
+        Side::High => 0.75,
+    };
+    if geometric && low > 0.0 {
+        low * (high / low).powf(share)
+    } else {
+        low + (high - low) * share
+    }
+}
+
 // A small fixed-seed generator, so that unseen points repeat from run to run.
 pub struct Lcg(u64);
 
@@ -727,144 +740,105 @@ fn insert(
 }
 
 // THE CHECK OF A CONSTRAINT TABLE
-// What a check point stands for: the point drawn in a cell of the grid or the cell's centre (its bounds
-// on both axes), or an interval of the first or last row or column (the axis it runs along, the other
-// axis's value, and its bounds).
+// What a check point stands for: one of a cell's two quarter points on its diagonal (the cell's bounds
+// on both axes), or one of the two quarter points of an interval of the first or last row or column,
+// or of a one-column table's axis (the axis it runs along, the other axis's value, and its bounds).
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+enum Side {
+    Low,
+    High,
+}
+
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
 enum Spot {
-    Cell(u64, u64, u64, u64),
-    Centre(u64, u64, u64, u64),
-    Edge(usize, u64, u64, u64),
+    Quarter(u64, u64, u64, u64, Side),
+    Edge(usize, u64, u64, u64, Side),
 }
 
 impl Spot {
     fn cell(&self) -> Option<(u64, u64, u64, u64)> {
         match *self {
-            Spot::Cell(a, b, c, d) | Spot::Centre(a, b, c, d) => Some((a, b, c, d)),
+            Spot::Quarter(a, b, c, d, _) => Some((a, b, c, d)),
             Spot::Edge(..) => None,
         }
     }
-
-    // The share of the bound that the spot's point must hold: the whole bound at a drawn point, the
-    // probe share at a midpoint, a cell's centre or a border interval's.
-    fn share(&self, probe_share: f64) -> f64 {
-        match self {
-            Spot::Cell(..) => 1.0,
-            Spot::Centre(..) | Spot::Edge(..) => probe_share,
-        }
-    }
 }
 
-// The point drawn inside a cell, between 5% and 95% of it on both axes. Each coordinate is drawn for
-// its interval of the axis, from a generator seeded by the method's seed and that interval's bounds, so
-// a cell keeps its point whatever else the grid gains, and the cells of one row share the first axis's
-// coordinate, as those of one column share the second's. A pass test's reference run depends on one
-// slew of the point, so one such run serves a whole row or column of check points.
-fn drawn(seed: u64, cell: (f64, f64, f64, f64), geometric_2: bool) -> Point {
-    let inside = |axis: u64, low: f64, high: f64, geometric: bool| -> f64 {
-        let mix = [low, high].iter().fold(
-            seed ^ axis.wrapping_mul(0x9e3779b97f4a7c15),
-            |hash, value| {
-                (hash ^ value.to_bits())
-                    .wrapping_mul(0x100000001b3)
-                    .rotate_left(29)
-            },
-        );
-        let share = 0.05 + 0.9 * Lcg::new(mix).next();
-        if geometric && low > 0.0 {
-            low * (high / low).powf(share)
-        } else {
-            low + (high - low) * share
-        }
-    };
-    let x1 = inside(1, cell.0, cell.1, false);
-    let x2 = if cell.2 == cell.3 {
-        cell.2
-    } else {
-        inside(2, cell.2, cell.3, geometric_2)
-    };
-    (x1, x2)
-}
-
-// Every check point of a grid: one drawn inside each cell and the cell's centre, and the midpoint of
-// every interval of the first and last row and column. A table of one column has a drawn point and the
-// midpoint in each interval of its one axis.
+// Every check point of a grid: the two quarter points of each cell on its diagonal, and the two quarter
+// points of every interval of the first and last row and column, or of a one-column table's one axis.
 //
-// The midpoints hold the probe share of the bound, half of it. Along an axis where the bend keeps one
-// sign, the interpolation error is concave between two grid values and zero at both, so it is at least
-// half its peak at the middle: a midpoint within half the bound keeps the whole interval within the
-// bound wherever along it the bend peaks. The drawn point holds the whole bound, for a kink that lies
-// off the middle of its cell.
-fn spots(axis_1: &[f64], axis_2: &[f64], seed: u64, geometric_2: bool) -> Vec<(Spot, Point)> {
+// The quarter points hold the probe share of the bound, half of it. Along an interval where the bend
+// keeps one sign, the interpolation error is concave and zero at both ends, so it is at least half its
+// peak at one of the two quarter points. Where the bend changes sign inside the interval, the error
+// changes sign too and can be near zero at the middle. For a bend that varies linearly along the
+// interval, as a cubic's does, the error peaks at most 4/3 of the larger of the two. Both keep the
+// interval within the bound once its quarter points hold half of it. A cell's diagonal quarter points
+// see a bend along either axis, or the sum of two bends of one sign, the same way.
+fn spots(axis_1: &[f64], axis_2: &[f64], geometric_2: bool) -> Vec<(Spot, Point)> {
     let bits = |value: f64| value.to_bits();
+    let sides = [Side::Low, Side::High];
     let mut found = Vec::new();
     if axis_2.len() == 1 {
         let x2 = axis_2[0];
         for pair in axis_1.windows(2) {
-            found.push((
-                Spot::Cell(bits(pair[0]), bits(pair[1]), bits(x2), bits(x2)),
-                drawn(seed, (pair[0], pair[1], x2, x2), geometric_2),
-            ));
-            found.push((
-                Spot::Edge(1, bits(x2), bits(pair[0]), bits(pair[1])),
-                (midpoint(pair[0], pair[1], false), x2),
-            ));
+            for side in sides {
+                found.push((
+                    Spot::Edge(1, bits(x2), bits(pair[0]), bits(pair[1]), side),
+                    (quarter(pair[0], pair[1], side, false), x2),
+                ));
+            }
         }
         return found;
     }
-    for pair_1 in axis_1.windows(2) {
-        for pair_2 in axis_2.windows(2) {
-            let cell = (pair_1[0], pair_1[1], pair_2[0], pair_2[1]);
-            found.push((
-                Spot::Cell(bits(cell.0), bits(cell.1), bits(cell.2), bits(cell.3)),
-                drawn(seed, cell, geometric_2),
-            ));
+    for side in sides {
+        for pair_1 in axis_1.windows(2) {
+            for pair_2 in axis_2.windows(2) {
+                found.push((
+                    Spot::Quarter(
+                        bits(pair_1[0]),
+                        bits(pair_1[1]),
+                        bits(pair_2[0]),
+                        bits(pair_2[1]),
+                        side,
+                    ),
+                    (
+                        quarter(pair_1[0], pair_1[1], side, false),
+                        quarter(pair_2[0], pair_2[1], side, geometric_2),
+                    ),
+                ));
+            }
         }
     }
-    for pair_1 in axis_1.windows(2) {
-        for pair_2 in axis_2.windows(2) {
-            found.push((
-                Spot::Centre(
-                    bits(pair_1[0]),
-                    bits(pair_1[1]),
-                    bits(pair_2[0]),
-                    bits(pair_2[1]),
-                ),
-                (
-                    midpoint(pair_1[0], pair_1[1], false),
-                    midpoint(pair_2[0], pair_2[1], geometric_2),
-                ),
-            ));
+    for side in sides {
+        for x1 in [axis_1[0], axis_1[axis_1.len() - 1]] {
+            for pair in axis_2.windows(2) {
+                found.push((
+                    Spot::Edge(2, bits(x1), bits(pair[0]), bits(pair[1]), side),
+                    (x1, quarter(pair[0], pair[1], side, geometric_2)),
+                ));
+            }
         }
-    }
-    for x1 in [axis_1[0], axis_1[axis_1.len() - 1]] {
-        for pair in axis_2.windows(2) {
-            found.push((
-                Spot::Edge(2, bits(x1), bits(pair[0]), bits(pair[1])),
-                (x1, midpoint(pair[0], pair[1], geometric_2)),
-            ));
-        }
-    }
-    for x2 in [axis_2[0], axis_2[axis_2.len() - 1]] {
-        for pair in axis_1.windows(2) {
-            found.push((
-                Spot::Edge(1, bits(x2), bits(pair[0]), bits(pair[1])),
-                (midpoint(pair[0], pair[1], false), x2),
-            ));
+        for x2 in [axis_2[0], axis_2[axis_2.len() - 1]] {
+            for pair in axis_1.windows(2) {
+                found.push((
+                    Spot::Edge(1, bits(x2), bits(pair[0]), bits(pair[1]), side),
+                    (quarter(pair[0], pair[1], side, false), x2),
+                ));
+            }
         }
     }
     found
 }
 
 // A constraint table is checked, and refined, at its check points alone. Each check point is a two-point
-// test against its share of the bound: the pass test passes at the interpolated value plus that share
-// and fails at it less the share. A cell or border interval whose check point holds is decided and is
-// never probed again, since its interpolation depends only on its own corners, which stay as they are
+// test against the probe share of the bound: the pass test passes at the interpolated value plus that
+// share and fails at it less the share. A cell or border interval whose check point holds is decided and
+// is never probed again, since its interpolation depends only on its own corners, which stay as they are
 // until an inserted value splits it; the parts of a split get check points of their own. A missed cell
-// asks for a value on the axis whose edge midpoint also misses the probe share, or on both axes where
-// neither or both do, and a missed border interval for one on its own axis. When nothing misses, or the
-// axes have no room left, the check of the final grid is the set of its check points, and those that
-// missed are searched in full for their error and judged against the share they were tested at.
+// asks for a value on the axis along whose low edge a quarter point also misses the probe share, or on
+// both axes where neither or both do, and a missed border interval for one on its own axis. When
+// nothing misses, or the axes have no room left, the check of the final grid is the set of its check
+// points, and those that missed are searched in full for their error and judged against the probe share.
 fn refine_checked(
     index_1: &[f64],
     index_2: &[f64],
@@ -883,19 +857,18 @@ fn refine_checked(
     let mut log = Vec::new();
     let (mut inserted_1, mut inserted_2) = (0, 0);
     let mut decided: BTreeMap<Spot, bool> = BTreeMap::new();
-    let one_column = axis_2.len() == 1;
     let probe = limits.probe_share;
     if !(probe > 0.0 && probe <= 1.0) {
         bail!("the probe share of a constraint bound must lie above 0 and at most 1, not {probe}");
     }
-    // Each point with the share of the bound it must hold.
-    let two_point = |tables: &[Table], points: &[(Point, f64)]| -> Result<Vec<bool>> {
+    let held = bound.absolute * probe;
+    let two_point = |tables: &[Table], points: &[Point]| -> Result<Vec<bool>> {
         if points.is_empty() {
             return Ok(Vec::new());
         }
         let checks: Vec<(Point, f64, f64)> = points
             .iter()
-            .map(|(point, share)| (*point, lookup(tables, *point)[0], bound.absolute * share))
+            .map(|point| (*point, lookup(tables, *point)[0], held))
             .collect();
         let verdicts = evaluator
             .straddle(&checks)?
@@ -918,7 +891,7 @@ fn refine_checked(
     )?;
     loop {
         let tables_now = known.tables_at(&axis_1, &axis_2)?;
-        let pending: Vec<(Spot, Point)> = spots(&axis_1, &axis_2, limits.seed, geometric_2)
+        let pending: Vec<(Spot, Point)> = spots(&axis_1, &axis_2, geometric_2)
             .into_iter()
             .filter(|(spot, _)| !decided.contains_key(spot))
             .collect();
@@ -933,15 +906,12 @@ fn refine_checked(
         let (edges, cells): (Vec<(Spot, Point)>, Vec<(Spot, Point)>) = pending
             .iter()
             .partition(|(spot, _)| matches!(spot, Spot::Edge(..)));
-        let edge_points: Vec<(Point, f64)> = edges
-            .iter()
-            .map(|(spot, point)| (*point, spot.share(probe)))
-            .collect();
+        let edge_points: Vec<Point> = edges.iter().map(|(_, point)| *point).collect();
         let edge_holds = two_point(&tables_now, &edge_points)?;
         let mut wanted: Vec<(usize, f64)> = Vec::new();
         for ((spot, _), holds) in edges.iter().zip(&edge_holds) {
             decided.insert(*spot, *holds);
-            if let (Spot::Edge(axis, _, low, high), false) = (spot, holds) {
+            if let (Spot::Edge(axis, _, low, high, _), false) = (spot, holds) {
                 wanted.push((
                     *axis,
                     midpoint(value(*low), value(*high), *axis == 2 && geometric_2),
@@ -978,69 +948,51 @@ fn refine_checked(
             cells.into_iter().partition(|(spot, _)| split(spot));
 
         // CELLS
-        let cell_points: Vec<(Point, f64)> = cells
-            .iter()
-            .map(|(spot, point)| (*point, spot.share(probe)))
-            .collect();
+        let cell_points: Vec<Point> = cells.iter().map(|(_, point)| *point).collect();
         let cell_holds = two_point(&tables_now, &cell_points)?;
         let mut missed = Vec::new();
         for ((spot, _), holds) in cells.iter().zip(&cell_holds) {
             decided.insert(*spot, *holds);
             if let (Some(cell), false) = (spot.cell(), holds) {
-                if !missed.contains(&Spot::Cell(cell.0, cell.1, cell.2, cell.3)) {
-                    missed.push(Spot::Cell(cell.0, cell.1, cell.2, cell.3));
+                if !missed.contains(&cell) {
+                    missed.push(cell);
                 }
             }
         }
         log.push(format!(
-            "checked {} cell points and {} border intervals: {} cells and {} intervals miss {:.2} ps at a drawn point or {:.2} ps at a midpoint; {} cell points left to the split that the border asks for",
+            "checked {} cell points and {} border points: {} cells and {} border points miss {:.2} ps; {} cell points left to the split that the border asks for",
             cells.len(),
             edges.len(),
             missed.len(),
             edge_holds.iter().filter(|holds| !**holds).count(),
-            bound.absolute * 1e12,
-            bound.absolute * probe * 1e12,
+            held * 1e12,
             left.len()
         ));
 
-        // A missed cell's edge midpoints tell which axis bends, held to the probe share as its centre is.
+        // A missed cell's low edges tell which axis bends, at their quarter points and held to the
+        // probe share as the cell's own are.
         let mut sides = Vec::new();
-        for spot in &missed {
-            if let (Spot::Cell(low_1, high_1, low_2, high_2), false) = (spot, one_column) {
+        for &(low_1, high_1, low_2, high_2) in &missed {
+            for side in [Side::Low, Side::High] {
                 sides.push((
-                    (
-                        midpoint(value(*low_1), value(*high_1), false),
-                        value(*low_2),
-                    ),
-                    probe,
+                    quarter(value(low_1), value(high_1), side, false),
+                    value(low_2),
                 ));
                 sides.push((
-                    (
-                        value(*low_1),
-                        midpoint(value(*low_2), value(*high_2), geometric_2),
-                    ),
-                    probe,
+                    value(low_1),
+                    quarter(value(low_2), value(high_2), side, geometric_2),
                 ));
             }
         }
         let side_holds = two_point(&tables_now, &sides)?;
-        let mut side = 0;
-        for spot in &missed {
-            match *spot {
-                Spot::Cell(low_1, high_1, _, _) if one_column => {
-                    wanted.push((1, midpoint(value(low_1), value(high_1), false)))
-                }
-                Spot::Cell(low_1, high_1, low_2, high_2) => {
-                    let (along_1, along_2) = (!side_holds[side], !side_holds[side + 1]);
-                    side += 2;
-                    if along_1 || !along_2 {
-                        wanted.push((1, midpoint(value(low_1), value(high_1), false)));
-                    }
-                    if along_2 || !along_1 {
-                        wanted.push((2, midpoint(value(low_2), value(high_2), geometric_2)));
-                    }
-                }
-                Spot::Centre(..) | Spot::Edge(..) => {}
+        for (&(low_1, high_1, low_2, high_2), holds) in missed.iter().zip(side_holds.chunks(4)) {
+            let along_1 = !holds[0] || !holds[2];
+            let along_2 = !holds[1] || !holds[3];
+            if along_1 || !along_2 {
+                wanted.push((1, midpoint(value(low_1), value(high_1), false)));
+            }
+            if along_2 || !along_1 {
+                wanted.push((2, midpoint(value(low_2), value(high_2), geometric_2)));
             }
         }
         if wanted.is_empty() && left.is_empty() {
@@ -1071,12 +1023,12 @@ fn refine_checked(
 
     // THE CHECK OF THE FINAL GRID
     let tables_final = known.tables_at(&axis_1, &axis_2)?;
-    let final_spots = spots(&axis_1, &axis_2, limits.seed, geometric_2);
-    let (misses, shares): (Vec<Point>, Vec<f64>) = final_spots
+    let final_spots = spots(&axis_1, &axis_2, geometric_2);
+    let misses: Vec<Point> = final_spots
         .iter()
         .filter(|(spot, _)| decided.get(spot) != Some(&true))
-        .map(|(spot, point)| (*point, spot.share(probe)))
-        .unzip();
+        .map(|(_, point)| *point)
+        .collect();
     log.push(format!(
         "the final grid: {} check points, {} searched in full",
         final_spots.len(),
@@ -1093,7 +1045,7 @@ fn refine_checked(
     };
     evaluations += misses.len();
     let mut worst = None;
-    for ((point, figures), share) in misses.iter().zip(&direct).zip(&shares) {
+    for (point, figures) in misses.iter().zip(&direct) {
         keep_worse(
             &mut worst,
             Miss {
@@ -1102,7 +1054,7 @@ fn refine_checked(
                 x2: point.1,
                 direct: figures[0],
                 interpolated: lookup(&tables_final, *point)[0],
-                allowed: bound.absolute * share,
+                allowed: held,
             },
         );
     }
@@ -1430,13 +1382,13 @@ mod tests {
         assert_eq!(kept_in_either_order(&large, &failed), (3.0, 3.0));
     }
 
-    // A midpoint 2.0 ps off against its 1.5 ps is a larger share of its bound than a drawn point 3.3 ps
-    // off against the whole 3 ps, so it is the table's worst whichever is found first.
+    // A point 2.0 ps off against its 1.5 ps is a larger share of its bound than one 3.3 ps off against
+    // 3 ps, so it is the table's worst whichever is found first.
     #[test]
     fn the_larger_share_of_its_own_bound_is_kept_in_either_order() {
-        let midpoint = miss_at(2.0, 100e-12, 98e-12, 1.5e-12);
-        let drawn = miss_at(3.0, 100e-12, 96.7e-12, 3e-12);
-        assert_eq!(kept_in_either_order(&midpoint, &drawn), (2.0, 2.0));
+        let tight = miss_at(2.0, 100e-12, 98e-12, 1.5e-12);
+        let loose = miss_at(3.0, 100e-12, 96.7e-12, 3e-12);
+        assert_eq!(kept_in_either_order(&tight, &loose), (2.0, 2.0));
     }
 
     #[test]
@@ -1569,50 +1521,47 @@ mod tests {
     const UNEQUAL_2: [f64; 4] = [0.01e-9, 0.2e-9, 0.25e-9, 1.5e-9];
 
     #[test]
-    fn one_check_point_inside_every_cell() {
-        let found = spots(&UNEQUAL_1, &UNEQUAL_2, 7, false);
-        assert_eq!(found, spots(&UNEQUAL_1, &UNEQUAL_2, 7, false));
-        assert_ne!(found, spots(&UNEQUAL_1, &UNEQUAL_2, 8, false));
+    fn two_quarter_points_inside_every_cell() {
+        let found = spots(&UNEQUAL_1, &UNEQUAL_2, false);
         let points: Vec<Point> = found.iter().map(|(_, point)| *point).collect();
         let cells = (UNEQUAL_1.len() - 1) * (UNEQUAL_2.len() - 1);
         for (i, pair_1) in UNEQUAL_1.windows(2).enumerate() {
             for (j, pair_2) in UNEQUAL_2.windows(2).enumerate() {
-                let inside: Vec<&Point> = points[..cells]
+                let inside = points[..2 * cells]
                     .iter()
                     .filter(|(x1, x2)| {
                         *x1 > pair_1[0] && *x1 < pair_1[1] && *x2 > pair_2[0] && *x2 < pair_2[1]
                     })
-                    .collect();
-                assert_eq!(inside.len(), 1, "cell {i}, {j}");
+                    .count();
+                assert_eq!(inside, 2, "cell {i}, {j}");
             }
         }
-        assert!(points[..cells]
-            .iter()
-            .all(|(x1, x2)| !UNEQUAL_1.contains(x1) && !UNEQUAL_2.contains(x2)));
 
-        // the centre of every cell, on the geometric mean of a geometric second axis
+        // on the diagonal, a quarter of the way in from the low corner and from the high one, a
+        // geometric second axis's taken on a log scale
         let near = |points: &[Point], x1: f64, x2: f64| {
             points
                 .iter()
                 .any(|point| (point.0 - x1).abs() < 1e-21 && (point.1 - x2).abs() < 1e-21)
         };
-        let centres = &points[cells..2 * cells];
-        assert!(near(centres, 0.35e-9, 0.225e-9) && near(centres, 0.95e-9, 0.875e-9));
-        let geometric: Vec<Point> = spots(&UNEQUAL_1, &UNEQUAL_2, 7, true)
+        let (low, high) = (&points[..cells], &points[cells..2 * cells]);
+        assert!(near(low, 0.325e-9, 0.2125e-9) && near(high, 0.375e-9, 0.2375e-9));
+        assert!(near(low, 0.675e-9, 0.5625e-9) && near(high, 1.225e-9, 1.1875e-9));
+        let geometric: Vec<Point> = spots(&UNEQUAL_1, &UNEQUAL_2, true)
             .iter()
             .map(|(_, point)| *point)
             .collect();
         assert!(near(
-            &geometric[cells..2 * cells],
-            0.35e-9,
-            (0.2e-9_f64 * 0.25e-9).sqrt()
+            &geometric[..cells],
+            0.325e-9,
+            0.2e-9_f64 * 1.25_f64.powf(0.25)
         ));
 
-        // the midpoint of every interval on the first and last row and column
+        // the two quarter points of every interval on the first and last row and column
         let edges = &points[2 * cells..];
         assert_eq!(
             edges.len(),
-            2 * (UNEQUAL_2.len() - 1) + 2 * (UNEQUAL_1.len() - 1)
+            4 * (UNEQUAL_2.len() - 1) + 4 * (UNEQUAL_1.len() - 1)
         );
         let has = |x1: f64, x2: f64| {
             edges
@@ -1620,23 +1569,16 @@ mod tests {
                 .any(|point| (point.0 - x1).abs() < 1e-21 && (point.1 - x2).abs() < 1e-21)
         };
         assert!(
-            has(0.01e-9, 0.225e-9)
-                && has(1.5e-9, 0.875e-9)
-                && has(0.35e-9, 0.01e-9)
-                && has(0.95e-9, 1.5e-9)
+            has(0.01e-9, 0.5625e-9)
+                && has(1.5e-9, 1.1875e-9)
+                && has(0.325e-9, 0.01e-9)
+                && has(1.225e-9, 1.5e-9)
         );
 
-        // the cells of one row share the first coordinate, those of one column the second
-        for pair in points[..cells].chunks(UNEQUAL_2.len() - 1) {
-            assert!(pair.iter().all(|point| point.0 == pair[0].0));
-        }
-        assert!((0..UNEQUAL_2.len() - 1).all(|j| (0..UNEQUAL_1.len() - 1)
-            .all(|i| points[i * (UNEQUAL_2.len() - 1) + j].1 == points[j].1)));
-
-        // a cell keeps its point when the grid gains a value elsewhere
+        // a cell keeps its points when the grid gains a value elsewhere
         let mut wider = UNEQUAL_1.to_vec();
         wider.insert(3, 0.35e-9);
-        let again = spots(&wider, &UNEQUAL_2, 7, false);
+        let again = spots(&wider, &UNEQUAL_2, false);
         for (spot, point) in &found {
             if let Some((_, kept)) = again.iter().find(|(other, _)| other == spot) {
                 assert_eq!(point, kept);
@@ -1647,12 +1589,14 @@ mod tests {
                 .iter()
                 .filter(|(spot, _)| found.iter().any(|(other, _)| other == spot))
                 .count(),
-            2 * (cells - 3) + 2 * (UNEQUAL_2.len() - 1) + 2 * (UNEQUAL_1.len() - 2)
+            2 * (cells - 3) + 4 * (UNEQUAL_2.len() - 1) + 4 * (UNEQUAL_1.len() - 2)
         );
 
-        // one column: a drawn point and the midpoint of every interval
-        let row = spots(&UNEQUAL_1, &[0.01e-9], 3, false);
+        // one column: the two quarter points of every interval
+        let row = spots(&UNEQUAL_1, &[0.01e-9], false);
         assert_eq!(row.len(), 2 * (UNEQUAL_1.len() - 1));
+        let row: Vec<Point> = row.iter().map(|(_, point)| *point).collect();
+        assert!(near(&row, 0.02e-9, 0.01e-9) && near(&row, 0.04e-9, 0.01e-9));
     }
 
     // A bump that is zero on the grid lines of one cell and large inside it.
@@ -1674,26 +1618,16 @@ mod tests {
     };
 
     // A bend inside the cell 0.05-0.3 ns by 0.2-0.25 ns on a plane whose corners all differ: zero on the
-    // cell's edges, `peak` above the plane at its centre, and shaped by `power` so that it stands
-    // `at_drawn` above the plane at the cell's drawn point.
+    // cell's edges and `peak` above the plane at its centre, half of that at its quarter points, since
+    // sin(pi/4) squared is a half.
     const BENT: (f64, f64, f64, f64) = (0.05e-9, 0.3e-9, 0.2e-9, 0.25e-9);
 
-    fn drawn_share() -> (f64, f64) {
-        let point = drawn(NO_INSERTS.seed, BENT, false);
-        (
-            (point.0 - BENT.0) / (BENT.1 - BENT.0),
-            (point.1 - BENT.2) / (BENT.3 - BENT.2),
-        )
+    fn plane(x: f64, y: f64) -> f64 {
+        50e-12 + 20.0 * x + 10.0 * y
     }
 
-    fn bent(peak: f64, at_drawn: f64) -> impl Fn(f64, f64) -> f64 {
-        let (s, t) = drawn_share();
-        let base = (std::f64::consts::PI * s).sin() * (std::f64::consts::PI * t).sin();
-        let power = (at_drawn / peak).ln() / base.ln();
-        move |x: f64, y: f64| {
-            let shape = bump(x, BENT.0, BENT.1) * bump(y, BENT.2, BENT.3);
-            50e-12 + 20.0 * x + 10.0 * y + peak * shape.powf(power)
-        }
+    fn bent(peak: f64) -> impl Fn(f64, f64) -> f64 {
+        move |x: f64, y: f64| plane(x, y) + peak * bump(x, BENT.0, BENT.1) * bump(y, BENT.2, BENT.3)
     }
 
     // The table refined with no room to insert fails, and its worst check point is the listed miss.
@@ -1704,30 +1638,13 @@ mod tests {
     }
 
     #[test]
-    fn bend_peaking_at_the_centre_is_refined_though_the_drawn_point_holds() {
-        let function = bent(3.5e-12, 1.5e-12);
-        let (s, t) = drawn_share();
-        assert!(
-            (s - 0.5).abs() > 0.05 || (t - 0.5).abs() > 0.05,
-            "the drawn point ({s:.3}, {t:.3}) lies at the centre"
-        );
-
-        // the drawn point alone holds, so a rule that checked only it would keep the shipped grid
-        let point = drawn(NO_INSERTS.seed, BENT, false);
-        let plane = 50e-12 + 20.0 * point.0 + 10.0 * point.1;
-        assert!(((function)(point.0, point.1) - plane - 1.5e-12).abs() < 1e-16);
+    fn bend_peaking_at_the_centre_is_refined_at_its_quarter_points() {
+        let function = bent(3.5e-12);
         let surface = Boundary {
             function: &function,
         };
-        assert_eq!(
-            surface
-                .straddle(&[(point, plane, BOUND.absolute)])
-                .unwrap()
-                .unwrap(),
-            vec![Straddle::Holds]
-        );
 
-        // the centre misses, so the cell gains values inside it and the refined table holds
+        // the quarter points miss, so the cell gains values inside it and the refined table holds
         let refined = refine(&UNEQUAL_1, &UNEQUAL_2, 1, BOUND, LIMITS, false, &surface).unwrap();
         assert!(refined.passes(), "{:?}", refined.log);
         assert!(
@@ -1737,21 +1654,25 @@ mod tests {
             refined.log
         );
 
-        // with no room to insert, the centre is the listed miss
+        // with no room to insert, a quarter point on the cell's diagonal is the listed miss
         let miss = listed_miss_with_no_room(&surface);
+        let quarters = [(0.1125e-9, 0.2125e-9), (0.2375e-9, 0.2375e-9)];
         assert!(
-            (miss.x1 - 0.175e-9).abs() < 1e-21 && (miss.x2 - 0.225e-9).abs() < 1e-21,
+            quarters
+                .iter()
+                .any(|q| (miss.x1 - q.0).abs() < 1e-21 && (miss.x2 - q.1).abs() < 1e-21),
             "{miss:?}"
         );
-        assert!((miss.error() + 3.5e-12).abs() < 1e-15, "{miss:?}");
+        assert!((miss.error() + 1.75e-12).abs() < 1e-15, "{miss:?}");
+        assert!((miss.allowed - 1.5e-12).abs() < 1e-18, "{miss:?}");
     }
 
-    // The centre holds half the bound, so a peak there of 1.4 ps holds and one of 1.6 ps misses, while
-    // the drawn point, at half the peak, holds the whole bound either way.
+    // The quarter points hold half the bound: a bend that stands 1.4 ps off at them holds, and one
+    // at 1.6 ps misses.
     #[test]
-    fn bend_at_the_centre_just_inside_half_the_bound_passes_and_just_past_it_misses() {
-        for (peak, holds) in [(1.4e-12, true), (1.6e-12, false)] {
-            let function = bent(peak, 0.5 * peak);
+    fn bend_at_the_quarter_points_just_inside_half_the_bound_passes_and_just_past_it_misses() {
+        for (at_quarter, holds) in [(1.4e-12, true), (1.6e-12, false)] {
+            let function = bent(2.0 * at_quarter);
             let refined = refine(
                 &UNEQUAL_1,
                 &UNEQUAL_2,
@@ -1764,8 +1685,13 @@ mod tests {
                 },
             )
             .unwrap();
-            assert_eq!(refined.passes(), holds, "{peak:e}: {:?}", refined.log);
-            assert_eq!(refined.searched == 0, holds, "{peak:e}: {:?}", refined.log);
+            assert_eq!(refined.passes(), holds, "{at_quarter:e}: {:?}", refined.log);
+            assert_eq!(
+                refined.searched == 0,
+                holds,
+                "{at_quarter:e}: {:?}",
+                refined.log
+            );
         }
     }
 
@@ -1803,22 +1729,18 @@ mod tests {
         worst
     }
 
-    // 3.3 ps at its peak and about 2.4 ps at the centre: the centre held to the whole bound and the
-    // drawn point both hold, and the cell keeps its grid with 3.3 ps inside it. The centre held to half
-    // the bound misses, and the refined table is within the bound all over the cell.
+    // 3.3 ps at its peak and about 2.3 ps at the low quarter point: the quarter points held to the
+    // whole bound hold, and the cell keeps its grid with 3.3 ps inside it. Held to half the bound they
+    // miss, and the refined table is within the bound all over the cell.
     #[test]
-    fn bend_peaking_off_the_centre_is_bounded_by_half_the_bound_at_the_centre() {
+    fn bend_peaking_off_the_centre_is_bounded_by_half_the_bound_at_the_quarter_points() {
         let function = off_centre(3.3e-12);
-        let centre = (
-            midpoint(BENT.0, BENT.1, false),
-            midpoint(BENT.2, BENT.3, false),
+        let low = (
+            quarter(BENT.0, BENT.1, Side::Low, false),
+            quarter(BENT.2, BENT.3, Side::Low, false),
         );
-        let plane = |x: f64, y: f64| 50e-12 + 20.0 * x + 10.0 * y;
-        let at_centre = function(centre.0, centre.1) - plane(centre.0, centre.1);
-        let drawn_point = drawn(LIMITS.seed, BENT, false);
-        let at_drawn = function(drawn_point.0, drawn_point.1) - plane(drawn_point.0, drawn_point.1);
-        assert!(at_centre > 1.5e-12 && at_centre < 3e-12, "{at_centre:e}");
-        assert!(at_drawn < 3e-12, "{at_drawn:e}");
+        let at_low = function(low.0, low.1) - plane(low.0, low.1);
+        assert!(at_low > 1.5e-12 && at_low < 3e-12, "{at_low:e}");
 
         let surface = Boundary {
             function: &function,
@@ -1840,11 +1762,133 @@ mod tests {
             refined.log
         );
 
-        // with no room, the centre is the listed miss, judged against half the bound
+        // with no room, the low quarter point is the listed miss, judged against half the bound
         let miss = listed_miss_with_no_room(&surface);
-        assert_eq!((miss.x1, miss.x2), centre);
+        assert_eq!((miss.x1, miss.x2), low);
         assert!((miss.allowed - 1.5e-12).abs() < 1e-18, "{miss:?}");
-        assert!((miss.error() + at_centre).abs() < 1e-15, "{miss:?}");
+        assert!((miss.error() + at_low).abs() < 1e-15, "{miss:?}");
+    }
+
+    // A one-column table on the CLK slews of dlclkp_1's low pulse width at tt_025C_1v80.
+    const PULSE_SLEWS: [f64; 6] = [10e-12, 500e-12, 750e-12, 1000e-12, 1250e-12, 1500e-12];
+    const PULSE_COLUMN: [f64; 1] = [10e-12];
+
+    // A width that rises slowly at small slews and faster above, the shape of that low pulse: its bend
+    // changes sign near 120 ps, so the straight line from 10 to 500 ps runs 8.7 ps above it near 80 ps
+    // and crosses it before the middle. Past 500 ps it is a straight line.
+    fn sign_changing(x: f64, _y: f64) -> f64 {
+        let softplus = |z: f64| z.max(0.0) + (-z.abs()).exp().ln_1p();
+        let u = x * 1e12;
+        (0.21 * u + 0.35 * 15.0 * softplus((u - 80.0) / 15.0)
+            - 0.18 * 20.0 * softplus((u - 160.0) / 20.0))
+            * 1e-12
+    }
+
+    // The largest interpolation error of a refined one-column table, every picosecond of its axis.
+    fn worst_along(refined: &Refined, function: &dyn Fn(f64, f64) -> f64) -> f64 {
+        let table = refined.table(0, "test").unwrap();
+        let (first, last) = (
+            refined.index_1[0],
+            refined.index_1[refined.index_1.len() - 1],
+        );
+        let steps = ((last - first) / 1e-12).round() as usize;
+        (0..=steps)
+            .map(|step| first + step as f64 * 1e-12)
+            .map(|x| (table.lookup(x, PULSE_COLUMN[0]) - function(x, PULSE_COLUMN[0])).abs())
+            .fold(0.0, f64::max)
+    }
+
+    #[test]
+    fn bend_changing_sign_inside_an_interval_is_caught_at_its_quarter_points() {
+        let (low, high) = (PULSE_SLEWS[0], PULSE_SLEWS[1]);
+        let error = |x: f64| {
+            let line = sign_changing(low, 0.0)
+                + (sign_changing(high, 0.0) - sign_changing(low, 0.0)) * (x - low) / (high - low);
+            line - sign_changing(x, 0.0)
+        };
+
+        // the midpoint within half the bound, so a check of the midpoint alone keeps the interval,
+        // while the line runs more than 8 ps off
+        let middle = midpoint(low, high, false);
+        assert!(error(middle).abs() < 1.5e-12, "{:e}", error(middle));
+        let peak = (0..=490)
+            .map(|step| error(low + step as f64 * 1e-12))
+            .fold(0.0, f64::max);
+        assert!(peak > 8e-12, "{peak:e}");
+
+        let surface = Boundary {
+            function: sign_changing,
+        };
+        let refined = refine(
+            &PULSE_SLEWS,
+            &PULSE_COLUMN,
+            1,
+            BOUND,
+            LIMITS,
+            false,
+            &surface,
+        )
+        .unwrap();
+        assert!(refined.passes(), "{:?}", refined.log);
+        assert!(refined.index_1.len() > PULSE_SLEWS.len());
+        let worst = worst_along(&refined, &sign_changing);
+        assert!(worst <= 3e-12, "{worst:e}: {:?}", refined.log);
+
+        // with no room, the low quarter point is the listed miss, judged against half the bound
+        let stuck = refine(
+            &PULSE_SLEWS,
+            &PULSE_COLUMN,
+            1,
+            BOUND,
+            NO_INSERTS,
+            false,
+            &surface,
+        )
+        .unwrap();
+        assert!(!stuck.passes(), "{:?}", stuck.log);
+        let miss = stuck.worst_unseen[0].clone().unwrap();
+        let low_quarter = quarter(low, high, Side::Low, false);
+        assert_eq!(miss.x1, low_quarter, "{miss:?}");
+        assert!(
+            (miss.error() - error(low_quarter)).abs() < 1e-15,
+            "{miss:?}"
+        );
+        assert!((miss.allowed - 1.5e-12).abs() < 1e-18, "{miss:?}");
+    }
+
+    // A cubic bend along 10 to 500 ps that is zero at the middle, so that a midpoint alone would keep it
+    // at any size: its quarter points at 1.4 ps hold half the bound and at 1.6 ps miss it.
+    #[test]
+    fn cubic_bend_at_the_quarter_points_just_inside_half_the_bound_passes_and_just_past_it_misses()
+    {
+        let (low, high) = (PULSE_SLEWS[0], PULSE_SLEWS[1]);
+        for (at_quarter, holds) in [(1.4e-12, true), (1.6e-12, false)] {
+            // t(1-t)(1-2t) is 3/32 at a quarter
+            let function = move |x: f64, _y: f64| {
+                let t = ((x - low) / (high - low)).clamp(0.0, 1.0);
+                100e-12 + 0.4 * x + at_quarter * 32.0 / 3.0 * t * (1.0 - t) * (1.0 - 2.0 * t)
+            };
+            let refined = refine(
+                &PULSE_SLEWS,
+                &PULSE_COLUMN,
+                1,
+                BOUND,
+                NO_INSERTS,
+                false,
+                &Boundary {
+                    function: &function,
+                },
+            )
+            .unwrap();
+            assert_eq!(refined.passes(), holds, "{at_quarter:e}: {:?}", refined.log);
+            assert_eq!(
+                refined.searched == 0,
+                holds,
+                "{at_quarter:e}: {:?}",
+                refined.log
+            );
+            assert!(worst_along(&refined, &function) < 4.0 / 3.0 * at_quarter);
+        }
     }
 
     #[test]
@@ -1885,7 +1929,7 @@ mod tests {
             miss.x1 > 0.05e-9 && miss.x1 < 0.3e-9 && miss.x2 > 0.2e-9 && miss.x2 < 0.25e-9,
             "{miss:?}"
         );
-        assert_eq!(refined.checked, 2 * 12 + 6 + 8);
+        assert_eq!(refined.checked, 2 * 12 + 2 * (6 + 8));
         assert!(refined.searched >= 1 && refined.searched < refined.checked);
 
         // the same table without the bump passes with no full search
@@ -1904,7 +1948,7 @@ mod tests {
 
     #[test]
     fn bend_inside_one_edge_interval_is_caught() {
-        // confined to a sliver along the first row, where only the edge midpoints look
+        // confined to a sliver along the first row, where only the border's quarter points look
         let sliver = 0.0005e-9;
         let surface = Boundary {
             function: move |x: f64, y: f64| {
@@ -1919,7 +1963,13 @@ mod tests {
         .unwrap();
         assert!(!refined.passes(), "{:?}", refined.log);
         let miss = refined.worst_unseen[0].clone().unwrap();
-        assert_eq!((miss.x1, miss.x2), (0.01e-9, 0.875e-9));
+        assert!(
+            miss.x1 == 0.01e-9
+                && [Side::Low, Side::High]
+                    .iter()
+                    .any(|side| miss.x2 == quarter(0.25e-9, 1.5e-9, *side, false)),
+            "{miss:?}"
+        );
     }
 
     #[test]
@@ -1932,8 +1982,13 @@ mod tests {
                     + 40e-12 * bump(y, 0.25e-9, 1.5e-9) * (1.0 - (x - 0.01e-9) / sliver).max(0.0)
             },
         };
-        let refined = refine(&UNEQUAL_1, &UNEQUAL_2, 1, BOUND, LIMITS, false, &surface).unwrap();
-        // The border probe sees it first; the sliver's steep side then draws values on axis 1 as well.
+        // The border probe sees it first; the sliver's steep side then draws values on axis 1 as well,
+        // more than LIMITS allows, since its kink lies 0.5 ps past the first value of a 40 ps interval.
+        let room = Limits {
+            inserts_1: 12,
+            ..LIMITS
+        };
+        let refined = refine(&UNEQUAL_1, &UNEQUAL_2, 1, BOUND, room, false, &surface).unwrap();
         let first = refined
             .log
             .iter()
@@ -1982,11 +2037,10 @@ mod tests {
         let refined = refine(&UNEQUAL_1, &UNEQUAL_2, 1, BOUND, LIMITS, false, &surface).unwrap();
         assert!(refined.passes(), "{:?}", refined.log);
         let batches = surface.batches.borrow();
-        let edges = 2 * (UNEQUAL_2.len() - 1) + 2 * (UNEQUAL_1.len() - 1);
+        let edges = 4 * (UNEQUAL_2.len() - 1) + 4 * (UNEQUAL_1.len() - 1);
         assert_eq!(batches[0].len(), edges, "{:?}", refined.log);
         // The one border interval that misses first runs from 0.25 to 1.5 ns; its midpoint splits the
-        // four cells of that column band, and the other eight are tested at their drawn points and
-        // centres.
+        // four cells of that column band, and the other eight are tested at their quarter points.
         assert_eq!(
             refined.log[1], "inserted 8.75e-10 on axis 2",
             "{:?}",
@@ -2009,8 +2063,8 @@ mod tests {
         assert_eq!(
             refined.checked,
             2 * (refined.index_1.len() - 1) * (refined.index_2.len() - 1)
-                + 2 * (refined.index_1.len() - 1)
-                + 2 * (refined.index_2.len() - 1)
+                + 4 * (refined.index_1.len() - 1)
+                + 4 * (refined.index_2.len() - 1)
         );
     }
 

@@ -283,38 +283,45 @@ checked. With the interpolated value V and the share S of the bound that the poi
 when the pass test passes at V + S and fails at V - S, two transients, since a search's passing and
 failing sides are monotonic by the same assumption that the bisection rests on.
 
-The table is checked, and refined, at its check points alone. One point is drawn inside each cell of
-the grid (both axes off the grid, between 5% and 95% of the cell, from a generator seeded with seed 1
-and the cell's own bounds) and holds the whole bound, 3 ps. The centre of each cell (the arithmetic
-midpoint of both slew axes) and the midpoint of every interval of the first and last row and column,
-where a bend along the border is seen by no cell's point, hold half the bound, 1.5 ps, the probe share
-that the delay tables' centres hold too. A table of one column has a drawn point and the midpoint in
-each interval. A cell stands decided only when both its points hold.
+The table is checked, and refined, at its check points alone. Each cell of the grid has two, its
+quarter points on its diagonal (a quarter of the way in from its low corner and from its high corner,
+on both slew axes), and so has every interval of the first and last row and column, where a bend along
+the border is seen by no cell's point. A table of one column has the two quarter points of each
+interval. Every check point holds half the bound, 1.5 ps, the probe share that the delay tables'
+centres hold too, and a cell or interval stands decided only when both its points hold.
 
-A cell's worst point can lie anywhere in it, and the midpoints hold half the bound so that they bound
-it. Along an axis where the bend keeps one sign, the interpolation error between two grid values is
-concave and zero at both, so at the middle it is at least half its peak: a midpoint within 1.5 ps
-keeps its interval within 3 ps wherever along it the bend peaks. That covers a bend along either axis
-of a cell and the sum of two such bends. A bend along both axes at once, the product of two kinks near
-one corner, can peak at up to four times its value at the centre; that shape is left to the drawn
-point. Two fixed cases of tests/cases/bench_points.toml lie where bends peak off the centre of
-dlxtp_1's cell from 10 to 132.5 ps of GATE slew and 500 to 1,000 ps of D slew, one in its setup and one
-in its hold table, and are judged on every CI run.
+A cell's worst point can lie anywhere in it, and the quarter points hold half the bound so that they
+bound it. Along an interval where the bend keeps one sign, the interpolation error is concave and zero
+at both ends, so at one of the two quarter points it is at least half its peak, wherever the bend
+peaks. Where the bend changes sign inside the interval, the error changes sign too and can be near zero
+at the middle, as in dlclkp_1's low pulse width from 10 to 500 ps of CLK slew, where the line ran 11 ps
+above the cell's width near 71 ps and 1.3 ps off at 255 ps. For a bend that varies linearly along the
+interval, as a cubic's does, the error peaks at most 4/3 of the larger quarter point. A quarter point
+within 1.5 ps so keeps its interval within 3 ps where the bend keeps one sign and within 2 ps where it
+changes sign as a cubic's does. A cell's diagonal quarter points see a bend along either axis in the
+same way, and the sum of two bends of one sign. A sum of two bends of opposite sign is seen only where
+the border shows each of them.
+
+No set of points bounds every shape. A bend that changes sign more sharply than a cubic's near one end
+of an interval, and a bend along both axes at once, are bounded by no check point: the product of two
+kinks near a corner off the diagonal can peak at 16/3 of its larger quarter point. The fixed cases of
+tests/cases/bench_points.toml lie where bends were found between grid points, two in dlxtp_1's setup and
+hold tables and one in dlclkp_1's low pulse width at 71.25 ps, and are judged on every CI run.
 
 Each round tests the border intervals first, and a missed one asks for a
-value on its own axis. A cell that such a value splits is not tested in that round, because its point
-would not be one of the final grid's: its two parts get points of their own and are tested in the next
-round. The remaining cells are tested, and a missed cell asks for a value on the axis whose edge
-midpoint also misses half the bound, or on both axes where neither or both do. A cell or border
-interval whose point holds is never tested again, since its interpolation depends only on its own
-corners, and these stay as they are until an inserted value splits it.
+value on its own axis. A cell that such a value splits is not tested in that round, because its points
+would not be those of the final grid: its two parts get points of their own and are tested in the next
+round. The remaining cells are tested, and a missed cell asks for a value on the axis along whose low
+edge a quarter point also misses half the bound, or on both axes where neither or both do. A cell or
+border interval whose points hold is never tested again, since its interpolation depends only on its
+own corners, and these stay as they are until an inserted value splits it.
 
-The check of the final grid is therefore the set of its check points, each tested at its share of the
-bound after its cell last changed. The rules above only leave untested the points of cells that are
-split before the end and so are not cells of the final grid, and that is why they can not hide a bend
-that the check would find. A point that does not hold when the axes have no room left is searched in
-full and judged against the share it was tested at, so a midpoint more than 1.5 ps off leaves its
-table out, since the cell's worst point is then not bounded by 3 ps. A table with such a miss is left
+The check of the final grid is therefore the set of its check points, each tested at half the bound
+after its cell last changed. The rules above only leave untested the points of cells that are split
+before the end and so are not cells of the final grid, and that is why they can not hide a bend that
+the check would find. A point that does not hold when the axes have no room left is searched in full
+and judged against half the bound, so a quarter point more than 1.5 ps off leaves its table out, since
+the worst point of its cell or interval is then not bounded by 3 ps. A table with such a miss is left
 out and listed with its worst error. The run record gives, for each table, the check points, those
 searched in full, the worst error found with its point, the transients a search, the two-point
 transients and the reference runs, and
