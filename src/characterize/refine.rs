@@ -1667,31 +1667,28 @@ mod tests {
         assert!((miss.allowed - 1.5e-12).abs() < 1e-18, "{miss:?}");
     }
 
+    // A table refined with no room to insert holds or misses, and is searched in full only where it
+    // misses.
+    fn refined_with_no_room(
+        index_1: &[f64],
+        index_2: &[f64],
+        function: &dyn Fn(f64, f64) -> f64,
+        holds: bool,
+    ) -> Refined {
+        let surface = Boundary { function };
+        let refined = refine(index_1, index_2, 1, BOUND, NO_INSERTS, false, &surface).unwrap();
+        assert_eq!(refined.passes(), holds, "{:?}", refined.log);
+        assert_eq!(refined.searched == 0, holds, "{:?}", refined.log);
+        refined
+    }
+
     // The quarter points hold half the bound: a bend that stands 1.4 ps off at them holds, and one
     // at 1.6 ps misses.
     #[test]
     fn bend_at_the_quarter_points_just_inside_half_the_bound_passes_and_just_past_it_misses() {
         for (at_quarter, holds) in [(1.4e-12, true), (1.6e-12, false)] {
             let function = bent(2.0 * at_quarter);
-            let refined = refine(
-                &UNEQUAL_1,
-                &UNEQUAL_2,
-                1,
-                BOUND,
-                NO_INSERTS,
-                false,
-                &Boundary {
-                    function: &function,
-                },
-            )
-            .unwrap();
-            assert_eq!(refined.passes(), holds, "{at_quarter:e}: {:?}", refined.log);
-            assert_eq!(
-                refined.searched == 0,
-                holds,
-                "{at_quarter:e}: {:?}",
-                refined.log
-            );
+            refined_with_no_room(&UNEQUAL_1, &UNEQUAL_2, &function, holds);
         }
     }
 
@@ -1868,25 +1865,7 @@ mod tests {
                 let t = ((x - low) / (high - low)).clamp(0.0, 1.0);
                 100e-12 + 0.4 * x + at_quarter * 32.0 / 3.0 * t * (1.0 - t) * (1.0 - 2.0 * t)
             };
-            let refined = refine(
-                &PULSE_SLEWS,
-                &PULSE_COLUMN,
-                1,
-                BOUND,
-                NO_INSERTS,
-                false,
-                &Boundary {
-                    function: &function,
-                },
-            )
-            .unwrap();
-            assert_eq!(refined.passes(), holds, "{at_quarter:e}: {:?}", refined.log);
-            assert_eq!(
-                refined.searched == 0,
-                holds,
-                "{at_quarter:e}: {:?}",
-                refined.log
-            );
+            let refined = refined_with_no_room(&PULSE_SLEWS, &PULSE_COLUMN, &function, holds);
             assert!(worst_along(&refined, &function) < 4.0 / 3.0 * at_quarter);
         }
     }
