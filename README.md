@@ -20,9 +20,9 @@ other corners, corner ordering and the ring prediction) is listed in signoff/pen
 
 | what | command |
 |---|---|
-| main job, on the embedded CI flow | `cargo run -- characterize` (28.5 min on 2 workers from an empty cache, run ci-c28317f-2026-12-21-1) |
-| audit of the shipped tables and groups | `cargo run -- audit --flow flows/ci.toml` (1.1 min on 2 workers after the CI flow, run ci-c28317f-2026-12-21-2) |
-| tests | `bash tests/run.sh` (51.7 min on 2 cores, everything included, on a clean clone of c28317f) |
+| main job, on the embedded CI flow | `cargo run -- characterize` (27.0 min on 2 workers from an empty cache, run ci-d801973-2026-12-22-1) |
+| audit of the shipped tables and groups | `cargo run -- audit --flow flows/ci.toml` (1.0 min on 2 workers after the CI flow, run ci-d801973-2026-12-22-2) |
+| tests | `bash tests/run.sh` (51.6 min on 2 cores, everything included, on a clean clone of d801973) |
 | transient step and tolerance study | `cargo run -- study` |
 | pending-list checks after a run, on each library of the flow with the left-out list beside it (build/liberty/NAME__CORNER.left_out.txt), every table the cell description derives in the library or on that list, and the summary of every run it names | `cargo run -- pending --flow flows/ci.toml` |
 | Yosys mapping onto the written libraries, every one of which must be written first | `cargo run -- map --flow flows/ci.toml` |

@@ -555,33 +555,39 @@ median, which is taken against the kit's value over the sign-off's own entries, 
 
 ## Results of the CI flow
 
-reports/ci.md gives every table of the CI flow (run ci-c28317f-2026-12-21-1): for the delay tables
+reports/ci.md gives every table of the CI flow (run ci-d801973-2026-12-22-1): for the delay tables
 their index values, inserted points, evaluations, worst unseen error and the simulated timing type and
 sense, for the constraint tables their check points, those searched in full, the worst error found,
 the transients a search, the two-point transients and the reference runs, and for each cell and corner
-its settling allowance. Every table of both libraries meets its bound, so nothing is left out. Every
-point of tests/cases/bench_points.toml agrees within its allowance (`ogrin pending` in the same
-`.ci/run`): the two dlxtp_1 cases between grid points are written 0.53 ps (setup) and 0.60 ps (hold)
-from their benches, and the grid point at 255 ps slews agrees within 0.01 ps at the stated reference
-margin of 3.00 ns.
+its settling allowance. Every constraint table of both libraries holds every quarter point within
+1.5 ps, so nothing is left out, and each is within 3 ps between grid points where its bends keep one
+sign or change sign as a cubic's do (see Constraints). Every point of tests/cases/bench_points.toml
+agrees within its allowance (`ogrin pending` in the same `.ci/run`). The low pulse width of dlclkp_1
+at 71.25 ps of CLK slew is written 0.07 ps from its bench, the two dlxtp_1 cases between grid points
+0.48 ps (setup) and 0.54 ps (hold), and the grid point at 255 ps slews agrees within 0.01 ps at the
+stated reference margin of 3.00 ns.
 
-| constraint cost | run ci-5ce76c4-2026-12-21-1, midpoints at the whole bound | run ci-c28317f-2026-12-21-1, midpoints at half the bound |
+| constraint cost | run ci-c28317f-2026-12-21-1, midpoints, centres and drawn points | run ci-d801973-2026-12-22-1, quarter points |
 |---|---|---|
-| searches | 894 | 1,536 |
-| transients a search | 6.1 | 5.1 |
-| two-point transients | 4,027 | 7,001 |
-| reference runs | 419 | 536 |
-| transients simulated by the CI flow, from an empty cache | 12,670 | 18,084 |
+| searches | 1,536 | 1,368 |
+| transients a search | 5.1 | 5.3 |
+| check points of the final grids | 3,004 | 3,222 |
+| two-point transients | 7,001 | 8,295 |
+| reference runs | 536 | 739 |
+| transients simulated by the CI flow, from an empty cache | 18,084 | 19,013 |
 
-Half the bound at the midpoints gives a setup or hold table 1 to 4 more index values an axis than the
-whole bound did (at most 9 inserted, on the CLK axis of dlclkp_1's setup_rising rise_constraint at
-ff_n40C_1v95) and a pulse-width table up to 2 more. The same run under the limits of 9 and 12 index
-values (ci-9b2f32f-2026-12-21-1) wrote the same tables with the same transients. A search costs fewer
-transients on the finer grids, whose entries are predicted closer, but the goal of 5 transients a
-search is still not met and stands in signoff/pending.
+The quarter points give the low pulse width of dlclkp_1 8 index values at every CI corner, against 6,
+5 and 6 before, with 71.25 and 132.5 ps inserted between 10 and 500 ps. Sixteen of the 22 setup and
+hold tables have 1 or 2 fewer values on one axis or both, four keep their grid, and two have one more
+on one axis (dlclkp_1's hold_rising fall_constraint at tt_100C_1v80, 7 x 8 against 8 x 7, and dlxtp_1's
+hold_falling fall_constraint, 10 x 11 against 10 x 10). A bend of one sign that peaks at a cell's centre
+stands at half its peak or more at one quarter point, so the centre held to half the bound asked for
+values where the peak was under 3 ps, and the quarter points do not. A search costs a little more on
+the coarser grids, and the goal of 5 transients a search is still not met and stands in
+signoff/pending.
 
 On the same clean clone, `signoff run signoff/ogrin.toml` and `signoff run signoff/ogrin_seq.toml`
-both ended in SIGNOFF PASS (runs ci-c28317f-2026-12-21-1 and -2), each planted fault caught by its own
+both ended in SIGNOFF PASS (runs ci-d801973-2026-12-22-1 and -2), each planted fault caught by its own
 item, and `ogrin map` mapped the latch design with no generic cell left.
 
 ## Full flow
@@ -650,28 +656,27 @@ values went to halving every interval of it in turn, as each one missed, and the
 
 ## Budget
 
-`.ci/run` on a clean clone of c28317f, with HOME empty and under `taskset -c 0,1`, exited 0 in 51.7 min
-(3,103 s), while the machine's other six cores ran the scan flow (run scan-c28317f-2026-12-21-1) and its
-sign-off:
+`.ci/run` on a clean clone of d801973, with HOME empty and under `taskset -c 0,1`, exited 0 in 51.6 min
+(3,094 s), while the machine's other six cores ran the scan flow (run scan-d801973-2026-12-22-1):
 
 | step | time | budget |
 |---|---|---|
-| whole `.ci/run` | 51.7 min (3,103 s) | 60 min |
-| `cargo test`, the build and the second benches included | 14.7 min (881 s) | |
-| characterisation of flows/ci.toml, both libraries (run ci-c28317f-2026-12-21-1) | 28.5 min (1,711 s) | 35 min |
-| audit of the CI corners (run ci-c28317f-2026-12-21-2) | 1.1 min (63 s) | |
+| whole `.ci/run` | 51.6 min (3,094 s) | 60 min |
+| `cargo test`, the build and the second benches included | 15.7 min (943 s) | |
+| characterisation of flows/ci.toml, both libraries (run ci-d801973-2026-12-22-1) | 27.0 min (1,621 s) | 35 min |
+| audit of the CI corners (run ci-d801973-2026-12-22-2) | 1.0 min (59 s) | |
 | Yosys mapping | under 1 s | |
-| `signoff run` of both configurations with their three faults, and `ogrin pending` | 7.5 min (447 s) | 10 min |
-| build/cache after the run | 33 MB | 100 MB |
+| `signoff run` of both configurations with their three faults, and `ogrin pending` | 7.8 min (470 s) | 10 min |
+| build/cache after the run | 34 MB | 100 MB |
 
-The characterisation simulated 18,084 transients and took 280 from the cache, against 12,670 and 276
-with the midpoints held to the whole bound (run ci-5ce76c4-2026-12-21-1, on 7 workers; the same
-12,670 as run ci-b886cd8-2026-12-21-1, which characterised in 21.2 min of a 43.7 min `.ci/run` on 2
-cores). The count printed 5,057 transients before insertion and 80,399 with the most insertions, both
-estimates at the default costs since a clean clone holds no earlier run, and the run's summary gives
-its 18,364 against them. The audit took 3,246 transients, of which 215 were simulated. The margin to
-the 60 min budget is 8.3 min; a clean clone of 9b2f32f, under the limits of 9 and 12 index values,
-took 53.3 min, with a second-bench probe on any core during its `cargo test`.
+The characterisation simulated 19,013 transients and took 305 from the cache, against 18,084 and 280
+with the midpoints, centres and drawn points of run ci-c28317f-2026-12-21-1, which characterised in
+28.5 min of a 51.7 min `.ci/run` on the same machine. The count printed 5,377 transients before
+insertion and 82,639 with the most insertions, both estimates at the default costs since a clean clone
+holds no earlier run, and the run's summary gives its 19,318 against them. The audit took 3,246
+transients, of which 215 were simulated. The margin to the 60 min budget is 8.4 min. `cargo test` took
+1 min longer than on c28317f, and its second bench now also runs the fixed case of dlclkp_1's low
+pulse width.
 
 The scan library is not in CI. Run scan-c28317f-2026-12-21-1 wrote it at its three corners with 126,098
 transients, of which 27,063 were simulated in 38 min 17 s on 6 workers and the rest came from the cache
@@ -682,5 +687,5 @@ scan-ee4b9f8-2026-12-21-1 and -2), when five of the SCE tables now left out (see
 their check. Both fixed cases of sdfxtp_1 hold (`ogrin pending --flow flows/scan.toml`).
 
 The pool keeps the worker of each bench a slot has served, so each bench loads once a slot (12 loads in
-run ci-c28317f-2026-12-21-1),
+run ci-d801973-2026-12-22-1),
 where the first run of this flow with the latches (ci-51e99bb-2026-12-20) made 43.

@@ -1,4 +1,4 @@
-# Characterisation run ci-c28317f-2026-12-21-1
+# Characterisation run ci-d801973-2026-12-22-1
 
 Written by `ogrin characterize` (src/characterize/write.rs) into build/runs/RUN/summary.md; reports/ci.md is its copy for the CI flow. Inserted counts are index values added on each axis.
 
@@ -38,44 +38,44 @@ The last column is the worst error at points the grid never saw, as a share of i
 
 ## Constraints
 
-Every cell of the final grid holds two check points, one drawn inside it and its centre, and every interval of the first and last row and column its midpoint. A check point holds when the pass test passes at the interpolated value plus its share of the bound and fails at it less that share, the whole bound at a drawn point and the probe share at a midpoint, a cell's centre or a border interval's; one that does not is searched in full and judged against its share, and the worst error of those is given with its point. Searches and transients a search count every full search of the table, the grid's own included, and a search's transients include the tests of an entry's further states at the worst value found. Two-point transients are those of the check points of every grid the refinement passed through and of the edge midpoints that chose an axis; reference transients are the ample-margin and wide-pulse runs.
+Every cell of the final grid holds two check points, its quarter points on its diagonal, and every interval of the first and last row and column, or of a table's one column, its two quarter points. A check point holds when the pass test passes at the interpolated value plus the probe share of the bound and fails at it less that share; one that does not is searched in full and judged against that share, and the worst error of those is given with its point. Searches and transients a search count every full search of the table, the grid's own included, and a search's transients include the tests of an entry's further states at the worst value found. Two-point transients are those of the check points of every grid the refinement passed through and of the edge quarter points that chose an axis; reference transients are the ample-margin and wide-pulse runs.
 
 An entry of several states searches first the state that was worst at the nearest entry found before it on log slew axes, and the first state where there is none. Entries searched in parallel take it only from what was found before their batch or earlier on their own line, so a run repeats. Each further state is run once at the worst value so far. It is settled by that transient where it passes, and searched in full where it fails. The last two columns count these further states, so they add up to the entries searched times one less than the states, and the searches less the further searches are the entries searched.
 
 | cell | corner | table | index values | inserted | check points | searched in full | worst error found | searches | transients a search | two-point transients | reference transients | further states searched in full | further states settled by one transient |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| dlclkp_1 | tt_025C_1v80 | GATE/setup_rising/rise_constraint | 10 x 8 | 7 + 5 | 158 | 0 | within 3 ps | 80 | 4.4 | 354 | 28 | 0 | 0 |
-| dlclkp_1 | tt_025C_1v80 | GATE/setup_rising/fall_constraint | 9 x 9 | 6 + 6 | 160 | 0 | within 3 ps | 81 | 4.9 | 393 | 0 | 0 | 0 |
-| dlclkp_1 | tt_025C_1v80 | GATE/hold_rising/rise_constraint | 9 x 10 | 6 + 7 | 178 | 0 | within 3 ps | 90 | 5.0 | 398 | 0 | 0 | 0 |
-| dlclkp_1 | tt_025C_1v80 | GATE/hold_rising/fall_constraint | 8 x 9 | 5 + 6 | 142 | 0 | within 3 ps | 72 | 5.5 | 319 | 22 | 0 | 0 |
-| dlclkp_1 | tt_025C_1v80 | CLK/min_pulse_width/rise_constraint | 10 x 1 | 7 + 0 | 18 | 0 | within 3 ps | 10 | 7.4 | 43 | 28 | 0 | 0 |
-| dlclkp_1 | tt_025C_1v80 | CLK/min_pulse_width/fall_constraint | 6 x 1 | 3 + 0 | 10 | 0 | within 3 ps | 7 | 9.4 | 44 | 32 | 1 | 5 |
-| dlclkp_1 | tt_100C_1v80 | GATE/setup_rising/rise_constraint | 8 x 8 | 5 + 5 | 126 | 0 | within 3 ps | 64 | 4.5 | 283 | 22 | 0 | 0 |
-| dlclkp_1 | tt_100C_1v80 | GATE/setup_rising/fall_constraint | 8 x 7 | 5 + 4 | 110 | 0 | within 3 ps | 56 | 5.2 | 248 | 0 | 0 | 0 |
-| dlclkp_1 | tt_100C_1v80 | GATE/hold_rising/rise_constraint | 8 x 9 | 5 + 6 | 142 | 0 | within 3 ps | 72 | 5.3 | 319 | 0 | 0 | 0 |
-| dlclkp_1 | tt_100C_1v80 | GATE/hold_rising/fall_constraint | 8 x 7 | 5 + 4 | 110 | 0 | within 3 ps | 56 | 5.7 | 247 | 22 | 0 | 0 |
-| dlclkp_1 | tt_100C_1v80 | CLK/min_pulse_width/rise_constraint | 9 x 1 | 6 + 0 | 16 | 0 | within 3 ps | 9 | 7.4 | 38 | 25 | 0 | 0 |
-| dlclkp_1 | tt_100C_1v80 | CLK/min_pulse_width/fall_constraint | 5 x 1 | 2 + 0 | 8 | 0 | within 3 ps | 6 | 9.7 | 34 | 26 | 1 | 4 |
-| dlclkp_1 | ff_n40C_1v95 | GATE/setup_rising/rise_constraint | 12 x 8 | 9 + 5 | 190 | 0 | within 3 ps | 96 | 3.9 | 426 | 34 | 0 | 0 |
-| dlclkp_1 | ff_n40C_1v95 | GATE/setup_rising/fall_constraint | 9 x 7 | 6 + 4 | 124 | 0 | within 3 ps | 63 | 5.1 | 280 | 0 | 0 | 0 |
-| dlclkp_1 | ff_n40C_1v95 | GATE/hold_rising/rise_constraint | 8 x 9 | 5 + 6 | 142 | 0 | within 3 ps | 72 | 5.3 | 318 | 0 | 0 | 0 |
-| dlclkp_1 | ff_n40C_1v95 | GATE/hold_rising/fall_constraint | 8 x 7 | 5 + 4 | 110 | 0 | within 3 ps | 56 | 5.8 | 248 | 22 | 0 | 0 |
-| dlclkp_1 | ff_n40C_1v95 | CLK/min_pulse_width/rise_constraint | 11 x 1 | 8 + 0 | 20 | 0 | within 3 ps | 11 | 7.1 | 51 | 31 | 0 | 0 |
-| dlclkp_1 | ff_n40C_1v95 | CLK/min_pulse_width/fall_constraint | 6 x 1 | 3 + 0 | 10 | 0 | within 3 ps | 7 | 10.3 | 52 | 32 | 1 | 5 |
-| dlxtp_1 | tt_025C_1v80 | D/setup_falling/rise_constraint | 9 x 8 | 6 + 5 | 142 | 0 | within 3 ps | 72 | 4.8 | 318 | 22 | 0 | 0 |
-| dlxtp_1 | tt_025C_1v80 | D/setup_falling/fall_constraint | 10 x 8 | 7 + 5 | 158 | 0 | within 3 ps | 80 | 5.0 | 354 | 22 | 0 | 0 |
-| dlxtp_1 | tt_025C_1v80 | D/hold_falling/rise_constraint | 7 x 9 | 4 + 6 | 124 | 0 | within 3 ps | 63 | 4.8 | 281 | 0 | 0 | 0 |
-| dlxtp_1 | tt_025C_1v80 | D/hold_falling/fall_constraint | 10 x 10 | 7 + 7 | 198 | 0 | within 3 ps | 100 | 4.3 | 504 | 0 | 0 | 0 |
-| dlxtp_1 | tt_025C_1v80 | GATE/min_pulse_width/rise_constraint | 10 x 1 | 7 + 0 | 18 | 0 | within 3 ps | 10 | 8.8 | 70 | 56 | 0 | 10 |
-| dlxbn_2 | tt_025C_1v80 | D/setup_rising/rise_constraint | 10 x 8 | 7 + 5 | 158 | 0 | within 3 ps | 80 | 4.5 | 354 | 22 | 0 | 0 |
-| dlxbn_2 | tt_025C_1v80 | D/setup_rising/fall_constraint | 9 x 8 | 6 + 5 | 142 | 0 | within 3 ps | 72 | 5.2 | 319 | 22 | 0 | 0 |
-| dlxbn_2 | tt_025C_1v80 | D/hold_rising/rise_constraint | 9 x 8 | 6 + 5 | 142 | 0 | within 3 ps | 72 | 4.5 | 316 | 0 | 0 | 0 |
-| dlxbn_2 | tt_025C_1v80 | D/hold_rising/fall_constraint | 8 x 8 | 5 + 5 | 126 | 0 | within 3 ps | 64 | 4.9 | 282 | 0 | 0 | 0 |
-| dlxbn_2 | tt_025C_1v80 | GATE_N/min_pulse_width/fall_constraint | 12 x 1 | 9 + 0 | 22 | 0 | within 3 ps | 15 | 8.5 | 108 | 68 | 3 | 9 |
+| dlclkp_1 | tt_025C_1v80 | GATE/setup_rising/rise_constraint | 10 x 8 | 7 + 5 | 190 | 0 | within 3 ps | 80 | 4.4 | 459 | 39 | 0 | 0 |
+| dlclkp_1 | tt_025C_1v80 | GATE/setup_rising/fall_constraint | 9 x 7 | 6 + 4 | 152 | 0 | within 3 ps | 63 | 5.3 | 370 | 0 | 0 | 0 |
+| dlclkp_1 | tt_025C_1v80 | GATE/hold_rising/rise_constraint | 8 x 8 | 5 + 5 | 154 | 0 | within 3 ps | 64 | 5.7 | 370 | 0 | 0 | 0 |
+| dlclkp_1 | tt_025C_1v80 | GATE/hold_rising/fall_constraint | 7 x 7 | 4 + 4 | 120 | 0 | within 3 ps | 49 | 6.3 | 288 | 25 | 0 | 0 |
+| dlclkp_1 | tt_025C_1v80 | CLK/min_pulse_width/rise_constraint | 9 x 1 | 6 + 0 | 16 | 0 | within 3 ps | 9 | 7.8 | 44 | 35 | 0 | 0 |
+| dlclkp_1 | tt_025C_1v80 | CLK/min_pulse_width/fall_constraint | 8 x 1 | 5 + 0 | 14 | 0 | within 3 ps | 10 | 9.7 | 78 | 58 | 2 | 6 |
+| dlclkp_1 | tt_100C_1v80 | GATE/setup_rising/rise_constraint | 7 x 7 | 4 + 4 | 120 | 0 | within 3 ps | 49 | 4.8 | 288 | 25 | 0 | 0 |
+| dlclkp_1 | tt_100C_1v80 | GATE/setup_rising/fall_constraint | 8 x 6 | 5 + 3 | 118 | 0 | within 3 ps | 48 | 5.5 | 288 | 0 | 0 | 0 |
+| dlclkp_1 | tt_100C_1v80 | GATE/hold_rising/rise_constraint | 8 x 9 | 5 + 6 | 172 | 0 | within 3 ps | 72 | 5.3 | 417 | 0 | 0 | 0 |
+| dlclkp_1 | tt_100C_1v80 | GATE/hold_rising/fall_constraint | 7 x 8 | 4 + 5 | 136 | 0 | within 3 ps | 56 | 5.5 | 331 | 25 | 0 | 0 |
+| dlclkp_1 | tt_100C_1v80 | CLK/min_pulse_width/rise_constraint | 9 x 1 | 6 + 0 | 16 | 0 | within 3 ps | 9 | 7.4 | 45 | 35 | 0 | 0 |
+| dlclkp_1 | tt_100C_1v80 | CLK/min_pulse_width/fall_constraint | 8 x 1 | 5 + 0 | 14 | 0 | within 3 ps | 10 | 9.7 | 81 | 58 | 2 | 6 |
+| dlclkp_1 | ff_n40C_1v95 | GATE/setup_rising/rise_constraint | 11 x 7 | 8 + 4 | 184 | 0 | within 3 ps | 77 | 4.2 | 448 | 42 | 0 | 0 |
+| dlclkp_1 | ff_n40C_1v95 | GATE/setup_rising/fall_constraint | 8 x 7 | 5 + 4 | 136 | 0 | within 3 ps | 56 | 5.3 | 362 | 0 | 0 | 0 |
+| dlclkp_1 | ff_n40C_1v95 | GATE/hold_rising/rise_constraint | 8 x 8 | 5 + 5 | 154 | 0 | within 3 ps | 64 | 5.5 | 372 | 0 | 0 | 0 |
+| dlclkp_1 | ff_n40C_1v95 | GATE/hold_rising/fall_constraint | 6 x 7 | 3 + 4 | 104 | 0 | within 3 ps | 42 | 6.5 | 255 | 21 | 0 | 0 |
+| dlclkp_1 | ff_n40C_1v95 | CLK/min_pulse_width/rise_constraint | 11 x 1 | 8 + 0 | 20 | 0 | within 3 ps | 11 | 6.5 | 65 | 42 | 0 | 0 |
+| dlclkp_1 | ff_n40C_1v95 | CLK/min_pulse_width/fall_constraint | 8 x 1 | 5 + 0 | 14 | 0 | within 3 ps | 10 | 10.8 | 89 | 60 | 2 | 6 |
+| dlxtp_1 | tt_025C_1v80 | D/setup_falling/rise_constraint | 7 x 8 | 4 + 5 | 136 | 0 | within 3 ps | 56 | 5.2 | 327 | 29 | 0 | 0 |
+| dlxtp_1 | tt_025C_1v80 | D/setup_falling/fall_constraint | 9 x 8 | 6 + 5 | 172 | 0 | within 3 ps | 72 | 5.0 | 471 | 30 | 0 | 0 |
+| dlxtp_1 | tt_025C_1v80 | D/hold_falling/rise_constraint | 7 x 8 | 4 + 5 | 136 | 0 | within 3 ps | 56 | 4.9 | 331 | 0 | 0 | 0 |
+| dlxtp_1 | tt_025C_1v80 | D/hold_falling/fall_constraint | 10 x 11 | 7 + 8 | 256 | 0 | within 3 ps | 110 | 4.2 | 739 | 0 | 0 | 0 |
+| dlxtp_1 | tt_025C_1v80 | GATE/min_pulse_width/rise_constraint | 10 x 1 | 7 + 0 | 18 | 0 | within 3 ps | 10 | 8.8 | 89 | 73 | 0 | 10 |
+| dlxbn_2 | tt_025C_1v80 | D/setup_rising/rise_constraint | 9 x 8 | 6 + 5 | 172 | 0 | within 3 ps | 72 | 4.6 | 414 | 29 | 0 | 0 |
+| dlxbn_2 | tt_025C_1v80 | D/setup_rising/fall_constraint | 9 x 7 | 6 + 4 | 152 | 0 | within 3 ps | 63 | 5.4 | 370 | 25 | 0 | 0 |
+| dlxbn_2 | tt_025C_1v80 | D/hold_rising/rise_constraint | 9 x 8 | 6 + 5 | 172 | 0 | within 3 ps | 72 | 4.5 | 411 | 0 | 0 | 0 |
+| dlxbn_2 | tt_025C_1v80 | D/hold_rising/fall_constraint | 8 x 8 | 5 + 5 | 154 | 0 | within 3 ps | 64 | 4.9 | 369 | 0 | 0 | 0 |
+| dlxbn_2 | tt_025C_1v80 | GATE_N/min_pulse_width/fall_constraint | 11 x 1 | 8 + 0 | 20 | 0 | within 3 ps | 14 | 8.7 | 124 | 88 | 3 | 8 |
 
-Bounds: delay and slew 5% or 2 ps at unseen points, constraints 3 ps, 1.5 ps at their midpoints; searches to 0.25 ps.
+Bounds: delay and slew 5% or 2 ps at unseen points, constraints 3 ps, 1.5 ps at their quarter points; searches to 0.25 ps.
 
 Nothing was left out.
 
-The run simulated 18084 transients and took 280 from the cache, with 12 bench loads, in 28 min 29 s on 2 workers.
-Its 18364 transients stand against the count's estimate of 5057 before insertion and 80399 with the most insertions, made at the default costs, 11 transients a constraint search and 2 a check point, since no run of flow ci measured them.
+The run simulated 19013 transients and took 305 from the cache, with 12 bench loads, in 26 min 59 s on 2 workers.
+Its 19318 transients stand against the count's estimate of 5377 before insertion and 82639 with the most insertions, made at the default costs, 11 transients a constraint search and 2 a check point, since no run of flow ci measured them.
