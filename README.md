@@ -28,7 +28,7 @@ other corners, corner ordering and the ring prediction) is listed in signoff/pen
 | Yosys mapping onto the written libraries, every one of which must be written first | `cargo run -- map --flow flows/ci.toml` |
 | screening of the full flow, each corner's delay, slew, capacitance and leakage written to build/screen | `cargo run --release -- characterize --flow flows/full.toml --screen`, then `cargo run -- full configs` and `signoff run signoff/NAME-screen.toml --only reference` for each library |
 | full-flow sign-off configurations and a report with the left-out list beside each library, for flows/full.toml only and after the screening sign-off | `cargo run -- full configs`, then `cargo run -- full report` |
-| scan library, outside CI, recorded with the left-out list beside each library once every derived table is in the library or on that list | `cargo run --release -- characterize --flow flows/scan.toml` (run scan-c28317f-2026-12-21-1 took 126,098 transients at the three corners, 27,063 of them simulated in 38.3 min on 6 workers and the rest from the cache of run scan-9b2f32f-2026-12-21-1, which simulated 103,118 from an empty cache in 131.3 min on 6 workers), `signoff run signoff/ogrin_scan.toml`, then `cargo run -- record` |
+| scan library, outside CI, recorded with the left-out list beside each library once every derived table is in the library or on that list | `cargo run --release -- characterize --flow flows/scan.toml` (run scan-c28317f-2026-12-21-1, under the midpoint check that the quarter points have since replaced, took 126,098 transients at the three corners, 27,063 of them simulated in 38.3 min on 6 workers and the rest from the cache of run scan-9b2f32f-2026-12-21-1, which simulated 103,118 from an empty cache in 131.3 min on 6 workers), `signoff run signoff/ogrin_scan.toml`, then `cargo run -- record` |
 
 `ogrin characterize --flow FLOW` takes `--cell`, `--corner`, `--arc` (delay, setup, hold, pulse,
 capacitance, leakage or an arc such as CLK-GCLK), each repeated or as a comma-separated list, `-j`

@@ -275,7 +275,8 @@ setup and hold tables of the scan flip-flop and clock gate missing by 1.7 to 3.8
 sdfxtp_1 at ff_n40C_1v95 by 15 to 23 ps, and twelve left three pulse-width tables of sdlclkp_4 missing
 (run scan-9b2f32f-2026-12-21-1); with 12 and 15, seven SCE setup and hold tables of sdfxtp_1 still miss
 their midpoints by 2.00 to 3.08 ps, besides three tables of sdfxtp_1 at ff_n40C_1v95 by 13 to 16 ps and
-sdlclkp_4's low pulse width at tt_025C_1v80 by 4.78 ps (run scan-c28317f-2026-12-21-1, see Budget). The
+sdlclkp_4's low pulse width at tt_025C_1v80 by 4.78 ps (run scan-c28317f-2026-12-21-1). The scan library
+has not been written again under the quarter points (see Budget). The
 shipped bends at ss are up to 180 ps along the clock-slew axis; six dlclkp_1 tables at ss_100C_1v60
 missed by 8 to 25 ps with 5 and 8 values spent (run full-035d356-2026-12-20-1), and whether the limits
 fit the ss corners under the present check has not been measured. A point needs no full search to be
@@ -294,8 +295,8 @@ A cell's worst point can lie anywhere in it, and the quarter points hold half th
 bound it. Along an interval where the bend keeps one sign, the interpolation error is concave and zero
 at both ends, so at one of the two quarter points it is at least half its peak, wherever the bend
 peaks. Where the bend changes sign inside the interval, the error changes sign too and can be near zero
-at the middle, as in dlclkp_1's low pulse width from 10 to 500 ps of CLK slew, where the line ran 11 ps
-above the cell's width near 71 ps and 1.3 ps off at 255 ps. For a bend that varies linearly along the
+at the middle, as in dlclkp_1's low pulse width between 10 and 500 ps of CLK slew (the fixed case
+pulse-low-71). For a bend that varies linearly along the
 interval, as a cubic's does, the error peaks at most 4/3 of the larger quarter point. A quarter point
 within 1.5 ps so keeps its interval within 3 ps where the bend keeps one sign and within 2 ps where it
 changes sign as a cubic's does. A cell's diagonal quarter points see a bend along either axis in the
@@ -577,7 +578,7 @@ stated reference margin of 3.00 ns.
 | transients simulated by the CI flow, from an empty cache | 18,084 | 19,013 |
 
 The quarter points give the low pulse width of dlclkp_1 8 index values at every CI corner, against 6,
-5 and 6 before, with 71.25 and 132.5 ps inserted between 10 and 500 ps. Sixteen of the 22 setup and
+5 and 6 before, with 71.25, 132.5 and 255 ps between 10 and 500 ps. Sixteen of the 22 setup and
 hold tables have 1 or 2 fewer values on one axis or both, four keep their grid, and two have one more
 on one axis (dlclkp_1's hold_rising fall_constraint at tt_100C_1v80, 7 x 8 against 8 x 7, and dlxtp_1's
 hold_falling fall_constraint, 10 x 11 against 10 x 10). A bend of one sign that peaks at a cell's centre
@@ -684,7 +685,11 @@ of run scan-9b2f32f-2026-12-21-1. That run, with the limits of 9 and 12 index va
 transients from an empty cache in 131 min 18 s on 6 workers (0.46 s of a worker a transient). The same
 three corners took 76,060 transients with the midpoints held to the whole bound (runs
 scan-ee4b9f8-2026-12-21-1 and -2), when five of the SCE tables now left out (see Constraints) held
-their check. Both fixed cases of sdfxtp_1 hold (`ogrin pending --flow flows/scan.toml`).
+their check. Both fixed cases of sdfxtp_1 hold (`ogrin pending --flow flows/scan.toml`). Under the
+quarter points the scan library has not been written again: run scan-d801973-2026-12-22-1, from an
+empty cache on 6 workers, had simulated 127,332 transients in 2 h 25 min, against an estimate that was
+still growing past 193,000, when it was stopped unfinished, so reports/scan.md and the scan rows of
+signoff/pending stand for run scan-c28317f-2026-12-21-1 and its midpoint check.
 
 The pool keeps the worker of each bench a slot has served, so each bench loads once a slot (12 loads in
 run ci-d801973-2026-12-22-1),
