@@ -296,10 +296,9 @@ bound it. Along an interval where the bend keeps one sign, the interpolation err
 at both ends, so at one of the two quarter points it is at least half its peak, wherever the bend
 peaks. Where the bend changes sign inside the interval, the error changes sign too and can be near zero
 at the middle, as in dlclkp_1's low pulse width between 10 and 500 ps of CLK slew (the fixed case
-pulse-low-71). For a bend that varies linearly along the
-interval, as a cubic's does, the error peaks at most 4/3 of the larger quarter point. A quarter point
-within 1.5 ps so keeps its interval within 3 ps where the bend keeps one sign and within 2 ps where it
-changes sign as a cubic's does. A cell's diagonal quarter points see a bend along either axis in the
+pulse-low-71). For a bend that varies linearly along the interval, as a cubic's does, the error peaks
+at most 4/3 of the larger quarter point. A quarter point within 1.5 ps so keeps its interval within
+3 ps where the bend keeps one sign and within 2 ps where it changes sign as a cubic's does. A cell's diagonal quarter points see a bend along either axis in the
 same way, and the sum of two bends of one sign. A sum of two bends of opposite sign is seen only where
 the border shows each of them.
 
